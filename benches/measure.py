@@ -1,0 +1,172 @@
+"""Lock, count, spur and power figures of the closed loop, from ngspice wrdata files."""
+import math
+from pathlib import Path
+
+import numpy as np
+
+EDGES = ("rise", "fall")
+
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError(f"time and value must be 1-D of equal length, got {t.shape} and {v.shape}")
+    if t.size < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform holds a non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time is not strictly increasing")
+    return t, v
+
+
+def read_wrdata(path, names):
+    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise ValueError(f"{path}: empty file")
+
+    # header
+    header = [name.lower() for name in lines[0]]
+    if header[0] != "time":
+        raise ValueError(f"{path}: first header field is {lines[0][0]!r}, not time")
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: repeated column names, so wr_singlescale was not set")
+    columns = []
+    for name in names:
+        if name.lower() not in header:
+            raise ValueError(f"{path}: no column {name!r} in {' '.join(lines[0])}")
+        columns.append(header.index(name.lower()))
+
+    # rows
+    rows = lines[1:]
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
+    data = np.empty((len(rows), len(header)))
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            data[number - 2] = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: non-numeric field") from None
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return (data[:, 0], *(data[:, column] for column in columns))
+
+
+def crossings(t, v, level, edge):
+    """Times (s) where v crosses level in the given direction, by linear interpolation."""
+    t, v = _waveform(t, v)
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
+    if edge == "fall":
+        v, level = -v, -level
+    index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def _final_reference_edges(t, ref, vdd, cycles):
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, got {cycles}")
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    edges = crossings(t, ref, vdd / 2, "rise")
+    if edges.size < 2:
+        raise ValueError(f"{edges.size} reference edges, at least {cycles + 1} needed")
+
+    # Drop reference edges within half a period of either end of the record, because the
+    # feedback edge that belongs to them may lie outside it and the nearest one would be a cycle off.
+    period = np.median(np.diff(edges))
+    edges = edges[(edges >= t[0] + period / 2) & (edges <= t[-1] - period / 2)]
+    if edges.size < cycles + 1:
+        raise ValueError(f"{edges.size} usable reference edges, at least {cycles + 1} needed")
+    return edges[-(cycles + 1):]
+
+
+def lock_error_ps(t, ref, feedback, vdd, cycles=20):
+    """Largest rising-edge offset (ps) over the final cycles, and the offsets (ps, positive when late)."""
+    t, ref = _waveform(t, ref)
+    t, feedback = _waveform(t, feedback)
+    edges = _final_reference_edges(t, ref, vdd, cycles)
+    late = crossings(t, feedback, vdd / 2, "rise")
+    if late.size == 0:
+        raise ValueError("no feedback edge")
+
+    nearest = late[np.argmin(np.abs(late[None, :] - edges[:, None]), axis=1)]
+    offsets = (nearest - edges) * 1e12
+    return float(np.max(np.abs(offsets))), offsets
+
+
+def count_error(t, ref, oscillator, vdd, ratio, cycles=20):
+    """Oscillator rising edges over the final cycles reference periods, less cycles * ratio, in magnitude."""
+    t, ref = _waveform(t, ref)
+    t, oscillator = _waveform(t, oscillator)
+    if int(ratio) != ratio or ratio < 1:
+        raise ValueError(f"ratio must be a positive integer, got {ratio}")
+    edges = _final_reference_edges(t, ref, vdd, cycles)
+    ticks = crossings(t, oscillator, vdd / 2, "rise")
+    count = np.count_nonzero((ticks >= edges[0]) & (ticks < edges[-1]))
+    return abs(int(count) - cycles * int(ratio))
+
+
+def spur_dbc(t, oscillator, vdd, f_ref, cycles=20):
+    """Reference spur (dBc) and peak phase deviation (rad of the carrier) over the final cycles."""
+    t, oscillator = _waveform(t, oscillator)
+    if not f_ref > 0:
+        raise ValueError(f"f_ref must be positive, got {f_ref}")
+    if cycles < 1:
+        raise ValueError(f"cycles must be at least 1, got {cycles}")
+    ticks = crossings(t, oscillator, vdd / 2, "rise")
+    if ticks.size < 4:
+        raise ValueError(f"{ticks.size} oscillator edges, too few for a period")
+
+    # window of whole reference periods
+    ratio = 1 / (f_ref * np.median(np.diff(ticks)))
+    if ratio < 3:
+        raise ValueError(f"oscillator at {ratio:.2f} times f_ref, too slow to sample the spur")
+    count = int(round(cycles * ratio))
+    if ticks.size < count:
+        raise ValueError(f"{ticks.size} oscillator edges, {count} needed for {cycles} reference periods")
+    ticks = ticks[-count:]
+
+    # phase left after the straight-line fit
+    k = np.arange(count)
+    slope, start = np.polyfit(k, ticks, 1)
+    ideal = start + slope * k
+    phase = -2 * math.pi * (ticks - ideal) / slope
+
+    # single-frequency DFT at f_ref
+    amplitude = 2 / count * abs(np.sum(phase * np.exp(-2j * math.pi * f_ref * ideal)))
+    if amplitude == 0:
+        raise ValueError("phase deviation is exactly zero, which no simulated edge train gives")
+    return 20 * math.log10(amplitude / 2), float(amplitude)
+
+
+def power_mw(t, current, vdd, start, stop):
+    """Average power (mW) drawn from a supply source of voltage vdd between start and stop (s).
+
+    The current is the source's own branch current as ngspice gives it, which is negative
+    while the source delivers power, so a result that is not positive raises instead of passing a limit.
+    """
+    t, current = _waveform(t, current)
+    if not vdd > 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    if not (t[0] <= start < stop <= t[-1]):
+        raise ValueError(f"window {start} to {stop} s is empty or outside the record {t[0]} to {t[-1]} s")
+
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]))
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    power = -vdd * charge / (stop - start) * 1e3
+    if not power > 0:
+        raise ValueError(f"supply delivers {power:.3g} mW, so the current sign or the source is wrong")
+    return float(power)

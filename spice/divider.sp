@@ -1,0 +1,27 @@
+* Programmable divider, N = 8 to 31 from n4..n0, four div23 cells with range extension
+
+.subckt divider clk n0 n1 n2 n3 n4 fb vdd vss
+
+* cell chain, fastest first
+Xcell0 clk n0 mod1 fb div1 vdd vss div23
+Xcell1 div1 n1 mod2 mod1 div2 vdd vss div23
+Xcell2 div2 n2 mod3x mod2 div3 vdd vss div23
+Xcell3 div3 n3 vdd mod3 div4 vdd vss div23
+
+* range extension
+* With n4 low the chain ends at cell 2, whose modin is then held high (N = 8 to 15).
+Xmodinv vss vdd mod3 mod3n INVxp33_ASAP7_75t_R
+Xextend vss vdd mod3n n4 mod3x NAND2xp33_ASAP7_75t_R
+
+* wire loads between cells
+Cw_div1 div1 vss {cwire*cscale}
+Cw_div2 div2 vss {cwire*cscale}
+Cw_div3 div3 vss {cwire*cscale}
+Cw_div4 div4 vss {cwire*cscale}
+Cw_mod1 mod1 vss {cwire*cscale}
+Cw_mod2 mod2 vss {cwire*cscale}
+Cw_mod3 mod3 vss {cwire*cscale}
+Cw_mod3n mod3n vss {cwire*cscale}
+Cw_mod3x mod3x vss {cwire*cscale}
+
+.ends divider
