@@ -93,18 +93,19 @@ def result(folder):
 
 
 def run_all(folder, header, netlists, jobs, load=""):
-    """Run each (range, coarse, fine, offset) job, two at a time, in its own sub-folder."""
+    """Run each (range, coarse, fine, offset) or (range, coarse, fine, offset, dither) job, two at a time."""
     folder = Path(folder)
     out, pending = [], list(enumerate(jobs))
     while pending:
         batch, pending = pending[:2], pending[2:]
         started = []
-        for index, (range_code, coarse, fine, offset) in batch:
-            run = folder / f"run{index}_r{range_code}c{coarse}f{fine}o{offset * 1000:+.0f}m"
+        for index, (range_code, coarse, fine, offset, *dither) in batch:
+            dither = dither[0] if dither else 0
+            run = folder / f"run{index}_r{range_code}c{coarse}f{fine}d{dither}o{offset * 1000:+.0f}m"
             run.mkdir(parents=True, exist_ok=True)
             corners.spiceinit(run)
             (run / "dco_run.txt").unlink(missing_ok=True)
-            (run / "dco_run.sp").write_text(deck(header, netlists, (range_code, coarse, fine), load, offset))
+            (run / "dco_run.sp").write_text(deck(header, netlists, (range_code, coarse, fine, dither), load, offset))
             with open(run / "ngspice.log", "w") as log:
                 started.append((run, subprocess.Popen(["ngspice", "-b", "dco_run.sp"], cwd=run,
                                                       stdout=log, stderr=subprocess.STDOUT)))
@@ -151,6 +152,22 @@ def fine_position(f_low, f_high, target, f_mid=None, top=FINE_TOP, mid=FINE_MID)
     return float(top)
 
 
+def dither_position(fine, f_plain, f_dithered, target, final=False):
+    """(fine, dither density) for the target, from the frequencies at one fine code without and with dither.
+
+    A target outside the dither step moves the fine code by one, and the caller measures again; a second
+    miss (final) takes the nearer end, since the integral path trims what is left.
+    """
+    if not f_dithered > f_plain > 0:
+        raise RunError(f"dither bit not rising: {f_plain:.6g} Hz without, {f_dithered:.6g} Hz with")
+    density = (target - f_plain) / (f_dithered - f_plain)
+    if 0 <= density <= 1:
+        return fine, density
+    if final:
+        return fine, min(max(density, 0.0), 1.0)
+    return min(max(fine + (1 if density > 1 else -1), 0), FINE_TOP - 1), None
+
+
 def find_codes(folder, header, netlists, target_hz, load=""):
     folder = Path(folder)
     go = lambda jobs: run_all(folder, header, netlists, jobs, load)  # noqa: E731
@@ -186,10 +203,16 @@ def find_codes(folder, header, netlists, target_hz, load=""):
     fine = min(int(position), FINE_TOP - 1)
     step = target_hz ** 2 * (1 / f_low - 1 / f_high) / FINE_TOP
 
-    # proportional gain and the frequency at the codes
+    # dither density between the two neighbouring codes, since the bits are not exactly binary
+    centre, dithered = go([(range_code, coarse, fine, 0.0, 0), (range_code, coarse, fine, 0.0, 1)])
+    fine, fraction = dither_position(fine, centre["f_hz"], dithered["f_hz"], target_hz)
+    if fraction is None:
+        centre, dithered = go([(range_code, coarse, fine, 0.0, 0), (range_code, coarse, fine, 0.0, 1)])
+        fine, fraction = dither_position(fine, centre["f_hz"], dithered["f_hz"], target_hz, final=True)
+
+    # proportional gain
     below, above = go([(range_code, coarse, fine, -KVP_STEP), (range_code, coarse, fine, KVP_STEP)])
-    centre = go([(range_code, coarse, fine, 0.0)])[0]
-    return {"range": range_code, "coarse": coarse, "fine": fine, "frac": position - fine,
+    return {"range": range_code, "coarse": coarse, "fine": fine, "frac": fraction,
             "fine_step_hz": step, "kvp_hz_per_v": (above["f_hz"] - below["f_hz"]) / (2 * KVP_STEP),
             "vrest": centre["vrest"], "f_hz": centre["f_hz"], "supply_a": centre["supply_a"]}
 

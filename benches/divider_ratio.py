@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import header  # noqa: E402
 import kitcells  # noqa: E402
+import measure  # noqa: E402
 
 RATIOS = range(8, 17)
 # gmin and source stepping notes are ordinary, these lines are not
@@ -46,18 +47,24 @@ def deck(folder, corner, source):
     return body[0] + "\n" + includes + "\n" + body[1]
 
 
-def rising(time, wave, level):
-    index = np.where((wave[:-1] < level) & (wave[1:] >= level))[0]
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (wave[index + 1] - wave[index])
+def ratios(time, clock, feedback, vdd):
+    """Input rising edges between successive feedback rising edges, after two settling cycles."""
+    clock_edges = measure.crossings(time, clock, vdd / 2, "rise")
+    feedback_edges = measure.crossings(time, feedback, vdd / 2, "rise")[2:]
+    if feedback_edges.size < 2:
+        raise ValueError(f"{feedback_edges.size + 2} feedback edges, too few to count a ratio")
+    return [int(np.sum((clock_edges >= a) & (clock_edges < b))) for a, b in zip(feedback_edges, feedback_edges[1:])]
 
 
 def count(path, vdd):
-    """Input rising edges between successive feedback rising edges, after two settling cycles."""
-    data = np.loadtxt(path)
-    time, clock, feedback = data[:, 0], data[:, 1], data[:, 3]
-    clock_edges, feedback_edges = rising(time, clock, vdd / 2), rising(time, feedback, vdd / 2)
-    feedback_edges = feedback_edges[2:]
-    return [int(np.sum((clock_edges >= a) & (clock_edges < b))) for a, b in zip(feedback_edges, feedback_edges[1:])]
+    """Ratios from one wrdata file of v(clk) and v(fb), written without a single time scale."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 2 or not np.array_equal(data[:, 0], data[:, 2]):
+        raise ValueError(f"{path}: not two vectors on one time scale")
+    return ratios(data[:, 0], data[:, 1], data[:, 3], vdd)
 
 
 def single(source, corner):
@@ -105,7 +112,11 @@ def main():
     errors = 0
     for ratio in RATIOS:
         path = folder / f"ratio_{ratio}"
-        counts = count(path, vdd) if path.exists() else []
+        try:
+            counts = count(path, vdd)
+        except (OSError, ValueError) as error:
+            print(f"ratio_{ratio}: {error}", file=sys.stderr)
+            counts = []
         good = len(counts) >= 3 and all(value == ratio for value in counts)
         errors += not good
         shown = counts[0] if counts and len(set(counts)) == 1 else "/".join(map(str, counts)) or "none"

@@ -226,7 +226,8 @@ def main():
     load_ff = serializer_load(folder, paths[:3])
 
     # Codes for N x 300 MHz from the DCO's own runs, loaded as in the loop
-    load = (f"xconvert outp outn osc oscb vdd vss cml2cmos\nxbuffer_p osc clk_p vdd vss clk_buf\n"
+    load = ("cw_ring_p outp vss {cwire*cscale}\ncw_ring_n outn vss {cwire*cscale}\n"
+            f"xconvert outp outn osc oscb vdd vss cml2cmos\nxbuffer_p osc clk_p vdd vss clk_buf\n"
             f"xbuffer_n oscb clk_n vdd vss clk_buf\ncload_p clk_p vss {load_ff:.2f}f\n"
             f"cload_n clk_n vss {load_ff:.2f}f\n"
             "xdivider osc " + " ".join(tie(RATIO >> k & 1).replace("0", "vss") for k in range(5)) + " fb vdd vss divider")

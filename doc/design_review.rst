@@ -87,3 +87,41 @@ Findings on the first plan
      - medium
      - The design is centred on the closed-loop -3 dB bandwidth.
      - Pending with the model's bandwidth rows.
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The transistor loop runs at N = 16 only, where no 2/3 cell divides by 3 and the extension is
+       idle, so a divider that counts 13 as 12 would pass every row.
+     - high
+     - A transistor divider bench counts input cycles per feedback cycle for every N from 8 to 16 with
+       the input at 6.3 GHz (1.25 times the highest output with margin).
+     - Row ``divider_ratio`` of ``signoff/txpll.toml`` at every corner (``benches/divider_ratio.py``).
+       A copy of the deck with ``n0`` tied low counts four ratios wrong.
+   * - S2
+     - The loop is read before the integral path has moved the edge to the flop's decision point, so
+       the lock row can pass at the pump's zero-current point while the chip settles elsewhere.
+     - high
+     - The case held on transistors. The first loop settled with the feedback 42.6 ps late, the
+       zero-charge point of the detector and pump, and the sign never changed. The pump's dynamic
+       offset was mended at its cause (``doc/notes/pd_pump_offset.rst``), the preset takes the
+       fraction from a dithered code run, and the loop must show both signs in its final cycles.
+     - Rows ``lock_typical``, ``lock`` and ``lock_signs`` (``loop.sign_flips``), and
+       ``benches/pump_offset.sp``.
+   * - S3
+     - The coarse hop needs codes per coarse unit, which 256-cycle counts give only to about one part
+       in five near 2.4 GHz, so a hop can throw the edge 50 ps and trip loss of lock.
+     - medium
+     - The band search will count the chosen coarse code and its neighbour at the same fine code over
+       8192 cycles each and take the codes per unit from the difference.
+     - Not built yet. The rule stands with the band search on ``signoff/pending``.

@@ -101,3 +101,19 @@ def test_fine_interpolation_uses_the_mid_point():
     assert 0 < dco_codes.fine_position(f_low, f_high, 4.7e9, f_mid) < 64
     with pytest.raises(dco_codes.RunError):
         dco_codes.fine_position(f_low, f_high, 4.7e9, 5.1e9)
+
+
+def test_dither_density_inside_the_step():
+    fine, density = dco_codes.dither_position(46, 4.796e9, 4.799e9, 4.798e9)
+    assert fine == 46 and abs(density - 2 / 3) < 1e-9
+
+
+def test_dither_density_outside_moves_the_fine_code():
+    assert dco_codes.dither_position(46, 4.796e9, 4.799e9, 4.801e9) == (47, None)
+    assert dco_codes.dither_position(46, 4.796e9, 4.799e9, 4.795e9) == (45, None)
+    assert dco_codes.dither_position(46, 4.796e9, 4.799e9, 4.801e9, final=True) == (46, 1.0)
+
+
+def test_dither_that_lowers_the_frequency_raises():
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.dither_position(46, 4.799e9, 4.796e9, 4.798e9)
