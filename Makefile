@@ -6,9 +6,13 @@ CONFIG := signoff/txpll.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists loop unit-test test signoff check clean
+.PHONY: all schematics netlists loop unit-test test signoff check clean
 
 all: netlists
+
+# Leaf schematics, drawn from their descriptions in xschem/cells
+schematics:
+	$(PYTHON) xschem/draw.py
 
 # Leaf cells
 netlists: $(NETLISTS)

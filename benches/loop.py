@@ -13,7 +13,6 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
-import build_cosim  # noqa: E402
 import dco_codes  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
@@ -28,7 +27,9 @@ AFTER_CYCLES = 60
 FINAL_CYCLES = 20
 MAX_STEP = 2e-12
 FRACTION_BITS = 12
-TRACK_SHIFT = 12
+# A tracking step of 2^-8 codes a cycle puts the integral zero near 0.9 MHz at 2 ps of phase jitter,
+# under an eighth of the crossover.
+TRACK_SHIFT = 8
 PUMP_CODE = 6
 RLOOP = "10k"
 CRIPPLE = "80f"
@@ -225,12 +226,12 @@ def main():
 
     load_ff = serializer_load(folder, paths[:3])
 
-    # Codes for N x 300 MHz from the DCO's own runs, loaded as in the loop
+    # Codes for N x 300 MHz from the DCO's own runs, loaded as in the loop but for the divider, whose
+    # load on the converter output barely reaches the ring
     load = ("cw_ring_p outp vss {cwire*cscale}\ncw_ring_n outn vss {cwire*cscale}\n"
             f"xconvert outp outn osc oscb vdd vss cml2cmos\nxbuffer_p osc clk_p vdd vss clk_buf\n"
             f"xbuffer_n oscb clk_n vdd vss clk_buf\ncload_p clk_p vss {load_ff:.2f}f\n"
-            f"cload_n clk_n vss {load_ff:.2f}f\n"
-            "xdivider osc " + " ".join(tie(RATIO >> k & 1).replace("0", "vss") for k in range(5)) + " fb vdd vss divider")
+            f"cload_n clk_n vss {load_ff:.2f}f\n")
     codes = dco_codes.find_codes(folder / "codes", header, [netlist, bench_cells, levels[0], levels[1]], RATIO * F_REF, load=load)
     preset = round((codes["fine"] + codes["frac"]) * (1 << FRACTION_BITS))
 
@@ -257,7 +258,9 @@ def main():
     edges = reference_edges(first + shift, total + 1, close_cycle + SETTLE_CYCLES, STEP)
     close = edges[close_cycle] - period / 4
     stop = edges[total] + 0.6 * period
-    log = ngspice(deck(paths, codes, edges, close, stop, load_ff), run, "closed")
+    before = child_seconds()
+    ngspice(deck(paths, codes, edges, close, stop, load_ff), run, "closed")
+    settling = child_seconds() - before
 
     # Figures
     data = run / "loop.txt"
@@ -283,6 +286,7 @@ def main():
     print(f"first_sign = {first_sign}")
     print(f"vctrl_final_v = {float(np.interp(window[1], t, vctrl)):.4f}")
     print(f"loop_devices = {count}")
+    print(f"settling_cpu_minutes = {settling / 60:.2f}")
     print(f"cpu_minutes = {(time.process_time() - begun + child_seconds()) / 60:.2f}")
 
 

@@ -6,8 +6,8 @@ Design
 
 ``pfd`` compares the rising edges of ``ref`` and ``fb`` and drives the pump. ``bb_flop`` reads the
 same two pulses and gives the integral path its sign, and ``charge_pump`` turns the pulses into
-current on ``vctrl``. All three are xschem leaves built from our own devices, 69 in all (``pfd``
-24, ``bb_flop`` 13, ``charge_pump`` 32) against a budget of 70.
+current on ``vctrl``. All three are xschem leaves built from our own devices, 76 in all (``pfd``
+24, ``bb_flop`` 13, ``charge_pump`` 39) against a budget of 76.
 
 Phase-frequency detector
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -53,9 +53,20 @@ diodes are self-cascodes, an ``slvt`` device on top of an ``lvt`` or ``rvt`` dev
 gate, because a single device of any length moved by about 5 % per 0.1 V of drain voltage.
 
 The switches sit next to ``out`` and are ``slvt``, 64 fins for up and 40 for dn, so that their
-drop does not eat the headroom of the sources. An inverter inside the cell makes ``upb``. With
-``en`` low the reference current stops, ``pbias`` is pulled to ``vdd`` and ``nbias`` to ``vss``,
-and ``out`` is left floating.
+drop does not eat the headroom of the sources. An inverter inside the cell makes ``upb``.
+
+While a switch is open its current source is not stopped. It is steered through a second switch
+(``Nup_dump`` or ``Ndn_dump``, 32 fins each) into ``dump``, a node that a small follower holds at
+the voltage of ``out``. The nodes ``source`` and ``sink`` therefore idle close to the level they
+have with the switch closed, and closing a switch moves almost no charge into ``out``. Both steering
+switches are PMOS, so ``up`` and ``dn`` drive them directly and no inverter is needed on the dn
+side. The follower is a five-device amplifier whose tail is a small copy of the sink, so its
+current scales with the code. It is slow, and ``Cdump`` (40 fF) holds ``dump`` while one side
+idles through a phase error. The size of ``Ndn_dump`` sets the idle level of ``sink`` and is the
+one value that trims the zero-charge phase error (48 fins gave -3.8 ps at code 6 at tt, 32 fins give -0.9 ps).
+
+With ``en`` low the reference current stops, ``pbias`` is pulled to ``vdd`` and ``nbias`` to
+``vss``, the follower loses its tail, and ``out`` is left floating.
 
 Ports
 -----
@@ -154,26 +165,26 @@ netlists it names after the title line.
      - up - dn at +50 ps
      - up - dn at -50 ps
    * - tt
-     - 65.4
-     - 67.5, 68.4
+     - 63.9
+     - 66.2, 66.4
+     - 9.7
+     - -10.4
+     - 49.1
+     - -51.0
+   * - ss
+     - 93.6
+     - 97.4, 97.2
+     - 10.3
+     - -9.9
+     - 49.7
+     - -50.3
+   * - ff
+     - 43.5
+     - 46.1, 46.8
      - 9.2
      - -10.8
-     - 49.1
-     - -50.7
-   * - ss
-     - 96.0
-     - 99.4, 100.2
-     - 9.3
-     - -10.7
-     - 49.2
-     - -50.6
-   * - ff
-     - 45.3
-     - 47.0, 48.1
-     - 8.9
-     - -10.9
-     - 48.9
-     - -50.9
+     - 48.7
+     - -51.7
 
 .. list-table:: ``benches/bb_flop.sp``, reference 20 ps ahead and behind
    :header-rows: 1
@@ -208,23 +219,23 @@ netlists it names after the title line.
      - 534.8, 500.9
      - 6.5 %
      - 0.16 to 0.51 V
-     - 1.32 fF
-     - 6.3 nA
+     - 1.39 fF
+     - 6.5 nA
    * - ss
      - 16.9, 16.2
      - 92.8, 92.6
      - 368.5, 341.9
      - 7.5 %
      - 0.21 to 0.46 V
-     - 1.32 fF
-     - 296 nA
+     - 1.36 fF
+     - 310 nA
    * - ff
      - 27.8, 27.9
      - 163.2, 163.2
      - 763.7, 728.7
      - 4.7 %
      - 0.15 to 0.55 V (whole sweep)
-     - 1.37 fF
+     - 1.44 fF
      - 0.02 nA
 
 .. list-table:: ``benches/loop_filter.sp``, code 6, R = 10 kOhm, Cr = 80 fF
@@ -239,25 +250,49 @@ netlists it names after the title line.
      - Ratio
    * - tt
      - 119.3
-     - 9.99
+     - 10.00
      - 1.19
-     - 8.89
-     - 157.3
-     - 17.7
+     - 8.90
+     - 157.0
+     - 17.6
    * - ss
      - 92.8
-     - 11.81
-     - 1.10
-     - 8.17
-     - 114.9
-     - 14.1
+     - 12.00
+     - 1.11
+     - 8.31
+     - 113.0
+     - 13.6
    * - ff
      - 163.2
      - 8.00
      - 1.31
      - 9.74
-     - 233.1
+     - 232.9
      - 23.9
+
+.. list-table:: ``benches/pump_offset.sp``, phase error (ps, feedback late is positive) at which the net charge into ``out`` per comparison is zero, ``out`` held at vrest
+   :header-rows: 1
+
+   * - Corner
+     - vrest (V)
+     - Code 6
+     - Code 3
+     - Code 12
+   * - tt
+     - 0.376
+     - -0.9
+     - -2.5
+     - 3.5
+   * - ss
+     - 0.359
+     - 1.8
+     - 0.1
+     - 6.6
+   * - ff
+     - 0.402
+     - -1.6
+     - -2.9
+     - 1.7
 
 At +-10 ps the difference of the widths follows the phase error within 1 ps, so there is no dead
 zone. The flop holds its decision until just before the next reference edge at every corner.
@@ -268,6 +303,11 @@ most at ss, where code 31 gives about 370 uA instead of 620 uA. Icp R spreads fr
 1.31 V (ff), against 1.19 V at tt, and the current with ``en`` low is the leakage of the large
 output devices, highest at 125 C.
 
+The zero-charge phase error is within 3 ps at code 6 at every corner and within 5 ps at codes 3
+and 12 at tt. Code 12 at ss is 6.6 ps late. The bench reads the corner from the supply to pick
+the vrest that ``ring_bias`` gives there, and it fails when a charge is not measured or the
+charge does not change sign between -40 ps and 40 ps.
+
 Open items
 ----------
 
@@ -277,7 +317,9 @@ Open items
 - The varactor load is a 20 fF stand-in. The DCO netlist now hangs five ``tune_cap`` cells of 30
   fins on ``vctrl``, and their capacitance has not been measured here.
 - The match range was swept at code 6 only, and no mismatch seeds (``delvtrand``) were run.
+- The zero-charge phase error was run at codes 3, 6 and 12 only, with ``out`` held by a source.
+  Its drift with ``out`` away from vrest and in the closed loop has not been run.
 - The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were
   not run.
-- No driver in the repository runs these four decks yet. The figures above came from a driver
+- No driver in the repository runs these five decks yet. The figures above came from a driver
   outside the project that put the corner header and netlists after the title line.
