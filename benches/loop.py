@@ -204,10 +204,47 @@ def serializer_load(folder, includes):
     return float(found[0])
 
 
+def offsets_at(t, ref, fb, vdd, when):
+    """Feedback less reference at the reference edge nearest to when, in ps."""
+    references = measure.crossings(t, ref, vdd / 2, "rise")
+    feedbacks = measure.crossings(t, fb, vdd / 2, "rise")
+    if references.size == 0 or feedbacks.size == 0:
+        raise SystemExit("closed-loop run: no reference or feedback edge")
+    edge = references[np.argmin(np.abs(references - when))]
+    return (feedbacks[np.argmin(np.abs(feedbacks - edge))] - edge) * 1e12
+
+
 def edges_of(path, name):
     t, v = measure.read_wrdata(path, [name])
     vdd = float(os.environ["SIGNOFF_VDD"])
     return measure.crossings(t, v, vdd / 2, "rise")
+
+
+def figures(data, edges, close_cycle, total, vdd, preset):
+    """Lock, count, spur, power and the integral path over the final cycles of the closed-loop run."""
+    period = 1 / F_REF
+    t, ref, fb, clk, vctrl, early, supply = measure.read_wrdata(
+        data, ["v(ref)", "v(fb)", "v(clk_p)", "v(vctrl)", "v(early)", "i(vdd)"])
+    worst, offsets = measure.lock_error_ps(t, ref, fb, vdd)
+    window = edges[total - FINAL_CYCLES], edges[total]
+    final = [edge + period / 2 for edge in edges[total - FINAL_CYCLES:total]]
+    samples = np.interp(final, t, early) > vdd / 2
+
+    # Integral path: fine code and dither read half a period after each edge, as the plates see them
+    bits = measure.read_wrdata(data, [f"v(fine{k})" for k in range(7)] + ["v(dither)"])
+    code = sum((np.interp(final, t, bits[k + 1]) > vdd / 2) * (1 << k) for k in range(7))
+    code = code + (np.interp(final, t, bits[8]) > vdd / 2)
+
+    return {"offsets": offsets,
+            "lock_error_ps": round(worst, 3),
+            "count_error": measure.count_error(t, ref, clk, vdd, RATIO),
+            "spur_dbc": round(measure.spur_dbc(t, clk, vdd, F_REF)[0], 2),
+            "power_mw": round(measure.power_mw(t, supply, vdd, *window), 3),
+            "sign_flips": int(np.count_nonzero(samples[1:] != samples[:-1])),
+            "first_sign": int(np.interp(edges[close_cycle] + period / 2, t, early) > vdd / 2),
+            "start_offset_ps": round(offsets_at(t, ref, fb, vdd, edges[close_cycle]), 1),
+            "integral_drift_codes": round(float(np.mean(code)) - preset / (1 << FRACTION_BITS), 3),
+            "vctrl_final_v": round(float(np.interp(window[1], t, vctrl)), 4)}
 
 
 def main():
@@ -263,28 +300,13 @@ def main():
     settling = child_seconds() - before
 
     # Figures
-    data = run / "loop.txt"
-    t, ref, fb, clk, vctrl, early, supply = measure.read_wrdata(
-        data, ["v(ref)", "v(fb)", "v(clk_p)", "v(vctrl)", "v(early)", "i(vdd)"])
-    worst, offsets = measure.lock_error_ps(t, ref, fb, vdd)
-    cycles = measure.count_error(t, ref, clk, vdd, RATIO)
-    spur, _ = measure.spur_dbc(t, clk, vdd, F_REF)
-    window = edges[total - FINAL_CYCLES], edges[total]
-    power = measure.power_mw(t, supply, vdd, *window)
-    samples = np.interp([edge + period / 2 for edge in edges[total - FINAL_CYCLES:total]], t, early) > vdd / 2
-    flips = int(np.count_nonzero(samples[1:] != samples[:-1]))
-    first_sign = int(np.interp(edges[close_cycle] + period / 2, t, early) > vdd / 2)
+    found = figures(run / "loop.txt", edges, close_cycle, total, vdd, preset)
 
     print(f"codes: range {codes['range']} coarse {codes['coarse']} fine {codes['fine'] + codes['frac']:.4f} "
           f"vrest {codes['vrest']:.4f} V kvp {codes['kvp_hz_per_v'] / 1e9:.3f} GHz/V")
-    print(f"offsets_ps: {' '.join(f'{value:.2f}' for value in offsets)}")
-    print(f"lock_error_ps = {worst:.3f}")
-    print(f"count_error = {cycles}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"sign_flips = {flips}")
-    print(f"first_sign = {first_sign}")
-    print(f"vctrl_final_v = {float(np.interp(window[1], t, vctrl)):.4f}")
+    print(f"offsets_ps: {' '.join(f'{value:.2f}' for value in found.pop('offsets'))}")
+    for name, value in found.items():
+        print(f"{name} = {value}")
     print(f"loop_devices = {count}")
     print(f"settling_cpu_minutes = {settling / 60:.2f}")
     print(f"cpu_minutes = {(time.process_time() - begun + child_seconds()) / 60:.2f}")

@@ -196,3 +196,104 @@ vctrl. The varactor capacitance falls and the frequency rises. ``bb_flop`` sampl
 dn, so the same case gives early = 1, and the accumulator counts up. Both paths therefore pull a slow DCO
 up. The searches behind the headroom table show the signs at all three corners: Kvp is positive, and the
 frequency at fine 127 is above that at fine 0.
+
+Closed loop on transistors
+--------------------------
+
+The loop bench (``benches/loop.py``, bench ``loop`` of ``signoff/txpll.toml``) runs the whole PLL with
+every analog block at transistor level and ``txpll_integral`` co-simulated from its RTL through
+``d_cosim`` and Icarus. It is the only figure here that closes the loop, so it is worth knowing what it
+does at each corner:
+
+1. The serializer clock load is measured from 16 kit flop clock pins and 20 fF of wire
+   (``benches/clk_buf_load.sp``) and placed on ``clk_p`` and ``clk_n`` as a capacitor.
+2. Short runs of the DCO, loaded by ``cml2cmos``, both ``clk_buf`` and the serializer load, find the
+   range, coarse and fine code for 4.8 GHz (``benches/dco_codes.py``). The fraction comes from one run
+   with the dither bit off and one with it on, so it holds the DCO's real dither step.
+3. The RTL is compiled with that code as its preset. This is the tracking entry: the accumulator
+   starts from the preset at the tracking step of 2^-8 codes a cycle.
+4. A run with the pump off finds where the feedback edges fall. The reference is then placed 200 ps
+   ahead of the feedback at the fifth reference edge, where the pump and the integral path are enabled.
+5. The loop settles for 40 reference cycles, the reference steps 30 ps later, and the loop runs 60
+   cycles more. Lock, count, spur, power and the signs come from the final 20 cycles.
+
+The reference enters through 200 Ω into a kit inverter, and the pump enable through 200 Ω into a kit
+inverter. The static register bits (range, coarse, pump code and divide ratio) are tied to the rails.
+The only ideal elements in the deck are these sources and the XSPICE bridges of the co-simulated logic,
+whose outputs have 15 ps edges.
+
+The table gives the figures of one whole sign-off run (``signoff run signoff/txpll.toml``, bench
+``loop``), on the schematic netlists.
+
+========================================= ========== ========== ========== ==================
+Figure                                    tt         ss         ff         Limit
+========================================= ========== ========== ========== ==================
+range, coarse, fine at 4.8 GHz            3, 24,     3, 26,     3, 21,
+                                          47.82      49.45      71.05
+Kvp (GHz/V)                               0.775      0.758      0.743
+phase error before closing (ps, fb late)  +183       −1477      −1479
+``lock_error_ps``, final 20 cycles        6.54       3.45       2.38       at most 10
+``count_error``                           0          0          0          0
+``spur_dbc``                              −65.9      −68.2      −66.7      at most −35
+``power_mw``                              3.05       2.28       4.26       at most 20 at tt
+``sign_flips``, final 20 cycles           0          0          0          at least 1 (ours)
+CPU of the settling run (min)             22.5       20.8       23.1
+CPU of the whole bench (min)              30.4       27.7       31.4
+========================================= ========== ========== ========== ==================
+
+At tt the loop starts with the reference 183 to 195 ps ahead (the row gives the first edge), the sign is early and the fine code rises
+(the mean of fine code and dither over the final 20 cycles is 0.22 codes above the preset). At ss and
+ff the divider started at another phase than in the open-loop run that places the reference, so the
+loop closed with the feedback about 1.48 ns early and pulled in from there. It settled well before the
+phase step in all three runs. The lock error is read after the 30 ps step and 60 more cycles, with the
+feedback a few ps early.
+
+The sign never changed in the final 20 cycles. The flop's decision point sits with the feedback early by
+about 5 ps at tt, 8 ps at ss and 2 ps at ff, read from the cycle where the sign turns after the phase
+step. At the tracking step of 2^-8 codes a cycle the integral path needs longer than the run to move the
+edge there, so the row ``lock_signs`` is open. Once it does, the lock error will be that offset plus the
+bang-bang wander, which leaves little margin at ss.
+
+The spur is the component at 300 MHz of the phase of the ``clk_p`` edges over the final 20 cycles, as
+20 log10(phi/2). The runs have no device noise, so none of these figures is a random jitter. Power is the
+IP's own supply (DCO, converter, buffers with the serializer load, divider, detector and pump). The logic
+runs in Icarus, so its power is not in the figure.
+
+Loop run time
+~~~~~~~~~~~~~
+
+The deck holds 500 BSIM-CMG devices (table below), the most the plan allows. The settling run is one
+ngspice process with a 2 ps time-step limit, and each corner's figures in the table above give its CPU
+time and that of the whole bench with the code search. A 1 ps limit moved the DCO period by 0.1 ps
+against 2 ps and took 2.6 times as long (a 20 ns open-loop run at tt), so the code search and the loop
+use the same 2 ps limit, and their common error cancels.
+
+=================== ======= ==========================================
+Block               Devices Notes
+=================== ======= ==========================================
+``dco``             298     ring 35, bias 19, 44 capacitor pairs, 39 plate drivers
+``cml2cmos``        16
+``clk_buf`` (two)   8
+``divider``         102     four ``div23`` and the range extension
+``pfd``             24
+``bb_flop``         13
+``charge_pump``     39
+total               500
+=================== ======= ==========================================
+
+Proportional path
+-----------------
+
+The pump drives ``vctrl``, a 10 kΩ resistor returns it to ``vrest``, and an 80 fF ripple capacitor
+holds it between comparisons. The loop bench uses pump code 6 (about 120 µA at tt). The pump takes its
+reference current from a replica of the loop resistor, so Icp·R moves only from 1.11 V at ss to 1.31 V at
+ff (``benches/loop_filter.sp``, code 6). In that bench the ripple pole is 13.6 times the crossover at ss,
+17.6 at tt and 23.9 at ff. Note that the bench loads ``vctrl`` with a 20 fF stand-in for the five
+varactors, which has not been checked against the DCO's own varactor load.
+
+Every comparison closes both pump switches for the PFD's reset delay (66 ps at tt). In the first pump the
+current-source nodes sat at the rails while idle, and the charge they shared on closing left about 5 fC
+of net sink charge a comparison. The first closed loop therefore settled with the feedback 42.6 ps late.
+The pump now steers its idle current into a node held at ``vctrl`` by a follower, and the feedback delay
+of zero net charge (``benches/pump_offset.sp``, code 6) is −0.9 ps at tt, 1.8 ps at ss and −1.6 ps at
+ff (``doc/notes/pd_pump_offset.rst``).

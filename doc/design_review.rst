@@ -41,7 +41,7 @@ Findings on the first plan
      - A first-order delta-sigma of an accumulator near 127.97 outputs 128, which wraps to 0.
      - high
      - Integer part clamped to 0.0 to 127.0, dither as a separate bit.
-     - ``tb/txpll_integral_tb.sv`` drives the accumulator beyond both rails.
+     - ``tb/txpll_integral_tb.sv`` drives the accumulator beyond both rails. The logic bench case with the plant beyond a rail is not built yet.
    * - 5
      - After reset the search outlasts the whole 100-cycle loop run.
      - medium
@@ -71,7 +71,7 @@ Findings on the first plan
      - The ripple pole sits under 10 f_c at the slow corner and the varactor has no slope.
      - medium
      - R and Cr sized with the varactor and pump loads, varactor on its slope around vrest.
-     - ``benches/loop_filter.sp`` at the slow corner.
+     - ``benches/loop_filter.sp`` at the slow corner, with a 20 fF stand-in for the varactors, which is an open item.
    * - 11
      - The ring power is too low for the phase-noise budget.
      - medium
@@ -112,12 +112,14 @@ Cases from a second reading of the plan
      - The loop is read before the integral path has moved the edge to the flop's decision point, so
        the lock row can pass at the pump's zero-current point while the chip settles elsewhere.
      - high
-     - The case held on transistors. The first loop settled with the feedback 42.6 ps late, the
+     - The case held on transistors. The first loop settled with the feedback 42.6 ps late, at the
        zero-charge point of the detector and pump, and the sign never changed. The pump's dynamic
-       offset was mended at its cause (``doc/notes/pd_pump_offset.rst``), the preset takes the
-       fraction from a dithered code run, and the loop must show both signs in its final cycles.
-     - Rows ``lock_typical``, ``lock`` and ``lock_signs`` (``loop.sign_flips``), and
-       ``benches/pump_offset.sp``.
+       offset was mended at its cause (``doc/notes/pd_pump_offset.rst``) and the preset now takes its
+       fraction from a run with the dither bit on. The loop then locks within 6.5 ps, but the sign
+       still does not change in the final cycles, because the flop decides with the feedback 2 to
+       8 ps early and the tracking step needs longer than the run to get there.
+     - Rows ``lock_typical``, ``lock``, ``pump_offset`` and ``lock_signs`` (``loop.sign_flips``).
+       ``lock_signs`` fails and stands on ``signoff/pending``.
    * - S3
      - The coarse hop needs codes per coarse unit, which 256-cycle counts give only to about one part
        in five near 2.4 GHz, so a hop can throw the edge 50 ps and trip loss of lock.

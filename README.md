@@ -22,7 +22,24 @@ pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −4
 
 ## Results
 
-RESULTS_TABLE
+Figures of one whole sign-off run (`signoff run signoff/txpll.toml`) on the schematic netlists, all
+blocks at transistor level and the integral path from its RTL. The closed loop runs at N = 16. Rows that
+are not met or not built yet stand on `signoff/pending` with their reasons, and the datasheet
+(`doc/datasheet.rst`) gives each figure with the run that made it.
+
+| Row | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| lock error, final 20 cycles (ps) | 6.54 | 3.45 | 2.38 | at most 10 | schematic, transistor loop |
+| cycle count error | 0 | 0 | 0 | 0 | schematic, transistor loop |
+| reference spur at 4.8 GHz (dBc) | −65.9 | −68.2 | −66.7 | at most −35 | schematic, transistor loop |
+| power at 4.8 GHz (mW) | 3.05 | 2.28 | 4.26 | at most 20 at tt | schematic, transistor loop (logic not included) |
+| divide ratios 8 to 16 counted wrong | 0 | 0 | 0 | 0 (ours) | schematic, divider bench |
+| sign changes, final 20 cycles | 0 | 0 | 0 | at least 1 (ours) | schematic, transistor loop, open |
+| DCO range, band overlap, fine monotonicity, pushing | | | | | not built yet |
+| bandwidth, peaking, lock time, jitter, model agreement | | | | | model not built yet |
+| logic bench, reset test, flow | | | | | not built yet |
+
+The runs carry no device noise, so no figure here is a random jitter.
 
 ## Running it
 
