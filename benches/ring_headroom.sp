@@ -1,7 +1,7 @@
 Ring headroom at the 4.8 GHz code
 * The bench driver puts the ss header and the leaf and dco netlists after the title. The codes are those
 * the code search gives for 4.8 GHz at ss, and the margins are taken on stage 5, which drives outp.
-.param range_code=3 coarse_code=26 fine_code=69
+.param range_code=3 coarse_code=26 fine_code=65
 
 * supply and codes
 vsupply vdd 0 pwl(0 0 0.3n {vdd})

@@ -152,8 +152,10 @@ to 6.21 GHz at coarse 31. In the band used for 4.8 GHz at tt, the fine bank span
 (4.627 to 5.044 GHz), so neighbouring bands overlap by about 62 % of a band. The fine step is 0.07 % of f.
 The ranges at coarse 16 and fine 64 give 2.66, 3.04, 3.51 and 3.85 GHz at tt.
 
-At ss, ``benches/ring_headroom.sp`` (range 3, coarse 26, fine 69) gives a single-ended swing of 160.5 mV,
-118 mV of tail drain voltage beyond saturation and 43.8 mV for the pair at the output low level.
+At ss, ``benches/ring_headroom.sp`` (range 3, coarse 26, fine 69) gave a single-ended swing of 160.5 mV,
+118 mV of tail drain voltage beyond saturation and 43.8 mV for the pair at the output low level, with the
+fine bank still spread. Rerun with the fine bank on stage 2, the ss search gives fine 65, and the bench
+gives 162.6 mV, 118.2 mV and 41.6 mV there (the datasheet's headroom table, which also has tt and ff).
 
 At tt (range 3, coarse 24) the fine carry from 63 to 64 kicks the phase by 0.17 ps, from ``dco_kick.sp``
 through ``phase_kick`` against a run that stays at 63.
