@@ -223,7 +223,9 @@ The only ideal elements in the deck are these sources and the XSPICE bridges of 
 whose outputs have 15 ps edges.
 
 The table gives the figures of one whole sign-off run (``signoff run signoff/txpll.toml``, bench
-``loop``), on the schematic netlists.
+``loop``, called by ``.ci/run`` in a fresh clone), on the schematic netlists. The three corners ran at once
+with the other benches, so the CPU times include some load from the machine. A run in the work tree
+before it gave the same figures and 2 to 4 minutes less CPU at each corner.
 
 ========================================= ========== ========== ========== ==================
 Figure                                    tt         ss         ff         Limit
@@ -231,20 +233,20 @@ Figure                                    tt         ss         ff         Limit
 range, coarse, fine at 4.8 GHz            3, 24,     3, 26,     3, 21,
                                           47.82      49.45      71.05
 Kvp (GHz/V)                               0.775      0.758      0.743
-phase error before closing (ps, fb late)  +183       −1477      −1479
+fb − ref at the closing edge (ps)         +195.1     −1472.0    −1472.9
 ``lock_error_ps``, final 20 cycles        6.54       3.45       2.38       at most 10
 ``count_error``                           0          0          0          0
 ``spur_dbc``                              −65.9      −68.2      −66.7      at most −35
 ``power_mw``                              3.05       2.28       4.26       at most 20 at tt
 ``sign_flips``, final 20 cycles           0          0          0          at least 1 (ours)
-CPU of the settling run (min)             22.5       20.8       23.1
-CPU of the whole bench (min)              30.4       27.7       31.4
+CPU of the settling run (min)             25.4       23.6       25.7
+CPU of the whole bench (min)              34.1       31.1       34.9
 ========================================= ========== ========== ========== ==================
 
-At tt the loop starts with the reference 183 to 195 ps ahead (the row gives the first edge), the sign is early and the fine code rises
-(the mean of fine code and dither over the final 20 cycles is 0.22 codes above the preset). At ss and
+At tt the loop closes with the reference 195 ps ahead (feedback late), the sign is early and the fine
+code rises (the mean of fine code and dither over the final 20 cycles is 0.22 codes above the preset). At ss and
 ff the divider started at another phase than in the open-loop run that places the reference, so the
-loop closed with the feedback about 1.48 ns early and pulled in from there. It settled well before the
+loop closed with the feedback 1.47 ns early and pulled in from there. It settled well before the
 phase step in all three runs. The lock error is read after the 30 ps step and 60 more cycles, with the
 feedback a few ps early.
 
@@ -263,8 +265,9 @@ Loop run time
 ~~~~~~~~~~~~~
 
 The deck holds 500 BSIM-CMG devices (table below), the most the plan allows. The settling run is one
-ngspice process with a 2 ps time-step limit, and each corner's figures in the table above give its CPU
-time and that of the whole bench with the code search. A 1 ps limit moved the DCO period by 0.1 ps
+ngspice process with a 2 ps time-step limit. It takes 24 to 26 CPU minutes a corner, under the 30 minutes
+at which the two-run form would replace it. With the code search and the load run the whole bench takes
+31 to 35 CPU minutes a corner (table above). A 1 ps limit moved the DCO period by 0.1 ps
 against 2 ps and took 2.6 times as long (a 20 ns open-loop run at tt), so the code search and the loop
 use the same 2 ps limit, and their common error cancels.
 

@@ -22,10 +22,10 @@ pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −4
 
 ## Results
 
-Figures of one whole sign-off run (`signoff run signoff/txpll.toml`) on the schematic netlists, all
-blocks at transistor level and the integral path from its RTL. The closed loop runs at N = 16. Rows that
-are not met or not built yet stand on `signoff/pending` with their reasons, and the datasheet
-(`doc/datasheet.rst`) gives each figure with the run that made it.
+Figures of one whole sign-off run (`signoff run signoff/txpll.toml`, called by `.ci/run` in a fresh
+clone) on the schematic netlists, with all blocks at transistor level and the integral path from its RTL.
+The closed loop runs at N = 16. Rows that are not met or not built yet stand on `signoff/pending` with
+their reasons, and the datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -34,6 +34,7 @@ are not met or not built yet stand on `signoff/pending` with their reasons, and 
 | reference spur at 4.8 GHz (dBc) | −65.9 | −68.2 | −66.7 | at most −35 | schematic, transistor loop |
 | power at 4.8 GHz (mW) | 3.05 | 2.28 | 4.26 | at most 20 at tt | schematic, transistor loop (logic not included) |
 | divide ratios 8 to 16 counted wrong | 0 | 0 | 0 | 0 (ours) | schematic, divider bench |
+| pump zero-charge offset, code 6 (ps) | −0.85 | 1.83 | −1.58 | −3 to 3 (ours) | schematic, pump offset bench |
 | sign changes, final 20 cycles | 0 | 0 | 0 | at least 1 (ours) | schematic, transistor loop, open |
 | DCO range, band overlap, fine monotonicity, pushing | | | | | not built yet |
 | bandwidth, peaking, lock time, jitter, model agreement | | | | | model not built yet |
