@@ -21,7 +21,9 @@ module txpll_integral #(
     input  logic [FRAC+6:0] preset,
     output logic [6:0]      fine,
     output logic            dither,
-    output logic            fine_rail
+    output logic            fine_rail,
+    output logic [FRAC+6:0] value,
+    output logic            sign
 );
 
     localparam int WIDTH = FRAC + 7;
@@ -91,5 +93,7 @@ module txpll_integral #(
 
     assign fine      = accumulator[WIDTH-1:FRAC];
     assign fine_rail = (fine == 7'd0) || (fine == 7'd127);
+    assign value     = accumulator;
+    assign sign      = early_fall;
 
 endmodule

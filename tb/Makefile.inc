@@ -1,10 +1,10 @@
-# Integral path bench and its d_cosim smoke deck
+# Logic benches and the d_cosim smoke deck
 
 PYTHON ?= python3
 INTEGRAL_BUILD := build/rtl_integral
 INTEGRAL_SOURCES := rtl/txpll_integral.sv tb/txpll_integral_tb.sv
 
-.PHONY: integral-tb cosim-smoke
+.PHONY: integral-tb cosim-smoke logic-reset logic-bench
 
 integral-tb:
 	@mkdir -p $(INTEGRAL_BUILD)
@@ -12,10 +12,20 @@ integral-tb:
 	vvp -n $(INTEGRAL_BUILD)/txpll_integral_tb.vvp | tee $(INTEGRAL_BUILD)/txpll_integral_tb.out
 	@grep -Eq '^[0-9]+ passed, 0 failed$$' $(INTEGRAL_BUILD)/txpll_integral_tb.out
 
-# Preset 40.0 and a step of 1/8 code, which the deck's own preset and step parameters expect.
-# ngspice exits 0 even when d_cosim cannot open the .vvp, so the PASS line decides.
+# Tracking entry at range 1, coarse 12, fine 40.0, N = 12 and a step of 1/8 code, which the deck's own
+# parameters expect. ngspice exits 0 even when d_cosim cannot open the .vvp, so the PASS line decides
+# after the shared runner has read the log for errors.
+SMOKE_BUILD := build/rtl_ctrl/cosim_smoke
+
 cosim-smoke:
-	$(PYTHON) benches/build_cosim.py $(INTEGRAL_BUILD)/cosim_smoke --preset 0x28000 --track 1 --track-shift 3 --bench-files tt
-	cd $(INTEGRAL_BUILD)/cosim_smoke && ngspice -b $(CURDIR)/benches/cosim_smoke.sp > cosim_smoke.log 2>&1 || true
-	@grep '^cosim_smoke:' $(INTEGRAL_BUILD)/cosim_smoke/cosim_smoke.log
-	@grep -qx 'cosim_smoke: PASS' $(INTEGRAL_BUILD)/cosim_smoke/cosim_smoke.log
+	$(PYTHON) benches/build_cosim.py $(SMOKE_BUILD) --top ctrl --band-range 1 --band-coarse 12 --fine 40 --div 12 --icp 6 --track-shift 3 --bench-files tt
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import spice; spice.run(open("benches/cosim_smoke.sp").read(), sys.argv[1], "cosim_smoke")' $(SMOKE_BUILD)
+	@grep '^cosim_smoke:' $(SMOKE_BUILD)/cosim_smoke.log
+	@grep -qx 'cosim_smoke: PASS' $(SMOKE_BUILD)/cosim_smoke.log
+
+# Reset test of the whole logic and the cocotb cases around the loop model, as the logic bench runs them
+logic-reset:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "tb"); import logic, pathlib; count, _ = logic.reset_test(pathlib.Path("build/logic/reset").resolve()); print(f"reset_unknowns = {count}"); sys.exit(count != 0)'
+
+logic-bench:
+	$(PYTHON) tb/logic.py --out build/logic

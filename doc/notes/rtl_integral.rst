@@ -46,6 +46,8 @@ Port             Direction Width      Function
 ``fine``         output    7          integer part of the accumulator
 ``dither``       output    1          carry of the delta-sigma of the fraction
 ``fine_rail``    output    1          ``fine`` is 0 or 127
+``value``        output    7+FRAC     whole accumulator, for the coarse hop of ``txpll_ctrl``
+``sign``         output    1          retimed sign, for lock detection
 ================ ========= ========== =========================================================
 
 After reset ``fine`` is ``RESET_CODE`` (64), ``dither`` is 0 and ``fine_rail`` is 0.
@@ -53,44 +55,10 @@ After reset ``fine`` is ``RESET_CODE`` (64), ``dither`` is 0 and ``fine_rail`` i
 Co-simulation in ngspice
 ------------------------
 
-The closed transistor loop runs this RTL inside ngspice through the XSPICE ``d_cosim`` model with
-Icarus (``simulation="ivlng"``). ``rtl/txpll_integral_cosim.sv`` wraps the module with one input
-vector and one output vector, and fixes the preset, gains and ``track`` as Verilog parameters.
-
-================ ========= ======================================================================
-Port             Width     Bits, first to last
-================ ========= ======================================================================
-``in``           5         ``early``, ``clk``, ``rst_n``, ``enable``, ``load``
-``out``          8         ``dither``, ``fine[6]`` down to ``fine[0]``
-================ ========= ======================================================================
-
-ivlng maps the first node of each ``d_cosim`` port list to the most significant bit, so the node
-lists are written in the same order as the table. The wrapper parameters are ``PRESET``,
-``ACQ_SHIFT``, ``TRACK_SHIFT``, ``TRACK`` and ``FRAC``. ``benches/build_cosim.py`` compiles them
-into a .vvp and writes the run folder's ``.spiceinit``::
-
-    python3 benches/build_cosim.py RUNDIR --preset 0x28000 --track 1 --track-shift 3
-
-``--bench-files tt`` also writes ``header.sp`` and ``kit.sp`` for the smoke deck. ivlng opens the
-.vvp relative to the working directory, so ngspice must be started in ``RUNDIR``. The deck then
-holds::
-
-    Aintegral [d_early d_clk d_rst_n d_enable d_load]
-    + [d_dither d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0] integral
-    .model integral d_cosim simulation="ivlng" sim_args=["txpll_integral.vvp"] delay=10p
-
-ivlng finds ``libvvp.so`` and ``ivlng.vpi`` in ``/usr/local/lib/ngspice`` without help. The
-``delay`` of ``d_cosim`` and every bridge defaults to 1 ns, which is a third of a reference
-period. We set 10 ps on ``d_cosim``, 1 ps on the ``adc_bridge`` (threshold vdd/2) and 15 ps edges
-on the ``dac_bridge``.
-
-``benches/cosim_smoke.sp`` checks this setup. A 300 MHz clock and ``early`` held at 1 come through
-kit inverters (INVx2_ASAP7_75t_R behind 200 ohm) into the ``adc_bridge``, and the fine code and
-dither leave through the ``dac_bridge`` into eight kit inverters, each loaded with 1 fF, as a
-stand-in for the plate drivers. The deck loads 40.0, reads the code at the inverters in the middle
-of each of the next 64 cycles, and compares every fine code and dither bit with the expected
-values. It ends with ``cosim_smoke: PASS`` or ``cosim_smoke: FAIL``. ngspice exits 0 even when the
-.vvp cannot be opened, so only that line counts.
+The module runs inside ngspice as part of the control logic, through that logic's ``d_cosim``
+wrapper (see the control logic's note). The first closed loop used a wrapper of this module alone,
+with the preset, gains and ``track`` as parameters, which has gone now that the loop runs the whole
+logic.
 
 Verification
 ------------
@@ -107,19 +75,10 @@ calls ``$fatal`` on a failure::
         rtl/txpll_integral.sv tb/txpll_integral_tb.sv
     vvp -n build/rtl_integral/txpll_integral_tb.vvp
 
-``tb/Makefile.inc`` holds the same commands as ``make -f tb/Makefile.inc integral-tb`` and the
-smoke deck as ``make -f tb/Makefile.inc cosim-smoke``.
+``tb/Makefile.inc`` holds the same commands as ``make -f tb/Makefile.inc integral-tb``.
 
 ========================================== ===========================================================
 Run                                        Result
 ========================================== ===========================================================
 ``integral-tb``                            56 passed, 0 failed
-``cosim-smoke``, tt                        fine 40 to 48 in 64 cycles (0.125 a cycle), 0 errors, PASS
-smoke deck built with ``--bench-files ss`` 0.125 a cycle, 0 errors, PASS
-smoke deck built with ``--bench-files ff`` 0.125 a cycle, 0 errors, PASS
 ========================================== ===========================================================
-
-The dither densities from ``integral-tb`` were exact to 1/1024 for 0.25, 0.5, 0.8125 and 0.0, and
-0.999023 for 4095/4096 and 0.333008 for 1/3. A smoke run (226 ns) took 17 to 22 s of wall
-time on one thread, and most of that goes to the 40 devices of the ten kit inverters and their
-parasitics rather than to Icarus.

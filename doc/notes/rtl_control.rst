@@ -1,0 +1,276 @@
+Control logic
+=============
+
+Design
+------
+
+``txpll_ctrl`` is the PLL's logic. It runs on the 300 MHz reference clock and contains the register
+block (``txpll_regs``), the band search (``txpll_band_search``), the integral path
+(``txpll_integral``, see its own note), lock detection (``txpll_lock_detect``) and the feedback edge
+counter (``txpll_edge_counter``). Every output to the DCO, pump and divider comes straight from a
+flop, so the plates see no glitches, and the fine code and dither leave the integral path's own
+register bank.
+
+Reset is asserted asynchronously by ``rst_n`` and released by a two-flop synchroniser, so the logic
+leaves reset on the second rising edge after ``rst_n`` rises. In reset the pump is off, the divider
+and the detector are held in reset, ``bias_fast`` is high, the ratio is 16 and the codes are at
+mid-scale (range 0, coarse 16, fine 64).
+
+The feedback is counted in its own clock domain by a 4-bit Gray counter, whose own reset is released
+on ``fb``. The reference domain samples it through two flops and takes the difference of successive
+samples as the number of feedback edges in that cycle. The sign from ``bb_flop`` (``early``, 1 when
+the reference leads) is retimed on the falling edge of the reference.
+
+Sequence
+--------
+
+After reset, ``start`` or a valid change of ratio, the logic runs the band search with the pump off.
+Every decision counts feedback edges over M = 2^count_shift reference cycles (256 after reset). At
+lock the feedback runs at the reference frequency, so the target of a count over k cycles is k,
+whatever N is. The search goes through these steps:
+
+1. Start-up wait of 64 cycles at the mid-scale codes, with the divider in reset.
+2. Ranges from 0 up, each counted over M cycles at coarse 31 and fine 64. The first range whose
+   count reaches M is kept, and when none does the search ends in ``cal_fail``. Trying the lowest
+   range first keeps the highest frequency visited near the top of the first range that reaches
+   the target.
+3. Binary search for the largest coarse code whose count at fine 64 is at most M (five counts).
+4. Band check over 8M cycles at fine 0 and at fine 127. With ``span`` the difference of the two
+   counts, the band is accepted when the target 8M lies at least ``span/8`` inside both counts. If
+   the top falls short the next coarse code up is checked, and if the bottom is too high the next
+   code down. When that neighbour fails too, the search ends in ``cal_fail``.
+5. Counts over 32M cycles at fine 64 of the chosen code and its neighbour (the code above, or
+   below for code 31). Their difference gives the fine codes per coarse unit.
+6. Three quotients from one shared 8-bit restoring divider (one bit a cycle), each rounded:
+
+   ============================= =============================================================
+   Result                        Formula (counts as above)
+   ============================= =============================================================
+   start fine code               127 (8M − count at fine 0) / span
+   fine codes per coarse unit    127 × difference / (4 span)
+   pump code                     K 2^count_shift / (256 span), clamped to 1 to 31
+   ============================= =============================================================
+
+The pump code follows from the crossover f_c ≈ Kvp Icp R / (2π N). The fine gain and Kvp are both
+capacitance on the ring nodes, so Kvp is a fixed multiple of the fine step, and the span counted at
+the feedback is the fine span divided by N. N then cancels and the code is a constant over the span.
+The constant K is the pump code times the span counted over 2048 cycles. It sits in the ICP register
+(reset value 1560, which gives code 7 at the typical 4.8 GHz band) and can be overwritten, and
+``hold_icp`` replaces the result by the register's own code.
+
+When the search ends the logic holds ``div_rst`` for two cycles, releases the divider on one
+reference edge and sets ``pump_en`` and releases ``pfd_rst`` on the next, so the first feedback edge
+follows a known reference edge. The integral path starts from the start fine code at the acquisition
+gain. ``bias_fast`` stays high from reset until the pump is enabled and again whenever a search
+starts.
+
+Tracking
+--------
+
+Lock is judged over windows of W = 2^lock_shift cycles (64 after reset). A window is balanced when
+the early and late signs differ by at most W/4 and one-sided when they differ by at least 3W/4. Lock
+is declared after two balanced windows in a row with the fine code off both rails throughout, and the
+integral gain then drops to the tracking gain. Once locked, a whole window with the fine code on a
+rail, or two one-sided windows in a row, is a loss of lock, which sets the sticky ``lol`` and returns
+to the acquisition gain.
+
+When the fine code comes within an eighth of the span of a rail (at most 15 or at least 112), the
+coarse code steps one unit toward the rail and the fine code moves by the measured codes per unit the
+other way, on the same edge. A second hop waits at least 32 cycles. The hop leaves a frequency error
+of a code or two, and with a proportional path alone that holds the signs one-sided until the
+integral path has removed it, which at the tracking gain takes longer than two windows. For four lock
+windows after a hop we therefore run at the acquisition gain and do not count one-sided windows. A
+coarse code at 0 or 31 cannot hop, so the fine code rails and lock is lost.
+
+With ``auto_recal`` set, a loss of lock restarts the search, at most three times. The fourth loss
+ends in ``cal_fail``. ``cal_fail`` holds, with the pump off, until ``start`` or a DIV write of a
+valid ratio that differs from the current one. A DIV write outside 8 to 16 is refused: the old ratio,
+the loop and its lock carry on and ``err`` is set until the next valid DIV write or start.
+
+With ``hold_band`` set, ``start`` skips the search. The codes are taken from BAND and FINE, and the
+divider and pump are released as above, with the pump code from ICP and the integral path at the
+tracking gain. The codes per unit for hops come from FINE (0 turns hops off). A loss of lock with
+``auto_recal`` leaves this mode through a normal search. A valid change of ratio acts as a start, so
+with ``hold_band`` still set it enters tracking again at the new ratio.
+
+Registers
+---------
+
+The port is synchronous to the reference. A write takes ``reg_address`` and ``reg_write_data`` on a
+rising edge with ``reg_write`` high, and ``reg_read_data`` shows the addressed register one edge
+later. Unused bits read 0.
+
+======= ========== ===================================================================== ===========
+Address Register   Bits                                                                  Reset
+======= ========== ===================================================================== ===========
+0       CTRL       0 start (self-clearing), 1 auto_recal, 2 hold_band, 3 hold_fine,      0
+                   4 hold_icp, 5 pump_off
+1       DIV        4:0 N, 8 to 16                                                        16
+2       ICP        4:0 pump code for ``hold_icp`` and the tracking entry, 15:5 K         K = 1560
+3       BAND       1:0 range, 6:2 coarse, for the tracking entry                         0, 16
+4       FINE       6:0 fine code, 14:8 codes per coarse unit, for the tracking entry     64, 0
+5       GAIN       3:0 acquisition shift, 7:4 tracking shift (step 2^-shift codes)       4, 8
+6       WINDOW     3:0 count_shift (4 to 8), 7:4 lock_shift (3 to 8)                     8, 6
+7       STATUS     0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 err, 5 fine_rail,            read only
+                   6 searching, 9:8 recalibrations so far
+8       BAND_RD    1:0 range, 6:2 coarse, 12:8 pump code                                 read only
+9       FINE_RD    6:0 fine code, 14:8 codes per coarse unit                             read only
+======= ========== ===================================================================== ===========
+
+``hold_fine`` loads FINE's code into the integral path every cycle and stops hops, and ``pump_off``
+keeps the pump disabled in the loop.
+
+Ports
+-----
+
+================== ========= ======= =========================================================
+Port               Direction Width   Function
+================== ========= ======= =========================================================
+``ref_clk``        input     1       reference clock, 300 MHz
+``fb``             input     1       divider output
+``early``          input     1       sign from the sampling flop, 1 when the reference leads
+``rst_n``          input     1       reset, asserted low
+``start``          input     1       start pin, synchronised, acts on its rising edge
+``reg_*``          both      various register port
+``dco_range``      output    2       current range
+``coarse``         output    31      thermometer, code k has units 0 to k−1 on
+``fine``           output    7       fine code
+``dither``         output    1       delta-sigma bit, one fine step
+``icp``            output    5       pump code
+``pump_en``        output    1       pump enable
+``div_rst``        output    1       divider reset, active high
+``pfd_rst``        output    1       detector reset, active high
+``bias_fast``      output    1       bias filter bypass
+``n``              output    5       divide ratio
+================== ========= ======= =========================================================
+
+Co-simulation wrapper
+---------------------
+
+``rtl/txpll_ctrl_cosim.sv`` gives ngspice's ``d_cosim`` one input vector and the outputs in two
+ports, because ivlng passes each port as one 32-bit word. Together the two ports carry the outputs in
+one order, so a deck lists 55 output nodes:
+
+========== ===== ================================================================================
+Port       Width Bits, first to last
+========== ===== ================================================================================
+``in``     5     ``ref``, ``fb``, ``early``, ``rst_n``, ``start``
+``out_*``  55    ``range[1:0]``, ``coarse[30:0]``, ``fine[6:0]``, ``dither``, ``icp[4:0]``,
+                 ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``
+========== ===== ================================================================================
+
+The wrapper writes DIV, ICP, BAND, FINE, GAIN, WINDOW and CTRL through the register port on the
+fourth to tenth rising edges after ``rst_n`` rises, from its parameters (``DIV``, ``ICP``,
+``PUMP_CONSTANT``, ``BAND_RANGE``, ``BAND_COARSE``, ``FINE``, ``CODES_PER_UNIT``, ``ACQ_SHIFT``,
+``TRACK_SHIFT``, ``COUNT_SHIFT``, ``LOCK_SHIFT``, ``HOLD_BAND``, ``HOLD_ICP``, ``AUTO_RECAL``). With
+``HOLD_BAND`` the CTRL write also starts the tracking entry. The reset codes and ratio of the core are
+set to BAND, FINE and DIV, so from time zero the codes never change before the loop runs. Counting
+rising edges of the reference from the first one after ``rst_n`` rises, ``div_rst`` falls on edge
+13 and ``pump_en`` rises and ``pfd_rst`` falls on edge 14. The integral path takes its first step
+on edge 15.
+
+``benches/build_cosim.py`` compiles it::
+
+    python3 benches/build_cosim.py RUNDIR --div 16 --band-range 1 --band-coarse 30 --fine 69 \
+        --icp 7 --track-shift 8
+
+and a deck holds::
+
+    Actrl [d_ref d_fb d_early d_rst_n d_start] [d_range1 d_range0 d_coarse30 ... d_coarse0
+    + d_fine6 ... d_fine0 d_dither d_icp4 ... d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast
+    + d_n4 ... d_n0] ctrl
+    .model ctrl d_cosim simulation="ivlng" sim_args=["txpll_ctrl.vvp"] delay=10p
+
+ivlng opens the .vvp relative to the working directory, so ngspice must be started in ``RUNDIR``,
+where the script also writes ``.spiceinit``. The ``delay`` of ``d_cosim`` and of every bridge
+defaults to 1 ns, a third of a reference period, so we set 10 ps on ``d_cosim``, 1 ps on the
+``adc_bridge`` (threshold vdd/2) and 15 ps edges on the ``dac_bridge``.
+
+``benches/cosim_smoke.sp`` (``make -f tb/Makefile.inc cosim-smoke``) checks the wrapper in ngspice
+with kit inverters on the clock and the fine code. It reads the codes during reset, the divider
+release and pump enable edges, and the fine code and dither of the 64 cycles after the entry, and
+prints ``cosim_smoke: PASS`` only when all of them are right.
+
+Verification
+------------
+
+``tb/logic.py`` is the ``logic`` command bench. It runs the reset test and then the cocotb cases, and
+prints a line per case, ``failures`` (failed checks of all cases) and ``reset_unknowns``. It needs
+Icarus and cocotb in ``build/venv`` and exits non-zero when either is missing, when a case stops on
+an error or an unknown output, or when the reset test cannot run.
+
+The reset test (``tb/txpll_ctrl_reset_tb.sv``) starts with every input unknown or floating, asserts
+``rst_n`` with no clock, runs the clock in reset and then releases reset with the register port idle
+while ``early`` and ``fb`` are still unknown. It checks all eleven outputs at 209 points and prints
+how many were ever unknown. ``tests/test_logic.py`` applies a patch that leaves the pump code out of
+the reset and checks that the test then counts it.
+
+The cases (``tests/cases/logic/*.toml``) run ``txpll_ctrl`` in Icarus through
+``tb/txpll_ctrl_harness.sv`` with the loop model's ``Plant`` as the DCO, divider, detector, flop,
+pump and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle
+the bench reads the codes 100 ps before the falling edge, steps the plant, and drives the sign and
+that cycle's feedback edges. In every cycle it also checks that the coarse bank is a thermometer
+code, that the pump is enabled exactly one edge after the divider is released, that ``pfd_rst`` and
+``bias_fast`` are the inverse of ``pump_en`` and that the pump is off in ``cal_fail``.
+
+The plant takes about 120 µs a cycle in Python and a whole cycle about 0.3 ms, so a search over the
+reset windows (about 23 000 cycles) takes some 7 s of CPU. To keep the bench within its budget
+every case except ``lock_tt_full_windows`` sets count_shift to 6 (windows of 64, 512 and 2048
+cycles). The lock cases also record the highest DCO frequency that any search visits, which the
+divider must count with margin.
+
+============================= =================================================================
+Case                          What it checks
+============================= =================================================================
+``lock_tt``, ``lock_ss``,     at every N from 8 to 16: the search ends in the lowest range whose top
+``lock_ff``                   code reaches the target (to one count) and visits none above it, the
+                              coarse code is within one of the model's search where the range
+                              agrees, the band reaches the target between fine 8 and 119, the start
+                              fine code is within 8 codes of the table's, the codes per unit within
+                              20 % and the pump code within one of the formula on the band's span,
+                              lock comes within 3000 cycles, then 512 cycles in lock with 512 ± 2
+                              feedback edges
+``lock_tt_full_windows``      the same at N = 16 with the reset windows
+``cal_fail_above_every_band`` target above every band: ``cal_fail`` with the pump off for 2000
+                              cycles, start searches and fails again, a refused ratio leaves it,
+                              a valid new ratio clears it and the loop locks
+``neighbour_tried``           chosen band narrowed to a third of its fine span: the next code up is
+                              taken and the loop locks
+``neighbour_fails``           band and neighbour narrowed to a tenth: ``cal_fail``
+``recal_retry_limit``         a 6 % frequency step after each lock, ``auto_recal``: three
+                              recalibrations with the count in STATUS, ``cal_fail`` at the fourth
+                              loss, held with the pump off
+``refused_ratio``             17, 7, 0 and 31 written in lock: ``err``, ratio kept, lock kept with
+                              no search, then the same ratio again clears ``err`` and restarts
+                              nothing
+``new_ratio``                 N = 10 to 15 in lock: search restarts, lock at the new ratio
+``tracking_entry``            codes held from the loads, no search, tracking gain from the start,
+                              lock, then loss of lock leaves through a search that locks
+``drift_coarse_hop``          16 kHz a cycle of drift at tracking shift 6: one hop down, the fine
+                              code moved by the codes per unit within 2, lock held throughout
+``rail_held``                 plant held 10 % below and then above the target: hops to coarse 31
+                              and 0, fine at the rail with no dither, ``lol`` set, and the fine
+                              code never moves by more than the step plus one (the dither one more)
+============================= =================================================================
+
+Results
+-------
+
+One run of ``signoff sim signoff/txpll.toml logic --corner tt`` with the tables in ``model/tables``
+gave ``failures = 0`` and ``reset_unknowns = 0``. It took 2.3 CPU minutes on a machine loaded by
+other runs (1.9 minutes with fewer of them). These figures come from the RTL against the model's
+plant, so the DCO and pump figures in them are the model's.
+
+====================================== ========== ========== ==========
+Lock cases, N = 8 to 16                tt         ss         ff
+====================================== ========== ========== ==========
+pump codes chosen                      7 to 10    10 to 17   6 to 10
+fine codes per coarse unit             45 to 55   52 to 81   54 to 63
+cycles from pump enable to lock        128 to 256 192 to 320 128 to 256
+highest frequency visited (GHz)        5.719      5.227      6.462
+====================================== ========== ========== ==========
+
+The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
+fine 64. The divider must count 1.25 times it (8.08 GHz with the fast table). The search over the
+reset windows (``lock_tt_full_windows``) took 23 023 cycles and chose the same range, coarse code,
+pump code and codes per unit as the scaled search at that ratio, with a start code one higher.

@@ -1,0 +1,375 @@
+// Control logic of the transmit-clock PLL on the reference clock. After reset, start or a new divide
+// ratio it runs the band search with the pump off, then resets the divider and the detector, releases the
+// divider on one reference edge and enables the pump on the next. While the loop runs it moves the fine
+// code through the integral path, hops the coarse code when the fine code nears a rail, and watches for
+// loss of lock, recalibrating up to three times with auto_recal before it stops with cal_fail.
+
+`timescale 1ps / 1ps
+
+module txpll_ctrl #(
+    parameter logic [1:0]  RESET_RANGE = 2'd0,
+    parameter logic [4:0]  RESET_COARSE = 5'd16,
+    parameter logic [6:0]  RESET_FINE = 7'd64,
+    parameter logic [4:0]  RESET_DIV = 5'd16,
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1560
+) (
+    input  logic        ref_clk,
+    input  logic        fb,
+    input  logic        early,
+    input  logic        rst_n,
+    input  logic        start,
+
+    input  logic        reg_write,
+    input  logic [3:0]  reg_address,
+    input  logic [15:0] reg_write_data,
+    output logic [15:0] reg_read_data,
+
+    output logic [1:0]  dco_range,
+    output logic [30:0] coarse,
+    output logic [6:0]  fine,
+    output logic        dither,
+    output logic [4:0]  icp,
+    output logic        pump_en,
+    output logic        div_rst,
+    output logic        pfd_rst,
+    output logic        bias_fast,
+    output logic [4:0]  n
+);
+
+    localparam int FRAC = 12;
+    localparam int HOP_WAIT = 32;
+    localparam int SETTLE_WINDOWS = 4;
+
+    // Reset synchroniser
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // Start pin
+    logic [2:0] start_sync;
+    logic       start_pin;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) start_sync <= 3'b000;
+        else          start_sync <= {start_sync[1:0], start};
+
+    assign start_pin = start_sync[1] && !start_sync[2];
+
+    // Registers
+    logic        start_reg, auto_recal, hold_band, hold_fine, hold_icp, pump_off, ratio_changed, err;
+    logic [4:0]  icp_override, band_coarse;
+    logic [10:0] pump_constant;
+    logic [1:0]  band_range;
+    logic [6:0]  fine_override, fine_codes_per_unit;
+    logic [3:0]  acq_shift, track_shift, count_shift, lock_shift;
+    logic        lock, loss, lol, cal_done, cal_fail, fine_rail;
+    logic [1:0]  retries;
+    logic [4:0]  coarse_code, next_coarse_code;
+    logic [6:0]  codes_per_unit;
+    logic        restart, searching;
+
+    assign restart = start_reg || start_pin || ratio_changed;
+
+    txpll_regs #(
+        .RESET_DIV          (RESET_DIV),
+        .RESET_PUMP_CONSTANT(RESET_PUMP_CONSTANT)
+    ) regs (
+        .clk                (ref_clk),
+        .reset_n            (reset_n),
+        .restart            (restart),
+        .write              (reg_write),
+        .address            (reg_address),
+        .write_data         (reg_write_data),
+        .read_data          (reg_read_data),
+        .start              (start_reg),
+        .auto_recal         (auto_recal),
+        .hold_band          (hold_band),
+        .hold_fine          (hold_fine),
+        .hold_icp           (hold_icp),
+        .pump_off           (pump_off),
+        .n                  (n),
+        .ratio_changed      (ratio_changed),
+        .icp_override       (icp_override),
+        .pump_constant      (pump_constant),
+        .band_range         (band_range),
+        .band_coarse        (band_coarse),
+        .fine_override      (fine_override),
+        .fine_codes_per_unit(fine_codes_per_unit),
+        .acq_shift          (acq_shift),
+        .track_shift        (track_shift),
+        .count_shift        (count_shift),
+        .lock_shift         (lock_shift),
+        .lock               (lock),
+        .lol                (lol),
+        .cal_done           (cal_done),
+        .cal_fail           (cal_fail),
+        .searching          (searching),
+        .fine_rail          (fine_rail),
+        .retries            (retries),
+        .chosen_range       (dco_range),
+        .chosen_coarse      (coarse_code),
+        .chosen_icp         (icp),
+        .fine               (fine),
+        .codes_per_unit     (codes_per_unit),
+        .err                (err)
+    );
+
+    // Feedback edges
+    logic [3:0] edges;
+
+    txpll_edge_counter counter (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .fb     (fb),
+        .rst_n  (rst_n),
+        .edges  (edges)
+    );
+
+    // Band search
+    logic [1:0] search_range;
+    logic [4:0] search_coarse, search_pump_code;
+    logic [6:0] search_fine, fine_start, search_codes_per_unit;
+    logic       search_done, search_fail, search_restart, search_abort, search_waking;
+
+    txpll_band_search #(
+        .RESET_RANGE (RESET_RANGE),
+        .RESET_COARSE(RESET_COARSE),
+        .RESET_FINE  (RESET_FINE)
+    ) search (
+        .clk           (ref_clk),
+        .reset_n       (reset_n),
+        .restart       (search_restart),
+        .abort         (search_abort),
+        .count_shift   (count_shift),
+        .pump_constant (pump_constant),
+        .edges         (edges),
+        .dco_range     (search_range),
+        .coarse        (search_coarse),
+        .fine          (search_fine),
+        .busy          (searching),
+        .waking        (search_waking),
+        .done          (search_done),
+        .fail          (search_fail),
+        .fine_start    (fine_start),
+        .codes_per_unit(search_codes_per_unit),
+        .pump_code     (search_pump_code)
+    );
+
+    // Sequencer
+    typedef enum logic [2:0] {SEARCH, DIVIDER_RESET, DIVIDER_RELEASE, RUN, FAILED} mode_t;
+
+    mode_t      mode;
+    logic       entry, entry_track, hop_up, hop_down, hop;
+    logic [5:0] hop_timer;
+    logic [10:0] settle_timer;
+    logic       lost, recalibrate, give_up, settling;
+    logic [3:0] lock_window_shift;
+
+    assign lost         = mode == RUN && loss;
+    assign recalibrate  = lost && auto_recal && retries != 2'd3;
+    assign give_up      = lost && auto_recal && retries == 2'd3;
+    assign search_restart = (restart && !hold_band) || recalibrate;
+    assign search_abort   = restart && hold_band;
+
+    // Coarse hop, within an eighth of the fine span of a rail
+    assign hop_up   = mode == RUN && !hold_fine && codes_per_unit != 7'd0 && hop_timer == 6'd0 &&
+                      fine >= 7'd112 && coarse_code != 5'd31;
+    assign hop_down = mode == RUN && !hold_fine && codes_per_unit != 7'd0 && hop_timer == 6'd0 &&
+                      fine <= 7'd15 && coarse_code != 5'd0;
+    assign hop      = (hop_up || hop_down) && !lost;
+
+    // Settling after a hop
+    // The hop leaves a frequency error of a code or two, which holds the signs one-sided while the integral
+    // path removes it. We run at the acquisition gain and ignore one-sided windows for four lock windows.
+    assign lock_window_shift = lock_shift < 4'd3 ? 4'd3 : lock_shift > 4'd8 ? 4'd8 : lock_shift;
+    assign settling          = settle_timer != '0;
+
+    always_comb
+        if (restart && hold_band)         next_coarse_code = band_coarse;
+        else if (restart || mode == SEARCH) next_coarse_code = search_coarse;
+        else if (mode == RUN && hop)      next_coarse_code = hop_up ? coarse_code + 1'b1 : coarse_code - 1'b1;
+        else                              next_coarse_code = coarse_code;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            mode           <= SEARCH;
+            entry          <= 1'b0;
+            entry_track    <= 1'b0;
+            retries        <= 2'd0;
+            lol            <= 1'b0;
+            cal_done       <= 1'b0;
+            cal_fail       <= 1'b0;
+            hop_timer      <= '0;
+            settle_timer   <= '0;
+            dco_range      <= RESET_RANGE;
+            coarse_code    <= RESET_COARSE;
+            codes_per_unit <= '0;
+            icp            <= 5'd1;
+            pump_en        <= 1'b0;
+            div_rst        <= 1'b1;
+            pfd_rst        <= 1'b1;
+            bias_fast      <= 1'b1;
+        end else begin
+            coarse_code <= next_coarse_code;
+            if (hop) hop_timer <= 6'(HOP_WAIT);
+            else if (hop_timer != 6'd0) hop_timer <= hop_timer - 1'b1;
+            if (hop) settle_timer <= 11'(SETTLE_WINDOWS) << lock_window_shift;
+            else if (mode != RUN) settle_timer <= '0;
+            else if (settling) settle_timer <= settle_timer - 1'b1;
+
+            if (restart) begin
+                retries     <= 2'd0;
+                lol         <= 1'b0;
+                cal_done    <= 1'b0;
+                cal_fail    <= 1'b0;
+                entry_track <= 1'b0;
+                pump_en     <= 1'b0;
+                pfd_rst     <= 1'b1;
+                bias_fast   <= 1'b1;
+                if (hold_band) begin
+                    mode           <= DIVIDER_RESET;
+                    entry          <= 1'b1;
+                    dco_range      <= band_range;
+                    codes_per_unit <= fine_codes_per_unit;
+                    div_rst        <= 1'b1;
+                end else begin
+                    mode    <= SEARCH;
+                    entry   <= 1'b0;
+                    div_rst <= 1'b1;
+                end
+            end else begin
+                if (lost) lol <= 1'b1;
+                if (lost) entry_track <= 1'b0;
+
+                case (mode)
+                    SEARCH: begin
+                        dco_range   <= search_range;
+                        div_rst     <= search_waking;
+                        if (search_done) begin
+                            mode           <= DIVIDER_RESET;
+                            cal_done       <= 1'b1;
+                            codes_per_unit <= search_codes_per_unit;
+                            div_rst        <= 1'b1;
+                        end else if (search_fail) begin
+                            mode     <= FAILED;
+                            cal_fail <= 1'b1;
+                        end
+                    end
+
+                    DIVIDER_RESET: mode <= DIVIDER_RELEASE;
+
+                    // Divider released on this edge, pump and detector on the next
+                    DIVIDER_RELEASE: begin
+                        div_rst <= 1'b0;
+                        if (!div_rst) begin
+                            mode        <= RUN;
+                            pump_en     <= !pump_off;
+                            pfd_rst     <= 1'b0;
+                            bias_fast   <= 1'b0;
+                            entry_track <= entry;
+                            icp         <= hold_icp || entry ? icp_override : search_pump_code;
+                        end
+                    end
+
+                    RUN: begin
+                        pump_en <= !pump_off;
+                        icp     <= hold_icp || entry ? icp_override : search_pump_code;
+                        if (recalibrate) begin
+                            mode      <= SEARCH;
+                            entry     <= 1'b0;
+                            retries   <= retries + 1'b1;
+                            pump_en   <= 1'b0;
+                            pfd_rst   <= 1'b1;
+                            bias_fast <= 1'b1;
+                        end else if (give_up) begin
+                            mode      <= FAILED;
+                            cal_fail  <= 1'b1;
+                            pump_en   <= 1'b0;
+                            pfd_rst   <= 1'b1;
+                            bias_fast <= 1'b1;
+                        end
+                    end
+
+                    default: begin
+                        pump_en <= 1'b0;
+                        pfd_rst <= 1'b1;
+                    end
+                endcase
+            end
+        end
+
+    // Thermometer coarse bank, code k with units 0 to k-1 on
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) coarse <= (31'd1 << RESET_COARSE) - 1'b1;
+        else
+            for (int i = 0; i < 31; i++)
+                coarse[i] <= 5'(i) < next_coarse_code;
+
+    // Integral path
+    localparam logic [FRAC+7:0] TOP = {1'b0, 7'd127, {FRAC{1'b0}}};
+
+    logic [FRAC+6:0] value, preset, hopped;
+    logic [FRAC+7:0] unit, raised;
+    logic            load, enable, track, sign;
+
+    assign unit   = {1'b0, codes_per_unit, {FRAC{1'b0}}};
+    assign raised = {1'b0, value} + unit;
+    assign hopped = hop_up ? ({1'b0, value} > unit ? value - unit[FRAC+6:0] : '0)
+                           : (raised > TOP ? TOP[FRAC+6:0] : raised[FRAC+6:0]);
+
+    always_comb begin
+        load   = 1'b1;
+        preset = {fine_start, {FRAC{1'b0}}};
+        if (restart && hold_band)
+            preset = {fine_override, {FRAC{1'b0}}};
+        else if (mode == SEARCH)
+            preset = {search_fine, {FRAC{1'b0}}};
+        else if (mode == DIVIDER_RESET || mode == DIVIDER_RELEASE)
+            preset = {entry ? fine_override : fine_start, {FRAC{1'b0}}};
+        else if (mode == RUN && hold_fine)
+            preset = {fine_override, {FRAC{1'b0}}};
+        else if (mode == RUN && hop)
+            preset = hopped;
+        else
+            load = 1'b0;
+    end
+
+    assign enable = mode == RUN && !hold_fine;
+    assign track  = (lock || entry_track) && !settling;
+
+    txpll_integral #(.FRAC(FRAC), .RESET_CODE(RESET_FINE)) integral (
+        .clk        (ref_clk),
+        .rst_n      (rst_n),
+        .early      (early),
+        .enable     (enable),
+        .track      (track),
+        .acq_shift  (acq_shift),
+        .track_shift(track_shift),
+        .load       (load),
+        .preset     (preset),
+        .fine       (fine),
+        .dither     (dither),
+        .fine_rail  (fine_rail),
+        .value      (value),
+        .sign       (sign)
+    );
+
+    // Lock detection
+    txpll_lock_detect lock_detect (
+        .clk       (ref_clk),
+        .reset_n   (reset_n),
+        .enable    (mode == RUN),
+        .settle    (settling),
+        .sign      (sign),
+        .fine      (fine),
+        .lock_shift(lock_shift),
+        .lock      (lock),
+        .loss      (loss)
+    );
+
+endmodule

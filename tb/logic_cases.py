@@ -1,0 +1,574 @@
+"""Cases of the logic bench: txpll_ctrl closed around the loop model's plant, one reference cycle a step."""
+import json
+import os
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import loop_model  # noqa: E402
+
+CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW = range(7)
+START, AUTO_RECAL, HOLD_BAND = 1, 2, 4
+
+
+# Packed view of the harness, lowest bit first
+FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
+          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1),
+          ("err", 1), ("searching", 1), ("retries", 2)]
+
+
+class Unknown(RuntimeError):
+    pass
+
+
+def decode(word):
+    state, position = {}, 0
+    for name, width in FIELDS:
+        state[name] = (word >> position) & ((1 << width) - 1)
+        position += width
+    units = bin(state["coarse"]).count("1")
+    state["thermometer"] = state["coarse"] == (1 << units) - 1
+    state["coarse"] = units
+    return state
+
+
+def table(corner):
+    return json.loads((ROOT / "model" / "tables" / f"{corner}.json").read_text())
+
+
+class Logic:
+    """The harness stepped one reference cycle at a time against a plant, with checks on every cycle."""
+
+    def __init__(self, dut, plant):
+        self.dut = dut
+        self.plant = plant
+        self.cycle = 0
+        self.state = None
+        self.history = []
+        self.writes = []
+        self.failures = []
+        self.driven = {}
+        self.highest = (0.0, None)
+
+    def fail(self, text):
+        if text not in self.failures:
+            self.failures.append(text)
+
+    async def step(self):
+        await RisingEdge(self.dut.exchange)
+        value = self.dut.observed.value
+        if not value.is_resolvable:
+            raise Unknown(f"unknown output at cycle {self.cycle}: {value}")
+        state = decode(value.to_unsigned())
+        if not state["thermometer"]:
+            self.fail(f"coarse bank not a thermometer code at cycle {self.cycle}")
+        self.check_sequence(state)
+        if state["n"] != self.plant.n and 8 <= state["n"] <= 31:
+            self.plant.n = state["n"]
+        if state["searching"] and self.plant.held_hz is None:
+            frequency = self.plant.frequency(state)
+            if frequency > self.highest[0]:
+                self.highest = (frequency, state["range"])
+        count, early = self.plant.cycle(state)
+        if count > 15:
+            self.fail(f"{count} feedback edges in one reference cycle")
+        self.drive("fb_count", min(count, 15))
+        self.drive("early", early)
+        if self.writes:
+            address, data = self.writes.pop(0)
+            self.drive("reg_write", 1)
+            self.drive("reg_address", address)
+            self.drive("reg_write_data", data)
+        else:
+            self.drive("reg_write", 0)
+        state["count"] = count
+        self.history.append(state)
+        if len(self.history) > 4096:
+            del self.history[:2048]
+        self.state = state
+        self.cycle += 1
+        return state
+
+    def drive(self, name, value):
+        # Writes through the GPI cost more than the rest of a cycle, so only changes are written.
+        if self.driven.get(name) != value:
+            getattr(self.dut, name).value = value
+            self.driven[name] = value
+
+    def check_sequence(self, state):
+        """Divider released one edge before the pump, detector with the pump, no pump while cal_fail."""
+        if len(self.history) >= 2:
+            before, last = self.history[-2], self.history[-1]
+            if state["pump_en"] and not last["pump_en"] and not (before["div_rst"] and not last["div_rst"]):
+                self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
+        if state["pump_en"] == state["pfd_rst"]:
+            self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
+        if state["pump_en"] == state["bias_fast"]:
+            self.fail(f"bias_fast not the inverse of pump_en at cycle {self.cycle}")
+        if state["cal_fail"] and state["pump_en"]:
+            self.fail(f"pump on with cal_fail at cycle {self.cycle}")
+
+    async def run(self, cycles, until=None):
+        """Step up to cycles times, stopping after the first state that satisfies until; the cycles used or None."""
+        for used in range(1, cycles + 1):
+            state = await self.step()
+            if until is not None and until(state):
+                return used
+        return None if until is not None else cycles
+
+    async def reset(self):
+        self.drive("rst_n", 0)
+        await self.run(4)
+        self.drive("rst_n", 1)
+        await self.run(3)
+
+    def write(self, address, data):
+        self.writes.append((address, data))
+
+    async def settle_writes(self):
+        while self.writes:
+            await self.step()
+        await self.run(2)
+
+
+# Expected codes from the plant's own table
+
+def band_target(dco, n, f_ref, range_code, coarse):
+    """Fine code at which the band gives n times the reference, from the period linear in the fine code."""
+    period = 1 / (n * f_ref)
+    return (dco.period_low[range_code, coarse] - period) / dco.period_step[range_code, coarse]
+
+
+def codes_per_unit(dco, range_code, coarse):
+    neighbour = coarse - 1 if coarse == 31 else coarse + 1
+    difference = abs(dco.frequency(range_code, neighbour, 64) - dco.frequency(range_code, coarse, 64))
+    return difference / dco.fine_slope(range_code, coarse, 64)
+
+
+async def search_and_lock(logic, name, search_limit=40000, lock_limit=3000):
+    """Run the search to the pump enable, then to lock; the numbers for the case line, or None on a miss."""
+    used = await logic.run(search_limit, lambda s: s["pump_en"] or s["cal_fail"])
+    if used is None or logic.state["cal_fail"]:
+        logic.fail(f"{name}: search ended {'in cal_fail' if used else 'not at all'}")
+        return None
+    found = dict(logic.state)
+    locked = await logic.run(lock_limit, lambda s: s["lock"])
+    if locked is None:
+        logic.fail(f"{name}: no lock within {lock_limit} cycles of the pump enable")
+        return None
+    return {"search_cycles": used, "lock_cycles": locked, "range": found["range"], "coarse": found["coarse"],
+            "fine_start": found["fine"], "icp": found["icp"]}
+
+
+async def hold_lock(logic, name, cycles=512):
+    """Lock held for cycles with the feedback count right and the fine code off its rails."""
+    edges = 0
+    for _ in range(cycles):
+        state = await logic.step()
+        edges += state["count"]
+        if not state["lock"] or state["lol"]:
+            logic.fail(f"{name}: lock lost at cycle {logic.cycle}")
+            break
+        if state["fine"] in (0, 127):
+            logic.fail(f"{name}: fine code on a rail in lock")
+            break
+    if abs(edges - cycles) > 2:
+        logic.fail(f"{name}: {edges} feedback edges in {cycles} locked cycles")
+    return edges
+
+
+def configure(logic, case):
+    """Register writes that a case asks for, before its start."""
+    if "count_shift" in case or "lock_shift" in case:
+        logic.write(WINDOW, case.get("lock_shift", 6) << 4 | case.get("count_shift", 8))
+    if "acq_shift" in case or "track_shift" in case:
+        logic.write(GAIN, case.get("track_shift", 8) << 4 | case.get("acq_shift", 4))
+
+
+async def start_search(logic, case, n, control=0):
+    """Ratio, windows and gains loaded, then start with the search."""
+    logic.write(DIV, n)
+    configure(logic, case)
+    logic.write(CTRL, control | START)
+    await logic.settle_writes()
+
+
+def check_found(logic, name, result, dco, n, f_ref, count_shift):
+    """Chosen codes against the plant's table, allowing the one count by which any window can differ."""
+    window = 1 << min(max(count_shift, 4), 8)
+    target = n * f_ref
+
+    # lowest range whose top code reaches the target
+    for range_code in range(result["range"]):
+        if dco.frequency(range_code, 31, 64) / target * window >= window + 1:
+            logic.fail(f"{name}: range {range_code} reaches the target but range {result['range']} was kept")
+    if dco.frequency(result["range"], 31, 64) / target * window < window - 1:
+        logic.fail(f"{name}: range {result['range']} does not reach the target")
+
+    # band, start code, codes per unit and pump code of the chosen coarse code
+    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift)
+    if expected is not None and expected["range"] == result["range"] and abs(
+            result["coarse"] - expected["coarse"]) > 1:
+        logic.fail(f"{name}: coarse {result['coarse']}, model search {expected['coarse']}")
+    wanted = band_target(dco, n, f_ref, result["range"], result["coarse"])
+    if not 8 <= wanted <= 119:
+        logic.fail(f"{name}: the band reaches the target only at fine {wanted:.1f}")
+    if abs(result["fine_start"] - wanted) > 8:
+        logic.fail(f"{name}: start fine code {result['fine_start']}, band gives {wanted:.1f}")
+    span = 8 * window * (dco.frequency(result["range"], result["coarse"], 127)
+                         - dco.frequency(result["range"], result["coarse"], 0)) / target
+    pump = min(max(round(loop_model.PUMP_CONSTANT * window / 256 / span), 1), 31)
+    if abs(result["icp"] - pump) > 1:
+        logic.fail(f"{name}: pump code {result['icp']}, the band's span gives {pump}")
+    per_unit = codes_per_unit(dco, result["range"], result["coarse"])
+    measured = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    result["codes_per_unit"] = measured
+    if abs(measured - per_unit) > 0.2 * per_unit:
+        logic.fail(f"{name}: {measured} codes per coarse unit, band gives {per_unit:.1f}")
+
+
+# Cases
+
+async def case_lock(logic, case):
+    """Search and lock at every ratio, each from reset."""
+    lines, highest = [], (0.0, None)
+    data = table(case["corner"])
+    for n in case["ratios"]:
+        logic.plant = loop_model.Plant(data, n)
+        logic.highest = (0.0, None)
+        await logic.reset()
+        await start_search(logic, case, n)
+        name = f"N = {n}"
+        result = await search_and_lock(logic, name)
+        if result is None:
+            lines.append(f"{name}: miss")
+            continue
+        check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8))
+        visited, visited_range = logic.highest
+        if visited_range != result["range"]:
+            logic.fail(f"{name}: the search visited range {visited_range} above the chosen {result['range']}")
+        highest = max(highest, (visited, n))
+        await hold_lock(logic, name)
+        lines.append(f"{name}: range {result['range']} coarse {result['coarse']} fine {result['fine_start']} "
+                     f"icp {result['icp']} codes/unit {result['codes_per_unit']}, search {result['search_cycles']} "
+                     f"and lock {result['lock_cycles']} cycles, highest frequency visited {visited / 1e9:.3f} GHz")
+    lines.append(f"highest frequency visited by any search: {highest[0] / 1e9:.3f} GHz, at N = {highest[1]}")
+    return lines
+
+
+async def case_cal_fail(logic, case):
+    """Target above every band: cal_fail, pump off, held until start or a new ratio."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    top = max(band[-1][1] for band in data["bands"])
+    logic.plant.offset_hz = case["top_fraction"] * n * data["f_ref_hz"] - top
+    await logic.reset()
+    await start_search(logic, case, n)
+    used = await logic.run(20000, lambda s: s["cal_fail"])
+    if used is None:
+        logic.fail("no cal_fail with the target above every band")
+        return ["no cal_fail"]
+    if await logic.run(case["hold_cycles"], lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
+        logic.fail("cal_fail did not hold with the pump off")
+
+    # start searches again and fails again
+    logic.write(CTRL, START)
+    cleared = await logic.run(8, lambda s: not s["cal_fail"])
+    again = await logic.run(20000, lambda s: s["cal_fail"])
+    if cleared is None or again is None:
+        logic.fail("start did not clear cal_fail and search again")
+
+    # an invalid ratio leaves it, a valid new one clears it and the search then locks
+    logic.write(DIV, 20)
+    await logic.settle_writes()
+    if not logic.state["cal_fail"] or not logic.state["err"]:
+        logic.fail("a refused ratio cleared cal_fail or left err low")
+    logic.plant.offset_hz = 0.0
+    logic.write(DIV, case["new_n"])
+    cleared = await logic.run(8, lambda s: not s["cal_fail"])
+    result = await search_and_lock(logic, f"N = {case['new_n']} after cal_fail")
+    if cleared is None:
+        logic.fail("a valid new ratio did not clear cal_fail")
+    if result is not None:
+        await hold_lock(logic, "after cal_fail")
+    return [f"cal_fail after {used} cycles, held {case['hold_cycles']} cycles, "
+            f"relock at N = {case['new_n']}: {'yes' if result else 'no'}"]
+
+
+async def case_neighbour(logic, case):
+    """The chosen code's fine span narrowed so that it cannot reach the target: the neighbour is tried."""
+    data = table(case["corner"])
+    n, f_ref = case["n"], data["f_ref_hz"]
+    dco = loop_model.Plant(data, n).dco
+    found = loop_model.search(dco, n, f_ref)
+    range_code, coarse = found["range"], found["coarse"]
+
+    # target three quarters of the way to the next code at fine 64, then narrow the chosen band (and its
+    # upper neighbour too when the case asks for a fail) to a share of its span about fine 64
+    low, high = dco.frequency(range_code, coarse, 64), dco.frequency(range_code, coarse + 1, 64)
+    offset = n * f_ref - (low + 0.75 * (high - low))
+    narrowed = json.loads(json.dumps(data))
+    for code in range(coarse, coarse + case["narrowed"]):
+        middle = dco.frequency(range_code, code, 64)
+        span = dco.frequency(range_code, code, 127) - dco.frequency(range_code, code, 0)
+        share = case["span_share"] / 2
+        narrowed["bands"][range_code][code] = [middle - share * span, middle + share * span]
+    logic.plant = loop_model.Plant(narrowed, n)
+    logic.plant.offset_hz = offset
+    await logic.reset()
+    await start_search(logic, case, n)
+    if case["expect"] == "cal_fail":
+        used = await logic.run(20000, lambda s: s["cal_fail"] or s["pump_en"])
+        if used is None or not logic.state["cal_fail"]:
+            logic.fail("no cal_fail with both the band and its neighbour narrowed")
+        return [f"band {range_code}/{coarse} and {coarse + 1} narrowed: "
+                f"{'cal_fail' if logic.state['cal_fail'] else 'no cal_fail'}"]
+    result = await search_and_lock(logic, "neighbour")
+    if result is None:
+        return ["no lock"]
+    if result["coarse"] != coarse + 1:
+        logic.fail(f"coarse {result['coarse']} chosen, neighbour {coarse + 1} expected")
+    await hold_lock(logic, "neighbour")
+    return [f"band {range_code}/{coarse} narrowed: coarse {result['coarse']} chosen, fine {result['fine_start']}"]
+
+
+async def case_recal(logic, case):
+    """Loss of lock with auto_recal: three recalibrations, then cal_fail at the fourth loss."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n, AUTO_RECAL)
+    lines = []
+    for attempt in range(4):
+        result = await search_and_lock(logic, f"lock {attempt + 1}")
+        if result is None:
+            return lines + [f"lock {attempt + 1}: miss"]
+        if logic.state["retries"] != attempt:
+            logic.fail(f"retries {logic.state['retries']} at lock {attempt + 1}")
+        logic.plant.offset_hz += case["step_fraction"] * n * data["f_ref_hz"] * (-1) ** attempt
+        lost = await logic.run(2000, lambda s: s["searching"] or s["cal_fail"])
+        if lost is None or not logic.state["lol"]:
+            logic.fail(f"no loss of lock after frequency step {attempt + 1}")
+            return lines
+        lines.append(f"lock {attempt + 1} at coarse {result['coarse']}, lost {lost} cycles after the step")
+    if not logic.state["cal_fail"]:
+        logic.fail("no cal_fail at the fourth loss of lock")
+    if await logic.run(2000, lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
+        logic.fail("cal_fail after the retries did not hold with the pump off")
+    lines.append(f"cal_fail after the fourth loss: {'yes' if logic.state['cal_fail'] else 'no'}")
+    return lines
+
+
+async def case_refused_ratio(logic, case):
+    """Ratios outside 8 to 16 refused with err, lock and ratio kept; the same ratio again restarts nothing."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    if await search_and_lock(logic, "lock") is None:
+        return ["no lock"]
+    for refused in case["refused"]:
+        logic.write(DIV, refused)
+        await logic.settle_writes()
+        if not logic.state["err"] or logic.state["n"] != n:
+            logic.fail(f"ratio {refused}: err {logic.state['err']}, n {logic.state['n']}")
+        await hold_lock(logic, f"after ratio {refused}", 256)
+        if logic.state["searching"]:
+            logic.fail(f"ratio {refused} restarted the search")
+    logic.write(DIV, n)
+    await logic.settle_writes()
+    if logic.state["err"]:
+        logic.fail("a valid write left err set")
+    await hold_lock(logic, "after the same ratio again", 256)
+    return [f"ratios {case['refused']} refused at N = {n}, lock kept"]
+
+
+async def case_new_ratio(logic, case):
+    """A valid new ratio while locked restarts the search and locks at the new ratio."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    if await search_and_lock(logic, "first lock") is None:
+        return ["no first lock"]
+    await hold_lock(logic, "first lock", 256)
+    logic.write(DIV, case["new_n"])
+    restarted = await logic.run(8, lambda s: s["searching"] and not s["lock"] and not s["pump_en"])
+    if restarted is None:
+        logic.fail("the new ratio did not restart the search")
+    result = await search_and_lock(logic, "second lock")
+    if result is None:
+        return ["no second lock"]
+    if logic.state["n"] != case["new_n"]:
+        logic.fail(f"n is {logic.state['n']} after the new ratio")
+    await hold_lock(logic, "second lock")
+    return [f"N = {n} then {case['new_n']}: coarse {result['coarse']}, lock after {result['lock_cycles']} cycles"]
+
+
+async def case_tracking_entry(logic, case):
+    """hold_band with BAND and FINE loaded: no search, pump at the tracking gain, exit on loss of lock."""
+    data = table(case["corner"])
+    n = case["n"]
+    codes = data["codes_4g8"] if n == 16 else loop_model.search(loop_model.Plant(data, n).dco, n, data["f_ref_hz"])
+    fine = codes.get("fine", codes.get("fine_start"))
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    logic.write(DIV, n)
+    logic.write(BAND, codes["coarse"] << 2 | codes["range"])
+    logic.write(FINE, case["codes_per_unit"] << 8 | fine)
+    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    configure(logic, case)
+    logic.write(CTRL, HOLD_BAND | AUTO_RECAL | START)
+    entered = await logic.run(40, lambda s: s["pump_en"])
+    if entered is None:
+        logic.fail("the tracking entry did not enable the pump")
+        return ["no entry"]
+    state = logic.state
+    if (state["range"], state["coarse"], state["fine"], state["icp"]) != (codes["range"], codes["coarse"], fine,
+                                                                         case["icp"]):
+        logic.fail(f"entry codes {state['range']}/{state['coarse']}/{state['fine']}/{state['icp']}")
+    if str(logic.dut.dut.track.value) != "1":
+        logic.fail("the entry did not start at the tracking gain")
+    if any(s["cal_done"] for s in logic.history[-entered:]):
+        logic.fail("the entry ran a search")
+    locked = await logic.run(3000, lambda s: s["lock"])
+    if locked is None:
+        logic.fail("no lock after the tracking entry")
+        return ["no lock"]
+    await hold_lock(logic, "entry")
+
+    # loss of lock leaves the entry through a full search
+    logic.plant.offset_hz = case["step_fraction"] * n * data["f_ref_hz"]
+    lost = await logic.run(2000, lambda s: s["lol"])
+    searched = await logic.run(8, lambda s: s["searching"] and not s["pump_en"])
+    if lost is None or searched is None:
+        logic.fail("loss of lock did not leave the entry for a search")
+        return [f"entry locked after {locked} cycles, no exit"]
+    result = await search_and_lock(logic, "after the entry")
+    return [f"entry at {codes['range']}/{codes['coarse']}/{fine}, lock after {locked} cycles, "
+            f"search after loss of lock: {'lock' if result else 'miss'}"]
+
+
+async def case_drift(logic, case):
+    """Slow drift in lock, through a coarse hop with the fine code moved by the measured codes per unit."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    if await search_and_lock(logic, "lock") is None:
+        return ["no lock"]
+    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    logic.plant.drift_hz_per_cycle = case["drift_hz_per_cycle"]
+    logic.plant.cycles = 0
+    hops, last_hop = [], 0
+    for _ in range(case["cycles"]):
+        before = logic.state
+        state = await logic.step()
+        if state["coarse"] != before["coarse"]:
+            moved = state["fine"] - before["fine"]
+            hops.append((state["coarse"] - before["coarse"], moved))
+            last_hop = logic.cycle
+            if abs(state["coarse"] - before["coarse"]) != 1 or abs(moved + per_unit * (
+                    state["coarse"] - before["coarse"])) > 2:
+                logic.fail(f"hop of {state['coarse'] - before['coarse']} units moved the fine code by {moved}")
+        if not state["lock"]:
+            logic.fail(f"lock lost during the drift at cycle {logic.cycle} (coarse {state['coarse']}, fine "
+                       f"{state['fine']}, {logic.cycle - last_hop} cycles after a hop)")
+            break
+        if hops and len(hops) >= case["hops"] and logic.cycle - last_hop > 500:
+            break
+    if len(hops) < case["hops"]:
+        logic.fail(f"{len(hops)} coarse hops during the drift, {case['hops']} expected")
+    return [f"drift {case['drift_hz_per_cycle'] / 1e3:g} kHz a cycle: hops {hops}, codes per unit {per_unit}"]
+
+
+async def case_rail(logic, case):
+    """Plant held beyond a rail: the fine code never moves by more than the step plus one, hops aside."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    result = await search_and_lock(logic, "lock")
+    if result is None:
+        return ["no lock"]
+    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    step = 2.0 ** -case.get("acq_shift", 4)
+    lines = [f"locked at range {result['range']} coarse {result['coarse']}, {per_unit} codes per unit"]
+    for direction in case["directions"]:
+        target = n * data["f_ref_hz"]
+        logic.plant.held_hz = target * (1 - case["held_fraction"] if direction == "up" else 1 + case["held_fraction"])
+        rail = 127 if direction == "up" else 0
+        jumps = wraps = 0
+        hops, reached = [], None
+        for number in range(case["cycles"]):
+            before = logic.state
+            state = await logic.step()
+            # The fine code may move by the step plus one, and the dither bit by one more.
+            moved = state["fine"] - before["fine"]
+            dithered = moved + state["dither"] - before["dither"]
+            units = state["coarse"] - before["coarse"]
+            if units:
+                hops.append(units)
+                moved += per_unit * units
+                dithered += per_unit * units
+            if abs(moved) > step + 1 or abs(dithered) > step + 2:
+                jumps += 1
+                if jumps <= 3:
+                    logic.fail(f"{direction}: fine code moved by {moved:+}, with the dither {dithered:+}, at cycle "
+                               f"{logic.cycle} (coarse {before['coarse']} to {state['coarse']}, fine "
+                               f"{before['fine']} to {state['fine']})")
+            if abs(state["fine"] - before["fine"]) > 100:
+                wraps += 1
+            if state["fine"] == rail and reached is None:
+                reached = number
+        edge = 31 if direction == "up" else 0
+        if jumps or wraps:
+            logic.fail(f"{direction}: {jumps} moves beyond the step plus one, {wraps} wraps")
+        if logic.state["fine"] != rail or logic.state["dither"] or logic.state["coarse"] != edge:
+            logic.fail(f"{direction}: ended at coarse {logic.state['coarse']} fine {logic.state['fine']} "
+                       f"dither {logic.state['dither']}")
+        if not logic.state["lol"]:
+            logic.fail(f"{direction}: no loss of lock flagged on the rail")
+        lines.append(f"held {direction}: hops {''.join('+' if units > 0 else '-' for units in hops)}, rail after "
+                     f"{reached} cycles, {jumps} jumps, {wraps} wraps")
+        logic.plant.held_hz = None
+    return lines
+
+
+CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbour, "recal": case_recal,
+         "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
+         "drift": case_drift, "rail": case_rail}
+
+
+@cocotb.test()
+async def logic_cases(dut):
+    folder = Path(os.environ["LOGIC_CASES"])
+    output = Path(os.environ["LOGIC_RESULTS"])
+    only = os.environ.get("LOGIC_ONLY")
+    results = []
+    for path in sorted(folder.glob("*.toml")):
+        if only and path.stem not in only.split(","):
+            continue
+        case = tomllib.loads(path.read_text())
+        logic = Logic(dut, None)
+        began = time.process_time()
+        try:
+            lines = await CASES[case["kind"]](logic, case)
+            error = None
+        except (Unknown, loop_model.ModelError, KeyError, OSError, ValueError) as problem:
+            lines, error = [], f"{type(problem).__name__}: {problem}"
+        results.append({"case": path.stem, "failures": logic.failures, "lines": lines, "error": error,
+                        "cycles": logic.cycle, "cpu_s": round(time.process_time() - began, 2)})
+        output.write_text(json.dumps(results, indent=1))

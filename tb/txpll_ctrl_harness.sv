@@ -1,0 +1,60 @@
+// Clock, feedback pulses and a packed view of txpll_ctrl for the cocotb logic bench
+
+`timescale 1ps / 1ps
+
+module txpll_ctrl_harness;
+
+    localparam int HALF_PERIOD = 1667;
+    localparam int LEAD = 100;
+    localparam int PULSE = 50;
+
+    logic        ref_clk = 1'b0;
+    logic        exchange = 1'b0;
+    logic        fb = 1'b0;
+    logic        early = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        start = 1'b0;
+    logic [3:0]  fb_count = '0;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_address = '0;
+    logic [15:0] reg_write_data = '0;
+    logic [15:0] reg_read_data;
+
+    logic [1:0]  dco_range;
+    logic [30:0] coarse;
+    logic [6:0]  fine;
+    logic        dither, pump_en, div_rst, pfd_rst, bias_fast;
+    logic [4:0]  icp, n;
+
+    txpll_ctrl dut (
+        .ref_clk, .fb, .early, .rst_n, .start, .reg_write, .reg_address, .reg_write_data, .reg_read_data,
+        .dco_range, .coarse, .fine, .dither, .icp, .pump_en, .div_rst, .pfd_rst, .bias_fast, .n
+    );
+
+    always #HALF_PERIOD ref_clk = ~ref_clk;
+
+    // Exchange with the bench
+    // The bench reads the codes and writes the sign LEAD ps before the falling edge that retimes it.
+    always @(posedge ref_clk) begin
+        #(HALF_PERIOD - LEAD) exchange = 1'b1;
+        #(LEAD / 2) exchange = 1'b0;
+    end
+
+    // Feedback edges of the cycle, in its second half
+    always @(posedge exchange) begin
+        #(LEAD / 4);
+        for (int i = 0; i < fb_count; i++) begin
+            fb = 1'b1;
+            #PULSE fb = 1'b0;
+            #PULSE;
+        end
+    end
+
+    // Outputs and status, packed for one read a cycle
+    logic [63:0] observed;
+
+    assign observed = {3'b000, dut.retries, dut.searching, dut.err, dut.cal_fail, dut.cal_done, dut.lol,
+                       dut.lock, n, bias_fast, pfd_rst, div_rst, pump_en, icp, dither, fine, coarse,
+                       dco_range};
+
+endmodule

@@ -1,0 +1,121 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT / "model"))
+import logic  # noqa: E402
+import logic_cases  # noqa: E402
+import loop_model  # noqa: E402
+
+
+def result(name, failures=(), error=None):
+    return {"case": name, "failures": list(failures), "lines": ["detail"], "error": error, "cycles": 10,
+            "cpu_s": 0.1}
+
+
+# Reset test output
+
+def test_reset_count_is_read():
+    assert logic.reset_unknowns("reset checks 209\nreset_unknowns = 3\n") == 3
+
+
+@pytest.mark.parametrize("text", ["", "reset_unknowns = \n", "reset_unknowns = 1\nreset_unknowns = 0\n",
+                                  "reset_unknowns = x\n"])
+def test_reset_count_missing_or_garbled_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.reset_unknowns(text)
+
+
+# Case summary
+
+def test_failures_add_up_over_cases():
+    results = [result("b", ["one", "two"]), result("a"), result("c", ["three"])]
+    lines, failures = logic.summary(results, ["a", "b", "c"])
+    assert failures == 3
+    assert lines[0].startswith("case a: pass")
+    assert "case b: 2 failed" in lines[2]
+    assert "  FAIL two" in lines
+
+
+def test_case_that_did_not_run_fails():
+    with pytest.raises(logic.BenchError):
+        logic.summary([result("a")], ["a", "b"])
+
+
+def test_case_ended_by_an_error_fails():
+    with pytest.raises(logic.BenchError):
+        logic.summary([result("a", error="Unknown: unknown output")], ["a"])
+
+
+# Packed outputs
+
+def pack(**fields):
+    word, position = 0, 0
+    for name, width in logic_cases.FIELDS:
+        word |= fields.get(name, 0) << position
+        position += width
+    return word
+
+
+def test_decode_known_word():
+    state = logic_cases.decode(pack(range=2, coarse=(1 << 12) - 1, fine=69, dither=1, icp=7, div_rst=1, n=13,
+                                    cal_fail=1, retries=2))
+    assert (state["range"], state["coarse"], state["fine"], state["dither"]) == (2, 12, 69, 1)
+    assert (state["icp"], state["pump_en"], state["div_rst"], state["n"]) == (7, 0, 1, 13)
+    assert (state["cal_fail"], state["lock"], state["retries"]) == (1, 0, 2)
+    assert state["thermometer"]
+
+
+@pytest.mark.parametrize("coarse", [0b1011, 1 << 30])
+def test_decode_flags_a_broken_thermometer(coarse):
+    assert not logic_cases.decode(pack(coarse=coarse))["thermometer"]
+
+
+# Expected codes from a table
+
+def table():
+    bands = [[[2.0e9 * 1.03 ** coarse * (1 + 0.2 * band), 2.2e9 * 1.03 ** coarse * (1 + 0.2 * band)]
+              for coarse in range(32)] for band in range(4)]
+    return {"bands": bands, "dither_step_hz": 1e6, "fine_step_hz": 1e6, "kvp_hz_per_v": 1e8,
+            "kvp_points": []}
+
+
+def test_band_target_inverts_the_band():
+    dco = loop_model.Dco(table())
+    for fine in (10.0, 64.0, 117.0):
+        frequency = dco.frequency(1, 5, fine)
+        assert logic_cases.band_target(dco, 8, frequency / 8, 1, 5) == pytest.approx(fine, abs=1e-6)
+
+
+def test_codes_per_unit_from_neighbour():
+    dco = loop_model.Dco(table())
+    expected = (dco.frequency(0, 11, 64) - dco.frequency(0, 10, 64)) / dco.fine_slope(0, 10, 64)
+    assert logic_cases.codes_per_unit(dco, 0, 10) == pytest.approx(expected)
+    below = (dco.frequency(0, 31, 64) - dco.frequency(0, 30, 64)) / dco.fine_slope(0, 31, 64)
+    assert logic_cases.codes_per_unit(dco, 0, 31) == pytest.approx(below)
+    assert 25 < expected < 50
+
+
+# Reset test on the RTL
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_passes_on_the_rtl(tmp_path):
+    unknowns, _ = logic.reset_test(tmp_path)
+    assert unknowns == 0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_reset_test_catches_an_unreset_output(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests" / "cases" / "logic_reset_bug.patch"
+    subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], check=True, capture_output=True)
+    sources = [copy / "rtl" / path.name for path in logic.RTL]
+    unknowns, text = logic.reset_test(tmp_path / "run", sources)
+    assert unknowns == 1
+    assert "unknown outputs" in text
