@@ -144,10 +144,11 @@ if band_read ne band or coarse_read ne coarse or thermometer_errors gt 0 or fine
 end
 
 * Divider release and pump enable
-* Each control is read in the middle of the cycles before and after its edge.
+* Each control is read in the middle of the cycles before and after its edge. The pump, detector and
+* bias controls follow on the falling edge, so they are read late in the cycle after it.
 let before_release = entry_time - 1.5 * period
 let after_release = entry_time - 0.5 * period
-let after_entry = entry_time + 0.5 * period
+let after_entry = entry_time + 0.9 * period
 meas tran div_rst_before find v(div_rst) at=$&before_release
 meas tran div_rst_after find v(div_rst) at=$&after_release
 meas tran pump_before find v(pump_en) at=$&after_release

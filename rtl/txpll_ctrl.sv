@@ -1,8 +1,9 @@
 // Control logic of the transmit-clock PLL on the reference clock. After reset, start or a new divide
 // ratio it runs the band search with the pump off, then resets the divider and the detector, releases the
-// divider on one reference edge and enables the pump on the next. While the loop runs it moves the fine
-// code through the integral path, hops the coarse code when the fine code nears a rail, and watches for
-// loss of lock, recalibrating up to three times with auto_recal before it stops with cal_fail.
+// divider on one reference edge and enables the pump and detector on the falling edge after the next.
+// While the loop runs it moves the fine code through the integral path, hops the coarse code when the fine
+// code nears a rail, and watches for loss of lock, recalibrating up to three times with auto_recal before
+// it stops with cal_fail.
 
 `timescale 1ps / 1ps
 
@@ -168,6 +169,7 @@ module txpll_ctrl #(
     logic [5:0] hop_timer;
     logic [10:0] settle_timer;
     logic       lost, recalibrate, give_up, settling;
+    logic       pump_on, pfd_hold, bias_hold;
     logic [3:0] lock_window_shift;
 
     assign lost         = mode == RUN && loss;
@@ -210,10 +212,10 @@ module txpll_ctrl #(
             coarse_code    <= RESET_COARSE;
             codes_per_unit <= '0;
             icp            <= 5'd1;
-            pump_en        <= 1'b0;
+            pump_on        <= 1'b0;
             div_rst        <= 1'b1;
-            pfd_rst        <= 1'b1;
-            bias_fast      <= 1'b1;
+            pfd_hold       <= 1'b1;
+            bias_hold      <= 1'b1;
         end else begin
             coarse_code <= next_coarse_code;
             if (hop) hop_timer <= 6'(HOP_WAIT);
@@ -228,9 +230,9 @@ module txpll_ctrl #(
                 cal_done    <= 1'b0;
                 cal_fail    <= 1'b0;
                 entry_track <= 1'b0;
-                pump_en     <= 1'b0;
-                pfd_rst     <= 1'b1;
-                bias_fast   <= 1'b1;
+                pump_on     <= 1'b0;
+                pfd_hold    <= 1'b1;
+                bias_hold   <= 1'b1;
                 if (hold_band) begin
                     mode           <= DIVIDER_RESET;
                     entry          <= 1'b1;
@@ -268,40 +270,48 @@ module txpll_ctrl #(
                         div_rst <= 1'b0;
                         if (!div_rst) begin
                             mode        <= RUN;
-                            pump_en     <= !pump_off;
-                            pfd_rst     <= 1'b0;
-                            bias_fast   <= 1'b0;
+                            pump_on     <= !pump_off;
+                            pfd_hold    <= 1'b0;
+                            bias_hold   <= 1'b0;
                             entry_track <= entry;
                             icp         <= hold_icp || entry ? icp_override : search_pump_code;
                         end
                     end
 
                     RUN: begin
-                        pump_en <= !pump_off;
+                        pump_on <= !pump_off;
                         icp     <= hold_icp || entry ? icp_override : search_pump_code;
                         if (recalibrate) begin
                             mode      <= SEARCH;
                             entry     <= 1'b0;
                             retries   <= retries + 1'b1;
-                            pump_en   <= 1'b0;
-                            pfd_rst   <= 1'b1;
-                            bias_fast <= 1'b1;
+                            pump_on   <= 1'b0;
+                            pfd_hold  <= 1'b1;
+                            bias_hold <= 1'b1;
                         end else if (give_up) begin
                             mode      <= FAILED;
                             cal_fail  <= 1'b1;
-                            pump_en   <= 1'b0;
-                            pfd_rst   <= 1'b1;
-                            bias_fast <= 1'b1;
+                            pump_on   <= 1'b0;
+                            pfd_hold  <= 1'b1;
+                            bias_hold <= 1'b1;
                         end
                     end
 
                     default: begin
-                        pump_en <= 1'b0;
-                        pfd_rst <= 1'b1;
+                        pump_on <= 1'b0;
+                        pfd_hold <= 1'b1;
                     end
                 endcase
             end
         end
+
+    // Pump, detector and bias filter outputs on the falling edge
+    // A detector released while ref is high misses that reference edge and reads the next feedback edge a
+    // whole period early. These three outputs therefore follow the state machine half a period later,
+    // while ref is low, so the first comparison after a release is a short one.
+    always_ff @(negedge ref_clk or negedge reset_n)
+        if (!reset_n) {pump_en, pfd_rst, bias_fast} <= 3'b011;
+        else          {pump_en, pfd_rst, bias_fast} <= {pump_on, pfd_hold, bias_hold};
 
     // Thermometer coarse bank, code k with units 0 to k-1 on
     always_ff @(posedge ref_clk or negedge reset_n)

@@ -102,16 +102,19 @@ class Logic:
             self.driven[name] = value
 
     def check_sequence(self, state):
-        """Divider released one edge before the pump, detector with the pump, no pump while cal_fail."""
-        if len(self.history) >= 2:
-            before, last = self.history[-2], self.history[-1]
-            if state["pump_en"] and not last["pump_en"] and not (before["div_rst"] and not last["div_rst"]):
+        """Divider released one edge before the pump, detector with the pump, no pump while cal_fail.
+
+        The pump and detector move on the falling edge after that, so the bench sees them a cycle later.
+        """
+        if len(self.history) >= 3:
+            before, last = self.history[-3], self.history[-2]
+            if state["pump_en"] and not self.history[-1]["pump_en"] and not (before["div_rst"] and not last["div_rst"]):
                 self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
         if state["pump_en"] == state["pfd_rst"]:
             self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
         if state["pump_en"] == state["bias_fast"]:
             self.fail(f"bias_fast not the inverse of pump_en at cycle {self.cycle}")
-        if state["cal_fail"] and state["pump_en"]:
+        if state["cal_fail"] and self.history and self.history[-1]["cal_fail"] and state["pump_en"]:
             self.fail(f"pump on with cal_fail at cycle {self.cycle}")
 
     async def run(self, cycles, until=None):
@@ -433,7 +436,8 @@ async def case_tracking_entry(logic, case):
     if entered is None:
         logic.fail("the tracking entry did not enable the pump")
         return ["no entry"]
-    state = logic.state
+    # The pump shows a cycle after the entry, by which time the integral path has taken one step.
+    state = logic.history[-2]
     if (state["range"], state["coarse"], state["fine"], state["icp"]) != (codes["range"], codes["coarse"], fine,
                                                                          case["icp"]):
         logic.fail(f"entry codes {state['range']}/{state['coarse']}/{state['fine']}/{state['icp']}")
