@@ -1,40 +1,43 @@
-Divider ratio, input cycles per feedback cycle for N = 8 to 16
+Divider ratios and release from reset at one input frequency, through the CML-to-CMOS converter
+* The bench driver fills the @...@ fields: corner header and netlists, input frequency, the reset and
+* ratio schedule, the stop time and the data file.
+@INCLUDES@
 
-* 6.3 GHz input (1.25 x 5.04 GHz) through a kit inverter, 20 ps source edges behind 100 ohm
-.param fin=6.3e9 ndiv=16
-.param b0={ndiv-2*floor(ndiv/2)}
-.param b1={floor(ndiv/2)-2*floor(ndiv/4)}
-.param b2={floor(ndiv/4)-2*floor(ndiv/8)}
-.param b3={floor(ndiv/8)-2*floor(ndiv/16)}
-.param b4={floor(ndiv/16)-2*floor(ndiv/32)}
-
+.param fin=@FIN@
 Vdd vdd 0 {vdd}
-Vsrc src 0 PULSE(0 {vdd} 0 20p 20p {0.5/fin-20p} {1/fin})
-Rsrc src clkn 100
-Xdrive 0 vdd clkn clk INVx2_ASAP7_75t_R
 
-* program bits from the register bank
-Vn0 n0 0 {b0*vdd}
-Vn1 n1 0 {b1*vdd}
-Vn2 n2 0 {b2*vdd}
-Vn3 n3 0 {b3*vdd}
-Vn4 n4 0 {b4*vdd}
+* DCO stand-in, antiphase sines of 150 mV peak to peak on each side, 150 mV below vdd, behind 200 ohm
+Vinp sp 0 SIN({vdd-0.15} 0.075 {fin} 0 0 0)
+Vinn sn 0 SIN({vdd-0.15} 0.075 {fin} 0 0 180)
+Rinp sp inp 200
+Rinn sn inn 200
 
-Xdut clk n0 n1 n2 n3 n4 fb vdd 0 divider
+* converter with its two buffers into the largest serializer load
+Xconvert inp inn clk clkb vdd 0 cml2cmos
+Xbuffer_p clk clk_p vdd 0 clk_buf
+Xbuffer_n clkb clk_n vdd 0 clk_buf
+Cserializer_p clk_p 0 31f
+Cserializer_n clk_n 0 31f
 
-* PFD input stand-in
-Cpfd fb 0 {1f*cscale}
+* ratio bits and reset from the logic
+@SOURCES@
 
-* The 100 MOhm shunt on every node gives the dynamic nodes a DC path, so the operating point converges.
+Xdut clk n0 n1 n2 n3 n4 rst fb vdd 0 divider
+
+* feedback load, the detector held in reset
+Xpfd 0 fb vdd up dn vdd 0 pfd
+
+* The converter rests at mid-rail at DC, and so would the divider clock. Hold clk low for the
+* operating point only. The 100 MOhm shunt gives the dynamic nodes a DC path.
+.ic v(clk)=0
 .options method=trap rshunt=1e8
-.tran 2p 18n
+* Steps of 4 and 5 ps stopped with "timestep too small" at ff in the first counts.
+.tran 3p @STOP@
 
 .control
-foreach n 8 9 10 11 12 13 14 15 16
-  alterparam ndiv=$n
-  reset
-  run
-  wrdata ratio_$n v(clk) v(fb)
-end
+set wr_singlescale
+set wr_vecnames
+run
+wrdata @DATA@ v(clk) v(fb) v(rst) v(xdut.rst_retimed) v(xdut.div1) v(xdut.div2) v(xdut.div3) v(xdut.div4)
 .endc
 .end

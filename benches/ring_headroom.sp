@@ -1,7 +1,7 @@
 Ring headroom at the 4.8 GHz code
-* The bench driver puts the ss header and the leaf and dco netlists after the title. The codes are those
-* the code search gives for 4.8 GHz at ss, and the margins are taken on stage 5, which drives outp.
-.param range_code=3 coarse_code=26 fine_code=65
+* The bench driver puts the ss header and the leaf and dco netlists after the title. The codes give
+* 4.82 GHz at ss (bias_dco.sp), and the margins are taken on stage 5, which drives outp.
+.param range_code=3 coarse_code=30 fine_code=64
 
 * supply and codes
 vsupply vdd 0 pwl(0 0 0.3n {vdd})
@@ -47,33 +47,36 @@ vfine4 fine4 0 {(floor(fine_code/16)-2*floor(fine_code/32))*vdd}
 vfine5 fine5 0 {(floor(fine_code/32)-2*floor(fine_code/64))*vdd}
 vfine6 fine6 0 {(floor(fine_code/64)-2*floor(fine_code/128))*vdd}
 vdither dither 0 0
+vfast bias_fast 0 {vdd}
 voffset vctrl vrest dc 0
 
 xdco vctrl vrest range0 range1
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12
 + coarse13 coarse14 coarse15 coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24
 + coarse25 coarse26 coarse27 coarse28 coarse29 coarse30 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither
-+ outp outn vdd vss dco
++ bias_fast outp outn vdd vss dco
 
 * stand-in for the CML-to-CMOS input
 cload_p outp vss {2f*cscale}
 cload_n outn vss {2f*cscale}
 
-* power-up start, since source stepping can settle on a false operating point
+* Power-up start, since source stepping can settle on a false operating point. The bias needs about
+* 2.5 ns, so the ring also gets a 20 uA, 20 ps kick on outp at 3 ns.
+ikick outp 0 pulse(0 20u 3n 5p 5p 20p 1)
 .ic v(outp)=0.1 v(outn)=0
 .options method=trap
 
 .control
 save outp outn xdco.xstage5.tail @n.xdco.xstage5.n1[vdssat] @n.xdco.xstage5.n2[vdssat]
-tran 1p 8n 0 2p uic
+tran 1p 10n 0 2p uic
 
 * margins beyond saturation over the last 4 ns
 let tail_margin = v(xdco.xstage5.tail) - @n.xdco.xstage5.n1[vdssat]
 let pair_margin = v(outp) - v(xdco.xstage5.tail) - @n.xdco.xstage5.n2[vdssat]
-meas tran high max v(outp) from=4n to=8n
-meas tran low min v(outp) from=4n to=8n
-meas tran tail_least min tail_margin from=4n to=8n
-meas tran pair_least min pair_margin from=4n to=8n
+meas tran high max v(outp) from=6n to=10n
+meas tran low min v(outp) from=6n to=10n
+meas tran tail_least min tail_margin from=6n to=10n
+meas tran pair_least min pair_margin from=6n to=10n
 
 let swing_mv = (high - low) * 1000
 let tail_vds_margin_mv = tail_least * 1000

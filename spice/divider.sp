@@ -1,12 +1,19 @@
-* Programmable divider, N = 8 to 31 from n4..n0, four div23 cells with range extension
+* Programmable divider, N = 8 to 31 from n4..n0, four div23 cells with range extension and reset
 
-.subckt divider clk n0 n1 n2 n3 n4 fb vdd vss
+.subckt divider clk n0 n1 n2 n3 n4 rst fb vdd vss
+
+* release of cell 0 retimed to clk
+* Cells 1 to 3 sit with their clocks stopped low, so they take rst as it comes. Cell 0 runs on the
+* DCO, so its release goes through a kit flop and lands just after a rising edge of clk. Its first
+* stages then have a whole low phase to settle, whatever the phase of rst.
+Xrelease_inv vss vdd rst rst_b INVxp33_ASAP7_75t_R
+Xrelease vss vdd clk rst_b rst_retimed DFFHQNx1_ASAP7_75t_R
 
 * cell chain, fastest first
-Xcell0 clk n0 mod1 fb div1 vdd vss div23
-Xcell1 div1 n1 mod2 mod1 div2 vdd vss div23
-Xcell2 div2 n2 mod3x mod2 div3 vdd vss div23
-Xcell3 div3 n3 vdd mod3 div4 vdd vss div23
+Xcell0 clk n0 mod1 fb div1 rst_retimed vdd vss div23
+Xcell1 div1 n1 mod2 mod1 div2 rst vdd vss div23
+Xcell2 div2 n2 mod3x mod2 div3 rst vdd vss div23
+Xcell3 div3 n3 vdd mod3 div4 rst vdd vss div23
 
 * range extension
 * With n4 low the chain ends at cell 2, whose modin is then held high (N = 8 to 15).
@@ -23,5 +30,7 @@ Cw_mod2 mod2 vss {cwire*cscale}
 Cw_mod3 mod3 vss {cwire*cscale}
 Cw_mod3n mod3n vss {cwire*cscale}
 Cw_mod3x mod3x vss {cwire*cscale}
+Cw_rst_b rst_b vss {cwire*cscale}
+Cw_rst_retimed rst_retimed vss {cwire*cscale}
 
 .ends divider

@@ -1,22 +1,22 @@
 * Transmit-clock PLL, all analog blocks at transistor level
 .subckt txpll ref clk_p clk_n range0 range1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
 + coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither icp0 icp1 icp2 icp3 icp4 pump_en
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither icp0 icp1 icp2 icp3 icp4 pump_en div_rst pfd_rst bias_fast
 + n0 n1 n2 n3 n4 early fb vctrl vdd vss rloop=10k cripple=80f
 
 * oscillator and its outputs
 xdco vctrl vrest range0 range1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
 + coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30
-+ fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither ring_p ring_n vdd vss dco
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither bias_fast ring_p ring_n vdd vss dco
 xconvert ring_p ring_n osc oscb vdd vss cml2cmos
 xbuffer_p osc clk_p vdd vss clk_buf
 xbuffer_n oscb clk_n vdd vss clk_buf
 
 * feedback divider
-xdivider osc n0 n1 n2 n3 n4 fb vdd vss divider
+xdivider osc n0 n1 n2 n3 n4 div_rst fb vdd vss divider
 
 * phase detector, sign flop and pump
-xpfd ref fb up dn vdd vss pfd
+xpfd ref fb pfd_rst up dn vdd vss pfd
 xflop up dn early vdd vss bb_flop
 xpump up dn pump_en icp0 icp1 icp2 icp3 icp4 vctrl vdd vss charge_pump
 

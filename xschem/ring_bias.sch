@@ -5,150 +5,441 @@ K {
 V {}
 S {}
 E {}
-
-T {Replica bias of the ring and vrest
-Drawn by xschem/draw.py from xschem/cells/ring_bias.py} -320 -160 0 0 0.4 0.4 {}
+T {Replica bias of the ring, swing amplifier, bias filter and vrest} 0 -120 0 0 0.4 0.4 {}
 C {opin.sym} -300 40 0 0 {name=p0 lab=vbn}
 C {opin.sym} -300 80 0 0 {name=p1 lab=vbp}
 C {opin.sym} -300 120 0 0 {name=p2 lab=vrest}
 C {ipin.sym} -300 160 0 0 {name=p3 lab=range0}
 C {ipin.sym} -300 200 0 0 {name=p4 lab=range1}
-C {iopin.sym} -300 240 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 280 0 0 {name=p6 lab=vss}
-C {nfet.sym} 100 40 0 0 {name=N1 model=nmos_lvt l=42n nfin=10}
-C {lab_pin.sym} 120 10 0 1 {name=l1 lab=fb}
-C {lab_pin.sym} 80 40 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 120 40 0 1 {name=l4 lab=vss}
-T {threshold reference: its gate-source voltage across R1
-sets the current, which rises when cold} 210 20 0 0 0.2 0.2 {}
-C {nfet.sym} 620 40 0 0 {name=N2 model=nmos_lvt l=42n nfin=8}
-C {lab_pin.sym} 640 10 0 1 {name=l5 lab=pb}
-C {lab_pin.sym} 600 40 0 0 {name=l6 lab=fb}
-C {lab_pin.sym} 640 70 0 1 {name=l7 lab=gate}
-C {lab_pin.sym} 640 40 0 1 {name=l8 lab=vss}
-T {closes the loop that holds N1 at the R1 current} 730 20 0 0 0.2 0.2 {}
-C {res.sym} 1140 40 0 0 {name=R1 value=\'10k*rscale\' m=1}
-C {lab_pin.sym} 1140 10 0 1 {name=l9 lab=gate}
-C {lab_pin.sym} 1140 70 0 1 {name=l10 lab=vss}
-T {sets the reference current, Vgs of N1 over R1} 1250 20 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 40 0 0 {name=N3 model=pmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 1680 10 0 1 {name=l11 lab=pb}
-C {lab_pin.sym} 1640 40 0 0 {name=l12 lab=pb}
-C {lab_pin.sym} 1680 70 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 1680 40 0 1 {name=l14 lab=vdd}
-T {reference mirror diode} 1770 20 0 0 0.2 0.2 {}
-C {pfet.sym} 100 300 0 0 {name=N4 model=pmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 120 270 0 1 {name=l15 lab=fb}
-C {lab_pin.sym} 80 300 0 0 {name=l16 lab=pb}
-C {lab_pin.sym} 120 330 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} 120 300 0 1 {name=l18 lab=vdd}
-T {mirror into N1} 210 280 0 0 0.2 0.2 {}
-C {pfet.sym} 620 300 0 0 {name=N5 model=pmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 640 270 0 1 {name=l19 lab=start}
-C {lab_pin.sym} 600 300 0 0 {name=l20 lab=gate}
-C {lab_pin.sym} 640 330 0 1 {name=l21 lab=vdd}
-C {lab_pin.sym} 640 300 0 1 {name=l22 lab=vdd}
-T {weak pull-up, so the start-up inverter trips low and
-lets go once the gate node rises} 730 280 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 300 0 0 {name=N6 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 1160 270 0 1 {name=l23 lab=start}
-C {lab_pin.sym} 1120 300 0 0 {name=l24 lab=gate}
-C {lab_pin.sym} 1160 330 0 1 {name=l25 lab=vss}
-C {lab_pin.sym} 1160 300 0 1 {name=l26 lab=vss}
-T {start-up inverter pull-down} 1250 280 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 300 0 0 {name=N7 model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1680 270 0 1 {name=l27 lab=pb}
-C {lab_pin.sym} 1640 300 0 0 {name=l28 lab=start}
-C {lab_pin.sym} 1680 330 0 1 {name=l29 lab=gate}
-C {lab_pin.sym} 1680 300 0 1 {name=l30 lab=vss}
-T {start-up leak, pulls pb down and feeds R1 while the
-reference is off} 1770 280 0 0 0.2 0.2 {}
-C {pfet.sym} 100 560 0 0 {name=N8 model=pmos_lvt l=42n nfin=30}
-C {lab_pin.sym} 120 530 0 1 {name=l31 lab=vbn}
-C {lab_pin.sym} 80 560 0 0 {name=l32 lab=pb}
-C {lab_pin.sym} 120 590 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 120 560 0 1 {name=l34 lab=vdd}
-T {range 0 current into the tail replica} 210 540 0 0 0.2 0.2 {}
-C {pfet.sym} 620 560 0 0 {name=N9 model=pmos_lvt l=42n nfin=6}
-C {lab_pin.sym} 640 530 0 1 {name=l35 lab=leg0}
-C {lab_pin.sym} 600 560 0 0 {name=l36 lab=pb}
-C {lab_pin.sym} 640 590 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 640 560 0 1 {name=l38 lab=vdd}
-T {range0 leg, 20 % of N8} 730 540 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 560 0 0 {name=N10 model=nmos_slvt l=21n nfin=8}
-C {lab_pin.sym} 1160 530 0 1 {name=l39 lab=leg0}
-C {lab_pin.sym} 1120 560 0 0 {name=l40 lab=range0}
-C {lab_pin.sym} 1160 590 0 1 {name=l41 lab=vbn}
-C {lab_pin.sym} 1160 560 0 1 {name=l42 lab=vss}
-T {range0 switch, slvt to pass vbn} 1250 540 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 560 0 0 {name=N11 model=pmos_lvt l=42n nfin=14}
-C {lab_pin.sym} 1680 530 0 1 {name=l43 lab=leg1}
-C {lab_pin.sym} 1640 560 0 0 {name=l44 lab=pb}
-C {lab_pin.sym} 1680 590 0 1 {name=l45 lab=vdd}
-C {lab_pin.sym} 1680 560 0 1 {name=l46 lab=vdd}
-T {range1 leg, 47 % of N8} 1770 540 0 0 0.2 0.2 {}
-C {nfet.sym} 100 820 0 0 {name=N12 model=nmos_slvt l=21n nfin=8}
-C {lab_pin.sym} 120 790 0 1 {name=l47 lab=leg1}
-C {lab_pin.sym} 80 820 0 0 {name=l48 lab=range1}
-C {lab_pin.sym} 120 850 0 1 {name=l49 lab=vbn}
-C {lab_pin.sym} 120 820 0 1 {name=l50 lab=vss}
-T {range1 switch} 210 800 0 0 0.2 0.2 {}
-C {nfet.sym} 620 820 0 0 {name=N13 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 640 790 0 1 {name=l51 lab=vbn}
-C {lab_pin.sym} 600 820 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 640 850 0 1 {name=l53 lab=sn}
-C {lab_pin.sym} 640 820 0 1 {name=l54 lab=vss}
-T {pair replica at 1/8, gate high like the on side of a
-stage} 730 800 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 820 0 0 {name=N14 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 1160 790 0 1 {name=l55 lab=sn}
-C {lab_pin.sym} 1120 820 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 1160 850 0 1 {name=l57 lab=vss}
-C {lab_pin.sym} 1160 820 0 1 {name=l58 lab=vss}
-T {tail replica at 1/8, its gate from its own pair drain so
-its drain sits where a stage tail does} 1250 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 820 0 0 {name=N15 model=pmos_slvt l=21n nfin=48}
-C {lab_pin.sym} 1680 790 0 1 {name=l59 lab=vbp}
-C {lab_pin.sym} 1640 820 0 0 {name=l60 lab=vbp}
-C {lab_pin.sym} 1680 850 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 1680 820 0 1 {name=l62 lab=vdd}
-T {load replica at 1/8, diode and bias halves in one; vbp
-is the low level of a stage} 1770 800 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1080 0 0 {name=N16 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 120 1050 0 1 {name=l63 lab=vbp}
-C {lab_pin.sym} 80 1080 0 0 {name=l64 lab=vdd}
-C {lab_pin.sym} 120 1110 0 1 {name=l65 lab=sp}
-C {lab_pin.sym} 120 1080 0 1 {name=l66 lab=vss}
-T {pair replica of the vbp leg} 210 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 620 1080 0 0 {name=N17 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 640 1050 0 1 {name=l67 lab=sp}
-C {lab_pin.sym} 600 1080 0 0 {name=l68 lab=vbn}
-C {lab_pin.sym} 640 1110 0 1 {name=l69 lab=vss}
-C {lab_pin.sym} 640 1080 0 1 {name=l70 lab=vss}
-T {tail replica of the vbp leg} 730 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 1080 0 0 {name=N18 model=nmos_lvt l=42n nfin=28}
-C {lab_pin.sym} 1160 1050 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1120 1080 0 0 {name=l72 lab=vdd}
-C {lab_pin.sym} 1160 1110 0 1 {name=l73 lab=vrest}
-C {lab_pin.sym} 1160 1080 0 1 {name=l74 lab=vss}
-T {vrest follower, same flavour and length as the varactor
-so vrest tracks its threshold} 1250 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 1080 0 0 {name=N19 model=nmos_lvt l=42n nfin=12}
-C {lab_pin.sym} 1680 1050 0 1 {name=l75 lab=vrest}
-C {lab_pin.sym} 1640 1080 0 0 {name=l76 lab=vbn}
-C {lab_pin.sym} 1680 1110 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1680 1080 0 1 {name=l78 lab=vss}
-T {follower sink from vbn; vrest must stay low in impedance
-as the far end of the loop resistor} 1770 1060 0 0 0.2 0.2 {}
-C {code_shown.sym} 40 1340 0 0 {name=wires only_toplevel=false value="Cw_fb fb vss \{cwire*cscale\}
-Cw_gate gate vss \{cwire*cscale\}
-Cw_pb pb vss \{cwire*cscale\}
+C {ipin.sym} -300 240 0 0 {name=p5 lab=bias_fast}
+C {iopin.sym} -300 280 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -300 320 0 0 {name=p7 lab=vss}
+
+T {reference} 0 -40 0 0 0.3 0.3 {}
+N 120 40 320 40 {lab=pbias}
+N 320 40 560 40 {lab=pbias}
+N 560 40 800 40 {lab=pbias}
+N 800 40 1040 40 {lab=pbias}
+N 1040 40 1520 40 {lab=pbias}
+N 120 40 120 100 {lab=pbias}
+N 120 100 120 130 {lab=pbias}
+N 80 130 120 130 {lab=pbias}
+N 320 40 320 100 {lab=pbias}
+N 560 40 560 100 {lab=pbias}
+N 800 40 800 100 {lab=pbias}
+N 1040 40 1040 100 {lab=pbias}
+C {lab_pin.sym} 120 40 0 0 {name=l1 lab=pbias}
+C {pfet.sym} 100 100 2 0 {name=N1 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 80 70 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 80 100 0 0 {name=l3 lab=vdd}
+T {mirror diode, 16 fins at 42 nm
+so every mirror runs in weak
+inversion with 0.1 V to spare} 140 140 0 0 0.15 0.15 {}
+C {pfet.sym} 340 100 2 1 {name=N2 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 360 70 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 360 100 0 1 {name=l5 lab=vdd}
+T {feeds N8 at the R1 current} 380 110 0 0 0.15 0.15 {}
+C {pfet.sym} 580 100 2 1 {name=N3 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 600 70 0 1 {name=l6 lab=vdd}
+C {lab_pin.sym} 600 100 0 1 {name=l7 lab=vdd}
+T {feeds R1, matched to N2} 620 110 0 0 0.15 0.15 {}
+C {pfet.sym} 820 100 2 1 {name=N4 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 840 70 0 1 {name=l8 lab=vdd}
+C {lab_pin.sym} 840 100 0 1 {name=l9 lab=vdd}
+T {one reference current into
+the nbias diode} 860 110 0 0 0.15 0.15 {}
+C {pfet.sym} 1060 100 2 1 {name=N5 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 1080 70 0 1 {name=l10 lab=vdd}
+C {lab_pin.sym} 1080 100 0 1 {name=l11 lab=vdd}
+T {one reference current into
+R2 for the cascode gates} 1100 110 0 0 0.15 0.15 {}
+
+N 80 130 80 270 {lab=pbias}
+C {nfet.sym} 60 300 0 0 {name=N6 model=nmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 40 300 0 0 {name=l12 lab=ref_drain}
+C {lab_pin.sym} 80 330 0 0 {name=l13 lab=vss}
+C {lab_pin.sym} 80 300 0 1 {name=l14 lab=vss}
+T {error amplifier of the
+reference loop, drives the
+mirror diode N1} -60 350 0 0 0.15 0.15 {}
+
+N 360 130 360 200 {lab=ref_drain}
+N 360 200 360 270 {lab=ref_drain}
+N 360 200 440 200 {lab=ref_drain}
+C {lab_pin.sym} 360 200 0 0 {name=l15 lab=ref_drain}
+C {capa.sym} 440 230 0 0 {name=C1 value='0.3p*cscale' m=1}
+C {lab_pin.sym} 440 260 0 1 {name=l16 lab=vss}
+T {sets the dominant pole of
+the reference loop; 0.15 pF
+rings at ff} 460 250 0 0 0.15 0.15 {}
+C {nfet.sym} 340 300 0 0 {name=N7 model=nmos_lvt l=42n nfin=32}
+C {lab_pin.sym} 320 300 0 0 {name=l17 lab=cascode}
+C {lab_pin.sym} 360 300 0 1 {name=l18 lab=vss}
+T {cascode, holds N8 at the drain
+voltage of N13} 200 340 0 0 0.15 0.15 {}
+N 360 330 360 400 {lab=ref_source}
+N 360 400 360 470 {lab=ref_source}
+C {lab_pin.sym} 360 400 0 1 {name=l19 lab=ref_source}
+C {nfet.sym} 340 500 0 0 {name=N8 model=nmos_lvt l=42n nfin=32}
+C {lab_pin.sym} 320 500 0 0 {name=l20 lab=ref_gate}
+C {lab_pin.sym} 360 530 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 360 500 0 1 {name=l22 lab=vss}
+T {threshold reference, 32 fins
+in weak inversion so the R1
+spread moves Vgs by only ~8 mV} 200 545 0 0 0.15 0.15 {}
+
+N 600 130 600 200 {lab=ref_gate}
+N 600 200 600 270 {lab=ref_gate}
+C {lab_pin.sym} 600 200 0 1 {name=l23 lab=ref_gate}
+C {res.sym} 600 300 0 0 {name=R1 value='12k*rscale' m=1}
+C {lab_pin.sym} 600 330 0 1 {name=l24 lab=vss}
+T {Vgs of N8 over R1 gives about
+20 uA at tt} 620 340 0 0 0.15 0.15 {}
+
+N 840 130 840 200 {lab=nbias}
+N 840 200 840 270 {lab=nbias}
+N 800 200 840 200 {lab=nbias}
+N 800 200 800 300 {lab=nbias}
+C {lab_pin.sym} 840 200 0 1 {name=l25 lab=nbias}
+C {nfet.sym} 820 300 0 0 {name=N9 model=nmos_lvt l=42n nfin=32}
+C {lab_pin.sym} 840 330 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 840 300 0 1 {name=l27 lab=vss}
+T {nbias diode; the big NMOS
+mirrors hang here and not on
+ref_gate, whose pole they
+would pull down to 400 MHz} 760 345 0 0 0.15 0.15 {}
+
+N 1080 130 1080 200 {lab=cascode}
+N 1080 200 1080 270 {lab=cascode}
+C {lab_pin.sym} 1080 200 0 1 {name=l28 lab=cascode}
+C {res.sym} 1080 300 0 0 {name=R2 value='25k*rscale' m=1}
+C {lab_pin.sym} 1080 330 0 1 {name=l29 lab=vss}
+T {cascode gate near 0.5 V} 1100 340 0 0 0.15 0.15 {}
+
+T {start-up} 0 400 0 0 0.3 0.3 {}
+C {res.sym} 80 460 0 0 {name=R3 value='400k*rscale' m=1}
+C {lab_pin.sym} 80 430 0 0 {name=l30 lab=vdd}
+N 80 490 80 530 {lab=start}
+N 80 530 80 570 {lab=start}
+C {lab_pin.sym} 80 530 0 0 {name=l31 lab=start}
+T {weak pull-up, under 2 uA} 100 450 0 0 0.15 0.15 {}
+C {nfet.sym} 60 600 0 0 {name=N10 model=nmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 40 600 0 0 {name=l32 lab=ref_gate}
+C {lab_pin.sym} 80 630 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} 80 600 0 1 {name=l34 lab=vss}
+T {senses the reference: a copy of
+N8 at its own Vgs, so it beats
+R3 by 3x at every corner} -60 645 0 0 0.15 0.15 {}
+C {nfet.sym} 580 600 0 0 {name=N11 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 600 570 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 560 600 0 0 {name=l36 lab=start}
+C {lab_pin.sym} 600 630 0 1 {name=l37 lab=ref_drain}
+C {lab_pin.sym} 600 600 0 1 {name=l38 lab=vss}
+T {pulls ref_drain up while the
+reference is off; off once
+start falls} 620 610 0 0 0.15 0.15 {}
+
+T {swing reference} 1260 -40 0 0 0.3 0.3 {}
+C {res.sym} 1320 160 0 0 {name=R4 value='7.8k*rscale' m=1}
+C {lab_pin.sym} 1320 130 0 1 {name=l39 lab=vdd}
+T {swing target = N13 current x R4,
+about 0.52 Vgs of N8, which
+tracks the pair threshold} 1340 150 0 0 0.15 0.15 {}
+N 1320 190 1320 230 {lab=swing_ref}
+N 1320 230 1320 270 {lab=swing_ref}
+C {lab_pin.sym} 1320 230 0 1 {name=l40 lab=swing_ref}
+C {nfet.sym} 1300 300 0 0 {name=N12 model=nmos_lvt l=42n nfin=32}
+C {lab_pin.sym} 1280 300 0 0 {name=l41 lab=cascode}
+C {lab_pin.sym} 1320 300 0 1 {name=l42 lab=vss}
+T {cascode, keeps vdd off the
+N13 drain} 1340 320 0 0 0.15 0.15 {}
+N 1320 330 1320 400 {lab=swing_tail}
+N 1320 400 1320 470 {lab=swing_tail}
+C {lab_pin.sym} 1320 400 0 1 {name=l43 lab=swing_tail}
+C {nfet.sym} 1300 500 0 0 {name=N13 model=nmos_lvt l=42n nfin=32}
+C {lab_pin.sym} 1280 500 0 0 {name=l44 lab=ref_gate}
+C {lab_pin.sym} 1320 530 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1320 500 0 1 {name=l46 lab=vss}
+T {copy of N8} 1340 510 0 0 0.15 0.15 {}
+
+T {tail replica and current ranges} 1500 -40 0 0 0.3 0.3 {}
+N 1520 40 1520 100 {lab=pbias}
+C {pfet.sym} 1540 100 2 1 {name=N14 model=pmos_lvt l=42n nfin=40}
+C {lab_pin.sym} 1560 70 0 1 {name=l47 lab=vdd}
+C {lab_pin.sym} 1560 100 0 1 {name=l48 lab=vdd}
+T {base leg, range 0} 1580 110 0 0 0.15 0.15 {}
+C {pfet.sym} 1780 100 2 1 {name=N15 model=pmos_lvt l=42n nfin=15}
+C {lab_pin.sym} 1760 100 0 0 {name=l49 lab=leg0_gate}
+C {lab_pin.sym} 1800 70 0 1 {name=l50 lab=vdd}
+C {lab_pin.sym} 1800 100 0 1 {name=l51 lab=vdd}
+T {range0 leg, 15/40 of N14} 1820 110 0 0 0.15 0.15 {}
+C {pfet.sym} 2020 100 2 1 {name=N16 model=pmos_lvt l=42n nfin=34}
+C {lab_pin.sym} 2000 100 0 0 {name=l52 lab=leg1_gate}
+C {lab_pin.sym} 2040 70 0 1 {name=l53 lab=vdd}
+C {lab_pin.sym} 2040 100 0 1 {name=l54 lab=vdd}
+T {range1 leg; by fin ratio the ranges give
+1, 1.38, 1.85 and 2.23 times range 0} 2060 110 0 0 0.15 0.15 {}
+N 1560 130 1560 200 {lab=vbn_replica}
+N 1800 130 1800 200 {lab=vbn_replica}
+N 2040 130 2040 200 {lab=vbn_replica}
+N 1560 200 1680 200 {lab=vbn_replica}
+N 1680 200 1800 200 {lab=vbn_replica}
+N 1800 200 2040 200 {lab=vbn_replica}
+C {lab_pin.sym} 2040 200 0 1 {name=l55 lab=vbn_replica}
+N 1560 200 1560 270 {lab=vbn_replica}
+C {nfet.sym} 1540 300 0 0 {name=N21 model=nmos_lvt l=21n nfin=26}
+C {lab_pin.sym} 1520 300 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1560 300 0 1 {name=l57 lab=vss}
+T {pair replica at 1/8, gate at vdd
+like the on side of a stage} 1420 345 0 0 0.15 0.15 {}
+N 1560 330 1560 400 {lab=replica_tail}
+N 1560 400 1560 470 {lab=replica_tail}
+C {lab_pin.sym} 1560 400 0 0 {name=l58 lab=replica_tail}
+C {nfet.sym} 1540 500 0 0 {name=N22 model=nmos_lvt l=42n nfin=26}
+C {lab_pin.sym} 1520 500 0 0 {name=l59 lab=vbn_drive}
+C {lab_pin.sym} 1560 530 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 1560 500 0 1 {name=l61 lab=vss}
+T {tail replica at 1/8; its drain
+sits where a stage tail does} 1420 545 0 0 0.15 0.15 {}
+N 1680 200 1680 250 {lab=vbn_replica}
+N 1680 250 1760 250 {lab=vbn_replica}
+N 1760 250 1760 300 {lab=vbn_replica}
+C {nfet.sym} 1780 300 0 0 {name=N23 model=nmos_slvt l=21n nfin=512}
+C {lab_pin.sym} 1800 270 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 1800 300 0 1 {name=l63 lab=vss}
+T {follower closes the replica loop
+with little drop, so the legs keep
+their headroom; 512 fins run
+deep in weak inversion} 1820 300 0 0 0.15 0.15 {}
+N 1800 330 1800 400 {lab=vbn_drive}
+N 1800 400 1800 470 {lab=vbn_drive}
+C {lab_pin.sym} 1800 400 0 1 {name=l64 lab=vbn_drive}
+C {nfet.sym} 1780 500 0 0 {name=N24 model=nmos_lvt l=42n nfin=12}
+C {lab_pin.sym} 1760 500 0 0 {name=l65 lab=nbias}
+C {lab_pin.sym} 1800 530 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 1800 500 0 1 {name=l67 lab=vss}
+T {follower bias, about 7 uA} 1820 510 0 0 0.15 0.15 {}
+
+C {pfet.sym} 2260 100 2 1 {name=N17 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2240 100 0 0 {name=l68 lab=range0}
+C {lab_pin.sym} 2280 70 0 1 {name=l69 lab=vdd}
+C {lab_pin.sym} 2280 100 0 1 {name=l70 lab=vdd}
+N 2280 130 2280 200 {lab=leg0_gate}
+N 2280 200 2280 270 {lab=leg0_gate}
+C {lab_pin.sym} 2280 200 0 1 {name=l71 lab=leg0_gate}
+C {nfet.sym} 2260 300 0 0 {name=N18 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2240 300 0 0 {name=l72 lab=range0}
+C {lab_pin.sym} 2280 330 0 1 {name=l73 lab=pbias}
+C {lab_pin.sym} 2280 300 0 1 {name=l74 lab=vss}
+T {switch the leg gate between
+pbias and vdd, so no switch
+sits in the current path} 2200 345 0 0 0.15 0.15 {}
+C {pfet.sym} 2500 100 2 1 {name=N19 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2480 100 0 0 {name=l75 lab=range1}
+C {lab_pin.sym} 2520 70 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 2520 100 0 1 {name=l77 lab=vdd}
+N 2520 130 2520 200 {lab=leg1_gate}
+N 2520 200 2520 270 {lab=leg1_gate}
+C {lab_pin.sym} 2520 200 0 1 {name=l78 lab=leg1_gate}
+C {nfet.sym} 2500 300 0 0 {name=N20 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2480 300 0 0 {name=l79 lab=range1}
+C {lab_pin.sym} 2520 330 0 1 {name=l80 lab=pbias}
+C {lab_pin.sym} 2520 300 0 1 {name=l81 lab=vss}
+T {as N17 and N18} 2540 310 0 0 0.15 0.15 {}
+
+T {load replica and swing amplifier} 2740 -40 0 0 0.3 0.3 {}
+C {pfet.sym} 2780 100 2 0 {name=N25 model=pmos_slvt l=21n nfin=42}
+C {lab_pin.sym} 2760 70 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 2760 100 0 0 {name=l83 lab=vdd}
+T {diode half at 1/8} 2700 20 0 0 0.15 0.15 {}
+C {pfet.sym} 2900 100 2 1 {name=N26 model=pmos_slvt l=21n nfin=22}
+C {lab_pin.sym} 2880 100 0 0 {name=l84 lab=vbp_drive}
+C {lab_pin.sym} 2920 70 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 2920 100 0 1 {name=l86 lab=vdd}
+T {biased half at 1/8} 2940 110 0 0 0.15 0.15 {}
+N 2800 100 2800 130 {lab=replica}
+N 2760 130 2800 130 {lab=replica}
+N 2800 130 2840 130 {lab=replica}
+N 2840 130 2920 130 {lab=replica}
+N 2840 130 2840 200 {lab=replica}
+N 2840 200 2840 270 {lab=replica}
+C {lab_pin.sym} 2840 200 0 1 {name=l87 lab=replica}
+C {nfet.sym} 2820 300 0 0 {name=N27 model=nmos_lvt l=21n nfin=26}
+C {lab_pin.sym} 2800 300 0 0 {name=l88 lab=vdd}
+C {lab_pin.sym} 2840 300 0 1 {name=l89 lab=vss}
+T {pair replica, on side} 2860 320 0 0 0.15 0.15 {}
+N 2840 330 2840 400 {lab=load_tail}
+N 2840 400 2840 470 {lab=load_tail}
+C {lab_pin.sym} 2840 400 0 1 {name=l90 lab=load_tail}
+C {nfet.sym} 2820 500 0 0 {name=N28 model=nmos_lvt l=42n nfin=26}
+C {lab_pin.sym} 2800 500 0 0 {name=l91 lab=vbn_drive}
+C {lab_pin.sym} 2840 530 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 2840 500 0 1 {name=l93 lab=vss}
+T {tail replica, the stage current
+at 1/8} 2860 510 0 0 0.15 0.15 {}
+
+C {pfet.sym} 3100 100 2 0 {name=N29 model=pmos_slvt l=84n nfin=256}
+C {lab_pin.sym} 3080 70 0 0 {name=l94 lab=vdd}
+C {lab_pin.sym} 3080 100 0 0 {name=l95 lab=vdd}
+C {pfet.sym} 3260 100 2 1 {name=N30 model=pmos_slvt l=84n nfin=256}
+C {lab_pin.sym} 3280 70 0 1 {name=l96 lab=vdd}
+C {lab_pin.sym} 3280 100 0 1 {name=l97 lab=vdd}
+T {mirror load, wide so amp_mirror sits
+near the middle of the vbp range and
+the systematic offset stays within
++-9 mV; 84 nm for gain} 3300 110 0 0 0.15 0.15 {}
+N 3120 100 3240 100 {lab=amp_mirror}
+N 3120 100 3120 130 {lab=amp_mirror}
+N 3080 130 3120 130 {lab=amp_mirror}
+N 3080 130 3080 200 {lab=amp_mirror}
+N 3080 200 3080 270 {lab=amp_mirror}
+C {lab_pin.sym} 3080 200 0 0 {name=l98 lab=amp_mirror}
+C {nfet.sym} 3060 300 0 0 {name=N31 model=nmos_lvt l=84n nfin=64}
+C {lab_pin.sym} 3040 300 0 0 {name=l99 lab=replica}
+C {lab_pin.sym} 3080 300 0 1 {name=l100 lab=vss}
+C {nfet.sym} 3300 300 0 1 {name=N32 model=nmos_lvt l=84n nfin=64}
+C {lab_pin.sym} 3320 300 0 1 {name=l101 lab=swing_ref}
+C {lab_pin.sym} 3280 300 0 0 {name=l102 lab=vss}
+T {input pair; a replica low level
+above swing_ref raises vbp} 3340 330 0 0 0.15 0.15 {}
+N 3280 130 3280 200 {lab=vbp_drive}
+N 3280 200 3280 270 {lab=vbp_drive}
+N 3280 200 3400 200 {lab=vbp_drive}
+C {lab_pin.sym} 3280 200 0 0 {name=l103 lab=vbp_drive}
+C {capa.sym} 3400 230 0 0 {name=C2 value='20f*cscale' m=1}
+C {lab_pin.sym} 3400 260 0 1 {name=l104 lab=vss}
+N 3080 330 3080 400 {lab=amp_tail}
+N 3080 400 3180 400 {lab=amp_tail}
+N 3180 400 3280 400 {lab=amp_tail}
+N 3280 400 3280 330 {lab=amp_tail}
+N 3180 400 3180 470 {lab=amp_tail}
+C {lab_pin.sym} 3180 400 0 1 {name=l105 lab=amp_tail}
+C {nfet.sym} 3160 500 0 0 {name=N33 model=nmos_lvt l=42n nfin=512}
+C {lab_pin.sym} 3140 500 0 0 {name=l106 lab=nbias}
+C {lab_pin.sym} 3180 530 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 3180 500 0 1 {name=l108 lab=vss}
+T {16 reference currents: the
+amplifier drives vbp and the
+vbp filter resistor directly} 3200 510 0 0 0.15 0.15 {}
+
+T {bias filter and bypass} 3620 -40 0 0 0.3 0.3 {}
+C {pfet.sym} 3660 100 2 1 {name=N34 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 3680 70 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 3680 100 0 1 {name=l110 lab=vdd}
+N 3680 130 3680 200 {lab=bias_slow}
+N 3680 200 3680 270 {lab=bias_slow}
+C {lab_pin.sym} 3680 200 0 1 {name=l111 lab=bias_slow}
+N 3640 100 3640 200 {lab=bias_fast}
+N 3640 200 3640 300 {lab=bias_fast}
+C {lab_pin.sym} 3640 200 0 0 {name=l112 lab=bias_fast}
+C {nfet.sym} 3660 300 0 0 {name=N35 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 3680 330 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 3680 300 0 1 {name=l114 lab=vss}
+T {bias_fast inverted} 3560 345 0 0 0.15 0.15 {}
+
+C {res.sym} 3920 160 0 0 {name=R5 value='8k*rscale' m=1}
+C {lab_pin.sym} 3920 130 0 0 {name=l115 lab=vbn_drive}
+T {filter pole near 100 kHz} 3760 20 0 0 0.15 0.15 {}
+N 3920 190 3920 250 {lab=vbn_filter}
+N 3920 250 3920 300 {lab=vbn_filter}
+N 3920 250 3980 250 {lab=vbn_filter}
+N 3980 250 3980 340 {lab=vbn_filter}
+N 3980 340 4060 340 {lab=vbn_filter}
+N 4060 340 4060 310 {lab=vbn_filter}
+C {lab_pin.sym} 3920 250 0 0 {name=l116 lab=vbn_filter}
+C {capa.sym} 3920 330 0 0 {name=C3 value='200p*cscale' m=1}
+C {lab_pin.sym} 3920 360 0 0 {name=l117 lab=vss}
+T {200 pF keeps R5 at 8 kOhm, so
+its own noise stays low} 3760 380 0 0 0.15 0.15 {}
+C {nfet.sym} 4040 280 0 0 {name=N36 model=nmos_slvt l=21n nfin=128}
+C {lab_pin.sym} 4020 280 0 0 {name=l118 lab=bias_slow}
+C {lab_pin.sym} 4060 280 0 1 {name=l119 lab=vss}
+N 4060 250 4060 150 {lab=vbn}
+N 4060 150 4120 150 {lab=vbn}
+N 4120 150 4180 150 {lab=vbn}
+N 4180 150 4180 250 {lab=vbn}
+C {lab_pin.sym} 4120 150 0 0 {name=l120 lab=vbn}
+C {nfet.sym} 4160 280 0 0 {name=N37 model=nmos_slvt l=21n nfin=128}
+C {lab_pin.sym} 4140 280 0 0 {name=l121 lab=bias_fast}
+C {lab_pin.sym} 4180 310 0 1 {name=l122 lab=vbn_drive}
+C {lab_pin.sym} 4180 280 0 1 {name=l123 lab=vss}
+T {N36 joins the filtered node, N37
+bypasses it while bias_fast is high.
+Both are wide: the on switch is in
+series with C3 and its noise is not
+filtered} 4080 380 0 0 0.15 0.15 {}
+
+C {res.sym} 3920 560 0 0 {name=R6 value='16k*rscale' m=1}
+C {lab_pin.sym} 3920 530 0 0 {name=l124 lab=vbp_drive}
+T {16 kOhm halves the charging
+current that the amplifier
+supplies after power-up} 3740 470 0 0 0.15 0.15 {}
+N 3920 590 3920 650 {lab=vbp_filter}
+N 3920 650 3920 700 {lab=vbp_filter}
+N 3920 650 3980 650 {lab=vbp_filter}
+N 3980 650 3980 740 {lab=vbp_filter}
+N 3980 740 4060 740 {lab=vbp_filter}
+N 4060 740 4060 710 {lab=vbp_filter}
+C {lab_pin.sym} 3920 650 0 0 {name=l125 lab=vbp_filter}
+C {capa.sym} 3920 730 0 0 {name=C4 value='100p*cscale' m=1}
+C {lab_pin.sym} 3920 760 0 0 {name=l126 lab=vdd}
+T {to vdd, as the loads are} 3760 780 0 0 0.15 0.15 {}
+C {pfet.sym} 4040 680 0 0 {name=N38 model=pmos_slvt l=21n nfin=256}
+C {lab_pin.sym} 4020 680 0 0 {name=l127 lab=bias_fast}
+C {lab_pin.sym} 4060 680 0 1 {name=l128 lab=vdd}
+N 4060 650 4060 550 {lab=vbp}
+N 4060 550 4120 550 {lab=vbp}
+N 4120 550 4180 550 {lab=vbp}
+N 4180 550 4180 650 {lab=vbp}
+C {lab_pin.sym} 4120 550 0 0 {name=l129 lab=vbp}
+C {pfet.sym} 4160 680 0 0 {name=N39 model=pmos_slvt l=21n nfin=256}
+C {lab_pin.sym} 4140 680 0 0 {name=l130 lab=bias_slow}
+C {lab_pin.sym} 4180 710 0 1 {name=l131 lab=vbp_drive}
+C {lab_pin.sym} 4180 680 0 1 {name=l132 lab=vdd}
+T {as N36 and N37, PMOS for the
+higher vbp level} 4200 720 0 0 0.15 0.15 {}
+
+T {vrest} 4380 -40 0 0 0.3 0.3 {}
+C {nfet.sym} 4420 300 0 0 {name=N40 model=nmos_lvt l=42n nfin=28}
+C {lab_pin.sym} 4440 270 0 1 {name=l133 lab=vdd}
+C {lab_pin.sym} 4400 300 0 0 {name=l134 lab=vdd}
+C {lab_pin.sym} 4440 300 0 1 {name=l135 lab=vss}
+T {follower of the varactor's flavour
+and length, so vrest tracks its
+threshold} 4460 310 0 0 0.15 0.15 {}
+N 4440 330 4440 400 {lab=vrest}
+N 4440 400 4440 470 {lab=vrest}
+C {lab_pin.sym} 4440 400 0 1 {name=l136 lab=vrest}
+C {nfet.sym} 4420 500 0 0 {name=N41 model=nmos_lvt l=42n nfin=12}
+C {lab_pin.sym} 4400 500 0 0 {name=l137 lab=vbn_drive}
+C {lab_pin.sym} 4440 530 0 1 {name=l138 lab=vss}
+C {lab_pin.sym} 4440 500 0 1 {name=l139 lab=vss}
+T {sink from the replica, keeps vrest
+low in impedance as the far end
+of the loop resistor} 4460 510 0 0 0.15 0.15 {}
+
+C {code_shown.sym} 0 900 0 0 {name=wires only_toplevel=false value="Cw_pbias pbias vss \{cwire*cscale\}
+Cw_ref_drain ref_drain vss \{cwire*cscale\}
+Cw_ref_source ref_source vss \{cwire*cscale\}
+Cw_ref_gate ref_gate vss \{cwire*cscale\}
 Cw_start start vss \{cwire*cscale\}
-Cw_leg0 leg0 vss \{cwire*cscale\}
-Cw_leg1 leg1 vss \{cwire*cscale\}
+Cw_cascode cascode vss \{cwire*cscale\}
+Cw_nbias nbias vss \{cwire*cscale\}
+Cw_swing_ref swing_ref vss \{cwire*cscale\}
+Cw_swing_tail swing_tail vss \{cwire*cscale\}
+Cw_vbn_replica vbn_replica vss \{cwire*cscale\}
+Cw_replica_tail replica_tail vss \{cwire*cscale\}
+Cw_vbn_drive vbn_drive vss \{cwire*cscale\}
+Cw_leg0_gate leg0_gate vss \{cwire*cscale\}
+Cw_leg1_gate leg1_gate vss \{cwire*cscale\}
+Cw_replica replica vss \{cwire*cscale\}
+Cw_load_tail load_tail vss \{cwire*cscale\}
+Cw_amp_mirror amp_mirror vss \{cwire*cscale\}
+Cw_amp_tail amp_tail vss \{cwire*cscale\}
+Cw_vbp_drive vbp_drive vss \{cwire*cscale\}
+Cw_bias_slow bias_slow vss \{cwire*cscale\}
+Cw_vbn_filter vbn_filter vss \{cwire*cscale\}
+Cw_vbp_filter vbp_filter vss \{cwire*cscale\}
 Cw_vbn vbn vss \{cwire*cscale\}
-Cw_sn sn vss \{cwire*cscale\}
 Cw_vbp vbp vss \{cwire*cscale\}
-Cw_sp sp vss \{cwire*cscale\}
 Cw_vrest vrest vss \{cwire*cscale\}"}

@@ -5,73 +5,82 @@ K {
 V {}
 S {}
 E {}
-
-T {CML ring stage with symmetric load
-Drawn by xschem/draw.py from xschem/cells/ring_stage.py} -320 -160 0 0 0.4 0.4 {}
-C {ipin.sym} -300 40 0 0 {name=p0 lab=inp}
-C {ipin.sym} -300 80 0 0 {name=p1 lab=inn}
-C {opin.sym} -300 120 0 0 {name=p2 lab=outp}
-C {opin.sym} -300 160 0 0 {name=p3 lab=outn}
-C {ipin.sym} -300 200 0 0 {name=p4 lab=vbn}
-C {ipin.sym} -300 240 0 0 {name=p5 lab=vbp}
-C {iopin.sym} -300 280 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -300 320 0 0 {name=p7 lab=vss}
-C {nfet.sym} 100 40 0 0 {name=N1 model=nmos_lvt l=42n nfin=128}
-C {lab_pin.sym} 120 10 0 1 {name=l1 lab=tail}
-C {lab_pin.sym} 80 40 0 0 {name=l2 lab=vbn}
-C {lab_pin.sym} 120 70 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 120 40 0 1 {name=l4 lab=vss}
-T {tail, 128 fins at twice minimum length for output
-resistance and low flicker, about 0.45 mA at tt in range
-0} 210 20 0 0 0.2 0.2 {}
-C {nfet.sym} 620 40 0 0 {name=N2 model=nmos_lvt l=21n nfin=128}
-C {lab_pin.sym} 640 10 0 1 {name=l5 lab=outp}
-C {lab_pin.sym} 600 40 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 640 70 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 640 40 0 1 {name=l8 lab=vss}
-T {pair, 128 fins: wide enough to run near weak inversion,
-for gain over the load when hot and tail headroom at ss} 730 20 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 40 0 0 {name=N3 model=nmos_lvt l=21n nfin=128}
-C {lab_pin.sym} 1160 10 0 1 {name=l9 lab=outn}
-C {lab_pin.sym} 1120 40 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 1160 70 0 1 {name=l11 lab=tail}
-C {lab_pin.sym} 1160 40 0 1 {name=l12 lab=vss}
-T {pair, matched to N2} 1250 20 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 40 0 0 {name=N4 model=pmos_slvt l=21n nfin=128}
-C {lab_pin.sym} 1680 10 0 1 {name=l13 lab=outp}
-C {lab_pin.sym} 1640 40 0 0 {name=l14 lab=outp}
-C {lab_pin.sym} 1680 70 0 1 {name=l15 lab=vdd}
-C {lab_pin.sym} 1680 40 0 1 {name=l16 lab=vdd}
-T {diode part of the symmetric load, half the size of N5 to
-keep the stage gain above 1.3 when hot} 1770 20 0 0 0.2 0.2 {}
-C {pfet.sym} 100 300 0 0 {name=N5 model=pmos_slvt l=21n nfin=256}
-C {lab_pin.sym} 120 270 0 1 {name=l17 lab=outp}
-C {lab_pin.sym} 80 300 0 0 {name=l18 lab=vbp}
-C {lab_pin.sym} 120 330 0 1 {name=l19 lab=vdd}
-C {lab_pin.sym} 120 300 0 1 {name=l20 lab=vdd}
-T {bias part of the load, slvt so the full tail current
-drops about 180 mV; the low level sits at vbp} 210 280 0 0 0.2 0.2 {}
-C {pfet.sym} 620 300 0 0 {name=N6 model=pmos_slvt l=21n nfin=128}
-C {lab_pin.sym} 640 270 0 1 {name=l21 lab=outn}
-C {lab_pin.sym} 600 300 0 0 {name=l22 lab=outn}
-C {lab_pin.sym} 640 330 0 1 {name=l23 lab=vdd}
-C {lab_pin.sym} 640 300 0 1 {name=l24 lab=vdd}
-T {diode half, as N4} 730 280 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 300 0 0 {name=N7 model=pmos_slvt l=21n nfin=256}
-C {lab_pin.sym} 1160 270 0 1 {name=l25 lab=outn}
-C {lab_pin.sym} 1120 300 0 0 {name=l26 lab=vbp}
-C {lab_pin.sym} 1160 330 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 1160 300 0 1 {name=l28 lab=vdd}
-T {bias half, as N5} 1250 280 0 0 0.2 0.2 {}
-C {capa.sym} 1660 300 0 0 {name=C1 value=\'18f*cscale\' m=1}
-C {lab_pin.sym} 1660 270 0 1 {name=l29 lab=outp}
-C {lab_pin.sym} 1660 330 0 1 {name=l30 lab=vss}
-T {fixed metal capacitor, sets the coarse bank to about
-2.2:1 and pulls the bands down to the output range} 1770 280 0 0 0.2 0.2 {}
-C {capa.sym} 100 560 0 0 {name=C2 value=\'18f*cscale\' m=1}
-C {lab_pin.sym} 100 530 0 1 {name=l31 lab=outn}
-C {lab_pin.sym} 100 590 0 1 {name=l32 lab=vss}
-T {as C1} 210 540 0 0 0.2 0.2 {}
-C {code_shown.sym} 40 820 0 0 {name=wires only_toplevel=false value="Cw_outp outp vss \{cwire*cscale\}
+T {CML ring stage with symmetric load} 100 -320 0 0 0.4 0.4 {}
+C {ipin.sym} -200 -200 0 0 {name=p0 lab=inp}
+C {ipin.sym} -200 -160 0 0 {name=p1 lab=inn}
+C {opin.sym} -200 -120 0 0 {name=p2 lab=outp}
+C {opin.sym} -200 -80 0 0 {name=p3 lab=outn}
+C {ipin.sym} -200 -40 0 0 {name=p4 lab=vbn}
+C {ipin.sym} -200 0 0 0 {name=p5 lab=vbp}
+C {iopin.sym} -200 40 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -200 80 0 0 {name=p7 lab=vss}
+N 120 -240 220 -240 {lab=vdd}
+N 220 -240 280 -240 {lab=vdd}
+N 280 -240 520 -240 {lab=vdd}
+N 520 -240 580 -240 {lab=vdd}
+N 220 -240 220 -170 {lab=vdd}
+N 280 -240 280 -170 {lab=vdd}
+N 520 -240 520 -170 {lab=vdd}
+N 580 -240 580 -170 {lab=vdd}
+C {lab_pin.sym} 120 -240 0 0 {name=l1 lab=vdd}
+C {pfet.sym} 200 -140 2 1 {name=N4 model=pmos_slvt l=21n nfin=336}
+C {pfet.sym} 300 -140 2 0 {name=N5 model=pmos_slvt l=21n nfin=176}
+C {pfet.sym} 500 -140 2 1 {name=N7 model=pmos_slvt l=21n nfin=176}
+C {pfet.sym} 600 -140 2 0 {name=N6 model=pmos_slvt l=21n nfin=336}
+C {lab_pin.sym} 220 -140 0 1 {name=l2 lab=vdd}
+C {lab_pin.sym} 280 -140 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 520 -140 0 1 {name=l4 lab=vdd}
+C {lab_pin.sym} 580 -140 0 0 {name=l5 lab=vdd}
+N 180 -140 180 -110 {lab=outp}
+N 120 -110 180 -110 {lab=outp}
+N 180 -110 220 -110 {lab=outp}
+N 220 -110 250 -110 {lab=outp}
+N 250 -110 280 -110 {lab=outp}
+N 250 -110 250 -50 {lab=outp}
+N 620 -140 620 -110 {lab=outn}
+N 520 -110 550 -110 {lab=outn}
+N 550 -110 580 -110 {lab=outn}
+N 580 -110 620 -110 {lab=outn}
+N 620 -110 680 -110 {lab=outn}
+N 550 -110 550 -50 {lab=outn}
+C {lab_pin.sym} 120 -110 0 0 {name=l8 lab=outp}
+C {lab_pin.sym} 680 -110 0 1 {name=l9 lab=outn}
+C {lab_pin.sym} 320 -140 0 1 {name=l6 lab=vbp}
+C {lab_pin.sym} 480 -140 0 0 {name=l7 lab=vbp}
+C {capa.sym} 120 -60 0 0 {name=C1 value='29f*cscale' m=1}
+C {capa.sym} 680 -60 0 0 {name=C2 value='29f*cscale' m=1}
+N 120 -110 120 -90 {lab=outp}
+N 680 -110 680 -90 {lab=outn}
+C {lab_pin.sym} 120 -30 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 680 -30 0 1 {name=l11 lab=vss}
+C {nfet.sym} 230 -20 0 0 {name=N2 model=nmos_lvt l=21n nfin=208}
+C {nfet.sym} 570 -20 0 1 {name=N3 model=nmos_lvt l=21n nfin=208}
+C {lab_pin.sym} 210 -20 0 0 {name=l12 lab=inp}
+C {lab_pin.sym} 590 -20 0 1 {name=l13 lab=inn}
+C {lab_pin.sym} 250 -20 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 550 -20 0 0 {name=l15 lab=vss}
+N 250 10 250 40 {lab=tail}
+N 250 40 330 40 {lab=tail}
+N 330 40 400 40 {lab=tail}
+N 400 40 550 40 {lab=tail}
+N 550 40 550 10 {lab=tail}
+N 400 40 400 70 {lab=tail}
+C {lab_pin.sym} 330 40 3 0 {name=l16 lab=tail}
+C {nfet.sym} 380 100 0 0 {name=N1 model=nmos_lvt l=42n nfin=208}
+C {lab_pin.sym} 360 100 0 0 {name=l17 lab=vbn}
+C {lab_pin.sym} 400 100 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 400 130 0 1 {name=l19 lab=vss}
+T {diode half, about twice the biased half: the stage
+keeps a gain of 1.37 to 2.8 at its balanced point
+at every corner, hot and low current included} 760 -200 0 0 0.2 0.2 {}
+T {biased half, slvt: the bias amplifier sets vbp so
+the full tail current drops 145 to 195 mV} 760 -140 0 0 0.2 0.2 {}
+T {fixed metal capacitor, sets the span of a range
+(2.1 to 3.3:1) and puts the bands over the output range} 760 -70 0 0 0.2 0.2 {}
+T {pair, 208 fins near weak inversion, for gain and
+tail headroom at ss} 760 -20 0 0 0.2 0.2 {}
+T {tail, 42 nm for output resistance and low flicker,
+0.43 to 0.94 mA at tt over the four ranges} 760 90 0 0 0.2 0.2 {}
+C {code_shown.sym} 100 200 0 0 {name=wires only_toplevel=false value="Cw_outp outp vss \{cwire*cscale\}
 Cw_outn outn vss \{cwire*cscale\}
 Cw_tail tail vss \{cwire*cscale\}"}

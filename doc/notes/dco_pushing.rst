@@ -13,3 +13,7 @@ current for a 2 % higher supply. The current in R1 then rises 2.7 % and the stag
 The load replica and the tail replica follow vdd as intended, so the reference mirror is what has to
 change. Cascoding N3 and N4, or lengthening them, should take most of it out, and only two devices are left
 in the budget of the whole DCO. This is not fixed yet.
+
+The redesigned bias removes the cause. Its reference mirror keeps about 0.3 V across every device at
+0.665 V, the reference current moves by 0.03 to 0.1 % for 1 % of supply, and the swing is held against a
+reference that does not follow vdd. The pushing figures are in the design note "Ring bias redesign".

@@ -41,7 +41,7 @@ input cycle when a swallow is due. Flop M gives ``modout``. Its first stage take
 node of flop A (``xa``) instead of ``out``. That node is the complement of ``out`` before the
 edge, so flop M gets ``out`` in true polarity without an extra inverter, and its ``modout`` term
 clears it in the swallow cycle. ``modin`` enters the second stage of flop M under the sampled node.
-Both second stages share one footer, 24 devices in all.
+Both second stages share one footer. With the reset below the cell has 29 devices.
 
 With ``p`` and ``modin`` high, one output cycle runs as follows (edges of ``clk``):
 
@@ -64,6 +64,27 @@ a clock-high phase in which the sampled node above it is low, and it must settle
 period of the rising ``out`` edge. In the first cell that is the clock to ``out`` of cell 0 plus
 the clock to ``modout`` of cell 1, within 159 ps at 6.3 GHz.
 
+While ``rst`` is high the cell holds ``out`` low and ``modout`` high. That is the state of every
+cell just after a feedback edge (edge k+1 in the table), so a chain released from it gives its first
+feedback edge after exactly N clocked edges, whatever N is. We force the state with five devices, all
+gated by ``rst`` itself, so no inverted reset is needed:
+
+- ``Nrst_mn`` pulls ``ym`` low and ``Nrst_mp`` opens the precharge of ``ym``, so the normal output
+  device drives ``modout`` high and nothing fights it.
+- ``Nrst_an`` pulls ``xa`` low and ``Nrst_ap`` opens the ``p`` branch of its pull-up. With
+  ``modout`` high the other branch is already off, so ``ya`` never evaluates and ``out`` stays low.
+- ``Nrst_out`` holds ``out`` low for a cell whose clock has stopped, since its output stage floats
+  while the clock is low.
+
+Every node is then held by a conducting device, so a long reset does not leak away, and a cell whose
+clock keeps running (cell 0) sees no contention. The reset PMOS devices sit at the supply end of their
+stacks, and ``Nrst_ap`` and ``NPA3`` have 3 fins so that the four-high path still charges ``xa`` in
+half a period when ``p`` is low.
+
+A release in the clock-low phase shortly before a rising edge would leave ``xa`` or ``ym`` partly
+charged and give a runt. A cell whose clock is stopped low cannot see that, because its first clock
+edge comes only after cell 0 has started. Cell 0 runs on the DCO, so the divider retimes its release.
+
 Divider
 ~~~~~~~
 
@@ -77,6 +98,30 @@ cycle of 8 + 4 + 1 input cycles.
 from a clock edge of cell 0. It is driven while ``clk`` is high and held on its capacitance while
 ``clk`` is low, so the PFD input must be its only load.
 
+Cells 1 to 3 take ``rst`` directly. Cell 0 takes it through a kit inverter and a ``DFFHQNx1`` clocked
+by ``clk``, so its release comes one flop delay after a rising edge of ``clk``, in the clock-high
+phase. Its first stages then charge during the whole low phase that follows, and the next rising
+edge is the first one the chain counts. The flop's own latch resolves a
+release that lands in its setup window, so the worst case is a release one edge later, never a runt.
+``fb`` is high during reset and falls on the first counted edge. Its first rise comes N edges after
+the edge that retimed the release, which is N + 1 input edges after the release (N + 2 when the flop
+misses the release by its setup time). Counted in time, the first feedback edge comes N input
+periods, plus up to one period, plus the clock-to-feedback delay after the release. Against the
+reference edge that follows the release by N DCO periods, the feedback is therefore always late, by
+up to one DCO period plus the delays of the logic and the divider.
+
+The flop costs 26 devices, and the race it removes is narrow. A copy of the divider with cell 0 on
+``rst`` directly, released at 18 phases at tt and 6.3 GHz (down to steps of 2.5 ps up to 1 ps before
+a ``clk`` edge), counted N or N + 1 each time with no runt. A partly charged ``xa`` or ``ym`` is still
+possible in a window narrower than those steps, and the flop's latch resolves it, so we keep the flop.
+
+The ``pfd`` has a matching ``rst`` port. It joins ``both`` in a NOR ahead of the slow inverter, so
+``rst`` high holds the internal clear high, empties both flops and keeps ``up`` and ``dn`` low. Only
+the release of the clear goes through the new series device, so the pulse width grows by 1 to 2.5 ps
+from the added load alone. A flop whose clock is high at the release waits for that clock to fall and
+rise again, which is why the logic must release ``pfd_rst`` while ``ref`` is low (see the note Start
+state of the divider and the detector).
+
 Ports
 -----
 
@@ -85,9 +130,12 @@ Cell      Ports, in order                     Note
 ========  ==================================  =========================================
 cml2cmos  inp inn outp outn vdd vss           ``outp`` in phase with ``inp``
 clk_buf   in out vdd vss                      not inverting
-div23     clk p modin modout out vdd vss      swallows once when ``modin`` and ``p`` are high
-divider   clk n0 n1 n2 n3 n4 fb vdd vss       N = 8 to 31, ``fb`` rises on a ``clk`` edge
+div23     clk p modin modout out rst vdd vss  swallows once when ``modin`` and ``p`` are high
+divider   clk n0 n1 n2 n3 n4 rst fb vdd vss   N = 8 to 31, ``fb`` rises on a ``clk`` edge
+pfd       ref fb rst up dn vdd vss            ``rst`` high holds ``up`` and ``dn`` low
 ========  ==================================  =========================================
+
+``rst`` is active high in both blocks. The logic drives ``div_rst`` and ``pfd_rst`` of ``txpll``.
 
 Device counts
 -------------
@@ -97,11 +145,13 @@ Block                       Devices  Budget
 ==========================  =======  ======
 cml2cmos                    16       16
 clk_buf (each, two used)    4        8
-divider (4 x 24 + 2 + 4)    102      90
+divider (4 x 29 + 6 + 26)   148      90
 ==========================  =======  ======
 
-The divider is over its budget by 12. Two TSPC flops with the swallow and ``modin`` logic merged
-into them came to 24 devices a cell, and the extension needs 6 more.
+The divider is over its budget by 58. Two TSPC flops with the swallow and ``modin`` logic merged
+into them came to 24 devices a cell, the reset adds 5 a cell, the extension needs 6, and the kit
+flop and inverter that retime the release of cell 0 need 26. The reset NOR takes the ``pfd``
+from 24 to 26 devices.
 
 Serializer load
 ---------------
@@ -121,20 +171,88 @@ ff      24.3
 Results
 -------
 
-Every figure below comes from the command given with its table, one run a corner, with the
-schematic netlists of the three leaves. The converter input is the stand-in described in its
-bench (150 mV peak to peak on each side, 150 mV below ``vdd``, 200 Ohm), and its loads are the
-divider at N = 16 and one ``clk_buf`` on each output into 31 fF.
+Divider bench
+~~~~~~~~~~~~~
 
-Divide ratio, 6.3 GHz input from a kit inverter (``python3 benches/divider_ratio.py --corner C``):
+Every figure below comes from one run of ``signoff sim signoff/txpll.toml divider --corner C`` (with
+``--at temp=-40`` for SS at -40 C, and ``--at temp=125 --at vdd=0.665`` for FF at 125 C and 0.665 V),
+with the schematic netlists of every leaf. The DCO figures are its top code with the converter load.
+Every ratio from 8 to 16 counted right at 6.3 GHz, all five ratios counted right at the fast input,
+and no release failed at any of the five.
 
-======  ===================================  ============
-Corner  Counted ratios for N = 8 to 16       ratio_errors
-======  ===================================  ============
-tt      8 9 10 11 12 13 14 15 16             0
-ss      8 9 10 11 12 13 14 15 16             0
-ff      8 9 10 11 12 13 14 15 16             0
-======  ===================================  ============
+==================  ========  =========  =========  ==========  ==========  ==========  ========
+Corner              First     Its top    Fast       ratio_      reset_      fast_ratio  fb delay
+                    range     GHz        input GHz  errors      errors      _errors     ps
+                    past 5.04
+==================  ========  =========  =========  ==========  ==========  ==========  ========
+tt                  2         6.024      7.530      0           0           0           16.6
+ss                  3         5.188      6.485      0           0           0           23.7
+ff                  1         6.949      8.687      0           0           0           12.0
+SS, -40 C           2         5.276      6.595      0           0           0           20.4
+FF, 125 C, 0.665 V  1         5.580      6.975      0           0           0           15.4
+==================  ========  =========  =========  ==========  ==========  ==========  ========
+
+The top codes of the lower ranges were 3.441 and 4.616 GHz at tt, 2.934, 3.583 and 4.482 GHz at ss,
+5.038 GHz at ff (just under 5.04 GHz), 2.900 and 4.012 GHz at SS -40 C, and 4.470 GHz at FF 125 C.
+These move with the bias, which was being redesigned while these runs were made, so the bench measures
+them at every run.
+
+``reset_count_N`` was N + 1 for every release except these, where it was N + 2 because the release
+fell inside the flop's setup window: N = 8 at every corner, N = 10 at ss and SS -40 C, and N = 9 at
+ff, FF 125 C and SS -40 C. In every case the first feedback edge came exactly N edges after the
+retiming edge.
+
+CPU time of the whole bench, measured by the script for its ngspice runs while seven other benches
+shared the eight cores (load average 6 to 9): 2.77 min at tt, 3.25 at ss, 3.00 at ff, 3.19 at SS
+-40 C and 3.47 at FF 125 C. The same tt run took 2.34 min at a load near 4, so the CPU time of these
+runs grows by about half on a full machine. The DCO run takes 0.6 to 1.1 min of it, the 6.3 GHz sweep
+1.2 to 1.7 and the fast sweep 0.5 to 1.1.
+
+Modified copies
+~~~~~~~~~~~~~~~
+
+These runs used modified copies, which are not kept in the project:
+
+- A ``div23`` whose reset holds ``modout`` low instead of high (``Nrst_mn`` moved from ``ym`` to
+  ``modout``, ``Nrst_mp`` always on) made ``reset_errors = 9`` in the 6.3 GHz sweep at tt, so the
+  check catches a wrong start state.
+- The divider with cell 0 on ``rst`` directly, described above, counted every release right at tt.
+- On the cell before the reset was added, a copy of the old ratio deck with ``n0`` tied low counted 9,
+  11, 13 and 15 as 8, 10, 12 and 14, and 60 ns runs at 2.28 GHz and ss with N = 9, 12, 15 and 16
+  counted right. When cell 2 swallows (12 and 15) the clock of cell 3 stays low for 3.5 ns, the longest
+  hold the dynamic nodes see, and ss at 125 C is the leakiest corner. Neither has been repeated on
+  the cell with the reset.
+
+Detector
+~~~~~~~~
+
+``python3 benches/divider_ratio.py --deck benches/pfd.sp --corner C``. Widths in ps of ``up`` and ``dn``
+at phase errors of 0 and plus or minus 10 ps, and the reset case: the detector is held with the
+feedback 400 ps ahead and released at 5.5 ns while both clocks are high from edges they made in reset.
+``reset_held_mv`` is the highest of ``up`` and ``dn`` while held, and the first pulses after the
+release must come from the next edges.
+
+======  ==============  =============  ========  ========  =============  =============  =============
+Corner  Shortest pulse  up, dn at 0    +10 ps    -10 ps    reset_held_mv  First up       First dn
+======  ==============  =============  ========  ========  =============  =============  =============
+tt      65.1            67.7, 67.9     9.9       -10.4     0.06           66.5           466.8
+ss      96.1            99.8, 100.1    9.8       -10.5     0.11           98.5           498.8
+ff      45.4            47.2, 47.3     9.9       -10.3     0.07           45.8           446.1
+======  ==============  =============  ========  ========  =============  =============  =============
+
+The shortest pulse grew by 1 to 2.5 ps against the detector without ``rst`` (63.9, 93.6 and 43.5 ps
+at tt, ss and ff) from the extra load on ``both_b``, and stays above 30 ps at ff. The difference of
+the widths (up less dn, in the +10 ps and -10 ps columns) follows the phase error within 1 ps, as
+before. The crossings were not run for the detector.
+
+Converter and clock buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These tables come from the decks ``benches/cml2cmos.sp`` and ``benches/clk_buf_load.sp``, run on the
+divider before it had a reset. ``benches/cml2cmos.sp`` still instantiates the divider without its
+``rst`` port and has not been run since. The converter input is the stand-in described in its deck
+(150 mV peak to peak on each side, 150 mV below ``vdd``, 200 Ohm), and its loads are the divider at
+N = 16 and one ``clk_buf`` on each output into 31 fF.
 
 Converter (``python3 benches/divider_ratio.py --deck benches/cml2cmos.sp --corner C``). Delay
 runs from the input differential zero crossing to ``outp`` at half supply, and skew from the
@@ -164,30 +282,47 @@ ss      33.5      41.5     39.5     49.5    71
 ff      15.0      14.5     16.3     50.0    73
 ======  ========  =======  =======  ======  =====
 
-Three more runs used modified copies of the decks, which are not kept in the project:
-
-- With ``n0`` tied low in a copy of the ratio deck, the tt sweep counted 9, 11, 13 and 15 as 8,
-  10, 12 and 14 and printed ``ratio_errors = 4``, so the count catches a cell that never
-  swallows.
-- Copies of the ratio deck at 2.28 GHz input, run for 60 ns at ss with N = 9, 12, 15 and 16,
-  counted all four right. When cell 2 swallows (12 and 15) the clock of cell 3 stays low for
-  3.5 ns, the longest hold the dynamic nodes see, and ss at 125 C is the leakiest corner.
-- A copy of the converter deck at 2.28 GHz gave an ``outp`` duty cycle of 50.1 % and 49.7 %
-  at ss and ff.
-
 Benches
 -------
 
-``benches/divider_ratio.py`` counts the input rising edges between successive rising edges of
-``fb`` for every N from 8 to 16, after two settling cycles, and prints each count and
-``ratio_errors``. A ratio counts as an error unless at least three output cycles were found and
-every one holds exactly N input cycles, so a cell that swallows late or twice, or an extension
-that drops a cell, shows up as a wrong count. A missing record or an ngspice error fails the whole
-run. The same script runs the other two decks outside sign-off with ``--deck``::
+``benches/divider_ratio.py`` is the ``divider`` bench of the sign-off configuration. At its corner it
+first finds the highest frequency that the band search can visit. The search tries the ranges from the
+lowest up and keeps the first whose band brackets the target, so for the 4.8 GHz target it never goes
+past the top code of the first range that reaches 5.04 GHz. One DCO run, with the converter as its
+load, powers up at coarse 31 and fine 127 in range 0 and then steps through ranges 1, 2 and 3. Each
+range is measured over 0.6 ns, after 3.5 ns from power-up or 1.2 ns after a range step, and its
+periods must agree within 2 %, since at ss the period still drifts slowly after power-up. The bench takes the first range past 5.04 GHz, or range 3 if none gets there.
+It prints each top frequency, ``search_top_ghz`` and ``fast_input_ghz``, which is 1.25 times that
+frequency.
+
+Then it runs two sweeps, one at 6.3 GHz for every N from 8 to 16, and one at ``fast_input_ghz`` for
+N = 8, 9, 11, 15 and 16. The second set makes no cell swallow, then cell 0, cells 0 and 1, cells 0 to
+2, and finally uses the extension, which keeps the bench inside 3 CPU minutes a corner. Each drives the converter from
+antiphase sines (150 mV peak to peak on each side, 150 mV below ``vdd``, 200 Ohm), with both clock
+buffers into 31 fF and a ``pfd`` held in reset on ``fb``. One transient holds the reset, sets the ratio
+bits, releases the reset and counts, for each N in turn. The releases fall at phases k/9 of the input
+period at 6.3 GHz and (k + 1/2)/5 in the fast sweep. For each N it counts:
+
+- the input rising edges between the first two falling edges of ``fb`` after the release, which must
+  be N, with exactly one rise of ``fb`` between them (``ratio_N`` and ``fast_ratio_N``);
+- the input rising edges from the release to the first rise of ``fb`` (``reset_count_N``, N + 1 or
+  N + 2), and from the edge that retimed the release to that rise, which must be N;
+- runts on ``fb``, the retimed reset and the four cell outputs, counted as a crossing of 30 % or 70 %
+  of the supply that returns without reaching the other level. There must be none, and ``fb`` must not
+  rise before its first fall.
+
+``ratio_errors`` and ``fast_ratio_errors`` count the values of N whose ratio fails, and
+``reset_errors`` counts the releases at 6.3 GHz that fail. ``fb_delay_ps`` is the mean delay from the
+``clk`` edge that launches the first feedback rise to that rise. A failed ngspice run, a missing or
+garbled record or a DCO that stops fails the whole bench.
+
+The same script runs the other block decks outside sign-off with ``--deck``. It puts the corner
+header, every leaf netlist, the divider and the kit cells after the title::
 
     python3 benches/divider_ratio.py --corner ss
-    python3 benches/divider_ratio.py --deck benches/cml2cmos.sp --corner ss
+    python3 benches/divider_ratio.py --deck benches/pfd.sp --corner ss
     python3 benches/divider_ratio.py --deck benches/clk_buf_load.sp --corner ss
 
 Every deck sets ``rshunt=1e8`` so that the operating point converges, as described in the note
-Operating point of the divider benches.
+Operating point of the divider benches. The sweeps use a 3 ps step limit. At ff, limits of 4 and
+5 ps ended in "timestep too small" during the first count.
