@@ -1,0 +1,186 @@
+Linearised loop and jitter estimate
+===================================
+
+The loop model carries two frequency-domain figures, the closed-loop bandwidth with its peaking and the
+integrated jitter at 4.8 GHz. ``model/linear.py`` holds the linearised loop, and ``model/noise.py`` builds
+the jitter from the corner's own DCO and pump runs. Both read the corner's characterisation table, and the
+``model`` bench prints their figures.
+
+Linearised loop
+---------------
+
+We model the loop at the reference rate in z. Each comparison puts one charge packet on vctrl, which
+decays through the loop resistor with a time constant of about a third of the reference period, so the
+loop is a sampled system by nature. Its sampling delay is what puts the closed-loop -3 dB point above the
+crossover Kvp Icp R / (2 pi N), about 1.4 times above it in our tables, and an s-domain model without that
+delay would miss it. The error is e = t_fb - t_ref at each comparison, positive when the reference
+leads. With T = 1/f_ref and a = exp(-T/(R C)), where C is everything on vctrl:
+
+- the proportional path advances the feedback edge by (Kvp R Icp / f_dco) (1 - a^m) e after m comparisons,
+  which is P(z) = g_p (1 - a) z^-1 / ((1 - z^-1)(1 - a z^-1));
+- the sign is retimed on the falling edge and reaches the fine code one edge later, so the integral path is
+  I(z) = K_bb 2^-shift f_step T / f_dco z^-2 / (1 - z^-1)^2, with the sign's gain K_bb = sqrt(2/pi)/sigma
+  for a detector error of rms sigma, and f_step the measured dither step scaled to the band's fine gain.
+
+H = L/(1 + L) with L = P + I is the transfer from the reference to the output. The bandwidth is the
+first frequency where |H| falls 3 dB below its DC value, and the peaking is the largest |H| in dB, both
+read on a grid of 4000 points up to f_ref/2. A loop with a pole on or outside the unit circle fails.
+
+The band and the pump code are those that ``txpll_band_search`` picks. The lowest range whose top coarse
+code reaches the target at fine 64 is kept, then the largest coarse code at or below the target, then the
+check at fine 0 and 127 with an eighth of the span to spare, with one neighbour tried. The pump code is
+(pump_constant 2^count_shift / 256 + span/2) / span, where span is the count difference over the 2048-cycle
+checks at fine 0 and 127, limited to 1 to 31. The current of that code comes from the table. Kvp in that
+band is its fine gain times the ratio of Kvp to fine gain measured in the same range, because both are a
+capacitance step on the same ring. In the tt table of the first ring that ratio stays within 229 to 259
+per volt over every range, while Kvp over the square of the frequency differs by 40 % between ranges.
+
+The sign's gain rises as the detector's jitter falls, and it sets the integral zero. ``bandwidth_peaking``
+takes sigma from the table's ``detector_jitter_s`` when the jitter estimate has filled it in, and 0.5 ps
+otherwise, which is below any corner's estimate and gives the most peaking.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so random jitter here is
+always an estimate from simulated sensitivities and device noise. Every figure below is such an estimate
+on the schematic netlists. The ASAP7 model cards carry no flicker parameters, so the 1/f noise comes from
+the defaults of BSIM-CMG, and every flicker figure shares that caveat. The thermal noise is the model's own.
+
+The DCO runs at the table's 4.8 GHz code (range, coarse, integer fine) with its real next stages, the
+CML-to-CMOS converter and both clock buffers.
+
+=========================== ============================================================================
+Run                         What it gives
+=========================== ============================================================================
+kicks and bias steps        one transient (trap, 2 ps step limit, a breakpoint at every kick edge,
+                            1 ps where 2 ps stops, see below). After 4 ns of start-up and 12 clean
+                            periods, 20 kicks of 1.25 fC (1 ps current pulses) go into outp, 3.05
+                            periods apart and spread over the cycle. After 8 more clean periods the
+                            stages' vbn and then vbp step by 3 mV.
+held states                 60 ``.noise`` runs: at 20 phases of the clean cycle every ring node and the
+                            stages' vbn and vbp are held by DC sources, and the short-circuit noise
+                            into outp, into outn and into both is read device by device
+bias FM                     one ``.noise`` of Gn v(vbn) + Gp v(vbp) + Kvp v(vctrl) with the ring held,
+                            the bias filter in and vctrl tied to vrest by a noiseless loop resistor
+pump                        one ``.noise`` of the pump's output current with both switches closed
+=========================== ============================================================================
+
+The kick run has no twin without kicks. The ring is noiseless, so without kicks its edges would follow
+a smooth grid. Their offsets from a fixed grid are fitted by a quadratic in time, for what the bias still
+settles, plus a step at every kick, using the clean windows on both sides and the edges between kicks once
+the ring has settled for 1.6 periods. On the ring of the first loop at tt, a separate run without kicks as
+the reference gave the same advances within 0.015 ps a kick, and a 1 ps step limit gave the same rms
+sensitivity within 0.1 % and the same mean within 4 %, at twice the CPU time (180 against 97 s). At ff the
+period still fell by 0.7 ps between 3 and 4.6 ns after power-up, which is why the start-up is 4 ns and the
+drift is fitted.
+
+At ff the start-up of this transient stopped with "timestep too small" at vctrl under the 2 ps limit,
+with the loop filter or a 1 kOhm drive on vctrl and with the plain ``dco`` as well, and passed under 1 ps.
+Such a run is repeated once at 1 ps, and ``noise_step_limit_ps`` says which limit the figures came from.
+
+The estimate runs on a copy of the ``dco`` subcircuit, made each time from ``spice/dco.sp``, that brings
+the ring nodes out as ports and feeds the stages' vbn and vbp from the bias through series sources. The
+sources sit at 0 V except for the two steps. We tried stepping by current first, but the bias holds vbn
+through a follower that holds it firmly one way only, and with 10 uA pushed in, vbn rose to 1.77 V.
+
+The ring's symmetry lets outp stand for every node: outn is outp half a period later, and stage k is
+stage 5 shifted by k tenths of the period. Holding every ring node confines each device's noise to the
+two outputs of its own stage, so the devices of the last stage, weighted by the impulse sensitivities
+h_p(x) and h_n(x) = h_p(x - 1/2) of its outputs, stand for all five stages. The run into both outputs gives
+the correlation of a device's two shares, which matters for the tail, whose noise reaches both outputs
+alike. With per-device white density W and flicker coefficient K (density K/f) split between 0.1 and
+10 MHz, and f0 the DCO frequency:
+
+- white: L(f) = 5 (f0/f)^2 / 2 sum over devices of the cycle mean of (h_p w_p + h_n w_n)^2, where w_p w_n
+  carries the measured correlation;
+- flicker: L(f) = 5 (f0/f)^2 / (2 f) sum over devices of (cycle mean of h_p k_p + h_n k_n)^2, with each
+  device's share into an output keeping its sign over the cycle.
+
+The bias is common to all stages, so its noise is FM and never passes through one node's sensitivity:
+L(f) = S_f(f) / (2 f^2), with the frequency gains Gn and Gp from the bias steps. vrest reaches the
+varactors through the loop filter and is counted with the bias. The sum is checked against a figure of
+merit FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) of the ring alone, with P the DCO's supply
+power, and the estimate fails outside -150 to -165 dBc/Hz.
+
+Through the loop
+----------------
+
+Each source reaches the output time jitter through the loop at N = 16 with the pump code that the logic
+picks there. The sign's gain is iterated until the detector jitter it gives is the one it assumed.
+
+=========================== ===========================================================================
+Source                      Density before the loop, and transfer
+=========================== ===========================================================================
+DCO devices, bias and vrest 2 L(f) / (2 pi f_dco)^2, through 1/(1 + L)
+loop resistor               Kvp^2 4kT R |1/(1 + j 2 pi f R C)|^2 / (2 f^2) as L, through 1/(1 + L)
+charge pump                 the pump's current noise for 66 ps of each period into R and C, as above
+sign quantisation           white, variance 1 - 2/pi a comparison, through I/(K_bb (1 + L))
+delta-sigma dither          white, variance (f_step T / f_dco)^2 / 12 a comparison, through
+                            z^-1/(1 + L)
+divider, PFD and flop       not simulated: kT/C of 0.5 fF over a 20 ps edge for 12 gates, white at
+                            the detector, through H
+reference                   floor of -150 dBc/Hz at 300 MHz, through H
+=========================== ===========================================================================
+
+Each is integrated from 10 kHz to 100 MHz, and ``jitter_ps`` is the root of the sum of their powers.
+``doc/phase_noise_tt.png`` shows the output phase noise of every source at tt, from the run of the second
+column below (``model/plot_noise.py`` on its ``noise.json``, with the venv's Python, which has matplotlib).
+
+Not in the estimate: the noise of the plate drivers, which moves the bank capacitance, and supply noise.
+
+Results
+-------
+
+Each column is one run of ``python3 model/noise.py TABLE FOLDER --corner C`` outside signoff, on the
+schematic netlists of the work tree at the time, with the table that ``model/characterise.py`` wrote from
+the same netlists at the same corner. The first column is the ring with 416-fin diode and 152-fin biased
+loads, the second the ring with 336 and 176 fins that followed it. All figures are model estimates.
+
+=============================== ============ ============ ===================
+Figure                          tt, 416/152  tt, 336/176  Limit or budget
+=============================== ============ ============ ===================
+``jitter_ps``                   1.39         1.51         at most 5 (stretch 3.5)
+DCO devices (ps)                1.07         1.28
+bias and vrest (ps)             0.47         0.50
+loop resistor (ps)              0.13         0.12
+charge pump (ps)                0.28         0.26
+sign quantisation (ps)          0.10         0.10
+delta-sigma dither (ps)         0.64         0.52
+divider, PFD and flop (ps)      0.12         0.12
+reference (ps)                  0.13         0.12
+DCO at 1 MHz, alone (dBc/Hz)    -83.3        -81.6
+DCO at 1 MHz, with bias         -80.3        -79.1        -83 (budget)
+figure of merit (dBc/Hz)        -151.8       -150.1       -150 to -165
+DCO power (mW)                  3.23         3.24
+vbn, vbp gain (GHz/V)           23.1, -24.1  12.6, -33.4
+detector jitter (ps)            1.55         1.64
+pump code at N = 16             8            9
+step limit (ps)                 2            2
+CPU (min)                       2.9          6.2          4
+=============================== ============ ============ ===================
+
+The DCO's own devices lead. In a stage the biased loads give about 55 % of the ring's noise at 1 MHz, the
+tail 11 to 19 %, the pair 19 to 25 % and the diode loads 7 to 8 %. The bias filter does its job, and the
+bias and vrest now add 2.5 to 3 dB at 1 MHz, where the bias of the first loop added 12 dB (the same
+estimate on that ring gave -83.0 dBc/Hz alone and -70.9 with its bias, close to the -82.8 and -70.8 of the
+estimate behind design-review finding L4). What is left of the bias comes mostly from the vbp filter
+resistor (26 % at 1 MHz on the 336/176 ring), then the replica and reference devices. The DCO with its
+bias misses the -83 dBc/Hz budget by 3 to 4 dB, but the jitter stays within its 2.0 ps budget, because the
+loop takes out the DCO's noise below about 15 MHz.
+
+The 336/176 loads cost about 2 dB of ring phase noise at the same power, so the figure of merit sits at
+the edge of the range that the estimate accepts. The first column ran with a start-up of 2.5 ns, no clean
+window after the kicks, the period of the first clean window without a drift term and source stepping
+for the held states. On the 336/176 ring that older kick fit gave 0.8 dB more phase noise than the present
+one. The second column ran as the estimate now stands, on a machine with a load average of 5 to 8, and
+took 6.2 CPU minutes (2.7 for the kick run, 3.4 for the held states), over the budget of 4. The same run
+with source stepping took 4.6.
+
+Not run to the end:
+
+- ss, where ``model/characterise.py`` stops with "fine bank not rising" (1.76 GHz at fine 0 and 1.75 GHz at
+  fine 127 in one band) on the same netlists, so there is no table to run from;
+- ff, where the kick run passed at 2 ps but the operating point of one held state (phase 15 of 20) failed
+  in gmin stepping, true gmin stepping and source stepping, and then in ngspice's transient operating
+  point. The run counts as failed, after 13.8 CPU minutes.

@@ -1,0 +1,45 @@
+DCO device noise at held states of the ring
+* Every ring node and both bias nets are held at their values at one phase of the cycle, and .noise gives
+* the short-circuit noise current into the two outputs of the last stage, device by device. A last run
+* leaves vbn and vbp free and reads their noise, with that of vrest through the loop filter, as FM.
+* noise.py fills the @...@ fields.
+@HEADER@
+@NETLISTS@
+@PROBE@
+
+* supplies
+vsupply vdd 0 {vdd}
+vload vddl 0 {vdd}
+vground vss 0 0
+* .noise needs an input source, and this one drives nothing
+vinput input 0 dc 0 ac 1
+rinput input 0 1meg noisy=0
+
+* codes, bias filter in
+@SOURCES@
+rloop vctrl vrest @RLOOP@ noisy=0
+cloop vctrl vss @CRIPPLE@
+
+@DCO@
+
+* next stages
+cw_outp outp vss {cwire*cscale}
+cw_outn outn vss {cwire*cscale}
+xconvert outp outn osc oscb vddl vss cml2cmos
+cw_osc osc vss {cwire*cscale}
+cw_oscb oscb vss {cwire*cscale}
+xbuffer_p osc clk_p vddl vss clk_buf
+xbuffer_n oscb clk_n vddl vss clk_buf
+
+* held nodes and the noiseless read-outs of their currents
+@HOLDS@
+bsense_fm sense_fm 0 v=@FM@
+
+* KLU breaks .noise, so the sparse solver is used.
+.options method=trap rshunt=1e9
+.options sparse
+
+.control
+@RUNS@
+.endc
+.end

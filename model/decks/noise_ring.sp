@@ -1,0 +1,44 @@
+DCO impulse sensitivity and bias gains at one code
+* Kicks of charge on outp, then steps of the stages' vbn and vbp through series sources. noise.py fills
+* the @...@ fields.
+@HEADER@
+@NETLISTS@
+@PROBE@
+
+* supplies: the DCO alone on vdd
+vsupply vdd 0 pwl(0 0 0.3n {vdd})
+vload vddl 0 {vdd}
+vground vss 0 0
+
+* codes, bias filter bypassed for a fast start, vctrl at rest through the loop filter
+@SOURCES@
+rloop vctrl vrest @RLOOP@
+cloop vctrl vss @CRIPPLE@
+
+@DCO@
+
+* next stages
+cw_outp outp vss {cwire*cscale}
+cw_outn outn vss {cwire*cscale}
+xconvert outp outn osc oscb vddl vss cml2cmos
+cw_osc osc vss {cwire*cscale}
+cw_oscb oscb vss {cwire*cscale}
+xbuffer_p osc clk_p vddl vss clk_buf
+xbuffer_n oscb clk_n vddl vss clk_buf
+
+* kicks and steps
+@KICKS@
+
+* Power up from zero with a small offset, as in the frequency runs.
+.ic v(outp)=0.1 v(outn)=0
+.options method=trap rshunt=1e9
+.tran 0.5p @STOP@ 0 @MAXSTEP@ uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let supply = -i(vsupply)
+wrdata @DATA@ @COLUMNS@ supply
+.endc
+.end

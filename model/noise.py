@@ -1,0 +1,828 @@
+#!/usr/bin/env python3
+"""Jitter estimate at 4.8 GHz from simulated sensitivities and device noise, source by source."""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(HERE))
+import header as corners  # noqa: E402
+import linear  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+DECKS = HERE / "decks"
+DCO_LEVEL = ROOT / "spice" / "dco.sp"
+BOLTZMANN = 1.380649e-23
+RATIO = 16
+BAND = (10e3, 100e6)
+OFFSET_HZ = 1e6
+
+# Kick run
+KICK_CHARGE = 1.25e-15
+KICK_WIDTH = 1e-12
+KICK_EDGE = 0.2e-12
+KICKS = 20
+KICK_SPACING = 3
+KICK_SETTLE = 1.6
+STARTUP = 4e-9
+CLEAN_PERIODS = 12
+AFTER_PERIODS = 8
+MAX_STEP = 2e-12
+SMALL_STEP = 1e-12
+
+# Steps of the stages' vbn and then vbp, through series sources
+STEP_VOLTS = 3e-3
+STEP_SETTLE = 0.6e-9
+STEP_WINDOW = 1.0e-9
+
+# Held states and the noise bands that split white from flicker
+PHASES = 20
+WHITE_BAND = (1e5, 1e7)
+FM_SWEEP = (1e3, 1e9)
+
+# Sources that the runs do not give
+REFERENCE_FLOOR_DBC = -150.0
+FOM_RANGE = (-165.0, -150.0)
+# Divider, PFD and flop are not simulated for noise. Each gate on the path from the DCO edge to the
+# decision adds kT/C of its switching node over its edge rate, and these are the counts we take.
+PATH_GATES = 12
+GATE_NODE_F = 0.5e-15
+GATE_EDGE_S = 20e-12
+# Both pump switches are closed for the detector's reset delay every comparison (66 ps in the PFD bench
+# at tt).
+PUMP_ON_S = 66e-12
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# Corner and netlists
+
+@dataclass
+class Setup:
+    header: Path
+    netlists: list
+    corner: str
+    temp: float
+    vdd: float
+    dco: Path = DCO_LEVEL
+
+    def includes(self):
+        return "\n".join(f".include {Path(path).resolve()}" for path in (*self.netlists, self.dco))
+
+
+def setup(folder, corner=None, leaves=None, levels=None):
+    """Header and leaf netlists from signoff's environment, or from the work tree for a run outside it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if corner is None:
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                raise NoiseError(f"{name} is not set")
+        return Setup(Path(os.environ["SIGNOFF_HEADER"]), [Path(os.environ["SIGNOFF_NETLIST"])],
+                     os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
+                     float(os.environ["SIGNOFF_VDD"]))
+    entry = corners.corner(corner)
+    path = folder / "header.sp"
+    path.write_text(corners.header(corner))
+    netlists = sorted(Path(leaves or ROOT / "build" / "xschem").glob("*.spice"))
+    if not netlists:
+        raise NoiseError(f"no leaf netlists in {leaves or 'build/xschem'} (make netlists)")
+    dco = Path(levels) / "dco.sp" if levels else DCO_LEVEL
+    return Setup(path, netlists, corner, float(entry["temp"]), float(entry["vdd"]), dco)
+
+
+def subckt(text, name):
+    """(ports, body lines) of one subcircuit, continuation lines joined."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\b([^\n]*)\n(.*?)^\.ends", joined)
+    if not found:
+        raise NoiseError(f"no subcircuit {name}")
+    ports = [word for word in found[1].split() if "=" not in word]
+    return ports, found[2].splitlines()
+
+
+@dataclass
+class Probe:
+    """The DCO with its ring nodes and bias nets brought out as ports."""
+    text: str
+    own: list
+    ports: list
+    ring: list
+    bias: tuple
+    last: tuple
+    stage_bias: tuple = ("ring_vbn", "ring_vbp")
+
+
+def probe(dco_text, stage_text):
+    """The DCO with its ring nodes brought out, and the stages' vbn and vbp taken apart from the bias's
+    so that a series source can step them."""
+    ports, body = subckt(dco_text, "dco")
+    stage_ports, _ = subckt(stage_text, "ring_stage")
+    stages, lines = [], []
+    for line in body:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() == "ring_stage":
+            nets = dict(zip(stage_ports, words[1:-1]))
+            stages.append(dict(nets))
+            nets["vbn"], nets["vbp"] = "ring_vbn", "ring_vbp"
+            line = " ".join([words[0]] + [nets[port] for port in stage_ports] + [words[-1]])
+        lines.append(line)
+    if len(stages) != 5:
+        raise NoiseError(f"dco holds {len(stages)} ring stages, 5 expected")
+    ring = [stage[name] for stage in stages for name in ("outp", "outn")]
+    bias = (stages[0]["vbn"], stages[0]["vbp"])
+    if any((stage["vbn"], stage["vbp"]) != bias for stage in stages):
+        raise NoiseError("ring stages do not share vbn and vbp")
+    if any(net in ("ring_vbn", "ring_vbp") for net in ports + ring + list(bias)):
+        raise NoiseError("dco already has a net named ring_vbn or ring_vbp")
+    last = next(((stage["outp"], stage["outn"]) for stage in stages if stage["outp"] == "outp"), None)
+    if last is None or last[1] != "outn" or "outp" not in ports:
+        raise NoiseError("no ring stage drives outp and outn")
+    extra = [net for net in ring + list(bias) if net not in ports] + ["ring_vbn", "ring_vbp"]
+    head = ".subckt dco_probe " + " ".join(ports + extra)
+    text = head + "\n" + "\n".join(lines) + "\n.ends dco_probe\n"
+    return Probe(text, ports, ports + extra, ring, bias, last)
+
+
+def code_sources(ports, codes, bias_fast):
+    """Static code levels for every DCO input, and the instance."""
+    levels = {"range0": codes["range"] & 1, "range1": codes["range"] >> 1 & 1, "dither": 0,
+              "bias_fast": int(bias_fast)}
+    levels.update({f"coarse{k}": int(k < codes["coarse"]) for k in range(31)})
+    levels.update({f"fine{bit}": codes["fine"] >> bit & 1 for bit in range(7)})
+    lines = []
+    for port in ports:
+        if port in levels:
+            lines.append(f"v{port} {port} vss {{{levels[port]}*vdd}}")
+        elif port not in ("vctrl", "vrest", "outp", "outn", "vdd", "vss"):
+            raise NoiseError(f"dco port {port} has no stimulus")
+    return "\n".join(lines)
+
+
+def instance(probe_, steps=None):
+    """The probe's instance, with the stages' vbn and vbp fed from the bias through series sources that
+    sit at 0 V unless steps (a PWL text for each) move them."""
+    words, line, lines = ["xdco"] + probe_.ports + ["dco_probe"], "", []
+    for word in words:
+        if len(line) > 100:
+            lines.append(line)
+            line = "+"
+        line += (" " if line else "") + word
+    lines.append(line)
+    for stage_net, net, step in zip(probe_.stage_bias, probe_.bias, steps or ("dc 0", "dc 0")):
+        lines.append(f"vstep_{net} {stage_net} {net} {step}")
+    return "\n".join(lines)
+
+
+def fill(template, fields):
+    text = (DECKS / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if left := re.search(r"@[A-Z_]+@", text):
+        raise NoiseError(f"{template}: field {left[0]} not filled")
+    return text
+
+
+# Transient: kicks and bias steps
+
+def kick_source(times, charge):
+    """One current source of 1 ps trapezoids into outp."""
+    amplitude = charge / KICK_WIDTH
+    points = ["0 0"]
+    for when in times:
+        points += [f"{when:.6e} 0", f"{when + KICK_EDGE:.6e} {amplitude:.6g}",
+                   f"{when + KICK_WIDTH:.6e} {amplitude:.6g}", f"{when + KICK_WIDTH + KICK_EDGE:.6e} 0"]
+    return "ikick 0 outp pwl(" + " ".join(points) + ")"
+
+
+def step_sources(first, second):
+    """PWL of the series sources: vbn of the stages steps at first, vbp at second."""
+    return tuple(f"pwl(0 0 {when:.6e} 0 {when + 20e-12:.6e} {STEP_VOLTS:.4g})" for when in (first, second))
+
+
+def transient(run, table, name, stop, kicks, steps):
+    columns = ["v(outp)", "v(outn)"] + [f"v({net})" for net in run.probe.ring if net not in ("outp", "outn")]
+    columns += [f"v({net})" for net in run.probe.stage_bias]
+    folder = run.folder / name
+
+    # At ff the start-up can stop with "timestep too small" at vctrl under a 2 ps limit and pass under
+    # 1 ps, so such a run is repeated once at 1 ps.
+    for limit in (MAX_STEP, SMALL_STEP):
+        deck = fill("noise_ring.sp", {
+            "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
+            "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=True),
+            "DCO": instance(run.probe, steps), "KICKS": kicks, "STOP": f"{stop:.6e}", "MAXSTEP": f"{limit:.3g}",
+            "DATA": f"{name}.txt", "COLUMNS": " ".join(columns), "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}",
+            "CRIPPLE": f"{linear.table_number(table, 'cr_f'):.6g}"})
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        try:
+            spice.run(deck, folder, name)
+            break
+        except spice.SpiceError as error:
+            if limit == SMALL_STEP or "timestep too small" not in str(error).lower():
+                raise
+    run.step_limit = limit
+    try:
+        t, *values = measure.read_wrdata(folder / f"{name}.txt", columns + ["supply"])
+    except ValueError as error:
+        raise NoiseError(str(error)) from None
+    return t, dict(zip(columns + ["supply"], values))
+
+
+def rising_edges(t, waves):
+    diff = waves["v(outp)"] - waves["v(outn)"]
+    late = t > STARTUP
+    if np.ptp(diff[late]) < 0.1:
+        raise NoiseError(f"differential swing {np.ptp(diff[late]):.3g} V after start-up, the ring stopped")
+    edges = measure.crossings(t, diff, 0.0, "rise")
+    return edges[edges > STARTUP]
+
+
+def steady_period(edges, start, stop):
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 4:
+        raise NoiseError(f"{inside.size} edges from {start:.4g} to {stop:.4g} s, too few for a period")
+    periods = np.diff(inside)
+    if periods.max() > 1.01 * periods.min():
+        raise NoiseError(f"periods from {periods.min():.5g} to {periods.max():.5g} s, the ring has not settled")
+    return (inside[-1] - inside[0]) / (inside.size - 1)
+
+
+def kick_sensitivity(edges, kicks, charge, clean, after):
+    """(phase, advance per charge in s/C, period) of every kick, from the edges of the kicked run.
+
+    The ring is noiseless, so without kicks its edges would follow a smooth grid, whose period may still
+    drift a little as the bias settles. The edges' offsets from a fixed grid are fitted by a quadratic in
+    time plus a step at every kick, using the clean windows before the first kick and after the last, and
+    the edges between kicks once KICK_SETTLE periods have passed. The phase is that of the kick after the
+    last rising crossing of outp - outn.
+    """
+    before = edges[(edges >= clean[0]) & (edges < clean[1])]
+    behind = edges[(edges >= after[0]) & (edges < after[1])]
+    if before.size < 8 or behind.size < 6:
+        raise NoiseError(f"{before.size} and {behind.size} edges in the clean windows, 8 and 6 needed")
+    periods = np.diff(before)
+    if periods.max() - periods.min() > 5e-3 * periods.mean():
+        raise NoiseError(f"periods from {periods.min():.6g} to {periods.max():.6g} s before the kicks")
+    period, first = np.polyfit(np.arange(before.size), before, 1)
+    offset = edges - (first + np.round((edges - first) / period) * period)
+
+    bounds = list(kicks) + [after[0]]
+    used = (edges >= clean[0]) & (edges < clean[1]) | (edges >= after[0]) & (edges < after[1])
+    for start, stop in zip(bounds, bounds[1:]):
+        inside = (edges > start + KICK_SETTLE * period) & (edges < stop)
+        if not inside.any():
+            raise NoiseError(f"no settled edge after the kick at {start:.5g} s")
+        used |= inside
+    times = (edges[used] - clean[0]) / (after[1] - clean[0])
+    columns = [np.ones_like(times), times, times ** 2] + [(edges[used] > when).astype(float) for when in kicks]
+    solution, *_ = np.linalg.lstsq(np.array(columns).T, offset[used], rcond=None)
+    advance = -solution[3:]
+
+    phases = []
+    for when in kicks:
+        earlier = edges[edges < when]
+        if earlier.size == 0:
+            raise NoiseError(f"no edge before the kick at {when:.5g} s")
+        phases.append(((when - earlier[-1]) / period) % 1.0)
+    return np.array(phases), advance / charge, period
+
+
+def periodic(phases, values, at):
+    """Periodic linear interpolation over one cycle."""
+    order = np.argsort(phases)
+    x, y = np.asarray(phases)[order], np.asarray(values)[order]
+    x = np.concatenate([x - 1, x, x + 1])
+    y = np.concatenate([y, y, y])
+    return np.interp(np.asarray(at) % 1.0, x, y)
+
+
+def window_mean(t, values, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise NoiseError(f"window {start:.4g} to {stop:.4g} s holds too few samples")
+    return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
+
+
+def bias_gains(t, waves, edges, windows):
+    """Frequency gains (Hz/V) of vbn and vbp from the three windows: before, vbn stepped, both stepped."""
+    vbn, vbp = (waves[f"v({net})"] for net in windows["nets"])
+    f, n, p = [], [], []
+    for start, stop in windows["spans"]:
+        f.append(1.0 / steady_period(edges, start, stop))
+        n.append(window_mean(t, vbn, start, stop))
+        p.append(window_mean(t, vbp, start, stop))
+    moves = np.array([[n[1] - n[0], p[1] - p[0]], [n[2] - n[1], p[2] - p[1]]])
+    if abs(np.linalg.det(moves)) < 1e-12:
+        raise NoiseError(f"bias steps moved vbn and vbp by {moves.tolist()} V, too little to solve for the gains")
+    gains = np.linalg.solve(moves, np.array([f[1] - f[0], f[2] - f[1]]))
+    return float(gains[0]), float(gains[1]), moves
+
+
+@dataclass
+class Run:
+    setup: Setup
+    probe: Probe
+    codes: dict
+    folder: Path
+    seconds: dict = field(default_factory=dict)
+    step_limit: float = MAX_STEP
+
+
+def prepare(table, folder, setup_=None):
+    setup_ = setup_ or setup(folder)
+    stage = next((path for path in setup_.netlists if re.search(r"(?im)^\.subckt\s+ring_stage\b",
+                                                                 Path(path).read_text())), None)
+    if stage is None:
+        raise NoiseError("no ring_stage in the netlists")
+    codes = table.get("codes_4g8")
+    if not isinstance(codes, dict) or not all(isinstance(codes.get(key), int) for key in ("range", "coarse", "fine")):
+        raise NoiseError(f"table codes_4g8 must give integer range, coarse and fine: {codes!r}")
+    return Run(setup_, probe(setup_.dco.read_text(), Path(stage).read_text()), codes, Path(folder))
+
+
+def child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def impulse(run, table):
+    """Impulse sensitivity of outp, held states, bias gains, period and DCO supply current, from one run."""
+    begun = child_seconds()
+    codes = run.codes
+    expected = linear.fine_frequency(linear.table_bands(table)[codes["range"]][codes["coarse"]], codes["fine"])
+    nominal = 1 / expected
+    clean = (STARTUP, STARTUP + CLEAN_PERIODS * nominal)
+    kicks = clean[1] + nominal * (np.arange(KICKS) * KICK_SPACING + (np.arange(KICKS) + 0.5) / KICKS)
+    after = (kicks[-1] + (KICK_SPACING + 0.5) * nominal, kicks[-1] + (KICK_SPACING + 0.5 + AFTER_PERIODS) * nominal)
+    steps = after[1]
+    second = steps + STEP_SETTLE + STEP_WINDOW
+    stop = second + STEP_SETTLE + STEP_WINDOW
+    t, waves = transient(run, table, "kicked", stop, kick_source(kicks, KICK_CHARGE), step_sources(steps, second))
+    edges = rising_edges(t, waves)
+    phases, sensitivity, period = kick_sensitivity(edges, kicks, KICK_CHARGE, clean, after)
+
+    # held states over the last cycle of the clean window
+    start = edges[edges < kicks[0]][-2]
+    states = []
+    for k in range(PHASES):
+        when = start + (k + 0.5) / PHASES * period
+        states.append({name[2:-1]: float(np.interp(when, t, values)) for name, values in waves.items()
+                       if name.startswith("v(")})
+
+    windows = {"nets": run.probe.stage_bias,
+               "spans": [(clean[0], kicks[0]), (steps + STEP_SETTLE, second), (second + STEP_SETTLE, stop)]}
+    gain_n, gain_p, moves = bias_gains(t, waves, edges, windows)
+    supply = window_mean(t, waves["supply"], *clean)
+    run.seconds["impulse"] = child_seconds() - begun
+    return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "states": states,
+            "state_phases": (np.arange(PHASES) + 0.5) / PHASES, "gain_vbn_hz_per_v": gain_n,
+            "gain_vbp_hz_per_v": gain_p, "bias_moves_v": moves, "supply_a": supply}
+
+
+# Held states: .noise of the ring and of the bias
+
+NOISE_LINE = re.compile(r"(?m)^\s*onoise_total_(\S+)\s*=\s*(\S+)\s*$")
+SOURCES = {"id", "1overf", "corl", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal"}
+FLICKER = "1overf"
+
+
+def hold_lines(values, nets):
+    lines = [f"vhold_{net} {net} 0 dc {values[net]:.6f}" for net in nets]
+    if "outp" in nets and "outn" in nets:
+        lines += ["hsense_p sense_p 0 vhold_outp 1", "hsense_n sense_n 0 vhold_outn 1",
+                  "bsense_sum sense_sum 0 v=i(vhold_outp)+i(vhold_outn)"]
+    return "\n".join(lines)
+
+
+def held_deck(run, table, holds, state, runs, fm):
+    return fill("noise_held.sp", {
+        "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
+        "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False),
+        "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}", "CRIPPLE": f"{linear.table_number(table, 'cr_f'):.6g}",
+        "DCO": instance(run.probe), "HOLDS": hold_lines(state, holds), "FM": fm, "RUNS": runs})
+
+
+def contributions(text):
+    """{(device, source): rms} of one .noise run's totals; a name printed twice adds in power.
+
+    ngspice also prints a total for each device, which is not the sum of its sources for the OSDI
+    devices, so those lines are dropped. Any other name that ends in no known source fails.
+    """
+    lines = []
+    for name, value in NOISE_LINE.findall(text):
+        try:
+            number = float(value)
+        except ValueError:
+            raise NoiseError(f"unreadable noise total {name} = {value}") from None
+        if not math.isfinite(number) or number < 0:
+            raise NoiseError(f"noise total {name} = {value}")
+        lines.append((name, number))
+    devices = {name.rsplit("_", 1)[0] for name, _ in lines if name.rsplit("_", 1)[-1] in SOURCES}
+    found = {}
+    for name, number in lines:
+        device, _, source = name.rpartition("_")
+        if source in SOURCES and device in devices:
+            found[(device, source)] = math.hypot(found.get((device, source), 0.0), number)
+        elif name not in devices:
+            raise NoiseError(f"noise total {name} names no known source")
+    return found
+
+
+def read_totals(folder, labels):
+    """The device totals that each labelled run printed to its own file."""
+    out = {}
+    for label in labels:
+        path = Path(folder) / f"{label}.txt"
+        if not path.is_file():
+            raise NoiseError(f"{path}: no noise totals")
+        out[label] = contributions(path.read_text())
+        if not out[label]:
+            raise NoiseError(f"{path}: no device totals")
+    return out
+
+
+def read_spectrum(path):
+    """(frequency, density) columns of a wrdata file of one noise spectrum."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no spectrum")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if rows and not re.match(r"^[-+0-9.]", rows[0][0]):
+        rows = rows[1:]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise NoiseError(f"{path}: unreadable spectrum") from None
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: spectrum must hold at least 10 rows of frequency and density")
+    if np.any(np.diff(data[:, 0]) <= 0) or np.any(data[:, 1] < 0):
+        raise NoiseError(f"{path}: spectrum frequencies must rise and densities be positive")
+    return data[:, 0], data[:, 1]
+
+
+def white_flicker(totals, band=WHITE_BAND):
+    """{device: (white A^2/Hz, flicker coefficient A^2)} from the rms totals over the band."""
+    low, high = band
+    out = {}
+    for (device, source), rms in totals.items():
+        white, flicker = out.get(device, (0.0, 0.0))
+        if source == FLICKER:
+            flicker += rms ** 2 / math.log(high / low)
+        else:
+            white += rms ** 2 / (high - low)
+        out[device] = (white, flicker)
+    return out
+
+
+def ring_noise(run, table, states):
+    """Per phase and device, the white and flicker noise into outp, outn and both together."""
+    begun = child_seconds()
+    holds = run.probe.ring + list(run.probe.stage_bias)
+    lines, labels = [], []
+    low, high = WHITE_BAND
+    for k, state in enumerate(states):
+        lines += [f"alter vhold_{net} dc = {state[net]:.6f}" for net in holds]
+        for output in ("p", "n", "sum"):
+            label = f"{k}_{output}"
+            labels.append(label)
+            lines += [f"noise v(sense_{output}) vinput lin 2 {low:.4g} {high:.4g} 1", f"print all > {label}.txt"]
+    folder = run.folder / "held"
+    for old in folder.glob("*_*.txt"):
+        old.unlink()
+    spice.run(held_deck(run, table, holds, states[0], "\n".join(lines), "0"), folder, "held")
+    runs = read_totals(folder, labels)
+    run.seconds["held"] = child_seconds() - begun
+    return [{output: white_flicker(runs[f"{k}_{output}"]) for output in ("p", "n", "sum")}
+            for k in range(len(states))]
+
+
+def bias_noise(run, table, state, gain_n, gain_p):
+    """FM spectrum (Hz^2/Hz) of vbn, vbp and vrest through the loop filter, with the per-device share at 1 MHz."""
+    begun = child_seconds()
+    vbn, vbp = run.probe.stage_bias
+    kvp = linear.table_number(table, "kvp_hz_per_v")
+    fm = (f"{gain_n:.6g}*(v({vbn})-{state[vbn]:.6f})+{gain_p:.6g}*(v({vbp})-{state[vbp]:.6f})"
+          f"+{kvp:.6g}*(v(vctrl)-{linear.table_number(table, 'vrest_v'):.6f})")
+    low, high = FM_SWEEP
+    runs = "\n".join([f"noise v(sense_fm) vinput dec 5 {low:.4g} {high:.4g}", "setplot noise1",
+                      "wrdata spectrum.txt onoise_spectrum",
+                      f"noise v(sense_fm) vinput lin 2 {0.9 * OFFSET_HZ:.4g} {1.1 * OFFSET_HZ:.4g} 1",
+                      "print all > share.txt"])
+    folder = run.folder / "bias"
+    for old in ("spectrum.txt", "share.txt"):
+        (folder / old).unlink(missing_ok=True)
+    spice.run(held_deck(run, table, run.probe.ring, state, runs, fm.replace("+-", "-")), folder, "bias")
+    frequency, density = read_spectrum(folder / "spectrum.txt")
+    share = read_totals(folder, ["share"])["share"]
+    run.seconds["bias"] = child_seconds() - begun
+    return {"frequency_hz": frequency, "fm_hz2_per_hz": density ** 2, "share": share}
+
+
+def pump_noise(run, table, code):
+    """{device: (white A^2/Hz, flicker coefficient A^2)} of the pump's output current, both switches on."""
+    begun = child_seconds()
+    text = "\n".join(Path(path).read_text() for path in run.setup.netlists)
+    ports, _ = subckt(text, "charge_pump")
+    levels = {"up": 1, "dn": 1, "en": 1}
+    levels.update({f"icp{bit}": code >> bit & 1 for bit in range(5)})
+    lines = []
+    for port in ports:
+        if port in levels:
+            lines.append(f"v{port} {port} 0 {{{levels[port]}*vdd}}")
+        elif port not in ("out", "vdd", "vss"):
+            raise NoiseError(f"charge_pump port {port} has no stimulus")
+    low, high = WHITE_BAND
+    deck = fill("noise_pump.sp", {
+        "HEADER": f".include {run.setup.header.resolve()}",
+        "NETLISTS": "\n".join(f".include {Path(path).resolve()}" for path in run.setup.netlists),
+        "SOURCES": "\n".join(lines), "VREST": f"{linear.table_number(table, 'vrest_v'):.6f}",
+        "PORTS": " ".join(ports), "LOW": f"{low:.4g}", "HIGH": f"{high:.4g}"})
+    folder = run.folder / "pump"
+    (folder / "pump.txt").unlink(missing_ok=True)
+    spice.run(deck, folder, "pump")
+    run.seconds["pump"] = child_seconds() - begun
+    return white_flicker(read_totals(folder, ["pump"])["pump"])
+
+
+# Phase noise of the free-running DCO
+
+def ring_sums(isf_phases, isf, state_phases, held):
+    """Per device of one stage, the cycle mean of the white ISF sum (1/Hz) and the squared flicker DC term.
+
+    Each device's noise reaches the two held outputs of its stage with some split. The three runs (outp,
+    outn, both) give the split's magnitudes and their correlation, so the outputs' impulse sensitivities
+    weight one device source, and the sign of a device's share into each output holds over the cycle.
+    """
+    h_p = periodic(isf_phases, isf, state_phases)
+    h_n = periodic(isf_phases, isf, np.asarray(state_phases) - 0.5)
+    devices = sorted({device for runs in held for output in runs.values() for device in output})
+    white, flicker = {}, {}
+    for device in devices:
+        white_terms, flicker_terms = [], []
+        for k, runs in enumerate(held):
+            p, n, both = (runs[output].get(device, (0.0, 0.0)) for output in ("p", "n", "sum"))
+            terms = []
+            for part in (0, 1):
+                cross = math.sqrt(p[part] * n[part])
+                correlation = (both[part] - p[part] - n[part]) / (2 * cross) if cross > 0 else 0.0
+                terms.append((math.sqrt(p[part]), math.sqrt(n[part]), min(max(correlation, -1.0), 1.0)))
+            (wp, wn, cw), (fp, fn, cf) = terms
+            white_terms.append((h_p[k] * wp) ** 2 + (h_n[k] * wn) ** 2 + 2 * h_p[k] * h_n[k] * cw * wp * wn)
+            flicker_terms.append(h_p[k] * fp + h_n[k] * cf * fn)
+        white[device] = float(np.mean(white_terms))
+        flicker[device] = float(np.mean(flicker_terms)) ** 2
+    return white, flicker
+
+
+def ring_phase_noise(f0, white, flicker, offsets, stages=5):
+    """L(offset) in 1/Hz of the ring's own devices, every stage alike."""
+    offsets = np.asarray(offsets, dtype=float)
+    return 0.5 * (f0 / offsets) ** 2 * stages * (sum(white.values()) + sum(flicker.values()) / offsets)
+
+
+def fm_phase_noise(frequency, fm, offsets):
+    """L(offset) in 1/Hz of a frequency noise spectrum (Hz^2/Hz), interpolated on a log scale."""
+    frequency, fm = np.asarray(frequency, dtype=float), np.asarray(fm, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.min() < frequency.min() or offsets.max() > frequency.max():
+        raise NoiseError("offsets outside the FM spectrum")
+    density = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(fm, 1e-300))))
+    return density / (2 * offsets ** 2)
+
+
+def figure_of_merit(l_dbc, f0, offset, power_w):
+    return l_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power_w / 1e-3)
+
+
+def dbc(value):
+    return 10 * math.log10(value)
+
+
+# Through the loop
+
+def integrate(frequencies, density):
+    """rms of a one-sided density over the given frequencies, by the trapezoid rule."""
+    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
+    if frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise NoiseError("integration needs rising frequencies")
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise NoiseError("density must be finite and not negative")
+    return math.sqrt(float(np.trapezoid(density, frequencies)))
+
+
+def grid(band=BAND, points=2000):
+    return np.geomspace(band[0], band[1], points)
+
+
+@dataclass
+class Sources:
+    """One-sided densities of every source before the loop, as functions of frequency."""
+    dco: object
+    bias: object
+    resistor: object
+    pump: object
+    reference: object
+    divider: object
+    sign_variance: float
+    dither_variance: float
+
+
+def output_densities(loop, sources, frequencies):
+    """Output time-jitter density (s^2/Hz) of each source at the given frequencies."""
+    f_dco = loop.f_dco
+    to_time = 1 / (2 * math.pi * f_dco) ** 2
+    oscillator = np.abs(loop.oscillator(frequencies)) ** 2
+    reference = np.abs(loop.reference(frequencies)) ** 2
+    sampled = 2 / loop.f_ref
+    return {
+        "dco": 2 * sources.dco(frequencies) * to_time * oscillator,
+        "bias": 2 * sources.bias(frequencies) * to_time * oscillator,
+        "resistor": 2 * sources.resistor(frequencies) * to_time * oscillator,
+        "pump": 2 * sources.pump(frequencies) * to_time * oscillator,
+        "reference": sources.reference(frequencies) * reference,
+        "divider": sources.divider(frequencies) * reference,
+        "sign": sampled * sources.sign_variance * np.abs(loop.sign_noise(frequencies)) ** 2,
+        "dither": sampled * sources.dither_variance * np.abs(loop.dither_noise(frequencies)) ** 2,
+    }
+
+
+def detector_jitter(loop, sources):
+    """rms of the detector's error, for the sign's gain: the loop's own sources and the input's that it misses."""
+    frequencies = grid((1e3, 0.5 * loop.f_ref))
+    densities = output_densities(loop, sources, frequencies)
+    missed = np.abs(1 - loop.reference(frequencies)) ** 2
+    for name in ("reference", "divider"):
+        densities[name] = densities[name] / np.maximum(np.abs(loop.reference(frequencies)) ** 2, 1e-300) * missed
+    return integrate(frequencies, sum(densities.values()))
+
+
+def settle_loop(table, sources, ratio=RATIO, rounds=30):
+    """The loop at ratio with the sign's gain taken at the detector jitter that it gives itself."""
+    jitter_s = 1e-12
+    for _ in range(rounds):
+        loop = linear.loop_at(table, ratio, jitter_s)
+        if not loop.stable():
+            raise NoiseError(f"loop at N = {ratio} unstable at a detector jitter of {jitter_s * 1e12:.3g} ps")
+        found = detector_jitter(loop, sources)
+        if abs(found - jitter_s) < 1e-3 * jitter_s:
+            return loop
+        jitter_s = math.sqrt(found * jitter_s)
+    raise NoiseError("the detector jitter did not settle")
+
+
+def budget(loop, sources, band=BAND):
+    """rms output jitter (s) of each source over the band, and of all together."""
+    frequencies = grid(band)
+    densities = output_densities(loop, sources, frequencies)
+    each = {name: integrate(frequencies, density) for name, density in densities.items()}
+    each["total"] = integrate(frequencies, sum(densities.values()))
+    return each, frequencies, densities
+
+
+# Sources
+
+def kelvin(table):
+    return linear.table_number(table, "temp", positive=False) + 273.15
+
+
+def sources(table, loop, ring, bias, pump, f0):
+    """Densities of every source before the loop, for this loop's Kvp, R and C."""
+    white, flicker = ring
+    r, c, kvp = loop.r, loop.c, loop.kvp
+    thermal = 4 * BOLTZMANN * kelvin(table)
+
+    def vctrl(f):
+        return r ** 2 / (1 + (2 * math.pi * f * r * c) ** 2)
+
+    pump_white = sum(value[0] for value in pump.values())
+    pump_flicker = sum(value[1] for value in pump.values())
+    duty = table.get("pump_on_s", PUMP_ON_S) * loop.f_ref
+    gate = thermal / 4 / GATE_NODE_F / (linear.table_number(table, "vdd") / GATE_EDGE_S) ** 2
+    return Sources(
+        dco=lambda f: ring_phase_noise(f0, white, flicker, f),
+        bias=lambda f: fm_phase_noise(bias["frequency_hz"], bias["fm_hz2_per_hz"], f),
+        resistor=lambda f: kvp ** 2 * thermal / r * vctrl(f) / (2 * f ** 2),
+        pump=lambda f: kvp ** 2 * (pump_white + pump_flicker / f) * duty * vctrl(f) / (2 * f ** 2),
+        reference=lambda f: np.full_like(f, 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) / (2 * math.pi * loop.f_ref) ** 2),
+        divider=lambda f: np.full_like(f, 2 * PATH_GATES * gate / loop.f_ref),
+        sign_variance=1 - 2 / math.pi,
+        dither_variance=(loop.step_hz / (loop.f_ref * loop.f_dco)) ** 2 / 12)
+
+
+# Estimate
+
+NAMES = {"dco": "DCO devices", "bias": "bias and vrest", "resistor": "loop resistor", "pump": "charge pump",
+         "sign": "sign quantisation", "dither": "delta-sigma dither", "divider": "divider, PFD and flop",
+         "reference": "reference"}
+
+
+def measure_corner(table, folder, setup_=None):
+    """Every run of the estimate: kicks and bias steps, held states, bias FM and pump."""
+    run = prepare(table, folder, setup_)
+    found = impulse(run, table)
+    found["held"] = ring_noise(run, table, found["states"])
+    found["bias"] = bias_noise(run, table, found["states"][0], found["gain_vbn_hz_per_v"],
+                               found["gain_vbp_hz_per_v"])
+    found["pump_code"] = linear.pump_code(table, RATIO)
+    found["pump"] = pump_noise(run, table, found["pump_code"])
+    found["vdd"], found["corner"], found["seconds"] = run.setup.vdd, run.setup.corner, run.seconds
+    found["step_limit_s"] = run.step_limit
+    return found
+
+
+def estimate(table, found, folder):
+    """Figures of the estimate from the runs, with the details for the plot in folder/noise.json."""
+    f0 = 1 / found["period_s"]
+    ring = ring_sums(found["phases"], found["sensitivity_s_per_c"], found["state_phases"], found["held"])
+    bias = found["bias"]
+
+    # free-running DCO at the offset
+    alone = float(ring_phase_noise(f0, *ring, OFFSET_HZ))
+    with_bias = alone + float(fm_phase_noise(bias["frequency_hz"], bias["fm_hz2_per_hz"], OFFSET_HZ))
+    power = found["supply_a"] * found["vdd"]
+    fom = figure_of_merit(dbc(alone), f0, OFFSET_HZ, power)
+
+    # through the loop, with the sign's gain at the detector jitter that the loop gives itself
+    densities = sources(table, linear.loop_at(table, RATIO), ring, bias, found["pump"], f0)
+    loop = settle_loop(table, densities)
+    each, frequencies, output = budget(loop, densities)
+
+    white, flicker = ring
+    devices = {device: white[device] + flicker[device] / OFFSET_HZ for device in white}
+    total = sum(devices.values())
+    strongest = sorted(devices.items(), key=lambda item: -item[1])[:8]
+    shares = {f"{device} {source}": rms ** 2 for (device, source), rms in bias["share"].items() if rms > 0}
+    bias_total = sum(shares.values())
+    detail = {"corner": found["corner"], "f0_hz": f0, "frequency_hz": frequencies.tolist(),
+              "output_s2_per_hz": {name: density.tolist() for name, density in output.items()},
+              "dco_l_per_hz": ring_phase_noise(f0, *ring, frequencies).tolist(),
+              "bias_l_per_hz": densities.bias(frequencies).tolist(),
+              "isf": {"phases": list(map(float, found["phases"])),
+                      "s_per_c": list(map(float, found["sensitivity_s_per_c"]))},
+              "ring_share_at_offset": {device: value / total for device, value in strongest},
+              "bias_share_at_offset": {name: value / bias_total for name, value in
+                                       sorted(shares.items(), key=lambda item: -item[1])[:8]},
+              "jitter_ps": {name: value * 1e12 for name, value in each.items()},
+              "seconds": found["seconds"]}
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / "noise.json").write_text(json.dumps(detail, indent=1))
+
+    figures = {"jitter_ps": each["total"] * 1e12}
+    figures.update({f"jitter_{name}_ps": each[name] * 1e12 for name in NAMES})
+    figures.update({"dco_pn_1mhz_dbc": dbc(alone), "dco_pn_bias_1mhz_dbc": dbc(with_bias), "dco_fom_dbc": fom,
+                    "dco_freq_ghz": f0 / 1e9, "dco_power_mw": power * 1e3,
+                    "gain_vbn_ghz_per_v": found["gain_vbn_hz_per_v"] / 1e9,
+                    "gain_vbp_ghz_per_v": found["gain_vbp_hz_per_v"] / 1e9,
+                    "detector_jitter_ps": loop.jitter_s * 1e12, "noise_pump_code": found["pump_code"],
+                    "noise_step_limit_ps": found["step_limit_s"] * 1e12})
+
+    # A figure of merit outside the usual range of rings points at the sensitivity or the noise runs, so
+    # the estimate is refused, with what it found.
+    if not FOM_RANGE[0] <= fom <= FOM_RANGE[1]:
+        found_text = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
+        raise NoiseError(f"figure of merit {fom:.1f} dBc/Hz outside {FOM_RANGE[0]} to {FOM_RANGE[1]}, so the "
+                         f"estimate is not trusted ({found_text})")
+    return figures
+
+
+def jitter(table, folder, setup_=None):
+    """Integrated jitter at 4.8 GHz and each source's part, from this corner's DCO and pump runs."""
+    begun = child_seconds()
+    figures = estimate(table, measure_corner(table, folder, setup_), folder)
+    figures["noise_cpu_minutes"] = (child_seconds() - begun) / 60
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", help="characterisation table (JSON) of the corner")
+    parser.add_argument("folder", help="run folder")
+    parser.add_argument("--corner", help="corner of signoff/txpll.limits.toml, for a run outside signoff")
+    parser.add_argument("--leaves", help="folder of leaf netlists, outside signoff (default build/xschem)")
+    parser.add_argument("--levels", help="folder holding dco.sp, outside signoff (default spice)")
+    args = parser.parse_args()
+    try:
+        table = json.loads(Path(args.table).read_text())
+        where = setup(args.folder, args.corner, args.leaves, args.levels) if args.corner else None
+        found = jitter(table, args.folder, where)
+    except (OSError, ValueError, NoiseError, linear.LoopError, spice.SpiceError) as error:
+        raise SystemExit(f"noise: {error}")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,160 @@
+import copy
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import linear  # noqa: E402
+
+
+def table(kvp=0.775e9, step=3e6):
+    """A corner whose 4.8 GHz band sits in range 3, with bands 3 % apart and a fine span of 8 %."""
+    bands = [[[4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)), 4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)) * 1.08]
+              for c in range(32)] for r in range(4)]
+    return {"f_ref_hz": 300e6, "bands": bands, "fine_step_hz": step, "dither_step_hz": step, "kvp_hz_per_v": kvp,
+            "icp_a": [20e-6 * code for code in range(32)], "r_ohm": 10e3, "c_vctrl_f": 115e-15, "vdd": 0.7}
+
+
+def proportional_only(gain, f_ref=300e6):
+    """A loop whose vctrl decays within the cycle and whose integral path is negligible."""
+    n, kvp, r = 16, 1e9, 10e3
+    icp = gain * n * f_ref / (kvp * r)
+    return linear.Loop(f_ref=f_ref, n=n, kvp=kvp, icp=icp, r=r, c=1e-18, step_hz=1e-6)
+
+
+# Known answers
+
+@pytest.mark.parametrize("gain", [0.1, 0.25])
+def test_first_order_loop_bandwidth(gain):
+    # H = g w / (1 - (1 - g) w), so |H|^2 = 1/2 where cos(wT) = (1 + b^2 - 2 g^2) / (2 b), b = 1 - g
+    b = 1 - gain
+    expected = math.acos((1 + b * b - 2 * gain * gain) / (2 * b)) * 300e6 / (2 * math.pi)
+    bw, peaking = linear.bandwidth_peaking_of(proportional_only(gain))
+    assert bw == pytest.approx(expected, rel=0.005)
+    assert peaking < 0.01
+
+
+def test_crossover_formula_of_the_plan():
+    loop = proportional_only(0.05)
+    crossover = loop.kvp * loop.icp * loop.r / (2 * math.pi * loop.n)
+    assert crossover == pytest.approx(0.05 * 300e6 / (2 * math.pi))
+    bw, _ = linear.bandwidth_peaking_of(loop)
+    assert 0.9 * crossover < bw < 1.2 * crossover
+
+
+def test_ripple_is_the_share_left_after_one_period():
+    loop = linear.Loop(f_ref=300e6, n=16, kvp=1e9, icp=100e-6, r=10e3, c=333.33e-15, step_hz=3e6)
+    assert loop.ripple == pytest.approx(math.exp(-1), rel=1e-4)
+
+
+# Signs
+
+def test_integral_path_raises_the_low_frequency_gain():
+    loop = linear.Loop(f_ref=300e6, n=16, kvp=0.7e9, icp=120e-6, r=10e3, c=115e-15, step_hz=3e6, jitter_s=1e-12)
+    low = 20e3
+    assert abs(loop.open_loop(low)) > 10 * abs(loop.proportional(low))
+    # type 2: both poles at z = 1 turn the open loop negative and real at low frequency
+    assert loop.open_loop(low).real < 0
+    assert loop.stable()
+
+
+def test_reversed_integral_path_is_unstable():
+    class Reversed(linear.Loop):
+        @property
+        def integral_step(self):
+            return -super().integral_step
+
+    loop = Reversed(f_ref=300e6, n=16, kvp=0.7e9, icp=120e-6, r=10e3, c=115e-15, step_hz=3e6, jitter_s=1e-12)
+    assert not loop.stable()
+    with pytest.raises(linear.LoopError):
+        linear.bandwidth_peaking_of(loop)
+
+
+def test_more_jitter_means_less_peaking():
+    quiet = linear.Loop(f_ref=300e6, n=16, kvp=0.7e9, icp=120e-6, r=10e3, c=115e-15, step_hz=3e6, jitter_s=0.2e-12)
+    noisy = linear.Loop(f_ref=300e6, n=16, kvp=0.7e9, icp=120e-6, r=10e3, c=115e-15, step_hz=3e6, jitter_s=2e-12)
+    assert linear.bandwidth_peaking_of(quiet)[1] > linear.bandwidth_peaking_of(noisy)[1]
+
+
+def flat(low, high):
+    return {"f_ref_hz": 300e6, "bands": [[[low, high]] * 32 for _ in range(4)]}
+
+
+def test_pump_code_as_the_search_divides():
+    # counts over 2048 cycles: floor(2048 * 4.92 / 4.8) - floor(2048 * 4.72 / 4.8) = 2099 - 2013 = 86,
+    # and (1560 + 43) // 86 = 18
+    assert linear.search_band(flat(4.72e9, 4.92e9), 4.8e9) == (0, 0)
+    assert linear.pump_code(flat(4.72e9, 4.92e9), 16) == 18
+    # twice the fine span, half the code: 2141 - 1971 = 170 counts and (1560 + 85) // 170 = 9
+    assert linear.pump_code(flat(4.62e9, 5.02e9), 16) == 9
+    # the same span in counts at half the ratio and half the frequency gives the same code
+    assert linear.pump_code(flat(2.36e9, 2.46e9), 8) == 18
+
+
+def test_search_band_brackets_the_target():
+    found = linear.search_band(table(), 4.8e9)
+    pair = table()["bands"][found[0]][found[1]]
+    spare = (pair[1] - pair[0]) / 8
+    assert pair[0] + spare <= 4.8e9 <= pair[1] - spare
+    assert found[0] == 3
+
+
+def test_logic_constants_match_the_rtl():
+    text = (ROOT / "rtl" / "txpll_regs.sv").read_text()
+    values = {name: int(value) for name, value in
+              re.findall(r"parameter\s+logic\s+\[[^\]]+\]\s+(RESET_\w+)\s*=\s*\d+'d(\d+)", text)}
+    assert values["RESET_PUMP_CONSTANT"] == linear.PUMP_CONSTANT
+    assert values["RESET_TRACK_SHIFT"] == linear.TRACK_SHIFT
+    assert values["RESET_COUNT_SHIFT"] == linear.COUNT_SHIFT
+
+
+# Worst over the ratios
+
+@pytest.mark.parametrize("ratios", [[8, 9, 10], [10, 9, 8]])
+def test_worst_over_ratios_either_order(monkeypatch, ratios):
+    figures = {8: (9e6, 0.4), 9: (16e6, 1.7), 10: (12e6, 0.9)}
+    monkeypatch.setattr(linear, "bandwidth_peaking", lambda table_, n, jitter_s=None: figures[n])
+    low, high, peaking, each = linear.over_ratios({}, ratios)
+    assert (low, high, peaking) == (9e6, 16e6, 1.7)
+    assert set(each) == {8, 9, 10}
+
+
+def test_real_sweep_over_ratios():
+    low, high, peaking, each = linear.over_ratios(table())
+    assert set(each) == set(range(8, 17))
+    assert low <= min(bw for bw, _ in each.values()) and high >= max(bw for bw, _ in each.values())
+    assert 1e6 < low <= high < 150e6
+
+
+# Missing or garbled inputs
+
+@pytest.mark.parametrize("key", ["r_ohm", "c_vctrl_f", "f_ref_hz", "bands", "icp_a", "dither_step_hz"])
+def test_missing_key_fails(key):
+    broken = table()
+    del broken[key]
+    with pytest.raises(linear.LoopError):
+        linear.bandwidth_peaking(broken, 16)
+
+
+@pytest.mark.parametrize("change", [
+    lambda t: t.update(r_ohm="10k"),
+    lambda t: t.update(kvp_hz_per_v=-1e9),
+    lambda t: t.update(c_vctrl_f=float("nan")),
+    lambda t: t.update(icp_a=t["icp_a"][:20]),
+    lambda t: t["bands"][3].pop(),
+    lambda t: t["bands"][3][24].reverse(),
+])
+def test_garbled_table_fails(change):
+    broken = table()
+    change(broken)
+    with pytest.raises(linear.LoopError):
+        linear.bandwidth_peaking(broken, 16)
+
+
+def test_target_out_of_every_range_fails():
+    with pytest.raises(linear.LoopError):
+        linear.search_band(table(), 20e9)
