@@ -6,13 +6,9 @@ CONFIG := signoff/txpll.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists loop unit-test test signoff check clean
+.PHONY: all netlists loop model-tables unit-test test signoff check clean
 
 all: netlists
-
-# Leaf schematics, drawn from their descriptions in xschem/cells
-schematics:
-	$(PYTHON) xschem/draw.py
 
 # Leaf cells
 netlists: $(NETLISTS)
@@ -21,9 +17,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc xschem/netlist.py $(wildcard 
 	@mkdir -p $(dir $@)
 	$(PYTHON) xschem/netlist.py $< $@
 
-# Main job: the closed transistor loop at the typical corner
+# Main job: the whole closed loop on transistors at one corner (CORNER=tt, ss or ff), outside CI
+# A configuration of its own under build/ keeps this hour-long bench out of the sign-off run.
+CORNER ?= tt
 loop: netlists
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	@mkdir -p build/loop
+	{ echo 'include = "$(CONFIG)"'; echo '[[bench]]'; echo 'name = "whole_loop"'; \
+	  echo 'command = "python3 benches/loop.py --whole"'; sed -n 's/^cells = /cell = /p' $(CONFIG); \
+	  echo 'minutes = 180'; } > build/loop/whole.toml
+	$(SIGNOFF) sim build/loop/whole.toml whole_loop --corner $(CORNER) --out build/loop/$(CORNER)
+
+# Corner tables of the loop model, for the logic bench
+model-tables: netlists
+	for corner in tt ss ff; do \
+	  MODEL_TABLE_GENERATOR="make model-tables (signoff sim $(CONFIG) model --corner $$corner)" \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/work/model-tables/$$corner || exit 1; \
+	  cp build/work/model-tables/$$corner/spec/model/$$corner/table.json model/tables/$$corner.json || exit 1; \
+	done
 
 # Tests
 include tb/Makefile.inc

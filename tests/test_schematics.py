@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -5,62 +6,52 @@ import pytest
 
 XSCHEM = Path(__file__).resolve().parent.parent / "xschem"
 sys.path.insert(0, str(XSCHEM))
-import draw  # noqa: E402
+import netlist  # noqa: E402
 
-CELLS = sorted(path.stem for path in (XSCHEM / "cells").glob("*.py"))
-
-
-def inverter():
-    return {
-        "ports": [("in", "in"), ("out", "out"), ("vdd", "supply"), ("vss", "supply")],
-        "wires": ["out"],
-        "devices": [
-            ("N1 out in vss vss nmos_lvt l=21n nfin=2", "pull-down"),
-            ("N2 out in vdd vdd pmos_lvt l=21n nfin=2", "pull-up"),
-        ],
-    }
-
-
-@pytest.mark.parametrize("cell", CELLS)
-def test_drawing_matches_committed_schematic(cell, tmp_path):
-    drawn = draw.draw(cell, tmp_path)
-    assert drawn.read_text() == (XSCHEM / f"{cell}.sch").read_text()
+# Ports as the levels above the leaves connect them
+PORTS = {
+    "ring_stage": "inp inn outp outn vbn vbp vdd vss",
+    "tune_cap": "outp outn plate vdd vss",
+    "plate_drv": "in out vdd vss",
+    "ring_bias": "vbn vbp vrest range0 range1 bias_fast vdd vss",
+    "cml2cmos": "inp inn outp outn vdd vss",
+    "clk_buf": "in out vdd vss",
+    "div23": "clk p modin modout out rst vdd vss",
+    "pfd": "ref fb rst up dn vdd vss",
+    "bb_flop": "up dn early vdd vss",
+    "charge_pump": "up dn en icp0 icp1 icp2 icp3 icp4 out vdd vss",
+}
+LEAVES = sorted(path.stem for path in XSCHEM.glob("*.sch"))
 
 
-def test_every_leaf_has_a_description():
-    assert CELLS == sorted(path.stem for path in XSCHEM.glob("*.sch"))
+def devices(text):
+    return [line for line in text.splitlines() if re.match(r"N\S*\s", line)]
 
 
-def test_inverter_draws():
-    text = draw.schematic("inverter", inverter())
-    assert "{name=N2 model=pmos_lvt l=21n nfin=2}" in text
-    assert "Cw_out out vss" in text
+def test_every_leaf_is_listed():
+    assert set(PORTS) <= set(LEAVES)
 
 
-@pytest.mark.parametrize("reason", [None, "", "  "])
-def test_device_without_reason_raises(reason):
-    description = inverter()
-    description["devices"][1] = ("N2 out in vdd vdd pmos_lvt l=21n nfin=2", reason)
-    with pytest.raises(ValueError, match="no reason"):
-        draw.schematic("inverter", description)
+@pytest.mark.parametrize("cell", LEAVES)
+def test_leaf_netlists_with_its_ports(cell, tmp_path):
+    out = tmp_path / f"{cell}.spice"
+    netlist.netlist(XSCHEM / f"{cell}.sch", out)
+    text = out.read_text()
+    subckt = re.search(r"(?m)^\.subckt (\S+) (.*)$", text)
+    assert subckt[1] == cell
+    if cell in PORTS:
+        ports = [word for word in subckt[2].split() if "=" not in word]
+        assert " ".join(ports) == PORTS[cell]
+    for line in devices(text):
+        assert re.search(r"\b[np]mos_\w+ l=\S+ nfin=\S+", line), line
 
 
-def test_device_without_reason_field_raises():
-    description = inverter()
-    description["devices"][0] = ("N1 out in vss vss nmos_lvt l=21n nfin=2",)
-    with pytest.raises(ValueError, match="no reason"):
-        draw.schematic("inverter", description)
-
-
-def test_unknown_net_kind_raises():
-    description = inverter()
-    description["ports"][0] = ("in", "input")
-    with pytest.raises(ValueError, match="unknown kind"):
-        draw.schematic("inverter", description)
-
-
-def test_undeclared_net_raises():
-    description = inverter()
-    description["devices"][0] = ("N1 out in tail vss nmos_lvt l=21n nfin=2", "pull-down")
-    with pytest.raises(ValueError, match="neither ports nor wire-loaded"):
-        draw.schematic("inverter", description)
+@pytest.mark.parametrize("cell", LEAVES)
+def test_leaf_is_drawn_with_reasons(cell):
+    text = (XSCHEM / f"{cell}.sch").read_text()
+    assert "draw.py" not in text
+    placed = re.findall(r"(?m)^C \{[np]fet\.sym\}", text)
+    wires = re.findall(r"(?m)^N ", text)
+    reasons = re.findall(r"(?m)^T \{", text)
+    assert placed and wires, "devices joined by wires"
+    assert len(reasons) >= 2, "reasons beside the devices"
