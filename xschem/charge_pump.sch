@@ -5,273 +5,362 @@ K {
 V {}
 S {}
 E {}
+T {Charge pump with a replica-resistor reference} -700 -640 0 0 0.4 0.4 {}
+C {ipin.sym} -680 -560 0 0 {name=p1 lab=up}
+C {ipin.sym} -680 -530 0 0 {name=p2 lab=dn}
+C {ipin.sym} -680 -500 0 0 {name=p3 lab=en}
+C {ipin.sym} -680 -470 0 0 {name=p4 lab=icp0}
+C {ipin.sym} -680 -440 0 0 {name=p5 lab=icp1}
+C {ipin.sym} -680 -410 0 0 {name=p6 lab=icp2}
+C {ipin.sym} -680 -380 0 0 {name=p7 lab=icp3}
+C {ipin.sym} -680 -350 0 0 {name=p8 lab=icp4}
+C {iopin.sym} -560 -560 0 0 {name=p9 lab=out}
+C {iopin.sym} -560 -530 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -560 -500 0 0 {name=p11 lab=vss}
 
-T {Charge pump with a replica-resistor reference
-Drawn by xschem/draw.py from xschem/cells/charge_pump.py} -320 -160 0 0 0.4 0.4 {}
-C {ipin.sym} -300 40 0 0 {name=p0 lab=up}
-C {ipin.sym} -300 80 0 0 {name=p1 lab=dn}
-C {ipin.sym} -300 120 0 0 {name=p2 lab=en}
-C {ipin.sym} -300 160 0 0 {name=p3 lab=icp0}
-C {ipin.sym} -300 200 0 0 {name=p4 lab=icp1}
-C {ipin.sym} -300 240 0 0 {name=p5 lab=icp2}
-C {ipin.sym} -300 280 0 0 {name=p6 lab=icp3}
-C {ipin.sym} -300 320 0 0 {name=p7 lab=icp4}
-C {iopin.sym} -300 360 0 0 {name=p8 lab=out}
-C {iopin.sym} -300 400 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -300 440 0 0 {name=p10 lab=vss}
-C {nfet.sym} 100 40 0 0 {name=Nenable model=nmos_slvt l=21n nfin=2}
-C {lab_pin.sym} 120 10 0 1 {name=l1 lab=nref}
-C {lab_pin.sym} 80 40 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 120 70 0 1 {name=l3 lab=replica}
-C {lab_pin.sym} 120 40 0 1 {name=l4 lab=vss}
-T {series switch, no reference current when en is low} 210 20 0 0 0.2 0.2 {}
-C {nfet.sym} 620 40 0 0 {name=Nref model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 640 10 0 1 {name=l5 lab=nref}
-C {lab_pin.sym} 600 40 0 0 {name=l6 lab=nref}
-C {lab_pin.sym} 640 70 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 640 40 0 1 {name=l8 lab=vss}
-T {unit diode, 10 uA in two fins} 730 20 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 40 0 0 {name=Nbit0 model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1160 10 0 1 {name=l9 lab=bit0}
-C {lab_pin.sym} 1120 40 0 0 {name=l10 lab=nref}
-C {lab_pin.sym} 1160 70 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 1160 40 0 1 {name=l12 lab=vss}
-T {binary weights by fin count, two fins a unit} 1250 20 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 40 0 0 {name=Nbit0_sw model=nmos_slvt l=21n nfin=2}
-C {lab_pin.sym} 1680 10 0 1 {name=l13 lab=pbias}
-C {lab_pin.sym} 1640 40 0 0 {name=l14 lab=icp0}
-C {lab_pin.sym} 1680 70 0 1 {name=l15 lab=bit0}
-C {lab_pin.sym} 1680 40 0 1 {name=l16 lab=vss}
-T {switch as wide as its source, low threshold for headroom} 1770 20 0 0 0.2 0.2 {}
-C {nfet.sym} 100 300 0 0 {name=Nbit1 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 120 270 0 1 {name=l17 lab=bit1}
-C {lab_pin.sym} 80 300 0 0 {name=l18 lab=nref}
-C {lab_pin.sym} 120 330 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 120 300 0 1 {name=l20 lab=vss}
-T {weight 2} 210 280 0 0 0.2 0.2 {}
-C {nfet.sym} 620 300 0 0 {name=Nbit1_sw model=nmos_slvt l=21n nfin=4}
-C {lab_pin.sym} 640 270 0 1 {name=l21 lab=pbias}
-C {lab_pin.sym} 600 300 0 0 {name=l22 lab=icp1}
-C {lab_pin.sym} 640 330 0 1 {name=l23 lab=bit1}
-C {lab_pin.sym} 640 300 0 1 {name=l24 lab=vss}
-T {switch, 4 fins} 730 280 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 300 0 0 {name=Nbit2 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 1160 270 0 1 {name=l25 lab=bit2}
-C {lab_pin.sym} 1120 300 0 0 {name=l26 lab=nref}
-C {lab_pin.sym} 1160 330 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 1160 300 0 1 {name=l28 lab=vss}
-T {weight 4} 1250 280 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 300 0 0 {name=Nbit2_sw model=nmos_slvt l=21n nfin=8}
-C {lab_pin.sym} 1680 270 0 1 {name=l29 lab=pbias}
-C {lab_pin.sym} 1640 300 0 0 {name=l30 lab=icp2}
-C {lab_pin.sym} 1680 330 0 1 {name=l31 lab=bit2}
-C {lab_pin.sym} 1680 300 0 1 {name=l32 lab=vss}
-T {switch, 8 fins} 1770 280 0 0 0.2 0.2 {}
-C {nfet.sym} 100 560 0 0 {name=Nbit3 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 120 530 0 1 {name=l33 lab=bit3}
-C {lab_pin.sym} 80 560 0 0 {name=l34 lab=nref}
-C {lab_pin.sym} 120 590 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 120 560 0 1 {name=l36 lab=vss}
-T {weight 8} 210 540 0 0 0.2 0.2 {}
-C {nfet.sym} 620 560 0 0 {name=Nbit3_sw model=nmos_slvt l=21n nfin=16}
-C {lab_pin.sym} 640 530 0 1 {name=l37 lab=pbias}
-C {lab_pin.sym} 600 560 0 0 {name=l38 lab=icp3}
-C {lab_pin.sym} 640 590 0 1 {name=l39 lab=bit3}
-C {lab_pin.sym} 640 560 0 1 {name=l40 lab=vss}
-T {switch, 16 fins} 730 540 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 560 0 0 {name=Nbit4 model=nmos_lvt l=21n nfin=32}
-C {lab_pin.sym} 1160 530 0 1 {name=l41 lab=bit4}
-C {lab_pin.sym} 1120 560 0 0 {name=l42 lab=nref}
-C {lab_pin.sym} 1160 590 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 1160 560 0 1 {name=l44 lab=vss}
-T {weight 16} 1250 540 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 560 0 0 {name=Nbit4_sw model=nmos_slvt l=21n nfin=32}
-C {lab_pin.sym} 1680 530 0 1 {name=l45 lab=pbias}
-C {lab_pin.sym} 1640 560 0 0 {name=l46 lab=icp4}
-C {lab_pin.sym} 1680 590 0 1 {name=l47 lab=bit4}
-C {lab_pin.sym} 1680 560 0 1 {name=l48 lab=vss}
-T {switch, 32 fins} 1770 540 0 0 0.2 0.2 {}
-C {pfet.sym} 100 820 0 0 {name=Npsum model=pmos_lvt l=21n nfin=48}
-C {lab_pin.sym} 120 790 0 1 {name=l49 lab=sum_mid}
-C {lab_pin.sym} 80 820 0 0 {name=l50 lab=pbias}
-C {lab_pin.sym} 120 850 0 1 {name=l51 lab=vdd}
-C {lab_pin.sym} 120 820 0 1 {name=l52 lab=vdd}
-T {sums the bits, half the up source} 210 800 0 0 0.2 0.2 {}
-C {pfet.sym} 620 820 0 0 {name=Npsum_top model=pmos_slvt l=21n nfin=48}
-C {lab_pin.sym} 640 790 0 1 {name=l53 lab=pbias}
-C {lab_pin.sym} 600 820 0 0 {name=l54 lab=pbias}
-C {lab_pin.sym} 640 850 0 1 {name=l55 lab=sum_mid}
-C {lab_pin.sym} 640 820 0 1 {name=l56 lab=vdd}
-T {self-cascode like the source, so the 1:2 ratio holds} 730 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 820 0 0 {name=Npcopy model=pmos_lvt l=21n nfin=24}
-C {lab_pin.sym} 1160 790 0 1 {name=l57 lab=copy_mid}
-C {lab_pin.sym} 1120 820 0 0 {name=l58 lab=pbias}
-C {lab_pin.sym} 1160 850 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} 1160 820 0 1 {name=l60 lab=vdd}
-T {replica branch, a quarter of the output branch} 1250 800 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 820 0 0 {name=Npcopy_top model=pmos_slvt l=21n nfin=24}
-C {lab_pin.sym} 1680 790 0 1 {name=l61 lab=copy}
-C {lab_pin.sym} 1640 820 0 0 {name=l62 lab=pbias}
-C {lab_pin.sym} 1680 850 0 1 {name=l63 lab=copy_mid}
-C {lab_pin.sym} 1680 820 0 1 {name=l64 lab=vdd}
-T {self-cascode top, a quarter of the source} 1770 800 0 0 0.2 0.2 {}
-C {pfet.sym} 100 1080 0 0 {name=Nup_replica model=pmos_slvt l=21n nfin=16}
-C {lab_pin.sym} 120 1050 0 1 {name=l65 lab=nbias}
-C {lab_pin.sym} 80 1080 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 120 1110 0 1 {name=l67 lab=copy}
-C {lab_pin.sym} 120 1080 0 1 {name=l68 lab=vdd}
-T {always on, repeats the up switch drop} 210 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 620 1080 0 0 {name=Ndn_replica model=nmos_slvt l=21n nfin=10}
-C {lab_pin.sym} 640 1050 0 1 {name=l69 lab=nbias}
-C {lab_pin.sym} 600 1080 0 0 {name=l70 lab=vdd}
-C {lab_pin.sym} 640 1110 0 1 {name=l71 lab=sink_copy}
-C {lab_pin.sym} 640 1080 0 1 {name=l72 lab=vss}
-T {always on, repeats the dn switch drop} 730 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 1080 0 0 {name=Nnsum_top model=nmos_slvt l=21n nfin=28}
-C {lab_pin.sym} 1160 1050 0 1 {name=l73 lab=sink_copy}
-C {lab_pin.sym} 1120 1080 0 0 {name=l74 lab=nbias}
-C {lab_pin.sym} 1160 1110 0 1 {name=l75 lab=sink_copy_mid}
-C {lab_pin.sym} 1160 1080 0 1 {name=l76 lab=vss}
-T {diode through the replica switch, so up equals dn when
-out sits at nbias} 1250 1060 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 1080 0 0 {name=Nnsum model=nmos_rvt l=21n nfin=28}
-C {lab_pin.sym} 1680 1050 0 1 {name=l77 lab=sink_copy_mid}
-C {lab_pin.sym} 1640 1080 0 0 {name=l78 lab=nbias}
-C {lab_pin.sym} 1680 1110 0 1 {name=l79 lab=vss}
-C {lab_pin.sym} 1680 1080 0 1 {name=l80 lab=vss}
-T {a quarter of the sink} 1770 1060 0 0 0.2 0.2 {}
-C {pfet.sym} 100 1340 0 0 {name=Nsource model=pmos_lvt l=21n nfin=96}
-C {lab_pin.sym} 120 1310 0 1 {name=l81 lab=source_mid}
-C {lab_pin.sym} 80 1340 0 0 {name=l82 lab=pbias}
-C {lab_pin.sym} 120 1370 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 120 1340 0 1 {name=l84 lab=vdd}
-T {self-cascode bottom, twice the sum diode} 210 1320 0 0 0.2 0.2 {}
-C {pfet.sym} 620 1340 0 0 {name=Nsource_top model=pmos_slvt l=21n nfin=96}
-C {lab_pin.sym} 640 1310 0 1 {name=l85 lab=source}
-C {lab_pin.sym} 600 1340 0 0 {name=l86 lab=pbias}
-C {lab_pin.sym} 640 1370 0 1 {name=l87 lab=source_mid}
-C {lab_pin.sym} 640 1340 0 1 {name=l88 lab=vdd}
-T {self-cascode, the low-threshold top device holds the
-bottom one at a fixed drain voltage} 730 1320 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 1340 0 0 {name=Nup model=pmos_slvt l=21n nfin=64}
-C {lab_pin.sym} 1160 1310 0 1 {name=l89 lab=out}
-C {lab_pin.sym} 1120 1340 0 0 {name=l90 lab=upb}
-C {lab_pin.sym} 1160 1370 0 1 {name=l91 lab=source}
-C {lab_pin.sym} 1160 1340 0 1 {name=l92 lab=vdd}
-T {low threshold and wide, the drop at full scale eats the
-source headroom} 1250 1320 0 0 0.2 0.2 {}
-C {nfet.sym} 1660 1340 0 0 {name=Ndn model=nmos_slvt l=21n nfin=40}
-C {lab_pin.sym} 1680 1310 0 1 {name=l93 lab=out}
-C {lab_pin.sym} 1640 1340 0 0 {name=l94 lab=dn}
-C {lab_pin.sym} 1680 1370 0 1 {name=l95 lab=sink}
-C {lab_pin.sym} 1680 1340 0 1 {name=l96 lab=vss}
-T {low threshold and wide, as the up switch} 1770 1320 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1600 0 0 {name=Nsink_top model=nmos_slvt l=21n nfin=112}
-C {lab_pin.sym} 120 1570 0 1 {name=l97 lab=sink}
-C {lab_pin.sym} 80 1600 0 0 {name=l98 lab=nbias}
-C {lab_pin.sym} 120 1630 0 1 {name=l99 lab=sink_mid}
-C {lab_pin.sym} 120 1600 0 1 {name=l100 lab=vss}
-T {self-cascode as the source, single devices gave 5 % per
-0.1 V} 210 1580 0 0 0.2 0.2 {}
-C {nfet.sym} 620 1600 0 0 {name=Nsink model=nmos_rvt l=21n nfin=112}
-C {lab_pin.sym} 640 1570 0 1 {name=l101 lab=sink_mid}
-C {lab_pin.sym} 600 1600 0 0 {name=l102 lab=nbias}
-C {lab_pin.sym} 640 1630 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 640 1600 0 1 {name=l104 lab=vss}
-T {regular threshold lifts nbias toward the middle of the
-vrest range} 730 1580 0 0 0.2 0.2 {}
-C {pfet.sym} 1140 1600 0 0 {name=Nup_dump model=pmos_slvt l=21n nfin=32}
-C {lab_pin.sym} 1160 1570 0 1 {name=l105 lab=dump}
-C {lab_pin.sym} 1120 1600 0 0 {name=l106 lab=up}
-C {lab_pin.sym} 1160 1630 0 1 {name=l107 lab=source}
-C {lab_pin.sym} 1160 1600 0 1 {name=l108 lab=vdd}
-T {carries the source current to dump while up is low, so
-source idles at the level it has when up closes} 1250 1580 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 1600 0 0 {name=Ndn_dump model=pmos_slvt l=21n nfin=32}
-C {lab_pin.sym} 1680 1570 0 1 {name=l109 lab=sink}
-C {lab_pin.sym} 1640 1600 0 0 {name=l110 lab=dn}
-C {lab_pin.sym} 1680 1630 0 1 {name=l111 lab=dump}
-C {lab_pin.sym} 1680 1600 0 1 {name=l112 lab=vdd}
-T {a PMOS so that dn drives it directly. 32 fins give sink
-the same idle level as with the dn switch closed} 1770 1580 0 0 0.2 0.2 {}
-C {nfet.sym} 100 1860 0 0 {name=Nbuf_tail model=nmos_rvt l=21n nfin=8}
-C {lab_pin.sym} 120 1830 0 1 {name=l113 lab=buf_tail}
-C {lab_pin.sym} 80 1860 0 0 {name=l114 lab=nbias}
-C {lab_pin.sym} 120 1890 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 120 1860 0 1 {name=l116 lab=vss}
-T {tail on nbias, about a fourteenth of the sink, so it
-scales with the code and stops with en} 210 1840 0 0 0.2 0.2 {}
-C {nfet.sym} 620 1860 0 0 {name=Nbuf_in model=nmos_slvt l=21n nfin=4}
-C {lab_pin.sym} 640 1830 0 1 {name=l117 lab=buf_mirror}
-C {lab_pin.sym} 600 1860 0 0 {name=l118 lab=out}
-C {lab_pin.sym} 640 1890 0 1 {name=l119 lab=buf_tail}
-C {lab_pin.sym} 640 1860 0 1 {name=l120 lab=vss}
-T {follower input, four fins to keep the load on out small} 730 1840 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 1860 0 0 {name=Nbuf_fb model=nmos_slvt l=21n nfin=4}
-C {lab_pin.sym} 1160 1830 0 1 {name=l121 lab=dump}
-C {lab_pin.sym} 1120 1860 0 0 {name=l122 lab=dump}
-C {lab_pin.sym} 1160 1890 0 1 {name=l123 lab=buf_tail}
-C {lab_pin.sym} 1160 1860 0 1 {name=l124 lab=vss}
-T {unity feedback, dump follows out} 1250 1840 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 1860 0 0 {name=Nbuf_diode model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 1680 1830 0 1 {name=l125 lab=buf_mirror}
-C {lab_pin.sym} 1640 1860 0 0 {name=l126 lab=buf_mirror}
-C {lab_pin.sym} 1680 1890 0 1 {name=l127 lab=vdd}
-C {lab_pin.sym} 1680 1860 0 1 {name=l128 lab=vdd}
-T {mirror load} 1770 1840 0 0 0.2 0.2 {}
-C {pfet.sym} 100 2120 0 0 {name=Nbuf_load model=pmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 120 2090 0 1 {name=l129 lab=dump}
-C {lab_pin.sym} 80 2120 0 0 {name=l130 lab=buf_mirror}
-C {lab_pin.sym} 120 2150 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 120 2120 0 1 {name=l132 lab=vdd}
-T {mirror load} 210 2100 0 0 0.2 0.2 {}
-C {pfet.sym} 620 2120 0 0 {name=Nup_invp model=pmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 640 2090 0 1 {name=l133 lab=upb}
-C {lab_pin.sym} 600 2120 0 0 {name=l134 lab=up}
-C {lab_pin.sym} 640 2150 0 1 {name=l135 lab=vdd}
-C {lab_pin.sym} 640 2120 0 1 {name=l136 lab=vdd}
-T {the up switch is a PMOS, 64 fins of gate to drive} 730 2100 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 2120 0 0 {name=Nup_invn model=nmos_lvt l=21n nfin=6}
-C {lab_pin.sym} 1160 2090 0 1 {name=l137 lab=upb}
-C {lab_pin.sym} 1120 2120 0 0 {name=l138 lab=up}
-C {lab_pin.sym} 1160 2150 0 1 {name=l139 lab=vss}
-C {lab_pin.sym} 1160 2120 0 1 {name=l140 lab=vss}
-T {the up switch is a PMOS, 64 fins of gate to drive} 1250 2100 0 0 0.2 0.2 {}
-C {pfet.sym} 1660 2120 0 0 {name=Nen_invp model=pmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 1680 2090 0 1 {name=l141 lab=enb}
-C {lab_pin.sym} 1640 2120 0 0 {name=l142 lab=en}
-C {lab_pin.sym} 1680 2150 0 1 {name=l143 lab=vdd}
-C {lab_pin.sym} 1680 2120 0 1 {name=l144 lab=vdd}
-T {static, one fin} 1770 2100 0 0 0.2 0.2 {}
-C {nfet.sym} 100 2380 0 0 {name=Nen_invn model=nmos_lvt l=21n nfin=1}
-C {lab_pin.sym} 120 2350 0 1 {name=l145 lab=enb}
-C {lab_pin.sym} 80 2380 0 0 {name=l146 lab=en}
-C {lab_pin.sym} 120 2410 0 1 {name=l147 lab=vss}
-C {lab_pin.sym} 120 2380 0 1 {name=l148 lab=vss}
-T {static, one fin} 210 2360 0 0 0.2 0.2 {}
-C {pfet.sym} 620 2380 0 0 {name=Noff_p model=pmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 640 2350 0 1 {name=l149 lab=pbias}
-C {lab_pin.sym} 600 2380 0 0 {name=l150 lab=en}
-C {lab_pin.sym} 640 2410 0 1 {name=l151 lab=vdd}
-C {lab_pin.sym} 640 2380 0 1 {name=l152 lab=vdd}
-T {turns the sources off when en is low} 730 2360 0 0 0.2 0.2 {}
-C {nfet.sym} 1140 2380 0 0 {name=Noff_n model=nmos_lvt l=21n nfin=2}
-C {lab_pin.sym} 1160 2350 0 1 {name=l153 lab=nbias}
-C {lab_pin.sym} 1120 2380 0 0 {name=l154 lab=enb}
-C {lab_pin.sym} 1160 2410 0 1 {name=l155 lab=vss}
-C {lab_pin.sym} 1160 2380 0 1 {name=l156 lab=vss}
-T {turns the sinks off when en is low} 1250 2360 0 0 0.2 0.2 {}
-C {res.sym} 1660 2380 0 0 {name=Rreplica value=\{32k*rscale\} m=1}
-C {lab_pin.sym} 1660 2350 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 1660 2410 0 1 {name=l158 lab=replica}
-T {replica of the loop resistor, sets the 10 uA unit so
-that Icp times R holds over corners} 1770 2360 0 0 0.2 0.2 {}
-C {capa.sym} 100 2640 0 0 {name=Cdump value=\{40f*cscale\} m=1}
-C {lab_pin.sym} 100 2610 0 1 {name=l159 lab=dump}
-C {lab_pin.sym} 100 2670 0 1 {name=l160 lab=vss}
-T {holds dump while one side idles through a phase error,
-the follower is slow and restores it between comparisons} 210 2620 0 0 0.2 0.2 {}
-C {code_shown.sym} 40 2900 0 0 {name=wires only_toplevel=false value="Cw_replica replica vss \{cwire*cscale\}
+T {Reference and current DAC} 0 -460 0 0 0.3 0.3 {}
+C {res.sym} 100 -300 0 0 {name=Rreplica value=\{32k*rscale\} m=1}
+C {nfet.sym} 80 -200 0 0 {name=Nenable model=nmos_slvt l=21n nfin=2}
+C {nfet.sym} 80 -110 0 0 {name=Nref model=nmos_lvt l=21n nfin=2}
+N 100 -270 100 -230 {lab=replica}
+N 100 -170 100 -155 {lab=nref}
+N 100 -155 100 -140 {lab=nref}
+N 60 -155 100 -155 {lab=nref}
+N 60 -155 60 -110 {lab=nref}
+N 60 -110 60 -50 {lab=nref}
+C {lab_pin.sym} 100 -330 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 100 -270 0 1 {name=l2 lab=replica}
+C {lab_pin.sym} 60 -200 0 0 {name=l3 lab=en}
+C {lab_pin.sym} 100 -200 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} 60 -155 0 0 {name=l5 lab=nref}
+C {lab_pin.sym} 100 -110 0 1 {name=l6 lab=vss}
+C {lab_pin.sym} 100 -80 0 1 {name=l7 lab=vss}
+T {Rreplica: replica of the loop resistor. It sets the unit of about
+10 uA, so Icp times R holds over corners} -650 -310 0 0 0.2 0.2 {}
+T {Nenable: two fins, stops the reference current when en is low} -650 -210 0 0 0.2 0.2 {}
+T {Nref: unit diode, 10 uA in two fins} -650 -120 0 0 0.2 0.2 {}
+
+C {nfet.sym} 400 -200 0 0 {name=Nbit0_sw model=nmos_slvt l=21n nfin=2}
+C {nfet.sym} 400 -110 0 0 {name=Nbit0 model=nmos_lvt l=21n nfin=2}
+C {nfet.sym} 700 -200 0 0 {name=Nbit1_sw model=nmos_slvt l=21n nfin=4}
+C {nfet.sym} 700 -110 0 0 {name=Nbit1 model=nmos_lvt l=21n nfin=4}
+C {nfet.sym} 1000 -200 0 0 {name=Nbit2_sw model=nmos_slvt l=21n nfin=8}
+C {nfet.sym} 1000 -110 0 0 {name=Nbit2 model=nmos_lvt l=21n nfin=8}
+C {nfet.sym} 1300 -200 0 0 {name=Nbit3_sw model=nmos_slvt l=21n nfin=16}
+C {nfet.sym} 1300 -110 0 0 {name=Nbit3 model=nmos_lvt l=21n nfin=16}
+C {nfet.sym} 1600 -200 0 0 {name=Nbit4_sw model=nmos_slvt l=21n nfin=32}
+C {nfet.sym} 1600 -110 0 0 {name=Nbit4 model=nmos_lvt l=21n nfin=32}
+N 420 -170 420 -140 {lab=bit0}
+N 720 -170 720 -140 {lab=bit1}
+N 1020 -170 1020 -140 {lab=bit2}
+N 1320 -170 1320 -140 {lab=bit3}
+N 1620 -170 1620 -140 {lab=bit4}
+N 380 -110 380 -50 {lab=nref}
+N 680 -110 680 -50 {lab=nref}
+N 980 -110 980 -50 {lab=nref}
+N 1280 -110 1280 -50 {lab=nref}
+N 1580 -110 1580 -50 {lab=nref}
+N 60 -50 380 -50 {lab=nref}
+N 380 -50 680 -50 {lab=nref}
+N 680 -50 980 -50 {lab=nref}
+N 980 -50 1280 -50 {lab=nref}
+N 1280 -50 1580 -50 {lab=nref}
+N 420 -230 420 -260 {lab=pbias}
+N 720 -230 720 -260 {lab=pbias}
+N 1020 -230 1020 -260 {lab=pbias}
+N 1320 -230 1320 -260 {lab=pbias}
+N 1620 -230 1620 -260 {lab=pbias}
+N 420 -260 720 -260 {lab=pbias}
+N 720 -260 1020 -260 {lab=pbias}
+N 1020 -260 1320 -260 {lab=pbias}
+N 1320 -260 1620 -260 {lab=pbias}
+C {lab_pin.sym} 1620 -260 0 1 {name=l8 lab=pbias}
+C {lab_pin.sym} 380 -200 0 0 {name=l9 lab=icp0}
+C {lab_pin.sym} 680 -200 0 0 {name=l10 lab=icp1}
+C {lab_pin.sym} 980 -200 0 0 {name=l11 lab=icp2}
+C {lab_pin.sym} 1280 -200 0 0 {name=l12 lab=icp3}
+C {lab_pin.sym} 1580 -200 0 0 {name=l13 lab=icp4}
+C {lab_pin.sym} 420 -200 0 1 {name=l14 lab=vss}
+C {lab_pin.sym} 720 -200 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 1020 -200 0 1 {name=l16 lab=vss}
+C {lab_pin.sym} 1320 -200 0 1 {name=l17 lab=vss}
+C {lab_pin.sym} 1620 -200 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 420 -170 0 1 {name=l19 lab=bit0}
+C {lab_pin.sym} 720 -170 0 1 {name=l20 lab=bit1}
+C {lab_pin.sym} 1020 -170 0 1 {name=l21 lab=bit2}
+C {lab_pin.sym} 1320 -170 0 1 {name=l22 lab=bit3}
+C {lab_pin.sym} 1620 -170 0 1 {name=l23 lab=bit4}
+C {lab_pin.sym} 420 -110 0 1 {name=l24 lab=vss}
+C {lab_pin.sym} 720 -110 0 1 {name=l25 lab=vss}
+C {lab_pin.sym} 1020 -110 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 1320 -110 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 1620 -110 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 420 -80 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 720 -80 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} 1020 -80 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 1320 -80 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1620 -80 0 1 {name=l33 lab=vss}
+T {Nbit0: 2 fins, weight 1
+Nbit0_sw: as its source} 340 0 0 0 0.15 0.15 {}
+T {Nbit1: 4 fins, weight 2
+Nbit1_sw: as its source} 640 0 0 0 0.15 0.15 {}
+T {Nbit2: 8 fins, weight 4
+Nbit2_sw: as its source} 940 0 0 0 0.15 0.15 {}
+T {Nbit3: 16 fins, weight 8
+Nbit3_sw: as its source} 1240 0 0 0 0.15 0.15 {}
+T {Nbit4: 32 fins, weight 16
+Nbit4_sw: as its source} 1540 0 0 0 0.15 0.15 {}
+T {Two fins a unit. The switches are slvt and as wide as their sources, so their drop
+leaves the mirrors in saturation at full scale} 340 60 0 0 0.2 0.2 {}
+
+T {Sum diode, replica branch and output branch} 2100 -460 0 0 0.3 0.3 {}
+C {pfet.sym} 2200 -300 2 1 {name=Npsum model=pmos_lvt l=21n nfin=96}
+C {pfet.sym} 2200 -210 2 1 {name=Npsum_top model=pmos_slvt l=21n nfin=96}
+N 2220 -270 2220 -240 {lab=sum_mid}
+N 2220 -180 2220 -150 {lab=pbias}
+N 2220 -150 2180 -150 {lab=pbias}
+N 2180 -150 2180 -210 {lab=pbias}
+N 2180 -210 2180 -300 {lab=pbias}
+N 2180 -300 2180 -360 {lab=pbias}
+N 2180 -360 2480 -360 {lab=pbias}
+C {lab_pin.sym} 2220 -330 0 1 {name=l34 lab=vdd}
+C {lab_pin.sym} 2220 -300 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 2220 -270 0 1 {name=l36 lab=sum_mid}
+C {lab_pin.sym} 2220 -210 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 2220 -150 0 1 {name=l38 lab=pbias}
+
+C {pfet.sym} 2500 -300 2 1 {name=Npcopy model=pmos_lvt l=21n nfin=48}
+C {pfet.sym} 2500 -210 2 1 {name=Npcopy_top model=pmos_slvt l=21n nfin=48}
+C {pfet.sym} 2500 -120 2 1 {name=Nup_replica model=pmos_slvt l=21n nfin=32}
+C {nfet.sym} 2500 0 0 0 {name=Ndn_replica model=nmos_slvt l=21n nfin=20}
+C {nfet.sym} 2500 90 0 0 {name=Nnsum_top model=nmos_slvt l=21n nfin=56}
+C {nfet.sym} 2500 180 0 0 {name=Nnsum model=nmos_rvt l=21n nfin=56}
+N 2480 -360 2480 -300 {lab=pbias}
+N 2480 -300 2480 -210 {lab=pbias}
+N 2480 -360 2880 -360 {lab=pbias}
+N 2520 -270 2520 -240 {lab=copy_mid}
+N 2520 -180 2520 -150 {lab=copy}
+N 2520 -90 2520 -60 {lab=nbias}
+N 2520 -60 2520 -30 {lab=nbias}
+N 2520 30 2520 60 {lab=sink_copy}
+N 2520 120 2520 150 {lab=sink_copy_mid}
+N 2520 -60 2440 -60 {lab=nbias}
+N 2440 -60 2440 240 {lab=nbias}
+N 2480 90 2480 180 {lab=nbias}
+N 2480 180 2480 240 {lab=nbias}
+N 2440 240 2480 240 {lab=nbias}
+N 2480 240 2880 240 {lab=nbias}
+C {lab_pin.sym} 2520 -330 0 1 {name=l39 lab=vdd}
+C {lab_pin.sym} 2520 -300 0 1 {name=l40 lab=vdd}
+C {lab_pin.sym} 2520 -270 0 1 {name=l41 lab=copy_mid}
+C {lab_pin.sym} 2520 -210 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 2520 -180 0 1 {name=l43 lab=copy}
+C {lab_pin.sym} 2480 -120 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 2520 -120 0 1 {name=l45 lab=vdd}
+C {lab_pin.sym} 2440 -60 0 0 {name=l46 lab=nbias}
+C {lab_pin.sym} 2480 0 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 2520 0 0 1 {name=l48 lab=vss}
+C {lab_pin.sym} 2520 60 0 1 {name=l49 lab=sink_copy}
+C {lab_pin.sym} 2520 90 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 2520 150 0 1 {name=l51 lab=sink_copy_mid}
+C {lab_pin.sym} 2520 180 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 2520 210 0 1 {name=l53 lab=vss}
+
+C {pfet.sym} 2900 -300 2 1 {name=Nsource model=pmos_lvt l=21n nfin=192}
+C {pfet.sym} 2900 -210 2 1 {name=Nsource_top model=pmos_slvt l=21n nfin=192}
+C {pfet.sym} 2900 -120 2 1 {name=Nup model=pmos_slvt l=21n nfin=128}
+C {nfet.sym} 2900 0 0 0 {name=Ndn model=nmos_slvt l=21n nfin=80}
+C {nfet.sym} 2900 90 0 0 {name=Nsink_top model=nmos_slvt l=21n nfin=224}
+C {nfet.sym} 2900 180 0 0 {name=Nsink model=nmos_rvt l=21n nfin=224}
+C {pfet.sym} 3150 -120 2 1 {name=Nup_dump model=pmos_slvt l=21n nfin=28}
+C {pfet.sym} 3150 0 2 1 {name=Ndn_dump model=pmos_slvt l=21n nfin=50}
+N 2880 -360 2880 -300 {lab=pbias}
+N 2880 -300 2880 -210 {lab=pbias}
+N 2920 -270 2920 -240 {lab=source_mid}
+N 2920 -180 2920 -165 {lab=source}
+N 2920 -165 2920 -150 {lab=source}
+N 2920 -165 3170 -165 {lab=source}
+N 3170 -165 3170 -150 {lab=source}
+N 2920 -90 2920 -60 {lab=out}
+N 2920 -60 2920 -30 {lab=out}
+N 2920 -60 3000 -60 {lab=out}
+N 3170 -90 3170 -30 {lab=dump}
+N 2920 30 2920 45 {lab=sink}
+N 2920 45 2920 60 {lab=sink}
+N 2920 45 3170 45 {lab=sink}
+N 3170 45 3170 30 {lab=sink}
+N 2920 120 2920 150 {lab=sink_mid}
+N 2880 90 2880 180 {lab=nbias}
+N 2880 180 2880 240 {lab=nbias}
+C {lab_pin.sym} 2920 -330 0 1 {name=l54 lab=vdd}
+C {lab_pin.sym} 2920 -300 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 2920 -270 0 1 {name=l56 lab=source_mid}
+C {lab_pin.sym} 2920 -210 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 2880 -120 0 0 {name=l58 lab=upb}
+C {lab_pin.sym} 2920 -120 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 3170 -165 0 1 {name=l60 lab=source}
+C {lab_pin.sym} 3130 -120 0 0 {name=l61 lab=up_buf}
+C {lab_pin.sym} 3170 -120 0 1 {name=l62 lab=vdd}
+C {lab_pin.sym} 3000 -60 0 1 {name=l63 lab=out}
+C {lab_pin.sym} 3170 -60 0 1 {name=l64 lab=dump}
+C {lab_pin.sym} 2880 0 0 0 {name=l65 lab=dn_buf}
+C {lab_pin.sym} 2920 0 0 1 {name=l66 lab=vss}
+C {lab_pin.sym} 3130 0 0 0 {name=l67 lab=dn_buf}
+C {lab_pin.sym} 3170 0 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 3170 45 0 1 {name=l69 lab=sink}
+C {lab_pin.sym} 2920 90 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 2920 120 0 1 {name=l71 lab=sink_mid}
+C {lab_pin.sym} 2920 180 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 2920 210 0 1 {name=l73 lab=vss}
+T {Npsum, Npsum_top: 96 fins, half the up source, and a self-cascode like it so the 1:2 ratio holds} 2100 300 0 0 0.2 0.2 {}
+T {Npcopy, Npcopy_top: 48 fins, a quarter of the up source} 2100 330 0 0 0.2 0.2 {}
+T {Nup_replica: 32 fins, always on, a quarter of the up switch} 2100 360 0 0 0.2 0.2 {}
+T {Ndn_replica: 20 fins, always on, a quarter of the dn switch} 2100 390 0 0 0.2 0.2 {}
+T {Nnsum_top, Nnsum: 56 fins, a quarter of the sink. This diode sets nbias, so up equals dn when out sits at nbias} 2100 420 0 0 0.2 0.2 {}
+T {Nsource, Nsource_top: 192 fins. The low current density keeps the up source out of triode with out 100 mV above vrest at 0.665 V} 2100 450 0 0 0.2 0.2 {}
+T {Nsink_top, Nsink: 224 fins for the same reason. The rvt bottom lifts nbias toward the middle of the vctrl span} 2100 480 0 0 0.2 0.2 {}
+T {Nup, Ndn: slvt, 128 and 80 fins, so the switch drop at full scale stays near 40 mV} 2100 510 0 0 0.2 0.2 {}
+T {Nup_dump: 28 fins, carries the idle source current into dump. Its size sets how far source idles above dump
+and trims the zero-charge point, mostly at ss} 2100 540 0 0 0.2 0.2 {}
+T {Ndn_dump: 50 fins. Its size sets how far sink idles below dump and moves the zero-charge point at every corner.
+The two sizes centre the hot and cold cases on the flop's decision} 2100 600 0 0 0.2 0.2 {}
+
+T {Follower that holds dump at out} 3450 -460 0 0 0.3 0.3 {}
+C {pfet.sym} 3500 -210 2 0 {name=Nbuf_diode model=pmos_lvt l=21n nfin=8}
+C {pfet.sym} 3700 -210 2 1 {name=Nbuf_load model=pmos_lvt l=21n nfin=8}
+C {nfet.sym} 3500 -90 0 1 {name=Nbuf_in model=nmos_slvt l=21n nfin=8}
+C {nfet.sym} 3700 -90 0 0 {name=Nbuf_fb model=nmos_slvt l=21n nfin=8}
+C {nfet.sym} 3580 30 0 0 {name=Nbuf_tail model=nmos_rvt l=21n nfin=16}
+C {capa.sym} 3900 -60 0 0 {name=Cdump value=\{80f*cscale\} m=1}
+N 3520 -210 3600 -210 {lab=buf_mirror}
+N 3600 -210 3680 -210 {lab=buf_mirror}
+N 3600 -210 3600 -150 {lab=buf_mirror}
+N 3600 -150 3480 -150 {lab=buf_mirror}
+N 3480 -180 3480 -150 {lab=buf_mirror}
+N 3480 -150 3480 -120 {lab=buf_mirror}
+N 3720 -180 3720 -140 {lab=dump}
+N 3720 -140 3720 -120 {lab=dump}
+N 3680 -140 3720 -140 {lab=dump}
+N 3680 -140 3680 -90 {lab=dump}
+N 3720 -140 3800 -140 {lab=dump}
+N 3480 -60 3480 -30 {lab=buf_tail}
+N 3480 -30 3600 -30 {lab=buf_tail}
+N 3600 -30 3720 -30 {lab=buf_tail}
+N 3720 -30 3720 -60 {lab=buf_tail}
+N 3600 -30 3600 0 {lab=buf_tail}
+C {lab_pin.sym} 3480 -240 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 3480 -210 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 3720 -240 0 1 {name=l76 lab=vdd}
+C {lab_pin.sym} 3720 -210 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 3480 -150 0 0 {name=l78 lab=buf_mirror}
+C {lab_pin.sym} 3520 -90 0 1 {name=l79 lab=out}
+C {lab_pin.sym} 3480 -90 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 3720 -90 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 3800 -140 0 1 {name=l82 lab=dump}
+C {lab_pin.sym} 3600 0 0 1 {name=l83 lab=buf_tail}
+C {lab_pin.sym} 3560 30 0 0 {name=l84 lab=nbias}
+C {lab_pin.sym} 3600 30 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 3600 60 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 3900 -90 0 1 {name=l87 lab=dump}
+C {lab_pin.sym} 3900 -30 0 1 {name=l88 lab=vss}
+T {Nbuf_tail: 16 fins on nbias, about a fourteenth of the sink, so it scales with the code and stops with en} 3450 120 0 0 0.2 0.2 {}
+T {Nbuf_in, Nbuf_fb: 8 fins, small so that the pair loads out little} 3450 150 0 0 0.2 0.2 {}
+T {Nbuf_diode, Nbuf_load: 8 fins, mirror load} 3450 180 0 0 0.2 0.2 {}
+T {Cdump: holds dump while one side idles through a phase error. The follower is slow
+and restores it between comparisons} 3450 210 0 0 0.2 0.2 {}
+
+T {Input buffers and enable} 200 680 0 0 0.3 0.3 {}
+C {pfet.sym} 300 800 2 1 {name=Nup_in_p model=pmos_lvt l=21n nfin=16}
+C {nfet.sym} 300 900 0 0 {name=Nup_in_n model=nmos_lvt l=21n nfin=12}
+N 320 830 320 850 {lab=up_in_b}
+N 320 850 320 870 {lab=up_in_b}
+N 280 800 280 850 {lab=up}
+N 280 850 280 900 {lab=up}
+C {lab_pin.sym} 280 850 0 0 {name=l89 lab=up}
+C {lab_pin.sym} 320 850 0 1 {name=l90 lab=up_in_b}
+C {lab_pin.sym} 320 770 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 320 800 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 320 900 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 320 930 0 1 {name=l94 lab=vss}
+C {pfet.sym} 700 800 2 1 {name=Nup_buf_p model=pmos_lvt l=21n nfin=16}
+C {nfet.sym} 700 900 0 0 {name=Nup_buf_n model=nmos_lvt l=21n nfin=12}
+N 720 830 720 850 {lab=up_buf}
+N 720 850 720 870 {lab=up_buf}
+N 680 800 680 850 {lab=up_in_b}
+N 680 850 680 900 {lab=up_in_b}
+C {lab_pin.sym} 680 850 0 0 {name=l95 lab=up_in_b}
+C {lab_pin.sym} 720 850 0 1 {name=l96 lab=up_buf}
+C {lab_pin.sym} 720 770 0 1 {name=l97 lab=vdd}
+C {lab_pin.sym} 720 800 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 720 900 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 720 930 0 1 {name=l100 lab=vss}
+C {pfet.sym} 1100 800 2 1 {name=Nup_drv_p model=pmos_lvt l=21n nfin=16}
+C {nfet.sym} 1100 900 0 0 {name=Nup_drv_n model=nmos_lvt l=21n nfin=12}
+N 1120 830 1120 850 {lab=upb}
+N 1120 850 1120 870 {lab=upb}
+N 1080 800 1080 850 {lab=up_buf}
+N 1080 850 1080 900 {lab=up_buf}
+C {lab_pin.sym} 1080 850 0 0 {name=l101 lab=up_buf}
+C {lab_pin.sym} 1120 850 0 1 {name=l102 lab=upb}
+C {lab_pin.sym} 1120 770 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 1120 800 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 1120 900 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1120 930 0 1 {name=l106 lab=vss}
+C {pfet.sym} 1600 800 2 1 {name=Ndn_in_p model=pmos_lvt l=21n nfin=16}
+C {nfet.sym} 1600 900 0 0 {name=Ndn_in_n model=nmos_lvt l=21n nfin=12}
+N 1620 830 1620 850 {lab=dn_in_b}
+N 1620 850 1620 870 {lab=dn_in_b}
+N 1580 800 1580 850 {lab=dn}
+N 1580 850 1580 900 {lab=dn}
+C {lab_pin.sym} 1580 850 0 0 {name=l107 lab=dn}
+C {lab_pin.sym} 1620 850 0 1 {name=l108 lab=dn_in_b}
+C {lab_pin.sym} 1620 770 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 1620 800 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1620 900 0 1 {name=l111 lab=vss}
+C {lab_pin.sym} 1620 930 0 1 {name=l112 lab=vss}
+C {pfet.sym} 2000 800 2 1 {name=Ndn_buf_p model=pmos_lvt l=21n nfin=16}
+C {nfet.sym} 2000 900 0 0 {name=Ndn_buf_n model=nmos_lvt l=21n nfin=12}
+N 2020 830 2020 850 {lab=dn_buf}
+N 2020 850 2020 870 {lab=dn_buf}
+N 1980 800 1980 850 {lab=dn_in_b}
+N 1980 850 1980 900 {lab=dn_in_b}
+C {lab_pin.sym} 1980 850 0 0 {name=l113 lab=dn_in_b}
+C {lab_pin.sym} 2020 850 0 1 {name=l114 lab=dn_buf}
+C {lab_pin.sym} 2020 770 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 2020 800 0 1 {name=l116 lab=vdd}
+C {lab_pin.sym} 2020 900 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 2020 930 0 1 {name=l118 lab=vss}
+C {pfet.sym} 2500 800 2 1 {name=Nen_inv_p model=pmos_lvt l=21n nfin=1}
+C {nfet.sym} 2500 900 0 0 {name=Nen_inv_n model=nmos_lvt l=21n nfin=1}
+N 2520 830 2520 850 {lab=enb}
+N 2520 850 2520 870 {lab=enb}
+N 2480 800 2480 850 {lab=en}
+N 2480 850 2480 900 {lab=en}
+C {lab_pin.sym} 2480 850 0 0 {name=l119 lab=en}
+C {lab_pin.sym} 2520 850 0 1 {name=l120 lab=enb}
+C {lab_pin.sym} 2520 770 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 2520 800 0 1 {name=l122 lab=vdd}
+C {lab_pin.sym} 2520 900 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 2520 930 0 1 {name=l124 lab=vss}
+C {pfet.sym} 2900 800 2 1 {name=Noff_p model=pmos_lvt l=21n nfin=2}
+C {nfet.sym} 3300 900 0 0 {name=Noff_n model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 2920 770 0 1 {name=l125 lab=vdd}
+C {lab_pin.sym} 2920 800 0 1 {name=l126 lab=vdd}
+C {lab_pin.sym} 2880 800 0 0 {name=l127 lab=en}
+C {lab_pin.sym} 2920 830 0 1 {name=l128 lab=pbias}
+C {lab_pin.sym} 3320 870 0 1 {name=l129 lab=nbias}
+C {lab_pin.sym} 3280 900 0 0 {name=l130 lab=enb}
+C {lab_pin.sym} 3320 900 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 3320 930 0 1 {name=l132 lab=vss}
+T {Nup_in_p, Nup_in_n, Ndn_in_p, Ndn_in_n: 16 and 12 fins. up and dn each see one such inverter,
+so the detector outputs carry equal loads and the flop sees matched edges} 200 980 0 0 0.2 0.2 {}
+T {Nup_buf_p, Nup_buf_n, Ndn_buf_p, Ndn_buf_n: 16 and 12 fins, they drive the dump switches and, on the dn side, the
+80-fin switch. The steering switch of each side moves one inverter ahead of its main switch, as in the first pump} 200 1040 0 0 0.2 0.2 {}
+T {Nup_drv_p, Nup_drv_n: 16 and 12 fins, drive the 128-fin up switch} 200 1100 0 0 0.2 0.2 {}
+T {Nen_inv_p, Nen_inv_n: static, one fin} 2400 980 0 0 0.2 0.2 {}
+T {Noff_p, Noff_n: two fins, pull pbias to vdd and nbias to vss when en is low} 2800 980 0 0 0.2 0.2 {}
+
+C {code_shown.sym} -700 1200 0 0 {name=wires only_toplevel=false value="Cw_replica replica vss \{cwire*cscale\}
 Cw_nref nref vss \{cwire*cscale\}
 Cw_bit0 bit0 vss \{cwire*cscale\}
 Cw_bit1 bit1 vss \{cwire*cscale\}
@@ -291,6 +380,10 @@ Cw_source source vss \{cwire*cscale\}
 Cw_sink sink vss \{cwire*cscale\}
 Cw_out out vss \{cwire*cscale\}
 Cw_upb upb vss \{cwire*cscale\}
+Cw_up_in_b up_in_b vss \{cwire*cscale\}
+Cw_up_buf up_buf vss \{cwire*cscale\}
+Cw_dn_in_b dn_in_b vss \{cwire*cscale\}
+Cw_dn_buf dn_buf vss \{cwire*cscale\}
 Cw_enb enb vss \{cwire*cscale\}
 Cw_dump dump vss \{cwire*cscale\}
 Cw_buf_tail buf_tail vss \{cwire*cscale\}

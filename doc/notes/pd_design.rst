@@ -6,8 +6,8 @@ Design
 
 ``pfd`` compares the rising edges of ``ref`` and ``fb`` and drives the pump. ``bb_flop`` reads the
 same two pulses and gives the integral path its sign, and ``charge_pump`` turns the pulses into
-current on ``vctrl``. All three are xschem leaves built from our own devices, 76 in all (``pfd``
-24, ``bb_flop`` 13, ``charge_pump`` 39) against a budget of 76.
+current on ``vctrl``. All three are xschem leaves built from our own devices. ``bb_flop`` has 20 and
+``charge_pump`` 49, 17 more than in the first cut, which had used the whole budget of 76 for the three.
 
 Phase-frequency detector
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -27,14 +27,19 @@ the shortest pulse above 30 ps at ff and so keeps the pump out of its dead zone.
 Sampling flop
 ~~~~~~~~~~~~~
 
-``bb_flop`` is a true single-phase clock flop with ``dn`` as its clock and ``up`` as its data. The
-first stage follows ``up`` while ``dn`` is low, the second is precharged while ``dn`` is low and
-evaluates on its rise, and the third holds the result. An inverter gives ``early`` with the sense
-of the sign table, so ``early`` is 1 when the reference leads. Note that ``up`` always stays high
-for at least the reset delay after ``dn`` rises, which is far longer than the few picoseconds the
-flop needs to close its first stage. The store node floats for most of the reference period, so a
-weak keeper (one fin at 42 nm each side) holds it until the logic samples on the falling edge of
-``ref``.
+``bb_flop`` is an arbiter that decides which of ``up`` and ``dn`` rose first. Its two halves are
+identical. In each, an NMOS foot gated by the half's own input sits under one device of a
+cross-coupled pair, so the first input to rise pulls its node (``up_wins_b`` or ``dn_wins_b``) low
+and holds the other one high. A close call is resolved by the pair in a few picoseconds, well inside
+the 44 ps or more for which the reset keeps both inputs high. Each node is precharged through two
+series PMOS gated by ``up`` and ``dn``, so the winner stays low until both inputs have fallen,
+whichever falls first.
+
+Two inverters pass the result to a latch of two cross-coupled inverters, and two-fin NMOS write it.
+``early`` is 1 when ``up`` won, that is when the reference leads, and it is held until the next
+comparison, well past the falling edge of ``ref`` where the logic samples it. The inverters keep the
+latch off the arbiter nodes, because a load that follows the stored sign would tilt the next decision
+(``pd_flop_decision.rst``).
 
 Charge pump
 ~~~~~~~~~~~
@@ -52,18 +57,25 @@ when ``out`` sits at ``nbias``, which is about 0.33 V at code 6. Every current s
 diodes are self-cascodes, an ``slvt`` device on top of an ``lvt`` or ``rvt`` device with the same
 gate, because a single device of any length moved by about 5 % per 0.1 V of drain voltage.
 
-The switches sit next to ``out`` and are ``slvt``, 64 fins for up and 40 for dn, so that their
-drop does not eat the headroom of the sources. An inverter inside the cell makes ``upb``.
+The output side has twice the fins of the first pump (``pd_pump_full_scale.rst``): 192 fins in the
+up source, 224 in the sink and a sum diode of 96. The switches sit next to ``out`` and are ``slvt``,
+128 fins for up and 80 for dn, so that their drop at full scale stays near 40 mV.
+
+Each of ``up`` and ``dn`` drives one inverter of 16 and 12 fins inside the cell, so the two detector
+outputs carry equal loads and the flop sees matched edges. The dn switch and its steering switch
+take ``dn_buf`` after two inverters. The up switch takes ``upb`` after three and its steering switch
+``up_buf`` after two.
 
 While a switch is open its current source is not stopped. It is steered through a second switch
-(``Nup_dump`` or ``Ndn_dump``, 32 fins each) into ``dump``, a node that a small follower holds at
-the voltage of ``out``. The nodes ``source`` and ``sink`` therefore idle close to the level they
+(``Nup_dump`` or ``Ndn_dump``) into ``dump``, a node that a small follower holds at the voltage of
+``out``. The nodes ``source`` and ``sink`` therefore idle close to the level they
 have with the switch closed, and closing a switch moves almost no charge into ``out``. Both steering
-switches are PMOS, so ``up`` and ``dn`` drive them directly and no inverter is needed on the dn
-side. The follower is a five-device amplifier whose tail is a small copy of the sink, so its
-current scales with the code. It is slow, and ``Cdump`` (40 fF) holds ``dump`` while one side
-idles through a phase error. The size of ``Ndn_dump`` sets the idle level of ``sink`` and is the
-one value that trims the zero-charge phase error (48 fins gave -3.8 ps at code 6 at tt, 32 fins give -0.9 ps).
+switches are PMOS. The follower is a five-device amplifier whose tail is a small copy of the sink, so
+its current scales with the code. It is slow, and ``Cdump`` (80 fF) holds ``dump`` while one side
+idles through a phase error. The sizes of the two steering switches set the idle levels of ``source``
+and ``sink`` and are the values that trim the zero-charge point. ``Ndn_dump`` moves it by about the
+same amount at every corner and ``Nup_dump`` mostly at 125 °C, so together they centre the hot and the
+cold cases on the flop's decision (28 and 50 fins, see the results).
 
 With ``en`` low the reference current stops, ``pbias`` is pulled to ``vdd`` and ``nbias`` to
 ``vss``, the follower loses its tail, and ``out`` is left floating.
@@ -101,13 +113,13 @@ Ports
      - Function
    * - up
      - in
-     - data, from ``pfd``
+     - from ``pfd``, compared with ``dn``
    * - dn
      - in
-     - clock, from ``pfd``
+     - from ``pfd``, compared with ``up``
    * - early
      - out
-     - 1 when ``up`` was high at the rise of ``dn`` (reference leads)
+     - 1 when ``up`` rose first (reference leads), held until the next comparison
    * - vdd, vss
      - supply
      -
@@ -150,9 +162,12 @@ the sum of Cr, the varactors (a 20 fF stand-in) and the pump output.
 Results
 -------
 
-All figures are from the schematic netlists, run outside sign-off with the corner header of
-``benches/header.py``. Every deck expects its bench driver to put the corner header and the
-netlists it names after the title line.
+All figures are from the schematic netlists. ``benches/pfd.sp`` and ``benches/loop_filter.sp`` were run
+outside sign-off with the corner header of ``benches/header.py`` put after the title line. The pump
+offset figures come from ``signoff sim signoff/txpll.toml pump_offset``, and the pump currents from
+``signoff sim`` on a configuration that holds ``benches/charge_pump.sp`` as a deck, with the same corners
+and netlists. The crossings were run with ``--at temp=-40`` on ss and ``--at temp=125 --at vdd=0.665``
+on ff.
 
 .. list-table:: ``benches/pfd.sp``, up and dn widths in ps
    :header-rows: 1
@@ -186,57 +201,45 @@ netlists it names after the title line.
      - 48.7
      - -51.7
 
-.. list-table:: ``benches/bb_flop.sp``, reference 20 ps ahead and behind
+.. list-table:: ``benches/charge_pump.sp``, ``out`` at vrest
    :header-rows: 1
 
    * - Corner
-     - early_lead
-     - early_lag
-   * - tt
-     - 1
-     - 0
-   * - ss
-     - 1
-     - 0
-   * - ff
-     - 1
-     - 0
-
-.. list-table:: ``benches/charge_pump.sp``, ``out`` at 0.35 V
-   :header-rows: 1
-
-   * - Corner
+     - vrest (V)
      - Code 1 up, dn (uA)
      - Code 6 up, dn (uA)
      - Code 31 up, dn (uA)
      - Worst mismatch, codes 1 to 31
-     - Range within 5 % at code 6
+     - Worst change at vrest +-100 mV
      - Output capacitance
      - Current with en low
    * - tt
+     - 0.387
      - 20.4, 20.6
-     - 119.3, 119.5
-     - 534.8, 500.9
-     - 6.5 %
-     - 0.16 to 0.51 V
-     - 1.39 fF
-     - 6.5 nA
+     - 120.3, 121.5
+     - 583.6, 585.8
+     - 1.0 %
+     - 7.0 %
+     - 2.62 fF
+     - 13 nA
    * - ss
-     - 16.9, 16.2
-     - 92.8, 92.6
-     - 368.5, 341.9
-     - 7.5 %
-     - 0.21 to 0.46 V
-     - 1.36 fF
-     - 310 nA
+     - 0.373
+     - 16.9, 15.1
+     - 94.0, 93.1
+     - 434.5, 438.1
+     - 11.5 % (code 1)
+     - 14.1 %
+     - 2.54 fF
+     - 617 nA
    * - ff
-     - 27.8, 27.9
-     - 163.2, 163.2
-     - 763.7, 728.7
-     - 4.7 %
-     - 0.15 to 0.55 V (whole sweep)
-     - 1.44 fF
-     - 0.02 nA
+     - 0.413
+     - 27.8, 28.1
+     - 164.0, 165.7
+     - 804.8, 809.7
+     - 1.3 %
+     - 4.4 %
+     - 2.74 fF
+     - 0.08 nA
 
 .. list-table:: ``benches/loop_filter.sp``, code 6, R = 10 kOhm, Cr = 80 fF
    :header-rows: 1
@@ -270,56 +273,90 @@ netlists it names after the title line.
      - 232.9
      - 23.9
 
-.. list-table:: ``benches/pump_offset.sp``, phase error (ps, feedback late is positive) at which the net charge into ``out`` per comparison is zero, ``out`` held at vrest
+.. list-table:: ``benches/pump_offset.py`` (bench ``pump_offset``), code 6, ``out`` held at the vrest of ``ring_bias``, offsets in ps (feedback less reference at the detector inputs)
    :header-rows: 1
 
-   * - Corner
+   * - Case
      - vrest (V)
-     - Code 6
-     - Code 3
-     - Code 12
+     - Zero-charge point
+     - Flop decision
+     - Flop less pump
+     - Charge slope (fC/ps)
+     - CPU (min)
    * - tt
-     - 0.376
-     - -0.9
-     - -2.5
-     - 3.5
+     - 0.387
+     - −1.289
+     - 0.094
+     - 1.382
+     - 0.114
+     - 3.2
    * - ss
-     - 0.359
-     - 1.8
-     - 0.1
-     - 6.6
+     - 0.373
+     - 0.994
+     - 0.112
+     - −0.881
+     - 0.095
+     - 3.3
    * - ff
-     - 0.402
-     - -1.6
-     - -2.9
-     - 1.7
+     - 0.413
+     - −1.735
+     - 0.094
+     - 1.829
+     - 0.140
+     - 3.0
+   * - SS, −40 °C, 0.665 V
+     - 0.329
+     - −1.733
+     - 0.096
+     - 1.829
+     - 0.082
+     - 2.7
+   * - FF, 125 °C, 0.665 V
+     - 0.391
+     - 2.003
+     - 0.093
+     - −1.910
+     - 0.142
+     - 3.0
 
 At +-10 ps the difference of the widths follows the phase error within 1 ps, so there is no dead
-zone. The flop holds its decision until just before the next reference edge at every corner.
+zone.
 
-The mismatch grows with the code because ``nbias`` rises with the current, so the match point
-moves above 0.35 V. It stays within 5 % up to code 20 at every corner. The top codes compress,
-most at ss, where code 31 gives about 370 uA instead of 620 uA. Icp R spreads from 1.10 V (ss) to
-1.31 V (ff), against 1.19 V at tt, and the current with ``en`` low is the leakage of the large
-output devices, highest at 125 C.
+The pump offset bench runs the detector, flop and pump twice a corner. A first run of nine comparisons
+(feedback at −40 to +40 ps) checks the sign table and brackets both points, and a second run of twelve
+comparisons places five points within 1 ps of the pump's zero and seven across the flop's bracket. The
+zero-charge point is a straight-line fit through the five charges, and the decision point lies halfway
+between the latest early = 0 and the earliest early = 1 (0.15 to 0.19 ps apart). The bench fails when a
+sign is undecided, changes before the next comparison or contradicts the sign table, and when a charge
+is missing. It takes vrest from an operating point of ``ring_bias`` in its top range. The CPU times
+were measured with the other benches of the project running beside it on all eight cores. Earlier runs
+of the same bench took 2.3 to 2.7 minutes.
 
-The zero-charge phase error is within 3 ps at code 6 at every corner and within 5 ps at codes 3
-and 12 at tt. Code 12 at ss is 6.6 ps late. The bench reads the corner from the supply to pick
-the vrest that ``ring_bias`` gives there, and it fails when a charge is not measured or the
-charge does not change sign between -40 ps and 40 ps.
+The flop decides within 0.02 ps of +0.1 ps in every case, so what is left is the pump. Its zero-charge
+point moves with temperature, by about 3.7 ps from the cold cases to the hot ones, which leaves less than
+0.2 ps of margin in the flop row at ff and at both crossings. In a waveform of the tt run the arbiter
+settles 9 ps after the later input at a difference of 0.06 ps, and at ss 16 ps after it at 0.02 ps,
+against 67 and 100 ps for which the reset keeps both inputs high.
+
+The deck prints the mean of up and dn at vrest for every code as ``icp_code_K_ua``, the table of up
+and dn at vrest and +-100 mV, and the summary figures above. Up and dn match within 1.3 % at every
+code at tt and ff. At ss up exceeds dn by about 1.8 uA at the low codes (11.5 % at code 1, 1.0 % at
+code 6), and from code 6 up they match within 1 %. The top codes at ss lose up to 14 % of their up
+current with ``out`` 100 mV above vrest (``pd_pump_full_scale.rst``). The current with ``en`` low is the
+leakage of the wide output devices, highest at 125 °C. The deck takes 1.2 to 1.8 CPU minutes a corner.
 
 Open items
 ----------
 
-- The full scale falls short of 620 uA at tt and ss (see the pump table). Whether the
-  largest code the logic needs stays in the linear range has to be checked against the DCO's
-  measured Kvp at N = 8.
+- The full scale is 585 uA at tt, 436 uA at ss and 807 uA at ff (``pd_pump_full_scale.rst``). At ss
+  the top codes lose up to 14 % with ``out`` 100 mV above vrest. Whether that is 1.5 times the largest
+  current the loop uses has to be checked against the model's choice of code at N = 8.
 - The varactor load is a 20 fF stand-in. The DCO netlist now hangs five ``tune_cap`` cells of 30
   fins on ``vctrl``, and their capacitance has not been measured here.
-- The match range was swept at code 6 only, and no mismatch seeds (``delvtrand``) were run.
-- The zero-charge phase error was run at codes 3, 6 and 12 only, with ``out`` held by a source.
-  Its drift with ``out`` away from vrest and in the closed loop has not been run.
-- The crossings of the specification's ranges (slow and cold, fast and hot at low supply) were
-  not run.
-- No driver in the repository runs these five decks yet. The figures above came from a driver
-  outside the project that put the corner header and netlists after the title line.
+- No mismatch seeds (``delvtrand``) were run on the pump or the flop.
+- The zero-charge point was run at code 6 only, with ``out`` held by a source at vrest. Its drift
+  with ``out`` away from vrest and in the closed loop has not been run.
+- The flop row holds with less than 0.2 ps to spare at ff and at both crossings, because the pump's
+  zero-charge point moves by about 3.7 ps between −40 °C and 125 °C. A pump whose switching charge
+  does not depend on temperature would give the row its margin back.
+- ``benches/pfd.sp`` and ``benches/loop_filter.sp`` have no driver in the repository.
