@@ -4,15 +4,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
+import loop_model
+
 FINE_TOP = 127
 FINE_MID = 64
 COARSE_TOP = 31
 RATIOS = range(8, 17)
 
-# Logic settings at reset (txpll_regs and txpll_band_search)
-PUMP_CONSTANT = 1560
-COUNT_SHIFT = 8
-TRACK_SHIFT = 8
+# Logic settings at reset, read from the RTL
+PUMP_CONSTANT = loop_model.PUMP_CONSTANT
+COUNT_SHIFT = loop_model.COUNT_SHIFT
+TRACK_SHIFT = loop_model.TRACK_SHIFT
 PUMP_CODE_TOP = 31
 
 # The sign's gain grows as the detector's jitter falls, so without an estimate we take it at a detector

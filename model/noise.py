@@ -67,6 +67,10 @@ class NoiseError(RuntimeError):
     pass
 
 
+class EstimateRefused(NoiseError):
+    """The runs finished, but the figure of merit says the estimate is not to be trusted."""
+
+
 # Corner and netlists
 
 @dataclass
@@ -793,7 +797,7 @@ def estimate(table, found, folder):
     # the estimate is refused, with what it found.
     if not FOM_RANGE[0] <= fom <= FOM_RANGE[1]:
         found_text = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
-        raise NoiseError(f"figure of merit {fom:.1f} dBc/Hz outside {FOM_RANGE[0]} to {FOM_RANGE[1]}, so the "
+        raise EstimateRefused(f"figure of merit {fom:.1f} dBc/Hz outside {FOM_RANGE[0]} to {FOM_RANGE[1]}, so the "
                          f"estimate is not trusted ({found_text})")
     return figures
 

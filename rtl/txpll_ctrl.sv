@@ -12,7 +12,7 @@ module txpll_ctrl #(
     parameter logic [4:0]  RESET_COARSE = 5'd16,
     parameter logic [6:0]  RESET_FINE = 7'd64,
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1560
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd900
 ) (
     input  logic        ref_clk,
     input  logic        fb,

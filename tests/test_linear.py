@@ -86,13 +86,14 @@ def flat(low, high):
 
 def test_pump_code_as_the_search_divides():
     # counts over 2048 cycles: floor(2048 * 4.92 / 4.8) - floor(2048 * 4.72 / 4.8) = 2099 - 2013 = 86,
-    # and (1560 + 43) // 86 = 18
+    # and the code is (constant + 43) // 86, 10 for the reset constant of 900
+    constant = linear.PUMP_CONSTANT
     assert linear.search_band(flat(4.72e9, 4.92e9), 4.8e9) == (0, 0)
-    assert linear.pump_code(flat(4.72e9, 4.92e9), 16) == 18
-    # twice the fine span, half the code: 2141 - 1971 = 170 counts and (1560 + 85) // 170 = 9
-    assert linear.pump_code(flat(4.62e9, 5.02e9), 16) == 9
+    assert linear.pump_code(flat(4.72e9, 4.92e9), 16) == (constant + 43) // 86
+    # twice the fine span, about half the code: 2141 - 1971 = 170 counts
+    assert linear.pump_code(flat(4.62e9, 5.02e9), 16) == (constant + 85) // 170
     # the same span in counts at half the ratio and half the frequency gives the same code
-    assert linear.pump_code(flat(2.36e9, 2.46e9), 8) == 18
+    assert linear.pump_code(flat(2.36e9, 2.46e9), 8) == (constant + 43) // 86
 
 
 def test_search_band_brackets_the_target():

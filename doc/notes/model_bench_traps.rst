@@ -1,0 +1,59 @@
+Traps of the model's block runs
+===============================
+
+Detector run stopped with a time step too small
+-----------------------------------------------
+
+The detector run puts the feedback edge a few ps from the reference edge, each with its own PWL source.
+With a 1 or 2 ps step limit, ngspice stopped at tt with "Timestep too small" at the start of a
+reference edge, first naming the held output's branch and, with a series resistor added, a pump code
+source. The place moved with the step limit and the shunt option, and the same deck ran with a 0.5 ps
+limit. The run now uses 0.5 ps and a period of 1.2 ns, which keeps it near 25 CPU seconds.
+
+DCO windows too short at the slowest codes
+------------------------------------------
+
+The first band sweep measured every code over 0.7 ns. Range 0 at coarse 0 runs near 1.8 GHz at tt, so a
+window held only one or two zero crossings and the run failed. Each range now has its own window, long
+enough for three crossings at its coarse 0 at the slow corner, shortened in proportion at the higher
+coarse codes.
+
+Sampling flop outside the detector run's offsets
+------------------------------------------------
+
+With the first sampling flop the sign was 1 at every offset from −6 to 6 ps, because that flop decides
+with the feedback 4 to 6 ps early (5.5 ps at ss). The offsets now run from −14 to 8 ps, and a sign that
+does not turn exactly once over them fails the run instead of giving an edge value.
+
+Time step stalled on vctrl at ff
+--------------------------------
+
+The DCO runs set vctrl with a source from vrest. At ff, ngspice stopped with "Timestep too small" on
+vctrl, at times that moved with every change of the deck, with the committed netlists as well as the work
+tree. The cause was the two output buffers, whose outputs were left bare. With 20 fF on each (the wire
+of the serializer load) the run goes through. We also keep a 1 kΩ resistor between the source and vctrl,
+which adds about 30 ps with the varactors and settles well inside the 200 ps before each window.
+
+False dither step at ff
+-----------------------
+
+The first code runs stepped from fine 127 down to the chosen code and then set the dither bit. At ff
+the ring was still settling 0.3 ns after the large step, and the dither step came out at 16.5 MHz
+against a fine step of 5.1 MHz. The run now starts at the chosen code, so the start-up settles it, takes
+the small steps first (dither, then vctrl either side of vrest) and ends with fine 0 and 127.
+
+Two later runs at tt on the same netlists still gave 2.72 and 4.04 MHz for the dither step. The dither
+moves the frequency by under 0.1 %, and over a window of 0.75 ns a crossing error of 0.1 ps is already
+0.013 %, so the two dither dwells now last 2.5 ns each.
+
+Fine code not rising at ss
+--------------------------
+
+With the redesigned bias, the ss band sweep gave 1.7616 GHz at fine 0 and 1.7501 GHz at fine 127 at
+range 0, coarse 0, the first dwell after power-up, and the table check refused it. The bias takes up to
+2.6 ns to settle after power-up (design note "Bias reference rang after power-up") while the first window
+opened at 2.0 ns, so the first window now opens at 3.0 ns and each range change gets 0.8 ns. The fault
+stayed (1.7589 GHz at fine 0, 1.4928 GHz at fine 127). The ring at that code is nearly stopped, with a
+differential swing of 53 mV against about 250 mV at every other code, and its period grows after the
+fine step. The runs now fail on a swing under 100 mV and name the code. This is a fault of the DCO at
+ss, and the table of that corner is not made from the work tree until it is mended.

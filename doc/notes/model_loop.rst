@@ -1,0 +1,162 @@
+Sampled loop model
+==================
+
+The loop model (``model/loop_model.py``) steps once a reference cycle, but inside the cycle it is
+exact for its blocks. The pump drives vctrl through R and all of vctrl's capacitance as piecewise
+exponentials, clipped where the pump runs out of headroom. The DCO integrates its frequency into phase,
+and the divider fires when the phase passes a whole multiple of N, one divider delay before the
+feedback edge. The detector is a tri-state machine driven by those edge times, so a cycle slip or a
+whole-period first pulse comes out as it does on transistors. Every number comes from the corner's
+table, which ``model/characterise.py`` measures on the same netlists that signoff simulates.
+
+Corner table
+------------
+
+``model/characterise.py`` runs four short ngspice jobs through the shared runner and writes one JSON
+table for the corner. The logic bench reads the committed copies in ``model/tables/``, which
+``make model-tables`` rewrites from a ``model`` run at each corner.
+
+.. list-table:: Keys of the table
+   :header-rows: 1
+
+   * - Key
+     - Unit
+     - Source
+   * - ``bands``
+     - Hz
+     - ``bands[range][coarse] = [f at fine 0, f at fine 127]``. A DCO transient measures coarse 0 and
+       31 of every range, and the code run measures the chosen coarse code. The others are
+       interpolated with the period linear in the coarse code (``bands_note`` says which).
+   * - ``fine_step_hz``, ``dither_step_hz``
+     - Hz
+     - local fine slope and the dither bit's step at the 4.8 GHz code
+   * - ``kvp_hz_per_v``, ``kvp_points``, ``kvp_codes``
+     - Hz/V
+     - vctrl 20 mV either side of vrest, at the 4.8 GHz code and at fine 64 of coarse 31 of every
+       range, with the code of each point
+   * - ``icp_a``, ``icp_up_a``, ``icp_dn_a``
+     - A
+     - every pump code with the output held at vrest, the mean of up and down, and each alone
+   * - ``vctrl_low_v``, ``vctrl_high_v``
+     - V
+     - where the top code's down and up currents fall below 90 % of their value at vrest
+   * - ``r_ohm``, ``cr_f``
+     - Ω, F
+     - ``rloop`` and ``cripple`` of ``spice/txpll.sp`` with the corner's rscale and cscale
+   * - ``c_vctrl_f``
+     - F
+     - Cr, the varactors (charge over a 40 mV step of vctrl over whole ring cycles), the pump's
+       output and the wire
+   * - ``vrest_v``
+     - V
+     - vrest of the DCO at the 4.8 GHz code
+   * - ``pfd_offset_s``, ``flop_offset_s``
+     - s
+     - feedback delay of zero net pump charge (code 6) and of the flop's decision, from one detector
+       run with seven comparisons from −14 to 8 ps
+   * - ``divider_delay_s``
+     - s
+     - ring edge to feedback edge, divider at N = 8 on the converter output
+   * - ``codes_4g8``
+     - 
+     - range and coarse as the band search picks them, fine and dither fraction from the code run
+
+In a sweep at tt that also measured coarse 16, the straight line through coarse 0 and 31 missed it by
+0.3 % at most, and the Kvp ratio at coarse 16 was within 10 % of that at coarse 31. The four runs took 4.1 to 6.1 CPU
+minutes a corner here, on a machine loaded by other runs, nearly half of it in the band sweep.
+
+Blocks
+------
+
+The DCO's period is linear in the fine code between the band table's ends, which holds because the
+fine bank adds equal capacitance steps to a ring whose delay is set by C/I. The dither bit adds its own
+measured share of a fine step. Kvp at a code is the local fine slope times the ratio Kvp / fine slope,
+because the varactor and the fine bank both load the same ring nodes. We take that ratio from the
+measured points of the same range, linear in the coarse code between them. Within a range the ratio
+holds to about 10 %, so Kvp grows about as f² there, as the plan assumed. Between ranges it does not: at
+tt it rose from 193 codes/V in range 0 to 338 in range 3, so one pump constant cannot hold the
+bandwidth at every N (see the datasheet).
+
+The proportional path acts within a cycle. The time constant R(Cr + varactors + pump output + wire) is
+about 1.0 ns at tt, well inside the 3.33 ns reference period, so a comparison of error e moves the
+next feedback edge by Kvp R Icp e / f_dco and little is left for the cycle after. The loop's gain per
+comparison is then g = Kvp R Icp / (N f_ref), which is 2π f_c / f_ref with f_c the crossover.
+
+The logic is a mirror of the RTL, not a new design. ``Integral`` is ``txpll_integral`` (12 fraction
+bits, clamp at 0.0 and 127.0, first-order dither), ``LockDetect`` is ``txpll_lock_detect``, ``search``
+is the arithmetic of ``txpll_band_search`` on whole-edge counts, and ``Logic`` is the sequencer of
+``txpll_ctrl`` from the end of the search (divider reset, release, pump on one edge later, integral
+path, coarse hop). Note that a change in the RTL must be repeated here.
+
+Plant for the logic bench
+-------------------------
+
+``Plant(table, n).cycle(codes)`` runs one reference cycle with the logic's outputs for that cycle and
+returns ``(fb_count, early)``: the feedback edges whose time falls in the cycle, and the flop's sign at
+mid-cycle, where the logic retimes it.
+
+.. list-table:: Codes of one cycle
+   :header-rows: 1
+
+   * - Key
+     - Meaning
+   * - ``range``, ``coarse``
+     - band, coarse as a count of units on (0 to 31)
+   * - ``fine``, ``dither``
+     - fine code and dither bit
+   * - ``icp``, ``pump_en``
+     - pump code and enable, acting for the whole cycle
+   * - ``div_rst``
+     - holds the divider; released at this edge, it counts from the next DCO edge
+   * - ``pfd_rst``
+     - clears and holds the detector
+
+The register outputs change just after the reference edge, so the edge that starts a cycle still sees
+the ``pfd_rst`` of the cycle before. With the release order of the RTL, a first feedback edge that
+lands just after the release edge is therefore compared with the next reference edge, which gives a DN
+pulse of nearly a whole period and drives vctrl to the pump's clip. The lock-time case includes it.
+
+Three knobs serve the logic bench. ``offset_hz`` and ``drift_hz_per_cycle`` move the DCO off its table
+(slow drift, a coarse hop), and ``held_hz`` pins it whatever the codes are, beyond either rail of the
+fine code.
+
+Lock time
+---------
+
+A lock-time run starts at the end of the band search with the codes that the mirrored search finds at
+that ratio, and the DCO at a given phase when the divider is released. The lock time is the time from
+the end of the search to the first cycle from which the mirrored lock detector holds lock and every
+comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. The bench takes
+the worst over N = 8 to 16 and eight start phases spread over one DCO period.
+
+Comparison with the transistors
+-------------------------------
+
+The loop bench's ten transistor cycles start in lock and step the reference 30 ps later at the second
+edge. The model repeats this from the same ratio, codes, pump code, accumulator, vctrl and first phase
+error. Its DCO is trimmed so that the start accumulator gives exactly N f_ref, because the transistor run
+starts in lock and the table's own frequency error is not part of the loop's response. The first
+feedback edge is placed by a short iteration until the model's first phase error equals the transistor
+one. ``model_error_pct`` is the largest difference of the two phase errors (fb less ref) over the edges
+from the step on, as a share of the step.
+
+Running it
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``signoff sim signoff/txpll.toml model --corner tt --out DIR``
+     - block runs, the model's figures and the jitter estimate at one corner (bench ``model``)
+   * - ``signoff sim signoff/txpll.toml loop --corner tt --out DIR``
+     - block runs, the loop bench's runs and the model against the transistor step (bench ``loop``)
+   * - ``make model-tables``
+     - the ``model`` bench at tt, ss and ff, copying each corner's table to ``model/tables``
+   * - ``python3 model/characterise.py --corner ss --out DIR``
+     - the block runs alone, outside signoff, with the corner header built from the limits file
+   * - ``python3 model/bench.py figures model/tables/ff.json``
+     - the model's figures from a committed table, without block runs or noise runs
+   * - ``python3 model/bench.py compare TABLE RESPONSE``
+     - the model against a transistor response that the loop bench saved

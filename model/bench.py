@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+"""Command benches model and loop: the corner's blocks, the loop model, and the transistor comparison."""
+import json
+import math
+import os
+import sys
+import time
+import traceback
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import characterise  # noqa: E402
+import loop_model  # noqa: E402
+
+RATIOS = range(8, 17)
+START_PHASES = 8
+LOCK_CYCLES = 3000
+# The transistor check steps the reference at its second edge.
+STEP_EDGE = 1
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def pump_codes(table):
+    """Pump code that the band search picks at each ratio, from the same table."""
+    dco = loop_model.Dco(table)
+    codes = {}
+    for n in RATIOS:
+        found = loop_model.search(dco, n, table["f_ref_hz"])
+        if found is None:
+            raise BenchError(f"the band search fails at N = {n}")
+        codes[n] = found["icp"]
+    return codes
+
+
+def icp_headroom(table, codes):
+    """Full-scale pump current over the largest current that the picked codes use."""
+    used = {n: table["icp_a"][code] for n, code in codes.items()}
+    largest, _ = loop_model.worst(used)
+    if not largest > 0:
+        raise BenchError("the picked pump codes give no current")
+    return table["icp_a"][31] / largest
+
+
+def lock_figure(table, phases=START_PHASES):
+    """Worst lock time (s) over every ratio and start phase, and where it was."""
+    times = {}
+    for n in RATIOS:
+        for step in range(phases):
+            times[(n, step)] = loop_model.lock_time(table, n, step / phases, LOCK_CYCLES)
+    value, where = loop_model.worst(times)
+    if math.isinf(value):
+        raise BenchError(f"no lock within {LOCK_CYCLES} cycles at N = {where[0]}, start phase {where[1]}/{phases}")
+    return value, where
+
+
+def model_error(transistor, modelled, step):
+    """Largest difference of two phase-error responses over the same cycles, as a share of the step (%)."""
+    if len(transistor) != len(modelled) or not transistor:
+        raise BenchError(f"responses of {len(transistor)} and {len(modelled)} cycles")
+    if not step:
+        raise BenchError("a phase step of zero")
+    pairs = [(a, b) for a, b in zip(transistor, modelled)]
+    if any(a is None or b is None or math.isnan(a) or math.isnan(b) for a, b in pairs):
+        raise BenchError("a cycle without a comparison in one of the responses")
+    return 100 * max(abs(a - b) for a, b in pairs) / abs(step)
+
+
+def start_frequency_error(table, start, before, probe=1e6):
+    """Frequency error of the transistor run's start (Hz), fitted to its phase errors before the step.
+
+    The model's errors before the step are close to linear in a small frequency error, so two runs give
+    the slope and a least-squares fit gives the error. Only cycles before the step are used.
+    """
+    cycles = len(before)
+    base = np.array(loop_model.step_response(table, start, 0.0, cycles, cycles))
+    moved = np.array(loop_model.step_response(table, dict(start, frequency_error_hz=probe), 0.0, cycles, cycles))
+    slope = (moved - base) / probe
+    if not np.any(slope):
+        raise BenchError("the errors before the step do not depend on the start frequency")
+    return float(np.dot(slope, np.array(before) - base) / np.dot(slope, slope))
+
+
+def generator(corner):
+    return os.environ.get("MODEL_TABLE_GENERATOR") or (
+        f"python3 model/bench.py model, run by signoff sim signoff/txpll.toml model --corner {corner}")
+
+
+def say(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def model_bench(folder, table, failures, noise_runs=True):
+    codes = {}
+    try:
+        codes = pump_codes(table)
+        for n, code in codes.items():
+            say(f"pump_code_n{n}", code)
+        say("icp_headroom", icp_headroom(table, codes), 3)
+    except Exception as error:
+        failures.append(f"pump codes: {error}")
+
+    try:
+        import linear
+        results = {n: linear.bandwidth_peaking(table, n) for n in RATIOS}
+        for n, (bandwidth, peaking) in results.items():
+            say(f"bw_n{n}_mhz", bandwidth / 1e6)
+            say(f"peaking_n{n}_db", peaking, 3)
+        say("bw_min_mhz", -loop_model.worst({n: -bw for n, (bw, _) in results.items()})[0] / 1e6)
+        say("bw_max_mhz", loop_model.worst({n: bw for n, (bw, _) in results.items()})[0] / 1e6)
+        say("peaking_db", loop_model.worst({n: pk for n, (_, pk) in results.items()})[0], 3)
+    except Exception as error:
+        failures.append(f"bandwidth and peaking: {error}")
+
+    try:
+        value, (n, step) = lock_figure(table)
+        print(f"lock time worst at N = {n}, start phase {step}/{START_PHASES} of a DCO period")
+        say("lock_time_us", value * 1e6, 3)
+    except Exception as error:
+        failures.append(f"lock time: {error}")
+
+    if not noise_runs:
+        print("jitter not estimated: it needs the corner's noise runs")
+        return
+    import noise
+    try:
+        found = noise.jitter(table, folder / "noise")
+        if "jitter_ps" not in found:
+            raise BenchError("noise.jitter gave no jitter_ps")
+        for name, value in found.items():
+            if isinstance(value, (int, float)):
+                say(name, float(value))
+    except noise.EstimateRefused as error:
+        # The other rows stand on their own runs. The jitter rows go without a figure, so they fail.
+        print(f"jitter not given: {error}", file=sys.stderr)
+        print("jitter_ps not given: the estimate was refused")
+    except Exception as error:
+        failures.append(f"jitter: {error}")
+
+
+def loop_bench(folder, table, failures):
+    import loop
+    found = loop.run(folder / "loop", table)
+    response = found.pop("response")
+    (folder / "response.json").write_text(json.dumps(response, indent=1) + "\n")
+    if hasattr(loop, "report"):
+        loop.report(found)
+    else:
+        for name, value in found.items():
+            if isinstance(value, (int, float)) and not isinstance(value, bool):
+                say(name, value)
+    compare(table, response)
+
+
+def compare(table, response):
+    """The model's response to the transistor run's step, cycle by cycle, and model_error_pct."""
+    start = response["start"]
+    step = response["step_s"]
+    transistor = response["phase_error_s"]
+    step_cycle = response.get("step_cycle", STEP_EDGE)
+    if step_cycle >= 3 and "frequency_error_hz" not in start:
+        start = dict(start, frequency_error_hz=start_frequency_error(table, start, transistor[:step_cycle]))
+        say("start_frequency_error_mhz", start["frequency_error_hz"] / 1e6, 3)
+    modelled = loop_model.step_response(table, start, step, len(transistor), step_cycle)
+    print("# model_error_pct: the model against the transistor check run")
+    print("cycle  transistor_ps  model_ps")
+    for number, (a, b) in enumerate(zip(transistor, modelled)):
+        print(f"{number:5d}  {a * 1e12:13.2f}  {b * 1e12:8.2f}")
+    say("model_error_pct", model_error(transistor[step_cycle:], modelled[step_cycle:], step), 3)
+
+
+def figures(path):
+    """The model's figures from a committed table, without block runs or noise runs."""
+    failures = []
+    model_bench(Path("."), characterise.load(path), failures, noise_runs=False)
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
+
+
+def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "figures":
+        return figures(sys.argv[2])
+    if len(sys.argv) == 4 and sys.argv[1] == "compare":
+        response = json.loads(Path(sys.argv[3]).read_text())
+        return compare(characterise.load(sys.argv[2]), response.get("response", response))
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        raise SystemExit("usage: bench.py model|loop, bench.py figures TABLE.json, "
+                         "or bench.py compare TABLE.json RESPONSE.json")
+    which = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR") or "")
+    if not os.environ.get("SIGNOFF_DIR"):
+        raise SystemExit("SIGNOFF_DIR is not set: this bench runs under signoff")
+    begun = time.process_time()
+    failures = []
+
+    # corner table
+    corner = characterise.Corner(folder / "blocks")
+    table = characterise.rounded(characterise.characterise(corner, generator(corner.name)))
+    (folder / "table.json").write_text(json.dumps(table, indent=1) + "\n")
+    print(f"table: {folder / 'table.json'}")
+    say("characterise_cpu_minutes", table["cpu_minutes"], 3)
+
+    try:
+        if which == "model":
+            model_bench(folder, table, failures)
+        else:
+            loop_bench(folder, table, failures)
+    except Exception as error:
+        failures.append(f"{which}: {error}")
+        traceback.print_exc()
+
+    usage = os.times()
+    say("cpu_minutes", (time.process_time() - begun + usage.children_user + usage.children_system) / 60, 3)
+    for failure in failures:
+        print(f"FAILED {failure}", file=sys.stderr)
+    if failures:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,736 @@
+#!/usr/bin/env python3
+"""Block characterisation of one corner for the loop model, written as a table dict."""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import header as corners  # noqa: E402
+import kitcells  # noqa: E402
+import measure  # noqa: E402
+import spice  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+LEVELS = [ROOT / "spice" / name for name in ("dco.sp", "divider.sp")]
+TOP = ROOT / "spice" / "txpll.sp"
+F_REF = 300e6
+TARGET_HZ = 4.8e9
+RANGES = 4
+COARSE_UNITS = 31
+FINE_TOP = 127
+FINE_MID = 64
+# The period is linear in the coarse code within 0.3 % at coarse 16 (tt), so the ends serve.
+MEASURED_COARSE = (0, 31)
+KVP_STEP = 0.02
+EDGE = 20e-12
+# The bias settles within 2 mV in 1.9 to 2.6 ns after power-up at the corners, with its filter bypassed.
+STARTUP = 3.0e-9
+RANGE_SETTLE = 0.8e-9
+SETTLE = 0.2e-9
+# Measuring window of each range at coarse 0, long enough for three zero crossings at its slowest code.
+# The period falls about 2.2 times over the coarse codes, and the window with it.
+WINDOWS = (1.3e-9, 1.0e-9, 0.85e-9, 0.75e-9)
+WINDOW_SHRINK = 0.4
+KVP_COARSE = (31,)
+# The dither moves the frequency by under 0.1 %, and a zero crossing is found to about 0.1 ps, so its two
+# dwells are long enough to give the step to a few per cent.
+DITHER_WINDOW = 2.5e-9
+MIN_CROSSINGS = 3
+MIN_SWING = 0.1
+DIVIDE_BY = 8
+DIVIDER_RELEASE = 1.0e-9
+PUMP_CODE = 6
+DETECTOR_PERIOD = 1.2e-9
+# fb less ref of each comparison, in ps; the first one only sets the detector's state
+DETECTOR_OFFSETS_PS = (0, -14, -8, -3, -1, 1, 3, 8)
+CLIP_SHARE = 0.9
+KEYS = ("corner", "vdd", "temp", "f_ref_hz", "bands", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
+        "kvp_points", "icp_a", "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",
+        "pfd_offset_s", "flop_offset_s", "divider_delay_s", "codes_4g8", "generator")
+
+
+class CharacterisationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Dwell:
+    range: int
+    coarse: int
+    fine: int
+    dither: int = 0
+    offset: float = 0.0
+    settle: float = SETTLE
+    window: float = 0.0
+    switch: float = 0.0
+    start: float = 0.0
+    stop: float = 0.0
+
+
+# Netlist text
+
+def subckt_ports(text, name):
+    """Port names of one subcircuit, parameters left out."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", joined)
+    if not found:
+        raise CharacterisationError(f"no subcircuit {name}")
+    return [word for word in found[1].split() if "=" not in word]
+
+
+def level_parameters(text):
+    """rloop and cripple as the txpll subcircuit sets them by default."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(r"(?im)^\.subckt\s+txpll\s+(.*)$", joined)
+    if not found:
+        raise CharacterisationError("no subcircuit txpll")
+    values = dict(re.findall(r"(\w+)=(\S+)", found[1]))
+    try:
+        return spice_number(values["rloop"]), spice_number(values["cripple"])
+    except KeyError as missing:
+        raise CharacterisationError(f"txpll sets no default {missing}") from None
+
+
+def spice_number(text):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+             "f": 1e-15}
+    found = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise CharacterisationError(f"unreadable value {text!r}")
+    return float(found[1]) * scale.get(found[2] or "", 1.0)
+
+
+def kit_cells(netlist_text, texts):
+    """Kit cells used by the levels and decks that the leaf netlist does not define."""
+    defined = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist_text)}
+    used = sorted({name for text in texts for name in re.findall(r"\b\w+_ASAP7_75t_R\b", text)})
+    wanted = [name for name in used if name.lower() not in defined]
+    if not wanted:
+        return ""
+    blocks = re.findall(r"(?ims)^\.subckt\s+\S+.*?^\.ends", kitcells.cells(wanted))
+    keep = [block for block in blocks if re.match(r"(?i)\.subckt\s+(\S+)", block)[1].lower() not in defined]
+    return "\n\n".join(keep) + "\n"
+
+
+def fill(template, fields):
+    text = (DECKS / template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if left := re.search(r"@[A-Z_]+@", text):
+        raise CharacterisationError(f"{template}: field {left[0]} not filled")
+    return text
+
+
+# Stimulus
+
+def schedule(dwells, first_settle=STARTUP):
+    """Start and stop of each dwell's measuring window, in order, with extra settling after a range change."""
+    now, previous = 0.0, None
+    for index, dwell in enumerate(dwells):
+        settle = first_settle if index == 0 else dwell.settle
+        if previous is not None and dwell.range != previous.range:
+            settle += RANGE_SETTLE
+        dwell.switch = now
+        dwell.start = now + settle
+        dwell.stop = dwell.start + (dwell.window or
+                                    WINDOWS[dwell.range] * (1 - WINDOW_SHRINK * dwell.coarse / COARSE_UNITS))
+        now, previous = dwell.stop, dwell
+    return now
+
+
+def pwl(levels, dwells):
+    """PWL text that holds each dwell's level from the end of the previous dwell, with real edges."""
+    points = [f"0 {levels[0]}"]
+    for before, after, dwell in zip(levels, levels[1:], dwells[1:]):
+        if after != before:
+            points += [f"{dwell.switch:.6e} {before}", f"{dwell.switch + EDGE:.6e} {after}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def code_sources(dwells, ports):
+    """Sources for every code port of the DCO, and the vctrl offset against vrest."""
+    bits = {"range0": [d.range & 1 for d in dwells], "range1": [d.range >> 1 & 1 for d in dwells],
+            "dither": [d.dither for d in dwells]}
+    bits.update({f"coarse{k}": [int(k < d.coarse) for d in dwells] for k in range(COARSE_UNITS)})
+    bits.update({f"fine{b}": [d.fine >> b & 1 for d in dwells] for b in range(7)})
+    lines = []
+    for port in ports:
+        if port in bits:
+            levels = [f"{{{level}*vdd}}" for level in bits[port]]
+            lines.append(f"v{port} {port} vss {pwl(levels, dwells)}")
+        elif port == "bias_fast":
+            lines.append("vbias_fast bias_fast vss {vdd}")
+        elif port not in ("vctrl", "vrest", "outp", "outn", "vdd", "vss"):
+            raise CharacterisationError(f"dco port {port} has no stimulus")
+    offsets = [f"{d.offset:.6g}" for d in dwells]
+    # The source drives vctrl through 1 kOhm (about 30 ps with the varactors), since an ideal source alone
+    # between vctrl and vrest stalled the time step at ff with the converter as the load.
+    lines.append(f"voffset vctrl_source vrest {pwl(offsets, dwells)}\nrdrive vctrl_source vctrl 1k")
+    return "\n".join(lines)
+
+
+def divider_lines(ports, ratio):
+    """Divider by ratio on the converter output, with its reset released once the ring runs."""
+    lines = []
+    for port in ports:
+        if re.fullmatch(r"n[0-4]", port):
+            lines.append(f"v{port} {port} vss {{{ratio >> int(port[1]) & 1}*vdd}}")
+        elif port == "rst":
+            lines.append(f"vdiv_rst rst vss pwl(0 {{vdd}} {DIVIDER_RELEASE:.4e} {{vdd}} "
+                         f"{DIVIDER_RELEASE + EDGE:.4e} 0)")
+        elif port == "clk":
+            continue
+        elif port not in ("fb", "vdd", "vss"):
+            raise CharacterisationError(f"divider port {port} has no stimulus")
+    nets = ["osc" if port == "clk" else port for port in ports]
+    lines.append(f"xdivider {' '.join(nets)} divider")
+    lines.append("cw_fb fb vss {cwire*cscale}")
+    return "\n".join(lines)
+
+
+# Measurements
+
+def dwell_frequency(t, diff, start, stop):
+    """Frequency over one window from the zero crossings of the differential output, both directions."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise CharacterisationError(f"window {start:.4g} to {stop:.4g} s holds too few samples")
+    if np.ptp(diff[inside]) < MIN_SWING:
+        raise CharacterisationError(f"differential swing {np.ptp(diff[inside]):.3g} V from {start:.4g} to "
+                                    f"{stop:.4g} s, the ring is stopping")
+    found = np.sort(np.concatenate([measure.crossings(t[inside], diff[inside], 0.0, edge)
+                                    for edge in ("rise", "fall")]))
+    if found.size < MIN_CROSSINGS:
+        raise CharacterisationError(f"{found.size} crossings from {start:.4g} to {stop:.4g} s, the ring stopped "
+                                    "or runs too slowly to measure")
+    halves = np.diff(found)
+    if halves.max() > 1.3 * halves.min():
+        raise CharacterisationError(f"half periods from {halves.min():.4g} to {halves.max():.4g} s in one window")
+    return (found.size - 1) / (2 * (found[-1] - found[0]))
+
+
+def charge_between(t, current, start, stop):
+    """Charge of current from start to stop, by the trapezoid rule on the samples and their ends."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def step_capacitance(t, diff, current, before, after, step):
+    """Charge drawn through a step of vctrl over whole ring cycles, over the step.
+
+    The ring couples a large current at its own frequency onto vctrl, so the charge is taken between two
+    rising zero crossings, where that current's charge returns to the same value.
+    """
+    rising = measure.crossings(t, diff, 0.0, "rise")
+    first = rising[(rising > before.start) & (rising < before.stop)]
+    last = rising[(rising > after.start) & (rising < after.stop)]
+    if first.size == 0 or last.size == 0:
+        raise CharacterisationError("no rising crossing around a vctrl step")
+    if step == 0:
+        raise CharacterisationError("a vctrl step of zero")
+    return charge_between(t, current, first[-1], last[0]) / step
+
+
+def period_interpolate(points, code):
+    """Frequency at code from (code, frequency) points, with the period piecewise linear in the code."""
+    points = sorted(points)
+    codes = [p[0] for p in points]
+    periods = [1 / p[1] for p in points]
+    if not codes[0] <= code <= codes[-1]:
+        raise CharacterisationError(f"code {code} outside the measured {codes[0]} to {codes[-1]}")
+    return 1 / float(np.interp(code, codes, periods))
+
+
+def band_table(measured):
+    """bands[range][coarse] = [f at fine 0, f at fine 127] for every coarse code, from the measured codes."""
+    bands = []
+    for range_code in range(RANGES):
+        rows = []
+        for coarse in range(COARSE_UNITS + 1):
+            rows.append([period_interpolate([(c, measured[range_code][c][end]) for c in measured[range_code]],
+                                            coarse) for end in (0, 1)])
+        bands.append(rows)
+    return bands
+
+
+def fine_position(f_low, f_high, target):
+    """Fine code (float) at the target, with the period linear in the fine code."""
+    if not f_high > f_low > 0:
+        raise CharacterisationError(f"fine bank not rising: {f_low:.6g} Hz at 0, {f_high:.6g} Hz at 127")
+    return FINE_TOP * (1 / f_low - 1 / target) / (1 / f_low - 1 / f_high)
+
+
+def pick_band(bands, target):
+    """Range and coarse for the target as the band search picks them.
+
+    The lowest range wins whose band brackets the target with an eighth of the fine span to spare on each
+    side. Within it we take the coarse code that puts the fine code nearest mid-scale.
+    """
+    for range_code, rows in enumerate(bands):
+        fits = []
+        for coarse, (f_low, f_high) in enumerate(rows):
+            position = fine_position(f_low, f_high, target)
+            if FINE_TOP / 8 <= position <= FINE_TOP * 7 / 8:
+                fits.append((abs(position - FINE_MID), coarse, position))
+        if fits:
+            _, coarse, position = min(fits)
+            return range_code, coarse, position
+    raise CharacterisationError(f"no band brackets {target:.6g} Hz with an eighth of the fine span to spare")
+
+
+def clip_limits(volts, current, at_rest, share=CLIP_SHARE):
+    """Lowest and highest output voltage between which the current stays above share of its value at rest."""
+    volts, current = np.asarray(volts), np.asarray(current)
+    if volts.size < 3 or np.any(np.diff(volts) <= 0):
+        raise CharacterisationError("compliance sweep not increasing in voltage")
+    rest = int(np.argmin(np.abs(volts - at_rest)))
+    good = current >= share * current[rest]
+    if not good[rest]:
+        raise CharacterisationError("pump current at vrest below its own clip level")
+    low = rest
+    while low > 0 and good[low - 1]:
+        low -= 1
+    high = rest
+    while high < volts.size - 1 and good[high + 1]:
+        high += 1
+    return float(volts[low]), float(volts[high])
+
+
+def zero_crossing(xs, ys):
+    """x where y first changes sign, linear between the two points."""
+    for (x0, y0), (x1, y1) in zip(zip(xs, ys), zip(xs[1:], ys[1:])):
+        if y0 == 0:
+            return x0
+        if y0 * y1 < 0:
+            return x0 - y0 * (x1 - x0) / (y1 - y0)
+    raise CharacterisationError("no sign change")
+
+
+def sign_boundary(offsets, signs):
+    """Offset at which a sign turns from 0 to 1 as the offset rises, midway between the two points.
+
+    A sign that turns more than once is not a decision point, so it fails.
+    """
+    order = np.argsort(offsets)
+    offsets, signs = np.asarray(offsets)[order], np.asarray(signs)[order]
+    turns = np.nonzero(signs[1:] != signs[:-1])[0]
+    if turns.size != 1 or signs[0] != 0:
+        raise CharacterisationError(f"sign does not turn once from 0 to 1: {signs.tolist()}")
+    return 0.5 * (offsets[turns[0]] + offsets[turns[0] + 1])
+
+
+# Runs
+
+class Corner:
+    """Paths and values of one corner, from signoff's environment or built for a run outside it."""
+
+    def __init__(self, folder, corner=None, leaves=None, levels=None):
+        self.folder = Path(folder)
+        self.levels = [Path(levels) / path.name for path in LEVELS] if levels else LEVELS
+        self.folder.mkdir(parents=True, exist_ok=True)
+        if corner is None:
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+                if not os.environ.get(name):
+                    raise CharacterisationError(f"{name} is not set")
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.rscale = float(os.environ.get("SIGNOFF_RSCALE", "nan"))
+            self.cscale = float(os.environ.get("SIGNOFF_CSCALE", "nan"))
+            self.cwire = float(os.environ.get("SIGNOFF_CWIRE", "nan"))
+        else:
+            entry = corners.corner(corner)
+            self.header = self.folder / "header.sp"
+            self.header.write_text(corners.header(corner))
+            self.netlist = self.folder / "cells.sp"
+            found = sorted(Path(leaves or ROOT / "build" / "xschem").glob("*.spice"))
+            if not found:
+                raise CharacterisationError("no leaf netlists (make netlists)")
+            self.netlist.write_text("\n".join(path.read_text() for path in found))
+            self.name, self.vdd, self.temp = corner, float(entry["vdd"]), float(entry["temp"])
+            params = entry.get("params", {})
+            self.rscale, self.cscale = params.get("rscale", math.nan), params.get("cscale", math.nan)
+            self.cwire = params.get("cwire", math.nan)
+        for value, name in ((self.rscale, "rscale"), (self.cscale, "cscale"), (self.cwire, "cwire")):
+            if not value > 0:
+                raise CharacterisationError(f"corner {self.name} gives no {name}")
+        netlist_text = self.netlist.read_text()
+        decks = [(DECKS / name).read_text() for name in ("detector.sp",)]
+        self.kit = self.folder / "kit_cells.sp"
+        self.kit.write_text(kit_cells(netlist_text, [path.read_text() for path in self.levels] + decks))
+        self.includes = "\n".join(f".include {path.resolve()}" for path in
+                                  (self.netlist, self.kit, *self.levels))
+        self.ports = {name: subckt_ports(text, name) for name, text in (
+            ("dco", self.levels[0].read_text()), ("divider", self.levels[1].read_text()),
+            ("pfd", netlist_text), ("charge_pump", netlist_text))}
+
+
+def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12):
+    """One DCO transient through the dwells; each dwell's frequency, vrest and the waveform."""
+    stop = schedule(dwells)
+    if divider_ratio:
+        divider = divider_lines(corner.ports["divider"], divider_ratio)
+        divider += "\nvpfd_ref pfd_ref vss 0\nvpfd_rst pfd_rst vss 0\n"
+        nets = {"ref": "pfd_ref", "fb": "fb", "rst": "pfd_rst", "up": "pfd_up", "dn": "pfd_dn"}
+        divider += f"xpfd {' '.join(nets.get(port, port) for port in corner.ports['pfd'])} pfd"
+    else:
+        divider = "rfb fb vss 1meg"
+    data = f"{name}.txt"
+    deck = fill("dco_sweep.sp", {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
+                                 "SOURCES": code_sources(dwells, corner.ports["dco"]),
+                                 "DCO_PORTS": " ".join(corner.ports["dco"]), "DIVIDER": divider,
+                                 "STOP": f"{stop + 20e-12:.6e}", "MAX_STEP": f"{max_step:.3g}", "DATA": data})
+    folder = corner.folder / name
+    (folder / data).unlink(missing_ok=True)
+    spice.run(deck, folder, name)
+    try:
+        t, diff, vrest, current, fb = measure.read_wrdata(folder / data, ["diff", "v(vrest)", "vctrl_in", "v(fb)"])
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    frequencies = []
+    for d in dwells:
+        try:
+            frequencies.append(dwell_frequency(t, diff, d.start, d.stop))
+        except CharacterisationError as error:
+            raise CharacterisationError(f"{name} run, range {d.range}, coarse {d.coarse}, fine {d.fine}, "
+                                        f"dither {d.dither}, vctrl {d.offset:+.3f} V: {error}") from None
+    rest = [float(np.mean(vrest[(t >= d.start) & (t <= d.stop)])) for d in dwells]
+    return frequencies, rest, (t, diff, current, fb)
+
+
+def band_sweep(corner):
+    """Every range at the measured coarse codes, fine 0 and 127, and Kvp at mid-scale of the top one.
+
+    The varactor's slope differs on the two sides of vrest, so Kvp is taken over a step either side.
+    """
+    dwells = []
+    for range_code in range(RANGES):
+        for coarse in MEASURED_COARSE:
+            dwells += [Dwell(range_code, coarse, 0), Dwell(range_code, coarse, FINE_TOP)]
+            if coarse in KVP_COARSE:
+                dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP),
+                           Dwell(range_code, coarse, FINE_MID, offset=KVP_STEP)]
+    frequencies, _, _ = sweep(corner, dwells, "bands")
+    measured = {r: {} for r in range(RANGES)}
+    kvp_points, kvp_codes = [], []
+    found = dict(zip(((d.range, d.coarse, d.fine, d.offset) for d in dwells), frequencies))
+    for range_code in range(RANGES):
+        for coarse in MEASURED_COARSE:
+            measured[range_code][coarse] = (found[(range_code, coarse, 0, 0.0)],
+                                            found[(range_code, coarse, FINE_TOP, 0.0)])
+            if coarse in KVP_COARSE:
+                below = found[(range_code, coarse, FINE_MID, -KVP_STEP)]
+                above = found[(range_code, coarse, FINE_MID, KVP_STEP)]
+                kvp_points.append([0.5 * (below + above), (above - below) / (2 * KVP_STEP)])
+                kvp_codes.append([range_code, coarse, FINE_MID])
+    return measured, kvp_points, kvp_codes
+
+
+def code_sweep(corner, range_code, coarse, fine):
+    """The chosen fine code without and with dither and with vctrl either side of vrest, then fine 0 and 127.
+
+    The ring needs a few cycles to settle after a large code change, which would read as a false dither
+    step, so the small steps come first, from the code that the start-up has settled.
+    """
+    dwells = [Dwell(range_code, coarse, fine, window=DITHER_WINDOW),
+              Dwell(range_code, coarse, fine, dither=1, window=DITHER_WINDOW),
+              Dwell(range_code, coarse, fine, offset=-KVP_STEP), Dwell(range_code, coarse, fine, offset=KVP_STEP),
+              Dwell(range_code, coarse, 0), Dwell(range_code, coarse, FINE_TOP)]
+    frequencies, rest, (t, diff, current, fb) = sweep(corner, dwells, "code", divider_ratio=DIVIDE_BY)
+    capacitance = step_capacitance(t, diff, current, dwells[2], dwells[3], 2 * KVP_STEP)
+    delay = divider_delay(t, diff, fb, corner.vdd, DIVIDER_RELEASE + 0.5 * DIVIDE_BY / frequencies[0],
+                          1 / frequencies[0])
+    return frequencies, rest, capacitance, delay, dwells
+
+
+def divider_delay(t, diff, fb, vdd, after, period):
+    """Median time from the last rising zero crossing of the ring before each feedback edge to that edge."""
+    ring = measure.crossings(t, diff, 0.0, "rise")
+    edges = measure.crossings(t, fb, vdd / 2, "rise")
+    edges = edges[edges > after]
+    if edges.size < 2:
+        raise CharacterisationError(f"{edges.size} feedback edges after {after:.4g} s, the divider does not run")
+    delays = []
+    for edge in edges:
+        before = ring[ring < edge]
+        if before.size == 0:
+            raise CharacterisationError("feedback edge before any ring edge")
+        delays.append(edge - before[-1])
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.25 * period:
+        raise CharacterisationError(f"divider delay spreads from {delays.min():.4g} to {delays.max():.4g} s")
+    return float(np.median(delays))
+
+
+def read_columns(path, count):
+    """Columns of a plain wrdata file of a sweep (scale and value, no header)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    if data.shape[0] < 3 or data.shape[1] != count or not np.all(np.isfinite(data)):
+        raise CharacterisationError(f"{path}: expected at least 3 finite rows of {count} columns")
+    return tuple(data.T)
+
+
+def pump_run(corner, vrest):
+    folder = corner.folder / "pump"
+    up, dn = folder / "pump_up.txt", folder / "pump_dn.txt"
+    for path in (up, dn):
+        path.unlink(missing_ok=True)
+    deck = fill("pump.sp", {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
+                            "PUMP_PORTS": " ".join(corner.ports["charge_pump"]), "VREST": f"{vrest:.4f}",
+                            "VDD": f"{corner.vdd:.4f}", "UP_DATA": up.name, "DN_DATA": dn.name})
+    found = spice.figures(spice.run(deck, folder, "pump"))
+    try:
+        up_a = [found[f"icp_up_{code}"] * 1e-6 for code in range(32)]
+        dn_a = [found[f"icp_dn_{code}"] * 1e-6 for code in range(32)]
+        out_cap = found["out_cap_ff"] * 1e-15
+        volts, up_sweep = read_columns(up, 2)
+        volts_dn, dn_sweep = read_columns(dn, 2)
+    except KeyError as error:
+        raise CharacterisationError(f"pump run: {error}") from None
+    low = clip_limits(volts_dn, dn_sweep, vrest)[0]
+    high = clip_limits(volts, up_sweep, vrest)[1]
+    return up_a, dn_a, out_cap, low, high
+
+
+def detector_edges(offsets_ps, period=DETECTOR_PERIOD, first=1e-9):
+    """Reference and feedback rising edges, the feedback offset by each entry in turn."""
+    references = [first + k * period for k in range(len(offsets_ps))]
+    feedbacks = [edge + offset * 1e-12 for edge, offset in zip(references, offsets_ps)]
+    return references, feedbacks
+
+
+def inverted_clock(edges, period):
+    """PWL of a clock whose inverse rises at each edge, 50 % duty, for a kit inverter to invert."""
+    half = period / 2
+    points = ["0 {vdd}"]
+    for edge in edges:
+        points += [f"{edge - EDGE / 2:.6e} {{vdd}}", f"{edge + EDGE / 2:.6e} 0",
+                   f"{edge + half - EDGE / 2:.6e} 0", f"{edge + half + EDGE / 2:.6e} {{vdd}}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def detector_run(corner, vrest, code=PUMP_CODE):
+    """Net pump charge and flop sign of each comparison, against the feedback delay at the detector inputs."""
+    folder = corner.folder / "detector"
+    data = folder / "detector.txt"
+    data.unlink(missing_ok=True)
+    references, feedbacks = detector_edges(DETECTOR_OFFSETS_PS)
+    icp = "\n".join(f"vicp{bit} icp{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(5))
+    stop = references[-1] + DETECTOR_PERIOD * 0.75
+    deck = fill("detector.sp", {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
+                                "REF_PWL": inverted_clock(references, DETECTOR_PERIOD),
+                                "FB_PWL": inverted_clock(feedbacks, DETECTOR_PERIOD),
+                                "PFD_PORTS": " ".join(corner.ports["pfd"]), "ICP_SOURCES": icp,
+                                "PUMP_PORTS": " ".join(corner.ports["charge_pump"]),
+                                "VREST": f"{vrest:.4f}", "STOP": f"{stop:.6e}", "DATA": data.name})
+    spice.run(deck, folder, "detector")
+    try:
+        t, ref, fb, early, pump = measure.read_wrdata(data, ["v(ref)", "v(fb)", "v(early)", "pump"])
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    return detector_figures(t, ref, fb, early, pump, corner.vdd, DETECTOR_PERIOD, references)
+
+
+def detector_figures(t, ref, fb, early, pump, vdd, period, expected):
+    """Zero-charge offset of the pump and decision offset of the flop (fb less ref, s).
+
+    Each comparison's offset is measured at the detector inputs, its charge over the period around it and
+    its sign a half period after it. The first comparison only sets the state and is left out.
+    """
+    offsets, charges, signs = [], [], []
+    for number, nominal in enumerate(expected):
+        reference = nearest_edge(t, ref, vdd, nominal, period / 4)
+        feedback = nearest_edge(t, fb, vdd, nominal, period / 4)
+        if number == 0:
+            continue
+        if reference + period / 2 > t[-1]:
+            raise CharacterisationError("run ends before the last sign")
+        offsets.append(feedback - reference)
+        charges.append(charge_between(t, pump, reference - period / 2, reference + period / 2))
+        signs.append(int(np.interp(reference + period / 2, t, early) > vdd / 2))
+    if len(offsets) < 3:
+        raise CharacterisationError(f"{len(offsets)} comparisons, too few")
+    order = np.argsort(offsets)
+    offsets_sorted = [offsets[i] for i in order]
+    charge_sorted = [charges[i] for i in order]
+    if not charge_sorted[0] < 0 < charge_sorted[-1]:
+        raise CharacterisationError("net charge does not rise from negative to positive as the feedback is later")
+    return zero_crossing(offsets_sorted, charge_sorted), sign_boundary(offsets, signs), offsets, charges, signs
+
+
+def nearest_edge(t, v, vdd, nominal, reach):
+    """The one rising crossing of vdd/2 within reach of nominal."""
+    found = measure.crossings(t, v, vdd / 2, "rise")
+    found = found[np.abs(found - nominal) < reach]
+    if found.size != 1:
+        raise CharacterisationError(f"{found.size} rising edges within {reach:.3g} s of {nominal:.4g} s")
+    return float(found[0])
+
+
+# Table
+
+def characterise(corner, generator):
+    begun = child_seconds()
+    rloop, cripple = level_parameters(TOP.read_text())
+
+    # band table
+    clock = [child_seconds()]
+    measured, kvp_points, kvp_codes = band_sweep(corner)
+    clock.append(child_seconds())
+    bands = band_table(measured)
+    range_code, coarse, position = pick_band(bands, TARGET_HZ)
+    estimate = min(max(int(round(position)), 0), FINE_TOP - 1)
+
+    # the 4.8 GHz code
+    frequencies, rest, c_varactor, delay, _ = code_sweep(corner, range_code, coarse, estimate)
+    f_plain, f_dither, f_below, f_above, f_low, f_high = frequencies
+    clock.append(child_seconds())
+    bands[range_code][coarse] = [f_low, f_high]
+    period_step = (1 / f_low - 1 / f_high) / FINE_TOP
+    fine_step = TARGET_HZ ** 2 * period_step
+    dither_step = f_dither - f_plain
+    kvp = (f_above - f_below) / (2 * KVP_STEP)
+    if not (fine_step > 0 and dither_step > 0 and kvp > 0):
+        raise CharacterisationError(f"a tuning control does not raise the frequency: fine step {fine_step:.4g}, "
+                                    f"dither step {dither_step:.4g}, Kvp {kvp:.4g}")
+    kvp_points.append([f_plain, kvp])
+    kvp_codes.append([range_code, coarse, estimate])
+    position = estimate + (1 / f_plain - 1 / TARGET_HZ) / period_step
+    fine = min(max(int(math.floor(position)), 0), FINE_TOP - 1)
+    f_fine = 1 / (1 / f_plain - (fine - estimate) * period_step)
+    fraction = min(max((TARGET_HZ - f_fine) / dither_step, 0.0), 1.0)
+    vrest = float(np.mean(rest[:2] + rest[4:]))
+
+    # pump and detector
+    up_a, dn_a, c_pump, vctrl_low, vctrl_high = pump_run(corner, vrest)
+    clock.append(child_seconds())
+    pfd_offset, flop_offset, *_ = detector_run(corner, vrest)
+    clock.append(child_seconds())
+
+    r_ohm = rloop * corner.rscale
+    cr_f = cripple * corner.cscale
+    c_vctrl = cr_f + c_varactor + c_pump + corner.cwire * corner.cscale
+    table = {
+        "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
+        "bands": bands,
+        "bands_note": (f"measured at coarse {', '.join(map(str, MEASURED_COARSE))} of every range and at the "
+                       f"chosen coarse {coarse} of range {range_code}; the other coarse codes are interpolated "
+                       "with the period linear in the coarse code"),
+        "fine_step_hz": fine_step, "dither_step_hz": dither_step, "kvp_hz_per_v": kvp,
+        "kvp_points": kvp_points, "kvp_codes": kvp_codes,
+        "icp_a": [0.5 * (a + b) for a, b in zip(up_a, dn_a)], "icp_up_a": up_a, "icp_dn_a": dn_a,
+        "r_ohm": r_ohm, "cr_f": cr_f, "c_varactor_f": c_varactor, "c_pump_f": c_pump, "c_vctrl_f": c_vctrl,
+        "vrest_v": vrest, "vctrl_low_v": vctrl_low, "vctrl_high_v": vctrl_high,
+        "pfd_offset_s": pfd_offset, "flop_offset_s": flop_offset, "divider_delay_s": delay,
+        "codes_4g8": {"range": range_code, "coarse": coarse, "fine": fine, "frac": fraction},
+        "f_4g8_hz": f_fine + fraction * dither_step,
+        "generator": generator,
+        "cpu_minutes": (child_seconds() - begun) / 60,
+        "cpu_minutes_by_run": dict(zip(("bands", "code", "pump", "detector"),
+                                       (float(b - a) / 60 for a, b in zip(clock, clock[1:])))),
+    }
+    check(table)
+    return table
+
+
+def child_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def check(table):
+    """Fail on a table that lacks a key, holds a non-finite number or has bands of the wrong shape."""
+    if not isinstance(table, dict):
+        raise CharacterisationError("table is not a dict")
+    missing = [key for key in KEYS if key not in table]
+    if missing:
+        raise CharacterisationError(f"table lacks {', '.join(missing)}")
+    bands = table["bands"]
+    if len(bands) != RANGES or any(len(rows) != COARSE_UNITS + 1 for rows in bands):
+        raise CharacterisationError("bands must hold 4 ranges of 32 coarse codes")
+    numbers = [value for rows in bands for row in rows for value in row]
+    numbers += [table[key] for key in ("vdd", "temp", "f_ref_hz", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
+                                       "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",
+                                       "pfd_offset_s", "flop_offset_s", "divider_delay_s")]
+    if len(table["icp_a"]) != 32:
+        raise CharacterisationError("icp_a must hold 32 codes")
+    numbers += list(table["icp_a"]) + [value for point in table["kvp_points"] for value in point]
+    try:
+        finite = all(math.isfinite(float(value)) for value in numbers)
+    except (TypeError, ValueError):
+        finite = False
+    if not finite:
+        raise CharacterisationError("table holds a value that is not a finite number")
+    if any(not row[1] > row[0] > 0 for rows in bands for row in rows):
+        raise CharacterisationError("a band whose fine 127 is not above fine 0")
+    if not table["vctrl_low_v"] < table["vrest_v"] < table["vctrl_high_v"]:
+        raise CharacterisationError("vrest outside the pump's clip limits")
+    for key in ("fine_step_hz", "dither_step_hz", "kvp_hz_per_v", "r_ohm", "cr_f", "c_vctrl_f", "f_ref_hz"):
+        if not table[key] > 0:
+            raise CharacterisationError(f"{key} must be positive")
+    codes = table["codes_4g8"]
+    if not (0 <= codes["range"] < RANGES and 0 <= codes["coarse"] <= COARSE_UNITS
+            and 0 <= codes["fine"] <= FINE_TOP and 0 <= codes["frac"] <= 1):
+        raise CharacterisationError(f"codes_4g8 out of range: {codes}")
+    return table
+
+
+def rounded(value, digits=7):
+    """Floats cut to a few significant digits, so that a committed table stays small and readable."""
+    if isinstance(value, float):
+        return float(f"{value:.{digits}g}")
+    if isinstance(value, list):
+        return [rounded(item, digits) for item in value]
+    if isinstance(value, dict):
+        return {key: rounded(item, digits) for key, item in value.items()}
+    return value
+
+
+def load(path):
+    """A table from a JSON file, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path}: no such table")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharacterisationError(f"{path}: {error}") from None
+    return check(table)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="build the corner here instead of taking signoff's environment")
+    parser.add_argument("--out", required=True, help="run folder")
+    parser.add_argument("--leaves", help="folder of leaf netlists, outside signoff (default build/xschem)")
+    parser.add_argument("--levels", help="folder holding dco.sp and divider.sp, outside signoff (default spice)")
+    parser.add_argument("--table", help="where to write the table")
+    arguments = parser.parse_args()
+    corner = Corner(arguments.out, arguments.corner, arguments.leaves, arguments.levels)
+    generator = "python3 model/characterise.py " + " ".join(sys.argv[1:])
+    table = rounded(characterise(corner, generator))
+    text = json.dumps(table, indent=1)
+    Path(arguments.table or Path(arguments.out) / "table.json").write_text(text + "\n")
+    print(f"cpu_minutes = {table['cpu_minutes']:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,577 @@
+"""Sampled model of the transmit-clock PLL, stepped once a reference cycle.
+
+Within a cycle the model is exact for its blocks: the pump drives vctrl through R and C as piecewise
+exponentials, the DCO integrates its frequency into phase, and the divider fires on whole multiples of N.
+The logic (integral path, lock detection, coarse hop and the band search's arithmetic) mirrors the RTL.
+"""
+import json
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+RTL = Path(__file__).resolve().parent.parent / "rtl"
+TABLES = Path(__file__).resolve().parent / "tables"
+FINE_TOP = 127
+COARSE_TOP = 31
+LOCK_ERROR_S = 10e-12
+CLIP_TOLERANCE = 1e-9
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def rtl_value(path, name):
+    """A parameter's default or a localparam of the RTL, so that the mirror follows the logic."""
+    text = (RTL / path).read_text()
+    found = re.search(rf"\b{name}\s*=\s*(?:\d+'d)?(\d+)", text)
+    if not found:
+        raise ModelError(f"{path} sets no {name}")
+    return int(found[1])
+
+
+FRAC = rtl_value("txpll_ctrl.sv", "FRAC")
+HOP_WAIT = rtl_value("txpll_ctrl.sv", "HOP_WAIT")
+PUMP_CONSTANT = rtl_value("txpll_ctrl.sv", "RESET_PUMP_CONSTANT")
+ACQ_SHIFT = rtl_value("txpll_regs.sv", "RESET_ACQ_SHIFT")
+TRACK_SHIFT = rtl_value("txpll_regs.sv", "RESET_TRACK_SHIFT")
+COUNT_SHIFT = rtl_value("txpll_regs.sv", "RESET_COUNT_SHIFT")
+LOCK_SHIFT = rtl_value("txpll_regs.sv", "RESET_LOCK_SHIFT")
+
+
+def corner_table(corner):
+    """The committed table of a corner, for the logic bench."""
+    path = TABLES / f"{corner}.json"
+    if not path.is_file():
+        raise ModelError(f"{path}: no such table")
+    try:
+        table = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    try:
+        Plant(table, 16)
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{path}: {error!r}") from None
+    return table
+
+
+# Blocks from the table
+
+class Dco:
+    """Frequency of every code, with the period linear in the fine code and the dither as a share of a fine step.
+
+    Kvp at a code is the fine slope there times a ratio Kvp / fine slope, since the varactor and the fine
+    bank are both capacitors on the ring nodes. The ratio follows the swing, so it is taken from the
+    measured points of the same range, linear in the coarse code between them.
+    """
+
+    def __init__(self, table):
+        bands = np.asarray(table["bands"], dtype=float)
+        if bands.shape != (4, COARSE_TOP + 1, 2):
+            raise ModelError(f"bands have shape {bands.shape}, not (4, 32, 2)")
+        self.period_low = 1 / bands[:, :, 0]
+        self.period_step = (1 / bands[:, :, 0] - 1 / bands[:, :, 1]) / FINE_TOP
+        if np.any(self.period_step <= 0):
+            raise ModelError("a band whose fine code does not raise the frequency")
+        self.dither_share = table["dither_step_hz"] / table["fine_step_hz"]
+        overall = table["kvp_hz_per_v"] / table["fine_step_hz"]
+        self.ratios = [[] for _ in range(4)]
+        for (range_code, coarse, fine), (_, kvp) in zip(table.get("kvp_codes", []), table["kvp_points"]):
+            self.ratios[range_code].append((coarse, kvp / self.fine_slope(range_code, coarse, fine)))
+        self.ratios = [sorted(points) if points else [(0, overall)] for points in self.ratios]
+
+    def period(self, range_code, coarse, fine, dither=0):
+        return self.period_low[range_code, coarse] - self.period_step[range_code, coarse] * (
+            fine + dither * self.dither_share)
+
+    def frequency(self, range_code, coarse, fine, dither=0):
+        return 1 / self.period(range_code, coarse, fine, dither)
+
+    def fine_slope(self, range_code, coarse, fine):
+        """Hz per fine code at this code."""
+        return self.frequency(range_code, coarse, fine) ** 2 * self.period_step[range_code, coarse]
+
+    def kvp(self, range_code, coarse, fine):
+        points = self.ratios[range_code]
+        ratio = float(np.interp(coarse, [p[0] for p in points], [p[1] for p in points]))
+        return ratio * self.fine_slope(range_code, coarse, fine)
+
+
+@dataclass
+class Filter:
+    """Pump into vctrl, with R to vrest and all of vctrl's capacitance to ground; x is vctrl less vrest."""
+    r: float
+    c: float
+    x_low: float
+    x_high: float
+
+    @property
+    def tau(self):
+        return self.r * self.c
+
+    def settle(self, x, current, span):
+        """x after span and the integral of x over it, at constant pump current, clipped at the pump's limits."""
+        target = current * self.r
+        if (x >= self.x_high - CLIP_TOLERANCE and target >= x) or (x <= self.x_low + CLIP_TOLERANCE and target <= x):
+            return x, x * span
+        decay = math.exp(-span / self.tau)
+        return target + (x - target) * decay, target * span + (x - target) * self.tau * (1 - decay)
+
+    def clip_time(self, x, current):
+        """Time until x reaches a clip limit at constant current, or inf."""
+        target = current * self.r
+        for limit in (self.x_high, self.x_low):
+            if (target > limit > x + CLIP_TOLERANCE) or (target < limit < x - CLIP_TOLERANCE):
+                return self.tau * math.log((target - x) / (target - limit))
+        return math.inf
+
+    def clipped(self, x):
+        return min(max(x, self.x_low), self.x_high)
+
+
+# Plant
+
+@dataclass
+class Comparison:
+    reference: float
+    feedback: float
+
+    @property
+    def error(self):
+        return self.feedback - self.reference
+
+
+@dataclass
+class Plant:
+    """DCO, divider, detector, flop, pump and filter, stepped one reference cycle at a time.
+
+    cycle(codes) takes the logic's outputs for the cycle that starts at the current reference edge and
+    returns the feedback edges counted in it and the flop's sign at its middle, where the logic samples it.
+    Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes.
+    """
+    table: dict
+    n: int
+    offset_hz: float = 0.0
+    drift_hz_per_cycle: float = 0.0
+    held_hz: float = None
+    time: float = 0.0
+    phase: float = 0.0
+    x: float = 0.0
+    early: int = 0
+    cycles: int = 0
+    comparisons: list = field(default_factory=list)
+
+    def __post_init__(self):
+        table = self.table
+        if not 8 <= self.n <= 31:
+            raise ModelError(f"divide ratio {self.n} outside 8 to 31")
+        self.dco = Dco(table)
+        rest = table["vrest_v"]
+        self.filter = Filter(table["r_ohm"], table["c_vctrl_f"], table["vctrl_low_v"] - rest,
+                             table["vctrl_high_v"] - rest)
+        self.reference_period = 1 / table["f_ref_hz"]
+        self.icp_up = table.get("icp_up_a", table["icp_a"])
+        self.icp_dn = table.get("icp_dn_a", table["icp_a"])
+        self.pfd_offset = table["pfd_offset_s"]
+        self.flop_offset = table["flop_offset_s"]
+        self.divider_delay = table["divider_delay_s"]
+        self.up = self.dn = False
+        self.up_time = self.dn_time = 0.0
+        self.target = None
+        self.detector_queue = []
+        self.count_queue = []
+        self.pfd_reset = True
+
+    # DCO frequency of the cycle
+    def frequency(self, codes):
+        if self.held_hz is not None:
+            return self.held_hz
+        return (self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
+                + self.offset_hz + self.drift_hz_per_cycle * self.cycles)
+
+    def cycle(self, codes, length=None):
+        length = self.reference_period if length is None else length
+        start, end = self.time, self.time + length
+        middle = start + length / 2
+        frequency = self.frequency(codes)
+        kvp = 0.0 if self.held_hz is not None else self.dco.kvp(codes["range"], codes["coarse"], codes["fine"])
+        up_current = self.icp_up[codes["icp"]] if codes["pump_en"] else 0.0
+        dn_current = self.icp_dn[codes["icp"]] if codes["pump_en"] else 0.0
+
+        # divider reset, released at this edge
+        if codes["div_rst"]:
+            self.target = None
+            self.detector_queue.clear()
+            self.count_queue.clear()
+        elif self.target is None:
+            self.target = math.floor(self.phase) + self.n
+
+        # The reference edge meets the reset level of the cycle before, since the logic changes it after the edge.
+        if not self.pfd_reset:
+            self.reference_edge(start)
+        self.pfd_reset = bool(codes["pfd_rst"])
+        if self.pfd_reset:
+            self.up = self.dn = False
+
+        sampled = None
+        now = start
+        while True:
+            current = (up_current if self.up else 0.0) - (dn_current if self.dn else 0.0)
+            stop = min(end, self.filter.clip_time(self.x, current) + now)
+            if sampled is None:
+                stop = min(stop, middle)
+            if self.detector_queue:
+                stop = min(stop, self.detector_queue[0][0])
+            crossing = self.crossing(now, stop, frequency, kvp, current)
+            if crossing is not None:
+                stop = crossing
+            self.advance(stop - now, frequency, kvp, current)
+            now = stop
+
+            if crossing is not None:
+                edge = crossing + self.divider_delay
+                self.count_queue.append(edge)
+                self.detector_queue.append((max(edge - self.pfd_offset, crossing), edge))
+                self.detector_queue.sort()
+                self.target += self.n
+            while self.detector_queue and self.detector_queue[0][0] <= now:
+                _, edge = self.detector_queue.pop(0)
+                if not self.pfd_reset:
+                    self.feedback_edge(edge, end)
+            if sampled is None and now >= middle:
+                sampled = self.early
+            if now >= end:
+                break
+
+        counted = [edge for edge in self.count_queue if edge < end]
+        self.count_queue = [edge for edge in self.count_queue if edge >= end]
+        self.time = end
+        self.cycles += 1
+        return len(counted), sampled
+
+    def crossing(self, now, stop, frequency, kvp, current):
+        """Time in (now, stop] at which the phase reaches the divider's next count, or None."""
+        if self.target is None:
+            return None
+
+        def phase_at(span):
+            x, area = self.filter.settle(self.x, current, span)
+            return self.phase + frequency * span + kvp * area, frequency + kvp * x
+
+        span = stop - now
+        if phase_at(span)[0] < self.target:
+            return None
+        low, high = 0.0, span
+        guess = min(max((self.target - self.phase) / max(frequency + kvp * self.x, 1.0), 0.0), span)
+        for _ in range(40):
+            value, slope = phase_at(guess)
+            if value < self.target:
+                low = guess
+            else:
+                high = guess
+            if abs(value - self.target) < 1e-9:
+                break
+            step = guess - (value - self.target) / slope
+            guess = step if low < step < high else 0.5 * (low + high)
+        return now + guess
+
+    def advance(self, span, frequency, kvp, current):
+        if span <= 0:
+            return
+        x, area = self.filter.settle(self.x, current, span)
+        self.phase += frequency * span + kvp * area
+        self.x = self.filter.clipped(x) if current else x
+
+    def reference_edge(self, when):
+        self.up, self.up_time = True, when
+        if self.dn:
+            self.comparisons.append(Comparison(when, self.dn_time))
+            self.up = self.dn = False
+
+    def feedback_edge(self, edge, next_reference):
+        # The flop decides UP against DN at the rising DN, with its own offset.
+        lead = edge - (self.up_time if self.up else next_reference)
+        self.early = int(lead > self.flop_offset)
+        self.dn, self.dn_time = True, edge
+        if self.up:
+            self.comparisons.append(Comparison(self.up_time, edge))
+            self.up = self.dn = False
+
+
+# Logic, as the RTL does it
+
+@dataclass
+class Integral:
+    """Accumulator of 7 integer and FRAC fractional bits, clamped to 0.0 to 127.0, and its delta-sigma."""
+    value: int = 64 << FRAC
+    residue: int = 0
+    dither: int = 0
+
+    @property
+    def fine(self):
+        return self.value >> FRAC
+
+    def clock(self, early, enable, track, acq_shift=ACQ_SHIFT, track_shift=TRACK_SHIFT, preset=None):
+        shift = min(track_shift if track else acq_shift, FRAC)
+        step = 1 << (FRAC - shift)
+        top = FINE_TOP << FRAC
+        if preset is not None:
+            following = min(preset, top)
+        elif not enable:
+            following = self.value
+        elif early:
+            following = min(self.value + step, top)
+        else:
+            following = max(self.value - step, 0)
+        total = self.residue + (following & ((1 << FRAC) - 1))
+        self.value, self.residue, self.dither = following, total & ((1 << FRAC) - 1), total >> FRAC
+
+
+@dataclass
+class LockDetect:
+    """Lock after two balanced windows off the rails, loss after a window on a rail or two one-sided windows."""
+    shift: int = LOCK_SHIFT
+    cycle: int = 0
+    ups: int = 0
+    all_on_rail: bool = True
+    none_on_rail: bool = True
+    was_balanced: bool = False
+    was_one_sided: bool = False
+    lock: bool = False
+    loss: bool = False
+
+    def clock(self, enable, sign, fine):
+        window = 1 << min(max(self.shift, 3), 8)
+        on_rail = fine in (0, FINE_TOP)
+        self.loss = False
+        if not enable:
+            self.__init__(self.shift)
+            return
+        if self.cycle == window - 1:
+            imbalance = abs(2 * (self.ups + sign) - window)
+            balanced = 4 * imbalance <= window
+            one_sided = 4 * imbalance >= 3 * window
+            fresh = balanced and self.none_on_rail and not on_rail
+            if not self.lock:
+                if self.was_balanced and fresh:
+                    self.lock = True
+            elif (self.all_on_rail and on_rail) or (self.was_one_sided and one_sided):
+                self.lock, self.loss = False, True
+                fresh, one_sided = False, False
+            self.cycle, self.ups, self.all_on_rail, self.none_on_rail = 0, 0, True, True
+            self.was_balanced, self.was_one_sided = fresh, one_sided
+        else:
+            self.cycle += 1
+            self.ups += sign
+            self.all_on_rail = self.all_on_rail and on_rail
+            self.none_on_rail = self.none_on_rail and not on_rail
+
+
+def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT):
+    """Band search as the RTL runs it, on counts of whole feedback edges: codes, or None for cal_fail."""
+    window = 1 << min(max(count_shift, 4), 8)
+
+    def count(range_code, coarse, fine, cycles):
+        return math.floor(dco.frequency(range_code, coarse, fine) * cycles / (n * f_ref))
+
+    # lowest range whose top code reaches the target
+    for range_code in range(4):
+        if count(range_code, COARSE_TOP, 64, window) >= window:
+            break
+    else:
+        return None
+
+    # largest coarse code at or below the target
+    code, coarse, bit = 0, 16, 4
+    while True:
+        keep = coarse if count(range_code, coarse, 64, window) <= window else code
+        if bit == 0:
+            coarse = keep
+            break
+        code, coarse, bit = keep, keep | (1 << (bit - 1)), bit - 1
+
+    # band check with an eighth of the fine span to spare, one neighbour tried
+    target, tried = 8 * window, False
+    while True:
+        low, high = count(range_code, coarse, 0, target), count(range_code, coarse, FINE_TOP, target)
+        below, above = target - low, high - target
+        low_ok = below > 0 and 8 * below >= high - low
+        high_ok = above > 0 and 8 * above >= high - low
+        if high > low and low_ok and high_ok:
+            break
+        if not tried and not high_ok and coarse != COARSE_TOP:
+            coarse, tried = coarse + 1, True
+        elif not tried and high_ok and coarse != 0:
+            coarse, tried = coarse - 1, True
+        else:
+            return None
+
+    # fine codes per coarse unit, start code and pump code, each a rounded quotient of 8 bits
+    span = high - low
+    neighbour = coarse - 1 if coarse == COARSE_TOP else coarse + 1
+    difference = abs(count(range_code, neighbour, 64, 32 * window) - count(range_code, coarse, 64, 32 * window))
+
+    def quotient(dividend, divisor):
+        return 255 if dividend >= divisor << 8 else dividend // divisor
+
+    fine_start = quotient(127 * below + span // 2, span)
+    per_unit = quotient(127 * difference + 2 * span, 4 * span)
+    pump = quotient(((pump_constant << min(max(count_shift, 4), 8)) >> 8) + span // 2, span)
+    return {"range": range_code, "coarse": coarse, "fine_start": min(fine_start, 127),
+            "codes_per_unit": min(per_unit, 127), "icp": 31 if pump > 31 else max(pump, 1)}
+
+
+class Logic:
+    """The logic from the end of the band search: divider reset and release, pump on, integral path, hops."""
+
+    def __init__(self, found, acq_shift=ACQ_SHIFT, track_shift=TRACK_SHIFT, lock_shift=LOCK_SHIFT, tracking=False):
+        self.range, self.coarse = found["range"], found["coarse"]
+        self.codes_per_unit, self.icp = found["codes_per_unit"], found["icp"]
+        self.integral = Integral(found["fine_start"] << FRAC)
+        self.preset = found["fine_start"] << FRAC
+        self.lock = LockDetect(lock_shift)
+        self.acq_shift, self.track_shift, self.tracking = acq_shift, track_shift, tracking
+        self.mode = "divider_reset"
+        self.div_rst, self.pump_en, self.pfd_rst = 1, 0, 1
+        self.hop_timer = 0
+        self.sign = 0
+
+    def codes(self):
+        return {"range": self.range, "coarse": self.coarse, "fine": self.integral.fine,
+                "dither": self.integral.dither, "icp": self.icp, "pump_en": self.pump_en,
+                "div_rst": self.div_rst, "pfd_rst": self.pfd_rst}
+
+    def clock(self, early):
+        """One reference edge, with the sign that was retimed on the falling edge before it."""
+        self.sign = early
+        running = self.mode == "run"
+        fine = self.integral.fine
+        hop_up = running and self.codes_per_unit and not self.hop_timer and fine >= 112 and self.coarse != 31
+        hop_down = running and self.codes_per_unit and not self.hop_timer and fine <= 15 and self.coarse != 0
+        track = self.lock.lock or self.tracking
+        preset = None
+        if self.mode in ("divider_reset", "divider_release"):
+            preset = self.preset
+        elif hop_up or hop_down:
+            unit = self.codes_per_unit << FRAC
+            value = self.integral.value
+            preset = max(value - unit, 0) if hop_up else min(value + unit, FINE_TOP << FRAC)
+        self.integral.clock(self.sign, running, track, self.acq_shift, self.track_shift, preset)
+        self.lock.clock(running, self.sign, fine)
+        if hop_up or hop_down:
+            self.coarse += 1 if hop_up else -1
+            self.hop_timer = HOP_WAIT
+        elif self.hop_timer:
+            self.hop_timer -= 1
+
+        # sequencer
+        if self.mode == "divider_reset":
+            self.mode = "divider_release"
+        elif self.mode == "divider_release":
+            if not self.div_rst:
+                self.mode, self.pump_en, self.pfd_rst = "run", 1, 0
+            self.div_rst = 0
+
+
+# Loop runs
+
+def lock_run(table, n, start_phase, tracking=False):
+    """From the end of the band search at ratio n, with the DCO at start_phase (cycles) when the divider is released.
+
+    Yields, for every reference cycle, the lock flag, the phase error of its comparison (s, None where
+    there was none) and the codes.
+    """
+    plant = Plant(table, n)
+    found = search(plant.dco, n, table["f_ref_hz"])
+    if found is None:
+        raise ModelError(f"band search fails at N = {n}")
+    logic = Logic(found, tracking=tracking)
+    early = 0
+    while True:
+        logic.clock(early)
+        codes = logic.codes()
+        if codes["div_rst"] == 0 and plant.target is None:
+            plant.phase = start_phase
+        seen = len(plant.comparisons)
+        _, early = plant.cycle(codes)
+        yield logic.lock.lock, plant.comparisons[-1].error if len(plant.comparisons) > seen else None, codes
+
+
+def lock_time(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300):
+    """Time (s) from the end of the band search until the logic declares lock with every comparison from then
+    on within bound, judged over hold cycles after it; inf when that is not reached within cycles.
+    """
+    period = 1 / table["f_ref_hz"]
+    since = None
+    for number, (lock, error, _) in zip(range(cycles), lock_run(table, n, start_phase)):
+        steady = lock and error is not None and abs(error) <= bound
+        if not steady:
+            since = None
+        elif since is None:
+            since = number
+        elif number - since >= hold:
+            return (since + 1) * period
+    return math.inf
+
+
+def worst(values):
+    """Largest value and its key, from a dict; fails on an empty one or one that holds a non-number."""
+    if not values:
+        raise ModelError("nothing to take the worst of")
+    key = max(values, key=lambda k: values[k])
+    if not isinstance(values[key], (int, float)) or math.isnan(values[key]):
+        raise ModelError(f"value {values[key]!r} at {key}")
+    return values[key], key
+
+
+def step_response(table, start, step, cycles, step_cycle):
+    """Phase error (s) at each reference edge 0 to cycles - 1, the reference stepping later by step from edge
+    step_cycle on.
+
+    The run enters by the tracking entry from the start state of the transistor run: its ratio, codes, pump
+    code, accumulator, vctrl and the feedback's offset from the reference at edge 0 (offset_s). The DCO is
+    trimmed by offset_hz so that the accumulator at which the settling run locked (locked_accumulator, or
+    else the start accumulator) gives N times the reference, plus frequency_error_hz where the start state
+    gives one. The table's own frequency error is not part of the loop's response, while the start code's
+    distance from the locked one is.
+    """
+    period = 1 / table["f_ref_hz"]
+    wanted = start["offset_s"]
+    n = start["ratio"]
+    locked = start.get("locked_accumulator", start["accumulator"])
+    track_shift = start.get("track_shift", TRACK_SHIFT)
+
+    def run(phase):
+        plant = Plant(table, n)
+        codes = {"range": start["range"], "coarse": start["coarse"], "fine": 0, "dither": 0,
+                 "icp": start["pump_code"], "pump_en": 1, "div_rst": 0, "pfd_rst": 0}
+        integral = Integral(int(round(start["accumulator"] * (1 << FRAC))), 0, 0)
+        codes["fine"] = integral.fine
+        plant.offset_hz = (n * table["f_ref_hz"] + start.get("frequency_error_hz", 0.0)
+                           - plant.dco.frequency(codes["range"], codes["coarse"], locked))
+        plant.x = start["vctrl_v"] - table["vrest_v"]
+        plant.time, plant.phase, plant.target = -period, phase, n
+        early = start.get("early", 0)
+        plant.cycle(codes)
+        errors = []
+        for edge in range(cycles):
+            if edge > 0:
+                integral.clock(early, True, True, track_shift=track_shift)
+            codes["fine"], codes["dither"] = integral.fine, integral.dither
+            length = period + (step if edge + 1 == step_cycle else 0.0)
+            reference = plant.time
+            _, early = plant.cycle(codes, length)
+            found = [c.error for c in plant.comparisons if abs(c.reference - reference) < 1e-15]
+            errors.append(found[0] if found else math.nan)
+        return errors
+
+    phase = n - n * table["f_ref_hz"] * (wanted - table["divider_delay_s"] + period)
+    for _ in range(3):
+        errors = run(phase)
+        if math.isnan(errors[0]):
+            raise ModelError("no comparison at the first reference edge of the step response")
+        phase += (errors[0] - wanted) * n * table["f_ref_hz"]
+    return errors

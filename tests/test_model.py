@@ -1,0 +1,275 @@
+"""Loop model against hand-computed cases."""
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise  # noqa: E402
+import loop_model as lm  # noqa: E402
+
+F_REF = 300e6
+
+
+def synthetic_table():
+    """Four ranges of bands with the period linear in coarse and fine, about like the DCO at tt."""
+    bands = []
+    for range_code in range(4):
+        base = 250e-12 / 1.33 ** range_code
+        rows = []
+        for coarse in range(32):
+            low = base * (2.0 - 0.03 * coarse)
+            high = low - 2.5 * 0.03 * base
+            rows.append([1 / low, 1 / high])
+        bands.append(rows)
+    table = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "f_ref_hz": F_REF, "bands": bands,
+             "fine_step_hz": 4.0e6, "dither_step_hz": 4.2e6, "kvp_hz_per_v": 0.76e9,
+             "kvp_points": [[4.8e9, 0.76e9]], "icp_a": [20e-6 * code for code in range(32)],
+             "r_ohm": 10e3, "cr_f": 80e-15, "c_vctrl_f": 120e-15, "vrest_v": 0.376, "vctrl_low_v": 0.22,
+             "vctrl_high_v": 0.45, "pfd_offset_s": 0.0, "flop_offset_s": 0.0, "divider_delay_s": 40e-12,
+             "codes_4g8": {"range": 2, "coarse": 10, "fine": 60, "frac": 0.5}, "generator": "test"}
+    return characterise.check(table)
+
+
+def codes(**changes):
+    found = {"range": 2, "coarse": 10, "fine": 64, "dither": 0, "icp": 8, "pump_en": 0, "div_rst": 0,
+             "pfd_rst": 0}
+    found.update(changes)
+    return found
+
+
+def locked_plant(table, n=16, error=0.0):
+    """A plant whose DCO runs at exactly N times the reference, first feedback edge error after edge 0."""
+    plant = lm.Plant(table, n)
+    plant.offset_hz = n * F_REF - plant.dco.frequency(2, 10, 64)
+    period = 1 / F_REF
+    plant.time, plant.target = -period, n
+    plant.phase = n - n * F_REF * (error - table["divider_delay_s"] + period)
+    return plant
+
+
+# DCO and filter
+
+def test_dco_ends_of_the_band_and_dither():
+    table = synthetic_table()
+    dco = lm.Dco(table)
+    low, high = table["bands"][1][7]
+    assert dco.frequency(1, 7, 0) == pytest.approx(low)
+    assert dco.frequency(1, 7, 127) == pytest.approx(high)
+    step = dco.period(1, 7, 40) - dco.period(1, 7, 41)
+    assert dco.period(1, 7, 40) - dco.period(1, 7, 40, 1) == pytest.approx(1.05 * step)
+
+
+def test_filter_exponential_and_area():
+    wire = lm.Filter(10e3, 100e-15, -1.0, 1.0)
+    x, area = wire.settle(0.0, 20e-6, 1e-9)
+    assert x == pytest.approx(0.2 * (1 - math.exp(-1)))
+    assert area == pytest.approx(0.2 * 1e-9 - 0.2 * 1e-9 * (1 - math.exp(-1)))
+
+
+def test_filter_clips_and_holds():
+    wire = lm.Filter(10e3, 100e-15, -0.1, 0.05)
+    when = wire.clip_time(0.0, 20e-6)
+    assert when == pytest.approx(1e-9 * math.log(0.2 / 0.15))
+    assert wire.settle(0.05, 20e-6, 1e-9) == (0.05, pytest.approx(0.05e-9))
+    assert wire.clip_time(0.0, -20e-6) == pytest.approx(1e-9 * math.log(0.2 / 0.1))
+
+
+# Plant
+
+def test_counts_follow_the_frequency():
+    table = synthetic_table()
+    plant = lm.Plant(table, 10)
+    plant.held_hz = 2 * 10 * F_REF
+    counts = [plant.cycle(codes())[0] for _ in range(6)]
+    assert counts[1:] == [2] * 5
+
+
+def test_sign_of_a_slow_and_a_fast_dco():
+    table = synthetic_table()
+    for offset, early in ((-30e6, 1), (30e6, 0)):
+        plant = locked_plant(table)
+        plant.offset_hz += offset
+        signs = [plant.cycle(codes())[1] for _ in range(8)]
+        assert signs[-1] == early
+
+
+def test_proportional_step_known_answer():
+    # With a short time constant every comparison's charge moves the next feedback edge by Kvp R Q / f.
+    table = synthetic_table()
+    table["c_vctrl_f"] = 2e-15
+    table["vctrl_low_v"], table["vctrl_high_v"] = -5.0, 5.0
+    plant = locked_plant(table)
+    kvp = plant.dco.kvp(2, 10, 64)
+    gain = kvp * table["r_ohm"] * table["icp_a"][8] / (16 * F_REF)
+    step = 20e-12
+    errors = []
+    for edge in range(8):
+        reference = plant.time
+        plant.cycle(codes(pump_en=1), 1 / F_REF + (step if edge == 2 else 0.0))
+        errors.append([c.error for c in plant.comparisons if abs(c.reference - reference) < 1e-15])
+    first, second = errors[3][0], errors[4][0]
+    assert first == pytest.approx(-step, abs=0.05e-12)
+    assert second / first == pytest.approx(1 - gain, rel=0.02)
+
+
+def test_pump_current_clips_vctrl():
+    table = synthetic_table()
+    plant = locked_plant(table, error=1e-9)
+    plant.cycle(codes(pump_en=1, icp=31))
+    plant.cycle(codes(pump_en=1, icp=31))
+    assert plant.x <= table["vctrl_high_v"] - table["vrest_v"] + 1e-9
+
+
+# Logic
+
+def test_integral_steps_clamps_and_dithers():
+    integral = lm.Integral(126 << lm.FRAC)
+    for _ in range(20):
+        integral.clock(1, True, False, acq_shift=2)
+    assert integral.value == 127 << lm.FRAC and integral.dither == 0
+    integral = lm.Integral((40 << lm.FRAC) + (1 << (lm.FRAC - 2)))
+    dithers = []
+    for _ in range(8):
+        integral.clock(0, False, True)
+        dithers.append(integral.dither)
+    assert sum(dithers) == 2 and integral.fine == 40
+    integral.clock(0, True, True, track_shift=8)
+    assert integral.value == (40 << lm.FRAC) + (1 << (lm.FRAC - 2)) - (1 << (lm.FRAC - 8))
+
+
+def test_lock_detect_locks_and_loses():
+    detect = lm.LockDetect(shift=3)
+    for number in range(16):
+        detect.clock(True, number % 2, 64)
+    assert detect.lock
+    for _ in range(16):
+        detect.clock(True, 1, 64)
+    assert not detect.lock
+
+
+def test_search_picks_a_bracketing_band_and_fails_outside():
+    table = synthetic_table()
+    dco = lm.Dco(table)
+    for n in (8, 12, 16):
+        found = lm.search(dco, n, F_REF)
+        low = dco.frequency(found["range"], found["coarse"], 0)
+        high = dco.frequency(found["range"], found["coarse"], 127)
+        assert low < n * F_REF < high
+        assert found["fine_start"] == pytest.approx(127 * (n * F_REF - low) / (high - low), abs=1.5)
+    assert lm.search(dco, 31, F_REF) is None
+
+
+def test_search_pump_code_scales_with_ratio():
+    table = synthetic_table()
+    dco = lm.Dco(table)
+    first, second = (lm.search(dco, n, F_REF, pump_constant=1000) for n in (8, 16))
+    assert second["icp"] != first["icp"]
+
+
+def test_lock_from_release_within_a_few_microseconds():
+    table = synthetic_table()
+    times = [lm.lock_time(table, 16, phase, 2000) for phase in (0.0, 0.5)]
+    assert all(0 < t < 3e-6 for t in times)
+
+
+def test_worst_either_order():
+    assert lm.worst({"a": 1.0, "b": 3.0}) == (3.0, "b")
+    assert lm.worst({"b": 3.0, "a": 1.0}) == (3.0, "b")
+    with pytest.raises(lm.ModelError):
+        lm.worst({})
+    with pytest.raises(lm.ModelError):
+        lm.worst({"a": float("nan")})
+
+
+# Step response
+
+def test_step_response_starts_at_its_offset_and_settles():
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "accumulator": 64.0, "pump_code": 8, "vctrl_v": table["vrest_v"],
+             "offset_s": 2e-12, "ratio": 16}
+    errors = lm.step_response(table, start, 30e-12, 40, 2)
+    assert errors[0] == pytest.approx(2e-12, abs=0.05e-12)
+    assert errors[2] == pytest.approx(2e-12 - 30e-12, abs=1e-12)
+    assert abs(errors[-1]) < 5e-12
+
+
+# Table
+
+def test_table_missing_or_garbled_fails(tmp_path):
+    table = synthetic_table()
+    broken = copy.deepcopy(table)
+    del broken["icp_a"]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(broken)
+    broken = copy.deepcopy(table)
+    broken["kvp_hz_per_v"] = float("nan")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(broken)
+    broken = copy.deepcopy(table)
+    broken["bands"][0][3] = [5e9, 4e9]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(broken)
+    path = tmp_path / "table.json"
+    path.write_text("{not json")
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.load(path)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.load(tmp_path / "none.json")
+    path.write_text(json.dumps(table))
+    assert characterise.load(path)["r_ohm"] == 10e3
+
+
+def test_kvp_follows_the_measured_points_of_each_range():
+    table = synthetic_table()
+    dco = lm.Dco(table)
+    table["kvp_codes"] = [[0, 16, 64], [3, 16, 64], [3, 30, 64]]
+    table["kvp_points"] = [[0, 0.5e9], [0, 0.7e9], [0, 0.9e9]]
+    dco = lm.Dco(table)
+    assert dco.kvp(0, 16, 64) == pytest.approx(0.5e9)
+    assert dco.kvp(3, 30, 64) == pytest.approx(0.9e9)
+    middle = 0.5 * (0.7e9 / dco.fine_slope(3, 16, 64) + 0.9e9 / dco.fine_slope(3, 30, 64))
+    assert dco.kvp(3, 23, 64) == pytest.approx(middle * dco.fine_slope(3, 23, 64))
+
+
+def test_logic_settings_come_from_the_rtl():
+    assert lm.rtl_value("txpll_ctrl.sv", "FRAC") == lm.FRAC == 12
+    with pytest.raises(lm.ModelError):
+        lm.rtl_value("txpll_ctrl.sv", "NO_SUCH_PARAMETER")
+
+
+def test_step_response_keeps_the_start_code_offset():
+    # Locked at 64.5 but started at code 64, the DCO runs half a fine step slow and the feedback drifts late.
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "accumulator": 64.0, "locked_accumulator": 64.5, "pump_code": 8,
+             "vctrl_v": table["vrest_v"], "offset_s": 0.0, "ratio": 16}
+    errors = lm.step_response(table, start, 30e-12, 4, 3)
+    assert errors[1] > errors[0] + 0.2e-12
+    start["locked_accumulator"] = 63.5
+    assert lm.step_response(table, start, 30e-12, 4, 3)[1] < -0.2e-12
+
+
+def test_divider_release_gives_the_first_edge_after_n_periods():
+    # Released at 0.95 of a DCO cycle, the tenth DCO edge after it comes 9.05 periods later, inside the
+    # first reference cycle even with the DCO 5 % slow; one period more would miss it.
+    table = synthetic_table()
+    plant = lm.Plant(table, 10)
+    plant.held_hz = 10 * F_REF * 0.95
+    plant.cycle(codes(div_rst=1))
+    plant.phase = 0.95
+    counts = [plant.cycle(codes(pfd_rst=1))[0] for _ in range(3)]
+    assert counts == [1, 0, 1]
+
+
+def test_committed_tables_load_and_a_wrong_one_fails(tmp_path, monkeypatch):
+    for corner in ("tt", "ss", "ff"):
+        assert lm.corner_table(corner)["corner"] == corner
+    monkeypatch.setattr(lm, "TABLES", tmp_path)
+    with pytest.raises(lm.ModelError):
+        lm.corner_table("tt")
+    (tmp_path / "tt.json").write_text('{"bands": []}')
+    with pytest.raises(lm.ModelError):
+        lm.corner_table("tt")

@@ -1,0 +1,69 @@
+"""Figures of the model and loop benches, with the transistor loop stubbed."""
+import math
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench  # noqa: E402
+import loop_model as lm  # noqa: E402
+from test_model import synthetic_table  # noqa: E402
+
+
+def test_model_error_known_answer_and_failures():
+    assert bench.model_error([-30e-12, -20e-12, -10e-12], [-30e-12, -23e-12, -9e-12], 30e-12) == pytest.approx(10)
+    assert bench.model_error([-30e-12, -20e-12], [-30e-12, -26e-12], -30e-12) == pytest.approx(20)
+    with pytest.raises(bench.BenchError):
+        bench.model_error([1e-12], [1e-12, 2e-12], 30e-12)
+    with pytest.raises(bench.BenchError):
+        bench.model_error([1e-12, math.nan], [1e-12, 2e-12], 30e-12)
+    with pytest.raises(bench.BenchError):
+        bench.model_error([1e-12], [1e-12], 0.0)
+
+
+def test_headroom_takes_the_largest_current_in_either_order():
+    table = synthetic_table()
+    assert bench.icp_headroom(table, {8: 20, 16: 10}) == pytest.approx(31 / 20)
+    assert bench.icp_headroom(table, {16: 10, 8: 20}) == pytest.approx(31 / 20)
+    with pytest.raises(bench.BenchError):
+        bench.icp_headroom(table, {8: 0})
+
+
+def test_pump_code_falls_as_the_ratio_rises():
+    codes = bench.pump_codes(synthetic_table())
+    assert sorted(codes) == list(range(8, 17))
+    assert codes[8] > codes[16]
+
+
+def test_rounded_keeps_seven_digits():
+    assert bench.characterise.rounded({"a": [1.23456789e-12, 3]}) == {"a": [1.234568e-12, 3]}
+
+
+def test_loop_comparison_against_the_model_itself(monkeypatch, tmp_path, capsys):
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "fine": 64, "accumulator": 64.25, "vctrl_v": table["vrest_v"] + 0.002,
+             "offset_s": -3e-12, "ratio": 16, "pump_code": 8, "track_shift": 8}
+    own = lm.step_response(table, start, 30e-12, 10, 1)
+    shifted = [e + (6e-12 if k >= 1 else 0.0) for k, e in enumerate(own)]
+    stub = types.ModuleType("loop")
+    stub.run = lambda folder, table: {"lock_error_ps": 4.0, "response": {
+        "step_s": 30e-12, "cycles": list(range(10)), "phase_error_s": shifted, "start": start}}
+    monkeypatch.setitem(sys.modules, "loop", stub)
+    failures = []
+    bench.loop_bench(tmp_path, table, failures)
+    printed = capsys.readouterr().out
+    assert "lock_error_ps = 4" in printed
+    assert "model_error_pct = 20" in printed and not failures
+
+
+def test_start_frequency_error_is_found_from_the_cycles_before_the_step():
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "fine": 64, "accumulator": 64.0, "vctrl_v": table["vrest_v"],
+             "offset_s": -2e-12, "ratio": 16, "pump_code": 8}
+    shifted = dict(start, frequency_error_hz=-3e6)
+    before = lm.step_response(table, shifted, 0.0, 4, 4)
+    assert bench.start_frequency_error(table, start, before) == pytest.approx(-3e6, rel=0.05)
+    before = lm.step_response(table, dict(start, frequency_error_hz=2e6), 0.0, 4, 4)
+    assert bench.start_frequency_error(table, start, before) == pytest.approx(2e6, rel=0.05)

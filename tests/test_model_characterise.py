@@ -1,0 +1,128 @@
+"""Block measurements of the model's characterisation on signals with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import characterise as ch  # noqa: E402
+
+Error = ch.CharacterisationError
+
+
+def ring(frequency, stop=3e-9, step=1e-12, phase=0.3):
+    t = np.arange(0, stop, step)
+    return t, 0.2 * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_window_frequency_known_answer():
+    t, diff = ring(4.8e9)
+    assert ch.dwell_frequency(t, diff, 0.5e-9, 1.2e-9) == pytest.approx(4.8e9, rel=1e-4)
+    t, diff = ring(2.4e9)
+    assert ch.dwell_frequency(t, diff, 0.5e-9, 1.6e-9) == pytest.approx(2.4e9, rel=1e-4)
+
+
+def test_window_without_enough_crossings_fails():
+    t, diff = ring(1e9)
+    with pytest.raises(Error):
+        ch.dwell_frequency(t, diff, 0.5e-9, 0.9e-9)
+    with pytest.raises(Error):
+        ch.dwell_frequency(t, 0 * diff + 0.1, 0.5e-9, 2.5e-9)
+    t, diff = ring(4.8e9)
+    with pytest.raises(Error, match="swing"):
+        ch.dwell_frequency(t, 0.2 * diff, 0.5e-9, 1.2e-9)
+
+
+def test_step_capacitance_over_whole_cycles():
+    # 40 fF charged by 40 mV over 100 ps, under a ring current of 100 uA that carries no net charge
+    t, diff = ring(5e9, stop=6e-9, phase=0.0)
+    ramp = (t > 2.5e-9) & (t < 2.6e-9)
+    current = 100e-6 * np.cos(2 * np.pi * 5e9 * t) + np.where(ramp, 40e-15 * 0.04 / 100e-12, 0.0)
+    before, after = ch.Dwell(0, 0, 0, start=1e-9, stop=2.4e-9), ch.Dwell(0, 0, 0, start=3e-9, stop=5e-9)
+    assert ch.step_capacitance(t, diff, current, before, after, 0.04) == pytest.approx(40e-15, rel=0.02)
+
+
+def test_band_table_interpolates_the_period():
+    measured = {r: {0: (2e9, 2.2e9), 16: (3e9, 3.3e9), 31: (4e9, 4.4e9)} for r in range(4)}
+    bands = ch.band_table(measured)
+    assert bands[2][16] == pytest.approx([3e9, 3.3e9])
+    assert 1 / bands[1][8][0] == pytest.approx(0.5 * (1 / 2e9 + 1 / 3e9))
+    with pytest.raises(Error):
+        ch.period_interpolate([(0, 2e9), (16, 3e9)], 20)
+
+
+def test_fine_position_and_band_pick():
+    assert ch.fine_position(4e9, 5e9, 4e9) == 0
+    assert ch.fine_position(4e9, 5e9, 5e9) == pytest.approx(127)
+    middle = 1 / (0.5 / 4e9 + 0.5 / 5e9)
+    assert ch.fine_position(4e9, 5e9, middle) == pytest.approx(63.5)
+    with pytest.raises(Error):
+        ch.fine_position(5e9, 4e9, 4.5e9)
+    bands = [[[4.0e9 + 0.1e9 * c, 4.5e9 + 0.1e9 * c] for c in range(32)] for _ in range(4)]
+    range_code, coarse, position = ch.pick_band(bands, 4.8e9)
+    assert (range_code, coarse) == (0, 6) and 50 < position < 60
+    with pytest.raises(Error):
+        ch.pick_band(bands, 9e9)
+
+
+def test_clip_limits_both_sides():
+    volts = np.linspace(0, 0.7, 141)
+    current = np.clip(1 - np.abs(volts - 0.35) / 0.2, 0, 0.5) * 2
+    assert ch.clip_limits(volts, current, 0.35) == pytest.approx((0.24, 0.46), abs=0.006)
+    with pytest.raises(Error):
+        ch.clip_limits(volts[::-1], current, 0.35)
+
+
+def test_zero_crossing_and_sign_boundary():
+    assert ch.zero_crossing([-2, 0, 2], [-1, 1, 3]) == pytest.approx(-1.0)
+    with pytest.raises(Error):
+        ch.zero_crossing([0, 1], [1, 2])
+    assert ch.sign_boundary([-3, -1, 1, 3], [0, 0, 1, 1]) == 0
+    assert ch.sign_boundary([3, 1, -1, -3], [1, 1, 0, 0]) == 0
+    with pytest.raises(Error):
+        ch.sign_boundary([-3, -1, 1, 3], [1, 1, 0, 0])
+    with pytest.raises(Error):
+        ch.sign_boundary([-3, -1, 1, 3], [0, 1, 0, 1])
+
+
+def test_detector_figures_known_offsets():
+    # pump of 100 uA for the time between the edges, flop deciding at -1 ps, pump zero at +2 ps
+    period, vdd = 1.2e-9, 0.7
+    offsets = [0, -6e-12, -3e-12, 0, 3e-12, 6e-12]
+    t = np.arange(0, 8e-9, 0.25e-12)
+    ref, fb, early, pump = (np.zeros_like(t) for _ in range(4))
+    references = [1e-9 + k * period for k in range(len(offsets))]
+    for edge, offset in zip(references, offsets):
+        ref += (t > edge) & (t < edge + period / 2)
+        fb += (t > edge + offset) & (t < edge + offset + period / 2)
+        low, high = sorted((edge, edge + offset - 2e-12))
+        pump += np.where((t >= low) & (t < high), 100e-6 * np.sign(offset - 2e-12), 0.0)
+        early[t > edge + 0.1e-9] = float(offset > -1e-12)
+    zero, decision, *_ = ch.detector_figures(t, ref * vdd, fb * vdd, early * vdd, pump, vdd, period, references)
+    assert zero == pytest.approx(2e-12, abs=0.1e-12)
+    assert decision == pytest.approx(-1.5e-12)
+
+
+def test_divider_delay_known_answer():
+    t, diff = ring(4.8e9, stop=6e-9, phase=0.0)
+    edges = np.arange(1, 30) * 8 / 4.8e9 + 35e-12
+    fb = np.zeros_like(t)
+    for edge in edges:
+        fb[(t >= edge) & (t < edge + 0.8e-9)] = 0.7
+    assert ch.divider_delay(t, diff, fb, 0.7, 1e-9, 1 / 4.8e9) == pytest.approx(35e-12, abs=1.5e-12)
+    with pytest.raises(Error):
+        ch.divider_delay(t, diff, 0 * fb, 0.7, 1e-9, 1 / 4.8e9)
+
+
+def test_subcircuit_ports_and_parameters():
+    text = ".subckt txpll ref clk_p\n+ vdd vss rloop=10k cripple=80f\n.ends\n"
+    assert ch.subckt_ports(text, "txpll") == ["ref", "clk_p", "vdd", "vss"]
+    assert ch.level_parameters(text) == (pytest.approx(10e3), pytest.approx(80e-15))
+    with pytest.raises(Error):
+        ch.subckt_ports(text, "dco")
+    with pytest.raises(Error):
+        ch.level_parameters(".subckt txpll a b rloop=10k\n")
+    assert ch.spice_number("2meg") == 2e6
+    with pytest.raises(Error):
+        ch.spice_number("ten")
