@@ -1,44 +1,150 @@
 #!/usr/bin/env python3
-"""Range, coarse and fine codes of the DCO for a target frequency, from short transients."""
+"""DCO decks, their frequency measurements, and the codes of a target frequency."""
 import json
 import math
-import re
+import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 import header as corners  # noqa: E402
 import measure  # noqa: E402
+import spice  # noqa: E402
 
 TEMPLATE = HERE / "dco_run.sp"
-LEAVES = ("ring_stage", "tune_cap", "plate_drv", "ring_bias")
+STEPS_TEMPLATE = HERE / "dco_steps.sp"
+KICK_TEMPLATE = HERE / "dco_kick.sp"
+DCO_NETLIST = ROOT / "spice" / "dco.sp"
+LEAVES = ("ring_stage", "tune_cap", "plate_drv", "ring_bias", "cml2cmos")
 FINE_MID = 64
 FINE_TOP = 127
 COARSE_TOP = 31
 KVP_STEP = 0.02
-STOP = 10e-9
-SETTLE = 3e-9
+# At ss the redesigned bias lets the ring start only after about 3 ns, and the lowest code comes within
+# 0.02 % of its frequency at about 7 ns.
+STOP = 12e-9
+SETTLE = 8e-9
 MIN_CYCLES = 8
 MIN_SWING = 0.1
+# A stepped run calls a ring dead below this differential swing. A mismatch seed at tt runs with 90 mV, so
+# the threshold only separates a running ring from the numerical noise of a stopped one.
+DEAD_SWING = 0.03
 KICK_AT = 5e-9
-KICK_EDGE = 20e-12
 KICK_SETTLE = 1e-9
 KICK_STOP = 12e-9
-# Stand-in for the CML-to-CMOS input on each output until that cell can be included.
-STAND_IN_LOAD = "cload_p outp vss {2f*cscale}\ncload_n outn vss {2f*cscale}"
-# gmin stepping can fail on the idle bank capacitors before source stepping finds the operating point,
-# so only a failure that ends the analysis counts.
-FAILURE = re.compile(r"(?im)^\s*error\b.*$|^.*(abort|timestep too small|doanalyses|source stepping failed|"
-                     r"simulation interrupted|no such vector|fatal).*$")
+
+EDGE = 20e-12
+DRIVE = "1k"
+
+# The DCO's own ports, with the nets a bench ties them to. bias_fast is held high, which bypasses the bias
+# filter so that the bias follows range and supply steps within a few nanoseconds.
+CODE_BITS = (["range0", "range1"] + [f"coarse{k}" for k in range(COARSE_TOP)]
+             + [f"fine{bit}" for bit in range(7)] + ["dither"])
+PORT_NETS = {name: name for name in CODE_BITS + ["vctrl", "vrest", "outp", "outn", "vdd", "vss"]}
+PORT_NETS["bias_fast"] = "vdd"
+
+# The CML-to-CMOS converter is the next stage of the DCO.
+LOAD = ("cwire_p outp vss {cwire*cscale}\ncwire_n outn vss {cwire*cscale}\n"
+        "xconvert outp outn convp convn vdd vss cml2cmos\n"
+        "cwire_convp convp vss {cwire*cscale}\ncwire_convn convn vss {cwire*cscale}")
 
 
 class RunError(RuntimeError):
     pass
 
+
+# Netlist reading
+
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comment lines dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RunError(f"continuation line with nothing to continue: {raw!r}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt(netlists, name):
+    """Ports and body lines of .subckt NAME, from the first netlist that defines it."""
+    for path in netlists:
+        lines = logical_lines(Path(path).read_text())
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+                ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+                body = []
+                for inner in lines[index + 1:]:
+                    if inner.split()[0].lower() == ".ends":
+                        return ports, body
+                    body.append(inner)
+                raise RunError(f"{path}: .subckt {name} has no .ends")
+    raise RunError(f"no .subckt {name} in {', '.join(str(path) for path in netlists)}")
+
+
+def dco_netlists(netlists):
+    """The netlists, with spice/dco.sp added when none of them defines the DCO."""
+    netlists = [Path(path) for path in netlists]
+    try:
+        subckt(netlists, "dco")
+    except RunError:
+        netlists.append(DCO_NETLIST)
+    return netlists
+
+
+def dco_instance(netlists, name="xdco"):
+    """Instance line of the DCO, its ports tied to the bench nets of the same name."""
+    ports, _ = subckt(netlists, "dco")
+    unknown = [port for port in ports if port not in PORT_NETS]
+    if unknown:
+        raise RunError(f"the DCO has ports that no bench net serves: {' '.join(unknown)}")
+    nets = [PORT_NETS[port] for port in ports]
+    rows = [" ".join(nets[start:start + 12]) for start in range(0, len(nets), 12)]
+    return f"{name} " + "\n+ ".join(rows) + " dco"
+
+
+def ring_nodes(netlists, name="xdco"):
+    """(p, n) node names of every ring stage output, in the order of the stage instances."""
+    stage_ports, _ = subckt(netlists, "ring_stage")
+    dco_ports, body = subckt(netlists, "dco")
+    where = [stage_ports.index("outp"), stage_ports.index("outn")]
+    nodes = []
+    for line in body:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0].lower().startswith("x") and words[-1].lower() == "ring_stage":
+            nets = [words[1 + position] for position in where]
+            nodes.append(tuple(PORT_NETS[net] if net in dco_ports else f"{name}.{net}" for net in nets))
+    if len(nodes) < 3:
+        raise RunError(f"found {len(nodes)} ring_stage instances in the DCO")
+    return nodes
+
+
+def fill(template, fields):
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        if key not in text:
+            raise RunError(f"{template}: no field {key}")
+        text = text.replace(key, value)
+    return text
+
+
+def includes(paths):
+    return "\n".join(f".include {Path(path).resolve()}" for path in paths)
+
+
+# Static code runs
 
 def code_sources(range_code, coarse, fine, dither=0):
     if not (0 <= range_code <= 3 and 0 <= coarse <= COARSE_TOP and 0 <= fine <= FINE_TOP and dither in (0, 1)):
@@ -50,14 +156,10 @@ def code_sources(range_code, coarse, fine, dither=0):
 
 
 def deck(header, netlists, codes, load, offset):
-    text = TEMPLATE.read_text()
-    fields = {"@HEADER@": f".include {Path(header).resolve()}",
-              "@NETLISTS@": "\n".join(f".include {Path(path).resolve()}" for path in netlists),
-              "@CODES@": code_sources(*codes), "@LOAD@": load or STAND_IN_LOAD,
-              "@OFFSET@": f"{offset:.6g}", "@STOP@": f"{STOP:.3g}"}
-    for key, value in fields.items():
-        text = text.replace(key, value)
-    return text
+    netlists = dco_netlists(netlists)
+    return fill(TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
+                           "@CODES@": code_sources(*codes), "@DCO@": dco_instance(netlists),
+                           "@LOAD@": load or LOAD, "@OFFSET@": f"{offset:.6g}", "@STOP@": f"{STOP:.3g}"})
 
 
 def frequency(t, diff, settle=SETTLE):
@@ -78,11 +180,11 @@ def frequency(t, diff, settle=SETTLE):
 def result(folder):
     """Frequency, mean vrest and mean supply current of a finished run."""
     folder = Path(folder)
-    log = folder / "ngspice.log"
+    log = folder / "dco_run.log"
     if not log.is_file():
         raise RunError(f"{log}: no log")
-    if failed := FAILURE.search(log.read_text()):
-        raise RunError(f"{log}: {failed[0].strip()}")
+    if failed := spice.failure(log.read_text()):
+        raise RunError(f"{log}: {failed}")
     try:
         t, diff, vrest, supply = measure.read_wrdata(folder / "dco_run.txt", ["diff", "v(vrest)", "supply"])
     except ValueError as error:
@@ -93,28 +195,284 @@ def result(folder):
 
 
 def run_all(folder, header, netlists, jobs, load=""):
-    """Run each (range, coarse, fine, offset) or (range, coarse, fine, offset, dither) job, two at a time."""
+    """Run each (range, coarse, fine, offset) or (range, coarse, fine, offset, dither) job in its own folder."""
     folder = Path(folder)
-    out, pending = [], list(enumerate(jobs))
-    while pending:
-        batch, pending = pending[:2], pending[2:]
-        started = []
-        for index, (range_code, coarse, fine, offset, *dither) in batch:
-            dither = dither[0] if dither else 0
-            run = folder / f"run{index}_r{range_code}c{coarse}f{fine}d{dither}o{offset * 1000:+.0f}m"
-            run.mkdir(parents=True, exist_ok=True)
-            corners.spiceinit(run)
-            (run / "dco_run.txt").unlink(missing_ok=True)
-            (run / "dco_run.sp").write_text(deck(header, netlists, (range_code, coarse, fine, dither), load, offset))
-            with open(run / "ngspice.log", "w") as log:
-                started.append((run, subprocess.Popen(["ngspice", "-b", "dco_run.sp"], cwd=run,
-                                                      stdout=log, stderr=subprocess.STDOUT)))
-        for run, process in started:
-            if process.wait() != 0:
-                raise RunError(f"{run}: ngspice exit {process.returncode}")
-            out.append(result(run))
-    return out
+    runs, decks = [], []
+    for index, (range_code, coarse, fine, offset, *dither) in enumerate(jobs):
+        dither = dither[0] if dither else 0
+        run = folder / f"run{index}_r{range_code}c{coarse}f{fine}d{dither}o{offset * 1000:+.0f}m"
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "dco_run.txt").unlink(missing_ok=True)
+        runs.append(run)
+        decks.append((deck(header, netlists, (range_code, coarse, fine, dither), load, offset), run, "dco_run"))
+    try:
+        spice.run_all(decks)
+    except spice.SpiceError as error:
+        raise RunError(str(error)) from None
+    return [result(run) for run in runs]
 
+
+# Stepped code runs
+
+@dataclass
+class Dwell:
+    """One code held for settle + window seconds; the window is where it is measured."""
+    range_code: int
+    coarse: int
+    fine: int
+    dither: int = 0
+    offset: float = 0.0
+    settle: float = 150e-12
+    window: float = 300e-12
+
+    def bits(self):
+        if not (0 <= self.range_code <= 3 and 0 <= self.coarse <= COARSE_TOP and 0 <= self.fine <= FINE_TOP
+                and self.dither in (0, 1)):
+            raise ValueError(f"code out of range: {self}")
+        levels = {"range0": self.range_code & 1, "range1": self.range_code >> 1, "dither": self.dither}
+        levels.update({f"coarse{k}": int(k < self.coarse) for k in range(COARSE_TOP)})
+        levels.update({f"fine{bit}": (self.fine >> bit) & 1 for bit in range(7)})
+        return levels
+
+
+def dwell_times(dwells):
+    """Start, measurement start and end (s) of every dwell, one after the other from time 0."""
+    times, start = [], 0.0
+    for dwell in dwells:
+        if dwell.settle <= EDGE or dwell.window <= 0:
+            raise ValueError(f"dwell too short to settle and measure: {dwell}")
+        times.append((start, start + dwell.settle, start + dwell.settle + dwell.window))
+        start += dwell.settle + dwell.window
+    return times
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def schedule_sources(dwells, high="{vsup}"):
+    """Code bits and the vctrl offset as sources that step at the start of every dwell.
+
+    The bits are driven straight from their sources with 20 ps edges. A register's 1 kOhm in series made each
+    code input a node with a time constant near 0.1 ps, which trap at a 5 ps step turned into a run that
+    stopped with a time step too small.
+    """
+    times = dwell_times(dwells)
+    levels = [dwell.bits() for dwell in dwells]
+    lines = []
+    for name in CODE_BITS:
+        points = [(0.0, high if levels[0][name] else "0")]
+        for (start, _, _), before, after in zip(times[1:], levels, levels[1:]):
+            if before[name] != after[name]:
+                points += [(start, high if before[name] else "0"), (start + EDGE, high if after[name] else "0")]
+        lines.append(f"v{name} {name} vss {pwl(points) if len(points) > 1 else points[0][1]}")
+    offsets = [(0.0, f"{dwells[0].offset:.6g}")]
+    for (start, _, _), before, after in zip(times[1:], dwells, dwells[1:]):
+        if before.offset != after.offset:
+            offsets += [(start, f"{before.offset:.6g}"), (start + EDGE, f"{after.offset:.6g}")]
+    lines.append(f"voffset vctrl vrest {pwl(offsets) if len(offsets) > 1 else offsets[0][1]}")
+    return "\n".join(lines)
+
+
+POWER_UP = """vsupply vdd 0 pwl(0 0 0.3n {vsup})
+* Power up from zero instead of solving an operating point, since source stepping can settle on a false
+* one at ff. The bias must start by itself, and the small offset starts the ring."""
+WARM = """vsupply vdd 0 {vsup}
+* Start from the node voltages at the end of a run without mismatch, held while the operating point is
+* solved, so the ring is already running and the bias is close to its own."""
+
+
+def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, warm=None, save=False):
+    """Deck that steps the DCO through the dwells and writes every stage's differential output.
+
+    The DCO powers up from zero, or starts from warm, a dict of node voltages. With save, the deck also
+    writes every node voltage of its last time steps to NAME.raw, to start other runs from.
+    """
+    netlists = dco_netlists(netlists)
+    stop = dwell_times(dwells)[-1][2] + 2 * step
+    nodes = nodes or ring_nodes(netlists)
+    probes = "\n".join(f"let stage{index} = v({p}) - v({n})" for index, (p, n) in enumerate(nodes, start=1))
+    names = " ".join(f"stage{index}" for index in range(1, len(nodes) + 1))
+    if warm:
+        power, uic = WARM, ""
+        start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(warm.items()))
+    else:
+        power, uic, start = POWER_UP, "uic", ".ic v(outp)=0.1 v(outn)=0"
+    return fill(STEPS_TEMPLATE, {
+        "@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
+        "@SUPPLY@": f"{supply:.6g}", "@POWER@": power, "@CODES@": schedule_sources(dwells),
+        "@DCO@": dco_instance(netlists), "@LOAD@": LOAD, "@START@": start, "@STEP@": f"{step:.3g}",
+        "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
+        "@WRITE@": f"wrdata {name}.txt {names}",
+        "@SAVE@": f"set filetype=ascii\nwrite {name}.raw" if save else ""})
+
+
+# Nets outside the DCO and its load that a warm start sets. Nets that a source drives are left out.
+RUNNING_NETS = ("outp", "outn", "convp", "convn", "vrest")
+
+
+def node_voltages(path, times):
+    """Voltages of the DCO's and the load's nodes at the last point of an ascii raw file up to each of the
+    times (None for the end), without the device-internal ones."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        at = lines.index("Variables:")
+        variables = [lines[at + 1 + index].split() for index in range(count)]
+        values = lines.index("Values:")
+        numbers = " ".join(lines[values + 1:]).split()
+        rows = np.asarray(numbers, dtype=float).reshape(points, count + 1)
+    except (StopIteration, ValueError, IndexError):
+        raise RunError(f"{path}: not a whole ascii raw file") from None
+    if points < 1:
+        raise RunError(f"{path}: no points")
+    nodes = []
+    for column, (_, name, kind) in enumerate(variables, start=1):
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        if kind == "voltage" and "#" not in node and ("." in node or node in RUNNING_NETS):
+            nodes.append((node, column))
+    if not nodes:
+        raise RunError(f"{path}: no node voltage")
+    found = []
+    for time in times:
+        row = points - 1 if time is None else int(np.searchsorted(rows[:, 1], time, side="right")) - 1
+        if row < 0:
+            raise RunError(f"{path}: no point up to {time:.4g} s")
+        found.append({node: float(rows[row, column]) for node, column in nodes})
+    return found
+
+
+def final_voltages(path):
+    return node_voltages(path, [None])[0]
+
+
+def stage_signals(path):
+    """Time and the differential output of every stage, from a stepped run's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    names = Path(path).read_text().split("\n", 1)[0].split()[1:]
+    if not names or any(not name.startswith("stage") for name in names):
+        raise RunError(f"{path}: header {' '.join(names)!r} holds no stage outputs")
+    try:
+        t, *signals = measure.read_wrdata(path, names)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+    return t, signals
+
+
+def crossing_kinds(t, signals):
+    """Zero crossings of every stage output, rising and falling apart: ten kinds for five stages."""
+    try:
+        return [measure.crossings(t, signal, 0.0, edge) for signal in signals for edge in measure.EDGES]
+    except ValueError as error:
+        raise RunError(str(error)) from None
+
+
+def period(kinds, start, stop, half=False, spread=0.01):
+    """Mean period (s) of the whole cycles of every crossing kind inside start to stop.
+
+    Each kind gives full periods of its own, so unequal stage delays do not bias the mean. With half set,
+    the rising and falling edges of a stage are taken together as half periods, which needs only half the
+    window but holds only for a ring without mismatch, whose differential outputs have a 50 % duty cycle.
+    The window must hold at least one period, and the periods must agree within spread, or the ring has
+    not settled.
+    """
+    periods = []
+    if half:
+        if len(kinds) % 2:
+            raise RunError(f"{len(kinds)} crossing kinds, not a rising and a falling one for every stage")
+        kinds = [np.sort(np.concatenate(kinds[index:index + 2])) for index in range(0, len(kinds), 2)]
+    for times in kinds:
+        inside = times[(times >= start) & (times <= stop)]
+        periods.extend(np.diff(inside) * (2 if half else 1))
+    if not periods:
+        raise RunError(f"no whole period between {start:.4g} and {stop:.4g} s")
+    periods = np.asarray(periods)
+    if periods.max() > (1 + spread) * periods.min():
+        raise RunError(f"periods from {periods.min():.5g} to {periods.max():.5g} s between {start:.4g} and "
+                       f"{stop:.4g} s, the ring has not settled")
+    return float(periods.mean())
+
+
+def swing(t, signals, start, stop):
+    """Smallest peak-to-peak differential swing (V) of any stage inside start to stop."""
+    inside = (t >= start) & (t <= stop)
+    if inside.sum() < 2:
+        raise RunError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(min(np.ptp(signal[inside]) for signal in signals))
+
+
+def dwell_periods(t, signals, dwells, half=False):
+    """Period (s) of every dwell, measured in its window."""
+    kinds = crossing_kinds(t, signals)
+    found = []
+    for dwell, (_, start, stop) in zip(dwells, dwell_times(dwells)):
+        if stop > t[-1] + 1e-15:
+            raise RunError(f"the run ends at {t[-1]:.4g} s, before the window of {dwell} ends at {stop:.4g} s")
+        if (low := swing(t, signals, start, stop)) < DEAD_SWING:
+            raise RunError(f"differential swing {low:.3g} V at {dwell}, the ring stopped")
+        found.append(period(kinds, start, stop, half))
+    return found
+
+
+def phase_kick(kinds, when, before, after):
+    """Phase kick (s) of a code step at when, positive when the edges come early.
+
+    before and after are settled (start, stop) windows of the two codes. For each crossing kind, the whole
+    cycles from its last edge before the step to its first edge in the after window are compared with the
+    cycles that the two measured periods give over the same time.
+    """
+    old, new = period(kinds, *before), period(kinds, *after)
+    kicks = []
+    for times in kinds:
+        first = np.nonzero((times >= before[0]) & (times <= before[1]))[0]
+        last = np.nonzero((times >= after[0]) & (times <= after[1]))[0]
+        if first.size and last.size:
+            early, late = times[first[-1]], times[last[0]]
+            cycles = last[0] - first[-1]
+            expected = (when - early) / old + (late - when) / new
+            kicks.append((cycles - expected) * new)
+    if not kicks:
+        raise RunError("no crossing kind has edges in both windows of the phase kick")
+    return float(np.mean(kicks))
+
+
+def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
+                save=False):
+    """Run one stepped deck in folder and return its time, stage outputs and dwell periods."""
+    folder = Path(folder)
+    (folder / f"{name}.txt").unlink(missing_ok=True)
+    (folder / f"{name}.raw").unlink(missing_ok=True)
+
+    # At ff the power-up stopped at 1.98 ns with a time step too small at 4 and 5 ps and ran through at
+    # 2 ps, so such a run is made again at half the step, twice at most.
+    attempts = (step, step / 2, step / 4)
+    for attempt in attempts:
+        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save)
+        try:
+            spice.run(text, folder, name)
+            break
+        except spice.SpiceError as error:
+            if attempt == attempts[-1] or "timestep too small" not in str(error).lower():
+                raise RunError(str(error)) from None
+            print(f"# {name}: time step too small at {attempt * 1e12:g} ps, run again at {attempt * 0.5e12:g} ps")
+    t, signals = stage_signals(folder / f"{name}.txt")
+    return t, signals, dwell_periods(t, signals, dwells, half)
+
+
+def bench_setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"{name} is not set: this bench runs under signoff")
+    return value
+
+
+# Code search
 
 def pick_range(target, middles):
     """Range whose mid-code frequency is nearest the target on a log scale."""
@@ -217,6 +575,8 @@ def find_codes(folder, header, netlists, target_hz, load=""):
             "vrest": centre["vrest"], "f_hz": centre["f_hz"], "supply_a": centre["supply_a"]}
 
 
+# Phase kick of the fine carry, against a run without the step
+
 def stepped_sources(range_code, coarse, fine_from, fine_to, when):
     """Static range and coarse levels, and fine bits that move from one code to another at when."""
     lines = [line for line in code_sources(range_code, coarse, fine_from).splitlines()
@@ -225,8 +585,8 @@ def stepped_sources(range_code, coarse, fine_from, fine_to, when):
     for bit in range(7):
         start, end = (fine_from >> bit) & 1, (fine_to >> bit) & 1
         lines.append(f"vfine{bit} fine{bit}_reg vss pwl(0 {{{start}*vdd}} {when:.4g} {{{start}*vdd}} "
-                     f"{when + KICK_EDGE:.4g} {{{end}*vdd}})")
-        lines.append(f"rfine{bit} fine{bit}_reg fine{bit} 1k")
+                     f"{when + EDGE:.4g} {{{end}*vdd}})")
+        lines.append(f"rfine{bit} fine{bit}_reg fine{bit} {DRIVE}")
     return "\n".join(lines)
 
 
@@ -245,34 +605,27 @@ def kick_ps(t_step, t_reference, when, settle=KICK_SETTLE):
     return intercept * 1e12
 
 
-def phase_kick(folder, header, netlists, range_code, coarse, load=""):
+def carry_kick(folder, header, netlists, range_code, coarse, load=""):
     """Phase kick of the fine carry 63 to 64 at the given range and coarse code, in ps."""
     folder = Path(folder)
-    edges = []
-    runs = []
+    netlists = dco_netlists(netlists)
+    jobs = []
     for name, fine_to in (("step", 64), ("hold", 63)):
         run = folder / f"kick_{name}"
         run.mkdir(parents=True, exist_ok=True)
-        corners.spiceinit(run)
         (run / "dco_kick.txt").unlink(missing_ok=True)
-        text = (HERE / "dco_kick.sp").read_text()
-        fields = {"@HEADER@": f".include {Path(header).resolve()}",
-                  "@NETLISTS@": "\n".join(f".include {Path(path).resolve()}" for path in netlists),
-                  "@CODES@": stepped_sources(range_code, coarse, 63, fine_to, KICK_AT),
-                  "@LOAD@": load or STAND_IN_LOAD, "@STOP@": f"{KICK_STOP:.3g}"}
-        for key, value in fields.items():
-            text = text.replace(key, value)
-        (run / "dco_kick.sp").write_text(text)
-        log = open(run / "ngspice.log", "w")
-        runs.append((run, log, subprocess.Popen(["ngspice", "-b", "dco_kick.sp"], cwd=run,
-                                                stdout=log, stderr=subprocess.STDOUT)))
-    for run, log, process in runs:
-        process.wait()
-        log.close()
-        if process.returncode != 0:
-            raise RunError(f"{run}: ngspice exit {process.returncode}")
-        if failed := FAILURE.search((run / "ngspice.log").read_text()):
-            raise RunError(f"{run}: {failed[0].strip()}")
+        text = fill(KICK_TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}",
+                                    "@NETLISTS@": includes(netlists),
+                                    "@CODES@": stepped_sources(range_code, coarse, 63, fine_to, KICK_AT),
+                                    "@DCO@": dco_instance(netlists), "@LOAD@": load or LOAD,
+                                    "@STOP@": f"{KICK_STOP:.3g}"})
+        jobs.append((text, run, "dco_kick"))
+    try:
+        spice.run_all(jobs)
+    except spice.SpiceError as error:
+        raise RunError(str(error)) from None
+    edges = []
+    for _, run, _ in jobs:
         try:
             t, diff = measure.read_wrdata(run / "dco_kick.txt", ["diff"])
         except ValueError as error:
@@ -289,20 +642,20 @@ def netlist_leaves(folder):
     paths = []
     for leaf in LEAVES:
         path = folder / f"{leaf}.spice"
-        subprocess.run([sys.executable, str(HERE.parent / "xschem" / "netlist.py"),
-                        str(HERE.parent / "xschem" / f"{leaf}.sch"), str(path)], check=True)
+        subprocess.run([sys.executable, str(ROOT / "xschem" / "netlist.py"), str(ROOT / "xschem" / f"{leaf}.sch"),
+                        str(path)], check=True)
         paths.append(path)
-    return paths + [HERE.parent / "spice" / "dco.sp"]
+    return paths + [DCO_NETLIST]
 
 
 if __name__ == "__main__":
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     target = float(sys.argv[2]) if len(sys.argv) > 2 else 4.8e9
-    work = HERE.parent / "build" / "dco" / f"codes_{corner}"
+    work = ROOT / "build" / "dco" / f"codes_{corner}"
     netlists = netlist_leaves(work / "netlist")
     header_path = work / "header.sp"
     header_path.write_text(corners.header(corner))
     found = find_codes(work, header_path, netlists, target)
     if "--kick" in sys.argv:
-        found["kick_ps"] = phase_kick(work, header_path, netlists, found["range"], found["coarse"])
+        found["kick_ps"] = carry_kick(work, header_path, netlists, found["range"], found["coarse"])
     print(json.dumps(found, indent=1))

@@ -10,11 +10,7 @@ vground vss 0 0
 @CODES@
 voffset vctrl vrest dc 0
 
-xdco vctrl vrest range0 range1
-+ coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12
-+ coarse13 coarse14 coarse15 coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24
-+ coarse25 coarse26 coarse27 coarse28 coarse29 coarse30 fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither
-+ outp outn vdd vss dco
+@DCO@
 
 * load
 @LOAD@

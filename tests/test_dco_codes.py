@@ -9,13 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dco_codes  # noqa: E402
 
 
-def ring(folder, frequency, stop=8e-9, step=1e-12, amplitude=0.3, log="Doing analysis at TEMP = 25\n"):
+def ring(folder, frequency, stop=12e-9, step=1e-12, amplitude=0.3, log="Doing analysis at TEMP = 25\n"):
     t = np.arange(0.0, stop, step)
     diff = amplitude * np.sin(2 * np.pi * frequency * t)
     rows = ["time diff v(vrest) supply"]
     rows += [f"{a:.6e} {b:.6e} 0.4 2.5e-3" for a, b in zip(t, diff)]
     Path(folder, "dco_run.txt").write_text("\n".join(rows) + "\n")
-    Path(folder, "ngspice.log").write_text(log)
+    Path(folder, "dco_run.log").write_text(log)
 
 
 def test_range_nearest_on_log_scale():
@@ -60,7 +60,7 @@ def test_good_run_is_measured(tmp_path):
 
 
 def test_missing_output_raises(tmp_path):
-    Path(tmp_path, "ngspice.log").write_text("ok\n")
+    Path(tmp_path, "dco_run.log").write_text("ok\n")
     with pytest.raises(dco_codes.RunError):
         dco_codes.result(tmp_path)
 
@@ -117,3 +117,189 @@ def test_dither_density_outside_moves_the_fine_code():
 def test_dither_that_lowers_the_frequency_raises():
     with pytest.raises(dco_codes.RunError):
         dco_codes.dither_position(46, 4.799e9, 4.796e9, 4.798e9)
+
+
+# Stepped runs
+
+DCO_TEXT = """* dco
+.subckt ring_stage inp inn outp outn vbn vbp vdd vss
+.ends
+.subckt dco vctrl vrest range0 range1 coarse0 fine0
++ dither bias_fast outp outn vdd vss
+xstage1 outp outn ring1p ring1n vbn vbp vdd vss ring_stage
+xstage2 ring1p ring1n ring2p ring2n vbn vbp vdd vss ring_stage
+xstage3 ring2p ring2n outp outn vbn vbp vdd vss ring_stage
+xcap1 ring1p ring1n plate vdd vss tune_cap fins=3
+.ends dco
+"""
+
+
+def ring_kinds(periods, stop, stages=5, start=0.0, jump=0.0, when=None):
+    """Crossing times of every kind, rising and falling for each stage, for a ring whose period changes at
+    given times, with a phase jump."""
+    times, phase, now = [], 0.0, start
+    edges = sorted(periods)
+    step = 0.05e-12
+    while now < stop:
+        current = [value for at, value in edges if at <= now][-1]
+        phase += step / current
+        if when is not None and now < when <= now + step:
+            phase += jump / current
+        now += step
+        times.append((now, phase))
+    t = np.array([time for time, _ in times])
+    phi = np.array([value for _, value in times])
+    kinds = []
+    for stage in range(stages):
+        for offset in (stage / (2 * stages), stage / (2 * stages) + 0.5):
+            targets = np.arange(np.ceil(phi[0] - offset), phi[-1] - offset) + offset
+            kinds.append(np.interp(targets, phi, t))
+    return kinds
+
+
+def test_dco_instance_ties_bias_fast_high(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    line = dco_codes.dco_instance([path])
+    assert line.split()[0] == "xdco" and line.split()[-1] == "dco"
+    nets = [word for word in line.split()[1:-1] if word != "+"]
+    assert nets == ["vctrl", "vrest", "range0", "range1", "coarse0", "fine0", "dither", "vdd", "outp", "outn",
+                    "vdd", "vss"]
+
+
+def test_unknown_dco_port_fails(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT.replace("bias_fast", "bias_slow"))
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.dco_instance([path])
+
+
+def test_ring_nodes_follow_the_stages(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    assert dco_codes.ring_nodes([path]) == [("xdco.ring1p", "xdco.ring1n"), ("xdco.ring2p", "xdco.ring2n"),
+                                            ("outp", "outn")]
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.subckt([path], "nothing")
+
+
+def test_schedule_steps_only_the_bits_that_change():
+    dwells = [dco_codes.Dwell(0, 3, 5, settle=1e-9, window=0.5e-9),
+              dco_codes.Dwell(0, 4, 5, offset=0.02, settle=0.2e-9, window=0.3e-9)]
+    text = dco_codes.schedule_sources(dwells)
+    assert "vcoarse3 coarse3 vss pwl(0 0 1.5e-09 0 1.52e-09 {vsup})" in text
+    assert "vcoarse2 coarse2 vss {vsup}" in text and "vfine0 fine0 vss {vsup}" in text
+    assert "voffset vctrl vrest pwl(0 0 1.5e-09 0 1.52e-09 0.02)" in text
+    assert dco_codes.dwell_times(dwells)[1] == pytest.approx((1.5e-9, 1.7e-9, 2.0e-9))
+    with pytest.raises(ValueError):
+        dco_codes.schedule_sources([dco_codes.Dwell(0, 32, 0)])
+
+
+def test_period_of_a_known_ring():
+    kinds = ring_kinds([(0.0, 208e-12), (1e-9, 200e-12)], 2e-9)
+    assert dco_codes.period(kinds, 0.2e-9, 0.95e-9) == pytest.approx(208e-12, rel=1e-4)
+    assert dco_codes.period(kinds, 1.05e-9, 1.9e-9) == pytest.approx(200e-12, rel=1e-4)
+    assert dco_codes.period(kinds, 1.05e-9, 1.2e-9, half=True) == pytest.approx(200e-12, rel=1e-4)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.period(kinds, 1.05e-9, 1.2e-9)
+
+
+def test_period_needs_a_whole_cycle_and_a_settled_ring():
+    kinds = ring_kinds([(0.0, 208e-12), (1e-9, 200e-12)], 2e-9)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.period(kinds, 0.2e-9, 0.3e-9)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.period(ring_kinds([(0.0, 208e-12), (1e-9, 100e-12)], 2e-9), 0.5e-9, 1.5e-9)
+
+
+def test_phase_kick_sign_and_size():
+    for jump in (1.5e-12, -0.7e-12):
+        kinds = ring_kinds([(0.0, 208e-12), (1e-9, 207.8e-12)], 2e-9, jump=jump, when=1e-9)
+        kick = dco_codes.phase_kick(kinds, 1e-9, (0.5e-9, 0.98e-9), (1.1e-9, 1.6e-9))
+        assert kick == pytest.approx(jump, abs=0.02e-12)
+    kinds = ring_kinds([(0.0, 208e-12), (1e-9, 207.8e-12)], 2e-9)
+    assert abs(dco_codes.phase_kick(kinds, 1e-9, (0.5e-9, 0.98e-9), (1.1e-9, 1.6e-9))) < 0.02e-12
+
+
+def test_stage_file_missing_or_garbled(tmp_path):
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.stage_signals(tmp_path / "none.txt")
+    path = tmp_path / "run.txt"
+    path.write_text("time stage1 stage2\n1e-12 0.1 0.2\n2e-12 0.1 x\n")
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.stage_signals(path)
+    path.write_text("time diff\n1e-12 0.1\n2e-12 0.2\n")
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.stage_signals(path)
+
+
+def test_dead_ring_is_not_measured():
+    t = np.arange(0, 2e-9, 1e-12)
+    noise = 1e-6 * np.sin(2 * np.pi * 40e9 * t)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=0.5e-9, window=1e-9)]
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.dwell_periods(t, [noise] * 5, dwells)
+
+
+RAW = """Title: warm
+Date: now
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(outp)\tvoltage
+\t2\tv(xdco.ring1p)\tvoltage
+\t3\tv(xdco.xstage1.n1#dint)\tvoltage
+\t4\ti(vsupply)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t0.1
+\t0.2
+\t0.3
+\t-1e-3
+ 1\t1.000000e-12
+\t0.61
+\t0.58
+\t0.33
+\t-2e-3
+"""
+
+
+def test_final_voltages_of_the_last_point(tmp_path):
+    path = tmp_path / "warm.raw"
+    path.write_text(RAW)
+    assert dco_codes.final_voltages(path) == {"outp": 0.61, "xdco.ring1p": 0.58}
+
+
+def test_cut_raw_file_fails(tmp_path):
+    path = tmp_path / "warm.raw"
+    path.write_text(RAW.rsplit("\t-2e-3", 1)[0])
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.final_voltages(path)
+    path.write_text("garbage\n")
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.final_voltages(path)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.final_voltages(tmp_path / "none.raw")
+
+
+def test_warm_deck_holds_the_nodes_and_skips_uic(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=1e-9, window=0.5e-9)]
+    cold = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run")
+    warm = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", warm={"outp": 0.6})
+    assert " uic" in cold and "pwl(0 0 0.3n {vsup})" in cold
+    assert " uic" not in warm and ".ic v(outp)=0.6" in warm and "vsupply vdd 0 {vsup}" in warm
+    assert "@" not in warm.split("\n", 3)[3]
+
+
+def test_node_voltages_at_a_time(tmp_path):
+    path = tmp_path / "warm.raw"
+    path.write_text(RAW)
+    early, late = dco_codes.node_voltages(path, [0.5e-12, None])
+    assert early == {"outp": 0.1, "xdco.ring1p": 0.2} and late == {"outp": 0.61, "xdco.ring1p": 0.58}
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.node_voltages(path, [-1e-12])

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+"""Frequency pushing of the DCO for a 1 % supply step, at the lowest and the highest code."""
+import resource
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import dco_codes  # noqa: E402
+from dco_codes import COARSE_TOP, FINE_TOP, Dwell, RunError  # noqa: E402
+
+SUPPLY_STEP = 0.01
+SUPPLIES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
+# Codes and time steps. The three supplies of one code share a step, so the integration error of trap
+# cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
+ENDS = {"low": ((0, 0, 0), 5e-12), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12)}
+# The nominal supply powers up, and the others start from its last node voltages. At ss the bias takes
+# about 7 ns from power-up to bring the lowest code within 0.02 % of its final frequency.
+POWER_UP = 8e-9
+WARM_START = 3e-9
+WINDOW = 1.2e-9
+# The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
+# unsettled bias to 0.02 %/%.
+DRIFT = 2e-4
+
+
+def settled_period(kinds, start, stop, drift=DRIFT):
+    """Period (s) over start to stop, after checking that both halves of the window agree."""
+    middle = (start + stop) / 2
+    first = dco_codes.period(kinds, start, middle, half=True)
+    second = dco_codes.period(kinds, middle, stop, half=True)
+    if abs(second - first) > drift * first:
+        raise RunError(f"period moves from {first:.6g} to {second:.6g} s within the window, not settled")
+    return dco_codes.period(kinds, start, stop, half=True)
+
+
+def pushing(frequencies, step=SUPPLY_STEP):
+    """Frequency change (%) per 1 % of supply, for the supply below and above nominal, as (below, above)."""
+    low, nominal, high = frequencies
+    if not min(frequencies) > 0:
+        raise RunError(f"frequencies {frequencies} are not all positive")
+    return (nominal - low) / nominal / step, (high - nominal) / nominal / step
+
+
+def worst(values):
+    """The value of largest size."""
+    if not values:
+        raise RunError("no pushing figure")
+    return max(values, key=abs)
+
+
+def main():
+    header = Path(dco_codes.bench_setting("SIGNOFF_HEADER"))
+    netlist = Path(dco_codes.bench_setting("SIGNOFF_NETLIST"))
+    folder = Path(dco_codes.bench_setting("SIGNOFF_DIR"))
+    netlists = dco_codes.dco_netlists([netlist])
+
+    figures = {}
+    for end, (code, step) in ENDS.items():
+        found, warm = {}, None
+        for supply in sorted(SUPPLIES, key=lambda value: value != 1.0):
+            plan = [Dwell(*code, settle=WARM_START if warm else POWER_UP, window=WINDOW)]
+            name = f"{end}_{supply * 1000:.0f}"
+            t, signals, _ = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply,
+                                                  half=True, warm=warm, save=not warm)
+            if not warm:
+                warm = dco_codes.final_voltages(folder / name / f"{name}.raw")
+                (folder / name / f"{name}.raw").unlink()
+            _, start, stop = dco_codes.dwell_times(plan)[0]
+            found[supply] = 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
+        frequencies = [found[supply] for supply in SUPPLIES]
+        below, above = pushing(frequencies)
+        figures[end] = worst([below, above])
+        print(f"# {end} code {code}: {frequencies[1] / 1e9:.4f} GHz, {below:+.3f} %/% below and "
+              f"{above:+.3f} %/% above nominal supply")
+        print(f"f_{end}_code_ghz = {frequencies[1] / 1e9:.4f}")
+        print(f"pushing_{end}_pct_per_pct = {figures[end]:.4f}")
+    print(f"pushing_pct_per_pct = {abs(worst(list(figures.values()))):.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        raise SystemExit(f"dco_push: {error}") from None

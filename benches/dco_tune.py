@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""DCO band table at one corner: range ends, band overlap, the sign of every control, and Kvp at 4.8 GHz."""
+import json
+import math
+import re
+import resource
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import dco_codes  # noqa: E402
+from dco_codes import COARSE_TOP, FINE_TOP, Dwell, RunError  # noqa: E402
+
+TARGET = 4.8e9
+KVP_OFFSET = 0.02
+STEPS_PER_CYCLE = 40
+MAX_STEP = 4e-12
+# The probe run powers up, slowly at ss where the bias takes about 3 ns to let the ring start. A range change
+# takes up to 2 ns to settle at ss, even with the bias filter bypassed. Each range run and the Kvp run start
+# from the probe's node voltages at the end of the first code of their range.
+POWER_UP = 6e-9
+WARM_START = 0.8e-9
+RANGE_SETTLE = 2e-9
+FINE_SETTLE = 1.2e-9
+# After a coarse step the period relaxes with a time constant of about 0.6 of a period (0.35 ns at ss, range
+# 0), so every dwell settles for a number of its own periods, and for more after the fine jump.
+SETTLE = 1.2
+JUMP_SETTLE = 2.5
+# a half period and a tenth down to 1 GHz
+PROBE_WINDOW = 600e-12
+PROBE_STEP = 4e-12
+CROSSING_STEP = 2.5e-12
+# Windows hold 0.6 of a period, enough for a half period of some stage, with some margin.
+WINDOW = 0.7
+# The period estimate between the two ends of a range assumes at most this many coarse units of fine span,
+# which errs on the long side for the real bank of about 2.5.
+FINE_UNITS = 6
+FINES = (0, FINE_TOP)
+RANGE_BITS = ((0, 1), (2, 3), (0, 2), (1, 3))
+
+
+# Schedules
+
+def probe_plan():
+    """Slowest and fastest code of every range, for the time step and windows of the range runs."""
+    dwells = []
+    for range_code in range(4):
+        dwells.append(Dwell(range_code, 0, 0, settle=POWER_UP if range_code == 0 else RANGE_SETTLE,
+                            window=PROBE_WINDOW))
+        dwells.append(Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=PROBE_WINDOW))
+    return dwells
+
+
+def sweep_order():
+    """Codes of one range: coarse up at fine 0, then down at fine 127, so most steps are one unit."""
+    return [(coarse, 0) for coarse in range(COARSE_TOP + 1)] + \
+           [(coarse, FINE_TOP) for coarse in range(COARSE_TOP, -1, -1)]
+
+
+def period_estimate(coarse, slow, fast):
+    """Period (s) no shorter than that of any fine code at this coarse code, from the range's end periods."""
+    return slow - (slow - fast) * coarse / (COARSE_TOP + FINE_UNITS)
+
+
+def range_plan(range_code, slow, fast):
+    dwells = []
+    for index, (coarse, fine) in enumerate(sweep_order()):
+        period = period_estimate(coarse, slow, fast)
+        settle = WARM_START if index == 0 else (JUMP_SETTLE if index == COARSE_TOP + 1 else SETTLE) * period
+        window = WINDOW * period
+        dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=window))
+    return dwells
+
+
+def time_step(fastest):
+    """At most 4 ps: 5 ps stopped a Kvp run at tt with a time step too small."""
+    return min(max(fastest / STEPS_PER_CYCLE, 0.5e-12), MAX_STEP)
+
+
+# Measurements
+
+def band(table, range_code, coarse):
+    """(low, high) frequency of one coarse band over the fine code."""
+    return tuple(sorted((table[(range_code, coarse, 0)], table[(range_code, coarse, FINE_TOP)])))
+
+
+def pair_overlap_pct(first, second):
+    """Overlap of two bands as a share (%) of the larger span; negative for a gap."""
+    spans = [high - low for low, high in (first, second)]
+    if min(spans) <= 0:
+        raise RunError(f"band with no span: {first} and {second}")
+    common = min(first[1], second[1]) - max(first[0], second[0])
+    return 100 * common / max(spans)
+
+
+def overlaps(table):
+    """Overlap (%) of every neighbouring pair of bands, with the pair it belongs to.
+
+    Within a range the neighbours are coarse c and c + 1. At a range change the top band of one range is
+    compared with the band of the next range that overlaps it most, since that is where the band table
+    continues.
+    """
+    found = []
+    for range_code in range(4):
+        for coarse in range(COARSE_TOP):
+            found.append((pair_overlap_pct(band(table, range_code, coarse), band(table, range_code, coarse + 1)),
+                          f"range {range_code} coarse {coarse} and {coarse + 1}"))
+    for range_code in range(3):
+        top = band(table, range_code, COARSE_TOP)
+        value, best = max((pair_overlap_pct(top, band(table, range_code + 1, coarse)), coarse)
+                          for coarse in range(COARSE_TOP + 1))
+        found.append((value, f"range {range_code} coarse {COARSE_TOP} and range {range_code + 1} coarse {best}"))
+    return found
+
+
+def raise_violations(table, checks=()):
+    """Control steps that fail to raise the frequency: every coarse unit, the fine span and each range bit
+    over the whole table, and the (what, lower, higher) frequency pairs of checks."""
+    found = []
+    for range_code in range(4):
+        for fine in FINES:
+            for coarse in range(COARSE_TOP):
+                low, high = table[(range_code, coarse, fine)], table[(range_code, coarse + 1, fine)]
+                if not high > low:
+                    found.append(f"coarse unit {coarse} at range {range_code}, fine {fine}")
+        for coarse in range(COARSE_TOP + 1):
+            if not table[(range_code, coarse, FINE_TOP)] > table[(range_code, coarse, 0)]:
+                found.append(f"fine 0 to {FINE_TOP} at range {range_code}, coarse {coarse}")
+    for low_range, high_range in RANGE_BITS:
+        for coarse in range(COARSE_TOP + 1):
+            for fine in FINES:
+                if not table[(high_range, coarse, fine)] > table[(low_range, coarse, fine)]:
+                    found.append(f"range {low_range} to {high_range} at coarse {coarse}, fine {fine}")
+    for what, low, high in checks:
+        if not high > low:
+            found.append(what)
+    return found
+
+
+def target_code(table, target):
+    """(range, coarse, fine) for the target: the lowest range with a band that holds it an eighth of a span
+    from either end, the band there whose middle period is nearest, and the fine code by period."""
+    for range_code in range(4):
+        fits = []
+        for coarse in range(COARSE_TOP + 1):
+            low, high = band(table, range_code, coarse)
+            margin = (high - low) / 8
+            if low + margin <= target <= high - margin:
+                middle = 2 / (1 / low + 1 / high)
+                fits.append((abs(math.log(middle / target)), coarse))
+        if fits:
+            coarse = min(fits)[1]
+            slow, fast = table[(range_code, coarse, 0)], table[(range_code, coarse, FINE_TOP)]
+            fine = round(FINE_TOP * (1 / slow - 1 / target) / (1 / slow - 1 / fast))
+            return range_code, coarse, min(max(fine, 0), FINE_TOP)
+    raise RunError(f"no band holds {target / 1e9:.3g} GHz with an eighth of its span to spare")
+
+
+def kvp_plan(code, period):
+    """vctrl at vrest and either side, then fine 0, each fine bit alone and the dither bit."""
+    range_code, coarse, fine = code
+    window = WINDOW * period
+    settle, jump = SETTLE * period, JUMP_SETTLE * period
+    dwells = [Dwell(range_code, coarse, fine, offset=offset, settle=WARM_START if offset == 0 else settle,
+                    window=window) for offset in (0.0, -KVP_OFFSET, KVP_OFFSET)]
+    dwells.append(Dwell(range_code, coarse, 0, settle=jump, window=window))
+    dwells += [Dwell(range_code, coarse, 1 << bit, settle=jump if bit > 3 else settle, window=window)
+               for bit in range(7)]
+    dwells.append(Dwell(range_code, coarse, 0, dither=1, settle=jump, window=window))
+    return dwells
+
+
+def kvp_checks(frequencies):
+    """Kvp (Hz/V) and the sign checks of vctrl, each fine bit and the dither bit, from the kvp_plan run."""
+    centre, below, above, plain, *bits, dithered = frequencies
+    if len(bits) != 7:
+        raise RunError(f"{len(frequencies)} dwells in the Kvp run, 11 expected")
+    checks = [("vctrl below vrest", below, centre), ("vctrl above vrest", centre, above)]
+    checks += [(f"fine bit {bit} alone", plain, value) for bit, value in enumerate(bits)]
+    checks.append(("dither bit", plain, dithered))
+    return (above - below) / (2 * KVP_OFFSET), checks
+
+
+# Crossings of the corner ranges
+
+def crossing_header(text, temp=None, passives=None):
+    """The corner header with its temperature, or its rscale and cscale, replaced."""
+    swaps = []
+    if temp is not None:
+        swaps.append((r"(?m)^\.temp\s+\S+\s*$", f".temp {temp:g}"))
+    if passives is not None:
+        swaps += [(rf"(?m)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={passives:g}")
+                  for name in ("rscale", "cscale")]
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise RunError(f"the corner header has {count} lines for {line.split('=')[0]}, not one")
+    return text
+
+
+def extreme_plan(fine, coarse):
+    return [Dwell(range_code, coarse, fine, settle=POWER_UP if range_code == 0 else RANGE_SETTLE,
+                  window=PROBE_WINDOW) for range_code in range(4)]
+
+
+def main():
+    header = Path(dco_codes.bench_setting("SIGNOFF_HEADER"))
+    netlist = Path(dco_codes.bench_setting("SIGNOFF_NETLIST"))
+    folder = Path(dco_codes.bench_setting("SIGNOFF_DIR"))
+    corner = dco_codes.bench_setting("SIGNOFF_CORNER")
+    netlists = dco_codes.dco_netlists([netlist])
+
+    # ends of every range
+    plan = probe_plan()
+    periods = dco_codes.run_stepped(folder / "probe", "probe", header, netlists, plan, PROBE_STEP, half=True,
+                                    save=True)[2]
+    ends = {}
+    for dwell, value in zip(plan, periods):
+        ends.setdefault(dwell.range_code, []).append(value)
+    firsts = [(dwell.range_code, stop) for dwell, (_, _, stop) in zip(plan, dco_codes.dwell_times(plan))
+              if dwell.coarse == 0]
+    states = dco_codes.node_voltages(folder / "probe" / "probe.raw", [stop for _, stop in firsts])
+    warm = {range_code: state for (range_code, _), state in zip(firsts, states)}
+    (folder / "probe" / "probe.raw").unlink()
+
+    # every band of every range
+    table = {}
+    for range_code in range(4):
+        slow, fast = ends[range_code]
+        plan = range_plan(range_code, slow, fast)
+        name = f"range{range_code}"
+        periods = dco_codes.run_stepped(folder / name, name, header, netlists, plan, time_step(fast),
+                                        half=True, warm=warm[range_code])[2]
+        for dwell, value in zip(plan, periods):
+            table[(range_code, dwell.coarse, dwell.fine)] = 1 / value
+    f_low, f_high = min(table.values()), max(table.values())
+    pairs = overlaps(table)
+    worst = min(pairs)
+    print(f"f_low_ghz = {f_low / 1e9:.4f}")
+    print(f"f_high_ghz = {f_high / 1e9:.4f}")
+    print(f"overlap_pct = {worst[0]:.2f}")
+    print(f"# least overlap: {worst[1]}")
+
+    # Kvp, fine bits and dither at the 4.8 GHz code
+    violations = raise_violations(table)
+    try:
+        code = target_code(table, TARGET)
+    except RunError as error:
+        print(f"raise_violations = {len(violations)}")
+        raise SystemExit(f"dco_tune: {error}") from None
+    plan = kvp_plan(code, 1 / table[(code[0], code[1], 0)])
+    periods = dco_codes.run_stepped(folder / "kvp", "kvp", header, netlists, plan, time_step(1 / TARGET),
+                                      half=True, warm=warm[code[0]])[2]
+    kvp, checks = kvp_checks([1 / value for value in periods])
+    violations = raise_violations(table, checks)
+    print(f"kvp_ghz_per_v = {kvp / 1e9:.4f}")
+    print(f"kvp_f_ghz = {1 / periods[0] / 1e9:.4f}")
+    print(f"# 4.8 GHz code: range {code[0]}, coarse {code[1]}, fine {code[2]}")
+    print(f"raise_violations = {len(violations)}")
+    for what in violations:
+        print(f"# does not raise the frequency: {what}")
+
+    # crossings of the ss corner: cold, and hot with fast passives
+    if corner == "ss":
+        base = header.read_text()
+        for name, text, plan, pick in (
+                ("cold", crossing_header(base, temp=-40), extreme_plan(FINE_TOP, COARSE_TOP), max),
+                ("fast_passive", crossing_header(base, passives=0.8), extreme_plan(0, 0), min)):
+            run = folder / name
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "header.sp").write_text(text)
+            periods = dco_codes.run_stepped(run, name, run / "header.sp", netlists, plan, CROSSING_STEP,
+                                              half=True)[2]
+            value = pick(1 / value for value in periods)
+            print(f"{'f_high_cold_ghz' if name == 'cold' else 'f_low_fast_passive_ghz'} = {value / 1e9:.4f}")
+
+    (folder / "band_table.json").write_text(json.dumps(
+        {f"{r} {c} {f}": value for (r, c, f), value in sorted(table.items())}, indent=0))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        raise SystemExit(f"dco_tune: {error}") from None

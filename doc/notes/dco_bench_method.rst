@@ -1,0 +1,94 @@
+DCO benches
+===========
+
+Three command benches judge the transistor DCO at every corner: ``dco_tune`` (band table, range ends,
+overlap, Kvp and the sign of every control), ``dco_fine`` (fine-bank monotonicity under mismatch and the
+phase kick of the 63 to 64 carry) and ``dco_push`` (pushing). Each includes the corner header, the leaf
+netlists and ``spice/dco.sp``, holds ``bias_fast`` high so that the bias filter is bypassed, and loads the
+DCO outputs with the real CML-to-CMOS converter. The DCO's instance line is built from the port list of
+``.subckt dco``, and the probed ring nodes from its ``ring_stage`` instances, so the benches follow the
+netlist as it changes.
+
+Stepped runs
+------------
+
+A transient for every code would cost far too much, so one transient steps through a schedule of codes.
+Each code is held for a settle time and then a measurement window, and the code bits step with 20 ps edges
+at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Only the first run of a
+bench powers up from zero. The others start from node voltages that it saved, held by ``.ic`` while the
+operating point is solved, so the ring is running from the first step. The differential output of
+all five stages is written, and their zero crossings are found by linear interpolation. Rising and falling
+crossings of each stage are ten kinds of edge. Each kind gives whole periods of its own, so unequal stage
+delays do not bias the mean. Without mismatch the differential outputs have a 50 % duty cycle, and
+``dco_tune`` and ``dco_push`` take the rising and falling edges of a stage together as half periods, which
+needs a window of only 0.6 of a period. A window without a whole period, periods that differ by more than
+1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. A run that stops with a
+time step too small is made again at half the step, twice at most.
+
+The maximum time step is a 40th of the shortest period of the run, and never over 4 ps. At 40 points a cycle
+trap reads a frequency up to about 0.3 % low against a 2 ps step. At tt the Kvp code (range 2, coarse 27,
+fine 52) read 4.7888 GHz in ``dco_tune`` and 4.7929 GHz in a static 12 ns run at 2 ps. The error is the
+same for neighbouring codes and drops out of overlaps and steps.
+
+After a code step the period relaxes with a time constant of about 0.6 of a period, so settle times are
+counted in periods. A dwell of the band sweep settles for 1.2 periods, which leaves about a tenth of a
+one-unit step (0.25 % of frequency) in its reading. Because the sweep climbs at fine 0 and comes down at
+fine 127, each band reads that much wider on both ends, and the overlaps read about 3 points high.
+
+Band table and overlap
+----------------------
+
+``dco_tune`` first runs the slowest and fastest code of every range (range changes get 2 ns to settle), and
+then one transient per range, started from the first run's state at the bottom code of that range. A range
+run climbs the coarse code at fine 0 and comes back down at fine 127, so all but one step are a single
+coarse unit. Windows and settle times are sized from the range's end periods.
+
+A band is the span from fine 0 to fine 127 at one range and coarse code. The overlap of two bands is the
+frequency range they share, as a share of the larger of the two spans, so that each band overlaps its
+neighbour by at least that share of its own span. Within a range the neighbours are coarse c and c + 1. At
+a range change, the top band of a range is compared with the band of the next range that overlaps it most,
+because the ranges overlap widely and the band table carries on from there. ``overlap_pct`` is the least
+overlap of all those pairs.
+
+The same bench counts ``raise_violations``: every coarse unit and range bit over the whole table, the fine
+span of every band, and each fine bit, the dither bit and vctrl (vrest ± 20 mV) at the 4.8 GHz code. That
+code is in the lowest range with a band that holds 4.8 GHz an eighth of a span from either end, the band
+whose middle is nearest, and the fine code interpolated in period. Kvp is measured there. At the ss corner
+the bench also runs the top codes of all ranges at −40 °C and the bottom codes at 125 °C with rscale and
+cscale at 0.8, the two crossings of the specification's ranges that set the band ends.
+
+Mismatch
+--------
+
+``dco_fine`` copies the DCO netlist for each of 20 fixed seeds. Every subcircuit instance inside the DCO
+gets a copy of its subcircuit under a name of its own, and every BSIM-CMG device line in it gets
+``delvtrand = 15 mV · z / sqrt(nfin)``, with z from a seeded normal draw in netlist order. nfin stays an
+expression, so a bank cell's ``fins`` parameter sets the sigma of each copy. The converter has no mismatch.
+
+Each seed starts from the node voltages at the end of one nominal run, or again from power-up if that
+start cannot be measured. It then holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and
+0 near 4.8 GHz, each for 1.5 periods of settling, and 3 periods for the first code of each carry pair,
+which follows a large step. The bias filter capacitors go on charging through their resistors for
+microseconds after power-up, even with the filter bypassed, and the period drifts by about 7e-5 a
+nanosecond at 10 ns. The two readings of code 0 give that drift, and it is taken out of every reading as a
+straight line in time. A binary bank can only reverse where a carry toggles its low bits, and a step with
+k trailing ones is bit k less bits 0 to k − 1. These weights are taken in period, which is close to linear
+in capacitance, from the single bits against code 0. The carries at 31, 63 and 95, where the sum of the
+lower bits is too large to trust that way, are the measured adjacent pairs. ``reversals`` counts the steps,
+of 127 for each seed, that do not shorten the period.
+
+The phase kick of the 63 to 64 carry is measured in the same run. For each kind of edge, the whole cycles
+from its last edge before the step to its first edge after the settle are compared with the cycles
+that the measured periods before and after give over the same time, and the kinds are averaged.
+
+Pushing
+-------
+
+``dco_push`` runs the lowest code (range 0, coarse 0, fine 0) and the highest code (range 3, coarse 31,
+fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. The
+nominal run powers up and settles for 8 ns, the two others start from its state and settle for 3 ns, and
+each is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest
+change, either side of nominal and at either end, in percent of frequency for 1 % of supply. The drift
+from the charging filter capacitors raises the later readings by about 0.03 % against the nominal one.
+That adds about 0.013 %/% to the side above nominal and takes as much from the side below, which shows in
+the tt run as 0.361 against 0.349 %/% at the highest code.

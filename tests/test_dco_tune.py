@@ -1,0 +1,131 @@
+"""Band table figures of the DCO tuning bench on made-up tables with known answers."""
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dco_tune  # noqa: E402
+from dco_codes import RunError  # noqa: E402
+
+# A range steps the frequency by 1.3, a coarse unit by 2.6 % of the range's base, and the fine span is
+# 6.5 %, so two neighbouring bands overlap by (6.5 - 2.6) / 6.5 = 60 % of their span.
+BASES = (2.0e9, 2.6e9, 3.38e9, 4.394e9)
+
+
+def table(bases=BASES):
+    return {(range_code, coarse, fine): base * (1 + 0.026 * coarse + 0.065 * fine / 127)
+            for range_code, base in enumerate(bases) for coarse in range(32) for fine in (0, 127)}
+
+
+def test_pair_overlap_known_answers():
+    assert dco_tune.pair_overlap_pct((1.0, 2.0), (1.5, 2.5)) == pytest.approx(50.0)
+    assert dco_tune.pair_overlap_pct((1.0, 2.0), (2.5, 3.0)) == pytest.approx(-50.0)
+
+
+def test_pair_overlap_takes_the_larger_span_in_either_order():
+    assert dco_tune.pair_overlap_pct((1.0, 2.0), (1.8, 3.8)) == pytest.approx(10.0)
+    assert dco_tune.pair_overlap_pct((1.8, 3.8), (1.0, 2.0)) == pytest.approx(10.0)
+
+
+def test_pair_overlap_without_span_fails():
+    with pytest.raises(RunError):
+        dco_tune.pair_overlap_pct((1.0, 1.0), (0.5, 2.0))
+
+
+def test_overlap_of_an_even_table():
+    found = dco_tune.overlaps(table())
+    within = [value for value, what in found if "and range" not in what]
+    assert len(found) == 4 * 31 + 3
+    assert min(within) == pytest.approx(60.0, abs=0.1) and max(within) == pytest.approx(60.0, abs=0.1)
+
+
+@pytest.mark.parametrize("coarse", [3, 27])
+def test_overlap_finds_the_worst_pair(coarse):
+    bands = table()
+    base = BASES[1]
+    bands[(1, coarse, 127)] = base * (1 + 0.026 * coarse + 0.036)
+    least = min(dco_tune.overlaps(bands))
+    assert least[1] == f"range 1 coarse {coarse} and {coarse + 1}"
+    assert least[0] == pytest.approx(100 * 0.010 / 0.065, abs=0.1)
+
+
+def test_range_change_uses_the_best_band_of_the_next_range():
+    found = dict((what, value) for value, what in dco_tune.overlaps(table()))
+    key = [what for what in found if what.startswith("range 0 coarse 31 and range 1")]
+    assert len(key) == 1
+    top = (2.0e9 * 1.806, 2.0e9 * (1.806 + 0.065))
+    best = max(dco_tune.pair_overlap_pct(top, (2.6e9 * (1 + 0.026 * c), 2.6e9 * (1 + 0.026 * c + 0.065)))
+               for c in range(32))
+    assert found[key[0]] == pytest.approx(best)
+
+
+def test_range_gap_is_negative():
+    bases = (2.0e9, 2.0e9 * 1.9, 2.0e9 * 1.9 ** 2, 2.0e9 * 1.9 ** 3)
+    assert min(dco_tune.overlaps(table(bases)))[0] < 0
+
+
+def test_monotonic_table_has_no_violation():
+    assert dco_tune.raise_violations(table()) == []
+
+
+def test_each_kind_of_violation_is_counted():
+    bands = table()
+    bands[(2, 10, 0)] = bands[(2, 9, 0)] * 0.999
+    assert dco_tune.raise_violations(bands) == ["coarse unit 9 at range 2, fine 0"]
+    bands = table()
+    bands[(3, 0, 127)] = bands[(3, 0, 0)]
+    assert dco_tune.raise_violations(bands) == ["fine 0 to 127 at range 3, coarse 0"]
+    bands = table((2.0e9, 2.6e9, 3.38e9, 3.3e9))
+    assert len(dco_tune.raise_violations(bands)) == 64
+    checks = [("up", 1.0, 2.0), ("down", 2.0, 1.0), ("flat", 1.0, 1.0)]
+    assert dco_tune.raise_violations(table(), checks) == ["down", "flat"]
+
+
+def test_target_code_in_the_lowest_range_that_holds_it():
+    bands = table()
+    range_code, coarse, fine = dco_tune.target_code(bands, 4.8e9)
+    assert range_code == 1
+    low, high = bands[(1, coarse, 0)], bands[(1, coarse, 127)]
+    assert low + (high - low) / 8 <= 4.8e9 <= high - (high - low) / 8
+    slope = (1 / low - 1 / high) / 127
+    assert abs(1 / low - fine * slope - 1 / 4.8e9) <= slope / 2
+
+
+def test_target_outside_every_band_fails():
+    with pytest.raises(RunError):
+        dco_tune.target_code(table(), 20e9)
+
+
+def test_kvp_and_its_sign_checks():
+    frequencies = [4.80e9, 4.78e9, 4.82e9, 4.60e9] + [4.60e9 + 2e6 * 2 ** bit for bit in range(7)] + [4.602e9]
+    kvp, checks = dco_tune.kvp_checks(frequencies)
+    assert kvp == pytest.approx(1.0e9)
+    assert dco_tune.raise_violations(table(), checks) == []
+    frequencies[1], frequencies[2] = frequencies[2], frequencies[1]
+    kvp, checks = dco_tune.kvp_checks(frequencies)
+    assert kvp == pytest.approx(-1.0e9)
+    assert dco_tune.raise_violations(table(), checks) == ["vctrl below vrest", "vctrl above vrest"]
+    with pytest.raises(RunError):
+        dco_tune.kvp_checks(frequencies[:-1])
+
+
+def test_windows_cover_every_code_of_a_range():
+    slow, fast = 540e-12, 216e-12
+    plan = dco_tune.range_plan(0, slow, fast)
+    assert len(plan) == 64 and {(dwell.coarse, dwell.fine) for dwell in plan} == \
+        {(coarse, fine) for coarse in range(32) for fine in (0, 127)}
+    for dwell in plan:
+        # linear in units, with the real fine span of 2.5 units
+        true = slow - (slow - fast) * (dwell.coarse + 2.5 * dwell.fine / 127) / 33.5
+        assert dwell.window >= 0.6 * true
+
+
+def test_crossing_header_swaps_one_line_each():
+    text = "* ss\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.2\n"
+    cold = dco_tune.crossing_header(text, temp=-40)
+    assert ".temp -40\n" in cold and ".temp 125" not in cold and ".param rscale=1.2" in cold
+    fast = dco_tune.crossing_header(text, passives=0.8)
+    assert ".param rscale=0.8" in fast and ".param cscale=0.8" in fast and ".temp 125" in fast
+    with pytest.raises(RunError):
+        dco_tune.crossing_header(text.replace(".temp 125\n", ""), temp=-40)
