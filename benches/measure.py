@@ -120,13 +120,20 @@ def count_error(t, ref, oscillator, vdd, ratio, cycles=20):
 def spur_dbc(t, oscillator, vdd, f_ref, cycles=20):
     """Reference spur (dBc) and peak phase deviation (rad of the carrier) over the final cycles."""
     t, oscillator = _waveform(t, oscillator)
+    return spur_from_ticks(crossings(t, oscillator, vdd / 2, "rise"), f_ref, cycles)
+
+
+def spur_from_ticks(ticks, f_ref, cycles=20):
+    """Reference spur (dBc) and peak phase deviation (rad) of the oscillator edges at ticks (s), final cycles."""
+    ticks = np.asarray(ticks, dtype=float)
     if not f_ref > 0:
         raise ValueError(f"f_ref must be positive, got {f_ref}")
     if cycles < 1:
         raise ValueError(f"cycles must be at least 1, got {cycles}")
-    ticks = crossings(t, oscillator, vdd / 2, "rise")
-    if ticks.size < 4:
+    if ticks.ndim != 1 or ticks.size < 4:
         raise ValueError(f"{ticks.size} oscillator edges, too few for a period")
+    if not np.all(np.isfinite(ticks)) or np.any(np.diff(ticks) <= 0):
+        raise ValueError("oscillator edges must be finite and strictly increasing")
 
     # window of whole reference periods
     ratio = 1 / (f_ref * np.median(np.diff(ticks)))
@@ -148,6 +155,71 @@ def spur_dbc(t, oscillator, vdd, f_ref, cycles=20):
     if amplitude == 0:
         raise ValueError("phase deviation is exactly zero, which no simulated edge train gives")
     return 20 * math.log10(amplitude / 2), float(amplitude)
+
+
+def phase_ticks(t, phase):
+    """Times (s) at which an oscillator phase in cycles passes each whole number, for a rising phase."""
+    t, phase = _waveform(t, phase)
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("phase does not rise at every sample, so the oscillator frequency is not positive")
+    wholes = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
+    if wholes.size < 2:
+        raise ValueError(f"phase moves {phase[-1] - phase[0]:.3g} cycles, too few for edges")
+    return np.interp(wholes, phase, t)
+
+
+def count_between(ticks, start, stop, expected):
+    """Oscillator edges from start up to stop (s), less the expected count, in magnitude."""
+    ticks = np.asarray(ticks, dtype=float)
+    if not start < stop:
+        raise ValueError(f"window {start} to {stop} s is empty")
+    if ticks.size == 0 or ticks[0] > start or ticks[-1] < stop:
+        raise ValueError("the oscillator edges do not cover the window")
+    return abs(int(np.count_nonzero((ticks >= start) & (ticks < stop))) - int(expected))
+
+
+def phase_errors(references, feedbacks):
+    """Feedback less reference (s) at each reference edge, from the nearest feedback edge."""
+    references = np.asarray(references, dtype=float)
+    feedbacks = np.asarray(feedbacks, dtype=float)
+    if references.size == 0 or feedbacks.size == 0:
+        raise ValueError(f"{references.size} reference and {feedbacks.size} feedback edges")
+    nearest = feedbacks[np.argmin(np.abs(feedbacks[None, :] - references[:, None]), axis=1)]
+    errors = nearest - references
+    if references.size > 1 and np.any(np.abs(errors) > np.median(np.diff(references)) / 2):
+        raise ValueError("a reference edge has no feedback edge within half a period")
+    return errors
+
+
+def sign_changes(signs):
+    """Changes of a sequence of early/late signs."""
+    signs = np.asarray(signs, dtype=bool)
+    if signs.ndim != 1 or signs.size < 2:
+        raise ValueError(f"{signs.size} signs, at least 2 needed")
+    return int(np.count_nonzero(signs[1:] != signs[:-1]))
+
+
+def excursion(t, v, start, stop):
+    """Largest magnitude of v from start to stop (s)."""
+    t, v = _waveform(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"window {start} to {stop} s holds fewer than two samples")
+    return float(np.max(np.abs(v[inside])))
+
+
+def step_recovery(errors, step):
+    """Share of a phase step won back by the last cycle: 1 all of it, 0 none, negative the wrong way.
+
+    errors holds the phase error of each cycle and the step first shows at index step.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if not 1 <= step < errors.size - 1:
+        raise ValueError(f"step at cycle {step} leaves no cycle before or after it in {errors.size}")
+    jump = errors[step - 1] - errors[step]
+    if jump == 0:
+        raise ValueError("the phase error does not move at the step")
+    return float((errors[-1] - errors[step]) / jump)
 
 
 def power_mw(t, current, vdd, start, stop):

@@ -24,39 +24,48 @@ Findings on the first plan
      - high
      - ``plate_drv`` is non-inverting, and one sign table runs from the reference through the flop,
        accumulator, banks and vctrl (datasheet, sign table).
-     - ``loop`` bench: the fine code rises while the feedback is late. The ``dco_tune`` check that every
-       bit raises the frequency is not built yet.
+     - Own row ``dco_raise`` of the ``dco_tune`` bench counts every coarse unit and range bit over the
+       band table, the fine span of every band, and each fine bit, the dither bit and vctrl at the
+       4.8 GHz code that fails to raise the frequency.
    * - 2
      - The search accepts a band the fine code cannot hold, and ``cal_fail`` never asserts while
        recalibration repeats.
      - high
      - Bracket check at fine 0 and 127 with margin, ``cal_fail`` held with the pump off, retries capped.
-     - Not built yet (band search and logic bench are pending).
+     - Logic bench (row ``logic_bench``) cases ``cal_fail_above_every_band``, ``neighbour_tried``,
+       ``neighbour_fails``, ``recal_retry_limit`` and ``refused_ratio``.
    * - 3
      - A pump code from N alone cannot give 8 to 20 MHz over Kvp and R spread.
      - high
      - Pump reference from a replica of the loop resistor, pump code from N and the measured fine gain.
-     - ``charge_pump`` replica reference (``benches/charge_pump.sp``). The model rows are pending.
+     - ``model`` bench rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` at every N from 8 to 16,
+       with the pump code that the logic's own arithmetic picks, and own row ``pump_headroom``.
    * - 4
      - A first-order delta-sigma of an accumulator near 127.97 outputs 128, which wraps to 0.
      - high
      - Integer part clamped to 0.0 to 127.0, dither as a separate bit.
-     - ``tb/txpll_integral_tb.sv`` drives the accumulator beyond both rails. The logic bench case with the plant beyond a rail is not built yet.
+     - ``tb/txpll_integral_tb.sv`` drives the accumulator beyond both rails. Logic bench case
+       ``rail_held`` holds the plant 10 % beyond each rail after a search: the fine code never moves by
+       more than the step plus one and never wraps.
    * - 5
      - After reset the search outlasts the whole 100-cycle loop run.
      - medium
-     - Tracking entry: a preset load starts the integral path at the tracking gain.
-     - ``loop`` bench enters through the preset load of ``txpll_integral``.
+     - Tracking entry: with ``hold_band`` set and BAND and FINE loaded, ``start`` skips the search and
+       enables the pump and integral path at the tracking gain.
+     - Logic bench case ``tracking_entry``, the ``loop`` bench, which enters through it, and
+       ``benches/cosim_smoke.sp``.
    * - 6
      - A band picked midway leaves the loop a few fine steps from a rail, so drift forces recalibration.
      - high
      - Long final count, wider fine span, interpolated start, coarse hop near a rail.
-     - Not built yet (band search, coarse hop and model cases are pending).
+     - Every lock case of the logic bench checks the start fine code and the codes per unit against
+       the table, and ``drift_coarse_hop`` holds lock through a hop. ``model`` bench row ``lock_time``.
+       The model cases with supply and temperature ramps are not built.
    * - 7
      - At the 63 to 64 carry the heavy plates settle late and kick the phase by 1 to 4 ps.
      - medium
      - Dither on its own bit, fine drivers scaled with weight, one register bank.
-     - ``benches/dco_kick.sp`` crosses 63 to 64 at the typical corner.
+     - Own row ``fine_kick`` of the ``dco_fine`` bench crosses 63 to 64 in every mismatch seed.
    * - 8
      - The loop deck is too large to simulate in time.
      - high
@@ -66,27 +75,32 @@ Findings on the first plan
      - The bang-bang gain grows as jitter falls and the integral zero peaks the loop.
      - high
      - At least 10 fractional bits and a tracking step that keeps the zero below f_c/8.
-     - ``txpll_integral`` holds 12 fractional bits. The peaking row is pending with the model.
+     - ``txpll_integral`` holds 12 fractional bits. ``model`` bench row ``peaking``, with the sign's gain
+       taken at 0.5 ps of detector jitter, below any corner's estimate.
    * - 10
      - The ripple pole sits under 10 f_c at the slow corner and the varactor has no slope.
      - medium
      - R and Cr sized with the varactor and pump loads, varactor on its slope around vrest.
-     - ``benches/loop_filter.sp`` at the slow corner, with a 20 fF stand-in for the varactors, which is an open item.
+     - The ``model`` bench measures everything on vctrl (Cr, the varactors as charge over a 40 mV step,
+       the pump output and the wire) into ``c_vctrl_f`` and solves R with it within each cycle, for the
+       bandwidth and peaking rows.
    * - 11
      - The ring power is too low for the phase-noise budget.
      - medium
      - Ring and bias budget 8 mW, phase noise budget -87 dBc/Hz.
-     - Ring power in the datasheet. The jitter row is pending with the model.
+     - ``model`` bench row ``jitter`` by source and the phase-noise plot in the datasheet.
    * - 12
      - The kit flop gives QN only, so the sign's polarity is easily lost.
      - medium
      - The sign table names the flop output and ``bb_flop`` gives ``early`` in that sense.
-     - ``benches/bb_flop.sp`` and the ``loop`` bench, as for finding 1.
+     - The ``pump_offset`` bench fails on a decision against the sign table, and the logic bench's
+       plant gives ``early`` = 1 when the reference leads.
    * - 13
      - The budgets took the crossover for the closed-loop bandwidth.
      - medium
      - The design is centred on the closed-loop -3 dB bandwidth.
-     - Pending with the model's bandwidth rows.
+     - ``model`` bench rows ``bandwidth_low`` and ``bandwidth_high``, the closed-loop -3 dB points of the
+       loop sampled at the reference rate.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -119,11 +133,120 @@ Cases from a second reading of the plan
        still does not change in the final cycles, because the flop decides with the feedback 2 to
        8 ps early and the tracking step needs longer than the run to get there.
      - Rows ``lock_typical``, ``lock``, ``pump_offset`` and ``lock_signs`` (``loop.sign_flips``).
-       ``lock_signs`` fails and stands on ``signoff/pending``.
+       The decision point is now repaired at its cause (finding L5).
    * - S3
      - The coarse hop needs codes per coarse unit, which 256-cycle counts give only to about one part
        in five near 2.4 GHz, so a hop can throw the edge 50 ps and trip loss of lock.
      - medium
      - The band search will count the chosen coarse code and its neighbour at the same fine code over
        8192 cycles each and take the codes per unit from the difference.
-     - Not built yet. The rule stands with the band search on ``signoff/pending``.
+     - The band search counts the chosen code and its neighbour over 8192 cycles at fine 64. The lock
+       cases of the logic bench check the codes per unit within 20 %, and a hop runs four lock windows
+       at the acquisition gain.
+
+Findings on the first closed loop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bias's reference mirror was in triode, so the DCO pushed 0.76 to 1.15 %/%, and at SS models,
+       -40 C and 0.665 V the start-up never let go.
+     - high
+     - An error amplifier drives the mirror diode, the reference is cascoded, and the start-up senses a
+       copy of the reference device (``doc/notes/dco_bias_redesign.rst``).
+     - ``dco_push`` at every corner (row ``pushing``). The crossings were run once with
+       ``benches/bias_dco.py``.
+   * - L2
+     - Nothing held the swing, so the pair's on side went into triode at ff and at SS -40 C.
+     - high
+     - An amplifier sets vbp from a one-eighth replica of a stage for a swing near 180 mV.
+     - ``benches/ring_headroom.sp`` and ``benches/bias_dco.py`` at the corners and crossings, figures in
+       the datasheet.
+   * - L3
+     - The crossings did not cover the range (4.467 GHz at the top code at SS -40 C, 2.694 GHz at the
+       bottom code at SS 125 C with fast passives).
+     - high
+     - Four current ranges from 1 to 2.23 times the range 0 current, with reference current and swing
+       both set by a gate-source voltage over a resistor.
+     - ``dco_tune`` rows ``dco_low``, ``dco_high`` and ``band_overlap``, and own rows ``dco_high_cold``
+       and ``dco_low_fast_passive`` at the slow corner.
+   * - L4
+     - The bias's white noise moved all five stages together and set the phase noise.
+     - high
+     - vbn and vbp filtered near 100 kHz with ``bias_fast`` as the bypass for start-up, the search and
+       range changes, and about 1.6 times the ring current.
+     - ``model`` bench row ``jitter``, which keeps the bias, with its filter resistors, as its own source.
+   * - L5
+     - The sampling flop decided 4 to 8 ps away from the pump's zero-charge point, so the integral path
+       held the loop where the pump delivered 0.4 to 0.65 fC a comparison.
+     - medium
+     - ``bb_flop`` is an arbiter of up against dn with the latch behind inverters, and the pump's
+       steering switches centre its zero-charge point on that decision.
+     - Own row ``flop_offset`` (bench ``pump_offset``) at every corner, run once at both crossings.
+   * - L6
+     - The divider had no reset, so its last cell started in either state (closing 195 ps late at tt and
+       1472 ps early at ss and ff), and the ``uic`` start left the PFD's ``dn`` set.
+     - medium
+     - ``div23`` and ``pfd`` have a reset. A kit flop on the DCO clock retimes the release of cell 0, and
+       the logic enables the pump and releases the PFD on the falling reference edge, so the detector sees
+       the next reference edge.
+     - Own rows ``divider_reset`` (bench ``divider``) and ``loop_start`` (the loop's start offset).
+   * - L7
+     - The sign never changed in the final 20 cycles, so the loop was read before it had settled.
+     - medium
+     - The whole logic in the loop through the tracking entry, in the specification's two-run form, after
+       L5 and L6.
+     - Own row ``lock_signs`` at every corner.
+   * - L8
+     - The leaf schematics were drawn by a script on a grid joined by net labels.
+     - low
+     - The ``.sch`` files are the sources, drawn in xschem with wires where the topology matters and the
+       reason for each size beside its device. The script and the cell descriptions are gone.
+     - ``tests/test_schematics.py`` netlists every leaf and checks its ports, wires and reasons.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A divider sized for 6 GHz can drop edges at the top codes that the search visits, so the search
+       reads low and goes the wrong way.
+     - high
+     - The search tries the ranges from the lowest up. The divider and converter are checked at 1.25
+       times the top code of the first range that reaches 5.04 GHz, measured at the same corner.
+     - Own row ``divider_fast``. The logic bench's lock cases fail if the search visits a range above
+       the one it keeps.
+   * - R2
+     - The ring alone sat near -83 dBc/Hz, and a filter's resistor adds noise of its own.
+     - medium
+     - About 1.6 times the ring current, and the filter resistors counted as a source.
+     - ``model`` bench row ``jitter`` by source.
+   * - R3
+     - The pump's top code gave 369 uA at ss, so Icp R fell at ss.
+     - medium
+     - Output side at twice the fins (585, 436 and 807 uA at tt, ss and ff), and the model takes the
+       measured current of every code at each corner.
+     - ``benches/charge_pump.sp``, ``model`` bench rows ``bandwidth_low`` and ``pump_headroom``.
+   * - R4
+     - The divider is released at any DCO phase, and a detector held with UP high makes the first pulse a
+       whole period.
+     - low
+     - The PFD is reset with the divider and released on the falling reference edge with the pump. The
+       model's lock time starts at eight phases over one DCO period, with the pump's clipping.
+     - ``model`` bench row ``lock_time``. The logic bench checks the release order on every cycle.

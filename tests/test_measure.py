@@ -235,6 +235,117 @@ def test_spur_rejects_a_slow_oscillator():
         measure.spur_dbc(t, oscillator, VDD, F_REF)
 
 
+def test_spur_from_phase_ticks_matches_the_waveform():
+    peak = 1e-3
+    period = T_REF / N
+    ideal = 0.5e-9 + period * np.arange(24 * N)
+    phase = 2 * math.pi * F_REF * ideal + 0.7
+    ticks = ideal - peak * period / (2 * math.pi) * np.sin(phase)
+    spur, found = measure.spur_from_ticks(ticks, F_REF)
+    assert spur == pytest.approx(-66.02, abs=0.2)
+    assert found == pytest.approx(peak, rel=0.02)
+
+
+@pytest.mark.parametrize("ticks", [[1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9, 5e-9], [0, np.nan, 2, 3, 4]])
+def test_spur_from_ticks_rejects_bad_edges(ticks):
+    with pytest.raises(ValueError):
+        measure.spur_from_ticks(ticks, F_REF)
+
+
+# oscillator phase
+
+def test_phase_ticks_of_a_steady_oscillator():
+    frequency = 4.8e9
+    t = np.linspace(0, 2e-9, 2001)
+    ticks = measure.phase_ticks(t, 0.3 + frequency * t)
+    assert np.allclose(ticks, (np.arange(1, ticks.size + 1) - 0.3) / frequency, atol=1e-16)
+    assert ticks.size == 9
+
+
+def test_phase_ticks_follow_a_frequency_step():
+    t = np.linspace(0, 2e-9, 4001)
+    phase = np.where(t < 1e-9, 4e9 * t, 4 + 5e9 * (t - 1e-9))
+    ticks = measure.phase_ticks(t, phase)
+    assert np.allclose(np.diff(ticks)[:3], 0.25e-9, atol=1e-15)
+    assert np.allclose(np.diff(ticks)[-3:], 0.2e-9, atol=1e-15)
+
+
+@pytest.mark.parametrize("phase", [[0, 1, 0.5, 2], [0, 0.2, 0.4, 0.6]])
+def test_phase_ticks_reject_a_falling_or_short_phase(phase):
+    with pytest.raises(ValueError):
+        measure.phase_ticks([0, 1, 2, 3], phase)
+
+
+# counts between reference edges
+
+def test_count_between_sees_one_edge_more_or_less():
+    ticks = np.arange(0, 100) * 1e-10
+    assert measure.count_between(ticks, 1e-9, 5e-9 - 1e-12, 40) == 0
+    assert measure.count_between(ticks, 1e-9, 5e-9 + 1e-12, 40) == 1
+    assert measure.count_between(ticks, 1e-9 + 1e-12, 5e-9 - 1e-12, 40) == 1
+
+
+def test_count_between_needs_edges_over_the_window():
+    ticks = np.arange(0, 100) * 1e-10
+    with pytest.raises(ValueError):
+        measure.count_between(ticks, 1e-9, 20e-9, 40)
+    with pytest.raises(ValueError):
+        measure.count_between(ticks, 5e-9, 1e-9, 40)
+
+
+# phase error per reference cycle
+
+def test_phase_errors_are_positive_when_the_feedback_is_late():
+    references = reference_rises(5)
+    feedbacks = references + np.array([3e-12, -2e-12, 0.0, 7e-12, -40e-12])
+    assert np.allclose(measure.phase_errors(references, feedbacks), [3e-12, -2e-12, 0.0, 7e-12, -40e-12],
+                       atol=1e-18)
+
+
+def test_phase_errors_reject_a_missing_feedback_edge():
+    references = reference_rises(5)
+    with pytest.raises(ValueError):
+        measure.phase_errors(references, np.delete(references, 2) + 1e-12)
+    with pytest.raises(ValueError):
+        measure.phase_errors(references, [])
+
+
+# signs and excursions
+
+def test_sign_changes_count_each_turn():
+    assert measure.sign_changes([1, 1, 0, 0, 1]) == 2
+    assert measure.sign_changes([0, 0, 0]) == 0
+    with pytest.raises(ValueError):
+        measure.sign_changes([1])
+
+
+@pytest.mark.parametrize("low, high", [(-0.03, 0.02), (-0.02, 0.03)])
+def test_excursion_takes_the_larger_side(low, high):
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 4e-9, low, high)
+    v[t < 1e-9] = 0.5
+    assert measure.excursion(t, v, 1e-9, 10e-9) == pytest.approx(max(-low, high))
+    with pytest.raises(ValueError):
+        measure.excursion(t, v, 20e-9, 30e-9)
+
+
+# phase step recovery
+
+def test_step_recovery_of_a_late_and_an_early_step():
+    assert measure.step_recovery([0, -30e-12, -20e-12, -5e-12], 1) == pytest.approx(25 / 30)
+    assert measure.step_recovery([2e-12, 32e-12, 20e-12, 12e-12], 1) == pytest.approx(20 / 30)
+
+
+def test_step_recovery_is_negative_the_wrong_way():
+    assert measure.step_recovery([0, -30e-12, -40e-12], 1) == pytest.approx(-1 / 3)
+
+
+@pytest.mark.parametrize("errors, step", [([0, 0, 1e-12], 1), ([0, -30e-12], 1), ([0, -30e-12, 0], 0)])
+def test_step_recovery_rejects_no_step_or_no_cycles(errors, step):
+    with pytest.raises(ValueError):
+        measure.step_recovery(errors, step)
+
+
 # supply power
 
 def test_power_of_a_constant_current():

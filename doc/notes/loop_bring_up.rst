@@ -38,7 +38,8 @@ loop. Both use 2 ps, so their common error cancels, and the loop trims what is l
 Start phase at ss and ff
 ------------------------
 
-The reference is placed 200 ps ahead of the feedback edge that a run with the pump off finds. At ss and
+The reference was placed 200 ps ahead of the feedback edge that a run with the pump off found. At ss and
 ff the divider started at another phase in the closed run, and the loop closed with the feedback about
-1.48 ns early. It still settled well before the phase step, but this case is not the one the bench means
-to run. The cause is not found yet, and the item stands on ``signoff/pending``.
+1.48 ns early. The divider had no reset, so its last cell could start in either state. The divider and
+detector now have resets that the logic releases on reference edges, and the bench places the reference
+from a run with pump code 0 that goes through the same release (``loop_two_runs.rst``).
