@@ -31,8 +31,9 @@ FINE_MID = 64
 MEASURED_COARSE = (0, 31)
 KVP_STEP = 0.02
 EDGE = 20e-12
-# The bias settles within 2 mV in 1.9 to 2.6 ns after power-up at the corners, with its filter bypassed.
-STARTUP = 3.0e-9
+# The bias settles within 2 mV in 1.9 to 2.6 ns after power-up with its filter bypassed, but at ss the
+# ring itself starts only about 3 ns after power-up and its frequency settles near 7 ns.
+STARTUP = 7.0e-9
 RANGE_SETTLE = 0.8e-9
 SETTLE = 0.2e-9
 # Measuring window of each range at coarse 0, long enough for three zero crossings at its slowest code.
