@@ -24,9 +24,10 @@ stages                 5                                     5
 frequency              1.13 to 1.54 GHz                      2.4 to 4.8 GHz
 single-ended swing     0.6 to 1 V (about 400 mV)             150 to 200 mV at 0.665 V
 device size            W/L, lengths of 80 nm to 3 µm         fins, lengths of 21 nm and 42 nm
-load                   diode (7 µm) with biased PMOS (4 µm)  diode (128 fins) with biased PMOS (256 fins)
-bias                   PMOS and NMOS bias generators         threshold reference and stage replica
-current ranges         none                                  four, 1 to 1.67 times the base current
+load                   diode (7 µm) with biased PMOS (4 µm)  diode (336 fins) with biased PMOS (176 fins)
+bias                   PMOS and NMOS bias generators         threshold reference, stage replicas,
+                                                             swing amplifier, filtered outputs
+current ranges         none                                  four, 1 to 2.23 times the range 0 current
 capacitor banks        low-VT PMOS, 576 codes                lvt NMOS at 42 nm, 31 coarse units and
                                                              7 fine bits, plus a dither bit
 proportional path      none, the DCO is purely digital       one varactor on every stage
@@ -37,141 +38,136 @@ Supply and swing
 
 Each stage stacks a tail device, one side of the pair and the load between vdd and vss. The published cell
 has 1 V for this stack and spends 400 mV of it on the swing (section II.B). At the slow corner we have
-0.665 V. The 335 mV that are lost are nearly the whole of the published swing, before any device has been
-sized.
-
-The on side of the pair sets the limit. Its gate sits at the high level of the previous stage, close to vdd,
-and the tail node sits one gate-source voltage below that. With its drain at the low level, the pair stays
-in saturation only while the swing is smaller than its gate-source voltage less its saturation voltage. The
-tail in turn needs the tail node to stay above its own saturation voltage. In the ss run of the headroom
-table, repeated with extra measures on the tail node, that node sits at 0.30 to 0.31 V. A 400 mV swing would
-put the low level at about 0.27 V, below the tail node, and the pair would lose its gain. We therefore keep
-the single-ended swing at 150 to 200 mV at 0.665 V, with at least 80 mV of drain voltage beyond saturation
+0.665 V, so the 335 mV that are lost are nearly the whole of the published swing. The on side of the pair
+sets the limit: its gate sits near vdd and the tail node one gate-source voltage below, so the pair stays
+in saturation only while the swing is smaller than its gate-source voltage less its saturation voltage. We
+therefore keep the single-ended swing near 150 to 200 mV at 0.665 V, with at least 80 mV beyond saturation
 for the tail and 30 mV for the pair at the output low level.
 
-The swing is set by the load. Both load devices are slvt PMOS, which carry the full tail current in weak
-inversion with a small drop. When one side carries the whole tail current its output sits at vbp. The swing
-is then vdd − vbp, and it follows vdd rather than ground. The pair is 128 fins wide so that it runs near
-weak inversion, which keeps its gate-source voltage low and leaves room for the tail.
+The swing is held by the bias. An amplifier sets vbp so that a one-eighth replica of a stage, carrying the
+whole tail current on one side, drops 0.52 times the gate-source voltage of the reference device: 152 mV
+at ss, 172 mV at tt and 191 mV at SS models and −40 °C. The target falls where the pair's threshold
+falls, which keeps the pair in saturation. Both load halves are slvt PMOS, the diode half 336 fins and the
+biased half 176 fins, which keeps the stage gain above what five stages need at 125 °C.
 
-Delay cell
-~~~~~~~~~~
+The table gives the margins at the code nearest 4.8 GHz, from ``benches/bias_dco.py`` (one 12 ns run a
+column, five cycles measured after 6 ns, the DCO alone with 2 fF on each output and ``bias_fast`` high).
+The last two columns are crossings of the specification's ranges: SS models at −40 °C and 0.665 V, and SS
+models at 125 °C and 0.665 V with rscale and cscale at 0.8.
 
-Widths are now whole fins, and the ratios in the design are ratios of fin counts. For example, the bias
-replica is one eighth of a stage (a 16-fin pair device against 128 fins). Lengths are 21 nm (the minimum we
-use) for the pair, the load and the plate drivers, and 42 nm wherever the published design used long devices (its
-tail at 250 nm and its bias devices at 0.5 to 3 µm). The tail is 128 fins at 42 nm for output resistance and
-lower flicker noise.
+======================= ========== ========== ========== ========== ========== ===============
+Figure                  tt         ss         ff         SS −40 °C  SS, 0.8    Target at 0.665 V
+======================= ========== ========== ========== ========== ========== ===============
+range, coarse, fine     2, 27, 64  3, 30, 64  0, 31, 100 2, 30, 64  1, 27, 64
+frequency (GHz)         4.813      4.821      4.827      4.859      4.780
+tail current (µA)       772        684        561        673        682
+DCO supply current (mA) 4.62       4.04       3.67       4.03       4.24
+``swing_mv``            168.2      134.2      163.6      174.1      146.2      150 to 200
+``tail_vds_margin_mv``  201.9      146.2      292.7      153.6      137.4      at least 80
+``pair_vds_margin_mv``  56.0       53.1       74.0       87.4       41.4       at least 30
+======================= ========== ========== ========== ========== ========== ===============
 
-The symmetric load of section II.B is kept: a diode-connected PMOS in parallel with a PMOS biased at vbp on
-each output. The published cell makes the diode the larger device, and we made it half the biased one (128
-against 256 fins). Our first stage had equal halves, and at ss (125 °C) the weak-inversion load had so much
-transconductance for its current that the stage gain fell below the 1.24 that five stages need, and the ring
-died out. A smaller diode raises the small-signal resistance of the load and restores the gain. The low
-level still sits at vbp, because the load replica in the bias holds both halves together. An 18 fF metal
-capacitor on each output sets the coarse bank to about 2.2:1 and places the bands over the output range.
+Every margin is met. The swing in oscillation is under 150 mV at ss and with fast passives, because at
+125 °C the pair does not steer the whole tail current within the swing. This stands on
+``signoff/pending`` as ``ring_headroom``.
 
 Bias
 ~~~~
 
-The published design makes vbn and vbp with two supply-independent bias generators. Our first bias was a
-beta multiplier, whose current falls when cold while the swing of the weak-inversion load grows. The hot
-corner then ran fastest and the cold corner slowest, and the bands of the corners drifted far apart. We
-replaced it with a threshold reference, the gate-source voltage of a 10-fin device across 10 kΩ. Its current
-rises when cold and falls with the resistor spread at ss, which keeps the bands of the three corners within
-about 20 % of each other.
+The reference current is the gate-source voltage of a 32-fin device across 12 kΩ, about 20 µA at tt. An
+error amplifier senses the reference device and drives the mirror diode, so every PMOS of the mirror keeps
+about 0.3 V across it at 0.665 V. The reference then moves by 0.03 to 0.1 % for 1 % of supply, where the
+first bias, whose mirror was in triode, moved by 1.3 to 1.5 %. A start-up device pulls the reference up
+while a copy of the reference device is off, and it lets go at every corner and at both crossings (start
+node 11 to 19 mV, leakage under 0.01 nA).
 
-The reference current is mirrored into a one-eighth replica of a stage, a pair device with its gate at vdd
-over a tail device whose gate comes from its own pair drain. That node is vbn, which makes the stage tails
-run at the same drain voltage as the replica. A second replica leg with a diode load of one eighth of both
-load halves makes vbp, the low level of a stage. Two more mirror legs, switched by range0 and range1, set
-the tail current to 1, 1.2, 1.47 and 1.67 times that of range 0. The current ranges are new, and they take
-up the spread between corners. A start-up inverter turns the reference on at power-up.
+The reference current is mirrored into a one-eighth replica of a stage, and a follower closes the loop from
+the replica drain to the tail gate, so the stage tails run at the replica's drain voltage. Two range bits
+switch the gates of two more legs, for 1, 1.38, 1.85 and 2.23 times the range 0 current. Because tail
+current and swing both scale with a gate-source voltage over a resistor, the frequency goes roughly as
+1/(RC), and mainly the passives spread the bands between corners.
 
-Note that the bias does not yet give the supply rejection of the published design, which moves by less than
-4.5 % for a 10 % change of supply (section III). The DCO design note "Pushing over budget" records 0.98 %
-and 1.13 % of frequency for each 1 % of supply at the lowest and highest code (``benches/dco_run.sp`` at
-0.693 and 0.707 V against 0.70 V, tt). This is over the specification's limit of 0.5 % per 1 %, and the
-cause is the reference mirror, not the stage.
+vbn and vbp are filtered near 100 kHz (8 kΩ into 200 pF, and 16 kΩ into 100 pF to vdd). While
+``bias_fast`` is high, the ring takes the unfiltered bias, which settles in 2 to 3 ns after power-up and
+within a few ns after a range change, while the capacitors follow through the resistors. The logic holds
+``bias_fast`` high through the search and lowers it when it enables the pump. The bias design note "Ring
+bias redesign" gives the circuit, its noise and every figure by corner.
 
 Frequency control
 ~~~~~~~~~~~~~~~~~
 
 The banks are MOS capacitors switched at their back plates, as in section II.C, and no switch sits on a ring
-node. The published design uses low-VT PMOS devices and keeps its output above 0.6 V so that an enabled
-device stays in strong inversion. We use lvt NMOS at 42 nm with the gate on the ring node and source, drain
-and body tied together as the back plate. The ring nodes stay between about 0.49 and 0.66 V at ss (outp in
-the ss headroom run), and a plate at vss keeps the channel inverted over that whole swing. The DCO design
-note gives about 0.11 fF a fin with the plate low and 0.023 fF a fin with the plate high, from an AC run of
-one device at 1 GHz at tt. With the plate high only the overlap remains, and the longer device raises this
-on/off ratio.
+node. We use lvt NMOS at 42 nm with the gate on the ring node and source, drain and body tied together as
+the back plate. A plate at vss keeps the channel inverted over the swing, and with the plate high only the
+overlap remains. The longer device raises this on/off ratio. The ring current was raised by about 1.6 for
+phase noise, and the banks with it.
 
 ================ ======= ================ ============ =================================
 Bank             Units   Fins each        Driver fins  Placed on
 ================ ======= ================ ============ =================================
-coarse           31      135              45           stage (k mod 5) + 1 for unit k
-fine             7       3 · 2^bit        2^bit        stage 2
-dither           1       3                1            stage 1
-varactor         5       45               none         every stage, plate on vctrl
+coarse           31      220              73           stage (k mod 5) + 1 for unit k
+fine             7       5 · 2^bit        2 · 2^bit    stage 2
+dither           1       5                2            stage 1
+varactor         5       73               none         every stage, plate on vctrl
 ================ ======= ================ ============ =================================
 
-The coarse bank is thermometer coded and spread evenly over the five stages. Like the published fine block,
-our binary fine bank sits whole on one stage (stage 2). At the carry from 63 to 64 the plates of bits 0 to 5
-fall while bit 6 rises, and on one stage their coupled charge cancels. The DCO design note "Phase kick of
-the fine carry" gives 0.17 ps for this carry (``benches/dco_kick.sp`` at tt, range 3, coarse 24), against
-2.14 ps while the bits were spread over the stages and a budget of 2 ps.
+The coarse bank is thermometer coded and spread evenly over the five stages. The binary fine bank sits
+whole on one stage, so at the carry from 63 to 64 the coupled charge of the falling and rising plates
+cancels on that stage. Each plate has its own plate driver of two inverters, scaled with the plate, and a
+code bit of 1 drives its plate high (see the sign table). The varactor is new, since the published DCO is
+purely digital. Its plate sits on vctrl, and the loop resistor returns vctrl to vrest, which comes from a
+follower of the same flavour and length as the varactor.
 
-Each plate has its own plate driver of two inverters, and a code bit of 1 drives its plate high (see the
-sign table). Both inverters scale with the plate at one driver fin for every three plate fins. All plates
-then settle with the same delay and RC.
+DCO range, bands and pushing
+----------------------------
 
-The varactor is new. The published DCO is purely digital, while our proportional path needs an analog input.
-Each stage carries a 45-fin bank device with its plate on vctrl, and the loop resistor returns vctrl to
-vrest. vrest comes from an lvt follower of the same flavour and length as the varactor. At rest the varactor
-then sees about one threshold voltage less half the swing, which is on the slope of its C-V curve. vrest is
-0.359 V at ss, 0.376 V at tt and 0.402 V at ff in the code searches of the headroom table.
+Three command benches judge the transistor DCO with the CML-to-CMOS converter as its load and
+``bias_fast`` held high. ``dco_tune`` measures every range and coarse band at fine 0 and 127, ``dco_fine``
+steps the fine bank through its single bits and its carries in 20 mismatch seeds, and ``dco_push`` moves
+the supply by 1 % either way at the lowest and the highest code. Each bench steps the codes inside one
+transient and reads the frequency from the zero crossings of all five stage outputs. The DCO bench note
+"DCO benches" describes the method and its accuracy (readings about 0.1 to 0.3 % low against a run with a
+2 ps step). Mismatch is a threshold offset of 15 mV/√fins on every device of the DCO, drawn from 20 fixed
+seeds.
 
-The band moves from 1.13 to 1.54 GHz (Table III of the published design) to 2.4 to 4.8 GHz. Five stages are
-kept for the reasons of section II.A (low intrinsic jitter and an even spread of the banks).
+A band is the span from fine 0 to fine 127 at one range and coarse code. Two neighbouring bands overlap by
+the frequency range they share, taken as a share of the larger of their two spans. Within a range the
+neighbours are coarse c and c + 1. At a range change the top band of a range is compared with the band of
+the next range that overlaps it most. ``overlap_pct`` is the least of these overlaps.
 
-Headroom at 4.8 GHz
-~~~~~~~~~~~~~~~~~~~
+``dco_tune`` and ``dco_fine`` take 10 to 14 CPU minutes a corner, more than CI can spend, so they run by
+``make dco-long`` outside CI, and their rows stand on ``signoff/pending`` until they fit. The figures are
+from ``signoff sim signoff/txpll.toml BENCH --corner C`` on the schematic netlists, with the two benches
+still in that configuration at the time. ``dco_push`` runs in CI.
 
-The table gives the margins of stage 5 (which drives outp) at the 4.8 GHz code of each corner. Each column
-is one run of ``benches/ring_headroom.sp`` with the corner header placed after the title and the leaf and
-``spice/dco.sp`` netlists included, at the range, coarse and fine code that ``find_codes`` of
-``benches/dco_codes.py`` gives for 4.8 GHz at that corner. The bench loads each output with 2 fF as a
-stand-in for the CML-to-CMOS input, starts from power-up and measures over 4 to 8 ns. The frequency, Kvp and
-supply current rows come from the same code search, at the integer fine code. The last column repeats the ss
-run at the same code with the wire loads doubled (cwire = 0.3 fF).
+================================ ============ ==================== ========= ===============
+Figure                           tt           ss                   ff        Limit
+================================ ============ ==================== ========= ===============
+lowest frequency (GHz)           1.332        1.398                —         at most 2.4
+highest frequency (GHz)          7.056        5.211                —         at least 4.8
+least band overlap (%)           56.8         58.1                 —         at least 20
+controls that do not raise f     0            0                    —         0 (ours)
+Kvp at the 4.8 GHz code (GHz/V)  0.988        0.836                —
+fine reversals, 20 seeds         12 (seed 13) 0 (seeds 1 to 12)    —         0
+phase kick, 63 to 64 (ps)        0.58         0.19 (seeds 1 to 12) —         at most 2 (ours)
+pushing (%/%)                    0.361        0.662                0.288     at most 0.5
+CPU, dco_tune (min)              11.9         10.1                 failed
+CPU, dco_fine (min)              13.9         about 10 (12 seeds)  not run
+CPU, dco_push (min)              2.3          2.2                  3.5
+================================ ============ ==================== ========= ===============
 
-=============================== ============ ============ ============ ============ =================
-Figure                          ss           tt           ff           ss, 2 cwire  Target at 0.665 V
-=============================== ============ ============ ============ ============ =================
-models                          SS           TT           FF           SS
-vdd                             0.665 V      0.70 V       0.735 V      0.665 V
-temperature                     125 °C       25 °C        −40 °C       125 °C
-rscale, cscale                  1.2          1            0.8          1.2
-range, coarse, fine             3, 26, 65    3, 24, 56    3, 21, 75    3, 26, 65
-frequency at that code          4.7993 GHz   4.7976 GHz   4.7960 GHz   not measured
-Kvp at that code                0.757 GHz/V  0.775 GHz/V  0.742 GHz/V  not measured
-supply current at that code     2.99 mA      3.87 mA      5.24 mA      not measured
-outp high level                 656.3 mV     699.4 mV     735.3 mV     656.3 mV
-outp low level                  493.6 mV     467.3 mV     469.4 mV     493.7 mV
-``swing_mv``                    162.6        232.1        265.9        162.6        150 to 200
-``tail_vds_margin_mv``          118.2        135.1        161.8        118.2        at least 80
-``pair_vds_margin_mv``          41.6         6.4          −10.3        41.6         at least 30
-=============================== ============ ============ ============ ============ =================
+At the ss corner ``dco_tune`` also runs the crossings that set the band ends. SS models at −40 °C and
+0.665 V reach 6.136 GHz at the top code (our row ``dco_high_cold``, at least 5.04), and SS models at
+125 °C with rscale and cscale at 0.8 reach 2.039 GHz at the bottom code (our row
+``dco_low_fast_passive``, at most 2.28).
 
-At ss every figure is inside its target, and doubling the wire loads moves none of them by more than 0.1 mV.
-The other corners are not, because the swing grows from ss to ff. We expect this from the bias, whose
-threshold reference gives more current when cold while the weak-inversion load needs more gate voltage for
-the same current when cold. The runs do not separate temperature from supply and process, though. At tt the
-swing is 232 mV and the pair keeps only 6.4 mV beyond saturation at the low level. At ff the swing is 266 mV
-and the on side of the pair is 10 mV into triode at the low level. The ring still runs there (the code
-search rejects a run with under 100 mV of differential swing or uneven periods), but the cell is outside our
-headroom rule at the fast, cold corner, and this is not fixed yet. The tail keeps a wide margin at all three
-corners.
+Three results are open. At ff every stepped DCO run stops with a time step too small (range 0, at 4, 2
+and 1 ps), so ``dco_tune`` and ``dco_fine`` give no ff figures. Mismatch seed 13 runs with only 90 mV of
+differential swing at tt and gives 12 reversals, and at ss its ring has not started 6 ns after power-up.
+Pushing at ss is 0.662 %/% at the highest code, over the limit, although the bias runs above gave 0.25 at
+the same corner from separate power-ups. The stepped bench measures after the filter capacitors have
+charged for longer, and we take its figure. The crossings push more still (1.00 and 0.61 %/% in the bias
+runs).
 
 Sign table
 ----------
@@ -192,111 +188,345 @@ early, from bb_flop             accumulator counts up, fine code rises          
 
 A code bit of 1 drives its back plate high, which turns that capacitor off, so the plate drivers are
 non-inverting. When the reference leads the feedback, up rises first and the charge pump sends current into
-vctrl. The varactor capacitance falls and the frequency rises. ``bb_flop`` samples up on the rising edge of
-dn, so the same case gives early = 1, and the accumulator counts up. Both paths therefore pull a slow DCO
-up. The searches behind the headroom table show the signs at all three corners: Kvp is positive, and the
-frequency at fine 127 is above that at fine 0.
+vctrl. The varactor capacitance falls and the frequency rises. ``bb_flop`` decides which of up and dn rose
+first, so the same case gives early = 1, and the accumulator counts up. Both paths therefore pull a slow DCO
+up. Our own row ``dco_raise`` of the ``dco_tune`` bench counts every step that breaks this table. Note that
+the model's block runs at ss found Kvp negative at range 0, coarse 31 (see Loop model).
 
-Closed loop on transistors
---------------------------
+Control logic
+-------------
 
-The loop bench (``benches/loop.py``, bench ``loop`` of ``signoff/txpll.toml``) runs the whole PLL with
-every analog block at transistor level and ``txpll_integral`` co-simulated from its RTL through
-``d_cosim`` and Icarus. It is the only figure here that closes the loop, so it is worth knowing what it
-does at each corner:
+The logic (``rtl/txpll_ctrl.sv`` with ``txpll_regs``, ``txpll_band_search``, ``txpll_integral`` and
+``txpll_lock_detect``) runs on the reference clock. After reset it searches the band with the pump off. It
+tries the four ranges from the lowest up and keeps the first whose band brackets the target, finds the
+coarse code by binary search over 256-cycle counts, checks the band over 2048 cycles at fine 0 and 127
+with an eighth of the fine span to spare, and tries the neighbour before it gives up with ``cal_fail``.
+The same counts give the fine gain, from which it sets the pump code (the pump constant of the ICP
+register over the counted fine span) and the start fine code. Codes per coarse unit come from
+8192-cycle counts of the chosen code and its neighbour at fine 64, for the coarse hop.
 
-1. The serializer clock load is measured from 16 kit flop clock pins and 20 fF of wire
-   (``benches/clk_buf_load.sp``) and placed on ``clk_p`` and ``clk_n`` as a capacitor.
-2. Short runs of the DCO, loaded by ``cml2cmos``, both ``clk_buf`` and the serializer load, find the
-   range, coarse and fine code for 4.8 GHz (``benches/dco_codes.py``). The fraction comes from one run
-   with the dither bit off and one with it on, so it holds the DCO's real dither step.
-3. The RTL is compiled with that code as its preset. This is the tracking entry: the accumulator
-   starts from the preset at the tracking step of 2^-8 codes a cycle.
-4. A run with the pump off finds where the feedback edges fall. The reference is then placed 200 ps
-   ahead of the feedback at the fifth reference edge, where the pump and the integral path are enabled.
-5. The loop settles for 40 reference cycles, the reference steps 30 ps later, and the loop runs 60
-   cycles more. Lock, count, spur, power and the signs come from the final 20 cycles.
+When the search ends it resets the divider and the PFD, releases the divider on a reference edge, and
+enables the pump and releases the PFD on the falling edge after the next one. A detector released while
+the reference is high would miss that edge and read the next feedback edge a whole period early. The
+registers, the lock detector and the tracking entry are given in the design note "Control logic". At
+reset the pump constant is 900, the acquisition step 2^-5 and the tracking step 2^-10 codes a cycle,
+which the loop model below centres in the bandwidth window at tt and ff.
 
-The reference enters through 200 Ω into a kit inverter, and the pump enable through 200 Ω into a kit
-inverter. The static register bits (range, coarse, pump code and divide ratio) are tied to the rails.
-The only ideal elements in the deck are these sources and the XSPICE bridges of the co-simulated logic,
-whose outputs have 15 ps edges.
-
-The table gives the figures of one whole sign-off run (``signoff run signoff/txpll.toml``, bench
-``loop``, called by ``.ci/run`` in a fresh clone), on the schematic netlists. The three corners ran at once
-with the other benches, so the CPU times include some load from the machine. A run in the work tree
-before it gave the same figures and 2 to 4 minutes less CPU at each corner.
-
-========================================= ========== ========== ========== ==================
-Figure                                    tt         ss         ff         Limit
-========================================= ========== ========== ========== ==================
-range, coarse, fine at 4.8 GHz            3, 24,     3, 26,     3, 21,
-                                          47.82      49.45      71.05
-Kvp (GHz/V)                               0.775      0.758      0.743
-fb − ref at the closing edge (ps)         +195.1     −1472.0    −1472.9
-``lock_error_ps``, final 20 cycles        6.54       3.45       2.38       at most 10
-``count_error``                           0          0          0          0
-``spur_dbc``                              −65.9      −68.2      −66.7      at most −35
-``power_mw``                              3.05       2.28       4.26       at most 20 at tt
-``sign_flips``, final 20 cycles           0          0          0          at least 1 (ours)
-CPU of the settling run (min)             25.4       23.6       25.7
-CPU of the whole bench (min)              34.1       31.1       34.9
-========================================= ========== ========== ========== ==================
-
-At tt the loop closes with the reference 195 ps ahead (feedback late), the sign is early and the fine
-code rises (the mean of fine code and dither over the final 20 cycles is 0.22 codes above the preset). At ss and
-ff the divider started at another phase than in the open-loop run that places the reference, so the
-loop closed with the feedback 1.47 ns early and pulled in from there. It settled well before the
-phase step in all three runs. The lock error is read after the 30 ps step and 60 more cycles, with the
-feedback a few ps early.
-
-The sign never changed in the final 20 cycles. The flop's decision point sits with the feedback early by
-about 5 ps at tt, 8 ps at ss and 2 ps at ff, read from the cycle where the sign turns after the phase
-step. At the tracking step of 2^-8 codes a cycle the integral path needs longer than the run to move the
-edge there, so the row ``lock_signs`` is open. Once it does, the lock error will be that offset plus the
-bang-bang wander, which leaves little margin at ss.
-
-The spur is the component at 300 MHz of the phase of the ``clk_p`` edges over the final 20 cycles, as
-20 log10(phi/2). The runs have no device noise, so none of these figures is a random jitter. Power is the
-IP's own supply (DCO, converter, buffers with the serializer load, divider, detector and pump). The logic
-runs in Icarus, so its power is not in the figure.
-
-Loop run time
-~~~~~~~~~~~~~
-
-The deck holds 500 BSIM-CMG devices (table below), the most the plan allows. The settling run is one
-ngspice process with a 2 ps time-step limit. It takes 24 to 26 CPU minutes a corner, under the 30 minutes
-at which the two-run form would replace it. With the code search and the load run the whole bench takes
-31 to 35 CPU minutes a corner (table above). A 1 ps limit moved the DCO period by 0.1 ps
-against 2 ps and took 2.6 times as long (a 20 ns open-loop run at tt), so the code search and the loop
-use the same 2 ps limit, and their common error cancels.
-
-=================== ======= ==========================================
-Block               Devices Notes
-=================== ======= ==========================================
-``dco``             298     ring 35, bias 19, 44 capacitor pairs, 39 plate drivers
-``cml2cmos``        16
-``clk_buf`` (two)   8
-``divider``         102     four ``div23`` and the range extension
-``pfd``             24
-``bb_flop``         13
-``charge_pump``     39
-total               500
-=================== ======= ==========================================
+The logic bench (``tb/logic.py``, bench ``logic``) closes the RTL in Icarus through cocotb around the
+model's plant, with the corner tables in ``model/tables/``. Its 13 cases are in ``tests/cases/logic/``:
+lock at every N from 8 to 16 at each corner's table, a target above every band, a band that the fine code
+cannot reach, loss of lock with recalibration and the retry limit, a refused ratio, a new ratio while
+locked, the tracking entry, a slow drift through a coarse hop, and the plant held beyond either rail. All
+but one case scale the count windows through the WINDOW register (64, 512 and 2048 cycles) to keep the
+bench near two CPU minutes; ``lock_tt_full_windows`` runs the reset windows. A run of the bench
+(``python3 tb/logic.py``) gave 0 failed checks and no output unknown after reset.
 
 Proportional path
 -----------------
 
-The pump drives ``vctrl``, a 10 kΩ resistor returns it to ``vrest``, and an 80 fF ripple capacitor
-holds it between comparisons. The loop bench uses pump code 6 (about 120 µA at tt). The pump takes its
-reference current from a replica of the loop resistor, so Icp·R moves only from 1.11 V at ss to 1.31 V at
-ff (``benches/loop_filter.sp``, code 6). In that bench the ripple pole is 13.6 times the crossover at ss,
-17.6 at tt and 23.9 at ff. Note that the bench loads ``vctrl`` with a 20 fF stand-in for the five
-varactors, which has not been checked against the DCO's own varactor load.
+The pump drives ``vctrl``, a 10 kΩ resistor returns it to ``vrest``, and an 80 fF ripple capacitor holds
+it between comparisons. The pump takes its reference current from a replica of the loop resistor, so that
+Icp·R holds over corners. Its output side now has twice the fins, which gives a full scale (code 31) of
+585, 436 and 807 µA at tt, ss and ff, against 535 and 369 µA at tt and ss in the first pump
+(``benches/charge_pump.sp``, output at vrest). At vrest + 100 mV the top codes still lose up to 14 % of
+their up current at ss, and codes up to 11 stay within 5 % at every corner.
 
-Every comparison closes both pump switches for the PFD's reset delay (66 ps at tt). In the first pump the
-current-source nodes sat at the rails while idle, and the charge they shared on closing left about 5 fC
-of net sink charge a comparison. The first closed loop therefore settled with the feedback 42.6 ps late.
-The pump now steers its idle current into a node held at ``vctrl`` by a follower, and the feedback delay
-of zero net charge (``benches/pump_offset.sp``, code 6) is −0.9 ps at tt, 1.8 ps at ss and −1.6 ps at
-ff (``doc/notes/pd_pump_offset.rst``).
+``bb_flop`` is an arbiter of up against dn: two identical halves race to pull their node low, the first
+input to rise wins, and a latch behind two inverters holds ``early`` until the next comparison. The pump
+takes up and dn through equal inverters, and its two steering switches centre its zero-charge point on
+the flop's decision. The ``pump_offset`` bench finds both points by a short search, with the detector,
+flop and pump at code 6 and the output held at vrest. The figures are from ``signoff sim
+signoff/txpll.toml pump_offset --corner C`` on the schematic netlists. The crossings used ``--corner ss
+--at temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665``.
+
+==================================== ======= ======= ======= =========== =========== ==============
+Figure                               tt      ss      ff      SS −40 °C   FF 125 °C,  Limit
+                                                                         0.665 V
+==================================== ======= ======= ======= =========== =========== ==============
+``zero_charge_offset_ps``            −1.29   0.99    −1.74   −1.73       2.00        −3 to 3 (ours)
+flop decision, fb − ref (ps)         0.09    0.11    0.09    0.10        0.09
+``flop_offset_ps``                   1.38    −0.88   1.83    1.83        −1.91       −2 to 2 (ours)
+CPU of the bench (min)               3.2     3.3     3.0     2.7         3.0
+==================================== ======= ======= ======= =========== =========== ==============
+
+The zero-charge point moves about 3.7 ps between −40 °C and 125 °C, which is why the flop row keeps only
+0.1 to 0.2 ps of margin at ff and at both crossings.
+
+Closed loop on transistors
+--------------------------
+
+The whole transistor loop took 31 to 61 CPU minutes a corner, so the ``loop`` bench (``benches/loop.py``,
+called by bench ``loop`` of ``signoff/txpll.toml`` through ``model/bench.py``) uses the specification's
+two-run form. Both runs keep the detector, flop, pump and filter at transistor level on the schematic
+netlists, and run ``txpll_ctrl`` from its RTL through ``d_cosim`` and Icarus. The logic enters by the
+tracking entry: ``hold_band`` set, BAND and FINE loaded from the corner's 4.8 GHz code, DIV 16, pump code 6
+and a tracking step of 2^-8 codes a cycle (the bench's own register values, a faster step than the reset
+value of 2^-10). Its register writes and the divider's release come on a train
+of reference edges 0.4 ns apart, while the divider and detector are held.
+
+1. The serializer clock load is measured from 16 kit flop clock pins and 20 fF of wire
+   (``benches/clk_buf_load.sp``) and placed on ``clk_p`` and ``clk_n`` as a capacitor.
+2. The model's characterisation of the same corner gives the band table, the 4.8 GHz code, the fine and
+   dither steps, Kvp, vrest, the varactor capacitance and the divider delay.
+3. The settling run replaces the DCO, converter, buffers and divider by a behavioural oscillator and
+   divider fitted to that table (``benches/loop_oscillator.sp``, ``benches/loop_divider.sp``). It closes
+   with the reference 200 ps ahead of the feedback, settles, takes a reference 30 ps later and settles
+   for 50 cycles more.
+4. The transistor check runs the whole deck for ten reference cycles, started from the settled code,
+   vctrl and phase offset, with the same 30 ps step at the second cycle.
+
+Each run is placed by a short run with pump code 0 that finds the first feedback edge after the release.
+The reference enters through 200 Ω into a kit inverter. The only ideal elements in the decks are that
+source, the behavioural blocks of the settling run and the XSPICE bridges of the logic, whose outputs have
+15 ps edges. ``doc/notes/loop_two_runs.rst`` describes the runs and the definition of every figure.
+
+Two things differ from the product's sequence. The FINE register holds whole codes, so both runs start
+from the nearest whole code and the integral path walks the lost fraction back at the tracking step
+(``loop_fine_fraction.rst``). The transistor runs hold ``bias_fast`` high, because the bias filters
+settle over microseconds and the tracking entry drops the bypass a few cycles after ``start``, which
+stops the ring (``loop_bias_bypass.rst``).
+
+The table gives the ``loop`` bench of one whole sign-off run (``signoff run signoff/txpll.toml``, called
+by ``.ci/run`` in a fresh clone of the commit that added the model's 7 ns start-up), on the schematic
+netlists. The bench characterised each corner itself, and the other benches ran on the machine at the
+same time.
+
+============================================ ========== ======== ======== ======== ==================
+Figure                                       Run        tt       ss       ff       Limit
+============================================ ========== ======== ======== ======== ==================
+4.8 GHz code (range, coarse, fine)           table      2, 27,   3, 29,   0, 31,
+                                                        53.58    95.59    87.55
+fb − ref at the closing edge (ps)            settling   198.0    198.9    195.1
+``start_offset_ps``                          settling   −2.0     −1.1     −4.9     −20 to 20 (ours)
+``vctrl_excursion_mv``                       settling   142.6    108.0    195.2
+``lock_error_ps``, final 20 cycles           settling   3.54     2.77     4.76     at most 10
+``sign_flips``, final 20 cycles              settling   12       14       12       at least 1 (ours)
+sign changes before the phase step           settling   2        11       8
+``spur_dbc``                                 settling   −55.9    −59.0    −49.9    at most −35
+``count_error``                              check      0        0        0        0
+``power_mw``                                 check      3.59     2.99     3.13     at most 20 at tt
+``step_correction_pct``                      check      67.0     −14.1    30.2
+start error of the check (ps)                check      −0.22    −0.19    −0.19
+``model_error_pct``                          check      19.3     75.8     39.9     at most 20
+CPU of the settling run (min)                           15.5     15.4     16.1
+CPU of the check (min)                                  11.5     10.4     12.5
+CPU of the whole bench (min)                            34.7     33.3     36.6
+============================================ ========== ======== ======== ======== ==================
+
+The transistor responses, feedback less reference per cycle from the edge before the step, are:
+
+===== ========== ========== ========== ========== ========== ==========
+Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
+===== ========== ========== ========== ========== ========== ==========
+0     −2.57      −2.57      −1.66      −1.66      −2.20      −2.20
+1     −26.53     −32.31     −27.60     −31.23     −25.86     −32.17
+2     −20.31     −22.43     −23.78     −23.71     −17.27     −14.05
+3     −15.70     −17.50     −21.48     −19.82     −12.83     −10.22
+4     −12.64     −13.93     −20.69     −16.76     −11.54     −8.46
+5     −10.79     −11.29     −21.18     −14.31     −11.81     −7.57
+6     −9.82      −9.33      −22.67     −12.36     −12.97     −7.13
+7     −9.57      −7.87      −24.97     −10.79     −14.68     −6.90
+8     −9.83      −6.79      −27.90     −9.53      −16.62     −6.79
+9     −10.48     −5.99      −31.26     −8.53      −18.70     −6.73
+===== ========== ========== ========== ========== ========== ==========
+
+The first cycles after the step agree, and the transistors then turn away from the model: at tt they
+settle near −10 ps, and at ss and ff they drift early by 2 to 3 ps a cycle. The check loads the nearest
+whole FINE code, up to half a code from the settled accumulator, and one fine code at 4.8 GHz is worth
+about 2.5 ps of phase a reference cycle at tt, so the start of the check is not the locked state that the model starts from. At
+ss the error grows after the fifth edge, so the ten transistor cycles do not show a correction of the
+right sign there. Both rows stand on ``signoff/pending``.
+
+The spur is the 300 MHz component of the oscillator phase of the settling run over its final 20 cycles,
+as 20 log10(phi/2). It holds the vctrl ripple of the transistor pump and filter through Kvp, and not what
+reaches the ring through its supply or bias. The runs carry no device noise, so no figure here is a
+random jitter. Power is the IP's own supply from the second to the tenth reference edge of the
+transistor check, with ``bias_fast`` held high, and the logic runs in Icarus, so its power is not counted.
+
+The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
+
+The bench takes 33 to 37 CPU minutes a corner, against the 15 we planned. The detector does not converge
+with a time-step limit above 2 ps, so the settling run costs about 4 CPU seconds a reference cycle and the
+whole deck about 50 (loop note "Settling run time step"). The deck holds 585 BSIM-CMG devices, over the
+plan's 500, after the bias redesign and the divider's release flop. Both stand on ``signoff/pending``.
+
+=================== ======= ==========================================
+Block               Devices Notes
+=================== ======= ==========================================
+``dco``             320     ring, bias, 44 capacitor pairs, 39 plate drivers
+``cml2cmos``        16
+``clk_buf`` (two)   8
+``divider``         148     four ``div23`` with reset, the range extension, the release flop
+``pfd``             26
+``bb_flop``         20
+``charge_pump``     47
+total               585
+=================== ======= ==========================================
+
+Loop model
+----------
+
+Bandwidth, peaking, lock time and jitter come from a sampled model of the loop, not from transistors.
+The model (``model/loop_model.py``, design note "Sampled loop model") steps once a reference cycle and
+solves each cycle exactly for its blocks: the pump's charge into R and the capacitance on vctrl as
+exponentials with the pump's clip limits, the DCO's phase from its band table, fine step and Kvp, and the
+divider firing on whole multiples of N. The integral path, lock detection, coarse hop and the band
+search's arithmetic are copied from the RTL, and the model reads the RTL's reset values (pump constant,
+gains and windows) from the RTL files.
+
+Every parameter comes from block runs that the ``model`` bench makes on the same netlists at the same
+corner before it runs the model (``model/characterise.py``). The table gives the main ones, from
+``python3 model/characterise.py --corner tt`` and ``--corner ff`` on the schematic netlists, which wrote
+the committed tables.
+
+=================================== =============== ===============
+Figure                              tt              ff
+=================================== =============== ===============
+4.8 GHz code (range, coarse, fine)  2, 27, 53.75    0, 31, 88.17
+fine step at 4.8 GHz                3.66 MHz        5.18 MHz
+dither step at 4.8 GHz              4.46 MHz        8.54 MHz
+Kvp at 4.8 GHz                      0.984 GHz/V     1.646 GHz/V
+varactors on vctrl                  30.5 fF         33.4 fF
+all of vctrl (with Cr, pump, wire)  113.4 fF        100.4 fF
+vrest                               0.397 V         0.444 V
+pump clip limits (top code)         0.165, 0.505 V  0.160, 0.560 V
+pump full scale (code 31)           584 µA          804 µA
+zero-charge offset (code 6)         −1.48 ps        −2.13 ps
+flop decision offset                0 ± 1 ps        0 ± 1 ps
+divider delay (ring to fb, N = 8)   48.7 ps         35.7 ps
+CPU of the block runs               5.6 min         6.1 min
+=================================== =============== ===============
+
+The pump code that the band search picks comes from N and the counted fine span of the chosen band, so
+it follows the fine gain. The proportional gain then holds where Kvp and the fine slope scale together,
+which they do within a range (about 10 %). Between ranges and corners they do not: the ratio of Kvp to
+the fine slope rises from 193 codes/V in range 0 to 338 in range 3 at tt, and it is 315 to 409 at ff. The
+bandwidth therefore moves with N and with the corner, and no single pump constant holds it at the design
+centre everywhere.
+
+With the first constant (1560) and a tracking step of 2^-8, the model gave 16.5 to 21.8 MHz and 2.21 dB at
+tt and 29.3 to 34.2 MHz at ff. A sweep of the constant and the tracking step through ``model/linear.py``
+on the tt and ff tables put the constant at 900 and the tracking step at 2^-10 (8.5 to 11.7 MHz at tt,
+14.1 to 18.0 MHz at ff), and that lowered the tracking gain so far that the lock time at tt rose to
+4.3 µs with the acquisition step at 2^-4. An acquisition step of 2^-5 brings it back to 1.1 µs. These
+three are now the logic's reset values.
+
+=================================== =============== =============== ==============
+Figure                              tt              ff              Limit
+=================================== =============== =============== ==============
+pump codes picked, N = 8 to 16      4 to 6          3 to 5
+``bw_min_mhz``                      8.46            14.06           at least 8
+``bw_max_mhz``                      11.68           17.97           at most 20
+``peaking_db``                      1.61            1.03            at most 2
+``lock_time_us``                    1.08            1.08            at most 3
+``icp_headroom``                    4.83            5.85            at least 1.5 (ours)
+=================================== =============== =============== ==============
+
+Both columns come from ``python3 model/bench.py figures model/tables/CORNER.json``, which runs the same
+model on the committed table without the noise runs. The sign's gain is taken at 0.5 ps of detector
+jitter, below the estimate of any corner, which gives the most peaking. The ``model`` bench of the
+sign-off run that made the loop table, with its own characterisation, gave 8.66 to 11.5 MHz, 1.57 dB,
+1.08 µs and a headroom of 5.78 at tt, and 13.4 to 16.6 MHz, 1.06 dB, 1.08 µs and 5.85 at ff. The low end
+at tt keeps only 8 % of margin.
+
+At ss the block runs of the current design give a table (``python3 model/characterise.py --corner ss``,
+once the start-up time was raised to 7 ns), but Kvp at range 0, coarse 31 comes out negative
+(−7.8 MHz/V at 2.81 GHz). The model refuses that table, so there are no ss figures of bandwidth, peaking
+or lock time for this design, and the row stands on ``signoff/pending``. The committed
+``model/tables/ss.json``, which the logic bench reads, comes from the netlists of the first loop.
+
+The lock time is measured from the end of the band search. Each run starts with the codes that the
+mirrored search finds at that N, releases the divider with the DCO at one of eight phases spread over a
+DCO period, and enables the pump and detector one edge later. The model's release is half a period earlier than the
+RTL's, which now releases on the falling edge, so a first feedback edge that lands just after the release
+edge meets a detector that missed its reference edge, and the first DN pulse lasts nearly a whole period
+and drives vctrl to the pump's clip. The model's case is thus the harder one. Lock is the first cycle from which the
+mirrored lock detector holds lock and every phase error stays within 10 ps for the next 300 cycles. The
+row takes the worst over N = 8 to 16 and the eight phases, which at both corners is the phase where
+this long first pulse happens.
+
+``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
+over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``, at least 1.5).
+
+Model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``loop`` bench compares the model with the ten transistor cycles of the loop bench. Those cycles
+start in lock and the reference steps 30 ps later at the second edge. The model runs the same step from
+the same ratio, range, coarse code, pump code, accumulator, vctrl and first phase error, with its DCO
+trimmed so that the accumulator at which the settling run locked gives exactly N times the reference. The
+table's own frequency error is thus left out, while the start code's distance from the locked one is
+kept. ``model_error_pct`` is the largest difference of the two phase errors (feedback less reference
+edge) over the edges from the step on, divided by the step, in percent. For example, transistor errors
+of −30.0, −21.5 and −15.2 ps against model errors of −30.0, −23.0 and −15.0 ps give 5 %.
+
+The sign-off run gave 19.3 % at tt, 75.8 % at ss and 39.9 % at ff, with both responses in the closed-loop
+section. Over the first four edges after the step the two agree within a few ps at every corner. After
+that the transistors turn away from the model, because the ten transistor cycles start from the nearest
+whole FINE code rather than from the locked accumulator, which the model assumes. With the step moved to
+the fourth edge or later, ``compare`` fits that start's frequency error to the cycles before the step
+and gives it to the model as part of the start state. The loop bench steps at the second edge, so this
+is not used yet.
+
+Jitter estimate
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter is an
+estimate from simulated sensitivities and device noise (``model/noise.py``, method in the design note
+"Jitter estimate"). The DCO's impulse sensitivity comes from 20 kicks of 1.25 fC in one transient, its
+noise sources from ``.noise`` at 20 held phases of the ring, and the bias's noise through its measured
+frequency gains, with the filter in. The pump, loop resistor, sign quantisation, delta-sigma dither,
+divider, PFD and flop and the reference (−150 dBc/Hz floor) enter through the closed-loop transfer
+functions of ``model/linear.py``. The ASAP7 model cards carry no flicker parameters, so the flicker noise
+is BSIM-CMG's default. The estimate is refused when the ring's figure of merit falls outside −150 to
+−165 dBc/Hz, since that points at the method rather than the ring.
+
+The table gives the ``model`` bench of the same sign-off run as the loop table, at tt and 4.8 GHz, rms
+from 10 kHz to 100 MHz:
+
+============================== ==========
+Source                         tt (ps)
+============================== ==========
+DCO devices                    1.68
+bias and vrest                 0.99
+delta-sigma dither             0.66
+charge pump                    0.27
+loop resistor                  0.16
+reference                      0.09
+divider, PFD and flop          0.09 (a kT/C estimate, not simulated)
+sign quantisation              0.09
+total                          2.09
+============================== ==========
+
+The free-running DCO gives −81.6 dBc/Hz at 1 MHz alone and −79.1 dBc/Hz with its bias, a figure of merit
+of −150.1 dBc/Hz. The plan's budget of −83 dBc/Hz with the bias is missed by 3.9 dB, and the total is just
+over its 2.0 ps budget, inside the specification's 5 ps and the stretch row's 3.5 ps. An earlier run
+with the first pump constant (1560), whose wider bandwidth suppresses more of the DCO's noise, gave
+1.51 ps. The figure of merit sits on the edge of the trusted range. At ff the same run refused its
+estimate at −146.8 dBc/Hz (3.08 ps before refusing), and ss stops on the model's table, so the row
+``jitter`` stands on ``signoff/pending``. The noise runs take 5.4 CPU minutes a corner. The plot below is
+from the earlier tt run.
+
+.. image:: phase_noise_tt.png
+   :width: 600
+
+Run time
+--------
+
+The table gives the CPU time (user plus system) of each bench a corner in the sign-off run that made the
+loop table, with all benches running at once on 8 cores. The whole ``.ci/run`` took 169 CPU minutes and
+38 minutes of wall time, over the 150 CPU minutes that CI allows, which stands on ``signoff/pending``.
+The DCO tuning and fine benches ran outside that run (section DCO range, bands and pushing).
+
+=================== ========== ========== ========== ==========================
+Bench               tt (min)   ss (min)   ff (min)   In CI
+=================== ========== ========== ========== ==========================
+``loop``            34.7       33.3       36.6       yes
+``model``           12.1       11.2       13.2       yes
+``divider``         2.9        2.4        3.2        yes
+``pump_offset``     2.8        2.6        2.8        yes
+``dco_push``        2.1        1.8        3.1        yes
+``logic``           2.1 (once)                       yes
+``dco_tune``        11.9       10.1       failed     no, ``make dco-long``
+``dco_fine``        13.9       about 10   not run    no, ``make dco-long``
+=================== ========== ========== ========== ==========================
