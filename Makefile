@@ -27,18 +27,18 @@ loop: netlists
 	  echo 'minutes = 180'; } > build/loop/whole.toml
 	$(SIGNOFF) sim build/loop/whole.toml whole_loop --corner $(CORNER) --out build/loop/$(CORNER)
 
-# DCO tuning and fine benches at every corner, outside CI
-# Each takes 10 to 14 CPU minutes a corner, so they run here and their results are recorded in the datasheet.
+# DCO fine bench at every corner, outside CI
+# dco_fine takes 6 to 10 CPU minutes a corner, more than CI can spend, so it runs here and its results are
+# recorded in the datasheet.
 DCO_CORNERS ?= tt ss ff
 dco-long: netlists
 	@mkdir -p build/dco
-	{ echo 'include = "$(CONFIG)"'; \
-	  for bench in dco_tune dco_fine; do \
-	    echo '[[bench]]'; echo "name = \"$$bench\""; echo "command = \"python3 benches/$$bench.py\""; \
-	    echo 'cell = ["ring_stage", "tune_cap", "plate_drv", "ring_bias", "cml2cmos"]'; echo 'minutes = 60'; \
-	  done; } > build/dco/long.toml
+	{ echo 'include = "$(CONFIG)"'; echo '[[bench]]'; echo 'name = "dco_fine"'; \
+	  echo 'command = "python3 benches/dco_fine.py"'; \
+	  echo 'cell = ["ring_stage", "tune_cap", "plate_drv", "ring_bias", "cml2cmos", "clk_buf"]'; \
+	  echo 'minutes = 60'; } > build/dco/long.toml
 	for corner in $(DCO_CORNERS); do \
-	  $(SIGNOFF) sim build/dco/long.toml dco_tune dco_fine --corner $$corner --out build/dco/$$corner; \
+	  $(SIGNOFF) sim build/dco/long.toml dco_fine --corner $$corner --out build/dco/$$corner; \
 	done
 
 # Corner tables of the loop model, for the logic bench

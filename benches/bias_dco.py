@@ -15,8 +15,8 @@ import spice  # noqa: E402
 DECK = HERE / "bias_dco.sp"
 LEAVES = ("ring_stage", "tune_cap", "plate_drv", "ring_bias")
 FIGURES = ("freq_ghz", "tail_ua", "supply_ma", "swing_mv", "tail_vds_margin_mv", "pair_vds_margin_mv",
-           "start_mv", "start_leak_na", "vbn_mv", "vbp_mv")
-SETTINGS = ".param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 fast=1"
+           "start_mv", "start_leak_na", "vbn_mv", "vbp_mv", "vrest_mv")
+SETTINGS = ".param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 fast=1 vctrl_offset=0"
 
 
 def corner_header(corner, temp=None, passives=None):
@@ -29,14 +29,14 @@ def corner_header(corner, temp=None, passives=None):
     return "\n".join(lines) + "\n"
 
 
-def deck(head, netlists, range_code, coarse, fine, supply_scale=1.0, fast=1):
+def deck(head, netlists, range_code, coarse, fine, supply_scale=1.0, fast=1, vctrl_offset=0.0):
     if not (0 <= range_code <= 3 and 0 <= coarse <= 31 and 0 <= fine <= 127 and fast in (0, 1)):
         raise ValueError(f"code out of range: range {range_code}, coarse {coarse}, fine {fine}, fast {fast}")
     text = DECK.read_text()
     if SETTINGS not in text:
         raise ValueError(f"{DECK.name} has no settings line to fill")
     settings = (f".param range_code={range_code} coarse_code={coarse} fine_code={fine} "
-                f"supply_scale={supply_scale:g} fast={fast}")
+                f"supply_scale={supply_scale:g} fast={fast} vctrl_offset={vctrl_offset:g}")
     includes = "\n".join(f".include {Path(path).resolve()}" for path in netlists)
     title, rest = text.split("\n", 1)
     return f"{title}\n{head}{includes}\n" + rest.replace(SETTINGS, settings)
@@ -60,6 +60,7 @@ def main(argv=None):
     parser.add_argument("--supply-scale", type=float, default=1.0)
     parser.add_argument("--temp", type=float)
     parser.add_argument("--passives", type=float, help="rscale and cscale of a crossing")
+    parser.add_argument("--vctrl", type=float, default=0.0, help="offset of vctrl from vrest in V")
     parser.add_argument("--slow", action="store_true", help="bias_fast low, filter in")
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
@@ -76,7 +77,8 @@ def main(argv=None):
     netlists.append(ROOT / "spice" / "dco.sp")
 
     head = corner_header(args.corner, args.temp, args.passives)
-    text = deck(head, netlists, args.range_code, args.coarse, args.fine, args.supply_scale, 0 if args.slow else 1)
+    text = deck(head, netlists, args.range_code, args.coarse, args.fine, args.supply_scale, 0 if args.slow else 1,
+                args.vctrl)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = spice.run(text, args.out, "bias_dco")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,7 +1,7 @@
 Ring bias figures at one DCO code
 * The driver puts the corner header and the leaf and dco netlists after the title, and sets the codes,
-* the supply scale and bias_fast.
-.param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 fast=1
+* the supply scale, bias_fast and the offset of vctrl from vrest.
+.param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 fast=1 vctrl_offset=0
 
 * supply and codes
 vsupply vdd 0 pwl(0 0 0.3n {vdd*supply_scale})
@@ -48,7 +48,7 @@ vfine5 fine5 0 {(floor(fine_code/32)-2*floor(fine_code/64))*vdd*supply_scale}
 vfine6 fine6 0 {(floor(fine_code/64)-2*floor(fine_code/128))*vdd*supply_scale}
 vdither dither 0 0
 vfast bias_fast 0 {fast*vdd*supply_scale}
-voffset vctrl vrest dc 0
+voffset vctrl vrest dc {vctrl_offset}
 
 xdco vctrl vrest range0 range1
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12
@@ -67,7 +67,7 @@ ikick outp 0 pulse(0 100u 3n 5p 5p 50p 1)
 .options method=trap
 
 .control
-save outp outn vdd xdco.xstage5.tail xdco.xbias.start xdco.vbn xdco.vbp vsupply#branch
+save outp outn vdd vrest xdco.xstage5.tail xdco.xbias.start xdco.vbn xdco.vbp vsupply#branch
 + @n.xdco.xstage5.n1[ids] @n.xdco.xstage5.n1[vdssat] @n.xdco.xstage5.n2[vdssat] @n.xdco.xbias.n11[ids]
 tran 1p 12n 0 2p uic
 
@@ -90,6 +90,7 @@ meas tran start_level avg v(xdco.xbias.start) from=$&first to=$&last
 meas tran start_current avg @n.xdco.xbias.n11[ids] from=$&first to=$&last
 meas tran vbn_level avg v(xdco.vbn) from=$&first to=$&last
 meas tran vbp_level avg v(xdco.vbp) from=$&first to=$&last
+meas tran vrest_level avg v(vrest) from=$&first to=$&last
 
 let tail_ua = tail_avg * 1e6
 let supply_ma = -supply_avg * 1e3
@@ -103,6 +104,7 @@ let start_mv = start_level * 1000
 let start_leak_na = start_current * 1e9
 let vbn_mv = vbn_level * 1000
 let vbp_mv = vbp_level * 1000
+let vrest_mv = vrest_level * 1000
 echo freq_ghz = $&freq_ghz
 echo tail_ua = $&tail_ua
 echo supply_ma = $&supply_ma
@@ -113,5 +115,6 @@ echo start_mv = $&start_mv
 echo start_leak_na = $&start_leak_na
 echo vbn_mv = $&vbn_mv
 echo vbp_mv = $&vbp_mv
+echo vrest_mv = $&vrest_mv
 .endc
 .end

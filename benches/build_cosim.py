@@ -18,8 +18,8 @@ KIT = ["INVx2_ASAP7_75t_R"]
 
 # Wrapper parameters of the control top and their bit widths
 CTRL_FIELDS = {"DIV": 5, "ICP": 5, "PUMP_CONSTANT": 11, "BAND_RANGE": 2, "BAND_COARSE": 5, "FINE": 7,
-               "CODES_PER_UNIT": 7, "ACQ_SHIFT": 4, "TRACK_SHIFT": 4, "COUNT_SHIFT": 4, "LOCK_SHIFT": 4,
-               "HOLD_BAND": 1, "HOLD_ICP": 1, "AUTO_RECAL": 1}
+               "FINE_FRACTION": 12, "CODES_PER_UNIT": 7, "ACQ_SHIFT": 4, "TRACK_SHIFT": 4, "COUNT_SHIFT": 4,
+               "LOCK_SHIFT": 4, "HOLD_BAND": 1, "HOLD_ICP": 1, "AUTO_RECAL": 1, "BIAS_WAIT": 13}
 
 
 def number(text):
@@ -41,6 +41,7 @@ def options(argv=None):
     ctrl.add_argument("--band-range", type=number, default=0)
     ctrl.add_argument("--band-coarse", type=number, default=16)
     ctrl.add_argument("--fine", type=number, default=64)
+    ctrl.add_argument("--fine-fraction", type=number, default=0, help="FINE_FRAC, in 1/4096 of a fine code")
     ctrl.add_argument("--codes-per-unit", type=number, default=0)
     ctrl.add_argument("--acq-shift", type=number, default=5)
     ctrl.add_argument("--track-shift", type=number, default=10)
@@ -49,16 +50,18 @@ def options(argv=None):
     ctrl.add_argument("--hold-band", type=number, choices=[0, 1], default=1)
     ctrl.add_argument("--hold-icp", type=number, choices=[0, 1], default=0)
     ctrl.add_argument("--auto-recal", type=number, choices=[0, 1], default=0)
+    ctrl.add_argument("--bias-wait", type=number, default=4096,
+                      help="reference cycles that bias_fast stays high after reset, a restart or a range change")
     return parser.parse_args(argv)
 
 
 def ctrl_values(args):
     values = {"DIV": args.div, "ICP": args.icp, "PUMP_CONSTANT": args.pump_constant,
               "BAND_RANGE": args.band_range, "BAND_COARSE": args.band_coarse, "FINE": args.fine,
-              "CODES_PER_UNIT": args.codes_per_unit,
+              "FINE_FRACTION": args.fine_fraction, "CODES_PER_UNIT": args.codes_per_unit,
               "ACQ_SHIFT": args.acq_shift, "TRACK_SHIFT": args.track_shift,
               "COUNT_SHIFT": args.count_shift, "LOCK_SHIFT": args.lock_shift, "HOLD_BAND": args.hold_band,
-              "HOLD_ICP": args.hold_icp, "AUTO_RECAL": args.auto_recal}
+              "HOLD_ICP": args.hold_icp, "AUTO_RECAL": args.auto_recal, "BIAS_WAIT": args.bias_wait}
     for key, value in values.items():
         if not 0 <= value < 1 << CTRL_FIELDS[key]:
             raise SystemExit(f"{key.lower()} {value} does not fit {CTRL_FIELDS[key]} bits")

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -53,6 +54,11 @@ PORT_NETS["bias_fast"] = "vdd"
 LOAD = ("cwire_p outp vss {cwire*cscale}\ncwire_n outn vss {cwire*cscale}\n"
         "xconvert outp outn convp convn vdd vss cml2cmos\n"
         "cwire_convp convp vss {cwire*cscale}\ncwire_convn convn vss {cwire*cscale}")
+# The tuning and fine benches also give the converter its real next stage, a clock buffer a side. With only
+# the wire on its outputs, the stepped runs at ff stopped with a time step too small. The serializer's flop
+# pins are left off the buffers, since 40 fF in place of the 20 fF wire moved the period by 1 ppm at ff.
+BUFFERED_LOAD = LOAD + ("\nxbuffer_p convp clk_p vdd vss clk_buf\nxbuffer_n convn clk_n vdd vss clk_buf\n"
+                        "cclock_p clk_p vss {20f*cscale}\ncclock_n clk_n vss {20f*cscale}")
 
 
 class RunError(RuntimeError):
@@ -282,7 +288,8 @@ WARM = """vsupply vdd 0 {vsup}
 * solved, so the ring is already running and the bias is close to its own."""
 
 
-def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, warm=None, save=False):
+def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, warm=None, save=False,
+                 load=LOAD):
     """Deck that steps the DCO through the dwells and writes every stage's differential output.
 
     The DCO powers up from zero, or starts from warm, a dict of node voltages. With save, the deck also
@@ -301,14 +308,14 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
     return fill(STEPS_TEMPLATE, {
         "@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
         "@SUPPLY@": f"{supply:.6g}", "@POWER@": power, "@CODES@": schedule_sources(dwells),
-        "@DCO@": dco_instance(netlists), "@LOAD@": LOAD, "@START@": start, "@STEP@": f"{step:.3g}",
+        "@DCO@": dco_instance(netlists), "@LOAD@": load, "@START@": start, "@STEP@": f"{step:.3g}",
         "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
         "@WRITE@": f"wrdata {name}.txt {names}",
         "@SAVE@": f"set filetype=ascii\nwrite {name}.raw" if save else ""})
 
 
 # Nets outside the DCO and its load that a warm start sets. Nets that a source drives are left out.
-RUNNING_NETS = ("outp", "outn", "convp", "convn", "vrest")
+RUNNING_NETS = ("outp", "outn", "convp", "convn", "clk_p", "clk_n", "vrest")
 
 
 def node_voltages(path, times):
@@ -442,27 +449,42 @@ def phase_kick(kinds, when, before, after):
     return float(np.mean(kicks))
 
 
+def cpu_minutes():
+    """User and system CPU time of the finished child processes, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+class Stepped(tuple):
+    """Time, stage outputs and dwell periods of a stepped run, with the time step that it ran at."""
+    step = None
+
+
 def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
-                save=False):
+                save=False, load=LOAD):
     """Run one stepped deck in folder and return its time, stage outputs and dwell periods."""
     folder = Path(folder)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     (folder / f"{name}.raw").unlink(missing_ok=True)
 
-    # At ff the power-up stopped at 1.98 ns with a time step too small at 4 and 5 ps and ran through at
-    # 2 ps, so such a run is made again at half the step, twice at most.
+    # A run that stops with a time step too small is made again at half the step, twice at most.
     attempts = (step, step / 2, step / 4)
     for attempt in attempts:
-        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save)
+        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load)
+        before = cpu_minutes()
         try:
             spice.run(text, folder, name)
+            print(f"# {name}: {cpu_minutes() - before:.2f} CPU min at {attempt * 1e12:.3g} ps", flush=True)
             break
         except spice.SpiceError as error:
             if attempt == attempts[-1] or "timestep too small" not in str(error).lower():
                 raise RunError(str(error)) from None
-            print(f"# {name}: time step too small at {attempt * 1e12:g} ps, run again at {attempt * 0.5e12:g} ps")
+            print(f"# {name}: time step too small at {attempt * 1e12:.3g} ps after {cpu_minutes() - before:.2f} "
+                  f"CPU min, run again at {attempt * 0.5e12:.3g} ps", flush=True)
     t, signals = stage_signals(folder / f"{name}.txt")
-    return t, signals, dwell_periods(t, signals, dwells, half)
+    found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
+    found.step = attempt
+    return found
 
 
 def bench_setting(name):

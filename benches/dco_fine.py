@@ -23,15 +23,19 @@ TARGET = 4.8e9
 SEQUENCE = (127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1, 0)
 CARRIES = (31, 63, 95)
 KICK = (63, 64)
-# The nominal run powers up, and every seed starts from its last node voltages. Now and then a seed's ring
-# dies down after such a start and needs 2 ns to grow again (seed 3 at ss), so a seed that fails to measure
-# is run again from power-up, which a ring that cannot run fails as well.
+# The nominal run starts from the probe's state at the nearer end of its range, and every seed starts from
+# its last node voltages. Now and then a seed's ring dies down after such a start and needs 2 ns to grow
+# again (seed 3 at ss), and some seeds run up to a third slower than the nominal ring (seeds 11 and 19 at
+# ff), so a window of 1.25 nominal periods can miss a whole period. A seed that fails to measure is run
+# again from power-up with every dwell 1.5 times as long, which a ring that cannot run fails as well.
 POWER_UP = dco_tune.POWER_UP
 START = 1.5e-9
+SLOW_SEED = 1.5
 # Settling in periods: the period relaxes with a time constant of about 0.6 of a period after a step, and
-# the code before each carry pair comes after a large step, so it settles longest.
+# for longest after a step of 16 codes or more.
 SETTLE = 1.5
-PAIR_SETTLE = 3.0
+LONG_SETTLE = 3.0
+LONG_STEP = 16
 # a whole period of some crossing kind, with a margin
 WINDOW = 1.25
 # fine span of the bank in coarse units, only to aim the band near the target
@@ -115,7 +119,10 @@ def fine_band(ends, target=TARGET):
 def seed_plan(range_code, coarse, period, start=START):
     dwells = []
     for index, fine in enumerate(SEQUENCE):
-        settle = start if index == 0 else (PAIR_SETTLE if fine in CARRIES else SETTLE) * period
+        if index == 0:
+            settle = start
+        else:
+            settle = (LONG_SETTLE if abs(fine - SEQUENCE[index - 1]) >= LONG_STEP else SETTLE) * period
         dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=WINDOW * period))
     return dwells
 
@@ -175,29 +182,54 @@ def worst_kick(kicks):
     return max(kicks, key=abs)
 
 
+def run_seed(run, header, netlists, plan, step, nodes, warm, load):
+    """A seed's stepped run, made again at a step of its own when its ring runs faster than the step allows.
+
+    Some seeds run much faster than the nominal ring (seed 13 at tt, 140 against 197 ps at fine 127, with
+    90 mV of swing), and sizing every seed's step for them would take 40 % more steps in every seed.
+    """
+    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, step, nodes=nodes, warm=warm, load=load)
+    shortest = min(stepped[2])
+    if shortest / stepped.step >= dco_tune.LEAST_STEPS:
+        return stepped
+    own = dco_tune.time_step(shortest)
+    print(f"# {run.name}: shortest period {shortest * 1e12:.1f} ps, run again at {own * 1e12:.3g} ps")
+    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, own, nodes=nodes, warm=warm, load=load)
+    dco_tune.check_steps(stepped[2], stepped.step, run.name)
+    return stepped
+
+
 def main():
     header = Path(dco_codes.bench_setting("SIGNOFF_HEADER"))
     netlist = Path(dco_codes.bench_setting("SIGNOFF_NETLIST"))
     folder = Path(dco_codes.bench_setting("SIGNOFF_DIR"))
     nominal = dco_codes.dco_netlists([netlist])
     nodes = dco_codes.ring_nodes(nominal)
+    load = dco_codes.BUFFERED_LOAD
 
     # a band near 4.8 GHz, without mismatch
     plan = dco_tune.probe_plan()
     periods = dco_codes.run_stepped(folder / "probe", "probe", header, nominal, plan, dco_tune.PROBE_STEP,
-                                    half=True)[2]
+                                    half=True, save=True, load=load)[2]
     ends = {}
     for dwell, value in zip(plan, periods):
         ends.setdefault(dwell.range_code, []).append(value)
+    states = dco_tune.probe_states(folder / "probe", plan)
     range_code, coarse = fine_band(ends)
     slow = dco_tune.period_estimate(coarse, *ends[range_code])
     step = dco_tune.time_step(1 / TARGET)
     print(f"# fine bank at range {range_code}, coarse {coarse}")
+
+    # the nominal state that every seed starts from
     plan = seed_plan(range_code, coarse, slow)
-    first = [Dwell(range_code, coarse, SEQUENCE[0], settle=POWER_UP, window=plan[0].window)]
-    dco_codes.run_stepped(folder / "warm", "warm", header, nominal, first, step, half=True, save=True)
+    nearest = (range_code, 0, 0) if coarse < dco_tune.HALF else (range_code, COARSE_TOP, FINE_TOP)
+    first = [Dwell(range_code, coarse, SEQUENCE[0], settle=START, window=plan[0].window)]
+    shortest = dco_codes.run_stepped(folder / "warm", "warm", header, nominal, first, step, half=True,
+                                     warm=states[nearest], save=True, load=load)[2][0]
     warm = dco_codes.final_voltages(folder / "warm" / "warm.raw")
     (folder / "warm" / "warm.raw").unlink()
+    step = dco_tune.time_step(shortest)
+    print(f"# seeds at {step * 1e12:.3g} ps, nominal period {shortest * 1e12:.1f} ps at fine {SEQUENCE[0]}")
 
     # one run a seed
     all_steps, kicks, spans, swings, failed = [], [], [], [], []
@@ -209,17 +241,17 @@ def main():
         netlists = [netlist, run / "mismatch.sp"]
         plan = seed_plan(range_code, coarse, slow)
         try:
-            t, signals, found = dco_codes.run_stepped(run, "fine", header, netlists, plan, step, nodes=nodes,
-                                                      warm=warm)
+            stepped = run_seed(run, header, netlists, plan, step, nodes, warm, load)
         except RunError as error:
             print(f"# seed {seed} from the nominal state: {error}; run again from power-up")
-            plan = seed_plan(range_code, coarse, slow, POWER_UP)
+            plan = seed_plan(range_code, coarse, SLOW_SEED * slow, POWER_UP)
             try:
-                t, signals, found = dco_codes.run_stepped(run, "fine", header, netlists, plan, step, nodes=nodes)
+                stepped = run_seed(run, header, netlists, plan, step, nodes, None, load)
             except RunError as error:
                 print(f"# seed {seed} from power-up: {error}")
                 failed.append(seed)
                 continue
+        t, signals, found = stepped
         times = dco_codes.dwell_times(plan)
         swings.append(min(dco_codes.swing(t, signals, start, stop) for _, start, stop in times))
         periods = drift_corrected([(dwell.fine, (start + stop) / 2, value)
@@ -247,8 +279,8 @@ def main():
 
     # The figures above cover the seeds that ran, and a seed that could not be measured fails the bench.
     if failed:
-        raise RunError(f"seeds {', '.join(map(str, failed))} could not be measured, so the figures above "
-                       f"cover {len(SEEDS) - len(failed)} of {len(SEEDS)} seeds")
+        raise RunError(f"{'seeds' if len(failed) > 1 else 'seed'} {', '.join(map(str, failed))} could not be "
+                       f"measured, so the figures above cover {len(SEEDS) - len(failed)} of {len(SEEDS)} seeds")
 
 
 if __name__ == "__main__":

@@ -15,10 +15,13 @@ from dco_codes import COARSE_TOP, FINE_TOP, Dwell, RunError  # noqa: E402
 TARGET = 4.8e9
 KVP_OFFSET = 0.02
 STEPS_PER_CYCLE = 40
-MAX_STEP = 4e-12
+# A run whose shortest measured period holds fewer steps than this fails, because its step was sized from
+# a period estimate that turned out too long.
+LEAST_STEPS = 36
+MAX_STEP = 5e-12
 # The probe run powers up, slowly at ss where the bias takes about 3 ns to let the ring start. A range change
-# takes up to 2 ns to settle at ss, even with the bias filter bypassed. Each range run and the Kvp run start
-# from the probe's node voltages at the end of the first code of their range.
+# takes up to 2 ns to settle at ss, even with the bias filter bypassed. Each half of a range and the Kvp run
+# start from the probe's node voltages at the end of the bottom or top code of their range.
 POWER_UP = 6e-9
 WARM_START = 0.8e-9
 RANGE_SETTLE = 2e-9
@@ -29,14 +32,19 @@ SETTLE = 1.2
 JUMP_SETTLE = 2.5
 # a half period and a tenth down to 1 GHz
 PROBE_WINDOW = 600e-12
-PROBE_STEP = 4e-12
-CROSSING_STEP = 2.5e-12
+# The probe only sizes the steps and windows of the other runs and picks the fine bench's band, so it runs
+# at a coarser step than they do.
+PROBE_STEP = 6e-12
+# The cold crossing runs the top codes about 18 % faster than the ss corner, so its step is sized from
+# three quarters of the corner's shortest period.
+CROSSING_MARGIN = 0.75
 # Windows hold 0.6 of a period, enough for a half period of some stage, with some margin.
 WINDOW = 0.7
 # The period estimate between the two ends of a range assumes at most this many coarse units of fine span,
 # which errs on the long side for the real bank of about 2.5.
 FINE_UNITS = 6
 FINES = (0, FINE_TOP)
+HALF = (COARSE_TOP + 1) // 2
 RANGE_BITS = ((0, 1), (2, 3), (0, 2), (1, 3))
 
 
@@ -52,10 +60,16 @@ def probe_plan():
     return dwells
 
 
-def sweep_order():
-    """Codes of one range: coarse up at fine 0, then down at fine 127, so most steps are one unit."""
-    return [(coarse, 0) for coarse in range(COARSE_TOP + 1)] + \
-           [(coarse, FINE_TOP) for coarse in range(COARSE_TOP, -1, -1)]
+def sweep_orders():
+    """Codes of the two halves of a range, so that all but one step are a single coarse unit.
+
+    The lower half climbs from coarse 0 at fine 0 and comes back at fine 127. The upper half comes down from
+    coarse 31 at fine 127 and climbs again at fine 0.
+    """
+    lower = [(coarse, 0) for coarse in range(HALF)] + [(coarse, FINE_TOP) for coarse in range(HALF - 1, -1, -1)]
+    upper = [(coarse, FINE_TOP) for coarse in range(COARSE_TOP, HALF - 1, -1)] + \
+            [(coarse, 0) for coarse in range(HALF, COARSE_TOP + 1)]
+    return lower, upper
 
 
 def period_estimate(coarse, slow, fast):
@@ -63,19 +77,38 @@ def period_estimate(coarse, slow, fast):
     return slow - (slow - fast) * coarse / (COARSE_TOP + FINE_UNITS)
 
 
-def range_plan(range_code, slow, fast):
-    dwells = []
-    for index, (coarse, fine) in enumerate(sweep_order()):
-        period = period_estimate(coarse, slow, fast)
-        settle = WARM_START if index == 0 else (JUMP_SETTLE if index == COARSE_TOP + 1 else SETTLE) * period
-        window = WINDOW * period
-        dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=window))
-    return dwells
+def shortest_estimate(coarse, slow, fast):
+    """Period (s) no longer than that of any fine code at this coarse code, from the range's end periods."""
+    units = min(coarse + FINE_UNITS, COARSE_TOP + FINE_UNITS)
+    return slow - (slow - fast) * units / (COARSE_TOP + FINE_UNITS)
+
+
+def range_plans(range_code, slow, fast):
+    """Dwells and time step of the lower and the upper half of a range."""
+    plans = []
+    for order in sweep_orders():
+        dwells = []
+        for index, (coarse, fine) in enumerate(order):
+            period = period_estimate(coarse, slow, fast)
+            settle = WARM_START if index == 0 else (JUMP_SETTLE if index == HALF else SETTLE) * period
+            dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=WINDOW * period))
+        top = max(coarse for coarse, _ in order)
+        plans.append((dwells, time_step(shortest_estimate(top, slow, fast))))
+    return plans
 
 
 def time_step(fastest):
-    """At most 4 ps: 5 ps stopped a Kvp run at tt with a time step too small."""
+    """A 40th of the shortest period, and at most 5 ps."""
     return min(max(fastest / STEPS_PER_CYCLE, 0.5e-12), MAX_STEP)
+
+
+def check_steps(periods, step, what):
+    """Fail a run whose shortest period holds too few time steps."""
+    steps = min(periods) / step
+    if steps < LEAST_STEPS:
+        raise RunError(f"{what}: {steps:.1f} steps of {step * 1e12:.3g} ps in its shortest period, "
+                       f"{LEAST_STEPS} needed")
+    return steps
 
 
 # Measurements
@@ -204,36 +237,44 @@ def extreme_plan(fine, coarse):
                   window=PROBE_WINDOW) for range_code in range(4)]
 
 
+def probe_states(folder, plan):
+    """Node voltages at the end of every probe dwell, by (range, coarse, fine)."""
+    ends = [stop for _, _, stop in dco_codes.dwell_times(plan)]
+    states = dco_codes.node_voltages(folder / "probe.raw", ends)
+    (folder / "probe.raw").unlink()
+    return {(dwell.range_code, dwell.coarse, dwell.fine): state for dwell, state in zip(plan, states)}
+
+
 def main():
     header = Path(dco_codes.bench_setting("SIGNOFF_HEADER"))
     netlist = Path(dco_codes.bench_setting("SIGNOFF_NETLIST"))
     folder = Path(dco_codes.bench_setting("SIGNOFF_DIR"))
     corner = dco_codes.bench_setting("SIGNOFF_CORNER")
     netlists = dco_codes.dco_netlists([netlist])
+    load = dco_codes.BUFFERED_LOAD
 
     # ends of every range
     plan = probe_plan()
     periods = dco_codes.run_stepped(folder / "probe", "probe", header, netlists, plan, PROBE_STEP, half=True,
-                                    save=True)[2]
+                                    save=True, load=load)[2]
     ends = {}
     for dwell, value in zip(plan, periods):
         ends.setdefault(dwell.range_code, []).append(value)
-    firsts = [(dwell.range_code, stop) for dwell, (_, _, stop) in zip(plan, dco_codes.dwell_times(plan))
-              if dwell.coarse == 0]
-    states = dco_codes.node_voltages(folder / "probe" / "probe.raw", [stop for _, stop in firsts])
-    warm = {range_code: state for (range_code, _), state in zip(firsts, states)}
-    (folder / "probe" / "probe.raw").unlink()
+    states = probe_states(folder / "probe", plan)
 
-    # every band of every range
+    # every band of every range, in two halves
     table = {}
     for range_code in range(4):
         slow, fast = ends[range_code]
-        plan = range_plan(range_code, slow, fast)
-        name = f"range{range_code}"
-        periods = dco_codes.run_stepped(folder / name, name, header, netlists, plan, time_step(fast),
-                                        half=True, warm=warm[range_code])[2]
-        for dwell, value in zip(plan, periods):
-            table[(range_code, dwell.coarse, dwell.fine)] = 1 / value
+        for (plan, step), half in zip(range_plans(range_code, slow, fast), ("low", "high")):
+            first = plan[0]
+            name = f"range{range_code}_{half}"
+            found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, half=True,
+                                          warm=states[(range_code, first.coarse, first.fine)], load=load)
+            periods = found[2]
+            print(f"# {name}: {check_steps(periods, found.step, name):.0f} steps in its shortest period")
+            for dwell, value in zip(plan, periods):
+                table[(range_code, dwell.coarse, dwell.fine)] = 1 / value
     f_low, f_high = min(table.values()), max(table.values())
     pairs = overlaps(table)
     worst = min(pairs)
@@ -250,8 +291,13 @@ def main():
         print(f"raise_violations = {len(violations)}")
         raise SystemExit(f"dco_tune: {error}") from None
     plan = kvp_plan(code, 1 / table[(code[0], code[1], 0)])
-    periods = dco_codes.run_stepped(folder / "kvp", "kvp", header, netlists, plan, time_step(1 / TARGET),
-                                      half=True, warm=warm[code[0]])[2]
+    nearest = min(((code[0], 0, 0), (code[0], COARSE_TOP, FINE_TOP)),
+                  key=lambda end: abs(math.log(table[end] / TARGET)))
+    step = time_step(1 / TARGET)
+    found = dco_codes.run_stepped(folder / "kvp", "kvp", header, netlists, plan, step, half=True,
+                                  warm=states[nearest], load=load)
+    periods = found[2]
+    check_steps(periods, found.step, "kvp")
     kvp, checks = kvp_checks([1 / value for value in periods])
     violations = raise_violations(table, checks)
     print(f"kvp_ghz_per_v = {kvp / 1e9:.4f}")
@@ -264,14 +310,19 @@ def main():
     # crossings of the ss corner: cold, and hot with fast passives
     if corner == "ss":
         base = header.read_text()
-        for name, text, plan, pick in (
-                ("cold", crossing_header(base, temp=-40), extreme_plan(FINE_TOP, COARSE_TOP), max),
-                ("fast_passive", crossing_header(base, passives=0.8), extreme_plan(0, 0), min)):
+        tops = min(1 / table[(range_code, COARSE_TOP, FINE_TOP)] for range_code in range(4))
+        bottoms = min(1 / table[(range_code, 0, 0)] for range_code in range(4))
+        for name, text, plan, pick, shortest in (
+                ("cold", crossing_header(base, temp=-40), extreme_plan(FINE_TOP, COARSE_TOP), max, tops),
+                ("fast_passive", crossing_header(base, passives=0.8), extreme_plan(0, 0), min, bottoms)):
             run = folder / name
             run.mkdir(parents=True, exist_ok=True)
             (run / "header.sp").write_text(text)
-            periods = dco_codes.run_stepped(run, name, run / "header.sp", netlists, plan, CROSSING_STEP,
-                                              half=True)[2]
+            step = time_step(CROSSING_MARGIN * shortest)
+            found = dco_codes.run_stepped(run, name, run / "header.sp", netlists, plan, step, half=True,
+                                          load=load)
+            periods = found[2]
+            check_steps(periods, found.step, name)
             value = pick(1 / value for value in periods)
             print(f"{'f_high_cold_ghz' if name == 'cold' else 'f_low_fast_passive_ghz'} = {value / 1e9:.4f}")
 

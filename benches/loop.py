@@ -25,7 +25,8 @@ EDGE = 20e-12
 EARLY = 200e-12
 STEP = 30e-12
 PULL_IN_CYCLES = 30
-AFTER_CYCLES = 50
+SETTLE_MARGIN = 100
+AFTER_CYCLES = 40
 FINAL_CYCLES = 20
 CHECK_CYCLES = 10
 GUARD = 60e-12
@@ -34,6 +35,7 @@ FAST_PERIOD = 0.4e-9
 FAST_EDGES = 14
 MAX_STEP = 2e-12
 TRACK_SHIFT = 8
+FRACTION_BITS = 12
 PUMP_CODE = 6
 BENCH_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 LEVELS = [ROOT / "spice" / name for name in ("dco.sp", "divider.sp", "txpll.sp")]
@@ -213,12 +215,8 @@ def preamble():
 
 
 def pll_instance(level, ports):
-    """The PLL on the logic's nets, with the bias filter held in bypass.
-
-    The bias filters settle over microseconds, which the band search gives them and the tracking entry does
-    not. When the logic drops bias_fast a few cycles after start, the unsettled filter stops the ring.
-    """
-    tied = {"vss": "0", "bias_fast": "vdd"}
+    """The PLL on the logic's nets, bias_fast included, which the logic's bias timer holds high in these runs."""
+    tied = {"vss": "0"}
     return wrap(["xpll", *[tied.get(port, port) for port in ports], level])
 
 
@@ -303,26 +301,28 @@ class Bench:
         self.devices = devices([path.read_text() for path in (*common[1:], *LEVELS)], "txpll")
         self.codes = table["codes_4g8"]
 
-    def logic(self, folder, fine, pump_code):
-        """The control logic compiled with the registers of the tracking entry."""
+    def logic(self, folder, start, pump_code):
+        """The control logic compiled with the registers of the tracking entry, start as (fine, fraction)."""
+        fine, fraction = start
         command = [sys.executable, str(HERE / "build_cosim.py"), str(folder), "--top", "ctrl",
                    "--div", str(RATIO), "--icp", str(pump_code), "--band-range", str(self.codes["range"]),
                    "--band-coarse", str(self.codes["coarse"]), "--fine", str(fine),
+                   "--fine-fraction", str(fraction),
                    "--track-shift", str(TRACK_SHIFT), "--hold-band", "1"]
         done = subprocess.run(command, capture_output=True, text=True)
         if done.returncode:
             raise LoopError(f"build_cosim.py failed: {done.stderr.strip() or done.stdout.strip()}")
 
-    def simulate(self, name, level, edges, stop, fine, vctrl, pump_code=PUMP_CODE, extra_saves=()):
+    def simulate(self, name, level, edges, stop, start, vctrl, pump_code=PUMP_CODE, extra_saves=()):
         folder = self.folder / name
-        self.logic(folder, fine, pump_code)
+        self.logic(folder, start, pump_code)
         (folder / "loop.txt").unlink(missing_ok=True)
         before = child_seconds()
         spice.run(deck(self.paths[level], level, self.ports, self.load_ff, edges, stop, vctrl,
                        extra_saves=extra_saves), folder, "loop")
         return folder / "loop.txt", child_seconds() - before
 
-    def place(self, level, fine, offset):
+    def place(self, level, start, offset):
         """Reference edges that close the loop with the feedback offset (s) behind the reference.
 
         A run with pump code 0 finds the feedback edges after the divider's release. The loop closes on the
@@ -332,7 +332,7 @@ class Bench:
         """
         nominal = preamble()
         stop = nominal[-1] + self.period + 0.3e-9
-        data, seconds = self.simulate(f"{level}_open", level, nominal, stop, fine, self.table["vrest_v"],
+        data, seconds = self.simulate(f"{level}_open", level, nominal, stop, start, self.table["vrest_v"],
                                       pump_code=0)
         t, ref, fb, divider_reset, detector_reset = measure.read_wrdata(
             data, ["v(ref)", "v(fb)", "v(div_rst)", "v(pfd_rst)"])
@@ -405,27 +405,28 @@ def integral_state(t, bits, times, vdd):
     return float(np.mean(code))
 
 
-def settling_cycles(table, fine):
+def settling_cycles(table, start):
     """Cycles before the phase step: the proportional pull-in, the integral path's walk and the final cycles.
 
-    The FINE register holds whole codes, so the integral path starts off the 4.8 GHz code by the fraction
-    that the code search found and walks back at one tracking step a cycle.
+    The accumulator starts at the 4.8 GHz code to 2^-12, so the walk left is the one that brings the phase
+    to the flop's decision point, where the pump's net charge holds vctrl off vrest. At tt that took 0.43
+    codes (110 cycles at 2^-8), and SETTLE_MARGIN covers it. A start off that code adds its own walk.
     """
     codes = table["codes_4g8"]
-    walk = abs(codes["fine"] + codes["frac"] - fine) * (1 << TRACK_SHIFT)
-    return PULL_IN_CYCLES + FINAL_CYCLES + int(np.ceil(1.25 * walk))
+    walk = abs(codes["fine"] + codes["frac"] - accumulator(start)) * (1 << TRACK_SHIFT)
+    return PULL_IN_CYCLES + SETTLE_MARGIN + FINAL_CYCLES + int(np.ceil(1.25 * walk))
 
 
-def settle(bench, fine, level="txpll_settling"):
+def settle(bench, start, level="txpll_settling"):
     """Close from the reference EARLY ahead, settle, take the phase step and settle again."""
     period, vdd = bench.period, bench.vdd
-    edges, closing, open_seconds = bench.place(level, fine, EARLY)
-    before = settling_cycles(bench.table, fine)
+    edges, closing, open_seconds = bench.place(level, start, EARLY)
+    before = settling_cycles(bench.table, start)
     total = before + AFTER_CYCLES
     edges = closed_edges(edges, closing, total, period, before)
     stop = edges[-1] + 0.6 * period
     extra = ["v(xpll.vrest)"] + (["v(xpll.dco_phase)"] if level == "txpll_settling" else ["v(clk_p)"])
-    data, seconds = bench.simulate(level, level, edges, stop, fine, bench.table["vrest_v"], extra_saves=extra)
+    data, seconds = bench.simulate(level, level, edges, stop, start, bench.table["vrest_v"], extra_saves=extra)
 
     names = ["v(ref)", "v(fb)", "v(vctrl)", "v(early)", "v(xpll.vrest)", "i(vdd)", extra[1]]
     t, ref, fb, vctrl, early, vrest, supply, oscillator = measure.read_wrdata(data, names)
@@ -438,6 +439,7 @@ def settle(bench, fine, level="txpll_settling"):
     before_step = closed[before - FINAL_CYCLES:before + 1]
     final = closed[total - FINAL_CYCLES:]
     offsets = measure.phase_errors(closed, measure.crossings(t, fb, vdd / 2, "rise"))
+    np.savetxt(bench.folder / f"{level}_offsets_ps.txt", np.asarray(offsets) * 1e12, fmt="%.3f")
 
     found = {"start_phase_ps": offsets[0] * 1e12}
     found["start_offset_ps"] = found["start_phase_ps"] - EARLY * 1e12
@@ -476,11 +478,11 @@ def held_band(data, codes, vdd, after):
 def check(bench, state):
     """Ten reference cycles on transistors, started in lock, with the phase step at the second cycle."""
     period, vdd = bench.period, bench.vdd
-    fine = int(round(state["accumulator"]))
-    edges, closing, open_seconds = bench.place("txpll", fine, state["offset_s"])
+    start = fixed_code(state["accumulator"])
+    edges, closing, open_seconds = bench.place("txpll", start, state["offset_s"])
     edges = closed_edges(edges, closing, CHECK_CYCLES - 1, period, 1)
     stop = edges[-1] + 0.6 * period
-    data, seconds = bench.simulate("txpll", "txpll", edges, stop, fine, state["vctrl_v"],
+    data, seconds = bench.simulate("txpll", "txpll", edges, stop, start, state["vctrl_v"],
                                    extra_saves=["v(clk_p)", "v(xpll.vrest)"])
 
     t, ref, fb, clk, vctrl, vrest, supply = measure.read_wrdata(
@@ -499,15 +501,28 @@ def check(bench, state):
              "check_cpu_minutes": (open_seconds + seconds) / 60}
     response = {"step_s": STEP, "step_cycle": 1, "cycles": list(range(CHECK_CYCLES)),
                 "phase_error_s": [float(value) for value in errors],
-                "start": {"range": bench.codes["range"], "coarse": bench.codes["coarse"], "fine": fine,
-                          "accumulator": float(fine), "vctrl_v": state["vctrl_v"], "offset_s": float(errors[0]),
+                "start": {"range": bench.codes["range"], "coarse": bench.codes["coarse"], "fine": start[0],
+                          "accumulator": accumulator(start), "vctrl_v": state["vctrl_v"], "offset_s": float(errors[0]),
                           "ratio": RATIO, "pump_code": PUMP_CODE, "track_shift": TRACK_SHIFT}}
     return found, response
 
 
-def start_fine(table):
-    """The whole fine code nearest to the 4.8 GHz code, since the FINE register holds no fraction."""
-    return min(int(round(table["codes_4g8"]["fine"] + table["codes_4g8"]["frac"])), 127)
+def fixed_code(codes):
+    """(FINE, FINE_FRAC) nearest to an accumulator value in codes, clamped to 0.0 to 127.0 as the logic is."""
+    if not np.isfinite(codes):
+        raise LoopError(f"accumulator {codes} is not a number")
+    total = min(max(int(round(codes * (1 << FRACTION_BITS))), 0), 127 << FRACTION_BITS)
+    return total >> FRACTION_BITS, total & ((1 << FRACTION_BITS) - 1)
+
+
+def accumulator(start):
+    fine, fraction = start
+    return fine + fraction / (1 << FRACTION_BITS)
+
+
+def start_code(table):
+    """The 4.8 GHz code of the code search as FINE and FINE_FRAC."""
+    return fixed_code(table["codes_4g8"]["fine"] + table["codes_4g8"]["frac"])
 
 
 def prepare(folder, table):
@@ -524,7 +539,7 @@ def prepare(folder, table):
 def run(folder, table):
     """Settling run and transistor check at one corner; the figures and the transistor response."""
     bench = prepare(folder, table)
-    settled, state, _ = settle(bench, start_fine(table))
+    settled, state, _ = settle(bench, start_code(table))
     checked, response = check(bench, state)
     found = {key: settled[key] for key in ("lock_error_ps", "sign_flips", "sign_flips_before_step",
                                            "start_offset_ps", "start_phase_ps", "vctrl_excursion_mv", "spur_dbc")}
@@ -575,7 +590,7 @@ def main():
     table = load_table(arguments.table) if arguments.table else characterised(folder)
     if arguments.whole:
         bench = prepare(folder, table)
-        found, _, offsets = settle(bench, start_fine(table), level="txpll")
+        found, _, offsets = settle(bench, start_code(table), level="txpll")
         found.pop("cpu_minutes")
         print(f"offsets_ps: {' '.join(f'{value * 1e12:.2f}' for value in offsets)}")
         found["loop_devices"] = bench.devices

@@ -90,7 +90,8 @@ current and swing both scale with a gate-source voltage over a resistor, the fre
 vbn and vbp are filtered near 100 kHz (8 kΩ into 200 pF, and 16 kΩ into 100 pF to vdd). While
 ``bias_fast`` is high, the ring takes the unfiltered bias, which settles in 2 to 3 ns after power-up and
 within a few ns after a range change, while the capacitors follow through the resistors. The logic holds
-``bias_fast`` high through the search and lowers it when it enables the pump. The bias design note "Ring
+``bias_fast`` high through the search and for 4096 reference cycles (13.7 µs) after reset, a restart or a
+range change, so the filters have settled before the bypass drops, also at a tracking entry. The bias design note "Ring
 bias redesign" gives the circuit, its noise and every figure by corner.
 
 Frequency control
@@ -213,10 +214,11 @@ reset the pump constant is 900, the acquisition step 2^-5 and the tracking step 
 which the loop model below centres in the bandwidth window at tt and ff.
 
 The logic bench (``tb/logic.py``, bench ``logic``) closes the RTL in Icarus through cocotb around the
-model's plant, with the corner tables in ``model/tables/``. Its 13 cases are in ``tests/cases/logic/``:
+model's plant, with the corner tables in ``model/tables/``. Its 15 cases are in ``tests/cases/logic/``:
 lock at every N from 8 to 16 at each corner's table, a target above every band, a band that the fine code
 cannot reach, loss of lock with recalibration and the retry limit, a refused ratio, a new ratio while
-locked, the tracking entry, a slow drift through a coarse hop, and the plant held beyond either rail. All
+locked, the tracking entry with a fine fraction, the bias timer, a slow drift through a coarse hop, and the
+plant held beyond either rail. All
 but one case scale the count windows through the WINDOW register (64, 512 and 2048 cycles) to keep the
 bench near two CPU minutes; ``lock_tt_full_windows`` runs the reset windows. A run of the bench
 (``python3 tb/logic.py``) gave 0 failed checks and no output unknown after reset.
@@ -259,7 +261,8 @@ The whole transistor loop took 31 to 61 CPU minutes a corner, so the ``loop`` be
 called by bench ``loop`` of ``signoff/txpll.toml`` through ``model/bench.py``) uses the specification's
 two-run form. Both runs keep the detector, flop, pump and filter at transistor level on the schematic
 netlists, and run ``txpll_ctrl`` from its RTL through ``d_cosim`` and Icarus. The logic enters by the
-tracking entry: ``hold_band`` set, BAND and FINE loaded from the corner's 4.8 GHz code, DIV 16, pump code 6
+tracking entry: ``hold_band`` set, BAND, FINE and FINE_FRAC loaded from the corner's 4.8 GHz code, DIV 16,
+pump code 6
 and a tracking step of 2^-8 codes a cycle (the bench's own register values, a faster step than the reset
 value of 2^-10). Its register writes and the divider's release come on a train
 of reference edges 0.4 ns apart, while the divider and detector are held.
@@ -270,21 +273,45 @@ of reference edges 0.4 ns apart, while the divider and detector are held.
    dither steps, Kvp, vrest, the varactor capacitance and the divider delay.
 3. The settling run replaces the DCO, converter, buffers and divider by a behavioural oscillator and
    divider fitted to that table (``benches/loop_oscillator.sp``, ``benches/loop_divider.sp``). It closes
-   with the reference 200 ps ahead of the feedback, settles, takes a reference 30 ps later and settles
-   for 50 cycles more.
-4. The transistor check runs the whole deck for ten reference cycles, started from the settled code,
-   vctrl and phase offset, with the same 30 ps step at the second cycle.
+   with the reference 200 ps ahead of the feedback and settles for about 150 cycles (30 of pull-in, 100 for
+   the walk to the flop's decision point and the final 20), takes a reference 30 ps later and settles
+   for 40 cycles more.
+4. The transistor check runs the whole deck for ten reference cycles, started from the settled
+   accumulator to 2^-12, vctrl and phase offset, with the same 30 ps step at the second cycle.
 
 Each run is placed by a short run with pump code 0 that finds the first feedback edge after the release.
 The reference enters through 200 Ω into a kit inverter. The only ideal elements in the decks are that
 source, the behavioural blocks of the settling run and the XSPICE bridges of the logic, whose outputs have
 15 ps edges. ``doc/notes/loop_two_runs.rst`` describes the runs and the definition of every figure.
 
-Two things differ from the product's sequence. The FINE register holds whole codes, so both runs start
-from the nearest whole code and the integral path walks the lost fraction back at the tracking step
-(``loop_fine_fraction.rst``). The transistor runs hold ``bias_fast`` high, because the bias filters
-settle over microseconds and the tracking entry drops the bypass a few cycles after ``start``, which
-stops the ring (``loop_bias_bypass.rst``).
+Both runs follow the product's sequence. FINE_FRAC carries the fraction of the 4.8 GHz code, so the
+integral path no longer walks off a lost fraction (design note "Fine fraction at the tracking entry").
+``bias_fast`` comes from the logic, whose bias timer keeps the bypass on for 4096 cycles after the
+entry, longer than either run (design note "Bias filter at the tracking entry").
+
+One ``loop`` run a corner after these changes (``signoff sim signoff/txpll.toml loop --corner C``)
+gave the figures below. The tt run read the same table as the sign-off run. At ss and ff the netlists
+had changed meanwhile, so the 4.8 GHz code differs from the table further down.
+
+============================================ ======== ======== ======== ==================
+Figure                                       tt       ss       ff       Limit
+============================================ ======== ======== ======== ==================
+4.8 GHz code (range, coarse, fine)           2, 27,   3, 29,   0, 31,
+                                             53.58    72.51    87.52
+``start_offset_ps``                          −2.1     −1.2     −5.1     −20 to 20 (ours)
+``lock_error_ps``, final 20 cycles           3.29     2.95     5.03     at most 10
+``sign_flips``, final 20 cycles              11       8        10       at least 1 (ours)
+sign changes before the phase step           13       16       11
+``spur_dbc``                                 −55.3    −61.2    −49.3    at most −35
+``count_error``                              0        0        0        0
+``power_mw``                                 3.59     3.00     3.13     at most 20 at tt
+``step_correction_pct``                      58.5     38.7     37.4
+``model_error_pct``                          40.7     58.9     68.5     at most 20
+CPU of the settling run (min)                7.1      6.8      6.2
+CPU of the check (min)                       5.1      4.6      5.0
+============================================ ======== ======== ======== ==================
+
+The check's start is discussed in the design note "Start of the transistor check".
 
 The table gives the ``loop`` bench of one whole sign-off run (``signoff run signoff/txpll.toml``, called
 by ``.ci/run`` in a fresh clone of the commit that added the model's 7 ns start-up), on the schematic
@@ -341,7 +368,7 @@ The spur is the 300 MHz component of the oscillator phase of the settling run ov
 as 20 log10(phi/2). It holds the vctrl ripple of the transistor pump and filter through Kvp, and not what
 reaches the ring through its supply or bias. The runs carry no device noise, so no figure here is a
 random jitter. Power is the IP's own supply from the second to the tenth reference edge of the
-transistor check, with ``bias_fast`` held high, and the logic runs in Icarus, so its power is not counted.
+transistor check, with ``bias_fast`` still high from the bias timer, and the logic runs in Icarus, so its power is not counted.
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 
@@ -396,6 +423,11 @@ flop decision offset                0 ± 1 ps        0 ± 1 ps
 divider delay (ring to fb, N = 8)   48.7 ps         35.7 ps
 CPU of the block runs               5.6 min         6.1 min
 =================================== =============== ===============
+
+The ``model`` and ``loop`` benches of one corner share a single characterisation. The first of them to
+start runs it, and the other waits and reads its table from ``build/cache/tables/``. The table is filed
+under a digest of the corner's header and settings, the netlists without their comment lines and the
+characterisation's own sources and decks, so any change of a device, a deck or the code runs it again.
 
 The pump code that the band search picks comes from N and the counted fine span of the chosen band, so
 it follows the fine gain. The proportional gain then holds where Kvp and the fine slope scale together,

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Command benches model and loop: the corner's blocks, the loop model, and the transistor comparison."""
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -23,6 +25,13 @@ START_PHASES = 8
 LOCK_CYCLES = 3000
 # The transistor check steps the reference at its second edge.
 STEP_EDGE = 1
+
+
+# Tables shared by the model and loop benches of one corner
+CACHE = ROOT / "build" / "cache" / "tables"
+# Everything besides the corner's header and netlist that the characterisation reads
+SOURCES = ([HERE / "characterise.py"] + sorted((HERE / "decks").glob("*.sp")) + sorted((ROOT / "spice").glob("*.sp"))
+           + [ROOT / "benches" / name for name in ("measure.py", "spice.py", "kitcells.py", "header.py")])
 
 
 class BenchError(RuntimeError):
@@ -92,6 +101,39 @@ def start_frequency_error(table, start, before, probe=1e6):
 def generator(corner):
     return os.environ.get("MODEL_TABLE_GENERATOR") or (
         f"python3 model/bench.py model, run by signoff sim signoff/txpll.toml model --corner {corner}")
+
+
+def table_key(corner, sources=SOURCES):
+    """Digest of what the corner's table depends on; comment lines of the netlist are left out."""
+    digest = hashlib.sha256()
+    netlist = "\n".join(line for line in corner.netlist.read_text().splitlines() if not line.startswith("*"))
+    for text in (corner.header.read_text(), netlist,
+                 repr((corner.name, corner.vdd, corner.temp, corner.rscale, corner.cscale, corner.cwire))):
+        digest.update(text.encode() + b"\0")
+    for path in sources:
+        digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def corner_table(corner, cache=CACHE, sources=SOURCES):
+    """The corner's table, characterised here or by another bench of this checkout on the same blocks.
+
+    The model and loop benches of a corner run side by side, so the first one characterises under a lock
+    and the other one waits and reads its table. Returns the table and the file it was read from, or None
+    when it was characterised here.
+    """
+    cache = Path(cache)
+    cache.mkdir(parents=True, exist_ok=True)
+    path = cache / f"{corner.name}-{table_key(corner, sources)[:20]}.json"
+    with open(cache / f"{corner.name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            return dict(characterise.load(path), generator=generator(corner.name)), path
+        table = characterise.rounded(characterise.characterise(corner, generator(corner.name)))
+        partial = path.with_suffix(".partial")
+        partial.write_text(json.dumps(table, indent=1) + "\n")
+        partial.rename(path)
+    return table, None
 
 
 def say(name, value, digits=4):
@@ -205,10 +247,14 @@ def main():
 
     # corner table
     corner = characterise.Corner(folder / "blocks")
-    table = characterise.rounded(characterise.characterise(corner, generator(corner.name)))
+    table, shared = corner_table(corner)
     (folder / "table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(f"table: {folder / 'table.json'}")
-    say("characterise_cpu_minutes", table["cpu_minutes"], 3)
+    if shared:
+        print(f"# table characterised by another bench on the same blocks and sources: {shared}")
+        say("characterise_cpu_minutes", 0.0)
+    else:
+        say("characterise_cpu_minutes", table["cpu_minutes"], 3)
 
     try:
         if which == "model":

@@ -36,6 +36,9 @@ EDGE = 20e-12
 STARTUP = 7.0e-9
 RANGE_SETTLE = 0.8e-9
 SETTLE = 0.2e-9
+# After the fine step from 127 to 64 the ring's first whole period runs 24 MHz fast at ss range 0, more
+# than the 11 MHz that the vctrl step moves it, so the first Kvp dwell waits about two slow periods.
+KVP_SETTLE = 0.8e-9
 # Measuring window of each range at coarse 0, long enough for three zero crossings at its slowest code.
 # The period falls about 2.2 times over the coarse codes, and the window with it.
 WINDOWS = (1.3e-9, 1.0e-9, 0.85e-9, 0.75e-9)
@@ -421,7 +424,7 @@ def band_sweep(corner):
         for coarse in MEASURED_COARSE:
             dwells += [Dwell(range_code, coarse, 0), Dwell(range_code, coarse, FINE_TOP)]
             if coarse in KVP_COARSE:
-                dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP),
+                dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP, settle=KVP_SETTLE),
                            Dwell(range_code, coarse, FINE_MID, offset=KVP_STEP)]
     frequencies, _, _ = sweep(corner, dwells, "bands")
     measured = {r: {} for r in range(RANGES)}

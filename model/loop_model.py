@@ -90,6 +90,11 @@ class Dco:
     def frequency(self, range_code, coarse, fine, dither=0):
         return 1 / self.period(range_code, coarse, fine, dither)
 
+    def mean_frequency(self, range_code, coarse, accumulator):
+        """Frequency of an accumulator (codes) whose fraction sets the dither's density."""
+        fine = min(math.floor(accumulator), FINE_TOP)
+        return self.frequency(range_code, coarse, fine, accumulator - fine)
+
     def fine_slope(self, range_code, coarse, fine):
         """Hz per fine code at this code."""
         return self.frequency(range_code, coarse, fine) ** 2 * self.period_step[range_code, coarse]
@@ -150,6 +155,8 @@ class Plant:
 
     cycle(codes) takes the logic's outputs for the cycle that starts at the current reference edge and
     returns the feedback edges counted in it and the flop's sign at its middle, where the logic samples it.
+    pump_en and pfd_rst hold from the start of the cycle. Where codes also give pump_on and pfd_hold, the
+    falling-edge flops take them at the middle, as the RTL does.
     Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes.
     """
     table: dict
@@ -184,6 +191,7 @@ class Plant:
         self.detector_queue = []
         self.count_queue = []
         self.pfd_reset = True
+        self.pump_enabled = False
 
     # DCO frequency of the cycle
     def frequency(self, codes):
@@ -192,14 +200,20 @@ class Plant:
         return (self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
                 + self.offset_hz + self.drift_hz_per_cycle * self.cycles)
 
+    def controls(self, pump_en, pfd_rst):
+        self.pump_enabled = bool(pump_en)
+        self.pfd_reset = bool(pfd_rst)
+        if self.pfd_reset:
+            self.up = self.dn = False
+
     def cycle(self, codes, length=None):
         length = self.reference_period if length is None else length
         start, end = self.time, self.time + length
         middle = start + length / 2
         frequency = self.frequency(codes)
         kvp = 0.0 if self.held_hz is not None else self.dco.kvp(codes["range"], codes["coarse"], codes["fine"])
-        up_current = self.icp_up[codes["icp"]] if codes["pump_en"] else 0.0
-        dn_current = self.icp_dn[codes["icp"]] if codes["pump_en"] else 0.0
+        up_current, dn_current = self.icp_up[codes["icp"]], self.icp_dn[codes["icp"]]
+        falling = codes.get("pump_on", codes["pump_en"]), codes.get("pfd_hold", codes["pfd_rst"])
 
         # divider reset, released at this edge
         if codes["div_rst"]:
@@ -212,14 +226,13 @@ class Plant:
         # The reference edge meets the reset level of the cycle before, since the logic changes it after the edge.
         if not self.pfd_reset:
             self.reference_edge(start)
-        self.pfd_reset = bool(codes["pfd_rst"])
-        if self.pfd_reset:
-            self.up = self.dn = False
+        self.controls(codes["pump_en"], codes["pfd_rst"])
 
         sampled = None
         now = start
         while True:
             current = (up_current if self.up else 0.0) - (dn_current if self.dn else 0.0)
+            current = current if self.pump_enabled else 0.0
             stop = min(end, self.filter.clip_time(self.x, current) + now)
             if sampled is None:
                 stop = min(stop, middle)
@@ -243,6 +256,7 @@ class Plant:
                     self.feedback_edge(edge, end)
             if sampled is None and now >= middle:
                 sampled = self.early
+                self.controls(*falling)
             if now >= end:
                 break
 
@@ -425,7 +439,11 @@ def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT):
 
 
 class Logic:
-    """The logic from the end of the band search: divider reset and release, pump on, integral path, hops."""
+    """The logic from the end of the band search: divider reset and release, pump on, integral path, hops.
+
+    The sequencer sets pump_on and pfd_hold on a rising edge, and pump_en and pfd_rst follow them on the
+    falling edge after it, so the pump and detector start half a period after the edge that enters run.
+    """
 
     def __init__(self, found, acq_shift=ACQ_SHIFT, track_shift=TRACK_SHIFT, lock_shift=LOCK_SHIFT, tracking=False):
         self.range, self.coarse = found["range"], found["coarse"]
@@ -435,17 +453,20 @@ class Logic:
         self.lock = LockDetect(lock_shift)
         self.acq_shift, self.track_shift, self.tracking = acq_shift, track_shift, tracking
         self.mode = "divider_reset"
-        self.div_rst, self.pump_en, self.pfd_rst = 1, 0, 1
+        self.div_rst, self.pump_on, self.pfd_hold = 1, 0, 1
+        self.pump_en, self.pfd_rst = 0, 1
         self.hop_timer = 0
         self.sign = 0
 
     def codes(self):
         return {"range": self.range, "coarse": self.coarse, "fine": self.integral.fine,
                 "dither": self.integral.dither, "icp": self.icp, "pump_en": self.pump_en,
-                "div_rst": self.div_rst, "pfd_rst": self.pfd_rst}
+                "div_rst": self.div_rst, "pfd_rst": self.pfd_rst, "pump_on": self.pump_on,
+                "pfd_hold": self.pfd_hold}
 
     def clock(self, early):
         """One reference edge, with the sign that was retimed on the falling edge before it."""
+        self.pump_en, self.pfd_rst = self.pump_on, self.pfd_hold
         self.sign = early
         running = self.mode == "run"
         fine = self.integral.fine
@@ -472,7 +493,7 @@ class Logic:
             self.mode = "divider_release"
         elif self.mode == "divider_release":
             if not self.div_rst:
-                self.mode, self.pump_en, self.pfd_rst = "run", 1, 0
+                self.mode, self.pump_on, self.pfd_hold = "run", 1, 0
             self.div_rst = 0
 
 
@@ -532,35 +553,47 @@ def step_response(table, start, step, cycles, step_cycle):
     step_cycle on.
 
     The run enters by the tracking entry from the start state of the transistor run: its ratio, codes, pump
-    code, accumulator, vctrl and the feedback's offset from the reference at edge 0 (offset_s). The DCO is
-    trimmed by offset_hz so that the accumulator at which the settling run locked (locked_accumulator, or
-    else the start accumulator) gives N times the reference, plus frequency_error_hz where the start state
-    gives one. The table's own frequency error is not part of the loop's response, while the start code's
-    distance from the locked one is.
+    code, accumulator, vctrl and the feedback's offset from the reference at edge 0 (offset_s). The pump and
+    detector start on the falling edge before edge 0, and the integral path steps from edge 0 on, first with
+    the flop's sign from before any comparison (early, 0 unless given), and dithers from a zero residue.
+    The band line is moved to pass through the table's code run (f_4g8_hz at codes_4g8), so a start
+    accumulator off that code keeps the frequency error that it has on transistors. Where the start state
+    gives locked_accumulator, the line passes through N times the reference there instead, and
+    frequency_error_hz, where given, is added to either.
     """
     period = 1 / table["f_ref_hz"]
-    wanted = start["offset_s"]
     n = start["ratio"]
-    locked = start.get("locked_accumulator", start["accumulator"])
+    band = start["range"], start["coarse"]
     track_shift = start.get("track_shift", TRACK_SHIFT)
+    dco = Dco(table)
+    if "locked_accumulator" in start:
+        offset = n * table["f_ref_hz"] - dco.mean_frequency(*band, start["locked_accumulator"])
+    else:
+        anchor = table.get("codes_4g8", {})
+        if "f_4g8_hz" not in table or (anchor.get("range"), anchor.get("coarse")) != band:
+            raise ModelError(f"the table holds no code run at range {band[0]}, coarse {band[1]} "
+                             "to anchor the DCO on")
+        offset = table["f_4g8_hz"] - dco.mean_frequency(*band, anchor["fine"] + anchor["frac"])
+    offset += start.get("frequency_error_hz", 0.0)
 
     def run(phase):
-        plant = Plant(table, n)
-        codes = {"range": start["range"], "coarse": start["coarse"], "fine": 0, "dither": 0,
-                 "icp": start["pump_code"], "pump_en": 1, "div_rst": 0, "pfd_rst": 0}
+        plant = Plant(table, n, offset_hz=offset)
         integral = Integral(int(round(start["accumulator"] * (1 << FRAC))), 0, 0)
-        codes["fine"] = integral.fine
-        plant.offset_hz = (n * table["f_ref_hz"] + start.get("frequency_error_hz", 0.0)
-                           - plant.dco.frequency(codes["range"], codes["coarse"], locked))
+        codes = {"range": band[0], "coarse": band[1], "icp": start["pump_code"], "div_rst": 0,
+                 "pump_en": 0, "pfd_rst": 1, "pump_on": 1, "pfd_hold": 0}
+
+        # cycle before edge 0, released at its falling edge
+        codes.update(fine=integral.fine, dither=integral.dither)
         plant.x = start["vctrl_v"] - table["vrest_v"]
         plant.time, plant.phase, plant.target = -period, phase, n
-        early = start.get("early", 0)
         plant.cycle(codes)
+        codes.update(pump_en=1, pfd_rst=0)
+        early = start.get("early", 0)
+
         errors = []
         for edge in range(cycles):
-            if edge > 0:
-                integral.clock(early, True, True, track_shift=track_shift)
-            codes["fine"], codes["dither"] = integral.fine, integral.dither
+            integral.clock(early, True, True, track_shift=track_shift)
+            codes.update(fine=integral.fine, dither=integral.dither)
             length = period + (step if edge + 1 == step_cycle else 0.0)
             reference = plant.time
             _, early = plant.cycle(codes, length)
@@ -568,6 +601,8 @@ def step_response(table, start, step, cycles, step_cycle):
             errors.append(found[0] if found else math.nan)
         return errors
 
+    # first feedback edge placed on the transistor run's offset
+    wanted = start["offset_s"]
     phase = n - n * table["f_ref_hz"] * (wanted - table["divider_delay_s"] + period)
     for _ in range(3):
         errors = run(phase)

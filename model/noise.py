@@ -33,12 +33,15 @@ KICK_WIDTH = 1e-12
 KICK_EDGE = 0.2e-12
 KICKS = 20
 KICK_SPACING = 3
+# The kicks step through 1.75 cycles of the table's period rather than one. The ring in this deck runs
+# 0.4 % (tt) and 0.6 % (ff) slower than the table says, and over one cycle that left up to a third of it
+# without a kick. With 1.75 cycles no gap exceeds a tenth of a cycle for period errors up to 1 %.
+KICK_SWEEP = 1.75
 KICK_SETTLE = 1.6
 STARTUP = 4e-9
 CLEAN_PERIODS = 12
 AFTER_PERIODS = 8
-MAX_STEP = 2e-12
-SMALL_STEP = 1e-12
+STEP_LIMITS = (2e-12, 1.5e-12, 1e-12)
 
 # Steps of the stages' vbn and then vbp, through series sources
 STEP_VOLTS = 3e-3
@@ -48,7 +51,19 @@ STEP_WINDOW = 1.0e-9
 # Held states and the noise bands that split white from flicker
 PHASES = 20
 WHITE_BAND = (1e5, 1e7)
+# Each held state takes one .noise, whose output adds outp, outn and both through three resonators, each
+# read at its own frequency. The operating point is most of the cost of a .noise, so this runs about 2.5
+# times faster than one .noise for each output. A Q of 1e5 puts each read-out 70 dB below the others at 2 %.
+READOUT_HZ = {"p": 0.98e6, "n": 1.0e6, "sum": 1.02e6}
+READOUT_Q = 1e5
 FM_SWEEP = (1e3, 1e9)
+
+# Checks that refuse a broken run
+KICK_GAP = 0.15
+KICK_FIT = 0.25
+SLOPE_WINDOW = 2e-12
+SLOPE_AGREEMENT = 0.3
+HALVES_DB = 1.0
 
 # Sources that the runs do not give
 REFERENCE_FLOOR_DBC = -150.0
@@ -68,7 +83,7 @@ class NoiseError(RuntimeError):
 
 
 class EstimateRefused(NoiseError):
-    """The runs finished, but the figure of merit says the estimate is not to be trusted."""
+    """The runs finished, but their own checks or the figure of merit say the estimate is not to be trusted."""
 
 
 # Corner and netlists
@@ -221,9 +236,9 @@ def transient(run, table, name, stop, kicks, steps):
     columns += [f"v({net})" for net in run.probe.stage_bias]
     folder = run.folder / name
 
-    # At ff the start-up can stop with "timestep too small" at vctrl under a 2 ps limit and pass under
-    # 1 ps, so such a run is repeated once at 1 ps.
-    for limit in (MAX_STEP, SMALL_STEP):
+    # At ff the start-up can stop with "timestep too small" at vctrl under a 2 ps limit, so such a run is
+    # repeated at 1.5 ps and then at 1 ps. The failed start costs a few seconds.
+    for limit in STEP_LIMITS:
         deck = fill("noise_ring.sp", {
             "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
             "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=True),
@@ -235,7 +250,7 @@ def transient(run, table, name, stop, kicks, steps):
             spice.run(deck, folder, name)
             break
         except spice.SpiceError as error:
-            if limit == SMALL_STEP or "timestep too small" not in str(error).lower():
+            if limit == STEP_LIMITS[-1] or "timestep too small" not in str(error).lower():
                 raise
     run.step_limit = limit
     try:
@@ -265,7 +280,8 @@ def steady_period(edges, start, stop):
 
 
 def kick_sensitivity(edges, kicks, charge, clean, after):
-    """(phase, advance per charge in s/C, period) of every kick, from the edges of the kicked run.
+    """(phase, advance per charge in s/C, period) of every kick, from the edges of the kicked run, and the rms
+    residual of the fit in s.
 
     The ring is noiseless, so without kicks its edges would follow a smooth grid, whose period may still
     drift a little as the bias settles. The edges' offsets from a fixed grid are fitted by a quadratic in
@@ -292,8 +308,10 @@ def kick_sensitivity(edges, kicks, charge, clean, after):
         used |= inside
     times = (edges[used] - clean[0]) / (after[1] - clean[0])
     columns = [np.ones_like(times), times, times ** 2] + [(edges[used] > when).astype(float) for when in kicks]
-    solution, *_ = np.linalg.lstsq(np.array(columns).T, offset[used], rcond=None)
+    matrix = np.array(columns).T
+    solution, *_ = np.linalg.lstsq(matrix, offset[used], rcond=None)
     advance = -solution[3:]
+    residual = float(np.sqrt(np.mean((offset[used] - matrix @ solution) ** 2)))
 
     phases = []
     for when in kicks:
@@ -301,7 +319,27 @@ def kick_sensitivity(edges, kicks, charge, clean, after):
         if earlier.size == 0:
             raise NoiseError(f"no edge before the kick at {when:.5g} s")
         phases.append(((when - earlier[-1]) / period) % 1.0)
-    return np.array(phases), advance / charge, period
+    return np.array(phases), advance / charge, period, residual
+
+
+def slope_agreement(t, kicked, kicks, sensitivity):
+    """Correlation of the sensitivities with the slope of the kicked node just before each kick.
+
+    Charge into a node moves its crossing ahead while the node rises and back while it falls, so a sound
+    run gives a clearly positive figure and a swapped kick or advance gives a negative one.
+    """
+    before = np.asarray(kicks, dtype=float) - KICK_EDGE
+    slope = (np.interp(before, t, kicked) - np.interp(before - SLOPE_WINDOW, t, kicked)) / SLOPE_WINDOW
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    if np.ptp(slope) == 0 or np.ptp(sensitivity) == 0:
+        return 0.0
+    return float(np.corrcoef(slope, sensitivity)[0, 1])
+
+
+def largest_gap(phases):
+    """Largest distance between neighbouring kick phases, across the wrap as well (cycles)."""
+    ordered = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    return float(np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1.0]]))))
 
 
 def periodic(phases, values, at):
@@ -342,7 +380,7 @@ class Run:
     codes: dict
     folder: Path
     seconds: dict = field(default_factory=dict)
-    step_limit: float = MAX_STEP
+    step_limit: float = STEP_LIMITS[0]
 
 
 def prepare(table, folder, setup_=None):
@@ -369,14 +407,15 @@ def impulse(run, table):
     expected = linear.fine_frequency(linear.table_bands(table)[codes["range"]][codes["coarse"]], codes["fine"])
     nominal = 1 / expected
     clean = (STARTUP, STARTUP + CLEAN_PERIODS * nominal)
-    kicks = clean[1] + nominal * (np.arange(KICKS) * KICK_SPACING + (np.arange(KICKS) + 0.5) / KICKS)
+    kicks = clean[1] + nominal * (np.arange(KICKS) * KICK_SPACING + (np.arange(KICKS) + 0.5) * KICK_SWEEP / KICKS)
     after = (kicks[-1] + (KICK_SPACING + 0.5) * nominal, kicks[-1] + (KICK_SPACING + 0.5 + AFTER_PERIODS) * nominal)
     steps = after[1]
     second = steps + STEP_SETTLE + STEP_WINDOW
     stop = second + STEP_SETTLE + STEP_WINDOW
     t, waves = transient(run, table, "kicked", stop, kick_source(kicks, KICK_CHARGE), step_sources(steps, second))
     edges = rising_edges(t, waves)
-    phases, sensitivity, period = kick_sensitivity(edges, kicks, KICK_CHARGE, clean, after)
+    phases, sensitivity, period, residual = kick_sensitivity(edges, kicks, KICK_CHARGE, clean, after)
+    agreement = slope_agreement(t, waves["v(outp)"], kicks, sensitivity)
 
     # held states over the last cycle of the clean window
     start = edges[edges < kicks[0]][-2]
@@ -391,9 +430,9 @@ def impulse(run, table):
     gain_n, gain_p, moves = bias_gains(t, waves, edges, windows)
     supply = window_mean(t, waves["supply"], *clean)
     run.seconds["impulse"] = child_seconds() - begun
-    return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "states": states,
-            "state_phases": (np.arange(PHASES) + 0.5) / PHASES, "gain_vbn_hz_per_v": gain_n,
-            "gain_vbp_hz_per_v": gain_p, "bias_moves_v": moves, "supply_a": supply}
+    return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "kick_residual_s": residual,
+            "kick_slope_agreement": agreement, "states": states, "state_phases": (np.arange(PHASES) + 0.5) / PHASES,
+            "gain_vbn_hz_per_v": gain_n, "gain_vbp_hz_per_v": gain_p, "bias_moves_v": moves, "supply_a": supply}
 
 
 # Held states: .noise of the ring and of the bias
@@ -411,12 +450,25 @@ def hold_lines(values, nets):
     return "\n".join(lines)
 
 
+def readout_lines():
+    """Noiseless resonators that turn the three sensed currents into one output, each at its own frequency."""
+    lines = []
+    for output, frequency in READOUT_HZ.items():
+        omega = 2 * math.pi * frequency
+        lines += [f"gtank_{output} 0 tank_{output} sense_{output} 0 1", f"rtank_{output} tank_{output} 0 1 noisy=0",
+                  f"ltank_{output} tank_{output} 0 {1 / (READOUT_Q * omega):.10g}",
+                  f"ctank_{output} tank_{output} 0 {READOUT_Q / omega:.10g}"]
+    lines.append("bread readout 0 v=" + "+".join(f"v(tank_{output})" for output in READOUT_HZ))
+    return "\n".join(lines)
+
+
 def held_deck(run, table, holds, state, runs, fm):
     return fill("noise_held.sp", {
         "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
         "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False),
         "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}", "CRIPPLE": f"{linear.table_number(table, 'cr_f'):.6g}",
-        "DCO": instance(run.probe), "HOLDS": hold_lines(state, holds), "FM": fm, "RUNS": runs})
+        "DCO": instance(run.probe), "HOLDS": hold_lines(state, holds), "READOUT": readout_lines(), "FM": fm,
+        "RUNS": runs})
 
 
 def contributions(text):
@@ -477,6 +529,56 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
+def read_raw(path):
+    """(names, rows) of an ASCII raw file from ngspice's write, one row a point."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no noise spectra")
+    head, _, values = path.read_text().partition("Values:\n")
+    _, _, listed = head.partition("Variables:\n")
+    names = [line.split("\t")[2] for line in listed.splitlines() if line.count("\t") >= 3]
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    words = values.split()
+    if not names or not points or len(words) != int(points[1]) * (len(names) + 1):
+        raise NoiseError(f"{path}: not a complete raw file")
+    try:
+        rows = np.array([[float(word) for word in words[start + 1:start + 1 + len(names)]]
+                         for start in range(0, len(words), len(names) + 1)])
+    except ValueError:
+        raise NoiseError(f"{path}: unreadable value in the raw file") from None
+    return names, rows
+
+
+def read_held(path):
+    """{output: {device: (white A^2/Hz, flicker coefficient A^2)}} of one held state, from the spectrum of every
+    noise source at the read-out frequencies; a name written twice adds in power, as in contributions."""
+    names, rows = read_raw(path)
+    frequencies = np.array(list(READOUT_HZ.values()))
+    if rows.shape[0] != frequencies.size or not np.allclose(rows[:, 0], frequencies, rtol=1e-9):
+        raise NoiseError(f"{path}: spectra at {rows[:, 0].tolist()} Hz, read-outs at {frequencies.tolist()} Hz")
+    if not np.all(np.isfinite(rows)) or np.any(rows < 0):
+        raise NoiseError(f"{path}: a noise density is not finite or negative")
+    labels = [(name[len("onoise_"):], column) for column, name in enumerate(names)
+              if name.startswith("onoise_") and name != "onoise_spectrum"]
+    devices = {label.rsplit("_", 1)[0] for label, _ in labels if label.rsplit("_", 1)[-1] in SOURCES}
+    out = {output: {} for output in READOUT_HZ}
+    for label, column in labels:
+        device, _, source = label.rpartition("_")
+        if not (source in SOURCES and device in devices):
+            if label in devices:
+                continue
+            raise NoiseError(f"{path}: noise spectrum {label} names no known source")
+        for row, (output, frequency) in enumerate(READOUT_HZ.items()):
+            density = rows[row, column] ** 2
+            white, flicker = out[output].get(device, (0.0, 0.0))
+            if source == FLICKER:
+                flicker += density * frequency
+            else:
+                white += density
+            out[output][device] = (white, flicker)
+    return out
+
+
 def white_flicker(totals, band=WHITE_BAND):
     """{device: (white A^2/Hz, flicker coefficient A^2)} from the rms totals over the band."""
     low, high = band
@@ -495,22 +597,42 @@ def ring_noise(run, table, states):
     """Per phase and device, the white and flicker noise into outp, outn and both together."""
     begun = child_seconds()
     holds = run.probe.ring + list(run.probe.stage_bias)
-    lines, labels = [], []
-    low, high = WHITE_BAND
+    frequencies = list(READOUT_HZ.values())
+    lines = ["set filetype=ascii"]
     for k, state in enumerate(states):
         lines += [f"alter vhold_{net} dc = {state[net]:.6f}" for net in holds]
-        for output in ("p", "n", "sum"):
-            label = f"{k}_{output}"
-            labels.append(label)
-            lines += [f"noise v(sense_{output}) vinput lin 2 {low:.4g} {high:.4g} 1", f"print all > {label}.txt"]
+        # every .noise makes a plot of spectra and then one of totals, so state k's spectra are noise(2k+1)
+        lines += [f"noise v(readout) vinput lin {len(frequencies)} {frequencies[0]:.6g} {frequencies[-1]:.6g} 1",
+                  f"write {k}.raw noise{2 * k + 1}.all"]
     folder = run.folder / "held"
-    for old in folder.glob("*_*.txt"):
+    for old in folder.glob("*.raw"):
         old.unlink()
     spice.run(held_deck(run, table, holds, states[0], "\n".join(lines), "0"), folder, "held")
-    runs = read_totals(folder, labels)
+    runs = [read_held(folder / f"{k}.raw") if (folder / f"{k}.raw").is_file() else None for k in range(len(states))]
     run.seconds["held"] = child_seconds() - begun
-    return [{output: white_flicker(runs[f"{k}_{output}"]) for output in ("p", "n", "sum")}
-            for k in range(len(states))]
+    return held_results(runs)
+
+
+def held_results(runs):
+    """Check the held states' noise, per state {output: {device: (white, flicker)}}, and return it.
+
+    Every state must name the same devices for every output and put white noise into each, and no two
+    neighbouring states may be equal, which would mean a read-out was repeated.
+    """
+    first = None
+    for k, state in enumerate(runs):
+        if state is None or set(state) != set(READOUT_HZ):
+            raise NoiseError(f"held state {k}: no .noise result")
+        for output, devices in state.items():
+            if first is None:
+                first = set(devices)
+            elif set(devices) != first:
+                raise NoiseError(f"held state {k} names other devices into {output} than state 0")
+            if not sum(white for white, _ in devices.values()) > 0:
+                raise NoiseError(f"held state {k} gave no white noise into {output}")
+        if k and state == runs[k - 1]:
+            raise NoiseError(f"held states {k - 1} and {k} gave the same noise")
+    return runs
 
 
 def bias_noise(run, table, state, gain_n, gain_p):
@@ -747,8 +869,80 @@ def measure_corner(table, folder, setup_=None):
     return found
 
 
+# Checks of the runs
+
+def halves_db(found, f0):
+    """Ring phase noise at the offset from the odd held states over that from the even ones (dB)."""
+    levels = []
+    for first in (0, 1):
+        ring = ring_sums(found["phases"], found["sensitivity_s_per_c"], np.asarray(found["state_phases"])[first::2],
+                         found["held"][first::2])
+        levels.append(float(ring_phase_noise(f0, *ring, OFFSET_HZ)))
+    if not min(levels) > 0:
+        return math.inf
+    return dbc(levels[1]) - dbc(levels[0])
+
+
+def finite(found):
+    """True when every number that the runs gave is finite."""
+    numbers = [found[name] for name in ("period_s", "supply_a", "vdd", "kick_residual_s", "kick_slope_agreement",
+                                        "gain_vbn_hz_per_v", "gain_vbp_hz_per_v")]
+    numbers += list(found["phases"]) + list(found["sensitivity_s_per_c"]) + list(found["state_phases"])
+    numbers += [value for runs in found["held"] for output in runs.values() for pair in output.values()
+                for value in pair]
+    numbers += [value for pair in found["pump"].values() for value in pair]
+    numbers += list(found["bias"]["fm_hz2_per_hz"])
+    return bool(np.all(np.isfinite(np.asarray(numbers, dtype=float))))
+
+
+def run_checks(found):
+    """Reasons to refuse the runs, and the figures of the checks that could be made."""
+    if not finite(found):
+        return ["a run gave a number that is not finite"], {}
+    reasons = []
+    if len(found["held"]) < 4 or len(found["held"]) != len(found["state_phases"]):
+        reasons.append(f"{len(found['held'])} held states for {len(found['state_phases'])} phases, at least 4 "
+                       "needed")
+    sensitivity = np.asarray(found["sensitivity_s_per_c"], dtype=float)
+    advance = math.sqrt(float(np.mean(sensitivity ** 2))) * KICK_CHARGE
+    if not (found["period_s"] > 0 and found["supply_a"] > 0 and advance > 0):
+        reasons.append("the kick run gave no period, supply current or sensitivity")
+    if not sum(white for white, _ in found["pump"].values()) > 0:
+        reasons.append("the pump run gave no white noise")
+    if not np.max(found["bias"]["fm_hz2_per_hz"]) > 0:
+        reasons.append("the bias run gave no frequency noise")
+    if reasons:
+        return reasons, {}
+    ring = ring_sums(found["phases"], sensitivity, found["state_phases"], found["held"])
+    if not ring_phase_noise(1 / found["period_s"], *ring, OFFSET_HZ) > 0:
+        return ["the ring's devices gave no phase noise"], {}
+
+    checks = {"noise_kick_fit_pct": 100 * found["kick_residual_s"] / advance,
+              "noise_kick_gap": largest_gap(found["phases"]),
+              "noise_kick_slope": found["kick_slope_agreement"],
+              "noise_halves_db": halves_db(found, 1 / found["period_s"])}
+    if checks["noise_kick_fit_pct"] > 100 * KICK_FIT:
+        reasons.append(f"the kicked edges leave {checks['noise_kick_fit_pct']:.0f} % of the rms advance unfitted, "
+                       "so the ring was not periodic between kicks")
+    if checks["noise_kick_gap"] > KICK_GAP:
+        reasons.append(f"the kicks leave {checks['noise_kick_gap']:.3f} of the cycle without a sensitivity")
+    if checks["noise_kick_slope"] < -SLOPE_AGREEMENT:
+        reasons.append(f"the sensitivity has the wrong sign (correlation {checks['noise_kick_slope']:.2f} with "
+                       "the slope of outp)")
+    elif checks["noise_kick_slope"] < SLOPE_AGREEMENT:
+        reasons.append(f"the sensitivity does not follow the slope of outp (correlation "
+                       f"{checks['noise_kick_slope']:.2f})")
+    if not abs(checks["noise_halves_db"]) <= HALVES_DB:
+        reasons.append(f"odd and even held states differ by {checks['noise_halves_db']:.2f} dB, so the sum over the "
+                       "cycle has not converged")
+    return reasons, checks
+
+
 def estimate(table, found, folder):
     """Figures of the estimate from the runs, with the details for the plot in folder/noise.json."""
+    reasons, checks = run_checks(found)
+    if reasons:
+        raise EstimateRefused("; ".join(reasons))
     f0 = 1 / found["period_s"]
     ring = ring_sums(found["phases"], found["sensitivity_s_per_c"], found["state_phases"], found["held"])
     bias = found["bias"]
@@ -792,6 +986,7 @@ def estimate(table, found, folder):
                     "gain_vbp_ghz_per_v": found["gain_vbp_hz_per_v"] / 1e9,
                     "detector_jitter_ps": loop.jitter_s * 1e12, "noise_pump_code": found["pump_code"],
                     "noise_step_limit_ps": found["step_limit_s"] * 1e12})
+    figures.update(checks)
 
     # A figure of merit outside the usual range of rings points at the sensitivity or the noise runs, so
     # the estimate is refused, with what it found.
@@ -805,8 +1000,13 @@ def estimate(table, found, folder):
 def jitter(table, folder, setup_=None):
     """Integrated jitter at 4.8 GHz and each source's part, from this corner's DCO and pump runs."""
     begun = child_seconds()
-    figures = estimate(table, measure_corner(table, folder, setup_), folder)
-    figures["noise_cpu_minutes"] = (child_seconds() - begun) / 60
+    found = measure_corner(table, folder, setup_)
+    minutes = (child_seconds() - begun) / 60
+    try:
+        figures = estimate(table, found, folder)
+    except EstimateRefused as error:
+        raise EstimateRefused(f"{error} (noise runs took {minutes:.2f} CPU minutes)") from None
+    figures["noise_cpu_minutes"] = minutes
     return figures
 
 

@@ -12,7 +12,8 @@ module txpll_ctrl #(
     parameter logic [4:0]  RESET_COARSE = 5'd16,
     parameter logic [6:0]  RESET_FINE = 7'd64,
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd900
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd900,
+    parameter int          BIAS_WAIT = 4096
 ) (
     input  logic        ref_clk,
     input  logic        fb,
@@ -67,6 +68,7 @@ module txpll_ctrl #(
     logic [10:0] pump_constant;
     logic [1:0]  band_range;
     logic [6:0]  fine_override, fine_codes_per_unit;
+    logic [11:0] fine_fraction;
     logic [3:0]  acq_shift, track_shift, count_shift, lock_shift;
     logic        lock, loss, lol, cal_done, cal_fail, fine_rail;
     logic [1:0]  retries;
@@ -100,6 +102,7 @@ module txpll_ctrl #(
         .band_range         (band_range),
         .band_coarse        (band_coarse),
         .fine_override      (fine_override),
+        .fine_fraction      (fine_fraction),
         .fine_codes_per_unit(fine_codes_per_unit),
         .acq_shift          (acq_shift),
         .track_shift        (track_shift),
@@ -305,13 +308,30 @@ module txpll_ctrl #(
             end
         end
 
+    // Bias filter bypass timer
+    // The bias filters settle over microseconds, far longer than the tracking entry takes to enable the
+    // pump. We keep the bypass on for BIAS_WAIT cycles after reset, a restart or a change of range, whatever
+    // the sequencer does meanwhile.
+    logic [12:0] bias_timer;
+    logic [1:0]  last_range;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            bias_timer <= 13'(BIAS_WAIT);
+            last_range <= RESET_RANGE;
+        end else begin
+            last_range <= dco_range;
+            if (restart || dco_range != last_range) bias_timer <= 13'(BIAS_WAIT);
+            else if (bias_timer != '0) bias_timer <= bias_timer - 1'b1;
+        end
+
     // Pump, detector and bias filter outputs on the falling edge
     // A detector released while ref is high misses that reference edge and reads the next feedback edge a
     // whole period early. These three outputs therefore follow the state machine half a period later,
     // while ref is low, so the first comparison after a release is a short one.
     always_ff @(negedge ref_clk or negedge reset_n)
         if (!reset_n) {pump_en, pfd_rst, bias_fast} <= 3'b011;
-        else          {pump_en, pfd_rst, bias_fast} <= {pump_on, pfd_hold, bias_hold};
+        else          {pump_en, pfd_rst, bias_fast} <= {pump_on, pfd_hold, bias_hold || bias_timer != '0};
 
     // Thermometer coarse bank, code k with units 0 to k-1 on
     always_ff @(posedge ref_clk or negedge reset_n)
@@ -323,9 +343,11 @@ module txpll_ctrl #(
     // Integral path
     localparam logic [FRAC+7:0] TOP = {1'b0, 7'd127, {FRAC{1'b0}}};
 
-    logic [FRAC+6:0] value, preset, hopped;
+    logic [FRAC+6:0] value, preset, hopped, held;
     logic [FRAC+7:0] unit, raised;
-    logic            load, enable, track, sign;
+    logic            load, clear, enable, track, sign;
+
+    assign held = {fine_override, fine_fraction};
 
     assign unit   = {1'b0, codes_per_unit, {FRAC{1'b0}}};
     assign raised = {1'b0, value} + unit;
@@ -336,19 +358,22 @@ module txpll_ctrl #(
         load   = 1'b1;
         preset = {fine_start, {FRAC{1'b0}}};
         if (restart && hold_band)
-            preset = {fine_override, {FRAC{1'b0}}};
+            preset = held;
         else if (mode == SEARCH)
             preset = {search_fine, {FRAC{1'b0}}};
         else if (mode == DIVIDER_RESET || mode == DIVIDER_RELEASE)
-            preset = {entry ? fine_override : fine_start, {FRAC{1'b0}}};
+            preset = entry ? held : {fine_start, {FRAC{1'b0}}};
         else if (mode == RUN && hold_fine)
-            preset = {fine_override, {FRAC{1'b0}}};
+            preset = held;
         else if (mode == RUN && hop)
             preset = hopped;
         else
             load = 1'b0;
     end
 
+    // The modulator restarts empty whenever the loop is not running. In RUN the residue carries on through
+    // the hold_fine and hop loads, since hold_fine loads every cycle and must still dither its fraction.
+    assign clear  = restart || mode != RUN;
     assign enable = mode == RUN && !hold_fine;
     assign track  = (lock || entry_track) && !settling;
 
@@ -361,6 +386,7 @@ module txpll_ctrl #(
         .acq_shift  (acq_shift),
         .track_shift(track_shift),
         .load       (load),
+        .clear      (clear),
         .preset     (preset),
         .fine       (fine),
         .dither     (dither),

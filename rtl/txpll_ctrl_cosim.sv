@@ -9,6 +9,7 @@ module txpll_ctrl_cosim #(
     parameter logic [1:0]  BAND_RANGE = 2'd0,
     parameter logic [4:0]  BAND_COARSE = 5'd16,
     parameter logic [6:0]  FINE = 7'd64,
+    parameter logic [11:0] FINE_FRACTION = 12'd0,
     parameter logic [6:0]  CODES_PER_UNIT = 7'd0,
     parameter logic [3:0]  ACQ_SHIFT = 4'd5,
     parameter logic [3:0]  TRACK_SHIFT = 4'd10,
@@ -16,7 +17,8 @@ module txpll_ctrl_cosim #(
     parameter logic [3:0]  LOCK_SHIFT = 4'd6,
     parameter bit          HOLD_BAND = 1'b1,
     parameter bit          HOLD_ICP = 1'b0,
-    parameter bit          AUTO_RECAL = 1'b0
+    parameter bit          AUTO_RECAL = 1'b0,
+    parameter int          BIAS_WAIT = 4096
 ) (
     input  logic [4:0]  in,
     output logic [31:0] out_high,
@@ -34,9 +36,10 @@ module txpll_ctrl_cosim #(
     // ivlng passes each port as one 32-bit VPI word, so the outputs leave in two ports in this order.
     assign {out_high, out_low} = {dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n};
 
-    // Register writes, one a cycle from the fourth rising edge after rst_n rises
+    // Register writes, one a cycle from the third rising edge after rst_n rises
     // The core leaves reset on the second edge, and the search holds the reset codes for its start-up wait,
-    // so with HOLD_BAND the codes never leave BAND and FINE.
+    // so with HOLD_BAND the codes never leave BAND and FINE. FINE_FRAC goes first, on the third edge, so
+    // that the CTRL write and with it the release of the divider and pump stay on edges 13 and 14.
     logic [3:0]  step;
     logic        write;
     logic [3:0]  address;
@@ -51,6 +54,7 @@ module txpll_ctrl_cosim #(
         address = 4'd0;
         data    = '0;
         case (step)
+            4'd2: begin address = 4'd10; data = {4'd0, FINE_FRACTION}; end
             4'd3: begin address = 4'd1; data = {11'd0, DIV}; end
             4'd4: begin address = 4'd2; data = {PUMP_CONSTANT, ICP}; end
             4'd5: begin address = 4'd3; data = {9'd0, BAND_COARSE, BAND_RANGE}; end
@@ -67,7 +71,8 @@ module txpll_ctrl_cosim #(
         .RESET_COARSE(BAND_COARSE),
         .RESET_FINE  (FINE),
         .RESET_DIV   (DIV),
-        .RESET_PUMP_CONSTANT(PUMP_CONSTANT)
+        .RESET_PUMP_CONSTANT(PUMP_CONSTANT),
+        .BIAS_WAIT   (BIAS_WAIT)
     ) core (
         .ref_clk       (ref_clk),
         .fb            (fb),

@@ -2,7 +2,8 @@
 // reference leads) moves a fixed-point accumulator up or down by 2^-shift fine codes, clamped to 0.0 to
 // 127.0 so that neither the fine code nor the dither can wrap. The integer part is the fine code and a
 // first-order delta-sigma of the fraction gives the dither bit, both taken from one register bank.
-// The sign is retimed on the falling edge of clk, half a period after the detector acts.
+// The sign is retimed on the falling edge of clk, half a period after the detector acts. clear empties the
+// delta-sigma residue, so the dither after a restart depends on the preset alone.
 
 `timescale 1ps / 1ps
 
@@ -18,6 +19,7 @@ module txpll_integral #(
     input  logic [3:0]      acq_shift,
     input  logic [3:0]      track_shift,
     input  logic            load,
+    input  logic            clear,
     input  logic [FRAC+6:0] preset,
     output logic [6:0]      fine,
     output logic            dither,
@@ -87,8 +89,13 @@ module txpll_integral #(
             dither      <= 1'b0;
         end else begin
             accumulator <= next_value[WIDTH-1:0];
-            residue     <= residue_sum[FRAC-1:0];
-            dither      <= residue_sum[FRAC];
+            if (clear) begin
+                residue <= '0;
+                dither  <= 1'b0;
+            end else begin
+                residue <= residue_sum[FRAC-1:0];
+                dither  <= residue_sum[FRAC];
+            end
         end
 
     assign fine      = accumulator[WIDTH-1:FRAC];

@@ -33,12 +33,13 @@ module txpll_regs #(
     output logic [4:0]  n,
     output logic        ratio_changed,
 
-    // ICP, BAND, FINE, GAIN, WINDOW
+    // ICP, BAND, FINE, GAIN, WINDOW, FINE_FRAC
     output logic [4:0]  icp_override,
     output logic [10:0] pump_constant,
     output logic [1:0]  band_range,
     output logic [4:0]  band_coarse,
     output logic [6:0]  fine_override,
+    output logic [11:0] fine_fraction,
     output logic [6:0]  fine_codes_per_unit,
     output logic [3:0]  acq_shift,
     output logic [3:0]  track_shift,
@@ -62,7 +63,8 @@ module txpll_regs #(
 );
 
     localparam logic [3:0] CTRL = 4'd0, DIV = 4'd1, ICP = 4'd2, BAND = 4'd3, FINE = 4'd4,
-                           GAIN = 4'd5, WINDOW = 4'd6, STATUS = 4'd7, BAND_RD = 4'd8, FINE_RD = 4'd9;
+                           GAIN = 4'd5, WINDOW = 4'd6, STATUS = 4'd7, BAND_RD = 4'd8, FINE_RD = 4'd9,
+                           FINE_FRAC = 4'd10;
 
     logic div_write, ratio_valid;
 
@@ -86,6 +88,7 @@ module txpll_regs #(
             band_range          <= 2'd0;
             band_coarse         <= 5'd16;
             fine_override       <= 7'd64;
+            fine_fraction       <= 12'd0;
             fine_codes_per_unit <= 7'd0;
             acq_shift           <= RESET_ACQ_SHIFT;
             track_shift         <= RESET_TRACK_SHIFT;
@@ -108,6 +111,7 @@ module txpll_regs #(
                     FINE: {fine_codes_per_unit, fine_override} <= {write_data[14:8], write_data[6:0]};
                     GAIN: {track_shift, acq_shift} <= write_data[7:0];
                     WINDOW: {lock_shift, count_shift} <= write_data[7:0];
+                    FINE_FRAC: fine_fraction <= write_data[11:0];
                     default: ;
                 endcase
         end
@@ -128,6 +132,7 @@ module txpll_regs #(
                                        lol, lock};
                 BAND_RD: read_data <= {3'd0, chosen_icp, 1'b0, chosen_coarse, chosen_range};
                 FINE_RD: read_data <= {1'b0, codes_per_unit, 1'b0, fine};
+                FINE_FRAC: read_data <= {4'd0, fine_fraction};
                 default: read_data <= '0;
             endcase
 

@@ -14,13 +14,16 @@ sys.path.insert(0, str(ROOT / "model"))
 import loop_model  # noqa: E402
 
 CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW = range(7)
-START, AUTO_RECAL, HOLD_BAND = 1, 2, 4
+FINE_FRAC = 10
+START, AUTO_RECAL, HOLD_BAND, HOLD_FINE = 1, 2, 4, 8
+FRAC = 12
+BIAS_WAIT = 4096
 
 
 # Packed view of the harness, lowest bit first
 FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
           ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1),
-          ("err", 1), ("searching", 1), ("retries", 2)]
+          ("err", 1), ("searching", 1), ("retries", 2), ("pump_on", 1), ("pfd_hold", 1)]
 
 
 class Unknown(RuntimeError):
@@ -55,6 +58,7 @@ class Logic:
         self.failures = []
         self.driven = {}
         self.highest = (0.0, None)
+        self.keep = 4096
 
     def fail(self, text):
         if text not in self.failures:
@@ -82,15 +86,16 @@ class Logic:
         self.drive("early", early)
         if self.writes:
             address, data = self.writes.pop(0)
-            self.drive("reg_write", 1)
+            self.drive("reg_write", int(data is not None))
             self.drive("reg_address", address)
-            self.drive("reg_write_data", data)
+            if data is not None:
+                self.drive("reg_write_data", data)
         else:
             self.drive("reg_write", 0)
         state["count"] = count
         self.history.append(state)
-        if len(self.history) > 4096:
-            del self.history[:2048]
+        if len(self.history) > self.keep:
+            del self.history[:self.keep // 2]
         self.state = state
         self.cycle += 1
         return state
@@ -105,6 +110,8 @@ class Logic:
         """Divider released one edge before the pump, detector with the pump, no pump while cal_fail.
 
         The pump and detector move on the falling edge after that, so the bench sees them a cycle later.
+        The bias bypass is on whenever the pump is off, and only a restart, which stops the pump, turns it
+        on again.
         """
         if len(self.history) >= 3:
             before, last = self.history[-3], self.history[-2]
@@ -112,8 +119,11 @@ class Logic:
                 self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
         if state["pump_en"] == state["pfd_rst"]:
             self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
-        if state["pump_en"] == state["bias_fast"]:
-            self.fail(f"bias_fast not the inverse of pump_en at cycle {self.cycle}")
+        if not state["pump_en"] and not state["bias_fast"]:
+            self.fail(f"bias_fast low with the pump off at cycle {self.cycle}")
+        if self.history and state["pump_en"] and self.history[-1]["pump_en"] and state["bias_fast"] and not \
+                self.history[-1]["bias_fast"]:
+            self.fail(f"bias_fast raised with the pump running at cycle {self.cycle}")
         if state["cal_fail"] and self.history and self.history[-1]["cal_fail"] and state["pump_en"]:
             self.fail(f"pump on with cal_fail at cycle {self.cycle}")
 
@@ -133,6 +143,15 @@ class Logic:
 
     def write(self, address, data):
         self.writes.append((address, data))
+
+    async def read(self, address):
+        """A register through the read port, which shows it one edge after the address."""
+        self.writes.append((address, None))
+        await self.settle_writes()
+        value = self.dut.reg_read_data.value
+        if not value.is_resolvable:
+            raise Unknown(f"unknown read data at cycle {self.cycle}: {value}")
+        return value.to_unsigned()
 
     async def settle_writes(self):
         while self.writes:
@@ -551,9 +570,186 @@ async def case_rail(logic, case):
     return lines
 
 
+def first_order(fraction, cycles):
+    """Dither of a first-order modulator started from an empty residue, fraction in 1/2^FRAC."""
+    return [((k + 1) * fraction >> FRAC) - (k * fraction >> FRAC) for k in range(cycles)]
+
+
+async def enter(logic, case, codes, fraction, control=0):
+    """Tracking entry from reset with FINE and FINE_FRAC loaded; the cycles in which the pump showed."""
+    await logic.reset()
+    logic.write(DIV, case["n"])
+    logic.write(BAND, codes["coarse"] << 2 | codes["range"])
+    logic.write(FINE, codes["fine"])
+    logic.write(FINE_FRAC, fraction)
+    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    configure(logic, case)
+    logic.write(CTRL, HOLD_BAND | START | control)
+    values = []
+    for _ in range(40):
+        state = await logic.step()
+        values.append(logic.dut.dut.integral.accumulator.value.to_unsigned())
+        if state["pump_en"]:
+            return values
+    logic.fail("the tracking entry did not enable the pump")
+    return None
+
+
+async def case_fine_fraction(logic, case):
+    """FINE_FRAC read back, preset with FINE at the entry and in hold_fine, and a modulator that starts empty."""
+    data = table(case["corner"])
+    logic.plant = loop_model.Plant(data, case["n"])
+    codes = data["codes_4g8"]
+    fraction = int(round(codes["frac"] * (1 << FRAC)))
+    preset = codes["fine"] << FRAC | fraction
+    step = 1 << (FRAC - case["track_shift"])
+    lines = []
+
+    # read back, with the unused bits at zero
+    await logic.reset()
+    logic.write(FINE_FRAC, 0xF000 | fraction)
+    await logic.settle_writes()
+    readback = await logic.read(FINE_FRAC)
+    if readback != fraction:
+        logic.fail(f"FINE_FRAC reads {readback:#06x} after a write of {0xF000 | fraction:#06x}")
+    lines.append(f"FINE_FRAC {fraction} written with the top nibble set, read back {readback}")
+
+    # tracking entry: the accumulator holds the whole preset until the first step
+    values = await enter(logic, case, codes, fraction)
+    if values is None:
+        return lines + ["no entry"]
+    if values[-2] != preset:
+        logic.fail(f"accumulator {values[-2] / (1 << FRAC):.5f} before the first step, "
+                   f"preset {preset / (1 << FRAC):.5f}")
+    if abs(values[-1] - preset) != step:
+        logic.fail(f"first step of {(values[-1] - preset) / (1 << FRAC):+.5f} codes, "
+                   f"tracking step {step / (1 << FRAC)}")
+    lines.append(f"entry at {codes['fine']} + {fraction}/4096: accumulator {values[-2] / (1 << FRAC):.5f}, "
+                 f"first step {(values[-1] - values[-2]) / (1 << FRAC):+.5f}")
+
+    # hold_fine after some tracking, then twice from reset, with another fraction run in between
+    await logic.run(case["cycles"])
+    sequences = []
+    for other in (None, (fraction + 1234) % (1 << FRAC), fraction):
+        if other is not None:
+            values = await enter(logic, case, codes, other, HOLD_FINE)
+            if values is None:
+                return lines + ["no entry with hold_fine"]
+        else:
+            logic.write(CTRL, HOLD_BAND | HOLD_FINE)
+            await logic.settle_writes()
+        dither, fine, held = [logic.state["dither"]], [logic.state["fine"]], []
+        for _ in range(case["cycles"] - 1):
+            state = await logic.step()
+            dither.append(state["dither"])
+            fine.append(state["fine"])
+            held.append(logic.dut.dut.integral.accumulator.value.to_unsigned())
+        loaded = codes["fine"] << FRAC | (fraction if other is None else other)
+        if set(fine) != {codes["fine"]} or set(held) != {loaded}:
+            logic.fail(f"hold_fine moved the code: fine {sorted(set(fine))}, accumulator not held at {loaded}")
+        density = sum(dither) / len(dither)
+        wanted = (loaded & ((1 << FRAC) - 1)) / (1 << FRAC)
+        if abs(density - wanted) > 1 / 256:
+            logic.fail(f"hold_fine at {loaded / (1 << FRAC):.4f}: dither density {density:.4f}")
+        sequences.append(dither)
+        lines.append(f"hold_fine at {loaded / (1 << FRAC):.4f}: dither density {density:.4f} over {len(dither)} cycles")
+    expected = first_order(fraction, case["cycles"])
+    if sequences[2] != expected:
+        wrong = sum(a != b for a, b in zip(sequences[2], expected))
+        logic.fail(f"dither after the entry differs from an empty-residue start in {wrong} cycles")
+    lines.append(f"dither after the second entry at {fraction}/4096: "
+                 f"{'as an empty residue gives' if sequences[2] == expected else 'not from an empty residue'}")
+    return lines
+
+
+def bias_fall(history, since):
+    """Index in history of the first cycle with bias_fast low after it was high from since on, or None."""
+    high = next((index for index in range(since, len(history)) if history[index]["bias_fast"]), None)
+    if high is None:
+        return None
+    return next((index for index in range(high, len(history)) if not history[index]["bias_fast"]), None)
+
+
+async def case_bias_timer(logic, case):
+    """bias_fast held for BIAS_WAIT cycles after a restart or the search's last range change, pump running or not.
+
+    A restart seen in cycle c reloads the timer on the next edge, and a range change seen in cycle c on the
+    edge after it. Either way bias_fast is first seen low BIAS_WAIT + 2 cycles after c. The tracking entry
+    from reset also moves the range on its restart edge, which adds a cycle.
+    """
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    codes = data["codes_4g8"]
+    wait = BIAS_WAIT + 2
+    lines = []
+    logic.keep = 4 * BIAS_WAIT
+
+    # tracking entry, then a restart while locked
+    for attempt, extra in (("entry", 1), ("restart in lock", 0)):
+        if attempt == "entry":
+            await logic.reset()
+            logic.write(DIV, n)
+            logic.write(BAND, codes["coarse"] << 2 | codes["range"])
+            logic.write(FINE, codes["fine"])
+            logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+            configure(logic, case)
+        logic.write(CTRL, HOLD_BAND | START)
+        restarted = None
+        for _ in range(wait + extra + 8):
+            await logic.step()
+            if restarted is None and str(logic.dut.dut.restart.value) == "1":
+                restarted = len(logic.history) - 1
+        if restarted is None:
+            logic.fail(f"{attempt}: no restart seen")
+            continue
+        fall = bias_fall(logic.history, restarted)
+        pumped = next((index for index in range(restarted + 1, len(logic.history)) if logic.history[index]["pump_en"]
+                       and not logic.history[index - 1]["pump_en"]), None)
+        if fall is None or pumped is None or fall - restarted != wait + extra:
+            logic.fail(f"{attempt}: bias_fast low {None if fall is None else fall - restarted} cycles after the "
+                       f"restart, {wait + extra} expected, pump at {None if pumped is None else pumped - restarted}")
+            continue
+        if not all(logic.history[index]["bias_fast"] for index in range(restarted + 2, fall)):
+            logic.fail(f"{attempt}: bias_fast dropped before the timer ran out")
+        lines.append(f"{attempt}: bias_fast low {fall - restarted} cycles after the restart, "
+                     f"{fall - pumped} of them with the pump running")
+        if attempt == "entry" and not logic.state["lock"]:
+            locked = await logic.run(3000, lambda s: s["lock"])
+            if locked is None:
+                logic.fail("no lock after the tracking entry")
+                return lines
+
+    # a short search ends before the timer that its last range change started
+    await logic.reset()
+    logic.history.clear()
+    await start_search(logic, case, n)
+    used = await logic.run(20000, lambda s: s["pump_en"] or s["cal_fail"])
+    if used is None or logic.state["cal_fail"]:
+        logic.fail("the short search did not enable the pump")
+        return lines
+    changes = [index for index in range(1, len(logic.history))
+               if logic.history[index]["range"] != logic.history[index - 1]["range"]]
+    pumped = len(logic.history) - 1
+    if not changes or pumped - changes[-1] >= wait:
+        logic.fail(f"the search's last range change came {pumped - changes[-1] if changes else None} cycles before "
+                   f"the pump, so the case does not test the timer")
+        return lines
+    await logic.run(wait - (pumped - changes[-1]) + 4)
+    fall = bias_fall(logic.history, changes[-1])
+    if fall is None or fall - changes[-1] != wait:
+        logic.fail(f"search: bias_fast low {None if fall is None else fall - changes[-1]} cycles after the last "
+                   f"range change, {wait} expected")
+    else:
+        lines.append(f"search: last range change {pumped - changes[-1]} cycles before the pump, bias_fast low "
+                     f"{fall - changes[-1]} cycles after it")
+    return lines
+
+
 CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbour, "recal": case_recal,
          "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
-         "drift": case_drift, "rail": case_rail}
+         "drift": case_drift, "rail": case_rail,
+         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer}
 
 
 @cocotb.test()

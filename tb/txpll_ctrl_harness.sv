@@ -51,10 +51,12 @@ module txpll_ctrl_harness;
     end
 
     // Outputs and status, packed for one read a cycle
-    logic [63:0] observed;
+    // pump_on and pfd_hold are what the falling-edge flops take next, so the plant can act on them at the
+    // falling edge, as the pump and detector do.
+    logic [71:0] observed;
 
-    assign observed = {3'b000, dut.retries, dut.searching, dut.err, dut.cal_fail, dut.cal_done, dut.lol,
-                       dut.lock, n, bias_fast, pfd_rst, div_rst, pump_en, icp, dither, fine, coarse,
-                       dco_range};
+    assign observed = {7'd0, dut.pfd_hold, dut.pump_on, dut.retries, dut.searching, dut.err, dut.cal_fail,
+                       dut.cal_done, dut.lol, dut.lock, n, bias_fast, pfd_rst, div_rst, pump_en, icp, dither, fine,
+                       coarse, dco_range};
 
 endmodule

@@ -14,6 +14,7 @@ module txpll_integral_tb;
     logic            enable = 1'b0;
     logic            track = 1'b0;
     logic            load = 1'b0;
+    logic            clear = 1'b0;
     logic [3:0]      acq_shift = 4'd4;
     logic [3:0]      track_shift = 4'd12;
     logic [FRAC+6:0] preset = '0;
@@ -26,7 +27,7 @@ module txpll_integral_tb;
     int unknowns = 0;
 
     txpll_integral #(.FRAC(FRAC)) dut (
-        .clk, .rst_n, .early, .enable, .track, .acq_shift, .track_shift, .load, .preset,
+        .clk, .rst_n, .early, .enable, .track, .acq_shift, .track_shift, .load, .clear, .preset,
         .fine, .dither, .fine_rail
     );
 
@@ -128,6 +129,26 @@ module txpll_integral_tb;
               $sformatf("fraction %f: dither density within 1/256", fraction));
     endtask
 
+    // Dither after a cleared load
+    // A first-order modulator started from an empty residue gives floor(k f) - floor((k - 1) f) in cycle k.
+    task automatic cleared_start(input real fraction, input string what);
+        int  wrong;
+        real held;
+        preset = fixed(70.0 + fraction);
+        held = real'(preset[FRAC-1:0]) / ONE;
+        load = 1'b1;
+        clear = 1'b1;
+        cycles(1);
+        clear = 1'b0;
+        wrong = dither != 1'b0;
+        for (int k = 1; k <= 64; k++) begin
+            cycles(1);
+            if (dither != ($floor(k * held) - $floor((k - 1) * held)) || fine != 7'd70) wrong++;
+        end
+        load = 1'b0;
+        check(wrong == 0, what);
+    endtask
+
     initial begin
         // Reset values
         #1 rst_n = 1'b0;
@@ -216,6 +237,14 @@ module txpll_integral_tb;
         density(0.0);
         density(4095.0 / ONE);
         density(1.0 / 3.0);
+
+        // Defined start of the modulator
+        // The same cleared load after two different histories must give the same, known, dither.
+        cleared_start(1.0 / 3.0, "cleared load of 70 1/3 dithers from an empty residue");
+        density(0.8125);
+        cleared_start(1.0 / 3.0, "the same after another fraction has run");
+        cleared_start(3141.0 / ONE, "cleared load of 70 + 3141/4096");
+        cleared_start(0.75, "cleared load of 70.75");
 
         // Asynchronous reset
         load_preset(90.0);

@@ -11,10 +11,17 @@ LOG = "\n".join(f"{name} = {index + 0.5}" for index, name in enumerate(bias_dco.
 
 
 def test_deck_fills_codes_and_includes():
-    text = bias_dco.deck(".temp 25\n", ["/x/ring_bias.spice", "/x/dco.sp"], 2, 17, 96, 1.01, 0)
+    text = bias_dco.deck(".temp 25\n", ["/x/ring_bias.spice", "/x/dco.sp"], 2, 17, 96, 1.01, 0, -0.02)
     assert text.startswith("Ring bias figures at one DCO code\n.temp 25\n.include /x/ring_bias.spice\n")
-    assert ".param range_code=2 coarse_code=17 fine_code=96 supply_scale=1.01 fast=0" in text
+    assert ".param range_code=2 coarse_code=17 fine_code=96 supply_scale=1.01 fast=0 vctrl_offset=-0.02" in text
     assert bias_dco.SETTINGS not in text
+
+
+def test_vctrl_offset_drives_the_varactor_source():
+    text = bias_dco.deck("", [], 0, 31, 64, vctrl_offset=0.02)
+    assert "vctrl_offset=0.02\n" in text
+    assert "voffset vctrl vrest dc {vctrl_offset}" in text
+    assert "vctrl_offset=0\n" not in bias_dco.deck("", [], 0, 31, 64, vctrl_offset=-0.02)
 
 
 @pytest.mark.parametrize("codes", [(4, 0, 0), (0, 32, 0), (0, 0, 128), (-1, 0, 0)])
@@ -35,7 +42,7 @@ def test_figures_read_every_name():
     found = bias_dco.figures(LOG)
     assert list(found) == list(bias_dco.FIGURES)
     assert found["freq_ghz"] == 0.5
-    assert found["vbp_mv"] == len(bias_dco.FIGURES) - 0.5
+    assert found["vrest_mv"] == len(bias_dco.FIGURES) - 0.5
 
 
 @pytest.mark.parametrize("missing", ["freq_ghz", "start_leak_na"])

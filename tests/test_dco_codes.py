@@ -303,3 +303,65 @@ def test_node_voltages_at_a_time(tmp_path):
     assert early == {"outp": 0.1, "xdco.ring1p": 0.2} and late == {"outp": 0.61, "xdco.ring1p": 0.58}
     with pytest.raises(dco_codes.RunError):
         dco_codes.node_voltages(path, [-1e-12])
+
+
+# Retries of a stepped run
+
+def fake_spice(stops_above, error="doAnalyses: TRAN:  Timestep too small; time = 1.8e-09"):
+    """A stand-in for spice.run that fails above a time step and otherwise writes a 200 ps ring."""
+    calls = []
+
+    def run(deck, folder, name):
+        step = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[1])
+        calls.append(step)
+        if step > stops_above:
+            raise dco_codes.spice.SpiceError(f"{name}.sp: {error}")
+        t = np.arange(0.0, 2e-9, 1e-12)
+        stages = [0.3 * np.sin(2 * np.pi * (t / 200e-12 - index / 10)) for index in range(3)]
+        rows = ["time stage1 stage2 stage3"] + [" ".join(f"{value:.9e}" for value in row)
+                                                for row in zip(t, *stages)]
+        Path(folder, f"{name}.txt").write_text("\n".join(rows) + "\n")
+    return run, calls
+
+
+@pytest.mark.parametrize("stops_above, steps, ran_at", [(5e-12, [4e-12], 4e-12),
+                                                        (1.5e-12, [4e-12, 2e-12, 1e-12], 1e-12)])
+def test_time_step_too_small_runs_again_at_half_the_step(tmp_path, monkeypatch, stops_above, steps, ran_at):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    run, calls = fake_spice(stops_above)
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=0.5e-9, window=1e-9)]
+    found = dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12)
+    assert calls == pytest.approx(steps) and found.step == pytest.approx(ran_at)
+    assert found[2] == pytest.approx([200e-12], rel=1e-4)
+
+
+def test_stepped_run_that_keeps_failing_fails(tmp_path, monkeypatch):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=0.5e-9, window=1e-9)]
+    run, calls = fake_spice(0.5e-12)
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12)
+    assert calls == pytest.approx([4e-12, 2e-12, 1e-12])
+    run, calls = fake_spice(0.5e-12, error="Error: unknown subckt: clk_buf")
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12)
+    assert calls == pytest.approx([4e-12])
+
+
+def test_buffered_load_is_started_warm(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=1e-9, window=0.5e-9)]
+    raw = tmp_path / "warm.raw"
+    raw.write_text(RAW.replace("v(xdco.ring1p)", "v(clk_p)"))
+    warm = dco_codes.final_voltages(raw)
+    assert warm == {"outp": 0.61, "clk_p": 0.58}
+    text = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", warm=warm,
+                                  load=dco_codes.BUFFERED_LOAD)
+    assert "xbuffer_p convp clk_p vdd vss clk_buf" in text and ".ic v(clk_p)=0.58" in text
+    assert "clk_buf" not in dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run")

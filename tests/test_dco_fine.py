@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dco_codes  # noqa: E402
 import dco_fine  # noqa: E402
 from dco_codes import RunError  # noqa: E402
 
@@ -148,3 +149,39 @@ def test_drift_is_taken_out():
     assert dco_fine.reversals(dco_fine.fine_steps(corrected)) == 0
     with pytest.raises(RunError):
         dco_fine.drift_corrected([(code, 0.0, 1e-10) for code in (0, 1, 2)])
+
+
+def test_long_settle_after_every_large_step():
+    plan = dco_fine.seed_plan(1, 20, 200e-12, start=1e-9)
+    assert [dwell.fine for dwell in plan] == list(dco_fine.SEQUENCE) and plan[0].settle == 1e-9
+    long = [dwell.fine for dwell in plan[1:] if dwell.settle == pytest.approx(3.0 * 200e-12)]
+    assert long == [95, 63, 31, 0, 16]
+    assert all(dwell.settle == pytest.approx(1.5 * 200e-12) for dwell in plan[1:] if dwell.fine not in long)
+
+
+def fake_runs(monkeypatch, periods_by_step):
+    """run_stepped stand-in that returns the given periods for each time step and records the steps."""
+    steps = []
+
+    def run_stepped(folder, name, header, netlists, dwells, step, **options):
+        steps.append(step)
+        found = dco_codes.Stepped(([0.0], [], periods_by_step(step)))
+        found.step = step
+        return found
+    monkeypatch.setattr(dco_codes, "run_stepped", run_stepped)
+    return steps
+
+
+def test_fast_seed_runs_again_at_its_own_step(tmp_path, monkeypatch):
+    steps = fake_runs(monkeypatch, lambda step: [200e-12, 140e-12])
+    found = dco_fine.run_seed(tmp_path / "seed13", None, [], [], 4.92e-12, None, None, "")
+    assert steps == pytest.approx([4.92e-12, 3.5e-12]) and found.step == pytest.approx(3.5e-12)
+    steps = fake_runs(monkeypatch, lambda step: [200e-12, 190e-12])
+    dco_fine.run_seed(tmp_path / "seed1", None, [], [], 4.92e-12, None, None, "")
+    assert steps == pytest.approx([4.92e-12])
+
+
+def test_seed_still_too_fast_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, lambda step: [200e-12, 100e-12 if step < 4e-12 else 140e-12])
+    with pytest.raises(RunError):
+        dco_fine.run_seed(tmp_path / "seed13", None, [], [], 4.92e-12, None, None, "")

@@ -110,15 +110,39 @@ def test_kvp_and_its_sign_checks():
         dco_tune.kvp_checks(frequencies[:-1])
 
 
-def test_windows_cover_every_code_of_a_range():
+def test_halves_cover_every_code_of_a_range():
     slow, fast = 540e-12, 216e-12
-    plan = dco_tune.range_plan(0, slow, fast)
-    assert len(plan) == 64 and {(dwell.coarse, dwell.fine) for dwell in plan} == \
-        {(coarse, fine) for coarse in range(32) for fine in (0, 127)}
-    for dwell in plan:
-        # linear in units, with the real fine span of 2.5 units
-        true = slow - (slow - fast) * (dwell.coarse + 2.5 * dwell.fine / 127) / 33.5
-        assert dwell.window >= 0.6 * true
+    plans = dco_tune.range_plans(0, slow, fast)
+    codes = [(dwell.coarse, dwell.fine) for plan, _ in plans for dwell in plan]
+    assert len(codes) == 64 and set(codes) == {(coarse, fine) for coarse in range(32) for fine in (0, 127)}
+    for plan, step in plans:
+        for dwell in plan:
+            # linear in units, with the real fine span of 2.5 units
+            true = slow - (slow - fast) * (dwell.coarse + 2.5 * dwell.fine / 127) / 33.5
+            assert dwell.window >= 0.6 * true
+            assert true / step >= 40
+
+
+def test_halves_start_at_the_probed_ends_and_step_one_unit():
+    (lower, low_step), (upper, high_step) = dco_tune.range_plans(2, 360e-12, 144e-12)
+    assert (lower[0].coarse, lower[0].fine) == (0, 0) and (upper[0].coarse, upper[0].fine) == (31, 127)
+    for plan in (lower, upper):
+        steps = [(abs(a.coarse - b.coarse), a.fine != b.fine) for a, b in zip(plan, plan[1:])]
+        assert steps[15] == (0, True) and steps[:15] + steps[16:] == [(1, False)] * 30
+        assert plan[16].settle > plan[17].settle
+    assert low_step > high_step == pytest.approx(144e-12 / 40)
+
+
+def test_time_step_is_a_fortieth_of_the_period_up_to_5_ps():
+    assert dco_tune.time_step(160e-12) == pytest.approx(4e-12)
+    assert dco_tune.time_step(1e-9) == pytest.approx(5e-12)
+
+
+def test_too_few_steps_in_a_period_fail():
+    assert dco_tune.check_steps([400e-12, 200e-12], 5e-12, "run") == pytest.approx(40)
+    assert dco_tune.check_steps([200e-12, 400e-12], 5e-12, "run") == pytest.approx(40)
+    with pytest.raises(RunError):
+        dco_tune.check_steps([400e-12, 170e-12], 5e-12, "run")
 
 
 def test_crossing_header_swaps_one_line_each():

@@ -119,3 +119,44 @@ def test_reset_test_catches_an_unreset_output(tmp_path):
     unknowns, text = logic.reset_test(tmp_path / "run", sources)
     assert unknowns == 1
     assert "unknown outputs" in text
+
+
+# Release seen by the plant
+
+def test_decode_gives_the_falling_edge_inputs():
+    state = logic_cases.decode(pack(pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0, retries=3))
+    assert (state["pump_en"], state["pfd_rst"], state["pump_on"], state["pfd_hold"]) == (0, 1, 1, 0)
+    assert state["retries"] == 3
+
+
+def test_plant_releases_the_pump_at_the_falling_edge():
+    data = logic_cases.table("tt")
+    codes = dict(data["codes_4g8"], fine=data["codes_4g8"]["fine"], dither=0, icp=6, div_rst=0)
+    released = loop_model.Plant(data, 16)
+    released.cycle(dict(codes, pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0))
+    assert released.pump_enabled and not released.pfd_reset
+    held = loop_model.Plant(data, 16)
+    held.cycle(dict(codes, pump_en=0, pfd_rst=1))
+    assert not held.pump_enabled and held.pfd_reset
+
+
+# Dither and bias timer helpers
+
+@pytest.mark.parametrize("fraction, expected", [(1024, [0, 0, 0, 1, 0, 0, 0, 1]), (3072, [0, 1, 1, 1, 0, 1, 1, 1]),
+                                                (0, [0] * 8), (2048, [0, 1, 0, 1, 0, 1, 0, 1])])
+def test_first_order_dither_from_an_empty_residue(fraction, expected):
+    assert logic_cases.first_order(fraction, 8) == expected
+
+
+def states(levels):
+    return [{"bias_fast": level} for level in levels]
+
+
+def test_bias_fall_after_the_bypass_was_on():
+    assert logic_cases.bias_fall(states([0, 0, 1, 1, 1, 0, 0]), 0) == 5
+    assert logic_cases.bias_fall(states([1, 1, 0, 1, 0]), 3) == 4
+
+
+@pytest.mark.parametrize("levels", [[0, 0, 0], [1, 1, 1], []])
+def test_bias_fall_without_a_fall_is_none(levels):
+    assert logic_cases.bias_fall(states(levels), 0) is None

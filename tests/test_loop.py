@@ -66,18 +66,45 @@ def test_placement_rejects_a_broken_release(released, enabled, feedback):
         loop.placement(NOMINAL, np.array(released), np.array(enabled), np.array(feedback), 200 * PS, T_REF)
 
 
-# settling length
+# settling length and start code
 
-@pytest.mark.parametrize("fine, frac, start, walk", [(80, 0.113, 80, 0.113), (80, 0.887, 81, 0.113),
-                                                     (40, 0.4, 40, 0.4), (40, 0.6, 41, 0.4)])
-def test_settling_cycles_follow_the_lost_fraction_either_way(fine, frac, start, walk):
-    found = table(fine, frac)
-    assert loop.start_fine(found) == start
-    expected = loop.PULL_IN_CYCLES + loop.FINAL_CYCLES + int(np.ceil(1.25 * walk * 2 ** loop.TRACK_SHIFT))
-    assert loop.settling_cycles(found, start) == expected
+@pytest.mark.parametrize("codes, start", [(80.113, (80, 463)), (80.99995, (81, 0)), (0.0, (0, 0)),
+                                          (127.2, (127, 0)), (-0.3, (0, 0)), (40.4, (40, 1638))])
+def test_fixed_code_rounds_to_the_fraction_and_clamps(codes, start):
+    assert loop.fixed_code(codes) == start
+
+
+@pytest.mark.parametrize("codes", [float("nan"), float("inf")])
+def test_fixed_code_refuses_a_missing_accumulator(codes):
+    with pytest.raises(loop.LoopError):
+        loop.fixed_code(codes)
+
+
+def test_accumulator_inverts_the_fixed_code():
+    assert loop.accumulator((53, 3141)) == pytest.approx(53 + 3141 / 4096, abs=1e-12)
+    assert loop.accumulator(loop.fixed_code(53.767)) == pytest.approx(53.767, abs=2 ** -13)
+
+
+def test_start_code_keeps_the_fraction():
+    assert loop.start_code(table(80, 0.113)) == (80, 463)
+    assert loop.start_code(table(40, 0.6)) == (40, 2458)
+
+
+@pytest.mark.parametrize("fine, frac, start, walk", [(80, 0.113, (80, 0), 0.113), (80, 0.887, (81, 0), 0.113),
+                                                     (40, 0.4, (40, 1638), 0.0), (40, 0.4, (39, 3686), 0.5)])
+def test_settling_cycles_follow_the_walk_left_either_way(fine, frac, start, walk):
+    found = loop.settling_cycles(table(fine, frac), start)
+    base = loop.PULL_IN_CYCLES + loop.SETTLE_MARGIN + loop.FINAL_CYCLES
+    assert found - base == pytest.approx(1.25 * walk * 256, abs=1.01)
+    assert found - base >= 1.25 * walk * 256 - 0.01
 
 
 # settling level
+
+def test_pll_takes_bias_fast_from_the_logic():
+    ports = ["ref", "clk_p", "bias_fast", "vdd", "vss"]
+    assert loop.pll_instance("txpll", ports).split() == ["xpll", "ref", "clk_p", "bias_fast", "vdd", "0", "txpll"]
+
 
 def test_settling_level_swaps_the_oscillator_and_divider():
     text = loop.settling_level(table())
@@ -109,3 +136,4 @@ def test_integral_state_reads_the_code_and_its_dither():
     bits = [np.full(t.size, 0.7 * (code >> k & 1)) for k in range(7)]
     bits.append(np.where((t > 2e-9) & (t < 4e-9), 0.7, 0.0))
     assert loop.integral_state(t, bits, times, 0.7) == pytest.approx(80.25)
+

@@ -1,5 +1,6 @@
 """Loop model against hand-computed cases."""
 import copy
+import itertools
 import json
 import math
 import sys
@@ -30,7 +31,8 @@ def synthetic_table():
              "kvp_points": [[4.8e9, 0.76e9]], "icp_a": [20e-6 * code for code in range(32)],
              "r_ohm": 10e3, "cr_f": 80e-15, "c_vctrl_f": 120e-15, "vrest_v": 0.376, "vctrl_low_v": 0.22,
              "vctrl_high_v": 0.45, "pfd_offset_s": 0.0, "flop_offset_s": 0.0, "divider_delay_s": 40e-12,
-             "codes_4g8": {"range": 2, "coarse": 10, "fine": 60, "frac": 0.5}, "generator": "test"}
+             "codes_4g8": {"range": 2, "coarse": 10, "fine": 64, "frac": 0.0}, "f_4g8_hz": 16 * F_REF,
+             "generator": "test"}
     return characterise.check(table)
 
 
@@ -61,6 +63,14 @@ def test_dco_ends_of_the_band_and_dither():
     assert dco.frequency(1, 7, 127) == pytest.approx(high)
     step = dco.period(1, 7, 40) - dco.period(1, 7, 41)
     assert dco.period(1, 7, 40) - dco.period(1, 7, 40, 1) == pytest.approx(1.05 * step)
+
+
+def test_mean_frequency_takes_the_fraction_as_dither_density():
+    table = synthetic_table()
+    dco = lm.Dco(table)
+    step = dco.period(1, 7, 40) - dco.period(1, 7, 41)
+    assert 1 / dco.mean_frequency(1, 7, 40.25) == pytest.approx(dco.period(1, 7, 40) - 0.25 * 1.05 * step)
+    assert dco.mean_frequency(1, 7, 127.0) == pytest.approx(dco.frequency(1, 7, 127))
 
 
 def test_filter_exponential_and_area():
@@ -116,6 +126,22 @@ def test_proportional_step_known_answer():
     assert second / first == pytest.approx(1 - gain, rel=0.02)
 
 
+def test_detector_released_on_the_falling_edge():
+    # A feedback edge a quarter period after the release edge comes before the falling edge, so it is not
+    # compared, and the first comparison is the next reference edge against the next feedback edge.
+    table = synthetic_table()
+    period = 1 / F_REF
+    plant = locked_plant(table, error=period / 4)
+    plant.held_hz = 16 * F_REF
+    plant.cycle(codes(pfd_rst=1))
+    plant.cycle(codes(pfd_rst=1, pump_on=1, pfd_hold=0))
+    assert not plant.comparisons and plant.x == 0.0
+    plant.cycle(codes(pump_en=1))
+    first = plant.comparisons[0]
+    assert first.reference == pytest.approx(period, abs=1e-15)
+    assert first.error == pytest.approx(period / 4, abs=0.5e-12)
+
+
 def test_pump_current_clips_vctrl():
     table = synthetic_table()
     plant = locked_plant(table, error=1e-9)
@@ -168,6 +194,26 @@ def test_search_pump_code_scales_with_ratio():
     dco = lm.Dco(table)
     first, second = (lm.search(dco, n, F_REF, pump_constant=1000) for n in (8, 16))
     assert second["icp"] != first["icp"]
+
+
+def test_logic_enables_pump_and_detector_half_a_period_after_run():
+    table = synthetic_table()
+    found = lm.search(lm.Dco(table), 16, F_REF)
+    logic = lm.Logic(found)
+    states = []
+    for _ in range(5):
+        logic.clock(0)
+        found = logic.codes()
+        states.append((found["div_rst"], found["pump_on"], found["pfd_hold"], found["pump_en"], found["pfd_rst"]))
+    assert states == [(1, 0, 1, 0, 1), (0, 0, 1, 0, 1), (0, 1, 0, 0, 1), (0, 1, 0, 1, 0), (0, 1, 0, 1, 0)]
+
+
+def test_first_comparison_after_release_is_short():
+    # Held at N f_ref, every start phase puts the first compared feedback edge within half a period.
+    table = synthetic_table()
+    for phase in (0.0, 0.25, 0.5, 0.75):
+        errors = [error for _, error, _ in itertools.islice(lm.lock_run(table, 16, phase), 8) if error is not None]
+        assert abs(errors[0]) < 0.5 / F_REF
 
 
 def test_lock_from_release_within_a_few_microseconds():
@@ -243,9 +289,10 @@ def test_logic_settings_come_from_the_rtl():
 
 def test_step_response_keeps_the_start_code_offset():
     # Locked at 64.5 but started at code 64, the DCO runs half a fine step slow and the feedback drifts late.
+    # The first sign is early so that the step at edge 0 keeps fine 64 and does not drop a whole code.
     table = synthetic_table()
     start = {"range": 2, "coarse": 10, "accumulator": 64.0, "locked_accumulator": 64.5, "pump_code": 8,
-             "vctrl_v": table["vrest_v"], "offset_s": 0.0, "ratio": 16}
+             "vctrl_v": table["vrest_v"], "offset_s": 0.0, "ratio": 16, "early": 1}
     errors = lm.step_response(table, start, 30e-12, 4, 3)
     assert errors[1] > errors[0] + 0.2e-12
     start["locked_accumulator"] = 63.5
@@ -273,3 +320,41 @@ def test_committed_tables_load_and_a_wrong_one_fails(tmp_path, monkeypatch):
     (tmp_path / "tt.json").write_text('{"bands": []}')
     with pytest.raises(lm.ModelError):
         lm.corner_table("tt")
+
+
+def test_integral_steps_on_the_first_comparison_edge():
+    # From a whole code the first step down leaves fine 63 with no carry, so cycle 0 runs a code slow and the
+    # feedback at edge 1 comes one code period times the cycle later than after a first step up.
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "accumulator": 64.0, "pump_code": 8, "vctrl_v": table["vrest_v"],
+             "offset_s": 0.0, "ratio": 16}
+    down = lm.step_response(table, dict(start, early=0), 0.0, 3, 3)
+    up = lm.step_response(table, dict(start, early=1), 0.0, 3, 3)
+    dco = lm.Dco(table)
+    late = (dco.frequency(2, 10, 64) - dco.frequency(2, 10, 63)) / F_REF / (16 * F_REF)
+    assert down[1] - up[1] == pytest.approx(late, rel=0.1)
+
+
+def test_step_response_anchors_the_dco_on_the_code_run():
+    # Started a whole code under the code run's 4.8 GHz code, the DCO runs a code slow and the feedback lags.
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "accumulator": 63.0, "pump_code": 8, "vctrl_v": table["vrest_v"],
+             "offset_s": 0.0, "ratio": 16, "early": 1}
+    errors = lm.step_response(table, start, 0.0, 2, 2)
+    dco = lm.Dco(table)
+    late = (dco.frequency(2, 10, 64) - dco.frequency(2, 10, 63)) / F_REF / (16 * F_REF)
+    assert errors[1] == pytest.approx(late, rel=0.1)
+    table["codes_4g8"] = dict(table["codes_4g8"], fine=63, frac=0.0)
+    assert abs(lm.step_response(table, start, 0.0, 2, 2)[1]) < 0.05e-12
+
+
+def test_step_response_without_a_code_run_fails():
+    table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "accumulator": 64.0, "pump_code": 8, "vctrl_v": table["vrest_v"],
+             "offset_s": 0.0, "ratio": 16}
+    del table["f_4g8_hz"]
+    with pytest.raises(lm.ModelError):
+        lm.step_response(table, start, 30e-12, 4, 1)
+    table = synthetic_table()
+    with pytest.raises(lm.ModelError):
+        lm.step_response(table, dict(start, coarse=11), 30e-12, 4, 1)

@@ -67,3 +67,49 @@ def test_start_frequency_error_is_found_from_the_cycles_before_the_step():
     assert bench.start_frequency_error(table, start, before) == pytest.approx(-3e6, rel=0.05)
     before = lm.step_response(table, dict(start, frequency_error_hz=2e6), 0.0, 4, 4)
     assert bench.start_frequency_error(table, start, before) == pytest.approx(2e6, rel=0.05)
+
+
+def shared_corner(folder, netlist="* cells\nN1 a b c d nmos_lvt l=21n nfin=8\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text("* tt\n.temp 25\n")
+    (folder / "cells.sp").write_text(netlist)
+    return types.SimpleNamespace(name="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0, cwire=1.5e-16,
+                                 header=folder / "header.sp", netlist=folder / "cells.sp")
+
+
+def test_table_key_follows_devices_and_sources_but_not_comments(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("* deck\n")
+    key = bench.table_key(shared_corner(tmp_path / "a"), [source])
+    assert bench.table_key(shared_corner(tmp_path / "b", "* other bench\nN1 a b c d nmos_lvt l=21n nfin=8\n"),
+                           [source]) == key
+    assert bench.table_key(shared_corner(tmp_path / "c", "* cells\nN1 a b c d nmos_lvt l=21n nfin=16\n"),
+                           [source]) != key
+    moved = shared_corner(tmp_path / "d")
+    moved.cscale = 0.8
+    assert bench.table_key(moved, [source]) != key
+    source.write_text("* deck\nR1 a b 1k\n")
+    assert bench.table_key(shared_corner(tmp_path / "e"), [source]) != key
+
+
+def test_corner_table_characterises_once_and_fails_on_a_garbled_file(monkeypatch, tmp_path):
+    runs = []
+    table = synthetic_table()
+
+    def characterised(corner, generator):
+        runs.append(corner.name)
+        return table
+
+    monkeypatch.setattr(bench.characterise, "characterise", characterised)
+    source = tmp_path / "deck.sp"
+    source.write_text("* deck\n")
+    cache = tmp_path / "cache"
+    first, read = bench.corner_table(shared_corner(tmp_path / "model"), cache, [source])
+    assert read is None and runs == ["tt"]
+    second, read = bench.corner_table(shared_corner(tmp_path / "loop", "* loop\nN1 a b c d nmos_lvt l=21n nfin=8\n"),
+                                      cache, [source])
+    assert read is not None and runs == ["tt"]
+    assert second["kvp_hz_per_v"] == pytest.approx(first["kvp_hz_per_v"])
+    read.write_text("{ not json")
+    with pytest.raises(bench.characterise.CharacterisationError):
+        bench.corner_table(shared_corner(tmp_path / "again"), cache, [source])

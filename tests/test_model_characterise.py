@@ -126,3 +126,18 @@ def test_subcircuit_ports_and_parameters():
     assert ch.spice_number("2meg") == 2e6
     with pytest.raises(Error):
         ch.spice_number("ten")
+
+
+def test_band_sweep_lets_the_ring_settle_before_the_first_kvp_dwell(monkeypatch):
+    seen = []
+
+    def sweep(corner, dwells, name, **options):
+        seen.extend(dwells)
+        return [1e9 * (1 + d.range) + 1e6 * d.fine + 1e8 * d.offset for d in dwells], [], None
+
+    monkeypatch.setattr(ch, "sweep", sweep)
+    measured, points, codes = ch.band_sweep(None)
+    kvp = [d for d in seen if d.offset]
+    assert [d.offset for d in kvp[:2]] == [-ch.KVP_STEP, ch.KVP_STEP]
+    assert kvp[0].settle >= 0.8e-9 and kvp[1].settle == ch.SETTLE
+    assert [point[1] for point in points] == pytest.approx([1e8] * ch.RANGES)

@@ -123,9 +123,10 @@ def kicked_edges(advances, period=208e-12, clean=12, spacing=3, after=8, drift=0
 def test_kick_advances_and_phases_are_recovered():
     advances = np.linspace(-1.2e-12, 1.4e-12, 20)
     edges, kicks, clean, after = kicked_edges(advances)
-    phases, sensitivity, period = noise.kick_sensitivity(edges, kicks, 1.25e-15, clean, after)
+    phases, sensitivity, period, residual = noise.kick_sensitivity(edges, kicks, 1.25e-15, clean, after)
     assert period == pytest.approx(208e-12)
     assert sensitivity * 1.25e-15 == pytest.approx(advances, abs=1e-16)
+    assert residual < 1e-16
     # earlier kicks moved the edges ahead, so each kick lands that much later in its cycle
     ahead = np.concatenate([[0.0], np.cumsum(advances)[:-1]])
     assert phases == pytest.approx((np.arange(20) + 0.5) / 20 + ahead / 208e-12, abs=1e-6)
@@ -135,9 +136,57 @@ def test_kick_advances_under_a_drifting_period():
     # the period shortens by 0.01 ps a cycle, about what the bias leaves at ff after start-up
     advances = 0.3e-12 + 0.8e-12 * np.sin(2 * np.pi * (np.arange(20) + 0.5) / 20)
     edges, kicks, clean, after = kicked_edges(advances, drift=-0.01e-12)
-    _, sensitivity, _ = noise.kick_sensitivity(edges, kicks, 1.25e-15, clean, after)
+    _, sensitivity, _, _ = noise.kick_sensitivity(edges, kicks, 1.25e-15, clean, after)
     assert sensitivity * 1.25e-15 == pytest.approx(advances, abs=0.01e-12)
     assert np.mean(sensitivity * 1.25e-15) == pytest.approx(0.3e-12, abs=0.005e-12)
+
+
+def test_kick_fit_residual_shows_edges_that_are_not_periodic():
+    edges, kicks, clean, after = kicked_edges(np.full(20, 0.5e-12))
+    wander = 50e-15 * np.sin(np.arange(edges.size) * 2.1)
+    _, _, _, residual = noise.kick_sensitivity(edges + wander, kicks, 1.25e-15, clean, after)
+    assert 20e-15 < residual < 60e-15
+
+
+def sine_ring(period=208e-12, stop=16e-9, step=0.5e-12):
+    t = np.arange(0.0, stop, step)
+    return t, 0.35 + 0.1 * np.sin(2 * np.pi * t / period)
+
+
+def test_sensitivity_that_follows_the_slope_agrees():
+    t, outp = sine_ring()
+    kicks = (np.arange(20) * 3.05 + 2.3) * 208e-12
+    slope = np.cos(2 * np.pi * (kicks - noise.KICK_EDGE - 0.5 * noise.SLOPE_WINDOW) / 208e-12)
+    assert noise.slope_agreement(t, outp, kicks, 700 * slope) == pytest.approx(1.0, abs=1e-3)
+    assert noise.slope_agreement(t, outp, kicks, -700 * slope) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_sensitivity_half_a_cycle_late_disagrees():
+    # an edge taken from the wrong polarity of the read-out puts every kick half a cycle off
+    t, outp = sine_ring()
+    kicks = (np.arange(20) * 3.05 + 2.3) * 208e-12
+    late = np.cos(2 * np.pi * (kicks - noise.KICK_EDGE) / 208e-12 + np.pi)
+    assert noise.slope_agreement(t, outp, kicks, late) < -0.9
+
+
+def test_flat_sensitivity_has_no_agreement():
+    t, outp = sine_ring()
+    assert noise.slope_agreement(t, outp, [1e-9, 2e-9, 3e-9], np.full(3, 400.0)) == 0.0
+
+
+def test_stopped_ring_fails():
+    t = np.arange(0.0, 8e-9, 1e-12)
+    waves = {"v(outp)": np.full_like(t, 0.4), "v(outn)": np.full_like(t, 0.38)}
+    with pytest.raises(noise.NoiseError, match="stopped"):
+        noise.rising_edges(t, waves)
+
+
+def test_ring_that_dies_after_start_up_fails():
+    t = np.arange(0.0, 8e-9, 1e-12)
+    swing = 0.1 * np.sin(2 * np.pi * t / 208e-12) * np.exp(-t / 0.5e-9)
+    waves = {"v(outp)": 0.4 + swing, "v(outn)": 0.4 - swing}
+    with pytest.raises(noise.NoiseError, match="stopped"):
+        noise.rising_edges(t, waves)
 
 
 def test_kick_run_without_clean_window_fails():
@@ -194,6 +243,99 @@ def test_garbled_totals_fail(line):
         noise.contributions(line + "\n")
 
 
+def held_state(scale=1.0):
+    return {"p": {"n.x.n1": (scale * 1e-22, 2e-17), "n.x.n2": (0.0, 0.0)},
+            "n": {"n.x.n1": (0.0, 0.0), "n.x.n2": (scale * 3e-22, 0.0)},
+            "sum": {"n.x.n1": (scale * 1e-22, 2e-17), "n.x.n2": (scale * 3e-22, 0.0)}}
+
+
+def test_held_results_of_sound_states():
+    runs = [held_state(1 + k) for k in range(4)]
+    assert noise.held_results(runs) is runs
+
+
+def test_missing_held_state_fails():
+    runs = [held_state(1 + k) for k in range(4)]
+    runs[3] = None
+    with pytest.raises(noise.NoiseError, match="no .noise result"):
+        noise.held_results(runs)
+
+
+def test_held_state_that_lost_a_device_fails():
+    runs = [held_state(1 + k) for k in range(4)]
+    del runs[2]["sum"]["n.x.n2"]
+    with pytest.raises(noise.NoiseError, match="other devices"):
+        noise.held_results(runs)
+
+
+def test_silent_held_state_fails():
+    runs = [held_state(1 + k) for k in range(4)]
+    runs[1]["n"] = {"n.x.n1": (0.0, 0.0), "n.x.n2": (0.0, 0.0)}
+    with pytest.raises(noise.NoiseError, match="no white noise into n"):
+        noise.held_results(runs)
+
+
+def test_repeated_held_state_fails():
+    runs = [held_state(1.0), held_state(2.0), held_state(2.0), held_state(3.0)]
+    with pytest.raises(noise.NoiseError, match="states 1 and 2"):
+        noise.held_results(runs)
+
+
+def raw_text(columns, frequencies=(0.98e6, 1.0e6, 1.02e6)):
+    """An ASCII raw file as ngspice writes it, columns [(name, densities in V/sqrt(Hz))]."""
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum"] + [name for name, _ in columns]
+    values = [list(frequencies), [1.0] * 3, [1.0] * 3] + [column for _, column in columns]
+    lines = ["Title: held", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(frequencies)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(frequencies)):
+        lines.append(f" {point}\t{values[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in values[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_held_spectra_are_split_by_read_out(tmp_path):
+    # p at 0.98 MHz, n at 1 MHz and both at 1.02 MHz; the id named twice adds in power
+    columns = [("onoise_n.x.n1", [9.0, 9.0, 9.0]), ("onoise_n.x.n1_id", [3e-11, 0.0, 3e-11]),
+               ("onoise_n.x.n1_id", [4e-11, 0.0, 4e-11]), ("onoise_n.x.n1_1overf", [2e-9, 0.0, 2e-9]),
+               ("onoise_n.x.n2_rd", [0.0, 1e-11, 1e-11])]
+    path = tmp_path / "0.raw"
+    path.write_text(raw_text(columns))
+    found = noise.read_held(path)
+    assert found["p"]["n.x.n1"] == pytest.approx((25e-22, 4e-18 * 0.98e6))
+    assert found["n"]["n.x.n1"] == (0.0, 0.0)
+    assert found["n"]["n.x.n2"] == pytest.approx((1e-22, 0.0))
+    assert found["sum"]["n.x.n1"] == pytest.approx((25e-22, 4e-18 * 1.02e6))
+    assert set(found["p"]) == {"n.x.n1", "n.x.n2"}
+
+
+@pytest.mark.parametrize("fault", ["frequencies", "cut", "unknown", "negative", "missing"])
+def test_broken_held_spectra_fail(tmp_path, fault):
+    columns = [("onoise_n.x.n1_id", [3e-11, 0.0, 3e-11]),
+               ("onoise_n.x.n2_rd", [0.0, -1e-11 if fault == "negative" else 1e-11, 1e-11])]
+    if fault == "unknown":
+        columns.append(("onoise_n.x.n1_top", [1e-11] * 3))
+    text = raw_text(columns, (1e5, 1e6, 1e7) if fault == "frequencies" else (0.98e6, 1.0e6, 1.02e6))
+    path = tmp_path / "0.raw"
+    if fault == "cut":
+        text = text[:len(text) - 30]
+    if fault != "missing":
+        path.write_text(text)
+    with pytest.raises(noise.NoiseError):
+        noise.read_held(path)
+
+
+def test_read_out_resonators_sit_on_their_frequencies():
+    lines = noise.readout_lines().splitlines()
+    for output, frequency in noise.READOUT_HZ.items():
+        inductance = float(next(line for line in lines if line.startswith(f"ltank_{output} ")).split()[-1])
+        capacitance = float(next(line for line in lines if line.startswith(f"ctank_{output} ")).split()[-1])
+        assert 1 / (2 * math.pi * math.sqrt(inductance * capacitance)) == pytest.approx(frequency, rel=1e-8)
+        assert math.sqrt(capacitance / inductance) == pytest.approx(noise.READOUT_Q, rel=1e-8)
+    assert lines[-1] == "bread readout 0 v=v(tank_p)+v(tank_n)+v(tank_sum)"
+
+
 def test_missing_or_empty_totals_fail(tmp_path):
     with pytest.raises(noise.NoiseError):
         noise.read_totals(tmp_path, ["0_p"])
@@ -244,7 +386,7 @@ def measured(white):
             "bias": {"frequency_hz": np.geomspace(1e3, 1e9, 31), "fm_hz2_per_hz": np.full(31, 1e2), "share": {}},
             "pump": {"d": (1e-22, 0.0)}, "pump_code": 8, "supply_a": 3e-3 / 0.7, "vdd": 0.7, "corner": "tt",
             "gain_vbn_hz_per_v": 20e9, "gain_vbp_hz_per_v": -30e9, "step_limit_s": 2e-12,
-            "seconds": {}}
+            "kick_residual_s": 20e-15, "kick_slope_agreement": 0.8, "seconds": {}}
 
 
 def test_estimate_of_a_plausible_ring(tmp_path):
@@ -254,9 +396,94 @@ def test_estimate_of_a_plausible_ring(tmp_path):
     assert -155 < figures["dco_fom_dbc"] < -153
     parts = [figures[f"jitter_{name}_ps"] for name in noise.NAMES]
     assert figures["jitter_ps"] == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-6)
+    assert figures["noise_kick_gap"] == pytest.approx(0.05)
+    assert figures["noise_halves_db"] == pytest.approx(0.0, abs=0.01)
     assert (tmp_path / "noise.json").is_file()
 
 
 def test_estimate_refuses_an_implausible_ring(tmp_path):
     with pytest.raises(noise.NoiseError, match="figure of merit"):
         noise.estimate(corner_table(), measured(2.2e-20), tmp_path)
+
+
+def test_largest_gap_wraps_and_ignores_order():
+    assert noise.largest_gap([0.1, 0.2, 0.9]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.9, 0.1, 0.2]) == pytest.approx(0.7)
+    assert noise.largest_gap([0.3, 0.5, 0.7]) == pytest.approx(0.6)
+    assert noise.largest_gap([1.3, 0.4, 0.8]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("broken", [6, 7])
+def test_one_broken_held_state_fails_the_halves(tmp_path, broken):
+    found = measured(2.2e-22)
+    found["held"][broken] = {"p": {"d": (2.2e-20, 0.0)}, "n": {}, "sum": {"d": (2.2e-20, 0.0)}}
+    sign = 1 if broken % 2 else -1
+    assert sign * noise.halves_db(found, 4.8e9) > 3
+    with pytest.raises(noise.EstimateRefused, match="not converged"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+@pytest.mark.parametrize("agreement, words", [(-0.8, "wrong sign"), (0.1, "does not follow")])
+def test_sensitivity_against_the_slope_is_refused(tmp_path, agreement, words):
+    found = measured(2.2e-22)
+    found["kick_slope_agreement"] = agreement
+    with pytest.raises(noise.EstimateRefused, match=words):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+@pytest.mark.parametrize("name, value, words", [("kick_residual_s", 300e-15, "unfitted"),
+                                                ("period_s", float("nan"), "not finite"),
+                                                ("supply_a", float("inf"), "not finite"),
+                                                ("period_s", -1 / 4.8e9, "no period")])
+def test_broken_kick_run_is_refused(tmp_path, name, value, words):
+    found = measured(2.2e-22)
+    found[name] = value
+    with pytest.raises(noise.EstimateRefused, match=words):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_kicks_over_half_a_cycle_are_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["phases"] = 0.5 * found["phases"]
+    with pytest.raises(noise.EstimateRefused, match="without a sensitivity"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_zero_sensitivity_is_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["sensitivity_s_per_c"] = np.zeros(20)
+    with pytest.raises(noise.EstimateRefused, match="no period, supply current or sensitivity"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_nan_in_a_held_state_is_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["held"][3]["n"] = {"d": (float("nan"), 0.0)}
+    with pytest.raises(noise.EstimateRefused, match="not finite"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_too_few_held_states_are_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["held"], found["state_phases"] = found["held"][:3], found["state_phases"][:3]
+    with pytest.raises(noise.EstimateRefused, match="held states"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_silent_ring_is_refused(tmp_path):
+    with pytest.raises(noise.EstimateRefused, match="no phase noise"):
+        noise.estimate(corner_table(), measured(0.0), tmp_path)
+
+
+def test_silent_pump_is_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["pump"] = {"d": (0.0, 0.0)}
+    with pytest.raises(noise.EstimateRefused, match="pump"):
+        noise.estimate(corner_table(), found, tmp_path)
+
+
+def test_silent_bias_is_refused(tmp_path):
+    found = measured(2.2e-22)
+    found["bias"]["fm_hz2_per_hz"] = np.zeros(31)
+    with pytest.raises(noise.EstimateRefused, match="bias"):
+        noise.estimate(corner_table(), found, tmp_path)

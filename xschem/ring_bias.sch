@@ -384,7 +384,7 @@ C {lab_pin.sym} 3920 650 0 0 {name=l125 lab=vbp_filter}
 C {capa.sym} 3920 730 0 0 {name=C4 value='100p*cscale' m=1}
 C {lab_pin.sym} 3920 760 0 0 {name=l126 lab=vdd}
 T {to vdd, as the loads are} 3760 780 0 0 0.15 0.15 {}
-C {pfet.sym} 4040 680 0 0 {name=N38 model=pmos_slvt l=21n nfin=256}
+C {pfet.sym} 4040 680 0 0 {name=N38 model=pmos_lvt l=42n nfin=512}
 C {lab_pin.sym} 4020 680 0 0 {name=l127 lab=bias_fast}
 C {lab_pin.sym} 4060 680 0 1 {name=l128 lab=vdd}
 N 4060 650 4060 550 {lab=vbp}
@@ -398,6 +398,12 @@ C {lab_pin.sym} 4180 710 0 1 {name=l131 lab=vbp_drive}
 C {lab_pin.sym} 4180 680 0 1 {name=l132 lab=vdd}
 T {as N36 and N37, PMOS for the
 higher vbp level} 4200 720 0 0 0.15 0.15 {}
+T {N38 is lvt at 42 nm with 512 fins. In fast
+mode its gate is at vdd and vbp_filter sits
+near vdd, so an slvt switch leaked into vbp,
+lifted it by about 5 mV at ss and tied the frequency
+to the charge on C4. 512 fins keep its noise
+in slow mode at that of the slvt switch} 3760 820 0 0 0.15 0.15 {}
 
 T {vrest} 4380 -40 0 0 0.3 0.3 {}
 C {nfet.sym} 4420 300 0 0 {name=N40 model=nmos_lvt l=42n nfin=28}

@@ -5,9 +5,10 @@ Three command benches judge the transistor DCO at every corner: ``dco_tune`` (ba
 overlap, Kvp and the sign of every control), ``dco_fine`` (fine-bank monotonicity under mismatch and the
 phase kick of the 63 to 64 carry) and ``dco_push`` (pushing). Each includes the corner header, the leaf
 netlists and ``spice/dco.sp``, holds ``bias_fast`` high so that the bias filter is bypassed, and loads the
-DCO outputs with the real CML-to-CMOS converter. The DCO's instance line is built from the port list of
-``.subckt dco``, and the probed ring nodes from its ``ring_stage`` instances, so the benches follow the
-netlist as it changes.
+DCO outputs with the real CML-to-CMOS converter. In ``dco_tune`` and ``dco_fine`` the converter drives a
+``clk_buf`` a side into 20 fF of clock wire, as in the PLL, which their runs at ff need. The DCO's instance
+line is built from the port list of ``.subckt dco``, and the probed ring nodes from its ``ring_stage``
+instances, so the benches follow the netlist as it changes.
 
 Stepped runs
 ------------
@@ -25,10 +26,14 @@ needs a window of only 0.6 of a period. A window without a whole period, periods
 1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. A run that stops with a
 time step too small is made again at half the step, twice at most.
 
-The maximum time step is a 40th of the shortest period of the run, and never over 4 ps. At 40 points a cycle
-trap reads a frequency up to about 0.3 % low against a 2 ps step. At tt the Kvp code (range 2, coarse 27,
-fine 52) read 4.7888 GHz in ``dco_tune`` and 4.7929 GHz in a static 12 ns run at 2 ps. The error is the
-same for neighbouring codes and drops out of overlaps and steps.
+The maximum time step is a 40th of the shortest period of the run, and never over 5 ps. A run whose shortest
+measured period holds fewer than 36 steps fails, because its step came from a period estimate that was too
+long. The probe runs at 6 ps, since it only sizes the other runs. The mismatch seeds of ``dco_fine`` run at
+a 40th of the nominal period at fine 127, and a seed whose ring runs too fast for that step is run again at
+a 40th of its own shortest period. At 40 points a cycle trap reads a frequency up to about 0.3 % low against
+a 2 ps step. At tt the Kvp code (range 2, coarse 27, fine 52) read 4.7929 GHz in a static 12 ns run at 2 ps,
+and in ``dco_tune`` 4.7888 GHz at 4 ps with the bare converter and 4.7813 GHz at 5 ps with the buffers. The
+error is the same for neighbouring codes and drops out of overlaps and steps.
 
 After a code step the period relaxes with a time constant of about 0.6 of a period, so settle times are
 counted in periods. A dwell of the band sweep settles for 1.2 periods, which leaves about a tenth of a
@@ -39,9 +44,11 @@ Band table and overlap
 ----------------------
 
 ``dco_tune`` first runs the slowest and fastest code of every range (range changes get 2 ns to settle), and
-then one transient per range, started from the first run's state at the bottom code of that range. A range
-run climbs the coarse code at fine 0 and comes back down at fine 127, so all but one step are a single
-coarse unit. Windows and settle times are sized from the range's end periods.
+then two transients per range. The lower half starts from the first run's state at the bottom code of the
+range, climbs coarse 0 to 15 at fine 0 and comes back down at fine 127. The upper half starts from its
+state at the top code, comes down coarse 31 to 16 at fine 127 and climbs back at fine 0. All but one step
+are then a single coarse unit, and the lower half runs at the longer time step of its slower codes.
+Windows, settle times and steps are sized from the range's end periods.
 
 A band is the span from fine 0 to fine 127 at one range and coarse code. The overlap of two bands is the
 frequency range they share, as a share of the larger of the two spans, so that each band overlaps its
@@ -65,17 +72,18 @@ gets a copy of its subcircuit under a name of its own, and every BSIM-CMG device
 ``delvtrand = 15 mV · z / sqrt(nfin)``, with z from a seeded normal draw in netlist order. nfin stays an
 expression, so a bank cell's ``fins`` parameter sets the sigma of each copy. The converter has no mismatch.
 
-Each seed starts from the node voltages at the end of one nominal run, or again from power-up if that
-start cannot be measured. It then holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and
-0 near 4.8 GHz, each for 1.5 periods of settling, and 3 periods for the first code of each carry pair,
-which follows a large step. The bias filter capacitors go on charging through their resistors for
-microseconds after power-up, even with the filter bypassed, and the period drifts by about 7e-5 a
-nanosecond at 10 ns. The two readings of code 0 give that drift, and it is taken out of every reading as a
-straight line in time. A binary bank can only reverse where a carry toggles its low bits, and a step with
-k trailing ones is bit k less bits 0 to k − 1. These weights are taken in period, which is close to linear
-in capacitance, from the single bits against code 0. The carries at 31, 63 and 95, where the sum of the
-lower bits is too large to trust that way, are the measured adjacent pairs. ``reversals`` counts the steps,
-of 127 for each seed, that do not shorten the period.
+The nominal run starts from the probe's state at the nearer end of its range and settles for 1.5 ns. Each
+seed starts from the node voltages at its end. A seed that cannot be measured that way is run again from
+power-up with every dwell 1.5 times as long, for a seed whose ring runs slower than the nominal one. A seed
+holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and 0 near 4.8 GHz, each for 1.5 periods
+of settling, and 3 periods after a step of 16 codes or more. The bias filter capacitors go on charging
+through their resistors for microseconds after power-up, even with the filter bypassed, and the period
+drifts by about 7e-5 a nanosecond at 10 ns. The two readings of code 0 give that drift, and it is taken out
+of every reading as a straight line in time. A binary bank can only reverse where a carry toggles its low
+bits, and a step with k trailing ones is bit k less bits 0 to k − 1. These weights are taken in period,
+which is close to linear in capacitance, from the single bits against code 0. The carries at 31, 63 and 95,
+where the sum of the lower bits is too large to trust that way, are the measured adjacent pairs.
+``reversals`` counts the steps, of 127 for each seed, that do not shorten the period.
 
 The phase kick of the 63 to 64 carry is measured in the same run. For each kind of edge, the whole cycles
 from its last edge before the step to its first edge after the settle are compared with the cycles
@@ -92,3 +100,33 @@ change, either side of nominal and at either end, in percent of frequency for 1 
 from the charging filter capacitors raises the later readings by about 0.03 % against the nominal one.
 That adds about 0.013 %/% to the side above nominal and takes as much from the side below, which shows in
 the tt run as 0.361 against 0.349 %/% at the highest code.
+
+CPU time
+--------
+
+ngspice spends about 7 ms of CPU time a step on the DCO deck, and it runs at its maximum step nearly all
+the time (5459 points for the 21.6 ns probe at 4 ps). The CPU time of a run is therefore its simulated
+time over its step, and the KLU solver did not change it (32.7 against 32.4 s for the lower half of
+range 0 at ff). The table gives the CPU minutes of the runs, from the benches' own prints. The first
+column is the tt run before the converter got its buffers, with every step held to 4 ps and one
+transient a range. The same run repeated at ff took 0.54 and 0.82 CPU minutes for the lower half of
+range 0, so single figures move by up to a third with the load on the machine.
+
+=============================  ==========  =====  =====  =====
+Runs                           tt, before  tt     ss     ff
+=============================  ==========  =====  =====  =====
+``dco_tune`` probe             0.66        0.42   0.31   0.45
+``dco_tune`` range runs        4.31        3.77   3.82   4.37
+``dco_tune`` Kvp run           0.18        0.15   0.13   0.14
+``dco_tune`` crossings                            0.64
+``dco_tune`` total             5.15        4.34   4.90   4.97
+``dco_fine`` probe and warm    0.52        0.39   0.34   0.52
+``dco_fine`` seed runs         4.91 (20)   6.85   5.76   9.69
+                                           (26)   (24)   (30)
+``dco_fine`` total             5.44        7.23   6.09   10.21
+=============================  ==========  =====  =====  =====
+
+A seed run takes about 0.25 CPU minutes, so 20 seeds cost 5 minutes before any retry. The retries are
+the seeds whose ring runs too fast for the nominal step (6 at tt, 1 at ss, 7 at ff) and the seeds run
+again from power-up (3 at ss and 3 at ff). Settling takes about 27 of the 44 periods that follow the
+start of a seed run.

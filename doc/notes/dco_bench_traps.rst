@@ -9,7 +9,7 @@ With a 5 ps maximum step, the Kvp run at tt stopped with "timestep too small" at
 dwell, with the trouble at ``range0``. Each code bit then came from its source through 1 kΩ into a few
 gates, a node with a time constant near 0.1 ps, which trap does not damp at a step fifty times longer. The
 bits are now driven straight from their sources with 20 ps edges. A 6 ps step still stopped the same run
-at another node, so every stepped run caps the step at 4 ps.
+at another node, so the stepped runs were held to 4 ps until the converter got its load (below).
 
 The redesigned bias starts slowly. At ss the ring only starts about 3 ns after the supply ramp and runs
 fast at first, and the lowest code then takes until about 7 ns to come within 0.02 % of its final
@@ -28,13 +28,32 @@ Starting a mismatch seed from the nominal node voltages works for most seeds, bu
 died down to 15 mV within 0.75 ns and took 2 ns to grow again. A seed that cannot be measured from the
 nominal state is run again from power-up, where a ring that really does not run fails as well.
 
-At ff every power-up stopped near 1.8 to 2 ns with a time step too small at ``vctrl``, at 4 ps and at
-5 ps, and ran through at 2 ps. A 100 Ω resistor between the offset source and ``vctrl``, ``rshunt`` and a
-damped trap (``xmu`` of 0.45 and 0.4) did not help. A stepped run that stops this way is now made again
-at half the step, twice at most. The range 0 run of ``dco_tune`` at ff still stopped at 2 ps (19.8 ns,
-at the dither source) and at 1 ps (13.5 ns, at the vctrl offset source). A failure that moves with the step
-is a convergence failure of the circuit, not of the step, and its cause in the DCO or the model has not been
-found, so ``dco_tune`` and ``dco_fine`` have no ff figures.
+At ff every power-up stopped near 1.8 to 2 ns with a time step too small at ``vctrl``, at 4 ps and at 5 ps,
+and ran through at 2 ps. A 100 Ω resistor between the offset source and ``vctrl``, ``rshunt`` and a damped
+trap (``xmu`` of 0.45 and 0.4) did not help, and the range 0 run of ``dco_tune`` still stopped at 2 ps (19.8
+ns, at the dither source) and at 1 ps (13.5 ns, at the vctrl offset source). The node that ngspice names was
+not the cause. The converter's outputs carried only their wire (0.12 fF at ff), far less than the clock
+buffers they drive in the PLL. The tuning and fine benches now give the converter its real next stage, one
+``clk_buf`` a side into 20 fF of clock wire, and with it every run of both benches at ff went through at the
+first step it was given (6 ps for the probe, 5 ps or less for the others). The ff probe deck with the
+buffers taken out again stopped at 0.72 ns at 6 ps and at 1.79 ns at 4 ps, both at ``vctrl``. With 40 fF in
+place of the 20 fF wire, the nominal run of the fine bench at ff read the same 5.1766 GHz to within 1 ppm,
+so the serializer's flop pins are left off. ``dco_push`` keeps the bare converter, because its configuration
+holds no ``clk_buf``, and at ff its three runs of the lowest code still stop at 5 ps and run through at 2.5
+ps.
+
+Some mismatch seeds at ff run up to a third slower than the nominal ring (193.2 ps at fine 127), with 400 to
+450 mV of differential swing. Seeds 11 and 19 read 257 and 245 ps at fine 127 and 288 and 278 ps at fine 0,
+and the last window, 1.25 nominal periods (303 ps), then held no whole period of any crossing kind. A seed
+that fails to measure is therefore run again from power-up with every dwell 1.5 times as long.
+
+Other seeds run faster than the nominal ring. At tt seed 1 read 178.5 ps at fine 127 against 196.8 ps
+nominal, and seed 13, with 90 mV of swing, about 140 ps. A step sized from the nominal ring then gave them
+fewer than 36 steps a period. Sizing every seed for seed 13 would take 40 % more steps in every seed, so
+only a seed that runs too fast is run again, at a 40th of its own shortest period. At ff seed 13 read 124.6
+ps and was run again at 3.12 ps. In the earlier tt run, at 4 ps for every seed and so about 35 steps a
+period, seed 13 gave 12 reversals. Run again at 3.49 ps, with 3 periods of settling after the steps from 32
+to 0 and from 0 to 16, it gave none, and its least step was 0.119 LSB.
 
 The pushing bench first took 0.24 %/% at the highest code at tt from three runs that each powered up and
 were measured from 2.5 ns. The nominal run kept drifting long after that, by about 7e-5 a nanosecond at

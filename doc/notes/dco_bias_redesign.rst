@@ -63,8 +63,9 @@ While bias_fast is high, N37 and N39 connect the ring directly to vbn_drive and 
 N38 leave the capacitors out, so the bias settles in 2 to 3 ns after power-up and within a few ns after a
 range change. The capacitors still charge through R5 and R6, with a time constant of 1.6 us, so they are
 settled when the search ends. When bias_fast falls, N36 and N38 join the capacitors. The switches are wide
-(128 and 256 fins) because the one that is on sits in series with the capacitor and its noise is not
-filtered.
+(128 fins on vbn, 256 slvt fins for N39 and 512 lvt fins at 42 nm for N38) because the one that is on sits
+in series with the capacitor and its noise is not filtered. N38 is lvt because an slvt switch leaked into
+vbp in fast mode (see the note "vbp filter switch leaked in fast mode").
 
 Benches that start from power-up must hold bias_fast high, since the capacitors start empty. A run with
 bias_fast low must start from an operating point or set ``xdco.xbias.vbn_filter`` and

@@ -54,13 +54,14 @@ CML-to-CMOS converter and both clock buffers.
 Run                         What it gives
 =========================== ============================================================================
 kicks and bias steps        one transient (trap, 2 ps step limit, a breakpoint at every kick edge,
-                            1 ps where 2 ps stops, see below). After 4 ns of start-up and 12 clean
-                            periods, 20 kicks of 1.25 fC (1 ps current pulses) go into outp, 3.05
-                            periods apart and spread over the cycle. After 8 more clean periods the
-                            stages' vbn and then vbp step by 3 mV.
-held states                 60 ``.noise`` runs: at 20 phases of the clean cycle every ring node and the
+                            1.5 ps and then 1 ps where 2 ps stops). After 4 ns of start-up and 12 clean
+                            periods, 20 kicks of 1.25 fC (1 ps current pulses) go into outp, 3.0875
+                            periods apart and stepping through 1.75 cycles. After 8 more clean
+                            periods the stages' vbn and then vbp step by 3 mV.
+held states                 20 ``.noise`` runs: at 20 phases of the clean cycle every ring node and the
                             stages' vbn and vbp are held by DC sources, and the short-circuit noise
-                            into outp, into outn and into both is read device by device
+                            into outp, into outn and into both is read device by device, each through
+                            its own resonator at 0.98, 1.00 or 1.02 MHz
 bias FM                     one ``.noise`` of Gn v(vbn) + Gp v(vbp) + Kvp v(vctrl) with the ring held,
                             the bias filter in and vctrl tied to vrest by a noiseless loop resistor
 pump                        one ``.noise`` of the pump's output current with both switches closed
@@ -77,20 +78,22 @@ drift is fitted.
 
 At ff the start-up of this transient stopped with "timestep too small" at vctrl under the 2 ps limit,
 with the loop filter or a 1 kOhm drive on vctrl and with the plain ``dco`` as well, and passed under 1 ps.
-Such a run is repeated once at 1 ps, and ``noise_step_limit_ps`` says which limit the figures came from.
+It also passes under 1.5 ps, which on the ff deck of the model bench took 84 s against 126 s at 1 ps and
+gave the same jitter within 0.1 % (rms sensitivity 0.8 % higher). Such a run is repeated at 1.5 ps and
+then at 1 ps, and ``noise_step_limit_ps`` says which limit the figures came from.
 
 The estimate runs on a copy of the ``dco`` subcircuit, made each time from ``spice/dco.sp``, that brings
 the ring nodes out as ports and feeds the stages' vbn and vbp from the bias through series sources. The
 sources sit at 0 V except for the two steps. We tried stepping by current first, but the bias holds vbn
 through a follower that holds it firmly one way only, and with 10 uA pushed in, vbn rose to 1.77 V.
 
-The ring's symmetry lets outp stand for every node: outn is outp half a period later, and stage k is
-stage 5 shifted by k tenths of the period. Holding every ring node confines each device's noise to the
-two outputs of its own stage, so the devices of the last stage, weighted by the impulse sensitivities
-h_p(x) and h_n(x) = h_p(x - 1/2) of its outputs, stand for all five stages. The run into both outputs gives
-the correlation of a device's two shares, which matters for the tail, whose noise reaches both outputs
-alike. With per-device white density W and flicker coefficient K (density K/f) split between 0.1 and
-10 MHz, and f0 the DCO frequency:
+The ring's symmetry lets outp stand for every node: outn is outp half a period later, and stage k is stage
+5 shifted by k tenths of the period. Holding every ring node confines each device's noise to the two
+outputs of its own stage, so the devices of the last stage, weighted by the impulse sensitivities h_p(x)
+and h_n(x) = h_p(x - 1/2) of its outputs, stand for all five stages. The run into both outputs gives the
+correlation of a device's two shares, which matters for the tail, whose noise reaches both outputs alike.
+With per-device white density W and flicker coefficient K (density K/f) read at the resonators'
+frequencies near 1 MHz, and f0 the DCO frequency:
 
 - white: L(f) = 5 (f0/f)^2 / 2 sum over devices of the cycle mean of (h_p w_p + h_n w_n)^2, where w_p w_n
   carries the measured correlation;
@@ -102,6 +105,32 @@ L(f) = S_f(f) / (2 f^2), with the frequency gains Gn and Gp from the bias steps.
 varactors through the loop filter and is counted with the bias. The sum is checked against a figure of
 merit FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) of the ring alone, with P the DCO's supply
 power, and the estimate fails outside -150 to -165 dBc/Hz.
+
+Checks of the runs
+------------------
+
+Every run fails on its own when it is broken: the kick run when the differential swing after start-up is
+under 0.1 V or the clean windows hold too few edges, and a ``.noise`` run when its file is missing, cut
+short, holds a value that is not finite or names an unknown source. Each held state must name the same
+devices in all three outputs, put white noise into each, and differ from the state before it. Once the
+runs are in, the estimate is refused when any of these checks fails:
+
+=========================== ======================================================== ==========
+Figure                      Meaning                                                  Refused
+=========================== ======================================================== ==========
+``noise_kick_fit_pct``      rms residual of the edge fit over the rms kick advance   above 25 %
+``noise_kick_gap``          largest gap between kick phases (cycles)                 above 0.15
+``noise_kick_slope``        correlation of the sensitivity with the slope of outp    below 0.3
+                            just before each kick
+``noise_halves_db``         ring phase noise from the odd held states over that      beyond 1 dB
+                            from the even ones
+=========================== ======================================================== ==========
+
+Charge into outp moves the next crossing ahead while outp rises and back while it falls, so the
+sensitivity follows the slope of outp. A swapped kick or advance gives a negative correlation, and one
+below -0.3 is reported as a sensitivity of the wrong sign. The estimate is also refused when the period,
+the supply current, the rms sensitivity, the ring's phase noise, the pump's white noise or the bias FM
+is zero, or when any number of the runs is not finite.
 
 Through the loop
 ----------------
@@ -171,11 +200,11 @@ loop takes out the DCO's noise below about 15 MHz.
 
 The 336/176 loads cost about 2 dB of ring phase noise at the same power, so the figure of merit sits at
 the edge of the range that the estimate accepts. The first column ran with a start-up of 2.5 ns, no clean
-window after the kicks, the period of the first clean window without a drift term and source stepping
-for the held states. On the 336/176 ring that older kick fit gave 0.8 dB more phase noise than the present
-one. The second column ran as the estimate now stands, on a machine with a load average of 5 to 8, and
-took 6.2 CPU minutes (2.7 for the kick run, 3.4 for the held states), over the budget of 4. The same run
-with source stepping took 4.6.
+window after the kicks, the period of the first clean window without a drift term and source stepping for
+the held states. On the 336/176 ring that older kick fit gave 0.8 dB more phase noise than the present
+one. The second column ran with the kicks over one cycle and three ``.noise`` runs a held state, on a
+machine with a load average of 5 to 8, and took 6.2 CPU minutes (2.7 for the kick run, 3.4 for the held
+states), over the budget of 4. The same run with source stepping took 4.6.
 
 Not run to the end:
 
@@ -184,3 +213,50 @@ Not run to the end:
 - ff, where the kick run passed at 2 ps but the operating point of one held state (phase 15 of 20) failed
   in gmin stepping, true gmin stepping and source stepping, and then in ngspice's transient operating
   point. The run counts as failed, after 13.8 CPU minutes.
+
+Runs of the model bench
+-----------------------
+
+Each column below is one run of the model bench through the sign-off command, on the schematic netlists
+of the work tree (the 336/176 ring). "Before" is the estimate with the kicks over one cycle and three
+``.noise`` runs a held state, "after" is the estimate as it now stands. Both tt runs used the same table
+and netlists. Both ff runs used the same netlists and the same 4.8 GHz code, but the characterisation had
+changed in between, and the band frequencies of the two ff tables differ by up to 0.21 %. The load
+average was between 1 and 3.5 on 8 cores.
+
+=============================== ======== ======== ======== ======== ====================
+Figure                          tt       tt       ff       ff       Limit or budget
+                                before   after    before   after
+=============================== ======== ======== ======== ======== ====================
+``jitter_ps``                   2.09     2.14     3.08     3.08     at most 5
+DCO devices (ps)                1.68     1.74     2.29     2.31
+bias and vrest (ps)             0.99     1.00     1.71     1.68
+loop resistor (ps)              0.16     0.16     0.17     0.17
+charge pump (ps)                0.27     0.27     0.32     0.32
+sign quantisation (ps)          0.085    0.086    0.109    0.109
+delta-sigma dither (ps)         0.66     0.66     1.07     1.08
+divider, PFD and flop (ps)      0.089    0.089    0.090    0.090
+reference (ps)                  0.091    0.091    0.110    0.110
+DCO at 1 MHz, alone (dBc/Hz)    -81.55   -81.30   -77.45   -77.34
+DCO at 1 MHz, with bias         -79.07   -78.91   -73.01   -73.01
+figure of merit (dBc/Hz)        -150.06  -149.81  -146.8   -146.6   -150 to -165
+vbn, vbp gain (GHz/V)           12.6,    12.7,    -68.8,   -68.3,
+                                -33.4    -33.5    -86.1    -85.8
+largest kick gap (cycles)       0.18     0.086    0.33     0.078    at most 0.15
+kick fit residual (%)           11.1     10.8     3.5      3.7      at most 25
+slope correlation               0.79     0.86     0.85     0.64     at least 0.3
+odd over even held states (dB)  0.21     -0.35    0.45     0.31     within 1
+step limit (ps)                 2        2        1        1.5
+kick run (CPU min)              1.23     1.10     1.78     1.67
+held states (CPU min)           1.33     0.46     1.30     0.40
+noise runs (CPU min)            2.62     1.60     3.10     2.10     4
+whole bench (CPU min)           5.42     5.08     6.10     5.34
+=============================== ======== ======== ======== ======== ====================
+
+Every figure is a model estimate. The check figures of the "before" runs were computed afterwards from
+their saved waveforms and noise files. Both runs after the change refused the estimate on its figure of
+merit. At tt it is 0.19 dB outside the range, because the better covered sensitivity raised the ring's
+phase noise by 0.25 dB (see "Kicks that left part of the cycle unmeasured"). At ff it is 3.4 dB outside,
+with a vbn gain of -68 GHz/V at that code against +12.7 GHz/V at tt. The noise runs now take 1.6 CPU
+minutes at tt and 2.1 at ff, where the kick run needs the 1.5 ps step limit. The failed 2 ps attempt
+stops 1.5 ns into the start-up and costs about 4 s.

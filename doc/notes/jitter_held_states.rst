@@ -20,3 +20,27 @@ ngspice's fallback, a transient operating point, then ran for minutes and failed
 at ``xdco.xbias.pbias``). Gmin stepping found the same ff state in under 2 s, so the held deck keeps
 ngspice's default order, and ``noopiter``, which skips the first direct attempt, took 31 s at one tt
 phase and is not used.
+
+One .noise for each held state
+------------------------------
+
+The operating point is most of the cost of a ``.noise`` here, because the direct Newton step stops on a
+singular matrix (the log names an internal node of a fine-bank device) and every run falls back to gmin
+stepping. At the first phase of the tt ring a lone ``op`` took 0.97 s, and each of the three ``.noise``
+runs into outp, outn and both took 1.0 to 1.4 s, with two frequency points each. ``itl1`` between 20 and
+50 did not change that, and a fixed number of gmin steps fell back to source stepping, which failed at ff
+as described above.
+
+Each state now takes one ``.noise`` whose output is the sum of three noiseless parallel resonators (R = 1
+Ohm, Q = 1e5), driven by the currents into outp, into outn and into both, and tuned to 0.98, 1.00 and
+1.02 MHz. The sweep hits exactly those three points, so each point reads one output and the others sit
+more than 70 dB lower. ngspice keeps the spectrum of every noise source in the first plot of the
+analysis, which is written as an ASCII raw file and split into white (every source but ``1overf``) and
+flicker (the ``1overf`` density times the frequency).
+
+At that tt phase the single run took 1.6 s against 4.1 s for the three, and the white and flicker sums of
+each output agreed with the three separate runs within 4e-7, those of its five largest devices within
+2e-5. Note that a source whose transfer to the held current rises with frequency (a device coupled
+through a capacitance) is now taken at 1 MHz instead of being averaged from 0.1 to 10 MHz. Such sources
+are far below the stage's own devices, and the whole estimate on the same tt table and netlists came out
+the same to four digits.

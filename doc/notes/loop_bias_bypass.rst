@@ -10,8 +10,12 @@ after ``start``, with the filter capacitors still near their start value.
 Presetting the two filter nodes to their operating point with the bypass on did not help. The ring did not
 start from that state in a 9 ns run, and vbp sat near 0.98 V.
 
-The transistor runs of the loop bench therefore hold ``bias_fast`` high and leave the logic's output
-unconnected. The runs carry no device noise, so the filter has nothing to do in them. Note that the same
-case can happen on the chip: a tracking entry soon after power-up drops the bypass before the filters have
-settled and stops the DCO. The tracking entry is safe only once the filters have had their microseconds,
-until the logic holds the bypass that long or the bias no longer needs it.
+Fix
+---
+
+The logic now holds ``bias_fast`` high for 4096 reference cycles (13.7 µs) after reset, a restart and
+every change of range, whether or not the pump runs. That is about eight time constants of either filter.
+The loop bench connects ``bias_fast`` to the logic's output. Its runs are far shorter than the timer, so
+the ring takes the unfiltered bias throughout, as it did when the bench tied the pin to vdd, but the
+hold now comes from the logic. The same holds on the chip, where a tracking entry soon after power-up
+no longer drops the bypass before the filters have settled.

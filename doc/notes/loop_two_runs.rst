@@ -30,11 +30,12 @@ detector, pump, filter or their wiring reaches both runs.
 Sequence of a run
 -----------------
 
-The logic is ``txpll_ctrl`` through ``d_cosim``, loaded for the tracking entry (``hold_band``, BAND and
-FINE from the table, pump code 6, DIV 16, tracking shift 8). Its register writes and the release of the
-divider and detector take 14 reference edges. These come every 0.4 ns, since the detector and divider are
-held and the logic only counts them. The ring starts up in the same time. The transistor runs hold
-``bias_fast`` high (``loop_bias_bypass.rst``).
+The logic is ``txpll_ctrl`` through ``d_cosim``, loaded for the tracking entry (``hold_band``, BAND,
+FINE and FINE_FRAC from the table, pump code 6, DIV 16, tracking shift 8). Its register writes and the
+release of the divider and detector take 14 reference edges. These come every 0.4 ns, since the detector
+and divider are held and the logic only counts them. The ring starts up in the same time. ``bias_fast``
+comes from the logic, whose bias timer holds it high through both runs (see the note on the bias filter
+at the tracking entry).
 
 Each run is preceded by a short run with pump code 0 that stops a period after the release. It gives the
 first feedback edge and the reference buffer's delay, and the real run places its next reference edge so
@@ -45,12 +46,12 @@ logic releases the detector on another edge than the last of the 14.
 =================== ================================================ ==========================================
 Run                 Start                                            Length
 =================== ================================================ ==========================================
-settling            nearest whole code to the 4.8 GHz code,          pull-in of 30 cycles, the integral walk
-                    reference 200 ps ahead of the feedback           (``loop_fine_fraction.rst``) and 20 final
-                                                                     cycles, then a 30 ps later reference and
-                                                                     50 cycles more
-transistor check    settled accumulator rounded to a whole code,     10 cycles, the reference 30 ps later from
-                    vctrl and phase offset of the settled loop       the second
+settling            4.8 GHz code to 2^-12 (FINE and FINE_FRAC),      pull-in of 30 cycles, a margin of 100
+                    reference 200 ps ahead of the feedback           for the walk to the flop's decision point
+                                                                     and 20 final cycles, then a 30 ps later
+                                                                     reference and 40 cycles more
+transistor check    settled accumulator to 2^-12, vctrl and phase    10 cycles, the reference 30 ps later from
+                    offset of the settled loop                       the second
 =================== ================================================ ==========================================
 
 Figures
@@ -79,10 +80,11 @@ the model repeats for the agreement row.
 Run time
 --------
 
-A run at tt took 31.6 CPU minutes: 5.9 for the model's characterisation, 0.6 for the serializer load,
-12.7 for the settling run (175 cycles after closing) and 12.4 for the transistor check with its open-loop
-run. The settling run needs the 2 ps step limit (``loop_settling_time_step.rst``) and costs about 4 CPU
-seconds a cycle. The whole deck holds 585 devices and costs about 50 CPU seconds a cycle, against 14 for
+A run at tt with the fraction loaded (``signoff sim signoff/txpll.toml loop --corner tt``, table read
+from the cache) took 12.9 CPU minutes: 7.1 for the settling run with its open-loop run (191 cycles after
+closing) and 5.1 for the transistor check with its open-loop run. The settling run needs the 2 ps step
+limit (see the note on its time step) and cost about 2 CPU seconds a cycle on a quieter machine than the
+earlier runs. The whole deck holds 585 devices and costs about 50 CPU seconds a cycle, against 14 for
 the 500 devices of the first loop. Both were measured with other benches running on the machine.
 
 Whole loop

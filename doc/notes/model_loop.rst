@@ -70,7 +70,8 @@ Blocks
 
 The DCO's period is linear in the fine code between the band table's ends, which holds because the
 fine bank adds equal capacitance steps to a ring whose delay is set by C/I. The dither bit adds its own
-measured share of a fine step. Kvp at a code is the local fine slope times the ratio Kvp / fine slope,
+measured share of a fine step, and an accumulator's mean frequency takes its fraction as the dither's
+density. Kvp at a code is the local fine slope times the ratio Kvp / fine slope,
 because the varactor and the fine bank both load the same ring nodes. We take that ratio from the
 measured points of the same range, linear in the coarse code between them. Within a range the ratio
 holds to about 10 %, so Kvp grows about as f² there, as the plan assumed. Between ranges it does not: at
@@ -85,8 +86,10 @@ comparison is then g = Kvp R Icp / (N f_ref), which is 2π f_c / f_ref with f_c 
 The logic is a mirror of the RTL, not a new design. ``Integral`` is ``txpll_integral`` (12 fraction
 bits, clamp at 0.0 and 127.0, first-order dither), ``LockDetect`` is ``txpll_lock_detect``, ``search``
 is the arithmetic of ``txpll_band_search`` on whole-edge counts, and ``Logic`` is the sequencer of
-``txpll_ctrl`` from the end of the search (divider reset, release, pump on one edge later, integral
-path, coarse hop). Note that a change in the RTL must be repeated here.
+``txpll_ctrl`` from the end of the search (divider reset, release, run one edge later, integral path,
+coarse hop). As in the RTL, the sequencer sets ``pump_on`` and ``pfd_hold`` on the rising edge that enters
+run, and ``pump_en`` and ``pfd_rst`` follow them on the falling edge after it. Note that a change in the
+RTL must be repeated here.
 
 Plant for the logic bench
 -------------------------
@@ -104,17 +107,27 @@ mid-cycle, where the logic retimes it.
      - band, coarse as a count of units on (0 to 31)
    * - ``fine``, ``dither``
      - fine code and dither bit
-   * - ``icp``, ``pump_en``
-     - pump code and enable, acting for the whole cycle
+   * - ``icp``
+     - pump code, for the whole cycle
+   * - ``pump_en``
+     - pump enable from the start of the cycle
+   * - ``pfd_rst``
+     - clears and holds the detector from the start of the cycle
+   * - ``pump_on``, ``pfd_hold``
+     - optional, the values that ``pump_en`` and ``pfd_rst`` take at the falling edge in the middle of the
+       cycle
    * - ``div_rst``
      - holds the divider; released at this edge, it counts from the next DCO edge
-   * - ``pfd_rst``
-     - clears and holds the detector
 
-The register outputs change just after the reference edge, so the edge that starts a cycle still sees
-the ``pfd_rst`` of the cycle before. With the release order of the RTL, a first feedback edge that
-lands just after the release edge is therefore compared with the next reference edge, which gives a DN
-pulse of nearly a whole period and drives vctrl to the pump's clip. The lock-time case includes it.
+The edge that starts a cycle still sees the detector reset of the cycle before. ``Logic`` passes
+``pump_on`` and ``pfd_hold``, so the pump and detector start at the falling edge after the edge that
+enters run, and a feedback edge in the first half of that cycle is not compared. The first comparison
+is then the next reference edge against the next feedback edge, and it is short. For example, at
+N = 8 on the tt table with the DCO released at phase 0, the first error is +58.6 ps, where a release on
+the rising edge compared a feedback edge from the first half with the next reference edge and gave
+−3280 ps, a DN pulse of nearly a whole period that clipped vctrl. The logic bench reads the codes
+just before the falling edge and passes no ``pump_on``, so there the pump and detector follow
+``pump_en`` and ``pfd_rst`` for the whole of the next cycle, half a period late.
 
 Three knobs serve the logic bench. ``offset_hz`` and ``drift_hz_per_cycle`` move the DCO off its table
 (slow drift, a coarse hop), and ``held_hz`` pins it whatever the codes are, beyond either rail of the
@@ -129,16 +142,29 @@ the end of the search to the first cycle from which the mirrored lock detector h
 comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. The bench takes
 the worst over N = 8 to 16 and eight start phases spread over one DCO period.
 
+With the release on the falling edge, ``python3 model/bench.py figures`` gives 0.863 µs on each of the
+committed tables (tt, ss and ff). With the release on the rising edge it gave 1.08, 1.29 and 1.08 µs,
+because some start phases began with the whole-period DN pulse.
+
 Comparison with the transistors
 -------------------------------
 
-The loop bench's ten transistor cycles start in lock and step the reference 30 ps later at the second
-edge. The model repeats this from the same ratio, codes, pump code, accumulator, vctrl and first phase
-error. Its DCO is trimmed so that the start accumulator gives exactly N f_ref, because the transistor run
-starts in lock and the table's own frequency error is not part of the loop's response. The first
-feedback edge is placed by a short iteration until the model's first phase error equals the transistor
-one. ``model_error_pct`` is the largest difference of the two phase errors (fb less ref) over the edges
-from the step on, as a share of the step.
+The loop bench's ten transistor cycles enter by the tracking entry from the settling run's state and
+step the reference 30 ps later at the second edge. The model repeats this from the same ratio, codes,
+pump code, accumulator, vctrl and first phase error. As in the logic, the pump and detector start on the
+falling edge before edge 0, and the integral path steps on edge 0 with the flop's sign from before any
+comparison. The delta-sigma starts from a zero residue, which is what the logic holds after loading a
+whole code. A step down from a whole code therefore runs cycle 0 a whole code low, and the transistor
+run shows the same (fine 52 with the dither off at tt, after 53 was loaded).
+
+The band line misses the code run by a few MHz (11.5 MHz in the tt table of the loop run), so we move it to
+pass through the code run's frequency (``f_4g8_hz`` at ``codes_4g8``, with the fraction as the dither's
+density, ``Dco.mean_frequency``). A start accumulator below that code then starts slow, as it does on
+transistors. Where the start state gives ``locked_accumulator``, the line passes through N f_ref at that
+accumulator instead. The first feedback edge is placed by a short iteration until the model's first
+phase error equals the transistor one. ``model_error_pct`` is the largest difference of the two phase
+errors (fb less ref) over the edges from the step on, as a share of the step. The note "Model against
+the transistor step" gives the figures and what is left of the difference.
 
 Running it
 ----------

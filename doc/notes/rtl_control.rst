@@ -61,8 +61,16 @@ The constant K is the pump code times the span counted over 2048 cycles. It sits
 When the search ends the logic holds ``div_rst`` for two cycles, releases the divider on one
 reference edge and sets ``pump_en`` and releases ``pfd_rst`` on the next, so the first feedback edge
 follows a known reference edge. The integral path starts from the start fine code at the acquisition
-gain. ``bias_fast`` stays high from reset until the pump is enabled and again whenever a search
-starts.
+gain.
+
+``bias_fast`` bypasses the bias filters (8 kΩ into 200 pF and 16 kΩ into 100 pF at tt), which
+settle over microseconds. It is high whenever the pump is off, and a timer holds it high for
+``BIAS_WAIT`` = 4096 reference cycles (13.7 µs) after reset, a restart and every change of range,
+even once the pump runs. A restart reloads the timer on the next edge and a range change on the edge
+after it. The band search changes range at least 5700 cycles before it ends with the reset windows,
+so the timer matters mostly for the tracking entry, which enables the pump four cycles after its
+restart. Without it the ring stops in the transistor loop (see the note on the bias filter at the
+tracking entry). ``bias_fast`` leaves the same falling-edge flop as ``pump_en`` and ``pfd_rst``.
 
 Tracking
 --------
@@ -89,7 +97,9 @@ the loop and its lock carry on and ``err`` is set until the next valid DIV write
 
 With ``hold_band`` set, ``start`` skips the search. The codes are taken from BAND and FINE, and the
 divider and pump are released as above, with the pump code from ICP and the integral path at the
-tracking gain. The codes per unit for hops come from FINE (0 turns hops off). A loss of lock with
+tracking gain. The accumulator is preset to FINE plus FINE_FRAC/4096, so a code search that found
+53.767 can be loaded as 53 and 3141 and the integral path does not have to walk off the lost
+fraction. The codes per unit for hops come from FINE (0 turns hops off). A loss of lock with
 ``auto_recal`` leaves this mode through a normal search. A valid change of ratio acts as a start, so
 with ``hold_band`` still set it enters tracking again at the new ratio.
 
@@ -106,19 +116,21 @@ Address Register   Bits                                                         
 0       CTRL       0 start (self-clearing), 1 auto_recal, 2 hold_band, 3 hold_fine,      0
                    4 hold_icp, 5 pump_off
 1       DIV        4:0 N, 8 to 16                                                        16
-2       ICP        4:0 pump code for ``hold_icp`` and the tracking entry, 15:5 K         K = 1560
+2       ICP        4:0 pump code for ``hold_icp`` and the tracking entry, 15:5 K         K = 900
 3       BAND       1:0 range, 6:2 coarse, for the tracking entry                         0, 16
 4       FINE       6:0 fine code, 14:8 codes per coarse unit, for the tracking entry     64, 0
-5       GAIN       3:0 acquisition shift, 7:4 tracking shift (step 2^-shift codes)       4, 8
+5       GAIN       3:0 acquisition shift, 7:4 tracking shift (step 2^-shift codes)       5, 10
 6       WINDOW     3:0 count_shift (4 to 8), 7:4 lock_shift (3 to 8)                     8, 6
 7       STATUS     0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 err, 5 fine_rail,            read only
                    6 searching, 9:8 recalibrations so far
 8       BAND_RD    1:0 range, 6:2 coarse, 12:8 pump code                                 read only
 9       FINE_RD    6:0 fine code, 14:8 codes per coarse unit                             read only
+10      FINE_FRAC  11:0 fraction of the FINE code in 1/4096, for the tracking entry      0
+                   and ``hold_fine``
 ======= ========== ===================================================================== ===========
 
-``hold_fine`` loads FINE's code into the integral path every cycle and stops hops, and ``pump_off``
-keeps the pump disabled in the loop.
+``hold_fine`` loads FINE and FINE_FRAC into the integral path every cycle and stops hops, so the
+dither carries the fraction. ``pump_off`` keeps the pump disabled in the loop.
 
 Ports
 -----
@@ -159,11 +171,13 @@ Port       Width Bits, first to last
                  ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``
 ========== ===== ================================================================================
 
-The wrapper writes DIV, ICP, BAND, FINE, GAIN, WINDOW and CTRL through the register port on the
-fourth to tenth rising edges after ``rst_n`` rises, from its parameters (``DIV``, ``ICP``,
-``PUMP_CONSTANT``, ``BAND_RANGE``, ``BAND_COARSE``, ``FINE``, ``CODES_PER_UNIT``, ``ACQ_SHIFT``,
-``TRACK_SHIFT``, ``COUNT_SHIFT``, ``LOCK_SHIFT``, ``HOLD_BAND``, ``HOLD_ICP``, ``AUTO_RECAL``). With
-``HOLD_BAND`` the CTRL write also starts the tracking entry. The reset codes and ratio of the core are
+The wrapper writes FINE_FRAC on the third rising edge after ``rst_n`` rises, and then DIV, ICP,
+BAND, FINE, GAIN, WINDOW and CTRL on the fourth to tenth, from its parameters (``DIV``, ``ICP``,
+``PUMP_CONSTANT``, ``BAND_RANGE``, ``BAND_COARSE``, ``FINE``, ``FINE_FRACTION``, ``CODES_PER_UNIT``,
+``ACQ_SHIFT``, ``TRACK_SHIFT``, ``COUNT_SHIFT``, ``LOCK_SHIFT``, ``HOLD_BAND``, ``HOLD_ICP``,
+``AUTO_RECAL``). FINE_FRAC goes first because the core leaves reset on the second edge and the later
+edges are taken, and adding a write after them would move the release. With ``HOLD_BAND`` the CTRL
+write also starts the tracking entry. ``BIAS_WAIT`` passes the bias timer's length to the core. The reset codes and ratio of the core are
 set to BAND, FINE and DIV, so from time zero the codes never change before the loop runs. Counting
 rising edges of the reference from the first one after ``rst_n`` rises, ``div_rst`` falls on edge
 13 and ``pump_en`` rises and ``pfd_rst`` falls on edge 14. The integral path takes its first step
@@ -172,7 +186,7 @@ on edge 15.
 ``benches/build_cosim.py`` compiles it::
 
     python3 benches/build_cosim.py RUNDIR --div 16 --band-range 1 --band-coarse 30 --fine 69 \
-        --icp 7 --track-shift 8
+        --fine-fraction 3141 --icp 7 --track-shift 8
 
 and a deck holds::
 
@@ -189,7 +203,9 @@ defaults to 1 ns, a third of a reference period, so we set 10 ps on ``d_cosim``,
 ``benches/cosim_smoke.sp`` (``make -f tb/Makefile.inc cosim-smoke``) checks the wrapper in ngspice
 with kit inverters on the clock and the fine code. It reads the codes during reset, the divider
 release and pump enable edges, and the fine code and dither of the 64 cycles after the entry, and
-prints ``cosim_smoke: PASS`` only when all of them are right.
+prints ``cosim_smoke: PASS`` only when all of them are right. The deck expects ``bias_fast`` to fall
+with the pump enable, so the smoke target compiles the wrapper with ``--bias-wait 0``. The logic
+bench checks the timer at its real length.
 
 Verification
 ------------
@@ -209,9 +225,13 @@ The cases (``tests/cases/logic/*.toml``) run ``txpll_ctrl`` in Icarus through
 ``tb/txpll_ctrl_harness.sv`` with the loop model's ``Plant`` as the DCO, divider, detector, flop,
 pump and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle
 the bench reads the codes 100 ps before the falling edge, steps the plant, and drives the sign and
-that cycle's feedback edges. In every cycle it also checks that the coarse bank is a thermometer
-code, that the pump is enabled exactly one edge after the divider is released, that ``pfd_rst`` and
-``bias_fast`` are the inverse of ``pump_en`` and that the pump is off in ``cal_fail``.
+that cycle's feedback edges. It also reads ``pump_on`` and ``pfd_hold``, the values that the
+falling-edge flops take next, and the plant switches the pump and detector at the middle of the
+cycle, as the hardware does. Reading ``pump_en`` and ``pfd_rst`` alone would show the plant the
+release a whole cycle late. In every cycle the bench also checks that the coarse bank is a
+thermometer code, that the pump is enabled exactly one edge after the divider is released, that
+``pfd_rst`` is the inverse of ``pump_en``, that ``bias_fast`` is high while the pump is off and is
+never raised while it runs, and that the pump is off in ``cal_fail``.
 
 The plant takes about 120 µs a cycle in Python and a whole cycle about 0.3 ms, so a search over the
 reset windows (about 23 000 cycles) takes some 7 s of CPU. To keep the bench within its budget
@@ -251,26 +271,35 @@ Case                          What it checks
 ``rail_held``                 plant held 10 % below and then above the target: hops to coarse 31
                               and 0, fine at the rail with no dither, ``lol`` set, and the fine
                               code never moves by more than the step plus one (the dither one more)
+``fine_fraction``             FINE_FRAC written with its unused bits set reads back the 12 bits,
+                              the tracking entry presets the accumulator to FINE plus FINE_FRAC
+                              exactly and then moves one tracking step, ``hold_fine`` holds the
+                              code with a dither density within 1/256 of the fraction, and the
+                              dither after a second entry with ``hold_fine`` is exactly the
+                              sequence of an empty residue, after another fraction has run
+``bias_timer``                ``bias_fast`` first seen low exactly 4099 cycles after the restart
+                              of a tracking entry that changes the range, 4098 after a restart in
+                              lock and 4098 after the last range change of a search with windows
+                              of 16 cycles that ends before it, and high throughout
 ============================= =================================================================
 
 Results
 -------
 
-One run of ``signoff sim signoff/txpll.toml logic --corner tt`` with the tables in ``model/tables``
-gave ``failures = 0`` and ``reset_unknowns = 0``. It took 2.3 CPU minutes on a machine loaded by
-other runs (1.9 minutes with fewer of them). These figures come from the RTL against the model's
+One run of ``signoff sim signoff/txpll.toml logic`` with the tables in ``model/tables`` gave
+``failures = 0`` and ``reset_unknowns = 0`` over the 15 cases. It took 1.0 CPU minute. These figures come from the RTL against the model's
 plant, so the DCO and pump figures in them are the model's.
 
 ====================================== ========== ========== ==========
 Lock cases, N = 8 to 16                tt         ss         ff
 ====================================== ========== ========== ==========
-pump codes chosen                      7 to 10    10 to 17   6 to 10
-fine codes per coarse unit             45 to 55   52 to 81   54 to 63
-cycles from pump enable to lock        128 to 256 192 to 320 128 to 256
-highest frequency visited (GHz)        5.719      5.227      6.462
+pump codes chosen                      4 to 5     6 to 10    3 to 5
+fine codes per coarse unit             47 to 55   52 to 81   53 to 65
+cycles from pump enable to lock        191 to 255 127 to 383 191 to 255
+highest frequency visited (GHz)        5.721      5.227      6.467
 ====================================== ========== ========== ==========
 
 The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
 fine 64. The divider must count 1.25 times it (8.08 GHz with the fast table). The search over the
-reset windows (``lock_tt_full_windows``) took 23 023 cycles and chose the same range, coarse code,
+reset windows (``lock_tt_full_windows``) took 23 024 cycles and chose the same range, coarse code,
 pump code and codes per unit as the scaled search at that ratio, with a start code one higher.

@@ -28,6 +28,14 @@ The tracking entry is ``load``. While it is high the accumulator takes ``preset`
 ``0x28000`` is 40.0, and at a tracking shift of 3 the code then rises by 1/8 code a cycle while
 ``early`` stays at 1. With ``enable`` low the accumulator holds and the dither keeps running.
 
+``clear`` empties the residue of the delta-sigma and holds the dither at 0. Before it was there a
+load kept whatever residue the last run had left, so two entries with the same preset could dither
+differently for the first few cycles. ``txpll_ctrl`` holds ``clear`` high whenever the loop is not
+running, so the dither after an entry depends on the preset alone. With a fraction f in 1/4096 the
+dither in the k-th cycle after the clear is then floor(k f / 4096) − floor((k − 1) f / 4096). For
+example, 70 + 1024/4096 gives 0, 0, 0, 1 and repeats. The residue is not cleared by the loads of
+``hold_fine``, which come every cycle and must still dither their fraction.
+
 Ports
 -----
 
@@ -42,6 +50,7 @@ Port             Direction Width      Function
 ``acq_shift``    input     4          acquisition step as a shift
 ``track_shift``  input     4          tracking step as a shift
 ``load``         input     1          copy ``preset`` into the accumulator
+``clear``        input     1          empty the delta-sigma residue, dither 0
 ``preset``       input     7+FRAC     whole accumulator value, integer and fraction
 ``fine``         output    7          integer part of the accumulator
 ``dither``       output    1          carry of the delta-sigma of the fraction
@@ -65,7 +74,8 @@ Verification
 
 The testbench ``tb/txpll_integral_tb.sv`` covers the reset values and the asynchronous reset,
 release through the synchroniser, the tracking entry, both gains, the falling-edge retiming,
-the hold with ``enable`` low, both rails and the dither density. At each rail the sign is held
+the hold with ``enable`` low, both rails, the dither density and the dither after a cleared load,
+which must follow the formula above exactly, also after another fraction has run. At each rail the sign is held
 beyond the rail for 400 cycles, and the effective code (``fine + dither``) must never move by
 more than the step plus one. The dither density over 1024 cycles must be within 1/256 of the
 fraction. Any unknown output after reset is a failure. It ends with ``N passed, N failed`` and
@@ -80,5 +90,5 @@ calls ``$fatal`` on a failure::
 ========================================== ===========================================================
 Run                                        Result
 ========================================== ===========================================================
-``integral-tb``                            56 passed, 0 failed
+``integral-tb``                            62 passed, 0 failed
 ========================================== ===========================================================

@@ -1,7 +1,8 @@
 DCO device noise at held states of the ring
 * Every ring node and both bias nets are held at their values at one phase of the cycle, and .noise gives
-* the short-circuit noise current into the two outputs of the last stage, device by device. A last run
-* leaves vbn and vbp free and reads their noise, with that of vrest through the loop filter, as FM.
+* the short-circuit noise current into the two outputs of the last stage and into both, device by device,
+* each read at its own frequency through a resonator. A last run leaves vbn and vbp free and reads their
+* noise, with that of vrest through the loop filter, as FM.
 * noise.py fills the @...@ fields.
 @HEADER@
 @NETLISTS@
@@ -33,6 +34,7 @@ xbuffer_n oscb clk_n vddl vss clk_buf
 
 * held nodes and the noiseless read-outs of their currents
 @HOLDS@
+@READOUT@
 bsense_fm sense_fm 0 v=@FM@
 
 * KLU breaks .noise, so the sparse solver is used.
