@@ -6,7 +6,7 @@ CONFIG := signoff/txpll.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists loop dco-long model-tables unit-test test signoff check clean
+.PHONY: all netlists loop model-tables unit-test test signoff check clean
 
 all: netlists
 
@@ -26,20 +26,6 @@ loop: netlists
 	  echo 'command = "python3 benches/loop.py --whole"'; sed -n 's/^cells = /cell = /p' $(CONFIG); \
 	  echo 'minutes = 180'; } > build/loop/whole.toml
 	$(SIGNOFF) sim build/loop/whole.toml whole_loop --corner $(CORNER) --out build/loop/$(CORNER)
-
-# DCO fine bench at every corner, outside CI
-# dco_fine takes 6 to 10 CPU minutes a corner, more than CI can spend, so it runs here and its results are
-# recorded in the datasheet.
-DCO_CORNERS ?= tt ss ff
-dco-long: netlists
-	@mkdir -p build/dco
-	{ echo 'include = "$(CONFIG)"'; echo '[[bench]]'; echo 'name = "dco_fine"'; \
-	  echo 'command = "python3 benches/dco_fine.py"'; \
-	  echo 'cell = ["ring_stage", "tune_cap", "plate_drv", "ring_bias", "cml2cmos", "clk_buf"]'; \
-	  echo 'minutes = 60'; } > build/dco/long.toml
-	for corner in $(DCO_CORNERS); do \
-	  $(SIGNOFF) sim build/dco/long.toml dco_fine --corner $$corner --out build/dco/$$corner; \
-	done
 
 # Corner tables of the loop model, for the logic bench
 model-tables: netlists

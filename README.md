@@ -32,29 +32,33 @@ datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock error, final 20 cycles (ps) | 3.54 | 2.77 | 4.76 | at most 10 | schematic, settling run |
+| lock error, final 20 cycles (ps) | 3.58 | 2.95 | 5.03 | at most 10 | schematic, settling run |
 | cycle count error | 0 | 0 | 0 | 0 | schematic, transistor check |
-| reference spur at 4.8 GHz (dBc) | −55.9 | −59.0 | −49.9 | at most −35 | schematic, settling run |
-| power at 4.8 GHz (mW) | 3.59 | 2.99 | 3.13 | at most 20 at tt | schematic, transistor check (logic not included) |
-| sign changes, final 20 cycles | 12 | 14 | 12 | at least 1 (ours) | schematic, settling run |
-| start offset at closing (ps) | −2.0 | −1.1 | −4.9 | −20 to 20 (ours) | schematic, settling run |
-| model against transistors (%) | 19.3 | 75.8 | 39.9 | at most 20 | model and transistor check, open |
-| closed-loop bandwidth, N = 8 to 16 (MHz) | 8.66 to 11.5 | no figure | 13.4 to 16.6 | 8 to 20 | model, open at ss |
-| peaking (dB) | 1.57 | no figure | 1.06 | at most 2 | model, open at ss |
-| lock time after the band search (µs) | 1.08 | no figure | 1.08 | at most 3 | model, open at ss |
-| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | 2.09 | no figure | refused | at most 5 | model estimate, open |
-| pump full scale over the largest code used | 5.78 | no figure | 5.85 | at least 1.5 (ours) | model bench, open at ss |
-| pushing (%/%) | 0.361 | 0.662 | 0.288 | at most 0.5 | schematic, DCO bench, open |
+| reference spur at 4.8 GHz (dBc) | −57.6 | −61.2 | −49.3 | at most −35 | schematic, settling run |
+| power at 4.8 GHz (mW) | 3.59 | | | at most 20 at tt | schematic, transistor check (logic not included) |
+| sign changes, final 20 cycles | 15 | 8 | 10 | at least 1 (ours) | schematic, settling run |
+| start offset at closing (ps) | −2.1 | −1.2 | −5.1 | −20 to 20 (ours) | schematic, settling run |
+| model against transistors (%) | 35.7 | 58.9 | 68.5 | at most 20 | model and transistor check, open |
+| closed-loop bandwidth, N = 8 to 16 (MHz) | 8.50 to 11.6 | 7.61 to 11.8 | 12.7 to 15.7 | 8 to 20 | model, open at ss |
+| peaking (dB) | 1.59 | 1.38 | 1.18 | at most 2 | model |
+| lock time after the band search (µs) | 0.863 | 0.863 | 0.863 | at most 3 | model |
+| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | refused (2.15) | refused (2.88) | refused (3.08) | at most 5 | model estimate, open |
+| pump full scale over the largest code used | 5.78 | 4.01 | 5.85 | at least 1.5 (ours) | model bench |
+| DCO lowest and highest frequency (GHz) | 1.333, 7.058 | 1.389, 5.269 | 1.511, 10.53 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
+| least band overlap (%) | 56.6 | 58.2 | 49.1 | at least 20 | schematic, DCO tuning bench |
+| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 6.127, 2.049 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
+| pushing (%/%) | 0.342 | 0.405 | 0.288 | at most 0.5 | schematic, DCO bench |
 | divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0, 0 | 0, 0 | 0, 0 | 0 (ours) | schematic, divider bench |
 | pump zero-charge offset, code 6 (ps) | −1.29 | 0.99 | −1.74 | −3 to 3 (ours) | schematic, pump offset bench |
 | flop decision less pump zero-charge point (ps) | 1.38 | −0.88 | 1.83 | −2 to 2 (ours) | schematic, pump offset bench |
-| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
-| DCO range, band overlap, fine monotonicity | | | | | `make dco-long`, outside CI (datasheet) |
+| logic bench failed checks, unknown outputs after reset | 1, 0 | | | 0 | RTL in Icarus, model as plant, open |
+| fine monotonicity and carry kick | | | | | schematic, DCO fine bench (datasheet) |
 | flow | | | | | not built yet |
 
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
-simulated sensitivities and device noise. The whole `.ci/run` took 38 minutes of wall time and 169 CPU
-minutes on 8 cores.
+simulated sensitivities and device noise, and the estimate refuses its result when the ring's figure of
+merit falls outside −150 to −165 dBc/Hz, and the figure in parentheses is the one it refused. The whole
+`.ci/run` of commit 00229aa took 18 minutes of wall time and 83 CPU minutes on 8 cores.
 
 ## Running it
 
@@ -66,9 +70,8 @@ Two commands set everything up on a fresh machine and run it:
 | tests: build everything, run the unit tests, sign off every configuration, print the open items | `make check` |
 
 `.ci/run` installs the Python packages (pytest and cocotb) in `build/venv` and then runs `make check`.
-Two longer jobs stay outside CI and record their results in the datasheet: `make dco-long` runs the DCO
-tuning and fine benches at every corner, and `make model-tables` renews the model's corner tables that the
-logic bench reads.
+One longer job stays outside CI: `make model-tables` renews the model's corner tables that the logic bench
+reads.
 
 The project needs these tools on the path: `signoff`, ngspice 45 with its XSPICE `d_cosim` model and
 the Icarus bridge (`ivlng`), Icarus Verilog, xschem, Python 3.11 with NumPy, and `make`. `signoff` is
