@@ -136,39 +136,39 @@ the frequency range they share, taken as a share of the larger of their two span
 neighbours are coarse c and c + 1. At a range change the top band of a range is compared with the band of
 the next range that overlaps it most. ``overlap_pct`` is the least of these overlaps.
 
-``dco_tune`` and ``dco_fine`` take 10 to 14 CPU minutes a corner, more than CI can spend, so they run by
-``make dco-long`` outside CI, and their rows stand on ``signoff/pending`` until they fit. The figures are
-from ``signoff sim signoff/txpll.toml BENCH --corner C`` on the schematic netlists, with the two benches
-still in that configuration at the time. ``dco_push`` runs in CI.
+The three benches run in CI. The figures are from the clean-clone sign-off run of commit 9e68570
+(``signoff run signoff/txpll.toml`` by ``.ci/run``) on the schematic netlists. In ``dco_tune`` and
+``dco_fine`` the converter drives its real next stage, one ``clk_buf`` a side into 20 fF of clock wire,
+since bare converter outputs switched in about a picosecond and stopped every run at ff with a time step
+too small (design note "DCO bench traps").
 
-================================ ============ ==================== ========= ===============
-Figure                           tt           ss                   ff        Limit
-================================ ============ ==================== ========= ===============
-lowest frequency (GHz)           1.332        1.398                —         at most 2.4
-highest frequency (GHz)          7.056        5.211                —         at least 4.8
-least band overlap (%)           56.8         58.1                 —         at least 20
-controls that do not raise f     0            0                    —         0 (ours)
-Kvp at the 4.8 GHz code (GHz/V)  0.988        0.836                —
-fine reversals, 20 seeds         12 (seed 13) 0 (seeds 1 to 12)    —         0
-phase kick, 63 to 64 (ps)        0.58         0.19 (seeds 1 to 12) —         at most 2 (ours)
-pushing (%/%)                    0.361        0.662                0.288     at most 0.5
-CPU, dco_tune (min)              11.9         10.1                 failed
-CPU, dco_fine (min)              13.9         about 10 (12 seeds)  not run
-CPU, dco_push (min)              2.3          2.2                  3.5
-================================ ============ ==================== ========= ===============
+================================ ============ ==================== ==================== ===============
+Figure                           tt           ss                   ff                   Limit
+================================ ============ ==================== ==================== ===============
+lowest frequency (GHz)           1.333        1.389                1.511                at most 2.4
+highest frequency (GHz)          7.058        5.269                10.53                at least 4.8
+least band overlap (%)           56.6         58.2                 49.1                 at least 20
+controls that do not raise f     0            0                    0                    0 (ours)
+Kvp at the 4.8 GHz code (GHz/V)  0.980        0.835                1.567
+fine reversals, 20 seeds         0            0 (19 seeds)         0 (19 seeds)         0
+least fine step (LSB)            0.338        0.749                0.013
+phase kick, 63 to 64 (ps)        0.95         0.16 (19 seeds)      1.84 (19 seeds)      at most 2 (ours)
+pushing (%/%)                    0.342        0.405                0.288                at most 0.5
+CPU, dco_tune (min)              4.2          4.5                  4.0
+CPU, dco_fine (min)              7.0          5.8                  8.9
+CPU, dco_push (min)              0.9          0.8                  1.3
+================================ ============ ==================== ==================== ===============
 
 At the ss corner ``dco_tune`` also runs the crossings that set the band ends. SS models at −40 °C and
-0.665 V reach 6.136 GHz at the top code (our row ``dco_high_cold``, at least 5.04), and SS models at
-125 °C with rscale and cscale at 0.8 reach 2.039 GHz at the bottom code (our row
+0.665 V reach 6.127 GHz at the top code (our row ``dco_high_cold``, at least 5.04), and SS models at
+125 °C with rscale and cscale at 0.8 reach 2.049 GHz at the bottom code (our row
 ``dco_low_fast_passive``, at most 2.28).
 
-Three results are open. At ff every stepped DCO run stops with a time step too small (range 0, at 4, 2
-and 1 ps), so ``dco_tune`` and ``dco_fine`` give no ff figures. Mismatch seed 13 runs with only 90 mV of
-differential swing at tt and gives 12 reversals, and at ss its ring has not started 6 ns after power-up.
-Pushing at ss is 0.662 %/% at the highest code, over the limit, although the bias runs above gave 0.25 at
-the same corner from separate power-ups. The stepped bench measures after the filter capacitors have
-charged for longer, and we take its figure. The crossings push more still (1.00 and 0.61 %/% in the bias
-runs).
+Two results are open. One mismatch seed at ss (seed 13) never starts, with 0.16 mV of differential swing
+6 ns after power-up, and one at ff (seed 10) dies out from a 110 ps oscillation, so ``dco_fine`` fails at
+those corners and the fine rows stand on ``signoff/pending`` with the figures of the other 19 seeds. The
+crossings push up to 1.07 %/% in the bias runs. Pushing at ss fell from 0.662 to 0.405 %/% once the vbp
+filter switch stopped leaking into vbp in fast mode (design note "vbp filter switch leaked in fast mode").
 
 Sign table
 ----------
@@ -220,8 +220,12 @@ cannot reach, loss of lock with recalibration and the retry limit, a refused rat
 locked, the tracking entry with a fine fraction, the bias timer, a slow drift through a coarse hop, and the
 plant held beyond either rail. All
 but one case scale the count windows through the WINDOW register (64, 512 and 2048 cycles) to keep the
-bench near two CPU minutes; ``lock_tt_full_windows`` runs the reset windows. A run of the bench
-(``python3 tb/logic.py``) gave 0 failed checks and no output unknown after reset.
+bench near two CPU minutes; ``lock_tt_full_windows`` runs the reset windows. In the sign-off run of
+commit 9e68570 the case ``drift_coarse_hop`` failed on the renewed tt table, because the plant's
+interpolation between measured coarse codes put a kink at the chosen code and the hop overshot by 18 fine
+codes (design note "Loss of lock after a coarse hop in the drift case"). With the plant's chosen range
+refitted through its three measured codes, a run of the bench (``signoff sim signoff/txpll.toml logic``)
+gave 0 failed checks and no output unknown after reset, in 0.9 CPU minutes.
 
 Proportional path
 -----------------
@@ -289,55 +293,31 @@ integral path no longer walks off a lost fraction (design note "Fine fraction at
 ``bias_fast`` comes from the logic, whose bias timer keeps the bypass on for 4096 cycles after the
 entry, longer than either run (design note "Bias filter at the tracking entry").
 
-One ``loop`` run a corner after these changes (``signoff sim signoff/txpll.toml loop --corner C``)
-gave the figures below. The tt run read the same table as the sign-off run. At ss and ff the netlists
-had changed meanwhile, so the 4.8 GHz code differs from the table further down.
-
-============================================ ======== ======== ======== ==================
-Figure                                       tt       ss       ff       Limit
-============================================ ======== ======== ======== ==================
-4.8 GHz code (range, coarse, fine)           2, 27,   3, 29,   0, 31,
-                                             53.58    72.51    87.52
-``start_offset_ps``                          −2.1     −1.2     −5.1     −20 to 20 (ours)
-``lock_error_ps``, final 20 cycles           3.29     2.95     5.03     at most 10
-``sign_flips``, final 20 cycles              11       8        10       at least 1 (ours)
-sign changes before the phase step           13       16       11
-``spur_dbc``                                 −55.3    −61.2    −49.3    at most −35
-``count_error``                              0        0        0        0
-``power_mw``                                 3.59     3.00     3.13     at most 20 at tt
-``step_correction_pct``                      58.5     38.7     37.4
-``model_error_pct``                          40.7     58.9     68.5     at most 20
-CPU of the settling run (min)                7.1      6.8      6.2
-CPU of the check (min)                       5.1      4.6      5.0
-============================================ ======== ======== ======== ==================
-
-The check's start is discussed in the design note "Start of the transistor check".
-
 The table gives the ``loop`` bench of one whole sign-off run (``signoff run signoff/txpll.toml``, called
-by ``.ci/run`` in a fresh clone of the commit that added the model's 7 ns start-up), on the schematic
-netlists. The bench characterised each corner itself, and the other benches ran on the machine at the
-same time.
+by ``.ci/run`` in a fresh clone of commit 9e68570 with an empty HOME), on the schematic netlists. At each
+corner the ``loop`` bench characterised the blocks and the ``model`` bench read its table.
 
 ============================================ ========== ======== ======== ======== ==================
 Figure                                       Run        tt       ss       ff       Limit
 ============================================ ========== ======== ======== ======== ==================
 4.8 GHz code (range, coarse, fine)           table      2, 27,   3, 29,   0, 31,
-                                                        53.58    95.59    87.55
-fb − ref at the closing edge (ps)            settling   198.0    198.9    195.1
-``start_offset_ps``                          settling   −2.0     −1.1     −4.9     −20 to 20 (ours)
-``vctrl_excursion_mv``                       settling   142.6    108.0    195.2
-``lock_error_ps``, final 20 cycles           settling   3.54     2.77     4.76     at most 10
-``sign_flips``, final 20 cycles              settling   12       14       12       at least 1 (ours)
-sign changes before the phase step           settling   2        11       8
-``spur_dbc``                                 settling   −55.9    −59.0    −49.9    at most −35
+                                                        52.65    72.51    87.52
+fb − ref at the closing edge (ps)            settling   197.9    198.8    194.9
+``start_offset_ps``                          settling   −2.1     −1.2     −5.1     −20 to 20 (ours)
+``vctrl_excursion_mv``                       settling   142.4    107.5    194.9
+``lock_error_ps``, final 20 cycles           settling   3.58     2.95     5.03     at most 10
+``sign_flips``, final 20 cycles              settling   15       8        10       at least 1 (ours)
+sign changes before the phase step           settling   16       16       11
+``spur_dbc``                                 settling   −57.6    −61.2    −49.3    at most −35
 ``count_error``                              check      0        0        0        0
-``power_mw``                                 check      3.59     2.99     3.13     at most 20 at tt
-``step_correction_pct``                      check      67.0     −14.1    30.2
-start error of the check (ps)                check      −0.22    −0.19    −0.19
-``model_error_pct``                          check      19.3     75.8     39.9     at most 20
-CPU of the settling run (min)                           15.5     15.4     16.1
-CPU of the check (min)                                  11.5     10.4     12.5
-CPU of the whole bench (min)                            34.7     33.3     36.6
+``power_mw``                                 check      3.59     3.00     3.13     at most 20 at tt
+``step_correction_pct``                      check      63.5     38.7     37.4
+start error of the check (ps)                check      −0.21    −0.19    −0.19
+``model_error_pct``                          check      35.7     58.9     68.5     at most 20
+CPU of the characterisation (min)                       3.3      3.0      3.8
+CPU of the settling run (min)                           6.6      6.9      6.5
+CPU of the check (min)                                  5.1      4.3      5.5
+CPU of the whole bench (min)                            15.7     15.0     16.6
 ============================================ ========== ======== ======== ======== ==================
 
 The transistor responses, feedback less reference per cycle from the edge before the step, are:
@@ -345,24 +325,24 @@ The transistor responses, feedback less reference per cycle from the edge before
 ===== ========== ========== ========== ========== ========== ==========
 Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
 ===== ========== ========== ========== ========== ========== ==========
-0     −2.57      −2.57      −1.66      −1.66      −2.20      −2.20
-1     −26.53     −32.31     −27.60     −31.23     −25.86     −32.17
-2     −20.31     −22.43     −23.78     −23.71     −17.27     −14.05
-3     −15.70     −17.50     −21.48     −19.82     −12.83     −10.22
-4     −12.64     −13.93     −20.69     −16.76     −11.54     −8.46
-5     −10.79     −11.29     −21.18     −14.31     −11.81     −7.57
-6     −9.82      −9.33      −22.67     −12.36     −12.97     −7.13
-7     −9.57      −7.87      −24.97     −10.79     −14.68     −6.90
-8     −9.83      −6.79      −27.90     −9.53      −16.62     −6.79
-9     −10.48     −5.99      −31.26     −8.53      −18.70     −6.73
+0     −2.27      −2.27      −1.69      −1.69      −2.12      −2.12
+1     −28.59     −30.09     −29.55     −29.99     −30.08     −28.98
+2     −21.55     −21.23     −24.74     −23.39     −18.62     −13.70
+3     −18.76     −17.13     −22.72     −19.77     −12.71     −5.13
+4     −14.46     −11.16     −19.60     −14.48     −15.52     −6.48
+5     −11.50     −6.62      −17.36     −10.11     −12.93     −1.42
+6     −12.34     −6.27      −18.01     −9.03      −12.61     1.44
+7     −10.86     −3.10      −17.10     −5.87      −13.50     2.99
+8     −12.66     −3.66      −16.68     −3.22      −19.98     −2.12
+9     −11.88     −1.16      −18.75     −1.08      −19.63     0.92
 ===== ========== ========== ========== ========== ========== ==========
 
-The first cycles after the step agree, and the transistors then turn away from the model: at tt they
-settle near −10 ps, and at ss and ff they drift early by 2 to 3 ps a cycle. The check loads the nearest
-whole FINE code, up to half a code from the settled accumulator, and one fine code at 4.8 GHz is worth
-about 2.5 ps of phase a reference cycle at tt, so the start of the check is not the locked state that the model starts from. At
-ss the error grows after the fifth edge, so the ten transistor cycles do not show a correction of the
-right sign there. Both rows stand on ``signoff/pending``.
+The first two cycles after the step agree within 5 ps at every corner. The transistors then stay 11 to
+19 ps early, while the model returns to within about 3 ps of zero. The check starts from the exact
+settled accumulator, so what is left is a static offset of 1.5 to 3 MHz between the transistor DCO at
+that accumulator and the table that the settling run and the model share (design notes "Start of the
+transistor check" and "Model against the transistor step"). ``model_agreement`` stands on
+``signoff/pending``. The correction now has the right sign at every corner.
 
 The spur is the 300 MHz component of the oscillator phase of the settling run over its final 20 cycles,
 as 20 log10(phi/2). It holds the vctrl ripple of the transistor pump and filter through Kvp, and not what
@@ -372,10 +352,11 @@ transistor check, with ``bias_fast`` still high from the bias timer, and the log
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 
-The bench takes 33 to 37 CPU minutes a corner, against the 15 we planned. The detector does not converge
-with a time-step limit above 2 ps, so the settling run costs about 4 CPU seconds a reference cycle and the
-whole deck about 50 (loop note "Settling run time step"). The deck holds 585 BSIM-CMG devices, over the
-plan's 500, after the bias redesign and the divider's release flop. Both stand on ``signoff/pending``.
+The bench took 15 to 17 CPU minutes a corner in that run, against the 15 we planned. The detector does
+not converge with a time-step limit above 2 ps, so the settling run cost about 1.7 CPU seconds a
+reference cycle in that run and the whole deck about 30 (loop note "Settling run time step"). The deck holds 585 BSIM-CMG
+devices, over the plan's 500, after the bias redesign and the divider's release flop. Both stand on
+``signoff/pending``.
 
 =================== ======= ==========================================
 Block               Devices Notes
@@ -443,39 +424,35 @@ on the tt and ff tables put the constant at 900 and the tracking step at 2^-10 (
 4.3 µs with the acquisition step at 2^-4. An acquisition step of 2^-5 brings it back to 1.1 µs. These
 three are now the logic's reset values.
 
-=================================== =============== =============== ==============
-Figure                              tt              ff              Limit
-=================================== =============== =============== ==============
-pump codes picked, N = 8 to 16      4 to 6          3 to 5
-``bw_min_mhz``                      8.46            14.06           at least 8
-``bw_max_mhz``                      11.68           17.97           at most 20
-``peaking_db``                      1.61            1.03            at most 2
-``lock_time_us``                    1.08            1.08            at most 3
-``icp_headroom``                    4.83            5.85            at least 1.5 (ours)
-=================================== =============== =============== ==============
+============================== ============ ============ ============ ====================
+Figure                         tt           ss           ff           Limit
+============================== ============ ============ ============ ====================
+pump codes picked, N = 8 to 16 4 to 5       6 to 7       3 to 5
+``bw_min_mhz``                 8.50         7.61         12.72        at least 8
+``bw_max_mhz``                 11.59        11.84        15.67        at most 20
+``peaking_db``                 1.59         1.38         1.18         at most 2
+``lock_time_us``               0.863        0.863        0.863        at most 3
+``icp_headroom``               5.78         4.01         5.85         at least 1.5 (ours)
+============================== ============ ============ ============ ====================
 
-Both columns come from ``python3 model/bench.py figures model/tables/CORNER.json``, which runs the same
-model on the committed table without the noise runs. The sign's gain is taken at 0.5 ps of detector
-jitter, below the estimate of any corner, which gives the most peaking. The ``model`` bench of the
-sign-off run that made the loop table, with its own characterisation, gave 8.66 to 11.5 MHz, 1.57 dB,
-1.08 µs and a headroom of 5.78 at tt, and 13.4 to 16.6 MHz, 1.06 dB, 1.08 µs and 5.85 at ff. The low end
-at tt keeps only 8 % of margin.
+The columns are the ``model`` bench of the clean-clone sign-off run of commit 9e68570. The sign's gain is
+taken at 0.5 ps of detector jitter, below the estimate of any corner, which gives the most peaking. The low
+end at tt keeps 6 % of margin, and at ss it is missed (7.61 MHz at N = 8), which stands on
+``signoff/pending``. At ss range 0 serves N = 8, and its Kvp (about 0.3 GHz/V settled) is the lowest of
+any range and corner, while the pump code follows the fine gain.
 
-At ss the block runs of the current design give a table (``python3 model/characterise.py --corner ss``,
-once the start-up time was raised to 7 ns), but Kvp at range 0, coarse 31 comes out negative
-(−7.8 MHz/V at 2.81 GHz). The model refuses that table, so there are no ss figures of bandwidth, peaking
-or lock time for this design, and the row stands on ``signoff/pending``. The committed
-``model/tables/ss.json``, which the logic bench reads, comes from the netlists of the first loop.
+The ss table used to fail on a negative Kvp at range 0 (−7.8 MHz/V at 2.81 GHz). The first Kvp dwell
+opened 0.2 ns after the fine step from 127 to 64, and the ring's first whole period after that step still
+ran 21 to 27 MHz fast, more than the ±20 mV step moves it. That dwell now waits 0.8 ns (design note
+"Kvp at range 0 read negative at ss").
 
 The lock time is measured from the end of the band search. Each run starts with the codes that the
 mirrored search finds at that N, releases the divider with the DCO at one of eight phases spread over a
-DCO period, and enables the pump and detector one edge later. The model's release is half a period earlier than the
-RTL's, which now releases on the falling edge, so a first feedback edge that lands just after the release
-edge meets a detector that missed its reference edge, and the first DN pulse lasts nearly a whole period
-and drives vctrl to the pump's clip. The model's case is thus the harder one. Lock is the first cycle from which the
-mirrored lock detector holds lock and every phase error stays within 10 ps for the next 300 cycles. The
-row takes the worst over N = 8 to 16 and the eight phases, which at both corners is the phase where
-this long first pulse happens.
+DCO period, and enables the pump and detector on the falling reference edge after it, as the RTL does.
+Lock is the first cycle from which the mirrored lock detector holds lock and every phase error stays
+within 10 ps for the next 300 cycles. The row takes the worst over N = 8 to 16 and the eight phases. At
+every corner that worst case ends at the same cycle, where the lock detector's window first declares
+lock, so the figure is set by the window rather than by the loop's settling.
 
 ``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
 over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``, at least 1.5).
@@ -484,21 +461,19 @@ Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ``loop`` bench compares the model with the ten transistor cycles of the loop bench. Those cycles
-start in lock and the reference steps 30 ps later at the second edge. The model runs the same step from
-the same ratio, range, coarse code, pump code, accumulator, vctrl and first phase error, with its DCO
-trimmed so that the accumulator at which the settling run locked gives exactly N times the reference. The
-table's own frequency error is thus left out, while the start code's distance from the locked one is
-kept. ``model_error_pct`` is the largest difference of the two phase errors (feedback less reference
-edge) over the edges from the step on, divided by the step, in percent. For example, transistor errors
-of −30.0, −21.5 and −15.2 ps against model errors of −30.0, −23.0 and −15.0 ps give 5 %.
+start from the settled accumulator of the settling run, loaded through FINE and FINE_FRAC, and the
+reference steps 30 ps later at the second edge. The model runs the same step from the same ratio, range,
+coarse code, pump code, accumulator, vctrl and first phase error, with its DCO taken from the table's code
+run and the pump and detector released on the falling edge. ``model_error_pct`` is the largest difference
+of the two phase errors (feedback less reference edge) over the edges from the step on, divided by the
+step, in percent. For example, transistor errors of −30.0, −21.5 and −15.2 ps against model errors of
+−30.0, −23.0 and −15.0 ps give 5 %.
 
-The sign-off run gave 19.3 % at tt, 75.8 % at ss and 39.9 % at ff, with both responses in the closed-loop
-section. Over the first four edges after the step the two agree within a few ps at every corner. After
-that the transistors turn away from the model, because the ten transistor cycles start from the nearest
-whole FINE code rather than from the locked accumulator, which the model assumes. With the step moved to
-the fourth edge or later, ``compare`` fits that start's frequency error to the cycles before the step
-and gives it to the model as part of the start state. The loop bench steps at the second edge, so this
-is not used yet.
+The sign-off run gave 35.7 % at tt, 58.9 % at ss and 68.5 % at ff, with both responses in the closed-loop
+section. The model note "Model against the transistor step" takes the error apart on the responses of the
+run before these changes. Added as a drift fitted to the transistor run itself, which sign-off must not
+do, the check's own DCO drift brought the error to 6.6, 4.6 and 8.2 %, so the rest of it lies in the
+check's DCO and not in the loop's dynamics.
 
 Jitter estimate
 ---------------
@@ -513,31 +488,32 @@ functions of ``model/linear.py``. The ASAP7 model cards carry no flicker paramet
 is BSIM-CMG's default. The estimate is refused when the ring's figure of merit falls outside −150 to
 −165 dBc/Hz, since that points at the method rather than the ring.
 
-The table gives the ``model`` bench of the same sign-off run as the loop table, at tt and 4.8 GHz, rms
-from 10 kHz to 100 MHz:
+The estimate refused its result at every corner of the clean-clone sign-off run of commit 9e68570, since
+the ring's figure of merit came out at −149.8, −146.8 and −146.6 dBc/Hz. The table gives what each
+refused estimate found at 4.8 GHz, rms from 10 kHz to 100 MHz. These figures are not signed off.
 
-============================== ==========
-Source                         tt (ps)
-============================== ==========
-DCO devices                    1.68
-bias and vrest                 0.99
-delta-sigma dither             0.66
-charge pump                    0.27
-loop resistor                  0.16
-reference                      0.09
-divider, PFD and flop          0.09 (a kT/C estimate, not simulated)
-sign quantisation              0.09
-total                          2.09
-============================== ==========
+============================== ========== ========== ==========
+Source                         tt (ps)    ss (ps)    ff (ps)
+============================== ========== ========== ==========
+DCO devices                    1.75       2.64       2.31
+bias and vrest                 1.01       0.92       1.69
+delta-sigma dither             0.65       0.60       1.07
+charge pump                    0.27       0.30       0.32
+loop resistor                  0.16       0.19       0.17
+reference                      0.09       0.09       0.11
+divider, PFD and flop          0.09       0.11       0.09
+sign quantisation              0.09       0.09       0.11
+total                          2.15       2.88       3.08
+============================== ========== ========== ==========
 
-The free-running DCO gives −81.6 dBc/Hz at 1 MHz alone and −79.1 dBc/Hz with its bias, a figure of merit
-of −150.1 dBc/Hz. The plan's budget of −83 dBc/Hz with the bias is missed by 3.9 dB, and the total is just
-over its 2.0 ps budget, inside the specification's 5 ps and the stretch row's 3.5 ps. An earlier run
-with the first pump constant (1560), whose wider bandwidth suppresses more of the DCO's noise, gave
-1.51 ps. The figure of merit sits on the edge of the trusted range. At ff the same run refused its
-estimate at −146.8 dBc/Hz (3.08 ps before refusing), and ss stops on the model's table, so the row
-``jitter`` stands on ``signoff/pending``. The noise runs take 5.4 CPU minutes a corner. The plot below is
-from the earlier tt run.
+The free-running DCO gives −81.3, −77.5 and −77.3 dBc/Hz at 1 MHz alone and −78.9, −76.8 and −73.0
+dBc/Hz with its bias at tt, ss and ff. The plan's budget of −83 dBc/Hz with the bias is missed at every
+corner. At ff the bias gains are negative on both nodes (vbn −68.3 GHz/V, vbp −85.8 GHz/V), because the
+diode half of the stage load barely conducts when cold (design note "Ring frequency falls with the tail current at ff"). The
+kicks now cover the whole cycle (largest gap 0.086 of a cycle at tt, 0.18 before), which raised the tt
+ring noise by 0.25 dB against the 2.09 ps of the previous sign-off run (design note "Kicks that left part of the cycle unmeasured").
+The row ``jitter`` stands on ``signoff/pending``. The noise runs took 1.9 to 2.3 CPU minutes a corner. The
+plot below is from an earlier tt run.
 
 .. image:: phase_noise_tt.png
    :width: 600
@@ -545,20 +521,21 @@ from the earlier tt run.
 Run time
 --------
 
-The table gives the CPU time (user plus system) of each bench a corner in the sign-off run that made the
-loop table, with all benches running at once on 8 cores. The whole ``.ci/run`` took 169 CPU minutes and
-38 minutes of wall time, over the 150 CPU minutes that CI allows, which stands on ``signoff/pending``.
-The DCO tuning and fine benches ran outside that run (section DCO range, bands and pushing).
+The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run of
+commit 9e68570, with all benches running at once on 8 cores, as each bench prints it (for ``divider`` and
+``pump_offset`` the ngspice runs only). The whole ``.ci/run`` took 95 CPU minutes and 20 minutes of wall
+time, and the run of commit 00229aa before it, without ``dco_fine``, 83 CPU minutes and 18 minutes. The
+``model`` bench reads the table that the ``loop`` bench characterised at the same corner.
 
 =================== ========== ========== ========== ==========================
 Bench               tt (min)   ss (min)   ff (min)   In CI
 =================== ========== ========== ========== ==========================
-``loop``            34.7       33.3       36.6       yes
-``model``           12.1       11.2       13.2       yes
-``divider``         2.9        2.4        3.2        yes
-``pump_offset``     2.8        2.6        2.8        yes
-``dco_push``        2.1        1.8        3.1        yes
-``logic``           2.1 (once)                       yes
-``dco_tune``        11.9       10.1       failed     no, ``make dco-long``
-``dco_fine``        13.9       about 10   not run    no, ``make dco-long``
+``loop``            14.6       13.8       14.8       yes
+``model``           1.7        1.4        2.1        yes
+``dco_tune``        4.2        4.5        4.0        yes
+``dco_fine``        7.0        5.8        8.9        yes
+``divider``         1.2        1.2        1.3        yes
+``pump_offset``     1.3        1.3        1.2        yes
+``dco_push``        0.9        0.8        1.3        yes
+``logic``           0.9 (once)                       yes
 =================== ========== ========== ========== ==========================

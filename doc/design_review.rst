@@ -161,9 +161,12 @@ Findings on the first closed loop
        -40 C and 0.665 V the start-up never let go.
      - high
      - An error amplifier drives the mirror diode, the reference is cascoded, and the start-up senses a
-       copy of the reference device (``doc/notes/dco_bias_redesign.rst``).
-     - ``dco_push`` at every corner (row ``pushing``). The crossings were run once with
-       ``benches/bias_dco.py``.
+       copy of the reference device (design note "Ring bias redesign"). The vbp filter switch is an
+       lvt device, since the slvt one leaked into vbp in fast mode (design note "vbp filter switch leaked
+       in fast mode").
+     - ``dco_push`` at every corner (row ``pushing``, 0.342, 0.405 and 0.288 %/% at tt, ss and ff). The
+       crossings were run once with ``benches/bias_dco.py`` and still push up to 1.07 %/%, which stands
+       on ``signoff/pending``.
    * - L2
      - Nothing held the swing, so the pair's on side went into triode at ff and at SS -40 C.
      - high
@@ -198,7 +201,8 @@ Findings on the first closed loop
      - ``div23`` and ``pfd`` have a reset. A kit flop on the DCO clock retimes the release of cell 0, and
        the logic enables the pump and releases the PFD on the falling reference edge, so the detector sees
        the next reference edge.
-     - Own rows ``divider_reset`` (bench ``divider``) and ``loop_start`` (the loop's start offset).
+     - Own rows ``divider_reset`` (bench ``divider``, releases spread over one input period) and
+       ``loop_start`` (the loop's start offset).
    * - L7
      - The sign never changed in the final 20 cycles, so the loop was read before it had settled.
      - medium

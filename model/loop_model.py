@@ -60,6 +60,28 @@ def corner_table(corner):
 
 # Blocks from the table
 
+def smooth_chosen_range(bands, chosen):
+    """Bands with the period of the chosen code's range refitted as a parabola through its three measured codes.
+
+    The table is measured at coarse 0, 31 and the chosen code and interpolated linearly in between, which
+    puts a kink at the chosen code that identical coarse units cannot have. At tt the kink gave 46 codes per
+    unit below coarse 27 of range 2 and 57 above it, and a hop down from there overshot by 18 fine codes.
+    """
+    if not chosen:
+        return bands
+    range_code, coarse = chosen["range"], chosen["coarse"]
+    if range_code not in range(4) or coarse not in range(COARSE_TOP + 1):
+        raise ModelError(f"chosen code {range_code}/{coarse} outside the bands")
+    if coarse in (0, COARSE_TOP):
+        return bands
+    measured = np.array([0, coarse, COARSE_TOP])
+    smoothed = bands.copy()
+    for end in (0, 1):
+        fit = np.polyfit(measured, 1 / bands[range_code, measured, end], 2)
+        smoothed[range_code, :, end] = 1 / np.polyval(fit, np.arange(COARSE_TOP + 1))
+    return smoothed
+
+
 class Dco:
     """Frequency of every code, with the period linear in the fine code and the dither as a share of a fine step.
 
@@ -72,6 +94,7 @@ class Dco:
         bands = np.asarray(table["bands"], dtype=float)
         if bands.shape != (4, COARSE_TOP + 1, 2):
             raise ModelError(f"bands have shape {bands.shape}, not (4, 32, 2)")
+        bands = smooth_chosen_range(bands, table.get("codes_4g8"))
         self.period_low = 1 / bands[:, :, 0]
         self.period_step = (1 / bands[:, :, 0] - 1 / bands[:, :, 1]) / FINE_TOP
         if np.any(self.period_step <= 0):

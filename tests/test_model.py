@@ -269,6 +269,30 @@ def test_table_missing_or_garbled_fails(tmp_path):
     assert characterise.load(path)["r_ohm"] == 10e3
 
 
+def test_dco_smooths_the_kink_at_the_chosen_code():
+    table = synthetic_table()
+    curved = [[1 / (1 / frequency + 4e-15 * coarse ** 2) for frequency in pair]
+              for coarse, pair in enumerate(table["bands"][2])]
+    measured = {coarse: curved[coarse] for coarse in (0, 10, 31)}
+    table["bands"][2] = [[characterise.period_interpolate([(c, measured[c][end]) for c in measured], coarse)
+                          for end in (0, 1)] for coarse in range(32)]
+    dco = lm.Dco(table)
+    for coarse in (0, 9, 10, 11, 20, 31):
+        assert dco.frequency(2, coarse, 0) == pytest.approx(curved[coarse][0], rel=1e-9)
+        assert dco.frequency(2, coarse, 127) == pytest.approx(curved[coarse][1], rel=1e-9)
+
+    # other ranges and a table without a chosen code are taken as they stand
+    assert dco.frequency(1, 9, 0) == pytest.approx(table["bands"][1][9][0], rel=1e-12)
+    del table["codes_4g8"]
+    assert lm.Dco(table).frequency(2, 9, 0) == pytest.approx(table["bands"][2][9][0], rel=1e-12)
+
+    # a chosen code outside the bands
+    for chosen in ({"range": 4, "coarse": 10}, {"range": 2, "coarse": 32}, {"range": 2, "coarse": 10.5}):
+        table["codes_4g8"] = chosen
+        with pytest.raises(lm.ModelError):
+            lm.Dco(table)
+
+
 def test_kvp_follows_the_measured_points_of_each_range():
     table = synthetic_table()
     dco = lm.Dco(table)

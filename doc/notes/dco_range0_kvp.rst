@@ -64,6 +64,10 @@ pair of the same sweep), and the first dwell read 3.8 MHz high instead of 11.7 M
 after the step from fine 127 to fine 64 still runs 24 MHz fast, though, so the reading still depends on
 where the code change falls in the cycle, and the change of the characterisation is still needed.
 
+The characterisation now opens the first Kvp dwell of every range 0.8 ns after the step to fine 64
+(``KVP_SETTLE``), about two periods at ss range 0. The clean-clone sign-off run of commit 00229aa then
+characterised ss and gave bandwidth, peaking, lock time and headroom figures there.
+
 We tried to raise Kvp at range 0 in the circuit instead, and withdrew both attempts:
 
 * vrest no longer follows the range. The vrest sink (N41 in the ring bias) was moved from vbn_drive to

@@ -26,7 +26,9 @@ table for the corner. The logic bench reads the committed copies in ``model/tabl
      - Hz
      - ``bands[range][coarse] = [f at fine 0, f at fine 127]``. A DCO transient measures coarse 0 and
        31 of every range, and the code run measures the chosen coarse code. The others are
-       interpolated with the period linear in the coarse code (``bands_note`` says which).
+       interpolated with the period linear in the coarse code (``bands_note`` says which). The
+       model's DCO refits the chosen range as a parabola through its three measured codes, so that
+       the chosen code leaves no kink in the coarse step.
    * - ``fine_step_hz``, ``dither_step_hz``
      - Hz
      - local fine slope and the dither bit's step at the 4.8 GHz code

@@ -287,19 +287,19 @@ Results
 -------
 
 One run of ``signoff sim signoff/txpll.toml logic`` with the tables in ``model/tables`` gave
-``failures = 0`` and ``reset_unknowns = 0`` over the 15 cases. It took 1.0 CPU minute. These figures come from the RTL against the model's
-plant, so the DCO and pump figures in them are the model's.
+``failures = 0`` and ``reset_unknowns = 0`` over the 15 cases. It took 0.9 CPU minute. These figures
+come from the RTL against the model's plant, so the DCO and pump figures in them are the model's.
 
 ====================================== ========== ========== ==========
 Lock cases, N = 8 to 16                tt         ss         ff
 ====================================== ========== ========== ==========
-pump codes chosen                      4 to 5     6 to 10    3 to 5
-fine codes per coarse unit             47 to 55   52 to 81   53 to 65
-cycles from pump enable to lock        191 to 255 127 to 383 191 to 255
-highest frequency visited (GHz)        5.721      5.227      6.467
+pump codes chosen                      4 to 5     6 to 7     3 to 5
+fine codes per coarse unit             48 to 53   48 to 54   51 to 64
+cycles from pump enable to lock        191 to 255 127 to 255 191 to 255
+highest frequency visited (GHz)        5.724      5.095      6.470
 ====================================== ========== ========== ==========
 
 The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
-fine 64. The divider must count 1.25 times it (8.08 GHz with the fast table). The search over the
+fine 64. The divider must count 1.25 times it (8.09 GHz with the fast table). The search over the
 reset windows (``lock_tt_full_windows``) took 23 024 cycles and chose the same range, coarse code,
 pump code and codes per unit as the scaled search at that ratio, with a start code one higher.
