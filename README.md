@@ -23,7 +23,7 @@ pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −4
 ## Results
 
 Figures of one whole sign-off run (`signoff run signoff/txpll.toml`, called by `.ci/run` in a fresh
-clone of commit 9e68570 with an empty HOME) on the schematic netlists. The loop rows use the specification's two-run form:
+clone of commit 10fc788 with an empty HOME) on the schematic netlists. The loop rows use the specification's two-run form:
 the settling run keeps the detector, flop, pump and filter as transistors with the logic from its RTL and a
 behavioural oscillator and divider fitted at that corner, and the check runs ten reference cycles of the
 whole transistor deck. The model rows come from the sampled model with parameters from block runs at the
@@ -51,7 +51,7 @@ datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 | divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0, 0 | 0, 0 | 0, 0 | 0 (ours) | schematic, divider bench |
 | pump zero-charge offset, code 6 (ps) | −1.29 | 0.99 | −1.74 | −3 to 3 (ours) | schematic, pump offset bench |
 | flop decision less pump zero-charge point (ps) | 1.38 | −0.88 | 1.83 | −2 to 2 (ours) | schematic, pump offset bench |
-| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant (run after the sign-off run, see datasheet) |
+| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
 | fine reversals, 20 mismatch seeds | 0 | 0 (19 seeds, 1 dead) | 0 (19 seeds, 1 dead) | 0 | schematic, DCO fine bench, open at ss and ff |
 | fine carry kick, 63 to 64 (ps) | 0.95 | 0.16 | 1.84 | at most 2 (ours) | schematic, DCO fine bench, open at ss and ff |
 | flow | | | | | not built yet |
@@ -59,7 +59,7 @@ datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
 simulated sensitivities and device noise, and the estimate refuses its result when the ring's figure of
 merit falls outside −150 to −165 dBc/Hz, and the figure in parentheses is the one it refused. The whole
-`.ci/run` of commit 9e68570 took 20 minutes of wall time and 95 CPU minutes on 8 cores.
+`.ci/run` of commit 10fc788 took 20 minutes of wall time and 93 CPU minutes on 8 cores.
 
 ## Running it
 
