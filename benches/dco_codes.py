@@ -321,24 +321,15 @@ RUNNING_NETS = ("outp", "outn", "convp", "convn", "clk_p", "clk_n", "vrest")
 def node_voltages(path, times):
     """Voltages of the DCO's and the load's nodes at the last point of an ascii raw file up to each of the
     times (None for the end), without the device-internal ones."""
-    path = Path(path)
-    if not path.is_file():
-        raise RunError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
     try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        at = lines.index("Variables:")
-        variables = [lines[at + 1 + index].split() for index in range(count)]
-        values = lines.index("Values:")
-        numbers = " ".join(lines[values + 1:]).split()
-        rows = np.asarray(numbers, dtype=float).reshape(points, count + 1)
-    except (StopIteration, ValueError, IndexError):
-        raise RunError(f"{path}: not a whole ascii raw file") from None
+        variables, rows = measure.read_raw(path)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+    points = rows.shape[0]
     if points < 1:
         raise RunError(f"{path}: no points")
     nodes = []
-    for column, (_, name, kind) in enumerate(variables, start=1):
+    for column, (name, kind) in enumerate(variables):
         node = name[2:-1] if name.lower().startswith("v(") else name
         if kind == "voltage" and "#" not in node and ("." in node or node in RUNNING_NETS):
             nodes.append((node, column))
@@ -346,7 +337,7 @@ def node_voltages(path, times):
         raise RunError(f"{path}: no node voltage")
     found = []
     for time in times:
-        row = points - 1 if time is None else int(np.searchsorted(rows[:, 1], time, side="right")) - 1
+        row = points - 1 if time is None else int(np.searchsorted(rows[:, 0], time, side="right")) - 1
         if row < 0:
             raise RunError(f"{path}: no point up to {time:.4g} s")
         found.append({node: float(rows[row, column]) for node, column in nodes})

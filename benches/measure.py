@@ -21,6 +21,27 @@ def _waveform(t, v):
     return t, v
 
 
+def read_raw(path):
+    """(variables, values) of an ascii raw file from ngspice's write: (name, kind) of every vector, and one row a
+    point without the point index."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        at = lines.index("Variables:")
+        variables = [tuple(lines[at + 1 + index].split()[1:3]) for index in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+        values = np.asarray(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError):
+        raise ValueError(f"{path}: not a whole ascii raw file") from None
+    if count < 1 or any(len(variable) != 2 for variable in variables):
+        raise ValueError(f"{path}: not a whole ascii raw file")
+    return variables, values
+
+
 def read_wrdata(path, names):
     """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)

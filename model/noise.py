@@ -529,30 +529,14 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-def read_raw(path):
-    """(names, rows) of an ASCII raw file from ngspice's write, one row a point."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: no noise spectra")
-    head, _, values = path.read_text().partition("Values:\n")
-    _, _, listed = head.partition("Variables:\n")
-    names = [line.split("\t")[2] for line in listed.splitlines() if line.count("\t") >= 3]
-    points = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
-    words = values.split()
-    if not names or not points or len(words) != int(points[1]) * (len(names) + 1):
-        raise NoiseError(f"{path}: not a complete raw file")
-    try:
-        rows = np.array([[float(word) for word in words[start + 1:start + 1 + len(names)]]
-                         for start in range(0, len(words), len(names) + 1)])
-    except ValueError:
-        raise NoiseError(f"{path}: unreadable value in the raw file") from None
-    return names, rows
-
-
 def read_held(path):
     """{output: {device: (white A^2/Hz, flicker coefficient A^2)}} of one held state, from the spectrum of every
     noise source at the read-out frequencies; a name written twice adds in power, as in contributions."""
-    names, rows = read_raw(path)
+    try:
+        variables, rows = measure.read_raw(path)
+    except ValueError as error:
+        raise NoiseError(f"{error} (noise spectra)") from None
+    names = [name for name, _ in variables]
     frequencies = np.array(list(READOUT_HZ.values()))
     if rows.shape[0] != frequencies.size or not np.allclose(rows[:, 0], frequencies, rtol=1e-9):
         raise NoiseError(f"{path}: spectra at {rows[:, 0].tolist()} Hz, read-outs at {frequencies.tolist()} Hz")

@@ -424,3 +424,39 @@ def test_read_wrdata_rejects_a_missing_column(tmp_path):
 def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(ValueError):
         measure.read_wrdata(tmp_path / "none.txt", ["v(ref)"])
+
+
+RAW = """Title: probe
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(outp)\tvoltage
+\t2\ti(vdd)\tcurrent
+Values:
+ 0\t0.000000e+00
+\t1.000000e-01
+\t-2.000000e-03
+ 1\t1.000000e-12
+\t6.100000e-01
+\t-3.000000e-03
+"""
+
+
+def test_raw_file_known_answer_and_failures(tmp_path):
+    path = tmp_path / "probe.raw"
+    path.write_text(RAW)
+    variables, values = measure.read_raw(path)
+    assert variables == [("time", "time"), ("v(outp)", "voltage"), ("i(vdd)", "current")]
+    assert values.shape == (2, 3)
+    assert values[1].tolist() == pytest.approx([1e-12, 0.61, -3e-3])
+    path.write_text(RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(ValueError, match="not a whole"):
+        measure.read_raw(path)
+    path.write_text(RAW.replace("6.100000e-01", "six"))
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+    with pytest.raises(ValueError, match="no such file"):
+        measure.read_raw(tmp_path / "missing.raw")
