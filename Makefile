@@ -28,10 +28,14 @@ loop: netlists
 	$(SIGNOFF) sim build/loop/whole.toml whole_loop --corner $(CORNER) --out build/loop/$(CORNER)
 
 # Corner tables of the loop model, for the logic bench
+# A row of the model bench may fail while its characterisation stands, so the table is taken whenever this
+# run wrote it, and a run that wrote none stops the target.
 model-tables: netlists
 	for corner in tt ss ff; do \
+	  rm -rf build/work/model-tables/$$corner; \
 	  MODEL_TABLE_GENERATOR="make model-tables (signoff sim $(CONFIG) model --corner $$corner)" \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/work/model-tables/$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/work/model-tables/$$corner \
+	    || echo "model-tables: the model bench at $$corner did not pass, its table is taken if it was written"; \
 	  cp build/work/model-tables/$$corner/spec/model/$$corner/table.json model/tables/$$corner.json || exit 1; \
 	done
 

@@ -37,7 +37,7 @@ def options(argv=None):
     ctrl = parser.add_argument_group("registers")
     ctrl.add_argument("--div", type=number, default=16)
     ctrl.add_argument("--icp", type=number, default=6)
-    ctrl.add_argument("--pump-constant", type=number, default=900)
+    ctrl.add_argument("--pump-constant", type=number, default=1887)
     ctrl.add_argument("--band-range", type=number, default=0)
     ctrl.add_argument("--band-coarse", type=number, default=16)
     ctrl.add_argument("--fine", type=number, default=64)

@@ -36,7 +36,6 @@ FAST_EDGES = 14
 MAX_STEP = 2e-12
 TRACK_SHIFT = 8
 FRACTION_BITS = 12
-PUMP_CODE = 6
 BENCH_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 LEVELS = [ROOT / "spice" / name for name in ("dco.sp", "divider.sp", "txpll.sp")]
 BEHAVIOURAL = [HERE / "loop_oscillator.sp", HERE / "loop_divider.sp"]
@@ -282,6 +281,15 @@ wrdata loop.txt {" ".join(SAVED + list(extra_saves))}
 
 # Runs
 
+def logic_pump_code(table):
+    """Pump code that the band search picks at RATIO on this corner's table."""
+    import loop_model
+    found = loop_model.search(loop_model.Dco(table), RATIO, table["f_ref_hz"])
+    if found is None:
+        raise LoopError(f"the band search fails at N = {RATIO}")
+    return found["icp"]
+
+
 class Bench:
     """Paths, ports and codes of one corner, and the folder its runs go to."""
 
@@ -300,6 +308,7 @@ class Bench:
         self.paths = {"txpll": common + LEVELS, "txpll_settling": common + BEHAVIOURAL + [settling]}
         self.devices = devices([path.read_text() for path in (*common[1:], *LEVELS)], "txpll")
         self.codes = table["codes_4g8"]
+        self.pump_code = logic_pump_code(table)
 
     def logic(self, folder, start, pump_code):
         """The control logic compiled with the registers of the tracking entry, start as (fine, fraction)."""
@@ -313,9 +322,9 @@ class Bench:
         if done.returncode:
             raise LoopError(f"build_cosim.py failed: {done.stderr.strip() or done.stdout.strip()}")
 
-    def simulate(self, name, level, edges, stop, start, vctrl, pump_code=PUMP_CODE, extra_saves=()):
+    def simulate(self, name, level, edges, stop, start, vctrl, pump_code=None, extra_saves=()):
         folder = self.folder / name
-        self.logic(folder, start, pump_code)
+        self.logic(folder, start, self.pump_code if pump_code is None else pump_code)
         (folder / "loop.txt").unlink(missing_ok=True)
         before = child_seconds()
         spice.run(deck(self.paths[level], level, self.ports, self.load_ff, edges, stop, vctrl,
@@ -503,7 +512,7 @@ def check(bench, state):
                 "phase_error_s": [float(value) for value in errors],
                 "start": {"range": bench.codes["range"], "coarse": bench.codes["coarse"], "fine": start[0],
                           "accumulator": accumulator(start), "vctrl_v": state["vctrl_v"], "offset_s": float(errors[0]),
-                          "ratio": RATIO, "pump_code": PUMP_CODE, "track_shift": TRACK_SHIFT}}
+                          "ratio": RATIO, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}
     return found, response
 
 
@@ -545,6 +554,7 @@ def run(folder, table):
                                            "start_offset_ps", "start_phase_ps", "vctrl_excursion_mv", "spur_dbc")}
     found.update({"settling_count_error": settled["count_error"], "settling_cpu_minutes": settled["cpu_minutes"]})
     found.update(checked)
+    found["pump_code"] = bench.pump_code
     found["loop_devices"] = bench.devices
     for name in found:
         if name in RUNS:
@@ -593,6 +603,7 @@ def main():
         found, _, offsets = settle(bench, start_code(table), level="txpll")
         found.pop("cpu_minutes")
         print(f"offsets_ps: {' '.join(f'{value * 1e12:.2f}' for value in offsets)}")
+        found["pump_code"] = bench.pump_code
         found["loop_devices"] = bench.devices
         print("# every figure from the whole transistor loop")
         report(found)

@@ -1,7 +1,7 @@
-Loop filter: ripple pole against the proportional crossover, pump at code 6
+Loop filter: ripple pole against the proportional crossover, pump at code 10
 * The bench driver puts the corner header and the charge_pump netlist after the title.
 * Kvp and N are the design point, not measured.
-.param vrest=0.35 rloop=10k cripple=80f cvaractor=20f
+.param vrest=0.35 rloop=7.5k cripple=90f cvaractor=30f
 
 vsupply vdd 0 {vdd}
 vrest_src vrest 0 {vrest}
@@ -9,10 +9,10 @@ vrest_src vrest 0 {vrest}
 * pump into vrest, for Icp
 vup_a up_a 0 {vdd}
 vout_a out_a 0 {vrest}
-Xpump_a up_a 0 vdd 0 vdd vdd 0 0 out_a vdd 0 charge_pump
+Xpump_a up_a 0 vdd 0 vdd 0 vdd 0 out_a vdd 0 charge_pump
 
 * pump idle on the filter, varactor stand-in as a fixed capacitor
-Xpump_b 0 0 vdd 0 vdd vdd 0 0 vctrl vdd 0 charge_pump
+Xpump_b 0 0 vdd 0 vdd 0 vdd 0 vctrl vdd 0 charge_pump
 Rloop vctrl vrest {rloop*rscale}
 Cripple vctrl 0 {cripple*cscale}
 Cvaractor vctrl 0 {cvaractor}

@@ -44,11 +44,18 @@ in saturation only while the swing is smaller than its gate-source voltage less 
 therefore keep the single-ended swing near 150 to 200 mV at 0.665 V, with at least 80 mV beyond saturation
 for the tail and 30 mV for the pair at the output low level.
 
-The swing is held by the bias. An amplifier sets vbp so that a one-eighth replica of a stage, carrying the
-whole tail current on one side, drops 0.52 times the gate-source voltage of the reference device: 152 mV
-at ss, 172 mV at tt and 191 mV at SS models and −40 °C. The target falls where the pair's threshold
+The swing is held by the bias. An amplifier sets vbp so that a replica of half a stage, carrying the
+whole tail current on one side, drops a fixed share of the gate-source voltage of the reference device:
+158 mV at ss, 179 mV at tt and 197 mV at SS models and −40 °C. The target falls where the pair's threshold
 falls, which keeps the pair in saturation. Both load halves are slvt PMOS, the diode half 336 fins and the
 biased half 176 fins, which keeps the stage gain above what five stages need at 125 °C.
+
+The stage gain follows the swing target closely, so the target must hold under mismatch. It is the current
+of a large copy of the device that feeds the reference resistor, in a second resistor, and the tails are
+copies of the same mirror. Over the 20 mismatch seeds of the fine bench the target spreads by 3 % (one
+sigma) at every corner, and the least stage gain at the 4.8 GHz code, from operating points of the whole
+DCO, is 1.58 at tt, 1.38 at ss and 1.49 at ff, against the 1.236 that five stages need. The design note
+"Mismatch seeds whose ring stops" gives the steps that led there.
 
 The table gives the margins at the code nearest 4.8 GHz, from ``benches/bias_dco.py`` (one 12 ns run a
 column, five cycles measured after 6 ns, the DCO alone with 2 fF on each output and ``bias_fast`` high).
@@ -58,26 +65,28 @@ models at 125 °C and 0.665 V with rscale and cscale at 0.8.
 ======================= ========== ========== ========== ========== ========== ===============
 Figure                  tt         ss         ff         SS −40 °C  SS, 0.8    Target at 0.665 V
 ======================= ========== ========== ========== ========== ========== ===============
-range, coarse, fine     2, 27, 64  3, 30, 64  0, 31, 100 2, 30, 64  1, 27, 64
-frequency (GHz)         4.813      4.821      4.827      4.859      4.780
-tail current (µA)       772        684        561        673        682
-DCO supply current (mA) 4.62       4.04       3.67       4.03       4.24
-``swing_mv``            168.2      134.2      163.6      174.1      146.2      150 to 200
-``tail_vds_margin_mv``  201.9      146.2      292.7      153.6      137.4      at least 80
-``pair_vds_margin_mv``  56.0       53.1       74.0       87.4       41.4       at least 30
+range, coarse, fine     2, 27, 64  3, 30, 64  1, 28, 64  2, 31, 64  1, 27, 64
+frequency (GHz)         4.714      4.851      4.943      4.877      4.803
+tail current (µA)       772        682        764        662        675
+DCO supply current (mA) 5.53       4.74       5.85       4.79       5.21
+``swing_mv``            173.8      130.8      169.5      174.9      141.6      150 to 200
+``tail_vds_margin_mv``  199.1      148.2      267.6      154.2      141.9      at least 80
+``pair_vds_margin_mv``  49.9       56.1       76.0       86.8       45.4       at least 30
 ======================= ========== ========== ========== ========== ========== ===============
 
 Every margin is met. The swing in oscillation is under 150 mV at ss and with fast passives, because at
 125 °C the pair does not steer the whole tail current within the swing. This stands on
-``signoff/pending`` as ``ring_headroom``.
+``signoff/pending`` as ``ring_headroom``. The half-scale load replica and the larger swing reference
+raised the DCO supply current at tt by about 0.9 mA.
 
 Bias
 ~~~~
 
-The reference current is the gate-source voltage of a 32-fin device across 12 kΩ, about 20 µA at tt. An
-error amplifier senses the reference device and drives the mirror diode, so every PMOS of the mirror keeps
-about 0.3 V across it at 0.665 V. The reference then moves by 0.03 to 0.1 % for 1 % of supply, where the
-first bias, whose mirror was in triode, moved by 1.3 to 1.5 %. A start-up device pulls the reference up
+The reference current is the gate-source voltage of a 32-fin device across 1.38 kΩ, about 0.19 mA at tt,
+and the 16-fin mirrors carry about 20 µA. An error amplifier senses the reference device and drives the
+mirror diode, so every PMOS of the mirror keeps about 0.3 V across it at 0.665 V. The reference current then
+moves by less than 0.01 % for 1 % of supply, and the swing target by 0.17 to 0.19 %, where the first bias,
+whose mirror was in triode, moved by 1.3 to 1.5 %. A start-up device pulls the reference up
 while a copy of the reference device is off, and it lets go at every corner and at both crossings (start
 node 11 to 19 mV, leakage under 0.01 nA).
 
@@ -136,8 +145,8 @@ the frequency range they share, taken as a share of the larger of their two span
 neighbours are coarse c and c + 1. At a range change the top band of a range is compared with the band of
 the next range that overlaps it most. ``overlap_pct`` is the least of these overlaps.
 
-The three benches run in CI. The figures are from the clean-clone sign-off run of commit 10fc788
-(``signoff run signoff/txpll.toml`` by ``.ci/run``) on the schematic netlists. In ``dco_tune`` and
+The three benches run in CI. The figures are from ``signoff sim signoff/txpll.toml BENCH --corner C`` on
+the schematic netlists with the rebuilt swing reference, one bench and corner a run. In ``dco_tune`` and
 ``dco_fine`` the converter drives its real next stage, one ``clk_buf`` a side into 20 fF of clock wire,
 since bare converter outputs switched in about a picosecond and stopped every run at ff with a time step
 too small (design note "DCO bench traps").
@@ -145,32 +154,36 @@ too small (design note "DCO bench traps").
 ================================ ============ ==================== ==================== ===============
 Figure                           tt           ss                   ff                   Limit
 ================================ ============ ==================== ==================== ===============
-lowest frequency (GHz)           1.333        1.389                1.511                at most 2.4
-highest frequency (GHz)          7.058        5.269                10.53                at least 4.8
-least band overlap (%)           56.6         58.2                 49.1                 at least 20
+lowest frequency (GHz)           1.295        1.421                1.372                at most 2.4
+highest frequency (GHz)          6.928        5.227                10.04                at least 4.8
+least band overlap (%)           57.2         56.9                 50.0                 at least 20
 controls that do not raise f     0            0                    0                    0 (ours)
-Kvp at the 4.8 GHz code (GHz/V)  0.980        0.835                1.567
-fine reversals, 20 seeds         0            0 (19 seeds)         0 (19 seeds)         0
-least fine step (LSB)            0.338        0.749                0.013
-phase kick, 63 to 64 (ps)        0.95         0.16 (19 seeds)      1.84 (19 seeds)      at most 2 (ours)
-pushing (%/%)                    0.342        0.405                0.288                at most 0.5
-CPU, dco_tune (min)              4.1          4.5                  4.0
-CPU, dco_fine (min)              6.7          5.8                  8.6
-CPU, dco_push (min)              1.1          0.9                  1.3
+Kvp at the 4.8 GHz code (GHz/V)  0.994        0.825                1.299
+fine reversals, 20 seeds         0            0                    0                    0
+least fine step (LSB)            0.509        0.745                0.513
+phase kick, 63 to 64 (ps)        0.53         0.09                 2.14                 at most 2 (ours)
+pushing (%/%)                    0.194        0.269                0.232                at most 0.5
+CPU, dco_tune (min)              4.4          4.5                  4.2
+CPU, dco_fine (min)              5.1          4.5                  7.5
+CPU, dco_push (min)              1.1          0.9                  1.4
 ================================ ============ ==================== ==================== ===============
 
 At the ss corner ``dco_tune`` also runs the crossings that set the band ends. SS models at −40 °C and
-0.665 V reach 6.127 GHz at the top code (our row ``dco_high_cold``, at least 5.04), and SS models at
-125 °C with rscale and cscale at 0.8 reach 2.049 GHz at the bottom code (our row
+0.665 V reach 5.992 GHz at the top code (our row ``dco_high_cold``, at least 5.04), and SS models at
+125 °C with rscale and cscale at 0.8 reach 2.025 GHz at the bottom code (our row
 ``dco_low_fast_passive``, at most 2.28).
 
-Two results are open. One mismatch seed at ss (seed 13) never starts, with 0.16 mV of differential swing
-6 ns after power-up, and one at ff (seed 10) dies out from a 110 ps oscillation, so ``dco_fine`` fails at
-those corners and the fine rows stand on ``signoff/pending`` with the figures of the other 19 seeds.
-Offsets in the ring bias lower its swing target and with it the stage gain below what five stages need
-(design note "Mismatch seeds whose ring stops"). The
-crossings push up to 1.07 %/% in the bias runs. Pushing at ss fell from 0.662 to 0.405 %/% once the vbp
-filter switch stopped leaking into vbp in fast mode (design note "vbp filter switch leaked in fast mode").
+Every seed now runs at every corner. With the first bias, seed 13 at ss and seed 10 at ff stopped once
+the bias settled, because offsets in the bias lowered the swing target and with it the stage gain (design
+note "Mismatch seeds whose ring stops").
+
+One result is open. The phase kick at ff is 2.14 ps on seed 1, over our limit of 2 ps. The kick of that
+seed moves with the time step (+2.14 ps at the bench's 4.46 ps, +0.50 ps at 3.3 ps, −0.94 ps at 2.23 ps
+and −1.49 ps at 1.115 ps), so the bench does not resolve it at ff. The crossings push up to 0.79 %/% at
+the top code in the bias runs (0.67 up and 0.79 down at SS −40 °C, 0.46 and 0.50 with fast passives),
+against 1.07 %/% with the first swing reference. Pushing at ss fell from 0.662 to 0.405 %/% once the vbp
+filter switch stopped leaking into vbp in fast mode (design note "vbp filter switch leaked in fast
+mode"), and to 0.269 %/% with the rebuilt swing reference.
 
 Sign table
 ----------
@@ -212,8 +225,8 @@ When the search ends it resets the divider and the PFD, releases the divider on 
 enables the pump and releases the PFD on the falling edge after the next one. A detector released while
 the reference is high would miss that edge and read the next feedback edge a whole period early. The
 registers, the lock detector and the tracking entry are given in the design note "Control logic". At
-reset the pump constant is 900, the acquisition step 2^-5 and the tracking step 2^-10 codes a cycle,
-which the loop model below centres in the bandwidth window at tt and ff.
+reset the pump constant is 1887, the acquisition step 2^-5 and the tracking step 2^-10 codes a cycle,
+which the loop model below centres in the bandwidth window at every corner.
 
 The logic bench (``tb/logic.py``, bench ``logic``) closes the RTL in Icarus through cocotb around the
 model's plant, with the corner tables in ``model/tables/``. Its 15 cases are in ``tests/cases/logic/``:
@@ -232,7 +245,7 @@ no output unknown after reset, in 0.9 CPU minutes.
 Proportional path
 -----------------
 
-The pump drives ``vctrl``, a 10 kΩ resistor returns it to ``vrest``, and an 80 fF ripple capacitor holds
+The pump drives ``vctrl``, a 7.5 kΩ resistor returns it to ``vrest``, and a 90 fF ripple capacitor holds
 it between comparisons. The pump takes its reference current from a replica of the loop resistor, so that
 Icp·R holds over corners. Its output side now has twice the fins, which gives a full scale (code 31) of
 585, 436 and 807 µA at tt, ss and ff, against 535 and 369 µA at tt and ss in the first pump
@@ -268,7 +281,7 @@ called by bench ``loop`` of ``signoff/txpll.toml`` through ``model/bench.py``) u
 two-run form. Both runs keep the detector, flop, pump and filter at transistor level on the schematic
 netlists, and run ``txpll_ctrl`` from its RTL through ``d_cosim`` and Icarus. The logic enters by the
 tracking entry: ``hold_band`` set, BAND, FINE and FINE_FRAC loaded from the corner's 4.8 GHz code, DIV 16,
-pump code 6
+the pump code that the band search picks at N = 16 on the corner's table (code 6 in the run below)
 and a tracking step of 2^-8 codes a cycle (the bench's own register values, a faster step than the reset
 value of 2^-10). Its register writes and the divider's release come on a train
 of reference edges 0.4 ns apart, while the divider and detector are held.
@@ -385,27 +398,27 @@ search's arithmetic are copied from the RTL, and the model reads the RTL's reset
 gains and windows) from the RTL files.
 
 Every parameter comes from block runs that the ``model`` bench makes on the same netlists at the same
-corner before it runs the model (``model/characterise.py``). The table gives the main ones, from
-``python3 model/characterise.py --corner tt`` and ``--corner ff`` on the schematic netlists, which wrote
-the committed tables.
+corner before it runs the model (``model/characterise.py``). The table gives the main ones, from the
+characterisations of ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists
+(``make model-tables``), which wrote the committed tables.
 
-=================================== =============== ===============
-Figure                              tt              ff
-=================================== =============== ===============
-4.8 GHz code (range, coarse, fine)  2, 27, 53.75    0, 31, 88.17
-fine step at 4.8 GHz                3.66 MHz        5.18 MHz
-dither step at 4.8 GHz              4.46 MHz        8.54 MHz
-Kvp at 4.8 GHz                      0.984 GHz/V     1.646 GHz/V
-varactors on vctrl                  30.5 fF         33.4 fF
-all of vctrl (with Cr, pump, wire)  113.4 fF        100.4 fF
-vrest                               0.397 V         0.444 V
-pump clip limits (top code)         0.165, 0.505 V  0.160, 0.560 V
-pump full scale (code 31)           584 µA          804 µA
-zero-charge offset (code 6)         −1.48 ps        −2.13 ps
-flop decision offset                0 ± 1 ps        0 ± 1 ps
-divider delay (ring to fb, N = 8)   48.7 ps         35.7 ps
-CPU of the block runs               5.6 min         6.1 min
-=================================== =============== ===============
+=================================== =============== =============== ===============
+Figure                              tt              ss              ff
+=================================== =============== =============== ===============
+4.8 GHz code (range, coarse, fine)  2, 27, 80.81    3, 29, 85.79    1, 27, 87.50
+fine step at 4.8 GHz                3.78 MHz        2.88 MHz        4.90 MHz
+dither step at 4.8 GHz              4.30 MHz        3.45 MHz        6.07 MHz
+Kvp at 4.8 GHz                      0.972 GHz/V     0.824 GHz/V     1.294 GHz/V
+varactors on vctrl                  31.3 fF         27.3 fF         36.0 fF
+all of vctrl (with Cr, pump, wire)  124.2 fF        138.1 fF        111.0 fF
+vrest                               0.397 V         0.375 V         0.433 V
+pump clip limits (top code)         0.165, 0.505 V  0.185, 0.450 V  0.160, 0.560 V
+pump full scale (code 31)           584 µA          436 µA          805 µA
+zero-charge offset (code 6)         −1.48 ps        0.89 ps         −2.03 ps
+flop decision offset                0 ± 1 ps        0 ± 1 ps        0 ± 1 ps
+divider delay (ring to fb, N = 8)   48.4 ps         69.6 ps         35.6 ps
+CPU of the block runs               6.4 min         5.7 min         6.2 min
+=================================== =============== =============== ===============
 
 The ``model`` and ``loop`` benches of one corner share a single characterisation. The first of them to
 start runs it, and the other waits and reads its table from ``build/cache/tables/``. The table is filed
@@ -414,34 +427,43 @@ characterisation's own sources and decks, so any change of a device, a deck or t
 
 The pump code that the band search picks comes from N and the counted fine span of the chosen band, so
 it follows the fine gain. The proportional gain then holds where Kvp and the fine slope scale together,
-which they do within a range (about 10 %). Between ranges and corners they do not: the ratio of Kvp to
-the fine slope rises from 193 codes/V in range 0 to 338 in range 3 at tt, and it is 315 to 409 at ff. The
-bandwidth therefore moves with N and with the corner, and no single pump constant holds it at the design
-centre everywhere.
+which they do within a range (about 10 %). Between ranges and corners they do not. At the bands that the
+search picks, the ratio of Kvp to the fine slope is 179 to 263 codes/V at tt, 135 to 293 at ss and 257 to
+276 at ff, and it rises with the range. Before the codes are rounded the bandwidths over N and the
+corners then spread about 2.5:1, as wide as the limits, so the rounding of the pump code decides the
+margin at both ends (design note "Loop bandwidth over ratios and corners").
 
 With the first constant (1560) and a tracking step of 2^-8, the model gave 16.5 to 21.8 MHz and 2.21 dB at
 tt and 29.3 to 34.2 MHz at ff. A sweep of the constant and the tracking step through ``model/linear.py``
 on the tt and ff tables put the constant at 900 and the tracking step at 2^-10 (8.5 to 11.7 MHz at tt,
 14.1 to 18.0 MHz at ff), and that lowered the tracking gain so far that the lock time at tt rose to
-4.3 µs with the acquisition step at 2^-4. An acquisition step of 2^-5 brings it back to 1.1 µs. These
-three are now the logic's reset values.
+4.3 µs with the acquisition step at 2^-4. An acquisition step of 2^-5 brings it back to 1.1 µs. With the
+10 kΩ resistor the codes were 3 to 8, one code was 12 to 33 % of the bandwidth, and ss at N = 8 stayed at
+7.61 MHz. No constant kept more than 0.6 % of margin at both ends.
+
+The rebuilt swing reference of the ring bias lowered Kvp at ss range 0 by about a fifth, and with 6 kΩ,
+120 fF and a constant of 1810 ss at N = 8 fell to 6.71 MHz. The loop resistor is now 7.5 kΩ and the
+ripple capacitor 90 fF, with the reset pump constant at 1887. A sweep of the resistor from 6.5 to 14 kΩ
+and of every constant through ``model/linear.py`` on the three tables left no more than 4 % at both ends
+for any resistor, and 7.5 kΩ holds both rows for constants from 1877 to 1897. The ripple pole is 9.4 times
+the largest crossover at ss (128 MHz against 13.7 MHz), and the model includes it.
 
 ============================== ============ ============ ============ ====================
 Figure                         tt           ss           ff           Limit
 ============================== ============ ============ ============ ====================
-pump codes picked, N = 8 to 16 4 to 5       6 to 7       3 to 5
-``bw_min_mhz``                 8.50         7.61         12.72        at least 8
-``bw_max_mhz``                 11.59        11.84        15.67        at most 20
-``peaking_db``                 1.59         1.38         1.18         at most 2
+pump codes picked, N = 8 to 16 9 to 11      12 to 14     7 to 11
+``bw_min_mhz``                 11.40        8.317        17.36        at least 8
+``bw_max_mhz``                 17.30        17.22        19.28        at most 20
+``peaking_db``                 0.787        1.16         0.511        at most 2
 ``lock_time_us``               0.863        0.863        0.863        at most 3
-``icp_headroom``               5.78         4.01         5.85         at least 1.5 (ours)
+``icp_headroom``               2.67         2.05         2.70         at least 1.5 (ours)
 ============================== ============ ============ ============ ====================
 
-The columns are the ``model`` bench of the clean-clone sign-off run of commit 10fc788. The sign's gain is
-taken at 0.5 ps of detector jitter, below the estimate of any corner, which gives the most peaking. The low
-end at tt keeps 6 % of margin, and at ss it is missed (7.61 MHz at N = 8), which stands on
-``signoff/pending``. At ss range 0 serves N = 8, and its Kvp (about 0.3 GHz/V settled) is the lowest of
-any range and corner, while the pump code follows the fine gain.
+The columns are ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists with
+7.5 kΩ, 90 fF and the constant at 1887. The sign's gain is taken at 0.5 ps of detector jitter, below the
+estimate of any corner, which gives the most peaking. The low end keeps 4.0 % of margin (ss, N = 8) and
+the high end 3.6 % (ff, N = 13). At ss range 0 serves N = 8 and 9, and its Kvp (0.25 GHz/V at its top
+code) is the lowest of any range and corner, while the pump code follows the fine gain.
 
 The ss table used to fail on a negative Kvp at range 0 (−7.8 MHz/V at 2.81 GHz). The first Kvp dwell
 opened 0.2 ns after the fine step from 127 to 64, and the ring's first whole period after that step still

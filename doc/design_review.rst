@@ -164,13 +164,15 @@ Findings on the first closed loop
        copy of the reference device (design note "Ring bias redesign"). The vbp filter switch is an
        lvt device, since the slvt one leaked into vbp in fast mode (design note "vbp filter switch leaked
        in fast mode").
-     - ``dco_push`` at every corner (row ``pushing``, 0.342, 0.405 and 0.288 %/% at tt, ss and ff). The
-       crossings were run once with ``benches/bias_dco.py`` and still push up to 1.07 %/%, which stands
-       on ``signoff/pending``.
+     - ``dco_push`` at every corner (row ``pushing``, 0.194, 0.269 and 0.232 %/% at tt, ss and ff with
+       the rebuilt swing reference). The crossings were run with ``benches/bias_dco.py`` and still push
+       up to 0.79 %/%, which stands on ``signoff/pending``.
    * - L2
      - Nothing held the swing, so the pair's on side went into triode at ff and at SS -40 C.
      - high
-     - An amplifier sets vbp from a one-eighth replica of a stage for a swing near 180 mV.
+     - An amplifier sets vbp from a replica of half a stage for a swing near 180 mV. The swing target
+       is taken from the mirror that feeds the tails, so that mismatch in the bias does not stop the ring
+       (design note "Mismatch seeds whose ring stops").
      - ``benches/ring_headroom.sp`` and ``benches/bias_dco.py`` at the corners and crossings, figures in
        the datasheet.
    * - L3

@@ -7,7 +7,6 @@ import numpy as np
 import loop_model
 
 FINE_TOP = 127
-FINE_MID = 64
 COARSE_TOP = 31
 RATIOS = range(8, 17)
 
@@ -61,55 +60,29 @@ def fine_frequency(pair, fine):
     return 1.0 / (1.0 / f_low + (1.0 / f_high - 1.0 / f_low) * fine / FINE_TOP)
 
 
-def search_band(table, target_hz):
-    """(range, coarse) that the band search settles on for a target DCO frequency.
-
-    The lowest range whose top coarse code reaches the target at fine 64 is kept, then the largest coarse
-    code at or below the target, then the fine check with an eighth of the span to spare, with one
-    neighbour tried.
-    """
-    bands = table_bands(table)
-    for range_code, rows in enumerate(bands):
-        if fine_frequency(rows[COARSE_TOP], FINE_MID) >= target_hz:
-            break
-    else:
-        raise LoopError(f"no range reaches {target_hz / 1e9:.4f} GHz")
-    rows = bands[range_code]
-    below = [code for code in range(COARSE_TOP + 1) if fine_frequency(rows[code], FINE_MID) <= target_hz]
-    coarse = below[-1] if below else 0
-
-    tried = False
-    while True:
-        f_low, f_high = rows[coarse]
-        spare = (f_high - f_low) / 8
-        low_ok = target_hz - f_low >= spare
-        high_ok = f_high - target_hz >= spare
-        if low_ok and high_ok:
-            return range_code, coarse
-        if tried:
-            break
-        tried = True
-        if not high_ok and coarse < COARSE_TOP:
-            coarse += 1
-        elif not low_ok and coarse > 0:
-            coarse -= 1
-        else:
-            break
-    raise LoopError(f"no coarse band of range {range_code} holds {target_hz / 1e9:.4f} GHz with margin")
-
-
-def pump_code(table, n):
-    """Pump code from N and the fine span counted by the band search, as txpll_band_search divides it."""
+def logic_codes(table, n):
+    """Range, coarse and pump code that the band search picks at ratio n, run as the logic runs it on the
+    model's DCO, so that the bandwidth rows follow the codes of the logic bench and the loop."""
     f_ref = table_number(table, "f_ref_hz")
-    range_code, coarse = search_band(table, n * f_ref)
-    f_low, f_high = table_bands(table)[range_code][coarse]
-    cycles = 8 << COUNT_SHIFT
-    span = math.floor(cycles * f_high / (n * f_ref)) - math.floor(cycles * f_low / (n * f_ref))
-    if span <= 0:
-        raise LoopError(f"fine span of {span} counts at N = {n}")
-    scaled = (PUMP_CONSTANT << COUNT_SHIFT) >> 8
-    quotient = (scaled + span // 2) // span
-    return min(max(quotient, 1), PUMP_CODE_TOP)
+    table_bands(table)
+    try:
+        # the search reads no Kvp
+        dco = loop_model.Dco({"kvp_points": [], **table})
+    except (KeyError, TypeError, ValueError, ZeroDivisionError, loop_model.ModelError) as error:
+        raise LoopError(f"table does not give the model's DCO: {error!r}") from None
+    found = loop_model.search(dco, n, f_ref, COUNT_SHIFT, PUMP_CONSTANT)
+    if found is None:
+        raise LoopError(f"the band search ends with cal_fail at N = {n}")
+    return found
+
+
+def model_bands(table):
+    """Bands as the model's DCO holds them, with the chosen range refitted through its measured codes."""
+    bands = np.asarray(table_bands(table), dtype=float)
+    try:
+        return loop_model.smooth_chosen_range(bands, table.get("codes_4g8")).tolist()
+    except (KeyError, TypeError, loop_model.ModelError) as error:
+        raise LoopError(f"garbled codes_4g8: {error!r}") from None
 
 
 def kvp_at(table, range_code, f_hz, fine_gain_hz):
@@ -118,7 +91,7 @@ def kvp_at(table, range_code, f_hz, fine_gain_hz):
     Kvp and the fine step are both a capacitance step over the same ring, so their ratio holds far
     better over the bands (within about 6 % at tt) than Kvp does against frequency.
     """
-    bands = table_bands(table)
+    bands = model_bands(table)
     points, codes = table.get("kvp_points"), table.get("kvp_codes")
     if points and codes:
         if len(points) != len(codes):
@@ -242,15 +215,15 @@ def loop_at(table, n, jitter_s=None, shift=TRACK_SHIFT):
     if not isinstance(n, int) or n <= 0:
         raise LoopError(f"divide ratio must be a positive integer, got {n!r}")
     f_ref = table_number(table, "f_ref_hz")
-    range_code, coarse = search_band(table, n * f_ref)
-    f_low, f_high = table_bands(table)[range_code][coarse]
+    found = logic_codes(table, n)
+    range_code, coarse, code = found["range"], found["coarse"], found["icp"]
+    f_low, f_high = model_bands(table)[range_code][coarse]
     fine_gain = (f_high - f_low) / FINE_TOP
     step = fine_gain * table_number(table, "dither_step_hz") / table_number(table, "fine_step_hz")
 
     currents = table.get("icp_a")
     if not isinstance(currents, list) or len(currents) != PUMP_CODE_TOP + 1:
         raise LoopError(f"table icp_a must list {PUMP_CODE_TOP + 1} pump currents")
-    code = pump_code(table, n)
     icp = currents[code]
     if not isinstance(icp, (int, float)) or not math.isfinite(icp) or icp <= 0:
         raise LoopError(f"pump code {code} has no positive current: {icp!r}")

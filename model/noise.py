@@ -846,7 +846,7 @@ def measure_corner(table, folder, setup_=None):
     found["held"] = ring_noise(run, table, found["states"])
     found["bias"] = bias_noise(run, table, found["states"][0], found["gain_vbn_hz_per_v"],
                                found["gain_vbp_hz_per_v"])
-    found["pump_code"] = linear.pump_code(table, RATIO)
+    found["pump_code"] = linear.logic_codes(table, RATIO)["icp"]
     found["pump"] = pump_noise(run, table, found["pump_code"])
     found["vdd"], found["corner"], found["seconds"] = run.setup.vdd, run.setup.corner, run.seconds
     found["step_limit_s"] = run.step_limit

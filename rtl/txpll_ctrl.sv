@@ -12,7 +12,8 @@ module txpll_ctrl #(
     parameter logic [4:0]  RESET_COARSE = 5'd16,
     parameter logic [6:0]  RESET_FINE = 7'd64,
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd900,
+    // Middle of the constants that hold the model's bandwidth inside 8 to 20 MHz on the corner tables
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1887,
     parameter int          BIAS_WAIT = 4096
 ) (
     input  logic        ref_clk,

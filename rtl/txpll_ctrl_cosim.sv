@@ -5,7 +5,7 @@
 module txpll_ctrl_cosim #(
     parameter logic [4:0]  DIV = 5'd16,
     parameter logic [4:0]  ICP = 5'd6,
-    parameter logic [10:0] PUMP_CONSTANT = 11'd900,
+    parameter logic [10:0] PUMP_CONSTANT = 11'd1887,
     parameter logic [1:0]  BAND_RANGE = 2'd0,
     parameter logic [4:0]  BAND_COARSE = 5'd16,
     parameter logic [6:0]  FINE = 7'd64,

@@ -6,7 +6,7 @@
 
 module txpll_regs #(
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd900,
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1887,
     parameter logic [3:0]  RESET_ACQ_SHIFT = 4'd5,
     parameter logic [3:0]  RESET_TRACK_SHIFT = 4'd10,
     parameter logic [3:0]  RESET_COUNT_SHIFT = 4'd8,

@@ -2,7 +2,7 @@
 .subckt txpll ref clk_p clk_n range0 range1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
 + coarse16 coarse17 coarse18 coarse19 coarse20 coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29 coarse30
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 dither icp0 icp1 icp2 icp3 icp4 pump_en div_rst pfd_rst bias_fast
-+ n0 n1 n2 n3 n4 early fb vctrl vdd vss rloop=10k cripple=80f
++ n0 n1 n2 n3 n4 early fb vctrl vdd vss rloop=7.5k cripple=90f
 
 * oscillator and its outputs
 xdco vctrl vrest range0 range1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15
@@ -21,6 +21,7 @@ xflop up dn early vdd vss bb_flop
 xpump up dn pump_en icp0 icp1 icp2 icp3 icp4 vctrl vdd vss charge_pump
 
 * proportional path filter
+* 7.5k with the reset pump constant holds 8 to 20 MHz at every corner and N; 90f keeps R times all of vctrl near 0.93 ns
 rzero vctrl vrest {rloop*rscale}
 cripple vctrl vss {cripple*cscale}
 

@@ -81,27 +81,37 @@ def test_more_jitter_means_less_peaking():
 
 
 def flat(low, high):
-    return {"f_ref_hz": 300e6, "bands": [[[low, high]] * 32 for _ in range(4)]}
+    return {"f_ref_hz": 300e6, "bands": [[[low, high]] * 32 for _ in range(4)], "fine_step_hz": 3e6,
+            "dither_step_hz": 3e6, "kvp_hz_per_v": 1e9}
 
 
 def test_pump_code_as_the_search_divides():
     # counts over 2048 cycles: floor(2048 * 4.92 / 4.8) - floor(2048 * 4.72 / 4.8) = 2099 - 2013 = 86,
-    # and the code is (constant + 43) // 86, 10 for the reset constant of 900
+    # and the code is (constant + 43) // 86
     constant = linear.PUMP_CONSTANT
-    assert linear.search_band(flat(4.72e9, 4.92e9), 4.8e9) == (0, 0)
-    assert linear.pump_code(flat(4.72e9, 4.92e9), 16) == (constant + 43) // 86
+    assert linear.logic_codes(flat(4.72e9, 4.92e9), 16)["icp"] == min((constant + 43) // 86, 31)
     # twice the fine span, about half the code: 2141 - 1971 = 170 counts
-    assert linear.pump_code(flat(4.62e9, 5.02e9), 16) == (constant + 85) // 170
+    assert linear.logic_codes(flat(4.62e9, 5.02e9), 16)["icp"] == min((constant + 85) // 170, 31)
     # the same span in counts at half the ratio and half the frequency gives the same code
-    assert linear.pump_code(flat(2.36e9, 2.46e9), 8) == (constant + 43) // 86
+    assert linear.logic_codes(flat(2.36e9, 2.46e9), 8)["icp"] == min((constant + 43) // 86, 31)
 
 
-def test_search_band_brackets_the_target():
-    found = linear.search_band(table(), 4.8e9)
-    pair = table()["bands"][found[0]][found[1]]
+def test_search_brackets_the_target():
+    found = linear.logic_codes(table(), 16)
+    pair = table()["bands"][found["range"]][found["coarse"]]
     spare = (pair[1] - pair[0]) / 8
     assert pair[0] + spare <= 4.8e9 <= pair[1] - spare
-    assert found[0] == 3
+    assert found["range"] == 3
+
+
+def test_bandwidth_takes_the_logic_pump_code(monkeypatch):
+    # a pump code twice as large doubles Icp, so the proportional crossover and the bandwidth rise
+    low = linear.loop_at(table(), 16)
+    codes = linear.logic_codes(table(), 16)
+    monkeypatch.setattr(linear, "logic_codes", lambda table_, n: {**codes, "icp": 2 * codes["icp"]})
+    high = linear.loop_at(table(), 16)
+    assert high.icp == pytest.approx(2 * low.icp)
+    assert linear.bandwidth_peaking_of(high)[0] > 1.5 * linear.bandwidth_peaking_of(low)[0]
 
 
 def test_logic_constants_match_the_rtl():
@@ -158,4 +168,4 @@ def test_garbled_table_fails(change):
 
 def test_target_out_of_every_range_fails():
     with pytest.raises(linear.LoopError):
-        linear.search_band(table(), 20e9)
+        linear.logic_codes(table(), 70)

@@ -29,20 +29,26 @@ N 560 40 560 100 {lab=pbias}
 N 800 40 800 100 {lab=pbias}
 N 1040 40 1040 100 {lab=pbias}
 C {lab_pin.sym} 120 40 0 0 {name=l1 lab=pbias}
-C {pfet.sym} 100 100 2 0 {name=N1 model=pmos_lvt l=42n nfin=16}
+C {pfet.sym} 100 100 2 0 {name=N1 model=pmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 80 70 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 80 100 0 0 {name=l3 lab=vdd}
-T {mirror diode, 16 fins at 42 nm
-so every mirror runs in weak
-inversion with 0.1 V to spare} 140 140 0 0 0.15 0.15 {}
+T {mirror diode at the density of
+the 16-fin unit, so every mirror
+runs in weak inversion with 0.1 V
+to spare. 64 fins hold the pbias
+pole up against the gates of N3
+and N42, without which the loop
+rang for 3 ns after a warm start} 140 140 0 0 0.15 0.15 {}
 C {pfet.sym} 340 100 2 1 {name=N2 model=pmos_lvt l=42n nfin=16}
 C {lab_pin.sym} 360 70 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 360 100 0 1 {name=l5 lab=vdd}
 T {feeds N8 at the R1 current} 380 110 0 0 0.15 0.15 {}
-C {pfet.sym} 580 100 2 1 {name=N3 model=pmos_lvt l=42n nfin=16}
+C {pfet.sym} 580 100 2 1 {name=N3 model=pmos_lvt l=84n nfin=256}
 C {lab_pin.sym} 600 70 0 1 {name=l6 lab=vdd}
 C {lab_pin.sym} 600 100 0 1 {name=l7 lab=vdd}
-T {feeds R1, matched to N2} 620 110 0 0 0.15 0.15 {}
+T {feeds R1, matched to N42; 256 fins
+keep their offset small, 84 nm gives
+8.8 times the N2 current} 620 110 0 0 0.15 0.15 {}
 C {pfet.sym} 820 100 2 1 {name=N4 model=pmos_lvt l=42n nfin=16}
 C {lab_pin.sym} 840 70 0 1 {name=l8 lab=vdd}
 C {lab_pin.sym} 840 100 0 1 {name=l9 lab=vdd}
@@ -55,13 +61,14 @@ T {one reference current into
 R2 for the cascode gates} 1100 110 0 0 0.15 0.15 {}
 
 N 80 130 80 270 {lab=pbias}
-C {nfet.sym} 60 300 0 0 {name=N6 model=nmos_lvt l=42n nfin=8}
+C {nfet.sym} 60 300 0 0 {name=N6 model=nmos_lvt l=42n nfin=32}
 C {lab_pin.sym} 40 300 0 0 {name=l12 lab=ref_drain}
 C {lab_pin.sym} 80 330 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 80 300 0 1 {name=l14 lab=vss}
 T {error amplifier of the
 reference loop, drives the
-mirror diode N1} -60 350 0 0 0.15 0.15 {}
+mirror diode N1; 32 fins for
+its four unit currents} -60 350 0 0 0.15 0.15 {}
 
 N 360 130 360 200 {lab=ref_drain}
 N 360 200 360 270 {lab=ref_drain}
@@ -75,8 +82,8 @@ rings at ff} 460 250 0 0 0.15 0.15 {}
 C {nfet.sym} 340 300 0 0 {name=N7 model=nmos_lvt l=42n nfin=32}
 C {lab_pin.sym} 320 300 0 0 {name=l17 lab=cascode}
 C {lab_pin.sym} 360 300 0 1 {name=l18 lab=vss}
-T {cascode, holds N8 at the drain
-voltage of N13} 200 340 0 0 0.15 0.15 {}
+T {cascode, holds the N8 drain
+near its gate voltage} 200 340 0 0 0.15 0.15 {}
 N 360 330 360 400 {lab=ref_source}
 N 360 400 360 470 {lab=ref_source}
 C {lab_pin.sym} 360 400 0 1 {name=l19 lab=ref_source}
@@ -91,10 +98,11 @@ spread moves Vgs by only ~8 mV} 200 545 0 0 0.15 0.15 {}
 N 600 130 600 200 {lab=ref_gate}
 N 600 200 600 270 {lab=ref_gate}
 C {lab_pin.sym} 600 200 0 1 {name=l23 lab=ref_gate}
-C {res.sym} 600 300 0 0 {name=R1 value='12k*rscale' m=1}
+C {res.sym} 600 300 0 0 {name=R1 value='1.38k*rscale' m=1}
 C {lab_pin.sym} 600 330 0 1 {name=l24 lab=vss}
-T {Vgs of N8 over R1 gives about
-20 uA at tt} 620 340 0 0 0.15 0.15 {}
+T {Vgs of N8 over R1, R1CURRENT,
+while N2 and the other unit
+mirrors carry about 20 uA} 620 340 0 0 0.15 0.15 {}
 
 N 840 130 840 200 {lab=nbias}
 N 840 200 840 270 {lab=nbias}
@@ -140,27 +148,21 @@ reference is off; off once
 start falls} 620 610 0 0 0.15 0.15 {}
 
 T {swing reference} 1260 -40 0 0 0.3 0.3 {}
-C {res.sym} 1320 160 0 0 {name=R4 value='7.8k*rscale' m=1}
+C {res.sym} 1320 160 0 0 {name=R4 value='0.91k*rscale' m=1}
 C {lab_pin.sym} 1320 130 0 1 {name=l39 lab=vdd}
 T {swing target = N13 current x R4,
-about 0.52 Vgs of N8, which
+SWINGRATIO Vgs of N8, which
 tracks the pair threshold} 1340 150 0 0 0.15 0.15 {}
 N 1320 190 1320 230 {lab=swing_ref}
 N 1320 230 1320 270 {lab=swing_ref}
 C {lab_pin.sym} 1320 230 0 1 {name=l40 lab=swing_ref}
-C {nfet.sym} 1300 300 0 0 {name=N12 model=nmos_lvt l=42n nfin=32}
-C {lab_pin.sym} 1280 300 0 0 {name=l41 lab=cascode}
-C {lab_pin.sym} 1320 300 0 1 {name=l42 lab=vss}
-T {cascode, keeps vdd off the
-N13 drain} 1340 320 0 0 0.15 0.15 {}
-N 1320 330 1320 400 {lab=swing_tail}
-N 1320 400 1320 470 {lab=swing_tail}
-C {lab_pin.sym} 1320 400 0 1 {name=l43 lab=swing_tail}
-C {nfet.sym} 1300 500 0 0 {name=N13 model=nmos_lvt l=42n nfin=32}
-C {lab_pin.sym} 1280 500 0 0 {name=l44 lab=ref_gate}
-C {lab_pin.sym} 1320 530 0 1 {name=l45 lab=vss}
-C {lab_pin.sym} 1320 500 0 1 {name=l46 lab=vss}
-T {copy of N8} 1340 510 0 0 0.15 0.15 {}
+C {nfet.sym} 1300 300 0 0 {name=N13 model=nmos_lvt l=336n nfin=256}
+C {lab_pin.sym} 1280 300 0 0 {name=l44 lab=swing_gate}
+C {lab_pin.sym} 1320 330 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 1320 300 0 1 {name=l46 lab=vss}
+T {copy of N43; at 336 nm vdd on
+its drain moves it little, so
+it needs no cascode} 1340 320 0 0 0.15 0.15 {}
 
 T {tail replica and current ranges} 1500 -40 0 0 0.3 0.3 {}
 N 1520 40 1520 100 {lab=pbias}
@@ -248,15 +250,17 @@ C {lab_pin.sym} 2520 300 0 1 {name=l81 lab=vss}
 T {as N17 and N18} 2540 310 0 0 0.15 0.15 {}
 
 T {load replica and swing amplifier} 2740 -40 0 0 0.3 0.3 {}
-C {pfet.sym} 2780 100 2 0 {name=N25 model=pmos_slvt l=21n nfin=42}
+C {pfet.sym} 2780 100 2 0 {name=N25 model=pmos_slvt l=21n nfin=168}
 C {lab_pin.sym} 2760 70 0 0 {name=l82 lab=vdd}
 C {lab_pin.sym} 2760 100 0 0 {name=l83 lab=vdd}
-T {diode half at 1/8} 2700 20 0 0 0.15 0.15 {}
-C {pfet.sym} 2900 100 2 1 {name=N26 model=pmos_slvt l=21n nfin=22}
+T {diode half at 1/2} 2700 20 0 0 0.15 0.15 {}
+C {pfet.sym} 2900 100 2 1 {name=N26 model=pmos_slvt l=21n nfin=88}
 C {lab_pin.sym} 2880 100 0 0 {name=l84 lab=vbp_drive}
 C {lab_pin.sym} 2920 70 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 2920 100 0 1 {name=l86 lab=vdd}
-T {biased half at 1/8} 2940 110 0 0 0.15 0.15 {}
+T {biased half at 1/2; at 1/8 the
+offsets of N26 and N28 against
+the stages moved the gain most} 2940 110 0 0 0.15 0.15 {}
 N 2800 100 2800 130 {lab=replica}
 N 2760 130 2800 130 {lab=replica}
 N 2800 130 2840 130 {lab=replica}
@@ -264,19 +268,19 @@ N 2840 130 2920 130 {lab=replica}
 N 2840 130 2840 200 {lab=replica}
 N 2840 200 2840 270 {lab=replica}
 C {lab_pin.sym} 2840 200 0 1 {name=l87 lab=replica}
-C {nfet.sym} 2820 300 0 0 {name=N27 model=nmos_lvt l=21n nfin=26}
+C {nfet.sym} 2820 300 0 0 {name=N27 model=nmos_lvt l=21n nfin=104}
 C {lab_pin.sym} 2800 300 0 0 {name=l88 lab=vdd}
 C {lab_pin.sym} 2840 300 0 1 {name=l89 lab=vss}
 T {pair replica, on side} 2860 320 0 0 0.15 0.15 {}
 N 2840 330 2840 400 {lab=load_tail}
 N 2840 400 2840 470 {lab=load_tail}
 C {lab_pin.sym} 2840 400 0 1 {name=l90 lab=load_tail}
-C {nfet.sym} 2820 500 0 0 {name=N28 model=nmos_lvt l=42n nfin=26}
+C {nfet.sym} 2820 500 0 0 {name=N28 model=nmos_lvt l=42n nfin=104}
 C {lab_pin.sym} 2800 500 0 0 {name=l91 lab=vbn_drive}
 C {lab_pin.sym} 2840 530 0 1 {name=l92 lab=vss}
 C {lab_pin.sym} 2840 500 0 1 {name=l93 lab=vss}
 T {tail replica, the stage current
-at 1/8} 2860 510 0 0 0.15 0.15 {}
+at 1/2} 2860 510 0 0 0.15 0.15 {}
 
 C {pfet.sym} 3100 100 2 0 {name=N29 model=pmos_slvt l=84n nfin=256}
 C {lab_pin.sym} 3080 70 0 0 {name=l94 lab=vdd}
@@ -294,14 +298,15 @@ N 3080 130 3120 130 {lab=amp_mirror}
 N 3080 130 3080 200 {lab=amp_mirror}
 N 3080 200 3080 270 {lab=amp_mirror}
 C {lab_pin.sym} 3080 200 0 0 {name=l98 lab=amp_mirror}
-C {nfet.sym} 3060 300 0 0 {name=N31 model=nmos_lvt l=84n nfin=64}
+C {nfet.sym} 3060 300 0 0 {name=N31 model=nmos_lvt l=84n nfin=256}
 C {lab_pin.sym} 3040 300 0 0 {name=l99 lab=replica}
 C {lab_pin.sym} 3080 300 0 1 {name=l100 lab=vss}
-C {nfet.sym} 3300 300 0 1 {name=N32 model=nmos_lvt l=84n nfin=64}
+C {nfet.sym} 3300 300 0 1 {name=N32 model=nmos_lvt l=84n nfin=256}
 C {lab_pin.sym} 3320 300 0 1 {name=l101 lab=swing_ref}
 C {lab_pin.sym} 3280 300 0 0 {name=l102 lab=vss}
 T {input pair; a replica low level
-above swing_ref raises vbp} 3340 330 0 0 0.15 0.15 {}
+above swing_ref raises vbp. 256
+fins for a small offset} 3340 330 0 0 0.15 0.15 {}
 N 3280 130 3280 200 {lab=vbp_drive}
 N 3280 200 3280 270 {lab=vbp_drive}
 N 3280 200 3400 200 {lab=vbp_drive}
@@ -424,6 +429,28 @@ T {sink from the replica, keeps vrest
 low in impedance as the far end
 of the loop resistor} 4460 510 0 0 0.15 0.15 {}
 
+C {pfet.sym} 1300 440 2 1 {name=N42 model=pmos_lvt l=84n nfin=256}
+C {lab_pin.sym} 1280 440 0 0 {name=l140 lab=pbias}
+C {lab_pin.sym} 1320 410 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 1320 440 0 1 {name=l142 lab=vdd}
+T {copy of N3, so the swing follows
+the R1 current as the tails do,
+with no weak-inversion ratio
+between them} 1340 420 0 0 0.15 0.15 {}
+N 1320 470 1320 530 {lab=swing_gate}
+N 1320 530 1320 570 {lab=swing_gate}
+C {lab_pin.sym} 1320 530 0 1 {name=l143 lab=swing_gate}
+C {nfet.sym} 1300 600 0 0 {name=N43 model=nmos_lvt l=336n nfin=256}
+C {lab_pin.sym} 1280 600 0 0 {name=l144 lab=swing_gate}
+C {lab_pin.sym} 1320 630 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 1320 600 0 1 {name=l146 lab=vss}
+T {swing diode; 336 nm takes it
+towards strong inversion, which
+shrinks the current error of an
+offset. At 672 nm its gate voltage
+left N42 near triode at 125 C with
+fast passives} 1340 620 0 0 0.15 0.15 {}
+
 C {code_shown.sym} 0 900 0 0 {name=wires only_toplevel=false value="Cw_pbias pbias vss \{cwire*cscale\}
 Cw_ref_drain ref_drain vss \{cwire*cscale\}
 Cw_ref_source ref_source vss \{cwire*cscale\}
@@ -432,7 +459,7 @@ Cw_start start vss \{cwire*cscale\}
 Cw_cascode cascode vss \{cwire*cscale\}
 Cw_nbias nbias vss \{cwire*cscale\}
 Cw_swing_ref swing_ref vss \{cwire*cscale\}
-Cw_swing_tail swing_tail vss \{cwire*cscale\}
+Cw_swing_gate swing_gate vss \{cwire*cscale\}
 Cw_vbn_replica vbn_replica vss \{cwire*cscale\}
 Cw_replica_tail replica_tail vss \{cwire*cscale\}
 Cw_vbn_drive vbn_drive vss \{cwire*cscale\}

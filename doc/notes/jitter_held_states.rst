@@ -44,3 +44,18 @@ each output agreed with the three separate runs within 4e-7, those of its five l
 through a capacitance) is now taken at 1 MHz instead of being averaged from 0.1 to 10 MHz. Such sources
 are far below the stage's own devices, and the whole estimate on the same tt table and netlists came out
 the same to four digits.
+
+Held states without an operating point at ff
+--------------------------------------------
+
+With the 7.5 kΩ loop resistor the ``model`` bench at ff stopped in the held runs. The tenth held state
+found no operating point (gmin stepping, source stepping and the transient operating point all failed),
+and since each state starts from the one before, the states after it failed as well. The states barely
+differ from those of the run before, which passed, so the deck sat at the edge of convergence. The same
+state run alone failed with the deck's options, and passed with rshunt at 1e8 or with gmin at 1e-15, but
+each of those alone failed at another state of the full run (the 16th and the 10th), as did the full run
+with every state started afresh (``reset``).
+
+The held deck now sets rshunt to 1e8 and gmin to 1e-10. All 20 states of that ff deck then solved, in
+50 CPU seconds. The white and flicker sums of each output at states 0 and 5 agreed with those of the
+earlier options within 1e-5. These were runs of the bench's own held deck, copied out of the failed run.

@@ -38,7 +38,9 @@ xbuffer_n oscb clk_n vddl vss clk_buf
 bsense_fm sense_fm 0 v=@FM@
 
 * KLU breaks .noise, so the sparse solver is used.
-.options method=trap rshunt=1e9
+* At ff some held states found no operating point, and one failure left every later state without one.
+* 1e8 and a gmin of 1e-10 solve all of them and move the noise by about 1e-6.
+.options method=trap rshunt=1e8 gmin=1e-10
 .options sparse
 
 .control
