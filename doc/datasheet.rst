@@ -240,7 +240,9 @@ commit 9e68570 the case ``drift_coarse_hop`` failed on the renewed tt table, bec
 interpolation between measured coarse codes put a kink at the chosen code and the hop overshot by 18 fine
 codes (design note "Loss of lock after a coarse hop in the drift case"). With the plant's chosen range
 refitted through its three measured codes, the sign-off run of commit 10fc788 gave 0 failed checks and
-no output unknown after reset, in 0.9 CPU minutes.
+no output unknown after reset, in 0.9 CPU minutes. The sign-off run of commit 6804c85, on the tables of the
+rebuilt swing reference and 7.5 kΩ with the constant at 1887, gave the same in 2.2 CPU minutes on a slower
+machine.
 
 Proportional path
 -----------------
@@ -281,7 +283,8 @@ called by bench ``loop`` of ``signoff/txpll.toml`` through ``model/bench.py``) u
 two-run form. Both runs keep the detector, flop, pump and filter at transistor level on the schematic
 netlists, and run ``txpll_ctrl`` from its RTL through ``d_cosim`` and Icarus. The logic enters by the
 tracking entry: ``hold_band`` set, BAND, FINE and FINE_FRAC loaded from the corner's 4.8 GHz code, DIV 16,
-the pump code that the band search picks at N = 16 on the corner's table (code 6 in the run below)
+the pump code that the band search picks at N = 16 on the corner's table (codes 9, 12 and 7 in the run
+below)
 and a tracking step of 2^-8 codes a cycle (the bench's own register values, a faster step than the reset
 value of 2^-10). Its register writes and the divider's release come on a train
 of reference edges 0.4 ns apart, while the divider and detector are held.
@@ -309,30 +312,31 @@ integral path no longer walks off a lost fraction (design note "Fine fraction at
 entry, longer than either run (design note "Bias filter at the tracking entry").
 
 The table gives the ``loop`` bench of one whole sign-off run (``signoff run signoff/txpll.toml``, called
-by ``.ci/run`` in a fresh clone of commit 10fc788 with an empty HOME), on the schematic netlists. At each
+by ``.ci/run`` in a fresh clone of commit 6804c85 with an empty HOME), on the schematic netlists. At each
 corner the ``loop`` bench characterised the blocks and the ``model`` bench read its table.
 
 ============================================ ========== ======== ======== ======== ==================
 Figure                                       Run        tt       ss       ff       Limit
 ============================================ ========== ======== ======== ======== ==================
-4.8 GHz code (range, coarse, fine)           table      2, 27,   3, 29,   0, 31,
-                                                        52.65    72.51    87.52
-fb − ref at the closing edge (ps)            settling   197.9    198.8    194.9
-``start_offset_ps``                          settling   −2.1     −1.2     −5.1     −20 to 20 (ours)
-``vctrl_excursion_mv``                       settling   142.4    107.5    194.9
-``lock_error_ps``, final 20 cycles           settling   3.58     2.95     5.03     at most 10
-``sign_flips``, final 20 cycles              settling   15       8        10       at least 1 (ours)
-sign changes before the phase step           settling   16       16       11
-``spur_dbc``                                 settling   −57.6    −61.2    −49.3    at most −35
+4.8 GHz code (range, coarse, fine)           table      2, 27,   3, 29,   1, 27,  
+                                                        80.81    85.79    87.50   
+pump code, band search at N = 16             table      9        12       7       
+fb − ref at the closing edge (ps)            settling   197.0    197.7    195.6   
+``start_offset_ps``                          settling   −3.0     −2.3     −4.4     −20 to 20 (ours)
+``vctrl_excursion_mv``                       settling   186.6    174.7    199.2   
+``lock_error_ps``, final 20 cycles           settling   3.35     3.06     3.56     at most 10
+``sign_flips``, final 20 cycles              settling   12       10       11       at least 1 (ours)
+sign changes before the phase step           settling   14       10       12      
+``spur_dbc``                                 settling   −55.1    −57.3    −51.5    at most −35
 ``count_error``                              check      0        0        0        0
-``power_mw``                                 check      3.59     3.00     3.13     at most 20 at tt
-``step_correction_pct``                      check      63.5     38.7     37.4
-start error of the check (ps)                check      −0.21    −0.19    −0.19
-``model_error_pct``                          check      35.7     58.9     68.5     at most 20
-CPU of the characterisation (min)                       2.9      2.6      2.9
-CPU of the settling run (min)                           6.0      6.0      6.1
-CPU of the check (min)                                  4.5      4.0      4.7
-CPU of the whole bench (min)                            14.0     13.2     14.3
+``power_mw``                                 check      4.30     3.57     4.76     at most 20 at tt
+``step_correction_pct``                      check      75.6     66.3     41.4    
+start error of the check (ps)                check      −0.22    −0.13    −0.25   
+``model_error_pct``                          check      30.6     25.5     63.9     at most 20
+CPU of the characterisation (min)                       5.4      5.6      6.2     
+CPU of the settling run (min)                           13.4     15.6     15.1    
+CPU of the check (min)                                  11.8     10.0     12.0    
+CPU of the whole bench (min)                            32.1     32.8     34.9    
 ============================================ ========== ======== ======== ======== ==================
 
 The transistor responses, feedback less reference per cycle from the edge before the step, are:
@@ -340,24 +344,25 @@ The transistor responses, feedback less reference per cycle from the edge before
 ===== ========== ========== ========== ========== ========== ==========
 Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
 ===== ========== ========== ========== ========== ========== ==========
-0     −2.27      −2.27      −1.69      −1.69      −2.12      −2.12
-1     −28.59     −30.09     −29.55     −29.99     −30.08     −28.98
-2     −21.55     −21.23     −24.74     −23.39     −18.62     −13.70
-3     −18.76     −17.13     −22.72     −19.77     −12.71     −5.13
-4     −14.46     −11.16     −19.60     −14.48     −15.52     −6.48
-5     −11.50     −6.62      −17.36     −10.11     −12.93     −1.42
-6     −12.34     −6.27      −18.01     −9.03      −12.61     1.44
-7     −10.86     −3.10      −17.10     −5.87      −13.50     2.99
-8     −12.66     −3.66      −16.68     −3.22      −19.98     −2.12
-9     −11.88     −1.16      −18.75     −1.08      −19.63     0.92
+0     −1.96      −1.96      −2.08      −2.08      −1.79      −1.79
+1     −30.01     −29.40     −31.98     −31.40     −32.15     −29.71
+2     −24.16     −22.38     −24.23     −22.90     −24.09     −18.69
+3     −17.23     −14.16     −17.93     −16.08     −19.00     −11.14
+4     −15.07     −11.08     −13.79     −11.19     −20.01     −10.25
+5     −11.23     −6.01      −13.35     −10.09     −17.35     −5.50
+6     −11.31     −5.24      −11.56     −7.09      −16.08     −2.22
+7     −9.02      −1.81      −10.48     −4.86      −15.80     0.01
+8     −10.26     −2.21      −10.08     −3.28      −19.99     −2.71
+9     −8.81      0.37       −12.16     −4.52      −19.58     −0.39
 ===== ========== ========== ========== ========== ========== ==========
 
-The first two cycles after the step agree within 5 ps at every corner. The transistors then stay 11 to
-19 ps early, while the model returns to within about 3 ps of zero. The check starts from the exact
-settled accumulator, so what is left is a static offset of 1.5 to 3 MHz between the transistor DCO at
-that accumulator and the table that the settling run and the model share (design notes "Start of the
-transistor check" and "Model against the transistor step"). ``model_agreement`` stands on
-``signoff/pending``. The correction now has the right sign at every corner.
+The first two cycles after the step agree within 2.5 ps at tt and ss and 5.4 ps at ff. The transistors
+then stay 9 to 20 ps early, while the model returns to within about 5 ps of zero. In the runs before the
+bias and loop filter changes the same pattern came from a static offset of 1.5 to 3 MHz between the
+transistor DCO at the settled accumulator and the table that the settling run and the model share
+(design notes "Start of the transistor check" and "Model against the transistor step"). We have not taken
+this run's responses apart. ``model_agreement`` stands on ``signoff/pending``. The correction has the right
+sign at every corner.
 
 The spur is the 300 MHz component of the oscillator phase of the settling run over its final 20 cycles,
 as 20 log10(phi/2). It holds the vctrl ripple of the transistor pump and filter through Kvp, and not what
@@ -367,23 +372,22 @@ transistor check, with ``bias_fast`` still high from the bias timer, and the log
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 
-The bench took 13 to 15 CPU minutes a corner in that run, within the 15 we planned, and 15 to 17 in the
-run of commit 00229aa with the same figures. The detector does not converge with a time-step limit above
-2 ps, so the settling run cost about 1.6 CPU seconds a reference cycle in that run and the whole deck
-about 27 (loop note "Settling run time step"). The deck holds 585 BSIM-CMG devices, over the plan's 500,
+The bench took 32 to 35 CPU minutes a corner in that run, against 13 to 15 in the run of commit 10fc788
+on a faster machine and the 15 we planned. The detector does not converge with a time-step limit above
+2 ps (loop note "Settling run time step"). The deck holds 586 BSIM-CMG devices, over the plan's 500,
 after the bias redesign and the divider's release flop.
 
 =================== ======= ==========================================
 Block               Devices Notes
 =================== ======= ==========================================
-``dco``             320     ring, bias, 44 capacitor pairs, 39 plate drivers
+``dco``             321     ring, bias, 44 capacitor pairs, 39 plate drivers
 ``cml2cmos``        16
 ``clk_buf`` (two)   8
 ``divider``         148     four ``div23`` with reset, the range extension, the release flop
 ``pfd``             26
 ``bb_flop``         20
 ``charge_pump``     47
-total               585
+total               586
 =================== ======= ==========================================
 
 Loop model
@@ -512,32 +516,32 @@ functions of ``model/linear.py``. The ASAP7 model cards carry no flicker paramet
 is BSIM-CMG's default. The estimate is refused when the ring's figure of merit falls outside −150 to
 −165 dBc/Hz, since that points at the method rather than the ring.
 
-The estimate refused its result at every corner of the clean-clone sign-off run of commit 10fc788, since
-the ring's figure of merit came out at −149.8, −146.8 and −146.6 dBc/Hz. The table gives what each
+The estimate refused its result at every corner of the clean-clone sign-off run of commit 6804c85, since
+the ring's figure of merit came out at −149.8, −147.2 and −147.2 dBc/Hz. The table gives what each
 refused estimate found at 4.8 GHz, rms from 10 kHz to 100 MHz. These figures are not signed off.
 
 ============================== ========== ========== ==========
 Source                         tt (ps)    ss (ps)    ff (ps)
 ============================== ========== ========== ==========
-DCO devices                    1.75       2.64       2.31
-bias and vrest                 1.01       0.92       1.69
-delta-sigma dither             0.65       0.60       1.07
-charge pump                    0.27       0.30       0.32
-loop resistor                  0.16       0.19       0.17
-reference                      0.09       0.09       0.11
-divider, PFD and flop          0.09       0.11       0.09
-sign quantisation              0.09       0.09       0.11
-total                          2.15       2.88       3.08
+DCO devices                    1.31       1.92       1.57
+bias and vrest                 0.58       0.61       1.00
+delta-sigma dither             0.72       0.58       1.00
+charge pump                    0.24       0.24       0.26
+loop resistor                  0.13       0.13       0.13
+reference                      0.11       0.11       0.12
+divider, PFD and flop          0.11       0.14       0.10
+sign quantisation              0.06       0.06       0.08
+total                          1.64       2.13       2.14
 ============================== ========== ========== ==========
 
-The free-running DCO gives −81.3, −77.5 and −77.3 dBc/Hz at 1 MHz alone and −78.9, −76.8 and −73.0
+The free-running DCO gives −82.1, −78.6 and −79.9 dBc/Hz at 1 MHz alone and −80.3, −78.0 and −76.0
 dBc/Hz with its bias at tt, ss and ff. The plan's budget of −83 dBc/Hz with the bias is missed at every
-corner. At ff the bias gains are negative on both nodes (vbn −68.3 GHz/V, vbp −85.8 GHz/V), because the
-diode half of the stage load barely conducts when cold (design note "Ring frequency falls with the tail current at ff"). The
-kicks now cover the whole cycle (largest gap 0.086 of a cycle at tt, 0.18 before), which raised the tt
-ring noise by 0.25 dB against the 2.09 ps of the previous sign-off run (design note "Kicks that left part of the cycle unmeasured").
-The row ``jitter`` stands on ``signoff/pending``. The noise runs took 1.3 to 2.0 CPU minutes a corner. The
-plot below is from an earlier tt run.
+corner. Against the run of commit 10fc788 the bias term fell from 1.01 to 0.58 ps at tt, with the larger
+devices of the rebuilt swing reference, and the wider loop lowered the DCO term. At ff the bias gains are
+still negative on both nodes (vbn −47.9 GHz/V, vbp −72.0 GHz/V), because the diode half of the stage load
+barely conducts when cold (design note "Ring frequency falls with the tail current at ff"). The row
+``jitter`` stands on ``signoff/pending``. The noise runs took 2.6 to 4.3 CPU minutes a corner. The plot
+below is from an earlier tt run.
 
 .. image:: phase_noise_tt.png
    :width: 600
@@ -546,20 +550,22 @@ Run time
 --------
 
 The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run of
-commit 10fc788, with all benches running at once on 8 cores, as each bench prints it (for ``divider`` and
-``pump_offset`` the ngspice runs only). The whole ``.ci/run`` took 93 CPU minutes and 20 minutes of wall
-time. The runs of commits 00229aa (without ``dco_fine``) and 9e68570 took 83 and 95 CPU minutes. The
-``model`` bench reads the table that the ``loop`` bench characterised at the same corner.
+commit 6804c85, with all benches running at once on 8 cores, as each bench prints it (for ``divider`` and
+``pump_offset`` the ngspice runs only). The whole ``.ci/run`` took 202 CPU minutes and 45 minutes of wall
+time, over the 150 CPU minutes allowed (``ci_cpu`` on ``signoff/pending``). That machine ran each bench
+1.7 to 2.6 times as long as the machine of the run of commit 10fc788, which took 93 CPU minutes and 20
+minutes of wall time (its figures in parentheses). The ``model`` bench reads the table that the ``loop``
+bench characterised at the same corner.
 
-=================== ========== ========== ========== ==========================
-Bench               tt (min)   ss (min)   ff (min)   In CI
-=================== ========== ========== ========== ==========================
-``loop``            14.0       13.2       14.3       yes
-``model``           1.5        1.3        2.0        yes
-``dco_tune``        4.1        4.5        4.0        yes
-``dco_fine``        6.7        5.8        8.6        yes
-``divider``         1.2        1.1        1.2        yes
-``pump_offset``     1.3        1.3        1.3        yes
-``dco_push``        1.1        0.9        1.3        yes
-``logic``           0.9 (once)                       yes
-=================== ========== ========== ========== ==========================
+=================== ================ ================ ================ ======
+Bench               tt (min)         ss (min)         ff (min)         In CI
+=================== ================ ================ ================ ======
+``loop``            32.1 (14.0)      32.8 (13.2)      34.9 (14.3)      yes
+``model``           4.0 (1.5)        2.7 (1.3)        4.4 (2.0)        yes
+``dco_tune``        8.7 (4.1)        9.4 (4.5)        8.2 (4.0)        yes
+``dco_fine``        10.6 (6.7)       9.5 (5.8)        16.0 (8.6)       yes
+``divider``         3.1 (1.2)        2.4 (1.1)        2.9 (1.2)        yes
+``pump_offset``     3.0 (1.3)        3.0 (1.3)        3.4 (1.3)        yes
+``dco_push``        1.9 (1.1)        1.7 (0.9)        2.9 (1.3)        yes
+``logic``           2.2 (0.9), once                                    yes
+=================== ================ ================ ================ ======

@@ -23,7 +23,7 @@ pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −4
 ## Results
 
 Figures of one whole sign-off run (`signoff run signoff/txpll.toml`, called by `.ci/run` in a fresh
-clone of commit 10fc788 with an empty HOME) on the schematic netlists. The loop rows use the specification's two-run form:
+clone of commit 6804c85 with an empty HOME) on the schematic netlists. The loop rows use the specification's two-run form:
 the settling run keeps the detector, flop, pump and filter as transistors with the logic from its RTL and a
 behavioural oscillator and divider fitted at that corner, and the check runs ten reference cycles of the
 whole transistor deck. The model rows come from the sampled model with parameters from block runs at the
@@ -32,34 +32,36 @@ datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock error, final 20 cycles (ps) | 3.58 | 2.95 | 5.03 | at most 10 | schematic, settling run |
+| lock error, final 20 cycles (ps) | 3.35 | 3.06 | 3.56 | at most 10 | schematic, settling run |
 | cycle count error | 0 | 0 | 0 | 0 | schematic, transistor check |
-| reference spur at 4.8 GHz (dBc) | −57.6 | −61.2 | −49.3 | at most −35 | schematic, settling run |
-| power at 4.8 GHz (mW) | 3.59 | | | at most 20 at tt | schematic, transistor check (logic not included) |
-| sign changes, final 20 cycles | 15 | 8 | 10 | at least 1 (ours) | schematic, settling run |
-| start offset at closing (ps) | −2.1 | −1.2 | −5.1 | −20 to 20 (ours) | schematic, settling run |
-| model against transistors (%) | 35.7 | 58.9 | 68.5 | at most 20 | model and transistor check, open |
-| closed-loop bandwidth, N = 8 to 16 (MHz) | 8.50 to 11.6 | 7.61 to 11.8 | 12.7 to 15.7 | 8 to 20 | model, open at ss |
-| peaking (dB) | 1.59 | 1.38 | 1.18 | at most 2 | model |
+| reference spur at 4.8 GHz (dBc) | −55.1 | −57.3 | −51.5 | at most −35 | schematic, settling run |
+| power at 4.8 GHz (mW) | 4.30 | | | at most 20 at tt | schematic, transistor check (logic not included) |
+| sign changes, final 20 cycles | 12 | 10 | 11 | at least 1 (ours) | schematic, settling run |
+| start offset at closing (ps) | −3.0 | −2.3 | −4.4 | −20 to 20 (ours) | schematic, settling run |
+| model against transistors (%) | 30.6 | 25.5 | 63.9 | at most 20 | model and transistor check, open |
+| closed-loop bandwidth, N = 8 to 16 (MHz) | 11.4 to 17.3 | 8.32 to 17.2 | 17.4 to 19.3 | 8 to 20 | model |
+| peaking (dB) | 0.79 | 1.16 | 0.51 | at most 2 | model |
 | lock time after the band search (µs) | 0.863 | 0.863 | 0.863 | at most 3 | model |
-| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | refused (2.15) | refused (2.88) | refused (3.08) | at most 5 | model estimate, open |
-| pump full scale over the largest code used | 5.78 | 4.01 | 5.85 | at least 1.5 (ours) | model bench |
-| DCO lowest and highest frequency (GHz) | 1.333, 7.058 | 1.389, 5.269 | 1.511, 10.53 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
-| least band overlap (%) | 56.6 | 58.2 | 49.1 | at least 20 | schematic, DCO tuning bench |
-| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 6.127, 2.049 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
-| pushing (%/%) | 0.342 | 0.405 | 0.288 | at most 0.5 | schematic, DCO bench |
+| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | refused (1.64) | refused (2.13) | refused (2.14) | at most 5 | model estimate, open |
+| pump full scale over the largest code used | 2.67 | 2.05 | 2.70 | at least 1.5 (ours) | model bench |
+| DCO lowest and highest frequency (GHz) | 1.295, 6.928 | 1.421, 5.227 | 1.372, 10.04 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
+| least band overlap (%) | 57.2 | 56.9 | 50.0 | at least 20 | schematic, DCO tuning bench |
+| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 5.992, 2.025 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
+| pushing (%/%) | 0.194 | 0.269 | 0.232 | at most 0.5 | schematic, DCO bench |
 | divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0, 0 | 0, 0 | 0, 0 | 0 (ours) | schematic, divider bench |
-| pump zero-charge offset, code 6 (ps) | −1.29 | 0.99 | −1.74 | −3 to 3 (ours) | schematic, pump offset bench |
-| flop decision less pump zero-charge point (ps) | 1.38 | −0.88 | 1.83 | −2 to 2 (ours) | schematic, pump offset bench |
+| pump zero-charge offset, code 6 (ps) | −1.29 | 1.00 | −1.74 | −3 to 3 (ours) | schematic, pump offset bench |
+| flop decision less pump zero-charge point (ps) | 1.38 | −0.88 | 1.84 | −2 to 2 (ours) | schematic, pump offset bench |
 | logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
-| fine reversals, 20 mismatch seeds | 0 | 0 (19 seeds, 1 dead) | 0 (19 seeds, 1 dead) | 0 | schematic, DCO fine bench, open at ss and ff |
-| fine carry kick, 63 to 64 (ps) | 0.95 | 0.16 | 1.84 | at most 2 (ours) | schematic, DCO fine bench, open at ss and ff |
+| fine reversals, 20 mismatch seeds | 0 | 0 | 0 | 0 | schematic, DCO fine bench |
+| fine carry kick, 63 to 64 (ps) | 0.53 | 0.09 | 2.14 | at most 2 (ours) | schematic, DCO fine bench, open at ff |
 | flow | | | | | not built yet |
 
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
 simulated sensitivities and device noise, and the estimate refuses its result when the ring's figure of
 merit falls outside −150 to −165 dBc/Hz, and the figure in parentheses is the one it refused. The whole
-`.ci/run` of commit 10fc788 took 20 minutes of wall time and 93 CPU minutes on 8 cores.
+`.ci/run` of commit 6804c85 took 45 minutes of wall time and 202 CPU minutes on 8 cores of a machine on
+which the same benches run about twice as long as on the one of the run before (95 CPU minutes), which is
+over the 150 CPU minutes that CI is allowed and stands on `signoff/pending` as `ci_cpu`.
 
 ## Running it
 
