@@ -17,6 +17,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(ROOT / "model"))
 
 import kitcells  # noqa: E402
+import linear  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -283,11 +284,10 @@ wrdata loop.txt {" ".join(SAVED + list(extra_saves))}
 
 def logic_pump_code(table):
     """Pump code that the band search picks at RATIO on this corner's table."""
-    import loop_model
-    found = loop_model.search(loop_model.Dco(table), RATIO, table["f_ref_hz"])
-    if found is None:
-        raise LoopError(f"the band search fails at N = {RATIO}")
-    return found["icp"]
+    try:
+        return linear.logic_codes(table, RATIO)["icp"]
+    except linear.LoopError as error:
+        raise LoopError(str(error)) from None
 
 
 class Bench:

@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import numpy as np  # noqa: E402
 
 import characterise  # noqa: E402
+import linear  # noqa: E402
 import loop_model  # noqa: E402
 
 RATIOS = range(8, 17)
@@ -40,14 +41,10 @@ class BenchError(RuntimeError):
 
 def pump_codes(table):
     """Pump code that the band search picks at each ratio, from the same table."""
-    dco = loop_model.Dco(table)
-    codes = {}
-    for n in RATIOS:
-        found = loop_model.search(dco, n, table["f_ref_hz"])
-        if found is None:
-            raise BenchError(f"the band search fails at N = {n}")
-        codes[n] = found["icp"]
-    return codes
+    try:
+        return {n: linear.logic_codes(table, n)["icp"] for n in RATIOS}
+    except linear.LoopError as error:
+        raise BenchError(str(error)) from None
 
 
 def icp_headroom(table, codes):
@@ -151,7 +148,6 @@ def model_bench(folder, table, failures, noise_runs=True):
         failures.append(f"pump codes: {error}")
 
     try:
-        import linear
         results = {n: linear.bandwidth_peaking(table, n) for n in RATIOS}
         for n, (bandwidth, peaking) in results.items():
             say(f"bw_n{n}_mhz", bandwidth / 1e6)

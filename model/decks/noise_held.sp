@@ -39,7 +39,7 @@ bsense_fm sense_fm 0 v=@FM@
 
 * KLU breaks .noise, so the sparse solver is used.
 * At ff some held states found no operating point, and one failure left every later state without one.
-* 1e8 and a gmin of 1e-10 solve all of them and move the noise by about 1e-6.
+* rshunt at 1e8 with gmin at 1e-10 solves all of them and moves the noise by about 1e-6.
 .options method=trap rshunt=1e8 gmin=1e-10
 .options sparse
 
