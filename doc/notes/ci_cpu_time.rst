@@ -11,8 +11,10 @@ Cause
 The machine was slower. Each bench took 1.7 to 2.6 times its CPU time of the earlier run, for example
 ``dco_push`` at tt 1.93 against 1.1 minutes and ``loop`` at tt 32.1 against 14.0 minutes. The design
 changes of 6804c85 add little. The loop filter does not change the transistor count, and the rebuilt ring
-bias adds one device to the 585 of the loop deck. A single ``dco_push`` run at tt, alone on the machine,
-took 2.16 CPU minutes, so the factor is not the load of the parallel benches.
+bias adds one device to the 585 of the loop deck. A ``dco_push`` run at tt beside three other runs
+took 2.16 CPU minutes, and 2.42 in a batch of nine, so most of the factor is the machine. Some is the
+load of the parallel benches: ``loop`` at tt beside four other runs took 22.6 CPU minutes from a cached
+characterisation, against 26.7 without the characterisation in the sign-off run.
 
 The ``loop`` bench takes half of the run (100 of 202 CPU minutes). At tt its settling run took 13.4
 minutes for 192 reference cycles at the 2 ps step limit that the detector needs (loop note "Time step of
