@@ -6,7 +6,7 @@ CONFIG := signoff/txpll.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists loop model-tables unit-test test signoff check clean
+.PHONY: all netlists venv loop model-tables unit-test test signoff check clean
 
 all: netlists
 
@@ -39,13 +39,25 @@ model-tables: netlists
 	  cp build/work/model-tables/$$corner/spec/model/$$corner/table.json model/tables/$$corner.json || exit 1; \
 	done
 
+# Python environment of the tests, in the checkout so that a fresh machine and an empty HOME both serve
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+TEST_PACKAGES := pytest cocotb==2.1.0
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check $(TEST_PACKAGES)
+	touch $@
+
 # Tests
 include tb/Makefile.inc
 
-unit-test:
-	$(PYTHON) -m pytest -q tests
+unit-test: venv
+	$(VENV_PYTHON) -m pytest -q tests
 
-test: netlists integral-tb cosim-smoke unit-test
+test: venv netlists integral-tb cosim-smoke unit-test
 
 # Sign-off, whole, then the open items
 signoff: netlists
