@@ -1,10 +1,11 @@
-Ring bias figures at one DCO code
-* The driver puts the corner header and the leaf and dco netlists after the title, and sets the codes,
-* the supply scale, bias_fast and the offset of vctrl from vrest.
-.param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 fast=1 vctrl_offset=0
+Ring bias figures and held-bias gains at one DCO code
+* The driver puts the corner header, the leaf and dco netlists and the .ic lines of the settled bias after
+* the title, and sets the codes and the supply scale.
+.param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 vctrl_offset=0 steps=1
+.param steps=1
 
 * supply and codes
-vsupply vdd 0 pwl(0 0 0.3n {vdd*supply_scale})
+vsupply vdd 0 {vdd*supply_scale}
 vground vss 0 0
 vrange0 range0 0 {(range_code-2*floor(range_code/2))*vdd*supply_scale}
 vrange1 range1 0 {floor(range_code/2)*vdd*supply_scale}
@@ -47,8 +48,8 @@ vfine4 fine4 0 {(floor(fine_code/16)-2*floor(fine_code/32))*vdd*supply_scale}
 vfine5 fine5 0 {(floor(fine_code/32)-2*floor(fine_code/64))*vdd*supply_scale}
 vfine6 fine6 0 {(floor(fine_code/64)-2*floor(fine_code/128))*vdd*supply_scale}
 vdither dither 0 0
-vfast bias_fast 0 {fast*vdd*supply_scale}
-voffset vctrl vrest dc {vctrl_offset}
+vfast bias_fast 0 0
+voffset vctrl vrest pwl(0 {vctrl_offset} 10.5n {vctrl_offset} 10.52n {vctrl_offset+10m*steps})
 
 xdco vctrl vrest range0 range1
 + coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6 coarse7 coarse8 coarse9 coarse10 coarse11 coarse12
@@ -60,37 +61,49 @@ xdco vctrl vrest range0 range1
 cload_p outp vss {2f*cscale}
 cload_n outn vss {2f*cscale}
 
-* The bias needs about 2.5 ns from power-up, and a power-up kick has died out by then, so the ring gets a
-* 100 uA, 50 ps kick on outp at 3 ns instead of waiting for numerical noise to grow.
-ikick outp 0 pulse(0 100u 3n 5p 5p 50p 1)
-.ic v(outp)=0.1 v(outn)=0
+* ngspice finds no operating point of the whole DCO at SS -40 C, even with every bias node held, so the run
+* starts with uic from the bias state that bias_startup.sp settles to. Every bias node, vdd and bias_slow
+* is listed in .ic, because uic takes an unlisted node as 0 V, and the filter capacitors hold the DC levels
+* of vbn_drive and vbp_drive. bias_fast is low, so vbn and vbp sit on C3 and C4 and hold for the whole run.
+* The ring starts from a 100 uA, 50 ps kick on outp.
+ikick outp 0 pulse(0 100u 0.1n 5p 5p 50p 1)
+
+* Charge steps of about 4 mV on C3 at 4.5 ns and on C4 at 7.5 ns, and vctrl 10 mV up at 10.5 ns. Each step
+* comes before its own window, and the windows are 1.5 ns long. The pushing runs set steps to 0 and take
+* the frequency over the whole run from 3 ns.
+iqn 0 xdco.xbias.vbn_filter pulse(0 {0.8m*cscale*steps} 4.5n 10p 10p 980p 1)
+iqp xdco.xbias.vbp_filter 0 pulse(0 {0.4m*cscale*steps} 7.5n 10p 10p 980p 1)
 .options method=trap
 
 .control
-save outp outn vdd vrest xdco.xstage5.tail xdco.xbias.start xdco.vbn xdco.vbp vsupply#branch
+save outp outn vdd vrest vctrl xdco.vbn xdco.vbp xdco.xstage5.tail xdco.xbias.start vsupply#branch
 + @n.xdco.xstage5.n1[ids] @n.xdco.xstage5.n1[vdssat] @n.xdco.xstage5.n2[vdssat] @n.xdco.xbias.n11[ids]
-tran 1p 12n 0 2p uic
+tran 2p 12.5n 0 2p uic
 
-* frequency over five cycles after 6 ns
+* waveforms for the frequency windows
 let diff = v(outp) - v(outn)
-meas tran first when diff=0 rise=1 from=6n
-meas tran last when diff=0 rise=6 from=6n
-let freq_ghz = 5 / (last - first) / 1e9
+let vbn_ring = v(xdco.vbn)
+let vbp_ring = v(xdco.vbp)
+let vctrl_ring = v(vctrl)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata bias_dco.txt diff vbn_ring vbp_ring vctrl_ring
 
-* currents, levels and margins over the same cycles
-meas tran tail_avg avg @n.xdco.xstage5.n1[ids] from=$&first to=$&last
-meas tran supply_avg avg vsupply#branch from=$&first to=$&last
-meas tran high max v(outp) from=$&first to=$&last
-meas tran low min v(outp) from=$&first to=$&last
+* currents, levels and margins over the first window
+meas tran tail_avg avg @n.xdco.xstage5.n1[ids] from=3n to=4.5n
+meas tran supply_avg avg vsupply#branch from=3n to=4.5n
+meas tran high max v(outp) from=3n to=4.5n
+meas tran low min v(outp) from=3n to=4.5n
 let tail_margin = v(xdco.xstage5.tail) - @n.xdco.xstage5.n1[vdssat]
 let pair_margin = v(outp) - v(xdco.xstage5.tail) - @n.xdco.xstage5.n2[vdssat]
-meas tran tail_least min tail_margin from=$&first to=$&last
-meas tran pair_least min pair_margin from=$&first to=$&last
-meas tran start_level avg v(xdco.xbias.start) from=$&first to=$&last
-meas tran start_current avg @n.xdco.xbias.n11[ids] from=$&first to=$&last
-meas tran vbn_level avg v(xdco.vbn) from=$&first to=$&last
-meas tran vbp_level avg v(xdco.vbp) from=$&first to=$&last
-meas tran vrest_level avg v(vrest) from=$&first to=$&last
+meas tran tail_least min tail_margin from=3n to=4.5n
+meas tran pair_least min pair_margin from=3n to=4.5n
+meas tran start_level avg v(xdco.xbias.start) from=3n to=4.5n
+meas tran start_current avg @n.xdco.xbias.n11[ids] from=3n to=4.5n
+meas tran vbn_level avg v(xdco.vbn) from=3n to=4.5n
+meas tran vbp_level avg v(xdco.vbp) from=3n to=4.5n
+meas tran vrest_level avg v(vrest) from=3n to=4.5n
 
 let tail_ua = tail_avg * 1e6
 let supply_ma = -supply_avg * 1e3
@@ -105,7 +118,6 @@ let start_leak_na = start_current * 1e9
 let vbn_mv = vbn_level * 1000
 let vbp_mv = vbp_level * 1000
 let vrest_mv = vrest_level * 1000
-echo freq_ghz = $&freq_ghz
 echo tail_ua = $&tail_ua
 echo supply_ma = $&supply_ma
 echo swing_mv = $&swing_mv

@@ -100,7 +100,8 @@ N 600 200 600 270 {lab=ref_gate}
 C {lab_pin.sym} 600 200 0 1 {name=l23 lab=ref_gate}
 C {res.sym} 600 300 0 0 {name=R1 value='1.38k*rscale' m=1}
 C {lab_pin.sym} 600 330 0 1 {name=l24 lab=vss}
-T {Vgs of N8 over R1, R1CURRENT,
+T {Vgs of N8 over R1, carried by N3
+at 8.8 unit currents,
 while N2 and the other unit
 mirrors carry about 20 uA} 620 340 0 0 0.15 0.15 {}
 
@@ -148,11 +149,24 @@ reference is off; off once
 start falls} 620 610 0 0 0.15 0.15 {}
 
 T {swing reference} 1260 -40 0 0 0.3 0.3 {}
-C {res.sym} 1320 160 0 0 {name=R4 value='0.91k*rscale' m=1}
+C {res.sym} 1320 160 0 0 {name=R4 value='1.00k*rscale' m=1}
 C {lab_pin.sym} 1320 130 0 1 {name=l39 lab=vdd}
 T {swing target = N13 current x R4,
-SWINGRATIO Vgs of N8, which
-tracks the pair threshold} 1340 150 0 0 0.15 0.15 {}
+about 0.65 Vgs of N8 when cold} 1340 150 0 0 0.15 0.15 {}
+C {pfet.sym} 1200 160 2 1 {name=N44 model=pmos_slvt l=21n nfin=16}
+C {lab_pin.sym} 1220 130 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 1220 160 0 1 {name=l148 lab=vdd}
+N 1220 190 1220 230 {lab=swing_ref}
+N 1220 230 1320 230 {lab=swing_ref}
+N 1180 160 1180 230 {lab=swing_ref}
+N 1180 230 1220 230 {lab=swing_ref}
+T {load flavour across R4. Hot it
+takes 10 % of the R4 current and
+holds the swing near |Vtp|; cold it
+lets go, so the swing grows with
+|Vtp| and the diode half of the
+stage load still conducts at the
+low level} 1000 250 0 0 0.15 0.15 {}
 N 1320 190 1320 230 {lab=swing_ref}
 N 1320 230 1320 270 {lab=swing_ref}
 C {lab_pin.sym} 1320 230 0 1 {name=l40 lab=swing_ref}
@@ -343,7 +357,16 @@ C {lab_pin.sym} 3680 300 0 1 {name=l114 lab=vss}
 T {bias_fast inverted} 3560 345 0 0 0.15 0.15 {}
 
 C {res.sym} 3920 160 0 0 {name=R5 value='8k*rscale' m=1}
-C {lab_pin.sym} 3920 130 0 0 {name=l115 lab=vbn_drive}
+C {lab_pin.sym} 3920 130 0 0 {name=l115 lab=vbn_resistor}
+C {nfet.sym} 3760 130 0 0 {name=N54 model=nmos_slvt l=21n nfin=128}
+C {lab_pin.sym} 3780 100 0 1 {name=l175 lab=vbn_drive}
+C {lab_pin.sym} 3740 130 0 0 {name=l176 lab=bias_slow}
+C {lab_pin.sym} 3780 160 0 1 {name=l177 lab=vbn_resistor}
+C {lab_pin.sym} 3780 130 0 1 {name=l178 lab=vss}
+T {N54 and N55 open the filter
+resistors while bias_fast is high,
+so the drive nodes carry no
+charging current at all} 3620 -10 0 0 0.15 0.15 {}
 T {filter pole near 100 kHz} 3760 20 0 0 0.15 0.15 {}
 N 3920 190 3920 250 {lab=vbn_filter}
 N 3920 250 3920 300 {lab=vbn_filter}
@@ -375,10 +398,14 @@ series with C3 and its noise is not
 filtered} 4080 380 0 0 0.15 0.15 {}
 
 C {res.sym} 3920 560 0 0 {name=R6 value='16k*rscale' m=1}
-C {lab_pin.sym} 3920 530 0 0 {name=l124 lab=vbp_drive}
-T {16 kOhm halves the charging
-current that the amplifier
-supplies after power-up} 3740 470 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3920 530 0 0 {name=l124 lab=vbp_resistor}
+C {pfet.sym} 3760 530 0 0 {name=N55 model=pmos_slvt l=21n nfin=128}
+C {lab_pin.sym} 3780 500 0 1 {name=l179 lab=vbp_drive}
+C {lab_pin.sym} 3740 530 0 0 {name=l180 lab=bias_fast}
+C {lab_pin.sym} 3780 560 0 1 {name=l181 lab=vbp_resistor}
+C {lab_pin.sym} 3780 530 0 1 {name=l182 lab=vdd}
+T {16 kOhm with 100 pF, the
+same pole as R5 and C3} 3620 440 0 0 0.15 0.15 {}
 N 3920 590 3920 650 {lab=vbp_filter}
 N 3920 650 3920 700 {lab=vbp_filter}
 N 3920 650 3980 650 {lab=vbp_filter}
@@ -403,12 +430,11 @@ C {lab_pin.sym} 4180 710 0 1 {name=l131 lab=vbp_drive}
 C {lab_pin.sym} 4180 680 0 1 {name=l132 lab=vdd}
 T {as N36 and N37, PMOS for the
 higher vbp level} 4200 720 0 0 0.15 0.15 {}
-T {N38 is lvt at 42 nm with 512 fins. In fast
-mode its gate is at vdd and vbp_filter sits
-near vdd, so an slvt switch leaked into vbp,
-lifted it by about 5 mV at ss and tied the frequency
-to the charge on C4. 512 fins keep its noise
-in slow mode at that of the slvt switch} 3760 820 0 0 0.15 0.15 {}
+T {N38 is lvt at 42 nm with 512 fins. Right after
+power-up vbp_filter sits near vdd, and an slvt
+switch there leaked into vbp and lifted it by
+about 5 mV at ss. 512 fins keep its noise in
+slow mode at that of the slvt switch} 3760 820 0 0 0.15 0.15 {}
 
 T {vrest} 4380 -40 0 0 0.3 0.3 {}
 C {nfet.sym} 4420 300 0 0 {name=N40 model=nmos_lvt l=42n nfin=28}
@@ -451,6 +477,100 @@ offset. At 672 nm its gate voltage
 left N42 near triode at 125 C with
 fast passives} 1340 620 0 0 0.15 0.15 {}
 
+C {res.sym} 3440 560 0 0 {name=R7 value='8k*rscale' m=1}
+C {lab_pin.sym} 3440 530 0 0 {name=l183 lab=vbn_drive}
+N 3440 590 3440 620 {lab=vbn_damp}
+C {lab_pin.sym} 3440 605 0 0 {name=l184 lab=vbn_damp}
+C {capa.sym} 3440 650 0 0 {name=C5 value='0.5p*cscale' m=1}
+C {lab_pin.sym} 3440 680 0 0 {name=l185 lab=vss}
+C {res.sym} 3540 560 0 0 {name=R8 value='16k*rscale' m=1}
+C {lab_pin.sym} 3540 530 0 1 {name=l186 lab=vbp_drive}
+N 3540 590 3540 620 {lab=vbp_damp}
+C {lab_pin.sym} 3540 605 0 1 {name=l187 lab=vbp_damp}
+C {capa.sym} 3540 650 0 0 {name=C6 value='0.25p*cscale' m=1}
+C {lab_pin.sym} 3540 680 0 1 {name=l188 lab=vdd}
+T {With the filter resistors open in fast
+mode, the replica loop and the swing
+amplifier rang for 3 ns after a code step
+at ss. R7 with C5 and R8 with C6 put back
+the resistive load that R5 and R6 gave
+them, and charge within 0.2 us} 3360 700 0 0 0.15 0.15 {}
+
+T {C3 charges from a copy of the
+follower while bias_fast is high,
+so N23 and the tail legs never
+carry that current} 3620 980 0 0 0.15 0.15 {}
+C {nfet.sym} 3700 1100 0 0 {name=N45 model=nmos_slvt l=21n nfin=512}
+C {lab_pin.sym} 3680 1100 0 0 {name=l149 lab=vbn_replica}
+C {lab_pin.sym} 3720 1070 0 1 {name=l150 lab=vdd}
+C {lab_pin.sym} 3720 1100 0 1 {name=l151 lab=vss}
+T {copy of N23} 3740 1110 0 0 0.15 0.15 {}
+N 3720 1130 3720 1200 {lab=vbn_charge}
+N 3720 1200 3880 1200 {lab=vbn_charge}
+C {lab_pin.sym} 3800 1200 3 0 {name=l152 lab=vbn_charge}
+C {nfet.sym} 3700 1230 0 0 {name=N46 model=nmos_lvt l=42n nfin=12}
+C {lab_pin.sym} 3680 1230 0 0 {name=l153 lab=nbias}
+C {lab_pin.sym} 3720 1260 0 1 {name=l154 lab=vss}
+C {lab_pin.sym} 3720 1230 0 1 {name=l155 lab=vss}
+T {copy of N24, so vbn_charge
+settles on vbn_drive} 3560 1280 0 0 0.15 0.15 {}
+C {nfet.sym} 3860 1230 0 0 {name=N47 model=nmos_slvt l=21n nfin=128}
+C {lab_pin.sym} 3840 1230 0 0 {name=l156 lab=bias_fast}
+C {lab_pin.sym} 3880 1260 0 1 {name=l157 lab=vbn_filter}
+C {lab_pin.sym} 3880 1230 0 1 {name=l158 lab=vss}
+T {open with bias_fast low, so only
+R5 feeds C3; 128 fins as N36} 3900 1200 0 0 0.15 0.15 {}
+
+T {C4 charges from a follower of
+the amplifier output for the same
+reason} 3620 1380 0 0 0.15 0.15 {}
+C {pfet.sym} 3700 1480 2 0 {name=N50 model=pmos_slvt l=84n nfin=44}
+C {lab_pin.sym} 3680 1450 0 0 {name=l159 lab=vdd}
+C {lab_pin.sym} 3680 1480 0 0 {name=l160 lab=vdd}
+C {pfet.sym} 3860 1480 2 1 {name=N51 model=pmos_slvt l=84n nfin=44}
+C {lab_pin.sym} 3880 1450 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} 3880 1480 0 1 {name=l162 lab=vdd}
+T {44 fins put the mirror diode near
+vbp over the corners, which holds
+the systematic offset within 0.7 mV} 3900 1430 0 0 0.15 0.15 {}
+N 3720 1480 3840 1480 {lab=charge_mirror}
+N 3720 1480 3720 1510 {lab=charge_mirror}
+N 3680 1510 3720 1510 {lab=charge_mirror}
+N 3680 1510 3680 1650 {lab=charge_mirror}
+C {lab_pin.sym} 3680 1580 0 0 {name=l163 lab=charge_mirror}
+C {nfet.sym} 3660 1680 0 0 {name=N48 model=nmos_slvt l=84n nfin=64}
+C {lab_pin.sym} 3640 1680 0 0 {name=l164 lab=vbp_drive}
+C {lab_pin.sym} 3680 1680 0 1 {name=l165 lab=vss}
+C {nfet.sym} 3900 1680 0 1 {name=N49 model=nmos_slvt l=84n nfin=64}
+C {lab_pin.sym} 3880 1680 0 0 {name=l166 lab=vss}
+T {slvt input pair, so the tail
+keeps its headroom at the lowest
+vbp (SS, -40 C)} 3940 1700 0 0 0.15 0.15 {}
+N 3880 1510 3880 1650 {lab=vbp_charge}
+N 3880 1580 3960 1580 {lab=vbp_charge}
+N 3960 1580 3960 1680 {lab=vbp_charge}
+N 3920 1680 3960 1680 {lab=vbp_charge}
+N 3960 1580 4080 1580 {lab=vbp_charge}
+C {lab_pin.sym} 3880 1580 0 0 {name=l167 lab=vbp_charge}
+N 3680 1710 3680 1760 {lab=charge_tail}
+N 3680 1760 3780 1760 {lab=charge_tail}
+N 3780 1760 3880 1760 {lab=charge_tail}
+N 3880 1760 3880 1710 {lab=charge_tail}
+N 3780 1760 3780 1800 {lab=charge_tail}
+C {lab_pin.sym} 3780 1760 3 0 {name=l168 lab=charge_tail}
+C {nfet.sym} 3760 1830 0 0 {name=N52 model=nmos_lvt l=42n nfin=128}
+C {lab_pin.sym} 3740 1830 0 0 {name=l169 lab=nbias}
+C {lab_pin.sym} 3780 1860 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} 3780 1830 0 1 {name=l171 lab=vss}
+T {four reference currents, which slew C4 over
+its 0.3 V in about 0.4 us} 3800 1850 0 0 0.15 0.15 {}
+C {pfet.sym} 4100 1610 0 0 {name=N53 model=pmos_slvt l=21n nfin=64}
+C {lab_pin.sym} 4080 1610 0 0 {name=l172 lab=bias_slow}
+C {lab_pin.sym} 4120 1640 0 1 {name=l173 lab=vbp_filter}
+C {lab_pin.sym} 4120 1610 0 1 {name=l174 lab=vdd}
+N 4080 1580 4120 1580 {lab=vbp_charge}
+T {open with bias_fast low, as N47} 4140 1600 0 0 0.15 0.15 {}
+
 C {code_shown.sym} 0 900 0 0 {name=wires only_toplevel=false value="Cw_pbias pbias vss \{cwire*cscale\}
 Cw_ref_drain ref_drain vss \{cwire*cscale\}
 Cw_ref_source ref_source vss \{cwire*cscale\}
@@ -472,6 +592,14 @@ Cw_amp_tail amp_tail vss \{cwire*cscale\}
 Cw_vbp_drive vbp_drive vss \{cwire*cscale\}
 Cw_bias_slow bias_slow vss \{cwire*cscale\}
 Cw_vbn_filter vbn_filter vss \{cwire*cscale\}
+Cw_vbn_charge vbn_charge vss \{cwire*cscale\}
+Cw_vbn_damp vbn_damp vss \{cwire*cscale\}
+Cw_vbp_damp vbp_damp vss \{cwire*cscale\}
+Cw_vbn_resistor vbn_resistor vss \{cwire*cscale\}
+Cw_vbp_resistor vbp_resistor vss \{cwire*cscale\}
+Cw_vbp_charge vbp_charge vss \{cwire*cscale\}
+Cw_charge_mirror charge_mirror vss \{cwire*cscale\}
+Cw_charge_tail charge_tail vss \{cwire*cscale\}
 Cw_vbp_filter vbp_filter vss \{cwire*cscale\}
 Cw_vbn vbn vss \{cwire*cscale\}
 Cw_vbp vbp vss \{cwire*cscale\}
