@@ -46,7 +46,7 @@ CODES = {
     "ss_cold": (3, 26, 64),
     "ff_hot": (1, 29, 64),
     "ss_fast_passives": (1, 25, 64),
-    "ff_slow_passives": (1, 29, 64),
+    "ff_slow_passives": (3, 29, 64),
 }
 
 # Measuring windows of bias_dco.sp (s): the ring as it is, then after the steps on C3, C4 and vctrl
@@ -250,7 +250,7 @@ def main(argv=None):
     bias = netlists[:1] + netlists[3:]
     dco = netlists + [ROOT / "spice" / "dco.sp"]
     vdd = corner_vdd(head)
-    found = {}
+    found, faults = {}, []
     if args.pushing:
         frequencies = []
         for name, scale in (("down", 1 - SUPPLY_STEP), ("nominal", 1.0), ("up", 1 + SUPPLY_STEP)):
@@ -275,8 +275,11 @@ def main(argv=None):
         # start-up times against the bypass time
         ring_settle = settle_time(t, ring_error(vbn, vbp, vrest, gains, windows["base"][0]), RING_BOUND)
         found["ring_settle_us"] = ring_settle * 1e6
-        found["vbn_filter_settle_us"] = settle_time(t, vbn_error, FILTER_BOUND) * 1e6
-        found["vbp_filter_settle_us"] = settle_time(t, vbp_error, FILTER_BOUND) * 1e6
+        for name, error in (("vbn", vbn_error), ("vbp", vbp_error)):
+            try:
+                found[f"{name}_filter_settle_us"] = settle_time(t, error, FILTER_BOUND) * 1e6
+            except ValueError as fault:
+                faults.append(f"{name}_filter: {fault}")
         found["vbn_filter_offset_mv"] = vbn_error[-1] * 1e3
         found["vbp_filter_offset_mv"] = vbp_error[-1] * 1e3
         found["bypass_us"] = BYPASS_S * 1e6
@@ -286,6 +289,8 @@ def main(argv=None):
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_min = {(after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime) / 60:.2f}")
+    if faults:
+        raise ValueError("; ".join(faults))
 
 
 if __name__ == "__main__":

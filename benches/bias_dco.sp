@@ -2,7 +2,6 @@ Ring bias figures and held-bias gains at one DCO code
 * The driver puts the corner header, the leaf and dco netlists and the .ic lines of the settled bias after
 * the title, and sets the codes and the supply scale.
 .param range_code=0 coarse_code=0 fine_code=0 supply_scale=1 vctrl_offset=0 steps=1
-.param steps=1
 
 * supply and codes
 vsupply vdd 0 {vdd*supply_scale}

@@ -35,8 +35,9 @@ def test_deck_fills_codes_includes_and_nodeset():
 
 
 def test_pushing_deck_leaves_out_the_steps():
-    assert ".param range_code=3 coarse_code=31 fine_code=127 supply_scale=0.99 vctrl_offset=0 steps=0\n" in \
-        bias_dco.deck("", [], 3, 31, 127, 0.99, steps=False)
+    text = bias_dco.deck("", [], 3, 31, 127, 0.99, steps=False)
+    assert ".param range_code=3 coarse_code=31 fine_code=127 supply_scale=0.99 vctrl_offset=0 steps=0\n" in text
+    assert len([line for line in text.splitlines() if line.startswith(".param") and "steps=" in line]) == 1
 
 
 def test_deck_holds_the_filter_in_for_the_whole_run():

@@ -524,15 +524,16 @@ R5 feeds C3; 128 fins as N36} 3900 1200 0 0 0.15 0.15 {}
 T {C4 charges from a follower of
 the amplifier output for the same
 reason} 3620 1380 0 0 0.15 0.15 {}
-C {pfet.sym} 3700 1480 2 0 {name=N50 model=pmos_slvt l=84n nfin=44}
+C {pfet.sym} 3700 1480 2 0 {name=N50 model=pmos_slvt l=84n nfin=60}
 C {lab_pin.sym} 3680 1450 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} 3680 1480 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 3860 1480 2 1 {name=N51 model=pmos_slvt l=84n nfin=44}
+C {pfet.sym} 3860 1480 2 1 {name=N51 model=pmos_slvt l=84n nfin=60}
 C {lab_pin.sym} 3880 1450 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} 3880 1480 0 1 {name=l162 lab=vdd}
-T {44 fins put the mirror diode near
-vbp over the corners, which holds
-the systematic offset within 0.7 mV} 3900 1430 0 0 0.15 0.15 {}
+T {The gain is only about 13 at 125 C, so
+the offset follows the gap between the
+mirror diode and vbp. 60 fins centre it,
+from -1.8 mV hot to +2.1 mV at ss} 3900 1430 0 0 0.15 0.15 {}
 N 3720 1480 3840 1480 {lab=charge_mirror}
 N 3720 1480 3720 1510 {lab=charge_mirror}
 N 3680 1510 3720 1510 {lab=charge_mirror}

@@ -35,9 +35,10 @@ Each filter now has a charging path of its own while bias_fast is high, and its 
 * N54 and N55 open R5 and R6 at their drive ends, so the drive nodes carry no charging current at all.
 
 When bias_fast falls, N47 and N53 open and N54 and N55 close, so the filter is R5 and C3, and R6 and C4,
-as before, with the on resistance of a 128-fin switch added to each resistor. The copies leave the
-filters within a fraction of a millivolt of the drive levels (see the note "Ring bias redesign" for the
-figures), and that remainder decays through R5 and R6 after the switch-over.
+as before, with the on resistance of a 128-fin switch added to each resistor. The vbn copy leaves C3
+within a microvolt of vbn_drive, but the follower amplifier leaves C4 up to 2.1 mV from vbp_drive, and
+that remainder decays through R6 after the switch-over (see the note "Ring bias redesign" for the
+figures).
 
 Opening the resistors took away the damping that they gave the replica loop and the swing amplifier,
 which then rang after a code step (see the note "Bias loops rang with the filter resistors open").

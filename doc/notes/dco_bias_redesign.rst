@@ -1,157 +1,186 @@
 Ring bias redesign
 ==================
 
-The ring bias now holds the swing of the stages with an amplifier, takes its tail current from a
-reference whose mirrors stay in saturation at 0.665 V, offers four current ranges, and filters vbn and
-vbp near 100 kHz with a bypass for start-up and the band search. The ring was scaled by 1.6 at the same
-time, banks included, to lower its phase noise. This note explains the design to a new colleague and
-gives the figures of the runs listed at the end.
+The ring bias sets the tail current of the five stages from a reference whose mirrors stay in saturation
+at 0.665 V, holds the stage swing with a replica and an amplifier, offers four current ranges, and
+filters vbn and vbp near 100 kHz. While bias_fast is high the ring takes the unfiltered drive levels and
+the filter capacitors charge from paths of their own, so that the filters are full when the logic lets
+bias_fast fall. This note explains the design to a new colleague and gives the figures of the runs
+listed at the end.
 
 Reference
 ---------
 
 The reference current is the gate-source voltage of N8 (32 fins, 42 nm, in weak inversion) across R1
-(12 kOhm), about 20 uA at tt. The first bias put a source follower on top of the reference device, which
-needs two gate-source voltages and a mirror's saturation voltage under vdd, and at 0.665 V its mirror was in
-triode. Here N6 senses the drain of the reference device and drives the mirror diode N1, so every PMOS of
-the mirror keeps about 0.3 V across it. N7 and N12 cascode the reference device and its copy in the swing
-reference at the same gate voltage, so both see the same drain voltage. The reference current moves by
-0.03 to 0.1 % for 1 % of supply.
+(1.38 kOhm), carried by N3 at 8.8 times the current of a unit mirror, while N2 and the other unit mirrors
+carry about 20 uA at tt. N6 senses the drain of the reference device and drives the mirror diode N1, so
+every PMOS of the mirror keeps about 0.3 V across it at 0.665 V. N7 cascodes the reference device. The
+reference current moves by 0.03 to 0.1 % for 1 % of supply.
 
 The start-up device N11 pulls the drain of the reference device up while N10, a copy of the reference
 device at its own gate voltage, is off. Once the reference runs, N10 carries about three times the
-current of the 400 kOhm pull-up R3 and holds the start node near 15 mV, and N11 leaks less than 0.01 nA.
-The mirrors that need an NMOS bias (amplifier tail, follower bias) hang on a separate diode N9, because
-their gate capacitance on the resistor node made the reference ring (``dco_bias_ringing.rst``).
+current of the 400 kOhm pull-up R3 and holds the start node at 11 to 20 mV, where N11 leaks less than
+0.04 nA. The mirrors that need an NMOS bias hang on a separate diode N9, because their gate capacitance
+on the resistor node made the reference ring (see the note "Bias reference rang after power-up").
 
 Tail replica and ranges
 -----------------------
 
 The PMOS legs N14 to N16 push their current into a one-eighth replica of a stage: N21 with its gate at vdd
 like the on side of a stage, over the tail copy N22. The follower N23 closes the loop from the replica
-drain to the tail gate (vbn_drive). The tail copy then runs at the same drain voltage as a stage tail,
-while the follower's small drop leaves the legs in saturation.
-
-The range bits switch the gates of the two extra legs between pbias and vdd, so no switch sits in the
-current path (``dco_range_switch.rst``). The legs have 40, 15 and 34 fins, which gives 1, 1.38, 1.85 and
-2.23 times the range 0 current.
+drain to the tail gate (vbn_drive), so the tail copy runs at the drain voltage of a stage tail. The range
+bits switch the gates of the two extra legs between pbias and vdd, so no switch sits in the current path.
+The legs have 40, 15 and 34 fins, which gives 1, 1.38, 1.85 and 2.23 times the range 0 current.
 
 Swing
 -----
 
-A second one-eighth replica (N25 to N28) holds the load halves, the on side of the pair and the tail. The
-amplifier N29 to N33 drives vbp so that this replica's low level equals swing_ref. The swing target is the
-current of N13, a copy of the reference device, in R4 (7.8 kOhm), about 0.52 times the gate voltage of N8.
-It is 152 mV at ss, 172 mV at tt and 191 mV at SS models and −40 °C, so it shrinks where the pair's
-threshold is low and the pair needs the room. Because both the tail current and the swing scale with that
-gate voltage over a resistor, the frequency goes roughly as 1/(R·C), and only the passives spread the
-bands between corners.
+A half-stage replica (N25 to N28) holds the load halves, the on side of the pair and the tail. The
+amplifier N29 to N33 drives vbp so that this replica's low level equals swing_ref. The swing target is
+the current of N13 in R4 (1.00 kOhm). N13 copies the diode N43, which N42, a copy of N3, feeds, so the
+target follows Vgs of N8 over R1 without a weak-inversion ratio in between (see the note "Mismatch seeds
+whose ring stops").
 
-The amplifier runs at 320 uA and its systematic offset is within ±9 mV, so the stage swing at full switch
-is 146 to 194 mV at the three corners and both crossings (operating points of a stage held in one state).
-In oscillation the outputs swing less at 125 °C, where the pair does not steer all of its current: 111 to
-141 mV at ss and the fast-passive crossing against 171 to 178 mV at tt.
+N44, a diode-connected slvt PMOS of the load's own flavour, sits across R4. When hot it takes about a
+tenth of the R4 current and holds the swing near |Vtp|. When cold its threshold rises, it lets go, and
+the swing grows. The stage load then keeps its diode half conducting at the low level when cold, which a
+fixed swing did not (see the note "Ring frequency falls with the tail current at ff"). The full-switch
+swing of a held stage, range 2, in mV:
+
+============= ===== ===== ===== ======= ====== ================ ================
+Bias          tt    ss    ff    ss cold ff hot ss fast passives ff slow passives
+============= ===== ===== ===== ======= ====== ================ ================
+R4 0.91 kOhm  180.8 158.6 193.1 197.7   149.2  171.3            185.7
+with N44      188.4 158.8 205.9 210.4   150.1  174.5            not run
+============= ===== ===== ===== ======= ====== ================ ================
+
+In oscillation the outputs swing less at 125 C, where the pair does not steer all of its current within
+the swing (116 mV at ss, see the results below).
 
 Filter and bypass
 -----------------
 
-vbn_drive feeds vbn through R5 (8 kOhm) into C3 (200 pF), and the amplifier output feeds vbp through R6
-(16 kOhm) into C4 (100 pF, to vdd). Both poles are near 100 kHz. The load replica takes the unfiltered
-amplifier output, so the filter is outside the swing loop (``dco_bias_filter_loop.rst``).
+vbn_drive feeds vbn through R5 (8 kOhm) into C3 (200 pF), and the amplifier output vbp_drive feeds vbp
+through R6 (16 kOhm) into C4 (100 pF, to vdd). Both poles are near 100 kHz. The load replica takes the
+unfiltered amplifier output, so the filter is outside the swing loop.
 
-While bias_fast is high, N37 and N39 connect the ring directly to vbn_drive and the amplifier, and N36 and
-N38 leave the capacitors out, so the bias settles in 2 to 3 ns after power-up and within a few ns after a
-range change. The capacitors still charge through R5 and R6, with a time constant of 1.6 us, so they are
-settled when the search ends. When bias_fast falls, N36 and N38 join the capacitors. The switches are wide
-(128 fins on vbn, 256 slvt fins for N39 and 512 lvt fins at 42 nm for N38) because the one that is on sits
-in series with the capacitor and its noise is not filtered. N38 is lvt because an slvt switch leaked into
-vbp in fast mode (see the note "vbp filter switch leaked in fast mode").
+While bias_fast is high, N37 and N39 connect the ring to vbn_drive and vbp_drive, N36 and N38 leave the
+capacitors out, and N54 and N55 open R5 and R6, so the drive nodes carry no charging current. Each
+capacitor charges from a copy of its drive level instead:
 
-Benches that start from power-up must hold bias_fast high, since the capacitors start empty. A run with
-bias_fast low must start from an operating point or set ``xdco.xbias.vbn_filter`` and
-``xdco.xbias.vbp_filter`` with ``.ic`` to the levels of vbn and vbp in fast mode.
+* N45 and N46 copy the follower N23 and its sink, on the same gate, and N47 connects their output
+  (vbn_charge) to C3.
+* A follower amplifier (N48 to N52) copies vbp_drive onto vbp_charge, and N53 connects it to C4.
+
+When bias_fast falls, N47 and N53 open, N54 and N55 close and N36 and N38 join the capacitors, so the
+filter is R5 with C3 and R6 with C4 as before, with a 128-fin switch in series with each resistor. R7
+with C5 and R8 with C6 load the drive nodes as the filter branches used to, which damps the replica loop
+and the swing amplifier (see the note "Bias loops rang with the filter resistors open").
+
+The follower amplifier's gain is only about 13 at 125 C, so its systematic offset follows the gap between
+its mirror diode and vbp, from -1.8 mV at FF, 125 C and 0.665 V to +2.1 mV at ss. That offset is left on
+C4 when bias_fast falls and decays through R6 with its 1.6 us (2.3 us at ss) time constant. The vbn copy
+is within 1 uV.
 
 Results
 -------
 
-Every figure below is from the schematic netlists, with the DCO alone, 2 fF on each output as a stand-in
-for the CML-to-CMOS input, bias_fast high unless stated, and a power-up start. The columns are the three
-corners and the two crossings: SS models at −40 °C and 0.665 V (ss cold), and SS models at 125 °C and
-0.665 V with rscale and cscale at 0.8 (ss fast passives). Frequencies, currents, swings and margins come
-from ``benches/bias_dco.sp`` through ``benches/bias_dco.py``, which measures five cycles after 6 ns of a
-12 ns run. The tail current is that of stage 5, and the supply current is that of the whole DCO.
+Every figure below is from the schematic netlists with the DCO alone, 2 fF on each output as a stand-in
+for the CML-to-CMOS input, and ``benches/bias_dco.py`` at the code nearest 4.8 GHz of each case. The
+ring runs from the settled bias with the filter in (see the note "Starting the bias benches from the
+settled bias"), and every window's drift is printed. The crossings are SS models at -40 C and 0.665 V
+(ss cold), FF models at 125 C and 0.665 V (ff hot), SS models with rscale and cscale at 0.8 (ss fast
+passives) and FF models with them at 1.2 (ff slow passives).
 
-Band ends of each range (lowest code: coarse 0, fine 0; highest: coarse 31, fine 127), in GHz:
+Ring at the 4.8 GHz code:
 
-======= ============ ============ ============ ============ ================
-Range   tt           ss           ff           ss cold      ss fast passives
-======= ============ ============ ============ ============ ================
-0       1.329–3.420  1.390–2.893  1.506–4.998  1.300–2.876  2.033–4.549
-1       1.799–4.589  1.713–3.564  2.113–6.901  1.808–3.979  2.572–5.719
-2       2.373–5.991  2.160–4.476  2.803–9.007  2.397–5.236  3.204–7.070
-3       2.803–7.028  2.505–5.170  3.294–10.475 2.805–6.093  3.650–8.008
-======= ============ ============ ============ ============ ================
+======================= ========= ========= ========= ========= ========= ========= =========
+Figure                  tt        ss        ff        ss cold   ff hot    ss fast   ff slow
+                                                                          passives  passives
+======================= ========= ========= ========= ========= ========= ========= =========
+range, coarse, fine     2, 27, 64 3, 28, 64 1, 29, 64 3, 26, 64 1, 29, 64 1, 25, 64 3, 29, 64
+frequency (GHz)         4.726     4.857     4.809     4.754     4.911     4.773     4.870
+DCO supply current (mA) 5.68      4.94      5.98      5.73      4.97      5.47      5.61
+tail current (uA)       791       711       776       820       650       710       809
+``swing_mv``            178.9     116.3     192.3     190.7     117.0     140.3     171.2
+``tail_vds_margin_mv``  193.9     147.5     256.2     128.4     216.5     138.5     261.0
+``pair_vds_margin_mv``  45.2      70.4      50.7      76.5      37.1      48.8      75.4
+largest drift (ppm)     27        16        47        20        24        21        56
+======================= ========= ========= ========= ========= ========= ========= =========
 
-Every column covers 2.28 to 5.04 GHz. The tight ends are the top of range 3 at ss (5.170 GHz, 2.6 % over
-5.04) and the bottom of range 0 with fast passives (2.033 GHz, 11 % under 2.28). The earlier crossings
-failed at 4.467 GHz (top, ss cold) and 2.694 GHz (bottom, ss fast passives).
+The largest drift is that of any of the four 0.75 ns half-window pairs. The tail keeps at least 128 mV
+and the pair at least 37 mV beyond saturation at the low level, against 80 and 30 mV. The swing at
+0.665 V is 117 mV at ss and ff hot and 140 mV with fast passives, under the 150 mV that we aim for, and
+191 mV cold, under 200 mV. The earlier figures of this table (134 mV at ss) were read while the filter
+charge pulled vbp up, which also made the ring about 5 % slow.
 
-Tail current of one stage in each range, in uA (the same at both ends of a range):
+The DCO tuning bench (``signoff sim signoff/txpll.toml dco_tune --corner C`` on commit 81a712f, whose
+bias differs from this one only in the follower amplifier's mirror) gave, in GHz:
 
-======= ===== ===== ===== ======= ================
-Range   tt    ss    ff    ss cold ss fast passives
-======= ===== ===== ===== ======= ================
-0       426   320   561   379     508
-1       580   434   766   513     682
-2       772   575   1023  673     890
-3       921   684   1223  792     1042
-======= ===== ===== ===== ======= ================
+================================= ======= ======= ======= ==========================
+Figure                            tt      ss      ff      limit
+================================= ======= ======= ======= ==========================
+lowest frequency                  1.283   1.422   1.272   at most 2.4
+highest frequency                 6.955   5.488   9.449   at least 4.8
+least band overlap (%)            56.4    52.5    50.0    at least 20
+top code, SS -40 C                        5.742           at least 5.04 (ours)
+bottom code, ss fast passives             2.085           at most 2.28 (ours)
+CPU (min)                         5.43    4.75    5.23
+================================= ======= ======= ======= ==========================
 
-Pushing, from runs at 0.99 and 1.01 times the corner supply against the corner supply, in % of frequency
-for 1 % of supply:
+Held-bias gains, frequency per volt of vbn, vbp and vctrl with the other bias nets held on the filter
+capacitors (vbn and vbp stepped by about 4 mV, vctrl by 10 mV), in GHz/V:
 
-================================== ====== ====== ====== ======= ================
-Code                               tt     ss     ff     ss cold ss fast passives
-================================== ====== ====== ====== ======= ================
-range 0, coarse 0, fine 0          −0.05  −0.09  −0.04  0.28    0.04
-range 3, coarse 31, fine 127       0.23   0.25   0.15   1.00    0.61
-================================== ====== ====== ====== ======= ================
+============ ======= ======= ======= ======= ======= ======== ========
+Net          tt      ss      ff      ss cold ff hot  ss fast  ff slow
+                                                     passives passives
+============ ======= ======= ======= ======= ======= ======== ========
+vbn          19.4    16.9    0.91    -20.4   35.0    22.0     -39.3
+vbp          -30.6   -17.8   -70.3   -66.2   -13.3   -13.5    -100.3
+vctrl        0.90    0.83    1.12    0.96    0.95    0.77     1.26
+============ ======= ======= ======= ======= ======= ======== ========
 
-At the three corners the pushing is within the 0.3 budget and the specification's limit of 0.5. At both
-crossings the highest code pushes more, because the replica node rises with the range 3 current at 0.665 V
-and the legs come close to triode (0.15 V across them at ss cold). Lowering the follower's drop (its bias
-from 60 to 7 uA, its width from 128 to 512 fins) brought the tail current's share from 1.3 to 0.57 % per %
-in operating points, and the transient gives 1.00. The crossings are not rows of the pushing limit, and
-this is listed as open.
+The frequency now rises with the tail current at tt, ss, ff hot and ss fast passives, and only just at ff
+in range 1. It still falls in the two cold cases whose 4.8 GHz code lies in range 3 (SS models at -40 C
+and ff slow passives). The note "Ring frequency falls with the tail current at ff" gives the attempts.
 
-At the code nearest 4.8 GHz (fine 64 except at ff):
+Start-up from power-up with bias_fast high, against the logic's bypass of 4096 reference cycles
+(13.65 us). The ring time is the last time the frequency at the 4.8 GHz code is more than 100 ppm from
+its final value, from the bias's power-up run (five stages held) and the held-bias gains above. A filter
+time is the last time a filter node is more than 1 mV from its drive node.
 
-======================= ========== ========== ========== ========== ================
-Figure                  tt         ss         ff         ss cold    ss fast passives
-======================= ========== ========== ========== ========== ================
-range, coarse, fine     2, 27, 64  3, 30, 64  0, 31, 100 2, 30, 64  1, 27, 64
-frequency (GHz)         4.813      4.821      4.827      4.859      4.780
-tail current (uA)       772        684        561        673        682
-DCO supply current (mA) 4.62       4.04       3.67       4.03       4.24
-``swing_mv``            168.2      134.2      163.6      174.1      146.2
-``tail_vds_margin_mv``  201.9      146.2      292.7      153.6      137.4
-``pair_vds_margin_mv``  56.0       53.1       74.0       87.4       41.4
-vbn (mV)                350        349        323        371        349
-vbp (mV)                417        435        459        349        450
-======================= ========== ========== ========== ========== ================
+=================== ======= ======= ======= ======= ======= ======== ========
+Time (us)           tt      ss      ff      ss cold ff hot  ss fast  ff slow
+                                                            passives passives
+=================== ======= ======= ======= ======= ======= ======== ========
+ring within 100 ppm 0.024   0.28    0.037   0.038   0.15    0.10     0.033
+vbn_filter          2.13    4.86    0.97    2.18    2.28    2.06     2.17
+vbp_filter          0.95    none    0.42    none    none    0.54     0.99
+vbp_filter offset   +0.85   +2.12   +0.26   +1.05   -1.77   -0.85    +0.69
+=================== ======= ======= ======= ======= ======= ======== ========
 
-The tail keeps at least 137 mV and the pair at least 41 mV beyond saturation at the low level, against 80
-and 30 mV. The swing in oscillation is 164 to 174 mV at tt, ff and ss cold, but 134 mV at ss and 146 mV
-with fast passives, under the 150 mV that we aim for at 0.665 V. Its full-switch level there is 146 to
-156 mV, and at 125 °C the pair does not steer the whole tail current within the swing. The ss run of
-``benches/ring_headroom.sp`` (range 3, coarse 30, fine 64) gives the same three figures.
+The ring settles within 0.3 us, under 3 % of the bypass. vbn_filter reaches 1 mV within 5 us. vbp_filter
+reaches its follower's output within about 1 us everywhere, but at ss, ss cold and ff hot that output
+stays more than 1 mV (up to 2.1 mV) from vbp_drive, which is the offset above (in mV). The vbp_filter
+times marked none are unmet.
 
-The start-up lets go at every corner and crossing. The start node sits at 11 to 19 mV and N11 carries
-less than 0.01 nA at the 4.8 GHz code. From power-up, vbn, vbp and swing_ref settle within 2 mV in 1.7 to
-2.7 ns (the bias with five stages held in one state, range 0). A run with bias_fast falling at 5 ns, the
-filter capacitors preset to the fast levels, shows vbn dipping by 21 mV from the charge of N37 and
-recovering within a few ns. The dip integrates to −1.7 to −3.2 mV·ns at tt, ss and ff, which is a phase
-step of about 5 to 9 ps at 4.8 GHz, once, when the pump is enabled.
+Pushing
+-------
+
+Pushing, from runs at 0.99, 1 and 1.01 of the case's supply, each from its own settled bias, in % of
+frequency for 1 % of supply below and above the supply (drift within each run under 25 ppm):
+
+================================== ============== ============== ============== ============== ==============
+Code                               tt             ss             ff             ss cold        ss fast
+                                                                                               passives
+================================== ============== ============== ============== ============== ==============
+range 0, coarse 0, fine 0          -0.15, -0.14   -0.044, -0.039 -0.20, -0.19   not run        not run
+range 3, coarse 31, fine 127       0.070, 0.069   0.094, 0.093   -0.039, -0.039 0.30, 0.24     0.17, 0.16
+================================== ============== ============== ============== ============== ==============
+
+Every figure is within the 0.3 budget and the specification's limit of 0.5. The crossings gave 0.67 and
+0.79 %/% (ss cold) and 0.46 and 0.50 %/% (ss fast passives) before, but those runs read the ring while
+the filter charge starved the range 3 legs.
 
 Noise
 -----
@@ -163,40 +192,34 @@ BSIM-CMG's default 1/f noise. The white noise is the model's own.
 ============ =========== =========== =========== =========== ===========
 Node, mode   10 kHz      100 kHz     1 MHz       10 MHz      corner
 ============ =========== =========== =========== =========== ===========
-vbn, bypass  33.8        15.0        11.5        11.1        tt
-vbn, filter  35.5        13.3        1.96        1.14        tt
-vbp, bypass  73.3        31.7        23.8        22.9        tt
-vbp, filter  74.6        25.0        2.96        0.89        tt
-vbn, filter  47.2        14.5        2.19        1.59        ss
-vbp, filter  137.3       37.6        3.88        1.18        ss
-vbn, filter  26.5        12.0        2.07        0.84        ff
-vbp, filter  43.2        17.9        2.77        0.69        ff
+vbn, bypass  22.5        10.8        8.73        8.50        tt
+vbn, filter  25.2        11.0        1.80        1.14        tt
+vbp, bypass  38.3        17.7        14.0        13.6        tt
+vbp, filter  41.4        16.7        2.24        0.85        tt
+vbn, filter  33.2        11.8        2.04        1.58        ss
+vbp, filter  65.2        20.7        2.45        1.11        ss
+vbn, filter  19.0        10.2        1.88        0.83        ff
+vbp, filter  28.3        14.4        2.44        0.65        ff
 ============ =========== =========== =========== =========== ===========
 
-At the tt 4.8 GHz code, a 5 mV step held on the filter capacitors moves the frequency by 13.4 GHz/V for
-vbn and −36.2 GHz/V for vbp. As FM common to all stages this gives an estimated −82 dBc/Hz at 1 MHz and
-−112 dBc/Hz at 10 MHz from the bias with the filter in, and −64 dBc/Hz at 1 MHz with the bypass. These are
-estimates from .noise and the measured gains, not a phase noise run. Most of the 1 MHz figure is the
-filtered 1/f noise of the reference and amplifier on vbp, which the filter pole near 100 kHz only cuts by
-18 dB. A lower pole would cut it further but would slow the settling of the capacitors in fast mode.
+With the filter in, the noise at 1 MHz is 10 to 25 % under the figures of the bias before the charging
+paths, and the bias term of the phase noise falls further where the held-bias gains fell (vbp at tt from
+-36.2 to -30.6 GHz/V).
 
 Runs
 ----
 
-All runs were made outside signoff, one at a time, in ``build/work/bias``, on a machine shared with other
-jobs. CPU times are user plus system of ngspice.
+All runs were made by hand, outside signoff, on the tree of the commit that adds this note, on a machine
+shared with other jobs. CPU times are user plus system of ngspice.
 
-========================= ========================================================= ==============
-Figures                   Command                                                   CPU per run
-========================= ========================================================= ==============
-one code                  ``python3 benches/bias_dco.py CORNER RANGE COARSE FINE``  34 to 94 s
-pushing                   the same with ``--supply-scale 0.99`` and ``1.01``        34 to 94 s
-crossings                 ``ss`` with ``--temp -40`` or with ``--passives 0.8``     34 to 94 s
-noise                     ngspice on ``benches/bias_noise.sp`` after the header     about 1 s
-headroom at ss            ngspice on ``benches/ring_headroom.sp`` after the header  60 s
-========================= ========================================================= ==============
+========================= =================================================================== ==========
+Figures                   Command                                                             CPU a run
+========================= =================================================================== ==========
+ring, gains, start-up     ``python3 benches/bias_dco.py CASE --out FOLDER``                   0.45 to 0.76 min
+pushing                   ``python3 benches/bias_dco.py CASE --code R C F --pushing --out F`` 1.3 to 1.6 min
+noise                     ngspice on ``benches/bias_noise.sp`` after the header               about 1 s
+swing of a held stage     an operating point of the bias with five held stages                about 1 s
+========================= =================================================================== ==========
 
-Each ``bias_dco.py`` run also takes ``--out FOLDER`` for its run folder.
-
-Not run: the code search, Kvp, the fine bank and its carries on the new DCO, the loop, and any run with the
-wire loads doubled.
+CASE is one of tt, ss, ff, ss_cold, ff_hot, ss_fast_passives and ff_slow_passives, and the 4.8 GHz codes
+are the bench's own table.

@@ -47,17 +47,17 @@ Ring stage
 
 The tail (208 fins, 42 nm) feeds a 208-fin pair, and each output has a load made of a diode-connected slvt
 PMOS (336 fins) in parallel with an slvt PMOS biased at vbp (176 fins). The bias sets vbp so that the whole
-tail current gives a fixed swing, and the diode is the larger half so that the stage keeps its gain at the
-balanced point (see ``dco_balance_gain.rst``). A 29 fF metal capacitor on each output sets the span of the
-coarse bank and puts the bands over the output range. The ring was scaled by 1.6 from the first one, banks
-included, for lower phase noise.
+tail current gives the swing target, which grows when cold, and the diode is the larger half so that the
+stage keeps its gain at the balanced point (see the note "Ring held at its balanced point"). A 29 fF
+metal capacitor on each output sets the span of the coarse bank and puts the bands over the output
+range. The ring was scaled by 1.6 from the first one, banks included, for lower phase noise.
 
 Bias
 ----
 
 ``ring_bias`` holds a threshold reference, a one-eighth replica of a stage, an amplifier that sets vbp for
-a fixed swing, a filter with a bypass, and the vrest follower. The design note "Ring bias redesign"
-(``dco_bias_redesign.rst``) describes it with its figures.
+a swing that grows when cold, a filter with a bypass whose capacitors charge from paths of their own,
+and the vrest follower. The design note "Ring bias redesign" describes it with its figures.
 
 Banks and plate drivers
 -----------------------
@@ -81,7 +81,7 @@ varactor   5       73            none          every stage, plate on vctrl
 
 The whole fine bank sits on stage 2. At the carry from 63 to 64 the falling plates of bits 0 to 5 and
 the rising plate of bit 6 then cancel their coupled charge on the same nodes, which keeps the phase kick
-small (see ``dco_phase_kick.rst``).
+small (see the note "Phase kick of the fine carry").
 The whole DCO holds 320 BSIM-CMG devices (ring 35, bias 41, capacitors 88, plate drivers 156).
 
 Code search
