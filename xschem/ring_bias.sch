@@ -152,7 +152,7 @@ T {swing reference} 1260 -40 0 0 0.3 0.3 {}
 C {res.sym} 1320 160 0 0 {name=R4 value='1.00k*rscale' m=1}
 C {lab_pin.sym} 1320 130 0 1 {name=l39 lab=vdd}
 T {swing target = N13 current x R4,
-about 0.65 Vgs of N8 when cold} 1340 150 0 0 0.15 0.15 {}
+which follows Vgs of N8 over R1} 1340 150 0 0 0.15 0.15 {}
 C {pfet.sym} 1200 160 2 1 {name=N44 model=pmos_slvt l=21n nfin=16}
 C {lab_pin.sym} 1220 130 0 1 {name=l147 lab=vdd}
 C {lab_pin.sym} 1220 160 0 1 {name=l148 lab=vdd}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 3780 130 0 1 {name=l178 lab=vss}
 T {N54 and N55 open the filter
 resistors while bias_fast is high,
 so the drive nodes carry no
-charging current at all} 3620 -10 0 0 0.15 0.15 {}
+charging current at all} 3440 160 0 0 0.15 0.15 {}
 T {filter pole near 100 kHz} 3760 20 0 0 0.15 0.15 {}
 N 3920 190 3920 250 {lab=vbn_filter}
 N 3920 250 3920 300 {lab=vbn_filter}
@@ -481,20 +481,22 @@ C {res.sym} 3440 560 0 0 {name=R7 value='8k*rscale' m=1}
 C {lab_pin.sym} 3440 530 0 0 {name=l183 lab=vbn_drive}
 N 3440 590 3440 620 {lab=vbn_damp}
 C {lab_pin.sym} 3440 605 0 0 {name=l184 lab=vbn_damp}
-C {capa.sym} 3440 650 0 0 {name=C5 value='0.5p*cscale' m=1}
+C {capa.sym} 3440 650 0 0 {name=C5 value='0.25p*cscale' m=1}
 C {lab_pin.sym} 3440 680 0 0 {name=l185 lab=vss}
 C {res.sym} 3540 560 0 0 {name=R8 value='16k*rscale' m=1}
 C {lab_pin.sym} 3540 530 0 1 {name=l186 lab=vbp_drive}
 N 3540 590 3540 620 {lab=vbp_damp}
 C {lab_pin.sym} 3540 605 0 1 {name=l187 lab=vbp_damp}
-C {capa.sym} 3540 650 0 0 {name=C6 value='0.25p*cscale' m=1}
+C {capa.sym} 3540 650 0 0 {name=C6 value='0.125p*cscale' m=1}
 C {lab_pin.sym} 3540 680 0 1 {name=l188 lab=vdd}
 T {With the filter resistors open in fast
 mode, the replica loop and the swing
 amplifier rang for 3 ns after a code step
 at ss. R7 with C5 and R8 with C6 put back
 the resistive load that R5 and R6 gave
-them, and charge within 0.2 us} 3360 700 0 0 0.15 0.15 {}
+them. Their capacitors are small, so they
+charge in 2 ns and leave the drive nodes
+still within 0.1 mV at 8 ns} 3360 700 0 0 0.15 0.15 {}
 
 T {C3 charges from a copy of the
 follower while bias_fast is high,

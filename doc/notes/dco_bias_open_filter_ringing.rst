@@ -23,14 +23,18 @@ Fix
 ---
 
 R7 with C5 on vbn_drive and R8 with C6 on vbp_drive give back the same resistive load above a few
-hundred MHz. The capacitors are small (0.5 and 0.25 pF), so they charge in about 4 ns after power-up and
-draw nothing afterwards. With 5 pF and 2.5 pF the ringing was gone as well, but their charge took
-40 ns and still moved the ring by 0.3 % at 10 ns. With 0.2 and 0.1 pF the ring still moved by 0.5 % for
-2 ns after the step.
+hundred MHz. Their capacitors must be small, because they start empty at power-up and charge from the
+drive nodes. We tried three sizes (C5, with C6 at half of it):
 
-================ ==========================================================
-Damping          periods after the step at ss (ps)
-================ ==========================================================
-none             459, 348, 330, 346, 335, 341, 338, 339
-0.5 and 0.25 pF  482, 335, 344, 340, 341, 341, 341, 340
-================ ==========================================================
+========== ================================================ =======================================
+C5 (pF)    periods after the step at ss (ps)                vbp at 8 ns after power-up, tt, range 0
+========== ================================================ =======================================
+none       459, 348, 330, 346, 335, 341, 338, 339           not run
+5          506, 343, 341, 340, 340, 340                     a slope of 0.3 % of the ring frequency
+                                                            in 10 ns
+0.5        482, 335, 344, 340, 341, 341, 341, 340           1.04 mV from its final level
+0.25       471, 339, 342, 339, 340, 340, 339, 339           0.11 mV from its final level
+========== ================================================ =======================================
+
+We kept 0.25 pF and 0.125 pF. With 0.5 pF the ``dco_push`` bench, which powers up and reads the ring at
+8 ns, found the period moving by 0.03 to 0.1 % within its window at tt, ss and ff and gave no figure.

@@ -75,7 +75,8 @@ capacitor charges from a copy of its drive level instead:
 When bias_fast falls, N47 and N53 open, N54 and N55 close and N36 and N38 join the capacitors, so the
 filter is R5 with C3 and R6 with C4 as before, with a 128-fin switch in series with each resistor. R7
 with C5 and R8 with C6 load the drive nodes as the filter branches used to, which damps the replica loop
-and the swing amplifier (see the note "Bias loops rang with the filter resistors open").
+and the swing amplifier (see the note "Bias loops rang with the filter resistors open"). Their capacitors
+(0.25 and 0.125 pF) charge within a few ns after power-up.
 
 The follower amplifier's gain is only about 13 at 125 C, so its systematic offset follows the gap between
 its mirror diode and vbp, from -1.8 mV at FF, 125 C and 0.665 V to +2.1 mV at ss. That offset is left on
@@ -115,7 +116,8 @@ and the pair at least 37 mV beyond saturation at the low level, against 80 and 3
 charge pulled vbp up, which also made the ring about 5 % slow.
 
 The DCO tuning bench (``signoff sim signoff/txpll.toml dco_tune --corner C`` on commit 81a712f, whose
-bias differs from this one only in the follower amplifier's mirror) gave, in GHz:
+bias differs from this one only in the follower amplifier's mirror and the damping capacitors) gave, in
+GHz:
 
 ================================= ======= ======= ======= ==========================
 Figure                            tt      ss      ff      limit
@@ -153,7 +155,7 @@ time is the last time a filter node is more than 1 mV from its drive node.
 Time (us)           tt      ss      ff      ss cold ff hot  ss fast  ff slow
                                                             passives passives
 =================== ======= ======= ======= ======= ======= ======== ========
-ring within 100 ppm 0.024   0.28    0.037   0.038   0.15    0.10     0.033
+ring within 100 ppm 0.026   0.28    0.037   0.042   0.15    0.10     0.040
 vbn_filter          2.13    4.86    0.97    2.18    2.28    2.06     2.17
 vbp_filter          0.95    none    0.42    none    none    0.54     0.99
 vbp_filter offset   +0.85   +2.12   +0.26   +1.05   -1.77   -0.85    +0.69
