@@ -115,20 +115,30 @@ and the pair at least 37 mV beyond saturation at the low level, against 80 and 3
 191 mV cold, under 200 mV. The earlier figures of this table (134 mV at ss) were read while the filter
 charge pulled vbp up, which also made the ring about 5 % slow.
 
-The DCO tuning bench (``signoff sim signoff/txpll.toml dco_tune --corner C`` on commit 81a712f, whose
-bias differs from this one only in the follower amplifier's mirror and the damping capacitors) gave, in
-GHz:
+The DCO tuning bench (``signoff sim signoff/txpll.toml dco_tune --corner C``) gave the figures below, at
+ss on commit 596c330 and at tt and ff on commit 81a712f, whose bias differs only in the follower
+amplifier's mirror and the damping capacitors. Frequencies are in GHz:
 
 ================================= ======= ======= ======= ==========================
 Figure                            tt      ss      ff      limit
 ================================= ======= ======= ======= ==========================
-lowest frequency                  1.283   1.422   1.272   at most 2.4
-highest frequency                 6.955   5.488   9.449   at least 4.8
-least band overlap (%)            56.4    52.5    50.0    at least 20
-top code, SS -40 C                        5.742           at least 5.04 (ours)
-bottom code, ss fast passives             2.085           at most 2.28 (ours)
-CPU (min)                         5.43    4.75    5.23
+lowest frequency                  1.283   1.424   1.272   at most 2.4
+highest frequency                 6.955   5.519   9.449   at least 4.8
+least band overlap (%)            56.4    54.7    50.0    at least 20
+top code, SS -40 C                        5.812           at least 5.04 (ours)
+bottom code, ss fast passives             2.099           at most 2.28 (ours)
+CPU (min)                         5.43    4.86    5.23
 ================================= ======= ======= ======= ==========================
+
+On commit 596c330 the fine bench (``dco_fine --corner ss``, 20 mismatch seeds, 4.3 CPU min) found no
+reversal, a least step of 0.461 LSB, a carry kick of 0.127 ps and a least swing of 175 mV, so the ring
+starts at every seed at the slow corner.
+
+The ``dco_push`` bench, which powers up with bias_fast high and reads the ring from 8 ns, gives
+0.221 %/% at ff (1.4 CPU min) but no figure at tt and ss on this bias: at tt the period still moves by 0.023 % within its window (0.02 % allowed) and at ss by
+0.12 %, from the last nanoseconds of the bias's own settling. The old bias passed that check while it sat
+5 % off, because the filter charge moved it only slowly. The pushing below comes from runs that start
+from the settled bias.
 
 Held-bias gains, frequency per volt of vbn, vbp and vctrl with the other bias nets held on the filter
 capacitors (vbn and vbp stepped by about 4 mV, vctrl by 10 mV), in GHz/V:
