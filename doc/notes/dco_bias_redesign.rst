@@ -132,7 +132,8 @@ CPU (min)                         5.43    4.86    5.23
 
 On commit 596c330 the fine bench (``dco_fine --corner ss``, 20 mismatch seeds, 4.3 CPU min) found no
 reversal, a least step of 0.461 LSB, a carry kick of 0.127 ps and a least swing of 175 mV, so the ring
-starts at every seed at the slow corner.
+starts at every seed at the slow corner. At ff (6.5 CPU min) it found no reversal, a least swing of
+205 mV and a carry kick of 2.31 ps, over the 2 ps limit as before (2.14 ps on the old bias).
 
 The ``dco_push`` bench, which powers up with bias_fast high and reads the ring from 8 ns, gives
 0.221 %/% at ff (1.4 CPU min) but no figure at tt and ss on this bias: at tt the period still moves by 0.023 % within its window (0.02 % allowed) and at ss by
