@@ -13,7 +13,7 @@ import kitcells  # noqa: E402
 RTL = ROOT / "rtl"
 CTRL_SOURCES = [RTL / f"{name}.sv" for name in (
     "txpll_ctrl_cosim", "txpll_ctrl", "txpll_regs", "txpll_band_search", "txpll_lock_detect",
-    "txpll_edge_counter", "txpll_integral")]
+    "txpll_edge_counter", "txpll_ref_monitor", "txpll_integral")]
 KIT = ["INVx2_ASAP7_75t_R"]
 
 # Wrapper parameters of the control top and their bit widths
@@ -37,7 +37,7 @@ def options(argv=None):
     ctrl = parser.add_argument_group("registers")
     ctrl.add_argument("--div", type=number, default=16)
     ctrl.add_argument("--icp", type=number, default=6)
-    ctrl.add_argument("--pump-constant", type=number, default=1887)
+    ctrl.add_argument("--pump-constant", type=number, default=1750)
     ctrl.add_argument("--band-range", type=number, default=0)
     ctrl.add_argument("--band-coarse", type=number, default=16)
     ctrl.add_argument("--fine", type=number, default=64)

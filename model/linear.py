@@ -66,11 +66,12 @@ def logic_codes(table, n):
     f_ref = table_number(table, "f_ref_hz")
     table_bands(table)
     try:
-        # the search reads no Kvp
+        # Kvp from the table's points where it has them, which the search's pump probe reads
         dco = loop_model.Dco({"kvp_points": [], **table})
-    except (KeyError, TypeError, ValueError, ZeroDivisionError, loop_model.ModelError) as error:
+        probe_v = loop_model.probe_volts(table)
+    except (KeyError, TypeError, ValueError, IndexError, ZeroDivisionError, loop_model.ModelError) as error:
         raise LoopError(f"table does not give the model's DCO: {error!r}") from None
-    found = loop_model.search(dco, n, f_ref, COUNT_SHIFT, PUMP_CONSTANT)
+    found = loop_model.search(dco, n, f_ref, COUNT_SHIFT, PUMP_CONSTANT, probe_v)
     if found is None:
         raise LoopError(f"the band search ends with cal_fail at N = {n}")
     return found

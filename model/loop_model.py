@@ -35,7 +35,10 @@ def rtl_value(path, name):
 
 FRAC = rtl_value("txpll_ctrl.sv", "FRAC")
 HOP_WAIT = rtl_value("txpll_ctrl.sv", "HOP_WAIT")
+HOP_LOW = rtl_value("txpll_ctrl.sv", "HOP_LOW")
+HOP_HIGH = rtl_value("txpll_ctrl.sv", "HOP_HIGH")
 PUMP_CONSTANT = rtl_value("txpll_ctrl.sv", "RESET_PUMP_CONSTANT")
+PROBE_CODE = rtl_value("txpll_band_search.sv", "PROBE_CODE")
 ACQ_SHIFT = rtl_value("txpll_regs.sv", "RESET_ACQ_SHIFT")
 TRACK_SHIFT = rtl_value("txpll_regs.sv", "RESET_TRACK_SHIFT")
 COUNT_SHIFT = rtl_value("txpll_regs.sv", "RESET_COUNT_SHIFT")
@@ -180,13 +183,18 @@ class Plant:
     returns the feedback edges counted in it and the flop's sign at its middle, where the logic samples it.
     pump_en and pfd_rst hold from the start of the cycle. Where codes also give pump_on and pfd_hold, the
     falling-edge flops take them at the middle, as the RTL does.
-    Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes.
+    Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes,
+    and reference_running False stops the reference for the next cycles while the DCO and divider run on.
+    Where codes give pump_probe (and probe_on for the falling edge), the detector sees no feedback, so UP
+    holds the pump's current into R. The probe's current is one small code, which stays in compliance well
+    beyond the clip limits of the top code, so vctrl is not clipped at the top while it runs.
     """
     table: dict
     n: int
     offset_hz: float = 0.0
     drift_hz_per_cycle: float = 0.0
     held_hz: float = None
+    reference_running: bool = True
     time: float = 0.0
     phase: float = 0.0
     x: float = 0.0
@@ -202,6 +210,9 @@ class Plant:
         rest = table["vrest_v"]
         self.filter = Filter(table["r_ohm"], table["c_vctrl_f"], table["vctrl_low_v"] - rest,
                              table["vctrl_high_v"] - rest)
+        self.loop_filter = self.filter
+        self.probe_filter = Filter(self.filter.r, self.filter.c, self.filter.x_low, math.inf)
+        self.probe = False
         self.reference_period = 1 / table["f_ref_hz"]
         self.icp_up = table.get("icp_up_a", table["icp_a"])
         self.icp_dn = table.get("icp_dn_a", table["icp_a"])
@@ -223,9 +234,11 @@ class Plant:
         return (self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
                 + self.offset_hz + self.drift_hz_per_cycle * self.cycles)
 
-    def controls(self, pump_en, pfd_rst):
+    def controls(self, pump_en, pfd_rst, probe=False):
         self.pump_enabled = bool(pump_en)
         self.pfd_reset = bool(pfd_rst)
+        self.probe = bool(probe)
+        self.filter = self.probe_filter if self.probe else self.loop_filter
         if self.pfd_reset:
             self.up = self.dn = False
 
@@ -236,7 +249,11 @@ class Plant:
         frequency = self.frequency(codes)
         kvp = 0.0 if self.held_hz is not None else self.dco.kvp(codes["range"], codes["coarse"], codes["fine"])
         up_current, dn_current = self.icp_up[codes["icp"]], self.icp_dn[codes["icp"]]
-        falling = codes.get("pump_on", codes["pump_en"]), codes.get("pfd_hold", codes["pfd_rst"])
+        probe = codes.get("pump_probe", 0)
+        falling = (codes.get("pump_on", codes["pump_en"]), codes.get("pfd_hold", codes["pfd_rst"]),
+                   codes.get("probe_on", probe))
+        if not self.reference_running:
+            falling = codes["pump_en"], codes["pfd_rst"], probe
 
         # divider reset, released at this edge
         if codes["div_rst"]:
@@ -247,9 +264,9 @@ class Plant:
             self.target = math.floor(self.phase) + self.n
 
         # The reference edge meets the reset level of the cycle before, since the logic changes it after the edge.
-        if not self.pfd_reset:
+        if not self.pfd_reset and self.reference_running:
             self.reference_edge(start)
-        self.controls(codes["pump_en"], codes["pfd_rst"])
+        self.controls(codes["pump_en"], codes["pfd_rst"], probe)
 
         sampled = None
         now = start
@@ -275,7 +292,7 @@ class Plant:
                 self.target += self.n
             while self.detector_queue and self.detector_queue[0][0] <= now:
                 _, edge = self.detector_queue.pop(0)
-                if not self.pfd_reset:
+                if not self.pfd_reset and not self.probe:
                     self.feedback_edge(edge, end)
             if sampled is None and now >= middle:
                 sampled = self.early
@@ -407,12 +424,26 @@ class LockDetect:
             self.none_on_rail = self.none_on_rail and not on_rail
 
 
-def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT):
-    """Band search as the RTL runs it, on counts of whole feedback edges: codes, or None for cal_fail."""
-    window = 1 << min(max(count_shift, 4), 8)
+def probe_volts(table, code=None):
+    """vctrl less vrest while the search's probe holds the pump's UP current into R."""
+    code = PROBE_CODE if code is None else code
+    currents = table.get("icp_up_a", table["icp_a"])
+    return currents[code] * table["r_ohm"]
 
-    def count(range_code, coarse, fine, cycles):
-        return math.floor(dco.frequency(range_code, coarse, fine) * cycles / (n * f_ref))
+
+def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT, probe_v=None):
+    """Band search as the RTL runs it, on counts of whole feedback edges: codes, or None for cal_fail.
+
+    probe_v is the vctrl step of the pump probe (probe_volts of the table), which sets the pump code.
+    """
+    if probe_v is None:
+        raise ModelError("the search needs the vctrl step of the pump probe")
+    shift = min(max(count_shift, 4), 8)
+    window = 1 << shift
+
+    def count(range_code, coarse, fine, cycles, volts=0.0):
+        frequency = dco.frequency(range_code, coarse, fine) + dco.kvp(range_code, coarse, fine) * volts
+        return math.floor(frequency * cycles / (n * f_ref))
 
     # lowest range whose top code reaches the target
     for range_code in range(4):
@@ -430,13 +461,21 @@ def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT):
             break
         code, coarse, bit = keep, keep | (1 << (bit - 1)), bit - 1
 
-    # band check with an eighth of the fine span to spare, one neighbour tried
+    # that code and the next, over 32 windows at fine 64: the nearest is kept
+    lower = min(coarse, COARSE_TOP - 1)
+    long_window = 32 * window
+    lower_count = count(range_code, lower, 64, long_window)
+    upper_count = count(range_code, lower + 1, 64, long_window)
+    difference = abs(upper_count - lower_count)
+    coarse = lower if abs(long_window - lower_count) <= abs(upper_count - long_window) else lower + 1
+
+    # band check with a sixteenth of the fine span to spare, one neighbour tried
     target, tried = 8 * window, False
     while True:
         low, high = count(range_code, coarse, 0, target), count(range_code, coarse, FINE_TOP, target)
         below, above = target - low, high - target
-        low_ok = below > 0 and 8 * below >= high - low
-        high_ok = above > 0 and 8 * above >= high - low
+        low_ok = below > 0 and 16 * below >= high - low
+        high_ok = above > 0 and 16 * above >= high - low
         if high > low and low_ok and high_ok:
             break
         if not tried and not high_ok and coarse != COARSE_TOP:
@@ -446,19 +485,21 @@ def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT):
         else:
             return None
 
-    # fine codes per coarse unit, start code and pump code, each a rounded quotient of 8 bits
-    span = high - low
-    neighbour = coarse - 1 if coarse == COARSE_TOP else coarse + 1
-    difference = abs(count(range_code, neighbour, 64, 32 * window) - count(range_code, coarse, 64, 32 * window))
-
     def quotient(dividend, divisor):
-        return 255 if dividend >= divisor << 8 else dividend // divisor
+        return 255 if divisor == 0 or dividend >= divisor << 8 else dividend // divisor
 
-    fine_start = quotient(127 * below + span // 2, span)
-    per_unit = quotient(127 * difference + 2 * span, 4 * span)
-    pump = quotient(((pump_constant << min(max(count_shift, 4), 8)) >> 8) + span // 2, span)
-    return {"range": range_code, "coarse": coarse, "fine_start": min(fine_start, 127),
-            "codes_per_unit": min(per_unit, 127), "icp": 31 if pump > 31 else max(pump, 1)}
+    # start code and codes per unit, each a rounded quotient of 8 bits
+    span = high - low
+    fine_start = min(quotient(127 * below + span // 2, span), 127)
+    per_unit = min(quotient(127 * difference + 2 * span, 4 * span), 127)
+
+    # pump probe at the start code, pump off and then held into R at the probe code
+    off = count(range_code, coarse, fine_start, long_window)
+    on = count(range_code, coarse, fine_start, long_window, probe_v)
+    probe = max(on - off, 0)
+    pump = quotient(((pump_constant << shift) >> 8) + probe // 2, probe)
+    return {"range": range_code, "coarse": coarse, "fine_start": fine_start, "codes_per_unit": per_unit,
+            "probe_count": probe, "icp": 31 if pump > 31 else max(pump, 1)}
 
 
 class Logic:
@@ -493,8 +534,8 @@ class Logic:
         self.sign = early
         running = self.mode == "run"
         fine = self.integral.fine
-        hop_up = running and self.codes_per_unit and not self.hop_timer and fine >= 112 and self.coarse != 31
-        hop_down = running and self.codes_per_unit and not self.hop_timer and fine <= 15 and self.coarse != 0
+        hop_up = running and self.codes_per_unit and not self.hop_timer and fine >= HOP_HIGH and self.coarse != 31
+        hop_down = running and self.codes_per_unit and not self.hop_timer and fine <= HOP_LOW and self.coarse != 0
         track = self.lock.lock or self.tracking
         preset = None
         if self.mode in ("divider_reset", "divider_release"):
@@ -529,7 +570,7 @@ def lock_run(table, n, start_phase, tracking=False):
     there was none) and the codes.
     """
     plant = Plant(table, n)
-    found = search(plant.dco, n, table["f_ref_hz"])
+    found = search(plant.dco, n, table["f_ref_hz"], probe_v=probe_volts(table))
     if found is None:
         raise ModelError(f"band search fails at N = {n}")
     logic = Logic(found, tracking=tracking)

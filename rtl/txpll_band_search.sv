@@ -1,15 +1,17 @@
 // Band search of the transmit-clock PLL, run with the pump off. Every decision counts feedback edges over a
 // window of M = 2^count_shift reference cycles, where the target count is M itself. The ranges are tried
-// from the lowest up at the top coarse code, the coarse code is found by binary search, and the band is
-// checked over 8M cycles at fine 0 and 127 with an eighth of the fine span to spare on each side (one
-// neighbour is tried before fail). Counts over 32M cycles of the chosen code and its neighbour give the
-// fine codes per coarse unit, and one shared divider gives the start fine code and the pump code.
+// from the lowest up at the top coarse code, a binary search brackets the target between two coarse codes,
+// and counts of both over 32M cycles keep the one nearer the target at fine 64 and give the fine codes per
+// coarse unit. The band is checked over 8M cycles at fine 0 and 127 (one neighbour is tried before fail),
+// and two counts at the start fine code, with the pump off and then with the probe holding a small pump
+// current into R, measure Kvp*Icp*R/N, from which one shared divider gives the pump code.
 
 `timescale 1ps / 1ps
 
 module txpll_band_search #(
     parameter int         SETTLE = 32,
     parameter int         STARTUP = 64,
+    parameter logic [4:0] PROBE_CODE = 5'd1,
     parameter logic [1:0] RESET_RANGE = 2'd0,
     parameter logic [4:0] RESET_COARSE = 5'd16,
     parameter logic [6:0] RESET_FINE = 7'd64
@@ -27,46 +29,63 @@ module txpll_band_search #(
     output logic [6:0]  fine,
     output logic        busy,
     output logic        waking,
+    output logic        probe,
     output logic        done,
     output logic        fail,
     output logic [6:0]  fine_start,
     output logic [6:0]  codes_per_unit,
-    output logic [4:0]  pump_code
+    output logic [4:0]  pump_code,
+    output logic [14:0] probe_count
 );
 
     typedef enum logic [3:0] {
-        IDLE, WAKE, RANGE, BINARY, CHECK_LOW, CHECK_HIGH, GAIN_CHOSEN, GAIN_NEIGHBOUR, DIVIDE_LOAD, DIVIDE_RUN
+        IDLE, WAKE, RANGE, BINARY, PAIR_LOW, PAIR_HIGH, CHECK_LOW, CHECK_HIGH, PROBE_OFF, PROBE_ON, DIVIDE_LOAD,
+        DIVIDE_RUN
     } state_t;
 
     state_t state;
 
     // Windows
     logic [3:0]  shift;
-    logic [13:0] window, check_target;
+    logic [13:0] window, check_target, long_target;
     logic [13:0] length;
 
     assign shift        = count_shift < 4'd4 ? 4'd4 : count_shift > 4'd8 ? 4'd8 : count_shift;
     assign window       = 14'd1 << shift;
     assign check_target = window << 3;
+    assign long_target  = window << 5;
 
     always_comb
         case (state)
-            CHECK_LOW, CHECK_HIGH:       length = window << 3;
-            GAIN_CHOSEN, GAIN_NEIGHBOUR: length = window << 5;
-            default:                     length = window;
+            CHECK_LOW, CHECK_HIGH:                  length = check_target;
+            PAIR_LOW, PAIR_HIGH, PROBE_OFF, PROBE_ON: length = long_target;
+            default:                                length = window;
         endcase
 
     // Edge count of one window
+    // The end compares with >= so that a WINDOW write that shortens a running window ends it at once.
     logic [13:0] timer;
     logic [14:0] count;
     logic [15:0] count_sum;
     logic        window_end;
 
     assign count_sum  = {1'b0, count} + {12'd0, edges};
-    assign window_end = timer == 14'(SETTLE) + length;
+    assign window_end = {1'b0, timer} >= 15'(SETTLE) + {1'b0, length};
+
+    // Nearest of the bracketing pair
+    logic [14:0] pair_count, difference;
+    logic [15:0] lower_error, upper_error;
+    logic        upper_nearer;
+
+    assign difference   = count > pair_count ? count - pair_count : pair_count - count;
+    assign lower_error  = {2'b0, long_target} > {1'b0, pair_count} ? {2'b0, long_target} - {1'b0, pair_count}
+                                                                    : {1'b0, pair_count} - {2'b0, long_target};
+    assign upper_error  = {1'b0, count} > {2'b0, long_target} ? {1'b0, count} - {2'b0, long_target}
+                                                               : {2'b0, long_target} - {1'b0, count};
+    assign upper_nearer = upper_error < lower_error;
 
     // Band check
-    logic [14:0] count_low, count_high, count_chosen;
+    logic [14:0] count_low, count_high, unit_count, count_off;
     logic [15:0] span, span_now, below, above;
     logic        low_ok, high_ok, accepted, neighbour_tried;
 
@@ -75,8 +94,8 @@ module txpll_band_search #(
     assign span_now = {1'b0, count} - {1'b0, count_low};
     assign below    = {2'b0, check_target} - {1'b0, count_low};
     assign above    = {1'b0, count} - {2'b0, check_target};
-    assign low_ok   = !below[15] && below != 0 && {below, 3'b000} >= {3'b000, span_now};
-    assign high_ok  = !above[15] && above != 0 && {above, 3'b000} >= {3'b000, span_now};
+    assign low_ok   = !below[15] && below != 0 && {below, 4'b0000} >= {4'b0000, span_now};
+    assign high_ok  = !above[15] && above != 0 && {above, 4'b0000} >= {4'b0000, span_now};
     assign accepted = count > count_low && low_ok && high_ok;
 
     // Divisions
@@ -85,12 +104,12 @@ module txpll_band_search #(
     logic [24:0] remainder, trial;
     logic [7:0]  quotient;
     logic [3:0]  bit_index;
-    logic [14:0] difference;
     logic [24:0] dividend;
     logic [16:0] divisor;
     logic [18:0] pump_scaled;
+    logic [13:0] half_probe;
 
-    assign difference  = count > count_chosen ? count - count_chosen : count_chosen - count;
+    assign half_probe  = probe_count[14:1];
     assign pump_scaled = ({8'd0, pump_constant} << shift) >> 8;
 
     logic [14:0] distance;
@@ -108,18 +127,21 @@ module txpll_band_search #(
                 divisor  = {1'b0, span};
             end
             2'd1: begin
-                dividend = 25'(({10'd0, count_chosen} << 7) - {10'd0, count_chosen}) + 25'({span, 1'b0});
+                dividend = 25'(({10'd0, unit_count} << 7) - {10'd0, unit_count}) + 25'({span, 1'b0});
                 divisor  = span_four;
             end
             default: begin
-                dividend = 25'(pump_scaled) + 25'(half_span);
-                divisor  = {1'b0, span};
+                dividend = 25'(pump_scaled) + 25'(half_probe);
+                divisor  = {2'b0, probe_count};
             end
         endcase
 
     // Search
-    logic [4:0] code;
+    logic [4:0] code, lower;
     logic [2:0] bit_number;
+
+    assign lower = (count <= {1'b0, window} ? coarse : code) == 5'd31 ? 5'd30
+                 : (count <= {1'b0, window} ? coarse : code);
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -127,6 +149,7 @@ module txpll_band_search #(
             dco_range       <= RESET_RANGE;
             coarse          <= RESET_COARSE;
             fine            <= RESET_FINE;
+            probe           <= 1'b0;
             done            <= 1'b0;
             fail            <= 1'b0;
             timer           <= '0;
@@ -134,9 +157,12 @@ module txpll_band_search #(
             code            <= '0;
             bit_number      <= '0;
             neighbour_tried <= 1'b0;
+            pair_count      <= '0;
+            unit_count      <= '0;
             count_low       <= '0;
             count_high      <= '0;
-            count_chosen    <= '0;
+            count_off       <= '0;
+            probe_count     <= '0;
             division        <= '0;
             remainder       <= '0;
             trial           <= '0;
@@ -157,10 +183,12 @@ module txpll_band_search #(
                 dco_range <= RESET_RANGE;
                 coarse    <= RESET_COARSE;
                 fine      <= RESET_FINE;
+                probe     <= 1'b0;
                 timer     <= '0;
                 count     <= '0;
             end else if (abort) begin
                 state <= IDLE;
+                probe <= 1'b0;
             end else
                 case (state)
                     IDLE: timer <= '0;
@@ -193,21 +221,40 @@ module txpll_band_search #(
                                 dco_range <= dco_range + 1'b1;
                         end
 
-                    // Largest coarse code at or below the target
+                    // Largest coarse code at or below the target, then the pair that brackets it
                     BINARY:
                         if (window_end) begin
                             timer <= '0;
                             count <= '0;
                             if (bit_number == 3'd0) begin
-                                state           <= CHECK_LOW;
-                                neighbour_tried <= 1'b0;
-                                coarse          <= count <= {1'b0, window} ? coarse : code;
-                                fine            <= 7'd0;
+                                state  <= PAIR_LOW;
+                                coarse <= lower;
                             end else begin
                                 code       <= count <= {1'b0, window} ? coarse : code;
                                 coarse     <= (count <= {1'b0, window} ? coarse : code) | (5'd1 << (bit_number - 1'b1));
                                 bit_number <= bit_number - 1'b1;
                             end
+                        end
+
+                    PAIR_LOW:
+                        if (window_end) begin
+                            state      <= PAIR_HIGH;
+                            pair_count <= count;
+                            coarse     <= coarse + 1'b1;
+                            timer      <= '0;
+                            count      <= '0;
+                        end
+
+                    // Nearer code at fine 64, and the pair's difference for the codes per unit
+                    PAIR_HIGH:
+                        if (window_end) begin
+                            state           <= CHECK_LOW;
+                            unit_count      <= difference;
+                            neighbour_tried <= 1'b0;
+                            coarse          <= upper_nearer ? coarse : coarse - 1'b1;
+                            fine            <= 7'd0;
+                            timer           <= '0;
+                            count           <= '0;
                         end
 
                     CHECK_LOW:
@@ -226,8 +273,8 @@ module txpll_band_search #(
                             timer      <= '0;
                             count      <= '0;
                             if (accepted) begin
-                                state <= GAIN_CHOSEN;
-                                fine  <= 7'd64;
+                                state    <= DIVIDE_LOAD;
+                                division <= 2'd0;
                             end else if (!neighbour_tried && !high_ok && coarse != 5'd31) begin
                                 state           <= CHECK_LOW;
                                 neighbour_tried <= 1'b1;
@@ -244,23 +291,22 @@ module txpll_band_search #(
                             end
                         end
 
-                    // Codes per coarse unit, from the chosen code and its neighbour at fine 64
-                    GAIN_CHOSEN:
+                    // Pump probe at the start code, first with the pump off
+                    PROBE_OFF:
                         if (window_end) begin
-                            state        <= GAIN_NEIGHBOUR;
-                            count_chosen <= count;
-                            coarse       <= coarse == 5'd31 ? coarse - 1'b1 : coarse + 1'b1;
-                            code         <= coarse;
-                            timer        <= '0;
-                            count        <= '0;
+                            state     <= PROBE_ON;
+                            count_off <= count;
+                            probe     <= 1'b1;
+                            timer     <= '0;
+                            count     <= '0;
                         end
 
-                    GAIN_NEIGHBOUR:
+                    PROBE_ON:
                         if (window_end) begin
-                            state        <= DIVIDE_LOAD;
-                            count_chosen <= difference;
-                            coarse       <= code;
-                            division     <= 2'd0;
+                            state       <= DIVIDE_LOAD;
+                            probe       <= 1'b0;
+                            probe_count <= count > count_off ? count - count_off : '0;
+                            division    <= 2'd2;
                         end
 
                     DIVIDE_LOAD: begin
@@ -284,11 +330,16 @@ module txpll_band_search #(
                             division <= division + 1'b1;
                             state    <= DIVIDE_LOAD;
                             case (division)
-                                2'd0: fine_start     <= quotient[7] ? 7'd127 : quotient[6:0];
-                                2'd1: codes_per_unit <= quotient[7] ? 7'd127 : quotient[6:0];
+                                2'd0: fine_start <= quotient[7] ? 7'd127 : quotient[6:0];
+                                2'd1: begin
+                                    codes_per_unit <= quotient[7] ? 7'd127 : quotient[6:0];
+                                    fine           <= fine_start;
+                                    state          <= PROBE_OFF;
+                                    timer          <= '0;
+                                    count          <= '0;
+                                end
                                 default: begin
                                     pump_code <= quotient > 8'd31 ? 5'd31 : quotient == 8'd0 ? 5'd1 : quotient[4:0];
-                                    fine      <= fine_start;
                                     state     <= IDLE;
                                     done      <= 1'b1;
                                 end

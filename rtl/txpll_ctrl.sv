@@ -2,8 +2,10 @@
 // ratio it runs the band search with the pump off, then resets the divider and the detector, releases the
 // divider on one reference edge and enables the pump and detector on the falling edge after the next.
 // While the loop runs it moves the fine code through the integral path, hops the coarse code when the fine
-// code nears a rail, and watches for loss of lock, recalibrating up to three times with auto_recal before
-// it stops with cal_fail.
+// code nears a rail, and watches for loss of lock and for no lock within the acquisition time-out,
+// recalibrating up to three times with auto_recal before it stops with cal_fail. A monitor on the feedback
+// clock holds the pump and detector while the reference is missing, and the loop resumes from its held
+// codes through a fresh divider release once the reference is back.
 
 `timescale 1ps / 1ps
 
@@ -12,8 +14,9 @@ module txpll_ctrl #(
     parameter logic [4:0]  RESET_COARSE = 5'd16,
     parameter logic [6:0]  RESET_FINE = 7'd64,
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    // Middle of the constants that hold the model's bandwidth inside 8 to 20 MHz on the corner tables
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1887,
+    // Centres the model's closed-loop bandwidth near 12 MHz on the corner tables, with the slow corner's
+    // N = 8 code at 19, the most that keeps the pump's full scale 1.5 times the largest code
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1750,
     parameter int          BIAS_WAIT = 4096
 ) (
     input  logic        ref_clk,
@@ -33,6 +36,7 @@ module txpll_ctrl #(
     output logic        dither,
     output logic [4:0]  icp,
     output logic        pump_en,
+    output logic        pump_probe,
     output logic        div_rst,
     output logic        pfd_rst,
     output logic        bias_fast,
@@ -41,7 +45,11 @@ module txpll_ctrl #(
 
     localparam int FRAC = 12;
     localparam int HOP_WAIT = 32;
+    localparam int HOP_LOW = 7;
+    localparam int HOP_HIGH = 120;
     localparam int SETTLE_WINDOWS = 4;
+    localparam int ACQUIRE_WINDOWS = 64;
+    localparam logic [4:0] PROBE_CODE = 5'd1;
 
     // Reset synchroniser
     logic [1:0] reset_sync;
@@ -71,10 +79,11 @@ module txpll_ctrl #(
     logic [6:0]  fine_override, fine_codes_per_unit;
     logic [11:0] fine_fraction;
     logic [3:0]  acq_shift, track_shift, count_shift, lock_shift;
-    logic        lock, loss, lol, cal_done, cal_fail, fine_rail;
+    logic        lock, loss, lol, cal_done, cal_fail, fine_rail, ref_lost, ref_missing;
     logic [1:0]  retries;
     logic [4:0]  coarse_code, next_coarse_code;
     logic [6:0]  codes_per_unit;
+    logic [14:0] probe_count;
     logic        restart, searching;
 
     assign restart = start_reg || start_pin || ratio_changed;
@@ -115,6 +124,9 @@ module txpll_ctrl #(
         .cal_fail           (cal_fail),
         .searching          (searching),
         .fine_rail          (fine_rail),
+        .ref_lost           (ref_lost),
+        .ref_missing        (ref_missing),
+        .probe_count        (probe_count),
         .retries            (retries),
         .chosen_range       (dco_range),
         .chosen_coarse      (coarse_code),
@@ -135,13 +147,33 @@ module txpll_ctrl #(
         .edges  (edges)
     );
 
+    // Reference monitor
+    logic       missing, ref_ack;
+    logic [1:0] missing_sync;
+
+    txpll_ref_monitor monitor (
+        .ref_clk(ref_clk),
+        .reset_n(reset_n),
+        .fb     (fb),
+        .rst_n  (rst_n),
+        .ack    (ref_ack),
+        .missing(missing)
+    );
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) missing_sync <= 2'b00;
+        else          missing_sync <= {missing_sync[0], missing};
+
+    assign ref_missing = missing_sync[1];
+
     // Band search
     logic [1:0] search_range;
     logic [4:0] search_coarse, search_pump_code;
     logic [6:0] search_fine, fine_start, search_codes_per_unit;
-    logic       search_done, search_fail, search_restart, search_abort, search_waking;
+    logic       search_done, search_fail, search_restart, search_abort, search_waking, search_probe;
 
     txpll_band_search #(
+        .PROBE_CODE  (PROBE_CODE),
         .RESET_RANGE (RESET_RANGE),
         .RESET_COARSE(RESET_COARSE),
         .RESET_FINE  (RESET_FINE)
@@ -158,36 +190,46 @@ module txpll_ctrl #(
         .fine          (search_fine),
         .busy          (searching),
         .waking        (search_waking),
+        .probe         (search_probe),
         .done          (search_done),
         .fail          (search_fail),
         .fine_start    (fine_start),
         .codes_per_unit(search_codes_per_unit),
-        .pump_code     (search_pump_code)
+        .pump_code     (search_pump_code),
+        .probe_count   (probe_count)
     );
 
     // Sequencer
-    typedef enum logic [2:0] {SEARCH, DIVIDER_RESET, DIVIDER_RELEASE, RUN, FAILED} mode_t;
+    typedef enum logic [2:0] {SEARCH, DIVIDER_RESET, DIVIDER_RELEASE, RUN, FAILED, REF_WAIT} mode_t;
 
     mode_t      mode;
     logic       entry, entry_track, hop_up, hop_down, hop;
     logic [5:0] hop_timer;
     logic [10:0] settle_timer;
-    logic       lost, recalibrate, give_up, settling;
-    logic       pump_on, pfd_hold, bias_hold;
+    logic [13:0] acquire_timer;
+    logic       lost, timed_out, recalibrate, give_up, settling;
+    logic       pump_on, pfd_hold, bias_hold, probe_hold;
+    logic       ref_hold, resuming, resume_search;
     logic [3:0] lock_window_shift;
 
-    assign lost         = mode == RUN && loss;
+    // No lock within ACQUIRE_WINDOWS lock windows of running counts as a loss of lock.
+    assign timed_out    = mode == RUN && !lock && acquire_timer == 14'(ACQUIRE_WINDOWS) << lock_window_shift;
+    assign lost         = mode == RUN && (loss || timed_out);
     assign recalibrate  = lost && auto_recal && retries != 2'd3;
     assign give_up      = lost && auto_recal && retries == 2'd3;
-    assign search_restart = (restart && !hold_band) || recalibrate;
-    assign search_abort   = restart && hold_band;
+    assign ref_hold     = ref_missing && !restart && mode != FAILED && mode != REF_WAIT;
+    assign search_restart = (restart && !hold_band) || recalibrate ||
+                            (mode == REF_WAIT && !ref_missing && resume_search && !restart);
+    assign search_abort   = (restart && hold_band) || (ref_hold && mode == SEARCH);
 
-    // Coarse hop, within an eighth of the fine span of a rail
+    // Coarse hop, within a sixteenth of the fine span of a rail
+    // With neighbouring bands that overlap by 20 %, a unit is about 102 fine codes, so a hop from within
+    // 12 codes of a rail would land within 12 codes of the other and hop straight back.
     assign hop_up   = mode == RUN && !hold_fine && codes_per_unit != 7'd0 && hop_timer == 6'd0 &&
-                      fine >= 7'd112 && coarse_code != 5'd31;
+                      fine >= 7'(HOP_HIGH) && coarse_code != 5'd31;
     assign hop_down = mode == RUN && !hold_fine && codes_per_unit != 7'd0 && hop_timer == 6'd0 &&
-                      fine <= 7'd15 && coarse_code != 5'd0;
-    assign hop      = (hop_up || hop_down) && !lost;
+                      fine <= 7'(HOP_LOW) && coarse_code != 5'd0;
+    assign hop      = (hop_up || hop_down) && !lost && !ref_hold;
 
     // Settling after a hop
     // The hop leaves a frequency error of a code or two, which holds the signs one-sided while the integral
@@ -212,11 +254,16 @@ module txpll_ctrl #(
             cal_fail       <= 1'b0;
             hop_timer      <= '0;
             settle_timer   <= '0;
+            acquire_timer  <= '0;
+            ref_lost       <= 1'b0;
+            resuming       <= 1'b0;
+            resume_search  <= 1'b0;
             dco_range      <= RESET_RANGE;
             coarse_code    <= RESET_COARSE;
             codes_per_unit <= '0;
             icp            <= 5'd1;
             pump_on        <= 1'b0;
+            probe_hold     <= 1'b0;
             div_rst        <= 1'b1;
             pfd_hold       <= 1'b1;
             bias_hold      <= 1'b1;
@@ -227,16 +274,22 @@ module txpll_ctrl #(
             if (hop) settle_timer <= 11'(SETTLE_WINDOWS) << lock_window_shift;
             else if (mode != RUN) settle_timer <= '0;
             else if (settling) settle_timer <= settle_timer - 1'b1;
+            if (mode != RUN || lock || lost) acquire_timer <= '0;
+            else                             acquire_timer <= acquire_timer + 1'b1;
 
             if (restart) begin
-                retries     <= 2'd0;
-                lol         <= 1'b0;
-                cal_done    <= 1'b0;
-                cal_fail    <= 1'b0;
-                entry_track <= 1'b0;
-                pump_on     <= 1'b0;
-                pfd_hold    <= 1'b1;
-                bias_hold   <= 1'b1;
+                retries       <= 2'd0;
+                lol           <= 1'b0;
+                cal_done      <= 1'b0;
+                cal_fail      <= 1'b0;
+                ref_lost      <= 1'b0;
+                resuming      <= 1'b0;
+                resume_search <= 1'b0;
+                entry_track   <= 1'b0;
+                pump_on       <= 1'b0;
+                probe_hold    <= 1'b0;
+                pfd_hold      <= 1'b1;
+                bias_hold     <= 1'b1;
                 if (hold_band) begin
                     mode           <= DIVIDER_RESET;
                     entry          <= 1'b1;
@@ -248,6 +301,19 @@ module txpll_ctrl #(
                     entry   <= 1'b0;
                     div_rst <= 1'b1;
                 end
+
+            // Reference missing: pump and detector held, divider left running for the monitor
+            // The monitor clears only after ref_ack, which needs the divider's feedback, so the divider
+            // must not be reset until the wait ends.
+            end else if (ref_hold) begin
+                mode          <= REF_WAIT;
+                ref_lost      <= 1'b1;
+                resume_search <= mode == SEARCH;
+                if (mode == RUN) resuming <= 1'b1;
+                pump_on       <= 1'b0;
+                probe_hold    <= 1'b0;
+                pfd_hold      <= 1'b1;
+                div_rst       <= 1'b0;
             end else begin
                 if (lost) lol <= 1'b1;
                 if (lost) entry_track <= 1'b0;
@@ -256,6 +322,10 @@ module txpll_ctrl #(
                     SEARCH: begin
                         dco_range   <= search_range;
                         div_rst     <= search_waking;
+                        pump_on     <= search_probe;
+                        probe_hold  <= search_probe;
+                        pfd_hold    <= !search_probe;
+                        if (search_probe) icp <= PROBE_CODE;
                         if (search_done) begin
                             mode           <= DIVIDER_RESET;
                             cal_done       <= 1'b1;
@@ -274,13 +344,23 @@ module txpll_ctrl #(
                         div_rst <= 1'b0;
                         if (!div_rst) begin
                             mode        <= RUN;
+                            resuming    <= 1'b0;
                             pump_on     <= !pump_off;
                             pfd_hold    <= 1'b0;
                             bias_hold   <= 1'b0;
-                            entry_track <= entry;
+                            entry_track <= resuming ? entry_track : entry;
                             icp         <= hold_icp || entry ? icp_override : search_pump_code;
                         end
                     end
+
+                    // Reference back and acknowledged: a search resumes from its start, a loop through
+                    // a fresh divider release with its codes held
+                    REF_WAIT:
+                        if (!ref_missing) begin
+                            div_rst <= 1'b1;
+                            if (resume_search) mode <= SEARCH;
+                            else               mode <= DIVIDER_RESET;
+                        end
 
                     RUN: begin
                         pump_on <= !pump_off;
@@ -330,9 +410,24 @@ module txpll_ctrl #(
     // A detector released while ref is high misses that reference edge and reads the next feedback edge a
     // whole period early. These three outputs therefore follow the state machine half a period later,
     // while ref is low, so the first comparison after a release is a short one.
+    logic pump_enable, pfd_reset, probe_enable;
+
     always_ff @(negedge ref_clk or negedge reset_n)
-        if (!reset_n) {pump_en, pfd_rst, bias_fast} <= 3'b011;
-        else          {pump_en, pfd_rst, bias_fast} <= {pump_on, pfd_hold, bias_hold || bias_timer != '0};
+        if (!reset_n) {pump_enable, pfd_reset, bias_fast, probe_enable} <= 4'b0110;
+        else          {pump_enable, pfd_reset, bias_fast, probe_enable} <= {pump_on, pfd_hold,
+                                                                            bias_hold || bias_timer != '0, probe_hold};
+
+    // Hold while the reference is missing
+    // These three outputs are gated by the monitor's flag, which comes from the feedback domain. While the
+    // reference is stopped the falling-edge flops cannot move, and the monitor releases its flag only after
+    // they have turned the pump off, so the gates see one input change at a time.
+    assign pump_en    = pump_enable && !missing;
+    assign pfd_rst    = pfd_reset || missing;
+    assign pump_probe = probe_enable && !missing;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) ref_ack <= 1'b0;
+        else          ref_ack <= mode == REF_WAIT && !pump_enable && !probe_enable && pfd_reset;
 
     // Thermometer coarse bank, code k with units 0 to k-1 on
     always_ff @(posedge ref_clk or negedge reset_n)
@@ -362,7 +457,7 @@ module txpll_ctrl #(
             preset = held;
         else if (mode == SEARCH)
             preset = {search_fine, {FRAC{1'b0}}};
-        else if (mode == DIVIDER_RESET || mode == DIVIDER_RELEASE)
+        else if ((mode == DIVIDER_RESET || mode == DIVIDER_RELEASE) && !resuming)
             preset = entry ? held : {fine_start, {FRAC{1'b0}}};
         else if (mode == RUN && hold_fine)
             preset = held;

@@ -5,7 +5,7 @@
 module txpll_ctrl_cosim #(
     parameter logic [4:0]  DIV = 5'd16,
     parameter logic [4:0]  ICP = 5'd6,
-    parameter logic [10:0] PUMP_CONSTANT = 11'd1887,
+    parameter logic [10:0] PUMP_CONSTANT = 11'd1750,
     parameter logic [1:0]  BAND_RANGE = 2'd0,
     parameter logic [4:0]  BAND_COARSE = 5'd16,
     parameter logic [6:0]  FINE = 7'd64,
@@ -22,24 +22,26 @@ module txpll_ctrl_cosim #(
 ) (
     input  logic [4:0]  in,
     output logic [31:0] out_high,
-    output logic [22:0] out_low
+    output logic [23:0] out_low
 );
 
     logic        ref_clk, fb, early, rst_n, start;
     logic [1:0]  dco_range;
     logic [30:0] coarse;
     logic [6:0]  fine;
-    logic        dither, pump_en, div_rst, pfd_rst, bias_fast;
+    logic        dither, pump_en, pump_probe, div_rst, pfd_rst, bias_fast;
     logic [4:0]  icp, n;
 
     assign {ref_clk, fb, early, rst_n, start} = in;
     // ivlng passes each port as one 32-bit VPI word, so the outputs leave in two ports in this order.
-    assign {out_high, out_low} = {dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n};
+    assign {out_high, out_low} = {dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n,
+                                  pump_probe};
 
     // Register writes, one a cycle from the third rising edge after rst_n rises
     // The core leaves reset on the second edge, and the search holds the reset codes for its start-up wait,
     // so with HOLD_BAND the codes never leave BAND and FINE. FINE_FRAC goes first, on the third edge, so
-    // that the CTRL write and with it the release of the divider and pump stay on edges 13 and 14.
+    // that the CTRL write and with it the release of the divider and pump stay on edges 13 and 14. The pump
+    // constant is the core's reset value, so it needs no write.
     logic [3:0]  step;
     logic        write;
     logic [3:0]  address;
@@ -56,7 +58,7 @@ module txpll_ctrl_cosim #(
         case (step)
             4'd2: begin address = 4'd10; data = {4'd0, FINE_FRACTION}; end
             4'd3: begin address = 4'd1; data = {11'd0, DIV}; end
-            4'd4: begin address = 4'd2; data = {PUMP_CONSTANT, ICP}; end
+            4'd4: begin address = 4'd2; data = {11'd0, ICP}; end
             4'd5: begin address = 4'd3; data = {9'd0, BAND_COARSE, BAND_RANGE}; end
             4'd6: begin address = 4'd4; data = {1'b0, CODES_PER_UNIT, 1'b0, FINE}; end
             4'd7: begin address = 4'd5; data = {8'd0, TRACK_SHIFT, ACQ_SHIFT}; end
@@ -89,6 +91,7 @@ module txpll_ctrl_cosim #(
         .dither        (dither),
         .icp           (icp),
         .pump_en       (pump_en),
+        .pump_probe    (pump_probe),
         .div_rst       (div_rst),
         .pfd_rst       (pfd_rst),
         .bias_fast     (bias_fast),

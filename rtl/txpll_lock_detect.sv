@@ -31,7 +31,8 @@ module txpll_lock_detect (
     logic        window_end, on_rail, all_on_rail, none_on_rail, balanced, one_sided;
 
     assign on_rail    = fine == 7'd0 || fine == 7'd127;
-    assign window_end = cycle == window - 1'b1;
+    // >= so that a WINDOW write that shortens a running window ends it at once
+    assign window_end = cycle >= window - 1'b1;
     assign ups_total  = ups + {8'd0, sign};
     assign imbalance  = {ups_total, 1'b0} > {1'b0, window} ? {ups_total, 1'b0} - {1'b0, window}
                                                             : {1'b0, window} - {ups_total, 1'b0};

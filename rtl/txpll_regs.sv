@@ -1,12 +1,13 @@
 // Register block of the transmit-clock PLL: a synchronous write and read port on the reference clock.
 // A DIV write outside 8 to 16 is refused and sets err, so the old ratio stays. Only a valid ratio that
-// differs from the old one is passed on as a restart.
+// differs from the old one is passed on as a restart. The pump override and the pump constant sit in
+// registers of their own, so writing one leaves the other.
 
 `timescale 1ps / 1ps
 
 module txpll_regs #(
     parameter logic [4:0]  RESET_DIV = 5'd16,
-    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1887,
+    parameter logic [10:0] RESET_PUMP_CONSTANT = 11'd1750,
     parameter logic [3:0]  RESET_ACQ_SHIFT = 4'd5,
     parameter logic [3:0]  RESET_TRACK_SHIFT = 4'd10,
     parameter logic [3:0]  RESET_COUNT_SHIFT = 4'd8,
@@ -33,7 +34,7 @@ module txpll_regs #(
     output logic [4:0]  n,
     output logic        ratio_changed,
 
-    // ICP, BAND, FINE, GAIN, WINDOW, FINE_FRAC
+    // ICP, BAND, FINE, GAIN, WINDOW, FINE_FRAC, PUMP_K
     output logic [4:0]  icp_override,
     output logic [10:0] pump_constant,
     output logic [1:0]  band_range,
@@ -46,13 +47,16 @@ module txpll_regs #(
     output logic [3:0]  count_shift,
     output logic [3:0]  lock_shift,
 
-    // STATUS, BAND_RD, FINE_RD
+    // STATUS, BAND_RD, FINE_RD, PROBE_RD
     input  logic        lock,
     input  logic        lol,
     input  logic        cal_done,
     input  logic        cal_fail,
     input  logic        searching,
     input  logic        fine_rail,
+    input  logic        ref_lost,
+    input  logic        ref_missing,
+    input  logic [14:0] probe_count,
     input  logic [1:0]  retries,
     input  logic [1:0]  chosen_range,
     input  logic [4:0]  chosen_coarse,
@@ -64,7 +68,7 @@ module txpll_regs #(
 
     localparam logic [3:0] CTRL = 4'd0, DIV = 4'd1, ICP = 4'd2, BAND = 4'd3, FINE = 4'd4,
                            GAIN = 4'd5, WINDOW = 4'd6, STATUS = 4'd7, BAND_RD = 4'd8, FINE_RD = 4'd9,
-                           FINE_FRAC = 4'd10;
+                           FINE_FRAC = 4'd10, PUMP_K = 4'd11, PROBE_RD = 4'd12;
 
     logic div_write, ratio_valid;
 
@@ -106,7 +110,8 @@ module txpll_regs #(
             if (write)
                 case (address)
                     CTRL: {pump_off, hold_icp, hold_fine, hold_band, auto_recal} <= write_data[5:1];
-                    ICP:  {pump_constant, icp_override} <= write_data;
+                    ICP:  icp_override <= write_data[4:0];
+                    PUMP_K: pump_constant <= write_data[10:0];
                     BAND: {band_coarse, band_range} <= write_data[6:0];
                     FINE: {fine_codes_per_unit, fine_override} <= {write_data[14:8], write_data[6:0]};
                     GAIN: {track_shift, acq_shift} <= write_data[7:0];
@@ -123,16 +128,18 @@ module txpll_regs #(
             case (address)
                 CTRL:    read_data <= {10'd0, pump_off, hold_icp, hold_fine, hold_band, auto_recal, 1'b0};
                 DIV:     read_data <= {11'd0, n};
-                ICP:     read_data <= {pump_constant, icp_override};
+                ICP:     read_data <= {11'd0, icp_override};
                 BAND:    read_data <= {9'd0, band_coarse, band_range};
                 FINE:    read_data <= {1'b0, fine_codes_per_unit, 1'b0, fine_override};
                 GAIN:    read_data <= {8'd0, track_shift, acq_shift};
                 WINDOW:  read_data <= {8'd0, lock_shift, count_shift};
-                STATUS:  read_data <= {6'd0, retries, 1'b0, searching, fine_rail, err, cal_fail, cal_done,
-                                       lol, lock};
+                STATUS:  read_data <= {5'd0, ref_missing, retries, ref_lost, searching, fine_rail, err, cal_fail,
+                                       cal_done, lol, lock};
                 BAND_RD: read_data <= {3'd0, chosen_icp, 1'b0, chosen_coarse, chosen_range};
                 FINE_RD: read_data <= {1'b0, codes_per_unit, 1'b0, fine};
                 FINE_FRAC: read_data <= {4'd0, fine_fraction};
+                PUMP_K:  read_data <= {5'd0, pump_constant};
+                PROBE_RD: read_data <= {1'b0, probe_count};
                 default: read_data <= '0;
             endcase
 

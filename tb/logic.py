@@ -12,7 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = [ROOT / "rtl" / f"{name}.sv" for name in (
-    "txpll_ctrl", "txpll_regs", "txpll_band_search", "txpll_lock_detect", "txpll_edge_counter", "txpll_integral")]
+    "txpll_ctrl", "txpll_regs", "txpll_band_search", "txpll_lock_detect", "txpll_edge_counter", "txpll_ref_monitor",
+    "txpll_integral")]
 VENV_PYTHON = ROOT / "build" / "venv" / "bin" / "python"
 CASES = ROOT / "tests" / "cases" / "logic"
 

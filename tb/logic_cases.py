@@ -13,32 +13,47 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loop_model  # noqa: E402
 
-CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW = range(7)
-FINE_FRAC = 10
-START, AUTO_RECAL, HOLD_BAND, HOLD_FINE = 1, 2, 4, 8
+CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW, STATUS, BAND_RD, FINE_RD, FINE_FRAC, PUMP_K, PROBE_RD = range(13)
+START, AUTO_RECAL, HOLD_BAND, HOLD_FINE, HOLD_ICP, PUMP_OFF = 1, 2, 4, 8, 16, 32
 FRAC = 12
 BIAS_WAIT = 4096
 
 
 # Packed view of the harness, lowest bit first
 FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
-          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1),
-          ("err", 1), ("searching", 1), ("retries", 2), ("pump_on", 1), ("pfd_hold", 1)]
+          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("pump_probe", 1), ("read_data", 16), ("pump_on", 1),
+          ("pfd_hold", 1), ("probe_on", 1)]
+STATUS_FIELDS = [("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1), ("err", 1), ("fine_rail", 1),
+                 ("searching", 1), ("ref_lost", 1), ("retries", 2), ("ref_missing", 1)]
 
 
 class Unknown(RuntimeError):
     pass
 
 
-def decode(word):
-    state, position = {}, 0
-    for name, width in FIELDS:
-        state[name] = (word >> position) & ((1 << width) - 1)
+def fields(word, layout):
+    values, position = {}, 0
+    for name, width in layout:
+        values[name] = (word >> position) & ((1 << width) - 1)
         position += width
+    return values
+
+
+def decode(word):
+    state = fields(word, FIELDS)
     units = bin(state["coarse"]).count("1")
     state["thermometer"] = state["coarse"] == (1 << units) - 1
     state["coarse"] = units
     return state
+
+
+def decode_status(word):
+    return fields(word, STATUS_FIELDS)
+
+
+def band_read(word):
+    """BAND_RD as range, coarse and pump code."""
+    return {"range": word & 3, "coarse": word >> 2 & 31, "icp": word >> 8 & 31}
 
 
 def table(corner):
@@ -59,6 +74,12 @@ class Logic:
         self.driven = {}
         self.highest = (0.0, None)
         self.keep = 4096
+        self.status = decode_status(0)
+        self.address = STATUS
+        self.reads = {}
+        self.stopped = 0
+        self.stop_pending = 0
+        self.last_stop = -100
 
     def fail(self, text):
         if text not in self.failures:
@@ -70,6 +91,13 @@ class Logic:
         if not value.is_resolvable:
             raise Unknown(f"unknown output at cycle {self.cycle}: {value}")
         state = decode(value.to_unsigned())
+
+        # The read port shows the address of the edge before, so STATUS is fresh only after a cycle on it.
+        self.reads[self.address] = state["read_data"]
+        if self.address == STATUS:
+            self.status = decode_status(state["read_data"])
+        state.update(self.status)
+        state["reference"] = not self.stopped
         if not state["thermometer"]:
             self.fail(f"coarse bank not a thermometer code at cycle {self.cycle}")
         self.check_sequence(state)
@@ -84,14 +112,27 @@ class Logic:
             self.fail(f"{count} feedback edges in one reference cycle")
         self.drive("fb_count", min(count, 15))
         self.drive("early", early)
-        if self.writes:
+
+        # A stop or return of the reference takes effect from the next cycle on, in the harness's gate and in
+        # the plant alike. Register traffic waits for cycles with a reference edge.
+        if self.stop_pending:
+            self.stopped, self.stop_pending = self.stop_pending, 0
+        elif self.stopped:
+            self.stopped -= 1
+        running = not self.stopped
+        self.drive("ref_enable", int(running))
+        self.plant.reference_running = running
+        if self.writes and running:
             address, data = self.writes.pop(0)
             self.drive("reg_write", int(data is not None))
-            self.drive("reg_address", address)
             if data is not None:
                 self.drive("reg_write_data", data)
         else:
+            address = STATUS
             self.drive("reg_write", 0)
+        self.drive("reg_address", address)
+        if running:
+            self.address = address
         state["count"] = count
         self.history.append(state)
         if len(self.history) > self.keep:
@@ -115,11 +156,19 @@ class Logic:
         """
         if len(self.history) >= 3:
             before, last = self.history[-3], self.history[-2]
-            if state["pump_en"] and not self.history[-1]["pump_en"] and not (before["div_rst"] and not last["div_rst"]):
+            if state["pump_en"] and not self.history[-1]["pump_en"] and not state["pump_probe"] and not (
+                    before["div_rst"] and not last["div_rst"]):
                 self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
         if state["pump_en"] == state["pfd_rst"]:
             self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
-        if not state["pump_en"] and not state["bias_fast"]:
+        if state["pump_probe"] and (not state["pump_en"] or state["icp"] != loop_model.PROBE_CODE or
+                                    state["div_rst"]):
+            self.fail(f"probe at cycle {self.cycle} with pump_en {state['pump_en']}, code {state['icp']}, "
+                      f"div_rst {state['div_rst']}")
+        # A reference loss holds the pump with the bias filters left as they were, since they are settled.
+        if not state["reference"]:
+            self.last_stop = self.cycle
+        if not state["pump_en"] and not state["bias_fast"] and not state["ref_lost"] and self.cycle - self.last_stop > 8:
             self.fail(f"bias_fast low with the pump off at cycle {self.cycle}")
         if self.history and state["pump_en"] and self.history[-1]["pump_en"] and state["bias_fast"] and not \
                 self.history[-1]["bias_fast"]:
@@ -137,6 +186,7 @@ class Logic:
 
     async def reset(self):
         self.drive("rst_n", 0)
+        self.drive("start", 0)
         await self.run(4)
         self.drive("rst_n", 1)
         await self.run(3)
@@ -146,17 +196,30 @@ class Logic:
 
     async def read(self, address):
         """A register through the read port, which shows it one edge after the address."""
-        self.writes.append((address, None))
         await self.settle_writes()
-        value = self.dut.reg_read_data.value
-        if not value.is_resolvable:
-            raise Unknown(f"unknown read data at cycle {self.cycle}: {value}")
-        return value.to_unsigned()
-
-    async def settle_writes(self):
+        self.writes.append((address, None))
         while self.writes:
             await self.step()
-        await self.run(2)
+        self.reads.pop(address, None)
+        while address not in self.reads:
+            await self.step()
+        return self.reads[address]
+
+    async def settle_writes(self):
+        """Queued writes done and STATUS read again after them."""
+        while self.writes:
+            await self.step()
+        await self.run(3)
+
+    def stop_reference(self, cycles):
+        """No reference edge in the cycles after the next step, cycles of them."""
+        self.stop_pending = cycles
+
+    async def start_pin(self):
+        """Pulse the start pin for three cycles, which its synchroniser turns into one start."""
+        self.drive("start", 1)
+        await self.run(3)
+        self.drive("start", 0)
 
 
 # Expected codes from the plant's own table
@@ -173,9 +236,14 @@ def codes_per_unit(dco, range_code, coarse):
     return difference / dco.fine_slope(range_code, coarse, 64)
 
 
+def loop_running(state):
+    """Pump enabled for the loop, not for the search's probe."""
+    return state["pump_en"] and not state["pump_probe"]
+
+
 async def search_and_lock(logic, name, search_limit=40000, lock_limit=3000):
     """Run the search to the pump enable, then to lock; the numbers for the case line, or None on a miss."""
-    used = await logic.run(search_limit, lambda s: s["pump_en"] or s["cal_fail"])
+    used = await logic.run(search_limit, lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
         logic.fail(f"{name}: search ended {'in cal_fail' if used else 'not at all'}")
         return None
@@ -213,18 +281,52 @@ def configure(logic, case):
         logic.write(GAIN, case.get("track_shift", 8) << 4 | case.get("acq_shift", 4))
 
 
-async def start_search(logic, case, n, control=0):
-    """Ratio, windows and gains loaded, then start with the search."""
+async def start_search(logic, case, n, control=0, pin=False):
+    """Ratio, windows and gains loaded, then start with the search, from CTRL or from the start pin."""
     logic.write(DIV, n)
     configure(logic, case)
-    logic.write(CTRL, control | START)
+    logic.write(CTRL, control | (0 if pin else START))
     await logic.settle_writes()
+    if pin:
+        await logic.start_pin()
 
 
-def check_found(logic, name, result, dco, n, f_ref, count_shift):
+def overlap(dco, range_code, coarse):
+    """Least overlap of a band with its neighbours, as a share of its fine span."""
+    low, high = dco.frequency(range_code, coarse, 0), dco.frequency(range_code, coarse, 127)
+    shares = []
+    if coarse < 31:
+        shares.append((high - dco.frequency(range_code, coarse + 1, 0)) / (high - low))
+    if coarse > 0:
+        shares.append((dco.frequency(range_code, coarse - 1, 127) - low) / (high - low))
+    return min(shares)
+
+
+def start_window(dco, range_code, coarse, target, window):
+    """Largest distance of the start fine code from 64 that the search may leave.
+
+    The nearer of two codes at fine 64 leaves the target within half a coarse spacing, which is the fine span
+    less the overlap. One count of the 8M-cycle check at either end and one of the 32M-cycle pair counts add
+    their share of the span in fine codes, and the rounded quotient half a code.
+    """
+    span = (dco.frequency(range_code, coarse, 127) - dco.frequency(range_code, coarse, 0)) / target
+    counting = 127 * (1 / (8 * window) + 1 / (32 * window)) / span
+    return 127 * (1 - overlap(dco, range_code, coarse)) / 2 + counting + 0.5
+
+
+async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
     """Chosen codes against the plant's table, allowing the one count by which any window can differ."""
     window = 1 << min(max(count_shift, 4), 8)
     target = n * f_ref
+
+    # codes read back through BAND_RD, FINE_RD and PROBE_RD
+    band = band_read(await logic.read(BAND_RD))
+    pins = {key: logic.state[key] for key in ("range", "coarse", "icp")}
+    if band != pins or (band["range"], band["coarse"], band["icp"]) != (result["range"], result["coarse"],
+                                                                        result["icp"]):
+        logic.fail(f"{name}: BAND_RD {band}, pins {pins}, at the enable {result}")
+    probe = await logic.read(PROBE_RD)
+    result["probe_count"] = probe
 
     # lowest range whose top code reaches the target
     for range_code in range(result["range"]):
@@ -234,7 +336,9 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
         logic.fail(f"{name}: range {result['range']} does not reach the target")
 
     # band, start code, codes per unit and pump code of the chosen coarse code
-    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift)
+    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift, probe_v=probe_v)
+    same_band = expected is not None and (expected["range"], expected["coarse"]) == (result["range"],
+                                                                                    result["coarse"])
     if expected is not None and expected["range"] == result["range"] and abs(
             result["coarse"] - expected["coarse"]) > 1:
         logic.fail(f"{name}: coarse {result['coarse']}, model search {expected['coarse']}")
@@ -243,13 +347,26 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
         logic.fail(f"{name}: the band reaches the target only at fine {wanted:.1f}")
     if abs(result["fine_start"] - wanted) > 8:
         logic.fail(f"{name}: start fine code {result['fine_start']}, band gives {wanted:.1f}")
-    span = 8 * window * (dco.frequency(result["range"], result["coarse"], 127)
-                         - dco.frequency(result["range"], result["coarse"], 0)) / target
-    pump = min(max(round(loop_model.PUMP_CONSTANT * window / 256 / span), 1), 31)
-    if abs(result["icp"] - pump) > 1:
-        logic.fail(f"{name}: pump code {result['icp']}, the band's span gives {pump}")
+    allowed = start_window(dco, result["range"], result["coarse"], target, window)
+    result["start_window"] = allowed
+    if abs(result["fine_start"] - 64) > allowed:
+        logic.fail(f"{name}: start fine code {result['fine_start']}, more than {allowed:.1f} from 64")
+
+    # The probe count can differ from the model's by a count at either end of both windows.
+    fine = result["fine_start"]
+    volts = probe_v * window * 32 / target
+    kvp = dco.kvp(result["range"], result["coarse"], fine)
+    wanted_probe = kvp * volts
+    if abs(probe - wanted_probe) > 2.5:
+        logic.fail(f"{name}: probe count {probe}, Kvp*Icp*R of the band gives {wanted_probe:.1f}")
+    scaled = loop_model.PUMP_CONSTANT << min(max(count_shift, 4), 8) >> 8
+    pump = 31 if probe == 0 else min(max((scaled + probe // 2) // probe, 1), 31)
+    if result["icp"] != pump:
+        logic.fail(f"{name}: pump code {result['icp']}, the probe count {probe} gives {pump}")
+    if same_band and abs(result["icp"] - expected["icp"]) > 1:
+        logic.fail(f"{name}: pump code {result['icp']}, model search {expected['icp']}")
     per_unit = codes_per_unit(dco, result["range"], result["coarse"])
-    measured = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    measured = (await logic.read(FINE_RD)) >> 8 & 0x7F
     result["codes_per_unit"] = measured
     if abs(measured - per_unit) > 0.2 * per_unit:
         logic.fail(f"{name}: {measured} codes per coarse unit, band gives {per_unit:.1f}")
@@ -257,29 +374,55 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
 
 # Cases
 
+def narrowed_bands(data, share):
+    """The table with every band's fine span cut about its fine-64 frequency, so neighbours overlap by share.
+
+    With equal spans S and fine-64 frequencies d apart, neighbours overlap by S - d, so S = d / (1 - share),
+    with d the wider of the spacings on either side, which leaves the least overlap at share. The table's
+    chosen code is dropped, so the plant takes the bands as given.
+    """
+    dco = loop_model.Dco(data)
+    narrowed = json.loads(json.dumps(data))
+    narrowed.pop("codes_4g8", None)
+    for range_code in range(4):
+        middles = [dco.frequency(range_code, coarse, 64) for coarse in range(32)]
+        for coarse in range(32):
+            sides = [abs(middles[k] - middles[coarse]) for k in (coarse - 1, coarse + 1) if 0 <= k < 32]
+            span = max(sides) / (1 - share)
+            narrowed["bands"][range_code][coarse] = [middles[coarse] - span / 2, middles[coarse] + span / 2]
+    return narrowed
+
+
 async def case_lock(logic, case):
-    """Search and lock at every ratio, each from reset."""
+    """Search and lock at every ratio, each from reset, even ratios started from the pin."""
     lines, highest = [], (0.0, None)
     data = table(case["corner"])
+    if "overlap" in case:
+        data = narrowed_bands(data, case["overlap"])
+        dco = loop_model.Dco(data)
+        least = min(overlap(dco, r, c) for r in range(4) for c in range(32))
+        lines.append(f"bands narrowed to a least overlap of {100 * least:.1f} %")
     for n in case["ratios"]:
         logic.plant = loop_model.Plant(data, n)
         logic.highest = (0.0, None)
         await logic.reset()
-        await start_search(logic, case, n)
+        await start_search(logic, case, n, pin=n % 2 == 0)
         name = f"N = {n}"
         result = await search_and_lock(logic, name)
         if result is None:
             lines.append(f"{name}: miss")
             continue
-        check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8))
+        await check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8),
+                          loop_model.probe_volts(data))
         visited, visited_range = logic.highest
         if visited_range != result["range"]:
             logic.fail(f"{name}: the search visited range {visited_range} above the chosen {result['range']}")
         highest = max(highest, (visited, n))
         await hold_lock(logic, name)
         lines.append(f"{name}: range {result['range']} coarse {result['coarse']} fine {result['fine_start']} "
-                     f"icp {result['icp']} codes/unit {result['codes_per_unit']}, search {result['search_cycles']} "
-                     f"and lock {result['lock_cycles']} cycles, highest frequency visited {visited / 1e9:.3f} GHz")
+                     f"(64 +- {result['start_window']:.0f}) icp {result['icp']} probe {result['probe_count']} "
+                     f"codes/unit {result['codes_per_unit']}, search {result['search_cycles']} and lock "
+                     f"{result['lock_cycles']} cycles, highest frequency visited {visited / 1e9:.3f} GHz")
     lines.append(f"highest frequency visited by any search: {highest[0] / 1e9:.3f} GHz, at N = {highest[1]}")
     return lines
 
@@ -329,13 +472,14 @@ async def case_neighbour(logic, case):
     data = table(case["corner"])
     n, f_ref = case["n"], data["f_ref_hz"]
     dco = loop_model.Plant(data, n).dco
-    found = loop_model.search(dco, n, f_ref)
+    found = loop_model.search(dco, n, f_ref, probe_v=loop_model.probe_volts(data))
     range_code, coarse = found["range"], found["coarse"]
 
-    # target three quarters of the way to the next code at fine 64, then narrow the chosen band (and its
-    # upper neighbour too when the case asks for a fail) to a share of its span about fine 64
+    # target a third of the way to the next code at fine 64, so the search keeps the chosen code, then narrow
+    # that band (and its upper neighbour too when the case asks for a fail) to a share of its span about
+    # fine 64
     low, high = dco.frequency(range_code, coarse, 64), dco.frequency(range_code, coarse + 1, 64)
-    offset = n * f_ref - (low + 0.75 * (high - low))
+    offset = n * f_ref - (low + 0.35 * (high - low))
     narrowed = json.loads(json.dumps(data))
     for code in range(coarse, coarse + case["narrowed"]):
         middle = dco.frequency(range_code, code, 64)
@@ -347,7 +491,7 @@ async def case_neighbour(logic, case):
     await logic.reset()
     await start_search(logic, case, n)
     if case["expect"] == "cal_fail":
-        used = await logic.run(20000, lambda s: s["cal_fail"] or s["pump_en"])
+        used = await logic.run(20000, lambda s: s["cal_fail"] or loop_running(s))
         if used is None or not logic.state["cal_fail"]:
             logic.fail("no cal_fail with both the band and its neighbour narrowed")
         return [f"band {range_code}/{coarse} and {coarse + 1} narrowed: "
@@ -441,14 +585,15 @@ async def case_tracking_entry(logic, case):
     """hold_band with BAND and FINE loaded: no search, pump at the tracking gain, exit on loss of lock."""
     data = table(case["corner"])
     n = case["n"]
-    codes = data["codes_4g8"] if n == 16 else loop_model.search(loop_model.Plant(data, n).dco, n, data["f_ref_hz"])
+    codes = data["codes_4g8"] if n == 16 else loop_model.search(
+        loop_model.Plant(data, n).dco, n, data["f_ref_hz"], probe_v=loop_model.probe_volts(data))
     fine = codes.get("fine", codes.get("fine_start"))
     logic.plant = loop_model.Plant(data, n)
     await logic.reset()
     logic.write(DIV, n)
     logic.write(BAND, codes["coarse"] << 2 | codes["range"])
     logic.write(FINE, case["codes_per_unit"] << 8 | fine)
-    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    logic.write(ICP, case["icp"])
     configure(logic, case)
     logic.write(CTRL, HOLD_BAND | AUTO_RECAL | START)
     entered = await logic.run(40, lambda s: s["pump_en"])
@@ -491,7 +636,7 @@ async def case_drift(logic, case):
     await start_search(logic, case, n)
     if await search_and_lock(logic, "lock") is None:
         return ["no lock"]
-    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    per_unit = (await logic.read(FINE_RD)) >> 8 & 0x7F
     logic.plant.drift_hz_per_cycle = case["drift_hz_per_cycle"]
     logic.plant.cycles = 0
     hops, last_hop = [], 0
@@ -526,7 +671,7 @@ async def case_rail(logic, case):
     result = await search_and_lock(logic, "lock")
     if result is None:
         return ["no lock"]
-    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    per_unit = (await logic.read(FINE_RD)) >> 8 & 0x7F
     step = 2.0 ** -case.get("acq_shift", 4)
     lines = [f"locked at range {result['range']} coarse {result['coarse']}, {per_unit} codes per unit"]
     for direction in case["directions"]:
@@ -582,7 +727,7 @@ async def enter(logic, case, codes, fraction, control=0):
     logic.write(BAND, codes["coarse"] << 2 | codes["range"])
     logic.write(FINE, codes["fine"])
     logic.write(FINE_FRAC, fraction)
-    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    logic.write(ICP, case["icp"])
     configure(logic, case)
     logic.write(CTRL, HOLD_BAND | START | control)
     values = []
@@ -692,7 +837,7 @@ async def case_bias_timer(logic, case):
             logic.write(DIV, n)
             logic.write(BAND, codes["coarse"] << 2 | codes["range"])
             logic.write(FINE, codes["fine"])
-            logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+            logic.write(ICP, case["icp"])
             configure(logic, case)
         logic.write(CTRL, HOLD_BAND | START)
         restarted = None
@@ -724,7 +869,7 @@ async def case_bias_timer(logic, case):
     await logic.reset()
     logic.history.clear()
     await start_search(logic, case, n)
-    used = await logic.run(20000, lambda s: s["pump_en"] or s["cal_fail"])
+    used = await logic.run(20000, lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
         logic.fail("the short search did not enable the pump")
         return lines
@@ -767,7 +912,7 @@ async def logic_cases(dut):
         try:
             lines = await CASES[case["kind"]](logic, case)
             error = None
-        except (Unknown, loop_model.ModelError, KeyError, OSError, ValueError) as problem:
+        except (Unknown, loop_model.ModelError, KeyError, IndexError, OSError, ValueError) as problem:
             lines, error = [], f"{type(problem).__name__}: {problem}"
         results.append({"case": path.stem, "failures": logic.failures, "lines": lines, "error": error,
                         "cycles": logic.cycle, "cpu_s": round(time.process_time() - began, 2)})

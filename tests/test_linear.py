@@ -80,20 +80,28 @@ def test_more_jitter_means_less_peaking():
     assert linear.bandwidth_peaking_of(quiet)[1] > linear.bandwidth_peaking_of(noisy)[1]
 
 
-def flat(low, high):
+def flat(low, high, kvp=1e9, step=20e-6):
     return {"f_ref_hz": 300e6, "bands": [[[low, high]] * 32 for _ in range(4)], "fine_step_hz": 3e6,
-            "dither_step_hz": 3e6, "kvp_hz_per_v": 1e9}
+            "dither_step_hz": 3e6, "kvp_hz_per_v": kvp, "icp_a": [step * code for code in range(32)],
+            "r_ohm": 7.5e3}
 
 
 def test_pump_code_as_the_search_divides():
-    # counts over 2048 cycles: floor(2048 * 4.92 / 4.8) - floor(2048 * 4.72 / 4.8) = 2099 - 2013 = 86,
-    # and the code is (constant + 43) // 86
+    # The probe holds 20 uA into 7.5 kOhm, 0.15 V, so the count over 8192 cycles at N = 16 rises by
+    # Kvp * 0.15 V * 8192 / 4.8 GHz, with Kvp the table's 1e9 / 3e6 per fine step times the fine slope near
+    # 4.8 GHz (133 counts), and the code is (constant + half of it) // it.
     constant = linear.PUMP_CONSTANT
-    assert linear.logic_codes(flat(4.72e9, 4.92e9), 16)["icp"] == min((constant + 43) // 86, 31)
-    # twice the fine span, about half the code: 2141 - 1971 = 170 counts
-    assert linear.logic_codes(flat(4.62e9, 5.02e9), 16)["icp"] == min((constant + 85) // 170, 31)
-    # the same span in counts at half the ratio and half the frequency gives the same code
-    assert linear.logic_codes(flat(2.36e9, 2.46e9), 8)["icp"] == min((constant + 43) // 86, 31)
+    found = linear.logic_codes(flat(4.72e9, 4.92e9), 16)
+    count = found["probe_count"]
+    slope = 4.8e9 ** 2 * (1 / 4.72e9 - 1 / 4.92e9) / 127
+    assert abs(count - 1e9 / 3e6 * slope * 0.15 * 8192 / 4.8e9) <= 2
+    assert found["icp"] == min((constant + count // 2) // count, 31)
+    # twice the probe current, about half the code
+    doubled = linear.logic_codes(flat(4.72e9, 4.92e9, step=40e-6), 16)
+    assert abs(doubled["probe_count"] - 2 * count) <= 2
+    # at half the ratio and half the frequency the fine slope and with it Kvp halve, so Kvp * Icp * R / N
+    # and the code stay the same
+    assert linear.logic_codes(flat(2.36e9, 2.46e9), 8)["icp"] == found["icp"]
 
 
 def test_search_brackets_the_target():

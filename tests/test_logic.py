@@ -64,11 +64,27 @@ def pack(**fields):
 
 def test_decode_known_word():
     state = logic_cases.decode(pack(range=2, coarse=(1 << 12) - 1, fine=69, dither=1, icp=7, div_rst=1, n=13,
-                                    cal_fail=1, retries=2))
+                                    pump_probe=1, read_data=0xBEEF))
     assert (state["range"], state["coarse"], state["fine"], state["dither"]) == (2, 12, 69, 1)
     assert (state["icp"], state["pump_en"], state["div_rst"], state["n"]) == (7, 0, 1, 13)
-    assert (state["cal_fail"], state["lock"], state["retries"]) == (1, 0, 2)
+    assert (state["pump_probe"], state["read_data"]) == (1, 0xBEEF)
     assert state["thermometer"]
+
+
+def test_status_bits_in_their_places():
+    # lock 0, lol 1, cal_done 2, cal_fail 3, err 4, fine_rail 5, searching 6, ref_lost 7, retries 9:8,
+    # ref_missing 10
+    status = logic_cases.decode_status(1 << 10 | 2 << 8 | 1 << 6 | 1 << 3 | 1)
+    assert (status["lock"], status["lol"], status["cal_done"], status["cal_fail"]) == (1, 0, 0, 1)
+    assert (status["err"], status["fine_rail"], status["searching"], status["ref_lost"]) == (0, 0, 1, 0)
+    assert (status["retries"], status["ref_missing"]) == (2, 1)
+    assert logic_cases.decode_status(0b10)["lol"] == 1 and logic_cases.decode_status(0b10)["lock"] == 0
+    assert logic_cases.decode_status(1 << 7)["ref_lost"] == 1
+
+
+def test_band_read_fields():
+    assert logic_cases.band_read(25 << 8 | 30 << 2 | 3) == {"range": 3, "coarse": 30, "icp": 25}
+    assert logic_cases.band_read(1 << 8 | 1 << 2) == {"range": 0, "coarse": 1, "icp": 1}
 
 
 @pytest.mark.parametrize("coarse", [0b1011, 1 << 30])
@@ -124,9 +140,9 @@ def test_reset_test_catches_an_unreset_output(tmp_path):
 # Release seen by the plant
 
 def test_decode_gives_the_falling_edge_inputs():
-    state = logic_cases.decode(pack(pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0, retries=3))
+    state = logic_cases.decode(pack(pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0, probe_on=1))
     assert (state["pump_en"], state["pfd_rst"], state["pump_on"], state["pfd_hold"]) == (0, 1, 1, 0)
-    assert state["retries"] == 3
+    assert state["probe_on"] == 1
 
 
 def test_plant_releases_the_pump_at_the_falling_edge():

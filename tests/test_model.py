@@ -181,24 +181,32 @@ def test_search_picks_a_bracketing_band_and_fails_outside():
     table = synthetic_table()
     dco = lm.Dco(table)
     for n in (8, 12, 16):
-        found = lm.search(dco, n, F_REF)
+        found = lm.search(dco, n, F_REF, probe_v=lm.probe_volts(table))
         low = dco.frequency(found["range"], found["coarse"], 0)
         high = dco.frequency(found["range"], found["coarse"], 127)
         assert low < n * F_REF < high
         assert found["fine_start"] == pytest.approx(127 * (n * F_REF - low) / (high - low), abs=1.5)
-    assert lm.search(dco, 31, F_REF) is None
+    assert lm.search(dco, 31, F_REF, probe_v=lm.probe_volts(table)) is None
+    with pytest.raises(lm.ModelError):
+        lm.search(dco, 16, F_REF)
 
 
-def test_search_pump_code_scales_with_ratio():
+def test_search_pump_code_from_the_probe_count():
+    # The probe's 0.2 V step moves the DCO by Kvp * 0.2 V, counted over 8192 cycles at the feedback.
     table = synthetic_table()
     dco = lm.Dco(table)
-    first, second = (lm.search(dco, n, F_REF, pump_constant=1000) for n in (8, 16))
-    assert second["icp"] != first["icp"]
+    for n in (8, 16):
+        found = lm.search(dco, n, F_REF, pump_constant=1000, probe_v=0.2)
+        kvp = dco.kvp(found["range"], found["coarse"], found["fine_start"])
+        assert abs(found["probe_count"] - kvp * 0.2 * 8192 / (n * F_REF)) <= 1
+        assert found["icp"] == min((1000 + found["probe_count"] // 2) // found["probe_count"], 31)
+        twice = lm.search(dco, n, F_REF, pump_constant=1000, probe_v=0.4)
+        assert twice["icp"] == pytest.approx(found["icp"] / 2, abs=1)
 
 
 def test_logic_enables_pump_and_detector_half_a_period_after_run():
     table = synthetic_table()
-    found = lm.search(lm.Dco(table), 16, F_REF)
+    found = lm.search(lm.Dco(table), 16, F_REF, probe_v=lm.probe_volts(table))
     logic = lm.Logic(found)
     states = []
     for _ in range(5):

@@ -1,7 +1,7 @@
 # Chosen band and its neighbour narrowed to a tenth of their fine span: cal_fail
 kind = "neighbour"
 corner = "tt"
-n = 14
+n = 13
 narrowed = 2
 span_share = 0.1
 expect = "cal_fail"
