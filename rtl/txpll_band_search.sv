@@ -63,7 +63,9 @@ module txpll_band_search #(
         endcase
 
     // Edge count of one window
-    // The end compares with >= so that a WINDOW write that shortens a running window ends it at once.
+    // A WINDOW write that changes the count window restarts the running window, since its count so far
+    // belongs to the old length. The end compares with >= as well.
+    logic [3:0]  last_shift;
     logic [13:0] timer;
     logic [14:0] count;
     logic [15:0] count_sum;
@@ -171,7 +173,9 @@ module txpll_band_search #(
             fine_start      <= RESET_FINE;
             codes_per_unit  <= '0;
             pump_code       <= 5'd1;
+            last_shift      <= 4'd8;
         end else begin
+            last_shift <= shift;
             done  <= 1'b0;
             fail  <= 1'b0;
             timer <= timer + 1'b1;
@@ -189,6 +193,9 @@ module txpll_band_search #(
             end else if (abort) begin
                 state <= IDLE;
                 probe <= 1'b0;
+            end else if (shift != last_shift) begin
+                timer <= '0;
+                count <= '0;
             end else
                 case (state)
                     IDLE: timer <= '0;

@@ -31,7 +31,6 @@ module txpll_lock_detect (
     logic        window_end, on_rail, all_on_rail, none_on_rail, balanced, one_sided;
 
     assign on_rail    = fine == 7'd0 || fine == 7'd127;
-    // >= so that a WINDOW write that shortens a running window ends it at once
     assign window_end = cycle >= window - 1'b1;
     assign ups_total  = ups + {8'd0, sign};
     assign imbalance  = {ups_total, 1'b0} > {1'b0, window} ? {ups_total, 1'b0} - {1'b0, window}
@@ -39,7 +38,9 @@ module txpll_lock_detect (
     assign balanced   = {imbalance, 2'b00} <= {3'b000, window};
     assign one_sided  = {imbalance, 2'b00} >= {2'b00, window, 1'b0} + {3'b000, window};
 
-    logic was_balanced, was_one_sided;
+    // A WINDOW write that changes the lock window restarts the running window.
+    logic [3:0] last_shift;
+    logic       was_balanced, was_one_sided;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
@@ -51,9 +52,16 @@ module txpll_lock_detect (
             was_one_sided <= 1'b0;
             lock          <= 1'b0;
             loss          <= 1'b0;
+            last_shift    <= 4'd6;
         end else begin
-            loss <= 1'b0;
-            if (!enable) begin
+            loss       <= 1'b0;
+            last_shift <= shift;
+            if (enable && shift != last_shift) begin
+                cycle        <= '0;
+                ups          <= '0;
+                all_on_rail  <= 1'b1;
+                none_on_rail <= 1'b1;
+            end else if (!enable) begin
                 cycle         <= '0;
                 ups           <= '0;
                 all_on_rail   <= 1'b1;

@@ -7,7 +7,7 @@
 `timescale 1ps / 1ps
 
 module txpll_ref_monitor #(
-    parameter int LIMIT = 6
+    parameter int LIMIT = 4
 ) (
     input  logic ref_clk,
     input  logic reset_n,

@@ -80,6 +80,8 @@ class Logic:
         self.stopped = 0
         self.stop_pending = 0
         self.last_stop = -100
+        self.pump_off = False
+        self.pump_off_change = -100
 
     def fail(self, text):
         if text not in self.failures:
@@ -154,6 +156,9 @@ class Logic:
         The bias bypass is on whenever the pump is off, and only a restart, which stops the pump, turns it
         on again.
         """
+        # pump_off stops the pump with the detector running, since the sign still feeds the integral path.
+        if self.pump_off or self.cycle - self.pump_off_change < 12:
+            return
         if len(self.history) >= 3:
             before, last = self.history[-3], self.history[-2]
             if state["pump_en"] and not self.history[-1]["pump_en"] and not state["pump_probe"] and not (
@@ -187,12 +192,16 @@ class Logic:
     async def reset(self):
         self.drive("rst_n", 0)
         self.drive("start", 0)
+        self.pump_off = False
         await self.run(4)
         self.drive("rst_n", 1)
         await self.run(3)
 
     def write(self, address, data):
         self.writes.append((address, data))
+        if address == CTRL and bool(data & PUMP_OFF) != self.pump_off:
+            self.pump_off = bool(data & PUMP_OFF)
+            self.pump_off_change = self.cycle + len(self.writes)
 
     async def read(self, address):
         """A register through the read port, which shows it one edge after the address."""
@@ -891,10 +900,201 @@ async def case_bias_timer(logic, case):
     return lines
 
 
+async def case_reference_stop(logic, case):
+    """Reference stopped in lock: flagged, pump and integral path held, a fresh release and relock on return."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    if await search_and_lock(logic, "lock") is None:
+        return ["no lock"]
+    await hold_lock(logic, "before the stop", 256)
+    before = dict(logic.state)
+    locked_hz = logic.plant.frequency(before)
+    lines = []
+
+    # the stop, with the monitor's hold on the pins
+    logic.stop_reference(case["cycles"])
+    await logic.step()
+    held_at, lowest = None, locked_hz
+    for number in range(case["cycles"]):
+        state = await logic.step()
+        lowest = min(lowest, logic.plant.frequency(state) + logic.plant.dco.kvp(
+            state["range"], state["coarse"], state["fine"]) * logic.plant.x)
+        if held_at is None and not state["pump_en"] and state["pfd_rst"]:
+            held_at = number
+        if held_at is not None and (state["pump_en"] or not state["pfd_rst"]):
+            logic.fail(f"pump released at cycle {number} of the stop")
+            break
+    if held_at is None or held_at > case["flag_cycles"]:
+        logic.fail(f"pump held {held_at} cycles into the stop, at most {case['flag_cycles']} expected")
+    if (logic.state["fine"], logic.state["coarse"]) != (before["fine"], before["coarse"]):
+        logic.fail(f"codes moved in the stop: coarse {before['coarse']} fine {before['fine']} to "
+                   f"{logic.state['coarse']} {logic.state['fine']}")
+    drop = 1 - lowest / locked_hz
+    lines.append(f"stopped {case['cycles']} cycles: pump held after {held_at}, DCO at most {100 * drop:.2f} % low, "
+                 f"vctrl {1e3 * logic.plant.x:+.1f} mV from rest at the end")
+
+    # return: flag, held codes, fresh release, relock
+    seen = len(logic.plant.comparisons)
+    flagged = await logic.run(64, lambda s: s["ref_lost"] and not s["lock"])
+    if flagged is None:
+        logic.fail("no ref_lost with lock low after the reference returned")
+    released = await logic.run(64, loop_running)
+    if released is None:
+        logic.fail("the pump did not come back after the reference returned")
+        return lines
+    if abs(logic.state["fine"] - before["fine"]) > 2 or logic.state["coarse"] != before["coarse"]:
+        logic.fail(f"fine code {logic.state['fine']} at the release, {before['fine']} before the stop")
+    await logic.run(4)
+    errors = [comparison.error for comparison in logic.plant.comparisons[seen:]]
+    first = errors[0] if errors else None
+    if first is None or abs(first) > case["first_error_ps"] * 1e-12:
+        logic.fail(f"first comparison after the return {first}, within {case['first_error_ps']} ps expected")
+    locked = await logic.run(3000, lambda s: s["lock"])
+    if locked is None:
+        logic.fail("no lock after the reference returned")
+        return lines
+    await hold_lock(logic, "after the return")
+    if logic.state["lol"] or logic.state["cal_done"] == 0 or logic.state["retries"]:
+        logic.fail(f"lol {logic.state['lol']}, cal_done {logic.state['cal_done']}, retries "
+                   f"{logic.state['retries']} after the return")
+    if any(state["searching"] for state in logic.history[-(locked + 520):]):
+        logic.fail("a search ran after the return")
+    lines.append(f"return: ref_lost after {flagged} cycles, pump back after {released}, first error "
+                 f"{first * 1e12:+.1f} ps, lock after {locked} more cycles")
+    return lines
+
+
+async def case_acquisition_timeout(logic, case):
+    """DCO held low after every search, auto_recal: time-outs count as losses, then cal_fail."""
+    data = table(case["corner"])
+    n = case["n"]
+    target = n * data["f_ref_hz"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n, AUTO_RECAL)
+    lines, searches, enabled = [], 0, None
+    for _ in range(case["cycles"]):
+        running = loop_running(logic.state) if logic.state else False
+        logic.plant.held_hz = target * (1 - case["held_fraction"]) if running else None
+        state = await logic.step()
+        if loop_running(state) and enabled is None:
+            enabled = logic.cycle
+            searches += 1
+        if not loop_running(state) and enabled is not None:
+            lines.append(f"run {searches}: pump off {logic.cycle - enabled} cycles after its enable, "
+                         f"lol {state['lol']}, retries {state['retries']}")
+            enabled = None
+        if state["lock"]:
+            logic.fail(f"lock with the DCO held {100 * case['held_fraction']:g} % low")
+            break
+        if state["cal_fail"]:
+            break
+    status = decode_status(await logic.read(STATUS))
+    if not status["cal_fail"] or not status["lol"] or status["retries"] != 3 or searches != 4:
+        logic.fail(f"after {searches} runs: cal_fail {status['cal_fail']}, lol {status['lol']}, retries "
+                   f"{status['retries']}, four runs and cal_fail expected")
+    timeout = 64 << case.get("lock_shift", 6)
+    for line in lines:
+        cycles = int(line.split(" cycles")[0].split()[-1])
+        if abs(cycles - timeout) > 8:
+            logic.fail(f"{line}: time-out of {timeout} cycles expected")
+    if await logic.run(2000, lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
+        logic.fail("cal_fail after the time-outs did not hold with the pump off")
+    return lines + [f"cal_fail {status['cal_fail']} after {searches} runs"]
+
+
+async def case_held_band_unreachable(logic, case):
+    """hold_band, then a new ratio that the held band cannot reach: a loss of lock by the time-out, not silence."""
+    data = table(case["corner"])
+    n = case["n"]
+    codes = data["codes_4g8"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    logic.write(DIV, n)
+    logic.write(BAND, codes["coarse"] << 2 | codes["range"])
+    logic.write(FINE, codes["fine"])
+    logic.write(ICP, case["icp"])
+    configure(logic, case)
+    logic.write(CTRL, HOLD_BAND | START)
+    if await logic.run(3000, lambda s: s["lock"]) is None:
+        logic.fail("no lock after the tracking entry")
+        return ["no lock"]
+    logic.write(DIV, case["new_n"])
+    restarted = await logic.run(16, lambda s: not s["lock"])
+    flagged = await logic.run(64 << case.get("lock_shift", 6) + 1, lambda s: s["lol"])
+    status = decode_status(await logic.read(STATUS))
+    if restarted is None or flagged is None or not status["lol"] or status["lock"]:
+        logic.fail(f"new ratio {case['new_n']} with the band held: lol {status['lol']}, lock {status['lock']}")
+    return [f"band held at {codes['range']}/{codes['coarse']}, N = {n} then {case['new_n']}: lol after "
+            f"{flagged} cycles, fine {logic.state['fine']}"]
+
+
+async def case_registers(logic, case):
+    """ICP and PUMP_K apart, hold_icp, pump_off, and a WINDOW write that shortens a running window."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    lines = []
+
+    # an ICP write leaves the pump constant, hold_icp takes the override
+    await logic.reset()
+    logic.write(ICP, case["icp"])
+    await logic.settle_writes()
+    constant, override = await logic.read(PUMP_K), await logic.read(ICP)
+    if constant != loop_model.PUMP_CONSTANT or override != case["icp"]:
+        logic.fail(f"after an ICP write of {case['icp']}: PUMP_K {constant}, ICP {override}")
+    logic.write(PUMP_K, 0xF800 | case["constant"])
+    await logic.settle_writes()
+    if await logic.read(PUMP_K) != case["constant"] or await logic.read(ICP) != case["icp"]:
+        logic.fail("a PUMP_K write moved ICP or kept its unused bits")
+    await start_search(logic, case, n, HOLD_ICP, pin=True)
+    result = await search_and_lock(logic, "hold_icp")
+    if result is None:
+        return ["no lock with hold_icp"]
+    band = band_read(await logic.read(BAND_RD))
+    if result["icp"] != case["icp"] or band["icp"] != case["icp"]:
+        logic.fail(f"hold_icp: pump code {result['icp']}, BAND_RD {band['icp']}, override {case['icp']}")
+    lines.append(f"ICP {override} kept PUMP_K {constant}, hold_icp ran the loop at code {result['icp']}")
+
+    # pump_off in lock holds the pump off and the loop carries on, pump back when it clears
+    logic.write(CTRL, HOLD_ICP | PUMP_OFF)
+    await logic.settle_writes()
+    if await logic.run(256, lambda s: s["pump_en"] or s["pfd_rst"]) is not None:
+        logic.fail("pump_off left the pump on or stopped the detector")
+    logic.write(CTRL, HOLD_ICP)
+    back = await logic.run(8, lambda s: s["pump_en"])
+    if back is None:
+        logic.fail("the pump did not come back after pump_off cleared")
+    relocked = await logic.run(3000, lambda s: s["lock"])
+    lines.append(f"pump_off held the pump off for 256 cycles, back {back} cycles after the clear, lock "
+                 f"{'held or regained' if relocked is not None else 'lost'}")
+
+    # a search at the reset windows, shortened to 16-cycle windows in the middle of its first range window
+    await logic.reset()
+    logic.write(DIV, n)
+    logic.write(CTRL, START)
+    await logic.settle_writes()
+    await logic.run(64 + 32 + case["into_window"])
+    logic.write(WINDOW, 3 << 4 | 4)
+    used = await logic.run(case["search_limit"], lambda s: loop_running(s) or s["cal_fail"])
+    if used is None or logic.state["cal_fail"]:
+        logic.fail(f"search not done within {case['search_limit']} cycles of the WINDOW write")
+    elif await logic.run(3000, lambda s: s["lock"]) is None:
+        logic.fail("no lock after the shortened search")
+    lines.append(f"WINDOW shortened {case['into_window']} cycles into a window of 256: search done "
+                 f"{used} cycles later")
+    return lines
+
+
 CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbour, "recal": case_recal,
          "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
          "drift": case_drift, "rail": case_rail,
-         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer}
+         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer,
+         "reference_stop": case_reference_stop, "acquisition_timeout": case_acquisition_timeout,
+         "held_band_unreachable": case_held_band_unreachable, "registers": case_registers}
 
 
 @cocotb.test()
