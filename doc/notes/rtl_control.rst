@@ -6,10 +6,11 @@ Design
 
 ``txpll_ctrl`` is the PLL's logic. It runs on the 300 MHz reference clock and contains the register
 block (``txpll_regs``), the band search (``txpll_band_search``), the integral path
-(``txpll_integral``, see its own note), lock detection (``txpll_lock_detect``) and the feedback edge
-counter (``txpll_edge_counter``). Every output to the DCO, pump and divider comes straight from a
-flop, so the plates see no glitches, and the fine code and dither leave the integral path's own
-register bank.
+(``txpll_integral``, see its own note), lock detection (``txpll_lock_detect``), the feedback edge
+counter (``txpll_edge_counter``) and the reference monitor (``txpll_ref_monitor``). Every output to
+the DCO and divider comes straight from a flop, so the plates see no glitches, and the fine code and
+dither leave the integral path's own register bank. ``pump_en``, ``pfd_rst`` and ``pump_probe`` are
+the exception: each is a falling-edge flop gated by the monitor's flag (see Reference loss below).
 
 Reset is asserted asynchronously by ``rst_n`` and released by a two-flop synchroniser, so the logic
 leaves reset on the second rising edge after ``rst_n`` rises. In reset the pump is off, the divider
@@ -34,29 +35,45 @@ whatever N is. The search goes through these steps:
    count reaches M is kept, and when none does the search ends in ``cal_fail``. Trying the lowest
    range first keeps the highest frequency visited near the top of the first range that reaches
    the target.
-3. Binary search for the largest coarse code whose count at fine 64 is at most M (five counts).
-4. Band check over 8M cycles at fine 0 and at fine 127. With ``span`` the difference of the two
-   counts, the band is accepted when the target 8M lies at least ``span/8`` inside both counts. If
+3. Binary search for the largest coarse code c whose count at fine 64 is at most M (five counts).
+4. Counts over 32M cycles at fine 64 of c and c + 1 (30 and 31 when c is 31). The code whose count
+   is nearer 32M is kept, so the fine code starts near mid-scale, and the difference of the two
+   counts gives the fine codes per coarse unit.
+5. Band check over 8M cycles at fine 0 and at fine 127. With ``span`` the difference of the two
+   counts, the band is accepted when the target 8M lies at least ``span/16`` inside both counts. If
    the top falls short the next coarse code up is checked, and if the bottom is too high the next
    code down. When that neighbour fails too, the search ends in ``cal_fail``.
-5. Counts over 32M cycles at fine 64 of the chosen code and its neighbour (the code above, or
-   below for code 31). Their difference gives the fine codes per coarse unit.
-6. Three quotients from one shared 8-bit restoring divider (one bit a cycle), each rounded:
+6. Two quotients from one shared 8-bit restoring divider (one bit a cycle), each rounded: the start
+   fine code and the codes per unit.
+7. Pump probe at the start fine code: a count over 32M cycles with the pump off, then one over 32M
+   cycles with ``pump_probe`` high and the pump at code 1. The difference is the probe count D.
+8. The pump code from the same divider.
 
-   ============================= =============================================================
-   Result                        Formula (counts as above)
-   ============================= =============================================================
-   start fine code               127 (8M − count at fine 0) / span
-   fine codes per coarse unit    127 × difference / (4 span)
-   pump code                     K 2^count_shift / (256 span), clamped to 1 to 31
-   ============================= =============================================================
+============================= =============================================================
+Result                        Formula (counts as above)
+============================= =============================================================
+start fine code               127 (8M − count at fine 0) / span
+fine codes per coarse unit    127 × difference / (4 span)
+pump code                     (K 2^count_shift / 256) / D, clamped to 1 to 31
+============================= =============================================================
 
-The pump code follows from the crossover f_c ≈ Kvp Icp R / (2π N). The fine gain and Kvp are both
-capacitance on the ring nodes, so Kvp is a fixed multiple of the fine step, and the span counted at
-the feedback is the fine span divided by N. N then cancels and the code is a constant over the span.
-The constant K is the pump code times the span counted over 2048 cycles. It sits in the ICP register
-(reset value 1560, which gives code 7 at the typical 4.8 GHz band) and can be overwritten, and
-``hold_icp`` replaces the result by the register's own code.
+While the probe runs, ``pump_probe`` holds the detector's feedback input low, so UP stays high from
+the next reference edge and the pump sources its code-1 current into R. vctrl settles at
+vrest + Icp(1) R within a few ns, well inside the 32 cycles that every count waits before it starts.
+The DCO then runs faster by Kvp Icp(1) R, and D = Kvp Icp(1) R 32M / (N f_ref). With a pump code
+of K'/D (K' = K 2^count_shift / 256) the proportional gain Kvp Icp R / N depends on none of Kvp, R, N
+or the corner, because the pump's codes are close to linear. The constant K sits in PUMP_K (reset value 1750) and can be
+overwritten, and ``hold_icp`` replaces the result by the ICP register's code. The note on the pump
+probe gives the choice of K, the probe's headroom and the bandwidths that the committed tables give.
+
+The nearest code leaves the target within half a coarse spacing of fine 64. The spacing is the fine
+span less the overlap of neighbouring bands, so with the specification's least overlap of 20 % a
+unit is about 102 fine codes and the start code can lie 51 codes from 64. The acceptance margin of a
+sixteenth of the span (8 codes) leaves room for that plus the count error, and the coarse hop sits
+within a sixteenth of the rails (at most 7 or at least 120). A hop from fine 7 then lands near
+109, short of the opposite threshold. With the older eighth of the span at both places a band that
+overlaps its neighbours by 20 % could fail the check on both sides, and a hop could land straight
+on the other threshold.
 
 When the search ends the logic holds ``div_rst`` for two cycles, releases the divider on one
 reference edge and sets ``pump_en`` and releases ``pfd_rst`` on the next, so the first feedback edge
@@ -82,13 +99,19 @@ integral gain then drops to the tracking gain. Once locked, a whole window with 
 rail, or two one-sided windows in a row, is a loss of lock, which sets the sticky ``lol`` and returns
 to the acquisition gain.
 
-When the fine code comes within an eighth of the span of a rail (at most 15 or at least 112), the
+When the fine code comes within a sixteenth of the span of a rail (at most 7 or at least 120), the
 coarse code steps one unit toward the rail and the fine code moves by the measured codes per unit the
 other way, on the same edge. A second hop waits at least 32 cycles. The hop leaves a frequency error
 of a code or two, and with a proportional path alone that holds the signs one-sided until the
 integral path has removed it, which at the tracking gain takes longer than two windows. For four lock
 windows after a hop we therefore run at the acquisition gain and do not count one-sided windows. A
 coarse code at 0 or 31 cannot hop, so the fine code rails and lock is lost.
+
+The loop must also lock within an acquisition time-out of 64 lock windows (4096 cycles after reset)
+of running unlocked. A time-out counts as a loss of lock, so ``lol`` is set and, with ``auto_recal``,
+the search runs again. That covers a loop that never locks, for example a tracking entry whose held
+band cannot reach a new ratio. The tracking entry locks at the tracking gain and took 2432 cycles in
+the logic bench, so the time-out must stay well above that.
 
 With ``auto_recal`` set, a loss of lock restarts the search, at most three times. The fourth loss
 ends in ``cal_fail``. ``cal_fail`` holds, with the pump off, until ``start`` or a DIV write of a
@@ -103,6 +126,47 @@ fraction. The codes per unit for hops come from FINE (0 turns hops off). A loss 
 ``auto_recal`` leaves this mode through a normal search. A valid change of ratio acts as a start, so
 with ``hold_band`` still set it enters tracking again at the new ratio.
 
+Reference loss
+--------------
+
+The logic runs on the reference, so when the reference stops the whole of it stops with it, and the
+integral path holds by itself. The detector does not. The divider keeps running on the DCO, every
+feedback edge sets DN with no reference edge to clear it, and the pump pulls vctrl to its clip. Before
+the monitor, the DCO fell 4.7 % and the first error on return was 1851 ps.
+
+``txpll_ref_monitor`` therefore runs on ``fb``. The reference domain counts its own edges in a 3-bit
+Gray code, which the feedback domain samples through two flops. After four feedback edges that see
+the count stand still, the monitor raises ``missing``. That flag gates the pump and the detector
+directly (``pump_en`` low, ``pfd_rst`` high, ``pump_probe`` low), since the reference-domain flops
+that normally drive them cannot move while the reference is stopped. A single toggle flop would look
+frozen to a feedback clock at half the reference rate, which happened in the bench when two feedback
+edges fell in every other cycle, so the count has three bits.
+
+When the reference returns, the reference domain sees ``missing`` through two flops, sets the sticky
+``ref_lost`` in STATUS, drops lock and enters a wait with the pump and detector held by its own
+flops. Once those flops have turned the pump off it raises ``ref_ack``, and only then does the
+monitor clear ``missing``, so the gates never see both inputs move together. The divider keeps
+running through the wait, because the monitor needs ``fb`` to clear. The loop then resumes through
+the usual divider reset and release, with the accumulator and the codes as they were, at the
+acquisition gain (or the tracking gain after a tracking entry). A reference lost during a search
+restarts the search, since its counts span the gap. A reference loss is not a loss of lock, so it
+neither sets ``lol`` nor counts as a retry.
+
+While the reference is stopped, the bias filters stay as they were and ``bias_fast`` stays low,
+because the ring runs on and its bias is settled. The integral path can take up to two steps with a
+stale sign on the two edges before the wait begins.
+
+==================================== ============ ============ ============
+Reference stopped in lock, tt, N = 16 10 cycles    100 cycles   1000 cycles
+==================================== ============ ============ ============
+pump held after (cycles)             7            7            7
+first error after the return (ps)    −81.3        −97.9        −56.0
+lock after the pump is back (cycles) 124          124          124
+==================================== ============ ============ ============
+
+Until the pump is held the detector still pulls vctrl to its clip, so the DCO runs up to 4.74 % low
+for those cycles. The phase it loses does not matter, because the divider is released afresh.
+
 Registers
 ---------
 
@@ -116,21 +180,28 @@ Address Register   Bits                                                         
 0       CTRL       0 start (self-clearing), 1 auto_recal, 2 hold_band, 3 hold_fine,      0
                    4 hold_icp, 5 pump_off
 1       DIV        4:0 N, 8 to 16                                                        16
-2       ICP        4:0 pump code for ``hold_icp`` and the tracking entry, 15:5 K         K = 900
+2       ICP        4:0 pump code for ``hold_icp`` and the tracking entry                 0
 3       BAND       1:0 range, 6:2 coarse, for the tracking entry                         0, 16
 4       FINE       6:0 fine code, 14:8 codes per coarse unit, for the tracking entry     64, 0
 5       GAIN       3:0 acquisition shift, 7:4 tracking shift (step 2^-shift codes)       5, 10
 6       WINDOW     3:0 count_shift (4 to 8), 7:4 lock_shift (3 to 8)                     8, 6
 7       STATUS     0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 err, 5 fine_rail,            read only
-                   6 searching, 9:8 recalibrations so far
+                   6 searching, 7 ref_lost, 9:8 recalibrations so far, 10 ref_missing
 8       BAND_RD    1:0 range, 6:2 coarse, 12:8 pump code                                 read only
 9       FINE_RD    6:0 fine code, 14:8 codes per coarse unit                             read only
 10      FINE_FRAC  11:0 fraction of the FINE code in 1/4096, for the tracking entry      0
                    and ``hold_fine``
+11      PUMP_K     10:0 pump constant K of the search                                    1750
+12      PROBE_RD   14:0 probe count D of the last search                                 read only
 ======= ========== ===================================================================== ===========
 
-``hold_fine`` loads FINE and FINE_FRAC into the integral path every cycle and stops hops, so the
-dither carries the fraction. ``pump_off`` keeps the pump disabled in the loop.
+``ref_lost`` is sticky until ``start`` or a valid new ratio, and ``ref_missing`` is the monitor's
+flag as the reference domain sees it. ``hold_fine`` loads FINE and FINE_FRAC into the integral path
+every cycle and stops hops, so the dither carries the fraction. ``pump_off`` keeps the pump disabled
+in the loop with the detector running, because the sign still feeds the integral path. The search's
+probe runs whatever ``pump_off`` says. A WINDOW write that changes a window length restarts the
+window that is running, in the search and in lock detection, because the count so far belongs to
+the old length.
 
 Ports
 -----
@@ -150,6 +221,7 @@ Port               Direction Width   Function
 ``dither``         output    1       delta-sigma bit, one fine step
 ``icp``            output    5       pump code
 ``pump_en``        output    1       pump enable
+``pump_probe``     output    1       holds the detector's feedback input low for the search's probe
 ``div_rst``        output    1       divider reset, active high
 ``pfd_rst``        output    1       detector reset, active high
 ``bias_fast``      output    1       bias filter bypass
@@ -161,14 +233,14 @@ Co-simulation wrapper
 
 ``rtl/txpll_ctrl_cosim.sv`` gives ngspice's ``d_cosim`` one input vector and the outputs in two
 ports, because ivlng passes each port as one 32-bit word. Together the two ports carry the outputs in
-one order, so a deck lists 55 output nodes:
+one order, so a deck lists 56 output nodes:
 
 ========== ===== ================================================================================
 Port       Width Bits, first to last
 ========== ===== ================================================================================
 ``in``     5     ``ref``, ``fb``, ``early``, ``rst_n``, ``start``
-``out_*``  55    ``range[1:0]``, ``coarse[30:0]``, ``fine[6:0]``, ``dither``, ``icp[4:0]``,
-                 ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``
+``out_*``  56    ``range[1:0]``, ``coarse[30:0]``, ``fine[6:0]``, ``dither``, ``icp[4:0]``,
+                 ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``, ``pump_probe``
 ========== ===== ================================================================================
 
 The wrapper writes FINE_FRAC on the third rising edge after ``rst_n`` rises, and then DIV, ICP,
@@ -177,8 +249,9 @@ BAND, FINE, GAIN, WINDOW and CTRL on the fourth to tenth, from its parameters (`
 ``ACQ_SHIFT``, ``TRACK_SHIFT``, ``COUNT_SHIFT``, ``LOCK_SHIFT``, ``HOLD_BAND``, ``HOLD_ICP``,
 ``AUTO_RECAL``). FINE_FRAC goes first because the core leaves reset on the second edge and the later
 edges are taken, and adding a write after them would move the release. With ``HOLD_BAND`` the CTRL
-write also starts the tracking entry. ``BIAS_WAIT`` passes the bias timer's length to the core. The reset codes and ratio of the core are
-set to BAND, FINE and DIV, so from time zero the codes never change before the loop runs. Counting
+write also starts the tracking entry. ``BIAS_WAIT`` passes the bias timer's length to the core, and
+``PUMP_CONSTANT`` is the core's reset value of PUMP_K, so it needs no write of its own and the
+release stays where it was. The reset codes and ratio of the core are set to BAND, FINE and DIV, so from time zero the codes never change before the loop runs. Counting
 rising edges of the reference from the first one after ``rst_n`` rises, ``div_rst`` falls on edge
 13 and ``pump_en`` rises and ``pfd_rst`` falls on edge 14. The integral path takes its first step
 on edge 15.
@@ -192,7 +265,7 @@ and a deck holds::
 
     Actrl [d_ref d_fb d_early d_rst_n d_start] [d_range1 d_range0 d_coarse30 ... d_coarse0
     + d_fine6 ... d_fine0 d_dither d_icp4 ... d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast
-    + d_n4 ... d_n0] ctrl
+    + d_n4 ... d_n0 d_pump_probe] ctrl
     .model ctrl d_cosim simulation="ivlng" sim_args=["txpll_ctrl.vvp"] delay=10p
 
 ivlng opens the .vvp relative to the working directory, so ngspice must be started in ``RUNDIR``,
