@@ -452,8 +452,8 @@ async def case_cal_fail(logic, case):
     if await logic.run(case["hold_cycles"], lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
         logic.fail("cal_fail did not hold with the pump off")
 
-    # start searches again and fails again
-    logic.write(CTRL, START)
+    # the start pin searches again and fails again
+    await logic.start_pin()
     cleared = await logic.run(8, lambda s: not s["cal_fail"])
     again = await logic.run(20000, lambda s: s["cal_fail"])
     if cleared is None or again is None:
@@ -1071,6 +1071,15 @@ async def case_registers(logic, case):
     relocked = await logic.run(3000, lambda s: s["lock"])
     lines.append(f"pump_off held the pump off for 256 cycles, back {back} cycles after the clear, lock "
                  f"{'held or regained' if relocked is not None else 'lost'}")
+
+    # the start pin in lock runs the search again, with the same ratio and nothing written
+    await logic.start_pin()
+    restarted = await logic.run(8, lambda s: s["searching"] and not s["lock"] and not loop_running(s))
+    if restarted is None:
+        logic.fail("the start pin in lock did not restart the search")
+    elif await search_and_lock(logic, "after the start pin") is None:
+        lines.append("no lock after the start pin")
+    lines.append(f"start pin in lock: search {'restarted' if restarted is not None else 'not restarted'}")
 
     # a search at the reset windows, shortened to 16-cycle windows in the middle of its first range window
     await logic.reset()

@@ -290,24 +290,32 @@ an error or an unknown output, or when the reset test cannot run.
 
 The reset test (``tb/txpll_ctrl_reset_tb.sv``) starts with every input unknown or floating, asserts
 ``rst_n`` with no clock, runs the clock in reset and then releases reset with the register port idle
-while ``early`` and ``fb`` are still unknown. It checks all eleven outputs at 209 points and prints
+while ``early`` and ``fb`` are still unknown. It checks all twelve outputs at 209 points and prints
 how many were ever unknown. ``tests/test_logic.py`` applies a patch that leaves the pump code out of
 the reset and checks that the test then counts it.
 
 The cases (``tests/cases/logic/*.toml``) run ``txpll_ctrl`` in Icarus through
 ``tb/txpll_ctrl_harness.sv`` with the loop model's ``Plant`` as the DCO, divider, detector, flop,
 pump and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle
-the bench reads the codes 100 ps before the falling edge, steps the plant, and drives the sign and
-that cycle's feedback edges. It also reads ``pump_on`` and ``pfd_hold``, the values that the
-falling-edge flops take next, and the plant switches the pump and detector at the middle of the
-cycle, as the hardware does. Reading ``pump_en`` and ``pfd_rst`` alone would show the plant the
-release a whole cycle late. In every cycle the bench also checks that the coarse bank is a
-thermometer code, that the pump is enabled exactly one edge after the divider is released, that
-``pfd_rst`` is the inverse of ``pump_en``, that ``bias_fast`` is high while the pump is off and is
-never raised while it runs, and that the pump is off in ``cal_fail``.
+the bench reads the pins 100 ps before the falling edge, steps the plant, and drives the sign and
+that cycle's feedback edges. It also reads ``pump_on``, ``pfd_hold`` and ``probe_hold``, the values
+that the falling-edge flops take next, and the plant switches the pump, detector and probe at the
+middle of the cycle, as the hardware does. Reading the pins alone would show the plant the release a
+whole cycle late. Everything else comes through the pins. The bench drives ``rst_n``, ``start``,
+``early``, ``fb`` and the register port, and it reads every status bit, the codes per unit and the
+probe count through the read port. The port's address rests on STATUS, so the status is at most a
+cycle old, and register reads and writes take their turn. The harness's reference is a gated copy of
+a free-running bench clock, so a case can stop the reference while the feedback and the plant run on.
 
-The plant takes about 120 µs a cycle in Python and a whole cycle about 0.3 ms, so a search over the
-reset windows (about 23 000 cycles) takes some 7 s of CPU. To keep the bench within its budget
+In every cycle the bench also checks that the coarse bank is a thermometer code, that the pump is
+enabled exactly one edge after the divider is released (the probe aside), that ``pfd_rst`` is the
+inverse of ``pump_en``, that the probe runs only with the pump on at code 1 and the divider running,
+that ``bias_fast`` is high while the pump is off (a reference loss aside) and is never raised while
+it runs, and that the pump is off in ``cal_fail``. While ``pump_off`` is set these checks rest,
+because the detector then runs with the pump off.
+
+The plant takes about 120 µs a cycle in Python and a whole cycle about 0.2 ms, so a search over the
+reset windows (about 39 000 cycles) takes some 7 s of CPU. To keep the bench within its budget
 every case except ``lock_tt_full_windows`` sets count_shift to 6 (windows of 64, 512 and 2048
 cycles). The lock cases also record the highest DCO frequency that any search visits, which the
 divider must count with margin.
@@ -315,20 +323,25 @@ divider must count with margin.
 ============================= =================================================================
 Case                          What it checks
 ============================= =================================================================
-``lock_tt``, ``lock_ss``,     at every N from 8 to 16: the search ends in the lowest range whose top
-``lock_ff``                   code reaches the target (to one count) and visits none above it, the
-                              coarse code is within one of the model's search where the range
-                              agrees, the band reaches the target between fine 8 and 119, the start
-                              fine code is within 8 codes of the table's, the codes per unit within
-                              20 % and the pump code within one of the formula on the band's span,
-                              lock comes within 3000 cycles, then 512 cycles in lock with 512 ± 2
-                              feedback edges
+``lock_tt``, ``lock_ss``,     at every N from 8 to 16, started from the pin at even N and from CTRL
+``lock_ff``                   at odd N: the search ends in the lowest range whose top code reaches
+                              the target (to one count) and visits none above it, the coarse code is
+                              within one of the model's search where the range agrees, the band
+                              reaches the target between fine 8 and 119, the start fine code is
+                              within 8 codes of the table's and within the start window of 64, BAND_RD
+                              matches the pins, the probe count is within 2.5 of Kvp Icp(1) R 32M /
+                              (N f_ref) of the band, the pump code is exactly the quotient of that
+                              count and within one of the model's search on the same band, the codes
+                              per unit within 20 %, lock comes within 3000 cycles, then 512 cycles in
+                              lock with 512 ± 2 feedback edges
+``lock_tt_overlap_20``        the same on the tt table with every band cut about its fine-64
+                              frequency so that its least overlap with a neighbour is 20 %
 ``lock_tt_full_windows``      the same at N = 16 with the reset windows
 ``cal_fail_above_every_band`` target above every band: ``cal_fail`` with the pump off for 2000
-                              cycles, start searches and fails again, a refused ratio leaves it,
+                              cycles, the start pin searches and fails again, a refused ratio leaves it,
                               a valid new ratio clears it and the loop locks
-``neighbour_tried``           chosen band narrowed to a third of its fine span: the next code up is
-                              taken and the loop locks
+``neighbour_tried``           target a third of the way to the next code up, chosen band narrowed to
+                              a third of its fine span: the next code up is taken and the loop locks
 ``neighbour_fails``           band and neighbour narrowed to a tenth: ``cal_fail``
 ``recal_retry_limit``         a 6 % frequency step after each lock, ``auto_recal``: three
                               recalibrations with the count in STATUS, ``cal_fail`` at the fourth
@@ -339,6 +352,23 @@ Case                          What it checks
 ``new_ratio``                 N = 10 to 15 in lock: search restarts, lock at the new ratio
 ``tracking_entry``            codes held from the loads, no search, tracking gain from the start,
                               lock, then loss of lock leaves through a search that locks
+``acquisition_timeout``       DCO held 10 % low whenever the loop runs, ``auto_recal``: each run ends
+                              4096 cycles after its enable as a loss of lock, three retries, then
+                              ``cal_fail`` held with the pump off
+``held_band_unreachable``     tracking entry locked at N = 16, then N = 12 with the band held:
+                              ``lol`` set by the time-out, lock low
+``reference_stop_10``,        reference stopped for 10, 100 or 1000 cycles in lock at N = 16: pump
+``_100``, ``_1000``           held within 8 cycles and throughout, codes held, ``ref_lost`` with lock
+                              low after the return, pump back through a fresh release with the fine
+                              code within 2 of its value before, first comparison within 300 ps,
+                              lock within 3000 cycles and held for 512, no search and no ``lol``
+``registers``                 an ICP write leaves PUMP_K, a PUMP_K write leaves ICP and drops its
+                              unused bits, ``hold_icp`` runs the loop at the override (pins and
+                              BAND_RD), ``pump_off`` holds the pump off with the detector running and
+                              the pump comes back when it clears, and a WINDOW write to 16-cycle
+                              windows 150 cycles into a 256-cycle range window finishes the search
+                              within 4000 cycles and locks, and the start pin in lock restarts the
+                              search with nothing written
 ``drift_coarse_hop``          16 kHz a cycle of drift at tracking shift 6: one hop down, the fine
                               code moved by the codes per unit within 2, lock held throughout
 ``rail_held``                 plant held 10 % below and then above the target: hops to coarse 31
@@ -355,6 +385,14 @@ Case                          What it checks
                               lock and 4098 after the last range change of a search with windows
                               of 16 cycles that ends before it, and high throughout
 ============================= =================================================================
+
+The start window allows what the search can leave. The nearer of two codes at fine 64 puts the
+target within half a coarse spacing of fine 64, which is 127 (1 − overlap) / 2 codes with the least
+overlap of the chosen band with its neighbours. One count at either end of the 8M-cycle check and one
+of the 32M-cycle pair counts move the result by 127 (1/(8M) + 1/(32M)) / s codes, with s the band's
+fine span as a share of the target, and rounding adds half a code. With the committed tables and
+M = 64 that is 28 to 32 codes, and with the 20 % plant 56 to 57 codes, which the old rule (start
+codes of 57 to 108) would miss at the top.
 
 Results
 -------

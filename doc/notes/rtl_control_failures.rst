@@ -47,3 +47,57 @@ edges fall, and the logic kept range 0 and locked at coarse 31, fine 66. The ben
 range with the model's search, which takes the exact frequency and chose range 1. Both choices are
 right. The case now checks the range against the table to within one count and compares the coarse
 code with the model's only when the ranges agree.
+
+Reference monitor fired in lock
+-------------------------------
+
+The first monitor toggled one flop on every reference edge and flagged the reference as missing after
+eight feedback edges without a change. In ``lock_tt`` at N = 10 the plant's feedback edges fell near
+the reference edge, so the bench gave two feedback pulses in every other cycle and none in between.
+Both pulses of a pair sampled the same toggle value, and every pair sampled the value of the pair
+before, so the monitor saw no change at all, held the pump and the loop never locked. A feedback clock
+at half the reference rate, which the search can visit, does the same in hardware. The reference
+domain now counts its edges in a 3-bit Gray code, which aliases only at an eighth of the rate, and the
+limit is four feedback edges, which holds the pump 7 cycles into a stop instead of 9.
+
+Tracking entry against the acquisition time-out
+-----------------------------------------------
+
+With a time-out of 32 lock windows (2048 cycles) ``tracking_entry`` failed. The entry runs at the
+tracking gain from the start and locked after 2432 cycles, so the time-out took it for a loop that
+would never lock and, with ``auto_recal``, started a search. The time-out is now 64 windows (4096
+cycles after reset).
+
+A shortened window ended with the old count
+-------------------------------------------
+
+The window end first compared with ``>=`` only, so a WINDOW write that shortened a running window
+ended it at once. The first range window had then counted 150 cycles of feedback against a target of
+16, range 0 passed, and the search ended in ``cal_fail`` at coarse 31 and fine 127. A change of the
+window length now restarts the running window, in the search and in lock detection.
+
+Skew of the probe gate's twin
+-----------------------------
+
+The first twin of the probe gate on the reference input had pin B of its NAND2 tied to vdd, while
+the probe gate's pin B is driven by the probe's inverter. In a transient of the five gates into the
+pfd leaf the feedback input then rose 0.46, 0.69 and 0.30 ps after the reference input at tt, ss and
+ff. With pin B of the twin driven by an INVx1 as well, both rise within 0.001 ps.
+
+Neighbour case after the nearest-code rule
+------------------------------------------
+
+``neighbour_tried`` put the target three quarters of the way from the chosen code to the next one
+and narrowed the chosen band, so that the search had to move to the neighbour. With the nearer code
+kept, the search took the next code straight away and the narrowed band was never checked. The target
+now sits a third of the way, so the search keeps the narrowed code, fails its check and takes the
+neighbour. Both neighbour cases moved from N = 14 to 13, because at N = 14 the search now keeps coarse
+31 of range 1, which has no neighbour above.
+
+pump_off in the bench's sequence checks
+---------------------------------------
+
+The bench checked in every cycle that ``pfd_rst`` is the inverse of ``pump_en``. With ``pump_off`` the
+logic keeps the detector running and the pump off, because the sign still feeds the integral path,
+so the check failed on correct behaviour. The sequence checks now rest while ``pump_off`` is set and
+for 12 cycles after it changes, and the ``registers`` case checks the pump and detector itself.
