@@ -156,13 +156,13 @@ While the reference is stopped, the bias filters stay as they were and ``bias_fa
 because the ring runs on and its bias is settled. The integral path can take up to two steps with a
 stale sign on the two edges before the wait begins.
 
-==================================== ============ ============ ============
+===================================== ============ ============ ============
 Reference stopped in lock, tt, N = 16 10 cycles    100 cycles   1000 cycles
-==================================== ============ ============ ============
-pump held after (cycles)             7            7            7
-first error after the return (ps)    −81.3        −97.9        −56.0
-lock after the pump is back (cycles) 124          124          124
-==================================== ============ ============ ============
+===================================== ============ ============ ============
+pump held after (cycles)              7            7            7
+first error after the return (ps)     −81.3        −97.9        −56.0
+lock after the pump is back (cycles)  124          124          124
+===================================== ============ ============ ============
 
 Until the pump is held the detector still pulls vctrl to its clip, so the DCO runs up to 4.74 % low
 for those cycles. The phase it loses does not matter, because the divider is released afresh.
@@ -397,20 +397,41 @@ codes of 57 to 108) would miss at the top.
 Results
 -------
 
-One run of ``signoff sim signoff/txpll.toml logic`` with the tables in ``model/tables`` gave
-``failures = 0`` and ``reset_unknowns = 0`` over the 15 cases. It took 0.9 CPU minute. These figures
-come from the RTL against the model's plant, so the DCO and pump figures in them are the model's.
+One run of ``signoff sim signoff/txpll.toml logic --out build/sim/logic`` at commit ec4e3d9, with the
+tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 22 cases. It
+took 2.12 CPU minutes. These figures come from the RTL against the model's plant, so the DCO and pump
+figures in them are the model's.
 
-====================================== ========== ========== ==========
-Lock cases, N = 8 to 16                tt         ss         ff
-====================================== ========== ========== ==========
-pump codes chosen                      4 to 5     6 to 7     3 to 5
-fine codes per coarse unit             48 to 53   48 to 54   51 to 64
-cycles from pump enable to lock        191 to 255 127 to 255 191 to 255
-highest frequency visited (GHz)        5.724      5.095      6.470
-====================================== ========== ========== ==========
+====================================== ========== ========== ========== ===========
+Lock cases, N = 8 to 16                tt         ss         ff         tt, 20 %
+====================================== ========== ========== ========== ===========
+pump codes chosen                      7 to 11    8 to 19    5 to 7     7 to 10
+probe counts over 2048 cycles          40 to 63   23 to 54   59 to 93   43 to 65
+start fine codes                       37 to 80   38 to 80   32 to 89   15 to 103
+start window about 64 (codes)          28 to 30   28 to 32   29 to 35   56 to 57
+fine codes per coarse unit             45 to 51   45 to 53   54 to 62   94 to 105
+cycles from pump enable to lock        192 to 320 128 to 256 192 to 256 192 to 256
+highest frequency visited (GHz)        5.593      5.046      5.988      5.590
+====================================== ========== ========== ========== ===========
 
 The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
-fine 64. The divider must count 1.25 times it (8.09 GHz with the fast table). The search over the
-reset windows (``lock_tt_full_windows``) took 23 024 cycles and chose the same range, coarse code,
-pump code and codes per unit as the scaled search at that ratio, with a start code one higher.
+fine 64. The divider must count 1.25 times it (7.49 GHz with the fast table). The search over the
+reset windows (``lock_tt_full_windows``) took 39 474 cycles (132 µs) and chose range 2, coarse 27,
+fine 74, pump code 7 from a probe count of 255 (the model's search gives 254 and code 7).
+
+We also ran the bench on copies of the RTL with planted faults, outside the configuration, the start
+pin copy at commit ec4e3d9 and the others at 12cfe87, whose RTL and bench 938d712 shares (about
+0.4 CPU minute each). Each was caught:
+
+============================================== ===================================== =============
+Copy                                           Cases run                             Failed checks
+============================================== ===================================== =============
+start pin tied low                             ``registers``,                        2
+                                               ``cal_fail_above_every_band``
+lock and lol swapped in STATUS                 ``lock_tt``, ``recal_retry_limit``    10
+BAND_RD fields scrambled                       ``lock_tt``                           9
+all three together                             every case, before the start pin      55
+                                               checks of ec4e3d9
+``logic_fault_hop_direction.patch``            ``drift_coarse_hop``, ``rail_held``   12
+============================================== ===================================== =============
+

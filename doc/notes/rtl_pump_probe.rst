@@ -43,13 +43,13 @@ pump deck of the model's characterisation, and took the highest output voltage a
 stays at 90 % of its value at vrest. This was a one-off ngspice run of the leaf netlist from
 ``make netlists`` at commit c740667, outside the benches (2.4 CPU s in all).
 
-====== ======= ============ ===================== ====================== ========
-Corner vdd (V) Icp(1) (µA) vrest + Icp(1) R (V)  90 % compliance to (V) Margin
-====== ======= ============ ===================== ====================== ========
-tt     0.700   20.4         0.550                 0.625                  75 mV
-ss     0.665   16.9         0.528                 0.565                  37 mV
-ff     0.735   27.7         0.599                 0.675                  76 mV
-====== ======= ============ ===================== ====================== ========
+====== ======= ============= ===================== ====================== ========
+Corner vdd (V) Icp(1) (µA)   vrest + Icp(1) R (V)  90 % compliance to (V) Margin
+====== ======= ============= ===================== ====================== ========
+tt     0.700   20.4          0.550                 0.625                  75 mV
+ss     0.665   16.9          0.528                 0.565                  37 mV
+ff     0.735   27.7          0.599                 0.675                  76 mV
+====== ======= ============= ===================== ====================== ========
 
 Code 2 would put vctrl at 0.67 to 0.76 V, above the compliance at every corner, so code 1 is the only
 usable probe. The slow corner's 37 mV is the thinnest margin. The plant of the loop model runs the
