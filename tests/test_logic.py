@@ -176,3 +176,101 @@ def test_bias_fall_after_the_bypass_was_on():
 @pytest.mark.parametrize("levels", [[0, 0, 0], [1, 1, 1], []])
 def test_bias_fall_without_a_fall_is_none(levels):
     assert logic_cases.bias_fall(states(levels), 0) is None
+
+
+# Band overlap, start window and the 20 % plant
+
+def test_overlap_of_a_band_with_its_neighbours_takes_the_least():
+    dco = loop_model.Dco(table())
+    # bands 3 % apart with a 10 % span overlap their neighbours by about 70 % of the span
+    low, high = dco.frequency(0, 10, 0), dco.frequency(0, 10, 127)
+    above = (high - dco.frequency(0, 11, 0)) / (high - low)
+    below = (dco.frequency(0, 9, 127) - low) / (high - low)
+    assert logic_cases.overlap(dco, 0, 10) == pytest.approx(min(above, below))
+    # the end codes have one neighbour
+    top = (dco.frequency(0, 0, 127) - dco.frequency(0, 1, 0)) / (dco.frequency(0, 0, 127) - dco.frequency(0, 0, 0))
+    assert logic_cases.overlap(dco, 0, 0) == pytest.approx(top)
+    assert 0.6 < logic_cases.overlap(dco, 0, 10) < 0.8
+
+
+def test_narrowed_bands_overlap_by_the_share_at_least():
+    data = logic_cases.table("tt")
+    for share in (0.2, 0.4):
+        dco = loop_model.Dco(logic_cases.narrowed_bands(data, share))
+        least = min(logic_cases.overlap(dco, r, c) for r in range(4) for c in range(32))
+        assert least == pytest.approx(share, abs=0.005)
+    assert "codes_4g8" not in logic_cases.narrowed_bands(data, 0.2)
+
+
+def test_start_window_grows_as_the_overlap_shrinks():
+    data = logic_cases.table("tt")
+    dco = loop_model.Dco(data)
+    wide = logic_cases.start_window(dco, 2, 27, 4.8e9, 64)
+    narrow = logic_cases.start_window(loop_model.Dco(logic_cases.narrowed_bands(data, 0.2)), 2, 27, 4.8e9, 64)
+    assert 25 < wide < 36
+    assert 54 < narrow < 60
+    # a longer count window leaves less count error
+    assert logic_cases.start_window(dco, 2, 27, 4.8e9, 256) < wide
+
+
+# Plant hooks: pump probe and stopped reference
+
+def probe_codes(data, **changes):
+    codes = dict(data["codes_4g8"], dither=0, icp=1, div_rst=0, pump_en=1, pfd_rst=0, pump_probe=1)
+    codes.update(changes)
+    return codes
+
+
+def test_probe_holds_vctrl_at_the_code_current_into_r():
+    data = logic_cases.table("ss")
+    plant = loop_model.Plant(data, 16)
+    for _ in range(20):
+        plant.cycle(probe_codes(data))
+    # 16.9 uA into 9 kOhm, above the top code's clip, which the probe is not held to
+    assert plant.x == pytest.approx(loop_model.probe_volts(data), rel=1e-3)
+    assert plant.x > data["vctrl_high_v"] - data["vrest_v"]
+    assert loop_model.probe_volts(data) == pytest.approx(data["icp_up_a"][1] * data["r_ohm"])
+    assert not plant.comparisons
+
+
+def test_without_the_probe_the_same_codes_compare_edges():
+    data = logic_cases.table("tt")
+    plant = loop_model.Plant(data, 16)
+    for _ in range(20):
+        plant.cycle(probe_codes(data, pump_probe=0))
+    assert plant.comparisons
+    assert abs(plant.x) < loop_model.probe_volts(data) / 2
+
+
+def test_stopped_reference_leaves_dn_to_pull_vctrl_to_its_clip():
+    data = logic_cases.table("tt")
+    plant = loop_model.Plant(data, 16)
+    codes = probe_codes(data, pump_probe=0, icp=7)
+    for _ in range(50):
+        plant.cycle(codes)
+    plant.reference_running = False
+    for _ in range(5):
+        plant.cycle(codes)
+    assert plant.x == pytest.approx(data["vctrl_low_v"] - data["vrest_v"], abs=1e-6)
+    plant.reference_running = True
+    plant.cycle(dict(codes, pump_en=0, pfd_rst=1))
+    assert plant.dn is False and plant.up is False
+
+
+# Search mirror: the nearer of the bracketing pair
+
+def pair_table(nearer_upper):
+    # bands 4 % apart at fine 64; the target 4.8 GHz sits 30 % or 70 % of the way from coarse 10 up
+    step = 1.04
+    offset = 0.3 if nearer_upper is False else 0.7
+    base = 4.8e9 / step ** (10 + offset)
+    bands = [[[base * step ** c * 0.95, base * step ** c / 0.95] for c in range(32)] for _ in range(4)]
+    data = {"bands": bands, "dither_step_hz": 1e6, "fine_step_hz": 1e6, "kvp_hz_per_v": 1e8, "kvp_points": []}
+    return loop_model.Dco(data)
+
+
+@pytest.mark.parametrize("nearer_upper, expected", [(False, 10), (True, 11)])
+def test_search_keeps_the_nearer_code_at_fine_64(nearer_upper, expected):
+    found = loop_model.search(pair_table(nearer_upper), 16, 300e6, count_shift=8, probe_v=0.15)
+    assert found["coarse"] == expected
+    assert abs(found["fine_start"] - 64) < 40
