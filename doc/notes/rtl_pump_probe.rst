@@ -85,3 +85,29 @@ search picks code 19, whose current leaves the pump's full scale 1.54 times larg
 fall under the 1.5 that the ``pump_headroom`` row asks. That code is 19 from (1750 + 46) // 92, so a
 probe count 4 % lower on a new table would give 20. These figures came from the committed tables at
 commit c740667 (under a CPU second).
+
+Pump gain as charge per ps
+--------------------------
+
+The committed tables give the pump's gain as its DC current. The detector run gives 0.74 to 0.79 of it
+as charge per ps of phase error, and tables made by the new characterisation carry that as
+``icp_charge_a``, which ``model/linear.py`` then uses. To see where the constant stands on such a
+table, we scaled ``icp_a`` of the committed tables by 0.74 and by 0.79 into ``icp_charge_a`` and ran
+the linear loop of the jitter branch at 2.3 ps of detector jitter (a one-off script, under a CPU
+second):
+
+================= ============== ============== ============== ===========================
+Charge over DC    tt (MHz)       ss (MHz)       ff (MHz)       Full scale over largest code
+================= ============== ============== ============== ===========================
+0.74, K = 1750    8.09 to 8.88   7.32 to 8.26   7.84 to 9.44   1.54
+0.79, K = 1750    8.65 to 9.50   7.83 to 8.85   8.37 to 10.09  1.54
+0.74, K = 2000    9.26 to 10.18  8.35 to 9.26   9.08 to 10.86  1.35
+0.74, K = 2200    10.27 to 11.52 9.13 to 10.16  9.90 to 11.38  1.25
+================= ============== ============== ============== ===========================
+
+The lowest figure is always ss at N = 8, in range 0 where Kvp is lowest, and there the two rows
+pull apart. That point reaches 8 MHz at code 21 with a charge share of 0.74 (20 at 0.79), while the
+full scale stays 1.5 times the largest code only up to code 19 (1.54, against 1.47 at code 20 and
+1.40 at 21). No constant meets both with the present pump. We kept 1750, which meets both rows on
+the committed tables. Once the tables carry the charge gain, centring the bandwidth near 12 MHz
+takes a constant near 2400 and a pump whose full scale is about 1.3 times the present one.
