@@ -967,6 +967,31 @@ async def case_reference_stop(logic, case):
     return lines
 
 
+async def case_reference_stop_search(logic, case):
+    """Reference stopped during the search: flagged, and the search starts again from its beginning."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    await logic.run(case["into_search"])
+    if not logic.state["searching"]:
+        logic.fail(f"no search running {case['into_search']} cycles after the start")
+    logic.stop_reference(case["cycles"])
+    await logic.run(case["cycles"] + 1)
+    restarted = await logic.run(64, lambda s: s["ref_lost"] and s["searching"] and s["div_rst"])
+    if restarted is None:
+        logic.fail("no ref_lost and fresh search after the reference returned")
+    result = await search_and_lock(logic, "after the return")
+    if result is None:
+        return ["no lock after the return"]
+    await check_found(logic, "after the return", result, logic.plant.dco, n, data["f_ref_hz"],
+                      case.get("count_shift", 8), loop_model.probe_volts(data))
+    await hold_lock(logic, "after the return")
+    return [f"stopped {case['cycles']} cycles, {case['into_search']} cycles into the search: search again after "
+            f"{restarted} cycles, lock at coarse {result['coarse']} fine {result['fine_start']} icp {result['icp']}"]
+
+
 async def case_acquisition_timeout(logic, case):
     """DCO held low after every search, auto_recal: time-outs count as losses, then cal_fail."""
     data = table(case["corner"])
@@ -1102,7 +1127,8 @@ CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbo
          "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
          "drift": case_drift, "rail": case_rail,
          "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer,
-         "reference_stop": case_reference_stop, "acquisition_timeout": case_acquisition_timeout,
+         "reference_stop": case_reference_stop, "reference_stop_search": case_reference_stop_search,
+         "acquisition_timeout": case_acquisition_timeout,
          "held_band_unreachable": case_held_band_unreachable, "registers": case_registers}
 
 

@@ -362,6 +362,9 @@ Case                          What it checks
                               low after the return, pump back through a fresh release with the fine
                               code within 2 of its value before, first comparison within 300 ps,
                               lock within 3000 cycles and held for 512, no search and no ``lol``
+``reference_stop_in_search``  reference stopped for 100 cycles, 3000 cycles into a search at N = 14:
+                              ``ref_lost`` and a fresh search with the divider in reset, which
+                              chooses codes that pass the lock cases' checks and locks
 ``registers``                 an ICP write leaves PUMP_K, a PUMP_K write leaves ICP and drops its
                               unused bits, ``hold_icp`` runs the loop at the override (pins and
                               BAND_RD), ``pump_off`` holds the pump off with the detector running and
@@ -398,7 +401,8 @@ Results
 -------
 
 One run of ``signoff sim signoff/txpll.toml logic --out build/sim/logic`` at commit ec4e3d9, with the
-tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 22 cases. It
+tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 22 cases, and the case
+``reference_stop_in_search``, added after it, passed alone (0.10 CPU minute). It
 took 2.12 CPU minutes. These figures come from the RTL against the model's plant, so the DCO and pump
 figures in them are the model's.
 
