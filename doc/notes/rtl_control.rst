@@ -400,10 +400,9 @@ codes of 57 to 108) would miss at the top.
 Results
 -------
 
-One run of ``signoff sim signoff/txpll.toml logic --out build/sim/logic`` at commit ec4e3d9, with the
-tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 22 cases, and the case
-``reference_stop_in_search``, added after it, passed alone (0.10 CPU minute). It
-took 2.12 CPU minutes. These figures come from the RTL against the model's plant, so the DCO and pump
+One run of ``signoff sim signoff/txpll.toml logic --out build/sim/logic`` at commit 9153be7, with the
+tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 23 cases. It
+took 2.08 CPU minutes. These figures come from the RTL against the model's plant, so the DCO and pump
 figures in them are the model's.
 
 ====================================== ========== ========== ========== ===========
@@ -424,7 +423,8 @@ reset windows (``lock_tt_full_windows``) took 39 474 cycles (132 µs) and chose 
 fine 74, pump code 7 from a probe count of 255 (the model's search gives 254 and code 7).
 
 We also ran the bench on copies of the RTL with planted faults, outside the configuration, the start
-pin copy at commit ec4e3d9 and the others at 12cfe87, whose RTL and bench 938d712 shares (about
+pin copy at commit ec4e3d9, the hop patch at 9153be7 and the others at 12cfe87, whose RTL and bench
+938d712 shares (about
 0.4 CPU minute each). Each was caught:
 
 ============================================== ===================================== =============
