@@ -13,32 +13,47 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 import loop_model  # noqa: E402
 
-CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW = range(7)
-FINE_FRAC = 10
-START, AUTO_RECAL, HOLD_BAND, HOLD_FINE = 1, 2, 4, 8
+CTRL, DIV, ICP, BAND, FINE, GAIN, WINDOW, STATUS, BAND_RD, FINE_RD, FINE_FRAC, PUMP_K, PROBE_RD = range(13)
+START, AUTO_RECAL, HOLD_BAND, HOLD_FINE, HOLD_ICP, PUMP_OFF = 1, 2, 4, 8, 16, 32
 FRAC = 12
 BIAS_WAIT = 4096
 
 
 # Packed view of the harness, lowest bit first
 FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
-          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1),
-          ("err", 1), ("searching", 1), ("retries", 2), ("pump_on", 1), ("pfd_hold", 1)]
+          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("pump_probe", 1), ("read_data", 16), ("pump_on", 1),
+          ("pfd_hold", 1), ("probe_on", 1)]
+STATUS_FIELDS = [("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1), ("err", 1), ("fine_rail", 1),
+                 ("searching", 1), ("ref_lost", 1), ("retries", 2), ("ref_missing", 1)]
 
 
 class Unknown(RuntimeError):
     pass
 
 
-def decode(word):
-    state, position = {}, 0
-    for name, width in FIELDS:
-        state[name] = (word >> position) & ((1 << width) - 1)
+def fields(word, layout):
+    values, position = {}, 0
+    for name, width in layout:
+        values[name] = (word >> position) & ((1 << width) - 1)
         position += width
+    return values
+
+
+def decode(word):
+    state = fields(word, FIELDS)
     units = bin(state["coarse"]).count("1")
     state["thermometer"] = state["coarse"] == (1 << units) - 1
     state["coarse"] = units
     return state
+
+
+def decode_status(word):
+    return fields(word, STATUS_FIELDS)
+
+
+def band_read(word):
+    """BAND_RD as range, coarse and pump code."""
+    return {"range": word & 3, "coarse": word >> 2 & 31, "icp": word >> 8 & 31}
 
 
 def table(corner):
@@ -59,6 +74,14 @@ class Logic:
         self.driven = {}
         self.highest = (0.0, None)
         self.keep = 4096
+        self.status = decode_status(0)
+        self.address = STATUS
+        self.reads = {}
+        self.stopped = 0
+        self.stop_pending = 0
+        self.last_stop = -100
+        self.pump_off = False
+        self.pump_off_change = -100
 
     def fail(self, text):
         if text not in self.failures:
@@ -70,6 +93,13 @@ class Logic:
         if not value.is_resolvable:
             raise Unknown(f"unknown output at cycle {self.cycle}: {value}")
         state = decode(value.to_unsigned())
+
+        # The read port shows the address of the edge before, so STATUS is fresh only after a cycle on it.
+        self.reads[self.address] = state["read_data"]
+        if self.address == STATUS:
+            self.status = decode_status(state["read_data"])
+        state.update(self.status)
+        state["reference"] = not self.stopped
         if not state["thermometer"]:
             self.fail(f"coarse bank not a thermometer code at cycle {self.cycle}")
         self.check_sequence(state)
@@ -84,14 +114,27 @@ class Logic:
             self.fail(f"{count} feedback edges in one reference cycle")
         self.drive("fb_count", min(count, 15))
         self.drive("early", early)
-        if self.writes:
+
+        # A stop or return of the reference takes effect from the next cycle on, in the harness's gate and in
+        # the plant alike. Register traffic waits for cycles with a reference edge.
+        if self.stop_pending:
+            self.stopped, self.stop_pending = self.stop_pending, 0
+        elif self.stopped:
+            self.stopped -= 1
+        running = not self.stopped
+        self.drive("ref_enable", int(running))
+        self.plant.reference_running = running
+        if self.writes and running:
             address, data = self.writes.pop(0)
             self.drive("reg_write", int(data is not None))
-            self.drive("reg_address", address)
             if data is not None:
                 self.drive("reg_write_data", data)
         else:
+            address = STATUS
             self.drive("reg_write", 0)
+        self.drive("reg_address", address)
+        if running:
+            self.address = address
         state["count"] = count
         self.history.append(state)
         if len(self.history) > self.keep:
@@ -113,13 +156,24 @@ class Logic:
         The bias bypass is on whenever the pump is off, and only a restart, which stops the pump, turns it
         on again.
         """
+        # pump_off stops the pump with the detector running, since the sign still feeds the integral path.
+        if self.pump_off or self.cycle - self.pump_off_change < 12:
+            return
         if len(self.history) >= 3:
             before, last = self.history[-3], self.history[-2]
-            if state["pump_en"] and not self.history[-1]["pump_en"] and not (before["div_rst"] and not last["div_rst"]):
+            if state["pump_en"] and not self.history[-1]["pump_en"] and not state["pump_probe"] and not (
+                    before["div_rst"] and not last["div_rst"]):
                 self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
         if state["pump_en"] == state["pfd_rst"]:
             self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
-        if not state["pump_en"] and not state["bias_fast"]:
+        if state["pump_probe"] and (not state["pump_en"] or state["icp"] != loop_model.PROBE_CODE or
+                                    state["div_rst"]):
+            self.fail(f"probe at cycle {self.cycle} with pump_en {state['pump_en']}, code {state['icp']}, "
+                      f"div_rst {state['div_rst']}")
+        # A reference loss holds the pump with the bias filters left as they were, since they are settled.
+        if not state["reference"]:
+            self.last_stop = self.cycle
+        if not state["pump_en"] and not state["bias_fast"] and not state["ref_lost"] and self.cycle - self.last_stop > 8:
             self.fail(f"bias_fast low with the pump off at cycle {self.cycle}")
         if self.history and state["pump_en"] and self.history[-1]["pump_en"] and state["bias_fast"] and not \
                 self.history[-1]["bias_fast"]:
@@ -137,26 +191,44 @@ class Logic:
 
     async def reset(self):
         self.drive("rst_n", 0)
+        self.drive("start", 0)
+        self.pump_off = False
         await self.run(4)
         self.drive("rst_n", 1)
         await self.run(3)
 
     def write(self, address, data):
         self.writes.append((address, data))
+        if address == CTRL and bool(data & PUMP_OFF) != self.pump_off:
+            self.pump_off = bool(data & PUMP_OFF)
+            self.pump_off_change = self.cycle + len(self.writes)
 
     async def read(self, address):
         """A register through the read port, which shows it one edge after the address."""
-        self.writes.append((address, None))
         await self.settle_writes()
-        value = self.dut.reg_read_data.value
-        if not value.is_resolvable:
-            raise Unknown(f"unknown read data at cycle {self.cycle}: {value}")
-        return value.to_unsigned()
-
-    async def settle_writes(self):
+        self.writes.append((address, None))
         while self.writes:
             await self.step()
-        await self.run(2)
+        self.reads.pop(address, None)
+        while address not in self.reads:
+            await self.step()
+        return self.reads[address]
+
+    async def settle_writes(self):
+        """Queued writes done and STATUS read again after them."""
+        while self.writes:
+            await self.step()
+        await self.run(3)
+
+    def stop_reference(self, cycles):
+        """No reference edge in the cycles after the next step, cycles of them."""
+        self.stop_pending = cycles
+
+    async def start_pin(self):
+        """Pulse the start pin for three cycles, which its synchroniser turns into one start."""
+        self.drive("start", 1)
+        await self.run(3)
+        self.drive("start", 0)
 
 
 # Expected codes from the plant's own table
@@ -173,9 +245,14 @@ def codes_per_unit(dco, range_code, coarse):
     return difference / dco.fine_slope(range_code, coarse, 64)
 
 
+def loop_running(state):
+    """Pump enabled for the loop, not for the search's probe."""
+    return state["pump_en"] and not state["pump_probe"]
+
+
 async def search_and_lock(logic, name, search_limit=40000, lock_limit=3000):
     """Run the search to the pump enable, then to lock; the numbers for the case line, or None on a miss."""
-    used = await logic.run(search_limit, lambda s: s["pump_en"] or s["cal_fail"])
+    used = await logic.run(search_limit, lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
         logic.fail(f"{name}: search ended {'in cal_fail' if used else 'not at all'}")
         return None
@@ -213,18 +290,52 @@ def configure(logic, case):
         logic.write(GAIN, case.get("track_shift", 8) << 4 | case.get("acq_shift", 4))
 
 
-async def start_search(logic, case, n, control=0):
-    """Ratio, windows and gains loaded, then start with the search."""
+async def start_search(logic, case, n, control=0, pin=False):
+    """Ratio, windows and gains loaded, then start with the search, from CTRL or from the start pin."""
     logic.write(DIV, n)
     configure(logic, case)
-    logic.write(CTRL, control | START)
+    logic.write(CTRL, control | (0 if pin else START))
     await logic.settle_writes()
+    if pin:
+        await logic.start_pin()
 
 
-def check_found(logic, name, result, dco, n, f_ref, count_shift):
+def overlap(dco, range_code, coarse):
+    """Least overlap of a band with its neighbours, as a share of its fine span."""
+    low, high = dco.frequency(range_code, coarse, 0), dco.frequency(range_code, coarse, 127)
+    shares = []
+    if coarse < 31:
+        shares.append((high - dco.frequency(range_code, coarse + 1, 0)) / (high - low))
+    if coarse > 0:
+        shares.append((dco.frequency(range_code, coarse - 1, 127) - low) / (high - low))
+    return min(shares)
+
+
+def start_window(dco, range_code, coarse, target, window):
+    """Largest distance of the start fine code from 64 that the search may leave.
+
+    The nearer of two codes at fine 64 leaves the target within half a coarse spacing, which is the fine span
+    less the overlap. One count of the 8M-cycle check at either end and one of the 32M-cycle pair counts add
+    their share of the span in fine codes, and the rounded quotient half a code.
+    """
+    span = (dco.frequency(range_code, coarse, 127) - dco.frequency(range_code, coarse, 0)) / target
+    counting = 127 * (1 / (8 * window) + 1 / (32 * window)) / span
+    return 127 * (1 - overlap(dco, range_code, coarse)) / 2 + counting + 0.5
+
+
+async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
     """Chosen codes against the plant's table, allowing the one count by which any window can differ."""
     window = 1 << min(max(count_shift, 4), 8)
     target = n * f_ref
+
+    # codes read back through BAND_RD, FINE_RD and PROBE_RD
+    band = band_read(await logic.read(BAND_RD))
+    pins = {key: logic.state[key] for key in ("range", "coarse", "icp")}
+    if band != pins or (band["range"], band["coarse"], band["icp"]) != (result["range"], result["coarse"],
+                                                                        result["icp"]):
+        logic.fail(f"{name}: BAND_RD {band}, pins {pins}, at the enable {result}")
+    probe = await logic.read(PROBE_RD)
+    result["probe_count"] = probe
 
     # lowest range whose top code reaches the target
     for range_code in range(result["range"]):
@@ -234,7 +345,9 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
         logic.fail(f"{name}: range {result['range']} does not reach the target")
 
     # band, start code, codes per unit and pump code of the chosen coarse code
-    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift)
+    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift, probe_v=probe_v)
+    same_band = expected is not None and (expected["range"], expected["coarse"]) == (result["range"],
+                                                                                    result["coarse"])
     if expected is not None and expected["range"] == result["range"] and abs(
             result["coarse"] - expected["coarse"]) > 1:
         logic.fail(f"{name}: coarse {result['coarse']}, model search {expected['coarse']}")
@@ -243,13 +356,26 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
         logic.fail(f"{name}: the band reaches the target only at fine {wanted:.1f}")
     if abs(result["fine_start"] - wanted) > 8:
         logic.fail(f"{name}: start fine code {result['fine_start']}, band gives {wanted:.1f}")
-    span = 8 * window * (dco.frequency(result["range"], result["coarse"], 127)
-                         - dco.frequency(result["range"], result["coarse"], 0)) / target
-    pump = min(max(round(loop_model.PUMP_CONSTANT * window / 256 / span), 1), 31)
-    if abs(result["icp"] - pump) > 1:
-        logic.fail(f"{name}: pump code {result['icp']}, the band's span gives {pump}")
+    allowed = start_window(dco, result["range"], result["coarse"], target, window)
+    result["start_window"] = allowed
+    if abs(result["fine_start"] - 64) > allowed:
+        logic.fail(f"{name}: start fine code {result['fine_start']}, more than {allowed:.1f} from 64")
+
+    # The probe count can differ from the model's by a count at either end of both windows.
+    fine = result["fine_start"]
+    volts = probe_v * window * 32 / target
+    kvp = dco.kvp(result["range"], result["coarse"], fine)
+    wanted_probe = kvp * volts
+    if abs(probe - wanted_probe) > 2.5:
+        logic.fail(f"{name}: probe count {probe}, Kvp*Icp*R of the band gives {wanted_probe:.1f}")
+    scaled = loop_model.PUMP_CONSTANT << min(max(count_shift, 4), 8) >> 8
+    pump = 31 if probe == 0 else min(max((scaled + probe // 2) // probe, 1), 31)
+    if result["icp"] != pump:
+        logic.fail(f"{name}: pump code {result['icp']}, the probe count {probe} gives {pump}")
+    if same_band and abs(result["icp"] - expected["icp"]) > 1:
+        logic.fail(f"{name}: pump code {result['icp']}, model search {expected['icp']}")
     per_unit = codes_per_unit(dco, result["range"], result["coarse"])
-    measured = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    measured = (await logic.read(FINE_RD)) >> 8 & 0x7F
     result["codes_per_unit"] = measured
     if abs(measured - per_unit) > 0.2 * per_unit:
         logic.fail(f"{name}: {measured} codes per coarse unit, band gives {per_unit:.1f}")
@@ -257,29 +383,55 @@ def check_found(logic, name, result, dco, n, f_ref, count_shift):
 
 # Cases
 
+def narrowed_bands(data, share):
+    """The table with every band's fine span cut about its fine-64 frequency, so neighbours overlap by share.
+
+    With equal spans S and fine-64 frequencies d apart, neighbours overlap by S - d, so S = d / (1 - share),
+    with d the wider of the spacings on either side, which leaves the least overlap at share. The table's
+    chosen code is dropped, so the plant takes the bands as given.
+    """
+    dco = loop_model.Dco(data)
+    narrowed = json.loads(json.dumps(data))
+    narrowed.pop("codes_4g8", None)
+    for range_code in range(4):
+        middles = [dco.frequency(range_code, coarse, 64) for coarse in range(32)]
+        for coarse in range(32):
+            sides = [abs(middles[k] - middles[coarse]) for k in (coarse - 1, coarse + 1) if 0 <= k < 32]
+            span = max(sides) / (1 - share)
+            narrowed["bands"][range_code][coarse] = [middles[coarse] - span / 2, middles[coarse] + span / 2]
+    return narrowed
+
+
 async def case_lock(logic, case):
-    """Search and lock at every ratio, each from reset."""
+    """Search and lock at every ratio, each from reset, even ratios started from the pin."""
     lines, highest = [], (0.0, None)
     data = table(case["corner"])
+    if "overlap" in case:
+        data = narrowed_bands(data, case["overlap"])
+        dco = loop_model.Dco(data)
+        least = min(overlap(dco, r, c) for r in range(4) for c in range(32))
+        lines.append(f"bands narrowed to a least overlap of {100 * least:.1f} %")
     for n in case["ratios"]:
         logic.plant = loop_model.Plant(data, n)
         logic.highest = (0.0, None)
         await logic.reset()
-        await start_search(logic, case, n)
+        await start_search(logic, case, n, pin=n % 2 == 0)
         name = f"N = {n}"
         result = await search_and_lock(logic, name)
         if result is None:
             lines.append(f"{name}: miss")
             continue
-        check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8))
+        await check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8),
+                          loop_model.probe_volts(data))
         visited, visited_range = logic.highest
         if visited_range != result["range"]:
             logic.fail(f"{name}: the search visited range {visited_range} above the chosen {result['range']}")
         highest = max(highest, (visited, n))
         await hold_lock(logic, name)
         lines.append(f"{name}: range {result['range']} coarse {result['coarse']} fine {result['fine_start']} "
-                     f"icp {result['icp']} codes/unit {result['codes_per_unit']}, search {result['search_cycles']} "
-                     f"and lock {result['lock_cycles']} cycles, highest frequency visited {visited / 1e9:.3f} GHz")
+                     f"(64 +- {result['start_window']:.0f}) icp {result['icp']} probe {result['probe_count']} "
+                     f"codes/unit {result['codes_per_unit']}, search {result['search_cycles']} and lock "
+                     f"{result['lock_cycles']} cycles, highest frequency visited {visited / 1e9:.3f} GHz")
     lines.append(f"highest frequency visited by any search: {highest[0] / 1e9:.3f} GHz, at N = {highest[1]}")
     return lines
 
@@ -300,8 +452,8 @@ async def case_cal_fail(logic, case):
     if await logic.run(case["hold_cycles"], lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
         logic.fail("cal_fail did not hold with the pump off")
 
-    # start searches again and fails again
-    logic.write(CTRL, START)
+    # the start pin searches again and fails again
+    await logic.start_pin()
     cleared = await logic.run(8, lambda s: not s["cal_fail"])
     again = await logic.run(20000, lambda s: s["cal_fail"])
     if cleared is None or again is None:
@@ -329,13 +481,14 @@ async def case_neighbour(logic, case):
     data = table(case["corner"])
     n, f_ref = case["n"], data["f_ref_hz"]
     dco = loop_model.Plant(data, n).dco
-    found = loop_model.search(dco, n, f_ref)
+    found = loop_model.search(dco, n, f_ref, probe_v=loop_model.probe_volts(data))
     range_code, coarse = found["range"], found["coarse"]
 
-    # target three quarters of the way to the next code at fine 64, then narrow the chosen band (and its
-    # upper neighbour too when the case asks for a fail) to a share of its span about fine 64
+    # target a third of the way to the next code at fine 64, so the search keeps the chosen code, then narrow
+    # that band (and its upper neighbour too when the case asks for a fail) to a share of its span about
+    # fine 64
     low, high = dco.frequency(range_code, coarse, 64), dco.frequency(range_code, coarse + 1, 64)
-    offset = n * f_ref - (low + 0.75 * (high - low))
+    offset = n * f_ref - (low + 0.35 * (high - low))
     narrowed = json.loads(json.dumps(data))
     for code in range(coarse, coarse + case["narrowed"]):
         middle = dco.frequency(range_code, code, 64)
@@ -347,7 +500,7 @@ async def case_neighbour(logic, case):
     await logic.reset()
     await start_search(logic, case, n)
     if case["expect"] == "cal_fail":
-        used = await logic.run(20000, lambda s: s["cal_fail"] or s["pump_en"])
+        used = await logic.run(20000, lambda s: s["cal_fail"] or loop_running(s))
         if used is None or not logic.state["cal_fail"]:
             logic.fail("no cal_fail with both the band and its neighbour narrowed")
         return [f"band {range_code}/{coarse} and {coarse + 1} narrowed: "
@@ -441,14 +594,15 @@ async def case_tracking_entry(logic, case):
     """hold_band with BAND and FINE loaded: no search, pump at the tracking gain, exit on loss of lock."""
     data = table(case["corner"])
     n = case["n"]
-    codes = data["codes_4g8"] if n == 16 else loop_model.search(loop_model.Plant(data, n).dco, n, data["f_ref_hz"])
+    codes = data["codes_4g8"] if n == 16 else loop_model.search(
+        loop_model.Plant(data, n).dco, n, data["f_ref_hz"], probe_v=loop_model.probe_volts(data))
     fine = codes.get("fine", codes.get("fine_start"))
     logic.plant = loop_model.Plant(data, n)
     await logic.reset()
     logic.write(DIV, n)
     logic.write(BAND, codes["coarse"] << 2 | codes["range"])
     logic.write(FINE, case["codes_per_unit"] << 8 | fine)
-    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    logic.write(ICP, case["icp"])
     configure(logic, case)
     logic.write(CTRL, HOLD_BAND | AUTO_RECAL | START)
     entered = await logic.run(40, lambda s: s["pump_en"])
@@ -491,7 +645,7 @@ async def case_drift(logic, case):
     await start_search(logic, case, n)
     if await search_and_lock(logic, "lock") is None:
         return ["no lock"]
-    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    per_unit = (await logic.read(FINE_RD)) >> 8 & 0x7F
     logic.plant.drift_hz_per_cycle = case["drift_hz_per_cycle"]
     logic.plant.cycles = 0
     hops, last_hop = [], 0
@@ -526,7 +680,7 @@ async def case_rail(logic, case):
     result = await search_and_lock(logic, "lock")
     if result is None:
         return ["no lock"]
-    per_unit = logic.dut.dut.codes_per_unit.value.to_unsigned()
+    per_unit = (await logic.read(FINE_RD)) >> 8 & 0x7F
     step = 2.0 ** -case.get("acq_shift", 4)
     lines = [f"locked at range {result['range']} coarse {result['coarse']}, {per_unit} codes per unit"]
     for direction in case["directions"]:
@@ -582,7 +736,7 @@ async def enter(logic, case, codes, fraction, control=0):
     logic.write(BAND, codes["coarse"] << 2 | codes["range"])
     logic.write(FINE, codes["fine"])
     logic.write(FINE_FRAC, fraction)
-    logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+    logic.write(ICP, case["icp"])
     configure(logic, case)
     logic.write(CTRL, HOLD_BAND | START | control)
     values = []
@@ -692,7 +846,7 @@ async def case_bias_timer(logic, case):
             logic.write(DIV, n)
             logic.write(BAND, codes["coarse"] << 2 | codes["range"])
             logic.write(FINE, codes["fine"])
-            logic.write(ICP, loop_model.PUMP_CONSTANT << 5 | case["icp"])
+            logic.write(ICP, case["icp"])
             configure(logic, case)
         logic.write(CTRL, HOLD_BAND | START)
         restarted = None
@@ -724,7 +878,7 @@ async def case_bias_timer(logic, case):
     await logic.reset()
     logic.history.clear()
     await start_search(logic, case, n)
-    used = await logic.run(20000, lambda s: s["pump_en"] or s["cal_fail"])
+    used = await logic.run(20000, lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
         logic.fail("the short search did not enable the pump")
         return lines
@@ -746,10 +900,236 @@ async def case_bias_timer(logic, case):
     return lines
 
 
+async def case_reference_stop(logic, case):
+    """Reference stopped in lock: flagged, pump and integral path held, a fresh release and relock on return."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    if await search_and_lock(logic, "lock") is None:
+        return ["no lock"]
+    await hold_lock(logic, "before the stop", 256)
+    before = dict(logic.state)
+    locked_hz = logic.plant.frequency(before)
+    lines = []
+
+    # the stop, with the monitor's hold on the pins
+    logic.stop_reference(case["cycles"])
+    await logic.step()
+    held_at, lowest = None, locked_hz
+    for number in range(case["cycles"]):
+        state = await logic.step()
+        lowest = min(lowest, logic.plant.frequency(state) + logic.plant.dco.kvp(
+            state["range"], state["coarse"], state["fine"]) * logic.plant.x)
+        if held_at is None and not state["pump_en"] and state["pfd_rst"]:
+            held_at = number
+        if held_at is not None and (state["pump_en"] or not state["pfd_rst"]):
+            logic.fail(f"pump released at cycle {number} of the stop")
+            break
+    if held_at is None or held_at > case["flag_cycles"]:
+        logic.fail(f"pump held {held_at} cycles into the stop, at most {case['flag_cycles']} expected")
+    if (logic.state["fine"], logic.state["coarse"]) != (before["fine"], before["coarse"]):
+        logic.fail(f"codes moved in the stop: coarse {before['coarse']} fine {before['fine']} to "
+                   f"{logic.state['coarse']} {logic.state['fine']}")
+    drop = 1 - lowest / locked_hz
+    lines.append(f"stopped {case['cycles']} cycles: pump held after {held_at}, DCO at most {100 * drop:.2f} % low, "
+                 f"vctrl {1e3 * logic.plant.x:+.1f} mV from rest at the end")
+
+    # return: flag, held codes, fresh release, relock
+    seen = len(logic.plant.comparisons)
+    flagged = await logic.run(64, lambda s: s["ref_lost"] and not s["lock"])
+    if flagged is None:
+        logic.fail("no ref_lost with lock low after the reference returned")
+    released = await logic.run(64, loop_running)
+    if released is None:
+        logic.fail("the pump did not come back after the reference returned")
+        return lines
+    if abs(logic.state["fine"] - before["fine"]) > 2 or logic.state["coarse"] != before["coarse"]:
+        logic.fail(f"fine code {logic.state['fine']} at the release, {before['fine']} before the stop")
+    await logic.run(4)
+    errors = [comparison.error for comparison in logic.plant.comparisons[seen:]]
+    first = errors[0] if errors else None
+    if first is None or abs(first) > case["first_error_ps"] * 1e-12:
+        logic.fail(f"first comparison after the return {first}, within {case['first_error_ps']} ps expected")
+    locked = await logic.run(3000, lambda s: s["lock"])
+    if locked is None:
+        logic.fail("no lock after the reference returned")
+        return lines
+    await hold_lock(logic, "after the return")
+    if logic.state["lol"] or logic.state["cal_done"] == 0 or logic.state["retries"]:
+        logic.fail(f"lol {logic.state['lol']}, cal_done {logic.state['cal_done']}, retries "
+                   f"{logic.state['retries']} after the return")
+    if any(state["searching"] for state in logic.history[-(locked + 520):]):
+        logic.fail("a search ran after the return")
+    lines.append(f"return: ref_lost after {flagged} cycles, pump back after {released}, first error "
+                 f"{first * 1e12:+.1f} ps, lock after {locked} more cycles")
+    return lines
+
+
+async def case_reference_stop_search(logic, case):
+    """Reference stopped during the search: flagged, and the search starts again from its beginning."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n)
+    await logic.run(case["into_search"])
+    if not logic.state["searching"]:
+        logic.fail(f"no search running {case['into_search']} cycles after the start")
+    logic.stop_reference(case["cycles"])
+    await logic.run(case["cycles"] + 1)
+    restarted = await logic.run(64, lambda s: s["ref_lost"] and s["searching"] and s["div_rst"])
+    if restarted is None:
+        logic.fail("no ref_lost and fresh search after the reference returned")
+    result = await search_and_lock(logic, "after the return")
+    if result is None:
+        return ["no lock after the return"]
+    await check_found(logic, "after the return", result, logic.plant.dco, n, data["f_ref_hz"],
+                      case.get("count_shift", 8), loop_model.probe_volts(data))
+    await hold_lock(logic, "after the return")
+    return [f"stopped {case['cycles']} cycles, {case['into_search']} cycles into the search: search again after "
+            f"{restarted} cycles, lock at coarse {result['coarse']} fine {result['fine_start']} icp {result['icp']}"]
+
+
+async def case_acquisition_timeout(logic, case):
+    """DCO held low after every search, auto_recal: time-outs count as losses, then cal_fail."""
+    data = table(case["corner"])
+    n = case["n"]
+    target = n * data["f_ref_hz"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    await start_search(logic, case, n, AUTO_RECAL)
+    lines, searches, enabled = [], 0, None
+    for _ in range(case["cycles"]):
+        running = loop_running(logic.state) if logic.state else False
+        logic.plant.held_hz = target * (1 - case["held_fraction"]) if running else None
+        state = await logic.step()
+        if loop_running(state) and enabled is None:
+            enabled = logic.cycle
+            searches += 1
+        if not loop_running(state) and enabled is not None:
+            lines.append(f"run {searches}: pump off {logic.cycle - enabled} cycles after its enable, "
+                         f"lol {state['lol']}, retries {state['retries']}")
+            enabled = None
+        if state["lock"]:
+            logic.fail(f"lock with the DCO held {100 * case['held_fraction']:g} % low")
+            break
+        if state["cal_fail"]:
+            break
+    status = decode_status(await logic.read(STATUS))
+    if not status["cal_fail"] or not status["lol"] or status["retries"] != 3 or searches != 4:
+        logic.fail(f"after {searches} runs: cal_fail {status['cal_fail']}, lol {status['lol']}, retries "
+                   f"{status['retries']}, four runs and cal_fail expected")
+    timeout = 64 << case.get("lock_shift", 6)
+    for line in lines:
+        cycles = int(line.split(" cycles")[0].split()[-1])
+        if abs(cycles - timeout) > 8:
+            logic.fail(f"{line}: time-out of {timeout} cycles expected")
+    if await logic.run(2000, lambda s: not s["cal_fail"] or s["pump_en"] or s["searching"]):
+        logic.fail("cal_fail after the time-outs did not hold with the pump off")
+    return lines + [f"cal_fail {status['cal_fail']} after {searches} runs"]
+
+
+async def case_held_band_unreachable(logic, case):
+    """hold_band, then a new ratio that the held band cannot reach: a loss of lock by the time-out, not silence."""
+    data = table(case["corner"])
+    n = case["n"]
+    codes = data["codes_4g8"]
+    logic.plant = loop_model.Plant(data, n)
+    await logic.reset()
+    logic.write(DIV, n)
+    logic.write(BAND, codes["coarse"] << 2 | codes["range"])
+    logic.write(FINE, codes["fine"])
+    logic.write(ICP, case["icp"])
+    configure(logic, case)
+    logic.write(CTRL, HOLD_BAND | START)
+    if await logic.run(3000, lambda s: s["lock"]) is None:
+        logic.fail("no lock after the tracking entry")
+        return ["no lock"]
+    logic.write(DIV, case["new_n"])
+    restarted = await logic.run(16, lambda s: not s["lock"])
+    flagged = await logic.run(64 << case.get("lock_shift", 6) + 1, lambda s: s["lol"])
+    status = decode_status(await logic.read(STATUS))
+    if restarted is None or flagged is None or not status["lol"] or status["lock"]:
+        logic.fail(f"new ratio {case['new_n']} with the band held: lol {status['lol']}, lock {status['lock']}")
+    return [f"band held at {codes['range']}/{codes['coarse']}, N = {n} then {case['new_n']}: lol after "
+            f"{flagged} cycles, fine {logic.state['fine']}"]
+
+
+async def case_registers(logic, case):
+    """ICP and PUMP_K apart, hold_icp, pump_off, and a WINDOW write that shortens a running window."""
+    data = table(case["corner"])
+    n = case["n"]
+    logic.plant = loop_model.Plant(data, n)
+    lines = []
+
+    # an ICP write leaves the pump constant, hold_icp takes the override
+    await logic.reset()
+    logic.write(ICP, case["icp"])
+    await logic.settle_writes()
+    constant, override = await logic.read(PUMP_K), await logic.read(ICP)
+    if constant != loop_model.PUMP_CONSTANT or override != case["icp"]:
+        logic.fail(f"after an ICP write of {case['icp']}: PUMP_K {constant}, ICP {override}")
+    logic.write(PUMP_K, 0xF800 | case["constant"])
+    await logic.settle_writes()
+    if await logic.read(PUMP_K) != case["constant"] or await logic.read(ICP) != case["icp"]:
+        logic.fail("a PUMP_K write moved ICP or kept its unused bits")
+    await start_search(logic, case, n, HOLD_ICP, pin=True)
+    result = await search_and_lock(logic, "hold_icp")
+    if result is None:
+        return ["no lock with hold_icp"]
+    band = band_read(await logic.read(BAND_RD))
+    if result["icp"] != case["icp"] or band["icp"] != case["icp"]:
+        logic.fail(f"hold_icp: pump code {result['icp']}, BAND_RD {band['icp']}, override {case['icp']}")
+    lines.append(f"ICP {override} kept PUMP_K {constant}, hold_icp ran the loop at code {result['icp']}")
+
+    # pump_off in lock holds the pump off and the loop carries on, pump back when it clears
+    logic.write(CTRL, HOLD_ICP | PUMP_OFF)
+    await logic.settle_writes()
+    if await logic.run(256, lambda s: s["pump_en"] or s["pfd_rst"]) is not None:
+        logic.fail("pump_off left the pump on or stopped the detector")
+    logic.write(CTRL, HOLD_ICP)
+    back = await logic.run(8, lambda s: s["pump_en"])
+    if back is None:
+        logic.fail("the pump did not come back after pump_off cleared")
+    relocked = await logic.run(3000, lambda s: s["lock"])
+    lines.append(f"pump_off held the pump off for 256 cycles, back {back} cycles after the clear, lock "
+                 f"{'held or regained' if relocked is not None else 'lost'}")
+
+    # the start pin in lock runs the search again, with the same ratio and nothing written
+    await logic.start_pin()
+    restarted = await logic.run(8, lambda s: s["searching"] and not s["lock"] and not loop_running(s))
+    if restarted is None:
+        logic.fail("the start pin in lock did not restart the search")
+    elif await search_and_lock(logic, "after the start pin") is None:
+        lines.append("no lock after the start pin")
+    lines.append(f"start pin in lock: search {'restarted' if restarted is not None else 'not restarted'}")
+
+    # a search at the reset windows, shortened to 16-cycle windows in the middle of its first range window
+    await logic.reset()
+    logic.write(DIV, n)
+    logic.write(CTRL, START)
+    await logic.settle_writes()
+    await logic.run(64 + 32 + case["into_window"])
+    logic.write(WINDOW, 3 << 4 | 4)
+    used = await logic.run(case["search_limit"], lambda s: loop_running(s) or s["cal_fail"])
+    if used is None or logic.state["cal_fail"]:
+        logic.fail(f"search not done within {case['search_limit']} cycles of the WINDOW write")
+    elif await logic.run(3000, lambda s: s["lock"]) is None:
+        logic.fail("no lock after the shortened search")
+    lines.append(f"WINDOW shortened {case['into_window']} cycles into a window of 256: search done "
+                 f"{used} cycles later")
+    return lines
+
+
 CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbour, "recal": case_recal,
          "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
          "drift": case_drift, "rail": case_rail,
-         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer}
+         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer,
+         "reference_stop": case_reference_stop, "reference_stop_search": case_reference_stop_search,
+         "acquisition_timeout": case_acquisition_timeout,
+         "held_band_unreachable": case_held_band_unreachable, "registers": case_registers}
 
 
 @cocotb.test()
@@ -767,7 +1147,7 @@ async def logic_cases(dut):
         try:
             lines = await CASES[case["kind"]](logic, case)
             error = None
-        except (Unknown, loop_model.ModelError, KeyError, OSError, ValueError) as problem:
+        except (Unknown, loop_model.ModelError, KeyError, IndexError, OSError, ValueError) as problem:
             lines, error = [], f"{type(problem).__name__}: {problem}"
         results.append({"case": path.stem, "failures": logic.failures, "lines": lines, "error": error,
                         "cycles": logic.cycle, "cpu_s": round(time.process_time() - began, 2)})
