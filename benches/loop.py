@@ -18,10 +18,13 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import kitcells  # noqa: E402
 import linear  # noqa: E402
+import loop_model  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
 RATIO = 16
+# The slow corner also closes the loop at N = 8, in range 0, where Kvp is lowest.
+EXTRA_RATIOS = {"ss": (8,)}
 EDGE = 20e-12
 EARLY = 200e-12
 STEP = 30e-12
@@ -30,17 +33,21 @@ SETTLE_MARGIN = 100
 AFTER_CYCLES = 40
 FINAL_CYCLES = 20
 CHECK_CYCLES = 10
+# The check steps at its fourth edge, so that the model can fit the start frequency to the three before it.
+CHECK_STEP_EDGE = 3
 GUARD = 60e-12
 FAST_START = 0.4e-9
 FAST_PERIOD = 0.4e-9
 FAST_EDGES = 14
 MAX_STEP = 2e-12
-TRACK_SHIFT = 8
+TRACK_SHIFT = loop_model.TRACK_SHIFT
 FRACTION_BITS = 12
 BENCH_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 LEVELS = [ROOT / "spice" / name for name in ("dco.sp", "divider.sp", "txpll.sp")]
 BEHAVIOURAL = [HERE / "loop_oscillator.sp", HERE / "loop_divider.sp"]
 DROPPED = ("xconvert", "xbuffer_p", "xbuffer_n")
+# blocks of the txpll level left out of the DCO's operating point, which ngspice finds only without them
+NOT_IN_OPERATING_POINT = ("xdivider", "xpfd", "xflop", "xpump")
 
 
 class LoopError(RuntimeError):
@@ -91,9 +98,16 @@ def instance_nets(line, ports):
     return dict(zip(ports, nets))
 
 
-def band_function(table):
+def code_run(table, ratio):
+    """The table's code run at ratio, which sets the loaded codes and the behavioural oscillator's anchor."""
+    try:
+        return table["code_runs"][str(ratio)]
+    except KeyError:
+        raise LoopError(f"the table holds no code run at N = {ratio}") from None
+
+
+def band_function(table, codes):
     """loop_band_shift(range, units): frequency at the anchor fine position less the anchor's, from the band table."""
-    codes = table["codes_4g8"]
     position = codes["fine"] + codes["frac"]
 
     def at(low, high):
@@ -107,15 +121,14 @@ def band_function(table):
     return ".func loop_band_shift(r, c) = {" + "\n+ + ".join(terms) + "}\n"
 
 
-def oscillator_parameters(table):
-    codes = table["codes_4g8"]
-    values = {"fanchor": table["f_4g8_hz"], "fineanchor": codes["fine"], "fracanchor": codes["frac"],
-              "finestep": table["fine_step_hz"], "ditherstep": table["dither_step_hz"],
-              "kvp": table["kvp_hz_per_v"], "vrestout": table["vrest_v"], "cvaractor": table["c_varactor_f"]}
+def oscillator_parameters(table, codes):
+    values = {"fanchor": codes["f_hz"], "fineanchor": codes["fine"], "fracanchor": codes["frac"],
+              "finestep": codes["fine_step_hz"], "ditherstep": codes["dither_step_hz"],
+              "kvp": codes["kvp_hz_per_v"], "vrestout": table["vrest_v"], "cvaractor": codes["c_varactor_f"]}
     return " ".join(f"{key}={value:.6g}" for key, value in values.items())
 
 
-def settling_level(table):
+def settling_level(table, codes):
     """The txpll level with its DCO and divider replaced by the behavioural blocks, as txpll_settling."""
     text = joined((ROOT / "spice" / "txpll.sp").read_text())
     dco_ports = subckt_ports((ROOT / "spice" / "dco.sp").read_text(), "dco")
@@ -134,13 +147,13 @@ def settling_level(table):
             nets = instance_nets(line, dco_ports)
             nets["phase"] = "dco_phase"
             ports = [nets[port] for port in oscillator_ports]
-            lines.append(wrap(["xoscillator", *ports, "loop_oscillator", oscillator_parameters(table)]))
+            lines.append(wrap(["xoscillator", *ports, "loop_oscillator", oscillator_parameters(table, codes)]))
             replaced.add(name)
         elif name == "xdivider":
             nets = instance_nets(line, divider_ports)
             nets.update({"phase": "dco_phase", "rst": nets.get("rst", "vss")})
             ports = [nets[port] for port in counter_ports]
-            delay = f"delay={table['divider_delay_s']:.6g} fref={table['f_ref_hz']:.6g}"
+            delay = f"delay={codes['divider_delay_s']:.6g} fref={table['f_ref_hz']:.6g}"
             lines.append(wrap(["xcounter", *ports, "loop_divider", delay]))
             replaced.add(name)
         elif name in DROPPED:
@@ -151,6 +164,36 @@ def settling_level(table):
     if missing:
         raise LoopError(f"spice/txpll.sp has no instance {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
+
+
+def operating_point_deck(paths, ports, codes, fine, parameters):
+    """The txpll level without its divider, detector, flop and pump, at top level with the codes held, solving
+    its DC operating point."""
+    import characterise
+    text = joined((ROOT / "spice" / "txpll.sp").read_text())
+    body = re.search(r"(?ims)^\.subckt\s+txpll\s.*?\n(.*?)^\.ends", text)
+    if not body:
+        raise LoopError("spice/txpll.sp holds no subcircuit txpll")
+    kept = [line for line in body[1].split("\n")
+            if not (line.split() and line.split()[0].lower() in NOT_IN_OPERATING_POINT)]
+    levels = {"range0": codes["range"] & 1, "range1": codes["range"] >> 1 & 1, "dither": 0, "bias_fast": 1}
+    levels.update({f"coarse{k}": int(k < codes["coarse"]) for k in range(31)})
+    levels.update({f"fine{k}": fine >> k & 1 for k in range(7)})
+    sources = [f"vhold_{port} {port} 0 {{{level}*vdd}}" for port, level in levels.items()]
+    includes = "\n".join(f".include {path}" for path in paths)
+    rloop, cripple = parameters
+    return (f"DCO of the loop deck at its operating point\n{includes}\n"
+            f".param rloop={rloop:.6g} cripple={cripple:.6g}\n"
+            "vdd vdd 0 {vdd}\nvss vss 0 0\n" + "\n".join(sources) + "\n" + "\n".join(kept) +
+            "\n.options rshunt=1e9\n.control\n" + characterise.operating_point_analysis("dco_op") +
+            "\n.endc\n.end\n")
+
+
+def loop_node(node, ports):
+    """Name in the loop deck of a node of the operating point deck, or None for one that the logic drives."""
+    if node in ports:
+        return None if node in LOGIC_OUTPUTS or node in ("vss", "vctrl") else node
+    return f"xpll.{node}"
 
 
 def kit_text(netlist_text, levels):
@@ -230,13 +273,14 @@ SAVED = (["v(ref)", "v(fb)", "v(vctrl)", "v(early)", "v(pump_en)", "v(div_rst)",
          [f"v(coarse{k})" for k in range(31)])
 
 
-def deck(paths, level, ports, load_ff, edges, stop, vctrl, extra_saves=()):
+def deck(paths, level, ports, load_ff, edges, stop, vctrl, ratio, state="", extra_saves=()):
+    """The loop deck; state holds .ic lines of the DCO's operating point for the transistor level."""
     includes = "\n".join(f".include {path}" for path in paths)
     digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
-    ics = [f"v(vctrl)={vctrl:.4f}"]
-    if level == "txpll":
-        ics = ["v(xpll.ring_p)=0.1", "v(xpll.ring_n)=0"] + ics
-    return f"""Closed loop, N = {RATIO}, {level}
+    if level == "txpll" and not state:
+        raise LoopError("the transistor loop needs the DCO's operating point")
+    ics = ".ic " + f"v(vctrl)={vctrl:.4f}" + ("\n" + state if state else "")
+    return f"""Closed loop, N = {ratio}, {level}
 {includes}
 
 * supplies: the IP alone on vdd
@@ -265,10 +309,10 @@ adac [{digital}]
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=15p t_fall=15p
 .model logic d_cosim simulation="ivlng" sim_args=["txpll_ctrl.vvp"] delay=10p
 
-* start from rest with the ring off balance and vctrl given
-* The dynamic nodes of the divider and detector have no operating point, so the run starts from these
-* conditions alone.
-.ic {" ".join(ics)}
+* start with vctrl given and the DCO at its operating point, the ring kicked off balance
+* ngspice finds no operating point of the whole deck, so the DCO's comes from a deck of its own and the
+* divider, detector and logic start from zero under uic, as they are reset.
+{ics}
 .options method=trap rshunt=1e9
 .control
 set wr_singlescale
@@ -282,10 +326,10 @@ wrdata loop.txt {" ".join(SAVED + list(extra_saves))}
 
 # Runs
 
-def logic_pump_code(table):
-    """Pump code that the band search picks at RATIO on this corner's table."""
+def logic_pump_code(table, ratio):
+    """Pump code that the band search picks at ratio on this corner's table."""
     try:
-        return linear.logic_codes(table, RATIO)["icp"]
+        return linear.logic_codes(table, ratio)["icp"]
     except linear.LoopError as error:
         raise LoopError(str(error)) from None
 
@@ -293,9 +337,10 @@ def logic_pump_code(table):
 class Bench:
     """Paths, ports and codes of one corner, and the folder its runs go to."""
 
-    def __init__(self, folder, common, table, load_ff):
+    def __init__(self, folder, common, table, load_ff, ratio=RATIO):
         self.folder = Path(folder)
         self.table = table
+        self.ratio = ratio
         self.load_ff = load_ff
         self.vdd = float(table["vdd"])
         self.period = 1 / table["f_ref_hz"]
@@ -304,17 +349,19 @@ class Bench:
             if port not in self.ports:
                 raise LoopError(f"txpll has no port {port}")
         settling = self.folder / "settling_level.sp"
-        settling.write_text(band_function(table) + "\n" + settling_level(table))
+        self.codes = code_run(table, ratio)
+        settling.write_text(band_function(table, self.codes) + "\n" + settling_level(table, self.codes))
         self.paths = {"txpll": common + LEVELS, "txpll_settling": common + BEHAVIOURAL + [settling]}
         self.devices = devices([path.read_text() for path in (*common[1:], *LEVELS)], "txpll")
-        self.codes = table["codes_4g8"]
-        self.pump_code = logic_pump_code(table)
+        self.pump_code = logic_pump_code(table, ratio)
+        self.locked = locked_accumulator(table, self.codes, self.pump_code)
+        self.open_drift = None
 
     def logic(self, folder, start, pump_code):
         """The control logic compiled with the registers of the tracking entry, start as (fine, fraction)."""
         fine, fraction = start
         command = [sys.executable, str(HERE / "build_cosim.py"), str(folder), "--top", "ctrl",
-                   "--div", str(RATIO), "--icp", str(pump_code), "--band-range", str(self.codes["range"]),
+                   "--div", str(self.ratio), "--icp", str(pump_code), "--band-range", str(self.codes["range"]),
                    "--band-coarse", str(self.codes["coarse"]), "--fine", str(fine),
                    "--fine-fraction", str(fraction),
                    "--track-shift", str(TRACK_SHIFT), "--hold-band", "1"]
@@ -327,9 +374,18 @@ class Bench:
         self.logic(folder, start, self.pump_code if pump_code is None else pump_code)
         (folder / "loop.txt").unlink(missing_ok=True)
         before = child_seconds()
-        spice.run(deck(self.paths[level], level, self.ports, self.load_ff, edges, stop, vctrl,
-                       extra_saves=extra_saves), folder, "loop")
+        state = self.dco_state(folder, start[0]) if level == "txpll" else ""
+        spice.run(deck(self.paths[level], level, self.ports, self.load_ff, edges, stop, vctrl, self.ratio,
+                       state=state, extra_saves=extra_saves), folder, "loop")
         return folder / "loop.txt", child_seconds() - before
+
+    def dco_state(self, folder, fine):
+        """.ic lines of the DCO at its operating point with the loaded band and fine code."""
+        import characterise
+        text = operating_point_deck(self.paths["txpll"], self.ports, self.codes, fine,
+                                    characterise.level_parameters((ROOT / "spice" / "txpll.sp").read_text()))
+        state = characterise.operating_point(text, folder, "dco_op")
+        return characterise.initial_conditions(state, ("ring_p", "ring_n"), lambda node: loop_node(node, self.ports))
 
     def place(self, level, start, offset):
         """Reference edges that close the loop with the feedback offset (s) behind the reference.
@@ -341,10 +397,13 @@ class Bench:
         """
         nominal = preamble()
         stop = nominal[-1] + self.period + 0.3e-9
+        ring = ["v(clk_p)", "v(xpll.vrest)"] if level == "txpll" else []
         data, seconds = self.simulate(f"{level}_open", level, nominal, stop, start, self.table["vrest_v"],
-                                      pump_code=0)
+                                      pump_code=0, extra_saves=ring)
         t, ref, fb, divider_reset, detector_reset = measure.read_wrdata(
             data, ["v(ref)", "v(fb)", "v(div_rst)", "v(pfd_rst)"])
+        if ring:
+            self.open_drift = open_drift(data, self.vdd, stop, self.codes["kvp_hz_per_v"])
         buffered = measure.crossings(t, ref, self.vdd / 2, "rise")
         delay = float(np.median(buffered[-FAST_EDGES // 2:] - nominal[-FAST_EDGES // 2:]))
         released = measure.crossings(t, divider_reset, self.vdd / 2, "fall")
@@ -352,6 +411,45 @@ class Bench:
         feedback = measure.crossings(t, fb, self.vdd / 2, "rise")
         edges, closing = placement(nominal, released, enabled, feedback, offset + delay, self.period)
         return edges, closing, seconds
+
+
+CODE_BITS = ["v(range0)", "v(range1)", "v(dither)"] + [f"v(coarse{k})" for k in range(31)] + [
+    f"v(fine{k})" for k in range(7)]
+# Under uic the devices' own charges start from zero and pull vctrl and vrest down by about 0.15 V, which
+# they recover with R times the vctrl capacitance (about 1 ns), so the drift window starts 4 ns after the
+# last code change and vctrl's share of the frequency is taken out.
+DRIFT_GUARD = 4e-9
+DRIFT_TICKS = 8
+
+
+def open_drift(data, vdd, stop, kvp):
+    """Drift of the transistor ring (ppm a ns) over an open-loop run, from DRIFT_GUARD after its last code change."""
+    columns = measure.read_wrdata(data, ["v(clk_p)", "v(vctrl)", "v(xpll.vrest)"] + CODE_BITS)
+    t, clock, vctrl, vrest, bits = columns[0], columns[1], columns[2], columns[3], columns[4:]
+    changes = [measure.crossings(t, wave, vdd / 2, edge) for wave in bits for edge in ("rise", "fall")]
+    last = max([float(found[-1]) for found in changes if found.size] + [float(t[0])])
+    return ring_drift(measure.crossings(t, clock, vdd / 2, "rise"), last + DRIFT_GUARD, stop,
+                      lambda times: kvp * np.interp(times, t, vctrl - vrest))
+
+
+def ring_drift(ticks, start, stop, control=None):
+    """Slope of the ring's frequency over the window, relative to its mean, in ppm a ns.
+
+    The frequency is taken over pairs of periods, since the divider's first cell loads the converter on
+    every other edge and makes alternate periods differ by about 0.15 %. control(times), where given, is the
+    frequency that vctrl adds at those times, and it is taken out.
+    """
+    ticks = np.asarray(ticks, dtype=float)
+    ticks = ticks[(ticks >= start) & (ticks <= stop)]
+    if ticks.size < DRIFT_TICKS:
+        raise LoopError(f"{ticks.size} ring edges from {start:.4g} to {stop:.4g} s, too few for the drift")
+    pairs = ticks[2:] - ticks[:-2]
+    middles = ticks[1:-1]
+    frequency = 2 / pairs
+    if control is not None:
+        frequency = frequency - control(middles)
+    slope = np.polyfit(middles, frequency, 1)[0]
+    return float(slope / np.mean(frequency) * 1e6 * 1e-9)
 
 
 def placement(nominal, released, enabled, feedback, offset, period):
@@ -414,23 +512,45 @@ def integral_state(t, bits, times, vdd):
     return float(np.mean(code))
 
 
-def settling_cycles(table, start):
+def settling_cycles(locked, start):
     """Cycles before the phase step: the proportional pull-in, the integral path's walk and the final cycles.
 
-    The accumulator starts at the 4.8 GHz code to 2^-12, so the walk left is the one that brings the phase
-    to the flop's decision point, where the pump's net charge holds vctrl off vrest. At tt that took 0.43
-    codes (110 cycles at 2^-8), and SETTLE_MARGIN covers it. A start off that code adds its own walk.
+    The accumulator starts at the predicted locked code, and SETTLE_MARGIN covers an error of a tenth of a
+    code in that prediction at the tracking shift of 10. A start off it adds its own walk.
     """
-    codes = table["codes_4g8"]
-    walk = abs(codes["fine"] + codes["frac"] - accumulator(start)) * (1 << TRACK_SHIFT)
+    walk = abs(locked - accumulator(start)) * (1 << TRACK_SHIFT)
     return PULL_IN_CYCLES + SETTLE_MARGIN + FINAL_CYCLES + int(np.ceil(1.25 * walk))
+
+
+def behavioural_accumulator(codes, frequency):
+    """Accumulator (codes) at which the behavioural oscillator runs at frequency, vctrl at vrest.
+
+    Whole codes move it by the fine step and the fraction, as the dither's density, by the dither step.
+    """
+    for fine in range(0, 128):
+        base = codes["f_hz"] + codes["fine_step_hz"] * (fine - codes["fine"]) - codes["dither_step_hz"] * codes["frac"]
+        density = (frequency - base) / codes["dither_step_hz"]
+        if 0 <= density < 1:
+            return fine + density
+    raise LoopError(f"no accumulator gives {frequency:.6g} Hz in the behavioural oscillator")
+
+
+def locked_accumulator(table, codes, pump_code):
+    """Accumulator at which the settling loop holds the phase at the flop's decision point.
+
+    There the pump's net charge each cycle, its gain times the flop's offset less its own, holds vctrl off
+    vrest, and the integral path takes back what that adds through Kvp.
+    """
+    charge = table["icp_charge_a"][pump_code] * (table["flop_offset_s"] - table["pfd_offset_s"])
+    shift = codes["kvp_hz_per_v"] * charge * table["f_ref_hz"] * table["r_ohm"]
+    return behavioural_accumulator(codes, codes["ratio"] * table["f_ref_hz"] - shift)
 
 
 def settle(bench, start, level="txpll_settling"):
     """Close from the reference EARLY ahead, settle, take the phase step and settle again."""
     period, vdd = bench.period, bench.vdd
     edges, closing, open_seconds = bench.place(level, start, EARLY)
-    before = settling_cycles(bench.table, start)
+    before = settling_cycles(bench.locked, start)
     total = before + AFTER_CYCLES
     edges = closed_edges(edges, closing, total, period, before)
     stop = edges[-1] + 0.6 * period
@@ -461,7 +581,7 @@ def settle(bench, start, level="txpll_settling"):
     else:
         ticks = measure.crossings(t, oscillator, vdd / 2, "rise")
     found["spur_dbc"] = measure.spur_from_ticks(ticks, 1 / period, FINAL_CYCLES)[0]
-    found["count_error"] = measure.count_between(ticks, final[0], final[-1], FINAL_CYCLES * RATIO)
+    found["count_error"] = measure.count_between(ticks, final[0], final[-1], FINAL_CYCLES * bench.ratio)
     if level == "txpll":
         found["power_mw"] = measure.power_mw(t, supply, vdd, final[0], final[-1])
     found["cpu_minutes"] = (open_seconds + seconds) / 60
@@ -485,11 +605,11 @@ def held_band(data, codes, vdd, after):
 
 
 def check(bench, state):
-    """Ten reference cycles on transistors, started in lock, with the phase step at the second cycle."""
+    """Ten reference cycles on transistors, started in lock, with the phase step at CHECK_STEP_EDGE."""
     period, vdd = bench.period, bench.vdd
     start = fixed_code(state["accumulator"])
     edges, closing, open_seconds = bench.place("txpll", start, state["offset_s"])
-    edges = closed_edges(edges, closing, CHECK_CYCLES - 1, period, 1)
+    edges = closed_edges(edges, closing, CHECK_CYCLES - 1, period, CHECK_STEP_EDGE)
     stop = edges[-1] + 0.6 * period
     data, seconds = bench.simulate("txpll", "txpll", edges, stop, start, state["vctrl_v"],
                                    extra_saves=["v(clk_p)", "v(xpll.vrest)"])
@@ -502,17 +622,21 @@ def check(bench, state):
         raise LoopError(f"transistor run: {closed.size} reference edges after closing, {CHECK_CYCLES} expected")
     errors = measure.phase_errors(closed, measure.crossings(t, fb, vdd / 2, "rise"))
     ticks = measure.crossings(t, clk, vdd / 2, "rise")
-    found = {"count_error": measure.count_between(ticks, closed[1], closed[-1], (CHECK_CYCLES - 2) * RATIO),
+    # vctrl as the check has it at its first edge, since the uic start knocks it off the loaded value
+    vctrl_start = float(np.interp(closed[0] - period / 20, t, vctrl))
+    found = {"count_error": measure.count_between(ticks, closed[1], closed[-1], (CHECK_CYCLES - 2) * bench.ratio),
              "power_mw": measure.power_mw(t, supply, vdd, closed[1], closed[-1]),
-             "step_correction_pct": measure.step_recovery(errors, 1) * 100,
+             "step_correction_pct": measure.step_recovery(errors, CHECK_STEP_EDGE) * 100,
+             "check_drift_ppm_per_ns": bench.open_drift,
              "check_start_error_ps": (errors[0] - state["offset_s"]) * 1e12,
+             "check_start_vctrl_error_mv": (vctrl_start - state["vctrl_v"]) * 1e3,
              "check_vctrl_excursion_mv": measure.excursion(t, vctrl - vrest, closed[0], t[-1]) * 1e3,
              "check_cpu_minutes": (open_seconds + seconds) / 60}
-    response = {"step_s": STEP, "step_cycle": 1, "cycles": list(range(CHECK_CYCLES)),
+    response = {"step_s": STEP, "step_cycle": CHECK_STEP_EDGE, "cycles": list(range(CHECK_CYCLES)),
                 "phase_error_s": [float(value) for value in errors],
                 "start": {"range": bench.codes["range"], "coarse": bench.codes["coarse"], "fine": start[0],
-                          "accumulator": accumulator(start), "vctrl_v": state["vctrl_v"], "offset_s": float(errors[0]),
-                          "ratio": RATIO, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}
+                          "accumulator": accumulator(start), "vctrl_v": vctrl_start, "offset_s": float(errors[0]),
+                          "ratio": bench.ratio, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}
     return found, response
 
 
@@ -529,12 +653,12 @@ def accumulator(start):
     return fine + fraction / (1 << FRACTION_BITS)
 
 
-def start_code(table):
-    """The 4.8 GHz code of the code search as FINE and FINE_FRAC."""
-    return fixed_code(table["codes_4g8"]["fine"] + table["codes_4g8"]["frac"])
+def start_code(bench):
+    """The predicted locked accumulator as FINE and FINE_FRAC."""
+    return fixed_code(bench.locked)
 
 
-def prepare(folder, table):
+def prepare(folder, table, ratio=RATIO, load=None):
     header = Path(setting("SIGNOFF_HEADER"))
     netlist = Path(setting("SIGNOFF_NETLIST"))
     folder = Path(folder)
@@ -542,20 +666,37 @@ def prepare(folder, table):
     bench_cells = folder / "bench_cells.sp"
     bench_cells.write_text(kit_text(netlist.read_text(), LEVELS))
     common = [header, netlist, bench_cells]
-    return Bench(folder, common, table, serializer_load(folder, common))
+    return Bench(folder, common, table, serializer_load(folder, common) if load is None else load, ratio)
 
 
-def run(folder, table):
-    """Settling run and transistor check at one corner; the figures and the transistor response."""
+def run(folder, table, extra_ratios=()):
+    """Settling run and transistor check at one corner; the figures and the transistor response.
+
+    Each of extra_ratios gets its own pair of runs, whose lock error, count error and sign changes are
+    returned with the prefix n{N}_.
+    """
     bench = prepare(folder, table)
-    settled, state, _ = settle(bench, start_code(table))
+    settled, state, _ = settle(bench, start_code(bench))
     checked, response = check(bench, state)
     found = {key: settled[key] for key in ("lock_error_ps", "sign_flips", "sign_flips_before_step",
                                            "start_offset_ps", "start_phase_ps", "vctrl_excursion_mv", "spur_dbc")}
     found.update({"settling_count_error": settled["count_error"], "settling_cpu_minutes": settled["cpu_minutes"]})
     found.update(checked)
     found["pump_code"] = bench.pump_code
+    found["start_accumulator"] = bench.locked
     found["loop_devices"] = bench.devices
+    for ratio in extra_ratios:
+        other = prepare(Path(folder) / f"n{ratio}", table, ratio, bench.load_ff)
+        settled, state, _ = settle(other, start_code(other))
+        checked, _ = check(other, state)
+        prefix = f"n{ratio}_"
+        found.update({prefix + "lock_error_ps": settled["lock_error_ps"], prefix + "sign_flips": settled["sign_flips"],
+                      prefix + "start_offset_ps": settled["start_offset_ps"],
+                      prefix + "count_error": checked["count_error"],
+                      prefix + "check_drift_ppm_per_ns": checked["check_drift_ppm_per_ns"],
+                      prefix + "pump_code": other.pump_code,
+                      prefix + "settling_cpu_minutes": settled["cpu_minutes"],
+                      prefix + "check_cpu_minutes": checked["check_cpu_minutes"]})
     for name in found:
         if name in RUNS:
             print(f"# {name} from the {RUNS[name]} run")
@@ -568,6 +709,11 @@ RUNS = {name: "settling" for name in ("lock_error_ps", "sign_flips", "sign_flips
                                       "start_phase_ps", "vctrl_excursion_mv", "spur_dbc", "settling_count_error")}
 RUNS.update({name: "transistor check" for name in ("count_error", "power_mw", "step_correction_pct",
                                                    "check_start_error_ps", "check_vctrl_excursion_mv")})
+RUNS["check_drift_ppm_per_ns"] = "open-loop transistor run before the check, from the last code change"
+RUNS.update({f"n8_{name}": f"N = 8 {run}" for name, run in (("lock_error_ps", "settling"), ("sign_flips", "settling"),
+                                                            ("start_offset_ps", "settling"),
+                                                            ("count_error", "transistor check"))})
+RUNS["n8_check_drift_ppm_per_ns"] = "N = 8 open-loop transistor run before the check"
 
 
 def report(found):
@@ -583,10 +729,14 @@ def load_table(path):
     return table
 
 
+def extra_ratios():
+    return EXTRA_RATIOS.get(os.environ.get("SIGNOFF_CORNER", ""), ())
+
+
 def characterised(folder):
     import characterise
     corner = characterise.Corner(Path(folder) / "model", None)
-    return characterise.characterise(corner, "python3 benches/loop.py")
+    return characterise.characterise(corner, "python3 benches/loop.py", (RATIO,) + extra_ratios())
 
 
 def main():
@@ -600,15 +750,16 @@ def main():
     table = load_table(arguments.table) if arguments.table else characterised(folder)
     if arguments.whole:
         bench = prepare(folder, table)
-        found, _, offsets = settle(bench, start_code(table), level="txpll")
+        found, _, offsets = settle(bench, start_code(bench), level="txpll")
         found.pop("cpu_minutes")
         print(f"offsets_ps: {' '.join(f'{value * 1e12:.2f}' for value in offsets)}")
         found["pump_code"] = bench.pump_code
         found["loop_devices"] = bench.devices
+        found["open_drift_ppm_per_ns"] = bench.open_drift
         print("# every figure from the whole transistor loop")
         report(found)
     else:
-        found = run(folder, table)
+        found = run(folder, table, extra_ratios())
         (folder / "response.json").write_text(json.dumps(found["response"], indent=1) + "\n")
         errors = found["response"]["phase_error_s"]
         print(f"# transistor response, fb less ref per cycle (ps): {' '.join(f'{e * 1e12:.2f}' for e in errors)}")

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 """Command benches model and loop: the corner's blocks, the loop model, and the transistor comparison."""
-import fcntl
-import hashlib
 import json
 import math
 import os
@@ -24,15 +22,8 @@ import loop_model  # noqa: E402
 RATIOS = range(8, 17)
 START_PHASES = 8
 LOCK_CYCLES = 3000
-# The transistor check steps the reference at its second edge.
+# A response that names no step edge is from a check that stepped at its second edge.
 STEP_EDGE = 1
-
-
-# Tables shared by the model and loop benches of one corner
-CACHE = ROOT / "build" / "cache" / "tables"
-# Everything besides the corner's header and netlist that the characterisation reads
-SOURCES = ([HERE / "characterise.py"] + sorted((HERE / "decks").glob("*.sp")) + sorted((ROOT / "spice").glob("*.sp"))
-           + [ROOT / "benches" / name for name in ("measure.py", "spice.py", "kitcells.py", "header.py")])
 
 
 class BenchError(RuntimeError):
@@ -100,41 +91,22 @@ def generator(corner):
         f"python3 model/bench.py model, run by signoff sim signoff/txpll.toml model --corner {corner}")
 
 
-def table_key(corner, sources=SOURCES):
-    """Digest of what the corner's table depends on; comment lines of the netlist are left out."""
-    digest = hashlib.sha256()
-    netlist = "\n".join(line for line in corner.netlist.read_text().splitlines() if not line.startswith("*"))
-    for text in (corner.header.read_text(), netlist,
-                 repr((corner.name, corner.vdd, corner.temp, corner.rscale, corner.cscale, corner.cwire))):
-        digest.update(text.encode() + b"\0")
-    for path in sources:
-        digest.update(Path(path).name.encode() + b"\0" + Path(path).read_bytes() + b"\0")
-    return digest.hexdigest()
-
-
-def corner_table(corner, cache=CACHE, sources=SOURCES):
-    """The corner's table, characterised here or by another bench of this checkout on the same blocks.
-
-    The model and loop benches of a corner run side by side, so the first one characterises under a lock
-    and the other one waits and reads its table. Returns the table and the file it was read from, or None
-    when it was characterised here.
-    """
-    cache = Path(cache)
-    cache.mkdir(parents=True, exist_ok=True)
-    path = cache / f"{corner.name}-{table_key(corner, sources)[:20]}.json"
-    with open(cache / f"{corner.name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            return dict(characterise.load(path), generator=generator(corner.name)), path
-        table = characterise.rounded(characterise.characterise(corner, generator(corner.name)))
-        partial = path.with_suffix(".partial")
-        partial.write_text(json.dumps(table, indent=1) + "\n")
-        partial.rename(path)
-    return table, None
-
-
 def say(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def table_figures(table):
+    """Drift of the ring over each block run, the pump's charge ratio and the CPU time of each run."""
+    print("# drift: the ring's frequency at the first dwell of a run against a repeat of it at the end, "
+          "from the DC operating point")
+    for run, value in table["drift_ppm_per_ns"].items():
+        say(f"drift_{run}_ppm_per_ns", float(value), 3)
+    print(f"# pump charge per second of phase error over its DC current, code {characterise.PUMP_CODE}, "
+          "detector run")
+    say("pump_charge_ratio", float(table["pump_charge_ratio"]), 4)
+    for run, value in table["cpu_minutes_by_run"].items():
+        say(f"characterise_{run}_cpu_minutes", float(value), 3)
+    say("characterise_cpu_minutes", float(table["cpu_minutes"]), 3)
 
 
 def model_bench(folder, table, failures, noise_runs=True):
@@ -186,7 +158,7 @@ def model_bench(folder, table, failures, noise_runs=True):
 
 def loop_bench(folder, table, failures):
     import loop
-    found = loop.run(folder / "loop", table)
+    found = loop.run(folder / "loop", table, loop.extra_ratios())
     response = found.pop("response")
     (folder / "response.json").write_text(json.dumps(response, indent=1) + "\n")
     if hasattr(loop, "report"):
@@ -241,16 +213,16 @@ def main():
     begun = time.process_time()
     failures = []
 
-    # corner table
+    # corner table, characterised in this bench's own folder
     corner = characterise.Corner(folder / "blocks")
-    table, shared = corner_table(corner)
+    ratios = (characterise.RATIO,)
+    if which == "loop":
+        import loop
+        ratios += loop.extra_ratios()
+    table = characterise.rounded(characterise.characterise(corner, generator(corner.name), ratios))
     (folder / "table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(f"table: {folder / 'table.json'}")
-    if shared:
-        print(f"# table characterised by another bench on the same blocks and sources: {shared}")
-        say("characterise_cpu_minutes", 0.0)
-    else:
-        say("characterise_cpu_minutes", table["cpu_minutes"], 3)
+    table_figures(table)
 
     try:
         if which == "model":

@@ -31,9 +31,9 @@ FINE_MID = 64
 MEASURED_COARSE = (0, 31)
 KVP_STEP = 0.02
 EDGE = 20e-12
-# The bias settles within 2 mV in 1.9 to 2.6 ns after power-up with its filter bypassed, but at ss the
-# ring itself starts only about 3 ns after power-up and its frequency settles near 7 ns.
-STARTUP = 7.0e-9
+# The sweeps start from the DC operating point, so the bias is settled. The kicked ring needs about 2.5 ns
+# to reach its own swing and frequency (within 0.2 MHz at tt).
+STARTUP = 3.0e-9
 RANGE_SETTLE = 0.8e-9
 SETTLE = 0.2e-9
 # After the fine step from 127 to 64 the ring's first whole period runs 24 MHz fast at ss range 0, more
@@ -48,17 +48,22 @@ KVP_COARSE = (31,)
 # dwells are long enough to give the step to a few per cent.
 DITHER_WINDOW = 2.5e-9
 MIN_CROSSINGS = 3
+# The operating point leaves the ring balanced, so its last stage starts this far off balance.
+KICK = 0.1
+IC_NODE = re.compile(r"[a-z_][a-z0-9_.]*")
 MIN_SWING = 0.1
 DIVIDE_BY = 8
 DIVIDER_RELEASE = 1.0e-9
 PUMP_CODE = 6
+RATIO = 16
 DETECTOR_PERIOD = 1.2e-9
 # fb less ref of each comparison, in ps; the first one only sets the detector's state
 DETECTOR_OFFSETS_PS = (0, -14, -8, -3, -1, 1, 3, 8)
 CLIP_SHARE = 0.9
 KEYS = ("corner", "vdd", "temp", "f_ref_hz", "bands", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
         "kvp_points", "icp_a", "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",
-        "pfd_offset_s", "flop_offset_s", "divider_delay_s", "codes_4g8", "generator")
+        "pfd_offset_s", "flop_offset_s", "divider_delay_s", "codes_4g8", "generator", "pump_charge_ratio",
+        "icp_charge_a", "code_runs", "drift_ppm_per_ns")
 
 
 class CharacterisationError(RuntimeError):
@@ -131,6 +136,47 @@ def fill(template, fields):
     if left := re.search(r"@[A-Z_]+@", text):
         raise CharacterisationError(f"{template}: field {left[0]} not filled")
     return text
+
+
+# Operating point
+
+def operating_point(deck, folder, name):
+    """Node voltages (V) of a deck's DC operating point, from the ascii raw file that its control block writes."""
+    raw = Path(folder) / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    spice.run(deck, folder, name)
+    try:
+        variables, values = measure.read_raw(raw)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from None
+    found = {}
+    for (vector, kind), value in zip(variables, values[0]):
+        node = re.sub(r"^v\((.*)\)$", r"\1", vector.lower())
+        if kind == "voltage" and IC_NODE.fullmatch(node):
+            found[node] = float(value)
+    if not found:
+        raise CharacterisationError(f"{raw}: no node voltages")
+    return found
+
+
+def operating_point_analysis(name):
+    return f"op\nset filetype=ascii\nwrite {name}.raw"
+
+
+def initial_conditions(state, kick, rename=lambda node: node):
+    """.ic lines that put every node of state back, the pair kick = (high, low) pulled KICK apart.
+
+    rename gives a node's name in the deck that starts from the state, or None to leave it out.
+    """
+    values = dict(state)
+    for node, sign in zip(kick, (1, -1)):
+        if node not in values:
+            raise CharacterisationError(f"operating point has no node {node}")
+        values[node] += sign * KICK / 2
+    entries = [f"v({rename(node)})={value:.6g}" for node, value in sorted(values.items()) if rename(node)]
+    if not entries:
+        raise CharacterisationError("no initial conditions")
+    return "\n".join(".ic " + " ".join(entries[k:k + 6]) for k in range(0, len(entries), 6))
 
 
 # Stimulus
@@ -227,6 +273,41 @@ def charge_between(t, current, start, stop):
     times = np.concatenate([[start], t[inside], [stop]])
     values = np.concatenate([[np.interp(start, t, current)], current[inside], [np.interp(stop, t, current)]])
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)))
+
+
+def drift_ppm_per_ns(first, last):
+    """Frequency drift of the ring between two dwells of the same codes, in ppm a ns.
+
+    Each argument is (frequency, dwell), and the dwells' window middles give the time between them.
+    """
+    (f_first, d_first), (f_last, d_last) = first, last
+    codes = [(d.range, d.coarse, d.fine, d.dither, d.offset) for d in (d_first, d_last)]
+    if codes[0] != codes[1]:
+        raise CharacterisationError(f"drift taken between different codes {codes[0]} and {codes[1]}")
+    span = 0.5 * (d_last.start + d_last.stop - d_first.start - d_first.stop)
+    if not span > 0 or not f_first > 0:
+        raise CharacterisationError("drift dwells out of order or without a frequency")
+    return (f_last / f_first - 1) * 1e6 / (span * 1e9)
+
+
+def repeated(dwells, settle=SETTLE):
+    """The dwells with the first one again at the end, for the drift over the whole run."""
+    first = dwells[0]
+    return dwells + [Dwell(first.range, first.coarse, first.fine, first.dither, first.offset, settle=settle,
+                           window=first.window)]
+
+
+def charge_slope(offsets, charges):
+    """Net pump charge per second of phase error (A), least squares over the comparisons."""
+    offsets, charges = np.asarray(offsets, dtype=float), np.asarray(charges, dtype=float)
+    if offsets.size < 3 or offsets.size != charges.size or not np.all(np.isfinite(offsets + charges)):
+        raise CharacterisationError("charge slope needs at least 3 finite comparisons")
+    if np.ptp(offsets) <= 0:
+        raise CharacterisationError("charge slope over a single offset")
+    slope = float(np.polyfit(offsets, charges, 1)[0])
+    if not slope > 0:
+        raise CharacterisationError(f"net charge falls as the feedback is later ({slope:.3g} A)")
+    return slope
 
 
 def step_capacitance(t, diff, current, before, after, step):
@@ -392,11 +473,23 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12):
     else:
         divider = "rfb fb vss 1meg"
     data = f"{name}.txt"
-    deck = fill("dco_sweep.sp", {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
-                                 "SOURCES": code_sources(dwells, corner.ports["dco"]),
-                                 "DCO_PORTS": " ".join(corner.ports["dco"]), "DIVIDER": divider,
-                                 "STOP": f"{stop + 20e-12:.6e}", "MAX_STEP": f"{max_step:.3g}", "DATA": data})
     folder = corner.folder / name
+    common = {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
+              "DCO_PORTS": " ".join(corner.ports["dco"])}
+
+    # operating point with the first dwell's codes, without the divider
+    deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells[:1], corner.ports["dco"]),
+                                     DIVIDER="rfb fb vss 1meg", IC="",
+                                     ANALYSIS=operating_point_analysis(f"{name}_op")))
+    state = operating_point(deck, folder, f"{name}_op")
+    drop = {"fb", "pfd_ref", "pfd_rst", "pfd_up", "pfd_dn"}
+    analysis = (f"set wr_singlescale\nset wr_vecnames\ntran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
+                f"let diff = v(outp) - v(outn)\nlet vctrl_in = -i(voffset)\n"
+                f"wrdata {data} diff v(vrest) vctrl_in v(fb)")
+    deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells, corner.ports["dco"]), DIVIDER=divider,
+                                     IC=initial_conditions(state, ("outp", "outn"),
+                                                           lambda node: None if node in drop else node),
+                                     ANALYSIS=analysis))
     (folder / data).unlink(missing_ok=True)
     spice.run(deck, folder, name)
     try:
@@ -426,7 +519,10 @@ def band_sweep(corner):
             if coarse in KVP_COARSE:
                 dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP, settle=KVP_SETTLE),
                            Dwell(range_code, coarse, FINE_MID, offset=KVP_STEP)]
+    dwells = repeated(dwells)
     frequencies, _, _ = sweep(corner, dwells, "bands")
+    drift = drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[-1], dwells[-1]))
+    frequencies, dwells = frequencies[:-1], dwells[:-1]
     measured = {r: {} for r in range(RANGES)}
     kvp_points, kvp_codes = [], []
     found = dict(zip(((d.range, d.coarse, d.fine, d.offset) for d in dwells), frequencies))
@@ -439,10 +535,10 @@ def band_sweep(corner):
                 above = found[(range_code, coarse, FINE_MID, KVP_STEP)]
                 kvp_points.append([0.5 * (below + above), (above - below) / (2 * KVP_STEP)])
                 kvp_codes.append([range_code, coarse, FINE_MID])
-    return measured, kvp_points, kvp_codes
+    return measured, kvp_points, kvp_codes, drift
 
 
-def code_sweep(corner, range_code, coarse, fine):
+def code_sweep(corner, range_code, coarse, fine, name="code"):
     """The chosen fine code without and with dither and with vctrl either side of vrest, then fine 0 and 127.
 
     The ring needs a few cycles to settle after a large code change, which would read as a false dither
@@ -452,11 +548,14 @@ def code_sweep(corner, range_code, coarse, fine):
               Dwell(range_code, coarse, fine, dither=1, window=DITHER_WINDOW),
               Dwell(range_code, coarse, fine, offset=-KVP_STEP), Dwell(range_code, coarse, fine, offset=KVP_STEP),
               Dwell(range_code, coarse, 0), Dwell(range_code, coarse, FINE_TOP)]
-    frequencies, rest, (t, diff, current, fb) = sweep(corner, dwells, "code", divider_ratio=DIVIDE_BY)
+    dwells = repeated(dwells, settle=KVP_SETTLE)
+    frequencies, rest, (t, diff, current, fb) = sweep(corner, dwells, name, divider_ratio=DIVIDE_BY)
+    drift = drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[-1], dwells[-1]))
+    frequencies, rest, dwells = frequencies[:-1], rest[:-1], dwells[:-1]
     capacitance = step_capacitance(t, diff, current, dwells[2], dwells[3], 2 * KVP_STEP)
     delay = divider_delay(t, diff, fb, corner.vdd, DIVIDER_RELEASE + 0.5 * DIVIDE_BY / frequencies[0],
                           1 / frequencies[0])
-    return frequencies, rest, capacitance, delay, dwells
+    return frequencies, rest, capacitance, delay, drift
 
 
 def divider_delay(t, diff, fb, vdd, after, period):
@@ -591,65 +690,89 @@ def nearest_edge(t, v, vdd, nominal, reach):
 
 # Table
 
-def characterise(corner, generator):
-    begun = child_seconds()
-    rloop, cripple = level_parameters(TOP.read_text())
-
-    # band table
-    clock = [child_seconds()]
-    measured, kvp_points, kvp_codes = band_sweep(corner)
-    clock.append(child_seconds())
-    bands = band_table(measured)
-    range_code, coarse, position = pick_band(bands, TARGET_HZ)
+def code_run(corner, bands, ratio):
+    """Codes and tuning gains at ratio times the reference, from one code sweep on the band that the search picks."""
+    target = ratio * F_REF
+    range_code, coarse, position = pick_band(bands, target)
     estimate = min(max(int(round(position)), 0), FINE_TOP - 1)
-
-    # the 4.8 GHz code
-    frequencies, rest, c_varactor, delay, _ = code_sweep(corner, range_code, coarse, estimate)
+    frequencies, rest, c_varactor, delay, drift = code_sweep(corner, range_code, coarse, estimate,
+                                                             f"code_n{ratio}")
     f_plain, f_dither, f_below, f_above, f_low, f_high = frequencies
-    clock.append(child_seconds())
-    bands[range_code][coarse] = [f_low, f_high]
     period_step = (1 / f_low - 1 / f_high) / FINE_TOP
-    fine_step = TARGET_HZ ** 2 * period_step
+    fine_step = target ** 2 * period_step
     dither_step = f_dither - f_plain
     kvp = (f_above - f_below) / (2 * KVP_STEP)
     if not (fine_step > 0 and dither_step > 0 and kvp > 0):
-        raise CharacterisationError(f"a tuning control does not raise the frequency: fine step {fine_step:.4g}, "
-                                    f"dither step {dither_step:.4g}, Kvp {kvp:.4g}")
-    kvp_points.append([f_plain, kvp])
-    kvp_codes.append([range_code, coarse, estimate])
-    position = estimate + (1 / f_plain - 1 / TARGET_HZ) / period_step
+        raise CharacterisationError(f"a tuning control does not raise the frequency at N = {ratio}: fine step "
+                                    f"{fine_step:.4g}, dither step {dither_step:.4g}, Kvp {kvp:.4g}")
+    position = estimate + (1 / f_plain - 1 / target) / period_step
     fine = min(max(int(math.floor(position)), 0), FINE_TOP - 1)
     f_fine = 1 / (1 / f_plain - (fine - estimate) * period_step)
-    fraction = min(max((TARGET_HZ - f_fine) / dither_step, 0.0), 1.0)
-    vrest = float(np.mean(rest[:2] + rest[4:]))
+    fraction = min(max((target - f_fine) / dither_step, 0.0), 1.0)
+    return {"ratio": ratio, "range": range_code, "coarse": coarse, "fine": fine, "frac": fraction,
+            "f_hz": f_fine + fraction * dither_step, "fine_step_hz": fine_step, "dither_step_hz": dither_step,
+            "kvp_hz_per_v": kvp, "kvp_point": [f_plain, kvp], "kvp_code": [range_code, coarse, estimate],
+            "band": [f_low, f_high], "c_varactor_f": c_varactor, "divider_delay_s": delay,
+            "vrest_v": float(np.mean(rest[:2] + rest[4:])), "drift_ppm_per_ns": drift}
+
+
+def characterise(corner, generator, ratios=(RATIO,)):
+    """The corner's table; ratios lists the divide ratios that get a code run, the first one anchoring the model."""
+    begun = child_seconds()
+    rloop, cripple = level_parameters(TOP.read_text())
+    clock, names = [child_seconds()], []
+
+    # band table
+    measured, kvp_points, kvp_codes, band_drift = band_sweep(corner)
+    clock.append(child_seconds())
+    names.append("bands")
+    bands = band_table(measured)
+
+    # code runs, the first one anchoring the model
+    runs = {}
+    for ratio in ratios:
+        runs[str(ratio)] = code_run(corner, bands, ratio)
+        clock.append(child_seconds())
+        names.append(f"code_n{ratio}")
+    main = runs[str(ratios[0])]
+    bands[main["range"]][main["coarse"]] = main["band"]
+    kvp_points.append(main["kvp_point"])
+    kvp_codes.append(main["kvp_code"])
+    vrest = main["vrest_v"]
 
     # pump and detector
     up_a, dn_a, c_pump, vctrl_low, vctrl_high = pump_run(corner, vrest)
     clock.append(child_seconds())
-    pfd_offset, flop_offset, *_ = detector_run(corner, vrest)
+    pfd_offset, flop_offset, offsets, charges, _ = detector_run(corner, vrest)
     clock.append(child_seconds())
+    names += ["pump", "detector"]
+    icp = [0.5 * (a + b) for a, b in zip(up_a, dn_a)]
+    charge_ratio = charge_slope(offsets, charges) / icp[PUMP_CODE]
 
     r_ohm = rloop * corner.rscale
     cr_f = cripple * corner.cscale
-    c_vctrl = cr_f + c_varactor + c_pump + corner.cwire * corner.cscale
+    c_vctrl = cr_f + main["c_varactor_f"] + c_pump + corner.cwire * corner.cscale
+    drift = {"bands": band_drift}
+    drift.update({f"code_n{ratio}": run["drift_ppm_per_ns"] for ratio, run in runs.items()})
     table = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
         "bands": bands,
         "bands_note": (f"measured at coarse {', '.join(map(str, MEASURED_COARSE))} of every range and at the "
-                       f"chosen coarse {coarse} of range {range_code}; the other coarse codes are interpolated "
-                       "with the period linear in the coarse code"),
-        "fine_step_hz": fine_step, "dither_step_hz": dither_step, "kvp_hz_per_v": kvp,
-        "kvp_points": kvp_points, "kvp_codes": kvp_codes,
-        "icp_a": [0.5 * (a + b) for a, b in zip(up_a, dn_a)], "icp_up_a": up_a, "icp_dn_a": dn_a,
-        "r_ohm": r_ohm, "cr_f": cr_f, "c_varactor_f": c_varactor, "c_pump_f": c_pump, "c_vctrl_f": c_vctrl,
-        "vrest_v": vrest, "vctrl_low_v": vctrl_low, "vctrl_high_v": vctrl_high,
-        "pfd_offset_s": pfd_offset, "flop_offset_s": flop_offset, "divider_delay_s": delay,
-        "codes_4g8": {"range": range_code, "coarse": coarse, "fine": fine, "frac": fraction},
-        "f_4g8_hz": f_fine + fraction * dither_step,
+                       f"chosen coarse {main['coarse']} of range {main['range']}; the other coarse codes are "
+                       "interpolated with the period linear in the coarse code; every run starts from the DC "
+                       "operating point"),
+        "fine_step_hz": main["fine_step_hz"], "dither_step_hz": main["dither_step_hz"],
+        "kvp_hz_per_v": main["kvp_hz_per_v"], "kvp_points": kvp_points, "kvp_codes": kvp_codes,
+        "icp_a": icp, "icp_up_a": up_a, "icp_dn_a": dn_a,
+        "pump_charge_ratio": charge_ratio, "icp_charge_a": [charge_ratio * value for value in icp],
+        "r_ohm": r_ohm, "cr_f": cr_f, "c_varactor_f": main["c_varactor_f"], "c_pump_f": c_pump,
+        "c_vctrl_f": c_vctrl, "vrest_v": vrest, "vctrl_low_v": vctrl_low, "vctrl_high_v": vctrl_high,
+        "pfd_offset_s": pfd_offset, "flop_offset_s": flop_offset, "divider_delay_s": main["divider_delay_s"],
+        "codes_4g8": {key: main[key] for key in ("range", "coarse", "fine", "frac")},
+        "f_4g8_hz": main["f_hz"], "code_runs": runs, "drift_ppm_per_ns": drift,
         "generator": generator,
         "cpu_minutes": (child_seconds() - begun) / 60,
-        "cpu_minutes_by_run": dict(zip(("bands", "code", "pump", "detector"),
-                                       (float(b - a) / 60 for a, b in zip(clock, clock[1:])))),
+        "cpu_minutes_by_run": dict(zip(names, (float(b - a) / 60 for a, b in zip(clock, clock[1:])))),
     }
     check(table)
     return table
@@ -690,6 +813,12 @@ def check(table):
     for key in ("fine_step_hz", "dither_step_hz", "kvp_hz_per_v", "r_ohm", "cr_f", "c_vctrl_f", "f_ref_hz"):
         if not table[key] > 0:
             raise CharacterisationError(f"{key} must be positive")
+    if len(table["icp_charge_a"]) != 32 or not 0 < table["pump_charge_ratio"] <= 1.5:
+        raise CharacterisationError(f"pump charge ratio {table['pump_charge_ratio']!r} or its currents are unusable")
+    for ratio, run in table["code_runs"].items():
+        if not (run.get("ratio") == int(ratio) and run.get("f_hz", 0) > 0 and run.get("kvp_hz_per_v", 0) > 0
+                and run.get("fine_step_hz", 0) > 0 and run.get("dither_step_hz", 0) > 0):
+            raise CharacterisationError(f"code run of N = {ratio} is incomplete")
     codes = table["codes_4g8"]
     if not (0 <= codes["range"] < RANGES and 0 <= codes["coarse"] <= COARSE_UNITS
             and 0 <= codes["fine"] <= FINE_TOP and 0 <= codes["frac"] <= 1):

@@ -203,8 +203,11 @@ class Plant:
         self.filter = Filter(table["r_ohm"], table["c_vctrl_f"], table["vctrl_low_v"] - rest,
                              table["vctrl_high_v"] - rest)
         self.reference_period = 1 / table["f_ref_hz"]
-        self.icp_up = table.get("icp_up_a", table["icp_a"])
-        self.icp_dn = table.get("icp_dn_a", table["icp_a"])
+        # Pump gain as charge per second of phase error, from the detector run. Every table that the
+        # characterisation writes holds the ratio, and only hand-made plants of the logic's tests go without.
+        ratio = table.get("pump_charge_ratio", 1.0)
+        self.icp_up = [ratio * value for value in table.get("icp_up_a", table["icp_a"])]
+        self.icp_dn = [ratio * value for value in table.get("icp_dn_a", table["icp_a"])]
         self.pfd_offset = table["pfd_offset_s"]
         self.flop_offset = table["flop_offset_s"]
         self.divider_delay = table["divider_delay_s"]

@@ -15,9 +15,14 @@ PS = 1e-12
 def table(fine=80, frac=0.113, coarse=27):
     bands = [[[2e9 * (1 + 0.3 * code) * (1 + 0.02 * unit), 2.2e9 * (1 + 0.3 * code) * (1 + 0.02 * unit)]
               for unit in range(32)] for code in range(4)]
+    run = {"ratio": 16, "range": 2, "coarse": coarse, "fine": fine, "frac": frac, "f_hz": 4.8e9,
+           "fine_step_hz": 3.76e6, "dither_step_hz": 3.70e6, "kvp_hz_per_v": 0.96e9, "c_varactor_f": 31e-15,
+           "divider_delay_s": 48e-12}
     return {"bands": bands, "codes_4g8": {"range": 2, "coarse": coarse, "fine": fine, "frac": frac},
             "f_4g8_hz": 4.8e9, "fine_step_hz": 3.76e6, "dither_step_hz": 3.70e6, "kvp_hz_per_v": 0.96e9,
-            "vrest_v": 0.397, "c_varactor_f": 31e-15, "divider_delay_s": 48e-12, "f_ref_hz": 300e6}
+            "vrest_v": 0.397, "c_varactor_f": 31e-15, "divider_delay_s": 48e-12, "f_ref_hz": 300e6,
+            "code_runs": {"16": run}, "icp_charge_a": [10e-6 * code for code in range(32)],
+            "pfd_offset_s": -1.5e-12, "flop_offset_s": 0.0, "r_ohm": 7.5e3}
 
 
 # placement of the closing edge
@@ -85,18 +90,98 @@ def test_accumulator_inverts_the_fixed_code():
     assert loop.accumulator(loop.fixed_code(53.767)) == pytest.approx(53.767, abs=2 ** -13)
 
 
-def test_start_code_keeps_the_fraction():
-    assert loop.start_code(table(80, 0.113)) == (80, 463)
-    assert loop.start_code(table(40, 0.6)) == (40, 2458)
+def test_behavioural_accumulator_takes_whole_codes_by_the_fine_step_and_fractions_by_the_dither():
+    codes = table(80, 0.113)["code_runs"]["16"]
+    assert loop.behavioural_accumulator(codes, 4.8e9) == pytest.approx(80.113)
+    assert loop.behavioural_accumulator(codes, 4.8e9 + 3.76e6) == pytest.approx(81.113)
+    assert loop.behavioural_accumulator(codes, 4.8e9 - 0.113 * 3.70e6) == pytest.approx(80.0, abs=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.behavioural_accumulator(codes, 6e9)
 
 
-@pytest.mark.parametrize("fine, frac, start, walk", [(80, 0.113, (80, 0), 0.113), (80, 0.887, (81, 0), 0.113),
-                                                     (40, 0.4, (40, 1638), 0.0), (40, 0.4, (39, 3686), 0.5)])
-def test_settling_cycles_follow_the_walk_left_either_way(fine, frac, start, walk):
-    found = loop.settling_cycles(table(fine, frac), start)
+def test_locked_accumulator_sits_below_the_code_when_the_pump_charges_at_the_decision_point():
+    # 90 uA of charge gain over 1.5 ps is 0.135 fC a cycle, 40.5 nA into 7.5 kOhm, 0.304 mV, 291.6 kHz.
+    found = table(80, 0.113)
+    codes = found["code_runs"]["16"]
+    shift = 0.96e9 * 90e-6 * 1.5e-12 * 300e6 * 7.5e3
+    assert loop.locked_accumulator(found, codes, 9) == pytest.approx(80.113 - shift / 3.70e6, abs=1e-6)
+    found["pfd_offset_s"], found["flop_offset_s"] = 0.0, -1.5e-12
+    assert loop.locked_accumulator(found, codes, 9) == pytest.approx(80.113 + shift / 3.70e6, abs=1e-6)
+
+
+def test_start_code_is_the_predicted_lock():
+    class Bench:
+        locked = 80.113
+    assert loop.start_code(Bench()) == (80, 463)
+
+
+@pytest.mark.parametrize("locked, start, walk", [(80.113, (80, 0), 0.113), (80.0, (80, 463), 0.113),
+                                                 (40.4, (40, 1638), 0.0), (40.4, (39, 3686), 0.5)])
+def test_settling_cycles_follow_the_walk_left_either_way(locked, start, walk):
+    found = loop.settling_cycles(locked, start)
     base = loop.PULL_IN_CYCLES + loop.SETTLE_MARGIN + loop.FINAL_CYCLES
-    assert found - base == pytest.approx(1.25 * walk * 256, abs=1.01)
-    assert found - base >= 1.25 * walk * 256 - 0.01
+    steps = 1 << loop.TRACK_SHIFT
+    assert loop.TRACK_SHIFT == 10
+    assert found - base == pytest.approx(1.25 * walk * steps, abs=1.01)
+    assert found - base >= 1.25 * walk * steps - 0.01
+
+
+def test_code_run_of_a_missing_ratio_fails():
+    assert loop.code_run(table(), 16)["ratio"] == 16
+    with pytest.raises(loop.LoopError):
+        loop.code_run(table(), 8)
+
+
+# drift and operating point
+
+def ring_ticks(f0, ppm_per_ns, stop=4e-9):
+    ticks, now = [0.0], 0.0
+    while now < stop:
+        now += 1 / (f0 * (1 + ppm_per_ns * 1e-6 * now * 1e9))
+        ticks.append(now)
+    return np.array(ticks)
+
+
+@pytest.mark.parametrize("ppm", [200.0, -50.0, 0.0])
+def test_ring_drift_known_answer(ppm):
+    assert loop.ring_drift(ring_ticks(4.8e9, ppm), 0.5e-9, 4e-9) == pytest.approx(ppm, abs=0.02 * abs(ppm) + 0.5)
+
+
+def test_ring_drift_ignores_alternate_periods_and_takes_out_vctrl():
+    ticks = ring_ticks(4.8e9, 100.0, stop=6e-9)
+    ticks[1::2] += 0.15e-12
+    assert loop.ring_drift(ticks, 0.5e-9, 6e-9) == pytest.approx(100.0, rel=0.05)
+    # vctrl adding 1 MHz a ns, all of the drift, leaves none
+    assert abs(loop.ring_drift(ring_ticks(4.8e9, 1e6 / 4.8e9 * 1e6, stop=6e-9), 0.5e-9, 6e-9,
+                               lambda times: 1e6 * times * 1e9)) < 2
+
+
+def test_ring_drift_with_too_few_edges_fails():
+    with pytest.raises(loop.LoopError):
+        loop.ring_drift(ring_ticks(4.8e9, 0.0), 3.5e-9, 4e-9)
+
+
+def test_loop_node_names_follow_the_pll_instance():
+    ports = ["ref", "vctrl", "range0", "fine3", "bias_fast", "clk_p", "vdd", "vss"]
+    assert loop.loop_node("xdco.xbias.vbn_filter", ports) == "xpll.xdco.xbias.vbn_filter"
+    assert loop.loop_node("ring_p", ports) == "xpll.ring_p"
+    assert loop.loop_node("clk_p", ports) == "clk_p"
+    assert loop.loop_node("vdd", ports) == "vdd"
+    for driven in ("range0", "fine3", "bias_fast", "vss", "vctrl"):
+        assert loop.loop_node(driven, ports) is None
+
+
+def test_operating_point_deck_holds_the_codes_and_leaves_out_the_loop_blocks():
+    ports = loop.subckt_ports((loop.ROOT / "spice" / "txpll.sp").read_text(), "txpll")
+    text = loop.operating_point_deck(["a.sp"], ports, {"range": 2, "coarse": 3}, 80, (7.5e3, 90e-15))
+    lines = text.splitlines()
+    assert "vhold_range1 range1 0 {1*vdd}" in lines and "vhold_range0 range0 0 {0*vdd}" in lines
+    assert "vhold_coarse2 coarse2 0 {1*vdd}" in lines and "vhold_coarse3 coarse3 0 {0*vdd}" in lines
+    assert "vhold_fine4 fine4 0 {1*vdd}" in lines and "vhold_fine0 fine0 0 {0*vdd}" in lines
+    names = [line.split()[0] for line in lines if line.strip()]
+    assert "xdco" in names and "rzero" in names
+    for gone in loop.NOT_IN_OPERATING_POINT:
+        assert gone not in names
 
 
 # settling level
@@ -107,7 +192,7 @@ def test_pll_takes_bias_fast_from_the_logic():
 
 
 def test_settling_level_swaps_the_oscillator_and_divider():
-    text = loop.settling_level(table())
+    text = loop.settling_level(table(), table()["code_runs"]["16"])
     assert ".subckt txpll_settling" in text
     assert "loop_oscillator" in text and "loop_divider" in text
     for gone in ("xdco ", "xconvert", "xbuffer_p", "xbuffer_n", "xdivider "):
@@ -119,7 +204,7 @@ def test_settling_level_swaps_the_oscillator_and_divider():
 
 
 def test_band_function_is_zero_at_the_anchor_and_rises_with_coarse():
-    text = loop.band_function(table())
+    text = loop.band_function(table(), table()["code_runs"]["16"])
     terms = text.split("+ +")
     assert len(terms) == 4
     values = [float(value) for value in terms[2].split("pwl(c, ")[1].rstrip(")}\n").split(", ")[1::2]]

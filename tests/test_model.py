@@ -32,7 +32,11 @@ def synthetic_table():
              "r_ohm": 10e3, "cr_f": 80e-15, "c_vctrl_f": 120e-15, "vrest_v": 0.376, "vctrl_low_v": 0.22,
              "vctrl_high_v": 0.45, "pfd_offset_s": 0.0, "flop_offset_s": 0.0, "divider_delay_s": 40e-12,
              "codes_4g8": {"range": 2, "coarse": 10, "fine": 64, "frac": 0.0}, "f_4g8_hz": 16 * F_REF,
-             "generator": "test"}
+             "generator": "test", "pump_charge_ratio": 0.75, "drift_ppm_per_ns": {"bands": 0.0}}
+    table["icp_charge_a"] = [0.75 * value for value in table["icp_a"]]
+    table["code_runs"] = {"16": {"ratio": 16, "range": 2, "coarse": 10, "fine": 64, "frac": 0.0, "f_hz": 16 * F_REF,
+                                 "fine_step_hz": 4.0e6, "dither_step_hz": 4.2e6, "kvp_hz_per_v": 0.76e9,
+                                 "c_varactor_f": 30e-15, "divider_delay_s": 40e-12}}
     return characterise.check(table)
 
 
@@ -114,7 +118,8 @@ def test_proportional_step_known_answer():
     table["vctrl_low_v"], table["vctrl_high_v"] = -5.0, 5.0
     plant = locked_plant(table)
     kvp = plant.dco.kvp(2, 10, 64)
-    gain = kvp * table["r_ohm"] * table["icp_a"][8] / (16 * F_REF)
+    # the pump's charge per second of error, not its DC current
+    gain = kvp * table["r_ohm"] * 0.75 * table["icp_a"][8] / (16 * F_REF)
     step = 20e-12
     errors = []
     for edge in range(8):
@@ -249,6 +254,14 @@ def test_table_missing_or_garbled_fails(tmp_path):
     table = synthetic_table()
     broken = copy.deepcopy(table)
     del broken["icp_a"]
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.check(broken)
+    for key, value in (("pump_charge_ratio", 0.0), ("pump_charge_ratio", float("nan")), ("icp_charge_a", [1e-6])):
+        broken = dict(copy.deepcopy(table), **{key: value})
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.check(broken)
+    broken = copy.deepcopy(table)
+    broken["code_runs"]["16"]["kvp_hz_per_v"] = -1.0
     with pytest.raises(characterise.CharacterisationError):
         characterise.check(broken)
     broken = copy.deepcopy(table)

@@ -48,7 +48,8 @@ def test_loop_comparison_against_the_model_itself(monkeypatch, tmp_path, capsys)
     own = lm.step_response(table, start, 30e-12, 10, 1)
     shifted = [e + (6e-12 if k >= 1 else 0.0) for k, e in enumerate(own)]
     stub = types.ModuleType("loop")
-    stub.run = lambda folder, table: {"lock_error_ps": 4.0, "response": {
+    stub.extra_ratios = lambda: ()
+    stub.run = lambda folder, table, extra: {"lock_error_ps": 4.0, "response": {
         "step_s": 30e-12, "cycles": list(range(10)), "phase_error_s": shifted, "start": start}}
     monkeypatch.setitem(sys.modules, "loop", stub)
     failures = []
@@ -69,47 +70,27 @@ def test_start_frequency_error_is_found_from_the_cycles_before_the_step():
     assert bench.start_frequency_error(table, start, before) == pytest.approx(2e6, rel=0.05)
 
 
-def shared_corner(folder, netlist="* cells\nN1 a b c d nmos_lvt l=21n nfin=8\n"):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.sp").write_text("* tt\n.temp 25\n")
-    (folder / "cells.sp").write_text(netlist)
-    return types.SimpleNamespace(name="tt", vdd=0.7, temp=25.0, rscale=1.0, cscale=1.0, cwire=1.5e-16,
-                                 header=folder / "header.sp", netlist=folder / "cells.sp")
-
-
-def test_table_key_follows_devices_and_sources_but_not_comments(tmp_path):
-    source = tmp_path / "deck.sp"
-    source.write_text("* deck\n")
-    key = bench.table_key(shared_corner(tmp_path / "a"), [source])
-    assert bench.table_key(shared_corner(tmp_path / "b", "* other bench\nN1 a b c d nmos_lvt l=21n nfin=8\n"),
-                           [source]) == key
-    assert bench.table_key(shared_corner(tmp_path / "c", "* cells\nN1 a b c d nmos_lvt l=21n nfin=16\n"),
-                           [source]) != key
-    moved = shared_corner(tmp_path / "d")
-    moved.cscale = 0.8
-    assert bench.table_key(moved, [source]) != key
-    source.write_text("* deck\nR1 a b 1k\n")
-    assert bench.table_key(shared_corner(tmp_path / "e"), [source]) != key
-
-
-def test_corner_table_characterises_once_and_fails_on_a_garbled_file(monkeypatch, tmp_path):
-    runs = []
+def test_comparison_fits_the_start_frequency_before_a_later_step(capsys):
+    # The transistors start 2 MHz fast; stepped at edge 3 the fit finds it and the model follows.
     table = synthetic_table()
+    start = {"range": 2, "coarse": 10, "fine": 64, "accumulator": 64.0, "vctrl_v": table["vrest_v"],
+             "offset_s": -2e-12, "ratio": 16, "pump_code": 8}
+    transistor = lm.step_response(table, dict(start, frequency_error_hz=2e6), 30e-12, 10, 3)
+    bench.compare(table, {"start": start, "step_s": 30e-12, "step_cycle": 3, "phase_error_s": transistor})
+    printed = capsys.readouterr().out
+    fitted = float(printed.split("start_frequency_error_mhz = ")[1].split()[0])
+    error = float(printed.split("model_error_pct = ")[1].split()[0])
+    assert fitted == pytest.approx(2.0, rel=0.05) and error < 1
 
-    def characterised(corner, generator):
-        runs.append(corner.name)
-        return table
 
-    monkeypatch.setattr(bench.characterise, "characterise", characterised)
-    source = tmp_path / "deck.sp"
-    source.write_text("* deck\n")
-    cache = tmp_path / "cache"
-    first, read = bench.corner_table(shared_corner(tmp_path / "model"), cache, [source])
-    assert read is None and runs == ["tt"]
-    second, read = bench.corner_table(shared_corner(tmp_path / "loop", "* loop\nN1 a b c d nmos_lvt l=21n nfin=8\n"),
-                                      cache, [source])
-    assert read is not None and runs == ["tt"]
-    assert second["kvp_hz_per_v"] == pytest.approx(first["kvp_hz_per_v"])
-    read.write_text("{ not json")
-    with pytest.raises(bench.characterise.CharacterisationError):
-        bench.corner_table(shared_corner(tmp_path / "again"), cache, [source])
+def test_table_figures_print_the_drift_and_charge_ratio(capsys):
+    table = dict(synthetic_table(), drift_ppm_per_ns={"bands": -1.5, "code_n16": 0.25},
+                 cpu_minutes=2.0, cpu_minutes_by_run={"bands": 1.0, "code_n16": 1.0})
+    bench.table_figures(table)
+    printed = capsys.readouterr().out
+    assert "drift_code_n16_ppm_per_ns = 0.25" in printed and "drift_bands_ppm_per_ns = -1.5" in printed
+    assert "pump_charge_ratio = 0.75" in printed
+    assert "characterise_bands_cpu_minutes = 1" in printed
+    del table["pump_charge_ratio"]
+    with pytest.raises(KeyError):
+        bench.table_figures(table)

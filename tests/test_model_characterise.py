@@ -132,12 +132,62 @@ def test_band_sweep_lets_the_ring_settle_before_the_first_kvp_dwell(monkeypatch)
     seen = []
 
     def sweep(corner, dwells, name, **options):
+        ch.schedule(dwells)
         seen.extend(dwells)
         return [1e9 * (1 + d.range) + 1e6 * d.fine + 1e8 * d.offset for d in dwells], [], None
 
     monkeypatch.setattr(ch, "sweep", sweep)
-    measured, points, codes = ch.band_sweep(None)
+    measured, points, codes, drift = ch.band_sweep(None)
+    assert drift == 0
+    assert (seen[-1].range, seen[-1].coarse, seen[-1].fine) == (seen[0].range, seen[0].coarse, seen[0].fine)
     kvp = [d for d in seen if d.offset]
     assert [d.offset for d in kvp[:2]] == [-ch.KVP_STEP, ch.KVP_STEP]
     assert kvp[0].settle >= 0.8e-9 and kvp[1].settle == ch.SETTLE
     assert [point[1] for point in points] == pytest.approx([1e8] * ch.RANGES)
+
+
+def test_drift_between_repeated_dwells_known_answer_and_order():
+    first, last = ch.Dwell(2, 27, 73, start=1e-9, stop=3e-9), ch.Dwell(2, 27, 73, start=11e-9, stop=13e-9)
+    assert ch.drift_ppm_per_ns((5e9, first), (5e9 * (1 + 1e-4), last)) == pytest.approx(10.0)
+    assert ch.drift_ppm_per_ns((5e9, first), (5e9 * (1 - 2e-4), last)) == pytest.approx(-20.0)
+    with pytest.raises(Error):
+        ch.drift_ppm_per_ns((5e9, last), (5e9, first))
+    with pytest.raises(Error):
+        ch.drift_ppm_per_ns((5e9, first), (5e9, ch.Dwell(2, 27, 74, start=11e-9, stop=13e-9)))
+
+
+def test_repeated_adds_the_first_dwell_at_the_end():
+    dwells = [ch.Dwell(0, 0, 0, window=1e-9), ch.Dwell(0, 0, 127)]
+    again = ch.repeated(dwells, settle=0.8e-9)
+    assert len(again) == 3 and again[-1].fine == 0 and again[-1].window == 1e-9 and again[-1].settle == 0.8e-9
+
+
+def test_charge_slope_known_answer_and_failures():
+    # 0.77 of 100 uA over offsets of -14 to 8 ps about a zero-charge point at -1.5 ps
+    offsets = np.array([-14, -8, -3, -1, 1, 3, 8]) * 1e-12
+    charges = 0.77 * 100e-6 * (offsets + 1.5e-12)
+    assert ch.charge_slope(offsets, charges) == pytest.approx(77e-6, rel=1e-6)
+    assert ch.charge_slope(offsets[::-1], charges[::-1]) == pytest.approx(77e-6, rel=1e-6)
+    with pytest.raises(Error):
+        ch.charge_slope(offsets, -charges)
+    with pytest.raises(Error):
+        ch.charge_slope(offsets[:2], charges[:2])
+    with pytest.raises(Error):
+        ch.charge_slope(offsets, np.where(offsets > 0, np.nan, charges))
+
+
+def test_initial_conditions_kick_the_pair_and_rename():
+    state = {"outp": 0.6, "outn": 0.6, "xdco.vbn": 0.31, "fb": 0.0}
+    text = ch.initial_conditions(state, ("outp", "outn"), lambda node: None if node == "fb" else node)
+    entries = dict(entry[2:].replace(")", "").split("=") for entry in text.replace("\n", " ").split() if "=" in entry)
+    assert float(entries["outp"]) == pytest.approx(0.6 + ch.KICK / 2)
+    assert float(entries["outn"]) == pytest.approx(0.6 - ch.KICK / 2)
+    assert float(entries["xdco.vbn"]) == 0.31 and "fb" not in entries
+    with pytest.raises(Error):
+        ch.initial_conditions(state, ("ring_p", "ring_n"))
+
+
+def test_operating_point_of_a_garbled_raw_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.spice, "run", lambda deck, folder, name: (tmp_path / f"{name}.raw").write_text("garbled"))
+    with pytest.raises(Error):
+        ch.operating_point("deck", tmp_path, "op")

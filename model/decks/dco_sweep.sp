@@ -3,7 +3,7 @@ DCO frequency over a schedule of codes and vctrl offsets
 @NETLISTS@
 
 * supply
-vsupply vdd 0 pwl(0 0 0.3n {vdd})
+vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * codes and vctrl, stepped through the schedule
@@ -25,17 +25,14 @@ cload_p clk_p vss {20f*cscale}
 cload_n clk_n vss {20f*cscale}
 @DIVIDER@
 
-* The ring powers up from zero with a small offset, as in the loop bench, so the bias must start by itself.
-.ic v(outp)=0.1 v(outn)=0
+* start from the DC operating point
+* A separate operating point of these blocks with the first dwell's codes gives every node's voltage, and
+* the run starts from it under uic with the last stage kicked off balance. The divider and detector nodes
+* are left to uic, since the whole deck has no operating point that ngspice can find.
+@IC@
 .options method=trap rshunt=1e9
-.tran 1p @STOP@ 0 @MAX_STEP@ uic
 
 .control
-set wr_singlescale
-set wr_vecnames
-run
-let diff = v(outp) - v(outn)
-let vctrl_in = -i(voffset)
-wrdata @DATA@ diff v(vrest) vctrl_in v(fb)
+@ANALYSIS@
 .endc
 .end
