@@ -58,7 +58,8 @@ PUMP_CODE = 6
 RATIO = 16
 DETECTOR_PERIOD = 1.2e-9
 # fb less ref of each comparison, in ps; the first one only sets the detector's state
-DETECTOR_OFFSETS_PS = (0, -14, -8, -3, -1, 1, 3, 8)
+# The loop bench's 30 ps step drives the feedback up to 30 ps early, so the charge slope reaches that far.
+DETECTOR_OFFSETS_PS = (0, -30, -20, -14, -8, -3, -1, 1, 3, 8)
 CLIP_SHARE = 0.9
 KEYS = ("corner", "vdd", "temp", "f_ref_hz", "bands", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
         "kvp_points", "icp_a", "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",

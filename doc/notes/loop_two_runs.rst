@@ -6,14 +6,14 @@ specification's two-run form. The settling run closes the loop with the detector
 logic as they are built and a behavioural oscillator and divider in place of the DCO, converter, buffers
 and divider. Ten reference cycles on the whole transistor deck then show that the real loop, started where
 the settling run ended, counts right and corrects a phase step the right way. ``benches/loop.py`` runs
-both. Its ``run(folder, table)`` is what the ``model`` entry calls, with the block table of the same
-corner.
+both. Its ``run(folder, table, extra_ratios)`` is what the ``loop`` entry of ``model/bench.py`` calls,
+with the block table that the same bench characterised at that corner.
 
 Behavioural blocks
 ------------------
 
 ``loop_oscillator`` integrates its frequency into a phase node, one volt a cycle. The frequency is the
-table's 4.8 GHz code plus the band offset of the range and coarse codes (a PWL of the band table), the fine
+code run of the table for the loop's N (``code_runs``) plus the band offset of the range and coarse codes (a PWL of the band table), the fine
 step times the fine code's distance from that code, the dither step times the dither bit's distance from
 its density, and Kvp times vctrl less vrest. It returns vrest through 1 kΩ and loads vctrl with the
 varactor capacitance of the table. Kvp is taken as constant, which holds for the few millivolts of vctrl in
@@ -30,12 +30,19 @@ detector, pump, filter or their wiring reaches both runs.
 Sequence of a run
 -----------------
 
-The logic is ``txpll_ctrl`` through ``d_cosim``, loaded for the tracking entry (``hold_band``, BAND,
-FINE and FINE_FRAC from the table, pump code 6, DIV 16, tracking shift 8). Its register writes and the
+The logic is ``txpll_ctrl`` through ``d_cosim``, loaded for the tracking entry (``hold_band``, BAND from
+the code run of the loop's N, FINE and FINE_FRAC at the predicted lock, the pump code that the band search
+picks for that N, DIV N, and the RTL's reset tracking shift of 10, as the model uses). Its register writes and the
 release of the divider and detector take 14 reference edges. These come every 0.4 ns, since the detector
 and divider are held and the logic only counts them. The ring starts up in the same time. ``bias_fast``
 comes from the logic, whose bias timer holds it high through both runs (see the note on the bias filter
 at the tracking entry).
+
+The predicted lock is the accumulator at which the behavioural oscillator runs at N times the
+reference with vctrl held off vrest by the pump's net charge at the flop's decision point, the charge
+gain times the flop's offset less the pump's. With the tracking shift of 10 a walk of a tenth of a code
+takes about 100 cycles, which the margin covers. The transistor runs start from the DCO's operating point
+(see the note on block runs and loop decks from the DCO's operating point).
 
 Each run is preceded by a short run with pump code 0 that stops a period after the release. It gives the
 first feedback edge and the reference buffer's delay, and the real run places its next reference edge so
@@ -46,12 +53,13 @@ logic releases the detector on another edge than the last of the 14.
 =================== ================================================ ==========================================
 Run                 Start                                            Length
 =================== ================================================ ==========================================
-settling            4.8 GHz code to 2^-12 (FINE and FINE_FRAC),      pull-in of 30 cycles, a margin of 100
+settling            predicted lock to 2^-12 (FINE and FINE_FRAC),    pull-in of 30 cycles, a margin of 100
                     reference 200 ps ahead of the feedback           for the walk to the flop's decision point
                                                                      and 20 final cycles, then a 30 ps later
                                                                      reference and 40 cycles more
 transistor check    settled accumulator to 2^-12, vctrl and phase    10 cycles, the reference 30 ps later from
-                    offset of the settled loop                       the second
+                    offset of the settled loop, DCO from its         the fourth
+                    operating point
 =================== ================================================ ==========================================
 
 Figures
@@ -59,18 +67,23 @@ Figures
 
 Each printed figure is preceded by a comment line naming its run.
 
-======================== ============ ============================================================================
-Figure                   Run          Definition
-======================== ============ ============================================================================
-``lock_error_ps``        settling     largest feedback less reference over the final 20 cycles
-``sign_flips``           settling     changes of the sign, sampled half a period after each of the final 20 edges
-``start_offset_ps``      settling     feedback less reference at the closing edge, less 200 ps
-``vctrl_excursion_mv``   settling     largest vctrl less vrest after closing
-``spur_dbc``             settling     300 MHz component of the oscillator phase over the final 20 cycles
-``count_error``          check        ``clk_p`` edges from the second to the tenth reference edge, less 8 N
-``power_mw``             check        mean supply power from the second to the tenth reference edge
-``step_correction_pct``  check        share of the 30 ps step won back by the tenth cycle
-======================== ============ ============================================================================
+============================ ============ ============================================================================
+Figure                       Run          Definition
+============================ ============ ============================================================================
+``lock_error_ps``            settling     largest feedback less reference over the final 20 cycles
+``sign_flips``               settling     changes of the sign, sampled half a period after each of the final 20 edges
+``start_offset_ps``          settling     feedback less reference at the closing edge, less 200 ps
+``vctrl_excursion_mv``       settling     largest vctrl less vrest after closing
+``spur_dbc``                 settling     300 MHz component of the oscillator phase over the final 20 cycles
+``count_error``              check        ``clk_p`` edges from the second to the tenth reference edge, less 8 N
+``check_drift_ppm_per_ns``   open run     drift of the transistor ring over the open-loop run before the check,
+                                          from 4 ns after the last code change, vctrl's share taken out
+``power_mw``                 check        mean supply power from the second to the tenth reference edge
+``step_correction_pct``      check        share of the 30 ps step won back by the tenth cycle
+``n8_lock_error_ps``,        N = 8 runs   the same figures of a second pair of runs at N = 8, at ss only
+``n8_sign_flips``,
+``n8_count_error``
+============================ ============ ============================================================================
 
 The spur comes from the settling run because the check is too short and holds the step. It counts the
 vctrl ripple of the real pump and filter through Kvp, but not what reaches the ring through its supply or
