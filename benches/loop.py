@@ -622,12 +622,15 @@ def check(bench, state):
         raise LoopError(f"transistor run: {closed.size} reference edges after closing, {CHECK_CYCLES} expected")
     errors = measure.phase_errors(closed, measure.crossings(t, fb, vdd / 2, "rise"))
     ticks = measure.crossings(t, clk, vdd / 2, "rise")
+    bits = measure.read_wrdata(data, [f"v(fine{k})" for k in range(7)] + ["v(dither)"])[1:]
+    drift = closed_drift(t, ticks, closed, bits, vctrl - vrest, bench.codes, vdd)
     # vctrl as the check has it at its first edge, since the uic start knocks it off the loaded value
     vctrl_start = float(np.interp(closed[0] - period / 20, t, vctrl))
     found = {"count_error": measure.count_between(ticks, closed[1], closed[-1], (CHECK_CYCLES - 2) * bench.ratio),
              "power_mw": measure.power_mw(t, supply, vdd, closed[1], closed[-1]),
              "step_correction_pct": measure.step_recovery(errors, CHECK_STEP_EDGE) * 100,
-             "check_drift_ppm_per_ns": bench.open_drift,
+             "check_drift_ppm_per_ns": drift,
+             "check_open_drift_ppm_per_ns": bench.open_drift,
              "check_start_error_ps": (errors[0] - state["offset_s"]) * 1e12,
              "check_start_vctrl_error_mv": (vctrl_start - state["vctrl_v"]) * 1e3,
              "check_vctrl_excursion_mv": measure.excursion(t, vctrl - vrest, closed[0], t[-1]) * 1e3,
@@ -638,6 +641,32 @@ def check(bench, state):
                           "accumulator": accumulator(start), "vctrl_v": vctrl_start, "offset_s": float(errors[0]),
                           "ratio": bench.ratio, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}
     return found, response
+
+
+def closed_drift(t, ticks, edges, bits, offset, codes, vdd):
+    """Drift of the transistor ring over a closed-loop run (ppm a ns), from what the code run does not explain.
+
+    Each reference cycle's frequency, from the ring's edges inside it, less the code run's frequency for the
+    cycle's fine code and dither bit and its mean vctrl less vrest (offset), is fitted with a line in time.
+    """
+    ticks = np.asarray(ticks, dtype=float)
+    middles, residues = [], []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = ticks[(ticks >= start) & (ticks < stop)]
+        if inside.size < 3:
+            raise LoopError(f"{inside.size} ring edges in the reference cycle from {start:.4g} s")
+        middle = 0.5 * (start + stop)
+        code = sum(int(np.interp(middle, t, bits[k]) > vdd / 2) << k for k in range(7))
+        dither = int(np.interp(middle, t, bits[7]) > vdd / 2)
+        window = (t >= inside[0]) & (t <= inside[-1])
+        control = float(np.mean(offset[window])) if np.any(window) else float(np.interp(middle, t, offset))
+        predicted = (codes["f_hz"] + codes["fine_step_hz"] * (code - codes["fine"])
+                     + codes["dither_step_hz"] * (dither - codes["frac"]) + codes["kvp_hz_per_v"] * control)
+        residues.append((inside.size - 1) / (inside[-1] - inside[0]) - predicted)
+        middles.append(0.5 * (inside[0] + inside[-1]))
+    if len(residues) < 3:
+        raise LoopError("too few reference cycles for the drift")
+    return float(np.polyfit(middles, residues, 1)[0] / codes["f_hz"] * 1e6 * 1e-9)
 
 
 def fixed_code(codes):
@@ -694,6 +723,7 @@ def run(folder, table, extra_ratios=()):
                       prefix + "start_offset_ps": settled["start_offset_ps"],
                       prefix + "count_error": checked["count_error"],
                       prefix + "check_drift_ppm_per_ns": checked["check_drift_ppm_per_ns"],
+                      prefix + "check_open_drift_ppm_per_ns": checked["check_open_drift_ppm_per_ns"],
                       prefix + "pump_code": other.pump_code,
                       prefix + "settling_cpu_minutes": settled["cpu_minutes"],
                       prefix + "check_cpu_minutes": checked["check_cpu_minutes"]})
@@ -709,11 +739,13 @@ RUNS = {name: "settling" for name in ("lock_error_ps", "sign_flips", "sign_flips
                                       "start_phase_ps", "vctrl_excursion_mv", "spur_dbc", "settling_count_error")}
 RUNS.update({name: "transistor check" for name in ("count_error", "power_mw", "step_correction_pct",
                                                    "check_start_error_ps", "check_vctrl_excursion_mv")})
-RUNS["check_drift_ppm_per_ns"] = "open-loop transistor run before the check, from the last code change"
+RUNS["check_drift_ppm_per_ns"] = "transistor check"
+RUNS["check_open_drift_ppm_per_ns"] = "open-loop transistor"
 RUNS.update({f"n8_{name}": f"N = 8 {run}" for name, run in (("lock_error_ps", "settling"), ("sign_flips", "settling"),
                                                             ("start_offset_ps", "settling"),
                                                             ("count_error", "transistor check"))})
-RUNS["n8_check_drift_ppm_per_ns"] = "N = 8 open-loop transistor run before the check"
+RUNS["n8_check_drift_ppm_per_ns"] = "N = 8 transistor check"
+RUNS["n8_check_open_drift_ppm_per_ns"] = "N = 8 open-loop transistor"
 
 
 def report(found):

@@ -222,3 +222,24 @@ def test_integral_state_reads_the_code_and_its_dither():
     bits.append(np.where((t > 2e-9) & (t < 4e-9), 0.7, 0.0))
     assert loop.integral_state(t, bits, times, 0.7) == pytest.approx(80.25)
 
+
+
+def test_closed_drift_takes_out_the_codes_and_vctrl():
+    # A ring 100 ppm a ns fast-rising, with fine 60 to 61 at 10 ns and vctrl 1 mV up from 20 ns
+    codes = {"f_hz": 4.8e9, "fine": 60, "frac": 0.0, "fine_step_hz": 3.5e6, "dither_step_hz": 4e6,
+             "kvp_hz_per_v": 1e9}
+    t = np.linspace(0, 34e-9, 34001)
+    fine = np.where(t < 10e-9, 60, 61)
+    offset = np.where(t < 20e-9, 0.0, 1e-3)
+    frequency = 4.8e9 * (1 + 100e-6 * t * 1e9) + 3.5e6 * (fine - 60) + 1e9 * offset
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(t))])
+    ticks = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    bits = [0.7 * (fine >> k & 1) for k in range(7)] + [np.zeros(t.size)]
+    edges = np.arange(0, 34e-9, 1 / 300e6)
+    assert loop.closed_drift(t, ticks, edges, bits, offset, codes, 0.7) == pytest.approx(100, rel=0.03)
+    steady = 4.8e9 + 3.5e6 * (fine - 60) + 1e9 * offset
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (steady[1:] + steady[:-1]) * np.diff(t))])
+    ticks = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    assert abs(loop.closed_drift(t, ticks, edges, bits, offset, codes, 0.7)) < 1
+    with pytest.raises(loop.LoopError):
+        loop.closed_drift(t, ticks[:20], edges, bits, offset, codes, 0.7)

@@ -2,43 +2,42 @@ Model against the transistor step
 =================================
 
 The ``loop`` bench's transistor check runs ten reference cycles on the whole deck, entered by the
-tracking entry from the settling run's state, and steps the reference 30 ps later at edge 1. The loop
-model repeats the step from the same start state (``compare()`` of ``model/bench.py``), and
-``model_error_pct`` is the largest difference of the two phase errors from edge 1 on, as a share of the
-step. The specification allows 20 %.
+tracking entry from the settling run's state, and steps the reference 30 ps later at its fourth edge
+(edge 3). The loop model repeats the check from the same start (``compare()`` of ``model/bench.py``), and
+``model_error_pct`` is the largest difference of the two phase errors from edge 3 on, as a share of the
+step. The specification allows 20 %, and we aim at 10 %.
 
-We took the responses and tables of the loop runs of the unchanged tree (``signoff sim
-signoff/txpll.toml loop`` at tt, ss and ff) and ran ``python3 model/bench.py compare TABLE RESPONSE``
-on them with the model before and after the changes below. Each compare takes about a CPU second.
+Start of the comparison
+-----------------------
+
+The model starts where the transistors start. It takes from the check its ratio, band, pump code,
+tracking shift, loaded accumulator, the feedback's offset at edge 0 and vctrl as the check measures it
+at edge 0. The ``uic`` start pulls vctrl down and it relaxes to vrest before the loop closes (see the note
+on block runs from the DCO's operating point), so the settling run's vctrl would be the wrong start.
+
+The start frequency is fitted. The model's errors at edges 0 to 2 are close to linear in a small
+frequency error, so two model runs give the slope and a least-squares fit to the check's errors at those
+edges gives the frequency error (``start_frequency_error_mhz``). Edges 0 to 2 come before the step, and
+with the step at edge 1, as before, there was nothing to fit. The model then repeats the step with that
+frequency error added to the DCO of the table.
+
+The pump's gain
+---------------
+
+The model takes the pump's gain as the charge per second of phase error of the detector and pump run at
+the corner (code 6, vctrl held at vrest), as a least-squares slope over its comparisons, and scales the
+current of every code by its ratio to the DC current of code 6 (``pump_charge_ratio`` in the table, and
+``icp_charge_a`` for every code). The loop and model benches print the ratio.
+
+The ratio is not the same over the whole range of errors. In the tt run below the charge per ps over
+I(e − e0), with e0 the zero-charge point, was 0.88 to 0.94 from −3 to 8 ps and 1.15 at −14 ps, where the
+down current dominates, and the slope over −14 to 8 ps gave 1.034. The step drives the feedback up to
+30 ps early, so the detector run now reaches −30 ps.
 
 Results
 -------
 
-.. list-table:: model_error_pct on the same transistor responses (%)
-   :header-rows: 1
-
-   * - Corner
-     - Model before
-     - Model now
-     - Model now, with the check's own drift added
-   * - tt
-     - 19.3
-     - 36.5
-     - 6.6
-   * - ss
-     - 75.8
-     - 102
-     - 4.6
-   * - ff
-     - 39.9
-     - 62.3
-     - 8.2
-
-The last column is a diagnosis only. It adds to the model a DCO drift fitted on the transistor run
-itself (see below), which the model must not do in sign-off. It shows that once the drift is out of the
-way the model follows the transistors to within 9 % of the step at every corner.
-
-.. list-table:: Phase errors at tt (ps, fb less ref)
+.. list-table:: Phase errors at tt (ps, fb less ref), ``signoff sim signoff/txpll.toml loop --corner tt`` on the tree of commit f939d7a
    :header-rows: 1
 
    * - Edge
@@ -53,141 +52,43 @@ way the model follows the transistors to within 9 % of the step at every corner.
      - 8
      - 9
    * - transistors
-     - −2.57
-     - −26.53
-     - −20.31
-     - −15.70
-     - −12.64
-     - −10.79
-     - −9.82
-     - −9.57
-     - −9.83
-     - −10.48
-   * - model now
-     - −2.57
-     - −28.00
-     - −20.34
-     - −14.24
-     - −9.68
-     - −6.30
-     - −3.80
-     - −1.94
-     - −0.56
-     - 0.46
-   * - with the drift
-     - −2.57
-     - −28.51
-     - −21.75
-     - −16.84
-     - −13.70
-     - −11.89
-     - −11.08
-     - −11.00
-     - −11.47
-     - −12.34
+     - −2.55
+     - −1.08
+     - −0.38
+     - −32.48
+     - −21.56
+     - −13.59
+     - −11.13
+     - −6.97
+     - −6.89
+     - −4.28
+   * - model
+     - −2.55
+     - −1.20
+     - −0.31
+     - −32.46
+     - −20.95
+     - −12.98
+     - −10.58
+     - −6.41
+     - −6.37
+     - −3.71
 
-What was wrong in the model
----------------------------
+The fitted start frequency error was 0.84 MHz and ``model_error_pct`` came to 2.05 %. Against the code
+run, the check's ring drifted by −1.3 ppm a ns over its ten cycles (``closed_drift()`` of
+``benches/loop.py`` on that run's waveform, which the bench prints as ``check_drift_ppm_per_ns`` from the
+next commit on). Most of that fit comes from the cycles just after the step, where vctrl is 10 mV below
+vrest and the linear Kvp of the table is 2.5 MHz off. The cycles before the step rise by about 5 ppm a ns. Before the runs started from
+the DCO's operating point, the same row gave 30.6, 25.5 and 63.9 % at tt, ss and ff, and the check's ring
+drifted 0.45 to 0.83 MHz a cycle.
 
-Three things belonged to the model, and they are mended in ``model/loop_model.py``.
+What was wrong before
+---------------------
 
-The model released the pump and detector on the rising edge after the divider's release, half a period
-before the logic does. The logic moves ``pump_en`` and ``pfd_rst`` on the falling edge, so a feedback
-edge in the first half of that cycle is never compared. The model now does the same.
-
-The model held the integral path at edge 0. In the logic the mode is already run at edge 0, so the
-accumulator steps there with the sign from before any comparison (0 on transistors at every corner).
-From a whole code with a zero delta-sigma residue, a step down leaves the fine code one lower and the
-dither off for that cycle. The transistor runs show it (fine 52 with the dither off at tt in cycle 0,
-after 53 was loaded), and it moves the feedback at edge 1 by one fine step over a period (2.5 ps at tt,
-2.0 ps at ss and 3.7 ps at ff). Edge 1 now agrees within 1.5 ps at every corner.
-
-The model trimmed its DCO so that the start accumulator gave exactly 4.8 GHz. The check loads the
-settled accumulator rounded to a whole code, so it starts below the code run's 4.8 GHz code and runs
-slow. The model now takes the DCO's frequency from the code run of the table, with the fraction as the
-dither's density.
-
-.. list-table:: Start of the check against the code run
-   :header-rows: 1
-
-   * - Corner
-     - Loaded code
-     - 4.8 GHz code of the code run
-     - Start frequency error (MHz)
-   * - tt
-     - 53
-     - 53.704
-     - −2.57
-   * - ss
-     - 95
-     - 95.899
-     - −2.62
-   * - ff
-     - 87
-     - 87.873
-     - −4.68
-
-Measured from the DCO output of the check (``clk_p``) over the cycle before edge 0 and over cycle 0,
-the transistor frequency was within 1.4 MHz of what the code run predicts for the loaded code and the
-measured vctrl. The old trim put it 2.6 to 4.7 MHz higher. That trim also made up for part of the drift
-below, which is why tt met the limit before.
-
-What belongs to the bench
--------------------------
-
-The transistor check's DCO drifts upward from about 12 ns after power-up. We took the frequency of every
-cycle from ``clk_p`` and subtracted what the table gives for the cycle's fine code, dither bit and mean
-vctrl. What is left is the drift.
-
-.. list-table:: DCO frequency of the check less the table (MHz)
-   :header-rows: 1
-
-   * - Corner
-     - Cycle 0
-     - Cycle 2
-     - Cycle 5
-     - Cycle 8
-     - Fitted over cycles 2 to 8 (MHz a cycle)
-   * - tt
-     - −0.63
-     - 0.47
-     - 2.77
-     - 4.00
-     - 0.74
-   * - ss
-     - 1.32
-     - 4.04
-     - 8.61
-     - 11.27
-     - 1.49
-   * - ff
-     - 0.70
-     - 3.61
-     - 7.89
-     - 10.32
-     - 1.43
-
-vrest and the supply current stay flat over the check (within 1 mV and 0.1 % at ss), so the drift is in
-the ring's bias. It matches the drift that the DCO benches found (period moving by about 7e-5 a
-nanosecond at 8 to 10 ns), where the bias filter capacitors go on charging for microseconds after
-power-up even with ``bias_fast`` bypassing them. The check's edge 0 comes 8.7 ns after power-up. At ss
-the drift outruns the proportional path, which is why the phase error grows after the step there
-(``step_correction_pct`` −14.1).
-
-The bench can remove it in one of two ways. The check can start with the bias filter nodes at their
-settled voltages, or the characterisation can measure the DCO's drift at the same time after power-up
-and put it in the table, from which the model's ``drift_hz_per_cycle`` would take it. The model does not
-fit it to the check's response.
-
-Pump charge
------------
-
-The integral of vctrl less vrest over each cycle of the check, divided by R, is the pump's net charge.
-For the comparisons of 10 to 28 ps after the step it came to 0.44 to 0.69 times Icp (e −
-``pfd_offset_s``) of the table, while the detector run of the table gives 0.86 to 1.15 times over −14 to
-8 ps (1.52 at −14 ps at ss). With the table's charge and the drift added, the model's errors still agree
-with the transistors' within 9 %, so the loop gain of the check (Kvp R Q) is close to the table's and the
-model keeps the table's pump. The check saves no pump current, so we could not tell whether vctrl less
-vrest is the voltage that the varactors see. Note also that the table takes ``pfd_offset_s`` at a period
-of 1.2 ns and the loop runs at 3.33 ns, so any charge that the pump leaks over the period is scaled by
-2.8 in the loop.
+Three faults of the model were mended first, on the responses of the earlier runs. The model released the
+pump and detector on the rising edge after the divider's release, half a period before the logic does.
+It held the integral path at edge 0, where the logic already steps with the sign from before any
+comparison. And it trimmed its DCO so that the start accumulator gave exactly 4.8 GHz, where the check
+loads the settled accumulator rounded to a whole code. What was left was the drift of the transistor
+ring, which no model fitted to its blocks can follow, since the block runs and the check all started
+with the bias filters empty.
