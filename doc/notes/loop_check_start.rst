@@ -33,3 +33,12 @@ below the code search's 4.8 GHz code (see the note on the fine fraction), and th
 of the frequency that the transistor ring gives for it. A start state that also carried the accumulator at
 which the settling loop was locked (the model's ``locked_accumulator``) gave 30.2 % instead of 40.7 % in
 a rerun of the comparison alone.
+
+Fix
+---
+
+Both attempts above started under ``uic`` with only a few nodes preset, so every capacitor to vdd, and the
+filter capacitor that the replica's follower charges, started from the wrong charge. The check now starts
+with every node of the DCO at its DC operating point (see the note on block runs and loop decks from the
+DCO's operating point), and the table comes from runs that start the same way. At tt the check's ring then
+follows the code run to within 0.4 MHz before the step, and ``model_error_pct`` fell to 2.05 %.

@@ -40,9 +40,11 @@ at the tracking entry).
 
 The predicted lock is the accumulator at which the behavioural oscillator runs at N times the
 reference with vctrl held off vrest by the pump's net charge at the flop's decision point, the charge
-gain times the flop's offset less the pump's. With the tracking shift of 10 a walk of a tenth of a code
-takes about 100 cycles, which the margin covers. The transistor runs start from the DCO's operating point
-(see the note on block runs and loop decks from the DCO's operating point).
+gain times the flop's offset less the pump's. At tt the settling loop held 59.40 codes from its 20th
+cycle on against a predicted 59.37 (``signoff sim signoff/txpll.toml loop --corner tt`` on the tree of
+commit f939d7a). With the tracking shift of 10 a walk of 0.06 code takes about 60 cycles, which the
+margin covers. The transistor runs start from the DCO's operating point (see the note on block runs and
+loop decks from the DCO's operating point).
 
 Each run is preceded by a short run with pump code 0 that stops a period after the release. It gives the
 first feedback edge and the reference buffer's delay, and the real run places its next reference edge so
@@ -53,7 +55,7 @@ logic releases the detector on another edge than the last of the 14.
 =================== ================================================ ==========================================
 Run                 Start                                            Length
 =================== ================================================ ==========================================
-settling            predicted lock to 2^-12 (FINE and FINE_FRAC),    pull-in of 30 cycles, a margin of 100
+settling            predicted lock to 2^-12 (FINE and FINE_FRAC),    pull-in of 30 cycles, a margin of 60
                     reference 200 ps ahead of the feedback           for the walk to the flop's decision point
                                                                      and 20 final cycles, then a 30 ps later
                                                                      reference and 40 cycles more
