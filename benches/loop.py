@@ -48,8 +48,9 @@ BENCH_CELLS = ["INVx2_ASAP7_75t_R", "INVx4_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 LEVELS = [ROOT / "spice" / name for name in ("dco.sp", "divider.sp", "txpll.sp")]
 BEHAVIOURAL = [HERE / "loop_oscillator.sp", HERE / "loop_divider.sp"]
 DROPPED = ("xconvert", "xbuffer_p", "xbuffer_n")
-# blocks of the txpll level left out of the DCO's operating point, which ngspice finds only without them
-NOT_IN_OPERATING_POINT = ("xdivider", "xpfd", "xflop", "xpump")
+# The DCO's operating point is solved with these lines of the txpll level and its wire loads alone, since
+# ngspice finds none with the divider, detector, pump and their gates.
+IN_OPERATING_POINT = ("xdco", "xconvert", "xbuffer_p", "xbuffer_n", "rzero", "cripple")
 
 
 class LoopError(RuntimeError):
@@ -176,8 +177,8 @@ def operating_point_deck(paths, ports, codes, fine, parameters):
     body = re.search(r"(?ims)^\.subckt\s+txpll\s.*?\n(.*?)^\.ends", text)
     if not body:
         raise LoopError("spice/txpll.sp holds no subcircuit txpll")
-    kept = [line for line in body[1].split("\n")
-            if not (line.split() and line.split()[0].lower() in NOT_IN_OPERATING_POINT)]
+    kept = [line for line in body[1].split("\n") if line.split() and (
+        line.split()[0].lower() in IN_OPERATING_POINT or line.split()[0].lower().startswith("cw_"))]
     levels = {"range0": codes["range"] & 1, "range1": codes["range"] >> 1 & 1, "dither": 0, "bias_fast": 1}
     levels.update({f"coarse{k}": int(k < codes["coarse"]) for k in range(31)})
     levels.update({f"fine{k}": fine >> k & 1 for k in range(7)})
@@ -194,7 +195,7 @@ def operating_point_deck(paths, ports, codes, fine, parameters):
 def loop_node(node, ports):
     """Name in the loop deck of a node of the operating point deck, or None for one that the logic drives."""
     if node in ports:
-        return None if node in LOGIC_OUTPUTS or node in ("vss", "vctrl") else node
+        return None if node in logic_outputs(ports) or node in ("vss", "vctrl") else node
     return f"xpll.{node}"
 
 
@@ -275,10 +276,16 @@ SAVED = (["v(ref)", "v(fb)", "v(vctrl)", "v(early)", "v(pump_en)", "v(div_rst)",
          [f"v(coarse{k})" for k in range(31)])
 
 
+def logic_outputs(ports):
+    """The logic's outputs in the order of its output vector, the pump probe last where the PLL has one."""
+    return LOGIC_OUTPUTS + (["pump_probe"] if "pump_probe" in ports else [])
+
+
 def deck(paths, level, ports, load_ff, edges, stop, vctrl, ratio, state="", extra_saves=()):
     """The loop deck; state holds .ic lines of the DCO's operating point for the transistor level."""
     includes = "\n".join(f".include {path}" for path in paths)
-    digital = " ".join(f"d_{name}" for name in LOGIC_OUTPUTS)
+    outputs = logic_outputs(ports)
+    digital = " ".join(f"d_{name}" for name in outputs)
     if level == "txpll" and not state:
         raise LoopError("the transistor loop needs the DCO's operating point")
     ics = ".ic " + f"v(vctrl)={vctrl:.4f}" + ("\n" + state if state else "")
@@ -306,7 +313,7 @@ aadc [ref fb early rst_n start] [d_ref d_fb d_early d_rst_n d_start] to_logic
 alogic [d_ref d_fb d_early d_rst_n d_start]
 + [{digital}] logic
 adac [{digital}]
-+ [{" ".join(LOGIC_OUTPUTS)}] to_analog
++ [{" ".join(outputs)}] to_analog
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=15p t_fall=15p
 .model logic d_cosim simulation="ivlng" sim_args=["txpll_ctrl.vvp"] delay=10p

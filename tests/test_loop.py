@@ -180,8 +180,14 @@ def test_operating_point_deck_holds_the_codes_and_leaves_out_the_loop_blocks():
     assert "vhold_fine4 fine4 0 {1*vdd}" in lines and "vhold_fine0 fine0 0 {0*vdd}" in lines
     names = [line.split()[0] for line in lines if line.strip()]
     assert "xdco" in names and "rzero" in names
-    for gone in loop.NOT_IN_OPERATING_POINT:
+    for gone in ("xdivider", "xpfd", "xflop", "xpump"):
         assert gone not in names
+
+
+def test_logic_outputs_take_the_pump_probe_last_where_the_pll_has_it():
+    assert loop.logic_outputs(["ref", "vdd"]) == loop.LOGIC_OUTPUTS
+    assert loop.logic_outputs(["ref", "pump_probe", "vdd"]) == loop.LOGIC_OUTPUTS + ["pump_probe"]
+    assert loop.loop_node("pump_probe", ["pump_probe"]) is None
 
 
 # settling level
