@@ -424,9 +424,9 @@ class Bench:
 
 CODE_BITS = ["v(range0)", "v(range1)", "v(dither)"] + [f"v(coarse{k})" for k in range(31)] + [
     f"v(fine{k})" for k in range(7)]
-# Under uic the devices' own charges start from zero and pull vctrl and vrest down by about 0.15 V, which
-# they recover with R times the vctrl capacitance (about 1 ns), so the drift window starts 4 ns after the
-# last code change and vctrl's share of the frequency is taken out.
+# Under uic the devices' own charges start from zero and pull vctrl and vrest down by tenths of a volt,
+# which they recover with R times the vctrl capacitance (about 1 ns), so the drift window starts 4 ns
+# after the last code change and vctrl's share of the frequency is taken out.
 DRIFT_GUARD = 4e-9
 DRIFT_TICKS = 8
 

@@ -191,3 +191,13 @@ def test_operating_point_of_a_garbled_raw_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.spice, "run", lambda deck, folder, name: (tmp_path / f"{name}.raw").write_text("garbled"))
     with pytest.raises(Error):
         ch.operating_point("deck", tmp_path, "op")
+
+
+def test_operating_point_reads_node_voltages_and_skips_inner_and_branch_vectors(tmp_path, monkeypatch):
+    raw = "\n".join(["Title: op", "Plotname: Operating Point", "Flags: real", "No. Variables: 5", "No. Points: 1",
+                     "Variables:", "\t0\tv(vdd)\tvoltage", "\t1\tv(xdco.xbias.vbn_filter)\tvoltage",
+                     "\t2\tn.xdco.xvaractor1.n2#di\tvoltage", "\t3\tvsupply#branch\tcurrent",
+                     "\t4\tv(outp)\tvoltage", "Values:", " 0\t0.7", "\t0.3514", "\t0.02", "\t-1e-3", "\t0.6367", ""])
+    monkeypatch.setattr(ch.spice, "run", lambda deck, folder, name: (tmp_path / f"{name}.raw").write_text(raw))
+    state = ch.operating_point("deck", tmp_path, "op")
+    assert state == {"vdd": 0.7, "xdco.xbias.vbn_filter": 0.3514, "outp": 0.6367}
