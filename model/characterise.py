@@ -243,7 +243,7 @@ def divider_lines(ports, ratio):
             raise CharacterisationError(f"divider port {port} has no stimulus")
     nets = ["osc" if port == "clk" else port for port in ports]
     lines.append(f"xdivider {' '.join(nets)} divider")
-    lines.append("cw_fb fb vss {cwire*cscale}")
+    lines.append("cw_fb fb vss {cwire*max(cscale, 1)}")
     return "\n".join(lines)
 
 

@@ -57,3 +57,11 @@ stayed (1.7589 GHz at fine 0, 1.4928 GHz at fine 127). The ring at that code is 
 differential swing of 53 mV against about 250 mV at every other code, and its period grows after the
 fine step. The runs now fail on a swing under 100 mV and name the code. This is a fault of the DCO at
 ss, and the table of that corner is not made from the work tree until it is mended.
+
+Wire loads under 0.15 fF at ff
+------------------------------
+
+The local nets of the sweep and detector decks carried ``cwire*cscale``, which is 0.12 fF at ff, under
+the 0.15 fF that the specification puts on every local net. They now carry ``cwire*max(cscale, 1)``, so
+the wire load follows the capacitor spread upward only. The nets inside the leaf cells and the txpll
+level still scale with ``cscale``.
