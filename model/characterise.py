@@ -31,8 +31,8 @@ FINE_MID = 64
 MEASURED_COARSE = (0, 31)
 KVP_STEP = 0.02
 EDGE = 20e-12
-# The sweeps start from the DC operating point, so the bias is settled. The kicked ring needs about 2.5 ns
-# to reach its own swing and frequency (within 0.2 MHz at tt).
+# The sweeps start from the DC operating point, so the bias is settled. The kicked ring is within 0.2 MHz
+# of its frequency about 2 ns later at tt, once vrest has recovered from the uic start.
 STARTUP = 3.0e-9
 RANGE_SETTLE = 0.8e-9
 SETTLE = 0.2e-9
