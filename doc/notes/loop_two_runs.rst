@@ -95,16 +95,42 @@ the model repeats for the agreement row.
 Run time
 --------
 
-A run at tt with the fraction loaded (``signoff sim signoff/txpll.toml loop --corner tt``, table read
-from the cache) took 12.9 CPU minutes: 7.1 for the settling run with its open-loop run (191 cycles after
-closing) and 5.1 for the transistor check with its open-loop run. The settling run needs the 2 ps step
-limit (see the note on its time step) and cost about 2 CPU seconds a cycle on a quieter machine than the
-earlier runs. The whole deck holds 585 devices and costs about 50 CPU seconds a cycle, against 14 for
-the 500 devices of the first loop. Both were measured with other benches running on the machine.
+The bench characterises its own corner first. In the run at tt (``signoff sim signoff/txpll.toml loop
+--corner tt`` on the tree of commit f939d7a, with the settling margin still at 100 cycles) it took
+15.3 CPU minutes in all.
+
+======================================== ============
+Stage                                    CPU minutes
+======================================== ============
+characterisation (bands, code run,       3.12
+pump, detector)
+settling run with its open-loop run      6.53
+transistor check with its open-loop run  4.86
+======================================== ============
+
+The settling run needs the 2 ps step limit (see the note on its time step). The whole deck holds 586
+devices.
 
 Whole loop
 ----------
 
-``python3 benches/loop.py --whole`` runs the old single run on the whole transistor deck with the same
-sequence and lengths. ``make loop`` runs it through ``signoff sim`` at one corner (``CORNER=tt`` by
-default). It is the main job and stays outside CI.
+``python3 benches/loop.py --whole`` runs the settling sequence on the whole transistor deck, from the
+DCO's operating point, with the same lengths. ``make loop`` runs it through ``signoff sim`` at one
+corner (``CORNER=tt`` by default). It is the main job and stays outside CI.
+
+================================ ========= ==================================================
+Figure (``make loop CORNER=tt``) Value     Note
+================================ ========= ==================================================
+lock error, final 20 cycles      2.90 ps   after the 30 ps step at cycle 151
+sign changes, final 20 cycles    12        12 before the step as well
+start offset                     −1.1 ps   reference 200 ps ahead at closing
+reference spur                   −58.6 dBc from ``clk_p`` over the final 20 cycles
+count error                      0
+power                            4.39 mW   logic not included
+CPU time                         68.4 min  ``/usr/bin/time``, 68.5 min for the whole make
+================================ ========= ==================================================
+
+The run was made on the tree of commit a45389f, the bias of the branch before its filters got their own
+charging paths. The phase error fell from 199 ps to within 3.6 ps by cycle 17 and then held a pattern
+between −0.3 and −3.6 ps, set by the dither, for the rest of the 190 cycles. The last run from a cold
+power-up walked from −3 to −138 ps over 180 cycles with no sign change, because the ring drifted.
