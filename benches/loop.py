@@ -535,13 +535,17 @@ def behavioural_accumulator(codes, frequency):
     """Accumulator (codes) at which the behavioural oscillator runs at frequency, vctrl at vrest.
 
     Whole codes move it by the fine step and the fraction, as the dither's density, by the dither step.
+    Where the fine step is the larger, some frequencies fall between two codes, and the nearest is taken.
     """
+    found = []
     for fine in range(0, 128):
         base = codes["f_hz"] + codes["fine_step_hz"] * (fine - codes["fine"]) - codes["dither_step_hz"] * codes["frac"]
-        density = (frequency - base) / codes["dither_step_hz"]
-        if 0 <= density < 1:
-            return fine + density
-    raise LoopError(f"no accumulator gives {frequency:.6g} Hz in the behavioural oscillator")
+        density = min(max((frequency - base) / codes["dither_step_hz"], 0.0), 1 - 2 ** -FRACTION_BITS)
+        found.append((abs(frequency - base - density * codes["dither_step_hz"]), fine + density))
+    miss, value = min(found)
+    if miss > codes["fine_step_hz"]:
+        raise LoopError(f"no accumulator gives {frequency:.6g} Hz in the behavioural oscillator")
+    return value
 
 
 def locked_accumulator(table, codes, pump_code):

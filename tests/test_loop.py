@@ -97,6 +97,10 @@ def test_behavioural_accumulator_takes_whole_codes_by_the_fine_step_and_fraction
     assert loop.behavioural_accumulator(codes, 4.8e9 - 0.113 * 3.70e6) == pytest.approx(80.0, abs=1e-9)
     with pytest.raises(loop.LoopError):
         loop.behavioural_accumulator(codes, 6e9)
+    # a fine step larger than the dither step leaves a gap below each whole code, which takes the nearer end
+    wide = dict(codes, fine_step_hz=5e6, frac=0.0)
+    assert loop.behavioural_accumulator(wide, 4.8e9 + 4.5e6) == pytest.approx(81.0)
+    assert loop.behavioural_accumulator(wide, 4.8e9 + 3.9e6) == pytest.approx(81 - 2 ** -12, abs=1e-9)
 
 
 def test_locked_accumulator_sits_below_the_code_when_the_pump_charges_at_the_decision_point():
