@@ -38,13 +38,15 @@ and divider are held and the logic only counts them. The ring starts up in the s
 comes from the logic, whose bias timer holds it high through both runs (see the note on the bias filter
 at the tracking entry).
 
-The predicted lock is the accumulator at which the behavioural oscillator runs at N times the
-reference with vctrl held off vrest by the pump's net charge at the flop's decision point, the charge
-gain times the flop's offset less the pump's. At tt the settling loop held 59.40 codes from its 20th
-cycle on against a predicted 59.37 (``signoff sim signoff/txpll.toml loop --corner tt`` on the tree of
-commit f939d7a). With the tracking shift of 10 a walk of 0.06 code takes about 60 cycles, which the
-margin covers. The transistor runs start from the DCO's operating point (see the note on block runs and
-loop decks from the DCO's operating point).
+The predicted lock is the accumulator at which the behavioural oscillator runs at N times the reference
+with vctrl held off vrest by the pump's net charge at the flop's decision point, the charge gain times
+the flop's offset less the pump's. At tt the settling loop held 59.40 codes from its 20th cycle on
+against a predicted 59.37 (``signoff sim signoff/txpll.toml loop --corner tt`` on the tree of commit
+f939d7a). With the tracking shift of 10 a walk of 0.06 code takes about 60 cycles, which the margin
+covers. The first ss run failed here, because its code run gave a fine step larger than the dither step,
+and the predicted frequency fell in the gap between the top of one code's dither and the next code. The
+nearer end of the gap is now taken. The transistor runs start from the DCO's operating point (see the
+note on block runs and loop decks from the DCO's operating point).
 
 Each run is preceded by a short run with pump code 0 that stops a period after the release. It gives the
 first feedback edge and the reference buffer's delay, and the real run places its next reference edge so
