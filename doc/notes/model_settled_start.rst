@@ -68,3 +68,17 @@ characterisation CPU time                   3.12 min same run (6.4 min from powe
 
 The start-up allowance of the sweeps fell from 7 to 3 ns, since a ring kicked from its operating point
 reaches its swing and frequency in about 2.5 ns at tt and at ss range 0, coarse 0.
+
+Slow corner on the bias with its own filter charging paths
+----------------------------------------------------------
+
+With the bias that charges its filter capacitors by their own paths (merged at commit 49a165e), the ss
+run of the ``loop`` bench gave a ring that still moves. The code run at 4.8 GHz fell from 4823.4 MHz at
+2.7 ns to 4815.7 MHz at 13.9 ns (−126 ppm a ns between its repeated dwells), while the code run at 2.4 GHz
+in range 0 held within 0.5 MHz (−3.7 ppm a ns). The band sweep's repeat of its first dwell (range 0,
+coarse 0, fine 0) came 0.8 ns after the change back from range 3 and read 1381 MHz against 1428 MHz at
+the start, which is −1100 ppm a ns. That figure is the settling of a range change rather than a drift,
+but it also means that the 0.8 ns allowed after each range change is too short on this bias at ss. The
+transistor check's ring drifted −13 ppm a ns against the code run, and ``model_error_pct`` was 7.02 %.
+We have not found which node of the bias moves, since the runs save only the ring and vrest.
+

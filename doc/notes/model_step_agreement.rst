@@ -78,7 +78,10 @@ The fitted start frequency error was 0.84 MHz and ``model_error_pct`` came to 2.
 run, the check's ring drifted by −1.3 ppm a ns over its ten cycles (``closed_drift()`` of
 ``benches/loop.py`` on that run's waveform, which the bench prints as ``check_drift_ppm_per_ns`` from the
 next commit on). Most of that fit comes from the cycles just after the step, where vctrl is 10 mV below
-vrest and the linear Kvp of the table is 2.5 MHz off. The cycles before the step rise by about 5 ppm a ns. Before the runs started from
+vrest and the linear Kvp of the table is 2.5 MHz off. The cycles before the step rise by about 5 ppm a ns. At ss, on the bias with its own filter
+charging paths (commit 49a165e with the fix of the predicted lock), the fitted start error was −2.31 MHz
+and the row gave 7.02 %, the transistors running 1.3 ps further late than the model by edge 9 as the ring
+drifted (−13 ppm a ns). Before the runs started from
 the DCO's operating point, the same row gave 30.6, 25.5 and 63.9 % at tt, ss and ff, and the check's ring
 drifted 0.45 to 0.83 MHz a cycle.
 
