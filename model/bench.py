@@ -147,16 +147,49 @@ def model_bench(folder, table, failures, noise_runs=True):
     except Exception as error:
         failures.append(f"pump codes: {error}")
 
-    try:
-        results = {n: linear.bandwidth_peaking(table, n) for n in RATIOS}
-        for n, (bandwidth, peaking) in results.items():
-            say(f"bw_n{n}_mhz", bandwidth / 1e6)
-            say(f"peaking_n{n}_db", peaking, 3)
-        say("bw_min_mhz", -loop_model.worst({n: -bw for n, (bw, _) in results.items()})[0] / 1e6)
-        say("bw_max_mhz", loop_model.worst({n: bw for n, (bw, _) in results.items()})[0] / 1e6)
-        say("peaking_db", loop_model.worst({n: pk for n, (_, pk) in results.items()})[0], 3)
-    except Exception as error:
-        failures.append(f"bandwidth and peaking: {error}")
+    # jitter estimate, ahead of the bandwidth rows that take its detector jitter
+    detector = None
+    if noise_runs:
+        import noise
+        try:
+            found = noise.jitter(table, folder / "noise")
+            if "jitter_ps" not in found:
+                raise BenchError("noise.jitter gave no jitter_ps")
+            for line in noise.statements(found):
+                print(line)
+            for name, value in found.items():
+                if isinstance(value, (int, float)):
+                    say(name, float(value))
+            detector = found["detector_jitter_high_ps"] * 1e-12, found["detector_jitter_low_ps"] * 1e-12
+        except noise.EstimateRefused as error:
+            # The other rows stand on their own runs. The jitter rows go without a figure, so they fail.
+            print(f"jitter not given: {error}", file=sys.stderr)
+            print("jitter_ps not given: the estimate was refused")
+        except Exception as error:
+            failures.append(f"jitter: {error}")
+    else:
+        print("jitter not estimated: it needs the corner's noise runs")
+        print(f"# bandwidth and peaking at {linear.LOWEST_JITTER_S * 1e12:g} ps of detector jitter, not the estimate's")
+        detector = linear.LOWEST_JITTER_S, linear.LOWEST_JITTER_S
+
+    # bandwidth at the highest detector jitter, peaking and the widest loop at the lowest
+    if detector is None:
+        print("bw_min_mhz, bw_max_mhz and peaking_db not given: they need the estimate's detector jitter")
+    else:
+        try:
+            high, low = detector
+            narrow = {n: linear.bandwidth_peaking(table, n, high) for n in RATIOS}
+            wide = {n: linear.bandwidth_peaking(table, n, low) for n in RATIOS}
+            for n in RATIOS:
+                say(f"bw_n{n}_mhz", narrow[n][0] / 1e6)
+                say(f"bw_wide_n{n}_mhz", wide[n][0] / 1e6)
+                say(f"peaking_n{n}_db", wide[n][1], 3)
+            say("bw_min_mhz", -loop_model.worst({n: -bw for n, (bw, _) in narrow.items()})[0] / 1e6)
+            say("bw_max_mhz", loop_model.worst({n: bw for n, (bw, _) in wide.items()})[0] / 1e6)
+            say("peaking_db", loop_model.worst({n: pk for n, (_, pk) in wide.items()})[0], 3)
+            say("prop_gain_spread_pct", linear.proportional_spread(table, RATIOS)[0], 3)
+        except Exception as error:
+            failures.append(f"bandwidth and peaking: {error}")
 
     try:
         value, (n, step) = lock_figure(table)
@@ -164,24 +197,6 @@ def model_bench(folder, table, failures, noise_runs=True):
         say("lock_time_us", value * 1e6, 3)
     except Exception as error:
         failures.append(f"lock time: {error}")
-
-    if not noise_runs:
-        print("jitter not estimated: it needs the corner's noise runs")
-        return
-    import noise
-    try:
-        found = noise.jitter(table, folder / "noise")
-        if "jitter_ps" not in found:
-            raise BenchError("noise.jitter gave no jitter_ps")
-        for name, value in found.items():
-            if isinstance(value, (int, float)):
-                say(name, float(value))
-    except noise.EstimateRefused as error:
-        # The other rows stand on their own runs. The jitter rows go without a figure, so they fail.
-        print(f"jitter not given: {error}", file=sys.stderr)
-        print("jitter_ps not given: the estimate was refused")
-    except Exception as error:
-        failures.append(f"jitter: {error}")
 
 
 def loop_bench(folder, table, failures):

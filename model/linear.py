@@ -16,8 +16,8 @@ COUNT_SHIFT = loop_model.COUNT_SHIFT
 TRACK_SHIFT = loop_model.TRACK_SHIFT
 PUMP_CODE_TOP = 31
 
-# The sign's gain grows as the detector's jitter falls, so without an estimate we take it at a detector
-# jitter well below any corner's, which gives the most integral gain and the most peaking.
+# The sign's gain grows as the detector's jitter falls. Without the corner's estimate we take it at a
+# detector jitter well below any corner's, which gives the most integral gain and the most peaking.
 LOWEST_JITTER_S = 0.5e-12
 
 GRID_POINTS = 4000
@@ -269,3 +269,15 @@ def over_ratios(table, ratios=RATIOS, jitter_s=None):
         raise LoopError("no divide ratio given")
     bandwidths = [bw for bw, _ in each.values()]
     return min(bandwidths), max(bandwidths), max(peak for _, peak in each.values()), each
+
+
+def proportional_spread(table, ratios=RATIOS):
+    """Kvp Icp R / N (Hz, the proportional step per second of error times f_ref) at each ratio, and its
+    spread in % (largest over smallest, less one)."""
+    each = {}
+    for n in ratios:
+        loop = loop_at(table, n)
+        each[n] = loop.kvp * loop.icp * loop.r / n
+    if not each:
+        raise LoopError("no divide ratio given")
+    return 100 * (max(each.values()) / min(each.values()) - 1), each

@@ -33,12 +33,19 @@ KICK_WIDTH = 1e-12
 KICK_EDGE = 0.2e-12
 KICKS = 20
 KICK_SPACING = 3
-# The kicks step through 1.75 cycles of the table's period rather than one. The ring in this deck runs
-# 0.4 % (tt) and 0.6 % (ff) slower than the table says, and over one cycle that left up to a third of it
-# without a kick. With 1.75 cycles no gap exceeds a tenth of a cycle for period errors up to 1 %.
+# The kicks step through 1.75 cycles of the period rather than one. A period error of 0.4 % over the
+# kicks' 61 periods left up to a third of the cycle without a kick, and with 1.75 cycles no gap exceeds
+# a tenth of a cycle for period errors up to 1 %.
 KICK_SWEEP = 1.75
 KICK_SETTLE = 1.6
-STARTUP = 4e-9
+STARTUP = 1.2e-9
+# Start pulse into outp, at the DC operating point
+START_CHARGE = 5e-15
+START_AT = 20e-12
+START_WIDTH = 20e-12
+# The ring from its DC point runs a few per cent off a table taken after a cold power-up, so a short run
+# without kicks gives the period that the kick times are set from.
+PERIOD_RUN_PERIODS = 10
 CLEAN_PERIODS = 12
 AFTER_PERIODS = 8
 STEP_LIMITS = (2e-12, 1.5e-12, 1e-12)
@@ -67,7 +74,12 @@ HALVES_DB = 1.0
 
 # Sources that the runs do not give
 REFERENCE_FLOOR_DBC = -150.0
-FOM_RANGE = (-165.0, -150.0)
+# No ring or RC oscillator gets below L = 7.33 kT/P (f0/f)^2, so a figure of merit beyond
+# 10 log(7.33 kT / 1 mW) means a broken run. A poorer figure is a poorer ring and only raises the estimate.
+RING_BOUND = 7.33
+# The model cards carry no flicker parameters, so BSIM-CMG's defaults give the flicker.
+DEFAULT_FLICKER = "NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7"
+ASSUMED_CORNER_HZ = 3e6
 # Divider, PFD and flop are not simulated for noise. Each gate on the path from the DCO edge to the
 # decision adds kT/C of its switching node over its edge rate, and these are the counts we take.
 PATH_GATES = 12
@@ -226,6 +238,13 @@ def kick_source(times, charge):
     return "ikick 0 outp pwl(" + " ".join(points) + ")"
 
 
+def start_source():
+    amplitude = START_CHARGE / START_WIDTH
+    points = [0, 0, START_AT, 0, START_AT + KICK_EDGE, amplitude, START_AT + START_WIDTH, amplitude,
+              START_AT + START_WIDTH + KICK_EDGE, 0]
+    return "istart 0 outp pwl(" + " ".join(f"{value:.6g}" for value in points) + ")"
+
+
 def step_sources(first, second):
     """PWL of the series sources: vbn of the stages steps at first, vbp at second."""
     return tuple(f"pwl(0 0 {when:.6e} 0 {when + 20e-12:.6e} {STEP_VOLTS:.4g})" for when in (first, second))
@@ -241,8 +260,9 @@ def transient(run, table, name, stop, kicks, steps):
     for limit in STEP_LIMITS:
         deck = fill("noise_ring.sp", {
             "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
-            "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=True),
-            "DCO": instance(run.probe, steps), "KICKS": kicks, "STOP": f"{stop:.6e}", "MAXSTEP": f"{limit:.3g}",
+            "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False),
+            "DCO": instance(run.probe, steps), "START": start_source(), "KICKS": kicks,
+            "STOP": f"{stop:.6e}", "MAXSTEP": f"{limit:.3g}",
             "DATA": f"{name}.txt", "COLUMNS": " ".join(columns), "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}",
             "CRIPPLE": f"{linear.table_number(table, 'cr_f'):.6g}"})
         (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -336,6 +356,22 @@ def slope_agreement(t, kicked, kicks, sensitivity):
     return float(np.corrcoef(slope, sensitivity)[0, 1])
 
 
+def ring_drift(edges, before, after):
+    """Frequency drift of the ring (ppm a ns) from the clean windows on either side of the kicks, which
+    move its phase but not its frequency, and the span (s) between the windows' middles."""
+    frequencies, middles = [], []
+    for start, stop in (before, after):
+        inside = edges[(edges >= start) & (edges < stop)]
+        if inside.size < 3:
+            raise NoiseError(f"{inside.size} edges from {start:.4g} to {stop:.4g} s, too few for the drift")
+        frequencies.append((inside.size - 1) / (inside[-1] - inside[0]))
+        middles.append(0.5 * (inside[0] + inside[-1]))
+    span = middles[1] - middles[0]
+    if not span > 0:
+        raise NoiseError("the window after the kicks does not follow the one before")
+    return 1e6 * (frequencies[1] / frequencies[0] - 1) / (span * 1e9), span
+
+
 def largest_gap(phases):
     """Largest distance between neighbouring kick phases, across the wrap as well (cycles)."""
     ordered = np.sort(np.asarray(phases, dtype=float) % 1.0)
@@ -405,7 +441,11 @@ def impulse(run, table):
     begun = child_seconds()
     codes = run.codes
     expected = linear.fine_frequency(linear.table_bands(table)[codes["range"]][codes["coarse"]], codes["fine"])
-    nominal = 1 / expected
+
+    # period of the settled ring
+    t, waves = transient(run, table, "period", STARTUP + (PERIOD_RUN_PERIODS + 1) / expected, "", None)
+    nominal = steady_period(rising_edges(t, waves), STARTUP, math.inf)
+
     clean = (STARTUP, STARTUP + CLEAN_PERIODS * nominal)
     kicks = clean[1] + nominal * (np.arange(KICKS) * KICK_SPACING + (np.arange(KICKS) + 0.5) * KICK_SWEEP / KICKS)
     after = (kicks[-1] + (KICK_SPACING + 0.5) * nominal, kicks[-1] + (KICK_SPACING + 0.5 + AFTER_PERIODS) * nominal)
@@ -416,6 +456,7 @@ def impulse(run, table):
     edges = rising_edges(t, waves)
     phases, sensitivity, period, residual = kick_sensitivity(edges, kicks, KICK_CHARGE, clean, after)
     agreement = slope_agreement(t, waves["v(outp)"], kicks, sensitivity)
+    drift, drift_window = ring_drift(edges, clean, after)
 
     # held states over the last cycle of the clean window
     start = edges[edges < kicks[0]][-2]
@@ -431,7 +472,8 @@ def impulse(run, table):
     supply = window_mean(t, waves["supply"], *clean)
     run.seconds["impulse"] = child_seconds() - begun
     return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "kick_residual_s": residual,
-            "kick_slope_agreement": agreement, "states": states, "state_phases": (np.arange(PHASES) + 0.5) / PHASES,
+            "kick_slope_agreement": agreement, "drift_ppm_per_ns": drift, "drift_window_s": drift_window,
+            "table_frequency_hz": expected, "states": states, "state_phases": (np.arange(PHASES) + 0.5) / PHASES,
             "gain_vbn_hz_per_v": gain_n, "gain_vbp_hz_per_v": gain_p, "bias_moves_v": moves, "supply_a": supply}
 
 
@@ -717,6 +759,32 @@ def figure_of_merit(l_dbc, f0, offset, power_w):
     return l_dbc - 20 * math.log10(f0 / offset) + 10 * math.log10(power_w / 1e-3)
 
 
+def fom_bound(kelvin):
+    """Best figure of merit (dBc/Hz) that any ring can reach at this temperature."""
+    if not kelvin > 0:
+        raise NoiseError(f"temperature of {kelvin} K")
+    return dbc(RING_BOUND * BOLTZMANN * kelvin / 1e-3)
+
+
+def flicker_corner(ring):
+    """1/f^3 corner (Hz) of the ring's own devices, where their flicker meets their white noise."""
+    white, flicker = ring
+    total = sum(white.values())
+    if not total > 0:
+        raise NoiseError("the ring has no white noise")
+    return sum(flicker.values()) / total
+
+
+def with_corner(ring, corner_hz):
+    """The ring's sums with the flicker scaled to a 1/f^3 corner of corner_hz, each device's share kept."""
+    white, flicker = ring
+    total = sum(flicker.values())
+    if total > 0:
+        scale = corner_hz * sum(white.values()) / total
+        return white, {device: value * scale for device, value in flicker.items()}
+    return white, {device: value * corner_hz for device, value in white.items()}
+
+
 def dbc(value):
     return 10 * math.log10(value)
 
@@ -936,11 +1004,17 @@ def estimate(table, found, folder):
     with_bias = alone + float(fm_phase_noise(bias["frequency_hz"], bias["fm_hz2_per_hz"], OFFSET_HZ))
     power = found["supply_a"] * found["vdd"]
     fom = figure_of_merit(dbc(alone), f0, OFFSET_HZ, power)
+    bound = fom_bound(kelvin(table))
 
     # through the loop, with the sign's gain at the detector jitter that the loop gives itself
     densities = sources(table, linear.loop_at(table, RATIO), ring, bias, found["pump"], f0)
     loop = settle_loop(table, densities)
     each, frequencies, output = budget(loop, densities)
+
+    # the same with the ring's flicker at the assumed corner
+    assumed = sources(table, loop, with_corner(ring, ASSUMED_CORNER_HZ), bias, found["pump"], f0)
+    loop_assumed = settle_loop(table, assumed)
+    each_assumed, _, _ = budget(loop_assumed, assumed)
 
     white, flicker = ring
     devices = {device: white[device] + flicker[device] / OFFSET_HZ for device in white}
@@ -958,27 +1032,48 @@ def estimate(table, found, folder):
               "bias_share_at_offset": {name: value / bias_total for name, value in
                                        sorted(shares.items(), key=lambda item: -item[1])[:8]},
               "jitter_ps": {name: value * 1e12 for name, value in each.items()},
+              "jitter_flicker3mhz_ps": {name: value * 1e12 for name, value in each_assumed.items()},
               "seconds": found["seconds"]}
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / "noise.json").write_text(json.dumps(detail, indent=1))
 
     figures = {"jitter_ps": each["total"] * 1e12}
     figures.update({f"jitter_{name}_ps": each[name] * 1e12 for name in NAMES})
-    figures.update({"dco_pn_1mhz_dbc": dbc(alone), "dco_pn_bias_1mhz_dbc": dbc(with_bias), "dco_fom_dbc": fom,
-                    "dco_freq_ghz": f0 / 1e9, "dco_power_mw": power * 1e3,
+    figures.update({"jitter_flicker3mhz_ps": each_assumed["total"] * 1e12,
+                    "jitter_flicker3mhz_dco_ps": each_assumed["dco"] * 1e12,
+                    "ring_flicker_corner_khz": flicker_corner(ring) / 1e3,
+                    "dco_pn_1mhz_dbc": dbc(alone), "dco_pn_bias_1mhz_dbc": dbc(with_bias),
+                    "ring_fom_dbc_hz": fom, "ring_fom_bound_dbc_hz": bound,
+                    "dco_freq_ghz": f0 / 1e9, "dco_table_freq_ghz": found["table_frequency_hz"] / 1e9,
+                    "dco_power_mw": power * 1e3,
                     "gain_vbn_ghz_per_v": found["gain_vbn_hz_per_v"] / 1e9,
                     "gain_vbp_ghz_per_v": found["gain_vbp_hz_per_v"] / 1e9,
-                    "detector_jitter_ps": loop.jitter_s * 1e12, "noise_pump_code": found["pump_code"],
-                    "noise_step_limit_ps": found["step_limit_s"] * 1e12})
+                    "detector_jitter_low_ps": loop.jitter_s * 1e12,
+                    "detector_jitter_high_ps": loop_assumed.jitter_s * 1e12,
+                    "noise_pump_code": found["pump_code"], "noise_step_limit_ps": found["step_limit_s"] * 1e12,
+                    "noise_drift_ppm_per_ns": found["drift_ppm_per_ns"],
+                    "noise_drift_window_ns": found["drift_window_s"] * 1e9})
     figures.update(checks)
 
-    # A figure of merit outside the usual range of rings points at the sensitivity or the noise runs, so
-    # the estimate is refused, with what it found.
-    if not FOM_RANGE[0] <= fom <= FOM_RANGE[1]:
+    if fom < bound:
         found_text = ", ".join(f"{name} {value:.4g}" for name, value in figures.items())
-        raise EstimateRefused(f"figure of merit {fom:.1f} dBc/Hz outside {FOM_RANGE[0]} to {FOM_RANGE[1]}, so the "
-                         f"estimate is not trusted ({found_text})")
+        raise EstimateRefused(f"ring figure of merit {fom:.1f} dBc/Hz beyond the bound of any ring, {bound:.1f} "
+                              f"dBc/Hz at {kelvin(table) - 273.15:g} C, so a run is broken ({found_text})")
     return figures
+
+
+def statements(figures):
+    """Lines that say what the figures assume, printed beside them."""
+    return [f"# flicker: the model cards carry none, so BSIM-CMG's defaults ({DEFAULT_FLICKER}) give the ring a "
+            f"1/f^3 corner at {figures['ring_flicker_corner_khz']:.3g} kHz; jitter_ps is the estimate from these "
+            "simulated sources",
+            f"# jitter_flicker3mhz_ps is not simulated: it assumes a ring 1/f^3 corner of "
+            f"{ASSUMED_CORNER_HZ / 1e6:g} MHz (the devices' flicker scaled, every other source as simulated)",
+            f"# bandwidth_low takes the detector jitter at the assumed corner ({figures['detector_jitter_high_ps']:.3g} "
+            f"ps), peaking and bandwidth_high the one from the simulated sources "
+            f"({figures['detector_jitter_low_ps']:.3g} ps)",
+            f"# ring drift over the kick run: {figures['noise_drift_ppm_per_ns']:.3g} ppm/ns between windows "
+            f"{figures['noise_drift_window_ns']:.3g} ns apart, from the DC operating point"]
 
 
 def jitter(table, folder, setup_=None):
@@ -1008,6 +1103,8 @@ def main():
         found = jitter(table, args.folder, where)
     except (OSError, ValueError, NoiseError, linear.LoopError, spice.SpiceError) as error:
         raise SystemExit(f"noise: {error}")
+    for line in statements(found):
+        print(line)
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
 

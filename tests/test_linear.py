@@ -169,3 +169,80 @@ def test_garbled_table_fails(change):
 def test_target_out_of_every_range_fails():
     with pytest.raises(linear.LoopError):
         linear.logic_codes(table(), 70)
+
+
+# Spread of the proportional gain
+
+@pytest.mark.parametrize("ratios", [[8, 9, 10], [10, 9, 8]])
+def test_proportional_spread_either_order(monkeypatch, ratios):
+    gains = {8: 1.0, 9: 1.25, 10: 1.1}
+    monkeypatch.setattr(linear, "loop_at", lambda table_, n: linear.Loop(
+        f_ref=300e6, n=n, kvp=1e9, icp=gains[n] * n * 1e-13, r=1e4, c=1e-13, step_hz=1e6))
+    spread, each = linear.proportional_spread({}, ratios)
+    assert spread == pytest.approx(25.0)
+    assert each[9] == pytest.approx(1.25e9 * 1e-13 * 1e4 * 9 / 9)
+
+
+def test_proportional_spread_of_a_table():
+    spread, each = linear.proportional_spread(table())
+    loop = linear.loop_at(table(), 12)
+    assert each[12] == pytest.approx(loop.kvp * loop.icp * loop.r / 12)
+    assert spread == pytest.approx(100 * (max(each.values()) / min(each.values()) - 1))
+    assert spread > 0
+
+
+# Bandwidth rows of the model bench at the estimate's detector jitter
+
+def bench_with_estimate(monkeypatch, estimate):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import bench
+    import noise
+    monkeypatch.setattr(noise, "jitter", estimate)
+    calls = []
+
+    def rows(table_, n, jitter_s=None):
+        calls.append((n, jitter_s))
+        # the loop narrows as the jitter grows, and ratio 8 is the narrowest
+        return 10e6 * (1 + 0.01 * n) * 1e-12 / jitter_s, 0.5 * 1e-12 / jitter_s
+
+    monkeypatch.setattr(linear, "bandwidth_peaking", rows)
+    monkeypatch.setattr(linear, "proportional_spread", lambda table_, ratios: (12.5, {}))
+    monkeypatch.setattr(bench, "pump_codes", lambda table_: {8: 9})
+    monkeypatch.setattr(bench, "icp_headroom", lambda table_, codes: 2.0)
+    monkeypatch.setattr(bench, "lock_figure", lambda table_: (1e-6, (8, 0)))
+    return bench, calls
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
+
+
+def test_bench_takes_bandwidth_low_at_the_high_jitter(monkeypatch, tmp_path, capsys):
+    estimate = {"jitter_ps": 1.7, "detector_jitter_high_ps": 2.0, "detector_jitter_low_ps": 1.0,
+                "ring_flicker_corner_khz": 21.0, "noise_drift_ppm_per_ns": 0.1, "noise_drift_window_ns": 14.0}
+    bench, calls = bench_with_estimate(monkeypatch, lambda table_, folder: dict(estimate))
+    failures = []
+    bench.model_bench(tmp_path, {}, failures)
+    printed = figures_of(capsys.readouterr().out)
+    assert not failures
+    assert {jitter for _, jitter in calls} == {2e-12, 1e-12}
+    assert printed["bw_min_mhz"] == pytest.approx(10 * 1.08 / 2)
+    assert printed["bw_max_mhz"] == pytest.approx(10 * 1.16)
+    assert printed["peaking_db"] == pytest.approx(0.5)
+    assert printed["detector_jitter_high_ps"] == 2.0 and printed["detector_jitter_low_ps"] == 1.0
+    assert printed["prop_gain_spread_pct"] == 12.5
+
+
+def test_bench_without_an_estimate_gives_no_bandwidth(monkeypatch, tmp_path, capsys):
+    import noise
+
+    def refused(table_, folder):
+        raise noise.EstimateRefused("ring figure of merit beyond the bound")
+
+    bench, calls = bench_with_estimate(monkeypatch, refused)
+    failures = []
+    bench.model_bench(tmp_path, {}, failures)
+    printed = figures_of(capsys.readouterr().out)
+    assert not calls
+    assert not {"jitter_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db"} & set(printed)
+    assert printed["lock_time_us"] == 1

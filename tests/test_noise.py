@@ -386,14 +386,15 @@ def measured(white):
             "bias": {"frequency_hz": np.geomspace(1e3, 1e9, 31), "fm_hz2_per_hz": np.full(31, 1e2), "share": {}},
             "pump": {"d": (1e-22, 0.0)}, "pump_code": 8, "supply_a": 3e-3 / 0.7, "vdd": 0.7, "corner": "tt",
             "gain_vbn_hz_per_v": 20e9, "gain_vbp_hz_per_v": -30e9, "step_limit_s": 2e-12,
-            "kick_residual_s": 20e-15, "kick_slope_agreement": 0.8, "seconds": {}}
+            "kick_residual_s": 20e-15, "kick_slope_agreement": 0.8, "drift_ppm_per_ns": 0.5, "table_frequency_hz": 4.8e9,
+            "drift_window_s": 14e-9, "seconds": {}}
 
 
 def test_estimate_of_a_plausible_ring(tmp_path):
     # 0.5 (4800)^2 5 (700^2 2.2e-22 / 2) = 3.1e-9, about -85 dBc/Hz at 1 MHz, FOM near -154 at 3 mW
     figures = noise.estimate(corner_table(), measured(2.2e-22), tmp_path)
     assert figures["dco_pn_1mhz_dbc"] == pytest.approx(-85.1, abs=0.1)
-    assert -155 < figures["dco_fom_dbc"] < -153
+    assert -155 < figures["ring_fom_dbc_hz"] < -153
     parts = [figures[f"jitter_{name}_ps"] for name in noise.NAMES]
     assert figures["jitter_ps"] == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-6)
     assert figures["noise_kick_gap"] == pytest.approx(0.05)
@@ -401,9 +402,100 @@ def test_estimate_of_a_plausible_ring(tmp_path):
     assert (tmp_path / "noise.json").is_file()
 
 
-def test_estimate_refuses_an_implausible_ring(tmp_path):
-    with pytest.raises(noise.NoiseError, match="figure of merit"):
-        noise.estimate(corner_table(), measured(2.2e-20), tmp_path)
+def test_poorer_ring_gives_a_larger_figure(tmp_path):
+    good = noise.estimate(corner_table(), measured(2.2e-22), tmp_path)
+    poor = noise.estimate(corner_table(), measured(2.2e-20), tmp_path)
+    assert poor["ring_fom_dbc_hz"] == pytest.approx(good["ring_fom_dbc_hz"] + 20, abs=0.01)
+    assert poor["jitter_ps"] > 2 * good["jitter_ps"]
+
+
+def test_ring_beyond_the_bound_is_refused(tmp_path):
+    with pytest.raises(noise.EstimateRefused, match="beyond the bound"):
+        noise.estimate(corner_table(), measured(2.2e-25), tmp_path)
+
+
+@pytest.mark.parametrize("celsius, bound", [(-40, -166.27), (25, -165.20), (125, -163.95)])
+def test_bound_of_a_ring_follows_kt(celsius, bound):
+    assert noise.fom_bound(celsius + 273.15) == pytest.approx(bound, abs=0.02)
+
+
+def test_same_ring_passes_cold_and_is_refused_hot(tmp_path):
+    # a figure of merit of -165.1 dBc/Hz lies inside the bound at -40 C and beyond it at 125 C
+    fom = noise.estimate(corner_table(), measured(2.2e-22), tmp_path)["ring_fom_dbc_hz"]
+    white = 2.2e-22 * 10 ** ((-165.1 - fom) / 10)
+    cold = noise.estimate(dict(corner_table(), temp=-40.0), measured(white), tmp_path)
+    assert cold["ring_fom_dbc_hz"] == pytest.approx(-165.1, abs=0.01)
+    assert cold["ring_fom_bound_dbc_hz"] == pytest.approx(-166.27, abs=0.02)
+    with pytest.raises(noise.EstimateRefused, match="beyond the bound"):
+        noise.estimate(dict(corner_table(), temp=125.0), measured(white), tmp_path)
+
+
+def test_bound_of_no_temperature_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.fom_bound(0.0)
+
+
+# Flicker
+
+def test_flicker_corner_of_the_ring():
+    ring = ({"a": 3e-22, "b": 1e-22}, {"a": 2e-18, "b": 6e-18})
+    assert noise.flicker_corner(ring) == pytest.approx(2e4)
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_corner(({"a": 0.0}, {"a": 1e-18}))
+
+
+def test_assumed_corner_scales_the_flicker_and_keeps_the_shares():
+    ring = ({"a": 3e-22, "b": 1e-22}, {"a": 2e-18, "b": 6e-18})
+    white, flicker = noise.with_corner(ring, 3e6)
+    assert white == ring[0]
+    assert noise.flicker_corner((white, flicker)) == pytest.approx(3e6)
+    assert flicker["b"] == pytest.approx(3 * flicker["a"])
+
+
+def test_assumed_corner_without_flicker_follows_the_white_noise():
+    white, flicker = noise.with_corner(({"a": 3e-22, "b": 1e-22}, {"a": 0.0, "b": 0.0}), 1e6)
+    assert flicker == pytest.approx({"a": 3e-16, "b": 1e-16})
+
+
+def test_assumed_flicker_raises_the_jitter_and_the_detector_jitter(tmp_path):
+    found = measured(2.2e-22)
+    for state in found["held"]:
+        for output in ("p", "sum"):
+            state[output] = {"d": (2.2e-22, 2.2e-22 * 2e4)}
+    # a sensitivity with a mean, so the flicker reaches the phase
+    found["sensitivity_s_per_c"] = 700 * (0.3 + np.cos(2 * np.pi * found["phases"]))
+    figures = noise.estimate(corner_table(), found, tmp_path)
+    # flicker (0.3 h0)^2 K over white (0.3^2 + 1/2) h0^2 W
+    assert figures["ring_flicker_corner_khz"] == pytest.approx(0.09 / 0.59 * 20, rel=0.01)
+    assert figures["jitter_flicker3mhz_ps"] > 1.1 * figures["jitter_ps"]
+    assert figures["jitter_flicker3mhz_dco_ps"] > figures["jitter_dco_ps"]
+    assert figures["detector_jitter_high_ps"] > figures["detector_jitter_low_ps"]
+    lines = "\n".join(noise.statements(figures))
+    assert "NOIA 6.25e39" in lines and "assumes a ring 1/f^3 corner of 3 MHz" in lines
+
+
+# Drift of the ring over the kick run
+
+def edges_of(frequency, drift_ppm_per_ns, stop=20e-9):
+    """Rising edges of a ring whose frequency moves linearly in time."""
+    t = np.linspace(0, stop, 400001)
+    rate = frequency * (1 + drift_ppm_per_ns * 1e-6 * t / 1e-9)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(t))])
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+@pytest.mark.parametrize("drift", [100.0, -40.0])
+def test_ring_drift_known_answer(drift):
+    found, span = noise.ring_drift(edges_of(5e9, drift), (1e-9, 4e-9), (15e-9, 18e-9))
+    assert found == pytest.approx(drift, rel=0.02)
+    assert span == pytest.approx(14e-9, rel=0.01)
+
+
+def test_ring_drift_without_edges_fails():
+    with pytest.raises(noise.NoiseError, match="too few"):
+        noise.ring_drift(edges_of(5e9, 0.0, stop=10e-9), (1e-9, 4e-9), (15e-9, 18e-9))
+    with pytest.raises(noise.NoiseError):
+        noise.ring_drift(edges_of(5e9, 0.0), (15e-9, 18e-9), (1e-9, 4e-9))
 
 
 def test_largest_gap_wraps_and_ignores_order():

@@ -6,11 +6,11 @@ DCO impulse sensitivity and bias gains at one code
 @PROBE@
 
 * supplies: the DCO alone on vdd
-vsupply vdd 0 pwl(0 0 0.3n {vdd})
+vsupply vdd 0 {vdd}
 vload vddl 0 {vdd}
 vground vss 0 0
 
-* codes, bias filter bypassed for a fast start, vctrl at rest through the loop filter
+* codes with bias_fast low as in lock, vctrl at rest through the loop filter
 @SOURCES@
 rloop vctrl vrest @RLOOP@
 cloop vctrl vss @CRIPPLE@
@@ -26,13 +26,15 @@ cw_oscb oscb vss {cwire*cscale}
 xbuffer_p osc clk_p vddl vss clk_buf
 xbuffer_n oscb clk_n vddl vss clk_buf
 
+* The run starts from the DC operating point, so the bias filters are charged and the ring sits at its
+* balanced point. A short pulse into outp starts it.
+@START@
+
 * kicks and steps
 @KICKS@
 
-* Power up from zero with a small offset, as in the frequency runs.
-.ic v(outp)=0.1 v(outn)=0
 .options method=trap rshunt=1e9
-.tran 0.5p @STOP@ 0 @MAXSTEP@ uic
+.tran 0.5p @STOP@ 0 @MAXSTEP@
 
 .control
 set wr_singlescale
