@@ -20,6 +20,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("detail", help="noise.json written by model/noise.py")
     parser.add_argument("png", help="picture to write")
+    parser.add_argument("--run", help="the run that made the estimate, for the caption")
     args = parser.parse_args()
     detail = json.loads(Path(args.detail).read_text())
     frequency = np.array(detail["frequency_hz"])
@@ -45,6 +46,9 @@ def main():
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize=7, loc="lower left", ncol=2)
     figure.tight_layout()
+    if args.run:
+        figure.subplots_adjust(bottom=0.2)
+        figure.text(0.01, 0.01, f"Run: {args.run}", fontsize=7)
     figure.savefig(args.png)
 
 

@@ -35,9 +35,20 @@ band is its fine gain times the ratio of Kvp to fine gain measured in the same r
 capacitance step on the same ring. In the tt table of the first ring that ratio stays within 229 to 259
 per volt over every range, while Kvp over the square of the frequency differs by 40 % between ranges.
 
-The sign's gain rises as the detector's jitter falls, and it sets the integral zero. ``bandwidth_peaking``
-takes sigma from the table's ``detector_jitter_s`` when the jitter estimate has filled it in, and 0.5 ps
-otherwise, which is below any corner's estimate and gives the most peaking.
+The sign's gain rises as the detector's jitter falls, and it sets the integral zero. The lowest
+bandwidth comes with the highest detector jitter and the peaking with the lowest, so the ``model`` bench
+runs the jitter estimate first and takes both from it. ``bw_min_mhz`` takes sigma at the highest
+detector jitter that the estimate allows, which we define as the detector jitter that the loop settles
+on at N = 16 with the ring's flicker at the assumed 1/f^3 corner of 3 MHz (``detector_jitter_high_ps``).
+``bw_max_mhz`` and ``peaking_db`` take the detector jitter from the simulated sources alone
+(``detector_jitter_low_ps``), where the flicker of the model's defaults is practically none. Both come
+from the same corner's estimate, and the bench prints no bandwidth or peaking when the estimate gives no
+figure. ``python3 model/bench.py figures TABLE`` runs no estimate and takes 0.5 ps for both, which says
+nothing about the rows.
+
+The bench also prints ``prop_gain_spread_pct``, the spread of the proportional gain Kvp Icp R / N over
+N = 8 to 16 at the pump codes that the search picks (largest over smallest, less one). A search that held
+the loop gain exactly would give 0 %.
 
 Jitter estimate
 ---------------
@@ -48,14 +59,19 @@ on the schematic netlists. The ASAP7 model cards carry no flicker parameters, so
 the defaults of BSIM-CMG, and every flicker figure shares that caveat. The thermal noise is the model's own.
 
 The DCO runs at the table's 4.8 GHz code (range, coarse, integer fine) with its real next stages, the
-CML-to-CMOS converter and both clock buffers.
+CML-to-CMOS converter and both clock buffers. Every run starts from the DC operating point with
+``bias_fast`` low, as the logic holds it in lock, so the bias filters are charged and the ring has the
+bias it has in lock. The transients need a short pulse of 5 fC into outp to leave the ring's balanced
+point, and the ring reaches its full swing within 0.2 ns of it.
 
 =========================== ============================================================================
 Run                         What it gives
 =========================== ============================================================================
+period                      a short transient of 1.2 ns of start-up and 10 periods, whose period sets
+                            the kick times
 kicks and bias steps        one transient (trap, 2 ps step limit, a breakpoint at every kick edge,
-                            1.5 ps and then 1 ps where 2 ps stops). After 4 ns of start-up and 12 clean
-                            periods, 20 kicks of 1.25 fC (1 ps current pulses) go into outp, 3.0875
+                            1.5 ps and then 1 ps where 2 ps stops). After 1.2 ns of start-up and 12
+                            clean periods, 20 kicks of 1.25 fC (1 ps current pulses) go into outp, 3.0875
                             periods apart and stepping through 1.75 cycles. After 8 more clean
                             periods the stages' vbn and then vbp step by 3 mV.
 held states                 20 ``.noise`` runs: at 20 phases of the clean cycle every ring node and the
@@ -68,13 +84,17 @@ pump                        one ``.noise`` of the pump's output current with bot
 =========================== ============================================================================
 
 The kick run has no twin without kicks. The ring is noiseless, so without kicks its edges would follow
-a smooth grid. Their offsets from a fixed grid are fitted by a quadratic in time, for what the bias still
-settles, plus a step at every kick, using the clean windows on both sides and the edges between kicks once
+a smooth grid. Their offsets from a fixed grid are fitted by a quadratic in time, for any drift that is
+left, plus a step at every kick, using the clean windows on both sides and the edges between kicks once
 the ring has settled for 1.6 periods. On the ring of the first loop at tt, a separate run without kicks as
 the reference gave the same advances within 0.015 ps a kick, and a 1 ps step limit gave the same rms
-sensitivity within 0.1 % and the same mean within 4 %, at twice the CPU time (180 against 97 s). At ff the
-period still fell by 0.7 ps between 3 and 4.6 ns after power-up, which is why the start-up is 4 ns and the
-drift is fitted.
+sensitivity within 0.1 % and the same mean within 4 %, at twice the CPU time (180 against 97 s).
+
+The ring's frequency in the clean windows before and after the kicks gives its drift over the run
+(``noise_drift_ppm_per_ns``, with the span between the windows as ``noise_drift_window_ns``). The kicks
+move the phase only, so a settled ring shows next to none. Note that the ring from its DC point runs
+about 5 % faster than a table taken after a cold power-up says (5.035 against 4.807 GHz at tt), so the
+kick times come from the period run and ``dco_table_freq_ghz`` is printed beside ``dco_freq_ghz``.
 
 At ff the start-up of this transient stopped with "timestep too small" at vctrl under the 2 ps limit,
 with the loop filter or a 1 kOhm drive on vctrl and with the plain ``dco`` as well, and passed under 1 ps.
@@ -104,7 +124,24 @@ The bias is common to all stages, so its noise is FM and never passes through on
 L(f) = S_f(f) / (2 f^2), with the frequency gains Gn and Gp from the bias steps. vrest reaches the
 varactors through the loop filter and is counted with the bias. The sum is checked against a figure of
 merit FOM = L(1 MHz) - 20 log(f0 / 1 MHz) + 10 log(P / 1 mW) of the ring alone, with P the DCO's supply
-power, and the estimate fails outside -150 to -165 dBc/Hz.
+power (``ring_fom_dbc_hz``). The estimate is refused only when the figure lies beyond the bound of any
+ring, 10 log(7.33 kT / 1 mW), which the design note "The bound on a ring's figure of merit" derives
+(``ring_fom_bound_dbc_hz``, -166.3 dBc/Hz at -40 C and -163.9 at 125 C).
+
+Flicker
+-------
+
+The flicker in ``jitter_ps`` is what BSIM-CMG's defaults (NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7)
+give, since the cards carry none. Through the impulse sensitivity it puts the ring's 1/f^3 corner at a
+few kHz to tens of kHz, which is practically no flicker. The bench prints that corner
+(``ring_flicker_corner_khz``, the flicker sum over the white sum of the ring's devices) and says in its
+output that it comes from the defaults.
+
+A real 7 nm ring will have far more. Beside ``jitter_ps`` the estimate therefore gives
+``jitter_flicker3mhz_ps``, which is an assumption and not a simulated figure. It scales every ring
+device's flicker by one factor so that the ring's 1/f^3 corner lands at 3 MHz, keeps each device's share
+and every other source as simulated, and settles the loop again at the detector jitter that this gives.
+The bias keeps its simulated flicker, which its filter takes out above 100 kHz.
 
 Checks of the runs
 ------------------
@@ -153,8 +190,10 @@ reference                   floor of -150 dBc/Hz at 300 MHz, through H
 =========================== ===========================================================================
 
 Each is integrated from 10 kHz to 100 MHz, and ``jitter_ps`` is the root of the sum of their powers.
-``doc/phase_noise_tt.png`` shows the output phase noise of every source at tt, from the run of the second
-column below (``model/plot_noise.py`` on its ``noise.json``, with the venv's Python, which has matplotlib).
+``doc/phase_noise_tt.png`` shows the output phase noise of every source at tt, from the tt run of the
+section "Runs on the settled ring" below (``model/plot_noise.py`` on that run's ``noise.json``, with
+``--run`` naming the run in the caption). The plot needs matplotlib, which the shared venv does not hold,
+so it ran from a venv of its own under ``build/``. Its frequency axis is the ring's own, 5.03 GHz.
 
 Not in the estimate: the noise of the plate drivers, which moves the bank capacitance, and supply noise.
 
