@@ -281,3 +281,13 @@ def proportional_spread(table, ratios=RATIOS):
     if not each:
         raise LoopError("no divide ratio given")
     return 100 * (max(each.values()) / min(each.values()) - 1), each
+
+
+def bandwidth_at_gain(table, n, gain_hz, jitter_s):
+    """Bandwidth (Hz) and peaking (dB) at ratio n with the pump current set so that Kvp Icp R / N is gain_hz,
+    as a search that held the proportional gain exactly would set it."""
+    if not (math.isfinite(gain_hz) and gain_hz > 0):
+        raise LoopError(f"proportional gain must be positive, got {gain_hz}")
+    loop = loop_at(table, n, jitter_s)
+    loop.icp = gain_hz * n / (loop.kvp * loop.r)
+    return bandwidth_peaking_of(loop)

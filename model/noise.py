@@ -394,12 +394,18 @@ def window_mean(t, values, start, stop):
     return float(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
 
 
-def bias_gains(t, waves, edges, windows):
-    """Frequency gains (Hz/V) of vbn and vbp from the three windows: before, vbn stepped, both stepped."""
+def bias_gains(t, waves, edges, windows, drift_per_s=0.0):
+    """Frequency gains (Hz/V) of vbn and vbp from the three windows: before, vbn stepped, both stepped.
+
+    The ring's own drift (a share of its frequency a second, from the clean windows) is taken out of each
+    window's frequency before the steps are read.
+    """
     vbn, vbp = (waves[f"v({net})"] for net in windows["nets"])
     f, n, p = [], [], []
+    first = 0.5 * sum(windows["spans"][0])
     for start, stop in windows["spans"]:
-        f.append(1.0 / steady_period(edges, start, stop))
+        drift = 1 + drift_per_s * (0.5 * (start + stop) - first)
+        f.append(1.0 / steady_period(edges, start, stop) / drift)
         n.append(window_mean(t, vbn, start, stop))
         p.append(window_mean(t, vbp, start, stop))
     moves = np.array([[n[1] - n[0], p[1] - p[0]], [n[2] - n[1], p[2] - p[1]]])
@@ -468,7 +474,7 @@ def impulse(run, table):
 
     windows = {"nets": run.probe.stage_bias,
                "spans": [(clean[0], kicks[0]), (steps + STEP_SETTLE, second), (second + STEP_SETTLE, stop)]}
-    gain_n, gain_p, moves = bias_gains(t, waves, edges, windows)
+    gain_n, gain_p, moves = bias_gains(t, waves, edges, windows, drift * 1e-6 / 1e-9)
     supply = window_mean(t, waves["supply"], *clean)
     run.seconds["impulse"] = child_seconds() - begun
     return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "kick_residual_s": residual,

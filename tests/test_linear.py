@@ -246,3 +246,15 @@ def test_bench_without_an_estimate_gives_no_bandwidth(monkeypatch, tmp_path, cap
     assert not calls
     assert not {"jitter_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db"} & set(printed)
     assert printed["lock_time_us"] == 1
+
+
+def test_bandwidth_at_a_held_gain_follows_the_gain():
+    bw_low, _ = linear.bandwidth_at_gain(table(), 12, 50e6, 2e-12)
+    bw_high, _ = linear.bandwidth_at_gain(table(), 12, 100e6, 2e-12)
+    loop = linear.loop_at(table(), 12)
+    # 100 MHz of Kvp Icp R / N is a crossover of 15.9 MHz, and the sampled loop puts its -3 dB point higher
+    assert 1.8 < bw_high / bw_low < 2.5
+    assert 1.1 * 100e6 / (2 * math.pi) < bw_high < 1.5 * 100e6 / (2 * math.pi)
+    assert loop.icp == linear.loop_at(table(), 12).icp
+    with pytest.raises(linear.LoopError):
+        linear.bandwidth_at_gain(table(), 12, -1.0, 2e-12)

@@ -579,3 +579,22 @@ def test_silent_bias_is_refused(tmp_path):
     found["bias"]["fm_hz2_per_hz"] = np.zeros(31)
     with pytest.raises(noise.EstimateRefused, match="bias"):
         noise.estimate(corner_table(), found, tmp_path)
+
+
+# Held-bias gains
+
+@pytest.mark.parametrize("drift", [0.0, -800.0])
+def test_bias_gains_with_the_ring_drifting(drift):
+    # vbn steps 3 mV at 10 ns and vbp 3 mV at 12 ns, on a ring that drifts by drift ppm/ns
+    gain_n, gain_p = 12e9, -35e9
+    t = np.linspace(0, 14e-9, 280001)
+    vbn = 0.35 + 3e-3 * (t > 10e-9)
+    vbp = 0.41 + 3e-3 * (t > 12e-9)
+    rate = 5e9 * (1 + drift * 1e-6 * (t - 1.5e-9) / 1e-9) + gain_n * (vbn - 0.35) + gain_p * (vbp - 0.41)
+    phase = np.concatenate([[0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(t))])
+    edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+    waves = {"v(ring_vbn)": vbn, "v(ring_vbp)": vbp}
+    windows = {"nets": ("ring_vbn", "ring_vbp"), "spans": [(1e-9, 2e-9), (10.6e-9, 11.6e-9), (12.6e-9, 13.6e-9)]}
+    found_n, found_p, _ = noise.bias_gains(t, waves, edges, windows, drift * 1e-6 / 1e-9)
+    assert found_n == pytest.approx(gain_n, rel=0.03)
+    assert found_p == pytest.approx(gain_p, rel=0.03)
