@@ -222,9 +222,12 @@ def loop_at(table, n, jitter_s=None, shift=TRACK_SHIFT):
     fine_gain = (f_high - f_low) / FINE_TOP
     step = fine_gain * table_number(table, "dither_step_hz") / table_number(table, "fine_step_hz")
 
-    currents = table.get("icp_a")
+    # The pump's gain is its charge per second of phase error where the table has it (icp_charge_a, from
+    # the detector run), since that is 0.74 to 0.79 of its DC current. Tables made before it carry icp_a only.
+    key = "icp_charge_a" if "icp_charge_a" in table else "icp_a"
+    currents = table.get(key)
     if not isinstance(currents, list) or len(currents) != PUMP_CODE_TOP + 1:
-        raise LoopError(f"table icp_a must list {PUMP_CODE_TOP + 1} pump currents")
+        raise LoopError(f"table {key} must list {PUMP_CODE_TOP + 1} pump currents")
     icp = currents[code]
     if not isinstance(icp, (int, float)) or not math.isfinite(icp) or icp <= 0:
         raise LoopError(f"pump code {code} has no positive current: {icp!r}")

@@ -266,3 +266,14 @@ def test_bandwidth_at_a_held_gain_follows_the_gain():
     assert loop.icp == linear.loop_at(table(), 12).icp
     with pytest.raises(linear.LoopError):
         linear.bandwidth_at_gain(table(), 12, -1.0, 2e-12)
+
+
+def test_pump_gain_as_charge_per_second_of_error():
+    scaled = table()
+    scaled["icp_charge_a"] = [0.75 * value for value in scaled["icp_a"]]
+    plain, charged = linear.loop_at(table(), 16), linear.loop_at(scaled, 16)
+    assert charged.icp == pytest.approx(0.75 * plain.icp)
+    assert linear.bandwidth_peaking_of(charged)[0] < 0.85 * linear.bandwidth_peaking_of(plain)[0]
+    scaled["icp_charge_a"] = scaled["icp_charge_a"][:20]
+    with pytest.raises(linear.LoopError, match="icp_charge_a"):
+        linear.loop_at(scaled, 16)
