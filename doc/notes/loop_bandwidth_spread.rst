@@ -2,6 +2,79 @@ Loop bandwidth over ratios and corners
 ======================================
 
 The proportional path sets the bandwidth, with a crossover of about Kvp·Icp·R/(2π·N). The band search
+now measures that gain itself. With the band chosen and the pump off, it counts the band at its start
+fine code, then holds the probe's small pump code into R and counts again, and the difference is
+Kvp·Icp·R·M/(N·f_ref). The pump code is the reset constant over that difference, so Kvp·Icp·R/N comes out
+the same at every ratio, range and corner, apart from the rounding of the code.
+
+Once the gain is held, the bandwidth follows it almost alone. ``linear.bandwidth_at_gain`` sets the pump
+current at each ratio so that Kvp·Icp·R/N is exactly the given value, on the corner's own table and at the
+corner's detector jitters (tables and jitters of the ``model`` runs of commit fb0c259):
+
+================== ====================== ====================== ======================
+Kvp·Icp·R/N (MHz)  tt (MHz, dB)           ss (MHz, dB)           ff (MHz, dB)
+================== ====================== ====================== ======================
+50                 9.02 to 9.16, 0.35     8.98 to 9.07, 0.21     8.93 to 9.10, 0.33
+60                 10.96 to 11.08, 0.25   10.98 to 11.05, 0.15   10.86 to 11.00, 0.24
+65                 11.97 to 12.08, 0.22   12.02 to 12.08, 0.13   11.87 to 12.00, 0.20
+80                 15.18 to 15.27, 0.15   15.32 to 15.37, 0.09   15.05 to 15.15, 0.14
+90                 17.48 to 17.56, 0.12   17.69 to 17.74, 0.07   17.32 to 17.41, 0.11
+================== ====================== ====================== ======================
+
+Each cell gives the least bandwidth over N = 8 to 16 at the high detector jitter, the greatest at the
+low one, and the greatest peaking. About 65 MHz centres the loop at 12 MHz, and any held gain from about
+51 to 88 MHz keeps 15 % of margin at both ends of 8 to 20 MHz. What is left to spread the rows is the
+rounding of the pump code, which ``prop_gain_spread_pct`` shows.
+
+Detector jitter of the rows
+---------------------------
+
+The sign's gain falls as the detector's jitter rises, so the rows are taken at the jitters that the
+corner's estimate gives (design note "Linearised loop and jitter estimate"). ``bw_min_mhz`` uses the
+detector jitter with the ring's flicker at the assumed 3 MHz corner, and ``bw_max_mhz`` and
+``peaking_db`` the one from the simulated sources. Before this, both used 0.5 ps, which gave the widest
+loop and overstated the low end by up to 1.1 MHz.
+
+Results
+-------
+
+Each column is ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists. "Fine-span
+search" is commit fb0c259, with the pump code from the counted fine span. "Probe search" is the merge of
+the new band search (commit dfcabac), with the reset constant at 1750.
+
+=============================== ============ ============ ============ ============ ============ ============
+Figure                          tt, fine     ss, fine     ff, fine     tt, probe    ss, probe    ff, probe
+                                span         span         span
+=============================== ============ ============ ============ ============ ============ ============
+pump codes, N = 8 to 16         9 to 11      12 to 14     7 to 11      7 to 11      8 to 19      5 to 7   
+``detector_jitter_high_ps``     2.18         2.98         2.98         2.46         3.74         3.43  
+``detector_jitter_low_ps``      1.88         2.42         2.66         2.04         2.84         2.92  
+``bw_min_mhz``                  10.52        7.246        16.53        11.09        9.983        10.60  
+``bw_max_mhz``                  16.79        16.74        18.58        12.28        11.40        12.92  
+``peaking_db``                  0.242        0.293        0.109        0.210        0.132        0.193 
+``prop_gain_spread_pct``        50.9         111          10.1         9.14         12.1         19.1  
+CPU of the bench (min)          4.88         4.48         5.51         4.86         4.44         6.13   
+=============================== ============ ============ ============ ============ ============ ============
+
+On the fine-span search ss misses the low end at N = 9 (7.25 MHz), where range 0 holds the lowest Kvp
+over the fine slope. On the probe search every row holds, with the least margin
+24.8 % at the low end (ss, N = 8) and 35 % at the high end (ff). The spread of Kvp·Icp·R/N falls from 10 to
+111 % to 9 to 19 %, and what is left is the rounding of pump codes 5 to 19. Note that at ss N = 8 takes
+code 19, which leaves ``icp_headroom`` at 1.54 against its bound of 1.5.
+
+These tables carry the pump's DC current. The pump delivers 0.74 to 0.79 of it as charge per second of
+phase error, and ``model/linear.py`` takes ``icp_charge_a`` where a table holds it. With 0.77 of the DC
+current put into the same tables by hand (``icp_charge_a``), the reset constant of 1750 gives 7.56 to
+9.77 MHz over the three corners, under the limit at the low end, and a constant near 2300 to 2400 gives
+9.9 to 14.0 MHz. That is above the 2047 that the 11-bit constant holds, and it raises the code at ss,
+N = 8, to about 25, beyond the pump's headroom.
+
+Pump code from the fine span
+----------------------------
+
+This is how the search chose the pump code before the probe, and why it could not hold the rows.
+
+The proportional path sets the bandwidth, with a crossover of about Kvp·Icp·R/(2π·N). The band search
 sets the pump code to the pump constant of the ICP register over the fine span that it counts in 2048
 cycles, so the code rises with N and falls with the fine gain. If Kvp kept a fixed ratio to the fine
 slope, N and the fine gain would drop out and every ratio and corner would get the same bandwidth. The
@@ -21,7 +94,7 @@ code is rounded. The limits of 8 to 20 MHz allow 2.5:1, so the margin at both en
 codes round.
 
 Cause
------
+~~~~~
 
 With a 10 kΩ loop resistor the band search used codes 3 to 8 of 31, and one code step was 12 to 33 % of
 the bandwidth. With the constant at 900, ss at N = 8 got 7.61 MHz (clean-clone sign-off run of commit
@@ -35,7 +108,7 @@ nearly unchanged. We did not separate which device of the bias moved it. At ss r
 gain then carries a large part of the loop (4.3 MHz at code 1), and each code adds little.
 
 Fix
----
+~~~
 
 The loop resistor is now 7.5 kΩ, the ripple capacitor 90 fF and the reset pump constant 1887. The codes
 used are 7 to 14.
@@ -73,7 +146,7 @@ needs code 17 or more at a span of 139 counts while ff at N = 14 needs 9 or less
 for range 0 leaves about 1 % at both ends. They were not built.
 
 Results
--------
+~~~~~~~
 
 Each column is ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists, with the
 ring bias of the note "Mismatch seeds whose ring stops", 7.5 kΩ, 90 fF and the constant at 1887.
@@ -114,7 +187,7 @@ the first missed the count by one, because the last ``clk_p`` edge fell 1.2 ps a
 closed while the loop won back the 30 ps step.
 
 Attempts
---------
+~~~~~~~~
 
 Each cell gives the least and greatest bandwidth (MHz) and the peaking (dB) over N = 8 to 16.
 
