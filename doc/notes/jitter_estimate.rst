@@ -23,7 +23,7 @@ leads. With T = 1/f_ref and a = exp(-T/(R C)), where C is everything on vctrl:
   for a detector error of rms sigma, and f_step the measured dither step scaled to the band's fine gain.
 
 H = L/(1 + L) with L = P + I is the transfer from the reference to the output. The bandwidth is the
-first frequency where |H| falls 3 dB below its DC value, and the peaking is the largest |H| in dB, both
+first frequency where ``|H|`` falls 3 dB below its DC value, and the peaking is the largest ``|H|`` in dB, both
 read on a grid of 4000 points up to f_ref/2. A loop with a pole on or outside the unit circle fails.
 
 The band and the pump code are those that ``txpll_band_search`` picks. The lowest range whose top coarse
@@ -179,7 +179,7 @@ picks there. The sign's gain is iterated until the detector jitter it gives is t
 Source                      Density before the loop, and transfer
 =========================== ===========================================================================
 DCO devices, bias and vrest 2 L(f) / (2 pi f_dco)^2, through 1/(1 + L)
-loop resistor               Kvp^2 4kT R |1/(1 + j 2 pi f R C)|^2 / (2 f^2) as L, through 1/(1 + L)
+loop resistor               Kvp^2 4kT R ``|1/(1 + j 2 pi f R C)|^2`` / (2 f^2) as L, through 1/(1 + L)
 charge pump                 the pump's current noise for 66 ps of each period into R and C, as above
 sign quantisation           white, variance 1 - 2/pi a comparison, through I/(K_bb (1 + L))
 delta-sigma dither          white, variance (f_step T / f_dco)^2 / 12 a comparison, through
