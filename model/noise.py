@@ -187,9 +187,9 @@ def probe(dco_text, stage_text):
     return Probe(text, ports, ports + extra, ring, bias, last)
 
 
-def code_sources(ports, codes, bias_fast):
+def code_sources(ports, codes, bias_fast, dither=0):
     """Static code levels for every DCO input, and the instance."""
-    levels = {"range0": codes["range"] & 1, "range1": codes["range"] >> 1 & 1, "dither": 0,
+    levels = {"range0": codes["range"] & 1, "range1": codes["range"] >> 1 & 1, "dither": int(dither),
               "bias_fast": int(bias_fast)}
     levels.update({f"coarse{k}": int(k < codes["coarse"]) for k in range(31)})
     levels.update({f"fine{bit}": codes["fine"] >> bit & 1 for bit in range(7)})
@@ -250,7 +250,7 @@ def step_sources(first, second):
     return tuple(f"pwl(0 0 {when:.6e} 0 {when + 20e-12:.6e} {STEP_VOLTS:.4g})" for when in (first, second))
 
 
-def transient(run, table, name, stop, kicks, steps):
+def transient(run, table, name, stop, kicks, steps, dither=0):
     columns = ["v(outp)", "v(outn)"] + [f"v({net})" for net in run.probe.ring if net not in ("outp", "outn")]
     columns += [f"v({net})" for net in run.probe.stage_bias]
     folder = run.folder / name
@@ -260,7 +260,7 @@ def transient(run, table, name, stop, kicks, steps):
     for limit in STEP_LIMITS:
         deck = fill("noise_ring.sp", {
             "HEADER": f".include {run.setup.header.resolve()}", "NETLISTS": run.setup.includes(),
-            "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False),
+            "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False, dither=dither),
             "DCO": instance(run.probe, steps), "START": start_source(), "KICKS": kicks,
             "STOP": f"{stop:.6e}", "MAXSTEP": f"{limit:.3g}",
             "DATA": f"{name}.txt", "COLUMNS": " ".join(columns), "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}",
@@ -356,6 +356,26 @@ def slope_agreement(t, kicked, kicks, sensitivity):
     return float(np.corrcoef(slope, sensitivity)[0, 1])
 
 
+def dither_step(plain, dithered, start):
+    """Frequency step (Hz) of the dither bit, from a run without it and one with it over the same window.
+
+    Both runs start from the same operating point, so any drift of the ring is common to both and drops
+    out of the difference.
+    """
+    steady_period(plain, start, math.inf)
+    steady_period(dithered, start, math.inf)
+    plain, dithered = plain[plain >= start], dithered[dithered >= start]
+    first, last = max(plain[0], dithered[0]), min(plain[-1], dithered[-1])
+
+    def cycles(edges):
+        return np.interp(last, edges, np.arange(edges.size)) - np.interp(first, edges, np.arange(edges.size))
+
+    step = (cycles(dithered) - cycles(plain)) / (last - first)
+    if not step > 0:
+        raise NoiseError(f"the dither bit moves the ring by {step:.4g} Hz, it must raise the frequency")
+    return step
+
+
 def ring_drift(edges, before, after):
     """Frequency drift of the ring (ppm a ns) from the clean windows on either side of the kicks, which
     move its phase but not its frequency, and the span (s) between the windows' middles."""
@@ -448,9 +468,13 @@ def impulse(run, table):
     codes = run.codes
     expected = linear.fine_frequency(linear.table_bands(table)[codes["range"]][codes["coarse"]], codes["fine"])
 
-    # period of the settled ring
-    t, waves = transient(run, table, "period", STARTUP + (PERIOD_RUN_PERIODS + 1) / expected, "", None)
-    nominal = steady_period(rising_edges(t, waves), STARTUP, math.inf)
+    # period of the settled ring, and its dither step over the same window
+    stop = STARTUP + (PERIOD_RUN_PERIODS + 1) / expected
+    t, waves = transient(run, table, "period", stop, "", None)
+    plain = rising_edges(t, waves)
+    nominal = steady_period(plain, STARTUP, math.inf)
+    t, waves = transient(run, table, "dither", stop, "", None, dither=1)
+    dither = dither_step(plain, rising_edges(t, waves), STARTUP)
 
     clean = (STARTUP, STARTUP + CLEAN_PERIODS * nominal)
     kicks = clean[1] + nominal * (np.arange(KICKS) * KICK_SPACING + (np.arange(KICKS) + 0.5) * KICK_SWEEP / KICKS)
@@ -479,7 +503,7 @@ def impulse(run, table):
     run.seconds["impulse"] = child_seconds() - begun
     return {"period_s": period, "phases": phases, "sensitivity_s_per_c": sensitivity, "kick_residual_s": residual,
             "kick_slope_agreement": agreement, "drift_ppm_per_ns": drift, "drift_window_s": drift_window,
-            "table_frequency_hz": expected, "states": states, "state_phases": (np.arange(PHASES) + 0.5) / PHASES,
+            "table_frequency_hz": expected, "dither_step_hz": dither, "states": states, "state_phases": (np.arange(PHASES) + 0.5) / PHASES,
             "gain_vbn_hz_per_v": gain_n, "gain_vbp_hz_per_v": gain_p, "bias_moves_v": moves, "supply_a": supply}
 
 
@@ -882,8 +906,9 @@ def kelvin(table):
     return linear.table_number(table, "temp", positive=False) + 273.15
 
 
-def sources(table, loop, ring, bias, pump, f0):
-    """Densities of every source before the loop, for this loop's Kvp, R and C."""
+def sources(table, loop, ring, bias, pump, f0, dither_step_hz=None):
+    """Densities of every source before the loop, for this loop's Kvp, R and C, and the dither's variance
+    from the measured dither step where one is given."""
     white, flicker = ring
     r, c, kvp = loop.r, loop.c, loop.kvp
     thermal = 4 * BOLTZMANN * kelvin(table)
@@ -903,7 +928,7 @@ def sources(table, loop, ring, bias, pump, f0):
         reference=lambda f: np.full_like(f, 2 * 10 ** (REFERENCE_FLOOR_DBC / 10) / (2 * math.pi * loop.f_ref) ** 2),
         divider=lambda f: np.full_like(f, 2 * PATH_GATES * gate / loop.f_ref),
         sign_variance=1 - 2 / math.pi,
-        dither_variance=(loop.step_hz / (loop.f_ref * loop.f_dco)) ** 2 / 12)
+        dither_variance=((dither_step_hz or loop.step_hz) / (loop.f_ref * loop.f_dco)) ** 2 / 12)
 
 
 # Estimate
@@ -944,7 +969,7 @@ def halves_db(found, f0):
 def finite(found):
     """True when every number that the runs gave is finite."""
     numbers = [found[name] for name in ("period_s", "supply_a", "vdd", "kick_residual_s", "kick_slope_agreement",
-                                        "gain_vbn_hz_per_v", "gain_vbp_hz_per_v")]
+                                        "gain_vbn_hz_per_v", "gain_vbp_hz_per_v", "dither_step_hz")]
     numbers += list(found["phases"]) + list(found["sensitivity_s_per_c"]) + list(found["state_phases"])
     numbers += [value for runs in found["held"] for output in runs.values() for pair in output.values()
                 for value in pair]
@@ -1013,12 +1038,14 @@ def estimate(table, found, folder):
     bound = fom_bound(kelvin(table))
 
     # through the loop, with the sign's gain at the detector jitter that the loop gives itself
-    densities = sources(table, linear.loop_at(table, RATIO), ring, bias, found["pump"], f0)
+    densities = sources(table, linear.loop_at(table, RATIO), ring, bias, found["pump"], f0,
+                        found["dither_step_hz"])
     loop = settle_loop(table, densities)
     each, frequencies, output = budget(loop, densities)
 
     # the same with the ring's flicker at the assumed corner
-    assumed = sources(table, loop, with_corner(ring, ASSUMED_CORNER_HZ), bias, found["pump"], f0)
+    assumed = sources(table, loop, with_corner(ring, ASSUMED_CORNER_HZ), bias, found["pump"], f0,
+                      found["dither_step_hz"])
     loop_assumed = settle_loop(table, assumed)
     each_assumed, _, _ = budget(loop_assumed, assumed)
 
@@ -1051,7 +1078,8 @@ def estimate(table, found, folder):
                     "dco_pn_1mhz_dbc": dbc(alone), "dco_pn_bias_1mhz_dbc": dbc(with_bias),
                     "ring_fom_dbc_hz": fom, "ring_fom_bound_dbc_hz": bound,
                     "dco_freq_ghz": f0 / 1e9, "dco_table_freq_ghz": found["table_frequency_hz"] / 1e9,
-                    "dco_power_mw": power * 1e3,
+                    "dco_power_mw": power * 1e3, "dither_step_mhz": found["dither_step_hz"] / 1e6,
+                    "dither_step_table_mhz": linear.table_number(table, "dither_step_hz") / 1e6,
                     "gain_vbn_ghz_per_v": found["gain_vbn_hz_per_v"] / 1e9,
                     "gain_vbp_ghz_per_v": found["gain_vbp_hz_per_v"] / 1e9,
                     "detector_jitter_low_ps": loop.jitter_s * 1e12,

@@ -386,7 +386,7 @@ def measured(white):
             "bias": {"frequency_hz": np.geomspace(1e3, 1e9, 31), "fm_hz2_per_hz": np.full(31, 1e2), "share": {}},
             "pump": {"d": (1e-22, 0.0)}, "pump_code": 8, "supply_a": 3e-3 / 0.7, "vdd": 0.7, "corner": "tt",
             "gain_vbn_hz_per_v": 20e9, "gain_vbp_hz_per_v": -30e9, "step_limit_s": 2e-12,
-            "kick_residual_s": 20e-15, "kick_slope_agreement": 0.8, "drift_ppm_per_ns": 0.5, "table_frequency_hz": 4.8e9,
+            "kick_residual_s": 20e-15, "kick_slope_agreement": 0.8, "drift_ppm_per_ns": 0.5, "table_frequency_hz": 4.8e9, "dither_step_hz": 3e6,
             "drift_window_s": 14e-9, "seconds": {}}
 
 
@@ -598,3 +598,33 @@ def test_bias_gains_with_the_ring_drifting(drift):
     found_n, found_p, _ = noise.bias_gains(t, waves, edges, windows, drift * 1e-6 / 1e-9)
     assert found_n == pytest.approx(gain_n, rel=0.03)
     assert found_p == pytest.approx(gain_p, rel=0.03)
+
+
+# Dither step
+
+def test_dither_step_known_answer():
+    plain = edges_of(5e9, 0.0)
+    dithered = edges_of(5.004e9, 0.0)
+    assert noise.dither_step(plain, dithered, 1e-9) == pytest.approx(4e6, rel=0.01)
+
+
+def test_dither_step_survives_a_common_drift():
+    # over 1 to 8 ns the drift scales both frequencies by about 1 - 800e-6 * 4.5 alike
+    plain = edges_of(5e9, -800.0, stop=8e-9)
+    dithered = edges_of(5.004e9, -800.0, stop=8e-9)
+    assert noise.dither_step(plain, dithered, 1e-9) == pytest.approx(4e6 * (1 - 800e-6 * 4.5), rel=0.01)
+
+
+def test_dither_that_lowers_the_frequency_fails():
+    with pytest.raises(noise.NoiseError, match="raise the frequency"):
+        noise.dither_step(edges_of(5.004e9, 0.0), edges_of(5e9, 0.0), 1e-9)
+
+
+def test_measured_dither_step_sets_the_dither_term(tmp_path):
+    small = noise.estimate(corner_table(), measured(2.2e-22), tmp_path)
+    found = measured(2.2e-22)
+    found["dither_step_hz"] = 6e6
+    large = noise.estimate(corner_table(), found, tmp_path)
+    assert large["jitter_dither_ps"] == pytest.approx(2 * small["jitter_dither_ps"], rel=0.05)
+    assert large["dither_step_mhz"] == pytest.approx(6.0)
+    assert large["dither_step_table_mhz"] == pytest.approx(3.0)
