@@ -200,71 +200,75 @@ Not in the estimate: the noise of the plate drivers, which moves the bank capaci
 Runs on the settled ring
 ------------------------
 
-Each column is ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists of the
-merge of the probe band search (commit dfcabac with the estimate of commit 664b334), the ring from its
-DC operating point. All figures are model estimates.
+Each column is ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists of commit
+9388ac3, which holds the probe band search and the ring bias with its own filter charging paths and the
+swing that grows when cold. The ring starts from its DC operating point. All figures are model
+estimates.
 
 =============================== ============ ============ ============ =========================
 Figure                          tt           ss           ff           Limit or budget
 =============================== ============ ============ ============ =========================
-``jitter_ps``                   1.90         2.74         2.77         at most 5 (stretch 3.5)
-``jitter_flicker3mhz_ps``       2.35         3.67         3.30         assumed 1/f^3 corner
-DCO devices (ps)                1.58         2.56         2.09         1.5 with the bias
-bias and vrest (ps)             0.71         0.73         1.49    
-loop resistor (ps)              0.14         0.16         0.15 
-charge pump (ps)                0.25         0.25         0.26         0.5 with the resistor
-sign quantisation (ps)          0.08         0.09         0.11 
-delta-sigma dither (ps)         0.71         0.57         0.99         0.8 with the sign
-divider, PFD and flop (ps)      0.10         0.11         0.08         0.5
-reference (ps)                  0.10         0.09         0.10         0.3
-ring 1/f^3 corner (kHz)         7.4          2.9          33.8 
-DCO at 1 MHz, alone (dBc/Hz)    -81.5        -77.8        -78.8 
-DCO at 1 MHz, with bias         -79.7        -77.3        -74.7        -83 (budget)
-``ring_fom_dbc_hz``             -149.6       -146.9       -146.6 
-``ring_fom_bound_dbc_hz``       -165.2       -163.9       -166.3        refused beyond
-DCO frequency (GHz)             5.035        5.102        5.104
-table's frequency (GHz)         4.807        4.806        4.829 
-DCO power (mW)                  3.91         3.24         4.31  
-vbn, vbp gain (GHz/V)           9.45, -35.6  17.0, -18.1  -58.6, -82.8
-detector jitter, low (ps)       2.04         2.84         2.92  
-detector jitter, high (ps)      2.46         3.74         3.43  
-pump code at N = 16             7            8            5     
-``noise_drift_ppm_per_ns``      0.85         -3.18        -879  
-noise runs (CPU min)            1.83         1.32         2.62 
-whole bench (CPU min)           4.86         4.44         6.13   
+``jitter_ps``                   1.64         2.67         @FFJ@        at most 5 (stretch 3.5)
+``jitter_flicker3mhz_ps``       1.87         3.18         @FF3@        assumed 1/f^3 corner
+DCO devices (ps)                1.35         2.52         @FFDCO@      1.5 with the bias
+bias and vrest (ps)             0.49         0.53         @FFBIAS@
+loop resistor (ps)              0.15         0.19         @FFR@
+charge pump (ps)                0.25         0.27         @FFP@        0.5 with the resistor
+sign quantisation (ps)          0.17         0.29         @FFS@
+delta-sigma dither (ps)         0.69         0.53         @FFD@        0.8 with the sign
+divider, PFD and flop (ps)      0.10         0.12         @FFDIV@      0.5
+reference (ps)                  0.11         0.10         @FFREF@      0.3
+ring 1/f^3 corner (kHz)         6.7          2.8          @FFC@
+DCO at 1 MHz, alone (dBc/Hz)    -82.8        -78.1        @FFPN@
+DCO at 1 MHz, with bias         -80.8        -77.6        @FFPNB@      -83 (budget)
+``ring_fom_dbc_hz``             -150.5       -146.8       @FFFOM@
+``ring_fom_bound_dbc_hz``       -165.2       -163.9       @FFB@        refused beyond
+DCO frequency (GHz)             4.843        4.928        @FFF@
+table's frequency (GHz)         4.841        4.869        @FFTF@
+DCO power (mW)                  3.98         3.29         @FFPW@
+vbn, vbp gain (GHz/V)           18.8, -28.7  16.7, -17.3  @FFG@
+dither step (MHz)               4.05         3.11         @FFDS@
+table's dither step (MHz)       23.6         35.7         @FFTDS@
+detector jitter, low (ps)       1.78         2.76         @FFLO@
+detector jitter, high (ps)      2.00         3.26         @FFHI@
+pump code at N = 16             7            7            @FFPC@
+``noise_drift_ppm_per_ns``      -0.08        -2.81        @FFDR@
+noise runs (CPU min)            1.94         2.51         @FFN@
+whole bench (CPU min)           5.13         5.45         @FFCPU@
 =============================== ============ ============ ============ =========================
 
-Every corner now has a figure, within the specification's 5 ps and the stretch 3.5 ps. The first runs
-on the settled ring, with the fine-span search of commit fb0c259, gave 1.72, 2.30 and 2.47 ps. The probe
-search picks lower pump codes at N = 16 (7 against 9 at tt), so the loop is narrower there and lets more
-of the DCO through. On the cold-started ring the same estimate had refused 1.64, 2.13 and 2.14 ps.
+Every corner has a figure, within the specification's 5 ps and the stretch 3.5 ps. On the bias before
+its change (merge dfcabac) the same estimate gave 1.90, 2.74 and 2.77 ps, with the fine-span search of
+commit fb0c259 1.72, 2.30 and 2.47 ps, and on the cold-started ring it had refused 1.64, 2.13 and
+2.14 ps.
 
-The ring from its DC point runs about 5 % faster than the table, whose codes come from a ring after a
-cold power-up, so these runs are at about 5.1 GHz and not 4.8 GHz. The DCO term is a time jitter from the
-measured sensitivities (s/C), and a few per cent of frequency moves it little. The figures will move
-once the table is taken on the settled ring. At ff the ring does not hold still from its DC point (design note "The ring
-from its DC operating point").
+The table that these benches characterise still starts its ring from a cold power-up. On the new bias
+its dither step reads 6 to 11 times the fine step, while the estimate's own pair of runs on the settled
+ring reads it at about one fine step, as designed. The dither term above uses the estimate's own step.
+The loop model's integral step still comes from the table, so the sign's term, the peaking (1.13 dB at
+tt) and the lock time of these runs are off with it, and at ss the model found no lock within 3000
+cycles at N = 8, which made the bench fail every row there. The table is due to be taken on the
+settled ring. @FFDRIFT@
 
 Budget by source
 ~~~~~~~~~~~~~~~~
 
-The plan budgets 2.0 ps in all, of which 1.5 ps is the DCO with its bias. tt meets the total with the
-simulated sources (1.90 ps) and misses it with the assumed flicker, and ss and ff miss both. At ff the
-bias is half the DCO's term (1.49 ps), because both held-bias gains are large and negative there. In every case
-the DCO's own devices lead, followed by the bias and the dither.
+The plan budgets 2.0 ps in all, of which 1.5 ps is the DCO with its bias. tt meets both with the
+simulated sources (1.64 ps, and 1.44 ps for the DCO with its bias) and the total still holds with the
+assumed flicker (1.87 ps). ss misses both, with the DCO's own devices at 2.52 ps. @FFBUDGET@
 
 Power pays in the DCO. Scaled in width and current at the same voltages, a ring keeps its figure of
-merit, so its phase noise falls as 1/P and its jitter term as 1/sqrt(P). The DCO draws 3.9 mW at tt
+merit, so its phase noise falls as 1/P and its jitter term as 1/sqrt(P). The DCO draws 4.0 mW at tt
 against 8 mW for ring and bias in the plan's power budget (12 mW in all), so it can grow by a factor of
-2.05 within it. With the bias scaled alike, both terms fall by sqrt(2.05) = 1.43. With the loop as it is, that gives 1.44 ps at tt and 1.97 ps
-at ss in all (the DCO with its bias 1.21 and 1.86 ps), and 1.73 and 2.60 ps with the assumed flicker.
-Doubling the DCO's current thus brings both corners within 2.0 ps on the simulated sources, while the DCO
-with its bias stays above its 1.5 ps share at ss and the assumed flicker keeps ss above 2.0 ps. A wider
-loop also helps, since the DCO leads: the fine-span search, which left the loop near 15.7 MHz at N = 16
-and tt, gave 1.72 ps there against 1.90 ps at 12.3 MHz.
+2.0 within it. With the bias scaled alike, both terms fall by sqrt(2.0) = 1.41. With the loop as it is,
+that gives 1.95 ps at ss in all (the DCO with its bias 1.81 ps), and 2.29 ps with the assumed flicker.
+Doubling the DCO's current thus brings ss within 2.0 ps on the simulated sources, while the DCO with its
+bias stays above its 1.5 ps share there. A wider loop also helps, since the DCO leads: on the earlier
+bias the fine-span search, which left the loop near 15.7 MHz at N = 16 and tt, gave 1.72 ps against
+1.90 ps at 12.3 MHz.
 
 The dither term does not move with power. It is the first-order delta-sigma of one fine step, so a
-dither bit of half a fine step would halve it (0.71 to about 0.36 ps at tt). That is a change of the DCO
+dither bit of half a fine step would halve it (0.69 to about 0.35 ps at tt). That is a change of the DCO
 banks.
 
 Earlier runs on the cold-started ring

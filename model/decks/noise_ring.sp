@@ -33,7 +33,7 @@ xbuffer_n oscb clk_n vddl vss clk_buf
 * kicks and steps
 @KICKS@
 
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e8 gmin=1e-10
 .tran 0.5p @STOP@ 0 @MAXSTEP@
 
 .control
