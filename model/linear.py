@@ -16,8 +16,8 @@ COUNT_SHIFT = loop_model.COUNT_SHIFT
 TRACK_SHIFT = loop_model.TRACK_SHIFT
 PUMP_CODE_TOP = 31
 
-# The sign's gain grows as the detector's jitter falls, so without an estimate we take it at a detector
-# jitter well below any corner's, which gives the most integral gain and the most peaking.
+# The sign's gain grows as the detector's jitter falls. Without the corner's estimate we take it at a
+# detector jitter well below any corner's, which gives the most integral gain and the most peaking.
 LOWEST_JITTER_S = 0.5e-12
 
 GRID_POINTS = 4000
@@ -222,9 +222,12 @@ def loop_at(table, n, jitter_s=None, shift=TRACK_SHIFT):
     fine_gain = (f_high - f_low) / FINE_TOP
     step = fine_gain * table_number(table, "dither_step_hz") / table_number(table, "fine_step_hz")
 
-    currents = table.get("icp_a")
+    # The pump's gain is its charge per second of phase error where the table has it (icp_charge_a, from
+    # the detector run), since that is 0.74 to 0.79 of its DC current. Tables made before it carry icp_a only.
+    key = "icp_charge_a" if "icp_charge_a" in table else "icp_a"
+    currents = table.get(key)
     if not isinstance(currents, list) or len(currents) != PUMP_CODE_TOP + 1:
-        raise LoopError(f"table icp_a must list {PUMP_CODE_TOP + 1} pump currents")
+        raise LoopError(f"table {key} must list {PUMP_CODE_TOP + 1} pump currents")
     icp = currents[code]
     if not isinstance(icp, (int, float)) or not math.isfinite(icp) or icp <= 0:
         raise LoopError(f"pump code {code} has no positive current: {icp!r}")
@@ -270,3 +273,25 @@ def over_ratios(table, ratios=RATIOS, jitter_s=None):
         raise LoopError("no divide ratio given")
     bandwidths = [bw for bw, _ in each.values()]
     return min(bandwidths), max(bandwidths), max(peak for _, peak in each.values()), each
+
+
+def proportional_spread(table, ratios=RATIOS):
+    """Kvp Icp R / N (Hz, the proportional step per second of error times f_ref) at each ratio, and its
+    spread in % (largest over smallest, less one)."""
+    each = {}
+    for n in ratios:
+        loop = loop_at(table, n)
+        each[n] = loop.kvp * loop.icp * loop.r / n
+    if not each:
+        raise LoopError("no divide ratio given")
+    return 100 * (max(each.values()) / min(each.values()) - 1), each
+
+
+def bandwidth_at_gain(table, n, gain_hz, jitter_s):
+    """Bandwidth (Hz) and peaking (dB) at ratio n with the pump current set so that Kvp Icp R / N is gain_hz,
+    as a search that held the proportional gain exactly would set it."""
+    if not (math.isfinite(gain_hz) and gain_hz > 0):
+        raise LoopError(f"proportional gain must be positive, got {gain_hz}")
+    loop = loop_at(table, n, jitter_s)
+    loop.icp = gain_hz * n / (loop.kvp * loop.r)
+    return bandwidth_peaking_of(loop)
