@@ -43,8 +43,8 @@ KICK_STOP = 12e-9
 EDGE = 20e-12
 DRIVE = "1k"
 
-# The DCO's own ports, with the nets a bench ties them to. bias_fast is held high, which bypasses the bias
-# filter so that the bias follows range and supply steps within a few nanoseconds.
+# The DCO's own ports, with the nets a bench ties them to. bias_fast is tied high unless a bench drives it,
+# which bypasses the bias filter so that the bias follows range and supply steps within a few nanoseconds.
 CODE_BITS = (["range0", "range1"] + [f"coarse{k}" for k in range(COARSE_TOP)]
              + [f"fine{bit}" for bit in range(7)] + ["dither"])
 PORT_NETS = {name: name for name in CODE_BITS + ["vctrl", "vrest", "outp", "outn", "vdd", "vss"]}
@@ -110,13 +110,13 @@ def dco_netlists(netlists):
     return netlists
 
 
-def dco_instance(netlists, name="xdco"):
-    """Instance line of the DCO, its ports tied to the bench nets of the same name."""
+def dco_instance(netlists, name="xdco", bias_net="vdd"):
+    """Instance line of the DCO, its ports tied to the bench nets of the same name and bias_fast to bias_net."""
     ports, _ = subckt(netlists, "dco")
     unknown = [port for port in ports if port not in PORT_NETS]
     if unknown:
         raise RunError(f"the DCO has ports that no bench net serves: {' '.join(unknown)}")
-    nets = [PORT_NETS[port] for port in ports]
+    nets = [bias_net if port == "bias_fast" else PORT_NETS[port] for port in ports]
     rows = [" ".join(nets[start:start + 12]) for start in range(0, len(nets), 12)]
     return f"{name} " + "\n+ ".join(rows) + " dco"
 
@@ -164,7 +164,7 @@ def code_sources(range_code, coarse, fine, dither=0):
 def deck(header, netlists, codes, load, offset):
     netlists = dco_netlists(netlists)
     return fill(TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
-                           "@CODES@": code_sources(*codes), "@DCO@": dco_instance(netlists),
+                           "@CODES@": code_sources(*codes), "@DCO@": dco_instance(netlists, bias_net="bias_fast"),
                            "@LOAD@": load or LOAD, "@OFFSET@": f"{offset:.6g}", "@STOP@": f"{STOP:.3g}"})
 
 
@@ -286,14 +286,44 @@ POWER_UP = """vsupply vdd 0 pwl(0 0 0.3n {vsup})
 WARM = """vsupply vdd 0 {vsup}
 * Start from the node voltages at the end of a run without mismatch, held while the operating point is
 * solved, so the ring is already running and the bias is close to its own."""
+SETTLED = """vsupply vdd 0 {vsup}
+* Start from the DC operating point, with the bias filter capacitors charged to their drive voltages. The
+* ring sits balanced there, so a 1 fC differential pulse sets it going. KLU finds that point at ff, where
+* the default solver fails on the inner nodes of the idle bank capacitors.
+.options klu"""
+# At tt the ring is within 30 ppm of its final frequency 1 ns after such a start with bias_fast high.
+START = 1.2e-9
+KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
+
+
+def bias_fast_source(high):
+    """Source of the DCO's bias_fast, high while the logic searches and waits for the bias, low in lock."""
+    if high not in (True, False):
+        raise ValueError(f"bias_fast must be True or False, not {high!r}")
+    state = "high, as in the band search and the bias wait" if high else "low, as in tracking and lock"
+    return f"* bias_fast {state}\nvbias_fast bias_fast vss {'{vsup}' if high else '0'}"
+
+
+def grid_source(start, stop, spacing):
+    """Source that sets a breakpoint every spacing from start to stop and drives only its own resistor."""
+    if not (stop > start >= 0 and spacing > 0) or (stop - start) / spacing > 20000:
+        raise ValueError(f"no usable grid of {spacing:.3g} s from {start:.4g} to {stop:.4g} s")
+    count = int(np.ceil((stop - start) / spacing))
+    points = " ".join(f"{start + index * spacing:.12g} {index % 2}m" for index in range(count + 1))
+    return ("* ngspice cannot change the maximum step within a run, but it lands on every breakpoint and\n"
+            "* restarts small after it, so this grid holds the step to about half its spacing.\n"
+            f"vgrid grid vss pwl({points})\nrgrid grid vss 1meg")
 
 
 def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, warm=None, save=False,
-                 load=LOAD):
+                 load=LOAD, bias_fast=None, grid=None):
     """Deck that steps the DCO through the dwells and writes every stage's differential output.
 
-    The DCO powers up from zero, or starts from warm, a dict of node voltages. With save, the deck also
-    writes every node voltage of its last time steps to NAME.raw, to start other runs from.
+    With bias_fast None, the DCO ties bias_fast high and powers up from zero. With bias_fast True or False,
+    a source drives it and the run starts from the DC operating point. Either way warm, a dict of node
+    voltages, holds those nodes while the operating point is solved. grid, a (start, stop, spacing) in s,
+    holds the time step to about half the spacing over that span. With save, the deck also writes every
+    node voltage of its last time steps to NAME.raw, to start other runs from.
     """
     netlists = dco_netlists(netlists)
     stop = dwell_times(dwells)[-1][2] + 2 * step
@@ -303,13 +333,21 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
     if warm:
         power, uic = WARM, ""
         start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(warm.items()))
-    else:
+    elif bias_fast is None:
         power, uic, start = POWER_UP, "uic", ".ic v(outp)=0.1 v(outn)=0"
+    else:
+        power, uic, start = SETTLED, "", KICK
+    if grid:
+        power += "\n" + grid_source(*grid)
+    bias_net = "vdd"
+    if bias_fast is not None:
+        power += "\n" + bias_fast_source(bias_fast)
+        bias_net = "bias_fast"
     return fill(STEPS_TEMPLATE, {
         "@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
         "@SUPPLY@": f"{supply:.6g}", "@POWER@": power, "@CODES@": schedule_sources(dwells),
-        "@DCO@": dco_instance(netlists), "@LOAD@": load, "@START@": start, "@STEP@": f"{step:.3g}",
-        "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
+        "@DCO@": dco_instance(netlists, bias_net=bias_net), "@LOAD@": load, "@START@": start,
+        "@STEP@": f"{step:.3g}", "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
         "@WRITE@": f"wrdata {name}.txt {names}",
         "@SAVE@": f"set filetype=ascii\nwrite {name}.raw" if save else ""})
 
@@ -418,6 +456,50 @@ def dwell_periods(t, signals, dwells, half=False):
     return found
 
 
+def merged(kinds, half):
+    """Crossing kinds as period() takes them: with half, each stage's rising and falling edges together."""
+    if not half:
+        return kinds
+    if len(kinds) % 2:
+        raise RunError(f"{len(kinds)} crossing kinds, not a rising and a falling one for every stage")
+    return [np.sort(np.concatenate(kinds[index:index + 2])) for index in range(0, len(kinds), 2)]
+
+
+def drift(kinds, start, stop, half=False):
+    """Frequency drift (ppm a ns) of the ring over start to stop."""
+    try:
+        return measure.frequency_drift(merged(kinds, half), start, stop, 0.5 if half else 1.0)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+
+
+def dwell_drifts(t, signals, dwells, half=False):
+    """Frequency drift (ppm a ns) over the window of every dwell."""
+    kinds = crossing_kinds(t, signals)
+    return [drift(kinds, start, stop, half) for _, start, stop in dwell_times(dwells)]
+
+
+class Drifts(list):
+    """(what, window, drift) of every measuring window of a bench, and its worst figure."""
+
+    def add(self, name, dwells, drifts):
+        for dwell, (_, start, stop), value in zip(dwells, dwell_times(dwells), drifts):
+            what = f"{name} range {dwell.range_code} coarse {dwell.coarse} fine {dwell.fine}"
+            if dwell.dither or dwell.offset:
+                what += f" dither {dwell.dither} vctrl {dwell.offset * 1e3:+.0f} mV"
+            self.append((what, stop - start, value))
+            print(f"# drift {value:+.1f} ppm/ns over {(stop - start) * 1e9:.3f} ns, {what}")
+
+    def report(self):
+        if not self:
+            raise RunError("no measuring window, so no drift")
+        what, window, value = max(self, key=lambda item: abs(item[2]))
+        print(f"drift_ppm_per_ns = {abs(value):.2f}")
+        print(f"drift_window_ns = {window * 1e9:.4f}")
+        print(f"longest_window_ns = {max(item[1] for item in self) * 1e9:.4f}")
+        print(f"# largest drift {value:+.2f} ppm/ns at {what}")
+
+
 def phase_kick(kinds, when, before, after):
     """Phase kick (s) of a code step at when, positive when the edges come early.
 
@@ -440,6 +522,14 @@ def phase_kick(kinds, when, before, after):
     return float(np.mean(kicks))
 
 
+def largest_step(t, start, stop):
+    """Largest time step (s) of a run between start and stop."""
+    inside = t[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise RunError(f"fewer than two time points between {start:.4g} and {stop:.4g} s")
+    return float(np.diff(inside).max())
+
+
 def cpu_minutes():
     """User and system CPU time of the finished child processes, in minutes."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -447,12 +537,14 @@ def cpu_minutes():
 
 
 class Stepped(tuple):
-    """Time, stage outputs and dwell periods of a stepped run, with the time step that it ran at."""
+    """Time, stage outputs and dwell periods of a stepped run, with the time step that it ran at and the
+    drift over every window."""
     step = None
+    drifts = None
 
 
 def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
-                save=False, load=LOAD):
+                save=False, load=LOAD, bias_fast=None, grid=None):
     """Run one stepped deck in folder and return its time, stage outputs and dwell periods."""
     folder = Path(folder)
     (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -461,7 +553,8 @@ def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=F
     # A run that stops with a time step too small is made again at half the step, twice at most.
     attempts = (step, step / 2, step / 4)
     for attempt in attempts:
-        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load)
+        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load, bias_fast,
+                            grid)
         before = cpu_minutes()
         try:
             spice.run(text, folder, name)
@@ -475,6 +568,7 @@ def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=F
     t, signals = stage_signals(folder / f"{name}.txt")
     found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
     found.step = attempt
+    found.drifts = dwell_drifts(t, signals, dwells, half)
     return found
 
 
@@ -630,7 +724,8 @@ def carry_kick(folder, header, netlists, range_code, coarse, load=""):
         text = fill(KICK_TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}",
                                     "@NETLISTS@": includes(netlists),
                                     "@CODES@": stepped_sources(range_code, coarse, 63, fine_to, KICK_AT),
-                                    "@DCO@": dco_instance(netlists), "@LOAD@": load or LOAD,
+                                    "@DCO@": dco_instance(netlists, bias_net="bias_fast"),
+                                    "@LOAD@": load or LOAD,
                                     "@STOP@": f"{KICK_STOP:.3g}"})
         jobs.append((text, run, "dco_kick"))
     try:

@@ -17,19 +17,16 @@ SEEDS = range(1, 21)
 SIGMA = 0.015
 TARGET = 4.8e9
 # Codes in the order they are held. The carries come first as adjacent pairs, and the single low bits last,
-# between two runs of code 0. The bias filter capacitors charge through their resistors for microseconds
-# after power-up even with the filter bypassed, and the period drifts by about 7e-5 a nanosecond; the two
-# code 0 readings give that drift, which is taken out of every reading.
+# between two runs of code 0, whose readings give any drift left in the ring. That drift is taken out of
+# every reading.
 SEQUENCE = (127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1, 0)
 CARRIES = (31, 63, 95)
 KICK = (63, 64)
-# The nominal run starts from the probe's state at the nearer end of its range, and every seed starts from
-# its last node voltages. Now and then a seed's ring dies down after such a start and needs 2 ns to grow
-# again (seed 3 at ss), and some seeds run up to a third slower than the nominal ring (seeds 11 and 19 at
-# ff), so a window of 1.25 nominal periods can miss a whole period. A seed that fails to measure is run
-# again from power-up with every dwell 1.5 times as long, which a ring that cannot run fails as well.
-POWER_UP = dco_tune.POWER_UP
-START = 1.5e-9
+# Every seed starts from its own DC operating point with bias_fast low, as in tracking, where the fine bank
+# and the dither move. Some seeds run up to a third slower than the nominal ring (seeds 11 and 19 at ff), so
+# a window of 1.25 nominal periods can miss a whole period. A seed that fails to measure is run again with
+# every dwell 1.5 times as long, which a ring that cannot run fails as well.
+START = dco_codes.START
 SLOW_SEED = 1.5
 # Settling in periods: the period relaxes with a time constant of about 0.6 of a period after a step, and
 # for longest after a step of 16 codes or more.
@@ -40,6 +37,13 @@ LONG_STEP = 16
 WINDOW = 1.25
 # fine span of the bank in coarse units, only to aim the band near the target
 FINE_UNITS = 2.5
+# The carry from 63 to 64 is run at 200 steps a period or more, from a quarter period before the window of 63
+# to the end of the window of 64. At the bench's 40 steps a period the kick of one seed at ff moved from
+# +2.14 to -1.54 ps. The grid's spacing is set for a ring 10 % faster than the nominal one, and the worst
+# seed is run again at half the spacing to show that the kick has stopped moving.
+KICK_STEPS = 200
+GRID_MARGIN = 1.1
+GRID_LEAD = 0.25
 
 
 # Mismatch copy of the DCO
@@ -182,21 +186,70 @@ def worst_kick(kicks):
     return max(kicks, key=abs)
 
 
-def run_seed(run, header, netlists, plan, step, nodes, warm, load):
-    """A seed's stepped run, made again at a step of its own when its ring runs faster than the step allows.
+def carry_grid(plan, period, spacing):
+    """(start, stop, spacing) of the fine time steps over the carry, for a ring of about the given period."""
+    times = dco_codes.dwell_times(plan)
+    before, after = (times[SEQUENCE.index(code)] for code in KICK)
+    return before[1] - GRID_LEAD * period, after[2], spacing
+
+
+def grid_spacing(period, steps=KICK_STEPS, margin=GRID_MARGIN):
+    """Breakpoint spacing that holds a ring of period / margin to the given steps a period.
+
+    ngspice takes about four steps between two breakpoints, the longest about 0.53 of the spacing.
+    """
+    return period / margin / steps / 0.53
+
+
+def carry_steps(stepped, plan, grid):
+    """Steps a period over the carry: the shorter of the periods at 63 and 64 over the longest step there."""
+    t, _, periods = stepped
+    index = SEQUENCE.index(KICK[0])
+    return min(periods[index:index + 2]) / dco_codes.largest_step(t, grid[0], grid[1])
+
+
+def seed_kick(stepped, plan):
+    """Phase kick (s) of the 63 to 64 carry in a seed's run."""
+    t, signals, _ = stepped
+    times = dco_codes.dwell_times(plan)
+    before, after = (times[SEQUENCE.index(code)] for code in KICK)
+    kinds = dco_codes.crossing_kinds(t, signals)
+    return dco_codes.phase_kick(kinds, after[0] + dco_codes.EDGE / 2, before[1:], after[1:])
+
+
+def run_seed(run, header, netlists, plan, step, spacing, period, nodes, load):
+    """A seed's stepped run, made again at a step and grid of its own when its ring runs faster than they
+    allow.
 
     Some seeds run much faster than the nominal ring (seed 13 at tt, 140 against 197 ps at fine 127, with
     90 mV of swing), and sizing every seed's step for them would take 40 % more steps in every seed.
     """
-    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, step, nodes=nodes, warm=warm, load=load)
+    grid = carry_grid(plan, period, spacing)
+    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, step, nodes=nodes, load=load,
+                                    bias_fast=False, grid=grid)
     shortest = min(stepped[2])
-    if shortest / stepped.step >= dco_tune.LEAST_STEPS:
-        return stepped
-    own = dco_tune.time_step(shortest)
-    print(f"# {run.name}: shortest period {shortest * 1e12:.1f} ps, run again at {own * 1e12:.3g} ps")
-    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, own, nodes=nodes, warm=warm, load=load)
+    steps = carry_steps(stepped, plan, grid)
+    if shortest / stepped.step >= dco_tune.LEAST_STEPS and steps >= KICK_STEPS:
+        return stepped, grid
+    own = min(dco_tune.time_step(shortest), stepped.step)
+    spacing *= min(steps / KICK_STEPS / GRID_MARGIN, 1.0)
+    grid = carry_grid(plan, period, spacing)
+    print(f"# {run.name}: shortest period {shortest * 1e12:.1f} ps, {steps:.0f} steps a period over the carry, "
+          f"run again at {own * 1e12:.3g} ps with a grid of {spacing * 1e12:.3g} ps")
+    stepped = dco_codes.run_stepped(run, "fine", header, netlists, plan, own, nodes=nodes, load=load,
+                                    bias_fast=False, grid=grid)
     dco_tune.check_steps(stepped[2], stepped.step, run.name)
-    return stepped
+    if (steps := carry_steps(stepped, plan, grid)) < KICK_STEPS:
+        raise RunError(f"{run.name}: {steps:.0f} steps a period over the carry, {KICK_STEPS} needed")
+    return stepped, grid
+
+
+def reaches(ends):
+    try:
+        fine_band(ends)
+    except RunError:
+        return False
+    return True
 
 
 def main():
@@ -206,33 +259,29 @@ def main():
     nominal = dco_codes.dco_netlists([netlist])
     nodes = dco_codes.ring_nodes(nominal)
     load = dco_codes.BUFFERED_LOAD
+    drifts = dco_codes.Drifts()
 
     # a band near 4.8 GHz, without mismatch
-    plan = dco_tune.probe_plan()
-    periods = dco_codes.run_stepped(folder / "probe", "probe", header, nominal, plan, dco_tune.PROBE_STEP,
-                                    half=True, save=True, load=load)[2]
-    ends = {}
-    for dwell, value in zip(plan, periods):
-        ends.setdefault(dwell.range_code, []).append(value)
-    states = dco_tune.probe_states(folder / "probe", plan)
+    ends = dco_tune.probe(folder, header, nominal, load, drifts, enough=reaches)
     range_code, coarse = fine_band(ends)
     slow = dco_tune.period_estimate(coarse, *ends[range_code])
     step = dco_tune.time_step(1 / TARGET)
     print(f"# fine bank at range {range_code}, coarse {coarse}")
 
-    # the nominal state that every seed starts from
-    plan = seed_plan(range_code, coarse, slow)
-    nearest = (range_code, 0, 0) if coarse < dco_tune.HALF else (range_code, COARSE_TOP, FINE_TOP)
-    first = [Dwell(range_code, coarse, SEQUENCE[0], settle=START, window=plan[0].window)]
-    shortest = dco_codes.run_stepped(folder / "warm", "warm", header, nominal, first, step, half=True,
-                                     warm=states[nearest], save=True, load=load)[2][0]
-    warm = dco_codes.final_voltages(folder / "warm" / "warm.raw")
-    (folder / "warm" / "warm.raw").unlink()
+    # the nominal ring sets the time step and the carry grid of the seeds
+    plan = [Dwell(range_code, coarse, code, settle=START if index == 0 else LONG_SETTLE * slow,
+                  window=WINDOW * slow) for index, code in enumerate((SEQUENCE[0], KICK[0]))]
+    found = dco_codes.run_stepped(folder / "nominal", "nominal", header, nominal, plan, step, half=True,
+                                  load=load, bias_fast=False)
+    drifts.add("nominal", plan, found.drifts)
+    shortest, carry_period = found[2]
     step = dco_tune.time_step(shortest)
-    print(f"# seeds at {step * 1e12:.3g} ps, nominal period {shortest * 1e12:.1f} ps at fine {SEQUENCE[0]}")
+    spacing = grid_spacing(carry_period)
+    print(f"# seeds at {step * 1e12:.3g} ps and a carry grid of {spacing * 1e12:.3g} ps, nominal period "
+          f"{shortest * 1e12:.1f} ps at fine {SEQUENCE[0]} and {carry_period * 1e12:.1f} ps at fine {KICK[0]}")
 
     # one run a seed
-    all_steps, kicks, spans, swings, failed = [], [], [], [], []
+    all_steps, kicks, spans, swings, grids, least_steps, failed = [], {}, [], [], {}, {}, []
     for seed in SEEDS:
         run = folder / f"seed{seed}"
         run.mkdir(parents=True, exist_ok=True)
@@ -241,39 +290,57 @@ def main():
         netlists = [netlist, run / "mismatch.sp"]
         plan = seed_plan(range_code, coarse, slow)
         try:
-            stepped = run_seed(run, header, netlists, plan, step, nodes, warm, load)
+            stepped, grid = run_seed(run, header, netlists, plan, step, spacing, slow, nodes, load)
         except RunError as error:
-            print(f"# seed {seed} from the nominal state: {error}; run again from power-up")
-            plan = seed_plan(range_code, coarse, SLOW_SEED * slow, POWER_UP)
+            print(f"# seed {seed}: {error}; run again with longer dwells")
+            plan = seed_plan(range_code, coarse, SLOW_SEED * slow)
             try:
-                stepped = run_seed(run, header, netlists, plan, step, nodes, None, load)
+                stepped, grid = run_seed(run, header, netlists, plan, step, spacing, SLOW_SEED * slow, nodes,
+                                         load)
             except RunError as error:
-                print(f"# seed {seed} from power-up: {error}")
+                print(f"# seed {seed} with longer dwells: {error}")
                 failed.append(seed)
                 continue
         t, signals, found = stepped
         times = dco_codes.dwell_times(plan)
+        drifts.add(f"seed{seed}", plan, stepped.drifts)
         swings.append(min(dco_codes.swing(t, signals, start, stop) for _, start, stop in times))
         periods = drift_corrected([(dwell.fine, (start + stop) / 2, value)
                                    for dwell, (_, start, stop), value in zip(plan, times, found)])
         steps = fine_steps(periods)
         all_steps += steps
         spans.append(periods[0] - periods[FINE_TOP])
-        before, after = (times[SEQUENCE.index(code)] for code in KICK)
-        kinds = dco_codes.crossing_kinds(t, signals)
-        kicks.append(dco_codes.phase_kick(kinds, after[0] + dco_codes.EDGE / 2, before[1:], after[1:]))
+        kicks[seed] = seed_kick(stepped, plan)
+        grids[seed] = (run, netlists, plan, stepped.step, grid)
+        least_steps[seed] = carry_steps(stepped, plan, grid)
         print(f"# seed {seed}: {count} devices, {reversals(steps)} reversals, least step "
-              f"{min(steps) / (spans[-1] / FINE_TOP):.3f} LSB, kick {kicks[-1] * 1e12:+.3f} ps, "
-              f"least differential swing {swings[-1] * 1e3:.0f} mV")
+              f"{min(steps) / (spans[-1] / FINE_TOP):.3f} LSB, kick {kicks[seed] * 1e12:+.3f} ps at "
+              f"{least_steps[seed]:.0f} steps a period, least differential swing {swings[-1] * 1e3:.0f} mV")
 
     if not all_steps:
         raise RunError("no seed could be measured")
     lsb = np.mean(spans) / FINE_TOP
+    worst = max(kicks, key=lambda seed: abs(kicks[seed]))
+
+    # the worst kick again at half the grid spacing
+    run, netlists, plan, seed_step, (start, stop, spacing) = grids[worst]
+    again = dco_codes.run_stepped(run.parent / f"{run.name}_half_grid", "fine", header, netlists, plan,
+                                  seed_step, nodes=nodes, load=load, bias_fast=False,
+                                  grid=(start, stop, spacing / 2))
+    drifts.add(f"seed{worst} half grid", plan, again.drifts)
+    finer = seed_kick(again, plan)
+    print(f"# seed {worst}: kick {kicks[worst] * 1e12:+.3f} ps at {least_steps[worst]:.0f} steps a "
+          f"period and {finer * 1e12:+.3f} ps at {carry_steps(again, plan, (start, stop)):.0f}")
+
     print(f"reversals = {reversals(all_steps)}")
     print(f"least_step_lsb = {min(all_steps) / lsb:.3f}")
-    print(f"kick_ps = {abs(worst_kick(kicks)) * 1e12:.3f}")
+    print(f"kick_ps = {abs(kicks[worst]) * 1e12:.3f}")
+    print(f"kick_half_grid_ps = {abs(finer) * 1e12:.3f}")
+    print(f"kick_moves_ps = {abs(finer - kicks[worst]) * 1e12:.3f}")
+    print(f"kick_steps_per_period = {min(least_steps.values()):.0f}")
     print(f"fine_lsb_ps = {lsb * 1e12:.4f}")
     print(f"least_swing_mv = {min(swings) * 1e3:.1f}")
+    drifts.report()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

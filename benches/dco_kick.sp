@@ -5,8 +5,10 @@ DCO phase kick of the fine carry 63 to 64
 @NETLISTS@
 
 * supply and codes
-vsupply vdd 0 pwl(0 0 0.3n {vdd})
+vsupply vdd 0 {vdd}
 vground vss 0 0
+* bias_fast low, as in tracking
+vbias_fast bias_fast vss 0
 @CODES@
 voffset vctrl vrest dc 0
 
@@ -15,10 +17,10 @@ voffset vctrl vrest dc 0
 * load
 @LOAD@
 
-* power-up start, as in the frequency runs
-.ic v(outp)=0.1 v(outn)=0
-.options method=trap
-.tran 0.5p @STOP@ 0 1p uic
+* DC operating point and a 1 fC pulse, as in the frequency runs
+ikick outn outp pulse(0 50u 10p 5p 5p 15p)
+.options method=trap klu
+.tran 0.5p @STOP@ 0 1p
 
 .control
 set wr_singlescale

@@ -14,10 +14,8 @@ SUPPLIES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
 # Codes and time steps. The three supplies of one code share a step, so the integration error of trap
 # cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
 ENDS = {"low": ((0, 0, 0), 5e-12), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12)}
-# The nominal supply powers up, and the others start from its last node voltages. At ss the bias takes
-# about 7 ns from power-up to bring the lowest code within 0.02 % of its final frequency.
-POWER_UP = 8e-9
-WARM_START = 3e-9
+# Every supply starts from its own DC operating point with bias_fast low, as in lock.
+START = dco_codes.START
 WINDOW = 1.2e-9
 # The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
 # unsettled bias to 0.02 %/%.
@@ -55,17 +53,17 @@ def main():
     folder = Path(dco_codes.bench_setting("SIGNOFF_DIR"))
     netlists = dco_codes.dco_netlists([netlist])
 
+    drifts = dco_codes.Drifts()
     figures = {}
     for end, (code, step) in ENDS.items():
-        found, warm = {}, None
-        for supply in sorted(SUPPLIES, key=lambda value: value != 1.0):
-            plan = [Dwell(*code, settle=WARM_START if warm else POWER_UP, window=WINDOW)]
+        found = {}
+        for supply in SUPPLIES:
+            plan = [Dwell(*code, settle=START, window=WINDOW)]
             name = f"{end}_{supply * 1000:.0f}"
-            t, signals, _ = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply,
-                                                  half=True, warm=warm, save=not warm)
-            if not warm:
-                warm = dco_codes.final_voltages(folder / name / f"{name}.raw")
-                (folder / name / f"{name}.raw").unlink()
+            stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
+                                            bias_fast=False)
+            drifts.add(name, plan, stepped.drifts)
+            t, signals, _ = stepped
             _, start, stop = dco_codes.dwell_times(plan)[0]
             found[supply] = 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
         frequencies = [found[supply] for supply in SUPPLIES]
@@ -76,6 +74,7 @@ def main():
         print(f"f_{end}_code_ghz = {frequencies[1] / 1e9:.4f}")
         print(f"pushing_{end}_pct_per_pct = {figures[end]:.4f}")
     print(f"pushing_pct_per_pct = {abs(worst(list(figures.values()))):.4f}")
+    drifts.report()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

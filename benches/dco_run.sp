@@ -1,12 +1,14 @@
 DCO frequency at one code
-* The code search fills the @...@ fields. Codes are static logic levels, bias_fast is held high and vctrl
-* sits at an offset from the DCO's own vrest.
+* The code search fills the @...@ fields. Codes are static logic levels and vctrl sits at an offset from
+* the DCO's own vrest.
 @HEADER@
 @NETLISTS@
 
 * supply and codes
-vsupply vdd 0 pwl(0 0 0.3n {vdd})
+vsupply vdd 0 {vdd}
 vground vss 0 0
+* bias_fast high, as in the band search
+vbias_fast bias_fast vss {vdd}
 @CODES@
 voffset vctrl vrest dc @OFFSET@
 
@@ -15,11 +17,11 @@ voffset vctrl vrest dc @OFFSET@
 * load
 @LOAD@
 
-* Power up from zero instead of solving an operating point, since source stepping can settle on a false
-* one at ff. The bias must start by itself, and the small offset starts the ring.
-.ic v(outp)=0.1 v(outn)=0
-.options method=trap
-.tran 1p @STOP@ 0 2p uic
+* Start from the DC operating point, with the bias filters charged. KLU finds it at ff, where the default
+* solver fails on the inner nodes of the idle bank capacitors. A 1 fC pulse sets the balanced ring going.
+ikick outn outp pulse(0 50u 10p 5p 5p 15p)
+.options method=trap klu
+.tran 1p @STOP@ 0 2p
 
 .control
 set wr_singlescale

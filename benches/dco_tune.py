@@ -19,12 +19,9 @@ STEPS_PER_CYCLE = 40
 # a period estimate that turned out too long.
 LEAST_STEPS = 36
 MAX_STEP = 5e-12
-# The probe run powers up, slowly at ss where the bias takes about 3 ns to let the ring start. A range change
-# takes up to 2 ns to settle at ss, even with the bias filter bypassed. Each half of a range and the Kvp run
-# start from the probe's node voltages at the end of the bottom or top code of their range.
-POWER_UP = 6e-9
-WARM_START = 0.8e-9
-RANGE_SETTLE = 2e-9
+# Every run starts from the DC operating point with bias_fast high, as in the band search. A code jump
+# across a range takes about 1.2 ns to settle.
+START = dco_codes.START
 FINE_SETTLE = 1.2e-9
 # After a coarse step the period relaxes with a time constant of about 0.6 of a period (0.35 ns at ss, range
 # 0), so every dwell settles for a number of its own periods, and for more after the fine jump.
@@ -50,14 +47,25 @@ RANGE_BITS = ((0, 1), (2, 3), (0, 2), (1, 3))
 
 # Schedules
 
-def probe_plan():
-    """Slowest and fastest code of every range, for the time step and windows of the range runs."""
-    dwells = []
+def probe_plan(range_code):
+    """Slowest and fastest code of a range, for the time step and windows of the range runs."""
+    return [Dwell(range_code, 0, 0, settle=START, window=PROBE_WINDOW),
+            Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=PROBE_WINDOW)]
+
+
+def probe(folder, header, netlists, load, drifts, enough=lambda ends: False):
+    """(slow, fast) periods of every range from the lowest, up to the first range at which enough(ends)."""
+    ends = {}
     for range_code in range(4):
-        dwells.append(Dwell(range_code, 0, 0, settle=POWER_UP if range_code == 0 else RANGE_SETTLE,
-                            window=PROBE_WINDOW))
-        dwells.append(Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=PROBE_WINDOW))
-    return dwells
+        plan = probe_plan(range_code)
+        name = f"probe{range_code}"
+        found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, PROBE_STEP, half=True,
+                                      load=load, bias_fast=True)
+        drifts.add(name, plan, found.drifts)
+        ends[range_code] = found[2]
+        if enough(ends):
+            break
+    return ends
 
 
 def sweep_orders():
@@ -90,7 +98,7 @@ def range_plans(range_code, slow, fast):
         dwells = []
         for index, (coarse, fine) in enumerate(order):
             period = period_estimate(coarse, slow, fast)
-            settle = WARM_START if index == 0 else (JUMP_SETTLE if index == HALF else SETTLE) * period
+            settle = START if index == 0 else (JUMP_SETTLE if index == HALF else SETTLE) * period
             dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=WINDOW * period))
         top = max(coarse for coarse, _ in order)
         plans.append((dwells, time_step(shortest_estimate(top, slow, fast))))
@@ -195,7 +203,7 @@ def kvp_plan(code, period):
     range_code, coarse, fine = code
     window = WINDOW * period
     settle, jump = SETTLE * period, JUMP_SETTLE * period
-    dwells = [Dwell(range_code, coarse, fine, offset=offset, settle=WARM_START if offset == 0 else settle,
+    dwells = [Dwell(range_code, coarse, fine, offset=offset, settle=START if offset == 0 else settle,
                     window=window) for offset in (0.0, -KVP_OFFSET, KVP_OFFSET)]
     dwells.append(Dwell(range_code, coarse, 0, settle=jump, window=window))
     dwells += [Dwell(range_code, coarse, 1 << bit, settle=jump if bit > 3 else settle, window=window)
@@ -215,6 +223,14 @@ def kvp_checks(frequencies):
     return (above - below) / (2 * KVP_OFFSET), checks
 
 
+def fine_step_ppm(table, code):
+    """Mean fine step (ppm of the band's middle) of the band that holds the target code."""
+    slow, fast = table[(code[0], code[1], 0)], table[(code[0], code[1], FINE_TOP)]
+    if not fast > slow > 0:
+        raise RunError(f"band of range {code[0]}, coarse {code[1]} has no rising fine span")
+    return (fast - slow) / FINE_TOP / ((fast + slow) / 2) * 1e6
+
+
 # Crossings of the corner ranges
 
 def crossing_header(text, temp=None, passives=None):
@@ -232,17 +248,9 @@ def crossing_header(text, temp=None, passives=None):
     return text
 
 
-def extreme_plan(fine, coarse):
-    return [Dwell(range_code, coarse, fine, settle=POWER_UP if range_code == 0 else RANGE_SETTLE,
-                  window=PROBE_WINDOW) for range_code in range(4)]
-
-
-def probe_states(folder, plan):
-    """Node voltages at the end of every probe dwell, by (range, coarse, fine)."""
-    ends = [stop for _, _, stop in dco_codes.dwell_times(plan)]
-    states = dco_codes.node_voltages(folder / "probe.raw", ends)
-    (folder / "probe.raw").unlink()
-    return {(dwell.range_code, dwell.coarse, dwell.fine): state for dwell, state in zip(plan, states)}
+def extreme_plans(fine, coarse):
+    """One run a range at the same code, each from its own operating point."""
+    return [[Dwell(range_code, coarse, fine, settle=START, window=PROBE_WINDOW)] for range_code in range(4)]
 
 
 def main():
@@ -252,27 +260,22 @@ def main():
     corner = dco_codes.bench_setting("SIGNOFF_CORNER")
     netlists = dco_codes.dco_netlists([netlist])
     load = dco_codes.BUFFERED_LOAD
+    drifts = dco_codes.Drifts()
 
     # ends of every range
-    plan = probe_plan()
-    periods = dco_codes.run_stepped(folder / "probe", "probe", header, netlists, plan, PROBE_STEP, half=True,
-                                    save=True, load=load)[2]
-    ends = {}
-    for dwell, value in zip(plan, periods):
-        ends.setdefault(dwell.range_code, []).append(value)
-    states = probe_states(folder / "probe", plan)
+    ends = probe(folder, header, netlists, load, drifts)
 
     # every band of every range, in two halves
     table = {}
     for range_code in range(4):
         slow, fast = ends[range_code]
         for (plan, step), half in zip(range_plans(range_code, slow, fast), ("low", "high")):
-            first = plan[0]
             name = f"range{range_code}_{half}"
-            found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, half=True,
-                                          warm=states[(range_code, first.coarse, first.fine)], load=load)
+            found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, half=True, load=load,
+                                          bias_fast=True)
             periods = found[2]
             print(f"# {name}: {check_steps(periods, found.step, name):.0f} steps in its shortest period")
+            drifts.add(name, plan, found.drifts)
             for dwell, value in zip(plan, periods):
                 table[(range_code, dwell.coarse, dwell.fine)] = 1 / value
     f_low, f_high = min(table.values()), max(table.values())
@@ -291,13 +294,12 @@ def main():
         print(f"raise_violations = {len(violations)}")
         raise SystemExit(f"dco_tune: {error}") from None
     plan = kvp_plan(code, 1 / table[(code[0], code[1], 0)])
-    nearest = min(((code[0], 0, 0), (code[0], COARSE_TOP, FINE_TOP)),
-                  key=lambda end: abs(math.log(table[end] / TARGET)))
     step = time_step(1 / TARGET)
-    found = dco_codes.run_stepped(folder / "kvp", "kvp", header, netlists, plan, step, half=True,
-                                  warm=states[nearest], load=load)
+    found = dco_codes.run_stepped(folder / "kvp", "kvp", header, netlists, plan, step, half=True, load=load,
+                                  bias_fast=True)
     periods = found[2]
     check_steps(periods, found.step, "kvp")
+    drifts.add("kvp", plan, found.drifts)
     kvp, checks = kvp_checks([1 / value for value in periods])
     violations = raise_violations(table, checks)
     print(f"kvp_ghz_per_v = {kvp / 1e9:.4f}")
@@ -306,26 +308,32 @@ def main():
     print(f"raise_violations = {len(violations)}")
     for what in violations:
         print(f"# does not raise the frequency: {what}")
+    print(f"fine_step_ppm = {fine_step_ppm(table, code):.1f}")
 
     # crossings of the ss corner: cold, and hot with fast passives
     if corner == "ss":
         base = header.read_text()
         tops = min(1 / table[(range_code, COARSE_TOP, FINE_TOP)] for range_code in range(4))
         bottoms = min(1 / table[(range_code, 0, 0)] for range_code in range(4))
-        for name, text, plan, pick, shortest in (
-                ("cold", crossing_header(base, temp=-40), extreme_plan(FINE_TOP, COARSE_TOP), max, tops),
-                ("fast_passive", crossing_header(base, passives=0.8), extreme_plan(0, 0), min, bottoms)):
+        for name, text, plans, pick, shortest in (
+                ("cold", crossing_header(base, temp=-40), extreme_plans(FINE_TOP, COARSE_TOP), max, tops),
+                ("fast_passive", crossing_header(base, passives=0.8), extreme_plans(0, 0), min, bottoms)):
             run = folder / name
             run.mkdir(parents=True, exist_ok=True)
             (run / "header.sp").write_text(text)
             step = time_step(CROSSING_MARGIN * shortest)
-            found = dco_codes.run_stepped(run, name, run / "header.sp", netlists, plan, step, half=True,
-                                          load=load)
-            periods = found[2]
-            check_steps(periods, found.step, name)
-            value = pick(1 / value for value in periods)
+            frequencies = []
+            for plan in plans:
+                label = f"{name}{plan[0].range_code}"
+                found = dco_codes.run_stepped(run / label, label, run / "header.sp", netlists, plan, step,
+                                              half=True, load=load, bias_fast=True)
+                check_steps(found[2], found.step, label)
+                drifts.add(label, plan, found.drifts)
+                frequencies.append(1 / found[2][0])
+            value = pick(frequencies)
             print(f"{'f_high_cold_ghz' if name == 'cold' else 'f_low_fast_passive_ghz'} = {value / 1e9:.4f}")
 
+    drifts.report()
     (folder / "band_table.json").write_text(json.dumps(
         {f"{r} {c} {f}": value for (r, c, f), value in sorted(table.items())}, indent=0))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -263,3 +263,29 @@ def power_mw(t, current, vdd, start, stop):
     if not power > 0:
         raise ValueError(f"supply delivers {power:.3g} mW, so the current sign or the source is wrong")
     return float(power)
+
+
+def frequency_drift(kinds, start, stop, spacing=1.0):
+    """Frequency drift (ppm a ns) over start to stop, from a straight line fitted to the periods against time.
+
+    kinds holds the edge times (s) of each kind of edge, and consecutive edges of one kind are spacing
+    periods apart (0.5 for the rising and falling crossings of a signal with a 50 % duty cycle taken
+    together). Every pair of consecutive edges inside the window is one period reading, placed at its middle.
+    All kinds share one line, which holds because every kind of a steady ring repeats with the same period.
+    Positive when the frequency rises.
+    """
+    if not (stop > start and spacing > 0):
+        raise ValueError(f"window {start} to {stop} s or edge spacing {spacing} is not usable")
+    middles, periods = [], []
+    for times in kinds:
+        times = np.asarray(times, dtype=float)
+        if times.ndim != 1 or not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+            raise ValueError("edge times must be finite and strictly increasing for every kind")
+        inside = times[(times >= start) & (times <= stop)]
+        middles.extend((inside[1:] + inside[:-1]) / 2)
+        periods.extend(np.diff(inside) / spacing)
+    if len(periods) < 2 or np.ptp(middles) <= 0:
+        raise ValueError(f"{len(periods)} period readings between {start:.4g} and {stop:.4g} s, too few for a drift")
+    middles, periods = np.asarray(middles), np.asarray(periods)
+    slope = np.polyfit(middles - middles.mean(), periods, 1)[0]
+    return float(-slope / periods.mean() * 1e-3)

@@ -365,3 +365,80 @@ def test_buffered_load_is_started_warm(tmp_path):
                                   load=dco_codes.BUFFERED_LOAD)
     assert "xbuffer_p convp clk_p vdd vss clk_buf" in text and ".ic v(clk_p)=0.58" in text
     assert "clk_buf" not in dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run")
+
+
+def test_settled_deck_starts_from_the_operating_point(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=1e-9, window=0.5e-9)]
+    for high, level in ((True, "{vsup}"), (False, "0")):
+        text = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", bias_fast=high)
+        assert " uic" not in text and ".ic" not in text and "pwl(0 0" not in text
+        assert "vsupply vdd 0 {vsup}" in text and "ikick outn outp pulse(" in text and ".options klu" in text
+        assert f"vbias_fast bias_fast vss {level}\n" in text
+        instance = " ".join(line.lstrip("+ ") for line in text.splitlines() if line.startswith(("xdco", "+")))
+        assert " bias_fast outp outn vdd vss dco" in instance
+    with pytest.raises(ValueError):
+        dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", bias_fast="high")
+
+
+def test_grid_sets_a_breakpoint_every_spacing(tmp_path):
+    text = dco_codes.grid_source(1e-9, 1.01e-9, 2e-12)
+    points = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(value) for value in points[::2]]
+    assert times[0] == 1e-9 and times[-1] >= 1.01e-9 - 1e-21 and len(times) == 6
+    assert set(points[1::2]) == {"0m", "1m"} and "rgrid grid vss" in text
+    for start, stop, spacing in ((1e-9, 0.9e-9, 1e-12), (0.0, 1e-9, 0.0), (0.0, 1e-6, 1e-12)):
+        with pytest.raises(ValueError):
+            dco_codes.grid_source(start, stop, spacing)
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=1e-9, window=0.5e-9)]
+    text = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", bias_fast=False,
+                                  grid=(1e-9, 1.01e-9, 2e-12))
+    assert "vgrid grid vss pwl(1e-09 0m" in text
+
+
+def test_largest_step_inside_a_span():
+    t = np.array([0.0, 1e-12, 3e-12, 3.5e-12, 8e-12])
+    assert dco_codes.largest_step(t, 0.5e-12, 4e-12) == pytest.approx(2e-12)
+    assert dco_codes.largest_step(t, 0.0, 8e-12) == pytest.approx(4.5e-12)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.largest_step(t, 4e-12, 7e-12)
+
+
+def steady_stages(frequency, stop, rate=0.0):
+    """Time and five differential stage outputs of a ring whose frequency moves at rate ppm a ns."""
+    t = np.arange(0, stop, 0.5e-12)
+    phase = frequency * (t + 0.5 * rate * 1e3 * t ** 2)
+    return t, [0.2 * np.sin(2 * np.pi * (phase - index / 10)) for index in range(5)]
+
+
+@pytest.mark.parametrize("rate", [0.0, 300.0, -300.0])
+def test_dwell_drift_of_a_known_ring(rate):
+    t, signals = steady_stages(5e9, 3e-9, rate)
+    dwells = [dco_codes.Dwell(2, 10, 64, settle=0.2e-9, window=1e-9), dco_codes.Dwell(2, 10, 64, settle=0.2e-9,
+                                                                                      window=1e-9)]
+    for half in (False, True):
+        found = dco_codes.dwell_drifts(t, signals, dwells, half)
+        assert found == pytest.approx([rate, rate], abs=3.0 + 0.03 * abs(rate))
+
+
+def test_drift_of_a_window_without_a_period_fails():
+    t, signals = steady_stages(5e9, 1e-9)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.dwell_drifts(t, signals, [dco_codes.Dwell(2, 10, 64, settle=0.1e-9, window=0.15e-9)])
+
+
+@pytest.mark.parametrize("values, worst", [([3.0, -8.0, 5.0], 8.0), ([-8.0, 3.0, 9.0], 9.0)])
+def test_drift_report_takes_the_largest_size_in_either_order(values, worst, capsys):
+    drifts = dco_codes.Drifts()
+    dwells = [dco_codes.Dwell(0, code, 0, settle=1e-10, window=(code + 1) * 1e-10) for code in range(3)]
+    drifts.add("run", dwells, values)
+    drifts.report()
+    out = capsys.readouterr().out
+    assert f"drift_ppm_per_ns = {worst:.2f}" in out and "longest_window_ns = 0.3000" in out
+    window = (values.index(worst if worst in values else -worst) + 1) * 0.1
+    assert f"drift_window_ns = {window:.4f}" in out
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.Drifts().report()

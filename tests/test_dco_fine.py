@@ -159,29 +159,60 @@ def test_long_settle_after_every_large_step():
     assert all(dwell.settle == pytest.approx(1.5 * 200e-12) for dwell in plan[1:] if dwell.fine not in long)
 
 
-def fake_runs(monkeypatch, periods_by_step):
-    """run_stepped stand-in that returns the given periods for each time step and records the steps."""
-    steps = []
+def fake_runs(monkeypatch, periods_by_step, carry=lambda step, grid: 250.0):
+    """run_stepped stand-in that returns the given periods for each time step and records the steps and
+    grids; carry gives the steps a period over the carry."""
+    steps, grids = [], []
 
     def run_stepped(folder, name, header, netlists, dwells, step, **options):
         steps.append(step)
+        grids.append(options["grid"])
         found = dco_codes.Stepped(([0.0], [], periods_by_step(step)))
         found.step = step
         return found
     monkeypatch.setattr(dco_codes, "run_stepped", run_stepped)
-    return steps
+    monkeypatch.setattr(dco_fine, "carry_steps", lambda stepped, plan, grid: carry(stepped.step, grid))
+    return steps, grids
+
+
+PLAN = dco_fine.seed_plan(1, 20, 200e-12)
 
 
 def test_fast_seed_runs_again_at_its_own_step(tmp_path, monkeypatch):
-    steps = fake_runs(monkeypatch, lambda step: [200e-12, 140e-12])
-    found = dco_fine.run_seed(tmp_path / "seed13", None, [], [], 4.92e-12, None, None, "")
+    steps, _ = fake_runs(monkeypatch, lambda step: [200e-12, 140e-12])
+    found, _ = dco_fine.run_seed(tmp_path / "seed13", None, [], PLAN, 4.92e-12, 1.6e-12, 200e-12, None, "")
     assert steps == pytest.approx([4.92e-12, 3.5e-12]) and found.step == pytest.approx(3.5e-12)
-    steps = fake_runs(monkeypatch, lambda step: [200e-12, 190e-12])
-    dco_fine.run_seed(tmp_path / "seed1", None, [], [], 4.92e-12, None, None, "")
+    steps, _ = fake_runs(monkeypatch, lambda step: [200e-12, 190e-12])
+    dco_fine.run_seed(tmp_path / "seed1", None, [], PLAN, 4.92e-12, 1.6e-12, 200e-12, None, "")
     assert steps == pytest.approx([4.92e-12])
 
 
 def test_seed_still_too_fast_fails(tmp_path, monkeypatch):
     fake_runs(monkeypatch, lambda step: [200e-12, 100e-12 if step < 4e-12 else 140e-12])
     with pytest.raises(RunError):
-        dco_fine.run_seed(tmp_path / "seed13", None, [], [], 4.92e-12, None, None, "")
+        dco_fine.run_seed(tmp_path / "seed13", None, [], PLAN, 4.92e-12, 1.6e-12, 200e-12, None, "")
+
+
+def test_coarse_carry_runs_again_on_a_finer_grid(tmp_path, monkeypatch):
+    steps, grids = fake_runs(monkeypatch, lambda step: [200e-12, 190e-12],
+                             lambda step, grid: 150.0 if grid[2] > 1.5e-12 else 230.0)
+    _, grid = dco_fine.run_seed(tmp_path / "seed4", None, [], PLAN, 4.92e-12, 1.6e-12, 200e-12, None, "")
+    assert len(grids) == 2 and grid == grids[1]
+    assert grid[2] == pytest.approx(1.6e-12 * 150 / 200 / 1.1)
+    fake_runs(monkeypatch, lambda step: [200e-12, 190e-12], lambda step, grid: 150.0)
+    with pytest.raises(RunError):
+        dco_fine.run_seed(tmp_path / "seed4", None, [], PLAN, 4.92e-12, 1.6e-12, 200e-12, None, "")
+
+
+def test_carry_grid_covers_both_windows_of_the_carry():
+    times = dco_codes.dwell_times(PLAN)
+    before, after = times[dco_fine.SEQUENCE.index(63)], times[dco_fine.SEQUENCE.index(64)]
+    start, stop, spacing = dco_fine.carry_grid(PLAN, 200e-12, 1.7e-12)
+    assert start == pytest.approx(before[1] - 50e-12) and stop == after[2] and spacing == 1.7e-12
+    assert before[0] < start < before[1] and after[0] > before[2] - 1e-18
+
+
+def test_grid_spacing_gives_200_steps_to_a_faster_ring():
+    spacing = dco_fine.grid_spacing(200e-12)
+    assert 0.53 * spacing == pytest.approx(200e-12 / 1.1 / 200)
+    assert dco_fine.grid_spacing(100e-12) == pytest.approx(spacing / 2)

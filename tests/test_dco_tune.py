@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import dco_codes  # noqa: E402
 import dco_tune  # noqa: E402
 from dco_codes import RunError  # noqa: E402
 
@@ -153,3 +154,30 @@ def test_crossing_header_swaps_one_line_each():
     assert ".param rscale=0.8" in fast and ".param cscale=0.8" in fast and ".temp 125" in fast
     with pytest.raises(RunError):
         dco_tune.crossing_header(text.replace(".temp 125\n", ""), temp=-40)
+
+
+def test_fine_step_of_the_target_band():
+    table = {(2, 5, 0): 4.7e9, (2, 5, dco_tune.FINE_TOP): 4.9e9}
+    assert dco_tune.fine_step_ppm(table, (2, 5, 60)) == pytest.approx(0.2e9 / 127 / 4.8e9 * 1e6)
+    with pytest.raises(RunError):
+        dco_tune.fine_step_ppm({(2, 5, 0): 4.9e9, (2, 5, dco_tune.FINE_TOP): 4.7e9}, (2, 5, 60))
+
+
+def test_every_crossing_range_starts_from_its_own_operating_point():
+    plans = dco_tune.extreme_plans(dco_tune.FINE_TOP, dco_tune.COARSE_TOP)
+    assert [plan[0].range_code for plan in plans] == [0, 1, 2, 3] and all(len(plan) == 1 for plan in plans)
+    assert all(plan[0].settle == dco_tune.START for plan in plans)
+
+
+def test_probe_stops_at_the_first_range_that_is_enough(monkeypatch):
+    ranges = []
+
+    def run_stepped(folder, name, header, netlists, dwells, step, **options):
+        ranges.append(dwells[0].range_code)
+        assert options["bias_fast"] is True
+        found = dco_codes.Stepped(([0.0], [], [400e-12 / (dwells[0].range_code + 1), 200e-12]))
+        found.drifts = [1.0, -2.0]
+        return found
+    monkeypatch.setattr(dco_codes, "run_stepped", run_stepped)
+    ends = dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: len(ends) == 2)
+    assert ranges == [0, 1] and ends == {0: [400e-12, 200e-12], 1: [200e-12, 200e-12]}

@@ -460,3 +460,44 @@ def test_raw_file_known_answer_and_failures(tmp_path):
         measure.read_raw(path)
     with pytest.raises(ValueError, match="no such file"):
         measure.read_raw(tmp_path / "missing.raw")
+
+
+# frequency drift
+
+def chirp_edges(f0, rate_ppm_per_ns, stop, phase=0.0):
+    """Rising edges of a signal whose frequency moves linearly from f0 at rate ppm a ns."""
+    a = f0 * rate_ppm_per_ns * 1e3
+    cycles = np.arange(phase, f0 * stop * 1.2)
+    times = (-f0 + np.sqrt(f0 ** 2 + 2 * a * cycles)) / a if a else cycles / f0
+    return times[times <= stop]
+
+
+@pytest.mark.parametrize("rate", [40.0, -40.0, 400.0])
+def test_drift_of_a_linear_chirp(rate):
+    kinds = [chirp_edges(4.8e9, rate, 3e-9, phase) for phase in (0.0, 0.1, 0.35, 0.6)]
+    assert measure.frequency_drift(kinds, 0.5e-9, 2.5e-9) == pytest.approx(rate, rel=0.02)
+
+
+def test_steady_ring_has_no_drift():
+    kinds = [np.arange(20) / 5e9 + shift for shift in (0.0, 13e-12, 77e-12)]
+    assert abs(measure.frequency_drift(kinds, 0.1e-9, 3e-9)) < 1e-6
+
+
+def test_half_period_spacing_reads_the_same_drift():
+    edges = chirp_edges(4.8e9, 100.0, 3e-9)
+    rising, falling = edges, chirp_edges(4.8e9, 100.0, 3e-9, 0.5)
+    merged = [np.sort(np.concatenate((rising, falling)))]
+    assert measure.frequency_drift(merged, 0.2e-9, 2.8e-9, spacing=0.5) == pytest.approx(100.0, rel=0.03)
+
+
+@pytest.mark.parametrize("kinds, start, stop", [
+    ([np.array([1e-10, 3e-10])], 0.0, 1e-9),
+    ([np.array([1e-10, 3e-10]), np.array([1.1e-10, 3.1e-10])], 0.0, 2e-10),
+    ([np.array([1e-10, np.nan, 3e-10])], 0.0, 1e-9),
+    ([np.array([3e-10, 1e-10, 5e-10])], 0.0, 1e-9),
+    ([], 0.0, 1e-9),
+    ([np.arange(10) * 1e-10], 5e-10, 5e-10),
+])
+def test_drift_of_too_few_or_garbled_edges_fails(kinds, start, stop):
+    with pytest.raises(ValueError):
+        measure.frequency_drift(kinds, start, stop)
