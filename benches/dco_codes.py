@@ -466,7 +466,7 @@ def merged(kinds, half):
 
 
 def drift(kinds, start, stop, half=False):
-    """Frequency drift (ppm a ns) of the ring over start to stop."""
+    """Frequency drift (ppm a ns) of the ring over start to stop, and its standard error."""
     try:
         return measure.frequency_drift(merged(kinds, half), start, stop, 0.5 if half else 1.0)
     except ValueError as error:
@@ -474,30 +474,45 @@ def drift(kinds, start, stop, half=False):
 
 
 def dwell_drifts(t, signals, dwells, half=False):
-    """Frequency drift (ppm a ns) over the window of every dwell."""
+    """Frequency drift (ppm a ns) over the window of every dwell, with its standard error.
+
+    Whole periods of every crossing kind hold under any duty cycle, so they are used wherever a window has
+    enough of them. A window under two periods long falls back to the half periods of a ring without
+    mismatch (with half set), and fails otherwise.
+    """
     kinds = crossing_kinds(t, signals)
-    return [drift(kinds, start, stop, half) for _, start, stop in dwell_times(dwells)]
+    found = []
+    for _, start, stop in dwell_times(dwells):
+        try:
+            found.append(drift(kinds, start, stop))
+        except RunError:
+            if not half:
+                raise
+            found.append(drift(kinds, start, stop, half=True))
+    return found
 
 
 class Drifts(list):
-    """(what, window, drift) of every measuring window of a bench, and its worst figure."""
+    """(what, window, drift, error) of every measuring window of a bench, and its worst figure."""
 
     def add(self, name, dwells, drifts):
-        for dwell, (_, start, stop), value in zip(dwells, dwell_times(dwells), drifts):
+        for dwell, (_, start, stop), (value, error) in zip(dwells, dwell_times(dwells), drifts):
             what = f"{name} range {dwell.range_code} coarse {dwell.coarse} fine {dwell.fine}"
             if dwell.dither or dwell.offset:
                 what += f" dither {dwell.dither} vctrl {dwell.offset * 1e3:+.0f} mV"
-            self.append((what, stop - start, value))
-            print(f"# drift {value:+.1f} ppm/ns over {(stop - start) * 1e9:.3f} ns, {what}")
+            self.append((what, stop - start, value, error))
+            print(f"# drift {value:+.1f} ppm/ns (error {error:.1f}) over {(stop - start) * 1e9:.3f} ns, {what}")
 
     def report(self):
         if not self:
             raise RunError("no measuring window, so no drift")
-        what, window, value = max(self, key=lambda item: abs(item[2]))
+        what, window, value, error = max(self, key=lambda item: abs(item[2]))
         print(f"drift_ppm_per_ns = {abs(value):.2f}")
         print(f"drift_window_ns = {window * 1e9:.4f}")
         print(f"longest_window_ns = {max(item[1] for item in self) * 1e9:.4f}")
-        print(f"# largest drift {value:+.2f} ppm/ns at {what}")
+        print(f"# largest drift {value:+.2f} ppm/ns (error {error:.2f}) at {what}")
+        errors = sorted(item[3] for item in self)
+        print(f"# median error of a window's drift {errors[len(errors) // 2]:.2f} ppm/ns")
 
 
 def phase_kick(kinds, when, before, after):

@@ -266,13 +266,14 @@ def power_mw(t, current, vdd, start, stop):
 
 
 def frequency_drift(kinds, start, stop, spacing=1.0):
-    """Frequency drift (ppm a ns) over start to stop, from a straight line fitted to the periods against time.
+    """Frequency drift (ppm a ns) over start to stop and its standard error, from a straight line fitted to
+    the periods against time.
 
     kinds holds the edge times (s) of each kind of edge, and consecutive edges of one kind are spacing
     periods apart (0.5 for the rising and falling crossings of a signal with a 50 % duty cycle taken
     together). Every pair of consecutive edges inside the window is one period reading, placed at its middle.
     All kinds share one line, which holds because every kind of a steady ring repeats with the same period.
-    Positive when the frequency rises.
+    The drift is positive when the frequency rises. With only two readings the error is infinite.
     """
     if not (stop > start and spacing > 0):
         raise ValueError(f"window {start} to {stop} s or edge spacing {spacing} is not usable")
@@ -286,6 +287,11 @@ def frequency_drift(kinds, start, stop, spacing=1.0):
         periods.extend(np.diff(inside) / spacing)
     if len(periods) < 2 or np.ptp(middles) <= 0:
         raise ValueError(f"{len(periods)} period readings between {start:.4g} and {stop:.4g} s, too few for a drift")
-    middles, periods = np.asarray(middles), np.asarray(periods)
-    slope = np.polyfit(middles - middles.mean(), periods, 1)[0]
-    return float(-slope / periods.mean() * 1e-3)
+    middles, periods = np.asarray(middles) - np.mean(middles), np.asarray(periods)
+    slope, intercept = np.polyfit(middles, periods, 1)
+    scale = -1e-3 / periods.mean()
+    if len(periods) == 2:
+        return float(slope * scale), math.inf
+    residual = periods - (slope * middles + intercept)
+    error = math.sqrt(np.sum(residual ** 2) / (len(periods) - 2) / np.sum(middles ** 2))
+    return float(slope * scale), float(error * abs(scale))

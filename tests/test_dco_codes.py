@@ -421,20 +421,28 @@ def test_dwell_drift_of_a_known_ring(rate):
                                                                                       window=1e-9)]
     for half in (False, True):
         found = dco_codes.dwell_drifts(t, signals, dwells, half)
-        assert found == pytest.approx([rate, rate], abs=3.0 + 0.03 * abs(rate))
+        assert [value for value, _ in found] == pytest.approx([rate, rate], abs=3.0 + 0.03 * abs(rate))
 
 
-def test_drift_of_a_window_without_a_period_fails():
+def test_short_window_falls_back_to_half_periods_only_without_mismatch():
+    t, signals = steady_stages(5e9, 1e-9, 500.0)
+    dwells = [dco_codes.Dwell(2, 10, 64, settle=0.2e-9, window=0.15e-9)]
+    assert dco_codes.dwell_drifts(t, signals, dwells, half=True)[0][0] == pytest.approx(500.0, rel=0.3)
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.dwell_drifts(t, signals, dwells)
+
+
+def test_drift_of_a_window_without_a_half_period_fails():
     t, signals = steady_stages(5e9, 1e-9)
     with pytest.raises(dco_codes.RunError):
-        dco_codes.dwell_drifts(t, signals, [dco_codes.Dwell(2, 10, 64, settle=0.1e-9, window=0.15e-9)])
+        dco_codes.dwell_drifts(t, signals, [dco_codes.Dwell(2, 10, 64, settle=0.1e-9, window=0.08e-9)], True)
 
 
 @pytest.mark.parametrize("values, worst", [([3.0, -8.0, 5.0], 8.0), ([-8.0, 3.0, 9.0], 9.0)])
 def test_drift_report_takes_the_largest_size_in_either_order(values, worst, capsys):
     drifts = dco_codes.Drifts()
     dwells = [dco_codes.Dwell(0, code, 0, settle=1e-10, window=(code + 1) * 1e-10) for code in range(3)]
-    drifts.add("run", dwells, values)
+    drifts.add("run", dwells, [(value, 1.0) for value in values])
     drifts.report()
     out = capsys.readouterr().out
     assert f"drift_ppm_per_ns = {worst:.2f}" in out and "longest_window_ns = 0.3000" in out

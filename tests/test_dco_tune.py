@@ -176,7 +176,7 @@ def test_probe_stops_at_the_first_range_that_is_enough(monkeypatch):
         ranges.append(dwells[0].range_code)
         assert options["bias_fast"] is True
         found = dco_codes.Stepped(([0.0], [], [400e-12 / (dwells[0].range_code + 1), 200e-12]))
-        found.drifts = [1.0, -2.0]
+        found.drifts = [(1.0, 0.5), (-2.0, 0.5)]
         return found
     monkeypatch.setattr(dco_codes, "run_stepped", run_stepped)
     ends = dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: len(ends) == 2)

@@ -475,19 +475,29 @@ def chirp_edges(f0, rate_ppm_per_ns, stop, phase=0.0):
 @pytest.mark.parametrize("rate", [40.0, -40.0, 400.0])
 def test_drift_of_a_linear_chirp(rate):
     kinds = [chirp_edges(4.8e9, rate, 3e-9, phase) for phase in (0.0, 0.1, 0.35, 0.6)]
-    assert measure.frequency_drift(kinds, 0.5e-9, 2.5e-9) == pytest.approx(rate, rel=0.02)
+    drift, error = measure.frequency_drift(kinds, 0.5e-9, 2.5e-9)
+    assert drift == pytest.approx(rate, rel=0.02) and error < 0.01 * abs(rate)
 
 
 def test_steady_ring_has_no_drift():
     kinds = [np.arange(20) / 5e9 + shift for shift in (0.0, 13e-12, 77e-12)]
-    assert abs(measure.frequency_drift(kinds, 0.1e-9, 3e-9)) < 1e-6
+    assert abs(measure.frequency_drift(kinds, 0.1e-9, 3e-9)[0]) < 1e-6
 
 
 def test_half_period_spacing_reads_the_same_drift():
     edges = chirp_edges(4.8e9, 100.0, 3e-9)
     rising, falling = edges, chirp_edges(4.8e9, 100.0, 3e-9, 0.5)
     merged = [np.sort(np.concatenate((rising, falling)))]
-    assert measure.frequency_drift(merged, 0.2e-9, 2.8e-9, spacing=0.5) == pytest.approx(100.0, rel=0.03)
+    assert measure.frequency_drift(merged, 0.2e-9, 2.8e-9, spacing=0.5)[0] == pytest.approx(100.0, rel=0.03)
+
+
+def test_drift_error_follows_the_scatter():
+    random = np.random.default_rng(3)
+    kinds = [np.arange(40) / 5e9 + shift + random.normal(0, 0.05e-12, 40) for shift in (0.0, 40e-12)]
+    drift, error = measure.frequency_drift(kinds, 0.0, 8e-9)
+    assert 8 < error < 40 and abs(drift) < 4 * error
+    two = [np.array([0.0, 200e-12]), np.array([20e-12, 220.1e-12])]
+    assert measure.frequency_drift(two, 0.0, 1e-9)[1] == math.inf
 
 
 @pytest.mark.parametrize("kinds, start, stop", [
