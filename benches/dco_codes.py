@@ -291,8 +291,16 @@ SETTLED = """vsupply vdd 0 {vsup}
 * ring sits balanced there, so a 1 fC differential pulse sets it going. KLU finds that point at ff, where
 * the default solver fails on the inner nodes of the idle bank capacitors.
 .options klu"""
-# At tt the ring is within 30 ppm of its final frequency 1 ns after such a start with bias_fast high.
+# After such a start the ring's frequency rings for a few periods. At 4.8 GHz it is within 30 ppm of its
+# final value after 1 ns, but at the lowest code of range 0 at ss the drift only falls under 25 ppm a ns
+# after 3.2 ns.
 START = 1.2e-9
+SLOW_START = 3.5e-9
+
+
+def first_settle(range_code):
+    """Settle time of the first dwell of a run that starts from the DC operating point."""
+    return SLOW_START if range_code == 0 else START
 KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
 
 

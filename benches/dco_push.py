@@ -15,7 +15,6 @@ SUPPLIES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
 # cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
 ENDS = {"low": ((0, 0, 0), 5e-12), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12)}
 # Every supply starts from its own DC operating point with bias_fast low, as in lock.
-START = dco_codes.START
 WINDOW = 1.2e-9
 # The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
 # unsettled bias to 0.02 %/%.
@@ -58,7 +57,7 @@ def main():
     for end, (code, step) in ENDS.items():
         found = {}
         for supply in SUPPLIES:
-            plan = [Dwell(*code, settle=START, window=WINDOW)]
+            plan = [Dwell(*code, settle=dco_codes.first_settle(code[0]), window=WINDOW)]
             name = f"{end}_{supply * 1000:.0f}"
             stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
                                             bias_fast=False)

@@ -21,7 +21,6 @@ LEAST_STEPS = 36
 MAX_STEP = 5e-12
 # Every run starts from the DC operating point with bias_fast high, as in the band search. A code jump
 # across a range takes about 1.2 ns to settle.
-START = dco_codes.START
 FINE_SETTLE = 1.2e-9
 # After a coarse step the period relaxes with a time constant of about 0.6 of a period (0.35 ns at ss, range
 # 0), so every dwell settles for a number of its own periods, and for more after the fine jump.
@@ -49,7 +48,7 @@ RANGE_BITS = ((0, 1), (2, 3), (0, 2), (1, 3))
 
 def probe_plan(range_code):
     """Slowest and fastest code of a range, for the time step and windows of the range runs."""
-    return [Dwell(range_code, 0, 0, settle=START, window=PROBE_WINDOW),
+    return [Dwell(range_code, 0, 0, settle=dco_codes.first_settle(range_code), window=PROBE_WINDOW),
             Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=PROBE_WINDOW)]
 
 
@@ -98,7 +97,8 @@ def range_plans(range_code, slow, fast):
         dwells = []
         for index, (coarse, fine) in enumerate(order):
             period = period_estimate(coarse, slow, fast)
-            settle = START if index == 0 else (JUMP_SETTLE if index == HALF else SETTLE) * period
+            settle = dco_codes.first_settle(range_code) if index == 0 else \
+                (JUMP_SETTLE if index == HALF else SETTLE) * period
             dwells.append(Dwell(range_code, coarse, fine, settle=settle, window=WINDOW * period))
         top = max(coarse for coarse, _ in order)
         plans.append((dwells, time_step(shortest_estimate(top, slow, fast))))
@@ -203,7 +203,8 @@ def kvp_plan(code, period):
     range_code, coarse, fine = code
     window = WINDOW * period
     settle, jump = SETTLE * period, JUMP_SETTLE * period
-    dwells = [Dwell(range_code, coarse, fine, offset=offset, settle=START if offset == 0 else settle,
+    dwells = [Dwell(range_code, coarse, fine, offset=offset,
+                    settle=dco_codes.first_settle(range_code) if offset == 0 else settle,
                     window=window) for offset in (0.0, -KVP_OFFSET, KVP_OFFSET)]
     dwells.append(Dwell(range_code, coarse, 0, settle=jump, window=window))
     dwells += [Dwell(range_code, coarse, 1 << bit, settle=jump if bit > 3 else settle, window=window)
@@ -250,7 +251,8 @@ def crossing_header(text, temp=None, passives=None):
 
 def extreme_plans(fine, coarse):
     """One run a range at the same code, each from its own operating point."""
-    return [[Dwell(range_code, coarse, fine, settle=START, window=PROBE_WINDOW)] for range_code in range(4)]
+    return [[Dwell(range_code, coarse, fine, settle=dco_codes.first_settle(range_code), window=PROBE_WINDOW)]
+            for range_code in range(4)]
 
 
 def main():

@@ -166,7 +166,7 @@ def test_fine_step_of_the_target_band():
 def test_every_crossing_range_starts_from_its_own_operating_point():
     plans = dco_tune.extreme_plans(dco_tune.FINE_TOP, dco_tune.COARSE_TOP)
     assert [plan[0].range_code for plan in plans] == [0, 1, 2, 3] and all(len(plan) == 1 for plan in plans)
-    assert all(plan[0].settle == dco_tune.START for plan in plans)
+    assert [plan[0].settle for plan in plans] == [dco_codes.SLOW_START] + 3 * [dco_codes.START]
 
 
 def test_probe_stops_at_the_first_range_that_is_enough(monkeypatch):
