@@ -34,8 +34,8 @@ PROBE_STEP = 6e-12
 # The cold crossing runs the top codes about 18 % faster than the ss corner, so its step is sized from
 # three quarters of the corner's shortest period.
 CROSSING_MARGIN = 0.75
-# Windows hold 0.6 of a period, enough for a half period of some stage, with some margin.
-WINDOW = 0.7
+# Windows hold 0.85 of a period, enough for half periods of a few stages, of which the drift fit needs two.
+WINDOW = 0.85
 # The period estimate between the two ends of a range assumes at most this many coarse units of fine span,
 # which errs on the long side for the real bank of about 2.5.
 FINE_UNITS = 6
