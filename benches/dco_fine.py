@@ -24,7 +24,7 @@ CARRIES = (31, 63, 95)
 KICK = (63, 64)
 # Every seed starts from its own DC operating point with bias_fast low, as in tracking, where the fine bank
 # and the dither move. Some seeds run up to a third slower than the nominal ring (seeds 11 and 19 at ff), so
-# a window of 1.25 nominal periods can miss a whole period. A seed that fails to measure is run again with
+# a window of 1.4 nominal periods can miss the two whole periods that its drift needs. A seed that fails to measure is run again with
 # every dwell 1.5 times as long, which a ring that cannot run fails as well.
 START = dco_codes.START
 SLOW_SEED = 1.5
@@ -33,8 +33,8 @@ SLOW_SEED = 1.5
 SETTLE = 1.5
 LONG_SETTLE = 3.0
 LONG_STEP = 16
-# a whole period of some crossing kind, with a margin
-WINDOW = 1.25
+# Two whole periods of some crossing kinds for the drift, for a seed up to 10 % slower than the nominal ring
+WINDOW = 1.4
 # fine span of the bank in coarse units, only to aim the band near the target
 FINE_UNITS = 2.5
 # The carry from 63 to 64 is run at 200 steps a period or more, from a quarter period before the window of 63

@@ -4,8 +4,9 @@ DCO benches
 Three command benches judge the transistor DCO at every corner: ``dco_tune`` (band table, range ends,
 overlap, Kvp and the sign of every control), ``dco_fine`` (fine-bank monotonicity under mismatch and the
 phase kick of the 63 to 64 carry) and ``dco_push`` (pushing). Each includes the corner header, the leaf
-netlists and ``spice/dco.sp``, holds ``bias_fast`` high so that the bias filter is bypassed, and loads the
-DCO outputs with the real CML-to-CMOS converter. In ``dco_tune`` and ``dco_fine`` the converter drives a
+netlists and ``spice/dco.sp``, drives ``bias_fast`` as the logic holds it in the state the bench stands for
+(high in the band search, low in tracking and lock), and loads the DCO outputs with the real CML-to-CMOS
+converter. In ``dco_tune`` and ``dco_fine`` the converter drives a
 ``clk_buf`` a side into 20 fF of clock wire, as in the PLL, which their runs at ff need. The DCO's instance
 line is built from the port list of ``.subckt dco``, and the probed ring nodes from its ``ring_stage``
 instances, so the benches follow the netlist as it changes.
@@ -15,14 +16,15 @@ Stepped runs
 
 A transient for every code would cost far too much, so one transient steps through a schedule of codes.
 Each code is held for a settle time and then a measurement window, and the code bits step with 20 ps edges
-at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Only the first run of a
-bench powers up from zero. The others start from node voltages that it saved, held by ``.ic`` while the
-operating point is solved, so the ring is running from the first step. The differential output of
-all five stages is written, and their zero crossings are found by linear interpolation. Rising and falling
+at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Every run starts from the
+DC operating point of its first code, with the bias filters charged, and a 1 fC differential pulse sets
+the ring going (see the note on the cold start). The first dwell settles for 1.2 ns, or 3.5 ns in range 0.
+The differential output of all five stages is written, and their zero crossings are found by linear
+interpolation. Rising and falling
 crossings of each stage are ten kinds of edge. Each kind gives whole periods of its own, so unequal stage
 delays do not bias the mean. Without mismatch the differential outputs have a 50 % duty cycle, and
 ``dco_tune`` and ``dco_push`` take the rising and falling edges of a stage together as half periods, which
-needs a window of only 0.6 of a period. A window without a whole period, periods that differ by more than
+needs a window of only 0.6 of a period (0.85 in ``dco_tune``, so that the drift fit gets two of them). A window without a whole period, periods that differ by more than
 1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. A run that stops with a
 time step too small is made again at half the step, twice at most.
 
@@ -43,10 +45,10 @@ fine 127, each band reads that much wider on both ends, and the overlaps read ab
 Band table and overlap
 ----------------------
 
-``dco_tune`` first runs the slowest and fastest code of every range (range changes get 2 ns to settle), and
-then two transients per range. The lower half starts from the first run's state at the bottom code of the
-range, climbs coarse 0 to 15 at fine 0 and comes back down at fine 127. The upper half starts from its
-state at the top code, comes down coarse 31 to 16 at fine 127 and climbs back at fine 0. All but one step
+``dco_tune`` first runs the slowest and fastest code of every range, one short run a range, and then two
+transients per range. The lower half starts at the bottom code of the range, climbs coarse 0 to 15 at
+fine 0 and comes back down at fine 127. The upper half starts at the top code, comes down coarse 31 to 16
+at fine 127 and climbs back at fine 0. All but one step
 are then a single coarse unit, and the lower half runs at the longer time step of its slower codes.
 Windows, settle times and steps are sized from the range's end periods.
 
@@ -72,14 +74,13 @@ gets a copy of its subcircuit under a name of its own, and every BSIM-CMG device
 ``delvtrand = 15 mV · z / sqrt(nfin)``, with z from a seeded normal draw in netlist order. nfin stays an
 expression, so a bank cell's ``fins`` parameter sets the sigma of each copy. The converter has no mismatch.
 
-The nominal run starts from the probe's state at the nearer end of its range and settles for 1.5 ns. Each
-seed starts from the node voltages at its end. A seed that cannot be measured that way is run again from
-power-up with every dwell 1.5 times as long, for a seed whose ring runs slower than the nominal one. A seed
-holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and 0 near 4.8 GHz, each for 1.5 periods
-of settling, and 3 periods after a step of 16 codes or more. The bias filter capacitors go on charging
-through their resistors for microseconds after power-up, even with the filter bypassed, and the period
-drifts by about 7e-5 a nanosecond at 10 ns. The two readings of code 0 give that drift, and it is taken out
-of every reading as a straight line in time. A binary bank can only reverse where a carry toggles its low
+The probe runs one range after another, from range 0, until a range reaches 5 % above 4.8 GHz. A short
+nominal run at fine 127 and 63 then sets the time step of the seeds and the grid of the carry (below).
+Every seed starts from its own DC operating point with ``bias_fast`` low. A seed that cannot be measured
+is run again with every dwell 1.5 times as long, for a seed whose ring runs slower than the nominal one. A
+seed holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and 0 near 4.8 GHz, each for 1.5
+periods of settling, and 3 periods after a step of 16 codes or more. The two readings of code 0 give any
+drift left in the ring, and it is taken out of every reading as a straight line in time. A binary bank can only reverse where a carry toggles its low
 bits, and a step with k trailing ones is bit k less bits 0 to k − 1. These weights are taken in period,
 which is close to linear in capacitance, from the single bits against code 0. The carries at 31, 63 and 95,
 where the sum of the lower bits is too large to trust that way, are the measured adjacent pairs.
@@ -87,19 +88,38 @@ where the sum of the lower bits is too large to trust that way, are the measured
 
 The phase kick of the 63 to 64 carry is measured in the same run. For each kind of edge, the whole cycles
 from its last edge before the step to its first edge after the settle are compared with the cycles
-that the measured periods before and after give over the same time, and the kinds are averaged.
+that the measured periods before and after give over the same time, and the kinds are averaged. From a
+quarter period before the window of 63 to the end of the window of 64 the run holds at least 200 steps a
+period. ngspice cannot change its maximum step within a run, so a source that drives only its own
+resistor sets a breakpoint every 1/117 of the nominal period there. After a breakpoint ngspice restarts
+with a tenth of the spacing, so it takes about four steps between two breakpoints, the longest 0.53 of
+the spacing. The bench reads the longest step over the carry from the run and refuses a seed with fewer
+than 200 steps in its shorter period there, which it runs again on a grid of its own. The seed with the
+largest kick is run once more on a grid of half the spacing, and both kicks are printed.
 
 Pushing
 -------
 
 ``dco_push`` runs the lowest code (range 0, coarse 0, fine 0) and the highest code (range 3, coarse 31,
-fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. The
-nominal run powers up and settles for 8 ns, the two others start from its state and settle for 3 ns, and
-each is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest
-change, either side of nominal and at either end, in percent of frequency for 1 % of supply. The drift
-from the charging filter capacitors raises the later readings by about 0.03 % against the nominal one.
-That adds about 0.013 %/% to the side above nominal and takes as much from the side below, which shows in
-the tt run as 0.361 against 0.349 %/% at the highest code.
+fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. Each run
+starts from its own DC operating point with ``bias_fast`` low, so each supply has its own settled bias,
+and is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest change,
+either side of nominal and at either end, in percent of frequency for 1 % of supply.
+
+Drift
+-----
+
+Every bench prints the ring's frequency drift over each of its windows, in ppm a ns, and its standard
+error. A straight line is fitted to the period readings against their middle times, where a reading is
+a whole period of one crossing kind, and all kinds share the line. A window with fewer than two whole
+periods uses the half periods of a ring without mismatch instead, and a window with fewer than two
+readings fails the run. ``drift_ppm_per_ns`` is the largest drift in size over all windows of the bench,
+with ``drift_window_ns`` its window and ``longest_window_ns`` the longest window of the bench.
+
+The error depends on the window. Over the 1.2 ns windows of ``dco_push`` it is about 15 ppm/ns, but a
+window of under one period, as in ``dco_tune``, gives only a handful of readings over a fraction of a
+period, and its error is several hundred to a few thousand ppm/ns. In those windows the period is also
+still relaxing from the code step, by up to a tenth of a coarse unit, which the drift shows.
 
 CPU time
 --------
