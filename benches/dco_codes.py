@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -302,6 +303,10 @@ def first_settle(range_code):
     """Settle time of the first dwell of a run that starts from the DC operating point."""
     return SLOW_START if range_code == 0 else START
 KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
+HELD = """vsupply vdd 0 {vsup}
+* Hold the nodes at the DC operating point that a sweep of range0 found, while the operating point is
+* solved, and set the balanced ring going with a 1 fC differential pulse.
+.options klu"""
 
 
 def bias_fast_source(high):
@@ -339,8 +344,10 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
     probes = "\n".join(f"let stage{index} = v({p}) - v({n})" for index, (p, n) in enumerate(nodes, start=1))
     names = " ".join(f"stage{index}" for index in range(1, len(nodes) + 1))
     if warm:
-        power, uic = WARM, ""
+        power, uic = (WARM if bias_fast is None else HELD), ""
         start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(warm.items()))
+        if bias_fast is not None:
+            start += "\n" + KICK
     elif bias_fast is None:
         power, uic, start = POWER_UP, "uic", ".ic v(outp)=0.1 v(outn)=0"
     else:
@@ -566,14 +573,69 @@ class Stepped(tuple):
     drifts = None
 
 
+def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False):
+    """Deck that sweeps range0 from its other level to that of the dwell and writes every node at each point."""
+    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, load=load, bias_fast=bias_fast)
+    high = dwell.range_code & 1
+    swaps = ((r"(?m)^vrange0 range0 vss \S+$", f"vrange0 range0 vss dc {'{vsup}' if high else '0'}"),
+             (r"(?m)^\.tran .*$", f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"),
+             (r"(?ms)^run$.*?^\.endc$", f"run\nset filetype=ascii\nwrite {name}.raw\n.endc"),
+             (r"(?m)^ikick .*$", ""))
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise RunError(f"the stepped deck has {count} places for {line.split()[0]}, not one")
+    return text
+
+
+OP_FAILED = ("source stepping failed", "transient op failed")
+
+
+def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False):
+    """Node voltages of the DC operating point at the dwell's code, followed from the other level of range0."""
+    folder = Path(folder)
+    (folder / "sweep.raw").unlink(missing_ok=True)
+    try:
+        spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast), folder, "sweep")
+    except spice.SpiceError as error:
+        raise RunError(str(error)) from None
+    state = final_voltages(folder / "sweep.raw")
+    (folder / "sweep.raw").unlink()
+    return state
+
+
 def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
                 save=False, load=LOAD, bias_fast=None, grid=None):
-    """Run one stepped deck in folder and return its time, stage outputs and dwell periods."""
+    """Run one stepped deck in folder and return its time, stage outputs and dwell periods.
+
+    At ff Newton does not find the operating point of range 0 from scratch, so a settled run that fails
+    there takes it from a sweep of range0 and holds it.
+    """
     folder = Path(folder)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     (folder / f"{name}.raw").unlink(missing_ok=True)
+    try:
+        attempt = run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load,
+                               bias_fast, grid)
+    except RunError as error:
+        if bias_fast is None or warm or not any(text in str(error).lower() for text in OP_FAILED):
+            raise
+        print(f"# {name}: no operating point from scratch, so it comes from a sweep of range0", flush=True)
+        before = cpu_minutes()
+        warm = operating_point(folder, header, netlists, dwells[0], supply, load, bias_fast)
+        print(f"# {name}: sweep {cpu_minutes() - before:.2f} CPU min", flush=True)
+        attempt = run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load,
+                               bias_fast, grid)
+    t, signals = stage_signals(folder / f"{name}.txt")
+    found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
+    found.step = attempt
+    found.drifts = dwell_drifts(t, signals, dwells, half)
+    return found
 
-    # A run that stops with a time step too small is made again at half the step, twice at most.
+
+def run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load, bias_fast, grid):
+    """Run the stepped deck and return its time step. A run that stops with a time step too small is made
+    again at half the step, twice at most."""
     attempts = (step, step / 2, step / 4)
     for attempt in attempts:
         text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load, bias_fast,
@@ -582,17 +644,13 @@ def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=F
         try:
             spice.run(text, folder, name)
             print(f"# {name}: {cpu_minutes() - before:.2f} CPU min at {attempt * 1e12:.3g} ps", flush=True)
-            break
+            return attempt
         except spice.SpiceError as error:
-            if attempt == attempts[-1] or "timestep too small" not in str(error).lower():
+            if attempt == attempts[-1] or "timestep too small" not in str(error).lower() or \
+                    any(text in str(error).lower() for text in OP_FAILED):
                 raise RunError(str(error)) from None
             print(f"# {name}: time step too small at {attempt * 1e12:.3g} ps after {cpu_minutes() - before:.2f} "
                   f"CPU min, run again at {attempt * 0.5e12:.3g} ps", flush=True)
-    t, signals = stage_signals(folder / f"{name}.txt")
-    found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
-    found.step = attempt
-    found.drifts = dwell_drifts(t, signals, dwells, half)
-    return found
 
 
 def bench_setting(name):

@@ -14,7 +14,10 @@ SUPPLIES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
 # Codes and time steps. The three supplies of one code share a step, so the integration error of trap
 # cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
 ENDS = {"low": ((0, 0, 0), 5e-12), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12)}
-# Every supply starts from its own DC operating point with bias_fast low, as in lock.
+# Every supply starts from its own DC operating point with bias_fast high. The logic holds it high until
+# the filters have settled on the running ring, so in lock the bias sits where the bypassed bias puts it.
+# With the filter in from the balanced DC point, the running ring moves the filtered bias for microseconds
+# (about -300 ppm/ns at the lowest code at ff).
 WINDOW = 1.2e-9
 # The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
 # unsettled bias to 0.02 %/%.
@@ -60,7 +63,7 @@ def main():
             plan = [Dwell(*code, settle=dco_codes.first_settle(code[0]), window=WINDOW)]
             name = f"{end}_{supply * 1000:.0f}"
             stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
-                                            bias_fast=False)
+                                            bias_fast=True)
             drifts.add(name, plan, stepped.drifts)
             t, signals, _ = stepped
             _, start, stop = dco_codes.dwell_times(plan)[0]
