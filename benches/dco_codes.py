@@ -573,43 +573,64 @@ class Stepped(tuple):
     drifts = None
 
 
-def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False):
-    """Deck that sweeps range0 from its other level to that of the dwell and writes every node at each point."""
+def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False, kind="range0"):
+    """Deck that follows the DC operating point at the dwell's code and writes every node at each point,
+    either from the other level of range0 or from 27 C to the corner's temperature."""
     text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, load=load, bias_fast=bias_fast)
-    high = dwell.range_code & 1
-    swaps = ((r"(?m)^vrange0 range0 vss \S+$", f"vrange0 range0 vss dc {'{vsup}' if high else '0'}"),
-             (r"(?m)^\.tran .*$", f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"),
-             (r"(?ms)^run$.*?^\.endc$", f"run\nset filetype=ascii\nwrite {name}.raw\n.endc"),
-             (r"(?m)^ikick .*$", ""))
+    if kind == "range0":
+        high = dwell.range_code & 1
+        sweep = f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"
+        swaps = [(r"(?m)^vrange0 range0 vss \S+$", f"vrange0 range0 vss dc {'{vsup}' if high else '0'}")]
+    elif kind == "temp":
+        found = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", Path(header).read_text())
+        if len(found) != 1:
+            raise RunError(f"{header}: {len(found)} .temp lines, not one")
+        temp = float(found[0])
+        steps = max(int(abs(temp - 27) / 2.5), 1)
+        sweep = f".dc temp 27 {temp:g} {(temp - 27) / steps:.6g}"
+        swaps = []
+    else:
+        raise ValueError(f"no sweep of kind {kind!r}")
+    swaps += [(r"(?m)^\.tran .*$", sweep),
+              (r"(?ms)^run$.*?^\.endc$", f"run\nset filetype=ascii\nwrite {name}.raw\n.endc"),
+              (r"(?m)^ikick .*$", "")]
     for pattern, line in swaps:
         text, count = re.subn(pattern, line, text)
         if count != 1:
-            raise RunError(f"the stepped deck has {count} places for {line.split()[0]}, not one")
+            raise RunError(f"the stepped deck has {count} places for {line.split()[0] if line else 'ikick'}, "
+                           f"not one")
     return text
 
 
 OP_FAILED = ("source stepping failed", "transient op failed")
+SWEEPS = ("range0", "temp")
 
 
 def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False):
-    """Node voltages of the DC operating point at the dwell's code, followed from the other level of range0."""
+    """Node voltages of the DC operating point at the dwell's code, followed by a sweep from a point that
+    Newton finds: from the other level of range0, or else from 27 C."""
     folder = Path(folder)
-    (folder / "sweep.raw").unlink(missing_ok=True)
-    try:
-        spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast), folder, "sweep")
-    except spice.SpiceError as error:
-        raise RunError(str(error)) from None
-    state = final_voltages(folder / "sweep.raw")
-    (folder / "sweep.raw").unlink()
-    return state
+    failures = []
+    for kind in SWEEPS:
+        (folder / "sweep.raw").unlink(missing_ok=True)
+        try:
+            spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast, kind), folder, "sweep")
+        except spice.SpiceError as error:
+            failures.append(f"{kind}: {error}")
+            continue
+        state = final_voltages(folder / "sweep.raw")
+        (folder / "sweep.raw").unlink()
+        print(f"# operating point from a sweep of {kind}", flush=True)
+        return state
+    raise RunError("no sweep reaches the operating point; " + "; ".join(failures))
 
 
 def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
                 save=False, load=LOAD, bias_fast=None, grid=None):
     """Run one stepped deck in folder and return its time, stage outputs and dwell periods.
 
-    At ff Newton does not find the operating point of range 0 from scratch, so a settled run that fails
-    there takes it from a sweep of range0 and holds it.
+    In range 0 at ff and at SS -40 C Newton does not find the operating point from scratch, so a settled
+    run that fails there takes it from a sweep and holds it.
     """
     folder = Path(folder)
     (folder / f"{name}.txt").unlink(missing_ok=True)
@@ -620,7 +641,7 @@ def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=F
     except RunError as error:
         if bias_fast is None or warm or not any(text in str(error).lower() for text in OP_FAILED):
             raise
-        print(f"# {name}: no operating point from scratch, so it comes from a sweep of range0", flush=True)
+        print(f"# {name}: no operating point from scratch, so it comes from a sweep", flush=True)
         before = cpu_minutes()
         warm = operating_point(folder, header, netlists, dwells[0], supply, load, bias_fast)
         print(f"# {name}: sweep {cpu_minutes() - before:.2f} CPU min", flush=True)

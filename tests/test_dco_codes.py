@@ -450,3 +450,45 @@ def test_drift_report_takes_the_largest_size_in_either_order(values, worst, caps
     assert f"drift_window_ns = {window:.4f}" in out
     with pytest.raises(dco_codes.RunError):
         dco_codes.Drifts().report()
+
+
+def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    header = tmp_path / "h.sp"
+    header.write_text(".param vdd=0.7\n.temp -40\n")
+    low, high = dco_codes.Dwell(0, 0, 0), dco_codes.Dwell(3, 31, 127)
+    text = dco_codes.sweep_deck(header, [path], low, "sweep")
+    assert ".dc vrange0 {vsup} 0 {-vsup/30}" in text and "vrange0 range0 vss dc 0\n" in text
+    assert ".tran" not in text and "ikick" not in text and "write sweep.raw" in text and "wrdata" not in text
+    assert ".dc vrange0 0 {vsup} {vsup/30}" in dco_codes.sweep_deck(header, [path], high, "sweep")
+    text = dco_codes.sweep_deck(header, [path], low, "sweep", kind="temp")
+    assert ".dc temp 27 -40 -2.5" in text and "vrange0 range0 vss 0\n" in text
+    header.write_text(".param vdd=0.7\n")
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.sweep_deck(header, [path], low, "sweep", kind="temp")
+    with pytest.raises(ValueError):
+        dco_codes.sweep_deck(header, [path], low, "sweep", kind="supply")
+
+
+def test_settled_run_without_an_operating_point_holds_the_swept_one(tmp_path, monkeypatch):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=0.5e-9, window=1e-9)]
+    good, _ = fake_spice(1.0)
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if ".ic v(xdco" not in deck:
+            raise dco_codes.spice.SpiceError(f"{name}.sp: ngspice exit 1: Warning: source stepping failed")
+        good(deck, folder, name)
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    monkeypatch.setattr(dco_codes, "operating_point", lambda *args: {"xdco.vbn": 0.35, "outp": 0.6})
+    found = dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12, bias_fast=True)
+    assert len(decks) == 2 and ".ic v(xdco.vbn)=0.35" in decks[1] and "ikick" in decks[1]
+    assert found[2] == pytest.approx([200e-12], rel=1e-4)
+    decks.clear()
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12)
+    assert len(decks) == 1

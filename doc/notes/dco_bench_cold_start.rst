@@ -19,19 +19,33 @@ voltages and the ring sits at its balanced point, so a differential current puls
 (1 fC) into the first stage sets it going. No run starts from another run's node voltages any more. The
 bench drives ``bias_fast`` as the logic holds it in the state the bench stands for:
 
-=============  ===========  ==========================================
+=============  ===========  ===============================================
 Bench          bias_fast    State of the logic
-=============  ===========  ==========================================
+=============  ===========  ===============================================
 ``dco_tune``   high         band search and bias wait
 ``dco_fine``   high, low    probe as in the search, seeds as in tracking
-``dco_push``   low          lock
-=============  ===========  ==========================================
+``dco_push``   high         lock, with the filters settled on the running ring
+=============  ===========  ===============================================
+
+The pushing bench stands for lock, but its deck holds ``bias_fast`` high. The balanced ring of the DC
+operating point is not the running ring, and with the filter in, the running ring moves the filtered bias
+by a small amount that settles through R5 and R6 over microseconds. At the lowest code at ff, with the
+bare converter load and a supply of 0.99, the frequency fell from 1.46290 to 1.45935 GHz between 1.7 and
+4.1 ns with ``bias_fast`` low, and stayed within 0.03 MHz (1.46350 to 1.46347 GHz) with it high. The logic
+keeps ``bias_fast`` high for 4096 reference cycles after every start, so in lock the filters have settled
+on the running ring, which is where the bypassed bias is at once. These readings come from a one-off
+driver of ``stepped_deck`` and ``operating_point`` at the tree of commit 2ebe8a4 (one dwell, 2.5 ps).
 
 The default sparse solver does not find the operating point at ff. Dynamic and true gmin stepping and
 source stepping all fail on the inner nodes of idle bank capacitors, and neither ``rshunt`` of 1 TΩ nor a
-larger ``gmin`` helped. With ``.options klu`` the same deck solves it at once at every corner, so the
-settled decks set KLU. The stepped deck's power-up start is kept for the divider bench, which calls it
-with ``bias_fast`` left out.
+larger ``gmin`` helped. With ``.options klu`` the deck of range 2 solves at every corner, so the settled
+decks set KLU. In range 0 at ff, with the converter's clock buffers as load, even KLU fails, whatever
+``gmin``, ``rshunt``, ``itl1``, ``.nodeset`` hints or ``optran`` ramp it is given. A ``.dc`` sweep of the
+``range0`` input from vdd (range 1) down to 0 in 30 steps follows the operating point all the way,
+though. A settled run whose operating point fails therefore runs that sweep at its first code, holds every
+node at the last point with ``.ic`` and starts again (``operating_point`` in ``dco_codes.py``, about 0.03
+CPU minutes). The stepped deck's power-up start is kept for the divider bench, which calls it with
+``bias_fast`` left out.
 
 After the pulse the frequency rings for a few periods while the swing builds up. At the lowest code of
 range 0 at ss the drift over a 1.2 ns window falls from −65 700 ppm/ns at 1.2 ns to −81 at 2.8 ns and

@@ -11,3 +11,24 @@ step, over the 2 ps budget.
 We moved the whole fine bank to stage 2. The falling plates (189 fins) and the rising plate (192 fins) now
 cancel on the same nodes, and the same run gave 0.17 ps. Stage 2 carries about three coarse units more
 than the others, which only shifts the bands a little.
+
+Time step of the carry
+----------------------
+
+The fine bench used to read the kick at its own step of about 40 steps a period, and the figure moved
+with the step. At ff the kick of seed 1 read +2.14 ps at 4.46 ps, +0.50 at 3.3 ps, −0.94 at 2.23 ps and
+−1.49 at 1.115 ps, and −1.54 and −1.60 ps at 0.892 and 0.446 ps in a deck of its own. The plates switch
+with 20 ps edges, so a step of 4.5 ps puts four points on an edge, and trap at 40 steps a period also
+reads the period about 0.3 % long, which is 0.6 ps over the three periods that the kick spans.
+
+The seed runs now hold at least 200 steps a period from a quarter period before the window of 63 to the
+end of the window of 64 (see the bench method note), and the seed with the largest kick is run again on a
+grid of half the spacing. The run of commit a7a975a at tt (``signoff sim signoff/txpll.toml dco_fine
+--corner tt``) gave these figures:
+
+======  ===========  ==============  =================  ==============
+Corner  Worst seed   Kick (ps)       Steps a period     Kick at half
+                                     over the carry     the spacing (ps)
+======  ===========  ==============  =================  ==============
+tt      3            +0.561          217                +0.564 (435)
+======  ===========  ==============  =================  ==============
