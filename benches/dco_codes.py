@@ -573,10 +573,10 @@ class Stepped(tuple):
     drifts = None
 
 
-def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False, kind="range0"):
+def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False, kind="range0", nodes=None):
     """Deck that follows the DC operating point at the dwell's code and writes every node at each point,
     either from the other level of range0 or from 27 C to the corner's temperature."""
-    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, load=load, bias_fast=bias_fast)
+    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, nodes, load=load, bias_fast=bias_fast)
     if kind == "range0":
         high = dwell.range_code & 1
         sweep = f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"
@@ -606,7 +606,7 @@ OP_FAILED = ("source stepping failed", "transient op failed")
 SWEEPS = ("range0", "temp")
 
 
-def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False):
+def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False, nodes=None):
     """Node voltages of the DC operating point at the dwell's code, followed by a sweep from a point that
     Newton finds: from the other level of range0, or else from 27 C."""
     folder = Path(folder)
@@ -614,7 +614,8 @@ def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias
     for kind in SWEEPS:
         (folder / "sweep.raw").unlink(missing_ok=True)
         try:
-            spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast, kind), folder, "sweep")
+            spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast, kind, nodes), folder,
+                      "sweep")
         except spice.SpiceError as error:
             failures.append(f"{kind}: {error}")
             continue
@@ -643,7 +644,7 @@ def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=F
             raise
         print(f"# {name}: no operating point from scratch, so it comes from a sweep", flush=True)
         before = cpu_minutes()
-        warm = operating_point(folder, header, netlists, dwells[0], supply, load, bias_fast)
+        warm = operating_point(folder, header, netlists, dwells[0], supply, load, bias_fast, nodes)
         print(f"# {name}: sweep {cpu_minutes() - before:.2f} CPU min", flush=True)
         attempt = run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load,
                                bias_fast, grid)
