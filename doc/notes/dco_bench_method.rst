@@ -121,32 +121,34 @@ window of under one period, as in ``dco_tune``, gives only a handful of readings
 period, and its error is several hundred to a few thousand ppm/ns. In those windows the period is also
 still relaxing from the code step, by up to a tenth of a coarse unit, which the drift shows.
 
+A ring that is measured in the state it means should move by less than a tenth of one fine step over a
+window. The smallest fine step from the tuning bench's runs is 577.1 ppm (ss, the 4.8 GHz band, against
+677.8 ppm at tt on the earlier bias), and the longest windows are 0.6 ns (the probes of ``dco_tune`` and
+``dco_fine``) and 1.2 ns (``dco_push``). That gives a bound of 96 ppm/ns for the tuning and fine benches
+and 48 ppm/ns for the pushing bench. The pushing bench meets it at tt (17.8) and ss (25.5), and at ff reads
+88.5 ppm/ns with an error of 48.8 at its highest code. The tuning and fine benches read 11 053 (ss) and
+3853 ppm/ns (ff), in windows of under one period whose error alone is about 1000 ppm/ns, so their windows
+cannot show that bound.
+
 CPU time
 --------
 
 ngspice spends about 7 ms of CPU time a step on the DCO deck, and it runs at its maximum step nearly all
-the time (5459 points for the 21.6 ns probe at 4 ps). The CPU time of a run is therefore its simulated
-time over its step, and the KLU solver did not change it (32.7 against 32.4 s for the lower half of
-range 0 at ff). The table gives the CPU minutes of the runs, from the benches' own prints. The first
-column is the tt run before the converter got its buffers, with every step held to 4 ps and one
-transient a range. The same run repeated at ff took 0.54 and 0.82 CPU minutes for the lower half of
-range 0, so single figures move by up to a third with the load on the machine.
+the time, so the CPU time of a run is its simulated time over its step. The carry grid is the exception.
+It costs about four steps a spacing, which doubles a seed run (0.25 to about 0.45 CPU minutes at tt).
+The table gives the CPU minutes that the benches print (``cpu_min``), from
+``signoff sim signoff/txpll.toml BENCH --corner C`` at commit 30438de on the bias of merge commit 7dcd70a,
+on this machine with four other designers' runs beside it. The clean-clone sign-off run of commit 6804c85
+on the same machine took 8.7, 9.4 and 8.2 minutes for ``dco_tune``, 10.6, 9.5 and 16.0 for ``dco_fine``
+and 1.9, 1.7 and 2.9 for ``dco_push``.
 
-=============================  ==========  =====  =====  =====
-Runs                           tt, before  tt     ss     ff
-=============================  ==========  =====  =====  =====
-``dco_tune`` probe             0.66        0.42   0.31   0.45
-``dco_tune`` range runs        4.31        3.77   3.82   4.37
-``dco_tune`` Kvp run           0.18        0.15   0.13   0.14
-``dco_tune`` crossings                            0.64
-``dco_tune`` total             5.15        4.34   4.90   4.97
-``dco_fine`` probe and warm    0.52        0.39   0.34   0.52
-``dco_fine`` seed runs         4.91 (20)   6.85   5.76   9.69
-                                           (26)   (24)   (30)
-``dco_fine`` total             5.44        7.23   6.09   10.21
-=============================  ==========  =====  =====  =====
+=============  =====  =====  =====
+Bench          tt     ss     ff
+=============  =====  =====  =====
+``dco_tune``   @TT@   6.02   @TF@
+``dco_fine``   @FT@   @FS@   17.80
+``dco_push``   0.68   0.45   1.02
+=============  =====  =====  =====
 
-A seed run takes about 0.25 CPU minutes, so 20 seeds cost 5 minutes before any retry. The retries are
-the seeds whose ring runs too fast for the nominal step (6 at tt, 1 at ss, 7 at ff) and the seeds run
-again from power-up (3 at ss and 3 at ff). Settling takes about 27 of the 44 periods that follow the
-start of a seed run.
+At ff the fine bench spends its extra time on 13 seeds whose operating point needs a sweep (0.08 CPU
+minutes each) and on 5 seeds that run too fast for the nominal step or grid and are run again.

@@ -23,12 +23,16 @@ reads the period about 0.3 % long, which is 0.6 ps over the three periods that t
 
 The seed runs now hold at least 200 steps a period from a quarter period before the window of 63 to the
 end of the window of 64 (see the bench method note), and the seed with the largest kick is run again on a
-grid of half the spacing. The run of commit a7a975a at tt (``signoff sim signoff/txpll.toml dco_fine
---corner tt``) gave these figures:
+grid of half the spacing. The runs below are ``signoff sim signoff/txpll.toml dco_fine --corner C`` on the
+bias with its own filter charging paths (merge commit 7dcd70a, benches at commit 30438de), and each
+covers 20 seeds.
 
-======  ===========  ==============  =================  ==============
-Corner  Worst seed   Kick (ps)       Steps a period     Kick at half
-                                     over the carry     the spacing (ps)
-======  ===========  ==============  =================  ==============
-tt      3            +0.561          217                +0.564 (435)
-======  ===========  ==============  =================  ==============
+======  ==========  =========  ===============  =================
+Corner  Worst seed  Kick (ps)  Steps a period   Kick at half the
+                               over the carry   spacing (ps)
+======  ==========  =========  ===============  =================
+ff      4           +1.733     218              +1.725 (435)
+======  ==========  =========  ===============  =================
+
+At ff the other seeds lie between −1.00 and +1.59 ps. The kick now moves by under 0.01 ps when the
+spacing is halved, so the step no longer decides the figure.
