@@ -146,9 +146,10 @@ and 1.9, 1.7 and 2.9 for ``dco_push``.
 Bench          tt     ss     ff
 =============  =====  =====  =====
 ``dco_tune``   @TT@   6.02   @TF@
-``dco_fine``   @FT@   @FS@   17.80
+``dco_fine``   9.71          17.80
 ``dco_push``   0.68   0.45   1.02
 =============  =====  =====  =====
 
-At ff the fine bench spends its extra time on 13 seeds whose operating point needs a sweep (0.08 CPU
-minutes each) and on 5 seeds that run too fast for the nominal step or grid and are run again.
+The fine bench was not run at ss on this bias. At ff it spends its extra time on 13 seeds whose operating
+point needs a sweep (0.08 CPU minutes each) and on 5 seeds that run too fast for the nominal step or grid
+and are run again.

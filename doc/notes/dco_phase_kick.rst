@@ -31,6 +31,7 @@ covers 20 seeds.
 Corner  Worst seed  Kick (ps)  Steps a period   Kick at half the
                                over the carry   spacing (ps)
 ======  ==========  =========  ===============  =================
+tt      18          +0.642     214              +0.637 (428)
 ff      4           +1.733     218              +1.725 (435)
 ======  ==========  =========  ===============  =================
 
