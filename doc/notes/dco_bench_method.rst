@@ -122,13 +122,13 @@ period, and its error is several hundred to a few thousand ppm/ns. In those wind
 still relaxing from the code step, by up to a tenth of a coarse unit, which the drift shows.
 
 A ring that is measured in the state it means should move by less than a tenth of one fine step over a
-window. The smallest fine step from the tuning bench's runs is 577.1 ppm (ss, the 4.8 GHz band, against
-677.8 ppm at tt on the earlier bias), and the longest windows are 0.6 ns (the probes of ``dco_tune`` and
-``dco_fine``) and 1.2 ns (``dco_push``). That gives a bound of 96 ppm/ns for the tuning and fine benches
-and 48 ppm/ns for the pushing bench. The pushing bench meets it at tt (17.8) and ss (25.5), and at ff reads
-88.5 ppm/ns with an error of 48.8 at its highest code. The tuning and fine benches read 11 053 (ss) and
-3853 ppm/ns (ff), in windows of under one period whose error alone is about 1000 ppm/ns, so their windows
-cannot show that bound.
+window. The smallest fine step from the tuning bench's runs is 577.1 ppm (ss, the 4.8 GHz band, against 757
+ppm at tt), and the longest windows are 0.657 ns in ``dco_tune`` (range 0 at tt), 0.6 ns in ``dco_fine``
+(its probes) and 1.2 ns in ``dco_push``. That gives bounds of 87.8, 96.2 and 48.1 ppm/ns. The pushing bench
+meets its bound at tt (17.8) and ss (25.5), and at ff reads 88.5 ppm/ns with an error of 48.8 at its highest
+code. The tuning bench reads 24 604 (tt) and 11 053 ppm/ns (ss), and the fine bench 7484 (tt) and 3853
+ppm/ns (ff), in windows of under one period whose error alone is about 1000 ppm/ns, so their windows cannot
+show that bound.
 
 CPU time
 --------
@@ -145,7 +145,7 @@ and 1.9, 1.7 and 2.9 for ``dco_push``.
 =============  =====  =====  =====
 Bench          tt     ss     ff
 =============  =====  =====  =====
-``dco_tune``   @TT@   6.02   @TF@
+``dco_tune``   4.45   6.02   @TF@
 ``dco_fine``   9.71          17.80
 ``dco_push``   0.68   0.45   1.02
 =============  =====  =====  =====
