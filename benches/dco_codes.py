@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -43,8 +44,8 @@ KICK_STOP = 12e-9
 EDGE = 20e-12
 DRIVE = "1k"
 
-# The DCO's own ports, with the nets a bench ties them to. bias_fast is held high, which bypasses the bias
-# filter so that the bias follows range and supply steps within a few nanoseconds.
+# The DCO's own ports, with the nets a bench ties them to. bias_fast is tied high unless a bench drives it,
+# which bypasses the bias filter so that the bias follows range and supply steps within a few nanoseconds.
 CODE_BITS = (["range0", "range1"] + [f"coarse{k}" for k in range(COARSE_TOP)]
              + [f"fine{bit}" for bit in range(7)] + ["dither"])
 PORT_NETS = {name: name for name in CODE_BITS + ["vctrl", "vrest", "outp", "outn", "vdd", "vss"]}
@@ -110,13 +111,13 @@ def dco_netlists(netlists):
     return netlists
 
 
-def dco_instance(netlists, name="xdco"):
-    """Instance line of the DCO, its ports tied to the bench nets of the same name."""
+def dco_instance(netlists, name="xdco", bias_net="vdd"):
+    """Instance line of the DCO, its ports tied to the bench nets of the same name and bias_fast to bias_net."""
     ports, _ = subckt(netlists, "dco")
     unknown = [port for port in ports if port not in PORT_NETS]
     if unknown:
         raise RunError(f"the DCO has ports that no bench net serves: {' '.join(unknown)}")
-    nets = [PORT_NETS[port] for port in ports]
+    nets = [bias_net if port == "bias_fast" else PORT_NETS[port] for port in ports]
     rows = [" ".join(nets[start:start + 12]) for start in range(0, len(nets), 12)]
     return f"{name} " + "\n+ ".join(rows) + " dco"
 
@@ -164,7 +165,7 @@ def code_sources(range_code, coarse, fine, dither=0):
 def deck(header, netlists, codes, load, offset):
     netlists = dco_netlists(netlists)
     return fill(TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
-                           "@CODES@": code_sources(*codes), "@DCO@": dco_instance(netlists),
+                           "@CODES@": code_sources(*codes), "@DCO@": dco_instance(netlists, bias_net="bias_fast"),
                            "@LOAD@": load or LOAD, "@OFFSET@": f"{offset:.6g}", "@STOP@": f"{STOP:.3g}"})
 
 
@@ -286,14 +287,56 @@ POWER_UP = """vsupply vdd 0 pwl(0 0 0.3n {vsup})
 WARM = """vsupply vdd 0 {vsup}
 * Start from the node voltages at the end of a run without mismatch, held while the operating point is
 * solved, so the ring is already running and the bias is close to its own."""
+SETTLED = """vsupply vdd 0 {vsup}
+* Start from the DC operating point, with the bias filter capacitors charged to their drive voltages. The
+* ring sits balanced there, so a 1 fC differential pulse sets it going. KLU finds that point at ff, where
+* the default solver fails on the inner nodes of the idle bank capacitors.
+.options klu"""
+# After such a start the ring's frequency rings for a few periods. At 4.8 GHz it is within 30 ppm of its
+# final value after 1 ns, but at the lowest code of range 0 at ss the drift only falls under 25 ppm a ns
+# after 3.2 ns.
+START = 1.2e-9
+SLOW_START = 3.5e-9
+
+
+def first_settle(range_code):
+    """Settle time of the first dwell of a run that starts from the DC operating point."""
+    return SLOW_START if range_code == 0 else START
+KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
+HELD = """vsupply vdd 0 {vsup}
+* Hold the nodes at the DC operating point that a sweep of range0 found, while the operating point is
+* solved, and set the balanced ring going with a 1 fC differential pulse.
+.options klu"""
+
+
+def bias_fast_source(high):
+    """Source of the DCO's bias_fast, high while the logic searches and waits for the bias, low in lock."""
+    if high not in (True, False):
+        raise ValueError(f"bias_fast must be True or False, not {high!r}")
+    state = "high, as in the band search and the bias wait" if high else "low, as in tracking and lock"
+    return f"* bias_fast {state}\nvbias_fast bias_fast vss {'{vsup}' if high else '0'}"
+
+
+def grid_source(start, stop, spacing):
+    """Source that sets a breakpoint every spacing from start to stop and drives only its own resistor."""
+    if not (stop > start >= 0 and spacing > 0) or (stop - start) / spacing > 20000:
+        raise ValueError(f"no usable grid of {spacing:.3g} s from {start:.4g} to {stop:.4g} s")
+    count = int(np.ceil((stop - start) / spacing))
+    points = " ".join(f"{start + index * spacing:.12g} {index % 2}m" for index in range(count + 1))
+    return ("* ngspice cannot change the maximum step within a run, but it lands on every breakpoint and\n"
+            "* restarts small after it, so this grid holds the step to about half its spacing.\n"
+            f"vgrid grid vss pwl({points})\nrgrid grid vss 1meg")
 
 
 def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, warm=None, save=False,
-                 load=LOAD):
+                 load=LOAD, bias_fast=None, grid=None):
     """Deck that steps the DCO through the dwells and writes every stage's differential output.
 
-    The DCO powers up from zero, or starts from warm, a dict of node voltages. With save, the deck also
-    writes every node voltage of its last time steps to NAME.raw, to start other runs from.
+    With bias_fast None, the DCO ties bias_fast high and powers up from zero. With bias_fast True or False,
+    a source drives it and the run starts from the DC operating point. Either way warm, a dict of node
+    voltages, holds those nodes while the operating point is solved. grid, a (start, stop, spacing) in s,
+    holds the time step to about half the spacing over that span. With save, the deck also writes every
+    node voltage of its last time steps to NAME.raw, to start other runs from.
     """
     netlists = dco_netlists(netlists)
     stop = dwell_times(dwells)[-1][2] + 2 * step
@@ -301,15 +344,25 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
     probes = "\n".join(f"let stage{index} = v({p}) - v({n})" for index, (p, n) in enumerate(nodes, start=1))
     names = " ".join(f"stage{index}" for index in range(1, len(nodes) + 1))
     if warm:
-        power, uic = WARM, ""
+        power, uic = (WARM if bias_fast is None else HELD), ""
         start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(warm.items()))
-    else:
+        if bias_fast is not None:
+            start += "\n" + KICK
+    elif bias_fast is None:
         power, uic, start = POWER_UP, "uic", ".ic v(outp)=0.1 v(outn)=0"
+    else:
+        power, uic, start = SETTLED, "", KICK
+    if grid:
+        power += "\n" + grid_source(*grid)
+    bias_net = "vdd"
+    if bias_fast is not None:
+        power += "\n" + bias_fast_source(bias_fast)
+        bias_net = "bias_fast"
     return fill(STEPS_TEMPLATE, {
         "@HEADER@": f".include {Path(header).resolve()}", "@NETLISTS@": includes(netlists),
         "@SUPPLY@": f"{supply:.6g}", "@POWER@": power, "@CODES@": schedule_sources(dwells),
-        "@DCO@": dco_instance(netlists), "@LOAD@": load, "@START@": start, "@STEP@": f"{step:.3g}",
-        "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
+        "@DCO@": dco_instance(netlists, bias_net=bias_net), "@LOAD@": load, "@START@": start,
+        "@STEP@": f"{step:.3g}", "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
         "@WRITE@": f"wrdata {name}.txt {names}",
         "@SAVE@": f"set filetype=ascii\nwrite {name}.raw" if save else ""})
 
@@ -418,6 +471,65 @@ def dwell_periods(t, signals, dwells, half=False):
     return found
 
 
+def merged(kinds, half):
+    """Crossing kinds as period() takes them: with half, each stage's rising and falling edges together."""
+    if not half:
+        return kinds
+    if len(kinds) % 2:
+        raise RunError(f"{len(kinds)} crossing kinds, not a rising and a falling one for every stage")
+    return [np.sort(np.concatenate(kinds[index:index + 2])) for index in range(0, len(kinds), 2)]
+
+
+def drift(kinds, start, stop, half=False):
+    """Frequency drift (ppm a ns) of the ring over start to stop, and its standard error."""
+    try:
+        return measure.frequency_drift(merged(kinds, half), start, stop, 0.5 if half else 1.0)
+    except ValueError as error:
+        raise RunError(str(error)) from None
+
+
+def dwell_drifts(t, signals, dwells, half=False):
+    """Frequency drift (ppm a ns) over the window of every dwell, with its standard error.
+
+    Whole periods of every crossing kind hold under any duty cycle, so they are used wherever a window has
+    enough of them. A window under two periods long falls back to the half periods of a ring without
+    mismatch (with half set), and fails otherwise.
+    """
+    kinds = crossing_kinds(t, signals)
+    found = []
+    for _, start, stop in dwell_times(dwells):
+        try:
+            found.append(drift(kinds, start, stop))
+        except RunError:
+            if not half:
+                raise
+            found.append(drift(kinds, start, stop, half=True))
+    return found
+
+
+class Drifts(list):
+    """(what, window, drift, error) of every measuring window of a bench, and its worst figure."""
+
+    def add(self, name, dwells, drifts):
+        for dwell, (_, start, stop), (value, error) in zip(dwells, dwell_times(dwells), drifts):
+            what = f"{name} range {dwell.range_code} coarse {dwell.coarse} fine {dwell.fine}"
+            if dwell.dither or dwell.offset:
+                what += f" dither {dwell.dither} vctrl {dwell.offset * 1e3:+.0f} mV"
+            self.append((what, stop - start, value, error))
+            print(f"# drift {value:+.1f} ppm/ns (error {error:.1f}) over {(stop - start) * 1e9:.3f} ns, {what}")
+
+    def report(self):
+        if not self:
+            raise RunError("no measuring window, so no drift")
+        what, window, value, error = max(self, key=lambda item: abs(item[2]))
+        print(f"drift_ppm_per_ns = {abs(value):.2f}")
+        print(f"drift_window_ns = {window * 1e9:.4f}")
+        print(f"longest_window_ns = {max(item[1] for item in self) * 1e9:.4f}")
+        print(f"# largest drift {value:+.2f} ppm/ns (error {error:.2f}) at {what}")
+        errors = sorted(item[3] for item in self)
+        print(f"# median error of a window's drift {errors[len(errors) // 2]:.2f} ppm/ns")
+
+
 def phase_kick(kinds, when, before, after):
     """Phase kick (s) of a code step at when, positive when the edges come early.
 
@@ -440,6 +552,14 @@ def phase_kick(kinds, when, before, after):
     return float(np.mean(kicks))
 
 
+def largest_step(t, start, stop):
+    """Largest time step (s) of a run between start and stop."""
+    inside = t[(t >= start) & (t <= stop)]
+    if inside.size < 2:
+        raise RunError(f"fewer than two time points between {start:.4g} and {stop:.4g} s")
+    return float(np.diff(inside).max())
+
+
 def cpu_minutes():
     """User and system CPU time of the finished child processes, in minutes."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -447,35 +567,112 @@ def cpu_minutes():
 
 
 class Stepped(tuple):
-    """Time, stage outputs and dwell periods of a stepped run, with the time step that it ran at."""
+    """Time, stage outputs and dwell periods of a stepped run, with the time step that it ran at and the
+    drift over every window."""
     step = None
+    drifts = None
+
+
+def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False, kind="range0", nodes=None):
+    """Deck that follows the DC operating point at the dwell's code and writes every node at each point,
+    either from the other level of range0 or from 27 C to the corner's temperature."""
+    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, nodes, load=load, bias_fast=bias_fast)
+    if kind == "range0":
+        high = dwell.range_code & 1
+        sweep = f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"
+        swaps = [(r"(?m)^vrange0 range0 vss \S+$", f"vrange0 range0 vss dc {'{vsup}' if high else '0'}")]
+    elif kind == "temp":
+        found = re.findall(r"(?m)^\.temp\s+(\S+)\s*$", Path(header).read_text())
+        if len(found) != 1:
+            raise RunError(f"{header}: {len(found)} .temp lines, not one")
+        temp = float(found[0])
+        steps = max(int(abs(temp - 27) / 2.5), 1)
+        sweep = f".dc temp 27 {temp:g} {(temp - 27) / steps:.6g}"
+        swaps = []
+    else:
+        raise ValueError(f"no sweep of kind {kind!r}")
+    swaps += [(r"(?m)^\.tran .*$", sweep),
+              (r"(?ms)^run$.*?^\.endc$", f"run\nset filetype=ascii\nwrite {name}.raw\n.endc"),
+              (r"(?m)^ikick .*$", "")]
+    for pattern, line in swaps:
+        text, count = re.subn(pattern, line, text)
+        if count != 1:
+            raise RunError(f"the stepped deck has {count} places for {line.split()[0] if line else 'ikick'}, "
+                           f"not one")
+    return text
+
+
+OP_FAILED = ("source stepping failed", "transient op failed")
+SWEEPS = ("range0", "temp")
+
+
+def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False, nodes=None):
+    """Node voltages of the DC operating point at the dwell's code, followed by a sweep from a point that
+    Newton finds: from the other level of range0, or else from 27 C."""
+    folder = Path(folder)
+    failures = []
+    for kind in SWEEPS:
+        (folder / "sweep.raw").unlink(missing_ok=True)
+        try:
+            spice.run(sweep_deck(header, netlists, dwell, "sweep", supply, load, bias_fast, kind, nodes), folder,
+                      "sweep")
+        except spice.SpiceError as error:
+            failures.append(f"{kind}: {error}")
+            continue
+        state = final_voltages(folder / "sweep.raw")
+        (folder / "sweep.raw").unlink()
+        print(f"# operating point from a sweep of {kind}", flush=True)
+        return state
+    raise RunError("no sweep reaches the operating point; " + "; ".join(failures))
 
 
 def run_stepped(folder, name, header, netlists, dwells, step, supply=1.0, half=False, nodes=None, warm=None,
-                save=False, load=LOAD):
-    """Run one stepped deck in folder and return its time, stage outputs and dwell periods."""
+                save=False, load=LOAD, bias_fast=None, grid=None):
+    """Run one stepped deck in folder and return its time, stage outputs and dwell periods.
+
+    In range 0 at ff and at SS -40 C Newton does not find the operating point from scratch, so a settled
+    run that fails there takes it from a sweep and holds it.
+    """
     folder = Path(folder)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     (folder / f"{name}.raw").unlink(missing_ok=True)
+    try:
+        attempt = run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load,
+                               bias_fast, grid)
+    except RunError as error:
+        if bias_fast is None or warm or not any(text in str(error).lower() for text in OP_FAILED):
+            raise
+        print(f"# {name}: no operating point from scratch, so it comes from a sweep", flush=True)
+        before = cpu_minutes()
+        warm = operating_point(folder, header, netlists, dwells[0], supply, load, bias_fast, nodes)
+        print(f"# {name}: sweep {cpu_minutes() - before:.2f} CPU min", flush=True)
+        attempt = run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load,
+                               bias_fast, grid)
+    t, signals = stage_signals(folder / f"{name}.txt")
+    found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
+    found.step = attempt
+    found.drifts = dwell_drifts(t, signals, dwells, half)
+    return found
 
-    # A run that stops with a time step too small is made again at half the step, twice at most.
+
+def run_attempts(folder, name, header, netlists, dwells, step, supply, nodes, warm, save, load, bias_fast, grid):
+    """Run the stepped deck and return its time step. A run that stops with a time step too small is made
+    again at half the step, twice at most."""
     attempts = (step, step / 2, step / 4)
     for attempt in attempts:
-        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load)
+        text = stepped_deck(header, netlists, dwells, attempt, name, supply, nodes, warm, save, load, bias_fast,
+                            grid)
         before = cpu_minutes()
         try:
             spice.run(text, folder, name)
             print(f"# {name}: {cpu_minutes() - before:.2f} CPU min at {attempt * 1e12:.3g} ps", flush=True)
-            break
+            return attempt
         except spice.SpiceError as error:
-            if attempt == attempts[-1] or "timestep too small" not in str(error).lower():
+            if attempt == attempts[-1] or "timestep too small" not in str(error).lower() or \
+                    any(text in str(error).lower() for text in OP_FAILED):
                 raise RunError(str(error)) from None
             print(f"# {name}: time step too small at {attempt * 1e12:.3g} ps after {cpu_minutes() - before:.2f} "
                   f"CPU min, run again at {attempt * 0.5e12:.3g} ps", flush=True)
-    t, signals = stage_signals(folder / f"{name}.txt")
-    found = Stepped((t, signals, dwell_periods(t, signals, dwells, half)))
-    found.step = attempt
-    return found
 
 
 def bench_setting(name):
@@ -630,7 +827,8 @@ def carry_kick(folder, header, netlists, range_code, coarse, load=""):
         text = fill(KICK_TEMPLATE, {"@HEADER@": f".include {Path(header).resolve()}",
                                     "@NETLISTS@": includes(netlists),
                                     "@CODES@": stepped_sources(range_code, coarse, 63, fine_to, KICK_AT),
-                                    "@DCO@": dco_instance(netlists), "@LOAD@": load or LOAD,
+                                    "@DCO@": dco_instance(netlists, bias_net="bias_fast"),
+                                    "@LOAD@": load or LOAD,
                                     "@STOP@": f"{KICK_STOP:.3g}"})
         jobs.append((text, run, "dco_kick"))
     try:

@@ -4,8 +4,9 @@ DCO benches
 Three command benches judge the transistor DCO at every corner: ``dco_tune`` (band table, range ends,
 overlap, Kvp and the sign of every control), ``dco_fine`` (fine-bank monotonicity under mismatch and the
 phase kick of the 63 to 64 carry) and ``dco_push`` (pushing). Each includes the corner header, the leaf
-netlists and ``spice/dco.sp``, holds ``bias_fast`` high so that the bias filter is bypassed, and loads the
-DCO outputs with the real CML-to-CMOS converter. In ``dco_tune`` and ``dco_fine`` the converter drives a
+netlists and ``spice/dco.sp``, drives ``bias_fast`` as the logic holds it in the state the bench stands for
+(high in the band search, low in tracking and lock), and loads the DCO outputs with the real CML-to-CMOS
+converter. In ``dco_tune`` and ``dco_fine`` the converter drives a
 ``clk_buf`` a side into 20 fF of clock wire, as in the PLL, which their runs at ff need. The DCO's instance
 line is built from the port list of ``.subckt dco``, and the probed ring nodes from its ``ring_stage``
 instances, so the benches follow the netlist as it changes.
@@ -15,14 +16,15 @@ Stepped runs
 
 A transient for every code would cost far too much, so one transient steps through a schedule of codes.
 Each code is held for a settle time and then a measurement window, and the code bits step with 20 ps edges
-at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Only the first run of a
-bench powers up from zero. The others start from node voltages that it saved, held by ``.ic`` while the
-operating point is solved, so the ring is running from the first step. The differential output of
-all five stages is written, and their zero crossings are found by linear interpolation. Rising and falling
+at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Every run starts from the
+DC operating point of its first code, with the bias filters charged, and a 1 fC differential pulse sets
+the ring going (see the note on the cold start). The first dwell settles for 1.2 ns, or 3.5 ns in range 0.
+The differential output of all five stages is written, and their zero crossings are found by linear
+interpolation. Rising and falling
 crossings of each stage are ten kinds of edge. Each kind gives whole periods of its own, so unequal stage
 delays do not bias the mean. Without mismatch the differential outputs have a 50 % duty cycle, and
 ``dco_tune`` and ``dco_push`` take the rising and falling edges of a stage together as half periods, which
-needs a window of only 0.6 of a period. A window without a whole period, periods that differ by more than
+needs a window of only 0.6 of a period (0.85 in ``dco_tune``, so that the drift fit gets two of them). A window without a whole period, periods that differ by more than
 1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. A run that stops with a
 time step too small is made again at half the step, twice at most.
 
@@ -43,10 +45,10 @@ fine 127, each band reads that much wider on both ends, and the overlaps read ab
 Band table and overlap
 ----------------------
 
-``dco_tune`` first runs the slowest and fastest code of every range (range changes get 2 ns to settle), and
-then two transients per range. The lower half starts from the first run's state at the bottom code of the
-range, climbs coarse 0 to 15 at fine 0 and comes back down at fine 127. The upper half starts from its
-state at the top code, comes down coarse 31 to 16 at fine 127 and climbs back at fine 0. All but one step
+``dco_tune`` first runs the slowest and fastest code of every range, one short run a range, and then two
+transients per range. The lower half starts at the bottom code of the range, climbs coarse 0 to 15 at
+fine 0 and comes back down at fine 127. The upper half starts at the top code, comes down coarse 31 to 16
+at fine 127 and climbs back at fine 0. All but one step
 are then a single coarse unit, and the lower half runs at the longer time step of its slower codes.
 Windows, settle times and steps are sized from the range's end periods.
 
@@ -72,14 +74,13 @@ gets a copy of its subcircuit under a name of its own, and every BSIM-CMG device
 ``delvtrand = 15 mV · z / sqrt(nfin)``, with z from a seeded normal draw in netlist order. nfin stays an
 expression, so a bank cell's ``fins`` parameter sets the sigma of each copy. The converter has no mismatch.
 
-The nominal run starts from the probe's state at the nearer end of its range and settles for 1.5 ns. Each
-seed starts from the node voltages at its end. A seed that cannot be measured that way is run again from
-power-up with every dwell 1.5 times as long, for a seed whose ring runs slower than the nominal one. A seed
-holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and 0 near 4.8 GHz, each for 1.5 periods
-of settling, and 3 periods after a step of 16 codes or more. The bias filter capacitors go on charging
-through their resistors for microseconds after power-up, even with the filter bypassed, and the period
-drifts by about 7e-5 a nanosecond at 10 ns. The two readings of code 0 give that drift, and it is taken out
-of every reading as a straight line in time. A binary bank can only reverse where a carry toggles its low
+The probe runs one range after another, from range 0, until a range reaches 5 % above 4.8 GHz. A short
+nominal run at fine 127 and 63 then sets the time step of the seeds and the grid of the carry (below).
+Every seed starts from its own DC operating point with ``bias_fast`` low. A seed that cannot be measured
+is run again with every dwell 1.5 times as long, for a seed whose ring runs slower than the nominal one. A
+seed holds the fine codes 127, 95, 96, 63, 64, 31, 32, 0, 16, 8, 4, 2, 1 and 0 near 4.8 GHz, each for 1.5
+periods of settling, and 3 periods after a step of 16 codes or more. The two readings of code 0 give any
+drift left in the ring, and it is taken out of every reading as a straight line in time. A binary bank can only reverse where a carry toggles its low
 bits, and a step with k trailing ones is bit k less bits 0 to k − 1. These weights are taken in period,
 which is close to linear in capacitance, from the single bits against code 0. The carries at 31, 63 and 95,
 where the sum of the lower bits is too large to trust that way, are the measured adjacent pairs.
@@ -87,46 +88,68 @@ where the sum of the lower bits is too large to trust that way, are the measured
 
 The phase kick of the 63 to 64 carry is measured in the same run. For each kind of edge, the whole cycles
 from its last edge before the step to its first edge after the settle are compared with the cycles
-that the measured periods before and after give over the same time, and the kinds are averaged.
+that the measured periods before and after give over the same time, and the kinds are averaged. From a
+quarter period before the window of 63 to the end of the window of 64 the run holds at least 200 steps a
+period. ngspice cannot change its maximum step within a run, so a source that drives only its own
+resistor sets a breakpoint every 1/117 of the nominal period there. After a breakpoint ngspice restarts
+with a tenth of the spacing, so it takes about four steps between two breakpoints, the longest 0.53 of
+the spacing. The bench reads the longest step over the carry from the run and refuses a seed with fewer
+than 200 steps in its shorter period there, which it runs again on a grid of its own. The seed with the
+largest kick is run once more on a grid of half the spacing, and both kicks are printed.
 
 Pushing
 -------
 
 ``dco_push`` runs the lowest code (range 0, coarse 0, fine 0) and the highest code (range 3, coarse 31,
-fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. The
-nominal run powers up and settles for 8 ns, the two others start from its state and settle for 3 ns, and
-each is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest
-change, either side of nominal and at either end, in percent of frequency for 1 % of supply. The drift
-from the charging filter capacitors raises the later readings by about 0.03 % against the nominal one.
-That adds about 0.013 %/% to the side above nominal and takes as much from the side below, which shows in
-the tt run as 0.361 against 0.349 %/% at the highest code.
+fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. Each run
+starts from its own DC operating point with ``bias_fast`` low, so each supply has its own settled bias,
+and is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest change,
+either side of nominal and at either end, in percent of frequency for 1 % of supply.
+
+Drift
+-----
+
+Every bench prints the ring's frequency drift over each of its windows, in ppm a ns, and its standard
+error. A straight line is fitted to the period readings against their middle times, where a reading is
+a whole period of one crossing kind, and all kinds share the line. A window with fewer than two whole
+periods uses the half periods of a ring without mismatch instead, and a window with fewer than two
+readings fails the run. ``drift_ppm_per_ns`` is the largest drift in size over all windows of the bench,
+with ``drift_window_ns`` its window and ``longest_window_ns`` the longest window of the bench.
+
+The error depends on the window. Over the 1.2 ns windows of ``dco_push`` it is about 15 ppm/ns, but a
+window of under one period, as in ``dco_tune``, gives only a handful of readings over a fraction of a
+period, and its error is several hundred to a few thousand ppm/ns. In those windows the period is also
+still relaxing from the code step, by up to a tenth of a coarse unit, which the drift shows.
+
+A ring that is measured in the state it means should move by less than a tenth of one fine step over a
+window. The smallest fine step from the tuning bench's runs is 577.1 ppm (ss, the 4.8 GHz band, against 757
+ppm at tt), and the longest windows are 0.657 ns in ``dco_tune`` (range 0 at tt), 0.6 ns in ``dco_fine``
+(its probes) and 1.2 ns in ``dco_push``. That gives bounds of 87.8, 96.2 and 48.1 ppm/ns. The pushing bench
+meets its bound at tt (17.8) and ss (25.5), and at ff reads 88.5 ppm/ns with an error of 48.8 at its highest
+code. The tuning bench reads 24 604 (tt) and 11 053 ppm/ns (ss), and the fine bench 7484 (tt) and 3853
+ppm/ns (ff), in windows of under one period whose error alone is about 1000 ppm/ns, so their windows cannot
+show that bound.
 
 CPU time
 --------
 
 ngspice spends about 7 ms of CPU time a step on the DCO deck, and it runs at its maximum step nearly all
-the time (5459 points for the 21.6 ns probe at 4 ps). The CPU time of a run is therefore its simulated
-time over its step, and the KLU solver did not change it (32.7 against 32.4 s for the lower half of
-range 0 at ff). The table gives the CPU minutes of the runs, from the benches' own prints. The first
-column is the tt run before the converter got its buffers, with every step held to 4 ps and one
-transient a range. The same run repeated at ff took 0.54 and 0.82 CPU minutes for the lower half of
-range 0, so single figures move by up to a third with the load on the machine.
+the time, so the CPU time of a run is its simulated time over its step. The carry grid is the exception.
+It costs about four steps a spacing, which doubles a seed run (0.25 to about 0.45 CPU minutes at tt).
+The table gives the CPU minutes that the benches print (``cpu_min``), from
+``signoff sim signoff/txpll.toml BENCH --corner C`` at commit 30438de on the bias of merge commit 7dcd70a,
+on this machine with four other designers' runs beside it. The clean-clone sign-off run of commit 6804c85
+on the same machine took 8.7, 9.4 and 8.2 minutes for ``dco_tune``, 10.6, 9.5 and 16.0 for ``dco_fine``
+and 1.9, 1.7 and 2.9 for ``dco_push``.
 
-=============================  ==========  =====  =====  =====
-Runs                           tt, before  tt     ss     ff
-=============================  ==========  =====  =====  =====
-``dco_tune`` probe             0.66        0.42   0.31   0.45
-``dco_tune`` range runs        4.31        3.77   3.82   4.37
-``dco_tune`` Kvp run           0.18        0.15   0.13   0.14
-``dco_tune`` crossings                            0.64
-``dco_tune`` total             5.15        4.34   4.90   4.97
-``dco_fine`` probe and warm    0.52        0.39   0.34   0.52
-``dco_fine`` seed runs         4.91 (20)   6.85   5.76   9.69
-                                           (26)   (24)   (30)
-``dco_fine`` total             5.44        7.23   6.09   10.21
-=============================  ==========  =====  =====  =====
+=============  =====  =====  =====
+Bench          tt     ss     ff
+=============  =====  =====  =====
+``dco_tune``   4.45   6.02   @TF@
+``dco_fine``   9.71          17.80
+``dco_push``   0.68   0.45   1.02
+=============  =====  =====  =====
 
-A seed run takes about 0.25 CPU minutes, so 20 seeds cost 5 minutes before any retry. The retries are
-the seeds whose ring runs too fast for the nominal step (6 at tt, 1 at ss, 7 at ff) and the seeds run
-again from power-up (3 at ss and 3 at ff). Settling takes about 27 of the 44 periods that follow the
-start of a seed run.
+The fine bench was not run at ss on this bias. At ff it spends its extra time on 13 seeds whose operating
+point needs a sweep (0.08 CPU minutes each) and on 5 seeds that run too fast for the nominal step or grid
+and are run again.
