@@ -52,9 +52,9 @@ PORT_NETS = {name: name for name in CODE_BITS + ["vctrl", "vrest", "outp", "outn
 PORT_NETS["bias_fast"] = "vdd"
 
 # The CML-to-CMOS converter is the next stage of the DCO.
-LOAD = ("cwire_p outp vss {cwire*cscale}\ncwire_n outn vss {cwire*cscale}\n"
+LOAD = ("cwire_p outp vss {cwire*max(cscale,1)}\ncwire_n outn vss {cwire*max(cscale,1)}\n"
         "xconvert outp outn convp convn vdd vss cml2cmos\n"
-        "cwire_convp convp vss {cwire*cscale}\ncwire_convn convn vss {cwire*cscale}")
+        "cwire_convp convp vss {cwire*max(cscale,1)}\ncwire_convn convn vss {cwire*max(cscale,1)}")
 # The tuning and fine benches also give the converter its real next stage, a clock buffer a side. With only
 # the wire on its outputs, the stepped runs at ff stopped with a time step too small. The serializer's flop
 # pins are left off the buffers, since 40 fF in place of the 20 fF wire moved the period by 1 ppm at ff.

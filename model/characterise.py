@@ -243,7 +243,7 @@ def divider_lines(ports, ratio):
             raise CharacterisationError(f"divider port {port} has no stimulus")
     nets = ["osc" if port == "clk" else port for port in ports]
     lines.append(f"xdivider {' '.join(nets)} divider")
-    lines.append("cw_fb fb vss {cwire*max(cscale, 1)}")
+    lines.append("cw_fb fb vss {cwire*max(cscale,1)}")
     return "\n".join(lines)
 
 
@@ -752,7 +752,7 @@ def characterise(corner, generator, ratios=(RATIO,)):
 
     r_ohm = rloop * corner.rscale
     cr_f = cripple * corner.cscale
-    c_vctrl = cr_f + main["c_varactor_f"] + c_pump + corner.cwire * corner.cscale
+    c_vctrl = cr_f + main["c_varactor_f"] + c_pump + corner.cwire * max(corner.cscale, 1)
     drift = {"bands": band_drift}
     drift.update({f"code_n{ratio}": run["drift_ppm_per_ns"] for ratio, run in runs.items()})
     table = {

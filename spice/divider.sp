@@ -21,16 +21,16 @@ Xmodinv vss vdd mod3 mod3n INVxp33_ASAP7_75t_R
 Xextend vss vdd mod3n n4 mod3x NAND2xp33_ASAP7_75t_R
 
 * wire loads between cells
-Cw_div1 div1 vss {cwire*cscale}
-Cw_div2 div2 vss {cwire*cscale}
-Cw_div3 div3 vss {cwire*cscale}
-Cw_div4 div4 vss {cwire*cscale}
-Cw_mod1 mod1 vss {cwire*cscale}
-Cw_mod2 mod2 vss {cwire*cscale}
-Cw_mod3 mod3 vss {cwire*cscale}
-Cw_mod3n mod3n vss {cwire*cscale}
-Cw_mod3x mod3x vss {cwire*cscale}
-Cw_rst_b rst_b vss {cwire*cscale}
-Cw_rst_retimed rst_retimed vss {cwire*cscale}
+Cw_div1 div1 vss {cwire*max(cscale,1)}
+Cw_div2 div2 vss {cwire*max(cscale,1)}
+Cw_div3 div3 vss {cwire*max(cscale,1)}
+Cw_div4 div4 vss {cwire*max(cscale,1)}
+Cw_mod1 mod1 vss {cwire*max(cscale,1)}
+Cw_mod2 mod2 vss {cwire*max(cscale,1)}
+Cw_mod3 mod3 vss {cwire*max(cscale,1)}
+Cw_mod3n mod3n vss {cwire*max(cscale,1)}
+Cw_mod3x mod3x vss {cwire*max(cscale,1)}
+Cw_rst_b rst_b vss {cwire*max(cscale,1)}
+Cw_rst_retimed rst_retimed vss {cwire*max(cscale,1)}
 
 .ends divider

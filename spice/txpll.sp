@@ -37,20 +37,20 @@ rzero vctrl vrest {rloop*rscale}
 cripple vctrl vss {cripple*cscale}
 
 * wire loads
-cw_vctrl vctrl vss {cwire*cscale}
-cw_vrest vrest vss {cwire*cscale}
-cw_ring_p ring_p vss {cwire*cscale}
-cw_ring_n ring_n vss {cwire*cscale}
-cw_osc osc vss {cwire*cscale}
-cw_oscb oscb vss {cwire*cscale}
-cw_up up vss {cwire*cscale}
-cw_dn dn vss {cwire*cscale}
-cw_fb fb vss {cwire*cscale}
-cw_probe_b probe_b vss {cwire*cscale}
-cw_ref_tie ref_tie vss {cwire*cscale}
-cw_fb_gate_b fb_gate_b vss {cwire*cscale}
-cw_fb_pfd fb_pfd vss {cwire*cscale}
-cw_ref_gate_b ref_gate_b vss {cwire*cscale}
-cw_ref_pfd ref_pfd vss {cwire*cscale}
-cw_early early vss {cwire*cscale}
+cw_vctrl vctrl vss {cwire*max(cscale,1)}
+cw_vrest vrest vss {cwire*max(cscale,1)}
+cw_ring_p ring_p vss {cwire*max(cscale,1)}
+cw_ring_n ring_n vss {cwire*max(cscale,1)}
+cw_osc osc vss {cwire*max(cscale,1)}
+cw_oscb oscb vss {cwire*max(cscale,1)}
+cw_up up vss {cwire*max(cscale,1)}
+cw_dn dn vss {cwire*max(cscale,1)}
+cw_fb fb vss {cwire*max(cscale,1)}
+cw_probe_b probe_b vss {cwire*max(cscale,1)}
+cw_ref_tie ref_tie vss {cwire*max(cscale,1)}
+cw_fb_gate_b fb_gate_b vss {cwire*max(cscale,1)}
+cw_fb_pfd fb_pfd vss {cwire*max(cscale,1)}
+cw_ref_gate_b ref_gate_b vss {cwire*max(cscale,1)}
+cw_ref_pfd ref_pfd vss {cwire*max(cscale,1)}
+cw_early early vss {cwire*max(cscale,1)}
 .ends

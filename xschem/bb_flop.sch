@@ -155,13 +155,13 @@ T {Nearly_p, Nearly_n, Nlate_p, Nlate_n: one fin, they only hold
 early until the next comparison} 1260 290 0 0 0.2 0.2 {}
 T {Nset, Nreset: two fins, enough to overpower the one-fin latch} 1260 545 0 0 0.2 0.2 {}
 
-C {code_shown.sym} -500 700 0 0 {name=wires only_toplevel=false value="Cw_up_pre up_pre vss \{cwire*cscale\}
-Cw_dn_pre dn_pre vss \{cwire*cscale\}
-Cw_up_wins_b up_wins_b vss \{cwire*cscale\}
-Cw_dn_wins_b dn_wins_b vss \{cwire*cscale\}
-Cw_up_foot up_foot vss \{cwire*cscale\}
-Cw_dn_foot dn_foot vss \{cwire*cscale\}
-Cw_up_won up_won vss \{cwire*cscale\}
-Cw_dn_won dn_won vss \{cwire*cscale\}
-Cw_early early vss \{cwire*cscale\}
-Cw_late late vss \{cwire*cscale\}"}
+C {code_shown.sym} -500 700 0 0 {name=wires only_toplevel=false value="Cw_up_pre up_pre vss \{cwire*max(cscale,1)\}
+Cw_dn_pre dn_pre vss \{cwire*max(cscale,1)\}
+Cw_up_wins_b up_wins_b vss \{cwire*max(cscale,1)\}
+Cw_dn_wins_b dn_wins_b vss \{cwire*max(cscale,1)\}
+Cw_up_foot up_foot vss \{cwire*max(cscale,1)\}
+Cw_dn_foot dn_foot vss \{cwire*max(cscale,1)\}
+Cw_up_won up_won vss \{cwire*max(cscale,1)\}
+Cw_dn_won dn_won vss \{cwire*max(cscale,1)\}
+Cw_early early vss \{cwire*max(cscale,1)\}
+Cw_late late vss \{cwire*max(cscale,1)\}"}

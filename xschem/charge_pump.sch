@@ -360,31 +360,31 @@ T {Nup_drv_p, Nup_drv_n: 16 and 12 fins, drive the 128-fin up switch} 200 1100 0
 T {Nen_inv_p, Nen_inv_n: static, one fin} 2400 980 0 0 0.2 0.2 {}
 T {Noff_p, Noff_n: two fins, pull pbias to vdd and nbias to vss when en is low} 2800 980 0 0 0.2 0.2 {}
 
-C {code_shown.sym} -700 1200 0 0 {name=wires only_toplevel=false value="Cw_replica replica vss \{cwire*cscale\}
-Cw_nref nref vss \{cwire*cscale\}
-Cw_bit0 bit0 vss \{cwire*cscale\}
-Cw_bit1 bit1 vss \{cwire*cscale\}
-Cw_bit2 bit2 vss \{cwire*cscale\}
-Cw_bit3 bit3 vss \{cwire*cscale\}
-Cw_bit4 bit4 vss \{cwire*cscale\}
-Cw_pbias pbias vss \{cwire*cscale\}
-Cw_sum_mid sum_mid vss \{cwire*cscale\}
-Cw_nbias nbias vss \{cwire*cscale\}
-Cw_copy copy vss \{cwire*cscale\}
-Cw_copy_mid copy_mid vss \{cwire*cscale\}
-Cw_sink_copy sink_copy vss \{cwire*cscale\}
-Cw_sink_copy_mid sink_copy_mid vss \{cwire*cscale\}
-Cw_source_mid source_mid vss \{cwire*cscale\}
-Cw_sink_mid sink_mid vss \{cwire*cscale\}
-Cw_source source vss \{cwire*cscale\}
-Cw_sink sink vss \{cwire*cscale\}
-Cw_out out vss \{cwire*cscale\}
-Cw_upb upb vss \{cwire*cscale\}
-Cw_up_in_b up_in_b vss \{cwire*cscale\}
-Cw_up_buf up_buf vss \{cwire*cscale\}
-Cw_dn_in_b dn_in_b vss \{cwire*cscale\}
-Cw_dn_buf dn_buf vss \{cwire*cscale\}
-Cw_enb enb vss \{cwire*cscale\}
-Cw_dump dump vss \{cwire*cscale\}
-Cw_buf_tail buf_tail vss \{cwire*cscale\}
-Cw_buf_mirror buf_mirror vss \{cwire*cscale\}"}
+C {code_shown.sym} -700 1200 0 0 {name=wires only_toplevel=false value="Cw_replica replica vss \{cwire*max(cscale,1)\}
+Cw_nref nref vss \{cwire*max(cscale,1)\}
+Cw_bit0 bit0 vss \{cwire*max(cscale,1)\}
+Cw_bit1 bit1 vss \{cwire*max(cscale,1)\}
+Cw_bit2 bit2 vss \{cwire*max(cscale,1)\}
+Cw_bit3 bit3 vss \{cwire*max(cscale,1)\}
+Cw_bit4 bit4 vss \{cwire*max(cscale,1)\}
+Cw_pbias pbias vss \{cwire*max(cscale,1)\}
+Cw_sum_mid sum_mid vss \{cwire*max(cscale,1)\}
+Cw_nbias nbias vss \{cwire*max(cscale,1)\}
+Cw_copy copy vss \{cwire*max(cscale,1)\}
+Cw_copy_mid copy_mid vss \{cwire*max(cscale,1)\}
+Cw_sink_copy sink_copy vss \{cwire*max(cscale,1)\}
+Cw_sink_copy_mid sink_copy_mid vss \{cwire*max(cscale,1)\}
+Cw_source_mid source_mid vss \{cwire*max(cscale,1)\}
+Cw_sink_mid sink_mid vss \{cwire*max(cscale,1)\}
+Cw_source source vss \{cwire*max(cscale,1)\}
+Cw_sink sink vss \{cwire*max(cscale,1)\}
+Cw_out out vss \{cwire*max(cscale,1)\}
+Cw_upb upb vss \{cwire*max(cscale,1)\}
+Cw_up_in_b up_in_b vss \{cwire*max(cscale,1)\}
+Cw_up_buf up_buf vss \{cwire*max(cscale,1)\}
+Cw_dn_in_b dn_in_b vss \{cwire*max(cscale,1)\}
+Cw_dn_buf dn_buf vss \{cwire*max(cscale,1)\}
+Cw_enb enb vss \{cwire*max(cscale,1)\}
+Cw_dump dump vss \{cwire*max(cscale,1)\}
+Cw_buf_tail buf_tail vss \{cwire*max(cscale,1)\}
+Cw_buf_mirror buf_mirror vss \{cwire*max(cscale,1)\}"}

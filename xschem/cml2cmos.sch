@@ -166,11 +166,11 @@ N 20 240 40 240 {lab=an}
 N 20 360 40 360 {lab=an}
 N 80 270 80 300 {lab=bn}
 N 80 300 80 330 {lab=bn}
-C {code_shown.sym} -300 600 0 0 {name=wires only_toplevel=false value="Cw_gp gp vss \{cwire*cscale\}
-Cw_gn gn vss \{cwire*cscale\}
-Cw_ap ap vss \{cwire*cscale\}
-Cw_an an vss \{cwire*cscale\}
-Cw_bp bp vss \{cwire*cscale\}
-Cw_bn bn vss \{cwire*cscale\}
-Cw_outp outp vss \{cwire*cscale\}
-Cw_outn outn vss \{cwire*cscale\}"}
+C {code_shown.sym} -300 600 0 0 {name=wires only_toplevel=false value="Cw_gp gp vss \{cwire*max(cscale,1)\}
+Cw_gn gn vss \{cwire*max(cscale,1)\}
+Cw_ap ap vss \{cwire*max(cscale,1)\}
+Cw_an an vss \{cwire*max(cscale,1)\}
+Cw_bp bp vss \{cwire*max(cscale,1)\}
+Cw_bn bn vss \{cwire*max(cscale,1)\}
+Cw_outp outp vss \{cwire*max(cscale,1)\}
+Cw_outn outn vss \{cwire*max(cscale,1)\}"}

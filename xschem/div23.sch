@@ -228,20 +228,20 @@ C {lab_pin.sym} 2020 1160 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2020 1190 0 1 {name=l92 lab=vss}
 T {2 fins, as NPA1} 2120 1140 0 0 0.2 0.2 {}
 
-C {code_shown.sym} 0 1440 0 0 {name=wires only_toplevel=false value="Cw_xa xa vss \{cwire*cscale\}
-Cw_ha1 ha1 vss \{cwire*cscale\}
-Cw_ha2 ha2 vss \{cwire*cscale\}
-Cw_hr hr vss \{cwire*cscale\}
-Cw_sa sa vss \{cwire*cscale\}
-Cw_ya ya vss \{cwire*cscale\}
-Cw_foot foot vss \{cwire*cscale\}
-Cw_ta ta vss \{cwire*cscale\}
-Cw_out out vss \{cwire*cscale\}
-Cw_hm1 hm1 vss \{cwire*cscale\}
-Cw_hm2 hm2 vss \{cwire*cscale\}
-Cw_xm xm vss \{cwire*cscale\}
-Cw_hp hp vss \{cwire*cscale\}
-Cw_ym ym vss \{cwire*cscale\}
-Cw_sm sm vss \{cwire*cscale\}
-Cw_tm tm vss \{cwire*cscale\}
-Cw_modout modout vss \{cwire*cscale\}"}
+C {code_shown.sym} 0 1440 0 0 {name=wires only_toplevel=false value="Cw_xa xa vss \{cwire*max(cscale,1)\}
+Cw_ha1 ha1 vss \{cwire*max(cscale,1)\}
+Cw_ha2 ha2 vss \{cwire*max(cscale,1)\}
+Cw_hr hr vss \{cwire*max(cscale,1)\}
+Cw_sa sa vss \{cwire*max(cscale,1)\}
+Cw_ya ya vss \{cwire*max(cscale,1)\}
+Cw_foot foot vss \{cwire*max(cscale,1)\}
+Cw_ta ta vss \{cwire*max(cscale,1)\}
+Cw_out out vss \{cwire*max(cscale,1)\}
+Cw_hm1 hm1 vss \{cwire*max(cscale,1)\}
+Cw_hm2 hm2 vss \{cwire*max(cscale,1)\}
+Cw_xm xm vss \{cwire*max(cscale,1)\}
+Cw_hp hp vss \{cwire*max(cscale,1)\}
+Cw_ym ym vss \{cwire*max(cscale,1)\}
+Cw_sm sm vss \{cwire*max(cscale,1)\}
+Cw_tm tm vss \{cwire*max(cscale,1)\}
+Cw_modout modout vss \{cwire*max(cscale,1)\}"}

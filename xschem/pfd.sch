@@ -219,18 +219,18 @@ C {lab_pin.sym} 2620 760 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2620 790 0 1 {name=l84 lab=vss}
 T {as Ndelay_bp} 2720 740 0 0 0.2 0.2 {}
 
-C {code_shown.sym} 0 1340 0 0 {name=wires only_toplevel=false value="Cw_ref_arm ref_arm vss \{cwire*cscale\}
-Cw_fb_arm fb_arm vss \{cwire*cscale\}
-Cw_ref_pre ref_pre vss \{cwire*cscale\}
-Cw_fb_pre fb_pre vss \{cwire*cscale\}
-Cw_upb upb vss \{cwire*cscale\}
-Cw_dnb dnb vss \{cwire*cscale\}
-Cw_ref_mid ref_mid vss \{cwire*cscale\}
-Cw_fb_mid fb_mid vss \{cwire*cscale\}
-Cw_up up vss \{cwire*cscale\}
-Cw_dn dn vss \{cwire*cscale\}
-Cw_nor_mid nor_mid vss \{cwire*cscale\}
-Cw_both both vss \{cwire*cscale\}
-Cw_hold_mid hold_mid vss \{cwire*cscale\}
-Cw_both_b both_b vss \{cwire*cscale\}
-Cw_clear clear vss \{cwire*cscale\}"}
+C {code_shown.sym} 0 1340 0 0 {name=wires only_toplevel=false value="Cw_ref_arm ref_arm vss \{cwire*max(cscale,1)\}
+Cw_fb_arm fb_arm vss \{cwire*max(cscale,1)\}
+Cw_ref_pre ref_pre vss \{cwire*max(cscale,1)\}
+Cw_fb_pre fb_pre vss \{cwire*max(cscale,1)\}
+Cw_upb upb vss \{cwire*max(cscale,1)\}
+Cw_dnb dnb vss \{cwire*max(cscale,1)\}
+Cw_ref_mid ref_mid vss \{cwire*max(cscale,1)\}
+Cw_fb_mid fb_mid vss \{cwire*max(cscale,1)\}
+Cw_up up vss \{cwire*max(cscale,1)\}
+Cw_dn dn vss \{cwire*max(cscale,1)\}
+Cw_nor_mid nor_mid vss \{cwire*max(cscale,1)\}
+Cw_both both vss \{cwire*max(cscale,1)\}
+Cw_hold_mid hold_mid vss \{cwire*max(cscale,1)\}
+Cw_both_b both_b vss \{cwire*max(cscale,1)\}
+Cw_clear clear vss \{cwire*max(cscale,1)\}"}

@@ -42,5 +42,5 @@ N 180 0 180 30 {lab=out}
 N 180 0 280 0 {lab=out}
 T {N3, N4: one output fin for every three
 plate fins, so every plate has the same RC} 140 110 0 0 0.2 0.2 {}
-C {code_shown.sym} -120 220 0 0 {name=wires only_toplevel=false value="Cw_mid mid vss \{cwire*cscale\}
-Cw_out out vss \{cwire*cscale\}"}
+C {code_shown.sym} -120 220 0 0 {name=wires only_toplevel=false value="Cw_mid mid vss \{cwire*max(cscale,1)\}
+Cw_out out vss \{cwire*max(cscale,1)\}"}

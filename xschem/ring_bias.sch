@@ -574,36 +574,36 @@ C {lab_pin.sym} 4120 1610 0 1 {name=l174 lab=vdd}
 N 4080 1580 4120 1580 {lab=vbp_charge}
 T {open with bias_fast low, as N47} 4140 1600 0 0 0.15 0.15 {}
 
-C {code_shown.sym} 0 900 0 0 {name=wires only_toplevel=false value="Cw_pbias pbias vss \{cwire*cscale\}
-Cw_ref_drain ref_drain vss \{cwire*cscale\}
-Cw_ref_source ref_source vss \{cwire*cscale\}
-Cw_ref_gate ref_gate vss \{cwire*cscale\}
-Cw_start start vss \{cwire*cscale\}
-Cw_cascode cascode vss \{cwire*cscale\}
-Cw_nbias nbias vss \{cwire*cscale\}
-Cw_swing_ref swing_ref vss \{cwire*cscale\}
-Cw_swing_gate swing_gate vss \{cwire*cscale\}
-Cw_vbn_replica vbn_replica vss \{cwire*cscale\}
-Cw_replica_tail replica_tail vss \{cwire*cscale\}
-Cw_vbn_drive vbn_drive vss \{cwire*cscale\}
-Cw_leg0_gate leg0_gate vss \{cwire*cscale\}
-Cw_leg1_gate leg1_gate vss \{cwire*cscale\}
-Cw_replica replica vss \{cwire*cscale\}
-Cw_load_tail load_tail vss \{cwire*cscale\}
-Cw_amp_mirror amp_mirror vss \{cwire*cscale\}
-Cw_amp_tail amp_tail vss \{cwire*cscale\}
-Cw_vbp_drive vbp_drive vss \{cwire*cscale\}
-Cw_bias_slow bias_slow vss \{cwire*cscale\}
-Cw_vbn_filter vbn_filter vss \{cwire*cscale\}
-Cw_vbn_charge vbn_charge vss \{cwire*cscale\}
-Cw_vbn_damp vbn_damp vss \{cwire*cscale\}
-Cw_vbp_damp vbp_damp vss \{cwire*cscale\}
-Cw_vbn_resistor vbn_resistor vss \{cwire*cscale\}
-Cw_vbp_resistor vbp_resistor vss \{cwire*cscale\}
-Cw_vbp_charge vbp_charge vss \{cwire*cscale\}
-Cw_charge_mirror charge_mirror vss \{cwire*cscale\}
-Cw_charge_tail charge_tail vss \{cwire*cscale\}
-Cw_vbp_filter vbp_filter vss \{cwire*cscale\}
-Cw_vbn vbn vss \{cwire*cscale\}
-Cw_vbp vbp vss \{cwire*cscale\}
-Cw_vrest vrest vss \{cwire*cscale\}"}
+C {code_shown.sym} 0 900 0 0 {name=wires only_toplevel=false value="Cw_pbias pbias vss \{cwire*max(cscale,1)\}
+Cw_ref_drain ref_drain vss \{cwire*max(cscale,1)\}
+Cw_ref_source ref_source vss \{cwire*max(cscale,1)\}
+Cw_ref_gate ref_gate vss \{cwire*max(cscale,1)\}
+Cw_start start vss \{cwire*max(cscale,1)\}
+Cw_cascode cascode vss \{cwire*max(cscale,1)\}
+Cw_nbias nbias vss \{cwire*max(cscale,1)\}
+Cw_swing_ref swing_ref vss \{cwire*max(cscale,1)\}
+Cw_swing_gate swing_gate vss \{cwire*max(cscale,1)\}
+Cw_vbn_replica vbn_replica vss \{cwire*max(cscale,1)\}
+Cw_replica_tail replica_tail vss \{cwire*max(cscale,1)\}
+Cw_vbn_drive vbn_drive vss \{cwire*max(cscale,1)\}
+Cw_leg0_gate leg0_gate vss \{cwire*max(cscale,1)\}
+Cw_leg1_gate leg1_gate vss \{cwire*max(cscale,1)\}
+Cw_replica replica vss \{cwire*max(cscale,1)\}
+Cw_load_tail load_tail vss \{cwire*max(cscale,1)\}
+Cw_amp_mirror amp_mirror vss \{cwire*max(cscale,1)\}
+Cw_amp_tail amp_tail vss \{cwire*max(cscale,1)\}
+Cw_vbp_drive vbp_drive vss \{cwire*max(cscale,1)\}
+Cw_bias_slow bias_slow vss \{cwire*max(cscale,1)\}
+Cw_vbn_filter vbn_filter vss \{cwire*max(cscale,1)\}
+Cw_vbn_charge vbn_charge vss \{cwire*max(cscale,1)\}
+Cw_vbn_damp vbn_damp vss \{cwire*max(cscale,1)\}
+Cw_vbp_damp vbp_damp vss \{cwire*max(cscale,1)\}
+Cw_vbn_resistor vbn_resistor vss \{cwire*max(cscale,1)\}
+Cw_vbp_resistor vbp_resistor vss \{cwire*max(cscale,1)\}
+Cw_vbp_charge vbp_charge vss \{cwire*max(cscale,1)\}
+Cw_charge_mirror charge_mirror vss \{cwire*max(cscale,1)\}
+Cw_charge_tail charge_tail vss \{cwire*max(cscale,1)\}
+Cw_vbp_filter vbp_filter vss \{cwire*max(cscale,1)\}
+Cw_vbn vbn vss \{cwire*max(cscale,1)\}
+Cw_vbp vbp vss \{cwire*max(cscale,1)\}
+Cw_vrest vrest vss \{cwire*max(cscale,1)\}"}

@@ -81,6 +81,6 @@ T {pair, 208 fins near weak inversion, for gain and
 tail headroom at ss} 760 -20 0 0 0.2 0.2 {}
 T {tail, 42 nm for output resistance and low flicker,
 0.43 to 0.94 mA at tt over the four ranges} 760 90 0 0 0.2 0.2 {}
-C {code_shown.sym} 100 200 0 0 {name=wires only_toplevel=false value="Cw_outp outp vss \{cwire*cscale\}
-Cw_outn outn vss \{cwire*cscale\}
-Cw_tail tail vss \{cwire*cscale\}"}
+C {code_shown.sym} 100 200 0 0 {name=wires only_toplevel=false value="Cw_outp outp vss \{cwire*max(cscale,1)\}
+Cw_outn outn vss \{cwire*max(cscale,1)\}
+Cw_tail tail vss \{cwire*max(cscale,1)\}"}

@@ -36,3 +36,12 @@ A ring in lock has been oscillating for microseconds, so its bias sits where thi
 figures stand for a ring a little off that state. Simulating the microseconds to the end of the drift is
 out of reach here (about 40 CPU minutes for 1 us), so the drift stays printed as
 ``noise_drift_ppm_per_ns`` until the bias change for the cold load removes it.
+
+Operating point at ff on the new bias
+-------------------------------------
+
+With the ring bias that charges its filters by their own paths, the DC operating point of the kick
+deck at ff failed (gmin stepping, source stepping and the transient operating point, with singular
+matrix warnings at the inner nodes of idle coarse-bank devices). The deck now sets rshunt to 1e8 and gmin
+to 1e-10, as the held deck does, and the period run at ff then solves (4.849 GHz, at the 1.5 ps step
+limit).

@@ -62,6 +62,7 @@ Wire loads under 0.15 fF at ff
 ------------------------------
 
 The local nets of the sweep and detector decks carried ``cwire*cscale``, which is 0.12 fF at ff, under
-the 0.15 fF that the specification puts on every local net. They now carry ``cwire*max(cscale, 1)``, so
-the wire load follows the capacitor spread upward only. The nets inside the leaf cells and the txpll
-level still scale with ``cscale``.
+the 0.15 fF that the specification puts on every local net. They now carry ``cwire*max(cscale,1)``, so
+the wire load follows the capacitor spread upward only. The nets inside the leaf cells, the txpll level,
+the divider, the noise decks and the DCO benches' output loads carry the same floor, and the model's
+vctrl capacitance adds ``cwire * max(cscale, 1)``.

@@ -12,11 +12,11 @@ vground vss 0 0
 xdco @DCO_PORTS@ dco
 
 * next stages: converter, output buffers and the divider with its detector input
-cw_outp outp vss {cwire*max(cscale, 1)}
-cw_outn outn vss {cwire*max(cscale, 1)}
+cw_outp outp vss {cwire*max(cscale,1)}
+cw_outn outn vss {cwire*max(cscale,1)}
 xconvert outp outn osc oscb vdd vss cml2cmos
-cw_osc osc vss {cwire*max(cscale, 1)}
-cw_oscb oscb vss {cwire*max(cscale, 1)}
+cw_osc osc vss {cwire*max(cscale,1)}
+cw_oscb oscb vss {cwire*max(cscale,1)}
 xbuffer_p osc clk_p vdd vss clk_buf
 xbuffer_n oscb clk_n vdd vss clk_buf
 * The buffers need their load, since at ff the time step stalled with their outputs bare. The wire of the

@@ -18,9 +18,9 @@ xfb_buffer 0 vbench fb_in fb INVx2_ASAP7_75t_R
 vrst rst 0 0
 xpfd @PFD_PORTS@ pfd
 xflop up dn early vdd 0 bb_flop
-cw_up up 0 {cwire*max(cscale, 1)}
-cw_dn dn 0 {cwire*max(cscale, 1)}
-cw_early early 0 {cwire*max(cscale, 1)}
+cw_up up 0 {cwire*max(cscale,1)}
+cw_dn dn 0 {cwire*max(cscale,1)}
+cw_early early 0 {cwire*max(cscale,1)}
 ven en 0 {vdd}
 @ICP_SOURCES@
 xpump @PUMP_PORTS@ charge_pump

@@ -18,11 +18,11 @@ cloop vctrl vss @CRIPPLE@
 @DCO@
 
 * next stages
-cw_outp outp vss {cwire*cscale}
-cw_outn outn vss {cwire*cscale}
+cw_outp outp vss {cwire*max(cscale,1)}
+cw_outn outn vss {cwire*max(cscale,1)}
 xconvert outp outn osc oscb vddl vss cml2cmos
-cw_osc osc vss {cwire*cscale}
-cw_oscb oscb vss {cwire*cscale}
+cw_osc osc vss {cwire*max(cscale,1)}
+cw_oscb oscb vss {cwire*max(cscale,1)}
 xbuffer_p osc clk_p vddl vss clk_buf
 xbuffer_n oscb clk_n vddl vss clk_buf
 
