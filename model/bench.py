@@ -48,15 +48,20 @@ def icp_headroom(table, codes):
 
 
 def lock_figure(table, phases=START_PHASES):
-    """Worst lock time (s) over every ratio and start phase, and where it was."""
+    """Worst lock time (s) over every ratio and start phase, and where it was, for each of the model's three
+    lock times: 'lock' (the row), 'settle' (errors within 10 ps) and 'declare' (the logic's lock flag)."""
     times = {}
     for n in RATIOS:
         for step in range(phases):
-            times[(n, step)] = loop_model.lock_time(table, n, step / phases, LOCK_CYCLES)
-    value, where = loop_model.worst(times)
-    if math.isinf(value):
-        raise BenchError(f"no lock within {LOCK_CYCLES} cycles at N = {where[0]}, start phase {where[1]}/{phases}")
-    return value, where
+            times[(n, step)] = loop_model.lock_times(table, n, step / phases, LOCK_CYCLES)
+    worst = {}
+    for name in ("lock", "settle", "declare"):
+        value, where = loop_model.worst({key: found[name] for key, found in times.items()})
+        if math.isinf(value):
+            raise BenchError(f"no {name} within {LOCK_CYCLES} cycles at N = {where[0]}, "
+                             f"start phase {where[1]}/{phases}")
+        worst[name] = value, where
+    return worst
 
 
 def model_error(transistor, modelled, step):
@@ -164,9 +169,12 @@ def model_bench(folder, table, failures, noise_runs=True):
             failures.append(f"bandwidth and peaking: {error}")
 
     try:
-        value, (n, step) = lock_figure(table)
-        print(f"lock time worst at N = {n}, start phase {step}/{START_PHASES} of a DCO period")
-        say("lock_time_us", value * 1e6, 3)
+        worst = lock_figure(table)
+        for name, figure in (("lock", "lock_time_us"), ("settle", "lock_settle_us"),
+                             ("declare", "lock_declare_us")):
+            value, (n, step) = worst[name]
+            print(f"{figure} worst at N = {n}, start phase {step}/{START_PHASES} of a DCO period")
+            say(figure, value * 1e6, 3)
     except Exception as error:
         failures.append(f"lock time: {error}")
 

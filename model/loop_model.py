@@ -592,17 +592,35 @@ def lock_time(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300):
     """Time (s) from the end of the band search until the logic declares lock with every comparison from then
     on within bound, judged over hold cycles after it; inf when that is not reached within cycles.
     """
+    return lock_times(table, n, start_phase, cycles, bound, hold)["lock"]
+
+
+def lock_times(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300):
+    """Three lock times (s) from the end of the band search, each judged over hold cycles after it:
+
+    settle   the first cycle from which every comparison is within bound (the loop's settling);
+    declare  the first cycle from which the logic's lock flag stays set (the detector's declaration);
+    lock     the first cycle from which both hold (the row's lock time).
+
+    A time that is not reached within cycles is inf. The run stops once all three are judged.
+    """
     period = 1 / table["f_ref_hz"]
-    since = None
+    since = {"settle": None, "declare": None, "lock": None}
+    found = {}
     for number, (lock, error, _) in zip(range(cycles), lock_run(table, n, start_phase)):
-        steady = lock and error is not None and abs(error) <= bound
-        if not steady:
-            since = None
-        elif since is None:
-            since = number
-        elif number - since >= hold:
-            return (since + 1) * period
-    return math.inf
+        within = error is not None and abs(error) <= bound
+        for name, steady in (("settle", within), ("declare", bool(lock)), ("lock", lock and within)):
+            if name in found:
+                continue
+            if not steady:
+                since[name] = None
+            elif since[name] is None:
+                since[name] = number
+            elif number - since[name] >= hold:
+                found[name] = (since[name] + 1) * period
+        if len(found) == 3:
+            break
+    return {name: found.get(name, math.inf) for name in since}
 
 
 def worst(values):

@@ -217,7 +217,8 @@ def bench_with_estimate(monkeypatch, estimate):
     monkeypatch.setattr(linear, "proportional_spread", lambda table_, ratios: (12.5, {}))
     monkeypatch.setattr(bench, "pump_codes", lambda table_: {8: 9})
     monkeypatch.setattr(bench, "icp_headroom", lambda table_, codes: 2.0)
-    monkeypatch.setattr(bench, "lock_figure", lambda table_: (1e-6, (8, 0)))
+    monkeypatch.setattr(bench, "lock_figure", lambda table_: {"lock": (1e-6, (8, 0)), "settle": (0.5e-6, (9, 1)),
+                                                             "declare": (0.8e-6, (16, 2))})
     return bench, calls
 
 
@@ -254,6 +255,7 @@ def test_bench_without_an_estimate_gives_no_bandwidth(monkeypatch, tmp_path, cap
     assert not calls
     assert not {"jitter_ps", "bw_min_mhz", "bw_max_mhz", "peaking_db"} & set(printed)
     assert printed["lock_time_us"] == 1
+    assert printed["lock_settle_us"] == 0.5 and printed["lock_declare_us"] == 0.8
 
 
 def test_bandwidth_at_a_held_gain_follows_the_gain():

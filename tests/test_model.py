@@ -235,6 +235,39 @@ def test_lock_from_release_within_a_few_microseconds():
     assert all(0 < t < 3e-6 for t in times)
 
 
+def fake_run(lock_from, within_from, length=40):
+    def run(table_, n, start_phase, tracking=False):
+        for number in range(length):
+            error = 1e-12 if number >= within_from else 50e-12
+            yield number >= lock_from, error, {}
+    return run
+
+
+def test_lock_times_tell_settling_from_declaration(monkeypatch):
+    period = 1 / 300e6
+    table = {"f_ref_hz": 300e6}
+    # errors settle at cycle 5, the flag comes at cycle 10
+    monkeypatch.setattr(lm, "lock_run", fake_run(10, 5))
+    times = lm.lock_times(table, 8, 0.0, cycles=40, hold=3)
+    assert times["settle"] == pytest.approx(6 * period)
+    assert times["declare"] == pytest.approx(11 * period)
+    assert times["lock"] == pytest.approx(11 * period)
+    # the other order: the flag at cycle 2, errors within from cycle 7
+    monkeypatch.setattr(lm, "lock_run", fake_run(2, 7))
+    times = lm.lock_times(table, 8, 0.0, cycles=40, hold=3)
+    assert times["settle"] == pytest.approx(8 * period)
+    assert times["declare"] == pytest.approx(3 * period)
+    assert times["lock"] == pytest.approx(8 * period)
+    assert lm.lock_time(table, 8, 0.0, cycles=40, hold=3) == pytest.approx(8 * period)
+
+
+def test_lock_times_never_reached_are_infinite(monkeypatch):
+    monkeypatch.setattr(lm, "lock_run", fake_run(2, 1000))
+    times = lm.lock_times({"f_ref_hz": 300e6}, 8, 0.0, cycles=40, hold=3)
+    assert math.isinf(times["settle"]) and math.isinf(times["lock"])
+    assert times["declare"] == pytest.approx(3 / 300e6)
+
+
 def test_worst_either_order():
     assert lm.worst({"a": 1.0, "b": 3.0}) == (3.0, "b")
     assert lm.worst({"b": 3.0, "a": 1.0}) == (3.0, "b")
