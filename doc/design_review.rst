@@ -256,3 +256,121 @@ Findings on the revised plan
      - The PFD is reset with the divider and released on the falling reference edge with the pump. The
        model's lock time starts at eight phases over one DCO period, with the pump's clipping.
      - ``model`` bench row ``lock_time``. The logic bench checks the release order on every cycle.
+
+Findings on the calibrating loop
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 30 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Every DCO deck, both loop runs and the model's block runs started with the bias filters empty, so
+       they measured a ring 4.7 to 6.3 % slower than the settled one and drifting 0.11 to 0.24 MHz a ns.
+       That drift made the model error and the crossing pushing, and kept ``make loop`` from locking.
+       The replica's follower also charged C3 through a 7 uA stage.
+     - high
+     - Every deck that holds the DCO starts from the DC operating point of the bias in the state that
+       the logic holds, and prints the ring's drift over every window. C3 and C4 are charged by their
+       own followers, and the bias settles within the bypass timer at every corner (design note
+       "Ring bias").
+     - Own row ``dco_drift`` (pushing bench, every corner). ``model_agreement``, ``pushing`` and the
+       crossing pushing of ``benches/bias_dco.py``. The ``make loop`` run at tt in the datasheet.
+   * - C2
+     - The model took the pump's gain from its DC current, while the detector and pump deliver less
+       charge per ps of error.
+     - high
+     - The model takes the charge per ps of error from a detector and pump run at the corner, and the
+       comparison starts the model where the transistors start, with the start frequency fitted before
+       the step.
+     - ``model_agreement`` at every corner. The ``loop`` and ``model`` benches print
+       ``pump_charge_ratio``.
+   * - C3
+     - ``bandwidth_low`` took the sign's gain at the lowest detector jitter, and the pump code held Kvp
+       over the fine slope, so the margins at both ends came from rounding.
+     - high
+     - ``bandwidth_low`` is taken at the highest detector jitter of the corner's estimate and
+       ``peaking`` at the lowest. The band search holds a small pump code into R and counts the band
+       again, and the pump code is a constant over that count, which holds Kvp·Icp·R/N.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` with ``detector_jitter_high_ps`` and
+       ``detector_jitter_low_ps``. The model bench prints ``prop_gain_spread_pct``. Logic bench case
+       ``registers`` reads the probe count.
+   * - C4
+     - The jitter estimate refused ordinary ring figures of merit, and the flicker that the cards give
+       was not stated.
+     - high
+     - The estimate refuses only beyond the physical bound of a ring and prints the figure of merit. It
+       states that the cards carry no flicker parameters and gives a second figure at an assumed 1/f³
+       corner of 3 MHz. Kicks and held states are taken on the settled ring.
+     - ``jitter`` and ``jitter_stretch`` at every corner. The model bench prints ``ring_fom_dbc_hz``,
+       ``ring_flicker_corner_khz`` and ``jitter_flicker3mhz_ps``.
+   * - C5
+     - ``fine_kick`` changed sign with the time step at ff, so the row decided nothing.
+     - medium
+     - The carry window runs on a grid of at least 200 steps a period, checked from the run, and the
+       worst seed runs again on a grid of half the spacing.
+     - ``fine_kick`` at every corner. The fine bench prints both kicks of the worst seed.
+   * - C6
+     - The ``model`` and ``loop`` benches shared one characterisation through a file lock and a cache.
+     - medium
+     - Each bench characterises for itself and writes nothing outside its run folder.
+     - The configuration, which gives each bench its own command, and the clean-clone run, after which
+       ``build/cache/`` does not exist.
+   * - C7
+     - A reference that stopped in lock was never flagged, and the loop ran to its clip.
+     - high
+     - A reference monitor on the feedback clock sets ``ref_lost`` in STATUS, holds the integral path
+       and the pump, and the loop recovers when the reference returns.
+     - Logic bench cases ``reference_stop_10``, ``reference_stop_100``, ``reference_stop_1000`` and
+       ``reference_stop_in_search``.
+   * - C8
+     - A loop that never locked hung silently.
+     - high
+     - An acquisition time-out after the search counts as a loss of lock, with the retry limit and
+       ``cal_fail``. A held band that cannot reach a new ratio ends flagged.
+     - Logic bench cases ``acquisition_timeout`` and ``held_band_unreachable``.
+   * - C9
+     - The search kept the largest code at or below the target, so the start fine code sat off centre
+       and the acceptance window needed 25 % overlap.
+     - medium
+     - The search keeps the coarse code whose count at fine 64 is nearest the target.
+     - Logic bench case ``lock_tt_overlap_20`` at every N. Every lock case checks the start fine code
+       within a window about 64 that the case states.
+   * - C10
+     - The harness held ``start`` low and read status through the hierarchy, and the overrides were
+       never set.
+     - medium
+     - The harness drives every pin and reads status through the register interface. ICP and PUMP_K are
+       separate registers, and a WINDOW write restarts a running window.
+     - Logic bench case ``registers``. The planted logic fault with ``start`` tied low and STATUS bits
+       swapped is not built yet (``fault_logic`` on ``signoff/pending``).
+   * - C11
+     - Mismatch ran only in the fine bench.
+     - medium
+     - The pump offset bench loops over fixed mismatch seeds.
+     - Not built yet (``pump_mismatch`` on ``signoff/pending``).
+   * - C12
+     - The loop bench ran only the 4.8 GHz code, so no transistor loop closed in range 0.
+     - medium
+     - The loop bench takes N and its codes from the table for that N, and runs N = 8 at the slow corner.
+     - Own rows ``lock_n8``, ``lock_count_n8`` and ``lock_signs_n8`` at ss.
+   * - C13
+     - ``make check`` needed packages that only CI installed, wire loads fell to 0.12 fF at ff, and the
+       documents carried figures of earlier runs.
+     - low
+     - ``make check`` sets up its own Python environment under ``build/``. Every local net carries
+       ``cwire*max(cscale,1)``. Each figure in the documents names the run that made it.
+     - The clean-clone run with an empty HOME, and ``make check`` on a checkout where CI had not run.
+   * - C14
+     - When cold the diode half of the stage load barely conducted, so with the bias held the frequency
+       fell as the tail current rose.
+     - medium
+     - A slvt diode across the swing resistor lets the swing follow the load's threshold when cold.
+     - ``benches/bias_dco.py`` prints the held-bias gains at every corner and crossing, and the
+       ``jitter`` row's bias term. The gains stay negative at SS −40 °C and FF 125 °C
+       (``bias_cold_gain`` on ``signoff/pending``).
