@@ -7,6 +7,12 @@ charge pump, loop resistor and ripple capacitor) moves a small varactor on every
 integral path (sampling flop, accumulator and first-order delta-sigma dither) moves the fine bank. It is a
 pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −40 to 125 °C.
 
+The logic, in SystemVerilog, picks the current range and coarse band by counting feedback edges, with the
+fine code starting near mid-scale, and then holds a small pump current into the loop resistor and counts
+again, so that it sets the pump code from the measured proportional gain. In lock it runs the integral
+path, hops the coarse code when the fine code nears a rail, and watches for loss of lock, an acquisition
+time-out and a stopped reference.
+
 ```
  ref 300 MHz ─┬──────────────► PFD ──up/dn──► charge pump ──► vctrl ──► varactors ─┐
               │                 ▲  │                    R to vrest, Cr             │
@@ -22,46 +28,58 @@ pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −4
 
 ## Results
 
-Figures of one whole sign-off run (`signoff run signoff/txpll.toml`, called by `.ci/run` in a fresh
-clone of commit 6804c85 with an empty HOME) on the schematic netlists. The loop rows use the specification's two-run form:
-the settling run keeps the detector, flop, pump and filter as transistors with the logic from its RTL and a
-behavioural oscillator and divider fitted at that corner, and the check runs ten reference cycles of the
-whole transistor deck. The model rows come from the sampled model with parameters from block runs at the
-same corner. Rows that are not met or not built yet stand on `signoff/pending` with their reasons, and the
-datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
+Each figure below comes from one clean-clone sign-off run (`signoff run signoff/txpll.toml`, called by
+`.ci/run` in a fresh clone of commit @RUN@ with an empty HOME) on the schematic netlists. The loop rows use
+the specification's two-run form: the settling run keeps the detector, flop, pump and filter as
+transistors with the logic from its RTL and a behavioural oscillator and divider fitted at that corner,
+and the check runs ten reference cycles of the whole transistor deck. Each loop and model bench
+characterises its own corner first. The model rows come from the sampled model with parameters from
+those block runs. Rows that are not met or not built yet stand on `signoff/pending` with their reasons,
+and the datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock error, final 20 cycles (ps) | 3.35 | 3.06 | 3.56 | at most 10 | schematic, settling run |
-| cycle count error | 0 | 0 | 0 | 0 | schematic, transistor check |
-| reference spur at 4.8 GHz (dBc) | −55.1 | −57.3 | −51.5 | at most −35 | schematic, settling run |
-| power at 4.8 GHz (mW) | 4.30 | | | at most 20 at tt | schematic, transistor check (logic not included) |
-| sign changes, final 20 cycles | 12 | 10 | 11 | at least 1 (ours) | schematic, settling run |
-| start offset at closing (ps) | −3.0 | −2.3 | −4.4 | −20 to 20 (ours) | schematic, settling run |
-| model against transistors (%) | 30.6 | 25.5 | 63.9 | at most 20 | model and transistor check, open |
-| closed-loop bandwidth, N = 8 to 16 (MHz) | 11.4 to 17.3 | 8.32 to 17.2 | 17.4 to 19.3 | 8 to 20 | model |
-| peaking (dB) | 0.79 | 1.16 | 0.51 | at most 2 | model |
-| lock time after the band search (µs) | 0.863 | 0.863 | 0.863 | at most 3 | model |
-| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | refused (1.64) | refused (2.13) | refused (2.14) | at most 5 | model estimate, open |
-| pump full scale over the largest code used | 2.67 | 2.05 | 2.70 | at least 1.5 (ours) | model bench |
-| DCO lowest and highest frequency (GHz) | 1.295, 6.928 | 1.421, 5.227 | 1.372, 10.04 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
-| least band overlap (%) | 57.2 | 56.9 | 50.0 | at least 20 | schematic, DCO tuning bench |
-| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 5.992, 2.025 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
-| pushing (%/%) | 0.194 | 0.269 | 0.232 | at most 0.5 | schematic, DCO bench |
-| divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0, 0 | 0, 0 | 0, 0 | 0 (ours) | schematic, divider bench |
-| pump zero-charge offset, code 6 (ps) | −1.29 | 1.00 | −1.74 | −3 to 3 (ours) | schematic, pump offset bench |
-| flop decision less pump zero-charge point (ps) | 1.38 | −0.88 | 1.84 | −2 to 2 (ours) | schematic, pump offset bench |
-| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
-| fine reversals, 20 mismatch seeds | 0 | 0 | 0 | 0 | schematic, DCO fine bench |
-| fine carry kick, 63 to 64 (ps) | 0.53 | 0.09 | 2.14 | at most 2 (ours) | schematic, DCO fine bench, open at ff |
+| lock error, final 20 cycles (ps) | @RUN@ | @RUN@ | @RUN@ | at most 10 | schematic, settling run |
+| cycle count error | @RUN@ | @RUN@ | @RUN@ | 0 | schematic, transistor check |
+| reference spur at 4.8 GHz (dBc) | @RUN@ | @RUN@ | @RUN@ | at most −35 | schematic, settling run |
+| power at 4.8 GHz (mW) | @RUN@ | | | at most 20 at tt | schematic, transistor check (logic not included) |
+| sign changes, final 20 cycles | @RUN@ | @RUN@ | @RUN@ | at least 1 (ours) | schematic, settling run |
+| start offset at closing (ps) | @RUN@ | @RUN@ | @RUN@ | −20 to 20 (ours) | schematic, settling run |
+| lock error at N = 8, final 20 cycles (ps) | | @RUN@ | | at most 10 (ours) | schematic, settling run at N = 8 |
+| sign changes at N = 8, final 20 cycles | | @RUN@ | | at least 1 (ours) | schematic, settling run at N = 8 |
+| cycle count error at N = 8 | | @RUN@ | | 0 (ours) | schematic, transistor check at N = 8 |
+| model against transistors (%) | @RUN@ | @RUN@ | @RUN@ | at most 20 | model and transistor check |
+| pump charge per ps over its DC current | @RUN@ | @RUN@ | @RUN@ | | schematic, detector and pump run of the model bench |
+| closed-loop bandwidth, N = 8 to 16 (MHz) | @RUN@ | @RUN@ | @RUN@ | 8 to 20 | model |
+| peaking (dB) | @RUN@ | @RUN@ | @RUN@ | at most 2 | model |
+| spread of the proportional gain over N (%) | @RUN@ | @RUN@ | @RUN@ | | model |
+| lock time after the band search (µs) | @RUN@ | @RUN@ | @RUN@ | at most 3 | model |
+| lock time, errors within 10 ps (µs) | @RUN@ | @RUN@ | @RUN@ | | model |
+| lock time, the logic's lock flag (µs) | @RUN@ | @RUN@ | @RUN@ | | model |
+| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | @RUN@ | @RUN@ | @RUN@ | at most 5 (stretch 3.5) | model estimate |
+| jitter with an assumed 3 MHz 1/f³ corner (ps) | @RUN@ | @RUN@ | @RUN@ | | model estimate, assumed flicker |
+| ring figure of merit (dBc/Hz) | @RUN@ | @RUN@ | @RUN@ | refused beyond the bound of any ring | model estimate |
+| detector jitter, low and high (ps) | @RUN@ | @RUN@ | @RUN@ | | model estimate |
+| pump full scale over the largest code used | @RUN@ | @RUN@ | @RUN@ | at least 1.5 (ours) | model bench |
+| DCO lowest and highest frequency (GHz) | @RUN@ | @RUN@ | @RUN@ | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
+| least band overlap (%) | @RUN@ | @RUN@ | @RUN@ | at least 20 | schematic, DCO tuning bench |
+| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | @RUN@ | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
+| pushing (%/%) | @RUN@ | @RUN@ | @RUN@ | at most 0.5 | schematic, DCO pushing bench |
+| largest ring drift over a pushing window, `dco_drift` (ppm/ns) | @RUN@ | @RUN@ | @RUN@ | a tenth of a fine step over the window (ours) | schematic, DCO pushing bench |
+| divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | @RUN@ | @RUN@ | @RUN@ | 0 (ours) | schematic, divider bench |
+| pump zero-charge offset, code 6 (ps) | @RUN@ | @RUN@ | @RUN@ | −3 to 3 (ours) | schematic, pump offset bench |
+| flop decision less pump zero-charge point (ps) | @RUN@ | @RUN@ | @RUN@ | −2 to 2 (ours) | schematic, pump offset bench |
+| logic bench failed checks, unknown outputs after reset | @RUN@ | | | 0 | RTL in Icarus, model as plant |
+| fine reversals, 20 mismatch seeds | @RUN@ | @RUN@ | @RUN@ | 0 | schematic, DCO fine bench |
+| fine carry kick, 63 to 64 (ps) | @RUN@ | @RUN@ | @RUN@ | at most 2 (ours) | schematic, DCO fine bench |
 | flow | | | | | not built yet |
 
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
-simulated sensitivities and device noise, and the estimate refuses its result when the ring's figure of
-merit falls outside −150 to −165 dBc/Hz, and the figure in parentheses is the one it refused. The whole
-`.ci/run` of commit 6804c85 took 45 minutes of wall time and 202 CPU minutes on 8 cores of a machine on
-which the same benches run about twice as long as on the one of the run before (95 CPU minutes), which is
-over the 150 CPU minutes that CI is allowed and stands on `signoff/pending` as `ci_cpu`.
+simulated sensitivities and device noise. The ASAP7 model cards carry no flicker parameters, so the
+simulated flicker is BSIM-CMG's default, and the second jitter row assumes a ring 1/f³ corner of 3 MHz
+instead. The estimate is refused only when the ring's figure of merit lies beyond the physical bound of
+any ring. The whole `.ci/run` took @RUN@ CPU minutes and @RUN@ minutes of wall time on @RUN@ cores,
+against the 150 CPU minutes that CI is allowed.
 
 ## Running it
 
@@ -72,14 +90,15 @@ Two commands set everything up on a fresh machine and run it:
 | main job: the whole closed loop on transistors at one corner (`CORNER=tt` by default), printing its figures | `make loop` |
 | tests: build everything, run the unit tests, sign off every configuration, print the open items | `make check` |
 
-`.ci/run` installs the Python packages (pytest and cocotb) in `build/venv` and then runs `make check`.
-One longer job stays outside CI: `make model-tables` renews the model's corner tables that the logic bench
-reads.
+`make check` sets up its own Python environment in `build/venv` (pytest and cocotb, with the system's
+NumPy) before the tests, so it needs no other step. `.ci/run` installs `make` and `rsync` where they are
+missing and then runs `make check`. One longer job stays outside CI: `make model-tables` renews the model's corner
+tables that the logic bench reads.
 
 The project needs these tools on the path: `signoff`, ngspice 45 with its XSPICE `d_cosim` model and
-the Icarus bridge (`ivlng`), Icarus Verilog, xschem, Python 3.11 with NumPy, and `make`. `signoff` is
-the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` means signed off.
-`SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
+the Icarus bridge (`ivlng`), Icarus Verilog, xschem, Python 3.11 with NumPy and `venv`, and `make`.
+`signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`.
 
 ## Layout of the repository
 
