@@ -86,8 +86,11 @@ is within 1 uV.
 Results
 -------
 
-Every figure below is from the schematic netlists with the DCO alone, 2 fF on each output as a stand-in
-for the CML-to-CMOS input, and ``benches/bias_dco.py`` at the code nearest 4.8 GHz of each case. The
+The figures below are the runs of the bias work listed at the end, made before every local net got its
+floor of 0.15 fF (commit 2140236). They are kept as the history of this design, and the datasheet takes
+the present figures from new runs. Every figure is from
+the schematic netlists with the DCO alone, 2 fF on each output as a stand-in for the CML-to-CMOS input,
+and ``benches/bias_dco.py`` at the code nearest 4.8 GHz of each case. The
 ring runs from the settled bias with the filter in (see the note "Starting the bias benches from the
 settled bias"), and every window's drift is printed. The crossings are SS models at -40 C and 0.665 V
 (ss cold), FF models at 125 C and 0.665 V (ff hot), SS models with rscale and cscale at 0.8 (ss fast
@@ -135,11 +138,12 @@ reversal, a least step of 0.461 LSB, a carry kick of 0.127 ps and a least swing 
 starts at every seed at the slow corner. At ff (6.5 CPU min) it found no reversal, a least swing of
 205 mV and a carry kick of 2.31 ps, over the 2 ps limit as before (2.14 ps on the old bias).
 
-The ``dco_push`` bench, which powers up with bias_fast high and reads the ring from 8 ns, gives
-0.221 %/% at ff (1.4 CPU min) but no figure at tt and ss on this bias: at tt the period still moves by 0.023 % within its window (0.02 % allowed) and at ss by
-0.12 %, from the last nanoseconds of the bias's own settling. The old bias passed that check while it sat
-5 % off, because the filter charge moved it only slowly. The pushing below comes from runs that start
-from the settled bias.
+The ``dco_push`` bench of that time powered up with bias_fast high and read the ring from 8 ns. On this
+bias it gave 0.221 %/% at ff (1.4 CPU min) but no figure at tt and ss, where the period still moved by
+0.023 % and 0.12 % within its window (0.02 % allowed), from the last nanoseconds of the bias's own
+settling. The old bias passed that check while it sat 5 % off, because the filter charge moved it only
+slowly. The bench now starts every supply from its own DC operating point (design note "DCO benches").
+The pushing below came from runs that started from the settled bias.
 
 Held-bias gains, frequency per volt of vbn, vbp and vctrl with the other bias nets held on the filter
 capacitors (vbn and vbp stepped by about 4 mV, vctrl by 10 mV), in GHz/V:
@@ -222,8 +226,9 @@ paths, and the bias term of the phase noise falls further where the held-bias ga
 Runs
 ----
 
-All runs were made by hand, outside signoff, on the tree of the commit that adds this note, on a machine
-shared with other jobs. CPU times are user plus system of ngspice.
+All runs were made by hand, outside signoff, on the bias of commit 9fec7fc, which centred the follower
+amplifier, and the start-up times again on commit 596c330, which gave C5 and C6 their present values. The
+machine was shared with other jobs. CPU times are user plus system of ngspice.
 
 ========================= =================================================================== ==========
 Figures                   Command                                                             CPU a run

@@ -9,5 +9,6 @@ at ss and below 1.6 GHz at ff.
 
 We replaced it with a threshold reference (the gate-source voltage of a 10-fin device across 10 kOhm),
 whose current rises when cold and falls with rscale at ss, and widened the mirror to 16 fins. The tail
-current is now 0.34, 0.44 and 0.59 mA at ss, tt and ff for range 0, and the bands of the three corners
-lie on top of each other within about 20 %.
+current of range 0 was then 0.34, 0.44 and 0.59 mA at ss, tt and ff, and the bands of the three corners
+lay on top of each other within about 20 %. The present reference keeps the idea with a 32-fin device
+across 1.38 kOhm and mirrors in saturation at 0.665 V (design note "Ring bias redesign").

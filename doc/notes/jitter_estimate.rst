@@ -26,11 +26,13 @@ H = L/(1 + L) with L = P + I is the transfer from the reference to the output. T
 first frequency where ``|H|`` falls 3 dB below its DC value, and the peaking is the largest ``|H|`` in dB, both
 read on a grid of 4000 points up to f_ref/2. A loop with a pole on or outside the unit circle fails.
 
-The band and the pump code are those that ``txpll_band_search`` picks. The lowest range whose top coarse
-code reaches the target at fine 64 is kept, then the largest coarse code at or below the target, then the
-check at fine 0 and 127 with an eighth of the span to spare, with one neighbour tried. The pump code is
-(pump_constant 2^count_shift / 256 + span/2) / span, where span is the count difference over the 2048-cycle
-checks at fine 0 and 127, limited to 1 to 31. The current of that code comes from the table. Kvp in that
+The band and the pump code are those that ``txpll_band_search`` picks, run on the model's DCO by
+``loop_model.search()``. The lowest range whose top coarse code reaches the target at fine 64 is kept,
+then of the two coarse codes that bracket the target the one whose count at fine 64 is nearer, then the
+check at fine 0 and 127 with a sixteenth of the span to spare, with one neighbour tried. The pump code is
+(pump_constant 2^count_shift / 256 + D/2) / D, limited to 1 to 31, where D is the probe count, the
+difference of two counts at the start fine code with the pump off and with the probe's code 1 held
+into R. The current of that code comes from the table. Kvp in that
 band is its fine gain times the ratio of Kvp to fine gain measured in the same range, because both are a
 capacitance step on the same ring. In the tt table of the first ring that ratio stays within 229 to 259
 per volt over every range, while Kvp over the square of the frequency differs by 40 % between ranges.

@@ -75,10 +75,10 @@ Pump code from the fine span
 This is how the search chose the pump code before the probe, and why it could not hold the rows.
 
 The proportional path sets the bandwidth, with a crossover of about Kvp·Icp·R/(2π·N). The band search
-sets the pump code to the pump constant of the ICP register over the fine span that it counts in 2048
-cycles, so the code rises with N and falls with the fine gain. If Kvp kept a fixed ratio to the fine
+set the pump code to the pump constant, then held in the ICP register, over the fine span that it counted
+in 2048 cycles, so the code rose with N and fell with the fine gain. If Kvp kept a fixed ratio to the fine
 slope, N and the fine gain would drop out and every ratio and corner would get the same bandwidth. The
-ratio does not hold. At the band that the search picks it is:
+ratio did not hold. At the bands that the search picked it was:
 
 ========== ============ ============ ============ ============
 Corner     range 0      range 1      range 2      range 3
@@ -88,8 +88,8 @@ ss         135          239          278          292 to 293
 ff         257          272 to 276
 ========== ============ ============ ============ ============
 
-The unit is fine codes per volt, from the tables of the ``model`` runs with the present ring bias. It spans
-2.17:1, and with the sampled loop's own change over N the bandwidths spread about 2.5:1 before the pump
+The unit is fine codes per volt, from the tables of the ``model`` runs with the rebuilt swing reference.
+It spans 2.17:1, and with the sampled loop's own change over N the bandwidths spread about 2.5:1 before the pump
 code is rounded. The limits of 8 to 20 MHz allow 2.5:1, so the margin at both ends is decided by how the
 codes round.
 
@@ -110,8 +110,9 @@ gain then carries a large part of the loop (4.3 MHz at code 1), and each code ad
 Fix
 ~~~
 
-The loop resistor is now 7.5 kΩ, the ripple capacitor 90 fF and the reset pump constant 1887. The codes
-used are 7 to 14.
+The loop resistor went to 7.5 kΩ, the ripple capacitor to 90 fF and the reset pump constant to 1887, and
+the codes used were 7 to 14. The resistor and capacitor stay. The probe search later set the constant to
+1750 (design note "Pump probe of the band search").
 
 The pump takes its unit current from ``Rreplica`` (32 kΩ times rscale), and the loop resistor carries the
 same rscale, so Icp·R holds over corners for any ratio of the two resistors. The ratio only sets how much
@@ -164,7 +165,8 @@ CPU of the bench (min)         9.3          8.0          10.1
 ============================== ============ ============ ============ ====================
 
 The margins are 4.0 % at the low end (ss, N = 8) and 3.6 % at the high end (ff, N = 13). The CPU
-includes the characterisation, which CI shares with the ``loop`` bench.
+includes the characterisation, which CI then shared with the ``loop`` bench. Each bench now
+characterises for itself.
 
 Two ``loop`` runs with the same netlists (``signoff sim signoff/txpll.toml loop --corner C``) used the
 code that the band search picks at N = 16 on the corner's table, 9 at tt and 12 at ss:
@@ -219,12 +221,12 @@ Each cell gives the least and greatest bandwidth (MHz) and the peaking (dB) over
      - 8.55 to 13.71, 1.06
      - 15.80 to 18.75, 0.84
      - ``model`` runs on the first bias
-   * - 6 kΩ and 120 fF, constant 1810, present ring bias
+   * - 6 kΩ and 120 fF, constant 1810, rebuilt swing reference
      - 9.01 to 12.91, 1.31
      - 6.71 to 13.48, 1.86
      - 13.08 to 15.09, 0.77
-     - ``model`` runs on the present bias
-   * - 6 kΩ and 120 fF, constant 2047, present ring bias
+     - ``model`` runs on the rebuilt swing reference
+   * - 6 kΩ and 120 fF, constant 2047, rebuilt swing reference
      - 9.85 to 14.99, 1.09
      - 7.37 to 14.63, 1.46
      - 14.90 to 17.30, 0.62
@@ -234,13 +236,13 @@ Each cell gives the least and greatest bandwidth (MHz) and the peaking (dB) over
      - 8.55 to 15.33, 2.53
      - 15.85 to 18.29, 1.14
      - ``model/linear.py`` on the same tables
-   * - 7.5 kΩ and 90 fF, constant 1887, present ring bias
+   * - 7.5 kΩ and 90 fF, constant 1887, rebuilt swing reference
      - 11.40 to 17.30, 0.79
      - 8.32 to 17.22, 1.16
      - 17.36 to 19.28, 0.51
      - ``model`` runs above
 
-Half the resistor needs a constant above the 11 bits of the ICP register before ss at N = 8 reaches
-8 MHz. The scaled tables move ``r_ohm``, ``cr_f`` and ``c_vctrl_f`` only, which is all that the
-resistor and capacitor change in the table. For 6 kΩ on the first bias and for 7.5 kΩ on the present one
+Half the resistor needed a constant above the 11 bits that the constant then had in the ICP register
+before ss at N = 8 reached 8 MHz. The scaled tables move ``r_ohm``, ``cr_f`` and ``c_vctrl_f`` only, which is all that the
+resistor and capacitor change in the table. For 6 kΩ on the first bias and for 7.5 kΩ on the rebuilt swing reference
 they gave the figures of the runs to the third digit.
