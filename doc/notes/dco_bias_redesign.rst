@@ -42,7 +42,7 @@ target follows Vgs of N8 over R1 without a weak-inversion ratio in between (see 
 whose ring stops").
 
 N44, a diode-connected slvt PMOS of the load's own flavour, sits across R4. When hot it takes about a
-tenth of the R4 current and holds the swing near |Vtp|. When cold its threshold rises, it lets go, and
+tenth of the R4 current and holds the swing near the PMOS threshold. When cold its threshold rises, it lets go, and
 the swing grows. The stage load then keeps its diode half conducting at the low level when cold, which a
 fixed swing did not (see the note "Ring frequency falls with the tail current at ff"). The full-switch
 swing of a held stage, range 2, in mV:

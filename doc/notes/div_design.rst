@@ -180,17 +180,17 @@ with the schematic netlists of every leaf. The DCO figures are its top code with
 Every ratio from 8 to 16 counted right at 6.3 GHz, all five ratios counted right at the fast input,
 and no release failed at any of the five.
 
-==================  ========  =========  =========  ==========  ==========  ==========  ========
-Corner              First     Its top    Fast       ratio_      reset_      fast_ratio  fb delay
-                    range     GHz        input GHz  errors      errors      _errors     ps
+==================  =========  =========  =========  ==========  ==========  ==========  ========
+Corner              First      Its top    Fast       ratio\_     reset\_     fast_ratio  fb delay
+                    range      GHz        input GHz  errors      errors      _errors     ps
                     past 5.04
-==================  ========  =========  =========  ==========  ==========  ==========  ========
-tt                  2         6.024      7.530      0           0           0           16.6
-ss                  3         5.188      6.485      0           0           0           23.7
-ff                  1         6.949      8.687      0           0           0           12.0
-SS, -40 C           2         5.276      6.595      0           0           0           20.4
-FF, 125 C, 0.665 V  1         5.580      6.975      0           0           0           15.4
-==================  ========  =========  =========  ==========  ==========  ==========  ========
+==================  =========  =========  =========  ==========  ==========  ==========  ========
+tt                  2          6.024      7.530      0           0           0           16.6
+ss                  3          5.188      6.485      0           0           0           23.7
+ff                  1          6.949      8.687      0           0           0           12.0
+SS, -40 C           2          5.276      6.595      0           0           0           20.4
+FF, 125 C, 0.665 V  1          5.580      6.975      0           0           0           15.4
+==================  =========  =========  =========  ==========  ==========  ==========  ========
 
 The top codes of the lower ranges were 3.441 and 4.616 GHz at tt, 2.934, 3.583 and 4.482 GHz at ss,
 5.038 GHz at ff (just under 5.04 GHz), 2.900 and 4.012 GHz at SS -40 C, and 4.470 GHz at FF 125 C.
