@@ -13,6 +13,8 @@ now counts.
 
 At ff the first search stopped at range 3, coarse 19 with "timestep too small" at the first time point.
 Source stepping had settled on a false operating point (hundreds of amperes in the supply). The frequency
-runs now skip the operating point and power up from zero, with vdd ramped over 0.3 ns, which also shows
-that the bias starts by itself. The same ff deck gave 4.4246 GHz both this way and with the operating
-point rescued by a 1e12 Ohm shunt on every node.
+runs of that search then skipped the operating point and powered up from zero, with vdd ramped over
+0.3 ns, which also showed that the bias starts by itself. The same ff deck gave 4.4246 GHz both this way
+and with the operating point rescued by a 1e12 Ohm shunt on every node. A power-up from zero leaves the
+bias filters empty for microseconds, so the DCO benches now start from the DC operating point of the
+settled bias (design note "DCO benches").

@@ -8,9 +8,11 @@ No operating point
 ------------------
 
 The first deck asked ngspice for an operating point and failed with a singular matrix. The TSPC divider
-and the dynamic PFD have no DC state with their clocks at mid-rail. The deck now starts from ``uic`` with
-the ring held off balance and vctrl at vrest, and every node carries a 1 GΩ shunt. The bias start-up is
-exercised by every run this way.
+and the dynamic PFD have no DC state with their clocks at mid-rail. The deck then started from ``uic``
+with the ring held off balance and vctrl at vrest, and every node carried a 1 GΩ shunt. That start left
+the bias filters empty, so the loop decks now start from the DC operating point of the DCO alone, given
+to every DCO node under ``uic`` (design note "Block runs and loop decks from the DCO's operating
+point").
 
 Lock 42.6 ps off
 ----------------

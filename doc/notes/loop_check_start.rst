@@ -38,7 +38,7 @@ Fix
 ---
 
 Both attempts above started under ``uic`` with only a few nodes preset, so every capacitor to vdd, and the
-filter capacitor that the replica's follower charges, started from the wrong charge. The check now starts
-with every node of the DCO at its DC operating point (see the note on block runs and loop decks from the
-DCO's operating point), and the table comes from runs that start the same way. At tt the check's ring then
+filter capacitor that the replica's follower charged in the bias of that time, started from the wrong
+charge. The check now starts with every node of the DCO at its DC operating point (see the note on block
+runs and loop decks from the DCO's operating point), and the table comes from runs that start the same way. At tt the check's ring then
 follows the code run to within 0.4 MHz before the step, and ``model_error_pct`` fell to 2.05 %.

@@ -30,8 +30,10 @@ settled near 53.0).
 A first tt run with the fraction loaded and only 40 cycles of margin (a table whose code was 102.255)
 kept the signs one-sided for about 110 cycles after the pull-in. The phase step came in the middle of
 that walk, the accumulator settled near 101.9, and the final 20 cycles held only 4 sign changes. The
-bench now sizes the settling as 30 cycles of pull-in, a margin of 100 cycles for this walk and the final
+bench then sized the settling as 30 cycles of pull-in, a margin of 100 cycles for this walk and the final
 20 cycles before the phase step, and 40 cycles after it, where the step is won back in about 12 cycles.
+Since the settling run starts at the predicted lock, the margin is 60 cycles (design note "Closed loop in
+two runs").
 
 ============================== ================ ================ ================
 Run at tt                      whole code       40 cycles        100 cycles

@@ -348,11 +348,12 @@ leakage of the wide output devices, highest at 125 °C. The deck takes 1.2 to 1.
 Open items
 ----------
 
-- The full scale is 585 uA at tt, 436 uA at ss and 807 uA at ff (``pd_pump_full_scale.rst``). At ss
-  the top codes lose up to 14 % with ``out`` 100 mV above vrest. Whether that is 1.5 times the largest
-  current the loop uses has to be checked against the model's choice of code at N = 8.
-- The varactor load is a 20 fF stand-in. The DCO netlist now hangs five ``tune_cap`` cells of 30
-  fins on ``vctrl``, and their capacitance has not been measured here.
+- The full scale was 585 uA at tt, 436 uA at ss and 807 uA at ff in these runs
+  (``pd_pump_full_scale.rst``). At ss the top codes lose up to 14 % with ``out`` 100 mV above vrest.
+  The model bench now holds the full scale against the largest current of the codes that the search
+  picks (row ``pump_headroom``).
+- The varactor load here is a 20 fF stand-in. The DCO hangs five ``tune_cap`` cells of 73 fins on
+  ``vctrl``, whose capacitance the model's characterisation measures.
 - No mismatch seeds (``delvtrand``) were run on the pump or the flop.
 - The zero-charge point was run at code 6 only, with ``out`` held by a source at vrest. Its drift
   with ``out`` away from vrest and in the closed loop has not been run.
