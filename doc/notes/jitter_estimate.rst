@@ -244,13 +244,14 @@ its change (merge dfcabac) the same estimate gave 1.90, 2.74 and 2.77 ps, with t
 commit fb0c259 1.72, 2.30 and 2.47 ps, and on the cold-started ring it had refused 1.64, 2.13 and
 2.14 ps.
 
-The table that these benches characterise still starts its ring from a cold power-up. On the new bias
-its dither step reads 6 to 11 times the fine step, while the estimate's own pair of runs on the settled
-ring reads it at about one fine step, as designed. The dither term above uses the estimate's own step.
-The loop model's integral step still comes from the table, so the sign's term, the peaking (1.13 dB at
-tt) and the lock time of these runs are off with it, and at ss the model found no lock within 3000
-cycles at N = 8, which made the bench fail every row there. The table is due to be taken on the
-settled ring. @FFDRIFT@
+The table that these benches characterised at that commit still started its ring from a cold power-up.
+On the new bias its dither step read 6 to 11 times the fine step, while the estimate's own pair of runs
+on the settled ring read it at about one fine step, as designed. The dither term above uses the
+estimate's own step. The loop model's integral step came from the table, so the sign's term, the peaking
+(1.13 dB at tt) and the lock time of these runs were off with it, and at ss the model found no lock
+within 3000 cycles at N = 8, which made the bench fail every row there. The characterisation has since
+moved to the DCO's DC operating point (design note "Block runs and loop decks from the DCO's operating
+point"). @FFDRIFT@
 
 Budget by source
 ~~~~~~~~~~~~~~~~

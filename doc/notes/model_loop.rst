@@ -77,8 +77,9 @@ density. Kvp at a code is the local fine slope times the ratio Kvp / fine slope,
 because the varactor and the fine bank both load the same ring nodes. We take that ratio from the
 measured points of the same range, linear in the coarse code between them. Within a range the ratio
 holds to about 10 %, so Kvp grows about as f² there, as the plan assumed. Between ranges it does not: at
-tt it rose from 193 codes/V in range 0 to 338 in range 3, so one pump constant cannot hold the
-bandwidth at every N (see the datasheet).
+tt it rose from 193 codes/V in range 0 to 338 in range 3, so a pump code from the fine gain cannot hold
+the bandwidth at every N. The search therefore measures Kvp·Icp·R with its pump probe (design note "Pump
+probe of the band search"), and ``search`` mirrors that too.
 
 The proportional path acts within a cycle. The time constant R(Cr + varactors + pump output + wire) is
 about 1.0 ns at tt, well inside the 3.33 ns reference period, so a comparison of error e moves the
@@ -141,18 +142,22 @@ Lock time
 A lock-time run starts at the end of the band search with the codes that the mirrored search finds at
 that ratio, and the DCO at a given phase when the divider is released. The lock time is the time from
 the end of the search to the first cycle from which the mirrored lock detector holds lock and every
-comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. The bench takes
-the worst over N = 8 to 16 and eight start phases spread over one DCO period.
+comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. Beside it the
+bench prints ``lock_settle_us``, from which the errors alone stay within 10 ps, and ``lock_declare_us``,
+from which the lock flag alone stays set, so that a reader can see whether the loop or the detector's
+windows set the row. Each is the worst over N = 8 to 16 and eight start phases spread over one DCO
+period.
 
-With the release on the falling edge, ``python3 model/bench.py figures`` gives 0.863 µs on each of the
-committed tables (tt, ss and ff). With the release on the rising edge it gave 1.08, 1.29 and 1.08 µs,
+With the release on the falling edge, ``python3 model/bench.py figures`` gave 0.863 µs on each of the
+tables committed at commit 00229aa (tt, ss and ff). With the release on the rising edge it gave 1.08, 1.29 and 1.08 µs,
 because some start phases began with the whole-period DN pulse.
 
 Comparison with the transistors
 -------------------------------
 
 The loop bench's ten transistor cycles enter by the tracking entry from the settling run's state and
-step the reference 30 ps later at the second edge. The model repeats this from the same ratio, codes,
+step the reference 30 ps later at the fourth edge (edge 3). The model fits the check's start frequency to
+the three edges before the step (note "Model against the transistor step"). The model repeats this from the same ratio, codes,
 pump code, accumulator, vctrl and first phase error. As in the logic, the pump and detector start on the
 falling edge before edge 0, and the integral path steps on edge 0 with the flop's sign from before any
 comparison. The delta-sigma starts from a zero residue, which is what the logic holds after loading a
