@@ -83,10 +83,11 @@ held vbn gain (GHz/V)   @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @R
 held vbp gain (GHz/V)   @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    below 0
 ======================= ======== ======== ======== ======== ======== ======== ======== ==============
 
-Two items stand on ``signoff/pending``. At 125 °C the pair does not steer the whole tail current within
-the swing, so the swing in oscillation falls under 150 mV at ss, ff hot and ss fast passives
-(``ring_headroom``). The held vbn gain is still negative at SS −40 °C and with ff slow passives, whose
-4.8 GHz code lies in range 3 (``bias_cold_gain``).
+Two items were open in the runs of the bias work (design note "Ring bias redesign"). At 125 °C the pair
+does not steer the whole tail current within the swing, so the swing in oscillation fell under 150 mV at
+ss, ff hot and ss fast passives, which stands on ``signoff/pending`` as ``ring_headroom``. The held vbn
+gain was still negative at SS −40 °C and with ff slow passives, whose 4.8 GHz code lies in range 3, which
+the design review keeps open under finding C14.
 
 Bias
 ~~~~
@@ -120,8 +121,7 @@ takes over from capacitors that already sit at the drive levels. The follower am
 about 2 mV of vbp_drive, and that remainder decays through R6.
 
 The logic holds ``bias_fast`` high whenever the pump is off, and for 4096 reference cycles (13.7 µs) after
-reset, a restart or a range change. The charging paths bring C3 and C4 to their drive levels well inside
-that time.
+reset, a restart or a range change, which gives the charging paths time to fill C3 and C4.
 
 Frequency control
 ~~~~~~~~~~~~~~~~~
@@ -297,7 +297,7 @@ Address Register   Fields                                                       
 3       BAND       1:0 range, 6:2 coarse, for the tracking entry                         0, 16
 4       FINE       6:0 fine code, 14:8 codes per coarse unit, for the tracking entry     64, 0
 5       GAIN       3:0 acquisition shift, 7:4 tracking shift (step 2^-shift codes)       5, 10
-6       WINDOW     3:0 count_shift (4 to 8), 7:4 lock_shift                              8, 6
+6       WINDOW     3:0 count_shift (4 to 8), 7:4 lock_shift (3 to 8)                     8, 6
 7       STATUS     0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 err, 5 fine_rail,            read only
                    6 searching, 7 ref_lost (sticky), 9:8 recalibrations so far,
                    10 ref_missing
@@ -318,7 +318,7 @@ output, and then closes the RTL through cocotb around the loop model's plant, wi
 register port. Its 23 cases are in ``tests/cases/logic/``: lock at every N from 8 to 16 on each corner's
 table and on a plant cut to 20 % band overlap, the reset windows, a target above every band, a neighbour
 that is taken and one that fails, the retry limit, a refused ratio, a new ratio while locked, the
-acquisition time-out, a held band that cannot reach a new ratio, the reference stopped for 10, 100 and
+tracking entry, the acquisition time-out, a held band that cannot reach a new ratio, the reference stopped for 10, 100 and
 1000 cycles in lock and once during a search, the registers and overrides, the fine fraction, the bias
 timer, a slow drift through a coarse hop, and the plant held beyond either rail. All cases but
 ``lock_tt_full_windows`` scale the count windows through WINDOW to keep the bench short.
@@ -361,13 +361,13 @@ flop decision, fb − ref (ps)         @RUN@   @RUN@   @RUN@   @RUN@       @RUN@
 CPU of the bench (min)               @RUN@   @RUN@   @RUN@   @RUN@       @RUN@
 ==================================== ======= ======= ======= =========== =========== ==============
 
-The bench runs nominal devices only. A loop over fixed mismatch seeds is not built yet
-(``pump_mismatch`` on ``signoff/pending``).
+The bench runs nominal devices only. A loop over fixed mismatch seeds, which the design review asks for
+under finding C11, is not built yet.
 
 Closed loop on transistors
 --------------------------
 
-The whole transistor loop takes well over 30 CPU minutes a corner, so the ``loop`` bench
+The whole transistor loop took 31 to 68 CPU minutes a corner in its recorded runs, so the ``loop`` bench
 (``benches/loop.py``, called by bench ``loop`` of ``signoff/txpll.toml`` through ``model/bench.py``) uses
 the specification's two-run form. Both runs keep the detector, flop, pump and filter at transistor level
 on the schematic netlists, and run ``txpll_ctrl`` from its RTL through ``d_cosim`` and Icarus. The bench
@@ -591,7 +591,8 @@ which puts the ring's 1/f³ corner at a few kHz (``ring_flicker_corner_khz``). A
 far more. The estimate therefore also gives ``jitter_flicker3mhz_ps``, with the flicker of every ring
 device scaled so that the ring's 1/f³ corner lies at an assumed 3 MHz. That figure is an assumption, not a
 simulation. ``detector_jitter_high_ps`` is the detector jitter that the loop settles on with that flicker,
-and ``detector_jitter_low_ps`` the one from the simulated sources alone.
+and ``detector_jitter_low_ps`` the one from the simulated sources alone. Both are in the table of the loop
+model above.
 
 The table gives the estimate at 4.8 GHz, rms from 10 kHz to 100 MHz, from ``signoff sim
 signoff/txpll.toml model --corner C`` in the sign-off run @RUN@. Every figure is a model estimate.
@@ -617,8 +618,6 @@ Figure                         tt         ss         ff
 ``ring_fom_dbc_hz``            @RUN@      @RUN@      @RUN@
 ``ring_fom_bound_dbc_hz``      @RUN@      @RUN@      @RUN@
 ``ring_flicker_corner_khz``    @RUN@      @RUN@      @RUN@
-``detector_jitter_low_ps``     @RUN@      @RUN@      @RUN@
-``detector_jitter_high_ps``    @RUN@      @RUN@      @RUN@
 DCO at 1 MHz, alone (dBc/Hz)   @RUN@      @RUN@      @RUN@
 DCO at 1 MHz, with bias        @RUN@      @RUN@      @RUN@
 (dBc/Hz)
