@@ -7,8 +7,8 @@ five-stage differential CML ring DCO. An analog proportional path moves a small 
 stage, and a digital integral path moves the fine capacitor bank. The design is pre-layout, on the
 predictive FinFET models of the PDK, for a supply of 0.7 V ±5 % and a temperature of −40 to 125 °C.
 
-Every figure in this datasheet comes from the schematic netlists, with the benches and the model named
-beside it. A cell that reads @RUN@ is filled from the sign-off run named at its table.
+Every figure in this datasheet comes from the schematic netlists, with the bench or the model that made it
+named beside its table.
 
 Move to FinFET
 --------------
