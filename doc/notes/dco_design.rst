@@ -82,7 +82,7 @@ varactor   5       73            none          every stage, plate on vctrl
 The whole fine bank sits on stage 2. At the carry from 63 to 64 the falling plates of bits 0 to 5 and
 the rising plate of bit 6 then cancel their coupled charge on the same nodes, which keeps the phase kick
 small (see the note "Phase kick of the fine carry").
-The whole DCO holds 320 BSIM-CMG devices (ring 35, bias 41, capacitors 88, plate drivers 156).
+The whole DCO holds 333 BSIM-CMG devices (ring 35, bias 54, capacitors 88, plate drivers 156).
 
 Code search
 -----------
