@@ -278,7 +278,7 @@ Findings on the calibrating loop
      - Every deck that holds the DCO starts from the DC operating point of the bias in the state that
        the logic holds, and prints the ring's drift over every window. C3 and C4 are charged by their
        own followers, and the bias settles within the bypass timer at every corner (design note
-       "Ring bias").
+       "Ring bias redesign").
      - Own row ``dco_drift`` (pushing bench, every corner). ``model_agreement``, ``pushing`` and the
        crossing pushing of ``benches/bias_dco.py``. The ``make loop`` run at tt in the datasheet.
    * - C2
