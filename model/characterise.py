@@ -31,10 +31,12 @@ FINE_MID = 64
 MEASURED_COARSE = (0, 31)
 KVP_STEP = 0.02
 EDGE = 20e-12
-# The sweeps start from the DC operating point, so the bias is settled. The kicked ring is within 0.2 MHz
-# of its frequency about 2 ns later at tt, once vrest has recovered from the uic start.
-STARTUP = 3.0e-9
-RANGE_SETTLE = 0.8e-9
+# The sweeps start from the DC operating point, but the uic start and every range change upset the bias's
+# damping nodes (8 kOhm and 0.25 pF, 2 ns at tt, 2.9 ns at ss), and the ring follows them for several ns.
+STARTUP = 5.0e-9
+RANGE_SETTLE = 2.5e-9
+# The code run's small steps are read against repeated readings of its own code, so it waits longer still.
+CODE_STARTUP = 8.0e-9
 SETTLE = 0.2e-9
 # After the fine step from 127 to 64 the ring's first whole period runs 24 MHz fast at ss range 0, more
 # than the 11 MHz that the vctrl step moves it, so the first Kvp dwell waits about two slow periods.
@@ -51,6 +53,8 @@ MIN_CROSSINGS = 3
 # The operating point leaves the ring balanced, so its last stage starts this far off balance.
 KICK = 0.1
 IC_NODE = re.compile(r"[a-z_][a-z0-9_.]*")
+OP_FAILED = ("source stepping failed", "transient op failed", "timestep too small")
+RANGE_SWEEP_STEPS = 30
 MIN_SWING = 0.1
 DIVIDE_BY = 8
 DIVIDER_RELEASE = 1.0e-9
@@ -142,22 +146,57 @@ def fill(template, fields):
 # Operating point
 
 def operating_point(deck, folder, name):
-    """Node voltages (V) of a deck's DC operating point, from the ascii raw file that its control block writes."""
+    """Node voltages (V) of a deck's DC operating point, from the ascii raw file that its control block writes.
+
+    Where Newton finds no point (range 0 at ff), the same deck follows the point from the other level of
+    range0 instead, as a DC sweep, and the last point of the sweep is taken.
+    """
     raw = Path(folder) / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    spice.run(deck, folder, name)
+    try:
+        spice.run(deck, folder, name)
+        level = None
+    except spice.SpiceError as error:
+        if not any(text in str(error).lower() for text in OP_FAILED):
+            raise
+        deck, level = range_sweep(deck)
+        raw.unlink(missing_ok=True)
+        print(f"# {name}: no operating point from Newton, so it comes from a sweep of range0", flush=True)
+        spice.run(deck, folder, name)
     try:
         variables, values = measure.read_raw(raw)
     except ValueError as error:
         raise CharacterisationError(str(error)) from None
     found = {}
-    for (vector, kind), value in zip(variables, values[0]):
+    for (vector, kind), value in zip(variables, values[-1]):
         node = re.sub(r"^v\((.*)\)$", r"\1", vector.lower())
         if kind == "voltage" and IC_NODE.fullmatch(node):
             found[node] = float(value)
     if not found:
         raise CharacterisationError(f"{raw}: no node voltages")
+    if level is not None:
+        if not {"range0", "vdd"} <= set(found) or abs(found["range0"] - level * found["vdd"]) > 1e-3:
+            raise CharacterisationError(f"{raw}: the sweep of range0 does not end at its level {level}")
     return found
+
+
+def range_sweep(deck, steps=RANGE_SWEEP_STEPS):
+    """The operating point deck as a DC sweep of range0 from its other level to its own, and that level.
+
+    A unit source scaled by vdd drives range0, so the sweep needs no number of the corner.
+    """
+    found = re.findall(r"(?m)^(v\w+)\s+range0\s+(\S+)\s+.*?\{([01])\*vdd\}.*$", deck)
+    lines = re.findall(r"(?m)^v\w+\s+range0\s.*$", deck)
+    if len(found) != 1 or len(lines) != 1:
+        raise CharacterisationError("the operating point deck has no single range0 source held at 0 or vdd")
+    source, negative, level = found[0]
+    level = int(level)
+    deck = deck.replace(lines[0], f"b{source[1:]} range0 {negative} v={{vdd}}*v(range_sweep)\n"
+                                  f"vrange_sweep range_sweep 0 dc {level}")
+    deck, count = re.subn(r"(?m)^op$", f"dc vrange_sweep {1 - level} {level} {(2 * level - 1) / steps:.6g}", deck)
+    if count != 1:
+        raise CharacterisationError("the operating point deck has no single op line")
+    return deck, level
 
 
 def operating_point_analysis(name):
@@ -182,11 +221,11 @@ def initial_conditions(state, kick, rename=lambda node: node):
 
 # Stimulus
 
-def schedule(dwells, first_settle=STARTUP):
+def schedule(dwells, first_settle=None):
     """Start and stop of each dwell's measuring window, in order, with extra settling after a range change."""
     now, previous = 0.0, None
     for index, dwell in enumerate(dwells):
-        settle = first_settle if index == 0 else dwell.settle
+        settle = (first_settle or STARTUP) if index == 0 else dwell.settle
         if previous is not None and dwell.range != previous.range:
             settle += RANGE_SETTLE
         dwell.switch = now
@@ -289,6 +328,34 @@ def drift_ppm_per_ns(first, last):
     if not span > 0 or not f_first > 0:
         raise CharacterisationError("drift dwells out of order or without a frequency")
     return (f_last / f_first - 1) * 1e6 / (span * 1e9)
+
+
+def reference_drift(frequencies, dwells, references):
+    """Each dwell's frequency with the ring's drift taken out, referred to the first reference's time.
+
+    references are the indices of repeated readings of one code. The drift between them is taken as
+    linear in time, and a dwell outside them takes the drift of the nearest one.
+    """
+    if len(references) < 2:
+        raise CharacterisationError("drift needs at least two reference readings")
+    codes = {(dwells[k].range, dwells[k].coarse, dwells[k].fine, dwells[k].dither, dwells[k].offset)
+             for k in references}
+    if len(codes) != 1:
+        raise CharacterisationError(f"reference readings of different codes {sorted(codes)}")
+    times = np.array([0.5 * (dwells[k].start + dwells[k].stop) for k in references])
+    if np.any(np.diff(times) <= 0):
+        raise CharacterisationError("reference readings out of order")
+    levels = np.array([frequencies[k] for k in references], dtype=float)
+    if not np.all(levels > 0):
+        raise CharacterisationError("a reference reading without a frequency")
+    scale = levels[0] / np.interp([0.5 * (d.start + d.stop) for d in dwells], times, levels)
+    return [float(f * k) for f, k in zip(frequencies, scale)]
+
+
+def window_drifts(frequencies, dwells, references):
+    """Drift (ppm a ns) between each pair of neighbouring reference readings."""
+    return [drift_ppm_per_ns((frequencies[a], dwells[a]), (frequencies[b], dwells[b]))
+            for a, b in zip(references, references[1:])]
 
 
 def repeated(dwells, settle=SETTLE):
@@ -463,9 +530,9 @@ class Corner:
             ("pfd", netlist_text), ("charge_pump", netlist_text))}
 
 
-def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12):
+def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=None):
     """One DCO transient through the dwells; each dwell's frequency, vrest and the waveform."""
-    stop = schedule(dwells)
+    stop = schedule(dwells, first_settle)
     if divider_ratio:
         divider = divider_lines(corner.ports["divider"], divider_ratio)
         divider += "\nvpfd_ref pfd_ref vss 0\nvpfd_rst pfd_rst vss 0\n"
@@ -543,20 +610,29 @@ def code_sweep(corner, range_code, coarse, fine, name="code"):
     """The chosen fine code without and with dither and with vctrl either side of vrest, then fine 0 and 127.
 
     The ring needs a few cycles to settle after a large code change, which would read as a false dither
-    step, so the small steps come first, from the code that the start-up has settled.
+    step, so the small steps come first, from the code that the start-up has settled. The chosen code is
+    read again between the steps and at the end, and the drift between those readings is taken out of
+    every step.
     """
-    dwells = [Dwell(range_code, coarse, fine, window=DITHER_WINDOW),
-              Dwell(range_code, coarse, fine, dither=1, window=DITHER_WINDOW),
+    def plain(settle=SETTLE):
+        return Dwell(range_code, coarse, fine, window=DITHER_WINDOW, settle=settle)
+
+    dwells = [plain(), Dwell(range_code, coarse, fine, dither=1, window=DITHER_WINDOW), plain(),
               Dwell(range_code, coarse, fine, offset=-KVP_STEP), Dwell(range_code, coarse, fine, offset=KVP_STEP),
-              Dwell(range_code, coarse, 0), Dwell(range_code, coarse, FINE_TOP)]
-    dwells = repeated(dwells, settle=KVP_SETTLE)
-    frequencies, rest, (t, diff, current, fb) = sweep(corner, dwells, name, divider_ratio=DIVIDE_BY)
-    drift = drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[-1], dwells[-1]))
-    frequencies, rest, dwells = frequencies[:-1], rest[:-1], dwells[:-1]
-    capacitance = step_capacitance(t, diff, current, dwells[2], dwells[3], 2 * KVP_STEP)
-    delay = divider_delay(t, diff, fb, corner.vdd, DIVIDER_RELEASE + 0.5 * DIVIDE_BY / frequencies[0],
-                          1 / frequencies[0])
-    return frequencies, rest, capacitance, delay, drift
+              plain(), Dwell(range_code, coarse, 0, settle=KVP_SETTLE),
+              Dwell(range_code, coarse, FINE_TOP, settle=KVP_SETTLE), plain(KVP_SETTLE)]
+    references = [0, 2, 5, 8]
+    measured, rest, (t, diff, current, fb) = sweep(corner, dwells, name, divider_ratio=DIVIDE_BY,
+                                                   first_settle=CODE_STARTUP)
+    drift = drift_ppm_per_ns((measured[0], dwells[0]), (measured[-1], dwells[-1]))
+    windows = window_drifts(measured, dwells, references)
+    corrected = reference_drift(measured, dwells, references)
+    frequencies = [corrected[k] for k in (0, 1, 3, 4, 6, 7)]
+    capacitance = step_capacitance(t, diff, current, dwells[3], dwells[4], 2 * KVP_STEP)
+    delay = divider_delay(t, diff, fb, corner.vdd, DIVIDER_RELEASE + 0.5 * DIVIDE_BY / measured[0],
+                          1 / measured[0])
+    rest = [rest[k] for k in range(len(dwells)) if k not in (3, 4)]
+    return frequencies, rest, capacitance, delay, drift, windows
 
 
 def divider_delay(t, diff, fb, vdd, after, period):
@@ -696,8 +772,8 @@ def code_run(corner, bands, ratio):
     target = ratio * F_REF
     range_code, coarse, position = pick_band(bands, target)
     estimate = min(max(int(round(position)), 0), FINE_TOP - 1)
-    frequencies, rest, c_varactor, delay, drift = code_sweep(corner, range_code, coarse, estimate,
-                                                             f"code_n{ratio}")
+    frequencies, rest, c_varactor, delay, drift, windows = code_sweep(corner, range_code, coarse, estimate,
+                                                                      f"code_n{ratio}")
     f_plain, f_dither, f_below, f_above, f_low, f_high = frequencies
     period_step = (1 / f_low - 1 / f_high) / FINE_TOP
     fine_step = target ** 2 * period_step
@@ -714,7 +790,7 @@ def code_run(corner, bands, ratio):
             "f_hz": f_fine + fraction * dither_step, "fine_step_hz": fine_step, "dither_step_hz": dither_step,
             "kvp_hz_per_v": kvp, "kvp_point": [f_plain, kvp], "kvp_code": [range_code, coarse, estimate],
             "band": [f_low, f_high], "c_varactor_f": c_varactor, "divider_delay_s": delay,
-            "vrest_v": float(np.mean(rest[:2] + rest[4:])), "drift_ppm_per_ns": drift}
+            "vrest_v": float(np.mean(rest)), "drift_ppm_per_ns": drift, "window_drifts_ppm_per_ns": windows}
 
 
 def characterise(corner, generator, ratios=(RATIO,)):
@@ -754,7 +830,9 @@ def characterise(corner, generator, ratios=(RATIO,)):
     cr_f = cripple * corner.cscale
     c_vctrl = cr_f + main["c_varactor_f"] + c_pump + corner.cwire * max(corner.cscale, 1)
     drift = {"bands": band_drift}
-    drift.update({f"code_n{ratio}": run["drift_ppm_per_ns"] for ratio, run in runs.items()})
+    for ratio, run in runs.items():
+        drift[f"code_n{ratio}"] = run["drift_ppm_per_ns"]
+        drift[f"code_n{ratio}_worst_window"] = largest_magnitude(run["window_drifts_ppm_per_ns"])
     table = {
         "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "f_ref_hz": F_REF,
         "bands": bands,
@@ -777,6 +855,13 @@ def characterise(corner, generator, ratios=(RATIO,)):
     }
     check(table)
     return table
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, sign kept."""
+    if not values:
+        raise CharacterisationError("no drift windows")
+    return max(values, key=abs)
 
 
 def child_seconds():
