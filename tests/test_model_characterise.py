@@ -201,3 +201,124 @@ def test_operating_point_reads_node_voltages_and_skips_inner_and_branch_vectors(
     monkeypatch.setattr(ch.spice, "run", lambda deck, folder, name: (tmp_path / f"{name}.raw").write_text(raw))
     state = ch.operating_point("deck", tmp_path, "op")
     assert state == {"vdd": 0.7, "xdco.xbias.vbn_filter": 0.3514, "outp": 0.6367}
+
+
+def test_range_sweep_turns_the_operating_point_into_a_sweep_from_the_other_level():
+    deck = ("x\nvrange0 range0 vss pwl(0 {0*vdd})\nvrange1 range1 vss pwl(0 {1*vdd})\n.control\nop\n"
+            "write a.raw\n.endc\n")
+    text, level = ch.range_sweep(deck)
+    assert level == 0
+    assert "brange0 range0 vss v={vdd}*v(range_sweep)" in text and "vrange_sweep range_sweep 0 dc 0" in text
+    assert "dc vrange_sweep 1 0 -0.0333333" in text and "\nop\n" not in text
+    text, level = ch.range_sweep(deck.replace("{0*vdd}", "{1*vdd}", 1))
+    assert level == 1 and "dc vrange_sweep 0 1 0.0333333" in text
+    held = "vhold_range0 range0 0 {1*vdd}\n.control\nop\n.endc\n"
+    assert ch.range_sweep(held)[0].startswith("bhold_range0 range0 0 v={vdd}*v(range_sweep)")
+    with pytest.raises(Error):
+        ch.range_sweep("x\n.control\nop\n.endc\n")
+    with pytest.raises(Error):
+        ch.range_sweep("vrange0 range0 vss pwl(0 {0*vdd})\n.control\ntran 1p 1n\n.endc\n")
+
+
+def sweep_raw(points):
+    rows = [f" {k}\t{vdd}\n\t{range0}\n\t{outp}" for k, (vdd, range0, outp) in enumerate(points)]
+    return "\n".join(["Title: sweep", "Plotname: DC transfer characteristic", "Flags: real", "No. Variables: 3",
+                      f"No. Points: {len(points)}", "Variables:", "\t0\tv(vdd)\tvoltage", "\t1\tv(range0)\tvoltage",
+                      "\t2\tv(outp)\tvoltage", "Values:", *rows, ""])
+
+
+def test_operating_point_falls_back_to_the_range_sweep_and_takes_its_last_point(tmp_path, monkeypatch):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if "\nop\n" in deck:
+            raise ch.spice.SpiceError("op.sp: Warning: source stepping failed")
+        (tmp_path / f"{name}.raw").write_text(sweep_raw([(0.735, 0.735, 0.52), (0.735, 0.0, 0.6834)]))
+
+    monkeypatch.setattr(ch.spice, "run", run)
+    deck = "vrange0 range0 vss pwl(0 {0*vdd})\n.control\nop\nwrite op.raw\n.endc\n"
+    assert ch.operating_point(deck, tmp_path, "op") == {"vdd": 0.735, "range0": 0.0, "outp": 0.6834}
+    assert len(decks) == 2 and "dc vrange_sweep 1 0" in decks[1]
+
+
+def test_operating_point_refuses_a_sweep_that_stops_short_and_other_failures(tmp_path, monkeypatch):
+    def short(deck, folder, name):
+        if "\nop\n" in deck:
+            raise ch.spice.SpiceError("op.sp: Error: Transient op failed, timestep too small")
+        (tmp_path / f"{name}.raw").write_text(sweep_raw([(0.735, 0.735, 0.52), (0.735, 0.3, 0.6)]))
+
+    deck = "vrange0 range0 vss pwl(0 {0*vdd})\n.control\nop\nwrite op.raw\n.endc\n"
+    monkeypatch.setattr(ch.spice, "run", short)
+    with pytest.raises(Error):
+        ch.operating_point(deck, tmp_path, "op")
+
+    def broken(deck, folder, name):
+        raise ch.spice.SpiceError("op.sp: unknown subckt dco")
+
+    monkeypatch.setattr(ch.spice, "run", broken)
+    with pytest.raises(ch.spice.SpiceError):
+        ch.operating_point(deck, tmp_path, "op")
+
+
+def timed(dwells, windows):
+    for dwell, (start, stop) in zip(dwells, windows):
+        dwell.start, dwell.stop = start * 1e-9, stop * 1e-9
+    return dwells
+
+
+def test_reference_drift_takes_out_a_linear_drift_known_answer():
+    # ring falling 300 ppm a ns, dither step 4 MHz, Kvp step +-16 MHz about 4.8 GHz
+    dwells = timed([ch.Dwell(2, 27, 67), ch.Dwell(2, 27, 67, dither=1), ch.Dwell(2, 27, 67),
+                    ch.Dwell(2, 27, 67, offset=-0.02), ch.Dwell(2, 27, 67, offset=0.02), ch.Dwell(2, 27, 67)],
+                   [(8, 10), (10.5, 12.5), (13, 15), (15.5, 16), (16.5, 17), (17.5, 19.5)])
+    base = 4.8e9
+    true = [base, base + 4e6, base, base - 16e6, base + 16e6, base]
+    times = np.array([0.5 * (d.start + d.stop) for d in dwells]) * 1e9
+    seen = [f * (1 - 300e-6 * (t - times[0])) for f, t in zip(true, times)]
+    corrected = ch.reference_drift(seen, dwells, [0, 2, 5])
+    assert corrected[1] - corrected[0] == pytest.approx(4e6, rel=0.01)
+    assert corrected[4] - corrected[3] == pytest.approx(32e6, rel=0.01)
+    # without the correction the same readings give under a quarter of the dither step
+    assert seen[1] - seen[0] < 1e6
+    assert ch.window_drifts(seen, dwells, [0, 2, 5]) == pytest.approx([-300, -300], rel=0.02)
+    with pytest.raises(Error):
+        ch.reference_drift(seen, dwells, [0])
+    with pytest.raises(Error):
+        ch.reference_drift(seen, dwells, [0, 1])
+    with pytest.raises(Error):
+        ch.reference_drift(seen, dwells, [5, 0])
+    with pytest.raises(Error):
+        ch.reference_drift([0.0] + seen[1:], dwells, [0, 2])
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert ch.largest_magnitude([12.0, -40.0, 3.0]) == -40.0
+    assert ch.largest_magnitude([-40.0, 12.0]) == -40.0 and ch.largest_magnitude([40.0, -12.0]) == 40.0
+    with pytest.raises(Error):
+        ch.largest_magnitude([])
+
+
+def test_code_sweep_reads_the_steps_against_repeated_readings(monkeypatch):
+    seen = {}
+
+    def sweep(corner, dwells, name, first_settle=None, **options):
+        ch.schedule(dwells, first_settle)
+        seen["dwells"] = dwells
+        frequencies = []
+        for d in dwells:
+            f = 4.8e9 + 3.8e6 * (d.fine - 67) + 4e6 * d.dither + 8e8 * d.offset
+            frequencies.append(f * (1 - 200e-6 * (0.5 * (d.start + d.stop) * 1e9)))
+        return frequencies, [0.37] * len(dwells), (None, None, None, None)
+
+    monkeypatch.setattr(ch, "sweep", sweep)
+    monkeypatch.setattr(ch, "step_capacitance", lambda *arguments: 1e-15)
+    monkeypatch.setattr(ch, "divider_delay", lambda *arguments: 30e-12)
+    corner = type("Corner", (), {"vdd": 0.7})()
+    frequencies, rest, _, _, drift, windows = ch.code_sweep(corner, 2, 27, 67)
+    plain, dither, below, above, low, high = frequencies
+    assert seen["dwells"][0].start == pytest.approx(ch.CODE_STARTUP)
+    assert dither - plain == pytest.approx(4e6 * (1 - 200e-6 * seen["dwells"][0].start * 1e9), rel=0.01)
+    assert (above - below) / (2 * ch.KVP_STEP) == pytest.approx(8e8, rel=0.01)
+    assert drift == pytest.approx(-200, rel=0.05) and len(windows) == 3
+    assert len(rest) == len(seen["dwells"]) - 2
