@@ -219,6 +219,9 @@ class Plant:
         ratio = table.get("pump_charge_ratio", 1.0)
         self.icp_up = [ratio * value for value in table.get("icp_up_a", table["icp_a"])]
         self.icp_dn = [ratio * value for value in table.get("icp_dn_a", table["icp_a"])]
+        # The probe holds UP for whole cycles, so it drives the pump's DC current, not the charge per unit of
+        # phase error that the detector run gives.
+        self.probe_up = list(table.get("icp_up_a", table["icp_a"]))
         self.pfd_offset = table["pfd_offset_s"]
         self.flop_offset = table["flop_offset_s"]
         self.divider_delay = table["divider_delay_s"]
@@ -274,7 +277,8 @@ class Plant:
         sampled = None
         now = start
         while True:
-            current = (up_current if self.up else 0.0) - (dn_current if self.dn else 0.0)
+            up_now = self.probe_up[codes["icp"]] if self.probe else up_current
+            current = (up_now if self.up else 0.0) - (dn_current if self.dn else 0.0)
             current = current if self.pump_enabled else 0.0
             stop = min(end, self.filter.clip_time(self.x, current) + now)
             if sampled is None:
