@@ -46,6 +46,47 @@ Two later runs at tt on the same netlists still gave 2.72 and 4.04 MHz for the d
 moves the frequency by under 0.1 %, and over a window of 0.75 ns a crossing error of 0.1 ps is already
 0.013 %, so the two dither dwells now last 2.5 ns each.
 
+Longer windows alone did not cure it. On the bias with the damped replica loop, the ring was still
+falling 1 to 2 MHz a ns when the first window opened at 3 ns, because the ``uic`` start upsets the
+damping nodes of the bias (8 kΩ with 0.25 pF, and 16 kΩ with 0.125 pF, about 2 ns at tt and 2.9 ns at
+ss) and the ring follows them back. The tt run on the tree of commit 6355109 read 4768.1 MHz without
+dither and 4769.5 MHz with it, a dither step of 1.42 MHz against 3.84 MHz for a fine step, and the ss run
+read −1.37 MHz and stopped. The lock time at tt rose from 0.863 to 2.57 µs with that table, because a
+dither step well under a fine step leaves frequencies that no accumulator value reaches.
+
+The code run now waits 8 ns before its first window and reads its own code again between the steps:
+plain, dither, plain, vctrl low and high, plain, fine 0, fine 127, plain. The drift between the plain
+readings is taken as linear in time and divided out of every dwell, and fine 0 and 127 get 0.8 ns each
+after their large steps. The band sweep waits 5 ns at the start and 2.5 ns after each range change.
+
+============== ============ ============ ============ ================= ==================
+Corner         dither step  fine step    drift, run   drift, worst      drift, band sweep
+                                                      window
+============== ============ ============ ============ ================= ==================
+tt             3.905 MHz    3.78 MHz     −5.0 ppm/ns  −11.8 ppm/ns      58.5 ppm/ns
+ss             2.729 MHz    2.77 MHz     −17.8 ppm/ns −43.8 ppm/ns      2.61 ppm/ns
+ff             5.719 MHz    4.88 MHz     0.80 ppm/ns  3.3 ppm/ns        13.3 ppm/ns
+============== ============ ============ ============ ================= ==================
+
+These are the ``model`` runs ``signoff sim signoff/txpll.toml model --corner C`` on the tree of commit
+ae20aed (table characterisation 3.96, 3.48 and 4.77 CPU minutes, against 2.85 at tt before). The noise
+estimate's own dither step, from two runs of the same operating point with and without the bit, gave
+4.03 MHz at tt and 2.98 MHz at ss in the same runs. At ff the dither bit is 1.17 fine steps, where the
+fine step is the mean over the whole bank, and we have not looked at why it differs from tt and ss. Before, the band sweep's repeat of its first dwell,
+0.8 ns after the change from range 3 back to range 0, read 3.7 % low at tt (−1340 ppm/ns).
+
+Operating point of range 0 at ff
+--------------------------------
+
+At ff the band sweep's operating point (range 0, coarse 0, fine 0) failed. Dynamic and true gmin
+stepping, source stepping and the transient operating point all stopped, with singular-matrix warnings
+at the inner nodes of idle bank capacitors, and rshunt at 1e8 with gmin at 1e-10 (which serves the
+held noise deck) did not help. The DCO benches met the same point and take it from a DC sweep of
+``range0`` from vdd down to 0, which Newton follows all the way. ``operating_point`` now does the same
+whenever the direct point fails: the ``range0`` source becomes a unit sweep source scaled by vdd, and the
+last point of the sweep is taken once its ``range0`` is checked to be at the code's level. The sweep of
+the ff band deck takes about 1 CPU second, after some 80 s of failed attempts at the direct point.
+
 Fine code not rising at ss
 --------------------------
 

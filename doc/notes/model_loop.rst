@@ -64,8 +64,13 @@ table for the corner. The logic bench reads the committed copies in ``model/tabl
      - range and coarse as the band search picks them, fine and dither fraction from the code run
 
 In a sweep at tt that also measured coarse 16, the straight line through coarse 0 and 31 missed it by
-0.3 % at most, and the Kvp ratio at coarse 16 was within 10 % of that at coarse 31. The four runs took 4.1 to 6.1 CPU
-minutes a corner here, on a machine loaded by other runs, nearly half of it in the band sweep.
+0.3 % at most, and the Kvp ratio at coarse 16 was within 10 % of that at coarse 31. The four runs took
+3.5 to 4.8 CPU minutes a corner in the ``model`` runs on the tree of commit ae20aed, about 40 % in the
+band sweep and 40 % in the code run.
+
+The code run reads its own code without dither four times, between the small steps and at the end, and
+divides the drift between those readings out of every step, taken as linear in time. The bench prints
+the drift over the whole run and the largest between two neighbouring readings.
 
 Blocks
 ------
@@ -144,9 +149,38 @@ the end of the search to the first cycle from which the mirrored lock detector h
 comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. The bench takes
 the worst over N = 8 to 16 and eight start phases spread over one DCO period.
 
-With the release on the falling edge, ``python3 model/bench.py figures`` gives 0.863 µs on each of the
-committed tables (tt, ss and ff). With the release on the rising edge it gave 1.08, 1.29 and 1.08 µs,
-because some start phases began with the whole-period DN pulse.
+With the release on the falling edge, ``python3 model/bench.py figures`` gave 0.863 µs on each of the
+tables committed then (tt, ss and ff). With the release on the rising edge it gave 1.08, 1.29 and
+1.08 µs, because some start phases began with the whole-period DN pulse.
+
+The bench also prints the two parts of the lock time. ``lock_settle_us`` is the first cycle from which
+every comparison stays within 10 ps, and ``lock_declare_us`` the first from which the lock flag stays
+set. In the runs below the loop settles in 0.2 to 0.5 µs, and the rest is the lock detector.
+
+=============== ============ ============== =============== ==================================
+Corner          lock_time_us lock_settle_us lock_declare_us worst case
+=============== ============ ============== =============== ==================================
+tt              1.72         0.343          1.72            N = 12, start phase 6/8
+ss              1.72         0.203          1.72            N = 12, start phase 6/8
+ff              1.08         0.473          1.08            N = 13, start phase 5/8
+=============== ============ ============== =============== ==================================
+
+Runs: ``signoff sim signoff/txpll.toml model --corner C`` on the tree of commit ae20aed, the tables now
+in ``model/tables``.
+
+The worst cases declare lock after 258 cycles and then lose it. At lock the logic drops from the
+acquisition step (1/32 code a cycle) to the tracking step (1/1024 code), while the accumulator still sits
+a few acquisition steps from its locked value (54.25 against about 54.15 codes at tt, N = 12, 74.94
+against 75.10 at ss). The tracking step takes 64 to 170 cycles to walk that off, the signs stay
+one-sided for two 64-cycle windows, and the detector reports a loss of lock at cycle 386. The
+acquisition gain comes back, and the second lock at cycle 514 holds. The model mirrors
+``txpll_lock_detect`` and ``txpll_integral`` here, so this is the logic's behaviour and not a fault of
+the model. One lock window of grace for one-sided windows after lock, as after a coarse hop, would
+remove it.
+
+The tt table of the run on the tree of commit 6355109 gave 2.57 µs (N = 15) with two such losses,
+because its dither step was 1.42 MHz against a fine step of 3.84 MHz (note "Traps of the model's block
+runs"). With the dither step set to the fine step, the same table gives 0.863 µs at that case.
 
 Comparison with the transistors
 -------------------------------
