@@ -37,6 +37,7 @@ FRAC = rtl_value("txpll_ctrl.sv", "FRAC")
 HOP_WAIT = rtl_value("txpll_ctrl.sv", "HOP_WAIT")
 HOP_LOW = rtl_value("txpll_ctrl.sv", "HOP_LOW")
 HOP_HIGH = rtl_value("txpll_ctrl.sv", "HOP_HIGH")
+GRACE_WINDOWS = rtl_value("txpll_ctrl.sv", "GRACE_WINDOWS")
 PUMP_CONSTANT = rtl_value("txpll_ctrl.sv", "RESET_PUMP_CONSTANT")
 PROBE_CODE = rtl_value("txpll_band_search.sv", "PROBE_CODE")
 ACQ_SHIFT = rtl_value("txpll_regs.sv", "RESET_ACQ_SHIFT")
@@ -404,7 +405,7 @@ class LockDetect:
     lock: bool = False
     loss: bool = False
 
-    def clock(self, enable, sign, fine):
+    def clock(self, enable, sign, fine, settle=False):
         window = 1 << min(max(self.shift, 3), 8)
         on_rail = fine in (0, FINE_TOP)
         self.loss = False
@@ -419,11 +420,11 @@ class LockDetect:
             if not self.lock:
                 if self.was_balanced and fresh:
                     self.lock = True
-            elif (self.all_on_rail and on_rail) or (self.was_one_sided and one_sided):
+            elif (self.all_on_rail and on_rail) or (self.was_one_sided and one_sided and not settle):
                 self.lock, self.loss = False, True
                 fresh, one_sided = False, False
             self.cycle, self.ups, self.all_on_rail, self.none_on_rail = 0, 0, True, True
-            self.was_balanced, self.was_one_sided = fresh, one_sided
+            self.was_balanced, self.was_one_sided = fresh, one_sided and not settle
         else:
             self.cycle += 1
             self.ups += sign
@@ -527,6 +528,7 @@ class Logic:
         self.div_rst, self.pump_on, self.pfd_hold = 1, 0, 1
         self.pump_en, self.pfd_rst = 0, 1
         self.hop_timer = 0
+        self.grace_timer = 0
         self.sign = 0
 
     def codes(self):
@@ -552,7 +554,15 @@ class Logic:
             value = self.integral.value
             preset = max(value - unit, 0) if hop_up else min(value + unit, FINE_TOP << FRAC)
         self.integral.clock(self.sign, running, track, self.acq_shift, self.track_shift, preset)
-        self.lock.clock(running, self.sign, fine)
+        locked = self.lock.lock
+        self.lock.clock(running, self.sign, fine, settle=self.grace_timer > 0)
+        window = 1 << min(max(self.lock.shift, 3), 8)
+        if not running:
+            self.grace_timer = 0
+        elif self.lock.lock and not locked:
+            self.grace_timer = GRACE_WINDOWS * window
+        elif self.grace_timer:
+            self.grace_timer -= 1
         if hop_up or hop_down:
             self.coarse += 1 if hop_up else -1
             self.hop_timer = HOP_WAIT

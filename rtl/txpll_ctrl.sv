@@ -48,6 +48,7 @@ module txpll_ctrl #(
     localparam int HOP_LOW = 7;
     localparam int HOP_HIGH = 120;
     localparam int SETTLE_WINDOWS = 4;
+    localparam int GRACE_WINDOWS = 4;
     localparam int ACQUIRE_WINDOWS = 64;
     localparam logic [4:0] PROBE_CODE = 5'd1;
 
@@ -491,12 +492,32 @@ module txpll_ctrl #(
         .sign       (sign)
     );
 
+    // Grace after lock
+    // At lock the gain drops to the tracking step while the accumulator still sits a few acquisition steps
+    // off its locked value, and the signs stay one-sided while the tracking step walks that off (up to
+    // about three windows). One-sided windows do not count for GRACE_WINDOWS lock windows after lock.
+    logic        lock_seen, grace;
+    logic [10:0] grace_timer;
+
+    assign grace = grace_timer != '0;
+
+    always_ff @(posedge ref_clk or negedge reset_n)
+        if (!reset_n) begin
+            lock_seen   <= 1'b0;
+            grace_timer <= '0;
+        end else begin
+            lock_seen <= lock;
+            if (mode != RUN)            grace_timer <= '0;
+            else if (lock && !lock_seen) grace_timer <= 11'(GRACE_WINDOWS) << lock_window_shift;
+            else if (grace)             grace_timer <= grace_timer - 1'b1;
+        end
+
     // Lock detection
     txpll_lock_detect lock_detect (
         .clk       (ref_clk),
         .reset_n   (reset_n),
         .enable    (mode == RUN),
-        .settle    (settling),
+        .settle    (settling || grace),
         .sign      (sign),
         .fine      (fine),
         .lock_shift(lock_shift),

@@ -2,7 +2,7 @@
 // A window is balanced when early and late signs differ by at most W/4 and one-sided when they differ by
 // at least 3W/4. Lock is two balanced windows in a row with the fine code off its rails throughout. Once
 // locked, a whole window on a rail or two one-sided windows in a row is a loss of lock, but one-sided
-// windows do not count while settle is high after a coarse hop.
+// windows do not count while settle is high (after a coarse hop and after lock).
 
 `timescale 1ps / 1ps
 
