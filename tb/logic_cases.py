@@ -315,12 +315,16 @@ def start_window(dco, range_code, coarse, target, window):
     """Largest distance of the start fine code from 64 that the search may leave.
 
     The nearer of two codes at fine 64 leaves the target within half a coarse spacing, which is the fine span
-    less the overlap. One count of the 8M-cycle check at either end and one of the 32M-cycle pair counts add
-    their share of the span in fine codes, and the rounded quotient half a code.
+    less the overlap. The start code is interpolated on the chord between fine 0 and 127, so the bow of the
+    band at fine 64 off that chord adds its share of the span. One count of the 8M-cycle check at either end
+    and one of the 32M-cycle pair counts add their share of the span in fine codes, and the rounded quotient
+    half a code.
     """
-    span = (dco.frequency(range_code, coarse, 127) - dco.frequency(range_code, coarse, 0)) / target
+    low, middle, high = (dco.frequency(range_code, coarse, fine) for fine in (0, 64, 127))
+    span = (high - low) / target
+    bow = 127 * abs(middle - (low + (high - low) * 64 / 127)) / (high - low)
     counting = 127 * (1 / (8 * window) + 1 / (32 * window)) / span
-    return 127 * (1 - overlap(dco, range_code, coarse)) / 2 + counting + 0.5
+    return 127 * (1 - overlap(dco, range_code, coarse)) / 2 + bow + counting + 0.5
 
 
 async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):

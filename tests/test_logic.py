@@ -213,6 +213,26 @@ def test_start_window_grows_as_the_overlap_shrinks():
     assert logic_cases.start_window(dco, 2, 27, 4.8e9, 256) < wide
 
 
+
+class LineBand:
+    """One band of 1 MHz a fine code from 4.7 GHz, its code 64 raised by bump."""
+
+    def __init__(self, bump=0.0):
+        self.bump = bump
+
+    def frequency(self, range_code, coarse, fine):
+        return 4.7e9 + 1e6 * fine + (self.bump if fine == 64 else 0.0)
+
+
+def test_start_window_adds_the_bow_of_the_band_either_way(monkeypatch):
+    monkeypatch.setattr(logic_cases, "overlap", lambda dco, range_code, coarse: 0.5)
+    straight = logic_cases.start_window(LineBand(), 1, 10, 4.8e9, 64)
+    # 127 (1 - 0.5) / 2, the counting and half a code
+    counting = 127 * (1 / 512 + 1 / 2048) / (127e6 / 4.8e9)
+    assert straight == pytest.approx(31.75 + counting + 0.5)
+    assert logic_cases.start_window(LineBand(10e6), 1, 10, 4.8e9, 64) == pytest.approx(straight + 10)
+    assert logic_cases.start_window(LineBand(-10e6), 1, 10, 4.8e9, 64) == pytest.approx(straight + 10)
+
 # Plant hooks: pump probe and stopped reference
 
 def probe_codes(data, **changes):

@@ -101,3 +101,26 @@ The bench checked in every cycle that ``pfd_rst`` is the inverse of ``pump_en``.
 logic keeps the detector running and the pump off, because the sign still feeds the integral path,
 so the check failed on correct behaviour. The sequence checks now rest while ``pump_off`` is set and
 for 12 cycles after it changes, and the ``registers`` case checks the pump and detector itself.
+
+Lock lost right after lock
+--------------------------
+
+With the corner tables of the drift-corrected characterisation (commit f9c7bfe), the model's lock time at
+tt rose to 1.72 µs. The worst cases declared lock after 258 cycles and lost it at cycle 386 (note "Loop
+model", section Lock time). At lock the gain drops from the acquisition step to the tracking step while the
+accumulator still sits a few acquisition steps off its locked value, and the tracking step takes 64 to
+170 cycles to walk that off. Two one-sided windows in that time read as a loss of lock, which with
+``auto_recal`` set starts a new search. The lock detector now ignores one-sided windows for
+``GRACE_WINDOWS`` (4) lock windows after lock, as it does after a coarse hop, and the model mirrors it. A
+window on a rail still counts. On the committed tables the model's lock time is then 0.863, 0.863 and
+1.077 µs at tt, ss and ff (``lock_figure()`` of ``model/bench.py`` run by hand on the tables of
+commit f9c7bfe), with no loss after lock.
+
+Start window on a bowed band
+----------------------------
+
+With the ff table of the same characterisation, ``lock_ff`` failed at N = 15. The search started at fine
+34, against a stated window of 64 ± 29.3. The search interpolates the start code on the chord between its
+counts at fine 0 and 127, while it picks the coarse code by its count at fine 64, and at range 1, coarse
+28 that code sits 18 MHz (3.7 codes) below the chord. The window now adds that bow, read from the plant's
+table (``start_window()`` in ``tb/logic_cases.py``), which gives 64 ± 33 there.
