@@ -416,10 +416,10 @@ def stage_signals(path):
     return t, signals
 
 
-def crossing_kinds(t, signals):
+def crossing_kinds(t, signals, cubic=False):
     """Zero crossings of every stage output, rising and falling apart: ten kinds for five stages."""
     try:
-        return [measure.crossings(t, signal, 0.0, edge) for signal in signals for edge in measure.EDGES]
+        return [measure.crossings(t, signal, 0.0, edge, cubic) for signal in signals for edge in measure.EDGES]
     except ValueError as error:
         raise RunError(str(error)) from None
 
@@ -494,8 +494,12 @@ def dwell_drifts(t, signals, dwells, half=False):
     Whole periods of every crossing kind hold under any duty cycle, so they are used wherever a window has
     enough of them. A window under two periods long falls back to the half periods of a ring without
     mismatch (with half set), and fails otherwise.
+
+    The crossings come from cubic interpolation. Linear interpolation at 40 steps a period scatters the
+    period readings by about 300 ppm in a pattern that beats with the step, which read as up to 50 ppm/ns
+    of drift over a 1.2 ns window.
     """
-    kinds = crossing_kinds(t, signals)
+    kinds = crossing_kinds(t, signals, cubic=True)
     found = []
     for _, start, stop in dwell_times(dwells):
         try:
@@ -517,6 +521,12 @@ class Drifts(list):
                 what += f" dither {dwell.dither} vctrl {dwell.offset * 1e3:+.0f} mV"
             self.append((what, stop - start, value, error))
             print(f"# drift {value:+.1f} ppm/ns (error {error:.1f}) over {(stop - start) * 1e9:.3f} ns, {what}")
+
+    def largest_error(self):
+        """Largest standard error (ppm a ns) of any window's drift."""
+        if not self:
+            raise RunError("no measuring window, so no drift")
+        return max(item[3] for item in self)
 
     def report(self):
         if not self:

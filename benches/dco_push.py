@@ -11,9 +11,12 @@ from dco_codes import COARSE_TOP, FINE_TOP, Dwell, RunError  # noqa: E402
 
 SUPPLY_STEP = 0.01
 SUPPLIES = (1 - SUPPLY_STEP, 1.0, 1 + SUPPLY_STEP)
-# Codes and time steps. The three supplies of one code share a step, so the integration error of trap
-# cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
-ENDS = {"low": ((0, 0, 0), 5e-12), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12)}
+# Codes, time steps and settle times. The three supplies of one code share a step, so the integration
+# error of trap cancels from the figure, and each step gives at least 40 points a cycle up to 10 GHz.
+# After the start from the DC point the period of the top code rings (about 0.85 ns a cycle at ss) and the
+# bottom code of range 0 relaxes for a few ns. At ss both stay under 2 ppm/ns of drift in their windows
+# only after 2.4 and 4.5 ns, against 35 and 12 ppm/ns after the 1.2 and 3.5 ns of the other benches.
+ENDS = {"low": ((0, 0, 0), 5e-12, 4.5e-9), "high": ((3, COARSE_TOP, FINE_TOP), 2.5e-12, 2.4e-9)}
 # Every supply starts from its own DC operating point with bias_fast high. The logic holds it high until
 # the filters have settled on the running ring, so in lock the bias sits where the bypassed bias puts it.
 # With the filter in from the balanced DC point, the running ring moves the filtered bias for microseconds
@@ -57,10 +60,10 @@ def main():
 
     drifts = dco_codes.Drifts()
     figures = {}
-    for end, (code, step) in ENDS.items():
+    for end, (code, step, settle) in ENDS.items():
         found = {}
         for supply in SUPPLIES:
-            plan = [Dwell(*code, settle=dco_codes.first_settle(code[0]), window=WINDOW)]
+            plan = [Dwell(*code, settle=settle, window=WINDOW)]
             name = f"{end}_{supply * 1000:.0f}"
             stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
                                             bias_fast=True)
@@ -77,6 +80,7 @@ def main():
         print(f"pushing_{end}_pct_per_pct = {figures[end]:.4f}")
     print(f"pushing_pct_per_pct = {abs(worst(list(figures.values()))):.4f}")
     drifts.report()
+    print(f"drift_error_ppm_per_ns = {drifts.largest_error():.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_min = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 

@@ -82,8 +82,9 @@ def read_wrdata(path, names):
     return (data[:, 0], *(data[:, column] for column in columns))
 
 
-def crossings(t, v, level, edge):
-    """Times (s) where v crosses level in the given direction, by linear interpolation."""
+def crossings(t, v, level, edge, cubic=False):
+    """Times (s) where v crosses level in the given direction, by linear interpolation, or with cubic set
+    on the cubic through the two samples either side of each crossing."""
     t, v = _waveform(t, v)
     if edge not in EDGES:
         raise ValueError(f"edge must be one of {EDGES}, got {edge!r}")
@@ -91,7 +92,37 @@ def crossings(t, v, level, edge):
         v, level = -v, -level
     index = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    linear = t[index] + fraction * (t[index + 1] - t[index])
+    if not cubic:
+        return linear
+
+    # The straight line between two samples misplaces a crossing by an amount that follows where the samples
+    # fall on the cycle, so a run at 40 steps a period reads periods with a scatter of a few hundred ppm.
+    inner = (index >= 1) & (index + 2 < t.size)
+    found = linear.copy()
+    base = index[inner]
+    points = [t[base + shift] for shift in (-1, 0, 1, 2)]
+    values = [v[base + shift] - level for shift in (-1, 0, 1, 2)]
+
+    def cubic_at(time):
+        total = 0.0
+        for own, (time_own, value) in enumerate(zip(points, values)):
+            term = value
+            for other, time_other in enumerate(points):
+                if other != own:
+                    term = term * (time - time_other) / (time_own - time_other)
+            total = total + term
+        return total
+
+    # bisection, since the cubic is below the level at one sample and at or above it at the next
+    low, high = points[1].copy(), points[2].copy()
+    for _ in range(60):
+        middle = (low + high) / 2
+        below = cubic_at(middle) < 0
+        low = np.where(below, middle, low)
+        high = np.where(below, high, middle)
+    found[inner] = (low + high) / 2
+    return found
 
 
 def _final_reference_edges(t, ref, vdd, cycles):

@@ -452,6 +452,27 @@ def test_drift_report_takes_the_largest_size_in_either_order(values, worst, caps
         dco_codes.Drifts().report()
 
 
+@pytest.mark.parametrize("errors", [[1.0, 7.5, 2.0], [7.5, 2.0, 1.0]])
+def test_largest_drift_error_in_either_order(errors):
+    drifts = dco_codes.Drifts()
+    dwells = [dco_codes.Dwell(0, code, 0, settle=1e-10, window=1e-10) for code in range(3)]
+    drifts.add("run", dwells, [(1.0, error) for error in errors])
+    assert drifts.largest_error() == 7.5
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.Drifts().largest_error()
+
+
+def test_dwell_drift_of_a_coarsely_sampled_ring():
+    # outputs with curvature at their crossings, at 60 points a period
+    t = np.arange(0, 2.6e-9, 3.3e-12)
+    phase = 5e9 * (t + 0.5 * 20.0 * 1e3 * t ** 2)
+    angles = [2 * np.pi * (phase - index / 10) for index in range(5)]
+    signals = [np.sin(angle) * (1 + 0.6 * np.sin(angle)) for angle in angles]
+    dwells = [dco_codes.Dwell(3, 31, 127, settle=1.2e-9, window=1.2e-9)]
+    value, error = dco_codes.dwell_drifts(t, signals, dwells)[0]
+    assert value == pytest.approx(20.0, abs=2.0) and error < 2.0
+
+
 def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
     path = tmp_path / "dco.sp"
     path.write_text(DCO_TEXT)

@@ -58,6 +58,7 @@ def test_crossings_interpolates_on_an_uneven_grid():
     assert np.allclose(measure.crossings(t, v, 0.175, "rise"), [2e-12], atol=1e-18)
 
 
+@pytest.mark.parametrize("cubic", [False, True])
 @pytest.mark.parametrize("t, v, edge", [
     ([0, 1, 2], [0, 1, 0], "up"),
     ([0, 1, 2], [0, 1], "rise"),
@@ -65,9 +66,40 @@ def test_crossings_interpolates_on_an_uneven_grid():
     ([0, 1, 2], [0, np.nan, 0], "rise"),
     ([0], [0], "rise"),
 ])
-def test_crossings_rejects_bad_input(t, v, edge):
+def test_crossings_rejects_bad_input(t, v, edge, cubic):
     with pytest.raises(ValueError):
-        measure.crossings(t, v, 0.5, edge)
+        measure.crossings(t, v, 0.5, edge, cubic)
+
+
+def lopsided(t, frequency):
+    """A wave that crosses zero rising at every whole cycle and falling at every half, with curvature there."""
+    phase = 2 * np.pi * frequency * t
+    return np.sin(phase) * (1 + 0.6 * np.sin(phase))
+
+
+def test_cubic_crossings_known_answer_on_a_coarse_grid():
+    t = 1.1e-12 + np.arange(0, 2e-9, 5.3e-12)
+    v = lopsided(t, 5e9)
+    for edge, expected in (("rise", np.arange(1, 10) * 200e-12), ("fall", np.arange(10) * 200e-12 + 100e-12)):
+        cubic = measure.crossings(t, v, 0.0, edge, cubic=True)
+        linear = measure.crossings(t, v, 0.0, edge)
+        assert np.abs(cubic - expected).max() < 5e-15
+        assert np.abs(linear - expected).max() > 50e-15
+
+
+def test_cubic_crossings_on_an_uneven_grid():
+    random = np.random.default_rng(5)
+    t = np.cumsum(random.uniform(1e-12, 6e-12, 400))
+    found = measure.crossings(t, lopsided(t, 5e9), 0.0, "fall", cubic=True)
+    expected = (np.arange(found.size) + 0.5) * 200e-12
+    expected = expected[expected > t[0]][:found.size]
+    assert np.abs(found - expected).max() < 10e-15
+
+
+def test_cubic_crossing_at_either_end_is_linear():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.crossings(t, np.array([-1.0, 1.0, 2.5, 2.0]), 0.0, "rise", cubic=True) == pytest.approx([0.5])
+    assert measure.crossings(t, np.array([2.0, 2.5, 1.0, -1.0]), 0.0, "fall", cubic=True) == pytest.approx([2.5])
 
 
 # lock error
@@ -477,6 +509,19 @@ def test_drift_of_a_linear_chirp(rate):
     kinds = [chirp_edges(4.8e9, rate, 3e-9, phase) for phase in (0.0, 0.1, 0.35, 0.6)]
     drift, error = measure.frequency_drift(kinds, 0.5e-9, 2.5e-9)
     assert drift == pytest.approx(rate, rel=0.02) and error < 0.01 * abs(rate)
+
+
+@pytest.mark.parametrize("rate", [30.0, -30.0])
+def test_drift_of_a_coarsely_sampled_ring_needs_cubic_crossings(rate):
+    t = 0.7e-12 + np.arange(0, 2.6e-9, 5.3e-12)
+    shifts = np.arange(10) / 20
+    phase = 5e9 * (t + 0.5 * rate * 1e3 * t ** 2)
+    waves = [lopsided(phase / 5e9 - shift / 5e9, 5e9) for shift in shifts]
+    cubic = [measure.crossings(t, wave, 0.0, "rise", cubic=True) for wave in waves]
+    linear = [measure.crossings(t, wave, 0.0, "rise") for wave in waves]
+    drift, error = measure.frequency_drift(cubic, 0.3e-9, 2.5e-9)
+    assert drift == pytest.approx(rate, abs=3.0) and error < 3.0
+    assert measure.frequency_drift(linear, 0.3e-9, 2.5e-9)[1] > 10.0
 
 
 def test_steady_ring_has_no_drift():
