@@ -304,7 +304,7 @@ def first_settle(range_code):
     return SLOW_START if range_code == 0 else START
 KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
 HELD = """vsupply vdd 0 {vsup}
-* Hold the nodes at the DC operating point that a sweep of range0 found, while the operating point is
+* Hold the nodes at the DC operating point that a sweep found, while the operating point is
 * solved, and set the balanced ring going with a 1 fC differential pulse.
 .options klu"""
 
@@ -613,12 +613,15 @@ def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=F
 
 
 OP_FAILED = ("source stepping failed", "transient op failed")
-SWEEPS = ("range0", "temp")
+# The sweep from 27 C comes first. At ff and at SS -40 C the sweep of range0 fails for some codes (range 1,
+# and the top code of range 0), and source stepping takes about 0.55 CPU minutes to give up, against about
+# 0.015 CPU minutes for either sweep that succeeds.
+SWEEPS = ("temp", "range0")
 
 
 def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False, nodes=None):
     """Node voltages of the DC operating point at the dwell's code, followed by a sweep from a point that
-    Newton finds: from the other level of range0, or else from 27 C."""
+    Newton finds: from 27 C, or else from the other level of range0."""
     folder = Path(folder)
     failures = []
     for kind in SWEEPS:

@@ -492,6 +492,39 @@ def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
         dco_codes.sweep_deck(header, [path], low, "sweep", kind="supply")
 
 
+@pytest.mark.parametrize("failing, used", [((), ".dc temp"), ((".dc temp",), ".dc vrange0")])
+def test_operating_point_sweeps_from_27_c_first(tmp_path, monkeypatch, failing, used):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    header = tmp_path / "h.sp"
+    header.write_text(".param vdd=0.7\n.temp -40\n")
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if any(text in deck for text in failing):
+            raise dco_codes.spice.SpiceError(f"{name}.sp: ngspice exit 1: Warning: source stepping failed")
+        Path(folder, "sweep.raw").write_text("raw")
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    monkeypatch.setattr(dco_codes, "final_voltages", lambda raw: {"xdco.vbn": 0.35})
+    state = dco_codes.operating_point(tmp_path, header, [path], dco_codes.Dwell(1, 29, 127))
+    assert state == {"xdco.vbn": 0.35}
+    assert ".dc temp" in decks[0] and used in decks[-1] and len(decks) == len(failing) + 1
+
+
+def test_operating_point_without_a_sweep_that_runs_fails(tmp_path, monkeypatch):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    header = tmp_path / "h.sp"
+    header.write_text(".param vdd=0.7\n.temp -40\n")
+
+    def run(deck, folder, name):
+        raise dco_codes.spice.SpiceError(f"{name}.sp: ngspice exit 1: Warning: source stepping failed")
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    with pytest.raises(dco_codes.RunError, match="no sweep"):
+        dco_codes.operating_point(tmp_path, header, [path], dco_codes.Dwell(1, 29, 127))
+
+
 def test_settled_run_without_an_operating_point_holds_the_swept_one(tmp_path, monkeypatch):
     path = tmp_path / "dco.sp"
     path.write_text(DCO_TEXT)
