@@ -47,6 +47,12 @@ node at the last point with ``.ic`` and starts again (``operating_point`` in ``d
 CPU minutes). The stepped deck's power-up start is kept for the divider bench, which calls it with
 ``bias_fast`` left out.
 
+Since the fine bench's band at ff moved to range 1, the sweep of ``range0`` has to start there from range
+0, whose operating point fails, and it failed for the top code of range 0 as well. Source stepping took
+0.53 to 0.62 CPU minutes to give up each time, while a ``.dc`` sweep of temperature from 27 °C to the
+corner's temperature found the point in 0.01 to 0.05 CPU minutes at every code that needed one. The
+temperature sweep therefore comes first, and the sweep of ``range0`` is kept behind it.
+
 After the pulse the frequency rings for a few periods while the swing builds up. At the lowest code of
 range 0 at ss the drift over a 1.2 ns window falls from −65 700 ppm/ns at 1.2 ns to −81 at 2.8 ns and
 stays within its error (about 20 ppm/ns) from 3.2 ns. At tt the same code gave +135 ppm/ns at 1.2 ns and

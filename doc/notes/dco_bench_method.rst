@@ -18,9 +18,9 @@ A transient for every code would cost far too much, so one transient steps throu
 Each code is held for a settle time and then a measurement window, and the code bits step with 20 ps edges
 at the start of a dwell (``benches/dco_steps.sp``, filled by ``dco_codes.py``). Every run starts from the
 DC operating point of its first code, with the bias filters charged, and a 1 fC differential pulse sets
-the ring going (see the note on the cold start). The first dwell settles for 1.2 ns, or 3.5 ns in range 0.
-The differential output of all five stages is written, and their zero crossings are found by linear
-interpolation. Rising and falling
+the ring going (see the note on the cold start). The first dwell settles for 1.2 ns, or 3.5 ns in range 0
+(longer in ``dco_push``, see Pushing). The differential output of all five stages is written, and their
+zero crossings are found by linear interpolation (cubic for the drift, see Drift). Rising and falling
 crossings of each stage are ten kinds of edge. Each kind gives whole periods of its own, so unequal stage
 delays do not bias the mean. Without mismatch the differential outputs have a 50 % duty cycle, and
 ``dco_tune`` and ``dco_push`` take the rising and falling edges of a stage together as half periods, which
@@ -102,9 +102,18 @@ Pushing
 
 ``dco_push`` runs the lowest code (range 0, coarse 0, fine 0) and the highest code (range 3, coarse 31,
 fine 127) at 0.99, 1 and 1.01 times the corner supply, with the code levels on the same supply. Each run
-starts from its own DC operating point with ``bias_fast`` low, so each supply has its own settled bias,
-and is measured over 1.2 ns, whose two halves must agree within 0.02 %. The figure is the largest change,
-either side of nominal and at either end, in percent of frequency for 1 % of supply.
+starts from its own DC operating point with ``bias_fast`` high, so each supply has its own bias, where the
+filters of a ring in lock have settled (see the note on the cold start). It is measured over 1.2 ns, whose
+two halves must agree within 0.02 %. The figure is the largest change, either side of nominal and at
+either end, in percent of frequency for 1 % of supply.
+
+After the pulse the period of the top code rings, with a cycle of about 0.85 ns at ss, and the bottom code
+of range 0 relaxes while its swing builds up. The bench therefore settles the top code for 2.4 ns and the
+bottom code for 4.5 ns, longer than the first dwells of the other benches. In one-off runs at ss (one
+dwell, nominal supply) the drift over a 1.2 ns window of the top code read +21.6 ppm/ns from 1.2 ns,
++1.0 from 2.0 ns and −0.3 from 2.4 ns at 2.5 ps, and +34.7, +0.9 and −0.3 at 1.25 ps. The bottom code
+read −14.5 ppm/ns from 3.3 ns, −8.4 from 3.7 ns and −1.9 from 4.5 ns at 5 ps. These runs come from a
+driver of ``run_stepped`` on the tree of commit 6355109, read with the cubic crossings below.
 
 Drift
 -----
@@ -115,20 +124,33 @@ a whole period of one crossing kind, and all kinds share the line. A window with
 periods uses the half periods of a ring without mismatch instead, and a window with fewer than two
 readings fails the run. ``drift_ppm_per_ns`` is the largest drift in size over all windows of the bench,
 with ``drift_window_ns`` its window and ``longest_window_ns`` the longest window of the bench.
+``dco_push`` also prints ``drift_error_ppm_per_ns``, the largest standard error of its windows.
 
-The error depends on the window. Over the 1.2 ns windows of ``dco_push`` it is about 15 ppm/ns, but a
-window of under one period, as in ``dco_tune``, gives only a handful of readings over a fraction of a
-period, and its error is several hundred to a few thousand ppm/ns. In those windows the period is also
-still relaxing from the code step, by up to a tenth of a coarse unit, which the drift shows.
+The drift takes its crossings from the cubic through the two samples on either side of each crossing. A
+straight line between two samples misplaces a crossing by an amount that depends on where the samples fall
+on the cycle. In the pushing runs of commit 6355109 at ff (top code, 2.5 ps, 42 steps a period) that
+scattered the periods by about ±30 fs (300 ppm) in a pattern that repeats every three cycles, and the
+three 1.2 ns windows read −15.5 to +20.3 ppm/ns with errors of 52 to 56 ppm/ns. The cubic leaves about 1
+fs, and the same three runs read −6.4 to −3.2 ppm/ns with errors of about 3. Periods and kicks still come
+from the straight line, since a mean over a whole window averages the scatter out.
 
 A ring that is measured in the state it means should move by less than a tenth of one fine step over a
-window. The smallest fine step from the tuning bench's runs is 577.1 ppm (ss, the 4.8 GHz band, against 757
-ppm at tt), and the longest windows are 0.657 ns in ``dco_tune`` (range 0 at tt), 0.6 ns in ``dco_fine``
-(its probes) and 1.2 ns in ``dco_push``. That gives bounds of 87.8, 96.2 and 48.1 ppm/ns. The pushing bench
-meets its bound at tt (17.8) and ss (25.5), and at ff reads 88.5 ppm/ns with an error of 48.8 at its highest
-code. The tuning bench reads 24 604 (tt) and 11 053 ppm/ns (ss), and the fine bench 7484 (tt) and 3853
-ppm/ns (ff), in windows of under one period whose error alone is about 1000 ppm/ns, so their windows cannot
-show that bound.
+window. The smallest fine step of the tuning runs in the CPU table below is 577.1 ppm (ss, the 4.8 GHz
+band, against 757 at tt and 1026.7 at ff), so over the 1.2 ns windows of ``dco_push`` the drift must stay
+under 48.1 ppm/ns. The pushing runs of the same table read, in ppm/ns:
+
+======  =========  ===============  ==========================================
+Corner  Drift      Largest error    Window of the largest drift
+======  =========  ===============  ==========================================
+tt      1.24       0.79             bottom code, 1.01 of the supply
+ss      1.87       0.27             bottom code, nominal supply
+ff      3.32       3.04             top code, 0.99 of the supply
+======  =========  ===============  ==========================================
+
+The windows of ``dco_tune`` (under one period) and ``dco_fine`` (0.6 ns in the probes, 1.4 periods in the
+seeds) hold only a handful of readings, and their period is still relaxing from the code step, by up to a
+tenth of a coarse unit. Their figures (tuning 23 714, 10 759 and 47 264 ppm/ns, fine 7505, 5201 and 1398
+ppm/ns at tt, ss and ff) show that relaxation and cannot show the bound.
 
 CPU time
 --------
@@ -137,19 +159,19 @@ ngspice spends about 7 ms of CPU time a step on the DCO deck, and it runs at its
 the time, so the CPU time of a run is its simulated time over its step. The carry grid is the exception.
 It costs about four steps a spacing, which doubles a seed run (0.25 to about 0.45 CPU minutes at tt).
 The table gives the CPU minutes that the benches print (``cpu_min``), from
-``signoff sim signoff/txpll.toml BENCH --corner C`` at commit 30438de on the bias of merge commit 7dcd70a,
-on this machine with four other designers' runs beside it. The clean-clone sign-off run of commit 6804c85
-on the same machine took 8.7, 9.4 and 8.2 minutes for ``dco_tune``, 10.6, 9.5 and 16.0 for ``dco_fine``
-and 1.9, 1.7 and 2.9 for ``dco_push``.
+``signoff sim signoff/txpll.toml BENCH --corner C`` at commit 1a36f8f, three at a time on this machine
+beside other runs.
 
 =============  =====  =====  =====
 Bench          tt     ss     ff
 =============  =====  =====  =====
-``dco_tune``   4.45   6.02   @TF@
-``dco_fine``   9.71          17.80
-``dco_push``   0.68   0.45   1.02
+``dco_tune``   4.45   4.68   4.98
+``dco_fine``   9.28   8.05   13.27
+``dco_push``   0.78   0.61   1.12
 =============  =====  =====  =====
 
-The fine bench was not run at ss on this bias. At ff it spends its extra time on 13 seeds whose operating
-point needs a sweep (0.08 CPU minutes each) and on 5 seeds that run too fast for the nominal step or grid
-and are run again.
+At ff the fine bench runs 5 of its 20 seeds again (1, 10, 13, 17 and 20), whose shortest periods are 9 to
+23 % under the nominal one at fine 127, too short for the nominal step or carry grid. Eleven of its seed
+runs also need an operating-point sweep. With the sweep of ``range0`` first, which fails there after about
+0.5 CPU minutes, the same bench took 17.97 CPU minutes at commit 9426835, and the tuning bench 5.93 (ss)
+and 6.26 (ff), with the same figures.

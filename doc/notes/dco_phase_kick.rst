@@ -23,17 +23,17 @@ reads the period about 0.3 % long, which is 0.6 ps over the three periods that t
 
 The seed runs now hold at least 200 steps a period from a quarter period before the window of 63 to the
 end of the window of 64 (see the bench method note), and the seed with the largest kick is run again on a
-grid of half the spacing. The runs below are ``signoff sim signoff/txpll.toml dco_fine --corner C`` on the
-bias with its own filter charging paths (merge commit 7dcd70a, benches at commit 30438de), and each
-covers 20 seeds.
+grid of half the spacing. The runs below are ``signoff sim signoff/txpll.toml dco_fine --corner C`` at
+commit 1a36f8f, with every local net at 0.15 fF or more, and each covers 20 seeds.
 
 ======  ==========  =========  ===============  =================
 Corner  Worst seed  Kick (ps)  Steps a period   Kick at half the
                                over the carry   spacing (ps)
 ======  ==========  =========  ===============  =================
-tt      18          +0.642     214              +0.637 (428)
-ff      4           +1.733     218              +1.725 (435)
+tt      18          +0.641     214              +0.637 (435)
+ss      12          −0.100     215              −0.100 (432)
+ff      4           +1.778     218              +1.781 (440)
 ======  ==========  =========  ===============  =================
 
-At ff the other seeds lie between −1.00 and +1.59 ps. The kick now moves by under 0.01 ps when the
-spacing is halved, so the step no longer decides the figure.
+At ff the other seeds lie between −1.015 and +1.621 ps, so the kick meets the 2 ps limit with 0.22 ps to
+spare. The kick moves by under 0.01 ps when the spacing is halved, so the step no longer decides the figure.
