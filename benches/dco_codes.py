@@ -495,9 +495,8 @@ def dwell_drifts(t, signals, dwells, half=False):
     enough of them. A window under two periods long falls back to the half periods of a ring without
     mismatch (with half set), and fails otherwise.
 
-    The crossings come from cubic interpolation. Linear interpolation at 40 steps a period scatters the
-    period readings by about 300 ppm in a pattern that beats with the step, which read as up to 50 ppm/ns
-    of drift over a 1.2 ns window.
+    The crossings come from cubic interpolation, since the scatter of linear ones at 40 steps a period read
+    as up to 50 ppm/ns of drift over a 1.2 ns window.
     """
     kinds = crossing_kinds(t, signals, cubic=True)
     found = []
