@@ -304,7 +304,7 @@ def first_settle(range_code):
     return SLOW_START if range_code == 0 else START
 KICK = "ikick outn outp pulse(0 50u 10p 5p 5p 15p)"
 HELD = """vsupply vdd 0 {vsup}
-* Hold the nodes at the DC operating point that a sweep of range0 found, while the operating point is
+* Hold the nodes at the DC operating point that a sweep found, while the operating point is
 * solved, and set the balanced ring going with a 1 fC differential pulse.
 .options klu"""
 
@@ -416,10 +416,10 @@ def stage_signals(path):
     return t, signals
 
 
-def crossing_kinds(t, signals):
+def crossing_kinds(t, signals, cubic=False):
     """Zero crossings of every stage output, rising and falling apart: ten kinds for five stages."""
     try:
-        return [measure.crossings(t, signal, 0.0, edge) for signal in signals for edge in measure.EDGES]
+        return [measure.crossings(t, signal, 0.0, edge, cubic) for signal in signals for edge in measure.EDGES]
     except ValueError as error:
         raise RunError(str(error)) from None
 
@@ -494,8 +494,11 @@ def dwell_drifts(t, signals, dwells, half=False):
     Whole periods of every crossing kind hold under any duty cycle, so they are used wherever a window has
     enough of them. A window under two periods long falls back to the half periods of a ring without
     mismatch (with half set), and fails otherwise.
+
+    The crossings come from cubic interpolation, since the scatter of linear ones at 40 steps a period read
+    as up to 50 ppm/ns of drift over a 1.2 ns window.
     """
-    kinds = crossing_kinds(t, signals)
+    kinds = crossing_kinds(t, signals, cubic=True)
     found = []
     for _, start, stop in dwell_times(dwells):
         try:
@@ -517,6 +520,12 @@ class Drifts(list):
                 what += f" dither {dwell.dither} vctrl {dwell.offset * 1e3:+.0f} mV"
             self.append((what, stop - start, value, error))
             print(f"# drift {value:+.1f} ppm/ns (error {error:.1f}) over {(stop - start) * 1e9:.3f} ns, {what}")
+
+    def largest_error(self):
+        """Largest standard error (ppm a ns) of any window's drift."""
+        if not self:
+            raise RunError("no measuring window, so no drift")
+        return max(item[3] for item in self)
 
     def report(self):
         if not self:
@@ -603,12 +612,15 @@ def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=F
 
 
 OP_FAILED = ("source stepping failed", "transient op failed")
-SWEEPS = ("range0", "temp")
+# The sweep from 27 C comes first. At ff and at SS -40 C the sweep of range0 fails for some codes (range 1,
+# and the top code of range 0), and source stepping takes about 0.55 CPU minutes to give up, against about
+# 0.015 CPU minutes for either sweep that succeeds.
+SWEEPS = ("temp", "range0")
 
 
 def operating_point(folder, header, netlists, dwell, supply=1.0, load=LOAD, bias_fast=False, nodes=None):
     """Node voltages of the DC operating point at the dwell's code, followed by a sweep from a point that
-    Newton finds: from the other level of range0, or else from 27 C."""
+    Newton finds: from 27 C, or else from the other level of range0."""
     folder = Path(folder)
     failures = []
     for kind in SWEEPS:

@@ -452,6 +452,27 @@ def test_drift_report_takes_the_largest_size_in_either_order(values, worst, caps
         dco_codes.Drifts().report()
 
 
+@pytest.mark.parametrize("errors", [[1.0, 7.5, 2.0], [7.5, 2.0, 1.0]])
+def test_largest_drift_error_in_either_order(errors):
+    drifts = dco_codes.Drifts()
+    dwells = [dco_codes.Dwell(0, code, 0, settle=1e-10, window=1e-10) for code in range(3)]
+    drifts.add("run", dwells, [(1.0, error) for error in errors])
+    assert drifts.largest_error() == 7.5
+    with pytest.raises(dco_codes.RunError):
+        dco_codes.Drifts().largest_error()
+
+
+def test_dwell_drift_of_a_coarsely_sampled_ring():
+    # outputs with curvature at their crossings, at 60 points a period
+    t = np.arange(0, 2.6e-9, 3.3e-12)
+    phase = 5e9 * (t + 0.5 * 20.0 * 1e3 * t ** 2)
+    angles = [2 * np.pi * (phase - index / 10) for index in range(5)]
+    signals = [np.sin(angle) * (1 + 0.6 * np.sin(angle)) for angle in angles]
+    dwells = [dco_codes.Dwell(3, 31, 127, settle=1.2e-9, window=1.2e-9)]
+    value, error = dco_codes.dwell_drifts(t, signals, dwells)[0]
+    assert value == pytest.approx(20.0, abs=2.0) and error < 2.0
+
+
 def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
     path = tmp_path / "dco.sp"
     path.write_text(DCO_TEXT)
@@ -469,6 +490,39 @@ def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
         dco_codes.sweep_deck(header, [path], low, "sweep", kind="temp")
     with pytest.raises(ValueError):
         dco_codes.sweep_deck(header, [path], low, "sweep", kind="supply")
+
+
+@pytest.mark.parametrize("failing, used", [((), ".dc temp"), ((".dc temp",), ".dc vrange0")])
+def test_operating_point_sweeps_from_27_c_first(tmp_path, monkeypatch, failing, used):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    header = tmp_path / "h.sp"
+    header.write_text(".param vdd=0.7\n.temp -40\n")
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if any(text in deck for text in failing):
+            raise dco_codes.spice.SpiceError(f"{name}.sp: ngspice exit 1: Warning: source stepping failed")
+        Path(folder, "sweep.raw").write_text("raw")
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    monkeypatch.setattr(dco_codes, "final_voltages", lambda raw: {"xdco.vbn": 0.35})
+    state = dco_codes.operating_point(tmp_path, header, [path], dco_codes.Dwell(1, 29, 127))
+    assert state == {"xdco.vbn": 0.35}
+    assert ".dc temp" in decks[0] and used in decks[-1] and len(decks) == len(failing) + 1
+
+
+def test_operating_point_without_a_sweep_that_runs_fails(tmp_path, monkeypatch):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    header = tmp_path / "h.sp"
+    header.write_text(".param vdd=0.7\n.temp -40\n")
+
+    def run(deck, folder, name):
+        raise dco_codes.spice.SpiceError(f"{name}.sp: ngspice exit 1: Warning: source stepping failed")
+    monkeypatch.setattr(dco_codes.spice, "run", run)
+    with pytest.raises(dco_codes.RunError, match="no sweep"):
+        dco_codes.operating_point(tmp_path, header, [path], dco_codes.Dwell(1, 29, 127))
 
 
 def test_settled_run_without_an_operating_point_holds_the_swept_one(tmp_path, monkeypatch):
