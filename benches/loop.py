@@ -639,7 +639,8 @@ def check(bench, state):
     drift = closed_drift(t, ticks, closed, bits, vctrl - vrest, bench.codes, vdd)
     # vctrl as the check has it at its first edge, since the uic start knocks it off the loaded value
     vctrl_start = float(np.interp(closed[0] - period / 20, t, vctrl))
-    found = {"count_error": measure.count_between(ticks, closed[1], closed[-1], (CHECK_CYCLES - 2) * bench.ratio),
+    found = {"count_error": measure.count_between(ticks, *count_window(closed, bench.ratio),
+                                                  (CHECK_CYCLES - 2) * bench.ratio),
              "power_mw": measure.power_mw(t, supply, vdd, closed[1], closed[-1]),
              "step_correction_pct": measure.step_recovery(errors, CHECK_STEP_EDGE) * 100,
              "check_drift_ppm_per_ns": drift,
@@ -654,6 +655,19 @@ def check(bench, state):
                           "accumulator": accumulator(start), "vctrl_v": vctrl_start, "offset_s": float(errors[0]),
                           "ratio": bench.ratio, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}
     return found, response
+
+
+def count_window(references, ratio):
+    """Second and last reference edge of the check, each moved on by half a ring period, as the ends of its count.
+
+    In lock the buffered clock's edge falls within a few ps of the reference edge (4 ps after it at tt),
+    so the 30 ps step would carry one end of an unmoved window across a ring edge and count one too many.
+    """
+    references = np.asarray(references, dtype=float)
+    if references.size < 3 or np.any(np.diff(references) <= 0) or not ratio > 0:
+        raise LoopError("the count needs at least three rising reference edges and a ratio")
+    half = float(np.median(np.diff(references))) / ratio / 2
+    return references[1] + half, references[-1] + half
 
 
 def closed_drift(t, ticks, edges, bits, offset, codes, vdd):

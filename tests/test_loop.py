@@ -253,3 +253,40 @@ def test_closed_drift_takes_out_the_codes_and_vctrl():
     assert abs(loop.closed_drift(t, ticks, edges, bits, offset, codes, 0.7)) < 1
     with pytest.raises(loop.LoopError):
         loop.closed_drift(t, ticks[:20], edges, bits, offset, codes, 0.7)
+
+
+def check_ticks(ratio, lag, step, cycles=10, step_edge=3, period=1 / 300e6, corrected=0.7):
+    """Ring edges lag after each reference edge, and references with a later step that the ring has won back
+    by the share corrected from the step on."""
+    references = np.array([1e-9 + k * period + (step if k >= step_edge else 0.0) for k in range(cycles)])
+    lags = [lag if k < step_edge else lag - (1 - corrected) * step for k in range(cycles)]
+    ticks = []
+    for k in range(cycles - 1):
+        start = references[k] + lags[k]
+        spacing = (references[k + 1] + lags[k + 1] - start) / ratio
+        ticks += [start + m * spacing for m in range(ratio)]
+    ticks.append(references[-1] + lags[-1])
+    return references, np.array(sorted(ticks + [0.0, references[-1] + period]))
+
+
+def test_count_window_keeps_the_step_from_carrying_an_end_across_a_ring_edge():
+    # the tt check: buffered edges 4 ps after the reference edge, a 30 ps later reference from the fourth edge
+    references, ticks = check_ticks(16, 4e-12, 30e-12)
+    assert loop.measure.count_between(ticks, references[1], references[-1], 8 * 16) == 1
+    start, stop = loop.count_window(references, 16)
+    assert start - references[1] == pytest.approx(1 / 300e6 / 32, rel=0.01)
+    assert loop.measure.count_between(ticks, start, stop, 8 * 16) == 0
+    # one ring edge too many or too few inside the window still counts
+    assert loop.measure.count_between(np.sort(np.append(ticks, start + 1e-9)), start, stop, 8 * 16) == 1
+    assert loop.measure.count_between(np.delete(ticks, 40), start, stop, 8 * 16) == 1
+
+
+def test_count_window_at_n8_and_its_failures():
+    references, ticks = check_ticks(8, -40e-12, 30e-12)
+    assert loop.measure.count_between(ticks, *loop.count_window(references, 8), 8 * 8) == 0
+    with pytest.raises(loop.LoopError):
+        loop.count_window(references[:2], 8)
+    with pytest.raises(loop.LoopError):
+        loop.count_window(references[::-1], 8)
+    with pytest.raises(loop.LoopError):
+        loop.count_window(references, 0)
