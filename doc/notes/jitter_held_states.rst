@@ -65,7 +65,7 @@ coarse 29, fine 52 (range 1, coarse 27, fine 87 before), stopped in the held run
 state found no operating point (gmin stepping, source stepping and the transient operating point all
 failed, with singular-matrix warnings at the inner nodes of fine-bank and varactor devices), so the
 estimate gave no jitter and the bench gave no bandwidth or peaking at ff, since those take the estimate's
-detector jitter. Copies of that held deck, cut to its first four states, also failed at that state with
+detector jitter. Copies of that held deck, whole or cut to its first four states, also failed at that state with
 gmin at 1e-12, with rshunt at 1e7, with ``itl1=500`` and ``gminsteps=50``, with an ``op`` at the midpoint
 of each pair of neighbouring states before the state, and with each state's point followed by a DC sweep
 of ``range0`` from its other level (the cure of the band sweep's operating point). The deck has not been
