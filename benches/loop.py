@@ -548,23 +548,13 @@ def behavioural_accumulator(codes, frequency):
     return value
 
 
-def zero_charge_offset(table, pump_code):
-    """The pump's zero-charge point (s) at its code, from the detector run at that code where the table has one."""
-    if "pfd_offset_by_code_s" not in table:
-        return table["pfd_offset_s"]
-    found = table["pfd_offset_by_code_s"].get(str(pump_code))
-    if found is None:
-        raise LoopError(f"the table holds no detector run at pump code {pump_code}")
-    return found
-
-
 def locked_accumulator(table, codes, pump_code):
     """Accumulator at which the settling loop holds the phase at the flop's decision point.
 
     There the pump's net charge each cycle, its gain times the flop's offset less its own, holds vctrl off
     vrest, and the integral path takes back what that adds through Kvp.
     """
-    charge = table["icp_charge_a"][pump_code] * (table["flop_offset_s"] - zero_charge_offset(table, pump_code))
+    charge = table["icp_charge_a"][pump_code] * (table["flop_offset_s"] - table["pfd_offset_s"])
     shift = codes["kvp_hz_per_v"] * charge * table["f_ref_hz"] * table["r_ohm"]
     return behavioural_accumulator(codes, codes["ratio"] * table["f_ref_hz"] - shift)
 
@@ -805,7 +795,7 @@ def extra_ratios():
 def characterised(folder):
     import characterise
     corner = characterise.Corner(Path(folder) / "model", None)
-    return characterise.characterise(corner, "python3 benches/loop.py", (RATIO,) + extra_ratios(), code_offsets=True)
+    return characterise.characterise(corner, "python3 benches/loop.py", (RATIO,) + extra_ratios())
 
 
 def main():

@@ -109,8 +109,6 @@ def table_figures(table):
     print(f"# pump charge per second of phase error over its DC current, code {characterise.PUMP_CODE}, "
           "detector run")
     say("pump_charge_ratio", float(table["pump_charge_ratio"]), 4)
-    for code, value in table.get("pfd_offset_by_code_s", {}).items():
-        say(f"pump_zero_charge_code{code}_ps", float(value) * 1e12, 3)
     for run, value in table["cpu_minutes_by_run"].items():
         say(f"characterise_{run}_cpu_minutes", float(value), 3)
     say("characterise_cpu_minutes", float(table["cpu_minutes"]), 3)
@@ -244,8 +242,7 @@ def main():
     if which == "loop":
         import loop
         ratios += loop.extra_ratios()
-    table = characterise.rounded(characterise.characterise(corner, generator(corner.name), ratios,
-                                                           code_offsets=which == "loop"))
+    table = characterise.rounded(characterise.characterise(corner, generator(corner.name), ratios))
     (folder / "table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(f"table: {folder / 'table.json'}")
     table_figures(table)

@@ -64,9 +64,6 @@ DETECTOR_PERIOD = 1.2e-9
 # fb less ref of each comparison, in ps; the first one only sets the detector's state
 # The loop bench's 30 ps step drives the feedback up to 30 ps early, so the charge slope reaches that far.
 DETECTOR_OFFSETS_PS = (0, -30, -20, -14, -8, -3, -1, 1, 3, 8)
-# The zero-charge point moves later as the pump code rises (about 8 ps at code 15 at ss), so the runs at
-# the loops' own codes reach further late.
-CODE_OFFSETS_PS = (0, -14, -8, -3, 1, 3, 8, 14, 20)
 CLIP_SHARE = 0.9
 KEYS = ("corner", "vdd", "temp", "f_ref_hz", "bands", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
         "kvp_points", "icp_a", "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",
@@ -710,12 +707,12 @@ def inverted_clock(edges, period):
     return "pwl(" + " ".join(points) + ")"
 
 
-def detector_run(corner, vrest, code=PUMP_CODE, offsets_ps=DETECTOR_OFFSETS_PS, name="detector"):
+def detector_run(corner, vrest, code=PUMP_CODE):
     """Net pump charge and flop sign of each comparison, against the feedback delay at the detector inputs."""
-    folder = corner.folder / name
+    folder = corner.folder / "detector"
     data = folder / "detector.txt"
     data.unlink(missing_ok=True)
-    references, feedbacks = detector_edges(offsets_ps)
+    references, feedbacks = detector_edges(DETECTOR_OFFSETS_PS)
     icp = "\n".join(f"vicp{bit} icp{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(5))
     stop = references[-1] + DETECTOR_PERIOD * 0.75
     deck = fill("detector.sp", {"HEADER": f".include {corner.header.resolve()}", "NETLISTS": corner.includes,
@@ -796,12 +793,8 @@ def code_run(corner, bands, ratio):
             "vrest_v": float(np.mean(rest)), "drift_ppm_per_ns": drift, "window_drifts_ppm_per_ns": windows}
 
 
-def characterise(corner, generator, ratios=(RATIO,), code_offsets=False):
-    """The corner's table; ratios lists the divide ratios that get a code run, the first one anchoring the model.
-
-    With code_offsets, the detector also runs at the pump code that the band search picks at each of the
-    ratios, for the pump's zero-charge point at that code (pfd_offset_by_code_s).
-    """
+def characterise(corner, generator, ratios=(RATIO,)):
+    """The corner's table; ratios lists the divide ratios that get a code run, the first one anchoring the model."""
     begun = child_seconds()
     rloop, cripple = level_parameters(TOP.read_text())
     clock, names = [child_seconds()], []
@@ -860,28 +853,8 @@ def characterise(corner, generator, ratios=(RATIO,), code_offsets=False):
         "cpu_minutes": (child_seconds() - begun) / 60,
         "cpu_minutes_by_run": dict(zip(names, (float(b - a) / 60 for a, b in zip(clock, clock[1:])))),
     }
-    if code_offsets:
-        table["pfd_offset_by_code_s"] = {str(PUMP_CODE): pfd_offset}
-        for ratio in ratios:
-            code = search_pump_code(table, ratio)
-            if str(code) not in table["pfd_offset_by_code_s"]:
-                table["pfd_offset_by_code_s"][str(code)] = detector_run(corner, vrest, code, CODE_OFFSETS_PS,
-                                                                        f"detector_code{code}")[0]
-                clock.append(child_seconds())
-                names.append(f"detector_code{code}")
-        table["cpu_minutes"] = (child_seconds() - begun) / 60
-        table["cpu_minutes_by_run"] = dict(zip(names, (float(b - a) / 60 for a, b in zip(clock, clock[1:]))))
     check(table)
     return table
-
-
-def search_pump_code(table, ratio):
-    """Pump code that the band search picks at the ratio, on the model's DCO of this table."""
-    import linear
-    try:
-        return int(linear.logic_codes(table, ratio)["icp"])
-    except linear.LoopError as error:
-        raise CharacterisationError(str(error)) from None
 
 
 def largest_magnitude(values):

@@ -290,12 +290,3 @@ def test_count_window_at_n8_and_its_failures():
         loop.count_window(references[::-1], 8)
     with pytest.raises(loop.LoopError):
         loop.count_window(references, 0)
-
-
-def test_zero_charge_offset_follows_the_pump_code():
-    table = {"pfd_offset_s": 0.8e-12, "pfd_offset_by_code_s": {"6": 0.8e-12, "15": 8.1e-12}}
-    assert loop.zero_charge_offset(table, 15) == 8.1e-12
-    assert loop.zero_charge_offset(table, 6) == 0.8e-12
-    with pytest.raises(loop.LoopError):
-        loop.zero_charge_offset(table, 8)
-    assert loop.zero_charge_offset({"pfd_offset_s": 0.8e-12}, 15) == 0.8e-12
