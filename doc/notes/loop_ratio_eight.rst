@@ -41,8 +41,8 @@ The settling run starts at the accumulator where the pump's net charge at the fl
 vctrl off vrest, and that charge uses the pump's zero-charge point at code 6 for every pump code. The
 zero-charge point moves later as the code rises (note "Charge pump offset from charge sharing"), and the
 N = 8 loop runs at code 15. The detector runs of the loop bench's characterisation at ss (tree of commit 81a4022,
-below), at the table's vrest, gave these points. Separate runs with four
-comparisons in a row at each offset they were 1.07, 1.83 and 8.15 ps, so the point does not come from the
+below), at the table's vrest, gave these points. In separate runs with four
+comparisons in a row at each offset, they were 1.07, 1.83 and 8.15 ps, so the point does not come from the
 order of the comparisons.
 
 =========== ============================
