@@ -178,6 +178,14 @@ acquisition gain comes back, and the second lock at cycle 514 holds. The model m
 the model. One lock window of grace for one-sided windows after lock, as after a coarse hop, would
 remove it.
 
+The same loss of lock shows in the logic bench with these tables (``signoff sim signoff/txpll.toml logic
+--corner tt`` on the tree of commit 4348a77, 1.99 CPU minutes). Its ``lock_ss`` case at N = 8 and its
+``new_ratio`` case lose lock about 140 cycles after the first lock, and each then counts the wrong number
+of feedback edges over its held window, which is four of its five failed checks. The fifth is ``lock_ff``
+at N = 15, where the search leaves the fine code at 34, 30 codes from 64 against 29.3 allowed, because a
+coarse unit near the top of range 1 at ff is about 60 fine codes wide. With the tables committed before,
+the same bench and model passed every check.
+
 The tt table of the run on the tree of commit 6355109 gave 2.57 µs (N = 15) with two such losses,
 because its dither step was 1.42 MHz against a fine step of 3.84 MHz (note "Traps of the model's block
 runs"). With the dither step set to the fine step, the same table gives 0.863 µs at that case.
