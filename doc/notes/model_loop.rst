@@ -183,7 +183,7 @@ The same loss of lock shows in the logic bench with these tables (``signoff sim 
 ``new_ratio`` case lose lock about 140 cycles after the first lock, and each then counts the wrong number
 of feedback edges over its held window, which is four of its five failed checks. The fifth is ``lock_ff``
 at N = 15, where the search leaves the fine code at 34, 30 codes from 64 against 29.3 allowed, because a
-coarse unit near the top of range 1 at ff is about 60 fine codes wide. With the tables committed before,
+coarse units near the top of range 1 at ff are 50 to 53 fine codes wide. With the tables committed before,
 the same bench and model passed every check.
 
 The tt table of the run on the tree of commit 6355109 gave 2.57 µs (N = 15) with two such losses,
