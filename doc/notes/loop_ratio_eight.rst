@@ -64,3 +64,7 @@ code 15 is 0.97 of the DC current against 1.11 at code 6, which explains about a
 bench is back on the code 6 point. A walk of 0.57 code at the tracking step takes about 580 cycles, or
 some 20 more CPU minutes of settling, which the CI budget does not allow, so the N = 8 loop still ends
 before the decision point.
+
+The run on the tree of commit 4348a77 (``signoff sim signoff/txpll.toml loop --corner ss``, 23.5 CPU
+minutes, figures in the note "Closed loop in two runs") gave ``n8_sign_flips`` 0 and
+``n8_lock_error_ps`` 2.99 again, so the row ``lock_signs`` is met at N = 16 only.

@@ -94,20 +94,56 @@ vctrl ripple of the real pump and filter through Kvp, but not what reaches the r
 bias. ``run()`` also returns the check's phase error per cycle and its start state as ``response``, which
 the model repeats for the agreement row.
 
+Results
+-------
+
+Runs: ``signoff sim signoff/txpll.toml loop --corner C --out build/work/loop-C``, tt and ff on the tree of
+commit 0a30b95 and ss on the tree of commit 4348a77, whose bench and model code are the same. The N = 8
+figures come from the second pair of runs at ss (note "Closed loop at N = 8 at the slow corner").
+
+=================================== ========= ========= =========
+Figure                              tt        ss        ff
+=================================== ========= ========= =========
+lock error, final 20 cycles (ps)    4.70      3.97      5.65
+sign changes, final 20 cycles       7         12        5
+count error, check                  0         0         0
+reference spur (dBc)                -60.3     -63.4     -57.4
+power, check (mW)                   4.36      3.63      4.79
+start offset (ps)                   -1.63     -0.93     -2.21
+model error (%)                     7.29      4.61      4.85
+start frequency error, fitted (MHz) 0.249     -0.098    -4.060
+ring drift, check (ppm/ns)          -3.82     -10.07    1.11
+ring drift, open run (ppm/ns)       6.9       -60.4     38.5
+step won back by cycle 10 (%)       70.8      79.6      104.8
+pump code                           7         8         5
+N = 8 lock error (ps)                         2.99
+N = 8 sign changes                            0
+N = 8 start offset (ps)                       -1.05
+N = 8 count error                             0
+N = 8 ring drift, check (ppm/ns)              -9.10
+N = 8 ring drift, open run (ppm/ns)           213.7
+N = 8 pump code                               15
+CPU minutes, whole bench            14.4      23.5      15.7
+=================================== ========= ========= =========
+
+The check counts ring edges from the second to the last reference edge, each moved on by half a ring
+period. In lock the buffered clock's edge falls within a few ps of the reference edge (4.3 ps after it at
+tt), so with unmoved ends the 30 ps step carried the last end across an edge, and the tt run on the tree
+of commit ae20aed counted 129 edges against 128 (``count_error`` 1) with exactly 16 ring cycles in every
+feedback period. That run gave the same figures as the one above otherwise.
+
 Run time
 --------
 
-The bench characterises its own corner first. In the run at tt (``signoff sim signoff/txpll.toml loop
---corner tt`` on the tree of commit f939d7a, with the settling margin still at 100 cycles) it took
-15.3 CPU minutes in all.
+The bench characterises its own corner first. In the tt run above it took 14.4 CPU minutes in all.
 
 ======================================== ============
 Stage                                    CPU minutes
 ======================================== ============
-characterisation (bands, code run,       3.12
+characterisation (bands, code run,       3.95
 pump, detector)
-settling run with its open-loop run      6.53
-transistor check with its open-loop run  4.86
+settling run with its open-loop run      5.43
+transistor check with its open-loop run  4.51
 ======================================== ============
 
 The settling run needs the 2 ps step limit (see the note on its time step). The whole deck holds 586
