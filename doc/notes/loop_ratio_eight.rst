@@ -67,4 +67,5 @@ before the decision point.
 
 The run on the tree of commit 4348a77 (``signoff sim signoff/txpll.toml loop --corner ss``, 23.5 CPU
 minutes, figures in the note "Closed loop in two runs") gave ``n8_sign_flips`` 0 and
-``n8_lock_error_ps`` 2.99 again, so the row ``lock_signs`` is met at N = 16 only.
+``n8_lock_error_ps`` 2.99 again. The row ``lock_signs`` reads the N = 16 loop (12 changes), which the N = 8
+loop would still miss.
