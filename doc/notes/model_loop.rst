@@ -179,16 +179,19 @@ against 75.10 at ss). The tracking step takes 64 to 170 cycles to walk that off,
 one-sided for two 64-cycle windows, and the detector reports a loss of lock at cycle 386. The
 acquisition gain comes back, and the second lock at cycle 514 holds. The model mirrors
 ``txpll_lock_detect`` and ``txpll_integral`` here, so this is the logic's behaviour and not a fault of
-the model. One lock window of grace for one-sided windows after lock, as after a coarse hop, would
-remove it.
+the model. The lock detector now ignores one-sided windows for four lock windows after lock, as after a
+coarse hop, and the model mirrors it (note "Control logic: failures met on the logic bench", section
+"Lock lost right after lock"). On the same tables the lock time is then 0.863, 0.863 and 1.077 µs at tt,
+ss and ff, and the loss after lock is gone.
 
 The same loss of lock shows in the logic bench with these tables (``signoff sim signoff/txpll.toml logic
 --corner tt`` on the tree of commit 4348a77, 1.99 CPU minutes). Its ``lock_ss`` case at N = 8 and its
 ``new_ratio`` case lose lock about 140 cycles after the first lock, and each then counts the wrong number
 of feedback edges over its held window, which is four of its five failed checks. The fifth is ``lock_ff``
-at N = 15, where the search leaves the fine code at 34, 30 codes from 64 against 29.3 allowed, because a
-coarse units near the top of range 1 at ff are 50 to 53 fine codes wide. With the tables committed before,
-the same bench and model passed every check.
+at N = 15, where the search leaves the fine code at 34, 30 codes from 64 against 29.3 allowed. With the
+grace after lock and the start window widened by the bow of the band (same section of that note), the
+bench passed every check on these tables (``signoff sim signoff/txpll.toml logic`` on commit 1914ae1,
+2.15 CPU minutes).
 
 The tt table of the run on the tree of commit 6355109 gave 2.57 µs (N = 15) with two such losses,
 because its dither step was 1.42 MHz against a fine step of 3.84 MHz (note "Traps of the model's block
