@@ -64,6 +64,11 @@ WHITE_BAND = (1e5, 1e7)
 READOUT_HZ = {"p": 0.98e6, "n": 1.0e6, "sum": 1.02e6}
 READOUT_Q = 1e5
 FM_SWEEP = (1e3, 1e9)
+# At ff (-40 C) some held states find no operating point, and a sweep run before the .noise in the same
+# deck does not help it. These states solve at 27 C, so a DC sweep of temperature from there to the corner
+# gives the held decks a .nodeset to start from.
+SWEEP_FROM_C = 27.0
+SWEEP_STEP_C = 2.5
 
 # Checks that refuse a broken run
 KICK_GAP = 0.15
@@ -443,6 +448,7 @@ class Run:
     folder: Path
     seconds: dict = field(default_factory=dict)
     step_limit: float = STEP_LIMITS[0]
+    nodeset: str = ""
 
 
 def prepare(table, folder, setup_=None):
@@ -540,7 +546,53 @@ def held_deck(run, table, holds, state, runs, fm):
         "PROBE": run.probe.text, "SOURCES": code_sources(run.probe.own, run.codes, bias_fast=False),
         "RLOOP": f"{linear.table_number(table, 'r_ohm'):.6g}", "CRIPPLE": f"{linear.table_number(table, 'cr_f'):.6g}",
         "DCO": instance(run.probe), "HOLDS": hold_lines(state, holds), "READOUT": readout_lines(), "FM": fm,
-        "RUNS": runs})
+        "NODESET": run.nodeset, "RUNS": runs})
+
+
+def temperature_sweep(corner_c):
+    """ngspice dc line from 27 C to the corner in steps of at most 2.5 C, the step rounded toward zero so that
+    the sweep keeps its last point."""
+    span = corner_c - SWEEP_FROM_C
+    steps = max(math.ceil(abs(span) / SWEEP_STEP_C), 1)
+    step = math.trunc(span / steps * 1e6) / 1e6 if span else 1.0
+    return f"dc temp {SWEEP_FROM_C:g} {corner_c:g} {step:.6g}"
+
+
+def nodeset_lines(path, corner_c, held):
+    """.nodeset lines of every node but the held ones and the device-internal ones, from the last point of a
+    sweep of temperature, which must end on the corner."""
+    try:
+        variables, rows = measure.read_raw(path)
+    except ValueError as error:
+        raise NoiseError(f"{error} (temperature sweep)") from None
+    if variables[0][0] != "temp-sweep" or not rows.shape[0]:
+        raise NoiseError(f"{path}: not a sweep of temperature")
+    if abs(rows[-1, 0] - corner_c) > 0.01:
+        raise NoiseError(f"{path}: the sweep ends at {rows[-1, 0]:.4g} C, not at the corner's {corner_c:g} C")
+    lines = []
+    for column, (name, kind) in enumerate(variables):
+        node = name[2:-1] if name.lower().startswith("v(") else name
+        if kind != "voltage" or "#" in node or node in held:
+            continue
+        if not math.isfinite(rows[-1, column]):
+            raise NoiseError(f"{path}: {node} = {rows[-1, column]} at the end of the sweep")
+        lines.append(f".nodeset v({node})={rows[-1, column]:.9g}")
+    if not lines:
+        raise NoiseError(f"{path}: no free node voltage")
+    return "\n".join(lines)
+
+
+def held_start(run, table, state):
+    """.nodeset lines for the held decks, from a sweep of temperature from 27 C at one held state."""
+    begun = child_seconds()
+    holds = run.probe.ring + list(run.probe.stage_bias)
+    folder = run.folder / "start"
+    (folder / "sweep.raw").unlink(missing_ok=True)
+    runs = "\n".join(["set filetype=ascii", temperature_sweep(run.setup.temp), "write sweep.raw all"])
+    spice.run(held_deck(run, table, holds, state, runs, "0"), folder, "sweep")
+    lines = nodeset_lines(folder / "sweep.raw", run.setup.temp, holds)
+    run.seconds["start"] = child_seconds() - begun
+    return lines
 
 
 def contributions(text):
@@ -942,6 +994,7 @@ def measure_corner(table, folder, setup_=None):
     """Every run of the estimate: kicks and bias steps, held states, bias FM and pump."""
     run = prepare(table, folder, setup_)
     found = impulse(run, table)
+    run.nodeset = held_start(run, table, found["states"][0])
     found["held"] = ring_noise(run, table, found["states"])
     found["bias"] = bias_noise(run, table, found["states"][0], found["gain_vbn_hz_per_v"],
                                found["gain_vbp_hz_per_v"])

@@ -355,6 +355,61 @@ def test_spectrum_file(tmp_path):
         noise.read_spectrum(path)
 
 
+@pytest.mark.parametrize("corner, steps", [(-40, 27), (25, 1), (125, 40), (0, 11)])
+def test_temperature_sweep_ends_on_the_corner(corner, steps):
+    words = noise.temperature_sweep(corner).split()
+    start, stop, step = (float(word) for word in words[2:])
+    assert words[:2] == ["dc", "temp"] and start == 27 and stop == corner
+    assert abs(step) <= 2.5 and step * (corner - 27) > 0
+    assert round((corner - 27) / step) == steps
+    last = 27 + steps * step
+    assert abs(last - corner) < 1e-4 and abs(last - 27) <= abs(corner - 27)
+
+
+def sweep_raw(columns, temps=(27.0, -6.5, -40.0)):
+    """An ASCII raw file of a DC sweep of temperature, columns [(name, kind, values)]."""
+    variables = [("temp-sweep", "temp-sweep", list(temps))] + columns
+    lines = ["Title: held", "Plotname: DC transfer characteristic", "Flags: real",
+             f"No. Variables: {len(variables)}", f"No. Points: {len(temps)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\t{kind}" for k, (name, kind, _) in enumerate(variables)]
+    lines.append("Values:")
+    for point in range(len(temps)):
+        lines.append(f" {point}\t{variables[0][2][point]:.15e}")
+        lines += [f"\t{values[point]:.15e}" for _, _, values in variables[1:]]
+    return "\n".join(lines) + "\n"
+
+
+SWEEP_COLUMNS = [("v(vctrl)", "voltage", [0.30, 0.31, 0.32]), ("v(xdco.xbias.pbias)", "voltage", [0.5, 0.45, 0.4]),
+                 ("v(outp)", "voltage", [0.6, 0.6, 0.6]), ("v(n.xdco.xfine0.n1#t)", "voltage", [0.0, 0.0, 0.0]),
+                 ("i(vsupply)", "current", [-1e-3, -2e-3, -3e-3])]
+
+
+def test_nodeset_from_the_last_point_of_the_sweep(tmp_path):
+    path = tmp_path / "sweep.raw"
+    path.write_text(sweep_raw(SWEEP_COLUMNS))
+    lines = noise.nodeset_lines(path, -40, ["outp", "outn"]).splitlines()
+    assert lines == [".nodeset v(vctrl)=0.32", ".nodeset v(xdco.xbias.pbias)=0.4"]
+
+
+@pytest.mark.parametrize("fault", ["missing", "cut", "short", "nan", "held", "frequency"])
+def test_broken_sweep_fails(tmp_path, fault):
+    columns = [list(column) for column in SWEEP_COLUMNS]
+    temps = (27.0, -6.5, -37.45) if fault == "short" else (27.0, -6.5, -40.0)
+    if fault == "nan":
+        columns[1][2] = [0.5, 0.45, math.nan]
+    text = sweep_raw([tuple(column) for column in columns], temps)
+    if fault == "frequency":
+        text = text.replace("temp-sweep\ttemp-sweep", "frequency\tfrequency")
+    if fault == "cut":
+        text = text[:len(text) - 30]
+    path = tmp_path / "sweep.raw"
+    if fault != "missing":
+        path.write_text(text)
+    held = ["outp", "vctrl", "xdco.xbias.pbias"] if fault == "held" else ["outp"]
+    with pytest.raises(noise.NoiseError):
+        noise.nodeset_lines(path, -40, held)
+
+
 # Source densities
 
 def test_resistor_and_pump_densities():

@@ -38,10 +38,13 @@ xbuffer_n oscb clk_n vddl vss clk_buf
 bsense_fm sense_fm 0 v=@FM@
 
 * KLU breaks .noise, so the sparse solver is used.
-* At ff some held states found no operating point, and one failure left every later state without one.
-* rshunt at 1e8 with gmin at 1e-10 solves all of them and moves the noise by about 1e-6.
+* At ff some held states find no operating point, and one failure leaves every later state without one.
+* rshunt at 1e8 with gmin at 1e-10 moves the noise by about 1e-6, and the .nodeset below solves them.
 .options method=trap rshunt=1e8 gmin=1e-10
 .options sparse
+
+* start of the operating points, from a sweep of temperature at the first held state
+@NODESET@
 
 .control
 @RUNS@
