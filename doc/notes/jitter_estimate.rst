@@ -205,38 +205,39 @@ Runs on the settled ring
 Each column is ``signoff sim signoff/txpll.toml model --corner C`` on the schematic netlists of commit
 9388ac3, which holds the probe band search and the ring bias with its own filter charging paths and the
 swing that grows when cold. The ring starts from its DC operating point. All figures are model
-estimates.
+estimates. At ff the estimate of that commit stopped in its held states, so the column is empty (note
+"Holding the ring for .noise", which gives the cure and the ff figures of a later run).
 
 =============================== ============ ============ ============ =========================
 Figure                          tt           ss           ff           Limit or budget
 =============================== ============ ============ ============ =========================
-``jitter_ps``                   1.64         2.67         @FFJ@        at most 5 (stretch 3.5)
-``jitter_flicker3mhz_ps``       1.87         3.18         @FF3@        assumed 1/f^3 corner
-DCO devices (ps)                1.35         2.52         @FFDCO@      1.5 with the bias
-bias and vrest (ps)             0.49         0.53         @FFBIAS@
-loop resistor (ps)              0.15         0.19         @FFR@
-charge pump (ps)                0.25         0.27         @FFP@        0.5 with the resistor
-sign quantisation (ps)          0.17         0.29         @FFS@
-delta-sigma dither (ps)         0.69         0.53         @FFD@        0.8 with the sign
-divider, PFD and flop (ps)      0.10         0.12         @FFDIV@      0.5
-reference (ps)                  0.11         0.10         @FFREF@      0.3
-ring 1/f^3 corner (kHz)         6.7          2.8          @FFC@
-DCO at 1 MHz, alone (dBc/Hz)    -82.8        -78.1        @FFPN@
-DCO at 1 MHz, with bias         -80.8        -77.6        @FFPNB@      -83 (budget)
-``ring_fom_dbc_hz``             -150.5       -146.8       @FFFOM@
-``ring_fom_bound_dbc_hz``       -165.2       -163.9       @FFB@        refused beyond
-DCO frequency (GHz)             4.843        4.928        @FFF@
-table's frequency (GHz)         4.841        4.869        @FFTF@
-DCO power (mW)                  3.98         3.29         @FFPW@
-vbn, vbp gain (GHz/V)           18.8, -28.7  16.7, -17.3  @FFG@
-dither step (MHz)               4.05         3.11         @FFDS@
-table's dither step (MHz)       23.6         35.7         @FFTDS@
-detector jitter, low (ps)       1.78         2.76         @FFLO@
-detector jitter, high (ps)      2.00         3.26         @FFHI@
-pump code at N = 16             7            7            @FFPC@
-``noise_drift_ppm_per_ns``      -0.08        -2.81        @FFDR@
-noise runs (CPU min)            1.94         2.51         @FFN@
-whole bench (CPU min)           5.13         5.45         @FFCPU@
+``jitter_ps``                   1.64         2.67         none         at most 5 (stretch 3.5)
+``jitter_flicker3mhz_ps``       1.87         3.18         none         assumed 1/f^3 corner
+DCO devices (ps)                1.35         2.52         none         1.5 with the bias
+bias and vrest (ps)             0.49         0.53         none    
+loop resistor (ps)              0.15         0.19         none 
+charge pump (ps)                0.25         0.27         none         0.5 with the resistor
+sign quantisation (ps)          0.17         0.29         none 
+delta-sigma dither (ps)         0.69         0.53         none         0.8 with the sign
+divider, PFD and flop (ps)      0.10         0.12         none         0.5
+reference (ps)                  0.11         0.10         none         0.3
+ring 1/f^3 corner (kHz)         6.7          2.8          none 
+DCO at 1 MHz, alone (dBc/Hz)    -82.8        -78.1        none  
+DCO at 1 MHz, with bias         -80.8        -77.6        none         -83 (budget)
+``ring_fom_dbc_hz``             -150.5       -146.8       none   
+``ring_fom_bound_dbc_hz``       -165.2       -163.9       none         refused beyond
+DCO frequency (GHz)             4.843        4.928        none 
+table's frequency (GHz)         4.841        4.869        none  
+DCO power (mW)                  3.98         3.29         none  
+vbn, vbp gain (GHz/V)           18.8, -28.7  16.7, -17.3  none 
+dither step (MHz)               4.05         3.11         none  
+table's dither step (MHz)       23.6         35.7         none   
+detector jitter, low (ps)       1.78         2.76         none  
+detector jitter, high (ps)      2.00         3.26         none  
+pump code at N = 16             7            7            none  
+``noise_drift_ppm_per_ns``      -0.08        -2.81        none  
+noise runs (CPU min)            1.94         2.51         none 
+whole bench (CPU min)           5.13         5.45         none   
 =============================== ============ ============ ============ =========================
 
 Every corner has a figure, within the specification's 5 ps and the stretch 3.5 ps. On the bias before
@@ -251,14 +252,14 @@ estimate's own step. The loop model's integral step came from the table, so the 
 (1.13 dB at tt) and the lock time of these runs were off with it, and at ss the model found no lock
 within 3000 cycles at N = 8, which made the bench fail every row there. The characterisation has since
 moved to the DCO's DC operating point (design note "Block runs and loop decks from the DCO's operating
-point"). @FFDRIFT@
+point"). none     
 
 Budget by source
 ~~~~~~~~~~~~~~~~
 
 The plan budgets 2.0 ps in all, of which 1.5 ps is the DCO with its bias. tt meets both with the
 simulated sources (1.64 ps, and 1.44 ps for the DCO with its bias) and the total still holds with the
-assumed flicker (1.87 ps). ss misses both, with the DCO's own devices at 2.52 ps. @FFBUDGET@
+assumed flicker (1.87 ps). ss misses both, with the DCO's own devices at 2.52 ps. none      
 
 Power pays in the DCO. Scaled in width and current at the same voltages, a ring keeps its figure of
 merit, so its phase noise falls as 1/P and its jitter term as 1/sqrt(P). The DCO draws 4.0 mW at tt
