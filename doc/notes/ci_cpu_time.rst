@@ -25,8 +25,24 @@ a quarter. The characterisation that the ``model`` bench shares took 5.4 minutes
 Fix
 ---
 
-None yet, and the item stands on ``signoff/pending`` as ``ci_cpu``. The settling run's offsets show the
-pull-in done within 20 cycles and the walk to the flop's decision point within about 100 at every corner.
-The 40 cycles after the phase step and part of the 100-cycle settling margin would save about 6 CPU
-minutes a corner on this machine, and those would have to be checked against the lock rows first. That
-is far from the 52 minutes needed.
+No bench was shortened for the budget. The clean-clone ``.ci/run`` of commit 43b6ca2 (empty HOME, 8
+cores) took 125.2 CPU minutes (user 7430 s, system 82 s) and 28.5 minutes of wall time, with
+``make loop`` running on one more core beside it. The settled start shortened the loop bench: its
+settling and check runs no longer follow a drifting ring, and each bench's characterisation replaced the
+shared one. The CPU minutes of that run, as the benches print them:
+
+=================  =======  =======  =======
+Bench              tt       ss       ff
+=================  =======  =======  =======
+``loop``           13.9     24.2     15.1
+``model``          5.52     4.60     6.88
+``dco_fine``       8.99     7.71     12.54
+``dco_tune``       4.34     4.51     4.86
+``dco_push``       0.72     0.54     1.05
+``divider``        1.16     1.09     1.22
+``pump_offset``    1.19     1.20     1.18
+``logic``          2.01, once
+=================  =======  =======  =======
+
+The loop bench at ss holds the second pair of runs at N = 8 (about 9 CPU minutes). The rest of the run
+(netlists, the integral and co-simulation benches and the unit tests) took under a minute.
