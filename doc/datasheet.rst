@@ -61,27 +61,35 @@ design notes "Ring bias redesign" and "Ring frequency falls with the tail curren
 and the attempts behind it.
 
 The table gives the margins at the code nearest 4.8 GHz, from ``python3 benches/bias_dco.py CASE --out
-FOLDER``, which starts the DCO alone, with 2 fF on each output, from the settled bias with the filter in,
-and measures five cycles. The held-bias gains are the frequency per volt of vbn and vbp with the other
-bias nets held on the filter capacitors. The crossings are SS models at −40 °C and 0.665 V (ss cold), FF
-models at 125 °C and 0.665 V (ff hot), SS models with rscale and cscale at 0.8 (ss fast passives) and FF
-models with them at 1.2 (ff slow passives). These runs are not part of the sign-off run and are made
-one case at a time.
+FOLDER`` on commit 1af35b2, whose circuits are those of the sign-off run. The bench starts the DCO alone,
+with 2 fF on each output, from the settled bias with the filter in, and measures five cycles. The held-bias
+gains are the frequency per volt of vbn and vbp with the other bias nets held on the filter capacitors.
+The crossings are SS models at −40 °C and 0.665 V (ss cold), FF models at 125 °C and 0.665 V (ff hot), SS
+models with rscale and cscale at 0.8 (ss fast passives) and FF models with them at 1.2 (ff slow passives).
+These runs are not part of the sign-off run and were made one case at a time. The CPU row is user plus
+system time of each case.
 
-======================= ======== ======== ======== ======== ======== ======== ======== ==============
-Figure                  tt       ss       ff       ss cold  ff hot   ss fast  ff slow  Target at
-                                                                     passives passives 0.665 V
-======================= ======== ======== ======== ======== ======== ======== ======== ==============
-range, coarse, fine     @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@
-frequency (GHz)         @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@
-tail current (µA)       @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@
-DCO supply current (mA) @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@
-``swing_mv``            @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    150 to 200
-``tail_vds_margin_mv``  @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    at least 80
-``pair_vds_margin_mv``  @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    at least 30
-held vbn gain (GHz/V)   @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    above 0
-held vbp gain (GHz/V)   @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    @RUN@    below 0
-======================= ======== ======== ======== ======== ======== ======== ======== ==============
+======================== ========= ========= ========= ========= ========= ========= ========= ===========
+Figure                   tt        ss        ff        ss cold   ff hot    ss fast   ff slow   Target at
+                                                                           passives  passives  0.665 V
+======================== ========= ========= ========= ========= ========= ========= ========= ===========
+range, coarse, fine      2, 27, 64 3, 28, 64 1, 29, 64 3, 26, 64 1, 29, 64 1, 25, 64 3, 29, 64
+frequency (GHz)          4.726     4.857     4.808     4.754     4.910     4.771     4.870
+tail current (µA)        790.9     711.5     776.2     819.6     649.9     710.0     808.9
+DCO supply current (mA)  5.684     4.942     5.982     5.725     4.971     5.472     5.609
+``swing_mv``             178.9     116.3     192.3     190.7     117.0     140.3     171.2     150 to 200
+``tail_vds_margin_mv``   193.9     147.5     256.3     128.4     216.5     138.5     261.0     at least 80
+``pair_vds_margin_mv``   45.23     70.35     50.64     76.46     37.07     48.84     75.37     at least 30
+held vbn gain (GHz/V)    19.36     16.87     0.917     −20.39    35.01     21.99     −39.26    above 0
+held vbp gain (GHz/V)    −30.60    −17.82    −70.29    −66.20    −13.35    −13.54    −100.3    below 0
+``vbp_filter_offset_mv`` 0.851     2.120     0.260     1.045     −1.772    −0.849    0.694     −1 to 1
+CPU (min)                0.561     0.468     0.585     0.520     0.486     0.438     0.571
+======================== ========= ========= ========= ========= ========= ========= ========= ===========
+
+``vbp_filter_offset_mv`` is vbp_filter less vbp_drive at the end of the start-up run. The bench exits
+with status 1 when vbp_filter has not come within 1 mV of vbp_drive by then, so the runs at ss, ss cold
+and ff hot exited with status 1 after printing the figures above. This stands on ``signoff/pending`` as
+``bias_filter_offset``.
 
 Two items were open in the runs of the bias work (design note "Ring bias redesign"). At 125 °C the pair
 does not steer the whole tail current within the swing, so the swing in oscillation fell under 150 mV at
@@ -176,29 +184,30 @@ The drift row ``dco_drift`` takes the largest drift of the ring over a window of
 windows are long enough to resolve it. A ring measured in the state it means moves by less than a tenth of
 one fine step over the window.
 
-The figures are from ``signoff sim signoff/txpll.toml BENCH --corner C`` in the sign-off run @RUN@.
+The figures are from ``signoff sim signoff/txpll.toml BENCH --corner C`` in the clean-clone sign-off run of
+commit 43b6ca2.
 
 ================================ ============ ============ ============ =========================
 Figure                           tt           ss           ff           Limit
 ================================ ============ ============ ============ =========================
-lowest frequency (GHz)           @RUN@        @RUN@        @RUN@        at most 2.4
-highest frequency (GHz)          @RUN@        @RUN@        @RUN@        at least 4.8
-least band overlap (%)           @RUN@        @RUN@        @RUN@        at least 20
-top code, SS −40 °C (GHz)                     @RUN@                     at least 5.04 (ours)
-bottom code, ss fast passives                 @RUN@                     at most 2.28 (ours)
+lowest frequency (GHz)           1.293        1.424        1.274        at most 2.4
+highest frequency (GHz)          6.968        5.551        9.444        at least 4.8
+least band overlap (%)           57.00        55.40        49.72        at least 20
+top code, SS −40 °C (GHz)                     5.839                     at least 5.04 (ours)
+bottom code, ss fast passives                 2.105                     at most 2.28 (ours)
 (GHz)
-controls that do not raise f     @RUN@        @RUN@        @RUN@        0 (ours)
-Kvp at the 4.8 GHz code (GHz/V)  @RUN@        @RUN@        @RUN@
-fine reversals, 20 seeds         @RUN@        @RUN@        @RUN@        0
-least fine step (LSB)            @RUN@        @RUN@        @RUN@
-phase kick, 63 to 64 (ps)        @RUN@        @RUN@        @RUN@        at most 2 (ours)
-same seed on the half grid (ps)  @RUN@        @RUN@        @RUN@
-pushing (%/%)                    @RUN@        @RUN@        @RUN@        at most 0.5
-``dco_drift`` (ppm/ns)           @RUN@        @RUN@        @RUN@        a tenth of a fine step
+controls that do not raise f     0            0            0            0 (ours)
+Kvp at the 4.8 GHz code (GHz/V)  0.944        0.810        1.217
+fine reversals, 20 seeds         0            0            0            0
+least fine step (LSB)            0.632        0.736        0.448
+phase kick, 63 to 64 (ps)        0.641        0.100        1.778        at most 2 (ours)
+same seed on the half grid (ps)  0.637        0.100        1.781
+pushing (%/%)                    0.154        0.0927       0.216        at most 0.5
+``dco_drift`` (ppm/ns)           1.24         1.87         3.32         a tenth of a fine step
                                                                         over the window (ours)
-CPU, dco_tune (min)              @RUN@        @RUN@        @RUN@
-CPU, dco_fine (min)              @RUN@        @RUN@        @RUN@
-CPU, dco_push (min)              @RUN@        @RUN@        @RUN@
+CPU, dco_tune (min)              4.34         4.51         4.86
+CPU, dco_fine (min)              8.99         7.71         12.54
+CPU, dco_push (min)              0.72         0.54         1.05
 ================================ ============ ============ ============ =========================
 
 Sign table
@@ -323,14 +332,15 @@ tracking entry, the acquisition time-out, a held band that cannot reach a new ra
 timer, a slow drift through a coarse hop, and the plant held beyond either rail. All cases but
 ``lock_tt_full_windows`` scale the count windows through WINDOW to keep the bench short.
 
-The figures are from ``signoff sim signoff/txpll.toml logic`` in the sign-off run @RUN@.
+The figures are from ``signoff sim signoff/txpll.toml logic`` in the clean-clone sign-off run of commit
+43b6ca2.
 
 =============================== ========== ======
 Figure                          Value      Limit
 =============================== ========== ======
-``failures``                    @RUN@      0
-``reset_unknowns``              @RUN@      0
-CPU of the bench (min)          @RUN@
+``failures``                    0          0
+``reset_unknowns``              0          0
+CPU of the bench (min)          2.01
 =============================== ========== ======
 
 Proportional path
@@ -348,17 +358,18 @@ input to rise wins, and a latch behind two inverters holds ``early`` until the n
 takes up and dn through equal inverters, and its two steering switches centre its zero-charge point on
 the flop's decision. The ``pump_offset`` bench finds both points by a short search, with the detector,
 flop and pump at code 6 and the output held at vrest. The corner columns are from ``signoff sim
-signoff/txpll.toml pump_offset --corner C`` in the sign-off run @RUN@. The crossing columns are runs of
-their own, ``--corner ss --at temp=-40`` and ``--corner ff --at temp=125 --at vdd=0.665``.
+signoff/txpll.toml pump_offset --corner C`` in the clean-clone sign-off run of commit 43b6ca2. The
+crossing columns are runs of their own on commit 1af35b2, ``--corner ss --at temp=-40 --at vdd=0.665``
+and ``--corner ff --at temp=125 --at vdd=0.665``. The CPU row counts the ngspice runs only.
 
 ==================================== ======= ======= ======= =========== =========== ==============
-Figure                               tt      ss      ff      SS −40 °C   FF 125 °C,  Limit
-                                                                         0.665 V
+Figure                               tt      ss      ff      SS −40 °C,  FF 125 °C,  Limit
+                                                             0.665 V     0.665 V
 ==================================== ======= ======= ======= =========== =========== ==============
-``zero_charge_offset_ps``            @RUN@   @RUN@   @RUN@   @RUN@       @RUN@       −3 to 3 (ours)
-flop decision, fb − ref (ps)         @RUN@   @RUN@   @RUN@   @RUN@       @RUN@
-``flop_offset_ps``                   @RUN@   @RUN@   @RUN@   @RUN@       @RUN@       −2 to 2 (ours)
-CPU of the bench (min)               @RUN@   @RUN@   @RUN@   @RUN@       @RUN@
+``zero_charge_offset_ps``            −1.289  0.997   −1.724  −1.778      2.092       −3 to 3 (ours)
+flop decision, fb − ref (ps)         0.094   0.114   0.094   0.096       0.093
+``flop_offset_ps``                   1.382   −0.883  1.818   1.874       −1.999      −2 to 2 (ours)
+ngspice CPU (min)                    1.19    1.20    1.18    1.22        1.22
 ==================================== ======= ======= ======= =========== =========== ==============
 
 The bench runs nominal devices only. A loop over fixed mismatch seeds, which the design review asks for
@@ -401,67 +412,92 @@ jitter. Power is the IP's own supply from the second to the tenth reference edge
 and the logic runs in Icarus, so its power is not counted. ``check_drift_ppm_per_ns`` is the drift of the
 transistor ring over the open-loop run before the check, with vctrl's share taken out.
 
-The table gives the ``loop`` bench (``signoff sim signoff/txpll.toml loop --corner C``) in the sign-off run
-@RUN@.
+The table gives the ``loop`` bench (``signoff sim signoff/txpll.toml loop --corner C``) in the clean-clone
+sign-off run of commit 43b6ca2. The 4.8 GHz code is the one that the bench's own table (``table.json`` in
+its run folder) holds for N = 16, and the N = 8 runs are the settling run and the check at N = 8.
 
-============================================ ========== ======== ======== ======== ==================
-Figure                                       Run        tt       ss       ff       Limit
-============================================ ========== ======== ======== ======== ==================
-4.8 GHz code (range, coarse, fine)           table      @RUN@    @RUN@    @RUN@
-pump code, band search at N = 16             table      @RUN@    @RUN@    @RUN@
-``pump_charge_ratio``                        table      @RUN@    @RUN@    @RUN@
-fb − ref at the closing edge (ps)            settling   @RUN@    @RUN@    @RUN@
-``start_offset_ps``                          settling   @RUN@    @RUN@    @RUN@    −20 to 20 (ours)
-``vctrl_excursion_mv``                       settling   @RUN@    @RUN@    @RUN@
-``lock_error_ps``, final 20 cycles           settling   @RUN@    @RUN@    @RUN@    at most 10
-``sign_flips``, final 20 cycles              settling   @RUN@    @RUN@    @RUN@    at least 1 (ours)
-sign changes before the phase step           settling   @RUN@    @RUN@    @RUN@
-``spur_dbc``                                 settling   @RUN@    @RUN@    @RUN@    at most −35
-``count_error``                              check      @RUN@    @RUN@    @RUN@    0
-``power_mw``                                 check      @RUN@    @RUN@    @RUN@    at most 20 at tt
-``step_correction_pct``                      check      @RUN@    @RUN@    @RUN@
-start error of the check (ps)                check      @RUN@    @RUN@    @RUN@
-``check_drift_ppm_per_ns``                   open run   @RUN@    @RUN@    @RUN@
-``start_frequency_error_mhz``                model      @RUN@    @RUN@    @RUN@
-``model_error_pct``                          check      @RUN@    @RUN@    @RUN@    at most 20
-pump code at N = 8                           table               @RUN@
-``n8_start_offset_ps``                       N = 8               @RUN@
-                                             settling
-``n8_lock_error_ps``, final 20 cycles        N = 8               @RUN@             at most 10 (ours)
-                                             settling
-``n8_sign_flips``, final 20 cycles           N = 8               @RUN@             at least 1 (ours)
-                                             settling
-``n8_count_error``                           N = 8               @RUN@             0 (ours)
-                                             check
-``n8_check_drift_ppm_per_ns``                N = 8               @RUN@
-                                             open run
-CPU of the characterisation (min)                       @RUN@    @RUN@    @RUN@
-CPU of the settling run (min)                           @RUN@    @RUN@    @RUN@
-CPU of the check (min)                                  @RUN@    @RUN@    @RUN@
-CPU of the N = 8 runs (min)                                      @RUN@
-CPU of the whole bench (min)                            @RUN@    @RUN@    @RUN@
-============================================ ========== ======== ======== ======== ==================
+===================================== ======== ========= ========= ========= =================
+Figure                                Run      tt        ss        ff        Limit
+===================================== ======== ========= ========= ========= =================
+4.8 GHz code (range, coarse, fine)    table    2, 27, 76 3, 27, 82 1, 29, 52
+pump code, band search at N = 16      table    7         8         5
+``pump_charge_ratio``                 table    0.961     1.112     0.871
+fb − ref at the closing edge (ps)     settling 198.4     199.1     197.8
+``start_offset_ps``                   settling −1.632    −0.933    −2.205    −20 to 20 (ours)
+``vctrl_excursion_mv``                settling 149.0     125.8     148.2
+``lock_error_ps``, final 20 cycles    settling 4.696     3.968     5.648     at most 10
+``sign_flips``, final 20 cycles       settling 7         12        5         at least 1 (ours)
+sign changes before the phase step    settling 8         9         7
+``spur_dbc``                          settling −60.26    −63.37    −57.41    at most −35
+``count_error``                       check    0         0         0         0
+``power_mw``                          check    4.356     3.630     4.792     at most 20 at tt
+``step_correction_pct``               check    70.79     79.57     104.8
+start error of the check (ps)         check    0.005     0.006     −0.113
+``check_drift_ppm_per_ns``            open run −3.822    −10.07    1.115
+``start_frequency_error_mhz``         model    0.249     −0.0979   −4.06
+``model_error_pct``                   check    7.29      4.61      4.85      at most 20
+pump code at N = 8                    table              15
+``n8_start_offset_ps``                N = 8              −1.055
+                                      settling
+``n8_lock_error_ps``, final 20 cycles N = 8              2.99                at most 10 (ours)
+                                      settling
+``n8_sign_flips``, final 20 cycles    N = 8              0                   at least 1 (ours)
+                                      settling
+``n8_count_error``                    N = 8              0                   0 (ours)
+                                      check
+``n8_check_drift_ppm_per_ns``         N = 8              −9.1
+                                      open run
+CPU of the characterisation (min)              3.81      4.93      4.62
+CPU of the settling run (min)                  5.17      5.28      5.21
+CPU of the check (min)                         4.54      3.86      4.80
+CPU of the N = 8 runs (min)                              9.33
+CPU of the whole bench (min)                   13.9      24.2      15.1
+===================================== ======== ========= ========= ========= =================
 
-The transistor responses at N = 16, feedback less reference per cycle, with the step at edge 3, are:
+At N = 8 the loop holds 2.99 ps, but its sign does not change over the final 20 cycles, so the row
+``lock_signs_n8`` is not met. It stands on ``signoff/pending`` with its attempts (design note "Closed loop
+at N = 8 at the slow corner").
+
+The transistor responses at N = 16, feedback less reference per cycle in ps, with the step at edge 3, are:
 
 ===== ========== ========== ========== ========== ========== ==========
 Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
 ===== ========== ========== ========== ========== ========== ==========
-0     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-1     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-2     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-3     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-4     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-5     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-6     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-7     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-8     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
-9     @RUN@      @RUN@      @RUN@      @RUN@      @RUN@      @RUN@
+0     −2.82      −2.82      −2.37      −2.37      −2.80      −2.80
+1     −1.40      −1.78      −0.42      −0.64      1.67       1.35
+2     −1.16      −0.95      −1.18      −1.06      4.55       4.73
+3     −30.91     −30.28     −29.97     −29.61     −22.81     −22.50
+4     −24.91     −23.79     −25.57     −24.49     −15.25     −14.72
+5     −19.81     −18.41     −19.45     −18.16     −9.03      −8.34
+6     −15.76     −14.14     −16.26     −14.88     −4.09      −3.16
+7     −15.27     −13.42     −11.90     −10.52     −0.02      1.06
+8     −12.28     −10.25     −10.22     −8.85      3.14       4.50
+9     −9.85      −7.67      −7.06      −5.76      5.85       7.31
 ===== ========== ========== ========== ========== ========== ==========
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
-It has not been run on the present design. Its last recorded run, on an earlier bias, is in the design
-note "Closed loop in two runs".
+It runs the sequence of the settling run with the whole deck on transistors and the logic in Icarus. The
+table gives ``make loop`` at tt on commit 239ad4c, which differs from commit 43b6ca2 only in two design
+notes. The run took 52.2 CPU minutes (user plus system) and 54.0 minutes of wall time.
+
+================================== ====== =================
+Figure                             tt     Limit
+================================== ====== =================
+fb − ref at the closing edge (ps)  199.5
+``start_offset_ps``                −0.472 −20 to 20 (ours)
+``vctrl_excursion_mv``             157.1
+``lock_error_ps``, final 20 cycles 4.415  at most 10
+``sign_flips``, final 20 cycles    7      at least 1 (ours)
+sign changes before the phase step 6
+``spur_dbc``                       −57.77 at most −35
+``count_error``                    0      0
+``power_mw``                       4.356  at most 20 at tt
+pump code                          7
+cycle of the phase step            111
+``open_drift_ppm_per_ns``          6.854
+``loop_devices``                   614
+CPU as the bench prints it (min)   52.14
+================================== ====== =================
 
 The deck holds these BSIM-CMG devices, counted from the netlists (kit gates by their transistors), over
 the plan's 500. The loop bench prints its own count as ``loop_devices``.
@@ -497,30 +533,35 @@ block run starts from the DC operating point of the DCO with the bias filters ch
 written outside the bench's run folder. The pump's gain is its charge per ps of phase error from a
 detector and pump run at the corner, not its DC current, and the bench prints their ratio as
 ``pump_charge_ratio``. The table gives the main parameters, from ``signoff sim signoff/txpll.toml model
---corner C`` in the sign-off run @RUN@.
+--corner C`` in the clean-clone sign-off run of commit 43b6ca2.
 
 =================================== =============== =============== ===============
 Figure                              tt              ss              ff
 =================================== =============== =============== ===============
-4.8 GHz code (range, coarse, fine)  @RUN@           @RUN@           @RUN@
-fine step at 4.8 GHz (MHz)          @RUN@           @RUN@           @RUN@
-dither step at 4.8 GHz (MHz)        @RUN@           @RUN@           @RUN@
-Kvp at 4.8 GHz (GHz/V)              @RUN@           @RUN@           @RUN@
-varactors on vctrl (fF)             @RUN@           @RUN@           @RUN@
-all of vctrl, with Cr, pump, wire   @RUN@           @RUN@           @RUN@
+4.8 GHz code (range, coarse, fine)  2, 27, 76       3, 27, 82       1, 29, 52
+fine step at 4.8 GHz (MHz)          3.784           2.774           4.883
+dither step at 4.8 GHz (MHz)        3.905           2.729           5.719
+Kvp at 4.8 GHz (GHz/V)              0.954           0.799           1.204
+varactors on vctrl (fF)             31.00           27.92           34.57
+all of vctrl, with Cr, pump, wire   123.9           138.7           109.6
 (fF)
-vrest (V)                           @RUN@           @RUN@           @RUN@
-pump clip limits, top code (V)      @RUN@           @RUN@           @RUN@
-pump full scale, code 31 (µA)       @RUN@           @RUN@           @RUN@
-``pump_charge_ratio``               @RUN@           @RUN@           @RUN@
-zero-charge offset, code 6 (ps)     @RUN@           @RUN@           @RUN@
-flop decision offset (ps)           @RUN@           @RUN@           @RUN@
-divider delay, ring to fb, N = 8    @RUN@           @RUN@           @RUN@
+vrest (V)                           0.3963          0.3730          0.4325
+pump clip limits, top code (V)      0.165, 0.505    0.185, 0.450    0.160, 0.560
+pump full scale, code 31 (µA)       583.9           436.3           805.4
+``pump_charge_ratio``               0.9608          1.112           0.8712
+zero-charge offset, code 6 (ps)     −1.493          0.804           −2.020
+flop decision offset (ps)           0.000           0.000           0.000
+divider delay, ring to fb, N = 8    48.08           70.90           36.92
 (ps)
-largest drift of a block run        @RUN@           @RUN@           @RUN@
+largest drift of a block run        58.5            −43.8           13.3
 (ppm/ns)
-CPU of the block runs (min)         @RUN@           @RUN@           @RUN@
+CPU of the block runs (min)         3.83            3.36            4.67
 =================================== =============== =============== ===============
+
+The bench prints ``pump_charge_ratio``, the drifts and the CPU times. The other figures are those of the
+block table that it writes to its run folder (``table.json``), with the offsets as feedback less
+reference. The largest drift is that of the band sweep at tt and ff and of one window of the code run at
+ss.
 
 The bandwidth and peaking come from the linearised loop (``model/linear.py``) with the band and pump code
 that the search picks at each N. The sign's gain grows as the detector jitter falls, so ``bw_min_mhz`` is
@@ -542,18 +583,18 @@ over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom
 ============================== ============ ============ ============ ====================
 Figure                         tt           ss           ff           Limit
 ============================== ============ ============ ============ ====================
-pump codes picked, N = 8 to 16 @RUN@        @RUN@        @RUN@
-``detector_jitter_high_ps``    @RUN@        @RUN@        @RUN@
-``detector_jitter_low_ps``     @RUN@        @RUN@        @RUN@
-``bw_min_mhz``                 @RUN@        @RUN@        @RUN@        at least 8
-``bw_max_mhz``                 @RUN@        @RUN@        @RUN@        at most 20
-``peaking_db``                 @RUN@        @RUN@        @RUN@        at most 2
-``prop_gain_spread_pct``       @RUN@        @RUN@        @RUN@
-``lock_time_us``               @RUN@        @RUN@        @RUN@        at most 3
-``lock_settle_us``             @RUN@        @RUN@        @RUN@
-``lock_declare_us``            @RUN@        @RUN@        @RUN@
-``icp_headroom``               @RUN@        @RUN@        @RUN@        at least 1.5 (ours)
-CPU of the whole bench (min)   @RUN@        @RUN@        @RUN@
+pump codes picked, N = 8 to 16 11 to 7      15 to 8      9 to 5
+``detector_jitter_high_ps``    2.267        3.443        2.837
+``detector_jitter_low_ps``     1.887        2.626        2.403
+``bw_min_mhz``                 10.53        11.21        9.088        at least 8
+``bw_max_mhz``                 11.63        12.30        10.73        at most 20
+``peaking_db``                 0.221        0.100        0.305        at most 2
+``prop_gain_spread_pct``       8.94         8.36         16.1
+``lock_time_us``               0.863        0.863        1.080        at most 3
+``lock_settle_us``             0.343        0.203        0.473
+``lock_declare_us``            0.863        0.863        1.080
+``icp_headroom``               2.67         1.92         3.28         at least 1.5 (ours)
+CPU of the whole bench (min)   5.52         4.60         6.88
 ============================== ============ ============ ============ ====================
 
 Model against transistors
@@ -587,7 +628,7 @@ and −163.9 dBc/Hz at 125 °C (design note "The bound on a ring's figure of mer
 raises the estimate, and the row judges it.
 
 The ASAP7 model cards carry no flicker parameters, so the flicker in ``jitter_ps`` is BSIM-CMG's default,
-which puts the ring's 1/f³ corner at a few kHz (``ring_flicker_corner_khz``). A real 7 nm ring will have
+which puts the ring's 1/f³ corner at 2.6 to 20 kHz (``ring_flicker_corner_khz``). A real 7 nm ring will have
 far more. The estimate therefore also gives ``jitter_flicker3mhz_ps``, with the flicker of every ring
 device scaled so that the ring's 1/f³ corner lies at an assumed 3 MHz. That figure is an assumption, not a
 simulation. ``detector_jitter_high_ps`` is the detector jitter that the loop settles on with that flicker,
@@ -595,39 +636,45 @@ and ``detector_jitter_low_ps`` the one from the simulated sources alone. Both ar
 model above.
 
 The table gives the estimate at 4.8 GHz, rms from 10 kHz to 100 MHz, from ``signoff sim
-signoff/txpll.toml model --corner C`` in the sign-off run @RUN@. Every figure is a model estimate.
+signoff/txpll.toml model --corner C`` in the clean-clone sign-off run of commit 43b6ca2. Every figure is a
+model estimate.
 
 ============================== ========== ========== ========== ========================
 Source                         tt (ps)    ss (ps)    ff (ps)    Limit or budget
 ============================== ========== ========== ========== ========================
-DCO devices                    @RUN@      @RUN@      @RUN@
-bias and vrest                 @RUN@      @RUN@      @RUN@
-delta-sigma dither             @RUN@      @RUN@      @RUN@
-charge pump                    @RUN@      @RUN@      @RUN@
-loop resistor                  @RUN@      @RUN@      @RUN@
-reference                      @RUN@      @RUN@      @RUN@
-divider, PFD and flop          @RUN@      @RUN@      @RUN@
-sign quantisation              @RUN@      @RUN@      @RUN@
-``jitter_ps``, total           @RUN@      @RUN@      @RUN@      at most 5 (stretch 3.5)
-``jitter_flicker3mhz_ps``      @RUN@      @RUN@      @RUN@      assumed 1/f³ corner
+DCO devices                    1.422      2.365      1.695
+bias and vrest                 0.699      0.677      1.051
+delta-sigma dither             0.680      0.504      0.966
+charge pump                    0.249      0.232      0.272
+loop resistor                  0.145      0.151      0.154
+reference                      0.0966     0.0969     0.0924
+divider, PFD and flop          0.0944     0.115      0.0760
+sign quantisation              0.0738     0.0708     0.109
+``jitter_ps``, total           1.755      2.532      2.244      at most 5 (stretch 3.5)
+``jitter_flicker3mhz_ps``      2.159      3.373      2.704      assumed 1/f³ corner
 ============================== ========== ========== ========== ========================
 
-============================== ========== ========== ==========
-Figure                         tt         ss         ff
-============================== ========== ========== ==========
-``ring_fom_dbc_hz``            @RUN@      @RUN@      @RUN@
-``ring_fom_bound_dbc_hz``      @RUN@      @RUN@      @RUN@
-``ring_flicker_corner_khz``    @RUN@      @RUN@      @RUN@
-DCO at 1 MHz, alone (dBc/Hz)   @RUN@      @RUN@      @RUN@
-DCO at 1 MHz, with bias        @RUN@      @RUN@      @RUN@
+============================ ============= ============= ==============
+Figure                       tt            ss            ff
+============================ ============= ============= ==============
+``ring_fom_dbc_hz``          −150.3        −146.7        −148.8
+``ring_fom_bound_dbc_hz``    −165.2        −163.9        −166.3
+``ring_flicker_corner_khz``  6.405         2.612         19.96
+DCO at 1 MHz, alone (dBc/Hz) −82.67        −78.21        −81.50
+DCO at 1 MHz, with bias      −80.72        −77.75        −77.80
 (dBc/Hz)
-held vbn, vbp gain (GHz/V)     @RUN@      @RUN@      @RUN@
-``noise_drift_ppm_per_ns``     @RUN@      @RUN@      @RUN@
-noise runs (CPU min)           @RUN@      @RUN@      @RUN@
-============================== ========== ========== ==========
+held vbn, vbp gain (GHz/V)   17.76, −29.19 16.01, −17.11 −12.06, −60.14
+``noise_drift_ppm_per_ns``   0.310         −2.55         3.17
+noise runs (CPU min)         1.66          1.21          2.16
+============================ ============= ============= ==============
+
+The held gains are those of the noise runs at the table's 4.8 GHz code. At ff the held vbn gain of the
+noise run is negative (range 1, coarse 29, fine 52), while ``benches/bias_dco.py`` on commit 1af35b2 gives
++0.917 GHz/V at fine 64 (see the table under Supply and swing).
 
 The plot shows the output phase noise of every source at tt, from ``model/plot_noise.py`` on the
-``noise.json`` of the tt model run @RUN@.
+``noise.json`` of the tt model run (``signoff sim signoff/txpll.toml model --corner tt``) in the
+clean-clone sign-off run of commit 43b6ca2. The run is named at the foot of the plot.
 
 .. image:: phase_noise_tt.png
    :width: 600
@@ -643,22 +690,24 @@ double (``cwire`` = 0.3 fF). That study has not been run yet (``wire_load_doubli
 Run time
 --------
 
-The table gives the CPU time (user plus system) of each bench a corner in the sign-off run @RUN@, as each
-bench prints it (for ``divider`` and ``pump_offset`` the ngspice runs only). Every bench characterises and
-runs for itself.
+The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run
+of commit 43b6ca2, as each bench prints it (for ``divider`` and ``pump_offset`` the ngspice runs only).
+Every bench characterises and runs for itself.
 
 =================== ================ ================ ================ ======
 Bench               tt (min)         ss (min)         ff (min)         In CI
 =================== ================ ================ ================ ======
-``loop``            @RUN@            @RUN@            @RUN@            yes
-``model``           @RUN@            @RUN@            @RUN@            yes
-``dco_tune``        @RUN@            @RUN@            @RUN@            yes
-``dco_fine``        @RUN@            @RUN@            @RUN@            yes
-``divider``         @RUN@            @RUN@            @RUN@            yes
-``pump_offset``     @RUN@            @RUN@            @RUN@            yes
-``dco_push``        @RUN@            @RUN@            @RUN@            yes
-``logic``           @RUN@, once                                        yes
+``loop``            13.9             24.2             15.1             yes
+``model``           5.52             4.60             6.88             yes
+``dco_tune``        4.34             4.51             4.86             yes
+``dco_fine``        8.99             7.71             12.54            yes
+``divider``         1.16             1.09             1.22             yes
+``pump_offset``     1.19             1.20             1.18             yes
+``dco_push``        0.72             0.54             1.05             yes
+``logic``           2.01, once                                         yes
 =================== ================ ================ ================ ======
 
-The whole ``.ci/run`` took @RUN@ CPU minutes and @RUN@ minutes of wall time on @RUN@ cores, against the 150
-CPU minutes allowed.
+The whole ``.ci/run`` took 125.2 CPU minutes (user plus system) and 28.5 minutes of wall time on 8 cores,
+against the 150 CPU minutes allowed. Its verdict was ``SIGNOFF OPEN``. Every row was met except
+``lock_signs_n8`` and the three rows of the logic's flow, which is not built yet, and all four stand on
+``signoff/pending``.

@@ -28,9 +28,9 @@ time-out and a stopped reference.
 
 ## Results
 
-Each figure below comes from one clean-clone sign-off run (`signoff run signoff/txpll.toml`, called by
-`.ci/run` in a fresh clone of commit @RUN@ with an empty HOME) on the schematic netlists. The loop rows use
-the specification's two-run form: the settling run keeps the detector, flop, pump and filter as
+Each figure below comes from the clean-clone sign-off run of commit 43b6ca2 (`signoff run
+signoff/txpll.toml`, called by `.ci/run` in a fresh clone with an empty HOME) on the schematic netlists.
+The loop rows use the specification's two-run form: the settling run keeps the detector, flop, pump and filter as
 transistors with the logic from its RTL and a behavioural oscillator and divider fitted at that corner,
 and the check runs ten reference cycles of the whole transistor deck. Each loop and model bench
 characterises its own corner first. The model rows come from the sampled model with parameters from
@@ -39,47 +39,52 @@ and the datasheet (`doc/datasheet.rst`) gives each figure with the run that made
 
 | Row | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| lock error, final 20 cycles (ps) | @RUN@ | @RUN@ | @RUN@ | at most 10 | schematic, settling run |
-| cycle count error | @RUN@ | @RUN@ | @RUN@ | 0 | schematic, transistor check |
-| reference spur at 4.8 GHz (dBc) | @RUN@ | @RUN@ | @RUN@ | at most −35 | schematic, settling run |
-| power at 4.8 GHz (mW) | @RUN@ | | | at most 20 at tt | schematic, transistor check (logic not included) |
-| sign changes, final 20 cycles | @RUN@ | @RUN@ | @RUN@ | at least 1 (ours) | schematic, settling run |
-| start offset at closing (ps) | @RUN@ | @RUN@ | @RUN@ | −20 to 20 (ours) | schematic, settling run |
-| lock error at N = 8, final 20 cycles (ps) | | @RUN@ | | at most 10 (ours) | schematic, settling run at N = 8 |
-| sign changes at N = 8, final 20 cycles | | @RUN@ | | at least 1 (ours) | schematic, settling run at N = 8 |
-| cycle count error at N = 8 | | @RUN@ | | 0 (ours) | schematic, transistor check at N = 8 |
-| model against transistors (%) | @RUN@ | @RUN@ | @RUN@ | at most 20 | model and transistor check |
-| pump charge per ps over its DC current | @RUN@ | @RUN@ | @RUN@ | | schematic, detector and pump run of the model bench |
-| closed-loop bandwidth, N = 8 to 16 (MHz) | @RUN@ | @RUN@ | @RUN@ | 8 to 20 | model |
-| peaking (dB) | @RUN@ | @RUN@ | @RUN@ | at most 2 | model |
-| spread of the proportional gain over N (%) | @RUN@ | @RUN@ | @RUN@ | | model |
-| lock time after the band search (µs) | @RUN@ | @RUN@ | @RUN@ | at most 3 | model |
-| lock time, errors within 10 ps (µs) | @RUN@ | @RUN@ | @RUN@ | | model |
-| lock time, the logic's lock flag (µs) | @RUN@ | @RUN@ | @RUN@ | | model |
-| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | @RUN@ | @RUN@ | @RUN@ | at most 5 (stretch 3.5) | model estimate |
-| jitter with an assumed 3 MHz 1/f³ corner (ps) | @RUN@ | @RUN@ | @RUN@ | | model estimate, assumed flicker |
-| ring figure of merit (dBc/Hz) | @RUN@ | @RUN@ | @RUN@ | refused beyond the bound of any ring | model estimate |
-| detector jitter, low and high (ps) | @RUN@ | @RUN@ | @RUN@ | | model estimate |
-| pump full scale over the largest code used | @RUN@ | @RUN@ | @RUN@ | at least 1.5 (ours) | model bench |
-| DCO lowest and highest frequency (GHz) | @RUN@ | @RUN@ | @RUN@ | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
-| least band overlap (%) | @RUN@ | @RUN@ | @RUN@ | at least 20 | schematic, DCO tuning bench |
-| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | @RUN@ | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
-| pushing (%/%) | @RUN@ | @RUN@ | @RUN@ | at most 0.5 | schematic, DCO pushing bench |
-| largest ring drift over a pushing window, `dco_drift` (ppm/ns) | @RUN@ | @RUN@ | @RUN@ | a tenth of a fine step over the window (ours) | schematic, DCO pushing bench |
-| divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | @RUN@ | @RUN@ | @RUN@ | 0 (ours) | schematic, divider bench |
-| pump zero-charge offset, code 6 (ps) | @RUN@ | @RUN@ | @RUN@ | −3 to 3 (ours) | schematic, pump offset bench |
-| flop decision less pump zero-charge point (ps) | @RUN@ | @RUN@ | @RUN@ | −2 to 2 (ours) | schematic, pump offset bench |
-| logic bench failed checks, unknown outputs after reset | @RUN@ | | | 0 | RTL in Icarus, model as plant |
-| fine reversals, 20 mismatch seeds | @RUN@ | @RUN@ | @RUN@ | 0 | schematic, DCO fine bench |
-| fine carry kick, 63 to 64 (ps) | @RUN@ | @RUN@ | @RUN@ | at most 2 (ours) | schematic, DCO fine bench |
+| lock error, final 20 cycles (ps) | 4.696 | 3.968 | 5.648 | at most 10 | schematic, settling run |
+| cycle count error | 0 | 0 | 0 | 0 | schematic, transistor check |
+| reference spur at 4.8 GHz (dBc) | −60.26 | −63.37 | −57.41 | at most −35 | schematic, settling run |
+| power at 4.8 GHz (mW) | 4.356 | | | at most 20 at tt | schematic, transistor check (logic not included) |
+| sign changes, final 20 cycles | 7 | 12 | 5 | at least 1 (ours) | schematic, settling run |
+| start offset at closing (ps) | −1.632 | −0.933 | −2.205 | −20 to 20 (ours) | schematic, settling run |
+| lock error at N = 8, final 20 cycles (ps) | | 2.99 | | at most 10 (ours) | schematic, settling run at N = 8 |
+| sign changes at N = 8, final 20 cycles | | 0 (not met) | | at least 1 (ours) | schematic, settling run at N = 8 |
+| cycle count error at N = 8 | | 0 | | 0 (ours) | schematic, transistor check at N = 8 |
+| model against transistors (%) | 7.29 | 4.61 | 4.85 | at most 20 | model and transistor check |
+| pump charge per ps over its DC current | 0.961 | 1.112 | 0.871 | | schematic, detector and pump run of the model bench |
+| closed-loop bandwidth, N = 8 to 16 (MHz) | 10.53 to 11.63 | 11.21 to 12.30 | 9.088 to 10.73 | 8 to 20 | model |
+| peaking (dB) | 0.221 | 0.100 | 0.305 | at most 2 | model |
+| spread of the proportional gain over N (%) | 8.94 | 8.36 | 16.1 | | model |
+| lock time after the band search (µs) | 0.863 | 0.863 | 1.080 | at most 3 | model |
+| lock time, errors within 10 ps (µs) | 0.343 | 0.203 | 0.473 | | model |
+| lock time, the logic's lock flag (µs) | 0.863 | 0.863 | 1.080 | | model |
+| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | 1.755 | 2.532 | 2.244 | at most 5 (stretch 3.5) | model estimate |
+| jitter with an assumed 3 MHz 1/f³ corner (ps) | 2.159 | 3.373 | 2.704 | | model estimate, assumed flicker |
+| ring figure of merit (dBc/Hz) | −150.3 | −146.7 | −148.8 | refused beyond the bound of any ring | model estimate |
+| detector jitter, low and high (ps) | 1.887, 2.267 | 2.626, 3.443 | 2.403, 2.837 | | model estimate |
+| pump full scale over the largest code used | 2.67 | 1.92 | 3.28 | at least 1.5 (ours) | model bench |
+| DCO lowest and highest frequency (GHz) | 1.293, 6.968 | 1.424, 5.551 | 1.274, 9.444 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
+| least band overlap (%) | 57.00 | 55.40 | 49.72 | at least 20 | schematic, DCO tuning bench |
+| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 5.839, 2.105 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
+| pushing (%/%) | 0.154 | 0.0927 | 0.216 | at most 0.5 | schematic, DCO pushing bench |
+| largest ring drift over a pushing window, `dco_drift` (ppm/ns) | 1.24 | 1.87 | 3.32 | a tenth of a fine step over the window (ours) | schematic, DCO pushing bench |
+| divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0 | 0 | 0 | 0 (ours) | schematic, divider bench |
+| pump zero-charge offset, code 6 (ps) | −1.289 | 0.997 | −1.724 | −3 to 3 (ours) | schematic, pump offset bench |
+| flop decision less pump zero-charge point (ps) | 1.382 | −0.883 | 1.818 | −2 to 2 (ours) | schematic, pump offset bench |
+| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
+| fine reversals, 20 mismatch seeds | 0 | 0 | 0 | 0 | schematic, DCO fine bench |
+| fine carry kick, 63 to 64 (ps) | 0.641 | 0.100 | 1.778 | at most 2 (ours) | schematic, DCO fine bench |
 | flow | | | | | not built yet |
 
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
 simulated sensitivities and device noise. The ASAP7 model cards carry no flicker parameters, so the
 simulated flicker is BSIM-CMG's default, and the second jitter row assumes a ring 1/f³ corner of 3 MHz
 instead. The estimate is refused only when the ring's figure of merit lies beyond the physical bound of
-any ring. The whole `.ci/run` took @RUN@ CPU minutes and @RUN@ minutes of wall time on @RUN@ cores,
-against the 150 CPU minutes that CI is allowed.
+any ring. The whole `.ci/run` took 125.2 CPU minutes and 28.5 minutes of wall time on 8 cores,
+against the 150 CPU minutes that CI is allowed. Its verdict was `SIGNOFF OPEN`, because the sign at
+N = 8 does not change over the final 20 cycles and the logic's flow is not built yet.
+
+The whole transistor loop (`make loop` at tt on commit 239ad4c, which differs from 43b6ca2 only in two
+design notes) locked within 4.415 ps over its final 20 cycles, with 7 sign changes, a spur of −57.77 dBc,
+no cycle count error and 4.356 mW, in 52.2 CPU minutes.
 
 ## Running it
 
