@@ -164,9 +164,10 @@ Findings on the first closed loop
        copy of the reference device (design note "Ring bias redesign"). The vbp filter switch is an
        lvt device, since the slvt one leaked into vbp in fast mode (design note "vbp filter switch leaked
        in fast mode").
-     - ``dco_push`` at every corner (row ``pushing``, 0.194, 0.269 and 0.232 %/% at tt, ss and ff with
-       the rebuilt swing reference). The crossings were run with ``benches/bias_dco.py`` and still push
-       up to 0.79 %/%, which stands on ``signoff/pending``.
+     - ``dco_push`` at every corner (row ``pushing``, 0.154, 0.0927 and 0.216 %/% at tt, ss and ff in
+       the clean-clone sign-off run of commit 43b6ca2). The crossings run with ``benches/bias_dco.py``
+       pushed up to 0.79 %/% while the benches started with the bias filters empty, and 0.30 %/% at most
+       from the settled bias (design note "Ring bias redesign").
    * - L2
      - Nothing held the swing, so the pair's on side went into triode at ff and at SS -40 C.
      - high
@@ -372,5 +373,6 @@ Findings on the calibrating loop
      - medium
      - A slvt diode across the swing resistor lets the swing follow the load's threshold when cold.
      - ``benches/bias_dco.py`` prints the held-bias gains at every corner and crossing, and the
-       ``jitter`` row's bias term. The gains stay negative at SS −40 °C and FF 125 °C
-       (``bias_cold_gain`` on ``signoff/pending``).
+       ``jitter`` row's bias term. The vbn gain stays negative at SS −40 °C and at FF with slow
+       passives, and the noise run at ff reads it negative at its own code (``bias_cold_gain`` on
+       ``signoff/pending``).
