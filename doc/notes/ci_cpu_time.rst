@@ -46,3 +46,9 @@ Bench              tt       ss       ff
 
 The loop bench at ss holds the second pair of runs at N = 8 (about 9 CPU minutes). The rest of the run
 (netlists, the integral and co-simulation benches and the unit tests) took under a minute.
+
+The clean-clone run of commit b767986 an hour later, on the same code with nothing else running, took
+169.6 CPU minutes (user 10070 s, system 104 s) and 32.5 minutes of wall time. Every bench took about 1.4
+times its CPU of the run above (``loop`` 19.3, 29.5 and 18.9 minutes, ``dco_fine`` 12.84, 11.01 and 17.69),
+so the machine's speed moved between the two runs. That run is over the budget, and the item stands on
+``signoff/pending`` as ``ci_cpu``.
