@@ -651,6 +651,7 @@ def check(bench, state):
              "check_cpu_minutes": (open_seconds + seconds) / 60}
     response = {"step_s": STEP, "step_cycle": CHECK_STEP_EDGE, "cycles": list(range(CHECK_CYCLES)),
                 "phase_error_s": [float(value) for value in errors],
+                "reference_edges_s": [float(value) for value in closed],
                 "start": {"range": bench.codes["range"], "coarse": bench.codes["coarse"], "fine": start[0],
                           "accumulator": accumulator(start), "vctrl_v": vctrl_start, "offset_s": float(errors[0]),
                           "ratio": bench.ratio, "pump_code": bench.pump_code, "track_shift": TRACK_SHIFT}}

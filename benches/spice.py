@@ -4,6 +4,7 @@ import subprocess
 from pathlib import Path
 
 import header
+import progress
 
 # ngspice can exit 0 after an abort, so the log decides. gmin and source stepping notes on the way to an
 # operating point are ordinary, and so are "singular matrix" warnings of .noise at held states of the ring.
@@ -32,13 +33,19 @@ def start(deck, folder, name):
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return folder, name, log, process
+    return folder, name, log, process, progress.Watch(folder, deck)
 
 
 def finish(started):
     """Wait for a run from start() and return its log, raising SpiceError on any failure."""
-    folder, name, log, process = started
-    code = process.wait()
+    folder, name, log, process, watch = started
+    while True:
+        try:
+            code = process.wait(timeout=watch.interval)
+            break
+        except subprocess.TimeoutExpired:
+            watch.running()
+    watch.done(code)
     log.close()
     text = (folder / f"{name}.log").read_text()
     if code != 0:

@@ -210,6 +210,17 @@ CPU, dco_fine (min)              8.99         7.71         12.54
 CPU, dco_push (min)              0.72         0.54         1.05
 ================================ ============ ============ ============ =========================
 
+The tuning curves below show every range at fine 0 and fine 127 against the coarse code, with 2.4 and
+4.8 GHz marked. ``make plots`` draws them (``model/plots.py``) from the ``band_table.json`` that each
+``dco_tune`` run writes to its own folder. Those are fresh runs of their own, so the curves are not the
+runs of the table above, and the line at the foot of the picture names them.
+
+.. figure:: plots/dco_tuning.png
+   :width: 720
+
+   DCO frequency against the coarse code at tt, ss and ff, from ``make plots``
+   (``signoff sim signoff/txpll.toml dco_tune --corner C`` on commit PLOTCOMMIT).
+
 Sign table
 ----------
 
@@ -475,6 +486,19 @@ Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
 9     −9.85      −7.67      −7.06      −5.76      5.85       7.31
 ===== ========== ========== ========== ========== ========== ==========
 
+The picture shows the transistor check at tt as ``make plots`` ran it: the phase error at every reference
+edge with the model's response to the same step beside it, then vctrl less vrest and the fine code plus
+the dither bit through the closed run. The dotted line marks the edge where the reference moves 30 ps
+later. ``model/plots.py`` reads ``response.json`` and ``model_response.json`` of the bench's run folder
+and the check's own ``wrdata`` file, so the picture comes from a run of its own and not from the table
+above.
+
+.. figure:: plots/lock_transient_tt.png
+   :width: 640
+
+   Transistor check at tt and the model's response, from ``make plots``
+   (``signoff sim signoff/txpll.toml loop --corner tt`` on commit PLOTCOMMIT).
+
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 It runs the sequence of the settling run with the whole deck on transistors and the logic in Icarus. The
 table gives ``make loop`` at tt on commit 239ad4c, which differs from commit 43b6ca2 only in two design
@@ -672,12 +696,16 @@ The held gains are those of the noise runs at the table's 4.8 GHz code. At ff th
 noise run is negative (range 1, coarse 29, fine 52), while ``benches/bias_dco.py`` on commit 1af35b2 gives
 +0.917 GHz/V at fine 64 (see the table under Supply and swing).
 
-The plot shows the output phase noise of every source at tt, from ``model/plot_noise.py`` on the
-``noise.json`` of the tt model run (``signoff sim signoff/txpll.toml model --corner tt``) in the
-clean-clone sign-off run of commit 43b6ca2. The run is named at the foot of the plot.
+The picture shows the output phase noise of every source at tt in lock, with the free-running DCO and
+bias for comparison. ``make plots`` draws it (``model/plots.py``) from the ``noise.json`` that the
+estimate writes to the model bench's run folder. It comes from a model run of its own, whose jitter by
+source is in the legend and may differ in the last digits from the table above.
 
-.. image:: phase_noise_tt.png
-   :width: 600
+.. figure:: plots/phase_noise_tt.png
+   :width: 640
+
+   Output phase noise by source at tt, an estimate, from ``make plots``
+   (``signoff sim signoff/txpll.toml model --corner tt`` on commit PLOTCOMMIT).
 
 Wire loads
 ----------

@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 import characterise  # noqa: E402
 import linear  # noqa: E402
 import loop_model  # noqa: E402
+import progress  # noqa: E402
 
 RATIOS = range(8, 17)
 START_PHASES = 8
@@ -128,8 +129,10 @@ def model_bench(folder, table, failures, noise_runs=True):
     detector = None
     if noise_runs:
         import noise
+        runs = {}
         try:
-            found = noise.jitter(table, folder / "noise")
+            progress.say("noise runs of the jitter estimate")
+            found = noise.jitter(table, folder / "noise", runs=runs)
             if "jitter_ps" not in found:
                 raise BenchError("noise.jitter gave no jitter_ps")
             for line in noise.statements(found):
@@ -144,6 +147,8 @@ def model_bench(folder, table, failures, noise_runs=True):
             print("jitter_ps not given: the estimate was refused")
         except Exception as error:
             failures.append(f"jitter: {error}")
+        if runs:
+            store_noise(folder / "table.json", table, runs)
     else:
         print("jitter not estimated: it needs the corner's noise runs")
         print(f"# bandwidth and peaking at {linear.LOWEST_JITTER_S * 1e12:g} ps of detector jitter, not the estimate's")
@@ -169,6 +174,7 @@ def model_bench(folder, table, failures, noise_runs=True):
             failures.append(f"bandwidth and peaking: {error}")
 
     try:
+        progress.say(f"lock times over N = {RATIOS[0]} to {RATIOS[-1]}, {START_PHASES} start phases each")
         worst = lock_figure(table)
         for name, figure in (("lock", "lock_time_us"), ("settle", "lock_settle_us"),
                              ("declare", "lock_declare_us")):
@@ -177,6 +183,18 @@ def model_bench(folder, table, failures, noise_runs=True):
             say(figure, value * 1e6, 3)
     except Exception as error:
         failures.append(f"lock time: {error}")
+
+
+def store_noise(path, table, runs):
+    """The corner table again, with what the jitter estimate read from the noise runs, unrounded.
+
+    The noise runs go on one line at the end, since they hold thousands of numbers.
+    """
+    text = json.dumps(table, indent=1)
+    if not text.endswith("\n}") or "noise_runs" in table:
+        raise BenchError("the table cannot take the noise runs")
+    path.write_text(text[:-2] + ',\n "noise_runs": ' + json.dumps(runs, separators=(",", ":")) + "\n}\n")
+    print(f"table with the noise runs: {path}")
 
 
 def loop_bench(folder, table, failures):
@@ -190,11 +208,15 @@ def loop_bench(folder, table, failures):
         for name, value in found.items():
             if isinstance(value, (int, float)) and not isinstance(value, bool):
                 say(name, value)
-    compare(table, response)
+    modelled = compare(table, response)
+    (folder / "model_response.json").write_text(json.dumps(modelled, indent=1) + "\n")
 
 
 def compare(table, response):
-    """The model's response to the transistor run's step, cycle by cycle, and model_error_pct."""
+    """The model's response to the transistor run's step, cycle by cycle, and model_error_pct.
+
+    Returns both responses and the model's start, for the lock transient plot.
+    """
     start = response["start"]
     step = response["step_s"]
     transistor = response["phase_error_s"]
@@ -208,6 +230,8 @@ def compare(table, response):
     for number, (a, b) in enumerate(zip(transistor, modelled)):
         print(f"{number:5d}  {a * 1e12:13.2f}  {b * 1e12:8.2f}")
     say("model_error_pct", model_error(transistor[step_cycle:], modelled[step_cycle:], step), 3)
+    return {"step_s": step, "step_cycle": step_cycle, "transistor_phase_error_s": transistor,
+            "model_phase_error_s": [float(value) for value in modelled], "start": start}
 
 
 def figures(path):
@@ -237,6 +261,7 @@ def main():
     failures = []
 
     # corner table, characterised in this bench's own folder
+    progress.say(f"block runs of the {os.environ.get('SIGNOFF_CORNER', '')} corner")
     corner = characterise.Corner(folder / "blocks")
     ratios = (characterise.RATIO,)
     if which == "loop":

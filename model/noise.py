@@ -1163,11 +1163,91 @@ def statements(figures):
             f"{figures['noise_drift_window_ns']:.3g} ns apart, from the DC operating point"]
 
 
-def jitter(table, folder, setup_=None):
-    """Integrated jitter at 4.8 GHz and each source's part, from this corner's DCO and pump runs."""
+# What estimate() reads from the runs, so that a corner table can carry it
+STORED = ("period_s", "phases", "sensitivity_s_per_c", "kick_residual_s", "kick_slope_agreement", "drift_ppm_per_ns",
+          "drift_window_s", "table_frequency_hz", "dither_step_hz", "state_phases", "gain_vbn_hz_per_v",
+          "gain_vbp_hz_per_v", "supply_a", "held", "bias", "pump_code", "pump", "vdd", "corner", "seconds",
+          "step_limit_s")
+ARRAYS = ("phases", "sensitivity_s_per_c", "state_phases")
+
+
+def plain(value):
+    """A value of the runs as JSON types, exactly: floats keep every digit."""
+    if isinstance(value, dict):
+        return {str(key): plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [plain(item) for item in value]
+    if isinstance(value, (bool, np.bool_)):
+        return bool(value)
+    if isinstance(value, (int, np.integer)):
+        return int(value)
+    if isinstance(value, (float, np.floating)):
+        return float(value)
+    if isinstance(value, str):
+        return value
+    raise NoiseError(f"cannot store a {type(value).__name__} of the noise runs")
+
+
+def stored(found):
+    """The part of measure_corner's result that estimate() needs, as JSON types.
+
+    The bias shares are keyed by (device, source) pairs, which JSON cannot key, so they go as a list.
+    """
+    missing = [key for key in STORED if key not in found]
+    if missing:
+        raise NoiseError(f"the noise runs lack {', '.join(missing)}")
+    runs = {key: found[key] for key in STORED}
+
+    # Devices with no noise at all, mostly idle bank capacitors, add exactly zero to every sum, so they are left
+    # out to keep the table small.
+    quiet = {device for state in found["held"] for devices in state.values() for device, pair in devices.items()
+             if not any(pair)}
+    quiet -= {device for state in found["held"] for devices in state.values() for device, pair in devices.items()
+              if any(pair)}
+    runs["held"] = [{output: {device: pair for device, pair in devices.items() if device not in quiet}
+                     for output, devices in state.items()} for state in found["held"]]
+    runs["bias"] = {"frequency_hz": found["bias"]["frequency_hz"], "fm_hz2_per_hz": found["bias"]["fm_hz2_per_hz"],
+                    "share": [[device, source, rms] for (device, source), rms in found["bias"]["share"].items()
+                              if rms > 0]}
+    return plain(runs)
+
+
+def restored(runs):
+    """measure_corner's result back from stored(), checked for every key and shape that estimate() reads."""
+    try:
+        missing = [key for key in STORED if key not in runs]
+        if missing:
+            raise NoiseError(f"the stored noise runs lack {', '.join(missing)}")
+        found = dict(runs)
+        for key in ARRAYS:
+            found[key] = np.asarray(runs[key], dtype=float)
+        found["held"] = [{output: {device: tuple(map(float, pair)) for device, pair in devices.items()}
+                          for output, devices in state.items()} for state in runs["held"]]
+        found["pump"] = {device: tuple(map(float, pair)) for device, pair in runs["pump"].items()}
+        bias = runs["bias"]
+        found["bias"] = {"frequency_hz": np.asarray(bias["frequency_hz"], dtype=float),
+                         "fm_hz2_per_hz": np.asarray(bias["fm_hz2_per_hz"], dtype=float),
+                         "share": {(device, source): float(rms) for device, source, rms in bias["share"]}}
+    except (TypeError, ValueError, KeyError, AttributeError) as error:
+        raise NoiseError(f"the stored noise runs are garbled: {error!r}") from None
+    pairs = [pair for state in found["held"] for devices in state.values() for pair in devices.values()]
+    if any(len(pair) != 2 for pair in pairs + list(found["pump"].values())):
+        raise NoiseError("a stored held state or the pump does not give white and flicker for every device")
+    if found["bias"]["frequency_hz"].shape != found["bias"]["fm_hz2_per_hz"].shape:
+        raise NoiseError("the stored bias spectrum has unequal columns")
+    return found
+
+
+def jitter(table, folder, setup_=None, runs=None):
+    """Integrated jitter at 4.8 GHz and each source's part, from this corner's DCO and pump runs.
+
+    A dict given as runs receives stored() of the runs, before the estimate, so a refused estimate keeps them.
+    """
     begun = child_seconds()
     found = measure_corner(table, folder, setup_)
     minutes = (child_seconds() - begun) / 60
+    if runs is not None:
+        runs.update(stored(found))
     try:
         figures = estimate(table, found, folder)
     except EstimateRefused as error:

@@ -68,6 +68,21 @@ module txpll_ctrl_cosim #(
         endcase
     end
 
+    // Simulated time for the bench's progress line, every eighth reference edge
+    // The wrapper only writes a file and schedules no event, so ngspice's time steps stay as they were.
+    integer progress_file;
+    integer progress_edges = 0;
+
+    initial progress_file = $fopen("cosim_time.txt", "w");
+
+    always @(posedge ref_clk) begin
+        progress_edges = progress_edges + 1;
+        if (progress_edges % 8 == 0) begin
+            $fdisplay(progress_file, "%0d", $time);
+            $fflush(progress_file);
+        end
+    end
+
     txpll_ctrl #(
         .RESET_RANGE (BAND_RANGE),
         .RESET_COARSE(BAND_COARSE),

@@ -229,7 +229,7 @@ def figures_of(text):
 def test_bench_takes_bandwidth_low_at_the_high_jitter(monkeypatch, tmp_path, capsys):
     estimate = {"jitter_ps": 1.7, "detector_jitter_high_ps": 2.0, "detector_jitter_low_ps": 1.0,
                 "ring_flicker_corner_khz": 21.0, "noise_drift_ppm_per_ns": 0.1, "noise_drift_window_ns": 14.0}
-    bench, calls = bench_with_estimate(monkeypatch, lambda table_, folder: dict(estimate))
+    bench, calls = bench_with_estimate(monkeypatch, lambda table_, folder, runs=None: dict(estimate))
     failures = []
     bench.model_bench(tmp_path, {}, failures)
     printed = figures_of(capsys.readouterr().out)
@@ -245,7 +245,7 @@ def test_bench_takes_bandwidth_low_at_the_high_jitter(monkeypatch, tmp_path, cap
 def test_bench_without_an_estimate_gives_no_bandwidth(monkeypatch, tmp_path, capsys):
     import noise
 
-    def refused(table_, folder):
+    def refused(table_, folder, runs=None):
         raise noise.EstimateRefused("ring figure of merit beyond the bound")
 
     bench, calls = bench_with_estimate(monkeypatch, refused)

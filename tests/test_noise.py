@@ -1,3 +1,4 @@
+import json
 import math
 import sys
 from pathlib import Path
@@ -683,3 +684,42 @@ def test_measured_dither_step_sets_the_dither_term(tmp_path):
     assert large["jitter_dither_ps"] == pytest.approx(2 * small["jitter_dither_ps"], rel=0.05)
     assert large["dither_step_mhz"] == pytest.approx(6.0)
     assert large["dither_step_table_mhz"] == pytest.approx(3.0)
+
+
+# Noise runs stored in a corner table
+
+def test_stored_runs_give_the_same_estimate(tmp_path):
+    found = measured(2.2e-22)
+    found["bias"]["share"] = {("xbias.n1", "id"): 2e-3, ("xbias.n2", "1overf"): 1e-3}
+    found["states"] = [{"outp": 0.3}]
+    runs = json.loads(json.dumps(noise.stored(found)))
+    assert "states" not in runs
+    direct = noise.estimate(corner_table(), found, tmp_path / "direct")
+    again = noise.estimate(corner_table(), noise.restored(runs), tmp_path / "again")
+    assert again == direct
+    assert (tmp_path / "direct" / "noise.json").read_text() == (tmp_path / "again" / "noise.json").read_text()
+
+
+def test_stored_runs_lacking_a_key_fail():
+    runs = noise.stored(measured(2.2e-22))
+    del runs["held"]
+    with pytest.raises(noise.NoiseError, match="lack held"):
+        noise.restored(runs)
+
+
+def test_garbled_stored_runs_fail():
+    runs = noise.stored(measured(2.2e-22))
+    runs["pump"] = {"d": [1e-22]}
+    with pytest.raises(noise.NoiseError):
+        noise.restored(runs)
+    runs = noise.stored(measured(2.2e-22))
+    runs["bias"]["share"] = [["only one field"]]
+    with pytest.raises(noise.NoiseError, match="garbled"):
+        noise.restored(runs)
+
+
+def test_runs_missing_a_key_are_not_stored():
+    found = measured(2.2e-22)
+    del found["pump"]
+    with pytest.raises(noise.NoiseError, match="lack pump"):
+        noise.stored(found)

@@ -192,10 +192,9 @@ reference                   floor of -150 dBc/Hz at 300 MHz, through H
 =========================== ===========================================================================
 
 Each is integrated from 10 kHz to 100 MHz, and ``jitter_ps`` is the root of the sum of their powers.
-``doc/phase_noise_tt.png`` shows the output phase noise of every source at tt, from the tt run of the
-section "Runs on the settled ring" below (``model/plot_noise.py`` on that run's ``noise.json``, with
-``--run`` naming the run in the caption). The plot needs matplotlib, which the shared venv does not hold,
-so it ran from a venv of its own under ``build/``. Its frequency axis is the ring's own, 5.03 GHz.
+``doc/plots/phase_noise_tt.png`` shows the output phase noise of every source at tt. ``make plots``
+draws it with ``model/plots.py`` from the ``noise.json`` of a fresh model run at tt, and the line at its
+foot names that run and its commit.
 
 Not in the estimate: the noise of the plate drivers, which moves the bank capacitance, and supply noise.
 

@@ -95,8 +95,21 @@ Two commands set everything up on a fresh machine and run it:
 | main job: the whole closed loop on transistors at one corner (`CORNER=tt` by default), printing its figures | `make loop` |
 | tests: build everything, run the unit tests, sign off every configuration, print the open items | `make check` |
 
-`make check` sets up its own Python environment in `build/venv` (pytest and cocotb, with the system's
-NumPy) before the tests, so it needs no other step. `.ci/run` installs `make` and `rsync` where they are
+Two shorter commands help while designing:
+
+| Job | Command |
+|---|---|
+| quick look: the model alone at one corner from its committed table (`model/tables/tt.json` by default), printing the lock transient at N = 16 and the jitter by source and drawing both into `build/quick/`, in a few seconds | `make quick` |
+| datasheet pictures: fresh runs of `dco_tune` at tt, ss and ff, `loop` and `model` at tt, side by side in `build/plots/`, then the pictures in `doc/plots/` | `make plots` |
+
+`make quick` takes the jitter from the noise runs that the model bench stores in its table, so it fails
+on a table written before the bench stored them, after it has printed the lock transient. `make loop` and
+`make plots` print each run's stage and simulated time as they go (for example `loop/txpll_settling: 120
+of 514 ns`), and the CPU and wall time of each bench at its end. `signoff sim` keeps a bench's output in
+its `command.log` until the bench ends, so `benches/follow.py` shows the progress lines from that log.
+
+`make check` sets up its own Python environment in `build/venv` (pytest, cocotb and matplotlib, with the
+system's NumPy) before the tests, so it needs no other step. `.ci/run` installs `make` and `rsync` where they are
 missing and then runs `make check`. One longer job stays outside CI: `make model-tables` renews the model's corner
 tables that the logic bench reads.
 
@@ -115,5 +128,5 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/
 | `rtl/`, `tb/` | the control logic in SystemVerilog, its reset test and the cocotb bench around the loop model |
 | `model/` | the sampled loop model, its block characterisation, the jitter estimate and the corner tables |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | datasheet, design-review table, design notes and the phase-noise plot |
+| `doc/` | datasheet, design-review table, design notes, and in `doc/plots/` the pictures of `make plots` |
 | `tests/` | unit tests of the measurements, bench drivers and model, and the logic bench's cases |
