@@ -213,13 +213,15 @@ CPU, dco_push (min)              0.72         0.54         1.05
 The tuning curves below show every range at fine 0 and fine 127 against the coarse code, with 2.4 and
 4.8 GHz marked. ``make plots`` draws them (``model/plots.py``) from the ``band_table.json`` that each
 ``dco_tune`` run writes to its own folder. Those are fresh runs of their own, so the curves are not the
-runs of the table above, and the line at the foot of the picture names them.
+runs of the table above, and the line at the foot of the picture names them. ``make plots`` runs each
+bench under a name of its own (``plot_dco_tune``, ``plot_loop`` and ``plot_model`` in
+``build/plots/plots.toml``) with the same command and cells, so that no row is judged in these runs.
 
 .. figure:: plots/dco_tuning.png
    :width: 720
 
-   DCO frequency against the coarse code at tt, ss and ff, from ``make plots``
-   (``signoff sim signoff/txpll.toml dco_tune --corner C`` on commit PLOTCOMMIT).
+   DCO frequency against the coarse code at tt, ss and ff, from ``make plots`` on commit 1452117
+   (``signoff sim build/plots/plots.toml plot_dco_tune --corner C``).
 
 Sign table
 ----------
@@ -496,8 +498,8 @@ above.
 .. figure:: plots/lock_transient_tt.png
    :width: 640
 
-   Transistor check at tt and the model's response, from ``make plots``
-   (``signoff sim signoff/txpll.toml loop --corner tt`` on commit PLOTCOMMIT).
+   Transistor check at tt and the model's response, from ``make plots`` on commit 1452117
+   (``signoff sim build/plots/plots.toml plot_loop --corner tt``).
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 It runs the sequence of the settling run with the whole deck on transistors and the logic in Icarus. The
@@ -704,8 +706,8 @@ source is in the legend and may differ in the last digits from the table above.
 .. figure:: plots/phase_noise_tt.png
    :width: 640
 
-   Output phase noise by source at tt, an estimate, from ``make plots``
-   (``signoff sim signoff/txpll.toml model --corner tt`` on commit PLOTCOMMIT).
+   Output phase noise by source at tt, an estimate, from ``make plots`` on commit 1452117
+   (``signoff sim build/plots/plots.toml plot_model --corner tt``).
 
 Wire loads
 ----------
