@@ -13,7 +13,6 @@ import follow  # noqa: E402
 import plots  # noqa: E402
 import progress  # noqa: E402
 
-pytest.importorskip("matplotlib")
 
 
 def write_bands(path, scale=1.0, drop=None):

@@ -30,5 +30,8 @@ What we do instead:
   ``make plots`` call it.
 
 Polling costs nothing measurable, and a run with no terminal (CI, an empty HOME) writes the same lines
-to its log. The figures of ``dco_tune`` and ``model`` at tt with these lines in place are those of the
-clean-clone sign-off run.
+to its log. With these lines in place, ``make plots`` on commit 1452117 gave the same figures as the
+clean-clone sign-off run of commit 43b6ca2 for ``dco_tune`` at tt, ss and ff and for ``loop`` and
+``model`` at tt (for example ``lock_error_ps`` 4.696, ``model_error_pct`` 7.29, ``jitter_ps`` 1.755 and
+``overlap_pct`` 49.72 at ff). The whole loop of ``make loop`` goes through the same runner and wrapper,
+but it has not been run since.
