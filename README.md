@@ -99,7 +99,7 @@ Two shorter commands help while designing:
 
 | Job | Command |
 |---|---|
-| quick look: the model alone at one corner from its committed table (`model/tables/tt.json` by default), printing the lock transient at N = 16 and the jitter by source and drawing both into `build/quick/`, in a few seconds | `make quick` |
+| quick look: the model alone at one corner from its committed table (`model/tables/$CORNER.json`, `CORNER=tt` by default), printing the lock transient at N = 16 and the jitter by source and drawing both into `build/quick/`, in a few seconds | `make quick` |
 | datasheet pictures: fresh runs of `dco_tune` at tt, ss and ff, `loop` and `model` at tt, side by side in `build/plots/`, then the pictures in `doc/plots/` | `make plots` |
 
 `make quick` takes the jitter from the noise runs that the model bench stores in its table, so it fails
