@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Fine-bank monotonicity of the DCO under threshold mismatch, and the phase kick of the 63 to 64 carry."""
-import re
 import resource
 import sys
 from pathlib import Path
@@ -11,10 +10,10 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import dco_codes  # noqa: E402
 import dco_tune  # noqa: E402
+from mismatch import mismatch_netlist  # noqa: E402
 from dco_codes import COARSE_TOP, FINE_TOP, Dwell, RunError  # noqa: E402
 
 SEEDS = range(1, 21)
-SIGMA = 0.015
 TARGET = 4.8e9
 # Codes in the order they are held. The carries come first as adjacent pairs, and the single low bits last,
 # between two runs of code 0, whose readings give any drift left in the ring. That drift is taken out of
@@ -44,67 +43,6 @@ FINE_UNITS = 2.5
 KICK_STEPS = 200
 GRID_MARGIN = 1.1
 GRID_LEAD = 0.25
-
-
-# Mismatch copy of the DCO
-
-def nfin_expression(line):
-    found = re.search(r"\bnfin\s*=\s*(\S+)", line, re.IGNORECASE)
-    return found[1].strip("{}'\"") if found else None
-
-
-def mismatch_netlist(netlists, seed, sigma=SIGMA, top="dco"):
-    """A copy of the DCO in which every BSIM-CMG device has a threshold offset of its own.
-
-    Each subcircuit instance below the DCO gets a copy of its subcircuit under a name of its own, and every
-    device line in it (names start with N) gets delvtrand = sigma z / sqrt(nfin), with z drawn from a fixed
-    seed in netlist order. nfin stays an expression, so a leaf's fins parameter sets the sigma of each copy.
-    Returns the netlist text and the number of devices.
-    """
-    cells = {}
-    for path in netlists:
-        lines = dco_codes.logical_lines(Path(path).read_text())
-        for index, line in enumerate(lines):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                end = next(position for position in range(index, len(lines))
-                           if lines[position].split()[0].lower() == ".ends")
-                cells.setdefault(words[1].lower(), (line, lines[index + 1:end]))
-    if top not in cells:
-        raise RunError(f"no .subckt {top} in the netlists")
-    random = np.random.default_rng(seed)
-    written, count = [], 0
-
-    def copy(name, new_name):
-        nonlocal count
-        heading, body = cells[name]
-        words = heading.split()
-        out = [" ".join([words[0], new_name] + words[2:])]
-        for line in body:
-            words = line.split()
-            first = words[0].lower()
-            if first.startswith("n"):
-                shift = sigma * random.standard_normal()
-                fins = nfin_expression(line)
-                value = f"{{{shift:.6g}/sqrt({fins})}}" if fins else f"{shift:.6g}"
-                out.append(f"{line} delvtrand={value}")
-                count += 1
-            elif first.startswith("x"):
-                cell_at = max(position for position, word in enumerate(words) if "=" not in word)
-                cell = words[cell_at].lower()
-                if cell not in cells:
-                    raise RunError(f"{line}: no .subckt {cell} in the netlists")
-                child = f"{cell}__{new_name}_{words[0].lower()}"
-                copy(cell, child)
-                words[cell_at] = child
-                out.append(" ".join(words))
-            else:
-                out.append(line)
-        out.append(f".ends {new_name}")
-        written.append("\n".join(out))
-
-    copy(top, top)
-    return f"* DCO with threshold mismatch, seed {seed}\n" + "\n\n".join(written) + "\n", count
 
 
 # Schedule and figures

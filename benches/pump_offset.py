@@ -14,7 +14,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import header  # noqa: E402
 import kitcells  # noqa: E402
 import measure  # noqa: E402
+import mismatch  # noqa: E402
 import spice  # noqa: E402
+from dco_codes import RunError  # noqa: E402
 
 CODE = 6
 PERIOD = 1 / 300e6
@@ -28,6 +30,18 @@ SETTLE = 2
 COARSE_PS = [-40, 40, -6, 6, -3, 3, -1.5, 1.5, 0]
 PUMP_FIT_PS = [-1, -0.5, 0, 0.5, 1]
 FLOP_STEPS = 8
+
+# Mismatch seeds run at the model's 1.2 ns comparison period, with one run a seed around the nominal points.
+# At tt the nominal zero-charge point moved by 0.006 ps from the 3.33 ns period to this one.
+SEEDS = range(1, 11)
+SEED_PERIOD = 1.2e-9
+SEED_PS = [-2.5, -1.0, -0.35, 0.35, 1.0, 2.5]
+LINE_REACH_PS = 4.0
+SEED_RUNS = 5
+# Some seed decks stop with "timestep too small" at a clock edge (seed 1 at tt at 11.19 ns with the 1 ps
+# limit, not at 0.9 ps), so such a run is made again at the next smaller limit.
+SEED_STEPS = (1e-12, 0.9e-12, 0.8e-12)
+CELLS = ("pfd", "bb_flop", "charge_pump")
 
 NETS = {
     "pfd": {"ref": "ref", "fb": "fb", "rst": "rst", "up": "up", "dn": "dn", "vdd": "vdd", "vss": "0"},
@@ -67,12 +81,12 @@ def ports(netlist, cell):
     return " ".join(NETS[cell][name] for name in names)
 
 
-def inverted_clock(edges):
+def inverted_clock(edges, period=PERIOD):
     """PWL source that falls at each edge, so a kit inverter after it rises there."""
     points = ["0 {vdd}"]
     for edge in edges:
         points += [f"{edge - EDGE / 2:.6e} {{vdd}}", f"{edge + EDGE / 2:.6e} 0",
-                   f"{edge + PERIOD / 2 - EDGE / 2:.6e} 0", f"{edge + PERIOD / 2 + EDGE / 2:.6e} {{vdd}}"]
+                   f"{edge + period / 2 - EDGE / 2:.6e} 0", f"{edge + period / 2 + EDGE / 2:.6e} {{vdd}}"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -162,14 +176,46 @@ def decision_point(offsets, signs):
     return float((low + high) / 2), float(high - low)
 
 
+def seed_figures(rows):
+    """(zero, slope, decision, gap, estimate) of a seed's comparisons. zero is None where the line through
+    the charges crosses zero outside the offsets run (estimate is that crossing), and decision and gap are
+    None where early does not change over them."""
+    offsets, charges, signs = (np.array(column, float) for column in zip(*rows))
+    if offsets.size < 2 or np.ptp(offsets) == 0:
+        raise ValueError("a seed needs at least two distinct offsets")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    if not slope > 0:
+        raise ValueError(f"charge falls with the feedback delay ({slope:.3g} fC/ps), so up and dn are swapped")
+    estimate = zero = -intercept / slope
+    if offsets.min() <= estimate <= offsets.max():
+        close = np.abs(offsets - estimate) <= LINE_REACH_PS
+        if close.sum() >= 3:
+            zero, slope = zero_crossing(offsets[close], charges[close])
+    else:
+        zero = None
+    decision = gap = None
+    if not np.all(signs == signs[0]):
+        decision, gap = decision_point(offsets, signs.astype(int))
+    return zero, float(slope), decision, gap, float(estimate)
+
+
+def seed_centre(rows, figures):
+    """Offset (ps, as measured) about which to run a seed again: its zero-charge estimate where the zero
+    lies outside the offsets run, else half the offsets' span beyond the end where early did not change."""
+    offsets, _, signs = (np.array(column, float) for column in zip(*rows))
+    if figures[0] is None:
+        return figures[4]
+    span = np.ptp(SEED_PS)
+    return offsets.min() - span / 2 if signs[0] == 1 else offsets.max() + span / 2
+
+
 class Bench:
     def __init__(self, corner, folder):
         self.folder = folder
         if os.environ.get("SIGNOFF_HEADER"):
             self.vdd = float(os.environ["SIGNOFF_VDD"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-            self.includes = (f".include {os.environ['SIGNOFF_HEADER']}\n"
-                             f".include {os.environ['SIGNOFF_NETLIST']}\n")
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         else:
             sys.path.insert(0, str(ROOT / "xschem"))
             import netlist as xschem_netlist
@@ -179,10 +225,11 @@ class Bench:
                 target = folder / f"{leaf}.spice"
                 xschem_netlist.netlist(ROOT / "xschem" / f"{leaf}.sch", target)
                 parts.append(target.read_text())
-            netlist = "\n".join(parts)
-            (folder / "cells.spice").write_text(netlist)
-            (folder / "header.spice").write_text(header.header(corner))
-            self.includes = f".include {folder / 'header.spice'}\n.include {folder / 'cells.spice'}\n"
+            self.netlist, self.header = folder / "cells.spice", folder / "header.spice"
+            self.netlist.write_text("\n".join(parts))
+            self.header.write_text(header.header(corner))
+        netlist = self.netlist.read_text()
+        self.includes = f".include {self.header}\n.include {self.netlist}\n"
         (folder / "kit.spice").write_text(kitcells.cells(KIT))
         self.ports = {cell: ports(netlist, cell) for cell in NETS}
 
@@ -193,16 +240,18 @@ class Bench:
             raise BenchError(f"ring_bias gives no usable vrest: {found.get('vrest_v')}")
         return found["vrest_v"]
 
-    def run(self, name, offsets_ps, vrest):
+    def run(self, name, offsets_ps, vrest, period=PERIOD, includes=None, code=CODE, max_step=1e-12):
+        measured = len(offsets_ps)
         offsets_ps = [offsets_ps[0]] * SETTLE + list(offsets_ps)
-        references = [1e-9 + k * PERIOD for k in range(len(offsets_ps))]
+        references = [1e-9 + k * period for k in range(len(offsets_ps))]
         feedbacks = [edge + offset * 1e-12 for edge, offset in zip(references, offsets_ps)]
-        sources = "\n".join(f"vicp{bit} icp{bit} 0 {{{CODE >> bit & 1}*vdd}}" for bit in range(5))
-        fields = {"HEADER": "", "NETLISTS": self.includes + f".include {self.folder / 'kit.spice'}",
-                  "REF_PWL": inverted_clock(references), "FB_PWL": inverted_clock(feedbacks),
+        sources = "\n".join(f"vicp{bit} icp{bit} 0 {{{code >> bit & 1}*vdd}}" for bit in range(5))
+        fields = {"HEADER": "", "NETLISTS": (includes or self.includes) + f".include {self.folder / 'kit.spice'}",
+                  "REF_PWL": inverted_clock(references, period), "FB_PWL": inverted_clock(feedbacks, period),
                   "PFD_PORTS": self.ports["pfd"], "PUMP_PORTS": self.ports["charge_pump"],
                   "CODE_SOURCES": sources, "VREST": f"{vrest:.4f}",
-                  "STOP": f"{references[-1] + PERIOD - 20e-12:.6e}", "DATA": f"{name}.txt"}
+                  "STOP": f"{references[-1] + period - 20e-12:.6e}", "MAX_STEP": f"{max_step * 1e12:.3g}p",
+                  "DATA": f"{name}.txt"}
         deck = (ROOT / "benches" / "pump_offset.sp").read_text()
         for key, value in fields.items():
             deck = deck.replace(f"@{key}@", value)
@@ -211,12 +260,42 @@ class Bench:
         data = self.folder / name / f"{name}.txt"
         data.unlink(missing_ok=True)
         spice.run(deck, self.folder / name, name)
-        rows = comparisons(*read_record(data), self.vdd)
+        rows = comparisons(*read_record(data), self.vdd, period)
 
-        # the first comparison has no whole period before it, so it is never measured
-        if len(rows) != len(offsets_ps) - 1:
-            raise BenchError(f"{name}: {len(rows)} comparisons measured, {len(offsets_ps) - 1} expected")
-        return rows[SETTLE - 1:]
+        # a comparison with no whole period before it is never measured
+        expected = sum(1 for edge in references if edge - period / 2 >= 0)
+        if len(rows) != expected:
+            raise BenchError(f"{name}: {len(rows)} comparisons measured, {expected} expected")
+        return rows[-measured:]
+
+    def seed(self, seed, vrest, centre_ps, code=CODE, period=SEED_PERIOD):
+        """Zero-charge point, charge slope, decision point and its bracket of one mismatch seed, from one run
+        around centre_ps (programmed offset) and up to two more where the first does not hold both points."""
+        folder = self.folder / f"seed{seed}"
+        folder.mkdir(parents=True, exist_ok=True)
+        text, count = mismatch.mismatch_netlist([self.netlist], seed, tops=CELLS)
+        netlist = folder / "mismatch.spice"
+        netlist.write_text(text)
+        includes = f".include {self.header}\n.include {netlist}\n"
+        rows, shift = [], 0.0
+        for attempt in range(SEED_RUNS):
+            offsets = [centre_ps + offset for offset in SEED_PS]
+            name = f"seed{seed}_{attempt}" if attempt else f"seed{seed}"
+            for number, step in enumerate(SEED_STEPS):
+                try:
+                    found = self.run(name, offsets, vrest, period, includes, code, step)
+                    break
+                except spice.SpiceError as error:
+                    if "timestep too small" not in str(error).lower() or number == len(SEED_STEPS) - 1:
+                        raise
+                    print(f"# seed {seed}: {error}; run again with a {SEED_STEPS[number + 1] * 1e12:.2g} ps limit")
+            rows += found
+            shift = float(np.median([row[0] for row in found])) - centre_ps
+            figures = seed_figures(rows)
+            if figures[0] is not None and figures[2] is not None:
+                return count, len(rows), figures[:4]
+            centre_ps = seed_centre(rows, figures) - shift
+        raise BenchError(f"seed {seed}: {SEED_RUNS} runs hold no zero crossing and flop decision")
 
 
 def main():
@@ -257,14 +336,60 @@ def main():
     print(f"flop_decision_ps = {point:.3f}")
     print(f"flop_resolution_ps = {gap:.3f}")
     print(f"flop_offset_ps = {point - zero:.3f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time {used.ru_utime + used.ru_stime:.1f} s")
+    nominal_cpu = child_seconds()
+    print(f"nominal_cpu_minutes = {nominal_cpu / 60:.2f}")
+
+    # mismatch seeds around the nominal points
+    sweep = seed_sweep(bench, vrest, (zero + point) / 2 - shift)
+    zeros = {seed: found[0] for seed, found in sweep.items()}
+    flops = {seed: found[2] - found[0] for seed, found in sweep.items()}
+    zero_seed, worst_zero = mismatch.worst_of(zeros)
+    flop_seed, worst_flop = mismatch.worst_of(flops)
+    print(f"mismatch_seeds = {len(sweep)}")
+    print(f"mismatch_zero_charge_offset_ps = {worst_zero:.3f}")
+    print(f"mismatch_zero_charge_seed = {zero_seed}")
+    print(f"mismatch_flop_offset_ps = {worst_flop:.3f}")
+    print(f"mismatch_flop_seed = {flop_seed}")
+    print(f"seed_cpu_minutes = {(child_seconds() - nominal_cpu) / 60 / len(sweep):.3f}")
+    print(f"cpu_minutes = {child_seconds() / 60:.2f}")
     return 0
+
+
+def child_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
+def seed_sweep(bench, vrest, centre_ps, seeds=SEEDS, code=CODE):
+    """(zero, slope, decision, gap) of every seed by seed number, each printed as it is measured.
+
+    Every seed is run, and a seed that cannot be measured fails the sweep after the others."""
+    sweep, failed = {}, []
+    print(f"# seeds: delvtrand {mismatch.SIGMA * 1e3:g} mV/sqrt(nfin) on every device of "
+          f"{', '.join(CELLS)}, code {code}, one comparison every {SEED_PERIOD * 1e9:g} ns")
+    print("# seed  devices  comparisons  zero (ps)  decision (ps)  bracket (ps)  decision less zero (ps)  "
+          "slope (fC/ps)  CPU (s)")
+    for seed in seeds:
+        begun = child_seconds()
+        try:
+            count, compared, found = bench.seed(seed, vrest, centre_ps, code)
+        except (BenchError, RunError, spice.SpiceError, ValueError) as error:
+            print(f"# seed {seed}: {error}")
+            failed.append(seed)
+            continue
+        sweep[seed] = found
+        zero, slope, decision, gap = found
+        print(f"# {seed:4d}  {count:7d}  {compared:11d}  {zero:9.3f}  {decision:13.3f}  {gap:12.3f}  "
+              f"{decision - zero:23.3f}  {slope:13.4f}  {child_seconds() - begun:7.1f}")
+    if failed:
+        raise BenchError(f"{'seeds' if len(failed) > 1 else 'seed'} {', '.join(map(str, failed))} could not be "
+                         f"measured")
+    return sweep
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SpiceError, ValueError, OSError) as error:
+    except (BenchError, RunError, spice.SpiceError, ValueError, OSError) as error:
         print(f"pump_offset: {error}", file=sys.stderr)
         sys.exit(1)

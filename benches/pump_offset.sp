@@ -25,7 +25,7 @@ vout out 0 @VREST@
 * A 2 ps step limit left about 0.1 fC of scatter in the charge of each comparison at ff, 1 ps leaves none.
 .options method=trap rshunt=1e9
 .control
-tran 0.5p @STOP@ 0 1p uic
+tran 0.5p @STOP@ 0 @MAX_STEP@ uic
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

@@ -179,6 +179,45 @@ def model_bench(folder, table, failures, noise_runs=True):
         failures.append(f"lock time: {error}")
 
 
+def mismatch_spur(folder, table, failures):
+    """Reference spur at 4.8 GHz that the residual charge of the worst mismatch seed makes, from this bench's
+    own seed runs of the detector, flop and pump at the pump code that the search picks at N = 16."""
+    import mismatch
+    import pump_offset
+    import spur
+    begun = characterise.child_seconds()
+    try:
+        code = pump_codes(table)[spur.RATIO]
+        seeds = pump_offset.Bench(table["corner"], folder / "seeds")
+        centre = (table["pfd_offset_s"] + table["flop_offset_s"]) / 2 * 1e12
+        sweep = pump_offset.seed_sweep(seeds, table["vrest_v"], centre, code=code)
+        worst, residual_ps = mismatch.worst_of({seed: found[2] - found[0] for seed, found in sweep.items()})
+        zero, _, decision, _ = sweep[worst]
+        charge = table["icp_charge_a"][code] * residual_ps * 1e-12
+        closed = spur.residual_spur_dbc(table["kvp_hz_per_v"], charge, table["r_ohm"], table["c_vctrl_f"],
+                                        table["f_ref_hz"])
+        nominal, _ = spur.lock_spur(table)
+        found, error = spur.lock_spur(spur.seed_table(table, zero * 1e-12, decision * 1e-12))
+    except Exception as error:
+        failures.append(f"mismatch spur: {error}")
+        traceback.print_exc()
+        return
+    print(f"# mismatch spur: worst seed of decision less zero-charge point at code {code}, loop model locked "
+          f"at N = {spur.RATIO}, spur over its final {spur.SPUR_CYCLES} of {spur.LOCK_CYCLES} cycles")
+    say("mismatch_pump_code", code)
+    say("mismatch_seeds", len(sweep))
+    say("mismatch_worst_seed", worst)
+    say("mismatch_zero_charge_ps", zero, 4)
+    say("mismatch_flop_decision_ps", decision, 4)
+    say("mismatch_residual_ps", residual_ps, 4)
+    say("mismatch_residual_charge_fc", charge * 1e15, 4)
+    say("mismatch_lock_error_ps", error * 1e12, 4)
+    say("nominal_spur_dbc", nominal, 4)
+    say("mismatch_spur_closed_form_dbc", closed, 4)
+    say("mismatch_spur_dbc", found, 4)
+    say("mismatch_cpu_minutes", (characterise.child_seconds() - begun) / 60, 3)
+
+
 def loop_bench(folder, table, failures):
     import loop
     found = loop.run(folder / "loop", table, loop.extra_ratios())
@@ -250,6 +289,7 @@ def main():
     try:
         if which == "model":
             model_bench(folder, table, failures)
+            mismatch_spur(folder, table, failures)
         else:
             loop_bench(folder, table, failures)
     except Exception as error:

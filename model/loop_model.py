@@ -580,13 +580,13 @@ class Logic:
 
 # Loop runs
 
-def lock_run(table, n, start_phase, tracking=False):
+def lock_run(table, n, start_phase, tracking=False, plant=None):
     """From the end of the band search at ratio n, with the DCO at start_phase (cycles) when the divider is released.
 
     Yields, for every reference cycle, the lock flag, the phase error of its comparison (s, None where
-    there was none) and the codes.
+    there was none) and the codes. plant, where given, is a fresh Plant of the same table and ratio.
     """
-    plant = Plant(table, n)
+    plant = Plant(table, n) if plant is None else plant
     found = search(plant.dco, n, table["f_ref_hz"], probe_v=probe_volts(table))
     if found is None:
         raise ModelError(f"band search fails at N = {n}")
