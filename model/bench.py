@@ -188,6 +188,7 @@ def mismatch_spur(folder, table, failures):
     begun = characterise.child_seconds()
     try:
         code = pump_codes(table)[spur.RATIO]
+        (folder / "seeds").mkdir(parents=True, exist_ok=True)
         seeds = pump_offset.Bench(table["corner"], folder / "seeds")
         centre = (table["pfd_offset_s"] + table["flop_offset_s"]) / 2 * 1e12
         sweep = pump_offset.seed_sweep(seeds, table["vrest_v"], centre, code=code)
