@@ -186,13 +186,18 @@ def seed_figures(rows):
     slope, intercept = np.polyfit(offsets, charges, 1)
     if not slope > 0:
         raise ValueError(f"charge falls with the feedback delay ({slope:.3g} fC/ps), so up and dn are swapped")
-    estimate = zero = -intercept / slope
-    if offsets.min() <= estimate <= offsets.max():
-        close = np.abs(offsets - estimate) <= LINE_REACH_PS
-        if close.sum() >= 3:
-            zero, slope = zero_crossing(offsets[close], charges[close])
-    else:
-        zero = None
+    estimate = -intercept / slope
+
+    # Far from the nominal points the charge bends, so the zero comes from the points near it. Where their
+    # own line crosses zero outside them, that crossing is where the seed is run again.
+    close = np.abs(offsets - estimate) <= LINE_REACH_PS
+    if close.sum() >= 2 and np.ptp(offsets[close]) > 0:
+        local, intercept = np.polyfit(offsets[close], charges[close], 1)
+        if local > 0:
+            slope, estimate = local, -intercept / local
+    zero = None
+    if close.sum() >= 3 and offsets[close].min() <= estimate <= offsets[close].max():
+        zero, slope = zero_crossing(offsets[close], charges[close])
     decision = gap = None
     if not np.all(signs == signs[0]):
         decision, gap = decision_point(offsets, signs.astype(int))
