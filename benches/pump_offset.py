@@ -198,6 +198,18 @@ def seed_figures(rows):
     zero = None
     if close.sum() >= 3 and offsets[close].min() <= estimate <= offsets[close].max():
         zero, slope = zero_crossing(offsets[close], charges[close])
+
+    # Tens of picoseconds out the charge bends enough for the local line to miss, so a sign change between
+    # two neighbouring offsets is taken as the crossing where they lie close, and as the next centre otherwise.
+    if zero is None:
+        order = np.argsort(offsets)
+        ordered, values = offsets[order], charges[order]
+        turns = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+        if turns.size:
+            low, high = turns[0], turns[0] + 1
+            estimate = ordered[low] - values[low] * (ordered[high] - ordered[low]) / (values[high] - values[low])
+            if ordered[high] - ordered[low] <= np.max(np.diff(sorted(SEED_PS))):
+                zero = estimate
     decision = gap = None
     if not np.all(signs == signs[0]):
         decision, gap = decision_point(offsets, signs.astype(int))
