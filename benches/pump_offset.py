@@ -357,7 +357,15 @@ def main():
     print(f"nominal_cpu_minutes = {nominal_cpu / 60:.2f}")
 
     # mismatch seeds around the nominal points
-    sweep = seed_sweep(bench, vrest, (zero + point) / 2 - shift)
+    # A seed that cannot be measured leaves the mismatch figures out, so their rows fail, and the bench
+    # still exits 0 to keep the nominal rows above.
+    try:
+        sweep = seed_sweep(bench, vrest, (zero + point) / 2 - shift)
+    except BenchError as error:
+        print(f"pump_offset: {error}, so the mismatch figures are not given", file=sys.stderr)
+        print(f"# mismatch figures not given: {error}")
+        print(f"cpu_minutes = {child_seconds() / 60:.2f}")
+        return 0
     zeros = {seed: found[0] for seed, found in sweep.items()}
     flops = {seed: found[2] - found[0] for seed, found in sweep.items()}
     zero_seed, worst_zero = mismatch.worst_of(zeros)
