@@ -372,8 +372,24 @@ flop decision, fb − ref (ps)         0.094   0.114   0.094   0.096       0.093
 ngspice CPU (min)                    1.19    1.20    1.18    1.22        1.22
 ==================================== ======= ======= ======= =========== =========== ==============
 
-The bench runs nominal devices only. A loop over fixed mismatch seeds, which the design review asks for
-under finding C11, is not built yet.
+After its nominal runs the bench runs ten fixed mismatch seeds, with ``delvtrand`` of 15 mV/√nfin on
+every device of the detector, flop and pump, one comparison every 1.2 ns and six comparisons around the
+nominal points. Every corner misses both rows by far, because the up and dn currents of the pump differ
+by 5 to 8 % rms and its ``dump`` follower cannot take the difference (design note "Detector and pump
+under mismatch"). The tt and ss columns are from ``signoff sim signoff/txpll.toml pump_offset --corner C``
+on commit 0682c9c, and the ff column from the same command on commit 28aafb3, which only changes how a seed's zero-charge
+point is fitted far from the nominal one and keeps the nominal rows when a seed fails. At ff seed 9 could
+not be measured, so that run gives no worst figures (none in the table).
+
+=========================================== ============= ============= ============= ==============
+Figure                                      tt            ss            ff            Limit
+=========================================== ============= ============= ============= ==============
+``mismatch_zero_charge_offset_ps`` (seed)   96.587 (2)    59.199 (2)    none          −3 to 3 (ours)
+``mismatch_flop_offset_ps`` (seed)          −97.203 (2)   −60.410 (2)   none          −2 to 2 (ours)
+seeds outside the zero-charge row           8             7             7 of 9
+seeds outside the flop row                  9             10            8 of 9
+bench CPU, nominal and seeds (min)          6.37          7.35          6.90
+=========================================== ============= ============= ============= ==============
 
 Closed loop on transistors
 --------------------------

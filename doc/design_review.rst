@@ -353,8 +353,11 @@ Findings on the calibrating loop
    * - C11
      - Mismatch ran only in the fine bench.
      - medium
-     - The pump offset bench loops over fixed mismatch seeds.
-     - Not built yet (``pump_mismatch`` on ``signoff/pending``).
+     - The pump offset bench loops over ten fixed mismatch seeds, and the model bench locks the loop
+       model with the worst seed's points for the spur.
+     - Rows ``pump_offset_mismatch``, ``flop_offset_mismatch`` and ``mismatch_spur``. The pump's
+       zero-charge point misses by far in every seed set, from the up and dn current mismatch (design
+       note "Detector and pump under mismatch", rows on ``signoff/pending``).
    * - C12
      - The loop bench ran only the 4.8 GHz code, so no transistor loop closed in range 0.
      - medium

@@ -354,7 +354,9 @@ Open items
   picks (row ``pump_headroom``).
 - The varactor load here is a 20 fF stand-in. The DCO hangs five ``tune_cap`` cells of 73 fins on
   ``vctrl``, whose capacitance the model's characterisation measures.
-- No mismatch seeds (``delvtrand``) were run on the pump or the flop.
+- Under mismatch seeds the pump's zero-charge point moves by tens of picoseconds, because the up and
+  dn currents differ by about 6 % rms at code 6 and the ``dump`` follower cannot take the difference
+  (design note "Detector and pump under mismatch").
 - The zero-charge point was run at code 6 only, with ``out`` held by a source at vrest. Its drift
   with ``out`` away from vrest and in the closed loop has not been run.
 - The flop row holds with less than 0.2 ps to spare at ff and at both crossings, because the pump's

@@ -69,10 +69,15 @@ and the datasheet (`doc/datasheet.rst`) gives each figure with the run that made
 | divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0 | 0 | 0 | 0 (ours) | schematic, divider bench |
 | pump zero-charge offset, code 6 (ps) | −1.289 | 0.997 | −1.724 | −3 to 3 (ours) | schematic, pump offset bench |
 | flop decision less pump zero-charge point (ps) | 1.382 | −0.883 | 1.818 | −2 to 2 (ours) | schematic, pump offset bench |
+| worst pump zero-charge offset over 10 mismatch seeds, code 6 (ps) | 96.587 (not met) | 59.199 (not met) | none, seed 9 not measured (not met) | −3 to 3 (ours) | schematic, pump offset bench, mismatch seeds |
+| worst flop decision less zero-charge point over 10 mismatch seeds (ps) | −97.203 (not met) | −60.410 (not met) | none, seed 9 not measured (not met) | −2 to 2 (ours) | schematic, pump offset bench, mismatch seeds |
+| reference spur at 4.8 GHz of the worst mismatch seed (dBc) | −32.5 (not met) | −35.53 | none, seeds 5 and 9 not measured (not met) | at most −35 (ours) | model locked on the model bench's own seed runs |
 | logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
 | fine reversals, 20 mismatch seeds | 0 | 0 | 0 | 0 | schematic, DCO fine bench |
 | fine carry kick, 63 to 64 (ps) | 0.641 | 0.100 | 1.778 | at most 2 (ours) | schematic, DCO fine bench |
 | flow | | | | | not built yet |
+
+The three mismatch rows are not from the clean-clone run. They come from `signoff sim signoff/txpll.toml pump_offset --corner C` on commit 0682c9c (tt, ss) and 28aafb3 (ff), and from `signoff sim signoff/txpll.toml model --corner C` on commit 005a335 (tt, ss) and 5553954 (ff).
 
 The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
 simulated sensitivities and device noise. The ASAP7 model cards carry no flicker parameters, so the
