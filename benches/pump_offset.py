@@ -34,6 +34,8 @@ FLOP_STEPS = 8
 # Mismatch seeds run at the model's 1.2 ns comparison period, with one run a seed around the nominal points.
 # At tt the nominal zero-charge point moved by 0.006 ps from the 3.33 ns period to this one.
 SEEDS = range(1, 11)
+# Mismatch runs at the typical corner, where signoff draws its own samples
+SEED_CORNERS = ("tt",)
 SEED_PERIOD = 1.2e-9
 SEED_PS = [-2.5, -1.0, -0.35, 0.35, 1.0, 2.5]
 LINE_REACH_PS = 4.0
@@ -357,6 +359,10 @@ def main():
     print(f"nominal_cpu_minutes = {nominal_cpu / 60:.2f}")
 
     # mismatch seeds around the nominal points
+    if args.corner not in SEED_CORNERS:
+        print(f"# mismatch seeds run at {', '.join(SEED_CORNERS)} only")
+        print(f"cpu_minutes = {child_seconds() / 60:.2f}")
+        return 0
     # A seed that cannot be measured leaves the mismatch figures out, so their rows fail, and the bench
     # still exits 0 to keep the nominal rows above.
     try:

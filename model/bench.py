@@ -197,6 +197,11 @@ def store_noise(path, table, runs):
     print(f"table with the noise runs: {path}")
 
 
+def pump_offset_seed_corners():
+    import pump_offset
+    return pump_offset.SEED_CORNERS
+
+
 def mismatch_spur(folder, table, failures):
     """Reference spur at 4.8 GHz that the residual charge of the worst mismatch seed makes, from this bench's
     own seed runs of the detector, flop and pump at the pump code that the search picks at N = 16."""
@@ -316,7 +321,10 @@ def main():
     try:
         if which == "model":
             model_bench(folder, table, failures)
-            mismatch_spur(folder, table, failures)
+            if corner.name in pump_offset_seed_corners():
+                mismatch_spur(folder, table, failures)
+            else:
+                print(f"# mismatch spur: the seeds run at {', '.join(pump_offset_seed_corners())} only")
         else:
             loop_bench(folder, table, failures)
     except Exception as error:
