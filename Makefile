@@ -6,7 +6,7 @@ CONFIG := signoff/txpll.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists venv loop model-tables unit-test test signoff check clean
+.PHONY: all netlists venv loop model-tables wires crossings unit-test test signoff check clean
 
 all: netlists
 
@@ -38,6 +38,15 @@ model-tables: netlists
 	    || echo "model-tables: the model bench at $$corner did not pass, its table is taken if it was written"; \
 	  cp build/work/model-tables/$$corner/spec/model/$$corner/table.json model/tables/$$corner.json || exit 1; \
 	done
+
+# Every bench at tt, ss and ff with the wire loads at 0.15 and 0.3 fF, and the blocks' shortest benches at
+# the crossings of the ranges, outside CI; JOBS runs go side by side
+JOBS ?= $(shell nproc)
+wires: netlists
+	$(PYTHON) benches/sweeps.py wires --jobs $(JOBS) --doc doc/tables/wire_loads.rst
+
+crossings: netlists
+	$(PYTHON) benches/sweeps.py crossings --jobs $(JOBS) --doc doc/tables/crossings.rst
 
 # Python environment of the tests, in the checkout so that a fresh machine and an empty HOME both serve
 VENV := build/venv

@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+"""Benches of the sign-off configuration run again with the wire loads doubled, or at the crossings."""
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/txpll.toml"
+CORNERS = ("tt", "ss", "ff")
+LOADS = {"0.15 fF": [], "0.3 fF": ["cwire=0.3e-15"]}
+
+# The ranges allow these crossings, each the nearest corner with temperature, supply or passives moved
+CROSSINGS = {
+    "SS -40 C 0.665 V": ("ss", ["temp=-40"]),
+    "FF 125 C 0.665 V": ("ff", ["temp=125", "vdd=0.665"]),
+    "SS, passives 0.8": ("ss", ["rscale=0.8", "cscale=0.8"]),
+    "FF, passives 1.2": ("ff", ["rscale=1.2", "cscale=1.2"]),
+}
+# The shortest bench of each block, and the model and loop benches
+CROSSING_BENCHES = ("dco_push", "dco_tune", "divider", "pump_offset", "model", "loop")
+# Longest first, so that the sweep ends soon after its longest run
+ORDER = ("loop", "dco_fine", "model", "dco_tune", "pump_offset", "divider", "dco_push")
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+def configuration(path=ROOT / CONFIG):
+    """Benches with corners, and every row by name, from the configuration and the files it includes."""
+    text = tomllib.loads(Path(path).read_text())
+    rows, benches = {}, []
+    for entry in text.get("bench", []):
+        if "no_corners" not in entry:
+            benches.append(entry["name"])
+    for entry in text.get("spec", []):
+        rows[entry["name"]] = entry
+    for include in [text["include"]] if isinstance(text.get("include"), str) else text.get("include", []):
+        more_rows, more_benches = configuration(ROOT / include)
+        rows.update(more_rows)
+        benches += more_benches
+    return rows, benches
+
+
+def summary_figures(log, bench):
+    """Every figure of the summary lines that signoff sim prints for a bench, by where it ran."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(rf"^{re.escape(bench)} ([^:]+): (.*)$", line)
+        if not match:
+            continue
+        figures = {}
+        for item in match[2].split(", "):
+            name, _, value = item.partition("=")
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError:
+                raise SweepError(f"{bench} {match[1]}: unparsed figure {item!r}") from None
+        found[match[1].strip()] = figures
+    return found
+
+
+def row_values(path):
+    """Row, where and value of each row that one signoff sim judged, from its values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: no such file")
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SweepError(f"{path}: no row, where and value columns")
+        values = {}
+        for entry in reader:
+            try:
+                values[entry["row"]] = float(entry["value"])
+            except ValueError:
+                raise SweepError(f"{path}: row {entry['row']} has value {entry['value']!r}") from None
+    return values
+
+
+def margin(value, row):
+    """Margin of a figure to its limit: a share of the limit in percent where the limit is not zero, else
+    the distance in the row's unit, and negative when missed. Two-sided rows take the nearer side."""
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return None, ""
+    low, high = row.get("min"), row.get("max")
+    if low is None and high is None:
+        raise SweepError(f"row {row['name']} has no limit")
+    sides = []
+    if low is not None and high is not None:
+        half = (high - low) / 2
+        sides.append(((value - low) / half * 100, "%") if half else (value - low, row.get("unit", "")))
+        sides.append(((high - value) / half * 100, "%") if half else (high - value, row.get("unit", "")))
+    elif low is not None:
+        sides.append(((value - low) / abs(low) * 100, "%") if low else (value - low, row.get("unit", "")))
+    else:
+        sides.append(((high - value) / abs(high) * 100, "%") if high else (high - value, row.get("unit", "")))
+    return min(sides, key=lambda side: side[0])
+
+
+def limit_text(row):
+    low, high = row.get("min"), row.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+def run(bench, corner, settings, folder, log):
+    """One signoff sim of one bench at one corner, in its own folder; its exit code, log and CPU minutes."""
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+    for setting in settings:
+        command += ["--at", setting]
+    begun = time.time()
+    print(f"start {' '.join(command)}", flush=True)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    minutes = (usage.ru_utime + usage.ru_stime) / 60
+    print(f"done  {bench} {corner} {' '.join(settings)}: exit {code}, {minutes:.2f} CPU min, "
+          f"{(time.time() - begun) / 60:.1f} min", flush=True)
+    return code, Path(log).read_text(errors="replace"), minutes
+
+
+def sweep(cases, out, jobs):
+    """Run every (label, bench, corner, settings) case side by side; returns one result a case."""
+    out.mkdir(parents=True, exist_ok=True)
+    cases = sorted(cases, key=lambda case: ORDER.index(case[1]) if case[1] in ORDER else len(ORDER))
+
+    def one(case):
+        label, bench, corner, settings = case
+        name = re.sub(r"[^A-Za-z0-9]+", "_", f"{bench}_{corner}_{label}").strip("_")
+        code, log, minutes = run(bench, corner, settings, out / name, out / f"{name}.log")
+        result = {"label": label, "bench": bench, "corner": corner, "settings": settings, "exit": code,
+                  "cpu_minutes": minutes, "figures": {}, "rows": {}, "error": ""}
+        try:
+            found = summary_figures(log, bench)
+            if len(found) != 1:
+                raise SweepError(f"{len(found)} summary lines for {bench}")
+            result["where"], result["figures"] = next(iter(found.items()))
+            result["rows"] = row_values(out / name / "spec" / "values.csv")
+        except SweepError as error:
+            result["error"] = str(error)
+        return result
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(one, cases))
+
+
+def write_rows(path, header, lines):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(header)
+        writer.writerows(lines)
+
+
+def rst_table(path, title, header, lines, generator):
+    """A list-table in RST, opened by a comment that names the generator and the run."""
+    text = [f".. Generated by {generator}. Do not edit.", "", f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        text.append("   * - " + str(line[0]))
+        text += [f"     - {cell}" for cell in line[1:]]
+    Path(path).write_text("\n".join(text) + "\n")
+
+
+def show(value, unit=""):
+    if value is None:
+        return "no figure"
+    return f"{value:.4g}" + (f" {unit}" if unit else "")
+
+
+def show_margin(found):
+    value, unit = found
+    if value is None:
+        return ""
+    return f"{value:.1f} %" if unit == "%" else f"{value:.3g} {unit}".strip()
+
+
+def wires(args, rows, benches):
+    cases = [(load, bench, corner, settings) for bench in benches for corner in CORNERS
+             for load, settings in LOADS.items()]
+    results = sweep(cases, args.out, args.jobs)
+    by_case = {(r["bench"], r["corner"], r["label"]): r for r in results}
+    single, double = LOADS
+
+    table, every = [], []
+    for name, row in rows.items():
+        bench = row["figure"].split(".")[0]
+        if bench not in benches:
+            continue
+        for corner in row.get("corners", CORNERS):
+            pair = [by_case[(bench, corner, load)] for load in LOADS]
+            values = [result["rows"].get(name) for result in pair]
+            margins = [margin(value, row) for value in values]
+            change = "" if None in values else f"{values[1] - values[0]:+.4g}"
+            table.append([name, corner, limit_text(row), row.get("unit", ""), show(values[0]),
+                          show_margin(margins[0]), show(values[1]), show_margin(margins[1]), change])
+    for bench in benches:
+        for corner in CORNERS:
+            pair = [by_case[(bench, corner, load)] for load in LOADS]
+            for figure in sorted(set(pair[0]["figures"]) | set(pair[1]["figures"])):
+                values = [result["figures"].get(figure) for result in pair]
+                every.append([bench, corner, figure] + ["" if v is None else f"{v:.6g}" for v in values])
+
+    header = ["Row", "Corner", "Limit", "Unit", f"At {single}", "Margin", f"At {double}", "Margin", "Change"]
+    write_rows(args.out / "rows.csv", header, table)
+    write_rows(args.out / "figures.csv", ["Bench", "Corner", "Figure", f"At {single}", f"At {double}"], every)
+    if args.doc:
+        rst_table(args.doc, "Every row at both wire loads (schematic, signoff sim)", header, table,
+                  f"make wires (benches/sweeps.py wires) on commit {args.commit}")
+    return report(results, args.out)
+
+
+def crossings(args, rows, benches):
+    chosen = [bench for bench in CROSSING_BENCHES if bench in benches]
+    cases = [(label, bench, corner, settings) for label, (corner, settings) in CROSSINGS.items()
+             for bench in chosen]
+    results = sweep(cases, args.out, args.jobs)
+
+    table = []
+    for result in results:
+        judged = list(result["rows"])
+        for name in judged:
+            if name not in rows:
+                raise SweepError(f"{result['bench']} judged a row {name} that the configuration lacks")
+            row = rows[name]
+            value = result["rows"][name]
+            found = margin(value, row)
+            table.append([result["label"], result["bench"], name, limit_text(row), row.get("unit", ""),
+                          show(value), show_margin(found), "met" if found[0] >= 0 else "missed"])
+        if result["error"] or (result["exit"] != 0 and not judged):
+            table.append([result["label"], result["bench"], "(run)", "", "", "no figure", "",
+                          result["error"] or f"exit {result['exit']}"])
+    header = ["Crossing", "Bench", "Row", "Limit", "Unit", "Figure", "Margin", "Status"]
+    write_rows(args.out / "rows.csv", header, table)
+    every = [[r["label"], r["bench"], name, f"{value:.6g}"] for r in results for name, value in r["figures"].items()]
+    write_rows(args.out / "figures.csv", ["Crossing", "Bench", "Figure", "Value"], every)
+    if args.doc:
+        rst_table(args.doc, "Rows at the crossings of the ranges (schematic, signoff sim)", header, table,
+                  f"make crossings (benches/sweeps.py crossings) on commit {args.commit}")
+    return report(results, args.out)
+
+
+def report(results, out):
+    """CPU of every run, and exit 1 when a run gave no figures, since a run that can't run is no result."""
+    broken = [r for r in results if r["error"]]
+    total = sum(r["cpu_minutes"] for r in results)
+    with open(out / "cpu.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["Case", "Bench", "Corner", "Exit", "CPU minutes"])
+        for r in results:
+            writer.writerow([r["label"], r["bench"], r["corner"], r["exit"], f"{r['cpu_minutes']:.2f}"])
+    print(f"{len(results)} runs, {total:.1f} CPU minutes; tables in {out}")
+    for r in results:
+        if r["exit"]:
+            print(f"exit {r['exit']}: {r['bench']} {r['corner']} {r['label']}")
+    for r in broken:
+        print(f"no figures: {r['bench']} {r['corner']} {r['label']}: {r['error']}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("what", choices=("wires", "crossings"))
+    parser.add_argument("--out", type=Path, help="folder of the runs and tables (default build/WHAT)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    parser.add_argument("--doc", type=Path, help="also write the table of rows as RST here")
+    args = parser.parse_args()
+    args.out = (args.out or ROOT / "build" / args.what).resolve()
+    args.commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                 text=True).stdout.strip() or "unknown"
+    rows, benches = configuration()
+    try:
+        return wires(args, rows, benches) if args.what == "wires" else crossings(args, rows, benches)
+    except SweepError as error:
+        print(f"sweeps: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
