@@ -1,0 +1,63 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import sweeps  # noqa: E402
+
+
+def test_margin_one_sided():
+    assert sweeps.margin(3.0, {"name": "a", "max": 5}) == pytest.approx((40.0, "%"))
+    assert sweeps.margin(5.0, {"name": "a", "min": 4}) == pytest.approx((25.0, "%"))
+    assert sweeps.margin(6.0, {"name": "a", "max": 5})[0] == pytest.approx(-20.0)
+
+
+def test_margin_two_sided_takes_the_nearer_side():
+    row = {"name": "a", "min": -3, "max": 3}
+    assert sweeps.margin(1.5, row)[0] == pytest.approx(50.0)
+    assert sweeps.margin(-1.5, row)[0] == pytest.approx(50.0)
+    assert sweeps.margin(-2.4, row)[0] == pytest.approx(20.0)
+
+
+def test_margin_at_a_zero_limit_is_in_the_unit():
+    assert sweeps.margin(2.0, {"name": "a", "max": 0, "unit": "steps"}) == (-2.0, "steps")
+    assert sweeps.margin(0.0, {"name": "a", "max": 0, "unit": "steps"}) == (0.0, "steps")
+
+
+def test_margin_needs_a_limit():
+    with pytest.raises(sweeps.SweepError):
+        sweeps.margin(1.0, {"name": "a"})
+
+
+def test_summary_figures():
+    log = ("noise\npump_offset ss temp=-40.0: vrest_v=0.3292, flop_offset_ps=1.874\n"
+           "row pump_offset, met on the schematic: -1.778 ps\n")
+    assert sweeps.summary_figures(log, "pump_offset") == {
+        "ss temp=-40.0": {"vrest_v": 0.3292, "flop_offset_ps": 1.874}}
+    assert sweeps.summary_figures(log, "dco_push") == {}
+
+
+def test_summary_figures_garbled_fails():
+    with pytest.raises(sweeps.SweepError):
+        sweeps.summary_figures("divider tt: ratio_errors=two\n", "divider")
+
+
+def test_row_values(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\npushing,tt,0.154,%/%,schematic\n")
+    assert sweeps.row_values(path) == {"pushing": 0.154}
+    with pytest.raises(sweeps.SweepError):
+        sweeps.row_values(tmp_path / "missing.csv")
+    path.write_text("row,where,value\npushing,tt,fast\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.row_values(path)
+    path.write_text("name,figure\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.row_values(path)
+
+
+def test_configuration_lists_benches_with_corners():
+    rows, benches = sweeps.configuration()
+    assert "loop" in benches and "logic" not in benches
+    assert rows["pushing"]["max"] == 0.5
