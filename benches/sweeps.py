@@ -24,10 +24,13 @@ CROSSINGS = {
     "SS, passives 0.8": ("ss", ["rscale=0.8", "cscale=0.8"]),
     "FF, passives 1.2": ("ff", ["rscale=1.2", "cscale=1.2"]),
 }
+# The bias bench is not a bench of the configuration, and names the same crossings as cases of its own
+BIAS_CASES = {"SS -40 C 0.665 V": "ss_cold", "FF 125 C 0.665 V": "ff_hot", "SS, passives 0.8": "ss_fast_passives",
+              "FF, passives 1.2": "ff_slow_passives"}
 # The shortest bench of each block, and the model and loop benches
 CROSSING_BENCHES = ("dco_push", "dco_tune", "divider", "pump_offset", "model", "loop")
 # Longest first, so that the sweep ends soon after its longest run
-ORDER = ("loop", "dco_fine", "model", "dco_tune", "pump_offset", "divider", "dco_push")
+ORDER = ("loop", "dco_fine", "model", "dco_tune", "pump_offset", "divider", "dco_push", "bias")
 
 
 class SweepError(RuntimeError):
@@ -113,11 +116,27 @@ def limit_text(row):
     return f">= {low:g}" if low is not None else f"<= {high:g}"
 
 
+def printed_figures(log):
+    """Every "name = number" line of a bench run outside signoff."""
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if match:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return found
+
+
 def run(bench, corner, settings, folder, log):
     """One signoff sim of one bench at one corner, in its own folder; its exit code, log and CPU minutes."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
-    for setting in settings:
-        command += ["--at", setting]
+    if bench == "bias":
+        command = [sys.executable, "benches/bias_dco.py", corner, "--out", str(folder)]
+    else:
+        command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)]
+        for setting in settings:
+            command += ["--at", setting]
     begun = time.time()
     print(f"start {' '.join(command)}", flush=True)
     with open(log, "w") as handle:
@@ -142,6 +161,11 @@ def sweep(cases, out, jobs):
         result = {"label": label, "bench": bench, "corner": corner, "settings": settings, "exit": code,
                   "cpu_minutes": minutes, "figures": {}, "rows": {}, "error": ""}
         try:
+            if bench == "bias":
+                result["where"], result["figures"] = corner, printed_figures(log)
+                if not result["figures"]:
+                    raise SweepError(f"no figures from the bias case {corner}")
+                return result
             found = summary_figures(log, bench)
             if len(found) != 1:
                 raise SweepError(f"{len(found)} summary lines for {bench}")
@@ -223,6 +247,8 @@ def crossings(args, rows, benches):
     chosen = [bench for bench in CROSSING_BENCHES if bench in benches]
     cases = [(label, bench, corner, settings) for label, (corner, settings) in CROSSINGS.items()
              for bench in chosen]
+    if not args.benches or "bias" in args.benches.split(","):
+        cases += [(label, "bias", case, []) for label, case in BIAS_CASES.items()]
     results = sweep(cases, args.out, args.jobs)
 
     table = []
@@ -273,11 +299,20 @@ def main():
     parser.add_argument("--out", type=Path, help="folder of the runs and tables (default build/WHAT)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--doc", type=Path, help="also write the table of rows as RST here")
+    parser.add_argument("--benches", help="only these benches, with commas between them")
     args = parser.parse_args()
     args.out = (args.out or ROOT / "build" / args.what).resolve()
     args.commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                  text=True).stdout.strip() or "unknown"
     rows, benches = configuration()
+    if args.benches:
+        chosen = args.benches.split(",")
+        unknown = [bench for bench in chosen if bench not in benches + ["bias"]]
+        if unknown:
+            parser.error(f"no bench {', '.join(unknown)} with corners in {CONFIG}")
+        benches = [bench for bench in benches if bench in chosen]
+        if args.doc:
+            parser.error("--doc writes the whole table, so it takes every bench")
     try:
         return wires(args, rows, benches) if args.what == "wires" else crossings(args, rows, benches)
     except SweepError as error:

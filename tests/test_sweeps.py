@@ -61,3 +61,8 @@ def test_configuration_lists_benches_with_corners():
     rows, benches = sweeps.configuration()
     assert "loop" in benches and "logic" not in benches
     assert rows["pushing"]["max"] == 0.5
+
+
+def test_printed_figures():
+    log = "case = ss_cold, code = 3 26 64\nswing_mv = 190.7\ncpu_min = 0.52\n# note = 3\n"
+    assert sweeps.printed_figures(log) == {"swing_mv": 190.7, "cpu_min": 0.52}
