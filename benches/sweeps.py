@@ -149,34 +149,66 @@ def run(bench, corner, settings, folder, log):
     return code, Path(log).read_text(errors="replace"), minutes
 
 
-def sweep(cases, out, jobs):
-    """Run every (label, bench, corner, settings) case side by side; returns one result a case."""
-    out.mkdir(parents=True, exist_ok=True)
-    cases = sorted(cases, key=lambda case: ORDER.index(case[1]) if case[1] in ORDER else len(ORDER))
+def case_name(case):
+    label, bench, corner, _ = case
+    return re.sub(r"[^A-Za-z0-9]+", "_", f"{bench}_{corner}_{label}").strip("_")
 
-    def one(case):
-        label, bench, corner, settings = case
-        name = re.sub(r"[^A-Za-z0-9]+", "_", f"{bench}_{corner}_{label}").strip("_")
-        code, log, minutes = run(bench, corner, settings, out / name, out / f"{name}.log")
-        result = {"label": label, "bench": bench, "corner": corner, "settings": settings, "exit": code,
-                  "cpu_minutes": minutes, "figures": {}, "rows": {}, "error": ""}
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return (found.stdout.strip() or "unknown") + ("+changes" if dirty else "")
+
+
+def execute(case, out, tree):
+    """Run one case, and keep its exit code, CPU minutes and commit beside its log."""
+    name = case_name(case)
+    code, _, minutes = run(case[1], case[2], case[3], out / name, out / f"{name}.log")
+    (out / f"{name}.status").write_text(f"{code} {minutes:.4f} {tree}\n")
+
+
+def collect(case, out):
+    """The figures, rows, exit code and CPU of one case from what its run left in the folder."""
+    label, bench, corner, settings = case
+    name = case_name(case)
+    result = {"label": label, "bench": bench, "corner": corner, "settings": settings, "exit": None,
+              "cpu_minutes": 0.0, "commit": "", "figures": {}, "rows": {}, "error": ""}
+    try:
+        status = out / f"{name}.status"
+        if not status.is_file():
+            raise SweepError("not run")
         try:
-            if bench == "bias":
-                result["where"], result["figures"] = corner, printed_figures(log)
-                if not result["figures"]:
-                    raise SweepError(f"no figures from the bias case {corner}")
-                return result
-            found = summary_figures(log, bench)
-            if len(found) != 1:
-                raise SweepError(f"{len(found)} summary lines for {bench}")
-            result["where"], result["figures"] = next(iter(found.items()))
-            result["rows"] = row_values(out / name / "spec" / "values.csv")
-        except SweepError as error:
-            result["error"] = str(error)
-        return result
+            code, minutes, result["commit"] = status.read_text().split()
+            result["exit"], result["cpu_minutes"] = int(code), float(minutes)
+        except ValueError:
+            raise SweepError(f"{status}: garbled") from None
+        log = (out / f"{name}.log").read_text(errors="replace")
+        if bench == "bias":
+            result["where"], result["figures"] = corner, printed_figures(log)
+            if not result["figures"]:
+                raise SweepError(f"no figures from the bias case {corner}")
+            return result
+        found = summary_figures(log, bench)
+        if len(found) != 1:
+            raise SweepError(f"{len(found)} summary lines for {bench}")
+        result["where"], result["figures"] = next(iter(found.items()))
+        result["rows"] = row_values(out / name / "spec" / "values.csv")
+    except (SweepError, OSError) as error:
+        result["error"] = str(error)
+    return result
 
+
+def sweep(cases, out, jobs, chosen=None, run_any=True):
+    """Run the chosen benches' cases side by side (every case without a choice), then collect every case,
+    so that a second sweep of a few benches into the same folder renews only their cases."""
+    out.mkdir(parents=True, exist_ok=True)
+    todo = [case for case in cases if run_any and (chosen is None or case[1] in chosen)]
+    tree = commit()
+    todo.sort(key=lambda case: ORDER.index(case[1]) if case[1] in ORDER else len(ORDER))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(one, cases))
+        list(pool.map(lambda case: execute(case, out, tree), todo))
+    return [collect(case, out) for case in cases]
 
 
 def write_rows(path, header, lines):
@@ -211,7 +243,7 @@ def show_margin(found):
 def wires(args, rows, benches):
     cases = [(load, bench, corner, settings) for bench in benches for corner in CORNERS
              for load, settings in LOADS.items()]
-    results = sweep(cases, args.out, args.jobs)
+    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only)
     by_case = {(r["bench"], r["corner"], r["label"]): r for r in results}
     single, double = LOADS
 
@@ -239,17 +271,15 @@ def wires(args, rows, benches):
     write_rows(args.out / "figures.csv", ["Bench", "Corner", "Figure", f"At {single}", f"At {double}"], every)
     if args.doc:
         rst_table(args.doc, "Every row at both wire loads (schematic, signoff sim)", header, table,
-                  f"make wires (benches/sweeps.py wires) on commit {args.commit}")
+                  f"make wires (benches/sweeps.py wires), runs of commit {runs_of(results)}")
     return report(results, args.out)
 
 
 def crossings(args, rows, benches):
-    chosen = [bench for bench in CROSSING_BENCHES if bench in benches]
     cases = [(label, bench, corner, settings) for label, (corner, settings) in CROSSINGS.items()
-             for bench in chosen]
-    if not args.benches or "bias" in args.benches.split(","):
-        cases += [(label, "bias", case, []) for label, case in BIAS_CASES.items()]
-    results = sweep(cases, args.out, args.jobs)
+             for bench in CROSSING_BENCHES if bench in benches]
+    cases += [(label, "bias", case, []) for label, case in BIAS_CASES.items()]
+    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only)
 
     table = []
     for result in results:
@@ -262,7 +292,7 @@ def crossings(args, rows, benches):
             found = margin(value, row)
             table.append([result["label"], result["bench"], name, limit_text(row), row.get("unit", ""),
                           show(value), show_margin(found), "met" if found[0] >= 0 else "missed"])
-        if result["error"] or (result["exit"] != 0 and not judged):
+        if result["error"] or (result["exit"] and not judged):
             table.append([result["label"], result["bench"], "(run)", "", "", "no figure", "",
                           result["error"] or f"exit {result['exit']}"])
     header = ["Crossing", "Bench", "Row", "Limit", "Unit", "Figure", "Margin", "Status"]
@@ -271,8 +301,18 @@ def crossings(args, rows, benches):
     write_rows(args.out / "figures.csv", ["Crossing", "Bench", "Figure", "Value"], every)
     if args.doc:
         rst_table(args.doc, "Rows at the crossings of the ranges (schematic, signoff sim)", header, table,
-                  f"make crossings (benches/sweeps.py crossings) on commit {args.commit}")
+                  f"make crossings (benches/sweeps.py crossings), runs of commit {runs_of(results)}")
     return report(results, args.out)
+
+
+def runs_of(results):
+    """The commits of the runs in a table, with the benches of each where they differ."""
+    commits = {}
+    for result in results:
+        commits.setdefault(result["commit"] or "none", set()).add(result["bench"])
+    if len(commits) == 1:
+        return next(iter(commits))
+    return "; ".join(f"{tree} ({', '.join(sorted(benches))})" for tree, benches in sorted(commits.items()))
 
 
 def report(results, out):
@@ -281,9 +321,9 @@ def report(results, out):
     total = sum(r["cpu_minutes"] for r in results)
     with open(out / "cpu.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["Case", "Bench", "Corner", "Exit", "CPU minutes"])
+        writer.writerow(["Case", "Bench", "Corner", "Exit", "CPU minutes", "Commit"])
         for r in results:
-            writer.writerow([r["label"], r["bench"], r["corner"], r["exit"], f"{r['cpu_minutes']:.2f}"])
+            writer.writerow([r["label"], r["bench"], r["corner"], r["exit"], f"{r['cpu_minutes']:.2f}", r["commit"]])
     print(f"{len(results)} runs, {total:.1f} CPU minutes; tables in {out}")
     for r in results:
         if r["exit"]:
@@ -299,20 +339,18 @@ def main():
     parser.add_argument("--out", type=Path, help="folder of the runs and tables (default build/WHAT)")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     parser.add_argument("--doc", type=Path, help="also write the table of rows as RST here")
-    parser.add_argument("--benches", help="only these benches, with commas between them")
+    parser.add_argument("--benches", help="run only these benches, with commas between them; the tables take "
+                        "every case that the folder holds")
+    parser.add_argument("--tables-only", action="store_true", help="run nothing, only make the tables")
     args = parser.parse_args()
     args.out = (args.out or ROOT / "build" / args.what).resolve()
-    args.commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                 text=True).stdout.strip() or "unknown"
     rows, benches = configuration()
+    args.chosen = None
     if args.benches:
-        chosen = args.benches.split(",")
-        unknown = [bench for bench in chosen if bench not in benches + ["bias"]]
+        args.chosen = args.benches.split(",")
+        unknown = [bench for bench in args.chosen if bench not in benches + ["bias"]]
         if unknown:
             parser.error(f"no bench {', '.join(unknown)} with corners in {CONFIG}")
-        benches = [bench for bench in benches if bench in chosen]
-        if args.doc:
-            parser.error("--doc writes the whole table, so it takes every bench")
     try:
         return wires(args, rows, benches) if args.what == "wires" else crossings(args, rows, benches)
     except SweepError as error:

@@ -66,3 +66,18 @@ def test_configuration_lists_benches_with_corners():
 def test_printed_figures():
     log = "case = ss_cold, code = 3 26 64\nswing_mv = 190.7\ncpu_min = 0.52\n# note = 3\n"
     assert sweeps.printed_figures(log) == {"swing_mv": 190.7, "cpu_min": 0.52}
+
+
+def test_collect_reads_what_a_run_left(tmp_path):
+    case = ("0.3 fF", "dco_push", "tt", ["cwire=0.3e-15"])
+    name = sweeps.case_name(case)
+    assert sweeps.collect(case, tmp_path)["error"] == "not run"
+    (tmp_path / f"{name}.status").write_text("0 0.72 abc1234\n")
+    (tmp_path / f"{name}.log").write_text("dco_push tt cwire=3e-16: pushing_pct_per_pct=0.16, cpu_min=0.7\n")
+    (tmp_path / name / "spec").mkdir(parents=True)
+    (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npushing,tt,0.16,%/%,s\n")
+    found = sweeps.collect(case, tmp_path)
+    assert found["error"] == "" and found["exit"] == 0 and found["commit"] == "abc1234"
+    assert found["rows"] == {"pushing": 0.16} and found["figures"]["cpu_min"] == 0.7
+    (tmp_path / f"{name}.status").write_text("zero\n")
+    assert "garbled" in sweeps.collect(case, tmp_path)["error"]
