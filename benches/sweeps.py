@@ -189,10 +189,15 @@ def collect(case, out):
             if not result["figures"]:
                 raise SweepError(f"no figures from the bias case {corner}")
             return result
+        # signoff's summary line shortens a long list of figures, so they are read from the bench's own log
         found = summary_figures(log, bench)
         if len(found) != 1:
             raise SweepError(f"{len(found)} summary lines for {bench}")
-        result["where"], result["figures"] = next(iter(found.items()))
+        result["where"] = next(iter(found))
+        logs = sorted((out / name / "spec" / bench).glob("*/command.log"))
+        if len(logs) != 1:
+            raise SweepError(f"{len(logs)} command logs of {bench} in {out / name}")
+        result["figures"] = printed_figures(logs[0].read_text(errors="replace"))
         result["rows"] = row_values(out / name / "spec" / "values.csv")
     except (SweepError, OSError) as error:
         result["error"] = str(error)

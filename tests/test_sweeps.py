@@ -74,7 +74,9 @@ def test_collect_reads_what_a_run_left(tmp_path):
     assert sweeps.collect(case, tmp_path)["error"] == "not run"
     (tmp_path / f"{name}.status").write_text("0 0.72 abc1234\n")
     (tmp_path / f"{name}.log").write_text("dco_push tt cwire=3e-16: pushing_pct_per_pct=0.16, cpu_min=0.7\n")
-    (tmp_path / name / "spec").mkdir(parents=True)
+    (tmp_path / name / "spec" / "dco_push" / "tt_cwire_3e-16").mkdir(parents=True)
+    (tmp_path / name / "spec" / "dco_push" / "tt_cwire_3e-16" / "command.log").write_text(
+        "pushing_pct_per_pct = 0.16\ncpu_min = 0.7\n")
     (tmp_path / name / "spec" / "values.csv").write_text("row,where,value,unit,netlist\npushing,tt,0.16,%/%,s\n")
     found = sweeps.collect(case, tmp_path)
     assert found["error"] == "" and found["exit"] == 0 and found["commit"] == "abc1234"
