@@ -77,8 +77,12 @@ def read_wrdata(path, names):
             raise ValueError(f"{path}:{number}: non-numeric field") from None
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise ValueError(f"{path}: time is not strictly increasing")
+    # wrdata prints time to 7 digits, and after a breakpoint ngspice can step below that, so a row that
+    # repeats the time of the row before it is dropped
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise ValueError(f"{path}: time is not increasing")
+    data = data[np.concatenate(([True], steps > 0))]
     return (data[:, 0], *(data[:, column] for column in columns))
 
 

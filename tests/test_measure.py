@@ -436,7 +436,6 @@ def garble(text, line, old, new):
     garble(GOOD, 2, "3.50000000e-01", "nan"),
     garble(GOOD, 3, " -1.20000000e-02", ""),
     garble(GOOD, 3, "2.00000000e-12", "0.50000000e-12"),
-    garble(GOOD, 3, "2.00000000e-12", "1.00000000e-12"),
     garble(GOOD, 0, "v(fb)   ", "time    "),
 ])
 def test_read_wrdata_rejects_a_garbled_file(tmp_path, text):
@@ -444,6 +443,14 @@ def test_read_wrdata_rejects_a_garbled_file(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         measure.read_wrdata(path, ["v(ref)", "i(vdd)"])
+
+
+def test_read_wrdata_drops_a_row_that_repeats_its_time(tmp_path):
+    path = tmp_path / "loop.txt"
+    path.write_text(garble(GOOD, 3, "2.00000000e-12", "1.00000000e-12"))
+    t, ref = measure.read_wrdata(path, ["v(ref)"])
+    assert np.allclose(t, [0, 1e-12])
+    assert np.allclose(ref, [0, 0.35])
 
 
 def test_read_wrdata_rejects_a_missing_column(tmp_path):
