@@ -204,11 +204,12 @@ def collect(case, out):
     return result
 
 
-def sweep(cases, out, jobs, chosen=None, run_any=True):
+def sweep(cases, out, jobs, chosen=None, run_any=True, only=None):
     """Run the chosen benches' cases side by side (every case without a choice), then collect every case,
     so that a second sweep of a few benches into the same folder renews only their cases."""
     out.mkdir(parents=True, exist_ok=True)
-    todo = [case for case in cases if run_any and (chosen is None or case[1] in chosen)]
+    todo = [case for case in cases if run_any and (chosen is None or case[1] in chosen)
+            and (only is None or case_name(case) in only)]
     tree = commit()
     todo.sort(key=lambda case: ORDER.index(case[1]) if case[1] in ORDER else len(ORDER))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -248,7 +249,7 @@ def show_margin(found):
 def wires(args, rows, benches):
     cases = [(load, bench, corner, settings) for bench in benches for corner in CORNERS
              for load, settings in LOADS.items()]
-    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only)
+    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only, args.only)
     by_case = {(r["bench"], r["corner"], r["label"]): r for r in results}
     single, double = LOADS
 
@@ -284,7 +285,7 @@ def crossings(args, rows, benches):
     cases = [(label, bench, corner, settings) for label, (corner, settings) in CROSSINGS.items()
              for bench in CROSSING_BENCHES if bench in benches]
     cases += [(label, "bias", case, []) for label, case in BIAS_CASES.items()]
-    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only)
+    results = sweep(cases, args.out, args.jobs, args.chosen, not args.tables_only, args.only)
 
     table = []
     for result in results:
@@ -346,6 +347,8 @@ def main():
     parser.add_argument("--doc", type=Path, help="also write the table of rows as RST here")
     parser.add_argument("--benches", help="run only these benches, with commas between them; the tables take "
                         "every case that the folder holds")
+    parser.add_argument("--only", type=lambda text: text.split(","),
+                        help="run only these cases, by their folder names, with commas between them")
     parser.add_argument("--tables-only", action="store_true", help="run nothing, only make the tables")
     args = parser.parse_args()
     args.out = (args.out or ROOT / "build" / args.what).resolve()
