@@ -62,6 +62,8 @@ def summary_figures(log, bench):
             continue
         figures = {}
         for item in match[2].split(", "):
+            # a long list ends in "and N more"
+            item = re.sub(r" and \d+ more$", "", item)
             name, _, value = item.partition("=")
             try:
                 figures[name.strip()] = float(value)

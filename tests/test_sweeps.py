@@ -36,6 +36,8 @@ def test_summary_figures():
     assert sweeps.summary_figures(log, "pump_offset") == {
         "ss temp=-40.0": {"vrest_v": 0.3292, "flop_offset_ps": 1.874}}
     assert sweeps.summary_figures(log, "dco_push") == {}
+    assert sweeps.summary_figures("loop tt: a=1, loop_devices=614 and 3 more\n", "loop") == {
+        "tt": {"a": 1.0, "loop_devices": 614.0}}
 
 
 def test_summary_figures_garbled_fails():
