@@ -725,13 +725,40 @@ source is in the legend and may differ in the last digits from the table above.
    Output phase noise by source at tt, an estimate, from ``make plots`` on commit 1452117
    (``signoff sim build/plots/plots.toml plot_model --corner tt``).
 
-Wire loads
-----------
+Wire loads doubled
+------------------
 
-Every local net carries an estimated wire load of ``cwire*max(cscale,1)``, so 0.15 fF at every corner and
-more where the capacitors run slow. The specification asks how each margin moves when the wire loads
-double (``cwire`` = 0.3 fF). That study has not been run yet (``wire_load_doubling`` on
-``signoff/pending``).
+No analog block is drawn on ASAP7, so the wire-load study stands in for the layout. Every local net
+carries an estimated wire load of ``cwire*max(cscale,1)``, 0.15 fF at every corner and more where the
+capacitors run slow. ``make wires`` runs every bench of the sign-off configuration at tt, ss and ff twice,
+once as signed off and once with ``cwire`` at 0.3 fF (``signoff sim signoff/txpll.toml BENCH --corner C
+--at cwire=0.3e-15``), each run in its own folder under ``build/wires``, and writes the table below
+(``benches/sweeps.py``). Margins are a share of the limit, or of half the window for a two-sided row, and
+a row whose limit is zero gives its distance from the limit in its own unit. The runs were made on the
+circuits of commit 8c9bf0e, side by side with other work on the machine, so their CPU times say little.
+A row at one corner only (``corners`` in the configuration) is given there alone.
+
+.. include:: tables/wire_loads.rst
+
+Most margins hardly move, because 0.15 fF more on a net is small beside the device and bank capacitance
+that the ring, the detector and the pump already carry. What did move:
+
+- The DCO's top code is 0.2 to 0.3 % slower. At ss the highest frequency is 5.537 GHz with doubled loads,
+  1.153 times 4.8 GHz. An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a drawn ring of
+  this schematic would reach only 2.5 to 4.4 GHz at ss. The range will have to be won back once a layout
+  exists.
+- The divider at ss shows one runt at N = 8 with 6.3 GHz at its input, which fails ``divider_ratio`` and
+  ``divider_reset`` there although every ratio counts right. The check at 1.25 times the search's top
+  frequency (6.81 GHz, ``divider_fast``) still passes at every corner. The design note "Divider runt with
+  doubled wire loads" gives the node and the cause.
+- The flop's decision against the pump's zero-charge point moves most at ss (``flop_offset`` −0.883 to
+  −1.416 ps, 29 % margin left), because the zero-charge point moves later (0.997 to 1.511 ps) while the
+  flop's decision hardly moves. At ff, where the margin is thinnest, it goes from 1.818 to 1.849 ps.
+- The fine carry kick at ff grows from 1.778 to 1.896 ps, 5 % under its limit. The runs do not show which
+  net's load moved it.
+- In the loop, the spur at ss rises from −63.4 to −60.0 dBc, and the model's agreement at ss from 4.6 to
+  10.5 %. The model takes its table from the same doubled-load netlists. The two responses at ss have not
+  been taken apart.
 
 Run time
 --------
