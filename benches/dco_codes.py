@@ -66,6 +66,10 @@ class RunError(RuntimeError):
     pass
 
 
+class ShortWindow(RunError):
+    """A measuring window too short for the ring's period, so a slower ring than the bench assumed."""
+
+
 # Netlist reading
 
 def logical_lines(text):
@@ -442,7 +446,7 @@ def period(kinds, start, stop, half=False, spread=0.01):
         inside = times[(times >= start) & (times <= stop)]
         periods.extend(np.diff(inside) * (2 if half else 1))
     if not periods:
-        raise RunError(f"no whole period between {start:.4g} and {stop:.4g} s")
+        raise ShortWindow(f"no whole period between {start:.4g} and {stop:.4g} s")
     periods = np.asarray(periods)
     if periods.max() > (1 + spread) * periods.min():
         raise RunError(f"periods from {periods.min():.5g} to {periods.max():.5g} s between {start:.4g} and "
@@ -485,7 +489,7 @@ def drift(kinds, start, stop, half=False):
     try:
         return measure.frequency_drift(merged(kinds, half), start, stop, 0.5 if half else 1.0)
     except ValueError as error:
-        raise RunError(str(error)) from None
+        raise (ShortWindow if "too few" in str(error) else RunError)(str(error)) from None
 
 
 def dwell_drifts(t, signals, dwells, half=False):

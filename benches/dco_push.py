@@ -22,6 +22,9 @@ ENDS = {"low": ((0, 0, 0), 5e-12, 4.5e-9), "high": ((3, COARSE_TOP, FINE_TOP), 2
 # With the filter in from the balanced DC point, the running ring moves the filtered bias for microseconds
 # (about -300 ppm/ns at the lowest code at ff).
 WINDOW = 1.2e-9
+# The lowest code runs at 0.82 GHz at FF with rscale and cscale at 1.2, where a half of the window holds no
+# whole half period. Such a code is run again at every supply with windows that hold one down to 0.6 GHz.
+SLOW_WINDOW = 2.4e-9
 # The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
 # unsettled bias to 0.02 %/%.
 DRIFT = 2e-4
@@ -35,6 +38,17 @@ def settled_period(kinds, start, stop, drift=DRIFT):
     if abs(second - first) > drift * first:
         raise RunError(f"period moves from {first:.6g} to {second:.6g} s within the window, not settled")
     return dco_codes.period(kinds, start, stop, half=True)
+
+
+def measure_supply(folder, name, header, netlists, code, step, settle, window, supply, drifts):
+    """Frequency (Hz) of one code at one supply, over a window whose halves agree."""
+    plan = [Dwell(*code, settle=settle, window=window)]
+    stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
+                                    bias_fast=True)
+    drifts.add(name, plan, stepped.drifts)
+    t, signals, _ = stepped
+    _, start, stop = dco_codes.dwell_times(plan)[0]
+    return 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
 
 
 def pushing(frequencies, step=SUPPLY_STEP):
@@ -62,15 +76,22 @@ def main():
     figures = {}
     for end, (code, step, settle) in ENDS.items():
         found = {}
+        window = WINDOW
         for supply in SUPPLIES:
-            plan = [Dwell(*code, settle=settle, window=WINDOW)]
             name = f"{end}_{supply * 1000:.0f}"
-            stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
-                                            bias_fast=True)
-            drifts.add(name, plan, stepped.drifts)
-            t, signals, _ = stepped
-            _, start, stop = dco_codes.dwell_times(plan)[0]
-            found[supply] = 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
+            try:
+                found[supply] = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
+                                               drifts)
+            except dco_codes.ShortWindow as error:
+                if window == SLOW_WINDOW:
+                    raise
+                window = SLOW_WINDOW
+                print(f"# {name}: {error}, so the {end} code runs again with windows of {window * 1e9:.1f} ns",
+                      flush=True)
+                found = {supply: measure_supply(folder, f"{end}_{supply * 1000:.0f}", header, netlists, code,
+                                                step, settle, window, supply, drifts) for supply in found}
+                found[supply] = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
+                                               drifts)
         frequencies = [found[supply] for supply in SUPPLIES]
         below, above = pushing(frequencies)
         figures[end] = worst([below, above])

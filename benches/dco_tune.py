@@ -26,8 +26,16 @@ FINE_SETTLE = 1.2e-9
 # 0), so every dwell settles for a number of its own periods, and for more after the fine jump.
 SETTLE = 1.2
 JUMP_SETTLE = 2.5
+# After a fine step of 32 codes or more the period rings for about six periods, with its first swings near a
+# fine step at ss and at SS -40 C. Those dwells of the Kvp run settle longer, so that each fine bit is
+# compared with a settled fine 0.
+LONG_SETTLE = 8
+LONG_STEP = 32
 # a half period and a tenth down to 1 GHz
 PROBE_WINDOW = 600e-12
+# The slowest code can run under 1 GHz (0.82 GHz at FF with rscale and cscale at 1.2). A probe whose window
+# holds no whole half period is run again with windows that hold one down to 0.6 GHz.
+SLOW_PROBE_WINDOW = 1e-9
 # The probe only sizes the steps and windows of the other runs and picks the fine bench's band, so it runs
 # at a coarser step than they do.
 PROBE_STEP = 6e-12
@@ -46,10 +54,10 @@ RANGE_BITS = ((0, 1), (2, 3), (0, 2), (1, 3))
 
 # Schedules
 
-def probe_plan(range_code):
+def probe_plan(range_code, window=PROBE_WINDOW):
     """Slowest and fastest code of a range, for the time step and windows of the range runs."""
-    return [Dwell(range_code, 0, 0, settle=dco_codes.first_settle(range_code), window=PROBE_WINDOW),
-            Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=PROBE_WINDOW)]
+    return [Dwell(range_code, 0, 0, settle=dco_codes.first_settle(range_code), window=window),
+            Dwell(range_code, COARSE_TOP, FINE_TOP, settle=FINE_SETTLE, window=window)]
 
 
 def probe(folder, header, netlists, load, drifts, enough=lambda ends: False):
@@ -58,8 +66,15 @@ def probe(folder, header, netlists, load, drifts, enough=lambda ends: False):
     for range_code in range(4):
         plan = probe_plan(range_code)
         name = f"probe{range_code}"
-        found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, PROBE_STEP, half=True,
-                                      load=load, bias_fast=True)
+        try:
+            found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, PROBE_STEP, half=True,
+                                          load=load, bias_fast=True)
+        except dco_codes.ShortWindow as error:
+            print(f"# {name}: {error}, so it runs again with windows of {SLOW_PROBE_WINDOW * 1e12:.0f} ps",
+                  flush=True)
+            plan = probe_plan(range_code, SLOW_PROBE_WINDOW)
+            found = dco_codes.run_stepped(folder / name, name, header, netlists, plan, PROBE_STEP, half=True,
+                                          load=load, bias_fast=True)
         drifts.add(name, plan, found.drifts)
         ends[range_code] = found[2]
         if enough(ends):
@@ -210,6 +225,11 @@ def kvp_plan(code, period):
     dwells += [Dwell(range_code, coarse, 1 << bit, settle=jump if bit > 3 else settle, window=window)
                for bit in range(7)]
     dwells.append(Dwell(range_code, coarse, 0, dither=1, settle=jump, window=window))
+
+    # longer settling after the large steps
+    for before, dwell in zip(dwells, dwells[1:]):
+        if abs(dwell.fine - before.fine) >= LONG_STEP:
+            dwell.settle = LONG_SETTLE * period
     return dwells
 
 
