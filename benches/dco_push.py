@@ -51,6 +51,25 @@ def measure_supply(folder, name, header, netlists, code, step, settle, window, s
     return 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
 
 
+def measure_end(folder, header, netlists, end, code, step, settle, drifts):
+    """Frequencies (Hz) of one code at every supply, all over windows of one length."""
+    found, window = {}, WINDOW
+    for supply in SUPPLIES:
+        try:
+            found[supply] = measure_supply(folder, f"{end}_{supply * 1000:.0f}", header, netlists, code, step,
+                                           settle, window, supply, drifts)
+        except dco_codes.ShortWindow as error:
+            if window == SLOW_WINDOW:
+                raise
+            window = SLOW_WINDOW
+            print(f"# {end}_{supply * 1000:.0f}: {error}, so the {end} code runs again with windows of "
+                  f"{window * 1e9:.1f} ns", flush=True)
+            for done in list(found) + [supply]:
+                found[done] = measure_supply(folder, f"{end}_{done * 1000:.0f}", header, netlists, code, step,
+                                             settle, window, done, drifts)
+    return [found[supply] for supply in SUPPLIES]
+
+
 def pushing(frequencies, step=SUPPLY_STEP):
     """Frequency change (%) per 1 % of supply, for the supply below and above nominal, as (below, above)."""
     low, nominal, high = frequencies
@@ -75,24 +94,7 @@ def main():
     drifts = dco_codes.Drifts()
     figures = {}
     for end, (code, step, settle) in ENDS.items():
-        found = {}
-        window = WINDOW
-        for supply in SUPPLIES:
-            name = f"{end}_{supply * 1000:.0f}"
-            try:
-                found[supply] = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
-                                               drifts)
-            except dco_codes.ShortWindow as error:
-                if window == SLOW_WINDOW:
-                    raise
-                window = SLOW_WINDOW
-                print(f"# {name}: {error}, so the {end} code runs again with windows of {window * 1e9:.1f} ns",
-                      flush=True)
-                found = {supply: measure_supply(folder, f"{end}_{supply * 1000:.0f}", header, netlists, code,
-                                                step, settle, window, supply, drifts) for supply in found}
-                found[supply] = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
-                                               drifts)
-        frequencies = [found[supply] for supply in SUPPLIES]
+        frequencies = measure_end(folder, header, netlists, end, code, step, settle, drifts)
         below, above = pushing(frequencies)
         figures[end] = worst([below, above])
         print(f"# {end} code {code}: {frequencies[1] / 1e9:.4f} GHz, {below:+.3f} %/% below and "
