@@ -546,3 +546,16 @@ def test_settled_run_without_an_operating_point_holds_the_swept_one(tmp_path, mo
     with pytest.raises(dco_codes.RunError):
         dco_codes.run_stepped(tmp_path, "run", tmp_path / "h.sp", [path], dwells, 4e-12)
     assert len(decks) == 1
+
+
+def test_short_window_is_told_apart_from_other_failures():
+    kinds = ring_kinds([(0.0, 1.22e-9)], 6e-9)
+    with pytest.raises(dco_codes.ShortWindow):
+        dco_codes.period(kinds, 3.5e-9, 4.1e-9, half=True)
+    assert dco_codes.period(kinds, 3.5e-9, 4.5e-9, half=True) == pytest.approx(1.22e-9, rel=1e-4)
+    with pytest.raises(dco_codes.ShortWindow):
+        dco_codes.drift(kinds, 3.5e-9, 4.1e-9, half=True)
+    garbled = [kind[::-1] for kind in kinds]
+    with pytest.raises(dco_codes.RunError) as error:
+        dco_codes.drift(garbled, 3.5e-9, 4.5e-9, half=False)
+    assert not isinstance(error.value, dco_codes.ShortWindow)

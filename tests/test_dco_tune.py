@@ -2,12 +2,14 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import dco_codes  # noqa: E402
 import dco_tune  # noqa: E402
 from dco_codes import RunError  # noqa: E402
+from test_dco_codes import steady_stages  # noqa: E402
 
 # A range steps the frequency by 1.3, a coarse unit by 2.6 % of the range's base, and the fine span is
 # 6.5 %, so two neighbouring bands overlap by (6.5 - 2.6) / 6.5 = 60 % of their span.
@@ -181,3 +183,87 @@ def test_probe_stops_at_the_first_range_that_is_enough(monkeypatch):
     monkeypatch.setattr(dco_codes, "run_stepped", run_stepped)
     ends = dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: len(ends) == 2)
     assert ranges == [0, 1] and ends == {0: [400e-12, 200e-12], 1: [200e-12, 200e-12]}
+
+
+def stepped_ring(frequency, calls):
+    """A stand-in for run_stepped whose ring runs at one frequency, measured by the bench's own readers."""
+    def run_stepped(folder, name, header, netlists, dwells, step, **options):
+        calls.append([dwell.window for dwell in dwells])
+        t, signals = steady_stages(frequency, dco_codes.dwell_times(dwells)[-1][2] + 20e-12)
+        found = dco_codes.Stepped((t, signals, dco_codes.dwell_periods(t, signals, dwells, half=True)))
+        found.drifts = dco_codes.dwell_drifts(t, signals, dwells, half=True)
+        return found
+    return run_stepped
+
+
+def test_probe_of_a_ring_under_1_ghz_runs_again_with_longer_windows(monkeypatch, capsys):
+    calls = []
+    monkeypatch.setattr(dco_codes, "run_stepped", stepped_ring(0.82e9, calls))
+    ends = dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: True)
+    assert calls == [[600e-12, 600e-12], [1e-9, 1e-9]]
+    assert ends[0] == pytest.approx([1 / 0.82e9] * 2, rel=1e-4)
+    assert "probe0: no whole period between" in capsys.readouterr().out
+
+
+def test_probe_of_a_ring_over_1_ghz_runs_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco_codes, "run_stepped", stepped_ring(1.3e9, calls))
+    ends = dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: True)
+    assert calls == [[600e-12, 600e-12]] and ends[0] == pytest.approx([1 / 1.3e9] * 2, rel=1e-4)
+
+
+def test_probe_of_a_ring_too_slow_for_the_longer_windows_fails(monkeypatch):
+    calls = []
+    monkeypatch.setattr(dco_codes, "run_stepped", stepped_ring(0.45e9, calls))
+    with pytest.raises(dco_codes.ShortWindow):
+        dco_tune.probe(Path("/nonexistent"), None, [], "", dco_codes.Drifts(), lambda ends: True)
+    assert len(calls) == 2
+
+
+def test_kvp_dwells_settle_longer_after_large_fine_steps():
+    period = 200e-12
+    plan = dco_tune.kvp_plan((2, 31, 95), period)
+    assert [dwell.fine for dwell in plan] == [95, 95, 95, 0, 1, 2, 4, 8, 16, 32, 64, 0]
+    periods = [dwell.settle / period for dwell in plan[1:]]
+    assert periods == pytest.approx([1.2, 1.2, 8, 1.2, 1.2, 1.2, 1.2, 2.5, 2.5, 8, 8])
+    assert plan[0].settle == dco_codes.START
+    near = dco_tune.kvp_plan((2, 31, 20), period)
+    assert near[3].settle == pytest.approx(2.5 * period)
+
+
+def ringing_readings(plan, period, fine_ppm, ring_ppm):
+    """Window readings (Hz) of the Kvp plan on a ring whose period rings after every fine step.
+
+    A step of n codes sets off a swing of n * ring_ppm with a half cycle of 1.05 periods and a time constant
+    of one period, about as the ring did at SS -40 C after the step from fine 95 to 0. vctrl moves the
+    frequency by 1 GHz/V and the dither bit by half a fine step.
+    """
+    t = np.arange(0, dco_codes.dwell_times(plan)[-1][2] + 20e-12, 0.5e-12)
+    frequency = np.full_like(t, np.nan)
+    previous = plan[0].fine
+    for dwell, (start, _, stop) in zip(plan, dco_codes.dwell_times(plan)):
+        inside = (t >= start) & (t < stop)
+        age = (t[inside] - start) / period
+        swing = (dwell.fine - previous) * ring_ppm * np.exp(-age) * np.cos(np.pi * age / 1.05)
+        steady = (dwell.fine + dwell.dither / 2) * fine_ppm + dwell.offset * 1e9 / 4.8e9 * 1e6
+        frequency[inside] = 4.8e9 * (1 + (steady + swing) * 1e-6)
+        previous = dwell.fine
+    frequency[np.isnan(frequency)] = frequency[~np.isnan(frequency)][-1]
+    phase = np.concatenate(([0.0], np.cumsum(frequency[1:] * np.diff(t))))
+    signals = [0.2 * np.sin(2 * np.pi * (phase - index / 10)) for index in range(5)]
+    return [1 / value for value in dco_codes.dwell_periods(t, signals, plan, half=True)]
+
+
+def test_fine_bit_0_is_read_on_a_settled_ring():
+    period = 1 / 4.8e9
+    plan = dco_tune.kvp_plan((2, 31, 95), period)
+    _, checks = dco_tune.kvp_checks(ringing_readings(plan, period, 500, 150))
+    assert dco_tune.raise_violations(table(), checks) == []
+
+
+def test_fine_bit_0_after_a_short_settle_is_a_violation():
+    period = 1 / 4.8e9
+    plan = dco_tune.kvp_plan((2, 31, 95), period)
+    plan[3].settle = dco_tune.JUMP_SETTLE * period
+    _, checks = dco_tune.kvp_checks(ringing_readings(plan, period, 500, 150))
+    assert "fine bit 0 alone" in dco_tune.raise_violations(table(), checks)
