@@ -41,32 +41,44 @@ def settled_period(kinds, start, stop, drift=DRIFT):
 
 
 def measure_supply(folder, name, header, netlists, code, step, settle, window, supply, drifts):
-    """Frequency (Hz) of one code at one supply, over a window whose halves agree."""
+    """Frequency (Hz) of one code at one supply, over a window whose halves agree, and the time step it ran at."""
     plan = [Dwell(*code, settle=settle, window=window)]
     stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
                                     bias_fast=True)
     drifts.add(name, plan, stepped.drifts)
     t, signals, _ = stepped
     _, start, stop = dco_codes.dwell_times(plan)[0]
-    return 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
+    return 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop), stepped.step
 
 
 def measure_end(folder, header, netlists, end, code, step, settle, drifts):
-    """Frequencies (Hz) of one code at every supply, all over windows of one length."""
-    found, window = {}, WINDOW
-    for supply in SUPPLIES:
+    """Frequencies (Hz) of one code at every supply, all over windows of one length and at one time step."""
+    found, window, waiting = {}, WINDOW, list(SUPPLIES)
+    while waiting:
+        supply = waiting.pop(0)
+        name = f"{end}_{supply * 1000:.0f}"
         try:
-            found[supply] = measure_supply(folder, f"{end}_{supply * 1000:.0f}", header, netlists, code, step,
-                                           settle, window, supply, drifts)
+            found[supply], used = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
+                                                 drifts)
         except dco_codes.ShortWindow as error:
             if window == SLOW_WINDOW:
                 raise
             window = SLOW_WINDOW
-            print(f"# {end}_{supply * 1000:.0f}: {error}, so the {end} code runs again with windows of "
-                  f"{window * 1e9:.1f} ns", flush=True)
-            for done in list(found) + [supply]:
-                found[done] = measure_supply(folder, f"{end}_{done * 1000:.0f}", header, netlists, code, step,
-                                             settle, window, done, drifts)
+            print(f"# {name}: {error}, so the {end} code runs again with windows of {window * 1e9:.1f} ns",
+                  flush=True)
+            waiting = [value for value in SUPPLIES if value in found or value == supply or value in waiting]
+            found = {}
+            continue
+
+        # a supply that needed a shorter step takes the others with it
+        if used < step:
+            step = used
+            again = [value for value in found if value != supply]
+            if again:
+                print(f"# {name} ran at {used * 1e12:.3g} ps, so the other supplies run again at that step",
+                      flush=True)
+            waiting = [value for value in SUPPLIES if value in again or value in waiting]
+            found = {supply: found[supply]}
     return [found[supply] for supply in SUPPLIES]
 
 
