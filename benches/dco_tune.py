@@ -26,7 +26,7 @@ FINE_SETTLE = 1.2e-9
 # 0), so every dwell settles for a number of its own periods, and for more after the fine jump.
 SETTLE = 1.2
 JUMP_SETTLE = 2.5
-# After a fine step of 32 codes or more the period rings for about six periods, with its first swings near a
+# After a fine step of 32 codes or more the period rings for six to eight periods, with its first swings near a
 # fine step at ss and at SS -40 C. Those dwells of the Kvp run settle longer, so that each fine bit is
 # compared with a settled fine 0.
 LONG_SETTLE = 8

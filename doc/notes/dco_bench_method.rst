@@ -25,7 +25,10 @@ crossings of each stage are ten kinds of edge. Each kind gives whole periods of 
 delays do not bias the mean. Without mismatch the differential outputs have a 50 % duty cycle, and
 ``dco_tune`` and ``dco_push`` take the rising and falling edges of a stage together as half periods, which
 needs a window of only 0.6 of a period (0.85 in ``dco_tune``, so that the drift fit gets two of them). A window without a whole period, periods that differ by more than
-1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. A run that stops with a
+1 %, or a differential stage swing under 30 mV (a stopped ring) fails the run. The one exception is a
+ring slower than the bench expects. A probe of ``dco_tune`` whose window holds no whole half period runs
+again with windows of 1 ns, and a code of ``dco_push`` with windows of 2.4 ns (see the note "DCO benches
+at the crossings"). A run that stops with a
 time step too small is made again at half the step, twice at most.
 
 The maximum time step is a 40th of the shortest period of the run, and never over 5 ps. A run whose shortest
@@ -41,6 +44,8 @@ After a code step the period relaxes with a time constant of about 0.6 of a peri
 counted in periods. A dwell of the band sweep settles for 1.2 periods, which leaves about a tenth of a
 one-unit step (0.25 % of frequency) in its reading. Because the sweep climbs at fine 0 and comes down at
 fine 127, each band reads that much wider on both ends, and the overlaps read about 3 points high.
+After a fine step of 32 codes or more the period rings for six to eight periods instead, so those dwells of
+the Kvp run settle for 8 periods.
 
 Band table and overlap
 ----------------------
