@@ -22,6 +22,9 @@ ENDS = {"low": ((0, 0, 0), 5e-12, 4.5e-9), "high": ((3, COARSE_TOP, FINE_TOP), 2
 # With the filter in from the balanced DC point, the running ring moves the filtered bias for microseconds
 # (about -300 ppm/ns at the lowest code at ff).
 WINDOW = 1.2e-9
+# The lowest code runs at 0.82 GHz at FF with rscale and cscale at 1.2, where a half of the window holds no
+# whole half period. Such a code is run again at every supply with windows that hold one down to 0.6 GHz.
+SLOW_WINDOW = 2.4e-9
 # The two halves of a window must agree this closely, which bounds the error of a pushing figure from an
 # unsettled bias to 0.02 %/%.
 DRIFT = 2e-4
@@ -35,6 +38,48 @@ def settled_period(kinds, start, stop, drift=DRIFT):
     if abs(second - first) > drift * first:
         raise RunError(f"period moves from {first:.6g} to {second:.6g} s within the window, not settled")
     return dco_codes.period(kinds, start, stop, half=True)
+
+
+def measure_supply(folder, name, header, netlists, code, step, settle, window, supply, drifts):
+    """Frequency (Hz) of one code at one supply, over a window whose halves agree, and the time step it ran at."""
+    plan = [Dwell(*code, settle=settle, window=window)]
+    stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
+                                    bias_fast=True)
+    drifts.add(name, plan, stepped.drifts)
+    t, signals, _ = stepped
+    _, start, stop = dco_codes.dwell_times(plan)[0]
+    return 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop), stepped.step
+
+
+def measure_end(folder, header, netlists, end, code, step, settle, drifts):
+    """Frequencies (Hz) of one code at every supply, all over windows of one length and at one time step."""
+    found, window, waiting = {}, WINDOW, list(SUPPLIES)
+    while waiting:
+        supply = waiting.pop(0)
+        name = f"{end}_{supply * 1000:.0f}"
+        try:
+            found[supply], used = measure_supply(folder, name, header, netlists, code, step, settle, window, supply,
+                                                 drifts)
+        except dco_codes.ShortWindow as error:
+            if window == SLOW_WINDOW:
+                raise
+            window = SLOW_WINDOW
+            print(f"# {name}: {error}, so the {end} code runs again with windows of {window * 1e9:.1f} ns",
+                  flush=True)
+            waiting = [value for value in SUPPLIES if value in found or value == supply or value in waiting]
+            found = {}
+            continue
+
+        # a supply that needed a shorter step takes the others with it
+        if used < step:
+            step = used
+            again = [value for value in found if value != supply]
+            if again:
+                print(f"# {name} ran at {used * 1e12:.3g} ps, so the other supplies run again at that step",
+                      flush=True)
+            waiting = [value for value in SUPPLIES if value in again or value in waiting]
+            found = {supply: found[supply]}
+    return [found[supply] for supply in SUPPLIES]
 
 
 def pushing(frequencies, step=SUPPLY_STEP):
@@ -61,17 +106,7 @@ def main():
     drifts = dco_codes.Drifts()
     figures = {}
     for end, (code, step, settle) in ENDS.items():
-        found = {}
-        for supply in SUPPLIES:
-            plan = [Dwell(*code, settle=settle, window=WINDOW)]
-            name = f"{end}_{supply * 1000:.0f}"
-            stepped = dco_codes.run_stepped(folder / name, name, header, netlists, plan, step, supply, half=True,
-                                            bias_fast=True)
-            drifts.add(name, plan, stepped.drifts)
-            t, signals, _ = stepped
-            _, start, stop = dco_codes.dwell_times(plan)[0]
-            found[supply] = 1 / settled_period(dco_codes.crossing_kinds(t, signals), start, stop)
-        frequencies = [found[supply] for supply in SUPPLIES]
+        frequencies = measure_end(folder, header, netlists, end, code, step, settle, drifts)
         below, above = pushing(frequencies)
         figures[end] = worst([below, above])
         print(f"# {end} code {code}: {frequencies[1] / 1e9:.4f} GHz, {below:+.3f} %/% below and "
