@@ -46,12 +46,15 @@ def source(row):
     return words or "see the row"
 
 
-def table(rows, values):
-    """One line a row: figure at each corner, limit, least margin and the run that made it."""
+def table(rows, values, corner_benches=None):
+    """One line a row: figure at each corner, limit, least margin and the run that made it. A row of a bench
+    without corners (the logic, or one not built yet) stands at tt."""
     lines = []
     for name, row in rows.items():
         found = values.get(name, {})
         corners = row.get("corners", CORNERS)
+        if corner_benches is not None and row["figure"].split(".")[0] not in corner_benches:
+            corners = ("tt",)
         cells, margins = [], []
         for corner in CORNERS:
             if corner not in corners:
@@ -84,8 +87,8 @@ def main():
     parser.add_argument("--markdown", action="store_true", help="print a Markdown table, for the README")
     args = parser.parse_args()
     try:
-        rows, _ = sweeps.configuration()
-        lines = table(rows, read_values(args.values))
+        rows, benches = sweeps.configuration()
+        lines = table(rows, read_values(args.values), benches)
     except (MarginError, sweeps.SweepError) as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1

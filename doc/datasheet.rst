@@ -10,6 +10,18 @@ predictive FinFET models of the PDK, for a supply of 0.7 V ±5 % and a temperatu
 Every figure in this datasheet comes from the schematic netlists, with the bench or the model that made it
 named beside its table.
 
+Margins
+-------
+
+The table gives every row of the specification and of our own at each corner, the limit, the least
+margin over the corners and the run that makes the figure. A margin is a share of the limit, or of half
+the window for a two-sided row, and a row whose limit is zero gives its distance from the limit in its
+own unit. A negative margin is a row not met, and every such row stands on ``signoff/pending`` with its
+reason. ``benches/margins.py`` writes the table from the ``spec/values.csv`` of a sign-off run, named in
+its caption. Rows of the logic and its flow have no corner, so they stand in the tt column.
+
+.. include:: tables/margins.rst
+
 Move to FinFET
 --------------
 

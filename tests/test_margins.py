@@ -52,3 +52,10 @@ def test_garbled_or_missing_values_fail(tmp_path):
         margins.read_values(write(tmp_path, "lock,tt,fast,ps,schematic\n"))
     with pytest.raises(margins.MarginError):
         margins.read_values(write(tmp_path, "lock,nokit,1.0,ps,schematic\n"))
+
+
+def test_a_row_of_a_bench_without_corners_stands_at_tt(tmp_path):
+    rows = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0, "unit": "checks"}}
+    values = margins.read_values(write(tmp_path, "logic_bench,tt,0.0,checks,configured\n"))
+    line = margins.table(rows, values, ["loop"])[0]
+    assert line[1:4] == ["0", "", ""] and line[-2] == "0 checks"
