@@ -343,6 +343,8 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
     nodes = nodes or ring_nodes(netlists)
     probes = "\n".join(f"let stage{index} = v({p}) - v({n})" for index, (p, n) in enumerate(nodes, start=1))
     names = " ".join(f"stage{index}" for index in range(1, len(nodes) + 1))
+    # A run whose raw file starts other runs keeps every vector, and the rest keep only the stage nodes.
+    keep = "" if save else "save " + " ".join(f"v({p}) v({n})" for p, n in nodes)
     if warm:
         power, uic = (WARM if bias_fast is None else HELD), ""
         start = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(warm.items()))
@@ -363,7 +365,7 @@ def stepped_deck(header, netlists, dwells, step, name, supply=1.0, nodes=None, w
         "@SUPPLY@": f"{supply:.6g}", "@POWER@": power, "@CODES@": schedule_sources(dwells),
         "@DCO@": dco_instance(netlists, bias_net=bias_net), "@LOAD@": load, "@START@": start,
         "@STEP@": f"{step:.3g}", "@STOP@": f"{stop:.9g}", "@UIC@": uic, "@PROBES@": probes,
-        "@WRITE@": f"wrdata {name}.txt {names}",
+        "@KEEP@": keep, "@WRITE@": f"wrdata {name}.txt {names}",
         "@SAVE@": f"set filetype=ascii\nwrite {name}.raw" if save else ""})
 
 
@@ -585,7 +587,8 @@ class Stepped(tuple):
 def sweep_deck(header, netlists, dwell, name, supply=1.0, load=LOAD, bias_fast=False, kind="range0", nodes=None):
     """Deck that follows the DC operating point at the dwell's code and writes every node at each point,
     either from the other level of range0 or from 27 C to the corner's temperature."""
-    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, nodes, load=load, bias_fast=bias_fast)
+    text = stepped_deck(header, netlists, [dwell], 1e-12, name, supply, nodes, save=True, load=load,
+                        bias_fast=bias_fast)
     if kind == "range0":
         high = dwell.range_code & 1
         sweep = f".dc vrange0 {'0 {vsup} {vsup/30}' if high else '{vsup} 0 {-vsup/30}'}"

@@ -23,6 +23,7 @@ vground vss 0 0
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+@KEEP@
 run
 @PROBES@
 @WRITE@

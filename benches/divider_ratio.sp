@@ -37,6 +37,7 @@ Xpfd 0 fb vdd up dn vdd 0 pfd
 .control
 set wr_singlescale
 set wr_vecnames
+save v(clk) v(fb) v(rst) v(xdut.rst_retimed) v(xdut.div1) v(xdut.div2) v(xdut.div3) v(xdut.div4)
 run
 wrdata @DATA@ v(clk) v(fb) v(rst) v(xdut.rst_retimed) v(xdut.div1) v(xdut.div2) v(xdut.div3) v(xdut.div4)
 .endc

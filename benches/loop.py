@@ -326,6 +326,7 @@ adac [{digital}]
 .control
 set wr_singlescale
 set wr_vecnames
+save {" ".join(SAVED + list(extra_saves))}
 tran 1p {stop:.6e} 0 {MAX_STEP:.3g} uic
 wrdata loop.txt {" ".join(SAVED + list(extra_saves))}
 .endc

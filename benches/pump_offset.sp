@@ -25,6 +25,7 @@ vout out 0 @VREST@
 * A 2 ps step limit left about 0.1 fC of scatter in the charge of each comparison at ff, 1 ps leaves none.
 .options method=trap rshunt=1e9
 .control
+save v(ref) v(fb) v(early) i(vout)
 tran 0.5p @STOP@ 0 1p uic
 set wr_singlescale
 set wr_vecnames

@@ -551,7 +551,8 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=No
                                      ANALYSIS=operating_point_analysis(f"{name}_op")))
     state = operating_point(deck, folder, f"{name}_op")
     drop = {"fb", "pfd_ref", "pfd_rst", "pfd_up", "pfd_dn"}
-    analysis = (f"set wr_singlescale\nset wr_vecnames\ntran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
+    analysis = (f"set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn) v(vrest) i(voffset) v(fb)\n"
+                f"tran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
                 f"let diff = v(outp) - v(outn)\nlet vctrl_in = -i(voffset)\n"
                 f"wrdata {data} diff v(vrest) vctrl_in v(fb)")
     deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells, corner.ports["dco"]), DIVIDER=divider,

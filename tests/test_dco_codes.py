@@ -1,4 +1,5 @@
 """Pure parts of the DCO code search: decisions, interpolation and failed runs."""
+import re
 import sys
 from pathlib import Path
 
@@ -296,6 +297,19 @@ def test_warm_deck_holds_the_nodes_and_skips_uic(tmp_path):
     assert "@" not in warm.split("\n", 3)[3]
 
 
+def test_stepped_deck_keeps_the_stage_nodes_unless_it_writes_the_raw_file(tmp_path):
+    path = tmp_path / "dco.sp"
+    path.write_text(DCO_TEXT)
+    dwells = [dco_codes.Dwell(0, 0, 0, settle=1e-9, window=0.5e-9)]
+    nodes = dco_codes.ring_nodes([path])
+    plain = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run")
+    kept = re.findall(r"(?m)^save (.*)$", plain)
+    assert len(kept) == 1 and kept[0].split() == [f"v({node})" for pair in nodes for node in pair]
+    assert plain.index("\nsave ") < plain.index("\nrun\n")
+    full = dco_codes.stepped_deck(tmp_path / "h.sp", [path], dwells, 4e-12, "run", save=True)
+    assert "\nsave " not in full and "write run.raw" in full
+
+
 def test_node_voltages_at_a_time(tmp_path):
     path = tmp_path / "warm.raw"
     path.write_text(RAW)
@@ -482,6 +496,7 @@ def test_sweep_decks_follow_range0_or_the_temperature(tmp_path):
     text = dco_codes.sweep_deck(header, [path], low, "sweep")
     assert ".dc vrange0 {vsup} 0 {-vsup/30}" in text and "vrange0 range0 vss dc 0\n" in text
     assert ".tran" not in text and "ikick" not in text and "write sweep.raw" in text and "wrdata" not in text
+    assert "\nsave " not in text
     assert ".dc vrange0 0 {vsup} {vsup/30}" in dco_codes.sweep_deck(header, [path], high, "sweep")
     text = dco_codes.sweep_deck(header, [path], low, "sweep", kind="temp")
     assert ".dc temp 27 -40 -2.5" in text and "vrange0 range0 vss 0\n" in text

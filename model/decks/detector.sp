@@ -32,6 +32,7 @@ vout out 0 @VREST@
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ref) v(fb) v(early) i(vout)
 run
 let pump = i(vout)
 wrdata @DATA@ v(ref) v(fb) v(early) pump

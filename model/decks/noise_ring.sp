@@ -39,6 +39,7 @@ xbuffer_n oscb clk_n vddl vss clk_buf
 .control
 set wr_singlescale
 set wr_vecnames
+save @COLUMNS@ i(vsupply)
 run
 let supply = -i(vsupply)
 wrdata @DATA@ @COLUMNS@ supply
