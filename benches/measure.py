@@ -47,34 +47,33 @@ def read_wrdata(path, names):
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
+    with open(path) as stream:
+        first = next((line for line in stream if line.strip()), None)
+    if first is None:
         raise ValueError(f"{path}: empty file")
 
     # header
-    header = [name.lower() for name in lines[0]]
+    header = [name.lower() for name in first.split()]
     if header[0] != "time":
-        raise ValueError(f"{path}: first header field is {lines[0][0]!r}, not time")
+        raise ValueError(f"{path}: first header field is {first.split()[0]!r}, not time")
     if len(set(header)) != len(header):
         raise ValueError(f"{path}: repeated column names, so wr_singlescale was not set")
     columns = []
     for name in names:
         if name.lower() not in header:
-            raise ValueError(f"{path}: no column {name!r} in {' '.join(lines[0])}")
+            raise ValueError(f"{path}: no column {name!r} in {first.strip()}")
         columns.append(header.index(name.lower()))
 
     # rows
-    rows = lines[1:]
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} data rows, at least 2 needed")
-    data = np.empty((len(rows), len(header)))
-    for number, fields in enumerate(rows, start=2):
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            data[number - 2] = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: non-numeric field") from None
+    # numpy's reader parses a loop run's few hundred MB several times faster than a loop over the fields.
+    try:
+        data = np.loadtxt(path, skiprows=1, comments=None, ndmin=2)
+    except ValueError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if data.shape[0] < 2:
+        raise ValueError(f"{path}: {data.shape[0]} data rows, at least 2 needed")
+    if data.shape[1] != len(header):
+        raise ValueError(f"{path}: {data.shape[1]} fields a row, header has {len(header)}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
     if np.any(np.diff(data[:, 0]) <= 0):
