@@ -55,6 +55,9 @@ KICK = 0.1
 IC_NODE = re.compile(r"[a-z_][a-z0-9_.]*")
 OP_FAILED = ("source stepping failed", "transient op failed", "timestep too small")
 RANGE_SWEEP_STEPS = 30
+# Newton finds no operating point of range 0 at -40 C (ff), and the failed try costs about a CPU minute
+# before the sweep of range0 that every such run ends with, so these runs start with the sweep.
+COLD_C = -40.0
 MIN_SWING = 0.1
 DIVIDE_BY = 8
 DIVIDER_RELEASE = 1.0e-9
@@ -145,23 +148,29 @@ def fill(template, fields):
 
 # Operating point
 
-def operating_point(deck, folder, name):
+def operating_point(deck, folder, name, sweep_first=False):
     """Node voltages (V) of a deck's DC operating point, from the ascii raw file that its control block writes.
 
     Where Newton finds no point (range 0 at ff), the same deck follows the point from the other level of
-    range0 instead, as a DC sweep, and the last point of the sweep is taken.
+    range0 instead, as a DC sweep, and the last point of the sweep is taken. sweep_first goes straight to
+    the sweep.
     """
     raw = Path(folder) / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    try:
-        spice.run(deck, folder, name)
-        level = None
-    except spice.SpiceError as error:
-        if not any(text in str(error).lower() for text in OP_FAILED):
-            raise
+    level = None
+    if sweep_first:
+        print(f"# {name}: range 0 at {COLD_C:g} C, so the operating point comes from a sweep of range0", flush=True)
+    else:
+        try:
+            spice.run(deck, folder, name)
+        except spice.SpiceError as error:
+            if not any(text in str(error).lower() for text in OP_FAILED):
+                raise
+            sweep_first = True
+            print(f"# {name}: no operating point from Newton, so it comes from a sweep of range0", flush=True)
+    if sweep_first:
         deck, level = range_sweep(deck)
         raw.unlink(missing_ok=True)
-        print(f"# {name}: no operating point from Newton, so it comes from a sweep of range0", flush=True)
         spice.run(deck, folder, name)
     try:
         variables, values = measure.read_raw(raw)
@@ -549,7 +558,7 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=No
     deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells[:1], corner.ports["dco"]),
                                      DIVIDER="rfb fb vss 1meg", IC="",
                                      ANALYSIS=operating_point_analysis(f"{name}_op")))
-    state = operating_point(deck, folder, f"{name}_op")
+    state = operating_point(deck, folder, f"{name}_op", sweep_first=dwells[0].range == 0 and corner.temp <= COLD_C)
     drop = {"fb", "pfd_ref", "pfd_rst", "pfd_up", "pfd_dn"}
     analysis = (f"set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn) v(vrest) i(voffset) v(fb)\n"
                 f"tran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
