@@ -52,3 +52,92 @@ The clean-clone run of commit b767986 an hour later, on the same code with nothi
 times its CPU of the run above (``loop`` 19.3, 29.5 and 18.9 minutes, ``dco_fine`` 12.84, 11.01 and 17.69),
 so the machine's speed moved between the two runs. That run is over the budget, and the item stands on
 ``signoff/pending`` as ``ci_cpu``.
+
+Waste taken out
+---------------
+
+We took out work that no figure uses, in three changes that leave every written file or every solved
+point exactly as it was, so that no figure can move. No limit, row, seed count, ratio, corner, time step,
+settle or circuit changed.
+
+================================  ========  =====================================================================
+Change                            Commit    Saving
+================================  ========  =====================================================================
+``save`` of only the written      9b513db   3 to 5 % of each long deck (below), nothing in the short stepped 
+vectors                                     DCO decks
+numpy's reader for wrdata files   1fd63f9   6 CPU seconds a read of a settling file, three reads a settling run
+operating point of range 0 at     17b1142   64 CPU seconds in each band sweep at ff (model and loop benches)
+−40 °C straight from the sweep
+================================  ========  =====================================================================
+
+Without a ``save`` line ngspice keeps every node voltage and device current of a run in memory. Each deck
+now saves the vectors that it writes, except a stepped DCO deck that writes its raw file for a warm start
+and the operating point sweeps made from it, which keep everything. We measured each kind of deck on a
+copy of a deck of the bench, with and without the line, the two side by side (user plus system CPU):
+
+=============================================  ===========  ==========  ==========================
+Deck                                           Without      With        Memory
+=============================================  ===========  ==========  ==========================
+band sweep, ``loop`` at ss (40.7 ns)           109.1 s      104.2 s     172 MB to 18 MB
+open-loop transistor run, ``loop`` at ss       81.4 s       77.0 s      124 MB to 31 MB
+settling deck, ``loop`` at ss, first 80 ns     71.8 s       69.7 s      301 MB to 68 MB
+seed 1 of ``dco_fine`` at ff (12.9 ns)         35.5 s       35.4 s      71 MB to 18 MB
+=============================================  ===========  ==========  ==========================
+
+The decks are those of ``signoff sim signoff/txpll.toml loop --corner ss`` on commit 8c9bf0e and of
+``signoff sim signoff/txpll.toml dco_fine --corner ff`` on commit 17b1142. In every pair the written file
+was the same byte for byte.
+
+The loop bench read each settling file (216 MB at ss, 259176 rows of 52 columns) three times with a loop
+over the fields, 7.5 CPU seconds a read. ``np.loadtxt`` takes 1.5 s and returns the same arrays. At ff
+Newton never finds the band sweep's operating point in range 0, and ngspice spent 64.7 CPU seconds on gmin
+and source stepping and a transient operating point before the sweep of ``range0`` that the run then used.
+The sweep alone takes 1.1 s and gives the same 186 node voltages. The stepped DCO decks of the DCO benches
+fail the same way for some codes at ff, but only after about 5 CPU seconds, and not for every code, so they
+still try Newton first.
+
+The benches on the new code give the same figures to the last printed digit. The loop bench at ss, run as
+``signoff sim signoff/txpll.toml loop --corner ss`` on commit 8c9bf0e and again on commit 17b1142, wrote
+the same table and response and printed the same figures. ``dco_fine`` at ff and ``model`` at tt were run
+the same way on commit 17b1142, and we compare them with the clean-clone run of commit 43b6ca2, whose bench
+code is that of 8c9bf0e.
+
+========================================  ======  ==============  ==============
+Figure                                    Corner  Before          After
+========================================  ======  ==============  ==============
+lock error, final 20 cycles (ps)          ss      3.968           3.968
+sign changes, final 20 cycles             ss      12              12
+start offset at closing (ps)              ss      −0.933          −0.933
+reference spur (dBc)                      ss      −63.374         −63.374
+cycle count error                         ss      0               0
+power (mW)                                ss      3.63            3.63
+model against transistors (%)             ss      4.61            4.61
+lock error at N = 8 (ps)                  ss      2.99            2.99
+sign changes at N = 8                     ss      0               0
+cycle count error at N = 8                ss      0               0
+fine reversals, 20 seeds                  ff      0               0
+least fine step (LSB)                     ff      0.448           0.448
+fine carry kick, 63 to 64 (ps)            ff      1.778           1.778
+closed-loop bandwidth, N = 8 to 16 (MHz)  tt      10.53 to 11.63  10.53 to 11.63
+peaking (dB)                              tt      0.221           0.221
+lock time after the band search (µs)      tt      0.863           0.863
+jitter at 4.8 GHz (ps)                    tt      1.755           1.755
+jitter, assumed 1/f³ corner (ps)          tt      2.159           2.159
+ring figure of merit (dBc/Hz)             tt      −150.3          −150.3
+pump full scale over largest code used    tt      2.67            2.67
+pump charge per ps over DC current        tt      0.961           0.961
+========================================  ======  ==============  ==============
+
+The machine was loaded by other runs (load average 6 to 13 on 8 cores), so the CPU minutes of whole
+benches moved by more than these changes save. The loop bench at ss took 34.9 CPU minutes before and 33.7
+after as it printed them (user plus system 35.0 and 33.8), with its settling run at N = 16 up from 6.60 to
+7.55 minutes and every other part down. ``dco_fine`` at ff took 17.11 CPU minutes, against 17.69 in the
+slower clean-clone run of commit b767986. ``model`` at tt took 6.67 (characterisation 4.87, noise runs
+1.77), and we made no run of it on the old code in the same hour.
+
+Together the three changes take about 5 CPU minutes out of a run on a fast hour: 3 to 5 % of the loop
+decks and the characterisation, about 1 minute of reading in the loop benches and 2 minutes at ff. That
+is well short of the 30 minutes that the budget needs on a slow hour, so ``ci_cpu`` stands until a full
+CI run decides it. The rest of the time goes into runs that every row needs as it is measured today, chiefly
+the settling runs at a 2 ps limit (note "Time step of the settling run"), the transistor checks, which
+repeat the preamble of their open-loop runs, and the 20 seeds of ``dco_fine``.
