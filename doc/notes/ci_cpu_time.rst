@@ -63,7 +63,7 @@ settle or circuit changed.
 ================================  ========  =====================================================================
 Change                            Commit    Saving
 ================================  ========  =====================================================================
-``save`` of only the written      9b513db   3 to 5 % of each long deck (below), nothing in the short stepped 
+``save`` of only the written      9b513db   3 to 5 % of each long deck (below), nothing in the short stepped
 vectors                                     DCO decks
 numpy's reader for wrdata files   1fd63f9   6 CPU seconds a read of a settling file, three reads a settling run
 operating point of range 0 at     17b1142   64 CPU seconds in each band sweep at ff (model and loop benches)
