@@ -101,8 +101,9 @@ from a clock edge of cell 0. It is driven while ``clk`` is high and held on its 
 Cells 1 to 3 take ``rst`` directly. Cell 0 takes it through a kit inverter and a ``DFFHQNx1`` clocked
 by ``clk``, so its release comes one flop delay after a rising edge of ``clk``, in the clock-high
 phase. Its first stages then charge during the whole low phase that follows, and the next rising
-edge is the first one the chain counts. The flop's own latch resolves a
-release that lands in its setup window, so the worst case is a release one edge later, never a runt.
+edge is the first one the chain counts. A release that lands in the flop's setup window is taken one
+edge later. Within a window of less than 1 ps the flop's output can also make a runt or a short
+glitch while it settles, as described in the note Release window of the divider's reset flop.
 ``fb`` is high during reset and falls on the first counted edge. Its first rise comes N edges after
 the edge that retimed the release, which is N + 1 input edges after the release (N + 2 when the flop
 misses the release by its setup time). Counted in time, the first feedback edge comes N input
