@@ -38,10 +38,10 @@ Time (ps)   Event
 ==========  ===============================================================
 
 ``rst_b`` was not probed in that run, but the scan below gives a runt of this depth when ``rst_b`` rises
-about 14.6 ps before the clock edge, which at ss 125 C is where the flop changes from taking the
-release to missing it. The output held through the high phase, and as ``clk`` fell it moved most of the
-way to the new value before it settled back to the old one. This is the ordinary metastability of a synchronizer and not a race inside a ``div23`` cell. The cells
-and ``fb`` were clean.
+about 14.6 ps before the clock edge, which at ss 125 C is where the flop changes from taking the release
+to missing it. The output held through the high phase, and as ``clk`` fell it moved most of the way to
+the new value before it settled back to the old one. This is the ordinary metastability of a
+synchronizer and not a race inside a ``div23`` cell. The cells and ``fb`` were clean.
 
 The doubled wire load adds 0.18 fF to ``rst_b`` and delays its rise, which moved the window onto the
 release phase of N = 8. At 0.15 fF the window is still there, for a release about 5 ps (0.03 of a
