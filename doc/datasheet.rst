@@ -760,9 +760,13 @@ that the ring, the detector and the pump already carry. What did move:
   this schematic would reach only 2.5 to 4.4 GHz at ss. The range will have to be won back once a layout
   exists.
 - The divider at ss shows one runt at N = 8 with 6.3 GHz at its input, which fails ``divider_ratio`` and
-  ``divider_reset`` there although every ratio counts right. The check at 1.25 times the search's top
-  frequency (6.81 GHz, ``divider_fast``) still passes at every corner. The design note "Divider runt with
-  doubled wire loads" gives the node and the cause.
+  ``divider_reset`` there although every ratio counts right. The runt is on ``rst_retimed``, the output
+  of the kit flop that retimes the release of cell 0. The extra load on its input delays the release
+  into the flop's metastable window at the bench's fixed release phase. The same window exists at
+  0.15 fF, about 5 ps earlier, where the bench's phases miss it. It moves with any sizing, so no size was
+  changed. A second flop after the first would give it a whole period to settle (design note "Release
+  window of the divider's reset flop"). The check at 1.25 times the search's top frequency (6.81 GHz,
+  ``divider_fast``) passes at every corner.
 - The flop's decision against the pump's zero-charge point moves most at ss (``flop_offset`` −0.883 to
   −1.416 ps, 29 % margin left), because the zero-charge point moves later (0.997 to 1.511 ps) while the
   flop's decision hardly moves. At ff, where the margin is thinnest, it goes from 1.818 to 1.849 ps.
