@@ -776,6 +776,39 @@ that the ring, the detector and the pump already carry. What did move:
   10.5 %. The model takes its table from the same doubled-load netlists. The two responses at ss have not
   been taken apart.
 
+Crossings of the ranges
+-----------------------
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings that the
+specification's ranges allow: SS models at −40 °C and 0.665 V (slow and cold), FF models at 125 °C and
+0.665 V (fast and hot at low supply), and passives against transistors (SS models with rscale and cscale
+at 0.8, FF models with them at 1.2). ``make crossings`` runs ``dco_push``, ``dco_tune``, ``divider``,
+``pump_offset``, ``model`` and ``loop`` with ``signoff sim signoff/txpll.toml BENCH --corner C --at ...``,
+and the bias bench ``benches/bias_dco.py CASE``, each in its own folder under ``build/crossings``, and
+writes the table below (``benches/sweeps.py``). A run that gave no figure is listed with its exit status.
+The mismatch seeds run only at the typical corner, so no mismatch row appears here. These runs are
+outside CI, and they ran beside other work on the machine.
+
+.. include:: tables/crossings.rst
+
+The crossings found two faults of the DCO benches, both mended (design note "DCO benches at the
+crossings"):
+
+- At FF with slow passives the ring runs at 0.818 GHz at its lowest code, and the benches' 600 ps windows
+  held no whole half period. A window that holds none is now run again with longer windows, which
+  measure a ring down to about 0.6 GHz. The range there is 0.818 to 5.819 GHz.
+- At SS −40 °C the check that every control raises the frequency read fine bit 0 on a ring still ringing
+  after the step from fine 95 to fine 0. The Kvp run now settles for 8 periods after a fine step of 32
+  codes or more. The figures at tt, ss and ff did not move.
+
+Two cases stay open and stand on ``signoff/pending`` as ``crossing_characterisation``. The model's block
+runs, which the ``model`` and ``loop`` benches both start with, find no DC operating point for the band
+sweep at SS −40 °C, and at FF with slow passives the band run's window in range 0 holds too few zero
+crossings of the 0.82 GHz ring. The DCO benches measure the ring at both crossings, so the ring runs there.
+The divider met every row at every crossing. The bias bench gave the same figures as in the table under
+Supply and swing, with the vbp filter offset over 1 mV at SS −40 °C and FF 125 °C (``bias_filter_offset``)
+and the swing under 150 mV at FF 125 °C and SS with fast passives (``ring_headroom``).
+
 Run time
 --------
 

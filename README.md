@@ -115,8 +115,15 @@ its `command.log` until the bench ends, so `benches/follow.py` shows the progres
 
 `make check` sets up its own Python environment in `build/venv` (pytest, cocotb and matplotlib, with the
 system's NumPy) before the tests, so it needs no other step. `.ci/run` installs `make` and `rsync` where they are
-missing and then runs `make check`. One longer job stays outside CI: `make model-tables` renews the model's corner
-tables that the logic bench reads.
+missing and then runs `make check`.
+
+Longer jobs stay outside CI, and each writes what the datasheet shows:
+
+| Job | Command |
+|---|---|
+| renew the model's corner tables that the logic bench and `make quick` read | `make model-tables` |
+| every bench at tt, ss and ff with the wire loads at 0.15 and 0.3 fF, and the table `doc/tables/wire_loads.rst` (about 300 CPU minutes, `JOBS` runs side by side) | `make wires` |
+| each block's shortest bench, the model and the loop at the four crossings of the ranges, and the table `doc/tables/crossings.rst` (about 150 CPU minutes) | `make crossings` |
 
 The project needs these tools on the path: `signoff`, ngspice 45 with its XSPICE `d_cosim` model and
 the Icarus bridge (`ivlng`), Icarus Verilog, xschem, Python 3.11 with NumPy and `venv`, and `make`.
