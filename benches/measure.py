@@ -215,8 +215,12 @@ def spur_from_ticks(ticks, f_ref, cycles=20):
 def phase_ticks(t, phase):
     """Times (s) at which an oscillator phase in cycles passes each whole number, for a rising phase."""
     t, phase = _waveform(t, phase)
-    if np.any(np.diff(phase) <= 0):
-        raise ValueError("phase does not rise at every sample, so the oscillator frequency is not positive")
+    steps = np.diff(phase)
+    if np.any(steps < 0):
+        raise ValueError("phase falls between samples, so the oscillator frequency is not positive")
+    # Printed to 7 digits, a phase of thousands of cycles can repeat over a step far shorter than a period
+    keep = np.concatenate(([True], steps > 0))
+    t, phase = t[keep], phase[keep]
     wholes = np.arange(np.ceil(phase[0]), np.floor(phase[-1]) + 1)
     if wholes.size < 2:
         raise ValueError(f"phase moves {phase[-1] - phase[0]:.3g} cycles, too few for edges")

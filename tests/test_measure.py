@@ -563,3 +563,9 @@ def test_drift_error_follows_the_scatter():
 def test_drift_of_too_few_or_garbled_edges_fails(kinds, start, stop):
     with pytest.raises(ValueError):
         measure.frequency_drift(kinds, start, stop)
+
+
+def test_phase_ticks_drop_a_repeated_phase():
+    t = [0.0, 1.0, 1.001, 2.0, 3.0]
+    ticks = measure.phase_ticks(t, [0.0, 1.0, 1.0, 2.0, 3.0])
+    assert np.allclose(ticks, [0.0, 1.0, 2.0, 3.0])
