@@ -1,4 +1,5 @@
 import json
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -150,7 +151,10 @@ def test_caption_names_command_corner_and_commit(tmp_path):
 # Quick look
 
 def test_quick_fails_on_a_table_without_noise_runs(tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "quick.py"), str(ROOT / "model" / "tables" / "tt.json"),
+    table = json.loads((ROOT / "model" / "tables" / "tt.json").read_text())
+    table.pop("noise_runs", None)
+    (tmp_path / "tt.json").write_text(json.dumps(table))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "quick.py"), str(tmp_path / "tt.json"),
                            "--folder", str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
     assert "lock_time" in done.stdout
