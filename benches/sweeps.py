@@ -61,6 +61,8 @@ def summary_figures(log, bench):
         if not match:
             continue
         figures = {}
+        if match[2].startswith("the command of bench"):
+            raise SweepError(match[2].split(";")[0][:160])
         for item in match[2].split(", "):
             # a long list ends in "and N more"
             item = re.sub(r" and \d+ more$", "", item)
@@ -300,7 +302,10 @@ def crossings(args, rows, benches):
             found = margin(value, row)
             table.append([result["label"], result["bench"], name, limit_text(row), row.get("unit", ""),
                           show(value), show_margin(found), "met" if found[0] >= 0 else "missed"])
-        if result["error"] or (result["exit"] and not judged):
+        if result["bench"] == "bias" and not result["error"]:
+            table.append([result["label"], "bias", "(no rows)", "", "", "in figures.csv", "",
+                          f"exit {result['exit']}"])
+        elif result["error"] or (result["exit"] and not judged):
             table.append([result["label"], result["bench"], "(run)", "", "", "no figure", "",
                           result["error"] or f"exit {result['exit']}"])
     header = ["Crossing", "Bench", "Row", "Limit", "Unit", "Figure", "Margin", "Status"]

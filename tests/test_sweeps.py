@@ -85,3 +85,9 @@ def test_collect_reads_what_a_run_left(tmp_path):
     assert found["rows"] == {"pushing": 0.16} and found["figures"]["cpu_min"] == 0.7
     (tmp_path / f"{name}.status").write_text("zero\n")
     assert "garbled" in sweeps.collect(case, tmp_path)["error"]
+
+
+def test_summary_of_a_failed_command_is_an_error():
+    with pytest.raises(sweeps.SweepError, match="exited with 1"):
+        sweeps.summary_figures("model ss temp=-40.0: the command of bench model exited with 1: spice.SpiceError: x; "
+                               "see build/log\n", "model")
