@@ -805,8 +805,8 @@ Two cases stay open and stand on ``signoff/pending`` as ``crossing_characterisat
 runs, which the ``model`` and ``loop`` benches both start with, find no DC operating point for the band
 sweep at SS −40 °C, and at FF with slow passives the band run's window in range 0 holds too few zero
 crossings of the 0.82 GHz ring. The DCO benches measure the ring at both crossings, so the ring runs there.
-Every row that ran was met at every crossing, with three exceptions and near misses. The flop's decision
-against the pump's zero-charge point is the thinnest: ``flop_offset`` reads −1.999 ps at FF 125 °C and
+Every row that ran was met at every crossing but one, ``lock_signs_n8`` with fast passives at ss (below).
+The flop's decision against the pump's zero-charge point has the thinnest margin: ``flop_offset`` reads −1.999 ps at FF 125 °C and
 1.874 ps at SS −40 °C against a window of ±2 ps. The loop at FF 125 °C changed its sign once in its final 20
 cycles, the least that ``lock_signs`` allows. With fast passives at ss the loop at N = 8 holds 6.857 ps but
 does not change its sign, as at ss (``lock_signs_n8`` on ``signoff/pending``). The divider met every row at
