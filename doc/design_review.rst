@@ -353,8 +353,8 @@ Findings on the calibrating loop
    * - C11
      - Mismatch ran only in the fine bench.
      - medium
-     - The pump offset bench loops over ten fixed mismatch seeds, and the model bench locks the loop
-       model with the worst seed's points for the spur.
+     - The pump offset bench loops over ten fixed mismatch seeds at the typical corner, and the model
+       bench locks the loop model with the worst seed's points for the spur.
      - Rows ``pump_offset_mismatch``, ``flop_offset_mismatch`` and ``mismatch_spur``. The pump's
        zero-charge point misses by far in every seed set, from the up and dn current mismatch (design
        note "Detector and pump under mismatch", rows on ``signoff/pending``).
