@@ -140,5 +140,5 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/
 | `rtl/`, `tb/` | the control logic in SystemVerilog, its reset test and the cocotb bench around the loop model |
 | `model/` | the sampled loop model, its block characterisation, the jitter estimate and the corner tables |
 | `signoff/` | the sign-off configuration, the locked limits and the list of open items |
-| `doc/` | datasheet, design-review table, design notes, and in `doc/plots/` the pictures of `make plots` |
+| `doc/` | datasheet, design-review table, design notes, the pictures of `make plots` in `doc/plots/`, and in `doc/tables/` the tables of `make wires`, `make crossings` and `benches/margins.py` |
 | `tests/` | unit tests of the measurements, bench drivers and model, and the logic bench's cases |
