@@ -62,7 +62,7 @@ def summary_figures(log, bench):
             continue
         figures = {}
         if match[2].startswith("the command of bench"):
-            raise SweepError(match[2].split(";")[0][:160])
+            raise SweepError(match[2].split(";")[0])
         for item in match[2].split(", "):
             # a long list ends in "and N more"
             item = re.sub(r" and \d+ more$", "", item)
@@ -306,8 +306,9 @@ def crossings(args, rows, benches):
             table.append([result["label"], "bias", "(no rows)", "", "", "in figures.csv", "",
                           f"exit {result['exit']}"])
         elif result["error"] or (result["exit"] and not judged):
-            table.append([result["label"], result["bench"], "(run)", "", "", "no figure", "",
-                          result["error"] or f"exit {result['exit']}"])
+            # the folders of a run are the reader's own, so only the file's name is kept
+            message = re.sub(r"\S*/([^/\s]+)", r"\1", result["error"]) or f"exit {result['exit']}"
+            table.append([result["label"], result["bench"], "(run)", "", "", "no figure", "", message])
     header = ["Crossing", "Bench", "Row", "Limit", "Unit", "Figure", "Margin", "Status"]
     write_rows(args.out / "rows.csv", header, table)
     every = [[r["label"], r["bench"], name, f"{value:.6g}"] for r in results for name, value in r["figures"].items()]
