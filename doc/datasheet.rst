@@ -775,6 +775,9 @@ that the ring, the detector and the pump already carry. What did move:
   flop's decision hardly moves. At ff, where the margin is thinnest, it goes from 1.818 to 1.849 ps.
 - The fine carry kick at ff grows from 1.778 to 1.896 ps, 5 % under its limit. The runs do not show which
   net's load moved it.
+- The loop bench at ff with doubled loads first stopped in its own reading of the settling run, where
+  ngspice stepped below the 7 digits that it prints of time and of the oscillator's phase. The readers
+  now drop a row that repeats the one before it, and the run on commit ead736c locked within 4.672 ps.
 - In the loop, the spur at ss rises from −63.4 to −60.0 dBc, and the model's agreement at ss from 4.6 to
   10.5 %. The model takes its table from the same doubled-load netlists. The two responses at ss have not
   been taken apart.
