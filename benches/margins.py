@@ -37,13 +37,13 @@ def read_values(path):
 
 
 def source(row):
-    """Which run makes the row's figure, from the parenthesis that ends its about text."""
+    """Which run makes the row's figure, from the parenthesis that ends its about text, or else its bench."""
     found = re.search(r"\(([^()]*)\)\s*$", row.get("about", ""))
     words = found[1] if found else ""
-    for kind in ("model", "schematic", "extracted"):
+    for kind in ("model", "schematic", "extracted", "settling"):
         if words.startswith(kind):
             return words
-    return words or "see the row"
+    return f"{row['figure'].split('.')[0]} bench" if "figure" in row else words or "not named"
 
 
 def table(rows, values, corner_benches=None):

@@ -28,68 +28,71 @@ time-out and a stopped reference.
 
 ## Results
 
-Each figure below comes from the clean-clone sign-off run of commit 43b6ca2 (`signoff run
+Each figure below comes from the clean-clone sign-off run of commit b641439 (`signoff run
 signoff/txpll.toml`, called by `.ci/run` in a fresh clone with an empty HOME) on the schematic netlists.
-The loop rows use the specification's two-run form: the settling run keeps the detector, flop, pump and filter as
-transistors with the logic from its RTL and a behavioural oscillator and divider fitted at that corner,
-and the check runs ten reference cycles of the whole transistor deck. Each loop and model bench
-characterises its own corner first. The model rows come from the sampled model with parameters from
-those block runs. Rows that are not met or not built yet stand on `signoff/pending` with their reasons,
-and the datasheet (`doc/datasheet.rst`) gives each figure with the run that made it.
+The table is made by `benches/margins.py` from that run's `spec/values.csv`, and the datasheet's margin
+table, made the same way, adds the run behind each row. A margin is a share of the limit (of half the
+window for a two-sided row), or the distance in the row's unit where the limit is zero. The loop rows use
+the specification's two-run form: a settling run with the detector, flop, pump and filter as transistors,
+the logic from its RTL and a behavioural oscillator and divider fitted at that corner, and ten reference
+cycles of the whole transistor deck. The model rows come from the sampled model with parameters from the
+bench's own block runs. The mismatch rows run ten fixed seeds at tt. Rows that are not met or not built
+stand on `signoff/pending` with their reasons.
 
-| Row | tt | ss | ff | Limit | Source |
+| Row | tt | ss | ff | Limit | Least margin |
 |---|---|---|---|---|---|
-| lock error, final 20 cycles (ps) | 4.696 | 3.968 | 5.648 | at most 10 | schematic, settling run |
-| cycle count error | 0 | 0 | 0 | 0 | schematic, transistor check |
-| reference spur at 4.8 GHz (dBc) | −60.26 | −63.37 | −57.41 | at most −35 | schematic, settling run |
-| power at 4.8 GHz (mW) | 4.356 | | | at most 20 at tt | schematic, transistor check (logic not included) |
-| sign changes, final 20 cycles | 7 | 12 | 5 | at least 1 (ours) | schematic, settling run |
-| start offset at closing (ps) | −1.632 | −0.933 | −2.205 | −20 to 20 (ours) | schematic, settling run |
-| lock error at N = 8, final 20 cycles (ps) | | 2.99 | | at most 10 (ours) | schematic, settling run at N = 8 |
-| sign changes at N = 8, final 20 cycles | | 0 (not met) | | at least 1 (ours) | schematic, settling run at N = 8 |
-| cycle count error at N = 8 | | 0 | | 0 (ours) | schematic, transistor check at N = 8 |
-| model against transistors (%) | 7.29 | 4.61 | 4.85 | at most 20 | model and transistor check |
-| pump charge per ps over its DC current | 0.961 | 1.112 | 0.871 | | schematic, detector and pump run of the model bench |
-| closed-loop bandwidth, N = 8 to 16 (MHz) | 10.53 to 11.63 | 11.21 to 12.30 | 9.088 to 10.73 | 8 to 20 | model |
-| peaking (dB) | 0.221 | 0.100 | 0.305 | at most 2 | model |
-| spread of the proportional gain over N (%) | 8.94 | 8.36 | 16.1 | | model |
-| lock time after the band search (µs) | 0.863 | 0.863 | 1.080 | at most 3 | model |
-| lock time, errors within 10 ps (µs) | 0.343 | 0.203 | 0.473 | | model |
-| lock time, the logic's lock flag (µs) | 0.863 | 0.863 | 1.080 | | model |
-| jitter, 10 kHz to 100 MHz at 4.8 GHz (ps) | 1.755 | 2.532 | 2.244 | at most 5 (stretch 3.5) | model estimate |
-| jitter with an assumed 3 MHz 1/f³ corner (ps) | 2.159 | 3.373 | 2.704 | | model estimate, assumed flicker |
-| ring figure of merit (dBc/Hz) | −150.3 | −146.7 | −148.8 | refused beyond the bound of any ring | model estimate |
-| detector jitter, low and high (ps) | 1.887, 2.267 | 2.626, 3.443 | 2.403, 2.837 | | model estimate |
-| pump full scale over the largest code used | 2.67 | 1.92 | 3.28 | at least 1.5 (ours) | model bench |
-| DCO lowest and highest frequency (GHz) | 1.293, 6.968 | 1.424, 5.551 | 1.274, 9.444 | at most 2.4, at least 4.8 | schematic, DCO tuning bench |
-| least band overlap (%) | 57.00 | 55.40 | 49.72 | at least 20 | schematic, DCO tuning bench |
-| top code at SS −40 °C, bottom code at SS 125 °C with fast passives (GHz) | | 5.839, 2.105 | | at least 5.04, at most 2.28 (ours) | schematic, DCO tuning bench |
-| pushing (%/%) | 0.154 | 0.0927 | 0.216 | at most 0.5 | schematic, DCO pushing bench |
-| largest ring drift over a pushing window, `dco_drift` (ppm/ns) | 1.24 | 1.87 | 3.32 | a tenth of a fine step over the window (ours) | schematic, DCO pushing bench |
-| divide ratios counted wrong at 6.3 GHz and at 1.25 times the search's top | 0 | 0 | 0 | 0 (ours) | schematic, divider bench |
-| pump zero-charge offset, code 6 (ps) | −1.289 | 0.997 | −1.724 | −3 to 3 (ours) | schematic, pump offset bench |
-| flop decision less pump zero-charge point (ps) | 1.382 | −0.883 | 1.818 | −2 to 2 (ours) | schematic, pump offset bench |
-| worst pump zero-charge offset over 10 mismatch seeds, code 6 (ps) | 96.587 (not met) | 59.199 (not met) | none, seed 9 not measured (not met) | −3 to 3 (ours) | schematic, pump offset bench, mismatch seeds |
-| worst flop decision less zero-charge point over 10 mismatch seeds (ps) | −97.203 (not met) | −60.410 (not met) | none, seed 9 not measured (not met) | −2 to 2 (ours) | schematic, pump offset bench, mismatch seeds |
-| reference spur at 4.8 GHz of the worst mismatch seed (dBc) | −32.5 (not met) | −35.53 | none, seeds 5 and 9 not measured (not met) | at most −35 (ours) | model locked on the model bench's own seed runs |
-| logic bench failed checks, unknown outputs after reset | 0, 0 | | | 0 | RTL in Icarus, model as plant |
-| fine reversals, 20 mismatch seeds | 0 | 0 | 0 | 0 | schematic, DCO fine bench |
-| fine carry kick, 63 to 64 (ps) | 0.641 | 0.100 | 1.778 | at most 2 (ours) | schematic, DCO fine bench |
-| flow | | | | | not built yet |
+| pump_headroom | 2.67 | 1.92 | 3.28 | >= 1.5 ratio | 28.0 % |
+| divider_ratio | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
+| divider_reset | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
+| divider_fast | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
+| lock_signs | 7 | 12 | 5 | >= 1 flips | 400.0 % |
+| loop_start | -1.632 | -0.933 | -2.205 | -20 to 20 ps | 89.0 % |
+| pump_offset | -1.289 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % |
+| flop_offset | 1.382 | -0.883 | 1.818 | -2 to 2 ps | 9.1 % |
+| pump_offset_mismatch | 96.58 |  |  | -3 to 3 ps | -3119.2 % |
+| flop_offset_mismatch | -97.19 |  |  | -2 to 2 ps | -4759.6 % |
+| mismatch_spur | -32.5 |  |  | <= -35 dBc | -7.1 % |
+| dco_raise | 0 | 0 | 0 | <= 0 steps | 0 steps |
+| dco_high_cold |  | 5.839 |  | >= 5.04 GHz | 15.9 % |
+| dco_low_fast_passive |  | 2.105 |  | <= 2.28 GHz | 7.7 % |
+| dco_drift | 1.24 | 1.87 | 3.32 | <= 48.1 ppm/ns | 93.1 % |
+| fine_kick | 0.641 | 0.1 | 1.778 | <= 2 ps | 11.1 % |
+| lock_n8 |  | 2.99 |  | <= 10 ps | 70.1 % |
+| lock_signs_n8 |  | 0 |  | >= 1 flips | -100.0 % |
+| lock_count_n8 |  | 0 |  | <= 0 cycles | 0 cycles |
+| dco_low | 1.293 | 1.424 | 1.274 | <= 2.4 GHz | 40.7 % |
+| dco_high | 6.968 | 5.551 | 9.444 | >= 4.8 GHz | 15.6 % |
+| band_overlap | 57 | 55.4 | 49.72 | >= 20 % | 148.6 % |
+| fine_monotonic | 0 | 0 | 0 | <= 0 steps | 0 steps |
+| pushing | 0.154 | 0.0927 | 0.2164 | <= 0.5 %/% | 56.7 % |
+| lock_typical | 4.696 |  |  | <= 10 ps | 53.0 % |
+| lock | 4.696 | 3.968 | 5.648 | <= 10 ps | 43.5 % |
+| lock_count | 0 | 0 | 0 | <= 0 cycles | 0 cycles |
+| spur | -60.26 | -63.37 | -57.41 | <= -35 dBc | 64.0 % |
+| power | 4.356 |  |  | <= 20 mW | 78.2 % |
+| model_agreement | 7.29 | 4.61 | 4.85 | <= 20 % | 63.6 % |
+| bandwidth_low | 10.53 | 11.21 | 9.088 | >= 8 MHz | 13.6 % |
+| bandwidth_high | 11.63 | 12.3 | 10.73 | <= 20 MHz | 38.5 % |
+| peaking | 0.221 | 0.1 | 0.305 | <= 2 dB | 84.8 % |
+| lock_time | 0.863 | 0.863 | 1.08 | <= 3 us | 64.0 % |
+| jitter | 1.755 | 2.532 | 2.244 | <= 5 ps | 49.4 % |
+| jitter_stretch (stretch) | 1.755 | 2.532 | 2.244 | <= 3.5 ps | 27.7 % |
+| logic_bench | 0 |  |  | <= 0 checks | 0 checks |
+| logic_reset | 0 |  |  | <= 0 outputs | 0 outputs |
+| flow_routing | no figure |  |  | <= 0 violations | no figure |
+| flow_setup | no figure |  |  | >= 0 ns | no figure |
+| flow_hold | no figure |  |  | >= 0 ns | no figure |
 
-The three mismatch rows are not from the clean-clone run. They come from `signoff sim signoff/txpll.toml pump_offset --corner C` on commit 0682c9c (tt, ss) and 28aafb3 (ff), and from `signoff sim signoff/txpll.toml model --corner C` on commit 005a335 (tt, ss) and 5553954 (ff).
+The runs carry no device noise, so the jitter is an estimate from simulated sensitivities and device noise,
+with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 33 of 40
+items met: the seven that failed (the logic's flow, not built yet, the sign at N = 8, and the three
+mismatch rows, which show that the pump's up and dn currents are not matched well enough) all stand on
+`signoff/pending`. The whole `.ci/run` took 163.9 CPU minutes and 35.8 minutes of wall time on 8 cores,
+over the 150 CPU minutes that CI is allowed (`ci_cpu` on `signoff/pending`).
 
-The runs carry no device noise, so no figure here is a random jitter. The jitter is an estimate from
-simulated sensitivities and device noise. The ASAP7 model cards carry no flicker parameters, so the
-simulated flicker is BSIM-CMG's default, and the second jitter row assumes a ring 1/f³ corner of 3 MHz
-instead. The estimate is refused only when the ring's figure of merit lies beyond the physical bound of
-any ring. The whole `.ci/run` took 125.2 CPU minutes and 28.5 minutes of wall time on 8 cores,
-against the 150 CPU minutes that CI is allowed. Its verdict was `SIGNOFF OPEN`, because the sign at
-N = 8 does not change over the final 20 cycles and the logic's flow is not built yet.
-
-The whole transistor loop (`make loop` at tt on commit 239ad4c, which differs from 43b6ca2 only in two
-design notes) locked within 4.415 ps over its final 20 cycles, with 7 sign changes, a spur of −57.77 dBc,
-no cycle count error and 4.356 mW, in 52.2 CPU minutes.
+The datasheet also reports every row with the wire loads doubled (`make wires`), the blocks' benches at the
+crossings of the ranges (`make crossings`), and the whole transistor loop (`make loop`, tt, commit 239ad4c:
+4.415 ps over its final 20 cycles, 7 sign changes, −57.77 dBc, 4.356 mW).
 
 ## Running it
 
