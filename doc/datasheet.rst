@@ -654,6 +654,16 @@ pump codes picked, N = 8 to 16 11 to 7      15 to 8      9 to 5
 CPU of the whole bench (min)   5.52         4.60         6.88
 ============================== ============ ============ ============ ====================
 
+At tt the model bench also runs the detector, flop and pump in the ten mismatch seeds of the pump offset
+bench, at the pump code that the search picks at N = 16, and locks the loop model with the worst seed's
+zero-charge and decision points (``model/spur.py``). The spur is the 300 MHz component of the model's DCO
+edges in lock, beside a closed form of the same charge into the loop filter. In the clean-clone sign-off
+run of commit b641439 the worst seed (seed 2, code 7) puts the zero-charge point at 79.51 ps and the
+decision at −0.76 ps, so the pump delivers −10.84 fC a comparison in lock. That gives ``mismatch_spur_dbc``
+−32.5 dBc (closed form −28.3 dBc), over the −35 dBc that the specification allows, against −62.64 dBc with
+the nominal points. The cause is the pump's current matching (row ``pump_offset_mismatch`` on
+``signoff/pending``, design note "Detector and pump under mismatch").
+
 Model against transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -824,23 +834,26 @@ Run time
 --------
 
 The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run
-of commit 43b6ca2, as each bench prints it (for ``divider`` and ``pump_offset`` the ngspice runs only).
-Every bench characterises and runs for itself.
+of commit b641439, as each bench prints it (for ``divider`` the ngspice runs only). Every bench
+characterises and runs for itself. The ten mismatch seeds run at tt only, in ``pump_offset`` (4.2 of its
+5.46 minutes) and in ``model`` (4.27 of its 11.4 minutes).
 
 =================== ================ ================ ================ ======
 Bench               tt (min)         ss (min)         ff (min)         In CI
 =================== ================ ================ ================ ======
-``loop``            13.9             24.2             15.1             yes
-``model``           5.52             4.60             6.88             yes
-``dco_tune``        4.34             4.51             4.86             yes
-``dco_fine``        8.99             7.71             12.54            yes
-``divider``         1.16             1.09             1.22             yes
-``pump_offset``     1.19             1.20             1.18             yes
-``dco_push``        0.72             0.54             1.05             yes
-``logic``           2.01, once                                         yes
+``loop``            17.4             28.6             16.9             yes
+``model``           11.4             6.05             7.51             yes
+``dco_tune``        5.86             6.11             6.52             yes
+``dco_fine``        11.79            10.30            16.00            yes
+``divider``         1.40             1.44             1.46             yes
+``pump_offset``     5.46             1.31             1.38             yes
+``dco_push``        1.11             0.78             1.40             yes
+``logic``           2.30, once                                         yes
 =================== ================ ================ ================ ======
 
-The whole ``.ci/run`` took 125.2 CPU minutes (user plus system) and 28.5 minutes of wall time on 8 cores,
-against the 150 CPU minutes allowed. Its verdict was ``SIGNOFF OPEN``. Every row was met except
-``lock_signs_n8`` and the three rows of the logic's flow, which is not built yet, and all four stand on
-``signoff/pending``.
+The whole ``.ci/run`` took 163.9 CPU minutes (user 9759 s, system 74 s) and 35.8 minutes of wall time on 8
+cores, over the 150 CPU minutes allowed. The same benches took about a quarter longer than in the run of
+commit 43b6ca2 (125.2 CPU minutes), for example ``loop`` at tt 17.4 against 13.9 minutes, and the seeds add about 8.5 minutes. The item stands on ``signoff/pending`` as ``ci_cpu``
+(design note "CPU time of the sign-off run"). Its verdict was ``SIGNOFF OPEN``, 33 of 40 items met.
+Every row was met except the three mismatch rows, ``lock_signs_n8`` and the three rows of the logic's
+flow, which is not built yet, and all seven stand on ``signoff/pending``.
