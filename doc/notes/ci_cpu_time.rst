@@ -141,3 +141,9 @@ is well short of the 30 minutes that the budget needs on a slow hour, so ``ci_cp
 CI run decides it. The rest of the time goes into runs that every row needs as it is measured today, chiefly
 the settling runs at a 2 ps limit (note "Time step of the settling run"), the transistor checks, which
 repeat the preamble of their open-loop runs, and the 20 seeds of ``dco_fine``.
+
+The clean-clone run of commit b641439, with the cuts above and the mismatch seeds of the detector, flop and
+pump at tt (``pump_offset`` 4.2 and ``model`` 4.27 CPU minutes for the seeds), took 163.9 CPU minutes (user
+9759 s, system 74 s) and 35.8 minutes of wall time. The benches took about a quarter longer than in the
+run of commit 43b6ca2 (``loop`` 17.4, 28.6 and 16.9 minutes against 13.9, 24.2 and 15.1), so the machine
+was on a slower hour again. The run stays over the budget, and ``ci_cpu`` stays on ``signoff/pending``.
