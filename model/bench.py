@@ -19,6 +19,7 @@ import characterise  # noqa: E402
 import linear  # noqa: E402
 import loop_model  # noqa: E402
 import progress  # noqa: E402
+import pump_offset  # noqa: E402
 
 RATIOS = range(8, 17)
 START_PHASES = 8
@@ -197,16 +198,10 @@ def store_noise(path, table, runs):
     print(f"table with the noise runs: {path}")
 
 
-def pump_offset_seed_corners():
-    import pump_offset
-    return pump_offset.SEED_CORNERS
-
-
-def mismatch_spur(folder, table, failures):
+def mismatch_spur(folder, table):
     """Reference spur at 4.8 GHz that the residual charge of the worst mismatch seed makes, from this bench's
     own seed runs of the detector, flop and pump at the pump code that the search picks at N = 16."""
     import mismatch
-    import pump_offset
     import spur
     begun = characterise.child_seconds()
     try:
@@ -321,10 +316,10 @@ def main():
     try:
         if which == "model":
             model_bench(folder, table, failures)
-            if corner.name in pump_offset_seed_corners():
-                mismatch_spur(folder, table, failures)
+            if corner.name in pump_offset.SEED_CORNERS:
+                mismatch_spur(folder, table)
             else:
-                print(f"# mismatch spur: the seeds run at {', '.join(pump_offset_seed_corners())} only")
+                print(f"# mismatch spur: the seeds run at {', '.join(pump_offset.SEED_CORNERS)} only")
         else:
             loop_bench(folder, table, failures)
     except Exception as error:
