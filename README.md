@@ -39,49 +39,49 @@ cycles of the whole transistor deck. The model rows come from the sampled model 
 bench's own block runs. The mismatch rows run ten fixed seeds at tt. Rows that are not met or not built
 stand on `signoff/pending` with their reasons.
 
-| Row | tt | ss | ff | Limit | Least margin |
-|---|---|---|---|---|---|
-| pump_headroom | 2.67 | 1.92 | 3.28 | >= 1.5 ratio | 28.0 % |
-| divider_ratio | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
-| divider_reset | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
-| divider_fast | 0 | 0 | 0 | <= 0 ratios | 0 ratios |
-| lock_signs | 7 | 12 | 5 | >= 1 flips | 400.0 % |
-| loop_start | -1.632 | -0.933 | -2.205 | -20 to 20 ps | 89.0 % |
-| pump_offset | -1.289 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % |
-| flop_offset | 1.382 | -0.883 | 1.818 | -2 to 2 ps | 9.1 % |
-| pump_offset_mismatch | 96.58 |  |  | -3 to 3 ps | -3119.2 % |
-| flop_offset_mismatch | -97.19 |  |  | -2 to 2 ps | -4759.6 % |
-| mismatch_spur | -32.5 |  |  | <= -35 dBc | -7.1 % |
-| dco_raise | 0 | 0 | 0 | <= 0 steps | 0 steps |
-| dco_high_cold |  | 5.839 |  | >= 5.04 GHz | 15.9 % |
-| dco_low_fast_passive |  | 2.105 |  | <= 2.28 GHz | 7.7 % |
-| dco_drift | 1.24 | 1.87 | 3.32 | <= 48.1 ppm/ns | 93.1 % |
-| fine_kick | 0.641 | 0.1 | 1.778 | <= 2 ps | 11.1 % |
-| lock_n8 |  | 2.99 |  | <= 10 ps | 70.1 % |
-| lock_signs_n8 |  | 0 |  | >= 1 flips | -100.0 % |
-| lock_count_n8 |  | 0 |  | <= 0 cycles | 0 cycles |
-| dco_low | 1.293 | 1.424 | 1.274 | <= 2.4 GHz | 40.7 % |
-| dco_high | 6.968 | 5.551 | 9.444 | >= 4.8 GHz | 15.6 % |
-| band_overlap | 57 | 55.4 | 49.72 | >= 20 % | 148.6 % |
-| fine_monotonic | 0 | 0 | 0 | <= 0 steps | 0 steps |
-| pushing | 0.154 | 0.0927 | 0.2164 | <= 0.5 %/% | 56.7 % |
-| lock_typical | 4.696 |  |  | <= 10 ps | 53.0 % |
-| lock | 4.696 | 3.968 | 5.648 | <= 10 ps | 43.5 % |
-| lock_count | 0 | 0 | 0 | <= 0 cycles | 0 cycles |
-| spur | -60.26 | -63.37 | -57.41 | <= -35 dBc | 64.0 % |
-| power | 4.356 |  |  | <= 20 mW | 78.2 % |
-| model_agreement | 7.29 | 4.61 | 4.85 | <= 20 % | 63.6 % |
-| bandwidth_low | 10.53 | 11.21 | 9.088 | >= 8 MHz | 13.6 % |
-| bandwidth_high | 11.63 | 12.3 | 10.73 | <= 20 MHz | 38.5 % |
-| peaking | 0.221 | 0.1 | 0.305 | <= 2 dB | 84.8 % |
-| lock_time | 0.863 | 0.863 | 1.08 | <= 3 us | 64.0 % |
-| jitter | 1.755 | 2.532 | 2.244 | <= 5 ps | 49.4 % |
-| jitter_stretch (stretch) | 1.755 | 2.532 | 2.244 | <= 3.5 ps | 27.7 % |
-| logic_bench | 0 |  |  | <= 0 checks | 0 checks |
-| logic_reset | 0 |  |  | <= 0 outputs | 0 outputs |
-| flow_routing | no figure |  |  | <= 0 violations | no figure |
-| flow_setup | no figure |  |  | >= 0 ns | no figure |
-| flow_hold | no figure |  |  | >= 0 ns | no figure |
+| Row | tt | ss | ff | Limit | Least margin | Run |
+|---|---|---|---|---|---|---|
+| pump_headroom | 2.67 | 1.92 | 3.28 | >= 1.5 ratio | 28.0 % | schematic |
+| divider_ratio | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
+| divider_reset | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
+| divider_fast | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
+| lock_signs | 7 | 12 | 5 | >= 1 flips | 400.0 % | schematic |
+| loop_start | -1.632 | -0.933 | -2.205 | -20 to 20 ps | 89.0 % | schematic |
+| pump_offset | -1.289 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % | schematic |
+| flop_offset | 1.382 | -0.883 | 1.818 | -2 to 2 ps | 9.1 % | schematic |
+| pump_offset_mismatch | 96.58 |  |  | -3 to 3 ps | -3119.2 % | schematic |
+| flop_offset_mismatch | -97.19 |  |  | -2 to 2 ps | -4759.6 % | schematic |
+| mismatch_spur | -32.5 |  |  | <= -35 dBc | -7.1 % | model, with seeds run on the schematic |
+| dco_raise | 0 | 0 | 0 | <= 0 steps | 0 steps | schematic |
+| dco_high_cold |  | 5.839 |  | >= 5.04 GHz | 15.9 % | schematic |
+| dco_low_fast_passive |  | 2.105 |  | <= 2.28 GHz | 7.7 % | schematic |
+| dco_drift | 1.24 | 1.87 | 3.32 | <= 48.1 ppm/ns | 93.1 % | schematic |
+| fine_kick | 0.641 | 0.1 | 1.778 | <= 2 ps | 11.1 % | schematic |
+| lock_n8 |  | 2.99 |  | <= 10 ps | 70.1 % | schematic |
+| lock_signs_n8 |  | 0 |  | >= 1 flips | -100.0 % | schematic |
+| lock_count_n8 |  | 0 |  | <= 0 cycles | 0 cycles | schematic |
+| dco_low | 1.293 | 1.424 | 1.274 | <= 2.4 GHz | 40.7 % | schematic |
+| dco_high | 6.968 | 5.551 | 9.444 | >= 4.8 GHz | 15.6 % | schematic |
+| band_overlap | 57 | 55.4 | 49.72 | >= 20 % | 148.6 % | schematic |
+| fine_monotonic | 0 | 0 | 0 | <= 0 steps | 0 steps | schematic |
+| pushing | 0.154 | 0.0927 | 0.2164 | <= 0.5 %/% | 56.7 % | schematic |
+| lock_typical | 4.696 |  |  | <= 10 ps | 53.0 % | schematic |
+| lock | 4.696 | 3.968 | 5.648 | <= 10 ps | 43.5 % | schematic |
+| lock_count | 0 | 0 | 0 | <= 0 cycles | 0 cycles | schematic |
+| spur | -60.26 | -63.37 | -57.41 | <= -35 dBc | 64.0 % | schematic |
+| power | 4.356 |  |  | <= 20 mW | 78.2 % | schematic |
+| model_agreement | 7.29 | 4.61 | 4.85 | <= 20 % | 63.6 % | model against the schematic |
+| bandwidth_low | 10.53 | 11.21 | 9.088 | >= 8 MHz | 13.6 % | model |
+| bandwidth_high | 11.63 | 12.3 | 10.73 | <= 20 MHz | 38.5 % | model |
+| peaking | 0.221 | 0.1 | 0.305 | <= 2 dB | 84.8 % | model |
+| lock_time | 0.863 | 0.863 | 1.08 | <= 3 us | 64.0 % | model |
+| jitter | 1.755 | 2.532 | 2.244 | <= 5 ps | 49.4 % | model |
+| jitter_stretch (stretch) | 1.755 | 2.532 | 2.244 | <= 3.5 ps | 27.7 % | model |
+| logic_bench | 0 |  |  | <= 0 checks | 0 checks | RTL |
+| logic_reset | 0 |  |  | <= 0 outputs | 0 outputs | RTL |
+| flow_routing | no figure |  |  | <= 0 violations | no figure | not built |
+| flow_setup | no figure |  |  | >= 0 ns | no figure | not built |
+| flow_hold | no figure |  |  | >= 0 ns | no figure | not built |
 
 The runs carry no device noise, so the jitter is an estimate from simulated sensitivities and device noise,
 with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 33 of 40
