@@ -146,4 +146,6 @@ The clean-clone run of commit b641439, with the cuts above and the mismatch seed
 pump at tt (``pump_offset`` 4.2 and ``model`` 4.27 CPU minutes for the seeds), took 163.9 CPU minutes (user
 9759 s, system 74 s) and 35.8 minutes of wall time. The benches took about a quarter longer than in the
 run of commit 43b6ca2 (``loop`` 17.4, 28.6 and 16.9 minutes against 13.9, 24.2 and 15.1), so the machine
-was on a slower hour again. The run stays over the budget, and ``ci_cpu`` stays on ``signoff/pending``.
+was on a slower hour again. The clean-clone run of commit 25d765e, which only simplifies an import of the
+model bench, gave the same figures in 161.7 CPU minutes (user 9634 s, system 67 s) and 31.5 minutes of wall
+time. Both runs stay over the budget, and ``ci_cpu`` stays on ``signoff/pending``.
