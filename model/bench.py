@@ -111,6 +111,16 @@ def table_figures(table):
     print(f"# pump charge per second of phase error over its DC current, code {characterise.PUMP_CODE}, "
           "detector run")
     say("pump_charge_ratio", float(table["pump_charge_ratio"]), 4)
+    print("# pump probe: the ring's step between the probe's two levels of vctrl less vrest, over Kvp at vrest "
+          "times the same span, on the code run's codes")
+    for ratio, run in table["code_runs"].items():
+        prefix = "" if int(ratio) == characterise.RATIO else f"n{ratio}_"
+        low, high = run["probe_levels_v"]
+        say(f"{prefix}probe_low_mv", low * 1e3, 4)
+        say(f"{prefix}probe_high_mv", high * 1e3, 4)
+        say(f"{prefix}probe_step_mhz", run["probe_step_hz"] / 1e6, 4)
+        say(f"{prefix}probe_small_signal_mhz", run["kvp_hz_per_v"] * (high - low) / 1e6, 4)
+        say(f"{prefix}probe_gain_ratio", float(run["probe_gain_ratio"]), 4)
     for run, value in table["cpu_minutes_by_run"].items():
         say(f"characterise_{run}_cpu_minutes", float(value), 3)
     say("characterise_cpu_minutes", float(table["cpu_minutes"]), 3)

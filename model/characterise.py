@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import header as corners  # noqa: E402
 import kitcells  # noqa: E402
+import loop_model  # noqa: E402
 import measure  # noqa: E402
 import spice  # noqa: E402
 
@@ -598,9 +599,10 @@ def band_sweep(corner):
                 dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP, settle=KVP_SETTLE),
                            Dwell(range_code, coarse, FINE_MID, offset=KVP_STEP)]
     dwells = repeated(dwells)
-    frequencies, _, _ = sweep(corner, dwells, "bands")
+    frequencies, rest, _ = sweep(corner, dwells, "bands")
     drift = drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[-1], dwells[-1]))
     frequencies, dwells = frequencies[:-1], dwells[:-1]
+    rest_by_range = {r: float(np.mean([v for v, d in zip(rest, dwells) if d.range == r])) for r in range(RANGES)}
     measured = {r: {} for r in range(RANGES)}
     kvp_points, kvp_codes = [], []
     found = dict(zip(((d.range, d.coarse, d.fine, d.offset) for d in dwells), frequencies))
@@ -613,35 +615,38 @@ def band_sweep(corner):
                 above = found[(range_code, coarse, FINE_MID, KVP_STEP)]
                 kvp_points.append([0.5 * (below + above), (above - below) / (2 * KVP_STEP)])
                 kvp_codes.append([range_code, coarse, FINE_MID])
-    return measured, kvp_points, kvp_codes, drift
+    return measured, kvp_points, kvp_codes, drift, rest_by_range
 
 
-def code_sweep(corner, range_code, coarse, fine, name="code"):
-    """The chosen fine code without and with dither and with vctrl either side of vrest, then fine 0 and 127.
+def code_sweep(corner, range_code, coarse, fine, name="code", probe=(0.0, 0.0)):
+    """The chosen fine code without and with dither, with vctrl either side of vrest and at the two levels of
+    the band search's pump probe, then fine 0 and 127.
 
     The ring needs a few cycles to settle after a large code change, which would read as a false dither
     step, so the small steps come first, from the code that the start-up has settled. The chosen code is
     read again between the steps and at the end, and the drift between those readings is taken out of
-    every step.
+    every step. probe gives the probe's two levels of vctrl less vrest.
     """
     def plain(settle=SETTLE):
         return Dwell(range_code, coarse, fine, window=DITHER_WINDOW, settle=settle)
 
     dwells = [plain(), Dwell(range_code, coarse, fine, dither=1, window=DITHER_WINDOW), plain(),
               Dwell(range_code, coarse, fine, offset=-KVP_STEP), Dwell(range_code, coarse, fine, offset=KVP_STEP),
-              plain(), Dwell(range_code, coarse, 0, settle=KVP_SETTLE),
+              Dwell(range_code, coarse, fine, offset=probe[0], settle=KVP_SETTLE),
+              Dwell(range_code, coarse, fine, offset=probe[1], settle=KVP_SETTLE),
+              plain(KVP_SETTLE), Dwell(range_code, coarse, 0, settle=KVP_SETTLE),
               Dwell(range_code, coarse, FINE_TOP, settle=KVP_SETTLE), plain(KVP_SETTLE)]
-    references = [0, 2, 5, 8]
+    references = [0, 2, 7, 10]
     measured, rest, (t, diff, current, fb) = sweep(corner, dwells, name, divider_ratio=DIVIDE_BY,
                                                    first_settle=CODE_STARTUP)
     drift = drift_ppm_per_ns((measured[0], dwells[0]), (measured[-1], dwells[-1]))
     windows = window_drifts(measured, dwells, references)
     corrected = reference_drift(measured, dwells, references)
-    frequencies = [corrected[k] for k in (0, 1, 3, 4, 6, 7)]
+    frequencies = [corrected[k] for k in (0, 1, 3, 4, 8, 9, 5, 6)]
     capacitance = step_capacitance(t, diff, current, dwells[3], dwells[4], 2 * KVP_STEP)
     delay = divider_delay(t, diff, fb, corner.vdd, DIVIDER_RELEASE + 0.5 * DIVIDE_BY / measured[0],
                           1 / measured[0])
-    rest = [rest[k] for k in range(len(dwells)) if k not in (3, 4)]
+    rest = [rest[k] for k in references]
     return frequencies, rest, capacitance, delay, drift, windows
 
 
@@ -698,6 +703,12 @@ def pump_run(corner, vrest):
     low = clip_limits(volts_dn, dn_sweep, vrest)[0]
     high = clip_limits(volts, up_sweep, vrest)[1]
     return up_a, dn_a, out_cap, low, high
+
+
+def probe_levels(up_a, dn_a, r_ohm):
+    """vctrl less vrest at the two counts of the band search's pump probe: the pump off, and the probe code's
+    UP current held into R."""
+    return 0.0, up_a[loop_model.PROBE_CODE] * r_ohm
 
 
 def detector_edges(offsets_ps, period=DETECTOR_PERIOD, first=1e-9):
@@ -777,14 +788,20 @@ def nearest_edge(t, v, vdd, nominal, reach):
 
 # Table
 
-def code_run(corner, bands, ratio):
-    """Codes and tuning gains at ratio times the reference, from one code sweep on the band that the search picks."""
+def code_run(corner, bands, ratio, probe):
+    """Codes and tuning gains at ratio times the reference, from one code sweep on the band that the search picks.
+
+    probe gives the two levels of vctrl less vrest between which the band search's pump probe counts, and the
+    run reads the probe's frequency step there against Kvp at vrest over the same span.
+    """
+    if not probe[1] > probe[0]:
+        raise CharacterisationError(f"probe levels {probe[0]:.4g} and {probe[1]:.4g} V give no span")
     target = ratio * F_REF
     range_code, coarse, position = pick_band(bands, target)
     estimate = min(max(int(round(position)), 0), FINE_TOP - 1)
     frequencies, rest, c_varactor, delay, drift, windows = code_sweep(corner, range_code, coarse, estimate,
-                                                                      f"code_n{ratio}")
-    f_plain, f_dither, f_below, f_above, f_low, f_high = frequencies
+                                                                      f"code_n{ratio}", probe)
+    f_plain, f_dither, f_below, f_above, f_low, f_high, f_probe_low, f_probe_high = frequencies
     period_step = (1 / f_low - 1 / f_high) / FINE_TOP
     fine_step = target ** 2 * period_step
     dither_step = f_dither - f_plain
@@ -796,9 +813,12 @@ def code_run(corner, bands, ratio):
     fine = min(max(int(math.floor(position)), 0), FINE_TOP - 1)
     f_fine = 1 / (1 / f_plain - (fine - estimate) * period_step)
     fraction = min(max((target - f_fine) / dither_step, 0.0), 1.0)
+    probe_step = f_probe_high - f_probe_low
     return {"ratio": ratio, "range": range_code, "coarse": coarse, "fine": fine, "frac": fraction,
             "f_hz": f_fine + fraction * dither_step, "fine_step_hz": fine_step, "dither_step_hz": dither_step,
             "kvp_hz_per_v": kvp, "kvp_point": [f_plain, kvp], "kvp_code": [range_code, coarse, estimate],
+            "probe_levels_v": list(probe), "probe_step_hz": probe_step,
+            "probe_gain_ratio": probe_step / (kvp * (probe[1] - probe[0])),
             "band": [f_low, f_high], "c_varactor_f": c_varactor, "divider_delay_s": delay,
             "vrest_v": float(np.mean(rest)), "drift_ppm_per_ns": drift, "window_drifts_ppm_per_ns": windows}
 
@@ -810,15 +830,23 @@ def characterise(corner, generator, ratios=(RATIO,)):
     clock, names = [child_seconds()], []
 
     # band table
-    measured, kvp_points, kvp_codes, band_drift = band_sweep(corner)
+    measured, kvp_points, kvp_codes, band_drift, rest_by_range = band_sweep(corner)
     clock.append(child_seconds())
     names.append("bands")
     bands = band_table(measured)
 
+    # pump, at vrest of the range that the first code run takes, for the probe's levels
+    r_ohm = rloop * corner.rscale
+    main_range = pick_band(bands, ratios[0] * F_REF)[0]
+    up_a, dn_a, c_pump, vctrl_low, vctrl_high = pump_run(corner, rest_by_range[main_range])
+    probe = probe_levels(up_a, dn_a, r_ohm)
+    clock.append(child_seconds())
+    names.append("pump")
+
     # code runs, the first one anchoring the model
     runs = {}
     for ratio in ratios:
-        runs[str(ratio)] = code_run(corner, bands, ratio)
+        runs[str(ratio)] = code_run(corner, bands, ratio, probe)
         clock.append(child_seconds())
         names.append(f"code_n{ratio}")
     main = runs[str(ratios[0])]
@@ -827,16 +855,13 @@ def characterise(corner, generator, ratios=(RATIO,)):
     kvp_codes.append(main["kvp_code"])
     vrest = main["vrest_v"]
 
-    # pump and detector
-    up_a, dn_a, c_pump, vctrl_low, vctrl_high = pump_run(corner, vrest)
-    clock.append(child_seconds())
+    # detector
     pfd_offset, flop_offset, offsets, charges, _ = detector_run(corner, vrest)
     clock.append(child_seconds())
-    names += ["pump", "detector"]
+    names.append("detector")
     icp = [0.5 * (a + b) for a, b in zip(up_a, dn_a)]
     charge_ratio = charge_slope(offsets, charges) / icp[PUMP_CODE]
 
-    r_ohm = rloop * corner.rscale
     cr_f = cripple * corner.cscale
     c_vctrl = cr_f + main["c_varactor_f"] + c_pump + corner.cwire * max(corner.cscale, 1)
     drift = {"bands": band_drift}
@@ -857,6 +882,7 @@ def characterise(corner, generator, ratios=(RATIO,)):
         "r_ohm": r_ohm, "cr_f": cr_f, "c_varactor_f": main["c_varactor_f"], "c_pump_f": c_pump,
         "c_vctrl_f": c_vctrl, "vrest_v": vrest, "vctrl_low_v": vctrl_low, "vctrl_high_v": vctrl_high,
         "pfd_offset_s": pfd_offset, "flop_offset_s": flop_offset, "divider_delay_s": main["divider_delay_s"],
+        "probe_levels_v": list(probe),
         "codes_4g8": {key: main[key] for key in ("range", "coarse", "fine", "frac")},
         "f_4g8_hz": main["f_hz"], "code_runs": runs, "drift_ppm_per_ns": drift,
         "generator": generator,

@@ -36,7 +36,9 @@ def synthetic_table():
     table["icp_charge_a"] = [0.75 * value for value in table["icp_a"]]
     table["code_runs"] = {"16": {"ratio": 16, "range": 2, "coarse": 10, "fine": 64, "frac": 0.0, "f_hz": 16 * F_REF,
                                  "fine_step_hz": 4.0e6, "dither_step_hz": 4.2e6, "kvp_hz_per_v": 0.76e9,
-                                 "c_varactor_f": 30e-15, "divider_delay_s": 40e-12}}
+                                 "c_varactor_f": 30e-15, "divider_delay_s": 40e-12,
+                                 "probe_levels_v": [0.0, 0.15], "probe_step_hz": 57e6,
+                                 "probe_gain_ratio": 0.5}}
     return characterise.check(table)
 
 

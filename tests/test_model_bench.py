@@ -91,6 +91,8 @@ def test_table_figures_print_the_drift_and_charge_ratio(capsys):
     assert "drift_code_n16_ppm_per_ns = 0.25" in printed and "drift_bands_ppm_per_ns = -1.5" in printed
     assert "pump_charge_ratio = 0.75" in printed
     assert "characterise_bands_cpu_minutes = 1" in printed
+    assert "probe_high_mv = 150" in printed and "probe_step_mhz = 57" in printed
+    assert "probe_small_signal_mhz = 114" in printed and "probe_gain_ratio = 0.5" in printed
     del table["pump_charge_ratio"]
     with pytest.raises(KeyError):
         bench.table_figures(table)

@@ -134,11 +134,13 @@ def test_band_sweep_lets_the_ring_settle_before_the_first_kvp_dwell(monkeypatch)
     def sweep(corner, dwells, name, **options):
         ch.schedule(dwells)
         seen.extend(dwells)
-        return [1e9 * (1 + d.range) + 1e6 * d.fine + 1e8 * d.offset for d in dwells], [], None
+        return ([1e9 * (1 + d.range) + 1e6 * d.fine + 1e8 * d.offset for d in dwells],
+                [0.3 + 0.01 * d.range for d in dwells], None)
 
     monkeypatch.setattr(ch, "sweep", sweep)
-    measured, points, codes, drift = ch.band_sweep(None)
+    measured, points, codes, drift, rest = ch.band_sweep(None)
     assert drift == 0
+    assert rest == pytest.approx({0: 0.3, 1: 0.31, 2: 0.32, 3: 0.33})
     assert (seen[-1].range, seen[-1].coarse, seen[-1].fine) == (seen[0].range, seen[0].coarse, seen[0].fine)
     kvp = [d for d in seen if d.offset]
     assert [d.offset for d in kvp[:2]] == [-ch.KVP_STEP, ch.KVP_STEP]
@@ -307,7 +309,9 @@ def test_code_sweep_reads_the_steps_against_repeated_readings(monkeypatch):
         seen["dwells"] = dwells
         frequencies = []
         for d in dwells:
-            f = 4.8e9 + 3.8e6 * (d.fine - 67) + 4e6 * d.dither + 8e8 * d.offset
+            # a varactor whose slope halves above 50 mV
+            control = 8e8 * d.offset if d.offset <= 0.05 else 8e8 * 0.05 + 4e8 * (d.offset - 0.05)
+            f = 4.8e9 + 3.8e6 * (d.fine - 67) + 4e6 * d.dither + control
             frequencies.append(f * (1 - 200e-6 * (0.5 * (d.start + d.stop) * 1e9)))
         return frequencies, [0.37] * len(dwells), (None, None, None, None)
 
@@ -315,10 +319,39 @@ def test_code_sweep_reads_the_steps_against_repeated_readings(monkeypatch):
     monkeypatch.setattr(ch, "step_capacitance", lambda *arguments: 1e-15)
     monkeypatch.setattr(ch, "divider_delay", lambda *arguments: 30e-12)
     corner = type("Corner", (), {"vdd": 0.7})()
-    frequencies, rest, _, _, drift, windows = ch.code_sweep(corner, 2, 27, 67)
-    plain, dither, below, above, low, high = frequencies
+    frequencies, rest, _, _, drift, windows = ch.code_sweep(corner, 2, 27, 67, probe=(-0.05, 0.15))
+    plain, dither, below, above, low, high, probe_low, probe_high = frequencies
     assert seen["dwells"][0].start == pytest.approx(ch.CODE_STARTUP)
     assert dither - plain == pytest.approx(4e6 * (1 - 200e-6 * seen["dwells"][0].start * 1e9), rel=0.01)
     assert (above - below) / (2 * ch.KVP_STEP) == pytest.approx(8e8, rel=0.01)
+    assert probe_high - probe_low == pytest.approx(8e8 * 0.1 + 4e8 * 0.1, rel=0.01)
+    assert [d.offset for d in seen["dwells"] if d.offset] == [-ch.KVP_STEP, ch.KVP_STEP, -0.05, 0.15]
     assert drift == pytest.approx(-200, rel=0.05) and len(windows) == 3
-    assert len(rest) == len(seen["dwells"]) - 2
+    assert len(rest) == 4
+
+
+def test_code_run_reads_the_probe_against_kvp_over_the_same_span(monkeypatch):
+    bands = [[[2.0e9 * (1 + r) * (1 + 0.02 * c), 2.2e9 * (1 + r) * (1 + 0.02 * c)] for c in range(32)]
+             for r in range(4)]
+
+    def code_sweep(corner, range_code, coarse, fine, name, probe):
+        # plain, dither, Kvp pair, fine 0 and 127, then the probe's two levels: 60 MHz over 0.15 V
+        return ([4.8e9, 4.803e9, 4.8e9 - 16e6, 4.8e9 + 16e6, 4.6e9, 5.0e9, 4.8e9, 4.86e9], [0.37] * 4, 30e-15,
+                40e-12, 0.0, [0.0])
+
+    monkeypatch.setattr(ch, "code_sweep", code_sweep)
+    run = ch.code_run(None, bands, 16, (0.0, 0.15))
+    assert run["kvp_hz_per_v"] == pytest.approx(8e8)
+    assert run["probe_step_hz"] == pytest.approx(60e6)
+    assert run["probe_gain_ratio"] == pytest.approx(60e6 / (8e8 * 0.15))
+    with pytest.raises(Error):
+        ch.code_run(None, bands, 16, (0.15, 0.0))
+    with pytest.raises(Error):
+        ch.code_run(None, bands, 16, (0.1, 0.1))
+
+
+def test_probe_levels_hold_the_probe_code_into_r():
+    up = [0.1e-6 + 20e-6 * code for code in range(32)]
+    dn = [0.2e-6 + 21e-6 * code for code in range(32)]
+    low, high = ch.probe_levels(up, dn, 7500.0)
+    assert low == 0.0 and high == pytest.approx(20.1e-6 * 7500.0)
