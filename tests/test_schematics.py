@@ -19,7 +19,7 @@ PORTS = {
     "div23": "clk p modin modout out rst vdd vss",
     "pfd": "ref fb rst up dn vdd vss",
     "bb_flop": "up dn early vdd vss",
-    "charge_pump": "up dn en icp0 icp1 icp2 icp3 icp4 out vdd vss",
+    "charge_pump": "up dn en icp0 icp1 icp2 icp3 icp4 probe out vdd vss",
 }
 LEAVES = sorted(path.stem for path in XSCHEM.glob("*.sch"))
 
@@ -55,3 +55,4 @@ def test_leaf_is_drawn_with_reasons(cell):
     reasons = re.findall(r"(?m)^T \{", text)
     assert placed and wires, "devices joined by wires"
     assert len(reasons) >= 2, "reasons beside the devices"
+
