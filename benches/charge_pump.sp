@@ -13,8 +13,9 @@ vicp1 icp1 0 0
 vicp2 icp2 0 0
 vicp3 icp3 0 0
 vicp4 icp4 0 0
+vprobe probe 0 0
 vout out 0 dc 0.35 ac 1
-Xpump up dn en icp0 icp1 icp2 icp3 icp4 out vdd 0 charge_pump
+Xpump up dn en icp0 icp1 icp2 icp3 icp4 probe out vdd 0 charge_pump
 
 * Each op goes straight to gmin stepping. Started from the previous op, one at code 10 at tt settled
 * with the first up inverter's output above vdd and its input high, and gave no current.

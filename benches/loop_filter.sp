@@ -9,10 +9,10 @@ vrest_src vrest 0 {vrest}
 * pump into vrest, for Icp
 vup_a up_a 0 {vdd}
 vout_a out_a 0 {vrest}
-Xpump_a up_a 0 vdd 0 vdd 0 vdd 0 out_a vdd 0 charge_pump
+Xpump_a up_a 0 vdd 0 vdd 0 vdd 0 0 out_a vdd 0 charge_pump
 
 * pump idle on the filter, varactor stand-in as a fixed capacitor
-Xpump_b 0 0 vdd 0 vdd 0 vdd 0 vctrl vdd 0 charge_pump
+Xpump_b 0 0 vdd 0 vdd 0 vdd 0 0 vctrl vdd 0 charge_pump
 Rloop vctrl vrest {rloop*rscale}
 Cripple vctrl 0 {cripple*cscale}
 Cvaractor vctrl 0 {cvaractor}

@@ -20,7 +20,7 @@ Xrst_buf 0 vdd rst_in rst INVx2_ASAP7_75t_R
 * detector with its real loads, pump at code 6 into vrest
 Xpfd ref fb rst up dn vdd 0 pfd
 Xflop up dn early vdd 0 bb_flop
-Xpump up dn vdd 0 vdd vdd 0 0 out vdd 0 charge_pump
+Xpump up dn vdd 0 vdd vdd 0 0 0 out vdd 0 charge_pump
 vout out 0 0.35
 
 .options method=trap

@@ -47,7 +47,7 @@ CELLS = ("pfd", "bb_flop", "charge_pump")
 
 NETS = {
     "pfd": {"ref": "ref", "fb": "fb", "rst": "rst", "up": "up", "dn": "dn", "vdd": "vdd", "vss": "0"},
-    "charge_pump": {"up": "up", "dn": "dn", "en": "vdd", "out": "out", "vdd": "vdd", "vss": "0",
+    "charge_pump": {"up": "up", "dn": "dn", "en": "vdd", "probe": "0", "out": "out", "vdd": "vdd", "vss": "0",
                     **{f"icp{bit}": f"icp{bit}" for bit in range(5)}},
     "ring_bias": {"vbn": "vbn", "vbp": "vbp", "vrest": "vrest", "range0": "vdd", "range1": "vdd",
                   "bias_fast": "vdd", "vdd": "vdd", "vss": "0"},

@@ -770,7 +770,7 @@ def pump_noise(run, table, code):
     begun = child_seconds()
     text = "\n".join(Path(path).read_text() for path in run.setup.netlists)
     ports, _ = subckt(text, "charge_pump")
-    levels = {"up": 1, "dn": 1, "en": 1}
+    levels = {"up": 1, "dn": 1, "en": 1, "probe": 0}
     levels.update({f"icp{bit}": code >> bit & 1 for bit in range(5)})
     lines = []
     for port in ports:

@@ -19,7 +19,7 @@ Cw_up up vss {cwire}
 .subckt bb_flop up dn early vdd vss
 Nup_foot up_foot up vss vss nmos_lvt l=21n nfin=2
 .ends
-.subckt charge_pump up dn en icp0 out vdd vss
+.subckt charge_pump up dn en icp0 probe out vdd vss
 Nsource source_mid pbias vdd vdd pmos_lvt l=21n nfin=192
 Nsink sink_mid nbias vss vss nmos_rvt l=21n nfin=224
 Rreplica vdd replica {32k*rscale} m=1

@@ -2,6 +2,7 @@ import json
 import math
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -723,3 +724,42 @@ def test_runs_missing_a_key_are_not_stored():
     del found["pump"]
     with pytest.raises(noise.NoiseError, match="lack pump"):
         noise.stored(found)
+
+
+# Pump noise deck
+
+PUMP_CELL = ".subckt charge_pump up dn en icp0 icp1 icp2 icp3 icp4 probe out vdd vss\n.ends\n"
+
+
+class Stopped(Exception):
+    pass
+
+
+def pump_deck(tmp_path, monkeypatch, cell, code=6):
+    (tmp_path / "cells.sp").write_text(cell)
+    (tmp_path / "header.sp").write_text(".param vdd=0.7\n")
+    setup = SimpleNamespace(netlists=[tmp_path / "cells.sp"], header=tmp_path / "header.sp")
+    run = SimpleNamespace(folder=tmp_path, seconds={}, setup=setup)
+    decks = []
+
+    def caught(deck, folder, name):
+        decks.append(deck)
+        raise Stopped
+
+    monkeypatch.setattr(noise.spice, "run", caught)
+    with pytest.raises(Stopped):
+        noise.pump_noise(run, {"vrest_v": 0.39}, code)
+    return decks[0]
+
+
+def test_pump_noise_holds_both_switches_on_and_the_probe_off(tmp_path, monkeypatch):
+    deck = pump_deck(tmp_path, monkeypatch, PUMP_CELL)
+    for line in ("vup up 0 {1*vdd}", "vdn dn 0 {1*vdd}", "ven en 0 {1*vdd}", "vprobe probe 0 {0*vdd}",
+                 "vicp0 icp0 0 {0*vdd}", "vicp1 icp1 0 {1*vdd}", "vicp2 icp2 0 {1*vdd}", "vicp3 icp3 0 {0*vdd}",
+                 "xpump up dn en icp0 icp1 icp2 icp3 icp4 probe out vdd vss charge_pump"):
+        assert line in deck.splitlines()
+
+
+def test_pump_noise_with_a_port_it_cannot_drive_fails(tmp_path, monkeypatch):
+    with pytest.raises(noise.NoiseError, match="port trim"):
+        pump_deck(tmp_path, monkeypatch, PUMP_CELL.replace(" probe ", " probe trim "))

@@ -117,6 +117,11 @@ def test_ports_follow_the_subckt_line():
     assert pump_offset.ports(".subckt pfd ref fb up dn vdd vss\n", "pfd") == "ref fb up dn vdd 0"
 
 
+def test_the_pump_probe_is_held_low():
+    netlist = ".subckt charge_pump up dn en icp0 icp1 icp2 icp3 icp4 probe out vdd vss\n.ends\n"
+    assert pump_offset.ports(netlist, "charge_pump") == "up dn vdd icp0 icp1 icp2 icp3 icp4 0 out vdd 0"
+
+
 def test_unknown_port_or_cell_fails():
     with pytest.raises(pump_offset.BenchError, match="do not know|does not know"):
         pump_offset.ports(".subckt pfd ref fb enable up dn vdd vss\n", "pfd")

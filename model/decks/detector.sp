@@ -22,6 +22,7 @@ cw_up up 0 {cwire*max(cscale,1)}
 cw_dn dn 0 {cwire*max(cscale,1)}
 cw_early early 0 {cwire*max(cscale,1)}
 ven en 0 {vdd}
+vprobe probe 0 0
 @ICP_SOURCES@
 xpump @PUMP_PORTS@ charge_pump
 vout out 0 @VREST@
