@@ -1,4 +1,4 @@
-Charge pump current of every code, output compliance and output capacitance
+Charge pump current of every code and of the probe leg, output compliance and output capacitance
 @HEADER@
 @NETLISTS@
 
@@ -12,11 +12,31 @@ vicp1 icp1 0 0
 vicp2 icp2 0 0
 vicp3 icp3 0 0
 vicp4 icp4 0 0
+vprobe probe 0 0
 vout out 0 dc @VREST@ ac 1
 xpump @PUMP_PORTS@ charge_pump
 
 .control
 let supply = @vsupply[dc]
+* A vector made after an op is lost with that op's plot at the next op, so the code loop's are made here.
+let code = 0
+let rest_bits = 0
+let bit = 0
+let level = 0
+
+* probe leg alone with out at vrest, every code bit low, up alone then dn alone
+alter vprobe dc = $&supply
+alter vup dc = $&supply
+alter vdn dc = 0
+op
+let probe_up_ua = i(vout) * 1e6
+echo "probe_up_ua = $&probe_up_ua"
+alter vup dc = 0
+alter vdn dc = $&supply
+op
+let probe_dn_ua = -i(vout) * 1e6
+echo "probe_dn_ua = $&probe_dn_ua"
+alter vprobe dc = 0
 
 * every code with out at vrest, up alone then dn alone
 let code = 0
