@@ -56,3 +56,22 @@ def test_leaf_is_drawn_with_reasons(cell):
     assert placed and wires, "devices joined by wires"
     assert len(reasons) >= 2, "reasons beside the devices"
 
+
+def instance_lines(text, cell):
+    joined = re.sub(r"\n\+", " ", text)
+    return [line.split() for line in joined.splitlines()
+            if re.match(r"(?i)x\S*\s", line) and line.split()[-1].lower() == cell]
+
+
+@pytest.mark.parametrize("deck", ["benches/pfd.sp", "benches/loop_filter.sp", "benches/charge_pump.sp", "spice/txpll.sp"])
+def test_decks_give_every_pump_port_a_net(deck):
+    found = instance_lines((XSCHEM.parent / deck).read_text(), "charge_pump")
+    assert found, f"{deck} has no charge_pump"
+    for words in found:
+        assert len(words) - 2 == len(PORTS["charge_pump"].split()), " ".join(words)
+
+
+@pytest.mark.parametrize("deck", ["model/decks/pump.sp", "model/decks/detector.sp", "benches/charge_pump.sp"])
+def test_decks_that_name_the_pump_ports_hold_the_probe_low(deck):
+    assert re.search(r"(?m)^v\w* probe 0 0$", (XSCHEM.parent / deck).read_text())
+
