@@ -7,7 +7,7 @@ Design
 ``pfd`` compares the rising edges of ``ref`` and ``fb`` and drives the pump. ``bb_flop`` reads the
 same two pulses and gives the integral path its sign, and ``charge_pump`` turns the pulses into
 current on ``vctrl``. All three are xschem leaves built from our own devices. ``bb_flop`` has 20 and
-``charge_pump`` 49, 17 more than in the first cut, which had used the whole budget of 76 for the three.
+``charge_pump`` 51, 19 more than in the first cut, which had used the whole budget of 76 for the three.
 
 Phase-frequency detector
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -56,6 +56,13 @@ a copy of the source, an always-on copy of each switch, and the sink diode. Up t
 when ``out`` sits at ``nbias``, which is about 0.33 V at code 6. Every current source and both
 diodes are self-cascodes, an ``slvt`` device on top of an ``lvt`` or ``rvt`` device with the same
 gate, because a single device of any length moved by about 5 % per 0.1 V of drain voltage.
+
+A sixth leg of half a unit, a one-fin mirror with a one-fin ``slvt`` switch on ``probe``, joins the
+same sum. With every code bit low and ``probe`` high the pump carries about 10 uA on both sides. The
+band search holds it once on dn and once on up, so that ``vctrl`` sits about 77 mV either side of
+vrest, where the varactor is still close to its slope at vrest (design note "Pump probe of the band
+search"). In ``txpll`` a NAND2 of the two inverted probe inputs raises ``probe`` whenever ``probe_up``
+or ``probe_dn`` is high.
 
 The output side has twice the fins of the first pump (``pd_pump_full_scale.rst``): 192 fins in the
 up source, 224 in the sink and a sum diode of 96. The switches sit next to ``out`` and are ``slvt``,
@@ -142,6 +149,9 @@ Ports
    * - icp0 to icp4
      - in
      - current code, binary, ``icp0`` is the LSB
+   * - probe
+     - in
+     - adds the half-unit probe leg, held low outside the band search's probe
    * - out
      - inout
      - to ``vctrl``
@@ -344,6 +354,23 @@ code at tt and ff. At ss up exceeds dn by about 1.8 uA at the low codes (11.5 % 
 code 6), and from code 6 up they match within 1 %. The top codes at ss lose up to 14 % of their up
 current with ``out`` 100 mV above vrest (``pd_pump_full_scale.rst``). The current with ``en`` low is the
 leakage of the wide output devices, highest at 125 °C. The deck takes 1.2 to 1.8 CPU minutes a corner.
+
+The pump deck of the model's characterisation measures the probe leg with every code bit low and
+``out`` at the vrest of the corner's table (a run of ``pump_run`` outside sign-off, about 5 CPU
+seconds a corner):
+
+====== ========== ======== ======== ========== ========== ============ ============
+Corner vrest (V)  Probe up Probe dn Code 1 up  Code 1 dn  Code 0 up    Code 0 dn
+====== ========== ======== ======== ========== ========== ============ ============
+tt     0.396      10.28    10.37    20.41      20.64      0.13         0.09
+ss     0.373      9.18     7.52     16.95      15.10      1.62         0.93
+ff     0.433      13.92    14.14    27.72      28.13      0.01         0.01
+====== ========== ======== ======== ========== ========== ============ ============
+
+All currents are in uA. The probe leg is half of code 1 within 1 % at tt and ff. At ss the pump
+already carries 1.6 uA up and 0.9 uA dn at code 0, and the probe adds to that, so its up and dn
+differ by 1.7 uA. The leg left the output capacitance unchanged, and it moved the zero-charge and
+decision points at code 6 by 0.001 ps at most (bench ``pump_offset``).
 
 Open items
 ----------
