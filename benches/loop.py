@@ -124,6 +124,16 @@ def band_function(table, codes):
     return ".func loop_band_shift(r, c) = {" + "\n+ + ".join(terms) + "}\n"
 
 
+def varactor_function(table, codes):
+    """loop_varactor(x): the varactor's curve of the loop's range in units of Kvp, as the model holds it."""
+    try:
+        varactor = loop_model.Dco(table).varactors[codes["range"]]
+    except (KeyError, TypeError, IndexError, ValueError, loop_model.ModelError) as error:
+        raise LoopError(f"the table gives no varactor curve: {error!r}") from None
+    points = ", ".join(f"{x:.6g}, {y:.6e}" for x, y in zip(varactor.x, varactor.y))
+    return ".func loop_varactor(x) = {pwl(x, " + points + ")}\n"
+
+
 def oscillator_parameters(table, codes):
     values = {"fanchor": codes["f_hz"], "fineanchor": codes["fine"], "fracanchor": codes["frac"],
               "finestep": codes["fine_step_hz"], "ditherstep": codes["dither_step_hz"],
@@ -360,7 +370,8 @@ class Bench:
                 raise LoopError(f"txpll has no port {port}")
         settling = self.folder / "settling_level.sp"
         self.codes = code_run(table, ratio)
-        settling.write_text(band_function(table, self.codes) + "\n" + settling_level(table, self.codes))
+        settling.write_text(band_function(table, self.codes) + varactor_function(table, self.codes) + "\n"
+                            + settling_level(table, self.codes))
         self.paths = {"txpll": common + LEVELS, "txpll_settling": common + BEHAVIOURAL + [settling]}
         self.devices = devices([path.read_text() for path in (*common[1:], *LEVELS)], "txpll")
         self.pump_code = logic_pump_code(table, ratio)

@@ -2,6 +2,8 @@
 
 * The band offset loop_band_shift(range, units) is a .func that the bench writes from the band table, zero
 * at the anchor band. fanchor is the frequency at the anchor codes (fineanchor, dither density fracanchor).
+* loop_varactor(x) is the varactor's measured curve against vctrl less vrest in units of kvp, also a .func
+* of the bench, so vctrl far from vrest moves the ring as the transistor DCO does.
 .subckt loop_oscillator vctrl vrest range0 range1 coarse0 coarse1 coarse2 coarse3 coarse4 coarse5 coarse6
 + coarse7 coarse8 coarse9 coarse10 coarse11 coarse12 coarse13 coarse14 coarse15 coarse16 coarse17 coarse18
 + coarse19 coarse20 coarse21 coarse22 coarse23 coarse24 coarse25 coarse26 coarse27 coarse28 coarse29
@@ -21,7 +23,7 @@ bfine fine vss v = {(v(fine0) + 2*v(fine1) + 4*v(fine2) + 8*v(fine3) + 16*v(fine
 
 * frequency in GHz
 bfrequency frequency vss v = {(fanchor + loop_band_shift(v(range), v(units)) + finestep*(v(fine) - fineanchor)
-+ + ditherstep*(v(dither)/v(vdd) - fracanchor) + kvp*v(vctrl, vrest)) * 1e-9}
++ + ditherstep*(v(dither)/v(vdd) - fracanchor) + kvp*loop_varactor(v(vctrl, vrest))) * 1e-9}
 
 * phase in cycles
 * The integrator is 1 nF fed with 1 A per GHz, so one volt is one cycle. It is a mathematical element

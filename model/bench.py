@@ -121,6 +121,16 @@ def table_figures(table):
         say(f"{prefix}probe_step_mhz", run["probe_step_hz"] / 1e6, 4)
         say(f"{prefix}probe_small_signal_mhz", run["kvp_hz_per_v"] * (high - low) / 1e6, 4)
         say(f"{prefix}probe_gain_ratio", float(run["probe_gain_ratio"]), 4)
+    print("# the same ratio from each range's varactor curve at coarse 31, fine 64, and the model's step at the "
+          "code run's codes against the one measured there")
+    dco = loop_model.Dco(table)
+    low, high = loop_model.probe_levels(table)
+    for range_code, varactor in enumerate(dco.varactors):
+        say(f"probe_gain_ratio_range{range_code}", (varactor.value(high) - varactor.value(low)) / (high - low), 4)
+    main = table["code_runs"][str(characterise.RATIO)]
+    modelled = dco.control(*main["kvp_code"], high) - dco.control(*main["kvp_code"], low)
+    say("probe_model_step_mhz", modelled / 1e6, 4)
+    say("probe_model_error_pct", 100 * (modelled / main["probe_step_hz"] - 1), 3)
     for run, value in table["cpu_minutes_by_run"].items():
         say(f"characterise_{run}_cpu_minutes", float(value), 3)
     say("characterise_cpu_minutes", float(table["cpu_minutes"]), 3)

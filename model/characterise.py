@@ -30,7 +30,10 @@ FINE_TOP = 127
 FINE_MID = 64
 # The period is linear in the coarse code within 0.3 % at coarse 16 (tt), so the ends serve.
 MEASURED_COARSE = (0, 31)
-KVP_STEP = 0.02
+KVP_STEP = loop_model.KVP_STEP
+# The varactor's curve at each range's Kvp code, over the span that vctrl visits between the pump's clip
+# limits (about -0.27 to +0.13 V at ff). The points at +-0.08 V lie on the probe's two levels.
+CURVE_OFFSETS = (0.0, 0.08, 0.16, -0.08, -0.16, -0.28)
 EDGE = 20e-12
 # The sweeps start from the DC operating point, but the uic start and every range change upset the bias's
 # damping nodes (8 kOhm and 0.25 pF, 2 ns at tt, 2.9 ns at ss), and the ring follows them for several ns.
@@ -56,8 +59,9 @@ KICK = 0.1
 IC_NODE = re.compile(r"[a-z_][a-z0-9_.]*")
 OP_FAILED = ("source stepping failed", "transient op failed", "timestep too small")
 RANGE_SWEEP_STEPS = 30
-# Newton finds no operating point of range 0 at -40 C (ff), and the failed try costs about a CPU minute
-# before the sweep of range0 that every such run ends with, so these runs start with the sweep.
+# At -40 C (ff) Newton finds no operating point of range 0, and at some codes of range 1 neither. A failed
+# try cost 1 to 4.6 CPU minutes before the sweep of range0 that every such run ends with, so cold runs start
+# with the sweep.
 COLD_C = -40.0
 MIN_SWING = 0.1
 DIVIDE_BY = 8
@@ -72,7 +76,7 @@ CLIP_SHARE = 0.9
 KEYS = ("corner", "vdd", "temp", "f_ref_hz", "bands", "fine_step_hz", "dither_step_hz", "kvp_hz_per_v",
         "kvp_points", "icp_a", "r_ohm", "cr_f", "c_vctrl_f", "vrest_v", "vctrl_low_v", "vctrl_high_v",
         "pfd_offset_s", "flop_offset_s", "divider_delay_s", "codes_4g8", "generator", "pump_charge_ratio",
-        "icp_charge_a", "code_runs", "drift_ppm_per_ns")
+        "icp_charge_a", "code_runs", "drift_ppm_per_ns", "probe_up_a", "probe_dn_a", "vctrl_curves")
 
 
 class CharacterisationError(RuntimeError):
@@ -160,7 +164,7 @@ def operating_point(deck, folder, name, sweep_first=False):
     raw.unlink(missing_ok=True)
     level = None
     if sweep_first:
-        print(f"# {name}: range 0 at {COLD_C:g} C, so the operating point comes from a sweep of range0", flush=True)
+        print(f"# {name}: {COLD_C:g} C, so the operating point comes from a sweep of range0", flush=True)
     else:
         try:
             spice.run(deck, folder, name)
@@ -559,7 +563,7 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=No
     deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells[:1], corner.ports["dco"]),
                                      DIVIDER="rfb fb vss 1meg", IC="",
                                      ANALYSIS=operating_point_analysis(f"{name}_op")))
-    state = operating_point(deck, folder, f"{name}_op", sweep_first=dwells[0].range == 0 and corner.temp <= COLD_C)
+    state = operating_point(deck, folder, f"{name}_op", sweep_first=corner.temp <= COLD_C)
     drop = {"fb", "pfd_ref", "pfd_rst", "pfd_up", "pfd_dn"}
     analysis = (f"set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn) v(vrest) i(voffset) v(fb)\n"
                 f"tran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
@@ -587,7 +591,8 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=No
 
 
 def band_sweep(corner):
-    """Every range at the measured coarse codes, fine 0 and 127, and Kvp at mid-scale of the top one.
+    """Every range at the measured coarse codes, fine 0 and 127, and Kvp and the varactor's curve at mid-scale
+    of the top one.
 
     The varactor's slope differs on the two sides of vrest, so Kvp is taken over a step either side.
     """
@@ -598,13 +603,17 @@ def band_sweep(corner):
             if coarse in KVP_COARSE:
                 dwells += [Dwell(range_code, coarse, FINE_MID, offset=-KVP_STEP, settle=KVP_SETTLE),
                            Dwell(range_code, coarse, FINE_MID, offset=KVP_STEP)]
+                # the one jump back across vrest waits twice as long
+                dwells += [Dwell(range_code, coarse, FINE_MID, offset=offset,
+                                 settle=2 * SETTLE if offset < 0 < previous else SETTLE)
+                           for previous, offset in zip((KVP_STEP,) + CURVE_OFFSETS, CURVE_OFFSETS)]
     dwells = repeated(dwells)
     frequencies, rest, _ = sweep(corner, dwells, "bands")
     drift = drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[-1], dwells[-1]))
     frequencies, dwells = frequencies[:-1], dwells[:-1]
     rest_by_range = {r: float(np.mean([v for v, d in zip(rest, dwells) if d.range == r])) for r in range(RANGES)}
     measured = {r: {} for r in range(RANGES)}
-    kvp_points, kvp_codes = [], []
+    kvp_points, kvp_codes, curves = [], [], []
     found = dict(zip(((d.range, d.coarse, d.fine, d.offset) for d in dwells), frequencies))
     for range_code in range(RANGES):
         for coarse in MEASURED_COARSE:
@@ -615,7 +624,10 @@ def band_sweep(corner):
                 above = found[(range_code, coarse, FINE_MID, KVP_STEP)]
                 kvp_points.append([0.5 * (below + above), (above - below) / (2 * KVP_STEP)])
                 kvp_codes.append([range_code, coarse, FINE_MID])
-    return measured, kvp_points, kvp_codes, drift, rest_by_range
+                offsets = sorted((-KVP_STEP, KVP_STEP) + CURVE_OFFSETS)
+                curves.append({"code": [range_code, coarse, FINE_MID], "offsets_v": offsets,
+                               "f_hz": [found[(range_code, coarse, FINE_MID, x)] for x in offsets]})
+    return measured, kvp_points, kvp_codes, curves, drift, rest_by_range
 
 
 def code_sweep(corner, range_code, coarse, fine, name="code", probe=(0.0, 0.0)):
@@ -695,6 +707,7 @@ def pump_run(corner, vrest):
     try:
         up_a = [found[f"icp_up_{code}"] * 1e-6 for code in range(32)]
         dn_a = [found[f"icp_dn_{code}"] * 1e-6 for code in range(32)]
+        probe_up, probe_dn = found["probe_up_ua"] * 1e-6, found["probe_dn_ua"] * 1e-6
         out_cap = found["out_cap_ff"] * 1e-15
         volts, up_sweep = read_columns(up, 2)
         volts_dn, dn_sweep = read_columns(dn, 2)
@@ -702,13 +715,9 @@ def pump_run(corner, vrest):
         raise CharacterisationError(f"pump run: {error}") from None
     low = clip_limits(volts_dn, dn_sweep, vrest)[0]
     high = clip_limits(volts, up_sweep, vrest)[1]
-    return up_a, dn_a, out_cap, low, high
-
-
-def probe_levels(up_a, dn_a, r_ohm):
-    """vctrl less vrest at the two counts of the band search's pump probe: the pump off, and the probe code's
-    UP current held into R."""
-    return 0.0, up_a[loop_model.PROBE_CODE] * r_ohm
+    if not (probe_up > 0 and probe_dn > 0):
+        raise CharacterisationError(f"probe currents {probe_up:.3g} A up and {probe_dn:.3g} A down")
+    return up_a, dn_a, probe_up, probe_dn, out_cap, low, high
 
 
 def detector_edges(offsets_ps, period=DETECTOR_PERIOD, first=1e-9):
@@ -830,7 +839,7 @@ def characterise(corner, generator, ratios=(RATIO,)):
     clock, names = [child_seconds()], []
 
     # band table
-    measured, kvp_points, kvp_codes, band_drift, rest_by_range = band_sweep(corner)
+    measured, kvp_points, kvp_codes, curves, band_drift, rest_by_range = band_sweep(corner)
     clock.append(child_seconds())
     names.append("bands")
     bands = band_table(measured)
@@ -838,8 +847,8 @@ def characterise(corner, generator, ratios=(RATIO,)):
     # pump, at vrest of the range that the first code run takes, for the probe's levels
     r_ohm = rloop * corner.rscale
     main_range = pick_band(bands, ratios[0] * F_REF)[0]
-    up_a, dn_a, c_pump, vctrl_low, vctrl_high = pump_run(corner, rest_by_range[main_range])
-    probe = probe_levels(up_a, dn_a, r_ohm)
+    up_a, dn_a, probe_up, probe_dn, c_pump, vctrl_low, vctrl_high = pump_run(corner, rest_by_range[main_range])
+    probe = loop_model.probe_levels({"probe_up_a": probe_up, "probe_dn_a": probe_dn, "r_ohm": r_ohm})
     clock.append(child_seconds())
     names.append("pump")
 
@@ -882,7 +891,7 @@ def characterise(corner, generator, ratios=(RATIO,)):
         "r_ohm": r_ohm, "cr_f": cr_f, "c_varactor_f": main["c_varactor_f"], "c_pump_f": c_pump,
         "c_vctrl_f": c_vctrl, "vrest_v": vrest, "vctrl_low_v": vctrl_low, "vctrl_high_v": vctrl_high,
         "pfd_offset_s": pfd_offset, "flop_offset_s": flop_offset, "divider_delay_s": main["divider_delay_s"],
-        "probe_levels_v": list(probe),
+        "probe_up_a": probe_up, "probe_dn_a": probe_dn, "probe_levels_v": list(probe), "vctrl_curves": curves,
         "codes_4g8": {key: main[key] for key in ("range", "coarse", "fine", "frac")},
         "f_4g8_hz": main["f_hz"], "code_runs": runs, "drift_ppm_per_ns": drift,
         "generator": generator,
@@ -935,6 +944,15 @@ def check(table):
     for key in ("fine_step_hz", "dither_step_hz", "kvp_hz_per_v", "r_ohm", "cr_f", "c_vctrl_f", "f_ref_hz"):
         if not table[key] > 0:
             raise CharacterisationError(f"{key} must be positive")
+    if not (table["probe_up_a"] > 0 and table["probe_dn_a"] > 0):
+        raise CharacterisationError("probe currents must be positive")
+    try:
+        for curve in table["vctrl_curves"]:
+            loop_model.Varactor.measured(curve)
+        if sorted(curve["code"][0] for curve in table["vctrl_curves"]) != list(range(RANGES)):
+            raise CharacterisationError("the varactor curves do not hold one curve a range")
+    except (KeyError, TypeError, IndexError, loop_model.ModelError) as error:
+        raise CharacterisationError(f"unusable varactor curve: {error!r}") from None
     if len(table["icp_charge_a"]) != 32 or not 0 < table["pump_charge_ratio"] <= 1.5:
         raise CharacterisationError(f"pump charge ratio {table['pump_charge_ratio']!r} or its currents are unusable")
     for ratio, run in table["code_runs"].items():

@@ -66,12 +66,12 @@ def logic_codes(table, n):
     f_ref = table_number(table, "f_ref_hz")
     table_bands(table)
     try:
-        # Kvp from the table's points where it has them, which the search's pump probe reads
+        # Kvp and the varactor's curves from the table, which the search's pump probe reads
         dco = loop_model.Dco({"kvp_points": [], **table})
-        probe_v = loop_model.probe_volts(table)
+        probe = loop_model.probe_levels(table)
     except (KeyError, TypeError, ValueError, IndexError, ZeroDivisionError, loop_model.ModelError) as error:
         raise LoopError(f"table does not give the model's DCO: {error!r}") from None
-    found = loop_model.search(dco, n, f_ref, COUNT_SHIFT, PUMP_CONSTANT, probe_v)
+    found = loop_model.search(dco, n, f_ref, COUNT_SHIFT, PUMP_CONSTANT, probe)
     if found is None:
         raise LoopError(f"the band search ends with cal_fail at N = {n}")
     return found

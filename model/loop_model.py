@@ -4,6 +4,7 @@ Within a cycle the model is exact for its blocks: the pump drives vctrl through 
 exponentials, the DCO integrates its frequency into phase, and the divider fires on whole multiples of N.
 The logic (integral path, lock detection, coarse hop and the band search's arithmetic) mirrors the RTL.
 """
+import bisect
 import json
 import math
 import re
@@ -17,6 +18,7 @@ TABLES = Path(__file__).resolve().parent / "tables"
 FINE_TOP = 127
 COARSE_TOP = 31
 LOCK_ERROR_S = 10e-12
+KVP_STEP = 0.02
 CLIP_TOLERANCE = 1e-9
 
 
@@ -86,12 +88,81 @@ def smooth_chosen_range(bands, chosen):
     return smoothed
 
 
+class Varactor:
+    """The varactor's frequency change against vctrl less vrest, in units of its small-signal Kvp.
+
+    The curve is straight between the measured points of a range and continues along its end segments, as
+    ngspice's pwl does in the settling run's oscillator. Without measured points it is the straight line of
+    slope 1. integral() follows vctrl as it relaxes exponentially and integrates the curve exactly, piece by
+    piece, so that the phase that the proportional path adds is right for steps far beyond the slope.
+    """
+
+    def __init__(self, offsets=(-1.0, 1.0), values=(-1.0, 1.0)):
+        self.x = [float(x) for x in offsets]
+        self.y = [float(y) for y in values]
+        if len(self.x) < 2 or len(self.x) != len(self.y) or any(b <= a for a, b in zip(self.x, self.x[1:])):
+            raise ModelError(f"varactor curve needs rising offsets with one value each: {offsets!r}, {values!r}")
+        if not all(math.isfinite(v) for v in self.x + self.y):
+            raise ModelError("varactor curve holds a value that is not a finite number")
+        self.slopes = [(y1 - y0) / (x1 - x0) for x0, x1, y0, y1 in zip(self.x, self.x[1:], self.y, self.y[1:])]
+
+    @classmethod
+    def measured(cls, curve):
+        """From one range's curve of the table: offsets (V) and frequencies (Hz), with 0 and the Kvp pair."""
+        offsets, frequencies = list(curve["offsets_v"]), list(curve["f_hz"])
+        if len(offsets) != len(frequencies):
+            raise ModelError("varactor curve offsets and frequencies differ in length")
+        found = dict(zip(offsets, frequencies))
+        try:
+            rest, below, above = found[0.0], found[-KVP_STEP], found[KVP_STEP]
+        except KeyError:
+            raise ModelError(f"varactor curve lacks vrest or the Kvp pair at +-{KVP_STEP} V") from None
+        kvp = (above - below) / (2 * KVP_STEP)
+        if not kvp > 0:
+            raise ModelError(f"varactor curve whose Kvp is {kvp:.4g} Hz/V")
+        order = sorted(found)
+        return cls(order, [(found[x] - rest) / kvp for x in order])
+
+    def segment(self, x):
+        return min(max(bisect.bisect_right(self.x, x) - 1, 0), len(self.x) - 2)
+
+    def value(self, x):
+        k = self.segment(x)
+        return self.y[k] + self.slopes[k] * (x - self.x[k])
+
+    def slope(self, x):
+        return self.slopes[self.segment(x)]
+
+    def integral(self, x, target, tau, span):
+        """vctrl less vrest after span, from x relaxing toward target with time constant tau, and the curve's
+        integral over the span."""
+        if span <= 0:
+            return x, 0.0
+        distance = x - target
+        end = target + distance * math.exp(-span / tau)
+        if distance == 0:
+            return end, self.value(x) * span
+        low, high = sorted((x, end))
+        knots = [knot for knot in self.x if low < knot < high]
+        times = sorted(tau * math.log(distance / (knot - target)) for knot in knots)
+        area, start = 0.0, 0.0
+        for stop in times + [span]:
+            middle = target + distance * math.exp(-0.5 * (start + stop) / tau)
+            k = self.segment(middle)
+            mean_x = target + distance * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start) \
+                if stop > start else middle
+            area += (self.y[k] + self.slopes[k] * (mean_x - self.x[k])) * (stop - start)
+            start = stop
+        return end, area
+
+
 class Dco:
     """Frequency of every code, with the period linear in the fine code and the dither as a share of a fine step.
 
     Kvp at a code is the fine slope there times a ratio Kvp / fine slope, since the varactor and the fine
     bank are both capacitors on the ring nodes. The ratio follows the swing, so it is taken from the
-    measured points of the same range, linear in the coarse code between them.
+    measured points of the same range, linear in the coarse code between them. Away from vrest the varactor
+    follows its range's measured curve, scaled by that Kvp.
     """
 
     def __init__(self, table):
@@ -109,6 +180,9 @@ class Dco:
         for (range_code, coarse, fine), (_, kvp) in zip(table.get("kvp_codes", []), table["kvp_points"]):
             self.ratios[range_code].append((coarse, kvp / self.fine_slope(range_code, coarse, fine)))
         self.ratios = [sorted(points) if points else [(0, overall)] for points in self.ratios]
+        self.varactors = [Varactor() for _ in range(4)]
+        for curve in table.get("vctrl_curves", []):
+            self.varactors[curve["code"][0]] = Varactor.measured(curve)
 
     def period(self, range_code, coarse, fine, dither=0):
         return self.period_low[range_code, coarse] - self.period_step[range_code, coarse] * (
@@ -131,6 +205,10 @@ class Dco:
         ratio = float(np.interp(coarse, [p[0] for p in points], [p[1] for p in points]))
         return ratio * self.fine_slope(range_code, coarse, fine)
 
+    def control(self, range_code, coarse, fine, volts):
+        """Frequency change (Hz) with vctrl at vrest plus volts."""
+        return self.kvp(range_code, coarse, fine) * self.varactors[range_code].value(volts)
+
 
 @dataclass
 class Filter:
@@ -144,11 +222,14 @@ class Filter:
     def tau(self):
         return self.r * self.c
 
-    def settle(self, x, current, span):
-        """x after span and the integral of x over it, at constant pump current, clipped at the pump's limits."""
+    def settle(self, x, current, span, varactor=None):
+        """x after span and the integral over it of x, or of the varactor's curve at x where one is given, at
+        constant pump current, clipped at the pump's limits."""
         target = current * self.r
         if (x >= self.x_high - CLIP_TOLERANCE and target >= x) or (x <= self.x_low + CLIP_TOLERANCE and target <= x):
-            return x, x * span
+            return x, (x if varactor is None else varactor.value(x)) * span
+        if varactor is not None:
+            return varactor.integral(x, target, self.tau, span)
         decay = math.exp(-span / self.tau)
         return target + (x - target) * decay, target * span + (x - target) * self.tau * (1 - decay)
 
@@ -186,9 +267,10 @@ class Plant:
     falling-edge flops take them at the middle, as the RTL does.
     Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes,
     and reference_running False stops the reference for the next cycles while the DCO and divider run on.
-    Where codes give pump_probe (and probe_on for the falling edge), the detector sees no feedback, so UP
-    holds the pump's current into R. The probe's current is one small code, which stays in compliance well
-    beyond the clip limits of the top code, so vctrl is not clipped at the top while it runs.
+    Where codes give probe_up or probe_dn (and probe_up_on or probe_dn_on for the falling edge), the
+    detector sees no feedback or no reference, so UP or DN holds the pump's probe current into R. That
+    current is half a code, which stays in compliance well beyond the clip limits of the top code, so vctrl
+    is not clipped while a probe runs.
     """
     table: dict
     n: int
@@ -212,17 +294,17 @@ class Plant:
         self.filter = Filter(table["r_ohm"], table["c_vctrl_f"], table["vctrl_low_v"] - rest,
                              table["vctrl_high_v"] - rest)
         self.loop_filter = self.filter
-        self.probe_filter = Filter(self.filter.r, self.filter.c, self.filter.x_low, math.inf)
-        self.probe = False
+        self.probe_filter = Filter(self.filter.r, self.filter.c, -math.inf, math.inf)
+        self.probe = None
         self.reference_period = 1 / table["f_ref_hz"]
         # Pump gain as charge per second of phase error, from the detector run. Every table that the
         # characterisation writes holds the ratio, and only hand-made plants of the logic's tests go without.
         ratio = table.get("pump_charge_ratio", 1.0)
         self.icp_up = [ratio * value for value in table.get("icp_up_a", table["icp_a"])]
         self.icp_dn = [ratio * value for value in table.get("icp_dn_a", table["icp_a"])]
-        # The probe holds UP for whole cycles, so it drives the pump's DC current, not the charge per unit of
-        # phase error that the detector run gives.
-        self.probe_up = list(table.get("icp_up_a", table["icp_a"]))
+        # A probe holds UP or DN for whole cycles, so it drives the probe leg's DC current, not the charge per
+        # unit of phase error that the detector run gives.
+        self.probe_up, self.probe_dn = table["probe_up_a"], table["probe_dn_a"]
         self.pfd_offset = table["pfd_offset_s"]
         self.flop_offset = table["flop_offset_s"]
         self.divider_delay = table["divider_delay_s"]
@@ -241,10 +323,12 @@ class Plant:
         return (self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
                 + self.offset_hz + self.drift_hz_per_cycle * self.cycles)
 
-    def controls(self, pump_en, pfd_rst, probe=False):
+    def controls(self, pump_en, pfd_rst, probe_up=False, probe_dn=False):
+        if probe_up and probe_dn:
+            raise ModelError("the probe holds UP and DN at once")
         self.pump_enabled = bool(pump_en)
         self.pfd_reset = bool(pfd_rst)
-        self.probe = bool(probe)
+        self.probe = "up" if probe_up else "dn" if probe_dn else None
         self.filter = self.probe_filter if self.probe else self.loop_filter
         if self.pfd_reset:
             self.up = self.dn = False
@@ -255,12 +339,13 @@ class Plant:
         middle = start + length / 2
         frequency = self.frequency(codes)
         kvp = 0.0 if self.held_hz is not None else self.dco.kvp(codes["range"], codes["coarse"], codes["fine"])
+        varactor = self.dco.varactors[codes["range"]]
         up_current, dn_current = self.icp_up[codes["icp"]], self.icp_dn[codes["icp"]]
-        probe = codes.get("pump_probe", 0)
+        probes = codes.get("probe_up", 0), codes.get("probe_dn", 0)
         falling = (codes.get("pump_on", codes["pump_en"]), codes.get("pfd_hold", codes["pfd_rst"]),
-                   codes.get("probe_on", probe))
+                   codes.get("probe_up_on", probes[0]), codes.get("probe_dn_on", probes[1]))
         if not self.reference_running:
-            falling = codes["pump_en"], codes["pfd_rst"], probe
+            falling = codes["pump_en"], codes["pfd_rst"], *probes
 
         # divider reset, released at this edge
         if codes["div_rst"]:
@@ -270,26 +355,28 @@ class Plant:
         elif self.target is None:
             self.target = math.floor(self.phase) + self.n
 
-        # The reference edge meets the reset level of the cycle before, since the logic changes it after the edge.
-        if not self.pfd_reset and self.reference_running:
+        # The reference edge meets the reset and probe levels of the cycle before, since the logic changes them
+        # after the edge.
+        if not self.pfd_reset and self.reference_running and self.probe != "dn":
             self.reference_edge(start)
-        self.controls(codes["pump_en"], codes["pfd_rst"], probe)
+        self.controls(codes["pump_en"], codes["pfd_rst"], *probes)
 
         sampled = None
         now = start
         while True:
-            up_now = self.probe_up[codes["icp"]] if self.probe else up_current
-            current = (up_now if self.up else 0.0) - (dn_current if self.dn else 0.0)
+            up_now = self.probe_up if self.probe == "up" else up_current
+            dn_now = self.probe_dn if self.probe == "dn" else dn_current
+            current = (up_now if self.up else 0.0) - (dn_now if self.dn else 0.0)
             current = current if self.pump_enabled else 0.0
             stop = min(end, self.filter.clip_time(self.x, current) + now)
             if sampled is None:
                 stop = min(stop, middle)
             if self.detector_queue:
                 stop = min(stop, self.detector_queue[0][0])
-            crossing = self.crossing(now, stop, frequency, kvp, current)
+            crossing = self.crossing(now, stop, frequency, kvp, varactor, current)
             if crossing is not None:
                 stop = crossing
-            self.advance(stop - now, frequency, kvp, current)
+            self.advance(stop - now, frequency, kvp, varactor, current)
             now = stop
 
             if crossing is not None:
@@ -300,7 +387,7 @@ class Plant:
                 self.target += self.n
             while self.detector_queue and self.detector_queue[0][0] <= now:
                 _, edge = self.detector_queue.pop(0)
-                if not self.pfd_reset and not self.probe:
+                if not self.pfd_reset and self.probe != "up":
                     self.feedback_edge(edge, end)
             if sampled is None and now >= middle:
                 sampled = self.early
@@ -314,20 +401,20 @@ class Plant:
         self.cycles += 1
         return len(counted), sampled
 
-    def crossing(self, now, stop, frequency, kvp, current):
+    def crossing(self, now, stop, frequency, kvp, varactor, current):
         """Time in (now, stop] at which the phase reaches the divider's next count, or None."""
         if self.target is None:
             return None
 
         def phase_at(span):
-            x, area = self.filter.settle(self.x, current, span)
-            return self.phase + frequency * span + kvp * area, frequency + kvp * x
+            x, area = self.filter.settle(self.x, current, span, varactor)
+            return self.phase + frequency * span + kvp * area, frequency + kvp * varactor.value(x)
 
         span = stop - now
         if phase_at(span)[0] < self.target:
             return None
         low, high = 0.0, span
-        guess = min(max((self.target - self.phase) / max(frequency + kvp * self.x, 1.0), 0.0), span)
+        guess = min(max((self.target - self.phase) / max(frequency + kvp * varactor.value(self.x), 1.0), 0.0), span)
         for _ in range(40):
             value, slope = phase_at(guess)
             if value < self.target:
@@ -340,10 +427,10 @@ class Plant:
             guess = step if low < step < high else 0.5 * (low + high)
         return now + guess
 
-    def advance(self, span, frequency, kvp, current):
+    def advance(self, span, frequency, kvp, varactor, current):
         if span <= 0:
             return
-        x, area = self.filter.settle(self.x, current, span)
+        x, area = self.filter.settle(self.x, current, span, varactor)
         self.phase += frequency * span + kvp * area
         self.x = self.filter.clipped(x) if current else x
 
@@ -432,25 +519,25 @@ class LockDetect:
             self.none_on_rail = self.none_on_rail and not on_rail
 
 
-def probe_volts(table, code=None):
-    """vctrl less vrest while the search's probe holds the pump's UP current into R."""
-    code = PROBE_CODE if code is None else code
-    currents = table.get("icp_up_a", table["icp_a"])
-    return currents[code] * table["r_ohm"]
+def probe_levels(table):
+    """vctrl less vrest while the search's probe holds the pump's probe current into R, first with DN held,
+    then with UP held."""
+    return -table["probe_dn_a"] * table["r_ohm"], table["probe_up_a"] * table["r_ohm"]
 
 
-def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT, probe_v=None):
+def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT, probe=None):
     """Band search as the RTL runs it, on counts of whole feedback edges: codes, or None for cal_fail.
 
-    probe_v is the vctrl step of the pump probe (probe_volts of the table), which sets the pump code.
+    probe gives the two levels of vctrl less vrest of the pump probe (probe_levels of the table), whose
+    counts set the pump code.
     """
-    if probe_v is None:
-        raise ModelError("the search needs the vctrl step of the pump probe")
+    if probe is None:
+        raise ModelError("the search needs the two levels of the pump probe")
     shift = min(max(count_shift, 4), 8)
     window = 1 << shift
 
     def count(range_code, coarse, fine, cycles, volts=0.0):
-        frequency = dco.frequency(range_code, coarse, fine) + dco.kvp(range_code, coarse, fine) * volts
+        frequency = dco.frequency(range_code, coarse, fine) + dco.control(range_code, coarse, fine, volts)
         return math.floor(frequency * cycles / (n * f_ref))
 
     # lowest range whose top code reaches the target
@@ -501,13 +588,13 @@ def search(dco, n, f_ref, count_shift=COUNT_SHIFT, pump_constant=PUMP_CONSTANT, 
     fine_start = min(quotient(127 * below + span // 2, span), 127)
     per_unit = min(quotient(127 * difference + 2 * span, 4 * span), 127)
 
-    # pump probe at the start code, pump off and then held into R at the probe code
-    off = count(range_code, coarse, fine_start, long_window)
-    on = count(range_code, coarse, fine_start, long_window, probe_v)
-    probe = max(on - off, 0)
-    pump = quotient(((pump_constant << shift) >> 8) + probe // 2, probe)
+    # pump probe at the start code, DN held and then UP held
+    held_dn = count(range_code, coarse, fine_start, long_window, probe[0])
+    held_up = count(range_code, coarse, fine_start, long_window, probe[1])
+    counted = max(held_up - held_dn, 0)
+    pump = quotient(((pump_constant << shift) >> 8) + counted // 2, counted)
     return {"range": range_code, "coarse": coarse, "fine_start": fine_start, "codes_per_unit": per_unit,
-            "probe_count": probe, "icp": 31 if pump > 31 else max(pump, 1)}
+            "probe_count": counted, "icp": 31 if pump > 31 else max(pump, 1)}
 
 
 class Logic:
@@ -587,7 +674,7 @@ def lock_run(table, n, start_phase, tracking=False, plant=None):
     there was none) and the codes. plant, where given, is a fresh Plant of the same table and ratio.
     """
     plant = Plant(table, n) if plant is None else plant
-    found = search(plant.dco, n, table["f_ref_hz"], probe_v=probe_volts(table))
+    found = search(plant.dco, n, table["f_ref_hz"], probe=probe_levels(table))
     if found is None:
         raise ModelError(f"band search fails at N = {n}")
     logic = Logic(found, tracking=tracking)

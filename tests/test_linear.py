@@ -16,7 +16,8 @@ def table(kvp=0.775e9, step=3e6):
     bands = [[[4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)), 4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)) * 1.08]
               for c in range(32)] for r in range(4)]
     return {"f_ref_hz": 300e6, "bands": bands, "fine_step_hz": step, "dither_step_hz": step, "kvp_hz_per_v": kvp,
-            "icp_a": [20e-6 * code for code in range(32)], "r_ohm": 10e3, "c_vctrl_f": 115e-15, "vdd": 0.7}
+            "icp_a": [20e-6 * code for code in range(32)], "probe_up_a": 10e-6, "probe_dn_a": 10e-6, "r_ohm": 10e3,
+            "c_vctrl_f": 115e-15, "vdd": 0.7}
 
 
 def proportional_only(gain, f_ref=300e6):
@@ -83,11 +84,11 @@ def test_more_jitter_means_less_peaking():
 def flat(low, high, kvp=1e9, step=20e-6):
     return {"f_ref_hz": 300e6, "bands": [[[low, high]] * 32 for _ in range(4)], "fine_step_hz": 3e6,
             "dither_step_hz": 3e6, "kvp_hz_per_v": kvp, "icp_a": [step * code for code in range(32)],
-            "r_ohm": 7.5e3}
+            "probe_up_a": step / 2, "probe_dn_a": step / 2, "r_ohm": 7.5e3}
 
 
 def test_pump_code_as_the_search_divides():
-    # The probe holds 20 uA into 7.5 kOhm, 0.15 V, so the count over 8192 cycles at N = 16 rises by
+    # The probe holds 10 uA into 7.5 kOhm either way, +-75 mV, so the count over 8192 cycles at N = 16 rises by
     # Kvp * 0.15 V * 8192 / 4.8 GHz, with Kvp the table's 1e9 / 3e6 per fine step times the fine slope near
     # 4.8 GHz (133 counts), and the code is (constant + half of it) // it.
     constant = linear.PUMP_CONSTANT

@@ -222,6 +222,37 @@ def test_band_function_is_zero_at_the_anchor_and_rises_with_coarse():
     assert np.all(np.diff(values) > 0)
 
 
+def test_varactor_function_gives_the_curve_of_the_loop_range_in_ngspice(tmp_path):
+    import subprocess
+    offsets = [-0.28, -0.16, -0.08, -0.02, 0.0, 0.02, 0.08, 0.16]
+    # slope 1 GHz/V up to vrest + 50 mV and flat above it, in range 2 only
+    curves = [{"code": [r, 31, 64], "offsets_v": offsets,
+               "f_hz": [5e9 + (1e9 if r == 2 else 2e9) * min(x, 0.05) for x in offsets]} for r in range(4)]
+    text = loop.varactor_function(dict(table(), kvp_points=[], vctrl_curves=curves), table()["code_runs"]["16"])
+    assert text.startswith(".func loop_varactor(x) = {pwl(x, -0.28, ")
+    deck = f"""varactor function
+{text}vx x 0 dc 0
+bv v 0 v = {{loop_varactor(v(x))}}
+rv v 0 1k
+.control
+dc vx -0.3 0.3 0.01
+wrdata curve.txt v(v)
+.endc
+.end
+"""
+    (tmp_path / "curve.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "curve.sp"], cwd=tmp_path, check=True, capture_output=True)
+    x, v = np.loadtxt(tmp_path / "curve.txt", unpack=True)
+    # straight lines between the measured points, continued along the end segments
+    knots = [min(o, 0.05) for o in offsets]
+    expected = np.where(x < -0.28, x, np.interp(x, offsets, knots))
+    assert v == pytest.approx(expected, abs=1e-9)
+    assert v[np.argmin(abs(x - 0.03))] == pytest.approx(0.025)
+    with pytest.raises(loop.LoopError):
+        loop.varactor_function(dict(table(), kvp_points=[], vctrl_curves=[{"code": [2, 31, 64]}]),
+                               table()["code_runs"]["16"])
+
+
 # start state
 
 def test_integral_state_reads_the_code_and_its_dither():

@@ -6,6 +6,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -29,6 +30,10 @@ def synthetic_table():
     table = {"corner": "tt", "vdd": 0.7, "temp": 25.0, "f_ref_hz": F_REF, "bands": bands,
              "fine_step_hz": 4.0e6, "dither_step_hz": 4.2e6, "kvp_hz_per_v": 0.76e9,
              "kvp_points": [[4.8e9, 0.76e9]], "icp_a": [20e-6 * code for code in range(32)],
+             "probe_up_a": 10e-6, "probe_dn_a": 10e-6,
+             "vctrl_curves": [{"code": [r, 31, 64], "offsets_v": [-0.28, -0.02, 0.0, 0.02, 0.16],
+                               "f_hz": [5e9 + 0.76e9 * x for x in (-0.28, -0.02, 0.0, 0.02, 0.16)]}
+                              for r in range(4)],
              "r_ohm": 10e3, "cr_f": 80e-15, "c_vctrl_f": 120e-15, "vrest_v": 0.376, "vctrl_low_v": 0.22,
              "vctrl_high_v": 0.45, "pfd_offset_s": 0.0, "flop_offset_s": 0.0, "divider_delay_s": 40e-12,
              "codes_4g8": {"range": 2, "coarse": 10, "fine": 64, "frac": 0.0}, "f_4g8_hz": 16 * F_REF,
@@ -37,7 +42,7 @@ def synthetic_table():
     table["code_runs"] = {"16": {"ratio": 16, "range": 2, "coarse": 10, "fine": 64, "frac": 0.0, "f_hz": 16 * F_REF,
                                  "fine_step_hz": 4.0e6, "dither_step_hz": 4.2e6, "kvp_hz_per_v": 0.76e9,
                                  "c_varactor_f": 30e-15, "divider_delay_s": 40e-12,
-                                 "probe_levels_v": [0.0, 0.15], "probe_step_hz": 57e6,
+                                 "kvp_code": [2, 10, 64], "probe_levels_v": [-0.1, 0.1], "probe_step_hz": 76e6,
                                  "probe_gain_ratio": 0.5}}
     return characterise.check(table)
 
@@ -188,32 +193,96 @@ def test_search_picks_a_bracketing_band_and_fails_outside():
     table = synthetic_table()
     dco = lm.Dco(table)
     for n in (8, 12, 16):
-        found = lm.search(dco, n, F_REF, probe_v=lm.probe_volts(table))
+        found = lm.search(dco, n, F_REF, probe=lm.probe_levels(table))
         low = dco.frequency(found["range"], found["coarse"], 0)
         high = dco.frequency(found["range"], found["coarse"], 127)
         assert low < n * F_REF < high
         assert found["fine_start"] == pytest.approx(127 * (n * F_REF - low) / (high - low), abs=1.5)
-    assert lm.search(dco, 31, F_REF, probe_v=lm.probe_volts(table)) is None
+    assert lm.search(dco, 31, F_REF, probe=lm.probe_levels(table)) is None
     with pytest.raises(lm.ModelError):
         lm.search(dco, 16, F_REF)
 
 
 def test_search_pump_code_from_the_probe_count():
-    # The probe's 0.2 V step moves the DCO by Kvp * 0.2 V, counted over 8192 cycles at the feedback.
+    # The probe's levels 0.2 V apart move the DCO by Kvp * 0.2 V, counted over 8192 cycles at the feedback.
     table = synthetic_table()
     dco = lm.Dco(table)
     for n in (8, 16):
-        found = lm.search(dco, n, F_REF, pump_constant=1000, probe_v=0.2)
+        found = lm.search(dco, n, F_REF, pump_constant=1000, probe=(-0.1, 0.1))
         kvp = dco.kvp(found["range"], found["coarse"], found["fine_start"])
         assert abs(found["probe_count"] - kvp * 0.2 * 8192 / (n * F_REF)) <= 1
         assert found["icp"] == min((1000 + found["probe_count"] // 2) // found["probe_count"], 31)
-        twice = lm.search(dco, n, F_REF, pump_constant=1000, probe_v=0.4)
+        twice = lm.search(dco, n, F_REF, pump_constant=1000, probe=(-0.2, 0.2))
         assert twice["icp"] == pytest.approx(found["icp"] / 2, abs=1)
+        # levels given the wrong way round count no gain, and the code saturates
+        assert lm.search(dco, n, F_REF, pump_constant=1000, probe=(0.1, -0.1))["icp"] == 31
+
+
+def test_search_probe_reads_the_varactor_curve():
+    # A curve that is flat above vrest + 50 mV: the UP level at +0.1 V counts only as +0.05 V.
+    table = dict(synthetic_table(), vctrl_curves=[curve(range_code, 0.76e9) for range_code in range(4)])
+    dco = lm.Dco(table)
+    found = lm.search(dco, 16, F_REF, pump_constant=1000, probe=(-0.1, 0.1))
+    kvp = dco.kvp(found["range"], found["coarse"], found["fine_start"])
+    assert abs(found["probe_count"] - kvp * 0.15 * 8192 / (16 * F_REF)) <= 1
+    assert lm.probe_levels(synthetic_table()) == pytest.approx((-10e-6 * 10e3, 10e-6 * 10e3))
+
+
+def curve(range_code, kvp):
+    """A varactor curve of slope kvp up to vrest + 50 mV and flat above it, measured at coarse 31."""
+    offsets = [-0.28, -0.16, -0.08, -0.02, 0.0, 0.02, 0.08, 0.16]
+    return {"code": [range_code, 31, 64], "offsets_v": offsets,
+            "f_hz": [5e9 + kvp * min(x, 0.05) for x in offsets]}
+
+
+def test_varactor_curve_known_values_and_failures():
+    varactor = lm.Varactor.measured(curve(2, 1e9))
+    assert varactor.value(0.01) == pytest.approx(0.01) and varactor.value(-0.2) == pytest.approx(-0.2)
+    assert varactor.value(0.16) == pytest.approx(0.05, abs=1e-12)
+    # the end segments continue: flat above, slope 1 below
+    assert varactor.value(0.3) == pytest.approx(0.05) and varactor.value(-0.4) == pytest.approx(-0.4)
+    # straight line without a measured curve
+    assert lm.Varactor().value(0.37) == pytest.approx(0.37)
+    with pytest.raises(lm.ModelError):
+        lm.Varactor.measured({"code": [0, 31, 64], "offsets_v": [-0.1, 0.0, 0.1], "f_hz": [1e9, 1.1e9, 1.2e9]})
+    with pytest.raises(lm.ModelError):
+        lm.Varactor([0.1, 0.0], [0.0, 1.0])
+    with pytest.raises(lm.ModelError):
+        lm.Varactor.measured(dict(curve(1, 1e9), f_hz=[5e9] * 8))
+
+
+@pytest.mark.parametrize("start, target", [(0.0, 0.15), (0.15, -0.1), (-0.25, 0.3), (0.02, 0.01), (0.1, 0.1)])
+def test_varactor_integral_over_an_exponential_is_exact(start, target):
+    varactor = lm.Varactor.measured(curve(0, 1e9))
+    tau, span = 1e-9, 2.5e-9
+    times = np.linspace(0, span, 200001)
+    path = target + (start - target) * np.exp(-times / tau)
+    values = np.array([varactor.value(x) for x in path])
+    numeric = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    end, area = varactor.integral(start, target, tau, span)
+    assert end == pytest.approx(path[-1])
+    assert area == pytest.approx(numeric, rel=1e-6, abs=1e-18)
+    assert varactor.integral(start, target, tau, 0.0) == (start, 0.0)
+
+
+def test_probe_moves_vctrl_either_way_at_the_probe_current():
+    table = synthetic_table()
+    plant = lm.Plant(table, 16)
+    probe = dict(codes(pump_en=1, icp=0), probe_dn=1)
+    for _ in range(40):
+        plant.cycle(probe)
+    assert plant.x == pytest.approx(-10e-6 * table["r_ohm"], rel=1e-3)
+    probe = dict(codes(pump_en=1, icp=0), probe_up=1)
+    for _ in range(40):
+        plant.cycle(probe)
+    assert plant.x == pytest.approx(10e-6 * table["r_ohm"], rel=1e-3)
+    with pytest.raises(lm.ModelError):
+        plant.cycle(dict(probe, probe_dn=1))
 
 
 def test_logic_enables_pump_and_detector_half_a_period_after_run():
     table = synthetic_table()
-    found = lm.search(lm.Dco(table), 16, F_REF, probe_v=lm.probe_volts(table))
+    found = lm.search(lm.Dco(table), 16, F_REF, probe=lm.probe_levels(table))
     logic = lm.Logic(found)
     states = []
     for _ in range(5):

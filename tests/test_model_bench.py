@@ -91,8 +91,14 @@ def test_table_figures_print_the_drift_and_charge_ratio(capsys):
     assert "drift_code_n16_ppm_per_ns = 0.25" in printed and "drift_bands_ppm_per_ns = -1.5" in printed
     assert "pump_charge_ratio = 0.75" in printed
     assert "characterise_bands_cpu_minutes = 1" in printed
-    assert "probe_high_mv = 150" in printed and "probe_step_mhz = 57" in printed
-    assert "probe_small_signal_mhz = 114" in printed and "probe_gain_ratio = 0.5" in printed
+    assert "probe_low_mv = -100" in printed and "probe_high_mv = 100" in printed
+    assert "probe_step_mhz = 76" in printed and "probe_small_signal_mhz = 152" in printed
+    assert "probe_gain_ratio = 0.5" in printed
+    # the synthetic curves are straight, so every range reads its own Kvp
+    assert all(f"probe_gain_ratio_range{r} = 1\n" in printed for r in range(4))
+    modelled = lm.Dco(table).control(2, 10, 64, 0.1) * 2
+    error = float(printed.split("probe_model_error_pct = ")[1].split()[0])
+    assert error == pytest.approx(100 * (modelled / 76e6 - 1), abs=0.1)
     del table["pump_charge_ratio"]
     with pytest.raises(KeyError):
         bench.table_figures(table)

@@ -138,11 +138,20 @@ def test_band_sweep_lets_the_ring_settle_before_the_first_kvp_dwell(monkeypatch)
                 [0.3 + 0.01 * d.range for d in dwells], None)
 
     monkeypatch.setattr(ch, "sweep", sweep)
-    measured, points, codes, drift, rest = ch.band_sweep(None)
+    measured, points, codes, curves, drift, rest = ch.band_sweep(None)
     assert drift == 0
     assert rest == pytest.approx({0: 0.3, 1: 0.31, 2: 0.32, 3: 0.33})
+    # one curve a range, rising 0.1 GHz a volt from its code's frequency at vrest
+    assert [curve["code"] for curve in curves] == [[r, 31, 64] for r in range(4)]
+    for r, curve in enumerate(curves):
+        assert curve["offsets_v"] == sorted(curve["offsets_v"]) and 0.0 in curve["offsets_v"]
+        assert min(curve["offsets_v"]) <= -0.25 and max(curve["offsets_v"]) >= 0.15
+        assert curve["f_hz"] == pytest.approx([1e9 * (1 + r) + 64e6 + 1e8 * x for x in curve["offsets_v"]])
+    # the jump back below vrest waits longer than the small steps
+    back = [d for d in seen if d.offset == -0.08][0]
+    assert back.settle > ch.SETTLE
     assert (seen[-1].range, seen[-1].coarse, seen[-1].fine) == (seen[0].range, seen[0].coarse, seen[0].fine)
-    kvp = [d for d in seen if d.offset]
+    kvp = [d for d in seen if abs(d.offset) == ch.KVP_STEP]
     assert [d.offset for d in kvp[:2]] == [-ch.KVP_STEP, ch.KVP_STEP]
     assert kvp[0].settle >= 0.8e-9 and kvp[1].settle == ch.SETTLE
     assert [point[1] for point in points] == pytest.approx([1e8] * ch.RANGES)
@@ -348,10 +357,3 @@ def test_code_run_reads_the_probe_against_kvp_over_the_same_span(monkeypatch):
         ch.code_run(None, bands, 16, (0.15, 0.0))
     with pytest.raises(Error):
         ch.code_run(None, bands, 16, (0.1, 0.1))
-
-
-def test_probe_levels_hold_the_probe_code_into_r():
-    up = [0.1e-6 + 20e-6 * code for code in range(32)]
-    dn = [0.2e-6 + 21e-6 * code for code in range(32)]
-    low, high = ch.probe_levels(up, dn, 7500.0)
-    assert low == 0.0 and high == pytest.approx(20.1e-6 * 7500.0)

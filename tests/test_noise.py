@@ -431,8 +431,8 @@ def corner_table():
     bands = [[[4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)), 4.666e9 * 1.3 ** (r - 3) * (1 + 0.03 * (c - 24)) * 1.08]
               for c in range(32)] for r in range(4)]
     return {"f_ref_hz": 300e6, "bands": bands, "fine_step_hz": 3e6, "dither_step_hz": 3e6, "kvp_hz_per_v": 0.8e9,
-            "icp_a": [20e-6 * code for code in range(32)], "r_ohm": 10e3, "c_vctrl_f": 115e-15, "vdd": 0.7,
-            "temp": 25.0}
+            "icp_a": [20e-6 * code for code in range(32)], "probe_up_a": 10e-6, "probe_dn_a": 10e-6, "r_ohm": 10e3,
+            "c_vctrl_f": 115e-15, "vdd": 0.7, "temp": 25.0}
 
 
 def measured(white):

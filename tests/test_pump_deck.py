@@ -31,10 +31,9 @@ def corner(folder, cells):
 
 
 def test_probe_leg_and_codes_known_answer(tmp_path):
-    up, dn, out_cap, low, high = characterise.pump_run(corner(tmp_path, PUMP), 0.35)
-    found = spice.figures((tmp_path / "pump" / "pump.log").read_text())
-    assert found["probe_up_ua"] == pytest.approx(7.0, rel=1e-3)
-    assert found["probe_dn_ua"] == pytest.approx(13.0, rel=1e-3)
+    up, dn, probe_up, probe_dn, out_cap, low, high = characterise.pump_run(corner(tmp_path, PUMP), 0.35)
+    assert probe_up == pytest.approx(7e-6, rel=1e-3)
+    assert probe_dn == pytest.approx(13e-6, rel=1e-3)
 
     # every code row has the probe low
     assert up[0] == pytest.approx(0.0, abs=1e-9) and dn[0] == pytest.approx(0.0, abs=1e-9)
