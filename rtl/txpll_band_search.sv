@@ -1,17 +1,17 @@
-// Band search of the transmit-clock PLL, run with the pump off. Every decision counts feedback edges over a
-// window of M = 2^count_shift reference cycles, where the target count is M itself. The ranges are tried
-// from the lowest up at the top coarse code, a binary search brackets the target between two coarse codes,
-// and counts of both over 32M cycles keep the one nearer the target at fine 64 and give the fine codes per
-// coarse unit. The band is checked over 8M cycles at fine 0 and 127 (one neighbour is tried before fail),
-// and two counts at the start fine code, with the pump off and then with the probe holding a small pump
-// current into R, measure Kvp*Icp*R/N, from which one shared divider gives the pump code.
+// Band search of the transmit-clock PLL. Every decision counts feedback edges over a window of
+// M = 2^count_shift reference cycles, where the target count is M itself. The ranges are tried from the lowest
+// up at the top coarse code, a binary search brackets the target between two coarse codes, and counts of both
+// over 32M cycles keep the one nearer the target at fine 64 and give the fine codes per coarse unit. After a
+// band check over 8M cycles at fine 0 and 127 (one neighbour is tried before fail), two counts at the start
+// fine code, one with the pump's probe current held down into R and one with it held up, measure Kvp*Icp*R/N,
+// from which one shared divider gives the pump code.
 
 `timescale 1ps / 1ps
 
 module txpll_band_search #(
     parameter int         SETTLE = 32,
     parameter int         STARTUP = 64,
-    parameter logic [4:0] PROBE_CODE = 5'd1,
+    parameter logic [4:0] PROBE_CODE = 5'd0,
     parameter logic [1:0] RESET_RANGE = 2'd0,
     parameter logic [4:0] RESET_COARSE = 5'd16,
     parameter logic [6:0] RESET_FINE = 7'd64
@@ -29,7 +29,8 @@ module txpll_band_search #(
     output logic [6:0]  fine,
     output logic        busy,
     output logic        waking,
-    output logic        probe,
+    output logic        probe_up,
+    output logic        probe_dn,
     output logic        done,
     output logic        fail,
     output logic [6:0]  fine_start,
@@ -39,7 +40,7 @@ module txpll_band_search #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, WAKE, RANGE, BINARY, PAIR_LOW, PAIR_HIGH, CHECK_LOW, CHECK_HIGH, PROBE_OFF, PROBE_ON, DIVIDE_LOAD,
+        IDLE, WAKE, RANGE, BINARY, PAIR_LOW, PAIR_HIGH, CHECK_LOW, CHECK_HIGH, PROBE_DN, PROBE_UP, DIVIDE_LOAD,
         DIVIDE_RUN
     } state_t;
 
@@ -58,7 +59,7 @@ module txpll_band_search #(
     always_comb
         case (state)
             CHECK_LOW, CHECK_HIGH:                  length = check_target;
-            PAIR_LOW, PAIR_HIGH, PROBE_OFF, PROBE_ON: length = long_target;
+            PAIR_LOW, PAIR_HIGH, PROBE_DN, PROBE_UP: length = long_target;
             default:                                length = window;
         endcase
 
@@ -87,7 +88,7 @@ module txpll_band_search #(
     assign upper_nearer = upper_error < lower_error;
 
     // Band check
-    logic [14:0] count_low, count_high, unit_count, count_off;
+    logic [14:0] count_low, count_high, unit_count, count_down;
     logic [15:0] span, span_now, below, above;
     logic        low_ok, high_ok, accepted, neighbour_tried;
 
@@ -151,7 +152,8 @@ module txpll_band_search #(
             dco_range       <= RESET_RANGE;
             coarse          <= RESET_COARSE;
             fine            <= RESET_FINE;
-            probe           <= 1'b0;
+            probe_up        <= 1'b0;
+            probe_dn        <= 1'b0;
             done            <= 1'b0;
             fail            <= 1'b0;
             timer           <= '0;
@@ -163,7 +165,7 @@ module txpll_band_search #(
             unit_count      <= '0;
             count_low       <= '0;
             count_high      <= '0;
-            count_off       <= '0;
+            count_down      <= '0;
             probe_count     <= '0;
             division        <= '0;
             remainder       <= '0;
@@ -187,12 +189,14 @@ module txpll_band_search #(
                 dco_range <= RESET_RANGE;
                 coarse    <= RESET_COARSE;
                 fine      <= RESET_FINE;
-                probe     <= 1'b0;
+                probe_up  <= 1'b0;
+                probe_dn  <= 1'b0;
                 timer     <= '0;
                 count     <= '0;
             end else if (abort) begin
-                state <= IDLE;
-                probe <= 1'b0;
+                state    <= IDLE;
+                probe_up <= 1'b0;
+                probe_dn <= 1'b0;
             end else if (shift != last_shift) begin
                 timer <= '0;
                 count <= '0;
@@ -298,21 +302,24 @@ module txpll_band_search #(
                             end
                         end
 
-                    // Pump probe at the start code, first with the pump off
-                    PROBE_OFF:
+                    // Pump probe at the start code, DN held first
+                    // DN hands over to UP on one edge with no idle cycle between, so vctrl's swing across
+                    // vrest settles within the SETTLE cycles of the UP window.
+                    PROBE_DN:
                         if (window_end) begin
-                            state     <= PROBE_ON;
-                            count_off <= count;
-                            probe     <= 1'b1;
-                            timer     <= '0;
-                            count     <= '0;
+                            state      <= PROBE_UP;
+                            count_down <= count;
+                            probe_dn   <= 1'b0;
+                            probe_up   <= 1'b1;
+                            timer      <= '0;
+                            count      <= '0;
                         end
 
-                    PROBE_ON:
+                    PROBE_UP:
                         if (window_end) begin
                             state       <= DIVIDE_LOAD;
-                            probe       <= 1'b0;
-                            probe_count <= count > count_off ? count - count_off : '0;
+                            probe_up    <= 1'b0;
+                            probe_count <= count > count_down ? count - count_down : '0;
                             division    <= 2'd2;
                         end
 
@@ -341,7 +348,8 @@ module txpll_band_search #(
                                 2'd1: begin
                                     codes_per_unit <= quotient[7] ? 7'd127 : quotient[6:0];
                                     fine           <= fine_start;
-                                    state          <= PROBE_OFF;
+                                    state          <= PROBE_DN;
+                                    probe_dn       <= 1'b1;
                                     timer          <= '0;
                                     count          <= '0;
                                 end

@@ -36,7 +36,8 @@ module txpll_ctrl #(
     output logic        dither,
     output logic [4:0]  icp,
     output logic        pump_en,
-    output logic        pump_probe,
+    output logic        probe_up,
+    output logic        probe_dn,
     output logic        div_rst,
     output logic        pfd_rst,
     output logic        bias_fast,
@@ -50,7 +51,7 @@ module txpll_ctrl #(
     localparam int SETTLE_WINDOWS = 4;
     localparam int GRACE_WINDOWS = 4;
     localparam int ACQUIRE_WINDOWS = 64;
-    localparam logic [4:0] PROBE_CODE = 5'd1;
+    localparam logic [4:0] PROBE_CODE = 5'd0;
 
     // Reset synchroniser
     logic [1:0] reset_sync;
@@ -171,7 +172,8 @@ module txpll_ctrl #(
     logic [1:0] search_range;
     logic [4:0] search_coarse, search_pump_code;
     logic [6:0] search_fine, fine_start, search_codes_per_unit;
-    logic       search_done, search_fail, search_restart, search_abort, search_waking, search_probe;
+    logic       search_done, search_fail, search_restart, search_abort, search_waking;
+    logic       search_probe_up, search_probe_dn, search_probe;
 
     txpll_band_search #(
         .PROBE_CODE  (PROBE_CODE),
@@ -191,7 +193,8 @@ module txpll_ctrl #(
         .fine          (search_fine),
         .busy          (searching),
         .waking        (search_waking),
-        .probe         (search_probe),
+        .probe_up      (search_probe_up),
+        .probe_dn      (search_probe_dn),
         .done          (search_done),
         .fail          (search_fail),
         .fine_start    (fine_start),
@@ -199,6 +202,8 @@ module txpll_ctrl #(
         .pump_code     (search_pump_code),
         .probe_count   (probe_count)
     );
+
+    assign search_probe = search_probe_up || search_probe_dn;
 
     // Sequencer
     typedef enum logic [2:0] {SEARCH, DIVIDER_RESET, DIVIDER_RELEASE, RUN, FAILED, REF_WAIT} mode_t;
@@ -209,7 +214,7 @@ module txpll_ctrl #(
     logic [10:0] settle_timer;
     logic [13:0] acquire_timer;
     logic       lost, timed_out, recalibrate, give_up, settling;
-    logic       pump_on, pfd_hold, bias_hold, probe_hold;
+    logic       pump_on, pfd_hold, bias_hold, probe_up_hold, probe_dn_hold;
     logic       ref_hold, resuming, resume_search;
     logic [3:0] lock_window_shift;
 
@@ -264,7 +269,8 @@ module txpll_ctrl #(
             codes_per_unit <= '0;
             icp            <= 5'd1;
             pump_on        <= 1'b0;
-            probe_hold     <= 1'b0;
+            probe_up_hold  <= 1'b0;
+            probe_dn_hold  <= 1'b0;
             div_rst        <= 1'b1;
             pfd_hold       <= 1'b1;
             bias_hold      <= 1'b1;
@@ -288,7 +294,8 @@ module txpll_ctrl #(
                 resume_search <= 1'b0;
                 entry_track   <= 1'b0;
                 pump_on       <= 1'b0;
-                probe_hold    <= 1'b0;
+                probe_up_hold <= 1'b0;
+                probe_dn_hold <= 1'b0;
                 pfd_hold      <= 1'b1;
                 bias_hold     <= 1'b1;
                 if (hold_band) begin
@@ -312,7 +319,8 @@ module txpll_ctrl #(
                 resume_search <= mode == SEARCH;
                 if (mode == RUN) resuming <= 1'b1;
                 pump_on       <= 1'b0;
-                probe_hold    <= 1'b0;
+                probe_up_hold <= 1'b0;
+                probe_dn_hold <= 1'b0;
                 pfd_hold      <= 1'b1;
                 div_rst       <= 1'b0;
             end else begin
@@ -321,11 +329,12 @@ module txpll_ctrl #(
 
                 case (mode)
                     SEARCH: begin
-                        dco_range   <= search_range;
-                        div_rst     <= search_waking;
-                        pump_on     <= search_probe;
-                        probe_hold  <= search_probe;
-                        pfd_hold    <= !search_probe;
+                        dco_range     <= search_range;
+                        div_rst       <= search_waking;
+                        pump_on       <= search_probe;
+                        probe_up_hold <= search_probe_up;
+                        probe_dn_hold <= search_probe_dn;
+                        pfd_hold      <= !search_probe;
                         if (search_probe) icp <= PROBE_CODE;
                         if (search_done) begin
                             mode           <= DIVIDER_RESET;
@@ -407,28 +416,29 @@ module txpll_ctrl #(
             else if (bias_timer != '0) bias_timer <= bias_timer - 1'b1;
         end
 
-    // Pump, detector and bias filter outputs on the falling edge
+    // Pump, detector, probe and bias filter outputs on the falling edge
     // A detector released while ref is high misses that reference edge and reads the next feedback edge a
-    // whole period early. These three outputs therefore follow the state machine half a period later,
-    // while ref is low, so the first comparison after a release is a short one.
-    logic pump_enable, pfd_reset, probe_enable;
+    // whole period early. These outputs therefore follow the state machine half a period later, while ref
+    // is low, so the first comparison after a release is a short one.
+    logic pump_enable, pfd_reset, probe_up_enable, probe_dn_enable;
 
     always_ff @(negedge ref_clk or negedge reset_n)
-        if (!reset_n) {pump_enable, pfd_reset, bias_fast, probe_enable} <= 4'b0110;
-        else          {pump_enable, pfd_reset, bias_fast, probe_enable} <= {pump_on, pfd_hold,
-                                                                            bias_hold || bias_timer != '0, probe_hold};
+        if (!reset_n) {pump_enable, pfd_reset, bias_fast, probe_up_enable, probe_dn_enable} <= 5'b01100;
+        else          {pump_enable, pfd_reset, bias_fast, probe_up_enable, probe_dn_enable} <=
+                          {pump_on, pfd_hold, bias_hold || bias_timer != '0, probe_up_hold, probe_dn_hold};
 
     // Hold while the reference is missing
-    // These three outputs are gated by the monitor's flag, which comes from the feedback domain. While the
-    // reference is stopped the falling-edge flops cannot move, and the monitor releases its flag only after
-    // they have turned the pump off, so the gates see one input change at a time.
-    assign pump_en    = pump_enable && !missing;
-    assign pfd_rst    = pfd_reset || missing;
-    assign pump_probe = probe_enable && !missing;
+    // The pump, detector and probe outputs are gated by the monitor's flag, which comes from the feedback
+    // domain. While the reference is stopped the falling-edge flops cannot move, and the monitor releases its
+    // flag only after they have turned the pump off, so the gates see one input change at a time.
+    assign pump_en  = pump_enable && !missing;
+    assign pfd_rst  = pfd_reset || missing;
+    assign probe_up = probe_up_enable && !missing;
+    assign probe_dn = probe_dn_enable && !missing;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) ref_ack <= 1'b0;
-        else          ref_ack <= mode == REF_WAIT && !pump_enable && !probe_enable && pfd_reset;
+        else          ref_ack <= mode == REF_WAIT && !pump_enable && !probe_up_enable && !probe_dn_enable && pfd_reset;
 
     // Thermometer coarse bank, code k with units 0 to k-1 on
     always_ff @(posedge ref_clk or negedge reset_n)
