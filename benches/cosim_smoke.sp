@@ -41,19 +41,21 @@ Actrl [d_ref d_fb d_early d_rst_n d_start] [d_range1 d_range0 d_coarse30 d_coars
 + d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10
 + d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1
 + d_coarse0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dither d_icp4 d_icp3 d_icp2
-+ d_icp1 d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast d_n4 d_n3 d_n2 d_n1 d_n0 d_pump_probe] ctrl
++ d_icp1 d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast d_n4 d_n3 d_n2 d_n1 d_n0
++ d_probe_up d_probe_dn] ctrl
 Aout [d_range1 d_range0 d_coarse30 d_coarse29 d_coarse28
 + d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19
 + d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10
 + d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1
 + d_coarse0 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_dither d_icp4 d_icp3 d_icp2
-+ d_icp1 d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast d_n4 d_n3 d_n2 d_n1 d_n0 d_pump_probe]
++ d_icp1 d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast d_n4 d_n3 d_n2 d_n1 d_n0
++ d_probe_up d_probe_dn]
 + [range1 range0 coarse30 coarse29 coarse28
 + coarse27 coarse26 coarse25 coarse24 coarse23 coarse22 coarse21 coarse20 coarse19
 + coarse18 coarse17 coarse16 coarse15 coarse14 coarse13 coarse12 coarse11 coarse10
 + coarse9 coarse8 coarse7 coarse6 coarse5 coarse4 coarse3 coarse2 coarse1
 + coarse0 fine6 fine5 fine4 fine3 fine2 fine1 fine0 dither icp4 icp3 icp2
-+ icp1 icp0 pump_en div_rst pfd_rst bias_fast n4 n3 n2 n1 n0 pump_probe] to_analog
++ icp1 icp0 pump_en div_rst pfd_rst bias_fast n4 n3 n2 n1 n0 probe_up probe_dn] to_analog
 
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=15p t_fall=15p

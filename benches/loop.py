@@ -276,9 +276,15 @@ SAVED = (["v(ref)", "v(fb)", "v(vctrl)", "v(early)", "v(pump_en)", "v(div_rst)",
          [f"v(coarse{k})" for k in range(31)])
 
 
+PROBE_OUTPUTS = ["probe_up", "probe_dn"]
+
+
 def logic_outputs(ports):
-    """The logic's outputs in the order of its output vector, the pump probe last where the PLL has one."""
-    return LOGIC_OUTPUTS + (["pump_probe"] if "pump_probe" in ports else [])
+    """The logic's outputs in the order of its output vector, the two probes last where the PLL has them."""
+    present = [name for name in PROBE_OUTPUTS if name in ports]
+    if present and present != PROBE_OUTPUTS:
+        raise LoopError(f"txpll has {present[0]} without the other probe port")
+    return LOGIC_OUTPUTS + present
 
 
 def deck(paths, level, ports, load_ff, edges, stop, vctrl, ratio, state="", extra_saves=()):

@@ -22,20 +22,20 @@ module txpll_ctrl_cosim #(
 ) (
     input  logic [4:0]  in,
     output logic [31:0] out_high,
-    output logic [23:0] out_low
+    output logic [24:0] out_low
 );
 
     logic        ref_clk, fb, early, rst_n, start;
     logic [1:0]  dco_range;
     logic [30:0] coarse;
     logic [6:0]  fine;
-    logic        dither, pump_en, pump_probe, div_rst, pfd_rst, bias_fast;
+    logic        dither, pump_en, probe_up, probe_dn, div_rst, pfd_rst, bias_fast;
     logic [4:0]  icp, n;
 
     assign {ref_clk, fb, early, rst_n, start} = in;
     // ivlng passes each port as one 32-bit VPI word, so the outputs leave in two ports in this order.
     assign {out_high, out_low} = {dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n,
-                                  pump_probe};
+                                  probe_up, probe_dn};
 
     // Register writes, one a cycle from the third rising edge after rst_n rises
     // The core leaves reset on the second edge, and the search holds the reset codes for its start-up wait,
@@ -106,7 +106,8 @@ module txpll_ctrl_cosim #(
         .dither        (dither),
         .icp           (icp),
         .pump_en       (pump_en),
-        .pump_probe    (pump_probe),
+        .probe_up      (probe_up),
+        .probe_dn      (probe_dn),
         .div_rst       (div_rst),
         .pfd_rst       (pfd_rst),
         .bias_fast     (bias_fast),

@@ -188,10 +188,18 @@ def test_operating_point_deck_holds_the_codes_and_leaves_out_the_loop_blocks():
         assert gone not in names
 
 
-def test_logic_outputs_take_the_pump_probe_last_where_the_pll_has_it():
+def test_logic_outputs_take_the_probes_last_where_the_pll_has_them():
     assert loop.logic_outputs(["ref", "vdd"]) == loop.LOGIC_OUTPUTS
-    assert loop.logic_outputs(["ref", "pump_probe", "vdd"]) == loop.LOGIC_OUTPUTS + ["pump_probe"]
-    assert loop.loop_node("pump_probe", ["pump_probe"]) is None
+    outputs = loop.logic_outputs(["ref", "probe_dn", "probe_up", "vdd"])
+    assert outputs == loop.LOGIC_OUTPUTS + ["probe_up", "probe_dn"]
+    assert len(outputs) == 57
+    assert loop.loop_node("probe_dn", ["probe_up", "probe_dn"]) is None
+
+
+@pytest.mark.parametrize("port", ["probe_up", "probe_dn"])
+def test_logic_outputs_refuse_a_pll_with_one_probe(port):
+    with pytest.raises(loop.LoopError):
+        loop.logic_outputs(["ref", port, "vdd"])
 
 
 # settling level
