@@ -21,8 +21,8 @@ BIAS_WAIT = 4096
 
 # Packed view of the harness, lowest bit first
 FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
-          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("pump_probe", 1), ("read_data", 16), ("pump_on", 1),
-          ("pfd_hold", 1), ("probe_on", 1)]
+          ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("probe_up", 1), ("probe_dn", 1), ("read_data", 16),
+          ("pump_on", 1), ("pfd_hold", 1), ("probe_up_on", 1), ("probe_dn_on", 1)]
 STATUS_FIELDS = [("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1), ("err", 1), ("fine_rail", 1),
                  ("searching", 1), ("ref_lost", 1), ("retries", 2), ("ref_missing", 1)]
 
@@ -161,15 +161,23 @@ class Logic:
             return
         if len(self.history) >= 3:
             before, last = self.history[-3], self.history[-2]
-            if state["pump_en"] and not self.history[-1]["pump_en"] and not state["pump_probe"] and not (
+            if state["pump_en"] and not self.history[-1]["pump_en"] and not probing(state) and not (
                     before["div_rst"] and not last["div_rst"]):
                 self.fail(f"pump enabled at cycle {self.cycle} without the divider released on the edge before")
         if state["pump_en"] == state["pfd_rst"]:
             self.fail(f"pfd_rst not the inverse of pump_en at cycle {self.cycle}")
-        if state["pump_probe"] and (not state["pump_en"] or state["icp"] != loop_model.PROBE_CODE or
-                                    state["div_rst"]):
+        if probing(state) and (not state["pump_en"] or state["icp"] != loop_model.PROBE_CODE or state["div_rst"]):
             self.fail(f"probe at cycle {self.cycle} with pump_en {state['pump_en']}, code {state['icp']}, "
                       f"div_rst {state['div_rst']}")
+        if state["probe_up"] and state["probe_dn"]:
+            self.fail(f"probe_up and probe_dn both high at cycle {self.cycle}")
+
+        # The UP count follows the DN count on the next edge, with nothing in between.
+        if self.history and state["probe_up"] and not self.history[-1]["probe_up"] and not \
+                self.history[-1]["probe_dn"]:
+            self.fail(f"probe_up raised at cycle {self.cycle} without a DN count before it")
+        if self.history and state["probe_dn"] and self.history[-1]["probe_up"]:
+            self.fail(f"probe_dn raised straight after the UP count at cycle {self.cycle}")
         # A reference loss holds the pump with the bias filters left as they were, since they are settled.
         if not state["reference"]:
             self.last_stop = self.cycle
@@ -245,9 +253,20 @@ def codes_per_unit(dco, range_code, coarse):
     return difference / dco.fine_slope(range_code, coarse, 64)
 
 
+def probe_count(dco, range_code, coarse, fine, probe, window, target):
+    """UP count less DN count that the varactor's curve gives over the probe's two levels (low, high)."""
+    low, high = probe
+    change = dco.control(range_code, coarse, fine, high) - dco.control(range_code, coarse, fine, low)
+    return change * 32 * window / target
+
+
+def probing(state):
+    return bool(state["probe_up"] or state["probe_dn"])
+
+
 def loop_running(state):
     """Pump enabled for the loop, not for the search's probe."""
-    return state["pump_en"] and not state["pump_probe"]
+    return state["pump_en"] and not probing(state)
 
 
 async def search_and_lock(logic, name, search_limit=40000, lock_limit=3000):
@@ -327,7 +346,7 @@ def start_window(dco, range_code, coarse, target, window):
     return 127 * (1 - overlap(dco, range_code, coarse)) / 2 + bow + counting + 0.5
 
 
-async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
+async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe):
     """Chosen codes against the plant's table, allowing the one count by which any window can differ."""
     window = 1 << min(max(count_shift, 4), 8)
     target = n * f_ref
@@ -338,8 +357,8 @@ async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
     if band != pins or (band["range"], band["coarse"], band["icp"]) != (result["range"], result["coarse"],
                                                                         result["icp"]):
         logic.fail(f"{name}: BAND_RD {band}, pins {pins}, at the enable {result}")
-    probe = await logic.read(PROBE_RD)
-    result["probe_count"] = probe
+    counted = await logic.read(PROBE_RD)
+    result["probe_count"] = counted
 
     # lowest range whose top code reaches the target
     for range_code in range(result["range"]):
@@ -349,7 +368,7 @@ async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
         logic.fail(f"{name}: range {result['range']} does not reach the target")
 
     # band, start code, codes per unit and pump code of the chosen coarse code
-    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift, probe_v=probe_v)
+    expected = loop_model.search(dco, n, f_ref, count_shift=count_shift, probe=probe)
     same_band = expected is not None and (expected["range"], expected["coarse"]) == (result["range"],
                                                                                     result["coarse"])
     if expected is not None and expected["range"] == result["range"] and abs(
@@ -366,16 +385,13 @@ async def check_found(logic, name, result, dco, n, f_ref, count_shift, probe_v):
         logic.fail(f"{name}: start fine code {result['fine_start']}, more than {allowed:.1f} from 64")
 
     # The probe count can differ from the model's by a count at either end of both windows.
-    fine = result["fine_start"]
-    volts = probe_v * window * 32 / target
-    kvp = dco.kvp(result["range"], result["coarse"], fine)
-    wanted_probe = kvp * volts
-    if abs(probe - wanted_probe) > 2.5:
-        logic.fail(f"{name}: probe count {probe}, Kvp*Icp*R of the band gives {wanted_probe:.1f}")
+    wanted_probe = probe_count(dco, result["range"], result["coarse"], result["fine_start"], probe, window, target)
+    if abs(counted - wanted_probe) > 2.5:
+        logic.fail(f"{name}: probe count {counted}, the varactor's curve over the probe gives {wanted_probe:.1f}")
     scaled = loop_model.PUMP_CONSTANT << min(max(count_shift, 4), 8) >> 8
-    pump = 31 if probe == 0 else min(max((scaled + probe // 2) // probe, 1), 31)
+    pump = 31 if counted == 0 else min(max((scaled + counted // 2) // counted, 1), 31)
     if result["icp"] != pump:
-        logic.fail(f"{name}: pump code {result['icp']}, the probe count {probe} gives {pump}")
+        logic.fail(f"{name}: pump code {result['icp']}, the probe count {counted} gives {pump}")
     if same_band and abs(result["icp"] - expected["icp"]) > 1:
         logic.fail(f"{name}: pump code {result['icp']}, model search {expected['icp']}")
     per_unit = codes_per_unit(dco, result["range"], result["coarse"])
@@ -426,7 +442,7 @@ async def case_lock(logic, case):
             lines.append(f"{name}: miss")
             continue
         await check_found(logic, name, result, logic.plant.dco, n, data["f_ref_hz"], case.get("count_shift", 8),
-                          loop_model.probe_volts(data))
+                          loop_model.probe_levels(data))
         visited, visited_range = logic.highest
         if visited_range != result["range"]:
             logic.fail(f"{name}: the search visited range {visited_range} above the chosen {result['range']}")
@@ -485,7 +501,7 @@ async def case_neighbour(logic, case):
     data = table(case["corner"])
     n, f_ref = case["n"], data["f_ref_hz"]
     dco = loop_model.Plant(data, n).dco
-    found = loop_model.search(dco, n, f_ref, probe_v=loop_model.probe_volts(data))
+    found = loop_model.search(dco, n, f_ref, probe=loop_model.probe_levels(data))
     range_code, coarse = found["range"], found["coarse"]
 
     # target a third of the way to the next code at fine 64, so the search keeps the chosen code, then narrow
@@ -599,7 +615,7 @@ async def case_tracking_entry(logic, case):
     data = table(case["corner"])
     n = case["n"]
     codes = data["codes_4g8"] if n == 16 else loop_model.search(
-        loop_model.Plant(data, n).dco, n, data["f_ref_hz"], probe_v=loop_model.probe_volts(data))
+        loop_model.Plant(data, n).dco, n, data["f_ref_hz"], probe=loop_model.probe_levels(data))
     fine = codes.get("fine", codes.get("fine_start"))
     logic.plant = loop_model.Plant(data, n)
     await logic.reset()
@@ -924,8 +940,8 @@ async def case_reference_stop(logic, case):
     held_at, lowest = None, locked_hz
     for number in range(case["cycles"]):
         state = await logic.step()
-        lowest = min(lowest, logic.plant.frequency(state) + logic.plant.dco.kvp(
-            state["range"], state["coarse"], state["fine"]) * logic.plant.x)
+        lowest = min(lowest, logic.plant.frequency(state) + logic.plant.dco.control(
+            state["range"], state["coarse"], state["fine"], logic.plant.x))
         if held_at is None and not state["pump_en"] and state["pfd_rst"]:
             held_at = number
         if held_at is not None and (state["pump_en"] or not state["pfd_rst"]):
@@ -990,7 +1006,7 @@ async def case_reference_stop_search(logic, case):
     if result is None:
         return ["no lock after the return"]
     await check_found(logic, "after the return", result, logic.plant.dco, n, data["f_ref_hz"],
-                      case.get("count_shift", 8), loop_model.probe_volts(data))
+                      case.get("count_shift", 8), loop_model.probe_levels(data))
     await hold_lock(logic, "after the return")
     return [f"stopped {case['cycles']} cycles, {case['into_search']} cycles into the search: search again after "
             f"{restarted} cycles, lock at coarse {result['coarse']} fine {result['fine_start']} icp {result['icp']}"]

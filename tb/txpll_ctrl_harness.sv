@@ -36,12 +36,13 @@ module txpll_ctrl_harness;
     logic [1:0]  dco_range;
     logic [30:0] coarse;
     logic [6:0]  fine;
-    logic        dither, pump_en, pump_probe, div_rst, pfd_rst, bias_fast;
+    logic        dither, pump_en, probe_up, probe_dn, div_rst, pfd_rst, bias_fast;
     logic [4:0]  icp, n;
 
     txpll_ctrl dut (
         .ref_clk, .fb, .early, .rst_n, .start, .reg_write, .reg_address, .reg_write_data, .reg_read_data,
-        .dco_range, .coarse, .fine, .dither, .icp, .pump_en, .pump_probe, .div_rst, .pfd_rst, .bias_fast, .n
+        .dco_range, .coarse, .fine, .dither, .icp, .pump_en, .probe_up, .probe_dn, .div_rst, .pfd_rst, .bias_fast,
+        .n
     );
 
     // Exchange with the bench
@@ -62,11 +63,11 @@ module txpll_ctrl_harness;
     end
 
     // Pins and read data, packed for one read a cycle
-    // pump_on, pfd_hold and probe_hold are what the falling-edge flops take next, so the plant can act on
-    // them at the falling edge, as the pump and detector do. Status comes from the read port alone.
-    logic [75:0] observed;
+    // pump_on, pfd_hold and the two probe holds are what the falling-edge flops take next, so the plant can
+    // act on them at the falling edge, as the pump and detector do. Status comes from the read port alone.
+    logic [76:0] observed;
 
-    assign observed = {dut.probe_hold, dut.pfd_hold, dut.pump_on, reg_read_data, pump_probe, n, bias_fast, pfd_rst,
-                       div_rst, pump_en, icp, dither, fine, coarse, dco_range};
+    assign observed = {dut.probe_dn_hold, dut.probe_up_hold, dut.pfd_hold, dut.pump_on, reg_read_data, probe_dn,
+                       probe_up, n, bias_fast, pfd_rst, div_rst, pump_en, icp, dither, fine, coarse, dco_range};
 
 endmodule

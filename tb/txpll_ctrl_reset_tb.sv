@@ -12,16 +12,17 @@ module txpll_ctrl_reset_tb;
     logic [1:0]  dco_range;
     logic [30:0] coarse;
     logic [6:0]  fine;
-    logic        dither, pump_en, pump_probe, div_rst, pfd_rst, bias_fast;
+    logic        dither, pump_en, probe_up, probe_dn, div_rst, pfd_rst, bias_fast;
     logic [4:0]  icp, n;
 
     txpll_ctrl dut (
         .ref_clk, .fb, .early, .rst_n, .start, .reg_write, .reg_address, .reg_write_data, .reg_read_data,
-        .dco_range, .coarse, .fine, .dither, .icp, .pump_en, .pump_probe, .div_rst, .pfd_rst, .bias_fast, .n
+        .dco_range, .coarse, .fine, .dither, .icp, .pump_en, .probe_up, .probe_dn, .div_rst, .pfd_rst, .bias_fast,
+        .n
     );
 
     // Outputs unknown at a check, counted once each
-    localparam int OUTPUTS = 12;
+    localparam int OUTPUTS = 13;
 
     logic [OUTPUTS-1:0] seen = '0;
     int                 checks = 0;
@@ -31,10 +32,10 @@ module txpll_ctrl_reset_tb;
         logic [OUTPUTS-1:0] unknown;
         unknown = {^reg_read_data === 1'bx, ^dco_range === 1'bx, ^coarse === 1'bx, ^fine === 1'bx,
                    ^dither === 1'bx, ^icp === 1'bx, ^pump_en === 1'bx, ^div_rst === 1'bx,
-                   ^pfd_rst === 1'bx, ^bias_fast === 1'bx, ^n === 1'bx, ^pump_probe === 1'bx};
+                   ^pfd_rst === 1'bx, ^bias_fast === 1'bx, ^n === 1'bx, ^probe_up === 1'bx, ^probe_dn === 1'bx};
         checks++;
         if (unknown != '0 && (unknown & ~seen) != '0)
-            $display("%s: unknown outputs %b (reg_read_data, dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n, pump_probe) at %0t",
+            $display("%s: unknown outputs %b (reg_read_data, dco_range, coarse, fine, dither, icp, pump_en, div_rst, pfd_rst, bias_fast, n, probe_up, probe_dn) at %0t",
                      phase, unknown, $time);
         seen |= unknown;
     endtask

@@ -64,11 +64,22 @@ def pack(**fields):
 
 def test_decode_known_word():
     state = logic_cases.decode(pack(range=2, coarse=(1 << 12) - 1, fine=69, dither=1, icp=7, div_rst=1, n=13,
-                                    pump_probe=1, read_data=0xBEEF))
+                                    probe_dn=1, read_data=0xBEEF))
     assert (state["range"], state["coarse"], state["fine"], state["dither"]) == (2, 12, 69, 1)
     assert (state["icp"], state["pump_en"], state["div_rst"], state["n"]) == (7, 0, 1, 13)
-    assert (state["pump_probe"], state["read_data"]) == (1, 0xBEEF)
+    assert (state["probe_up"], state["probe_dn"], state["read_data"]) == (0, 1, 0xBEEF)
     assert state["thermometer"]
+
+
+def test_decode_keeps_the_probe_directions_apart():
+    up = logic_cases.decode(pack(probe_up=1, n=31))
+    assert (up["probe_up"], up["probe_dn"], up["n"], up["read_data"]) == (1, 0, 31, 0)
+    down = logic_cases.decode(pack(probe_dn=1, read_data=1))
+    assert (down["probe_up"], down["probe_dn"], down["read_data"]) == (0, 1, 1)
+
+
+def test_fields_fill_the_harness_word():
+    assert sum(width for _, width in logic_cases.FIELDS) == 77
 
 
 def test_status_bits_in_their_places():
@@ -140,9 +151,10 @@ def test_reset_test_catches_an_unreset_output(tmp_path):
 # Release seen by the plant
 
 def test_decode_gives_the_falling_edge_inputs():
-    state = logic_cases.decode(pack(pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0, probe_on=1))
+    state = logic_cases.decode(pack(pump_en=0, pfd_rst=1, pump_on=1, pfd_hold=0, probe_dn_on=1))
     assert (state["pump_en"], state["pfd_rst"], state["pump_on"], state["pfd_hold"]) == (0, 1, 1, 0)
-    assert state["probe_on"] == 1
+    assert (state["probe_up_on"], state["probe_dn_on"]) == (0, 1)
+    assert logic_cases.decode(pack(probe_up_on=1))["probe_dn_on"] == 0
 
 
 def test_plant_releases_the_pump_at_the_falling_edge():
@@ -236,36 +248,76 @@ def test_start_window_adds_the_bow_of_the_band_either_way(monkeypatch):
 # Plant hooks: pump probe and stopped reference
 
 def probe_codes(data, **changes):
-    codes = dict(data["codes_4g8"], dither=0, icp=1, div_rst=0, pump_en=1, pfd_rst=0, pump_probe=1)
+    codes = dict(data["codes_4g8"], dither=0, icp=loop_model.PROBE_CODE, div_rst=0, pump_en=1, pfd_rst=0,
+                 probe_up=0, probe_dn=0)
     codes.update(changes)
     return codes
 
 
-def test_probe_holds_vctrl_at_the_code_current_into_r():
+def test_probe_levels_lie_either_side_of_rest():
+    for corner in ("tt", "ss", "ff"):
+        low, high = loop_model.probe_levels(logic_cases.table(corner))
+        assert low < 0 < high
+
+
+@pytest.mark.parametrize("direction, level", [("probe_dn", 0), ("probe_up", 1)])
+def test_probe_holds_vctrl_at_its_level(direction, level):
     data = logic_cases.table("ss")
     plant = loop_model.Plant(data, 16)
     for _ in range(20):
-        plant.cycle(probe_codes(data))
-    # 16.9 uA into 9 kOhm, above the top code's clip, which the probe is not held to
-    assert plant.x == pytest.approx(loop_model.probe_volts(data), rel=1e-3)
-    assert plant.x > data["vctrl_high_v"] - data["vrest_v"]
-    assert loop_model.probe_volts(data) == pytest.approx(data["icp_up_a"][1] * data["r_ohm"])
+        plant.cycle(probe_codes(data, **{direction: 1}))
+    assert plant.x == pytest.approx(loop_model.probe_levels(data)[level], rel=1e-3)
     assert not plant.comparisons
+
+
+def test_probe_swaps_from_dn_to_up_within_the_settling_cycles():
+    data = logic_cases.table("tt")
+    low, high = loop_model.probe_levels(data)
+    plant = loop_model.Plant(data, 16)
+    for _ in range(20):
+        plant.cycle(probe_codes(data, probe_dn=1))
+    assert plant.x == pytest.approx(low, rel=1e-3)
+    plant.cycle(probe_codes(data, probe_dn=1, probe_up_on=1, probe_dn_on=0))
+    for _ in range(31):
+        plant.cycle(probe_codes(data, probe_up=1))
+    assert plant.x == pytest.approx(high, rel=1e-3)
 
 
 def test_without_the_probe_the_same_codes_compare_edges():
     data = logic_cases.table("tt")
     plant = loop_model.Plant(data, 16)
     for _ in range(20):
-        plant.cycle(probe_codes(data, pump_probe=0))
+        plant.cycle(probe_codes(data, icp=1))
     assert plant.comparisons
-    assert abs(plant.x) < loop_model.probe_volts(data) / 2
+    assert abs(plant.x) < loop_model.probe_levels(data)[1] / 2
+
+
+class Varactor:
+    """A bent tuning curve, 100 MHz/V and 2 GHz/V^2, that asks for the lock cases' band."""
+
+    def control(self, range_code, coarse, fine, volts):
+        assert (range_code, coarse, fine) == (2, 27, 74)
+        return 1e8 * volts + 2e9 * volts ** 2
+
+
+def test_probe_count_is_the_up_count_less_the_dn_count():
+    # 15 MHz + 15 MHz over 2048 cycles at 4.8 GHz
+    count = logic_cases.probe_count(Varactor(), 2, 27, 74, (-0.05, 0.1), 64, 4.8e9)
+    assert count == pytest.approx(3e7 * 2048 / 4.8e9)
+    assert logic_cases.probe_count(Varactor(), 2, 27, 74, (0.1, -0.05), 64, 4.8e9) == pytest.approx(-count)
+    assert logic_cases.probe_count(Varactor(), 2, 27, 74, (-0.05, 0.1), 256, 4.8e9) == pytest.approx(4 * count)
+
+
+@pytest.mark.parametrize("probe", [(0.1,), (-0.05, 0.0, 0.1), None])
+def test_probe_count_needs_both_levels(probe):
+    with pytest.raises((TypeError, ValueError)):
+        logic_cases.probe_count(Varactor(), 2, 27, 74, probe, 64, 4.8e9)
 
 
 def test_stopped_reference_leaves_dn_to_pull_vctrl_to_its_clip():
     data = logic_cases.table("tt")
     plant = loop_model.Plant(data, 16)
-    codes = probe_codes(data, pump_probe=0, icp=7)
+    codes = probe_codes(data, icp=7)
     for _ in range(50):
         plant.cycle(codes)
     plant.reference_running = False
@@ -291,6 +343,6 @@ def pair_table(nearer_upper):
 
 @pytest.mark.parametrize("nearer_upper, expected", [(False, 10), (True, 11)])
 def test_search_keeps_the_nearer_code_at_fine_64(nearer_upper, expected):
-    found = loop_model.search(pair_table(nearer_upper), 16, 300e6, count_shift=8, probe_v=0.15)
+    found = loop_model.search(pair_table(nearer_upper), 16, 300e6, count_shift=8, probe=(-0.077, 0.077))
     assert found["coarse"] == expected
     assert abs(found["fine_start"] - 64) < 40
