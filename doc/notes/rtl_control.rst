@@ -9,8 +9,9 @@ block (``txpll_regs``), the band search (``txpll_band_search``), the integral pa
 (``txpll_integral``, see its own note), lock detection (``txpll_lock_detect``), the feedback edge
 counter (``txpll_edge_counter``) and the reference monitor (``txpll_ref_monitor``). Every output to
 the DCO and divider comes straight from a flop, so the plates see no glitches, and the fine code and
-dither leave the integral path's own register bank. ``pump_en``, ``pfd_rst`` and ``pump_probe`` are
-the exception: each is a falling-edge flop gated by the monitor's flag (see Reference loss below).
+dither leave the integral path's own register bank. ``pump_en``, ``pfd_rst``, ``probe_up`` and
+``probe_dn`` are the exception: each is a falling-edge flop gated by the monitor's flag (see Reference
+loss below).
 
 Reset is asserted asynchronously by ``rst_n`` and released by a two-flop synchroniser, so the logic
 leaves reset on the second rising edge after ``rst_n`` rises. In reset the pump is off, the divider
@@ -135,12 +136,12 @@ feedback edge sets DN with no reference edge to clear it, and the pump pulls vct
 the monitor, the DCO fell 4.7 % and the first error on return was 1851 ps.
 
 ``txpll_ref_monitor`` therefore runs on ``fb``. The reference domain counts its own edges in a 3-bit
-Gray code, which the feedback domain samples through two flops. After four feedback edges that see
-the count stand still, the monitor raises ``missing``. That flag gates the pump and the detector
-directly (``pump_en`` low, ``pfd_rst`` high, ``pump_probe`` low), since the reference-domain flops
-that normally drive them cannot move while the reference is stopped. A single toggle flop would look
-frozen to a feedback clock at half the reference rate, which happened in the bench when two feedback
-edges fell in every other cycle, so the count has three bits.
+Gray code, which the feedback domain samples through two flops. After four feedback edges that see the
+count stand still, the monitor raises ``missing``. That flag gates the pump and the detector directly
+(``pump_en`` low, ``pfd_rst`` high, ``probe_up`` and ``probe_dn`` low), since the reference-domain
+flops that normally drive them cannot move while the reference is stopped. A single toggle flop would
+look frozen to a feedback clock at half the reference rate, which happened in the bench when two
+feedback edges fell in every other cycle, so the count has three bits.
 
 When the reference returns, the reference domain sees ``missing`` through two flops, sets the sticky
 ``ref_lost`` in STATUS, drops lock and enters a wait with the pump and detector held by its own
@@ -221,7 +222,8 @@ Port               Direction Width   Function
 ``dither``         output    1       delta-sigma bit, one fine step
 ``icp``            output    5       pump code
 ``pump_en``        output    1       pump enable
-``pump_probe``     output    1       holds the detector's feedback input low for the search's probe
+``probe_up``       output    1       search's probe with the pump's UP held, for the UP count
+``probe_dn``       output    1       search's probe with the pump's DN held, for the DN count
 ``div_rst``        output    1       divider reset, active high
 ``pfd_rst``        output    1       detector reset, active high
 ``bias_fast``      output    1       bias filter bypass
@@ -233,14 +235,15 @@ Co-simulation wrapper
 
 ``rtl/txpll_ctrl_cosim.sv`` gives ngspice's ``d_cosim`` one input vector and the outputs in two
 ports, because ivlng passes each port as one 32-bit word. Together the two ports carry the outputs in
-one order, so a deck lists 56 output nodes:
+one order, so a deck lists 57 output nodes:
 
 ========== ===== ================================================================================
 Port       Width Bits, first to last
 ========== ===== ================================================================================
 ``in``     5     ``ref``, ``fb``, ``early``, ``rst_n``, ``start``
-``out_*``  56    ``range[1:0]``, ``coarse[30:0]``, ``fine[6:0]``, ``dither``, ``icp[4:0]``,
-                 ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``, ``pump_probe``
+``out_*``  57    ``range[1:0]``, ``coarse[30:0]``, ``fine[6:0]``, ``dither``, ``icp[4:0]``,
+                 ``pump_en``, ``div_rst``, ``pfd_rst``, ``bias_fast``, ``n[4:0]``, ``probe_up``,
+                 ``probe_dn``
 ========== ===== ================================================================================
 
 The wrapper writes FINE_FRAC on the third rising edge after ``rst_n`` rises, and then DIV, ICP,
@@ -265,7 +268,7 @@ and a deck holds::
 
     Actrl [d_ref d_fb d_early d_rst_n d_start] [d_range1 d_range0 d_coarse30 ... d_coarse0
     + d_fine6 ... d_fine0 d_dither d_icp4 ... d_icp0 d_pump_en d_div_rst d_pfd_rst d_bias_fast
-    + d_n4 ... d_n0 d_pump_probe] ctrl
+    + d_n4 ... d_n0 d_probe_up d_probe_dn] ctrl
     .model ctrl d_cosim simulation="ivlng" sim_args=["txpll_ctrl.vvp"] delay=10p
 
 ivlng opens the .vvp relative to the working directory, so ngspice must be started in ``RUNDIR``,
@@ -290,22 +293,23 @@ an error or an unknown output, or when the reset test cannot run.
 
 The reset test (``tb/txpll_ctrl_reset_tb.sv``) starts with every input unknown or floating, asserts
 ``rst_n`` with no clock, runs the clock in reset and then releases reset with the register port idle
-while ``early`` and ``fb`` are still unknown. It checks all twelve outputs at 209 points and prints
+while ``early`` and ``fb`` are still unknown. It checks all thirteen outputs at 209 points and prints
 how many were ever unknown. ``tests/test_logic.py`` applies a patch that leaves the pump code out of
 the reset and checks that the test then counts it.
 
 The cases (``tests/cases/logic/*.toml``) run ``txpll_ctrl`` in Icarus through
-``tb/txpll_ctrl_harness.sv`` with the loop model's ``Plant`` as the DCO, divider, detector, flop,
-pump and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle
-the bench reads the pins 100 ps before the falling edge, steps the plant, and drives the sign and
-that cycle's feedback edges. It also reads ``pump_on``, ``pfd_hold`` and ``probe_hold``, the values
-that the falling-edge flops take next, and the plant switches the pump, detector and probe at the
-middle of the cycle, as the hardware does. Reading the pins alone would show the plant the release a
-whole cycle late. Everything else comes through the pins. The bench drives ``rst_n``, ``start``,
-``early``, ``fb`` and the register port, and it reads every status bit, the codes per unit and the
-probe count through the read port. The port's address rests on STATUS, so the status is at most a
-cycle old, and register reads and writes take their turn. The harness's reference is a gated copy of
-a free-running bench clock, so a case can stop the reference while the feedback and the plant run on.
+``tb/txpll_ctrl_harness.sv`` with the loop model's ``Plant`` as the DCO, divider, detector, flop, pump
+and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle the
+bench reads the pins 100 ps before the falling edge, steps the plant, and drives the sign and that
+cycle's feedback edges. It also reads ``pump_on``, ``pfd_hold``, ``probe_up_hold`` and
+``probe_dn_hold``, the values that the falling-edge flops take next, and the plant switches the pump,
+detector and probe at the middle of the cycle, as the hardware does. Reading the pins alone would show
+the plant the release a whole cycle late. Everything else comes through the pins. The bench drives
+``rst_n``, ``start``, ``early``, ``fb`` and the register port, and it reads every status bit, the
+codes per unit and the probe count through the read port. The port's address rests on STATUS, so the
+status is at most a cycle old, and register reads and writes take their turn. The harness's reference
+is a gated copy of a free-running bench clock, so a case can stop the reference while the feedback and
+the plant run on.
 
 In every cycle the bench also checks that the coarse bank is a thermometer code, that the pump is
 enabled exactly one edge after the divider is released (the probe aside), that ``pfd_rst`` is the
