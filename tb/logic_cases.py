@@ -173,11 +173,12 @@ class Logic:
             self.fail(f"probe_up and probe_dn both high at cycle {self.cycle}")
 
         # The UP count follows the DN count on the next edge, with nothing in between.
-        if self.history and state["probe_up"] and not self.history[-1]["probe_up"] and not \
-                self.history[-1]["probe_dn"]:
+        previous = self.history[-1] if self.history else None
+        if previous and state["probe_up"] and not previous["probe_up"] and not previous["probe_dn"]:
             self.fail(f"probe_up raised at cycle {self.cycle} without a DN count before it")
-        if self.history and state["probe_dn"] and self.history[-1]["probe_up"]:
+        if previous and state["probe_dn"] and not previous["probe_dn"] and previous["probe_up"]:
             self.fail(f"probe_dn raised straight after the UP count at cycle {self.cycle}")
+
         # A reference loss holds the pump with the bias filters left as they were, since they are settled.
         if not state["reference"]:
             self.last_stop = self.cycle
