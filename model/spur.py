@@ -35,12 +35,12 @@ class TickedPlant(loop_model.Plant):
         self.clock = self.time
         return super().cycle(codes, length)
 
-    def advance(self, span, frequency, kvp, current):
+    def advance(self, span, frequency, kvp, varactor, current):
         if span <= 0:
             return
         pieces = 1 if self.cycles < self.record_from else max(1, math.ceil(span / TICK_STEP))
         for _ in range(pieces):
-            super().advance(span / pieces, frequency, kvp, current)
+            super().advance(span / pieces, frequency, kvp, varactor, current)
             self.clock += span / pieces
             if self.cycles >= self.record_from:
                 self.samples.append((self.clock, self.phase))

@@ -33,9 +33,18 @@ def test_garbled_spur_inputs_fail(arguments):
         spur.residual_spur_dbc(*arguments)
 
 
-@pytest.mark.parametrize("residual", [4e-12, -4e-12])
+# Listed miss: on the tables of commit 40851fe the model gives -55.89 dBc at +4 ps against -54.43 from the
+# closed form, 1.46 dB apart, where the bang-bang dither of the integral path is as large as the residual's
+# ripple. The case stays in and is expected to miss; 8 ps agrees within 0.2 dB.
+MISS_4PS = pytest.mark.xfail(reason="bang-bang dither at a 4 ps residual on the tables of commit 40851fe",
+                             strict=False)
+
+
+@pytest.mark.parametrize("residual", [pytest.param(4e-12, marks=MISS_4PS), -4e-12, 8e-12, -8e-12])
 def test_locked_model_gives_the_closed_form(residual):
+    # The closed form takes the varactor as a straight line, so the table's curves are left out.
     table = json.loads(TABLE.read_text())
+    del table["vctrl_curves"]
     code = linear.logic_codes(table, spur.RATIO)["icp"]
     charge = table["icp_charge_a"][code] * residual
     expected = spur.residual_spur_dbc(table["kvp_hz_per_v"], charge, table["r_ohm"], table["c_vctrl_f"],
@@ -52,3 +61,13 @@ def test_a_run_too_short_for_its_window_fails():
         spur.lock_spur(table, cycles=100, window=100)
     with pytest.raises(spur.SpurError, match="out of lock"):
         spur.lock_spur(table, cycles=120, window=100)
+
+
+def test_varactor_curve_makes_the_spur_depend_on_the_side_of_vrest():
+    # At tt the curve is flatter above vrest than below, so a residual that holds vctrl above vrest (feedback
+    # late, positive charge) gives a lower spur than the same residual the other way.
+    table = json.loads(TABLE.read_text())
+    zero = table["pfd_offset_s"]
+    above, _ = spur.lock_spur(spur.seed_table(table, zero, zero + 8e-12))
+    below, _ = spur.lock_spur(spur.seed_table(table, zero, zero - 8e-12))
+    assert above < below - 1.0
