@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,22 +55,47 @@ def reset_test(folder, sources=RTL):
 
 # Cases
 
-def summary(results, names):
-    """Per-case lines and the number of failed checks; a case missing or ended by an error is fatal."""
+def summary(results, names, misses=None):
+    """Per-case lines, the number of failed checks and the number of listed misses; a case missing or ended by
+    an error is fatal.
+
+    misses names the cases that are known to fail, with the reason. Their failed checks are printed as
+    misses and counted apart, and one that passes says so, so that it can leave the list.
+    """
+    misses = misses or {}
     by_name = {result["case"]: result for result in results}
-    lines, failures = [], 0
+    lines, failures, missed = [], 0, 0
     for name in names:
         if name not in by_name:
             raise BenchError(f"case {name} did not run to its end")
         result = by_name[name]
         if result["error"]:
             raise BenchError(f"case {name}: {result['error']}")
-        failures += len(result["failures"])
-        verdict = "pass" if not result["failures"] else f"{len(result['failures'])} failed"
+        count = len(result["failures"])
+        if name in misses:
+            missed += count
+            verdict = f"{count} missed, listed" if count else "pass, listed as a miss"
+        else:
+            failures += count
+            verdict = "pass" if not count else f"{count} failed"
         lines.append(f"case {name}: {verdict} ({result['cycles']} cycles, {result['cpu_s']} s)")
+        if name in misses:
+            lines.append(f"  listed miss: {misses[name]}")
         lines += [f"  {line}" for line in result["lines"]]
-        lines += [f"  FAIL {failure}" for failure in result["failures"]]
-    return lines, failures
+        lines += [f"  {'MISS' if name in misses else 'FAIL'} {failure}" for failure in result["failures"]]
+    return lines, failures, missed
+
+
+def listed_misses(names, folder=CASES):
+    """Cases whose file gives a reason under miss, by name; an empty reason is an error."""
+    found = {}
+    for name in names:
+        case = tomllib.loads((folder / f"{name}.toml").read_text())
+        if "miss" in case:
+            if not isinstance(case["miss"], str) or not case["miss"].strip():
+                raise BenchError(f"case {name} lists a miss without its reason")
+            found[name] = case["miss"].strip()
+    return found
 
 
 def interpreter():
@@ -134,7 +160,7 @@ def main():
             names = [name for name in names if name in args.only.split(",")]
         if not names:
             raise BenchError(f"no cases in {CASES}")
-        lines, failures = summary(run_cases(args.out / "cases", args.only), names)
+        lines, failures, missed = summary(run_cases(args.out / "cases", args.only), names, listed_misses(names))
     except (BenchError, subprocess.CalledProcessError, json.JSONDecodeError) as problem:
         print(f"logic: {problem}", file=sys.stderr)
         sys.exit(1)
@@ -142,6 +168,7 @@ def main():
     print("\n".join(lines))
     print(f"cpu time {cpu / 60:.2f} minutes")
     print(f"failures = {failures}")
+    print(f"listed_misses = {missed}")
     print(f"reset_unknowns = {unknowns}")
 
 

@@ -1133,7 +1133,7 @@ async def case_registers(logic, case):
     logic.write(CTRL, START)
     await logic.settle_writes()
     await logic.run(64 + 32 + case["into_window"])
-    logic.write(WINDOW, 3 << 4 | 4)
+    logic.write(WINDOW, case.get("window_write", 3 << 4 | 4))
     used = await logic.run(case["search_limit"], lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
         logic.fail(f"search not done within {case['search_limit']} cycles of the WINDOW write")

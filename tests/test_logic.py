@@ -35,11 +35,33 @@ def test_reset_count_missing_or_garbled_fails(text):
 
 def test_failures_add_up_over_cases():
     results = [result("b", ["one", "two"]), result("a"), result("c", ["three"])]
-    lines, failures = logic.summary(results, ["a", "b", "c"])
-    assert failures == 3
+    lines, failures, missed = logic.summary(results, ["a", "b", "c"])
+    assert failures == 3 and missed == 0
     assert lines[0].startswith("case a: pass")
     assert "case b: 2 failed" in lines[2]
     assert "  FAIL two" in lines
+
+
+def test_listed_miss_is_counted_apart_in_either_order():
+    results = [result("b", ["one", "two"]), result("a", ["three"])]
+    lines, failures, missed = logic.summary(results, ["a", "b"], {"b": "known weak case"})
+    assert (failures, missed) == (1, 2)
+    assert "case b: 2 missed, listed" in "\n".join(lines) and "  MISS one" in lines and "  FAIL three" in lines
+    lines, failures, missed = logic.summary(results, ["a", "b"], {"a": "known weak case"})
+    assert (failures, missed) == (2, 1)
+    lines, _, missed = logic.summary([result("a")], ["a"], {"a": "known weak case"})
+    assert missed == 0 and "pass, listed as a miss" in lines[0]
+
+
+def test_listed_miss_needs_its_reason(tmp_path):
+    (tmp_path / "a.toml").write_text('kind = "x"\nmiss = "the reason"\n')
+    (tmp_path / "b.toml").write_text('kind = "x"\n')
+    assert logic.listed_misses(["a", "b"], tmp_path) == {"a": "the reason"}
+    (tmp_path / "c.toml").write_text('kind = "x"\nmiss = " "\n')
+    with pytest.raises(logic.BenchError):
+        logic.listed_misses(["c"], tmp_path)
+    with pytest.raises(FileNotFoundError):
+        logic.listed_misses(["d"], tmp_path)
 
 
 def test_case_that_did_not_run_fails():
