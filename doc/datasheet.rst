@@ -280,12 +280,13 @@ least a sixteenth of the fine span inside both counts. Otherwise its neighbour i
 fails too the search ends with ``cal_fail``. The two counts give the start fine code by interpolation.
 
 Last, the search measures the proportional gain. It counts the band at the start fine code over 32M cycles
-with the pump off, and again with ``pump_probe`` high, which holds the detector's feedback input low so
-that the pump sources its code 1 current into R. The difference D is Kvp·Icp(1)·R·32M/(N·f_ref), and the
-pump code is PUMP_K·2^count_shift/256 over D, rounded and held to 1 to 31. That holds Kvp·Icp·R/N at the
-same value at every N, range and corner, as far as the pump's codes are linear. PUMP_K is 1750 after
-reset. The design note "Pump probe of the band search" gives the probe's headroom and the choice of the
-constant.
+with ``probe_dn`` high, which holds the detector's reference input low so that the pump's half-unit probe
+leg sinks its current from R, and again with ``probe_up`` high, which holds the feedback input low so that
+the leg sources it. vctrl then sits about 77 mV below and above vrest, on the varactor's slope. The UP
+count less the DN count is D, the ring's step between the two levels times 32M/(N·f_ref), and the pump
+code is PUMP_K·2^count_shift/256 over D, rounded and held to 1 to 31. That holds Kvp·Icp·R/N at vrest
+close to one value at every N, range and corner. PUMP_K is 1750 after reset. The design note "Pump probe
+of the band search" gives the probe's levels and the bandwidths that it gives.
 
 When the search ends the logic resets the divider and the PFD, releases the divider on a reference edge,
 and enables the pump and releases the PFD on the falling edge after the next one, so the first feedback
@@ -349,13 +350,19 @@ Logic bench
 The logic bench (``tb/logic.py``, bench ``logic``) runs a reset test in Icarus that fails on any unknown
 output, and then closes the RTL through cocotb around the loop model's plant, with the corner tables in
 ``model/tables/``. The harness drives every pin and reads the status, codes and probe count through the
-register port. Its 23 cases are in ``tests/cases/logic/``: lock at every N from 8 to 16 on each corner's
+register port. Its 24 cases are in ``tests/cases/logic/``: lock at every N from 8 to 16 on each corner's
 table and on a plant cut to 20 % band overlap, the reset windows, a target above every band, a neighbour
 that is taken and one that fails, the retry limit, a refused ratio, a new ratio while locked, the
 tracking entry, the acquisition time-out, a held band that cannot reach a new ratio, the reference stopped for 10, 100 and
-1000 cycles in lock and once during a search, the registers and overrides, the fine fraction, the bias
-timer, a slow drift through a coarse hop, and the plant held beyond either rail. All cases but
+1000 cycles in lock and once during a search, the registers and overrides (twice, the second time with
+the lock window left at 64 when WINDOW shortens the count window), the fine fraction, the bias timer, a
+slow drift through a coarse hop, and the plant held beyond either rail. All cases but
 ``lock_tt_full_windows`` scale the count windows through WINDOW to keep the bench short.
+
+The case ``registers`` is a listed miss. Its WINDOW write also sets 8-cycle lock windows, and the
+tracking loop's bang-bang limit cycle runs 6 to 14 signs of one kind, so the lock detector does not
+declare lock after the shortened search. The bench prints its failed check as a MISS line and counts it
+in ``listed_misses``, not in ``failures``, and ``signoff/pending`` lists it.
 
 The figures are from ``signoff sim signoff/txpll.toml logic`` in the clean-clone sign-off run of commit
 43b6ca2.
@@ -374,9 +381,9 @@ Proportional path
 The pump drives ``vctrl``, a 7.5 kΩ resistor returns it to ``vrest``, and a 90 fF ripple capacitor holds
 it between comparisons. The pump takes its reference current from a replica of the loop resistor, so that
 Icp·R holds over corners. Its five code bits give about 20 µA a step, and its output side is sized so that
-the full scale still holds at 0.665 V. The probe of the band search enters the detector through a kit NAND2
-and inverter on the feedback input, and the reference input passes an identical pair, so both inputs see
-the same delay.
+the full scale still holds at 0.665 V, and a sixth leg of half a unit serves the band search's probe. The
+probe enters the detector through a kit NAND2 and inverter on each input, ``probe_up`` on the feedback
+input and ``probe_dn`` on the reference input, so both inputs see the same delay.
 
 ``bb_flop`` is an arbiter of up against dn: two identical halves race to pull their node low, the first
 input to rise wins, and a latch behind two inverters holds ``early`` until the next comparison. The pump

@@ -379,3 +379,8 @@ Findings on the calibrating loop
        ``jitter`` row's bias term. The vbn gain stays negative at SS −40 °C and at FF with slow
        passives, and the noise run at ff reads it negative at its own code (``bias_cold_gain`` on
        ``signoff/pending``).
+   * - P1
+     - The probe held vctrl 0.15 V above vrest and read 0.24 to 0.46 of the gain.
+     - high
+     - A half-unit probe leg counted sinking, then sourcing; the model carries the varactor's curve.
+     - Own row ``probe_gain``.

@@ -31,8 +31,8 @@ The band and the pump code are those that ``txpll_band_search`` picks, run on th
 then of the two coarse codes that bracket the target the one whose count at fine 64 is nearer, then the
 check at fine 0 and 127 with a sixteenth of the span to spare, with one neighbour tried. The pump code is
 (pump_constant 2^count_shift / 256 + D/2) / D, limited to 1 to 31, where D is the probe count, the
-difference of two counts at the start fine code with the pump off and with the probe's code 1 held
-into R. The current of that code comes from the table. Kvp in that
+difference of two counts at the start fine code with the pump's probe leg held into R, sourcing and
+sinking, on the varactor's measured curve. The probe leg's currents come from the table. Kvp in that
 band is its fine gain times the ratio of Kvp to fine gain measured in the same range, because both are a
 capacitance step on the same ring. In the tt table of the first ring that ratio stays within 229 to 259
 per volt over every range, while Kvp over the square of the frequency differs by 40 % between ranges.

@@ -2,10 +2,12 @@ Loop bandwidth over ratios and corners
 ======================================
 
 The proportional path sets the bandwidth, with a crossover of about Kvp·Icp·R/(2π·N). The band search
-now measures that gain itself. With the band chosen and the pump off, it counts the band at its start
-fine code, then holds the probe's small pump code into R and counts again, and the difference is
-Kvp·Icp·R·M/(N·f_ref). The pump code is the reset constant over that difference, so Kvp·Icp·R/N comes out
-the same at every ratio, range and corner, apart from the rounding of the code.
+now measures that gain itself. With the band chosen, it counts the band at its start fine code with the
+pump's half-unit probe leg sinking from R and again with it sourcing into R, and the difference is the
+varactor's step between the two levels, 0.82 to 0.98 of Kvp at vrest times the same span (design note
+"Pump probe of the band search"). The pump code is the reset constant over that difference, so
+Kvp·Icp·R/N comes out nearly the same at every ratio, range and corner, apart from that share and the
+rounding of the code.
 
 Once the gain is held, the bandwidth follows it almost alone. ``linear.bandwidth_at_gain`` sets the pump
 current at each ratio so that Kvp·Icp·R/N is exactly the given value, on the corner's own table and at the

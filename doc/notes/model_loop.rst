@@ -86,6 +86,14 @@ tt it rose from 193 codes/V in range 0 to 338 in range 3, so a pump code from th
 the bandwidth at every N. The search therefore measures Kvp·Icp·R with its pump probe (design note "Pump
 probe of the band search"), and ``search`` mirrors that too.
 
+Away from vrest the varactor is not a straight line. Each range's curve is measured at coarse 31, fine
+64, from 0.28 V below vrest to 0.16 V above it, and the model holds it as straight lines between those
+points in units of that range's Kvp, continued along the end segments. A code's frequency change at a
+vctrl offset is its own Kvp times that curve. Within a cycle vctrl relaxes exponentially towards Icp R,
+and the phase that the curve adds is integrated exactly, piece by piece between the points, so the
+probe's counts, the pull-in at the pump's clip limits and large phase steps all follow the curve. In lock
+vctrl stays within the ±20 mV pair, where the curve is Kvp itself.
+
 The proportional path acts within a cycle. The time constant R(Cr + varactors + pump output + wire) is
 about 1.0 ns at tt, well inside the 3.33 ns reference period, so a comparison of error e moves the
 next feedback edge by Kvp R Icp e / f_dco and little is left for the cycle after. The loop's gain per

@@ -46,8 +46,9 @@ whatever N is. The search goes through these steps:
    code down. When that neighbour fails too, the search ends in ``cal_fail``.
 6. Two quotients from one shared 8-bit restoring divider (one bit a cycle), each rounded: the start
    fine code and the codes per unit.
-7. Pump probe at the start fine code: a count over 32M cycles with the pump off, then one over 32M
-   cycles with ``pump_probe`` high and the pump at code 1. The difference is the probe count D.
+7. Pump probe at the start fine code: a count over 32M cycles with ``probe_dn`` high, then one over
+   32M cycles with ``probe_up`` high, both with the pump at code 0 and its probe leg on. The UP count
+   less the DN count is the probe count D.
 8. The pump code from the same divider.
 
 ============================= =============================================================
@@ -58,14 +59,17 @@ fine codes per coarse unit    127 × difference / (4 span)
 pump code                     (K 2^count_shift / 256) / D, clamped to 1 to 31
 ============================= =============================================================
 
-While the probe runs, ``pump_probe`` holds the detector's feedback input low, so UP stays high from
-the next reference edge and the pump sources its code-1 current into R. vctrl settles at
-vrest + Icp(1) R within a few ns, well inside the 32 cycles that every count waits before it starts.
-The DCO then runs faster by Kvp Icp(1) R, and D = Kvp Icp(1) R 32M / (N f_ref). With a pump code
-of K'/D (K' = K 2^count_shift / 256) the proportional gain Kvp Icp R / N depends on none of Kvp, R, N
-or the corner, because the pump's codes are close to linear. The constant K sits in PUMP_K (reset value 1750) and can be
-overwritten, and ``hold_icp`` replaces the result by the ICP register's code. The note on the pump
-probe gives the choice of K, the probe's headroom and the bandwidths that the committed tables give.
+While ``probe_dn`` is high the detector's reference input is held low, so DN stays high from the next
+feedback edge and the pump's probe leg sinks about half a unit from R. While ``probe_up`` is high the
+feedback input is held low instead, and the leg sources the same current. vctrl settles about 77 mV
+below and then above vrest within a few ns, well inside the 32 cycles that every count waits before it
+starts. D is then the varactor's frequency step between those two levels times 32M / (N f_ref), which is
+0.83 to 0.98 of Kvp (Ip,up + Ip,dn) R 32M / (N f_ref) over the ranges and corners, where Ip is the probe
+leg's current. With a pump code of K'/D (K' = K 2^count_shift / 256) the proportional gain Kvp Icp R / N
+depends on none of Kvp, R or N but for that share and the rounding. The constant K sits in PUMP_K
+(reset value 1750) and can be overwritten, and ``hold_icp`` replaces the result by the ICP register's
+code. The design note "Pump probe of the band search" gives the probe leg, its levels and the
+bandwidths that it gives.
 
 The nearest code leaves the target within half a coarse spacing of fine 64. The spacing is the fine
 span less the overlap of neighbouring bands, so with the specification's least overlap of 20 % a
@@ -313,7 +317,8 @@ the plant run on.
 
 In every cycle the bench also checks that the coarse bank is a thermometer code, that the pump is
 enabled exactly one edge after the divider is released (the probe aside), that ``pfd_rst`` is the
-inverse of ``pump_en``, that the probe runs only with the pump on at code 1 and the divider running,
+inverse of ``pump_en``, that a probe runs only with the pump on at code 0 and the divider running,
+one direction at a time and DN before UP,
 that ``bias_fast`` is high while the pump is off (a reference loss aside) and is never raised while
 it runs, and that the pump is off in ``cal_fail``. While ``pump_off`` is set these checks rest,
 because the detector then runs with the pump off.
@@ -333,8 +338,9 @@ Case                          What it checks
                               within one of the model's search where the range agrees, the band
                               reaches the target between fine 8 and 119, the start fine code is
                               within 8 codes of the table's and within the start window of 64, BAND_RD
-                              matches the pins, the probe count is within 2.5 of Kvp Icp(1) R 32M /
-                              (N f_ref) of the band, the pump code is exactly the quotient of that
+                              matches the pins, the probe count is within 2.5 of the model DCO's
+                              step between the probe's levels times 32M / (N f_ref) on the band
+                              that the logic chose, the pump code is exactly the quotient of that
                               count and within one of the model's search on the same band, the codes
                               per unit within 20 %, lock comes within 3000 cycles, then 512 cycles in
                               lock with 512 ± 2 feedback edges

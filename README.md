@@ -8,8 +8,9 @@ integral path (sampling flop, accumulator and first-order delta-sigma dither) mo
 pre-layout design on the kit's predictive FinFET models, at 0.7 V ±5 % and −40 to 125 °C.
 
 The logic, in SystemVerilog, picks the current range and coarse band by counting feedback edges, with the
-fine code starting near mid-scale, and then holds a small pump current into the loop resistor and counts
-again, so that it sets the pump code from the measured proportional gain. In lock it runs the integral
+fine code starting near mid-scale, and then draws a small probe current out of the loop resistor and
+drives it into the resistor, counting each time, so that it sets the pump code from the measured
+proportional gain. In lock it runs the integral
 path, hops the coarse code when the fine code nears a rail, and watches for loss of lock, an acquisition
 time-out and a stopped reference.
 
