@@ -464,48 +464,49 @@ and the logic runs in Icarus, so its power is not counted. ``check_drift_ppm_per
 transistor ring over the open-loop run before the check, with vctrl's share taken out.
 
 The table gives the ``loop`` bench (``signoff sim signoff/txpll.toml loop --corner C``) in the clean-clone
-sign-off run of commit 43b6ca2. The 4.8 GHz code is the one that the bench's own table (``table.json`` in
+sign-off run of commit 7032486. One ``make loop`` ran beside it, and benches whose code did not change
+took about 20 % more CPU than in the run of commit b641439, so the CPU rows run high by about as much. The 4.8 GHz code is the one that the bench's own table (``table.json`` in
 its run folder) holds for N = 16, and the N = 8 runs are the settling run and the check at N = 8.
 
 ===================================== ======== ========= ========= ========= =================
 Figure                                Run      tt        ss        ff        Limit
 ===================================== ======== ========= ========= ========= =================
 4.8 GHz code (range, coarse, fine)    table    2, 27, 76 3, 27, 82 1, 29, 52
-pump code, band search at N = 16      table    7         8         5
+pump code, band search at N = 16      table    8         10        6
 ``pump_charge_ratio``                 table    0.961     1.112     0.871
-fb − ref at the closing edge (ps)     settling 198.4     199.1     197.8
-``start_offset_ps``                   settling −1.632    −0.933    −2.205    −20 to 20 (ours)
-``vctrl_excursion_mv``                settling 149.0     125.8     148.2
-``lock_error_ps``, final 20 cycles    settling 4.696     3.968     5.648     at most 10
-``sign_flips``, final 20 cycles       settling 7         12        5         at least 1 (ours)
-sign changes before the phase step    settling 8         9         7
-``spur_dbc``                          settling −60.26    −63.37    −57.41    at most −35
+fb − ref at the closing edge (ps)     settling 199.0     199.2     198.9
+``start_offset_ps``                   settling −0.986    −0.829    −1.090    −20 to 20 (ours)
+``vctrl_excursion_mv``                settling 170.3     153.4     179.4
+``lock_error_ps``, final 20 cycles    settling 4.056     2.608     4.566     at most 10
+``sign_flips``, final 20 cycles       settling 8         11        8         at least 1 (ours)
+sign changes before the phase step    settling 10        10        10
+``spur_dbc``                          settling −57.56    −60.27    −54.55    at most −35
 ``count_error``                       check    0         0         0         0
-``power_mw``                          check    4.356     3.630     4.792     at most 20 at tt
-``step_correction_pct``               check    70.79     79.57     104.8
-start error of the check (ps)         check    0.005     0.006     −0.113
-``check_drift_ppm_per_ns``            open run −3.822    −10.07    1.115
-``start_frequency_error_mhz``         model    0.249     −0.0979   −4.06
-``model_error_pct``                   check    7.29      4.61      4.85      at most 20
-pump code at N = 8                    table              15
-``n8_start_offset_ps``                N = 8              −1.055
+``power_mw``                          check    4.381     3.666     4.828     at most 20 at tt
+``step_correction_pct``               check    78.93     81.79     99.25
+start error of the check (ps)         check    0.012     0.027     −0.108
+``check_drift_ppm_per_ns``            open run −4.203    −9.692    1.095
+``start_frequency_error_mhz``         model    0.645     0.178     −3.15
+``model_error_pct``                   check    15        6.01      3.85      at most 20
+pump code at N = 8                    table              16
+``n8_start_offset_ps``                N = 8              −0.426
                                       settling
-``n8_lock_error_ps``, final 20 cycles N = 8              2.99                at most 10 (ours)
+``n8_lock_error_ps``, final 20 cycles N = 8              4.617               at most 10 (ours)
                                       settling
 ``n8_sign_flips``, final 20 cycles    N = 8              0                   at least 1 (ours)
                                       settling
 ``n8_count_error``                    N = 8              0                   0 (ours)
                                       check
-``n8_check_drift_ppm_per_ns``         N = 8              −9.1
+``n8_check_drift_ppm_per_ns``         N = 8              −7.55
                                       open run
-CPU of the characterisation (min)              3.81      4.93      4.62
-CPU of the settling run (min)                  5.17      5.28      5.21
-CPU of the check (min)                         4.54      3.86      4.80
-CPU of the N = 8 runs (min)                              9.33
-CPU of the whole bench (min)                   13.9      24.2      15.1
+CPU of the characterisation (min)              7.43      8.99      6.95
+CPU of the settling run (min)                  7.39      7.83      7.45
+CPU of the check (min)                         7.63      6.99      7.64
+CPU of the N = 8 runs (min)                              15.8
+CPU of the whole bench (min)                   22.9      40.3      22.8
 ===================================== ======== ========= ========= ========= =================
 
-At N = 8 the loop holds 2.99 ps, but its sign does not change over the final 20 cycles, so the row
+At N = 8 the loop holds 4.617 ps, but its sign does not change over the final 20 cycles, so the row
 ``lock_signs_n8`` is not met. It stands on ``signoff/pending`` with its attempts (design note "Closed loop
 at N = 8 at the slow corner").
 
@@ -514,16 +515,16 @@ The transistor responses at N = 16, feedback less reference per cycle in ps, wit
 ===== ========== ========== ========== ========== ========== ==========
 Edge  tt, trans. tt, model  ss, trans. ss, model  ff, trans. ff, model
 ===== ========== ========== ========== ========== ========== ==========
-0     −2.82      −2.82      −2.37      −2.37      −2.80      −2.80
-1     −1.40      −1.78      −0.42      −0.64      1.67       1.35
-2     −1.16      −0.95      −1.18      −1.06      4.55       4.73
-3     −30.91     −30.28     −29.97     −29.61     −22.81     −22.50
-4     −24.91     −23.79     −25.57     −24.49     −15.25     −14.72
-5     −19.81     −18.41     −19.45     −18.16     −9.03      −8.34
-6     −15.76     −14.14     −16.26     −14.88     −4.09      −3.16
-7     −15.27     −13.42     −11.90     −10.52     −0.02      1.06
-8     −12.28     −10.25     −10.22     −8.85      3.14       4.50
-9     −9.85      −7.67      −7.06      −5.76      5.85       7.31
+0     −2.53      −2.53      −1.65      −1.65      −2.70      −2.70
+1     −1.48      −1.75      −0.03      −0.07      1.45       1.17
+2     −1.30      −1.15      −0.75      −0.72      4.10       4.26
+3     −31.08     −30.70     −31.40     −31.28     −23.42     −23.22
+4     −24.18     −22.79     −23.38     −22.12     −14.93     −14.10
+5     −21.17     −16.69     −18.10     −16.45     −8.31      −7.29
+6     −16.36     −14.84     −14.21     −12.41     −7.21      −6.21
+7     −12.55     −10.90     −9.32      −7.68      −2.65      −1.49
+8     −9.72      −7.91      −7.49      −6.10      1.26       2.11
+9     −7.58      −5.70      −6.33      −5.08      3.89       5.03
 ===== ========== ========== ========== ========== ========== ==========
 
 The picture shows the transistor check at tt as ``make plots`` ran it: the phase error at every reference
@@ -586,8 +587,8 @@ Loop model
 Bandwidth, peaking, lock time and jitter come from a sampled model of the loop, not from transistors.
 The model (``model/loop_model.py``, design note "Sampled loop model") steps once a reference cycle and
 solves each cycle exactly for its blocks: the pump's charge into R and the capacitance on vctrl as
-exponentials with the pump's clip limits, the DCO's phase from its band table, fine step and Kvp, and the
-divider firing on whole multiples of N. The integral path, lock detection, coarse hop and the band
+exponentials with the pump's clip limits, the DCO's phase from its band table, fine step, Kvp and the
+varactor's measured curve against vctrl, and the divider firing on whole multiples of N. The integral path, lock detection, coarse hop and the band
 search's arithmetic, pump probe included, are copied from the RTL, and the model reads the RTL's reset
 values (pump constant, gains and windows) from the RTL files.
 
@@ -642,32 +643,37 @@ within 10 ps for the next 300 cycles, ``lock_declare_us`` the first from which t
 set, and ``lock_time_us``, the row, the first from which both hold.
 
 ``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
-over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``).
+over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``). The figures below
+are from the clean-clone sign-off run of commit 7032486, whose CPU includes the mismatch seeds at tt.
+The pump code rests on the probe's count, so ``prop_gain_spread_pct`` holds both the rounding of the code
+and the varactor's share between the probe's two levels, 0.82 to 0.98 over the ranges (design note "Pump
+probe of the band search").
 
 ============================== ============ ============ ============ ====================
 Figure                         tt           ss           ff           Limit
 ============================== ============ ============ ============ ====================
-pump codes picked, N = 8 to 16 11 to 7      15 to 8      9 to 5
-``detector_jitter_high_ps``    2.267        3.443        2.837
-``detector_jitter_low_ps``     1.887        2.626        2.403
-``bw_min_mhz``                 10.53        11.21        9.088        at least 8
-``bw_max_mhz``                 11.63        12.30        10.73        at most 20
-``peaking_db``                 0.221        0.100        0.305        at most 2
-``prop_gain_spread_pct``       8.94         8.36         16.1
+pump codes picked, N = 8 to 16 11 to 8      16 to 10     9 to 5
+``probe_gain_ratio``           0.8979       0.8606       0.9002       0.8 to 1.25 (ours)
+``detector_jitter_high_ps``    2.134        3.033        2.604
+``detector_jitter_low_ps``     1.808        2.401        2.257
+``bw_min_mhz``                 10.99        13.00        9.115        at least 8
+``bw_max_mhz``                 13.33        15.13        12.24        at most 20
+``peaking_db``                 0.221        0.0773       0.322        at most 2
+``prop_gain_spread_pct``       18.4         13.4         31.2
 ``lock_time_us``               0.863        0.863        1.080        at most 3
-``lock_settle_us``             0.343        0.203        0.473
+``lock_settle_us``             0.357        0.227        0.490
 ``lock_declare_us``            0.863        0.863        1.080
-``icp_headroom``               2.67         1.92         3.28         at least 1.5 (ours)
-CPU of the whole bench (min)   5.52         4.60         6.88
+``icp_headroom``               2.67         1.81         3.28         at least 1.5 (ours)
+CPU of the whole bench (min)   14.9         7.97         11.4
 ============================== ============ ============ ============ ====================
 
 At tt the model bench also runs the detector, flop and pump in the ten mismatch seeds of the pump offset
 bench, at the pump code that the search picks at N = 16, and locks the loop model with the worst seed's
 zero-charge and decision points (``model/spur.py``). The spur is the 300 MHz component of the model's DCO
 edges in lock, beside a closed form of the same charge into the loop filter. In the clean-clone sign-off
-run of commit b641439 the worst seed (seed 2, code 7) puts the zero-charge point at 79.51 ps and the
-decision at −0.76 ps, so the pump delivers −10.84 fC a comparison in lock. That gives ``mismatch_spur_dbc``
-−32.5 dBc (closed form −28.3 dBc), over the −35 dBc that the specification allows, against −62.64 dBc with
+run of commit 7032486 the worst seed (seed 2, code 8) puts the zero-charge point at 64.92 ps and the
+decision at −0.76 ps, so the pump delivers −10.11 fC a comparison in lock. That gives ``mismatch_spur_dbc``
+−30.15 dBc (closed form −28.98 dBc), over the −35 dBc that the specification allows, against −62.33 dBc with
 the nominal points. The cause is the pump's current matching (row ``pump_offset_mismatch`` on
 ``signoff/pending``, design note "Detector and pump under mismatch").
 
@@ -710,22 +716,22 @@ and ``detector_jitter_low_ps`` the one from the simulated sources alone. Both ar
 model above.
 
 The table gives the estimate at 4.8 GHz, rms from 10 kHz to 100 MHz, from ``signoff sim
-signoff/txpll.toml model --corner C`` in the clean-clone sign-off run of commit 43b6ca2. Every figure is a
+signoff/txpll.toml model --corner C`` in the clean-clone sign-off run of commit 7032486. Every figure is a
 model estimate.
 
 ============================== ========== ========== ========== ========================
 Source                         tt (ps)    ss (ps)    ff (ps)    Limit or budget
 ============================== ========== ========== ========== ========================
-DCO devices                    1.422      2.365      1.695
-bias and vrest                 0.699      0.677      1.051
-delta-sigma dither             0.680      0.504      0.966
-charge pump                    0.249      0.232      0.272
-loop resistor                  0.145      0.151      0.154
-reference                      0.0966     0.0969     0.0924
-divider, PFD and flop          0.0944     0.115      0.0760
-sign quantisation              0.0738     0.0708     0.109
-``jitter_ps``, total           1.755      2.532      2.244      at most 5 (stretch 3.5)
-``jitter_flicker3mhz_ps``      2.159      3.373      2.704      assumed 1/f³ corner
+DCO devices                    1.339      2.136      1.553
+bias and vrest                 0.645      0.590      0.926
+delta-sigma dither             0.682      0.508      0.970
+charge pump                    0.246      0.227      0.269
+loop resistor                  0.136      0.136      0.141
+reference                      0.103      0.109      0.101
+divider, PFD and flop          0.101      0.129      0.0833
+sign quantisation              0.0676     0.0605     0.0963
+``jitter_ps``, total           1.667      2.296      2.081      at most 5 (stretch 3.5)
+``jitter_flicker3mhz_ps``      2.015      2.949      2.453      assumed 1/f³ corner
 ============================== ========== ========== ========== ========================
 
 ============================ ============= ============= ==============
@@ -739,7 +745,7 @@ DCO at 1 MHz, with bias      −80.72        −77.75        −77.80
 (dBc/Hz)
 held vbn, vbp gain (GHz/V)   17.76, −29.19 16.01, −17.11 −12.06, −60.14
 ``noise_drift_ppm_per_ns``   0.310         −2.55         3.17
-noise runs (CPU min)         1.66          1.21          2.16
+noise runs (CPU min)         2.59          1.93          3.83
 ============================ ============= ============= ==============
 
 The held gains are those of the noise runs at the table's 4.8 GHz code. At ff the held vbn gain of the

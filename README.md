@@ -29,7 +29,7 @@ time-out and a stopped reference.
 
 ## Results
 
-Each figure below comes from the clean-clone sign-off run of commit b641439 (`signoff run
+Each figure below comes from the clean-clone sign-off run of commit 7032486 (`signoff run
 signoff/txpll.toml`, called by `.ci/run` in a fresh clone with an empty HOME) on the schematic netlists.
 The table is made by `benches/margins.py` from that run's `spec/values.csv`, and the datasheet's margin
 table, made the same way, adds the run behind each row. A margin is a share of the limit (of half the
@@ -42,23 +42,24 @@ stand on `signoff/pending` with their reasons.
 
 | Row | tt | ss | ff | Limit | Least margin | Run |
 |---|---|---|---|---|---|---|
-| pump_headroom | 2.67 | 1.92 | 3.28 | >= 1.5 ratio | 28.0 % | schematic |
+| pump_headroom | 2.67 | 1.81 | 3.28 | >= 1.5 ratio | 20.7 % | schematic |
 | divider_ratio | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
 | divider_reset | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
 | divider_fast | 0 | 0 | 0 | <= 0 ratios | 0 ratios | schematic |
-| lock_signs | 7 | 12 | 5 | >= 1 flips | 400.0 % | schematic |
-| loop_start | -1.632 | -0.933 | -2.205 | -20 to 20 ps | 89.0 % | schematic |
-| pump_offset | -1.289 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % | schematic |
-| flop_offset | 1.382 | -0.883 | 1.818 | -2 to 2 ps | 9.1 % | schematic |
-| pump_offset_mismatch | 96.58 |  |  | -3 to 3 ps | -3119.2 % | schematic |
-| flop_offset_mismatch | -97.19 |  |  | -2 to 2 ps | -4759.6 % | schematic |
-| mismatch_spur | -32.5 |  |  | <= -35 dBc | -7.1 % | model, with seeds run on the schematic |
+| lock_signs | 8 | 11 | 8 | >= 1 flips | 700.0 % | schematic |
+| loop_start | -0.986 | -0.829 | -1.09 | -20 to 20 ps | 94.5 % | schematic |
+| probe_gain | 0.8979 | 0.8606 | 0.9002 | 0.8 to 1.25 ratio | 26.9 % | schematic |
+| pump_offset | -1.288 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % | schematic |
+| flop_offset | 1.382 | -0.884 | 1.818 | -2 to 2 ps | 9.1 % | schematic |
+| pump_offset_mismatch | 96.57 |  |  | -3 to 3 ps | -3119.1 % | schematic |
+| flop_offset_mismatch | -97.19 |  |  | -2 to 2 ps | -4759.4 % | schematic |
+| mismatch_spur | -30.15 |  |  | <= -35 dBc | -13.9 % | model, with seeds run on the schematic |
 | dco_raise | 0 | 0 | 0 | <= 0 steps | 0 steps | schematic |
 | dco_high_cold |  | 5.839 |  | >= 5.04 GHz | 15.9 % | schematic |
 | dco_low_fast_passive |  | 2.105 |  | <= 2.28 GHz | 7.7 % | schematic |
 | dco_drift | 1.24 | 1.87 | 3.32 | <= 48.1 ppm/ns | 93.1 % | schematic |
 | fine_kick | 0.641 | 0.1 | 1.778 | <= 2 ps | 11.1 % | schematic |
-| lock_n8 |  | 2.99 |  | <= 10 ps | 70.1 % | schematic |
+| lock_n8 |  | 4.617 |  | <= 10 ps | 53.8 % | schematic |
 | lock_signs_n8 |  | 0 |  | >= 1 flips | -100.0 % | schematic |
 | lock_count_n8 |  | 0 |  | <= 0 cycles | 0 cycles | schematic |
 | dco_low | 1.293 | 1.424 | 1.274 | <= 2.4 GHz | 40.7 % | schematic |
@@ -66,18 +67,18 @@ stand on `signoff/pending` with their reasons.
 | band_overlap | 57 | 55.4 | 49.72 | >= 20 % | 148.6 % | schematic |
 | fine_monotonic | 0 | 0 | 0 | <= 0 steps | 0 steps | schematic |
 | pushing | 0.154 | 0.0927 | 0.2164 | <= 0.5 %/% | 56.7 % | schematic |
-| lock_typical | 4.696 |  |  | <= 10 ps | 53.0 % | schematic |
-| lock | 4.696 | 3.968 | 5.648 | <= 10 ps | 43.5 % | schematic |
+| lock_typical | 4.056 |  |  | <= 10 ps | 59.4 % | schematic |
+| lock | 4.056 | 2.608 | 4.566 | <= 10 ps | 54.3 % | schematic |
 | lock_count | 0 | 0 | 0 | <= 0 cycles | 0 cycles | schematic |
-| spur | -60.26 | -63.37 | -57.41 | <= -35 dBc | 64.0 % | schematic |
-| power | 4.356 |  |  | <= 20 mW | 78.2 % | schematic |
-| model_agreement | 7.29 | 4.61 | 4.85 | <= 20 % | 63.6 % | model against the schematic |
-| bandwidth_low | 10.53 | 11.21 | 9.088 | >= 8 MHz | 13.6 % | model |
-| bandwidth_high | 11.63 | 12.3 | 10.73 | <= 20 MHz | 38.5 % | model |
-| peaking | 0.221 | 0.1 | 0.305 | <= 2 dB | 84.8 % | model |
+| spur | -57.56 | -60.27 | -54.55 | <= -35 dBc | 55.9 % | schematic |
+| power | 4.381 |  |  | <= 20 mW | 78.1 % | schematic |
+| model_agreement | 15 | 6.01 | 3.85 | <= 20 % | 25.0 % | model against the schematic |
+| bandwidth_low | 10.99 | 13 | 9.115 | >= 8 MHz | 13.9 % | model |
+| bandwidth_high | 13.33 | 15.13 | 12.24 | <= 20 MHz | 24.3 % | model |
+| peaking | 0.221 | 0.0773 | 0.322 | <= 2 dB | 83.9 % | model |
 | lock_time | 0.863 | 0.863 | 1.08 | <= 3 us | 64.0 % | model |
-| jitter | 1.755 | 2.532 | 2.244 | <= 5 ps | 49.4 % | model |
-| jitter_stretch (stretch) | 1.755 | 2.532 | 2.244 | <= 3.5 ps | 27.7 % | model |
+| jitter | 1.667 | 2.296 | 2.081 | <= 5 ps | 54.1 % | model |
+| jitter_stretch (stretch) | 1.667 | 2.296 | 2.081 | <= 3.5 ps | 34.4 % | model |
 | logic_bench | 0 |  |  | <= 0 checks | 0 checks | RTL |
 | logic_reset | 0 |  |  | <= 0 outputs | 0 outputs | RTL |
 | flow_routing | no figure |  |  | <= 0 violations | no figure | not built |
@@ -85,11 +86,12 @@ stand on `signoff/pending` with their reasons.
 | flow_hold | no figure |  |  | >= 0 ns | no figure | not built |
 
 The runs carry no device noise, so the jitter is an estimate from simulated sensitivities and device noise,
-with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 33 of 40
+with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 34 of 41
 items met: the seven that failed (the logic's flow, not built yet, the sign at N = 8, and the three
 mismatch rows, which show that the pump's up and dn currents are not matched well enough) all stand on
-`signoff/pending`. The whole `.ci/run` took 163.9 CPU minutes and 35.8 minutes of wall time on 8 cores,
-over the 150 CPU minutes that CI is allowed (`ci_cpu` on `signoff/pending`).
+`signoff/pending`. The whole `.ci/run` took 210.3 CPU minutes and 47.5 minutes of wall time on 8 cores,
+with one `make loop` running beside it, over the 150 CPU minutes that CI is allowed (`ci_cpu` on
+`signoff/pending`).
 
 The datasheet also reports every row with the wire loads doubled (`make wires`), the blocks' benches at the
 crossings of the ranges (`make crossings`), and the whole transistor loop (`make loop`, tt, commit 239ad4c:
