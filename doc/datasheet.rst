@@ -574,11 +574,11 @@ Block               Devices Notes
 ``cml2cmos``        16
 ``clk_buf`` (two)   8
 ``divider``         148     four ``div23`` with reset, the range extension, the release flop
-probe gates         16      two kit NAND2 and four kit inverters
+probe gates         20      three kit NAND2 and four kit inverters
 ``pfd``             26
 ``bb_flop``         20
-``charge_pump``     47
-total               614
+``charge_pump``     49      with the probe leg
+total               620
 =================== ======= ==========================================
 
 Loop model
@@ -847,26 +847,28 @@ Run time
 --------
 
 The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run
-of commit b641439, as each bench prints it (for ``divider`` the ngspice runs only). Every bench
-characterises and runs for itself. The ten mismatch seeds run at tt only, in ``pump_offset`` (4.2 of its
-5.46 minutes) and in ``model`` (4.27 of its 11.4 minutes).
+of commit 7032486, as each bench prints it (for ``divider`` the ngspice runs only). Every bench characterises and runs for itself. The ten mismatch seeds run at tt only,
+in ``pump_offset`` and in ``model`` (5.1 of its 14.9 minutes).
 
 =================== ================ ================ ================ ======
 Bench               tt (min)         ss (min)         ff (min)         In CI
 =================== ================ ================ ================ ======
-``loop``            17.4             28.6             16.9             yes
-``model``           11.4             6.05             7.51             yes
-``dco_tune``        5.86             6.11             6.52             yes
-``dco_fine``        11.79            10.30            16.00            yes
-``divider``         1.40             1.44             1.46             yes
-``pump_offset``     5.46             1.31             1.38             yes
-``dco_push``        1.11             0.78             1.40             yes
-``logic``           2.30, once                                         yes
+``loop``            22.9             40.3             22.8             yes
+``model``           14.9             7.97             11.4             yes
+``dco_tune``        7.12             7.55             7.91             yes
+``dco_fine``        13.24            11.69            18.64            yes
+``divider``         1.67             1.46             1.53             yes
+``pump_offset``     6.94             1.73             1.68             yes
+``dco_push``        1.34             1.00             1.68             yes
+``logic``           3.26, once                                         yes
 =================== ================ ================ ================ ======
 
-The whole ``.ci/run`` took 163.9 CPU minutes (user 9759 s, system 74 s) and 35.8 minutes of wall time on 8
-cores, over the 150 CPU minutes allowed. The same benches took about a quarter longer than in the run of
-commit 43b6ca2 (125.2 CPU minutes), for example ``loop`` at tt 17.4 against 13.9 minutes, and the seeds add about 8.5 minutes. The item stands on ``signoff/pending`` as ``ci_cpu``
-(design note "CPU time of the sign-off run"). Its verdict was ``SIGNOFF OPEN``, 33 of 40 items met.
-Every row was met except the three mismatch rows, ``lock_signs_n8`` and the three rows of the logic's
-flow, which is not built yet, and all seven stand on ``signoff/pending``.
+The whole ``.ci/run`` took 210.3 CPU minutes (user 12519 s, system 100 s) and 47.5 minutes of wall time on
+8 cores, over the 150 CPU minutes allowed, with one ``make loop`` running beside it. The benches whose code
+did not change took about 20 % longer than in the run of commit b641439 (163.9 CPU minutes), for example
+``dco_fine`` at ff 18.64 against 16.00 minutes. The varactor curves and the probe's dwells add about 2
+minutes to the characterisation of each ``model`` and ``loop`` run. The item stands on
+``signoff/pending`` as ``ci_cpu`` (design note "CPU time of the sign-off run"). Its verdict was
+``SIGNOFF OPEN``, 34 of 41 items met. Every row was met except the three mismatch rows,
+``lock_signs_n8`` and the three rows of the logic's flow, which is not built yet, and all seven stand on
+``signoff/pending``.

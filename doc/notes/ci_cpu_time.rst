@@ -149,3 +149,12 @@ run of commit 43b6ca2 (``loop`` 17.4, 28.6 and 16.9 minutes against 13.9, 24.2 a
 was on a slower hour again. The clean-clone run of commit 25d765e, which only simplifies an import of the
 model bench, gave the same figures in 161.7 CPU minutes (user 9634 s, system 67 s) and 31.5 minutes of wall
 time. Both runs stay over the budget, and ``ci_cpu`` stays on ``signoff/pending``.
+
+The clean-clone run of commit 7032486, whose band sweep also reads the varactor's curve at every range and
+whose code runs hold vctrl at the pump probe's two levels, took 210.3 CPU minutes (user 12519 s, system
+100 s) and 47.5 minutes of wall time, with one ``make loop`` running beside it. Benches whose code did not
+change took about 20 % longer than in the run of commit b641439 (``dco_fine`` 13.24, 11.69 and 18.64
+minutes against 11.79, 10.30 and 16.00, ``dco_tune`` 7.12, 7.55 and 7.91 against 5.86, 6.11 and 6.52).
+The curves and the probe's dwells add about 2 minutes to each of the six characterisations of the
+``model`` and ``loop`` benches (``loop`` 7.43, 8.99 and 6.95 minutes), so the change itself costs about 12
+CPU minutes. ``ci_cpu`` stays on ``signoff/pending``.
