@@ -130,9 +130,6 @@ class Varactor:
         k = self.segment(x)
         return self.y[k] + self.slopes[k] * (x - self.x[k])
 
-    def slope(self, x):
-        return self.slopes[self.segment(x)]
-
     def integral(self, x, target, tau, span):
         """vctrl less vrest after span, from x relaxing toward target with time constant tau, and the curve's
         integral over the span."""

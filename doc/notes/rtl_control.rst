@@ -410,27 +410,36 @@ codes of 57 to 108) would miss at the top.
 Results
 -------
 
-One run of ``signoff sim signoff/txpll.toml logic --out build/sim/logic`` at commit 9153be7, with the
-tables in ``model/tables``, gave ``failures = 0`` and ``reset_unknowns = 0`` over the 23 cases. It
-took 2.08 CPU minutes. These figures come from the RTL against the model's plant, so the DCO and pump
-figures in them are the model's.
+The logic bench in the clean-clone sign-off run of commit 7032486, with the tables in ``model/tables``,
+gave ``failures = 0``, ``listed_misses = 1`` and ``reset_unknowns = 0`` over the 24 cases. It took 3.26 CPU
+minutes. These figures come from the RTL against the model's plant, so the DCO and pump figures in them
+are the model's.
 
 ====================================== ========== ========== ========== ===========
 Lock cases, N = 8 to 16                tt         ss         ff         tt, 20 %
 ====================================== ========== ========== ========== ===========
-pump codes chosen                      7 to 11    8 to 19    5 to 7     7 to 10
-probe counts over 2048 cycles          40 to 63   23 to 54   59 to 93   43 to 65
-start fine codes                       37 to 80   38 to 80   32 to 89   15 to 103
-start window about 64 (codes)          28 to 30   28 to 32   29 to 35   56 to 57
-fine codes per coarse unit             45 to 51   45 to 53   54 to 62   94 to 105
-cycles from pump enable to lock        192 to 320 128 to 256 192 to 256 192 to 256
-highest frequency visited (GHz)        5.593      5.046      5.988      5.590
+pump codes chosen                      11 to 8    16 to 10   9 to 5     10 to 8
+probe counts over 2048 cycles          39 to 57   28 to 44   50 to 82   42 to 58
+start fine codes                       41 to 82   38 to 84   41 to 86   26 to 109
+start window about 64 (codes)          30 to 34   32 to 41   32 to 38   57 to 59
+fine codes per coarse unit             48 to 54   46 to 65   50 to 61   90 to 106
+cycles from pump enable to lock        192 to 256 192 to 256 256 to 320 128 to 320
+highest frequency visited (GHz)        5.627      5.341      5.535      5.624
 ====================================== ========== ========== ========== ===========
 
 The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
-fine 64. The divider must count 1.25 times it (7.49 GHz with the fast table). The search over the
+fine 64. The divider must count 1.25 times it (7.03 GHz with the tt table). The search over the
 reset windows (``lock_tt_full_windows``) took 39 474 cycles (132 µs) and chose range 2, coarse 27,
-fine 74, pump code 7 from a probe count of 255 (the model's search gives 254 and code 7).
+fine 69, pump code 8 from a probe count of 220.
+
+The case ``registers`` is a listed miss (key ``miss`` in its file). Its WINDOW write also sets 8-cycle
+lock windows, and the bang-bang limit cycle of the tracking loop runs 6 to 14 signs of one kind, so after
+the shortened search the loop holds fine 56 to 57 at N = 13 and the lock detector never sees two balanced
+windows in a row. The loop model locks or not with such windows depending on the pump code and the
+varactor's curve, and the case passed on the tables before the probe counted DN and UP held. The bench
+prints a listed case's failed checks as MISS lines and counts them in ``listed_misses`` apart from
+``failures``. ``registers_count_window`` makes the same WINDOW write with the lock window left at 64 and
+locks.
 
 We also ran the bench on copies of the RTL with planted faults, outside the configuration, the start
 pin copy at commit ec4e3d9, the hop patch at 9153be7 and the others at 12cfe87, whose RTL and bench
