@@ -542,26 +542,26 @@ above.
 
 The whole transistor loop stays as the main job (``make loop``, ``CORNER=tt`` by default), outside CI.
 It runs the sequence of the settling run with the whole deck on transistors and the logic in Icarus. The
-table gives ``make loop`` at tt on commit 239ad4c, which differs from commit 43b6ca2 only in two design
-notes. The run took 52.2 CPU minutes (user plus system) and 54.0 minutes of wall time.
+table gives ``make loop`` at tt on commit 3944413. It ran beside the sweeps of the sections below, so its
+84.9 CPU minutes (user plus system) and 87.8 minutes of wall time run high.
 
 ================================== ====== =================
 Figure                             tt     Limit
 ================================== ====== =================
 fb − ref at the closing edge (ps)  199.5
-``start_offset_ps``                −0.472 −20 to 20 (ours)
-``vctrl_excursion_mv``             157.1
-``lock_error_ps``, final 20 cycles 4.415  at most 10
+``start_offset_ps``                −0.536 −20 to 20 (ours)
+``vctrl_excursion_mv``             177.3
+``lock_error_ps``, final 20 cycles 4.474  at most 10
 ``sign_flips``, final 20 cycles    7      at least 1 (ours)
-sign changes before the phase step 6
-``spur_dbc``                       −57.77 at most −35
+sign changes before the phase step 8
+``spur_dbc``                       −58.58 at most −35
 ``count_error``                    0      0
-``power_mw``                       4.356  at most 20 at tt
-pump code                          7
+``power_mw``                       4.381  at most 20 at tt
+pump code                          8
 cycle of the phase step            111
-``open_drift_ppm_per_ns``          6.854
-``loop_devices``                   614
-CPU as the bench prints it (min)   52.14
+``open_drift_ppm_per_ns``          8.435
+``loop_devices``                   620
+CPU as the bench prints it (min)   84.91
 ================================== ====== =================
 
 The deck holds these BSIM-CMG devices, counted from the netlists (kit gates by their transistors), over

@@ -94,8 +94,8 @@ with one `make loop` running beside it, over the 150 CPU minutes that CI is allo
 `signoff/pending`).
 
 The datasheet also reports every row with the wire loads doubled (`make wires`), the blocks' benches at the
-crossings of the ranges (`make crossings`), and the whole transistor loop (`make loop`, tt, commit 239ad4c:
-4.415 ps over its final 20 cycles, 7 sign changes, −57.77 dBc, 4.356 mW).
+crossings of the ranges (`make crossings`), and the whole transistor loop (`make loop`, tt, commit 3944413:
+4.474 ps over its final 20 cycles, 7 sign changes, −58.58 dBc, 4.381 mW).
 
 ## Running it
 
