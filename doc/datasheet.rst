@@ -772,8 +772,9 @@ capacitors run slow. ``make wires`` runs every bench of the sign-off configurati
 once as signed off and once with ``cwire`` at 0.3 fF (``signoff sim signoff/txpll.toml BENCH --corner C
 --at cwire=0.3e-15``), each run in its own folder under ``build/wires``, and writes the table below
 (``benches/sweeps.py``). Margins are a share of the limit, or of half the window for a two-sided row, and
-a row whose limit is zero gives its distance from the limit in its own unit. The runs were made on the
-circuits of commit 8c9bf0e, side by side with other work on the machine, so their CPU times say little.
+a row whose limit is zero gives its distance from the limit in its own unit. The runs were made on
+commit 3944413, four side by side and beside other runs, 408.0 CPU minutes in all, so their CPU times
+say little.
 A row at one corner only (``corners`` in the configuration) is given there alone.
 
 .. include:: tables/wire_loads.rst
@@ -793,17 +794,19 @@ that the ring, the detector and the pump already carry. What did move:
   changed. A second flop after the first would give it a whole period to settle (design note "Release
   window of the divider's reset flop"). The check at 1.25 times the search's top frequency (6.81 GHz,
   ``divider_fast``) passes at every corner.
-- The flop's decision against the pump's zero-charge point moves most at ss (``flop_offset`` −0.883 to
-  −1.416 ps, 29 % margin left), because the zero-charge point moves later (0.997 to 1.511 ps) while the
+- The flop's decision against the pump's zero-charge point moves most at ss (``flop_offset`` −0.884 to
+  −1.417 ps, 29 % margin left), because the zero-charge point moves later (0.997 to 1.511 ps) while the
   flop's decision hardly moves. At ff, where the margin is thinnest, it goes from 1.818 to 1.849 ps.
 - The fine carry kick at ff grows from 1.778 to 1.896 ps, 5 % under its limit. The runs do not show which
   net's load moved it.
 - The loop bench at ff with doubled loads first stopped in its own reading of the settling run, where
   ngspice stepped below the 7 digits that it prints of time and of the oscillator's phase. The readers
   now drop a row that repeats the one before it, and the run on commit ead736c locked within 4.672 ps.
-- In the loop, the spur at ss rises from −63.4 to −60.0 dBc, and the model's agreement at ss from 4.6 to
-  10.5 %. The model takes its table from the same doubled-load netlists. The two responses at ss have not
-  been taken apart.
+- In the loop, the spur at tt falls from −57.56 to −61.68 dBc and at ss rises from −60.27 to −58.82 dBc.
+  The model's agreement at tt goes from 15 to 7.42 %. Its figure is the largest difference over single
+  cycles of the step response, so the bang-bang sign pattern of one run moves it by several per cent.
+- The mismatch rows at tt move by about 8 % with the loads (zero-charge point 96.57 to 104.5 ps,
+  ``mismatch_spur`` −30.15 to −28.22 dBc), and stay missed at both loads.
 
 Crossings of the ranges
 -----------------------
@@ -834,14 +837,23 @@ Two cases stay open and stand on ``signoff/pending`` as ``crossing_characterisat
 runs, which the ``model`` and ``loop`` benches both start with, find no DC operating point for the band
 sweep at SS −40 °C, and at FF with slow passives the band run's window in range 0 holds too few zero
 crossings of the 0.82 GHz ring. The DCO benches measure the ring at both crossings, so the ring runs there.
-Every row that ran was met at every crossing but one, ``lock_signs_n8`` with fast passives at ss (below).
-The flop's decision against the pump's zero-charge point has the thinnest margin: ``flop_offset`` reads −1.999 ps at FF 125 °C and
-1.874 ps at SS −40 °C against a window of ±2 ps. The loop at FF 125 °C changed its sign once in its final 20
-cycles, the least that ``lock_signs`` allows. With fast passives at ss the loop at N = 8 holds 6.857 ps but
-does not change its sign, as at ss (``lock_signs_n8`` on ``signoff/pending``). The divider met every row at
-every crossing. The bias bench gave the same figures as in the table under
-Supply and swing, with the vbp filter offset over 1 mV at SS −40 °C and FF 125 °C (``bias_filter_offset``)
-and the swing under 150 mV at FF 125 °C and SS with fast passives (``ring_headroom``).
+The runs are of commit 3944413 and took 145.3 CPU minutes in all. Every row that ran was met at every
+crossing but three, all with fast passives at ss, and all three stand on ``signoff/pending``:
+
+- The search there picks pump code 20 at N = 8, so the pump's full scale is only 1.43 times the largest
+  code used (``pump_headroom``, ours). The probe's levels there are −55.6 and +66.0 mV and it reads 0.86
+  to 0.91 of Kvp. On the tables of these runs no pump constant holds this row and ``bandwidth_low`` at FF
+  125 °C together (``crossing_probe_headroom``). The bandwidth itself, 10.93 to 11.96 MHz, is met.
+- The loop at N = 16 (code 12) holds 2.996 ps but its sign never changes in the settling run
+  (``lock_signs``, ``crossing_lock_signs``).
+- The loop at N = 8 holds 8.144 ps but does not change its sign, as at ss (``lock_signs_n8``).
+
+The thinnest margins that are met are ``bandwidth_low`` at FF 125 °C, 8.364 MHz (4.6 %), and the flop's
+decision against the pump's zero-charge point: ``flop_offset`` reads −1.999 ps at FF 125 °C and 1.874 ps
+at SS −40 °C against a window of ±2 ps. The divider met every row at every crossing. The bias bench gave
+the same figures as in the table under Supply and swing, with the vbp filter offset over 1 mV at SS
+−40 °C and FF 125 °C (``bias_filter_offset``) and the swing under 150 mV at FF 125 °C and SS with fast
+passives (``ring_headroom``).
 
 Run time
 --------
