@@ -51,7 +51,8 @@ def icp_headroom(table, codes):
 
 def lock_figure(table, phases=START_PHASES):
     """Worst lock time (s) over every ratio and start phase, and where it was, for each of the model's three
-    lock times: 'lock' (the row), 'settle' (errors within 10 ps) and 'declare' (the logic's lock flag)."""
+    lock times: 'lock' (the row), 'settle' (errors within 10 ps) and 'declare' (the logic's lock flag), and
+    'handover', the lock time over the ratios whose codes had a handover run."""
     times = {}
     for n in RATIOS:
         for step in range(phases):
@@ -63,6 +64,9 @@ def lock_figure(table, phases=START_PHASES):
             raise BenchError(f"no {name} within {LOCK_CYCLES} cycles at N = {where[0]}, "
                              f"start phase {where[1]}/{phases}")
         worst[name] = value, where
+    measured = {run["ratio"] for run in table.get("bias_handover", [])}
+    if measured:
+        worst["handover"] = loop_model.worst({key: found["lock"] for key, found in times.items() if key[0] in measured})
     return worst
 
 
@@ -131,6 +135,19 @@ def table_figures(table):
     modelled = dco.control(*main["kvp_code"], high) - dco.control(*main["kvp_code"], low)
     say("probe_model_step_mhz", modelled / 1e6, 4)
     say("probe_model_error_pct", 100 * (modelled / main["probe_step_hz"] - 1), 3)
+    if "bias_handover" in table:
+        print("# bias filter handover: the ring on the filter against the ring on the drive levels, from the DC "
+              f"operating point with bias_fast high; it decays through R6 and C4 ({table['bias_tau_s'] * 1e6:.3g} us)")
+        for run in table["bias_handover"]:
+            prefix = f"handover_n{run['ratio']}"
+            say(f"{prefix}_code", " ".join(map(str, run["code"])))
+            say(f"{prefix}_f_before_ghz", run["f_before_hz"] / 1e9, 6)
+            say(f"{prefix}_vbp_offset_mv", run["vbp_offset_v"] * 1e3, 4)
+            say(f"{prefix}_step_mhz", (run["f_after_hz"] - run["f_before_hz"]) / 1e6, 4)
+            say(f"{prefix}_step_pct", run["share"] * 100, 4)
+            for window, drift in zip(("before", "after"), run["window_drifts_ppm_per_ns"]):
+                say(f"{prefix}_drift_{window}_ppm_per_ns", float(drift), 3)
+        say("bias_tau_us", table["bias_tau_s"] * 1e6, 3)
     for run, value in table["cpu_minutes_by_run"].items():
         say(f"characterise_{run}_cpu_minutes", float(value), 3)
     say("characterise_cpu_minutes", float(table["cpu_minutes"]), 3)
@@ -198,7 +215,10 @@ def model_bench(folder, table, failures, noise_runs=True):
         progress.say(f"lock times over N = {RATIOS[0]} to {RATIOS[-1]}, {START_PHASES} start phases each")
         worst = lock_figure(table)
         for name, figure in (("lock", "lock_time_us"), ("settle", "lock_settle_us"),
-                             ("declare", "lock_declare_us")):
+                             ("declare", "lock_declare_us"), ("handover", "handover_lock_time_us")):
+            if name not in worst:
+                print(f"{figure} not given: the table holds no handover run")
+                continue
             value, (n, step) = worst[name]
             print(f"{figure} worst at N = {n}, start phase {step}/{START_PHASES} of a DCO period")
             say(figure, value * 1e6, 3)
@@ -328,7 +348,8 @@ def main():
     if which == "loop":
         import loop
         ratios += loop.extra_ratios()
-    table = characterise.rounded(characterise.characterise(corner, generator(corner.name), ratios))
+    handover = characterise.HANDOVER_RATIOS if which == "model" else ()
+    table = characterise.rounded(characterise.characterise(corner, generator(corner.name), ratios, handover))
     (folder / "table.json").write_text(json.dumps(table, indent=1) + "\n")
     print(f"table: {folder / 'table.json'}")
     table_figures(table)

@@ -68,6 +68,9 @@ DIVIDE_BY = 8
 DIVIDER_RELEASE = 1.0e-9
 PUMP_CODE = 6
 RATIO = 16
+HANDOVER_RATIOS = (16, 8)
+# bias_fast reaches the 128-fin switches about 0.8 ns after its edge at tt
+HANDOVER_SETTLE = 1.5e-9
 DETECTOR_PERIOD = 1.2e-9
 # fb less ref of each comparison, in ps; the first one only sets the detector's state
 # The loop bench's 30 ps step drives the feedback up to 30 ps early, so the charge slope reaches that far.
@@ -95,6 +98,7 @@ class Dwell:
     switch: float = 0.0
     start: float = 0.0
     stop: float = 0.0
+    bias_fast: int = 1
 
 
 # Netlist text
@@ -271,7 +275,8 @@ def code_sources(dwells, ports):
             levels = [f"{{{level}*vdd}}" for level in bits[port]]
             lines.append(f"v{port} {port} vss {pwl(levels, dwells)}")
         elif port == "bias_fast":
-            lines.append("vbias_fast bias_fast vss {vdd}")
+            levels = [f"{{{d.bias_fast}*vdd}}" for d in dwells]
+            lines.append(f"vbias_fast bias_fast vss {pwl(levels, dwells)}")
         elif port not in ("vctrl", "vrest", "outp", "outn", "vdd", "vss"):
             raise CharacterisationError(f"dco port {port} has no stimulus")
     offsets = [f"{d.offset:.6g}" for d in dwells]
@@ -544,8 +549,11 @@ class Corner:
             ("pfd", netlist_text), ("charge_pump", netlist_text))}
 
 
-def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=None):
-    """One DCO transient through the dwells; each dwell's frequency, vrest and the waveform."""
+def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=None, state=None):
+    """One DCO transient through the dwells; each dwell's frequency, vrest and the waveform.
+
+    state, where given, is filled with the node voltages of the operating point that the run starts from.
+    """
     stop = schedule(dwells, first_settle)
     if divider_ratio:
         divider = divider_lines(corner.ports["divider"], divider_ratio)
@@ -563,14 +571,16 @@ def sweep(corner, dwells, name, divider_ratio=0, max_step=2e-12, first_settle=No
     deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells[:1], corner.ports["dco"]),
                                      DIVIDER="rfb fb vss 1meg", IC="",
                                      ANALYSIS=operating_point_analysis(f"{name}_op")))
-    state = operating_point(deck, folder, f"{name}_op", sweep_first=corner.temp <= COLD_C)
+    found = operating_point(deck, folder, f"{name}_op", sweep_first=corner.temp <= COLD_C)
+    if state is not None:
+        state.update(found)
     drop = {"fb", "pfd_ref", "pfd_rst", "pfd_up", "pfd_dn"}
     analysis = (f"set wr_singlescale\nset wr_vecnames\nsave v(outp) v(outn) v(vrest) i(voffset) v(fb)\n"
                 f"tran 1p {stop + 20e-12:.6e} 0 {max_step:.3g} uic\n"
                 f"let diff = v(outp) - v(outn)\nlet vctrl_in = -i(voffset)\n"
                 f"wrdata {data} diff v(vrest) vctrl_in v(fb)")
     deck = fill("dco_sweep.sp", dict(common, SOURCES=code_sources(dwells, corner.ports["dco"]), DIVIDER=divider,
-                                     IC=initial_conditions(state, ("outp", "outn"),
+                                     IC=initial_conditions(found, ("outp", "outn"),
                                                            lambda node: None if node in drop else node),
                                      ANALYSIS=analysis))
     (folder / data).unlink(missing_ok=True)
@@ -832,8 +842,51 @@ def code_run(corner, bands, ratio, probe):
             "vrest_v": float(np.mean(rest)), "drift_ppm_per_ns": drift, "window_drifts_ppm_per_ns": windows}
 
 
-def characterise(corner, generator, ratios=(RATIO,)):
-    """The corner's table; ratios lists the divide ratios that get a code run, the first one anchoring the model."""
+def bias_time_constant(netlist_text, corner):
+    """R6 times C4 of ring_bias at the corner, the time constant of the vbp filter after the handover."""
+    body = re.search(r"(?ims)^\.subckt\s+ring_bias\b(.*?)^\.ends", netlist_text)
+    if not body:
+        raise CharacterisationError("no subcircuit ring_bias")
+    values = {}
+    for name, unit, scale in (("R6", "rscale", corner.rscale), ("C4", "cscale", corner.cscale)):
+        found = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+'([0-9.]+[a-z]*)\*{unit}'", body[1])
+        if not found:
+            raise CharacterisationError(f"ring_bias has no {name} scaled by {unit}")
+        values[name] = spice_number(found[1]) * scale
+    return values["R6"] * values["C4"]
+
+
+def handover_run(corner, bands, ratio):
+    """The ring's step when bias_fast falls, at the code that the search picks for ratio.
+
+    The run starts from the DC operating point with bias_fast high, so C4 sits where the follower amplifier
+    holds it, and reads two windows on the drive levels and two on the filter. The step is the first window
+    after the fall against the last one before it, and it decays through R6 over microseconds, far longer
+    than the run.
+    """
+    range_code, coarse, position = pick_band(bands, ratio * F_REF)
+    fine = min(max(int(round(position)), 0), FINE_TOP)
+    dwells = [Dwell(range_code, coarse, fine), Dwell(range_code, coarse, fine),
+              Dwell(range_code, coarse, fine, bias_fast=0, settle=HANDOVER_SETTLE),
+              Dwell(range_code, coarse, fine, bias_fast=0)]
+    state = {}
+    frequencies, _, _ = sweep(corner, dwells, f"handover_n{ratio}", first_settle=CODE_STARTUP, state=state)
+    levels = {}
+    for node in ("vbp_filter", "vbp_drive"):
+        found = [value for name, value in state.items() if name.endswith(f"xbias.{node}")]
+        if len(found) != 1:
+            raise CharacterisationError(f"the operating point holds {len(found)} nodes {node} of the bias")
+        levels[node] = found[0]
+    before, after = frequencies[1], frequencies[2]
+    return {"ratio": ratio, "code": [range_code, coarse, fine], "f_before_hz": before, "f_after_hz": after,
+            "share": after / before - 1, "vbp_offset_v": levels["vbp_filter"] - levels["vbp_drive"],
+            "window_drifts_ppm_per_ns": [drift_ppm_per_ns((frequencies[0], dwells[0]), (frequencies[1], dwells[1])),
+                                         drift_ppm_per_ns((frequencies[2], dwells[2]), (frequencies[3], dwells[3]))]}
+
+
+def characterise(corner, generator, ratios=(RATIO,), handover=()):
+    """The corner's table; ratios lists the divide ratios that get a code run, the first one anchoring the model,
+    and handover those whose code gets a run of the bias filter's handover."""
     begun = child_seconds()
     rloop, cripple = level_parameters(TOP.read_text())
     clock, names = [child_seconds()], []
@@ -863,6 +916,13 @@ def characterise(corner, generator, ratios=(RATIO,)):
     kvp_points.append(main["kvp_point"])
     kvp_codes.append(main["kvp_code"])
     vrest = main["vrest_v"]
+
+    # bias filter handover
+    handovers = []
+    for ratio in handover:
+        handovers.append(handover_run(corner, bands, ratio))
+        clock.append(child_seconds())
+        names.append(f"handover_n{ratio}")
 
     # detector
     pfd_offset, flop_offset, offsets, charges, _ = detector_run(corner, vrest)
@@ -898,6 +958,9 @@ def characterise(corner, generator, ratios=(RATIO,)):
         "cpu_minutes": (child_seconds() - begun) / 60,
         "cpu_minutes_by_run": dict(zip(names, (float(b - a) / 60 for a, b in zip(clock, clock[1:])))),
     }
+    if handovers:
+        table["bias_handover"] = handovers
+        table["bias_tau_s"] = bias_time_constant(corner.netlist.read_text(), corner)
     check(table)
     return table
 
@@ -959,6 +1022,14 @@ def check(table):
         if not (run.get("ratio") == int(ratio) and run.get("f_hz", 0) > 0 and run.get("kvp_hz_per_v", 0) > 0
                 and run.get("fine_step_hz", 0) > 0 and run.get("dither_step_hz", 0) > 0):
             raise CharacterisationError(f"code run of N = {ratio} is incomplete")
+    if "bias_handover" in table:
+        try:
+            runs = table["bias_handover"]
+            if not runs or not table["bias_tau_s"] > 0 or not all(
+                    run["f_before_hz"] > 0 and math.isfinite(run["share"]) for run in runs):
+                raise CharacterisationError("the bias handover runs or their time constant are unusable")
+        except (KeyError, TypeError) as error:
+            raise CharacterisationError(f"unusable bias handover: {error!r}") from None
     codes = table["codes_4g8"]
     if not (0 <= codes["range"] < RANGES and 0 <= codes["coarse"] <= COARSE_UNITS
             and 0 <= codes["fine"] <= FINE_TOP and 0 <= codes["frac"] <= 1):

@@ -264,6 +264,8 @@ class Plant:
     falling-edge flops take them at the middle, as the RTL does.
     Knobs: offset_hz and drift_hz_per_cycle move the DCO off its table, held_hz pins it whatever the codes,
     and reference_running False stops the reference for the next cycles while the DCO and divider run on.
+    Where the table holds bias_handover, the ring steps by the measured share when codes' bias_fast falls and
+    the step decays with bias_tau_s, until bias_fast rises again (handover_at is the time of the fall).
     Where codes give probe_up or probe_dn (and probe_up_on or probe_dn_on for the falling edge), the
     detector sees no feedback or no reference, so UP or DN holds the pump's probe current into R. That
     current is half a code, which stays in compliance well beyond the clip limits of the top code, so vctrl
@@ -281,6 +283,7 @@ class Plant:
     early: int = 0
     cycles: int = 0
     comparisons: list = field(default_factory=list)
+    handover_at: float = None
 
     def __post_init__(self):
         table = self.table
@@ -312,13 +315,24 @@ class Plant:
         self.count_queue = []
         self.pfd_reset = True
         self.pump_enabled = False
+        self.handover = sorted((run["f_before_hz"], run["share"]) for run in table.get("bias_handover", []))
+        self.bias_tau = table.get("bias_tau_s")
+        self.bias_fast = None
 
     # DCO frequency of the cycle
     def frequency(self, codes):
         if self.held_hz is not None:
             return self.held_hz
-        return (self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
-                + self.offset_hz + self.drift_hz_per_cycle * self.cycles)
+        ring = self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
+        return ring * (1 + self.bias_step(ring)) + self.offset_hz + self.drift_hz_per_cycle * self.cycles
+
+    def bias_step(self, frequency):
+        """Share by which the bias filter's handover still moves the ring, linear in frequency between the
+        measured codes."""
+        if self.handover_at is None or not self.handover:
+            return 0.0
+        share = float(np.interp(frequency, [f for f, _ in self.handover], [s for _, s in self.handover]))
+        return share * math.exp(-(self.time - self.handover_at) / self.bias_tau)
 
     def controls(self, pump_en, pfd_rst, probe_up=False, probe_dn=False):
         if probe_up and probe_dn:
@@ -334,6 +348,15 @@ class Plant:
         length = self.reference_period if length is None else length
         start, end = self.time, self.time + length
         middle = start + length / 2
+
+        # bias filter handover, on the drive levels again while bias_fast is high
+        if "bias_fast" in codes:
+            if codes["bias_fast"]:
+                self.handover_at = None
+            elif self.bias_fast:
+                self.handover_at = start
+            self.bias_fast = codes["bias_fast"]
+
         frequency = self.frequency(codes)
         kvp = 0.0 if self.held_hz is not None else self.dco.kvp(codes["range"], codes["coarse"], codes["fine"])
         varactor = self.dco.varactors[codes["range"]]
@@ -599,6 +622,7 @@ class Logic:
 
     The sequencer sets pump_on and pfd_hold on a rising edge, and pump_en and pfd_rst follow them on the
     falling edge after it, so the pump and detector start half a period after the edge that enters run.
+    bias_fast falls with the pump enable, since the search holds it high and its timer has long run out.
     """
 
     def __init__(self, found, acq_shift=ACQ_SHIFT, track_shift=TRACK_SHIFT, lock_shift=LOCK_SHIFT, tracking=False):
@@ -609,8 +633,8 @@ class Logic:
         self.lock = LockDetect(lock_shift)
         self.acq_shift, self.track_shift, self.tracking = acq_shift, track_shift, tracking
         self.mode = "divider_reset"
-        self.div_rst, self.pump_on, self.pfd_hold = 1, 0, 1
-        self.pump_en, self.pfd_rst = 0, 1
+        self.div_rst, self.pump_on, self.pfd_hold, self.bias_hold = 1, 0, 1, 1
+        self.pump_en, self.pfd_rst, self.bias_fast = 0, 1, 1
         self.hop_timer = 0
         self.grace_timer = 0
         self.sign = 0
@@ -619,11 +643,11 @@ class Logic:
         return {"range": self.range, "coarse": self.coarse, "fine": self.integral.fine,
                 "dither": self.integral.dither, "icp": self.icp, "pump_en": self.pump_en,
                 "div_rst": self.div_rst, "pfd_rst": self.pfd_rst, "pump_on": self.pump_on,
-                "pfd_hold": self.pfd_hold}
+                "pfd_hold": self.pfd_hold, "bias_fast": self.bias_fast}
 
     def clock(self, early):
         """One reference edge, with the sign that was retimed on the falling edge before it."""
-        self.pump_en, self.pfd_rst = self.pump_on, self.pfd_hold
+        self.pump_en, self.pfd_rst, self.bias_fast = self.pump_on, self.pfd_hold, self.bias_hold
         self.sign = early
         running = self.mode == "run"
         fine = self.integral.fine
@@ -658,7 +682,7 @@ class Logic:
             self.mode = "divider_release"
         elif self.mode == "divider_release":
             if not self.div_rst:
-                self.mode, self.pump_on, self.pfd_hold = "run", 1, 0
+                self.mode, self.pump_on, self.pfd_hold, self.bias_hold = "run", 1, 0, 0
             self.div_rst = 0
 
 

@@ -384,6 +384,12 @@ def test_table_missing_or_garbled_fails(tmp_path):
     broken["bands"][0][3] = [5e9, 4e9]
     with pytest.raises(characterise.CharacterisationError):
         characterise.check(broken)
+    for runs, tau in (([{"ratio": 16, "f_before_hz": 4.8e9, "share": float("nan")}], 1.6e-6),
+                      ([{"ratio": 16, "f_before_hz": 4.8e9, "share": -0.005}], 0.0),
+                      ([], 1.6e-6), ([{"ratio": 16}], 1.6e-6)):
+        broken = dict(copy.deepcopy(table), bias_handover=runs, bias_tau_s=tau)
+        with pytest.raises(characterise.CharacterisationError):
+            characterise.check(broken)
     path = tmp_path / "table.json"
     path.write_text("{not json")
     with pytest.raises(characterise.CharacterisationError):
@@ -507,3 +513,54 @@ def test_step_response_without_a_code_run_fails():
     table = synthetic_table()
     with pytest.raises(lm.ModelError):
         lm.step_response(table, dict(start, coarse=11), 30e-12, 4, 1)
+
+
+def handover_table(order=1):
+    table = synthetic_table()
+    runs = [{"ratio": 16, "f_before_hz": 4.8e9, "share": -0.006}, {"ratio": 8, "f_before_hz": 2.4e9, "share": 0.004}]
+    table["bias_handover"], table["bias_tau_s"] = runs[::order], 1.6e-6
+    return table
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_handover_steps_the_ring_and_decays_until_the_bypass_returns(order):
+    plant = lm.Plant(handover_table(order), 16)
+    ring = plant.dco.frequency(2, 10, 64)
+    plant.cycle(codes(bias_fast=1))
+    assert plant.frequency(codes()) == pytest.approx(ring)
+    plant.cycle(codes(bias_fast=0))
+    share = float(np.interp(ring, [2.4e9, 4.8e9], [0.004, -0.006]))
+    assert plant.frequency(codes()) == pytest.approx(ring * (1 + share * math.exp(-1 / F_REF / 1.6e-6)))
+    for _ in range(479):
+        plant.cycle(codes(bias_fast=0))
+    assert plant.frequency(codes()) == pytest.approx(ring * (1 + share * math.exp(-1)), rel=1e-5)
+    plant.cycle(codes(bias_fast=1))
+    assert plant.frequency(codes()) == pytest.approx(ring)
+
+    # no fall seen, no step; a table without handover runs, no step
+    plant = lm.Plant(handover_table(order), 16)
+    plant.cycle(codes(bias_fast=0))
+    assert plant.frequency(codes()) == pytest.approx(ring)
+    plant = lm.Plant(synthetic_table(), 16)
+    plant.cycle(codes(bias_fast=1))
+    plant.cycle(codes(bias_fast=0))
+    assert plant.frequency(codes()) == pytest.approx(ring)
+
+
+def test_handover_share_is_the_measured_one_at_either_end():
+    plant = lm.Plant(handover_table(), 16)
+    plant.handover_at = plant.time
+    assert plant.bias_step(4.8e9) == pytest.approx(-0.006)
+    assert plant.bias_step(5.0e9) == pytest.approx(-0.006)
+    assert plant.bias_step(2.4e9) == pytest.approx(0.004)
+
+
+def test_logic_drops_bias_fast_with_the_pump_enable():
+    table = synthetic_table()
+    found = lm.search(lm.Dco(table), 16, F_REF, probe=lm.probe_levels(table))
+    logic = lm.Logic(found)
+    states = []
+    for _ in range(5):
+        logic.clock(0)
+        states.append((logic.codes()["pump_en"], logic.codes()["bias_fast"]))
+    assert states == [(0, 1), (0, 1), (0, 1), (1, 0), (1, 0)]

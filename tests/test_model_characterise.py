@@ -357,3 +357,66 @@ def test_code_run_reads_the_probe_against_kvp_over_the_same_span(monkeypatch):
         ch.code_run(None, bands, 16, (0.15, 0.0))
     with pytest.raises(Error):
         ch.code_run(None, bands, 16, (0.1, 0.1))
+
+
+def test_handover_run_reads_the_step_and_the_filter_offset(monkeypatch):
+    seen = {}
+
+    def sweep(corner, dwells, name, first_settle=None, state=None, **options):
+        ch.schedule(dwells, first_settle)
+        seen["dwells"] = dwells
+        state.update({"xdco.xbias.vbp_filter": 0.4109, "xdco.xbias.vbp_drive": 0.4100, "vdd": 0.7})
+        frequencies = [4.8e9 * (1 if d.bias_fast else 0.995) * (1 + 10e-6 * d.start * 1e9) for d in dwells]
+        return frequencies, [0.37] * len(dwells), None
+
+    monkeypatch.setattr(ch, "sweep", sweep)
+    bands = [[[2.0e9 * (1 + r) * (1 + 0.02 * c), 2.2e9 * (1 + r) * (1 + 0.02 * c)] for c in range(32)]
+             for r in range(4)]
+    found = ch.handover_run(None, bands, 16)
+    assert [d.bias_fast for d in seen["dwells"]] == [1, 1, 0, 0]
+    range_code, coarse, position = ch.pick_band(bands, 16 * ch.F_REF)
+    assert found["code"] == [range_code, coarse, round(position)]
+    assert found["share"] == pytest.approx(-0.005, abs=2e-4)
+    assert found["vbp_offset_v"] == pytest.approx(0.9e-3)
+    assert all(drift == pytest.approx(10, rel=0.05) for drift in found["window_drifts_ppm_per_ns"])
+
+    # the other sign, and a state without the filter node
+    def sweep_rising(corner, dwells, name, first_settle=None, state=None, **options):
+        ch.schedule(dwells, first_settle)
+        state.update({"xdco.xbias.vbp_filter": 0.4090, "xdco.xbias.vbp_drive": 0.4100})
+        return [2.4e9 * (1 if d.bias_fast else 1.004) for d in dwells], [0.37] * len(dwells), None
+
+    monkeypatch.setattr(ch, "sweep", sweep_rising)
+    found = ch.handover_run(None, bands, 8)
+    assert found["share"] == pytest.approx(0.004) and found["vbp_offset_v"] == pytest.approx(-1e-3)
+    assert found["ratio"] == 8
+
+    def sweep_without_filter(corner, dwells, name, first_settle=None, state=None, **options):
+        state.update({"xdco.xbias.vbp_drive": 0.41})
+        return [4.8e9] * len(dwells), [0.37] * len(dwells), None
+
+    monkeypatch.setattr(ch, "sweep", sweep_without_filter)
+    with pytest.raises(Error):
+        ch.handover_run(None, bands, 16)
+
+
+def test_bias_time_constant_known_answer_and_missing_parts():
+    corner = type("Corner", (), {"rscale": 1.2, "cscale": 0.8})()
+    text = (".subckt ring_bias vbn vbp vdd vss\nR6 vbp_resistor vbp_filter '16k*rscale' m=1\n"
+            "C4 vbp_filter vdd '100p*cscale' m=1\n.ends\n")
+    assert ch.bias_time_constant(text, corner) == pytest.approx(16e3 * 1.2 * 100e-12 * 0.8)
+    with pytest.raises(Error):
+        ch.bias_time_constant(text.replace("C4", "C9"), corner)
+    with pytest.raises(Error):
+        ch.bias_time_constant(text.replace("ring_bias", "pfd"), corner)
+
+
+def test_code_sources_drive_bias_fast_through_the_dwells():
+    dwells = [ch.Dwell(2, 27, 64), ch.Dwell(2, 27, 64, bias_fast=0)]
+    ch.schedule(dwells)
+    lines = ch.code_sources(dwells, ["bias_fast", "vctrl", "vrest", "outp", "outn", "vdd", "vss"]).splitlines()
+    source = [line for line in lines if line.startswith("vbias_fast")][0]
+    assert source.startswith("vbias_fast bias_fast vss pwl(0 {1*vdd}")
+    assert source.endswith(f"{dwells[1].switch + ch.EDGE:.6e} {{0*vdd}})")
+    held = ch.code_sources(dwells[:1], ["bias_fast"]).splitlines()[0]
+    assert held == "vbias_fast bias_fast vss pwl(0 {1*vdd})"
