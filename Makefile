@@ -60,17 +60,18 @@ $(PLOTS)/%.done:
 	  --log $(PLOTS)/$*/spec/plot_$(call plot_bench,$*)/$(call plot_corner,$*)/command.log $(call plot_command,$*)
 	{ git describe --always --dirty --abbrev=7; echo "$(call plot_command,$*)"; } > $@
 
-# Corner tables of the loop model, for the logic bench
+# Corner tables of the loop model, for the logic bench; make -j3 model-tables runs the corners side by side
 # A row of the model bench may fail while its characterisation stands, so the table is taken whenever this
 # run wrote it, and a run that wrote none stops the target.
-model-tables: netlists
-	for corner in tt ss ff; do \
-	  rm -rf build/work/model-tables/$$corner; \
-	  MODEL_TABLE_GENERATOR="make model-tables (signoff sim $(CONFIG) model --corner $$corner)" \
-	  $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out build/work/model-tables/$$corner \
-	    || echo "model-tables: the model bench at $$corner did not pass, its table is taken if it was written"; \
-	  cp build/work/model-tables/$$corner/spec/model/$$corner/table.json model/tables/$$corner.json || exit 1; \
-	done
+MODEL_CORNERS := tt ss ff
+model-tables: $(MODEL_CORNERS:%=model-table-%)
+
+model-table-%: netlists
+	rm -rf build/work/model-tables/$*
+	MODEL_TABLE_GENERATOR="make model-tables (signoff sim $(CONFIG) model --corner $*)" \
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out build/work/model-tables/$* \
+	  || echo "model-tables: the model bench at $* did not pass, its table is taken if it was written"
+	cp build/work/model-tables/$*/spec/model/$*/table.json model/tables/$*.json
 
 # Every bench at tt, ss and ff with the wire loads at 0.15 and 0.3 fF, and the blocks' shortest benches at
 # the crossings of the ranges, outside CI; JOBS runs go side by side

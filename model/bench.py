@@ -213,6 +213,9 @@ def model_bench(folder, table, failures, noise_runs=True):
 
     try:
         progress.say(f"lock times over N = {RATIOS[0]} to {RATIOS[-1]}, {START_PHASES} start phases each")
+        print("# each lock run starts from filters that took over this many reference cycles before the search "
+              "ended, the fewest that the logic allows")
+        say("handover_lead_cycles", loop_model.handover_lead())
         worst = lock_figure(table)
         for name, figure in (("lock", "lock_time_us"), ("settle", "lock_settle_us"),
                              ("declare", "lock_declare_us"), ("handover", "handover_lock_time_us")):

@@ -46,6 +46,8 @@ ACQ_SHIFT = rtl_value("txpll_regs.sv", "RESET_ACQ_SHIFT")
 TRACK_SHIFT = rtl_value("txpll_regs.sv", "RESET_TRACK_SHIFT")
 COUNT_SHIFT = rtl_value("txpll_regs.sv", "RESET_COUNT_SHIFT")
 LOCK_SHIFT = rtl_value("txpll_regs.sv", "RESET_LOCK_SHIFT")
+BIAS_WAIT = rtl_value("txpll_ctrl.sv", "BIAS_WAIT")
+SEARCH_SETTLE = rtl_value("txpll_band_search.sv", "SETTLE")
 
 
 def corner_table(corner):
@@ -622,7 +624,8 @@ class Logic:
 
     The sequencer sets pump_on and pfd_hold on a rising edge, and pump_en and pfd_rst follow them on the
     falling edge after it, so the pump and detector start half a period after the edge that enters run.
-    bias_fast falls with the pump enable, since the search holds it high and its timer has long run out.
+    bias_fast stays low, since the search has handed the ring over to the bias filters by then
+    (handover_lead).
     """
 
     def __init__(self, found, acq_shift=ACQ_SHIFT, track_shift=TRACK_SHIFT, lock_shift=LOCK_SHIFT, tracking=False):
@@ -633,8 +636,8 @@ class Logic:
         self.lock = LockDetect(lock_shift)
         self.acq_shift, self.track_shift, self.tracking = acq_shift, track_shift, tracking
         self.mode = "divider_reset"
-        self.div_rst, self.pump_on, self.pfd_hold, self.bias_hold = 1, 0, 1, 1
-        self.pump_en, self.pfd_rst, self.bias_fast = 0, 1, 1
+        self.div_rst, self.pump_on, self.pfd_hold = 1, 0, 1
+        self.pump_en, self.pfd_rst = 0, 1
         self.hop_timer = 0
         self.grace_timer = 0
         self.sign = 0
@@ -643,11 +646,11 @@ class Logic:
         return {"range": self.range, "coarse": self.coarse, "fine": self.integral.fine,
                 "dither": self.integral.dither, "icp": self.icp, "pump_en": self.pump_en,
                 "div_rst": self.div_rst, "pfd_rst": self.pfd_rst, "pump_on": self.pump_on,
-                "pfd_hold": self.pfd_hold, "bias_fast": self.bias_fast}
+                "pfd_hold": self.pfd_hold, "bias_fast": 0}
 
     def clock(self, early):
         """One reference edge, with the sign that was retimed on the falling edge before it."""
-        self.pump_en, self.pfd_rst, self.bias_fast = self.pump_on, self.pfd_hold, self.bias_hold
+        self.pump_en, self.pfd_rst = self.pump_on, self.pfd_hold
         self.sign = early
         running = self.mode == "run"
         fine = self.integral.fine
@@ -682,19 +685,31 @@ class Logic:
             self.mode = "divider_release"
         elif self.mode == "divider_release":
             if not self.div_rst:
-                self.mode, self.pump_on, self.pfd_hold, self.bias_hold = "run", 1, 0, 0
+                self.mode, self.pump_on, self.pfd_hold = "run", 1, 0
             self.div_rst = 0
 
 
 # Loop runs
 
+def handover_lead(count_shift=COUNT_SHIFT):
+    """Fewest reference cycles from the fall of bias_fast to the end of the band search.
+
+    The search counts nothing for BIAS_WAIT cycles after the fall and then runs the probe's two windows of
+    32M cycles, each after its SETTLE cycles. A fall earlier in the search only adds to this.
+    """
+    window = 1 << min(max(count_shift, 4), 8)
+    return BIAS_WAIT + 2 * (SEARCH_SETTLE + 32 * window)
+
+
 def lock_run(table, n, start_phase, tracking=False, plant=None):
     """From the end of the band search at ratio n, with the DCO at start_phase (cycles) when the divider is released.
 
     Yields, for every reference cycle, the lock flag, the phase error of its comparison (s, None where
-    there was none) and the codes. plant, where given, is a fresh Plant of the same table and ratio.
+    there was none) and the codes. plant, where given, is a fresh Plant of the same table and ratio. The bias
+    filters took over handover_lead cycles before the search ended, the latest that the logic allows.
     """
     plant = Plant(table, n) if plant is None else plant
+    plant.handover_at = plant.time - handover_lead() * plant.reference_period
     found = search(plant.dco, n, table["f_ref_hz"], probe=probe_levels(table))
     if found is None:
         raise ModelError(f"band search fails at N = {n}")

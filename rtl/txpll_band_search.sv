@@ -4,7 +4,8 @@
 // over 32M cycles keep the one nearer the target at fine 64 and give the fine codes per coarse unit. After a
 // band check over 8M cycles at fine 0 and 127 (one neighbour is tried before fail), two counts at the start
 // fine code, one with the pump's probe current held down into R and one with it held up, measure Kvp*Icp*R/N,
-// from which one shared divider gives the pump code.
+// from which one shared divider gives the pump code. The search pauses while the bias filters settle after
+// bias_fast falls, and the probe waits for them.
 
 `timescale 1ps / 1ps
 
@@ -23,6 +24,8 @@ module txpll_band_search #(
     input  logic [3:0]  count_shift,
     input  logic [10:0] pump_constant,
     input  logic [3:0]  edges,
+    input  logic        bias_settling,
+    input  logic        bias_ready,
 
     output logic [1:0]  dco_range,
     output logic [4:0]  coarse,
@@ -40,8 +43,8 @@ module txpll_band_search #(
 );
 
     typedef enum logic [3:0] {
-        IDLE, WAKE, RANGE, BINARY, PAIR_LOW, PAIR_HIGH, CHECK_LOW, CHECK_HIGH, PROBE_DN, PROBE_UP, DIVIDE_LOAD,
-        DIVIDE_RUN
+        IDLE, WAKE, RANGE, BINARY, PAIR_LOW, PAIR_HIGH, CHECK_LOW, CHECK_HIGH, HANDOVER, PROBE_DN, PROBE_UP,
+        DIVIDE_LOAD, DIVIDE_RUN
     } state_t;
 
     state_t state;
@@ -197,7 +200,8 @@ module txpll_band_search #(
                 state    <= IDLE;
                 probe_up <= 1'b0;
                 probe_dn <= 1'b0;
-            end else if (shift != last_shift) begin
+            // A window that the bias filters' handover overlaps starts again once they have settled.
+            end else if (shift != last_shift || bias_settling) begin
                 timer <= '0;
                 count <= '0;
             end else
@@ -302,6 +306,15 @@ module txpll_band_search #(
                             end
                         end
 
+                    // Probe and loop on the settled filters
+                    HANDOVER:
+                        if (bias_ready) begin
+                            state    <= PROBE_DN;
+                            probe_dn <= 1'b1;
+                            timer    <= '0;
+                            count    <= '0;
+                        end
+
                     // Pump probe at the start code, DN held first
                     // DN hands over to UP on one edge with no idle cycle between, so vctrl's swing across
                     // vrest settles within the SETTLE cycles of the UP window.
@@ -348,10 +361,7 @@ module txpll_band_search #(
                                 2'd1: begin
                                     codes_per_unit <= quotient[7] ? 7'd127 : quotient[6:0];
                                     fine           <= fine_start;
-                                    state          <= PROBE_DN;
-                                    probe_dn       <= 1'b1;
-                                    timer          <= '0;
-                                    count          <= '0;
+                                    state          <= HANDOVER;
                                 end
                                 default: begin
                                     pump_code <= quotient > 8'd31 ? 5'd31 : quotient == 8'd0 ? 5'd1 : quotient[4:0];

@@ -174,6 +174,7 @@ module txpll_ctrl #(
     logic [6:0] search_fine, fine_start, search_codes_per_unit;
     logic       search_done, search_fail, search_restart, search_abort, search_waking;
     logic       search_probe_up, search_probe_dn, search_probe;
+    logic       bias_settling, bias_ready;
 
     txpll_band_search #(
         .PROBE_CODE  (PROBE_CODE),
@@ -188,6 +189,8 @@ module txpll_ctrl #(
         .count_shift   (count_shift),
         .pump_constant (pump_constant),
         .edges         (edges),
+        .bias_settling (bias_settling),
+        .bias_ready    (bias_ready),
         .dco_range     (search_range),
         .coarse        (search_coarse),
         .fine          (search_fine),
@@ -214,7 +217,7 @@ module txpll_ctrl #(
     logic [10:0] settle_timer;
     logic [13:0] acquire_timer;
     logic       lost, timed_out, recalibrate, give_up, settling;
-    logic       pump_on, pfd_hold, bias_hold, probe_up_hold, probe_dn_hold;
+    logic       pump_on, pfd_hold, probe_up_hold, probe_dn_hold;
     logic       ref_hold, resuming, resume_search;
     logic [3:0] lock_window_shift;
 
@@ -273,7 +276,6 @@ module txpll_ctrl #(
             probe_dn_hold  <= 1'b0;
             div_rst        <= 1'b1;
             pfd_hold       <= 1'b1;
-            bias_hold      <= 1'b1;
         end else begin
             coarse_code <= next_coarse_code;
             if (hop) hop_timer <= 6'(HOP_WAIT);
@@ -297,7 +299,6 @@ module txpll_ctrl #(
                 probe_up_hold <= 1'b0;
                 probe_dn_hold <= 1'b0;
                 pfd_hold      <= 1'b1;
-                bias_hold     <= 1'b1;
                 if (hold_band) begin
                     mode           <= DIVIDER_RESET;
                     entry          <= 1'b1;
@@ -357,7 +358,6 @@ module txpll_ctrl #(
                             resuming    <= 1'b0;
                             pump_on     <= !pump_off;
                             pfd_hold    <= 1'b0;
-                            bias_hold   <= 1'b0;
                             entry_track <= resuming ? entry_track : entry;
                             icp         <= hold_icp || entry ? icp_override : search_pump_code;
                         end
@@ -381,13 +381,11 @@ module txpll_ctrl #(
                             retries   <= retries + 1'b1;
                             pump_on   <= 1'b0;
                             pfd_hold  <= 1'b1;
-                            bias_hold <= 1'b1;
                         end else if (give_up) begin
                             mode      <= FAILED;
                             cal_fail  <= 1'b1;
                             pump_on   <= 1'b0;
                             pfd_hold  <= 1'b1;
-                            bias_hold <= 1'b1;
                         end
                     end
 
@@ -399,22 +397,27 @@ module txpll_ctrl #(
             end
         end
 
-    // Bias filter bypass timer
-    // The bias filters settle over microseconds, far longer than the tracking entry takes to enable the
-    // pump. We keep the bypass on for BIAS_WAIT cycles after reset, a restart or a change of range, whatever
-    // the sequencer does meanwhile.
-    logic [12:0] bias_timer;
+    // Bias filter bypass and handover
+    // bias_fast stays high for BIAS_WAIT cycles after reset, a restart or a change of range, while the
+    // charging paths fill C3 and C4. When it falls, C4 still sits a mV or two from vbp_drive, which moves the
+    // ring by up to about 1 % and decays through R6 in 1.6 to 2.3 us, far faster than the tracking step can
+    // follow. The search therefore counts nothing for BIAS_WAIT cycles after the fall (about six time
+    // constants) and holds the probe, and with it the loop, until then.
+    logic [13:0] bias_timer;
     logic [1:0]  last_range;
 
     always_ff @(posedge ref_clk or negedge reset_n)
         if (!reset_n) begin
-            bias_timer <= 13'(BIAS_WAIT);
+            bias_timer <= 14'(2 * BIAS_WAIT);
             last_range <= RESET_RANGE;
         end else begin
             last_range <= dco_range;
-            if (restart || dco_range != last_range) bias_timer <= 13'(BIAS_WAIT);
+            if (restart || dco_range != last_range) bias_timer <= 14'(2 * BIAS_WAIT);
             else if (bias_timer != '0) bias_timer <= bias_timer - 1'b1;
         end
+
+    assign bias_settling = bias_timer != '0 && bias_timer <= 14'(BIAS_WAIT);
+    assign bias_ready    = bias_timer == '0;
 
     // Pump, detector, probe and bias filter outputs on the falling edge
     // A detector released while ref is high misses that reference edge and reads the next feedback edge a
@@ -425,7 +428,7 @@ module txpll_ctrl #(
     always_ff @(negedge ref_clk or negedge reset_n)
         if (!reset_n) {pump_enable, pfd_reset, bias_fast, probe_up_enable, probe_dn_enable} <= 5'b01100;
         else          {pump_enable, pfd_reset, bias_fast, probe_up_enable, probe_dn_enable} <=
-                          {pump_on, pfd_hold, bias_hold || bias_timer != '0, probe_up_hold, probe_dn_hold};
+                          {pump_on, pfd_hold, bias_timer > 14'(BIAS_WAIT), probe_up_hold, probe_dn_hold};
 
     // Hold while the reference is missing
     // The pump, detector and probe outputs are gated by the monitor's flag, which comes from the feedback

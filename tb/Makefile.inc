@@ -15,11 +15,12 @@ integral-tb:
 # Tracking entry at range 1, coarse 12, fine 40.0, N = 12 and a step of 1/8 code, which the deck's own
 # parameters expect. ngspice exits 0 even when d_cosim cannot open the .vvp, so the PASS line decides
 # after the shared runner has read the log for errors. The deck expects bias_fast to fall with the pump
-# enable, so the bias timer is set to zero here. The logic bench checks the timer itself.
+# enable, so the bias timer is set to two cycles here: the entry's restart and its change of range reload
+# it, and it runs out on the falling edge that enables the pump. The logic bench checks the timer itself.
 SMOKE_BUILD := build/rtl_ctrl/cosim_smoke
 
 cosim-smoke:
-	$(PYTHON) benches/build_cosim.py $(SMOKE_BUILD) --top ctrl --band-range 1 --band-coarse 12 --fine 40 --div 12 --icp 6 --track-shift 3 --bias-wait 0 --bench-files tt
+	$(PYTHON) benches/build_cosim.py $(SMOKE_BUILD) --top ctrl --band-range 1 --band-coarse 12 --fine 40 --div 12 --icp 6 --track-shift 3 --bias-wait 2 --bench-files tt
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import spice; spice.run(open("benches/cosim_smoke.sp").read(), sys.argv[1], "cosim_smoke")' $(SMOKE_BUILD)
 	@grep '^cosim_smoke:' $(SMOKE_BUILD)/cosim_smoke.log
 	@grep -qx 'cosim_smoke: PASS' $(SMOKE_BUILD)/cosim_smoke.log

@@ -79,9 +79,10 @@ class Logic:
         self.reads = {}
         self.stopped = 0
         self.stop_pending = 0
-        self.last_stop = -100
         self.pump_off = False
         self.pump_off_change = -100
+        self.bias_low_since = None
+        self.searched = False
 
     def fail(self, text):
         if text not in self.failures:
@@ -153,9 +154,17 @@ class Logic:
         """Divider released one edge before the pump, detector with the pump, no pump while cal_fail.
 
         The pump and detector move on the falling edge after that, so the bench sees them a cycle later.
-        The bias bypass is on whenever the pump is off, and only a restart, which stops the pump, turns it
-        on again.
+        The probe, and the loop after it, run only once bias_fast has been low for BIAS_WAIT cycles, and
+        only a restart or a range change, neither of which comes with the pump running, raises it again.
         """
+        if state["bias_fast"]:
+            self.bias_low_since = None
+        elif self.bias_low_since is None:
+            self.bias_low_since = self.cycle
+        settled = self.bias_low_since is not None and self.cycle - self.bias_low_since >= BIAS_WAIT
+        if probing(state):
+            self.searched = True
+
         # pump_off stops the pump with the detector running, since the sign still feeds the integral path.
         if self.pump_off or self.cycle - self.pump_off_change < 12:
             return
@@ -179,11 +188,13 @@ class Logic:
         if previous and state["probe_dn"] and not previous["probe_dn"] and previous["probe_up"]:
             self.fail(f"probe_dn raised straight after the UP count at cycle {self.cycle}")
 
-        # A reference loss holds the pump with the bias filters left as they were, since they are settled.
-        if not state["reference"]:
-            self.last_stop = self.cycle
-        if not state["pump_en"] and not state["bias_fast"] and not state["ref_lost"] and self.cycle - self.last_stop > 8:
-            self.fail(f"bias_fast low with the pump off at cycle {self.cycle}")
+        # Probe and loop on settled bias filters
+        if probing(state) and not settled:
+            self.fail(f"probe at cycle {self.cycle} before the bias filters settled")
+        if loop_running(state) and previous and not loop_running(previous) and self.searched:
+            self.searched = False
+            if not settled:
+                self.fail(f"loop started at cycle {self.cycle} after a probe before the bias filters settled")
         if self.history and state["pump_en"] and self.history[-1]["pump_en"] and state["bias_fast"] and not \
                 self.history[-1]["bias_fast"]:
             self.fail(f"bias_fast raised with the pump running at cycle {self.cycle}")
@@ -270,7 +281,7 @@ def loop_running(state):
     return state["pump_en"] and not probing(state)
 
 
-async def search_and_lock(logic, name, search_limit=40000, lock_limit=3000):
+async def search_and_lock(logic, name, search_limit=60000, lock_limit=3000):
     """Run the search to the pump enable, then to lock; the numbers for the case line, or None on a miss."""
     used = await logic.run(search_limit, lambda s: loop_running(s) or s["cal_fail"])
     if used is None or logic.state["cal_fail"]:
@@ -521,7 +532,7 @@ async def case_neighbour(logic, case):
     await logic.reset()
     await start_search(logic, case, n)
     if case["expect"] == "cal_fail":
-        used = await logic.run(20000, lambda s: s["cal_fail"] or loop_running(s))
+        used = await logic.run(30000, lambda s: s["cal_fail"] or loop_running(s))
         if used is None or not logic.state["cal_fail"]:
             logic.fail("no cal_fail with both the band and its neighbour narrowed")
         return [f"band {range_code}/{coarse} and {coarse + 1} narrowed: "
@@ -846,7 +857,8 @@ def bias_fall(history, since):
 
 
 async def case_bias_timer(logic, case):
-    """bias_fast held for BIAS_WAIT cycles after a restart or the search's last range change, pump running or not.
+    """bias_fast held for BIAS_WAIT cycles after a restart or the search's last range change, pump running or not,
+    and a short search that holds its probe until BIAS_WAIT cycles after the fall.
 
     A restart seen in cycle c reloads the timer on the next edge, and a range change seen in cycle c on the
     edge after it. Either way bias_fast is first seen low BIAS_WAIT + 2 cycles after c. The tracking entry
@@ -895,7 +907,7 @@ async def case_bias_timer(logic, case):
                 logic.fail("no lock after the tracking entry")
                 return lines
 
-    # a short search ends before the timer that its last range change started
+    # a short search waits for the handover and the filters' settling before its probe and the loop
     await logic.reset()
     logic.history.clear()
     await start_search(logic, case, n)
@@ -903,21 +915,58 @@ async def case_bias_timer(logic, case):
     if used is None or logic.state["cal_fail"]:
         logic.fail("the short search did not enable the pump")
         return lines
-    changes = [index for index in range(1, len(logic.history))
-               if logic.history[index]["range"] != logic.history[index - 1]["range"]]
-    pumped = len(logic.history) - 1
-    if not changes or pumped - changes[-1] >= wait:
-        logic.fail(f"the search's last range change came {pumped - changes[-1] if changes else None} cycles before "
-                   f"the pump, so the case does not test the timer")
-        return lines
-    await logic.run(wait - (pumped - changes[-1]) + 4)
-    fall = bias_fall(logic.history, changes[-1])
+    history = logic.history
+    changes = [index for index in range(1, len(history)) if history[index]["range"] != history[index - 1]["range"]]
+    pumped = len(history) - 1
+    fall = bias_fall(history, changes[-1]) if changes else None
+    probe = next((index for index in range(len(history)) if probing(history[index])), None)
     if fall is None or fall - changes[-1] != wait:
         logic.fail(f"search: bias_fast low {None if fall is None else fall - changes[-1]} cycles after the last "
                    f"range change, {wait} expected")
+    elif probe is None or probe - fall < BIAS_WAIT:
+        logic.fail(f"search: probe {None if probe is None else probe - fall} cycles after bias_fast fell, "
+                   f"at least {BIAS_WAIT} expected")
     else:
-        lines.append(f"search: last range change {pumped - changes[-1]} cycles before the pump, bias_fast low "
-                     f"{fall - changes[-1]} cycles after it")
+        lines.append(f"search: bias_fast low {fall - changes[-1]} cycles after the last range change, probe "
+                     f"{probe - fall} and pump {pumped - fall} cycles after that")
+    return lines
+
+
+async def case_handover(logic, case):
+    """Search and lock with auto_recal on a plant whose ring steps when bias_fast falls, by the corner's measured
+    handover, and decays through R6 and C4: lock within 3 us of the pump enable, then held with no loss of lock."""
+    data = table(case["corner"])
+    if not data.get("bias_handover"):
+        raise KeyError(f"the {case['corner']} table holds no bias handover runs")
+    period = 1 / data["f_ref_hz"]
+    lines = []
+    for n in case["ratios"]:
+        name = f"N = {n}"
+        logic.plant = loop_model.Plant(data, n)
+        await logic.reset()
+        await start_search(logic, case, n, AUTO_RECAL)
+        used = await logic.run(60000, lambda s: loop_running(s) or s["cal_fail"])
+        if used is None or logic.state["cal_fail"]:
+            logic.fail(f"{name}: search ended {'in cal_fail' if used else 'not at all'}")
+            continue
+        if logic.bias_low_since is None:
+            logic.fail(f"{name}: bias_fast still high at the pump enable")
+            continue
+        since = logic.cycle - logic.bias_low_since
+        left = logic.plant.bias_step(logic.plant.frequency(logic.state))
+        locked = await logic.run(case["lock_cycles"], lambda s: s["lock"])
+        if locked is None:
+            logic.fail(f"{name}: no lock within {case['lock_cycles']} cycles of the pump enable")
+            continue
+        held = 0
+        for held in range(1, case["hold_cycles"] + 1):
+            state = await logic.step()
+            if not state["lock"] or state["lol"] or state["retries"]:
+                logic.fail(f"{name}: lock lost {held} cycles after it was declared")
+                break
+        lines.append(f"{name}: bias_fast fell {since} cycles before the pump enable, step then {100 * left:+.2e} %, "
+                     f"lock {locked} cycles ({locked * period * 1e6:.2f} us) after the enable, held "
+                     f"{held} cycles")
     return lines
 
 
@@ -1147,7 +1196,7 @@ async def case_registers(logic, case):
 CASES = {"lock": case_lock, "cal_fail": case_cal_fail, "neighbour": case_neighbour, "recal": case_recal,
          "refused_ratio": case_refused_ratio, "new_ratio": case_new_ratio, "tracking_entry": case_tracking_entry,
          "drift": case_drift, "rail": case_rail,
-         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer,
+         "fine_fraction": case_fine_fraction, "bias_timer": case_bias_timer, "handover": case_handover,
          "reference_stop": case_reference_stop, "reference_stop_search": case_reference_stop_search,
          "acquisition_timeout": case_acquisition_timeout,
          "held_band_unreachable": case_held_band_unreachable, "registers": case_registers}

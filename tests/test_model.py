@@ -555,12 +555,15 @@ def test_handover_share_is_the_measured_one_at_either_end():
     assert plant.bias_step(2.4e9) == pytest.approx(0.004)
 
 
-def test_logic_drops_bias_fast_with_the_pump_enable():
-    table = synthetic_table()
-    found = lm.search(lm.Dco(table), 16, F_REF, probe=lm.probe_levels(table))
-    logic = lm.Logic(found)
-    states = []
-    for _ in range(5):
-        logic.clock(0)
-        states.append((logic.codes()["pump_en"], logic.codes()["bias_fast"]))
-    assert states == [(0, 1), (0, 1), (0, 1), (1, 0), (1, 0)]
+def test_lock_run_starts_on_filters_handed_over_before_the_search_ended():
+    table = handover_table()
+    assert lm.handover_lead(6) == lm.BIAS_WAIT + 2 * (lm.SEARCH_SETTLE + 32 * 64)
+    assert lm.handover_lead(2) == lm.handover_lead(4) < lm.handover_lead(8)
+    plant = lm.Plant(table, 16)
+    run = lm.lock_run(table, 16, 0.0, plant=plant)
+    _, _, codes_seen = next(run)
+    assert codes_seen["bias_fast"] == 0
+    assert plant.handover_at == pytest.approx(-lm.handover_lead() / F_REF)
+    ring = plant.dco.frequency(codes_seen["range"], codes_seen["coarse"], codes_seen["fine"])
+    assert plant.bias_step(ring) == pytest.approx(
+        float(np.interp(ring, [2.4e9, 4.8e9], [0.004, -0.006])) * math.exp(-(lm.handover_lead() + 1) / F_REF / 1.6e-6))

@@ -3,5 +3,5 @@ kind = "acquisition_timeout"
 corner = "tt"
 n = 12
 held_fraction = 0.1
-cycles = 60000
+cycles = 100000
 count_shift = 6

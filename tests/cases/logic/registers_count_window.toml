@@ -5,6 +5,6 @@ n = 13
 icp = 9
 constant = 1500
 into_window = 150
-search_limit = 4000
+search_limit = 12000
 count_shift = 6
 window_write = 0x64
