@@ -140,8 +140,10 @@ resistors are open. When ``bias_fast`` falls, the charging paths open and R5 and
 takes over from capacitors that already sit at the drive levels. The follower amplifier leaves C4 within
 about 2 mV of vbp_drive, and that remainder decays through R6.
 
-The logic holds ``bias_fast`` high whenever the pump is off, and for 4096 reference cycles (13.7 µs) after
-reset, a restart or a range change, which gives the charging paths time to fill C3 and C4.
+The logic holds ``bias_fast`` high for 4096 reference cycles (13.7 µs) after reset, a restart or a range
+change, which gives the charging paths time to fill C3 and C4. The remainder on C4 then moves the ring by
+up to about 1 % (the handover step, see the band search below), and the search counts nothing for another
+4096 cycles while it decays.
 
 Frequency control
 ~~~~~~~~~~~~~~~~~
@@ -287,6 +289,12 @@ count less the DN count is D, the ring's step between the two levels times 32M/(
 code is PUMP_K·2^count_shift/256 over D, rounded and held to 1 to 31. That holds Kvp·Icp·R/N at vrest
 close to one value at every N, range and corner. PUMP_K is 1750 after reset. The design note "Pump probe
 of the band search" gives the probe's levels and the bandwidths that it gives.
+
+The probe waits until ``bias_fast`` has been low for 4096 cycles. ``bias_fast`` falls 4096 cycles after the
+search's last change of range, usually in the middle of a count, and the search counts nothing for the next
+4096 cycles and then starts that count again. The probe, and the loop after it, therefore run on bias
+filters that took over at least 4096 cycles (about six of their time constants at the slow corner) and two
+probe counts before the loop starts. A search at the reset windows takes about 46 000 cycles (153 µs).
 
 When the search ends the logic resets the divider and the PFD, releases the divider on a reference edge,
 and enables the pump and releases the PFD on the falling edge after the next one, so the first feedback
@@ -638,9 +646,9 @@ give 0 %.
 The model bench gives three lock times, each the worst over N = 8 to 16 and eight start phases spread
 over a DCO period, from the end of the band search. Each run starts with the codes that the mirrored
 search finds at that N, releases the divider and enables the pump and detector on the falling reference
-edge after it, as the RTL does. ``lock_settle_us`` is the first cycle from which every phase error stays
-within 10 ps for the next 300 cycles, ``lock_declare_us`` the first from which the logic's lock flag stays
-set, and ``lock_time_us``, the row, the first from which both hold.
+edge after it, as the RTL does. Each run lasts 3000 cycles (10 µs). ``lock_settle_us`` is the first cycle
+from which every phase error stays within 10 ps to the end of the run, ``lock_declare_us`` the first from
+which the logic's lock flag stays set, and ``lock_time_us``, the row, the first from which both hold.
 
 ``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
 over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``). The figures below

@@ -52,11 +52,12 @@ def icp_headroom(table, codes):
 def lock_figure(table, phases=START_PHASES):
     """Worst lock time (s) over every ratio and start phase, and where it was, for each of the model's three
     lock times: 'lock' (the row), 'settle' (errors within 10 ps) and 'declare' (the logic's lock flag), and
-    'handover', the lock time over the ratios whose codes had a handover run."""
+    'handover', the lock time over the ratios whose codes had a handover run. Each time must hold to the end
+    of a run of LOCK_CYCLES cycles."""
     times = {}
     for n in RATIOS:
         for step in range(phases):
-            times[(n, step)] = loop_model.lock_times(table, n, step / phases, LOCK_CYCLES)
+            times[(n, step)] = loop_model.lock_times(table, n, step / phases, LOCK_CYCLES, to_end=True)
     worst = {}
     for name in ("lock", "settle", "declare"):
         value, where = loop_model.worst({key: found[name] for key, found in times.items()})

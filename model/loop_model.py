@@ -732,14 +732,15 @@ def lock_time(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300):
     return lock_times(table, n, start_phase, cycles, bound, hold)["lock"]
 
 
-def lock_times(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300):
+def lock_times(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300, to_end=False):
     """Three lock times (s) from the end of the band search, each judged over hold cycles after it:
 
     settle   the first cycle from which every comparison is within bound (the loop's settling);
     declare  the first cycle from which the logic's lock flag stays set (the detector's declaration);
     lock     the first cycle from which both hold (the row's lock time).
 
-    A time that is not reached within cycles is inf. The run stops once all three are judged.
+    A time that is not reached within cycles is inf. The run stops once all three are judged, unless to_end
+    is set, when each must also hold to the end of the run, at least hold cycles after it.
     """
     period = 1 / table["f_ref_hz"]
     since = {"settle": None, "declare": None, "lock": None}
@@ -753,10 +754,13 @@ def lock_times(table, n, start_phase, cycles=3000, bound=LOCK_ERROR_S, hold=300)
                 since[name] = None
             elif since[name] is None:
                 since[name] = number
-            elif number - since[name] >= hold:
+            elif number - since[name] >= hold and not to_end:
                 found[name] = (since[name] + 1) * period
         if len(found) == 3:
             break
+    if to_end:
+        found = {name: (start + 1) * period for name, start in since.items()
+                 if start is not None and cycles - 1 - start >= hold}
     return {name: found.get(name, math.inf) for name in since}
 
 

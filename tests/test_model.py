@@ -332,6 +332,23 @@ def test_lock_times_tell_settling_from_declaration(monkeypatch):
     assert lm.lock_time(table, 8, 0.0, cycles=40, hold=3) == pytest.approx(8 * period)
 
 
+def test_lock_times_to_the_end_see_a_later_loss(monkeypatch):
+    period = 1 / 300e6
+
+    def run(table_, n, start_phase, tracking=False):
+        # lock from cycle 5, lost over cycles 20 to 24, back from 25
+        for number in range(40):
+            yield 5 <= number < 20 or number >= 25, 1e-12, {}
+
+    monkeypatch.setattr(lm, "lock_run", run)
+    assert lm.lock_times({"f_ref_hz": 300e6}, 8, 0.0, cycles=40, hold=3)["lock"] == pytest.approx(6 * period)
+    times = lm.lock_times({"f_ref_hz": 300e6}, 8, 0.0, cycles=40, hold=3, to_end=True)
+    assert times["lock"] == pytest.approx(26 * period) and times["declare"] == pytest.approx(26 * period)
+    assert times["settle"] == pytest.approx(period)
+    # held to the end but for fewer than hold cycles: not reached
+    assert math.isinf(lm.lock_times({"f_ref_hz": 300e6}, 8, 0.0, cycles=40, hold=20, to_end=True)["lock"])
+
+
 def test_lock_times_never_reached_are_infinite(monkeypatch):
     monkeypatch.setattr(lm, "lock_run", fake_run(2, 1000))
     times = lm.lock_times({"f_ref_hz": 300e6}, 8, 0.0, cycles=40, hold=3)
