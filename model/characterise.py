@@ -275,8 +275,10 @@ def code_sources(dwells, ports):
             levels = [f"{{{level}*vdd}}" for level in bits[port]]
             lines.append(f"v{port} {port} vss {pwl(levels, dwells)}")
         elif port == "bias_fast":
+            # A DC source where bias_fast holds, since a PWL one stopped source stepping at ff and -40 C.
             levels = [f"{{{d.bias_fast}*vdd}}" for d in dwells]
-            lines.append(f"vbias_fast bias_fast vss {pwl(levels, dwells)}")
+            held = len(set(levels)) == 1
+            lines.append(f"vbias_fast bias_fast vss {levels[0] if held else pwl(levels, dwells)}")
         elif port not in ("vctrl", "vrest", "outp", "outn", "vdd", "vss"):
             raise CharacterisationError(f"dco port {port} has no stimulus")
     offsets = [f"{d.offset:.6g}" for d in dwells]

@@ -419,4 +419,4 @@ def test_code_sources_drive_bias_fast_through_the_dwells():
     assert source.startswith("vbias_fast bias_fast vss pwl(0 {1*vdd}")
     assert source.endswith(f"{dwells[1].switch + ch.EDGE:.6e} {{0*vdd}})")
     held = ch.code_sources(dwells[:1], ["bias_fast"]).splitlines()[0]
-    assert held == "vbias_fast bias_fast vss pwl(0 {1*vdd})"
+    assert held == "vbias_fast bias_fast vss {1*vdd}"
