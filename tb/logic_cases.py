@@ -22,7 +22,7 @@ BIAS_WAIT = 4096
 # Packed view of the harness, lowest bit first
 FIELDS = [("range", 2), ("coarse", 31), ("fine", 7), ("dither", 1), ("icp", 5), ("pump_en", 1), ("div_rst", 1),
           ("pfd_rst", 1), ("bias_fast", 1), ("n", 5), ("probe_up", 1), ("probe_dn", 1), ("read_data", 16),
-          ("pump_on", 1), ("pfd_hold", 1), ("probe_up_on", 1), ("probe_dn_on", 1)]
+          ("pump_on", 1), ("pfd_hold", 1), ("probe_up_on", 1), ("probe_dn_on", 1), ("missing", 1)]
 STATUS_FIELDS = [("lock", 1), ("lol", 1), ("cal_done", 1), ("cal_fail", 1), ("err", 1), ("fine_rail", 1),
                  ("searching", 1), ("ref_lost", 1), ("retries", 2), ("ref_missing", 1)]
 
@@ -110,6 +110,9 @@ class Logic:
             frequency = self.plant.frequency(state)
             if frequency > self.highest[0]:
                 self.highest = (frequency, state["range"])
+        # The monitor's flag gates the falling-edge flops' outputs, so the plant takes them gated too.
+        if state["missing"]:
+            state.update(pump_on=0, pfd_hold=1, probe_up_on=0, probe_dn_on=0)
         count, early = self.plant.cycle(state)
         if count > 15:
             self.fail(f"{count} feedback edges in one reference cycle")

@@ -64,10 +64,11 @@ module txpll_ctrl_harness;
 
     // Pins and read data, packed for one read a cycle
     // pump_on, pfd_hold and the two probe holds are what the falling-edge flops take next, so the plant can
-    // act on them at the falling edge, as the pump and detector do. Status comes from the read port alone.
-    logic [76:0] observed;
+    // act on them at the falling edge, as the pump and detector do, gated by the monitor's flag as the pins
+    // are. Status comes from the read port alone.
+    logic [77:0] observed;
 
-    assign observed = {dut.probe_dn_hold, dut.probe_up_hold, dut.pfd_hold, dut.pump_on, reg_read_data, probe_dn,
+    assign observed = {dut.missing, dut.probe_dn_hold, dut.probe_up_hold, dut.pfd_hold, dut.pump_on, reg_read_data, probe_dn,
                        probe_up, n, bias_fast, pfd_rst, div_rst, pump_en, icp, dither, fine, coarse, dco_range};
 
 endmodule

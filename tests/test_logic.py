@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -101,7 +102,10 @@ def test_decode_keeps_the_probe_directions_apart():
 
 
 def test_fields_fill_the_harness_word():
-    assert sum(width for _, width in logic_cases.FIELDS) == 77
+    harness = (Path(__file__).resolve().parent.parent / "tb" / "txpll_ctrl_harness.sv").read_text()
+    top = int(re.search(r"logic \[(\d+):0\] observed;", harness)[1])
+    assert sum(width for _, width in logic_cases.FIELDS) == top + 1 == 78
+    assert logic_cases.decode(1 << top)["missing"] == 1
 
 
 def test_status_bits_in_their_places():
