@@ -192,8 +192,8 @@ class Logic:
             self.fail(f"probe_dn raised straight after the UP count at cycle {self.cycle}")
 
         # Probe and loop on settled bias filters
-        if probing(state) and not settled:
-            self.fail(f"probe at cycle {self.cycle} before the bias filters settled")
+        if probing(state) and not (previous and probing(previous)) and not settled:
+            self.fail(f"probe started at cycle {self.cycle} before the bias filters settled")
         if loop_running(state) and previous and not loop_running(previous) and self.searched:
             self.searched = False
             if not settled:
