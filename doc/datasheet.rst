@@ -141,9 +141,9 @@ takes over from capacitors that already sit at the drive levels. The follower am
 about 2 mV of vbp_drive, and that remainder decays through R6.
 
 The logic holds ``bias_fast`` high for 4096 reference cycles (13.7 µs) after reset, a restart or a range
-change, which gives the charging paths time to fill C3 and C4. The remainder on C4 then moves the ring by
-up to about 1 % (the handover step, see the band search below), and the search counts nothing for another
-4096 cycles while it decays.
+change, which gives the charging paths time to fill C3 and C4. When it falls the ring steps by up to
+1.6 % as the filters take over (the handover step, see the model below), and the search counts nothing
+for another 4096 cycles while the step decays.
 
 Frequency control
 ~~~~~~~~~~~~~~~~~
@@ -292,9 +292,10 @@ of the band search" gives the probe's levels and the bandwidths that it gives.
 
 The probe waits until ``bias_fast`` has been low for 4096 cycles. ``bias_fast`` falls 4096 cycles after the
 search's last change of range, usually in the middle of a count, and the search counts nothing for the next
-4096 cycles and then starts that count again. The probe, and the loop after it, therefore run on bias
-filters that took over at least 4096 cycles (about six of their time constants at the slow corner) and two
-probe counts before the loop starts. A search at the reset windows takes about 46 000 cycles (153 µs).
+4096 cycles and then starts that count again. The probe therefore runs on filters that took over at least
+4096 cycles earlier (about six of their time constants at the slow corner), and the loop starts two probe
+counts later still. At the reset windows the search took 45 935 cycles (153 µs) at
+N = 16 in the logic bench on commit 9aaeed0 (case ``lock_tt_full_windows``).
 
 When the search ends the logic resets the divider and the PFD, releases the divider on a reference edge,
 and enables the pump and releases the PFD on the falling edge after the next one, so the first feedback
@@ -649,6 +650,26 @@ search finds at that N, releases the divider and enables the pump and detector o
 edge after it, as the RTL does. Each run lasts 3000 cycles (10 µs). ``lock_settle_us`` is the first cycle
 from which every phase error stays within 10 ps to the end of the run, ``lock_declare_us`` the first from
 which the logic's lock flag stays set, and ``lock_time_us``, the row, the first from which both hold.
+
+Every lock run also carries the bias filter's handover. The bench measures the ring's step when
+``bias_fast`` falls at the codes that the search picks for N = 16 and 8, and the model steps its ring by
+that share (linear in frequency between the two) and lets it decay with R6 C4. The run starts with the
+handover 20 544 cycles (68.5 µs) behind it, the fewest that the logic allows at the reset windows
+(``handover_lead_cycles``). ``handover_lock_time_us`` (our row ``handover_lock``) is the lock time over
+N = 8 and 16 alone. The steps, from the ``model`` runs of ``make -j3 model-tables`` on commit fda0e90, are
+these (design note "Loss of lock at the bias filter's handover"):
+
+=================================== ============ ============ ============
+Handover                            tt           ss           ff
+=================================== ============ ============ ============
+step at the 4.8 GHz code (%)        −0.265       −0.688       +0.835
+step at the 2.4 GHz code (%)        +0.886       −0.041       +1.594
+vbp_filter − vbp_drive, 4.8 GHz     +0.85        +2.12        +0.26
+(mV)
+vbp_filter − vbp_drive, 2.4 GHz     −1.01        −7.56        −0.21
+(mV)
+R6 C4 (µs)                          1.6          2.3          1.02
+=================================== ============ ============ ============
 
 ``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
 over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``). The figures below

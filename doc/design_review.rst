@@ -384,3 +384,9 @@ Findings on the calibrating loop
      - high
      - A half-unit probe leg counted sinking, then sourcing; the model carries the varactor's curve.
      - Own row ``probe_gain``.
+   * - P2
+     - ``bias_fast`` fell with the pump enable, and the ring's handover step (0.9 % at tt) delayed lock to
+       4.49 µs.
+     - high
+     - The bypass ends on its timer, and the search counts nothing for 4096 cycles.
+     - Row ``handover_lock``, logic cases ``handover_*``.

@@ -399,10 +399,10 @@ module txpll_ctrl #(
 
     // Bias filter bypass and handover
     // bias_fast stays high for BIAS_WAIT cycles after reset, a restart or a change of range, while the
-    // charging paths fill C3 and C4. When it falls, C4 still sits a mV or two from vbp_drive, which moves the
-    // ring by up to about 1 % and decays through R6 in 1.6 to 2.3 us, far faster than the tracking step can
-    // follow. The search therefore counts nothing for BIAS_WAIT cycles after the fall (about six time
-    // constants) and holds the probe, and with it the loop, until then.
+    // charging paths fill C3 and C4. When it falls the ring steps by up to a couple of percent as the filters
+    // take over, and the step decays through R6 in 1 to 2.3 us, far faster than the tracking step can follow.
+    // The search therefore counts nothing for BIAS_WAIT cycles after the fall (about six time constants at
+    // the slow corner) and holds the probe, and with it the loop, until then.
     logic [13:0] bias_timer;
     logic [1:0]  last_range;
 

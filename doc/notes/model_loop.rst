@@ -62,6 +62,11 @@ table for the corner. The logic bench reads the committed copies in ``model/tabl
    * - ``codes_4g8``
      - 
      - range and coarse as the band search picks them, fine and dither fraction from the code run
+   * - ``bias_handover``, ``bias_tau_s``
+     - Hz, s
+     - the ring's step when ``bias_fast`` falls, as a share, at the codes that the search picks for
+       N = 16 and 8, from a DCO run started at the operating point with ``bias_fast`` high, with
+       vbp_filter less vbp_drive there, and R6 times C4 at the corner (model bench only)
 
 In a sweep at tt that also measured coarse 16, the straight line through coarse 0 and 31 missed it by
 0.3 % at most, and the Kvp ratio at coarse 16 was within 10 % of that at coarse 31. The four runs took
@@ -149,13 +154,22 @@ Three knobs serve the logic bench. ``offset_hz`` and ``drift_hz_per_cycle`` move
 (slow drift, a coarse hop), and ``held_hz`` pins it whatever the codes are, beyond either rail of the
 fine code.
 
+Where the table holds ``bias_handover``, the plant also carries the bias filter's handover. In the cycle
+in which the codes' ``bias_fast`` falls, the ring steps by the measured share, linear in frequency
+between the two measured codes, and the step decays with ``bias_tau_s`` until ``bias_fast`` rises again.
+The logic bench passes the pin, so its plant steps whenever the RTL drops ``bias_fast``. A lock-time run
+starts ``handover_lead`` cycles after the handover (BIAS_WAIT, then the probe's two counts), the
+fewest that the logic allows. With the reset windows that is 20 544 cycles (68.5 µs), about 30 time
+constants at ss.
+
 Lock time
 ---------
 
 A lock-time run starts at the end of the band search with the codes that the mirrored search finds at
 that ratio, and the DCO at a given phase when the divider is released. The lock time is the time from
 the end of the search to the first cycle from which the mirrored lock detector holds lock and every
-comparison stays within 10 ps (the specification's lock bound) for the next 300 cycles. Beside it the
+comparison stays within 10 ps (the specification's lock bound) to the end of the 3000-cycle run, at
+least 300 cycles later. Beside it the
 bench prints ``lock_settle_us``, from which the errors alone stay within 10 ps, and ``lock_declare_us``,
 from which the lock flag alone stays set, so that a reader can see whether the loop or the detector's
 windows set the row. Each is the worst over N = 8 to 16 and eight start phases spread over one DCO

@@ -46,10 +46,11 @@ whatever N is. The search goes through these steps:
    code down. When that neighbour fails too, the search ends in ``cal_fail``.
 6. Two quotients from one shared 8-bit restoring divider (one bit a cycle), each rounded: the start
    fine code and the codes per unit.
-7. Pump probe at the start fine code: a count over 32M cycles with ``probe_dn`` high, then one over
+7. Wait, at the start fine code, until ``bias_fast`` has been low for ``BIAS_WAIT`` cycles (see below).
+8. Pump probe at the start fine code: a count over 32M cycles with ``probe_dn`` high, then one over
    32M cycles with ``probe_up`` high, both with the pump at code 0 and its probe leg on. The UP count
    less the DN count is the probe count D.
-8. The pump code from the same divider.
+9. The pump code from the same divider.
 
 ============================= =============================================================
 Result                        Formula (counts as above)
@@ -86,13 +87,19 @@ follows a known reference edge. The integral path starts from the start fine cod
 gain.
 
 ``bias_fast`` bypasses the bias filters (8 kΩ into 200 pF and 16 kΩ into 100 pF at tt), which
-settle over microseconds. It is high whenever the pump is off, and a timer holds it high for
-``BIAS_WAIT`` = 4096 reference cycles (13.7 µs) after reset, a restart and every change of range,
-even once the pump runs. A restart reloads the timer on the next edge and a range change on the edge
-after it. The band search changes range at least 5700 cycles before it ends with the reset windows,
-so the timer matters mostly for the tracking entry, which enables the pump four cycles after its
-restart. Without it the ring stops in the transistor loop (see the note on the bias filter at the
-tracking entry). ``bias_fast`` leaves the same falling-edge flop as ``pump_en`` and ``pfd_rst``.
+settle over microseconds. A timer holds it high for ``BIAS_WAIT`` = 4096 reference cycles (13.7 µs)
+after reset, a restart and every change of range, even once the pump runs, while the charging paths
+fill the filter capacitors. A restart reloads the timer on the next edge and a range change on the
+edge after it. When ``bias_fast`` falls, the ring steps by up to 1.6 % as the filters take over, and the
+step decays through R6 with 1 to 2.3 µs. For the next ``BIAS_WAIT`` cycles the
+search therefore counts nothing: every window is held at its start, and the one that the fall overlapped
+runs again from its start afterwards. The search also waits before the probe (step 7) until this time
+has passed, so the probe and the loop after it never see the step while it is large. The design note
+"Loss of lock at the bias filter's handover" gives the runs.
+
+The tracking entry enables the pump four cycles after its restart, so there the timer runs out while the
+loop tracks. Without the timer the ring stops in the transistor loop (see the note on the bias filter at
+the tracking entry). ``bias_fast`` leaves the same falling-edge flop as ``pump_en`` and ``pfd_rst``.
 
 Tracking
 --------
@@ -306,8 +313,9 @@ The cases (``tests/cases/logic/*.toml``) run ``txpll_ctrl`` in Icarus through
 and filter, one reference cycle a step, from the corner's table in ``model/tables``. Every cycle the
 bench reads the pins 100 ps before the falling edge, steps the plant, and drives the sign and that
 cycle's feedback edges. It also reads ``pump_on``, ``pfd_hold``, ``probe_up_hold`` and
-``probe_dn_hold``, the values that the falling-edge flops take next, and the plant switches the pump,
-detector and probe at the middle of the cycle, as the hardware does. Reading the pins alone would show
+``probe_dn_hold``, the values that the falling-edge flops take next, and the reference monitor's flag,
+which gates their outputs. The plant switches the pump, detector and probe at the middle of the cycle,
+as the hardware does. Reading the pins alone would show
 the plant the release a whole cycle late. Everything else comes through the pins. The bench drives
 ``rst_n``, ``start``, ``early``, ``fb`` and the register port, and it reads every status bit, the
 codes per unit and the probe count through the read port. The port's address rests on STATUS, so the
@@ -319,12 +327,12 @@ In every cycle the bench also checks that the coarse bank is a thermometer code,
 enabled exactly one edge after the divider is released (the probe aside), that ``pfd_rst`` is the
 inverse of ``pump_en``, that a probe runs only with the pump on at code 0 and the divider running,
 one direction at a time and DN before UP,
-that ``bias_fast`` is high while the pump is off (a reference loss aside) and is never raised while
-it runs, and that the pump is off in ``cal_fail``. While ``pump_off`` is set these checks rest,
+that the probe, and the loop after it, start only once ``bias_fast`` has been low for ``BIAS_WAIT``
+cycles, that ``bias_fast`` is never raised while the pump runs, and that the pump is off in ``cal_fail``. While ``pump_off`` is set these checks rest,
 because the detector then runs with the pump off.
 
 The plant takes about 120 µs a cycle in Python and a whole cycle about 0.2 ms, so a search over the
-reset windows (about 39 000 cycles) takes some 7 s of CPU. To keep the bench within its budget
+reset windows (about 46 000 cycles) takes some 10 s of CPU. To keep the bench within its budget
 every case except ``lock_tt_full_windows`` sets count_shift to 6 (windows of 64, 512 and 2048
 cycles). The lock cases also record the highest DCO frequency that any search visits, which the
 divider must count with margin.
@@ -380,7 +388,7 @@ Case                          What it checks
                               BAND_RD), ``pump_off`` holds the pump off with the detector running and
                               the pump comes back when it clears, and a WINDOW write to 16-cycle
                               windows 150 cycles into a 256-cycle range window finishes the search
-                              within 4000 cycles and locks, and the start pin in lock restarts the
+                              within 12000 cycles and locks, and the start pin in lock restarts the
                               search with nothing written
 ``drift_coarse_hop``          16 kHz a cycle of drift at tracking shift 6: one hop down, the fine
                               code moved by the codes per unit within 2, lock held throughout
@@ -396,7 +404,12 @@ Case                          What it checks
 ``bias_timer``                ``bias_fast`` first seen low exactly 4099 cycles after the restart
                               of a tracking entry that changes the range, 4098 after a restart in
                               lock and 4098 after the last range change of a search with windows
-                              of 16 cycles that ends before it, and high throughout
+                              of 16 cycles, and high throughout, and that search's probe at least
+                              4096 cycles after the fall
+``handover_tt``,              search and lock with ``auto_recal`` at N = 8 and 16 on a plant whose
+``_ss``, ``_ff``              ring steps by the corner's measured handover step when ``bias_fast``
+                              falls and decays with R6 C4: lock within 900 cycles (3 µs) of the pump
+                              enable, then held for 3000 cycles with no ``lol`` and no retry
 ============================= =================================================================
 
 The start window allows what the search can leave. The nearer of two codes at fine 64 puts the
@@ -410,36 +423,40 @@ codes of 57 to 108) would miss at the top.
 Results
 -------
 
-The logic bench in the clean-clone sign-off run of commit 7032486, with the tables in ``model/tables``,
-gave ``failures = 0``, ``listed_misses = 1`` and ``reset_unknowns = 0`` over the 24 cases. It took 3.26 CPU
-minutes. These figures come from the RTL against the model's plant, so the DCO and pump figures in them
-are the model's.
+The logic bench (``python3 tb/logic.py``) on the RTL, tables and cases of commit 9aaeed0 gave
+``failures = 0``, ``listed_misses = 0`` and ``reset_unknowns = 0`` over the 27 cases, in 9.86 CPU minutes.
+These figures come from the RTL against the model's plant, so the DCO and pump figures in them are the
+model's.
 
 ====================================== ========== ========== ========== ===========
 Lock cases, N = 8 to 16                tt         ss         ff         tt, 20 %
 ====================================== ========== ========== ========== ===========
-pump codes chosen                      11 to 8    16 to 10   9 to 5     10 to 8
-probe counts over 2048 cycles          39 to 57   28 to 44   50 to 82   42 to 58
-start fine codes                       41 to 82   38 to 84   41 to 86   26 to 109
+pump codes chosen                      11 to 8    16 to 10   9 to 6     10 to 8
+probe counts over 2048 cycles          39 to 57   27 to 46   49 to 82   42 to 59
+start fine codes                       41 to 80   37 to 84   42 to 84   26 to 109
 start window about 64 (codes)          30 to 34   32 to 41   32 to 38   57 to 59
-fine codes per coarse unit             48 to 54   46 to 65   50 to 61   90 to 106
-cycles from pump enable to lock        192 to 256 192 to 256 256 to 320 128 to 320
+fine codes per coarse unit             46 to 54   45 to 65   50 to 61   90 to 107
+search (cycles)                        15 560 to  15 560 to  15 560 to  15 560 to
+                                       15 822     15 919     15 725     15 822
+cycles from pump enable to lock        192 to 320 192 to 256 256 to 320 128 to 192
 highest frequency visited (GHz)        5.627      5.341      5.535      5.624
 ====================================== ========== ========== ========== ===========
 
 The highest frequency is the top coarse code of the range that the search keeps at N = 16, read at
 fine 64. The divider must count 1.25 times it (7.03 GHz with the tt table). The search over the
-reset windows (``lock_tt_full_windows``) took 39 474 cycles (132 µs) and chose range 2, coarse 27,
-fine 69, pump code 8 from a probe count of 220.
+reset windows (``lock_tt_full_windows``) took 45 935 cycles (153 µs) and chose range 2, coarse 27,
+fine 70, pump code 8 from a probe count of 220. The handover cases locked 192 to 256 cycles after the
+pump enable and held for 3000 cycles at every corner, with ``bias_fast`` low for 11 465 cycles before
+the enable. On the RTL of commit 4fa9ea4, where ``bias_fast`` fell with the pump enable, the same cases
+(with this bench) lost lock 384 cycles after the first lock at both ratios and every corner.
 
-The case ``registers`` is a listed miss (key ``miss`` in its file). Its WINDOW write also sets 8-cycle
-lock windows, and the bang-bang limit cycle of the tracking loop runs 6 to 14 signs of one kind, so after
-the shortened search the loop holds fine 56 to 57 at N = 13 and the lock detector never sees two balanced
-windows in a row. The loop model locks or not with such windows depending on the pump code and the
-varactor's curve, and the case passed on the tables before the probe counted DN and UP held. The bench
-prints a listed case's failed checks as MISS lines and counts them in ``listed_misses`` apart from
-``failures``. ``registers_count_window`` makes the same WINDOW write with the lock window left at 64 and
-locks.
+The case ``registers`` sets 8-cycle lock windows with its WINDOW write, and the bang-bang limit cycle of
+the tracking loop runs 6 to 14 signs of one kind, so two balanced 8-cycle windows in a row come by
+chance. It failed to lock within 3000 cycles after the shortened search on the tables of commit 40851fe
+and stood as a listed miss. With the search of commit 6f11066 it locks, so it is an ordinary case again,
+but a loop with 8-cycle lock windows may still take long to declare lock. ``registers_count_window``
+makes the same WINDOW write with the lock window left at 64. The bench prints a listed case's failed
+checks as MISS lines and counts them in ``listed_misses`` apart from ``failures``.
 
 We also ran the bench on copies of the RTL with planted faults, outside the configuration, the start
 pin copy at commit ec4e3d9, the hop patch at 9153be7 and the others at 12cfe87, whose RTL and bench

@@ -127,7 +127,7 @@ Longer jobs stay outside CI, and each writes what the datasheet shows:
 
 | Job | Command |
 |---|---|
-| renew the model's corner tables that the logic bench and `make quick` read | `make model-tables` |
+| renew the model's corner tables that the logic bench and `make quick` read (with `-j3` the three corners run side by side: 17 to 27 CPU minutes a corner and 27 minutes of wall time on commit fda0e90) | `make -j3 model-tables` |
 | every bench at tt, ss and ff with the wire loads at 0.15 and 0.3 fF, and the table `doc/tables/wire_loads.rst` (about 300 CPU minutes, `JOBS` runs side by side) | `make wires` |
 | each block's shortest bench, the model and the loop at the four crossings of the ranges, and the table `doc/tables/crossings.rst` (about 150 CPU minutes) | `make crossings` |
 
