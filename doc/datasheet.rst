@@ -673,7 +673,7 @@ R6 C4 (µs)                          1.6          2.3          1.02
 
 ``icp_headroom`` is the pump's full-scale current over the largest current that the picked codes use
 over N = 8 to 16, both from the pump run at that corner (our row ``pump_headroom``). The figures below
-are from the clean-clone sign-off run of commit 7032486, whose CPU includes the mismatch seeds at tt.
+are from the clean-clone sign-off run of commit c32976c, whose CPU includes the mismatch seeds at tt.
 The pump code rests on the probe's count, so ``prop_gain_spread_pct`` holds both the rounding of the code
 and the varactor's share between the probe's two levels, 0.82 to 0.98 over the ranges (design note "Pump
 probe of the band search").
@@ -692,8 +692,9 @@ pump codes picked, N = 8 to 16 11 to 8      16 to 10     9 to 5
 ``lock_time_us``               0.863        0.863        1.080        at most 3
 ``lock_settle_us``             0.357        0.227        0.490
 ``lock_declare_us``            0.863        0.863        1.080
+``handover_lock_time_us``      0.863        0.650        0.863        at most 3 (ours)
 ``icp_headroom``               2.67         1.81         3.28         at least 1.5 (ours)
-CPU of the whole bench (min)   14.9         7.97         11.4
+CPU of the whole bench (min)   32.9         21.6         21.6
 ============================== ============ ============ ============ ====================
 
 At tt the model bench also runs the detector, flop and pump in the ten mismatch seeds of the pump offset
@@ -888,28 +889,30 @@ Run time
 --------
 
 The table gives the CPU time (user plus system) of each bench a corner in the clean-clone sign-off run
-of commit 7032486, as each bench prints it (for ``divider`` the ngspice runs only). Every bench characterises and runs for itself. The ten mismatch seeds run at tt only,
-in ``pump_offset`` and in ``model`` (5.1 of its 14.9 minutes).
+of commit c32976c, as each bench prints it (for ``divider`` the ngspice runs only). Every bench
+characterises and runs for itself. The ten mismatch seeds run at tt only, in ``pump_offset`` and in
+``model`` (8.46 of its 32.9 minutes). The two handover runs add 2.2 to 2.7 minutes to each ``model``
+bench.
 
 =================== ================ ================ ================ ======
 Bench               tt (min)         ss (min)         ff (min)         In CI
 =================== ================ ================ ================ ======
-``loop``            22.9             40.3             22.8             yes
-``model``           14.9             7.97             11.4             yes
-``dco_tune``        7.12             7.55             7.91             yes
-``dco_fine``        13.24            11.69            18.64            yes
-``divider``         1.67             1.46             1.53             yes
-``pump_offset``     6.94             1.73             1.68             yes
-``dco_push``        1.34             1.00             1.68             yes
-``logic``           3.26, once                                         yes
+``loop``            41.9             61.1             40.3             yes
+``model``           32.9             21.6             21.6             yes
+``dco_tune``        11.61            11.69            13.91            yes
+``dco_fine``        25.63            26.81            38.00            yes
+``divider``         3.38             2.71             2.82             yes
+``pump_offset``     9.99             2.70             2.14             yes
+``dco_push``        2.01             1.87             3.19             yes
+``logic``           10.46, once                                        yes
 =================== ================ ================ ================ ======
 
-The whole ``.ci/run`` took 210.3 CPU minutes (user 12519 s, system 100 s) and 47.5 minutes of wall time on
-8 cores, over the 150 CPU minutes allowed, with one ``make loop`` running beside it. The benches whose code
-did not change took about 20 % longer than in the run of commit b641439 (163.9 CPU minutes), for example
-``dco_fine`` at ff 18.64 against 16.00 minutes. The varactor curves and the probe's dwells add about 2
-minutes to the characterisation of each ``model`` and ``loop`` run. The item stands on
-``signoff/pending`` as ``ci_cpu`` (design note "CPU time of the sign-off run"). Its verdict was
-``SIGNOFF OPEN``, 34 of 41 items met. Every row was met except the three mismatch rows,
+The whole ``.ci/run`` took 391.4 CPU minutes (user 23344 s, system 141 s) and 68.3 minutes of wall time on
+8 cores with nothing else running, far over the 150 CPU minutes allowed. The benches whose code did not
+change took about 1.8 times as long as in the run of commit 7032486 (210.3 CPU minutes), for example
+``loop`` at tt 41.9 against 22.9 and ``dco_tune`` at tt 11.61 against 7.12 minutes, so the machine ran
+that much slower. The logic bench's searches now wait for the bias filters, and it has three more cases.
+The item stands on ``signoff/pending`` as ``ci_cpu`` (design note "CPU time of the sign-off run"). The
+verdict was ``SIGNOFF OPEN``, 35 of 42 items met. Every row was met except the three mismatch rows,
 ``lock_signs_n8`` and the three rows of the logic's flow, which is not built yet, and all seven stand on
 ``signoff/pending``.

@@ -158,3 +158,13 @@ minutes against 11.79, 10.30 and 16.00, ``dco_tune`` 7.12, 7.55 and 7.91 against
 The curves and the probe's dwells add about 2 minutes to each of the six characterisations of the
 ``model`` and ``loop`` benches (``loop`` 7.43, 8.99 and 6.95 minutes), so the change itself costs about 12
 CPU minutes. ``ci_cpu`` stays on ``signoff/pending``.
+
+The clean-clone run of commit c32976c, whose model benches add the two handover runs and whose logic bench
+waits for the bias filters in every search and has three more cases, took 391.4 CPU minutes (user
+23344 s, system 141 s) and 68.3 minutes of wall time with nothing else running. Benches whose code did not
+change took about 1.8 times as long as in the run of commit 7032486 (``loop`` 41.9, 61.1 and 40.3 minutes
+against 22.9, 40.3 and 22.8, ``dco_fine`` 25.63, 26.81 and 38.00 against 13.24, 11.69 and 18.64), so the
+machine ran that much slower. The handover runs took 0.95 to 1.46 minutes each (7.7 in all), and the logic
+bench 10.46 minutes. In the run of commit 89b1895 before it, on the same slow machine, ``pump_offset`` at
+tt was stopped by its 10-minute time-out at its ninth seed, so the time-outs of ``pump_offset`` and
+``dco_fine`` rose to 20 and 60 minutes. ``ci_cpu`` stays on ``signoff/pending``.

@@ -30,11 +30,13 @@ levels that it has with ``bias_fast`` high, against the 0.21 mV on C4 at the han
 
 With the tt steps added at the pump enable and decaying with R6 C4, the model's lock time at tt rose from
 0.863 µs to 4.49 µs, worst at N = 8 (``signoff sim signoff/txpll.toml model --corner tt`` on the sources
-of commit 4fa9ea4, which judged a lock time over the 300 cycles after it). A lock run of the same model at
-N = 8 declared lock at cycle 770, lost it at 1154 and 1730, and held it only from 1858 (6.19 µs). At the tracking step of 2^-10 fine code a cycle the integral path
-follows about 0.3 fine codes a microsecond, while the step decays by several codes a microsecond just
-after the enable. So the signs stay one-sided for two windows after the first lock, and lock is lost and
-declared again until the step has decayed.
+of commit 4fa9ea4, which judged a lock time over the 300 cycles after it). A lock run of the same model
+at N = 8 declared lock at cycle 770, lost it at 1154 and 1730, and held it only from 1858 (6.19 µs).
+At the tracking step of 2^-10 fine code a cycle the integral path follows about 0.3 fine codes a
+microsecond, while the step decays by several codes a microsecond just after the enable. The signs
+therefore stay one-sided once the grace after lock (four windows) has passed, and two one-sided windows
+end the lock. The logic bench's handover cases on the RTL of commit 4fa9ea4 lost lock exactly 384 cycles
+(4 + 2 windows of 64) after the first lock, at N = 8 and 16 and at every corner.
 
 Cause
 -----
@@ -52,4 +54,7 @@ starts again the count that the fall overlapped, and holds its probe until then.
 after it now start on settled filters, at least 4096 cycles plus the probe's two counts after the
 handover. The model starts every lock run with the step that far behind it, and the logic bench's
 plant steps its ring whenever ``bias_fast`` falls. The row ``handover_lock`` holds the model's lock time
-at N = 8 and 16 with the measured steps.
+at N = 8 and 16 with the measured steps. In the ``model`` runs of ``make -j3 model-tables`` on commit
+fda0e90 it gave 0.863, 0.65 and 0.863 µs at tt, ss and ff, and ``lock_time_us`` was 0.863, 0.863 and
+1.08 µs as before the step. The logic bench's handover cases lock 192 to 256 cycles after the pump enable
+and hold for 3000 cycles.

@@ -29,7 +29,7 @@ time-out and a stopped reference.
 
 ## Results
 
-Each figure below comes from the clean-clone sign-off run of commit 7032486 (`signoff run
+Each figure below comes from the clean-clone sign-off run of commit c32976c (`signoff run
 signoff/txpll.toml`, called by `.ci/run` in a fresh clone with an empty HOME) on the schematic netlists.
 The table is made by `benches/margins.py` from that run's `spec/values.csv`, and the datasheet's margin
 table, made the same way, adds the run behind each row. A margin is a share of the limit (of half the
@@ -49,6 +49,7 @@ stand on `signoff/pending` with their reasons.
 | lock_signs | 8 | 11 | 8 | >= 1 flips | 700.0 % | schematic |
 | loop_start | -0.986 | -0.829 | -1.09 | -20 to 20 ps | 94.5 % | schematic |
 | probe_gain | 0.8979 | 0.8606 | 0.9002 | 0.8 to 1.25 ratio | 26.9 % | schematic |
+| handover_lock | 0.863 | 0.65 | 0.863 | <= 3 us | 71.2 % | model, with the handover runs on the schematic |
 | pump_offset | -1.288 | 0.997 | -1.724 | -3 to 3 ps | 42.5 % | schematic |
 | flop_offset | 1.382 | -0.884 | 1.818 | -2 to 2 ps | 9.1 % | schematic |
 | pump_offset_mismatch | 96.57 |  |  | -3 to 3 ps | -3119.1 % | schematic |
@@ -86,12 +87,13 @@ stand on `signoff/pending` with their reasons.
 | flow_hold | no figure |  |  | >= 0 ns | no figure | not built |
 
 The runs carry no device noise, so the jitter is an estimate from simulated sensitivities and device noise,
-with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 34 of 41
+with BSIM-CMG's default flicker because the ASAP7 cards carry none. The run ended `SIGNOFF OPEN`, 35 of 42
 items met: the seven that failed (the logic's flow, not built yet, the sign at N = 8, and the three
 mismatch rows, which show that the pump's up and dn currents are not matched well enough) all stand on
-`signoff/pending`. The whole `.ci/run` took 210.3 CPU minutes and 47.5 minutes of wall time on 8 cores,
-with one `make loop` running beside it, over the 150 CPU minutes that CI is allowed (`ci_cpu` on
-`signoff/pending`).
+`signoff/pending`. Every figure of a row that the run of commit 7032486 also made came out the same. The
+whole `.ci/run` took 391.4 CPU minutes and 68.3 minutes of wall time on 8 cores with nothing else running,
+on a machine that ran the unchanged benches about 1.8 times slower than in that run, far over the 150 CPU
+minutes that CI is allowed (`ci_cpu` on `signoff/pending`).
 
 The datasheet also reports every row with the wire loads doubled (`make wires`), the blocks' benches at the
 crossings of the ranges (`make crossings`), and the whole transistor loop (`make loop`, tt, commit 3944413:
