@@ -656,8 +656,9 @@ Every lock run also carries the bias filter's handover. The bench measures the r
 that share (linear in frequency between the two) and lets it decay with R6 C4. The run starts with the
 handover 20 544 cycles (68.5 µs) behind it, the fewest that the logic allows at the reset windows
 (``handover_lead_cycles``). ``handover_lock_time_us`` (our row ``handover_lock``) is the lock time over
-N = 8 and 16 alone. The steps, from the ``model`` runs of ``make -j3 model-tables`` on commit fda0e90, are
-these (design note "Loss of lock at the bias filter's handover"):
+N = 8 and 16 alone. The steps come from schematic DCO runs in the ``model`` bench, here those of
+``make -j3 model-tables`` on commit fda0e90, and the clean-clone run of commit c32976c gave the same
+(design note "Loss of lock at the bias filter's handover"):
 
 =================================== ============ ============ ============
 Handover                            tt           ss           ff

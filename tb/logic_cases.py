@@ -82,7 +82,7 @@ class Logic:
         self.pump_off = False
         self.pump_off_change = -100
         self.bias_low_since = None
-        self.searched = False
+        self.probed = False
 
     def fail(self, text):
         if text not in self.failures:
@@ -166,7 +166,7 @@ class Logic:
             self.bias_low_since = self.cycle
         settled = self.bias_low_since is not None and self.cycle - self.bias_low_since >= BIAS_WAIT
         if probing(state):
-            self.searched = True
+            self.probed = True
 
         # pump_off stops the pump with the detector running, since the sign still feeds the integral path.
         if self.pump_off or self.cycle - self.pump_off_change < 12:
@@ -194,8 +194,8 @@ class Logic:
         # Probe and loop on settled bias filters
         if probing(state) and not (previous and probing(previous)) and not settled:
             self.fail(f"probe started at cycle {self.cycle} before the bias filters settled")
-        if loop_running(state) and previous and not loop_running(previous) and self.searched:
-            self.searched = False
+        if loop_running(state) and previous and not loop_running(previous) and self.probed:
+            self.probed = False
             if not settled:
                 self.fail(f"loop started at cycle {self.cycle} after a probe before the bias filters settled")
         if self.history and state["pump_en"] and self.history[-1]["pump_en"] and state["bias_fast"] and not \
@@ -956,7 +956,9 @@ async def case_handover(logic, case):
             logic.fail(f"{name}: bias_fast still high at the pump enable")
             continue
         since = logic.cycle - logic.bias_low_since
-        left = logic.plant.bias_step(logic.plant.frequency(logic.state))
+        state = logic.state
+        left = logic.plant.bias_step(logic.plant.dco.frequency(state["range"], state["coarse"], state["fine"],
+                                                                state["dither"]))
         locked = await logic.run(case["lock_cycles"], lambda s: s["lock"])
         if locked is None:
             logic.fail(f"{name}: no lock within {case['lock_cycles']} cycles of the pump enable")

@@ -107,3 +107,20 @@ the 0.15 fF that the specification puts on every local net. They now carry ``cwi
 the wire load follows the capacitor spread upward only. The nets inside the leaf cells, the txpll level,
 the divider, the noise decks and the DCO benches' output loads carry the same floor, and the model's
 vctrl capacitance adds ``cwire * max(cscale, 1)``.
+
+Operating point lost with bias_fast as a PWL source
+---------------------------------------------------
+
+The handover run drives ``bias_fast`` through the dwells, so the sweep deck first gave it a PWL source in
+every run. With one level that is the same voltage, but at ff (−40 °C) the DC sweep of range0 that gives
+the code run's operating point then failed in source stepping (``make -j3 model-tables`` on commit
+c13f6aa), where the same deck with a DC source converges. A run that holds ``bias_fast`` now gives it a
+DC source, and only the handover run's transient drives it as a PWL source.
+
+Lock time judged too soon
+-------------------------
+
+The bench judged each lock time over the 300 cycles after it, so a loss of lock a microsecond later went
+unseen. With the bias filter's handover at the pump enable, a lock run at N = 8 on the tt table declared
+lock at cycle 770, lost it at 1154 and 1730 and held it only from 1858, while the bench reported 4.49 µs
+(cycle 1347). Every lock time of the bench must now hold to the end of its 3000-cycle run.

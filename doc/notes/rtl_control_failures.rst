@@ -124,3 +124,15 @@ With the ff table of the same characterisation, ``lock_ff`` failed at N = 15. Th
 counts at fine 0 and 127, while it picks the coarse code by its count at fine 64, and at range 1, coarse
 28 that code sits 18 MHz (3.7 codes) below the chord. The window now adds that bow, read from the plant's
 table (``start_window()`` in ``tb/logic_cases.py``), which gives 64 ± 33 there.
+
+First comparison after a reference stop
+---------------------------------------
+
+With the longer search that waits for the bias filters, ``reference_stop_1000`` read −389.6 ps as the first
+comparison after the return, against its 300 ps bound. The fault was in the bench. The plant switched
+its pump and detector from ``pump_on`` and ``pfd_hold``, the values that the falling-edge flops take
+next, without the monitor's flag that gates the pins. In the cycles after the reference returned, before
+the sequencer saw the loss, the plant's detector therefore ran while the pins held it in reset, and its
+comparisons counted as the first after the return (the fresh release itself gave −53.5 ps). The harness
+now shows the flag and the plant takes the four values gated by it. The reference stop cases then read
+−82.8, −109.0 and +46.5 ps.
