@@ -264,8 +264,9 @@ Control logic
 -------------
 
 The logic (``rtl/txpll_ctrl.sv`` with ``txpll_regs``, ``txpll_band_search``, ``txpll_integral``,
-``txpll_lock_detect``, ``txpll_edge_counter`` and ``txpll_ref_monitor``) runs on the reference clock. The
-design note "Control logic" gives its sequences, ports and bench in full.
+``txpll_lock_detect``, ``txpll_edge_counter`` and ``txpll_ref_monitor``) runs on the reference clock. It
+takes ``fb`` through one kit ``BUFx2`` placed at the divider's output, so that ``fb`` itself carries only the
+probe gate and that buffer. The design note "Control logic" gives its sequences, ports and bench in full.
 
 Band search
 ~~~~~~~~~~~

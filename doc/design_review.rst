@@ -390,3 +390,9 @@ Findings on the calibrating loop
      - high
      - The bypass ends on its timer, and the search counts nothing for 4096 cycles.
      - Row ``handover_lock``, logic cases ``handover_*``.
+   * - P3
+     - No document said how the logic takes ``fb``, held on its capacitance while ``clk`` is low; wired
+       straight, it gave no feedback edge at ss.
+     - medium
+     - One kit ``BUFx2`` at the divider, in three documents.
+     - No bench runs it.

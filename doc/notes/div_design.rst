@@ -96,7 +96,8 @@ cycle of 8 + 4 + 1 input cycles.
 
 ``fb`` is ``modout`` of cell 0, a pulse one input period wide whose rising edge comes straight
 from a clock edge of cell 0. It is driven while ``clk`` is high and held on its capacitance while
-``clk`` is low, so the PFD input must be its only load.
+``clk`` is low, so ``fb`` carries only the probe gate and the one kit ``BUFx2`` that drives the logic. A
+wire straight from ``fb`` to the logic leaves the divider without feedback edges at the slow corner.
 
 Cells 1 to 3 take ``rst`` directly. Cell 0 takes it through a kit inverter and a ``DFFHQNx1`` clocked
 by ``clk``, so its release comes one flop delay after a rising edge of ``clk``, in the clock-high

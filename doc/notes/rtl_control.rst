@@ -222,7 +222,7 @@ Ports
 Port               Direction Width   Function
 ================== ========= ======= =========================================================
 ``ref_clk``        input     1       reference clock, 300 MHz
-``fb``             input     1       divider output
+``fb``             input     1       divider output, through the kit ``BUFx2`` at the divider
 ``early``          input     1       sign from the sampling flop, 1 when the reference leads
 ``rst_n``          input     1       reset, asserted low
 ``start``          input     1       start pin, synchronised, acts on its rising edge
