@@ -322,10 +322,14 @@ class Plant:
         self.bias_fast = None
 
     # DCO frequency of the cycle
+    def ring_frequency(self, codes):
+        """The ring's table frequency at the codes, without the handover step, offset or drift."""
+        return self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
+
     def frequency(self, codes):
         if self.held_hz is not None:
             return self.held_hz
-        ring = self.dco.frequency(codes["range"], codes["coarse"], codes["fine"], codes["dither"])
+        ring = self.ring_frequency(codes)
         return ring * (1 + self.bias_step(ring)) + self.offset_hz + self.drift_hz_per_cycle * self.cycles
 
     def bias_step(self, frequency):

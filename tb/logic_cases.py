@@ -956,9 +956,7 @@ async def case_handover(logic, case):
             logic.fail(f"{name}: bias_fast still high at the pump enable")
             continue
         since = logic.cycle - logic.bias_low_since
-        state = logic.state
-        left = logic.plant.bias_step(logic.plant.dco.frequency(state["range"], state["coarse"], state["fine"],
-                                                                state["dither"]))
+        left = logic.plant.bias_step(logic.plant.ring_frequency(logic.state))
         locked = await logic.run(case["lock_cycles"], lambda s: s["lock"])
         if locked is None:
             logic.fail(f"{name}: no lock within {case['lock_cycles']} cycles of the pump enable")

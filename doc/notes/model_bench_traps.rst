@@ -121,6 +121,6 @@ Lock time judged too soon
 -------------------------
 
 The bench judged each lock time over the 300 cycles after it, so a loss of lock a microsecond later went
-unseen. With the bias filter's handover at the pump enable, a lock run at N = 8 on the tt table declared
-lock at cycle 770, lost it at 1154 and 1730 and held it only from 1858, while the bench reported 4.49 µs
-(cycle 1347). Every lock time of the bench must now hold to the end of its 3000-cycle run.
+unseen: with the bias filter's handover at the pump enable it reported 4.49 µs at tt while a lock run at
+N = 8 lost lock twice after that (design note "Loss of lock at the bias filter's handover"). Every lock
+time of the bench must now hold to the end of its 3000-cycle run.
